@@ -1,0 +1,278 @@
+"""Bench `loop`: DRILL's whole transistor loop at channel 30 (1200 MHz), locked from a preset band and
+control voltage with a phase error, at the corner that sign-off gives.
+
+Run by sign-off from the project's root (`signoff sim signoff/drill.toml loop --corner tt`, or whole in
+`signoff run`). Every leaf block comes from $SIGNOFF_NETLIST, the levels above (drill_div, drill_core) are
+included from blocks/. The codes (band, trim, nsel and the enables) are held by kit tie cells, as the logic holds
+them after handover: ss_en = 1, fll_en = 0 (the FLL pump present and off), en = 1 (bias, divider and PFD running),
+clk_en = 1, vc_mid = 0. The reference is a 40 MHz square through 50 ohm with 0.5 ns edges; clk_out drives one
+sky130_fd_sc_hd__clkbuf_16 input and 200 fF of wire; ref_clk, div_out, up and dn drive kit cells standing for
+the logic's inputs. The tie cells, the load and the logic's inputs draw from their own supplies, so that
+power_mw is DRILL's alone.
+
+Steps, each a transient of the same deck (all of drill_core as transistors):
+ 1. band: open loop (ss_en = 0) at vctrl = 0.9 V, a binary search of the band code for the band whose
+    frequency there is nearest 1200 MHz from below, so that the channel sits near the middle of its curve;
+ 2. preset: open loop, two secant steps on the preset vctrl for 1200 MHz in that band (the measured
+    oscillator gain of this corner, not an intended one);
+ 3. phase: a short closed-loop run to the first sampling edge measures where it falls on the ring's
+    waveform; the reference's start is then moved so that the first sample lands a quarter of a VCO period
+    after the locking (falling) crossing of osc: a phase error of 208 ps at 1200 MHz;
+ 4. lock: the closed loop from those presets for RUN_US, with every figure taken from it.
+
+Figures (the locked rows' definitions): freq_error_ppm (mean clk_out frequency over the last 1 us against 30 x
+the reference), phase_wander_ps (peak-to-peak of clk_out's rising crossing less the sampling edge over the last
+20 reference cycles), spur_dbc (reference spur of clk_out from its crossing times over the last 1 us),
+power_mw (DRILL's supply over the last 1 us), duty_pct (clk_out over the last 1 us), and lock_time_us,
+vctrl_settled_v, phase_error_start_ps, kvco_mhz_per_v, band and trim.
+
+`python3 benches/loop.py --plot RUN_FOLDER PNG` draws the lock transient from a run's loop.csv.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlib  # noqa: E402
+import drill_meas  # noqa: E402
+
+CHANNEL = 30
+F_REF = 40e6
+T_REF = 1 / F_REF
+F_OUT = CHANNEL * F_REF
+RUN_US = 4.0           # the closed-loop run; the figures take its last 1 us (and last 20 reference cycles)
+WINDOW_US = 1.0
+TRIM = 6               # pulser trim code held in this run (tau_pul = 0.5 ns + 0.25 ns x code at tt)
+VCTRL_SEARCH = 0.9     # band search level: the middle of the 0.4..1.4 V control range
+STEP_PS = 15           # largest time step: 55 a VCO period at 1200 MHz
+OPEN_NS = 120          # open-loop runs: settle, then count over the last 60 ns
+REF_DELAY_NS = 20.0    # first reference edge of the preset run (moved by step 3)
+TIE_CELL, LOGIC_IN, REF_LOAD, TILE_LOAD = ("sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_1",
+                                           "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16")
+LOCK_TOL = 5e-12       # s: the sampling point is locked once it stays this close to its settled mean
+MIN_START_ERROR = 0.1  # of a VCO period: the least phase error that the run must start from
+
+
+def bits(value, count=4):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+def deck(c, *, band, vc0, ss_en, ref_delay_ns, stop_ns, data, save):
+    """The deck of one transient. vc0 presets vctrl and the filter's capacitors (the preset that vc_mid gives in use)."""
+    nsel = bits(CHANNEL - 16)
+    codes = {f"band{k}": b for k, b in enumerate(bits(band))} | {f"trim{k}": b for k, b in enumerate(bits(TRIM))} | \
+            {f"nsel{k}": b for k, b in enumerate(nsel)} | {"fll_en": 0, "ss_en": ss_en, "clk_en": 1, "vc_mid": 0, "en": 1}
+    ties = "\n".join(f"Xtie_{name} vss vss vlog vlog {name}_hi {name}_lo {TIE_CELL}" for name in codes)
+    core_ports = ("ref_in clk_out ref_clk div_out up dn "
+                  + " ".join(f"{name}_{'hi' if codes[name] else 'lo'}" for name in
+                             [*(f"band{k}" for k in range(4)), *(f"trim{k}" for k in range(4)), *(f"nsel{k}" for k in range(4)),
+                              "fll_en", "ss_en", "clk_en", "vc_mid", "en"])
+                  + " vctrl vdd vss")
+    return f"""* DRILL loop bench: channel {CHANNEL}, band {band}, trim {TRIM}, ss_en {ss_en}, corner {c['name']}
+.include {c['header']}
+.include {c['netlist']}
+.include {c['dir'] / 'bench_cells.spice'}
+.include {benchlib.ROOT / 'blocks/drill_div.spice'}
+.include {benchlib.ROOT / 'blocks/drill_core.spice'}
+* DRILL's supply (measured), and the supply of what stands around it (tie cells, load, logic inputs)
+Vdd vdd 0 {{vdd}}
+Vlog vlog 0 {{vdd}}
+Vss vss 0 0
+* 40 MHz reference: square through 50 ohm, 0.5 ns edges
+Vref refsrc 0 pulse(0 {{vdd}} {ref_delay_ns}n 0.5n 0.5n 12n 25n)
+Rref refsrc ref_in 50
+* the codes as the logic holds them after handover
+{ties}
+Xcore {core_ports} drill_core
+* the tile clock's load: one clkbuf_16 input and 200 fF of wire
+Xtile clk_out vss vss vlog vlog tile_clk {TILE_LOAD}
+Ctile clk_out 0 200f
+* the logic's inputs on ref_clk (its clock tree), div_out, up and dn
+Xlref ref_clk vss vss vlog vlog lref {REF_LOAD}
+Clref ref_clk 0 20f
+Xldiv div_out vss vss vlog vlog ldiv {LOGIC_IN}
+Xlup up vss vss vlog vlog lup {LOGIC_IN}
+Xldn dn vss vss vlog vlog ldn {LOGIC_IN}
+* presets: the filter at vc0; one ring node kicked so that the ring starts at once
+.ic v(vctrl)={vc0:.5f} {ic_filter(vc0)} v(xcore.osc)=0
+.control
+set num_threads=1
+set wr_singlescale
+option method=trap
+save {save}
+tran 1p {stop_ns}n 0 {STEP_PS}p
+wrdata {data} {save}
+.endc
+.end
+"""
+
+
+def ic_filter(vc0):
+    """The inner filter node that holds C1 (behind R) starts where vctrl does: a settled preset."""
+    return f"v(xcore.xlpf.vc1)={vc0:.5f}"
+
+
+def simulate(c, name, minutes=40, **kwargs):
+    path = c["dir"] / f"{name}.sp"
+    data = c["dir"] / f"{name}.dat"
+    path.write_text(deck(c, data=data.name, **kwargs))
+    log = benchlib.run_ngspice(path, c["dir"] / f"{name}.log", minutes)
+    names = kwargs["save"].split()
+    wave = drill_meas.read_wrdata(data, names)
+    data.unlink()  # waveforms stay out of the run folder once read (the figures keep what matters)
+    return wave, log
+
+
+def open_loop_frequency(c, band, vc0, tag):
+    """Frequency of ck, open loop (ss_en = 0), with vctrl held by the filter at vc0."""
+    wave, _ = simulate(c, f"open_{tag}", minutes=10, band=band, vc0=vc0, ss_en=0, ref_delay_ns=REF_DELAY_NS,
+                       stop_ns=OPEN_NS, save="v(xcore.ck) v(vctrl)")
+    t, ck = wave["time"], wave["v(xcore.ck)"]
+    rises = drill_meas.crossings(t, ck, c["vdd"] / 2, "rise")
+    return drill_meas.mean_frequency(rises, OPEN_NS * 1e-9 / 2, OPEN_NS * 1e-9)
+
+
+def search_band(c):
+    """Binary search of the band code: the highest band whose frequency at VCTRL_SEARCH is below 1200 MHz."""
+    low, high, seen = 0, 15, {}
+    while low < high:
+        middle = (low + high + 1) // 2
+        seen[middle] = open_loop_frequency(c, middle, VCTRL_SEARCH, f"band{middle}")
+        if seen[middle] <= F_OUT:
+            low = middle
+        else:
+            high = middle - 1
+    if low not in seen:
+        seen[low] = open_loop_frequency(c, low, VCTRL_SEARCH, f"band{low}")
+    return low, seen[low]
+
+
+def preset_vctrl(c, band, f_mid):
+    """Two secant steps from VCTRL_SEARCH to the vctrl that gives 1200 MHz in the band; returns (vctrl, K_vco)."""
+    v0, f0 = VCTRL_SEARCH, f_mid
+    v1 = VCTRL_SEARCH + 0.1
+    f1 = open_loop_frequency(c, band, v1, "preset1")
+    for step in (2, 3):
+        kvco = (f1 - f0) / (v1 - v0)
+        if kvco <= 0:
+            raise benchlib.BenchError(f"the ring's frequency does not rise with vctrl in band {band} ({f0:.4g} Hz at {v0} V, {f1:.4g} Hz at {v1} V)")
+        v2 = min(1.4, max(0.4, v1 + (F_OUT - f1) / kvco))
+        f2 = open_loop_frequency(c, band, v2, f"preset{step}")
+        v0, f0, v1, f1 = v1, f1, v2, f2
+    kvco = (f1 - f0) / (v1 - v0) if v1 != v0 else kvco
+    return v1, f1, kvco
+
+
+SAVE = "v(ref_in) v(xcore.smp) v(xcore.osc) v(xcore.vtrip) v(clk_out) v(vctrl) i(vdd)"
+
+
+def first_sample_error(wave, vdd):
+    """Signed time from the first sampling edge to the nearest falling crossing of osc through vtrip."""
+    t = wave["time"]
+    smp = drill_meas.crossings(t, wave["v(xcore.smp)"], vdd / 2, "rise")
+    if not len(smp):
+        raise benchlib.BenchError("the phase run saw no sampling edge")
+    osc = wave["v(xcore.osc)"] - wave["v(xcore.vtrip)"]
+    falls = drill_meas.crossings(t, osc, 0.0, "fall")
+    falls = falls[falls < smp[0] + 2e-9]
+    if not len(falls):
+        raise benchlib.BenchError("the ring did not cross vtrip before the first sampling edge")
+    nearest = falls[np.argmin(np.abs(falls - smp[0]))]
+    return smp[0] - nearest, smp[0]
+
+
+def run():
+    c = benchlib.corner()
+    netlist = Path(c["netlist"]).read_text()
+    (c["dir"] / "bench_cells.spice").write_text(benchlib.kit_cells([TIE_CELL, LOGIC_IN, REF_LOAD, TILE_LOAD], netlist))
+
+    band, f_mid = search_band(c)
+    vc0, f_pre, kvco = preset_vctrl(c, band, f_mid)
+    period = 1 / f_pre
+
+    # 3. where the first sampling edge falls, and the reference start that puts it a quarter period late
+    wave, _ = simulate(c, "phase", minutes=10, band=band, vc0=vc0, ss_en=1, ref_delay_ns=REF_DELAY_NS,
+                       stop_ns=REF_DELAY_NS + 3, save=SAVE)
+    error, _ = first_sample_error(wave, c["vdd"])
+    shift = (period / 4 - error) % period
+    ref_delay = REF_DELAY_NS + shift * 1e9
+
+    # 4. the closed loop
+    wave, _ = simulate(c, "lock", minutes=45, band=band, vc0=vc0, ss_en=1, ref_delay_ns=ref_delay,
+                       stop_ns=RUN_US * 1e3, save=SAVE)
+    figures = measure(wave, c["vdd"], c["dir"])
+    start_error = figures.pop("phase_error_start_s")
+    if abs(start_error) < MIN_START_ERROR * period:
+        raise benchlib.BenchError(f"the run started only {start_error * 1e12:.1f} ps from lock, under a tenth of a period")
+    benchlib.say("band", band, "{:d}")
+    benchlib.say("trim", TRIM, "{:d}")
+    benchlib.say("vctrl_preset_v", vc0)
+    benchlib.say("kvco_mhz_per_v", kvco / 1e6)
+    benchlib.say("phase_error_start_ps", start_error * 1e12)
+    for name, value in figures.items():
+        benchlib.say(name, value)
+
+
+def measure(wave, vdd, folder):
+    """Every figure of the lock run, from its waveforms; writes loop.csv (decimated) for the plot."""
+    t = wave["time"]
+    stop = t[-1]
+    start = stop - WINDOW_US * 1e-6
+    half = vdd / 2
+    ref_edges = drill_meas.crossings(t, wave["v(ref_in)"], half, "rise")
+    smp_edges = drill_meas.crossings(t, wave["v(xcore.smp)"], half, "rise")
+    out_rises = drill_meas.crossings(t, wave["v(clk_out)"], half, "rise")
+    osc_falls = drill_meas.crossings(t, wave["v(xcore.osc)"] - wave["v(xcore.vtrip)"], 0.0, "fall")
+    sample_at, sample_errors = drill_meas.sampling_points(smp_edges, osc_falls)
+    in_window = (t >= start)
+    figures = {
+        "freq_error_ppm": drill_meas.freq_error_ppm(out_rises, ref_edges, CHANNEL, start, stop),
+        "phase_wander_ps": drill_meas.phase_wander_ps(smp_edges, out_rises, last=20),
+        "spur_dbc": drill_meas.spur_dbc(out_rises, F_REF, start, stop),
+        "power_mw": drill_meas.power_mw(t, wave["i(vdd)"], vdd, start, stop),
+        "duty_pct": drill_meas.duty_pct(t, wave["v(clk_out)"], half, start, stop),
+        "vctrl_settled_v": float(np.trapezoid(wave["v(vctrl)"][in_window], t[in_window]) / (t[-1] - t[in_window][0])),
+        "vctrl_ripple_mv": float(np.ptp(wave["v(vctrl)"][in_window]) * 1e3),
+        "phase_error_start_s": float(sample_errors[0]),
+    }
+    try:
+        figures["lock_time_us"] = drill_meas.lock_time(sample_at, osc_falls, LOCK_TOL) * 1e6
+    except ValueError as error:  # not settled within the run: the hold and lock rows say so with their figures
+        print(f"note: no lock time: {error}", flush=True)
+    # the lock transient, one row a reference cycle: vctrl and the sampling-point error (osc against vtrip)
+    vctrl_at = np.interp(sample_at, t, wave["v(vctrl)"])
+    np.savetxt(folder / "loop.csv", np.column_stack([sample_at, vctrl_at, sample_errors]),
+               delimiter=",", header="time_s,vctrl_v,sampling_error_s", comments="")
+    return figures
+
+
+def plot(folder, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    data = np.loadtxt(Path(folder) / "loop.csv", delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[0] < 10:
+        raise ValueError(f"{folder}/loop.csv holds too few rows to plot")
+    t_us = data[:, 0] * 1e6
+    fig, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    axes[0].plot(t_us, data[:, 1], lw=1)
+    axes[0].set_ylabel("vctrl (V)")
+    axes[1].plot(t_us, data[:, 2] * 1e12, lw=1)
+    axes[1].set_ylabel("sampling-point error (ps)")
+    axes[1].set_xlabel("time (us)")
+    fig.suptitle(f"DRILL lock at 1200 MHz, transistor loop (schematic), run {Path(folder).name}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--plot", nargs=2, metavar=("RUN_FOLDER", "PNG"))
+    arguments = parser.parse_args()
+    if arguments.plot:
+        benchlib.main_guard(lambda: plot(*arguments.plot))
+    else:
+        benchlib.main_guard(run)
