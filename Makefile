@@ -7,8 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: check test signoff pending loop tuning behavioural plots venv clean
 
-# The test command: the measurement tests, then sign-off whole on each configuration, then the pending list.
-check: test signoff pending
+# The test command: the measurement tests, then sign-off whole on each configuration; the pending list is
+# printed after sign-off whatever its verdict.
+check: test signoff
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -20,7 +21,8 @@ test:
 	python3 -m pytest -q tests
 
 signoff:
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$rc
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; grep -vE '^\s*(#|$$)' signoff/pending

@@ -36,6 +36,7 @@ __all__ = [
     "phase_wander_ps",
     "lock_time",
     "spur_dbc",
+    "SpurUnresolved",
     "spur_harmonics_dbc",
     "duty_pct",
     "power_mw",
@@ -351,6 +352,15 @@ def _count(x, what, minimum):
 
 # ---------------------------------------------------------------- spur
 
+class SpurUnresolved(ValueError):
+    """A spur that the fit does not resolve above 3 standard errors; bound_dbc is the upper bound that
+    those 3 standard errors put on it."""
+
+    def __init__(self, message, bound_dbc):
+        super().__init__(message)
+        self.bound_dbc = bound_dbc
+
+
 def _tie_fit(out_times, f_ref, start, stop, kmax, check):
     times = _times(out_times, "output crossing times")
     f_ref = _scalar(f_ref, "f_ref", positive=True)
@@ -395,10 +405,10 @@ def _tie_fit(out_times, f_ref, start, stop, kmax, check):
     for k in range(check):
         if not (math.isfinite(phi[k]) and amp[k] > 3.0 * se):
             bound = 20.0 * math.log10(2.0 * np.pi * f_out * 3.0 * se / 2.0)
-            raise ValueError(
+            raise SpurUnresolved(
                 f"spur: the timing modulation at {k + 1} x f_ref ({amp[k]:.3e} s) is not resolved above "
                 f"3 standard errors of the fit ({3.0 * se:.3e} s): the spur there is below {bound:.1f} dBc, "
-                f"with no figure")
+                f"with no figure", bound)
     return 20.0 * np.log10(phi / 2.0)
 
 

@@ -11,13 +11,14 @@ the logic's inputs. The tie cells, the load and the logic's inputs draw from the
 power_mw is DRILL's alone.
 
 Steps, each a transient of the same deck (all of drill_core as transistors):
- 1. band: open loop (ss_en = 0) at vctrl = 0.9 V, a binary search of the band code for the band whose
-    frequency there is nearest 1200 MHz from below, so that the channel sits near the middle of its curve;
+ 1. band: open loop (ss_en = 0) at vctrl = 0.9 V, bands 15 and 8, then the band that the bank's law
+    (1/f linear in the code) puts nearest 1200 MHz from below, measured at 0.9 and 1.0 V (two runs at a time);
  2. preset: open loop, two secant steps on the preset vctrl for 1200 MHz in that band (the measured
     oscillator gain of this corner, not an intended one);
  3. phase: a short closed-loop run to the first sampling edge measures where it falls on the ring's
-    waveform; the reference's start is then moved so that the first sample lands a quarter of a VCO period
-    after the locking (falling) crossing of osc: a phase error of 208 ps at 1200 MHz;
+    waveform; the reference's start is then moved so that the first sample lands an eighth of a VCO period
+    after the locking (falling) crossing of osc: a phase error of 104 ps at 1200 MHz (the least allowed is
+    a tenth, 83 ps);
  4. lock: the closed loop from those presets for RUN_US, with every figure taken from it.
 
 Figures (the locked rows' definitions): freq_error_ppm (mean clk_out frequency over the last 1 us against 30 x
@@ -31,6 +32,7 @@ vctrl_settled_v, phase_error_start_ps, kvco_mhz_per_v, band and trim.
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -43,13 +45,16 @@ CHANNEL = 30
 F_REF = 40e6
 T_REF = 1 / F_REF
 F_OUT = CHANNEL * F_REF
-RUN_US = 4.0           # the closed-loop run; the figures take its last 1 us (and last 20 reference cycles)
+RUN_US = 1.5           # the closed-loop run; the figures take its last 1 us (and last 20 reference cycles)
 WINDOW_US = 1.0
-TRIM = 6               # pulser trim code held in this run (tau_pul = 0.5 ns + 0.25 ns x code at tt)
+TRIM = 1               # pulser trim code held in this run (tau_pul = 0.5 ns + 0.25 ns x code at tt)
 VCTRL_SEARCH = 0.9     # band search level: the middle of the 0.4..1.4 V control range
 STEP_PS = 15           # largest time step: 55 a VCO period at 1200 MHz
-OPEN_NS = 120          # open-loop runs: settle, then count over the last 60 ns
-REF_DELAY_NS = 20.0    # first reference edge of the preset run (moved by step 3)
+OPEN_NS = 30           # open-loop runs: the ring starts from the preset at once ...
+OPEN_FROM_NS = 10      # ... and its mean frequency is counted from here to OPEN_NS (about 24 periods)
+JOBS = 2               # open-loop runs at a time
+REF_DELAY_NS = 5.0     # first reference edge of the phase run (moved by step 3)
+START_ERROR = 0.125    # of a VCO period: where the first sample lands after the locking crossing
 TIE_CELL, LOGIC_IN, REF_LOAD, TILE_LOAD = ("sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_1",
                                            "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16")
 LOCK_TOL = 5e-12       # s: the sampling point is locked once it stays this close to its settled mean
@@ -101,7 +106,7 @@ Xldn dn vss vss vlog vlog ldn {LOGIC_IN}
 .control
 set num_threads=1
 set wr_singlescale
-option method=trap
+option method=trap klu
 save {save}
 tran 1p {stop_ns}n 0 {STEP_PS}p
 wrdata {data} {save}
@@ -132,38 +137,57 @@ def open_loop_frequency(c, band, vc0, tag):
                        stop_ns=OPEN_NS, save="v(xcore.ck) v(vctrl)")
     t, ck = wave["time"], wave["v(xcore.ck)"]
     rises = drill_meas.crossings(t, ck, c["vdd"] / 2, "rise")
-    return drill_meas.mean_frequency(rises, OPEN_NS * 1e-9 / 2, OPEN_NS * 1e-9)
+    return drill_meas.mean_frequency(rises, OPEN_FROM_NS * 1e-9, OPEN_NS * 1e-9)
+
+
+def open_loop_many(c, points):
+    """open_loop_frequency at each (band, vctrl) of points, JOBS at a time; returns the list of frequencies."""
+    with ThreadPoolExecutor(JOBS) as pool:
+        runs = [pool.submit(open_loop_frequency, c, band, vc, f"b{band}_v{vc:.4f}") for band, vc in points]
+        return [run.result() for run in runs]
 
 
 def search_band(c):
-    """Binary search of the band code: the highest band whose frequency at VCTRL_SEARCH is below 1200 MHz."""
-    low, high, seen = 0, 15, {}
-    while low < high:
-        middle = (low + high + 1) // 2
-        seen[middle] = open_loop_frequency(c, middle, VCTRL_SEARCH, f"band{middle}")
-        if seen[middle] <= F_OUT:
-            low = middle
+    """The highest band whose frequency at VCTRL_SEARCH is at most 1200 MHz, so that the channel sits in the
+    upper half of that band's curve. Two bands are measured first; the bank's law, 1/f linear in the code
+    (f = I / (C_p + (15 - code) C_u)), predicts the band; it is then measured at VCTRL_SEARCH and 0.1 V above,
+    and stepped by one code while the prediction was off. Returns (band, f at VCTRL_SEARCH, f at 0.1 V above)."""
+    hi, lo = 15, 8
+    f_hi, f_lo = open_loop_many(c, [(hi, VCTRL_SEARCH), (lo, VCTRL_SEARCH)])
+    slope = (1 / f_lo - 1 / f_hi) / (hi - lo)
+    if not slope > 0:
+        raise benchlib.BenchError(f"the band bank does not speed the ring up with the code ({f_lo:.4g} Hz at band {lo}, {f_hi:.4g} Hz at band {hi})")
+    band = int(np.clip(np.floor(hi - (1 / F_OUT - 1 / f_hi) / slope + 1e-9), 0, 15))
+    seen = {}
+    for _ in range(4):
+        f_mid, f_up = open_loop_many(c, [(band, VCTRL_SEARCH), (band, VCTRL_SEARCH + 0.1)])
+        seen[band] = (f_mid, f_up)
+        if f_mid > F_OUT and band > 0:
+            band -= 1
+        elif band < 15 and band + 1 not in seen and 1 / f_mid - slope >= 1 / F_OUT:
+            band += 1
         else:
-            high = middle - 1
-    if low not in seen:
-        seen[low] = open_loop_frequency(c, low, VCTRL_SEARCH, f"band{low}")
-    return low, seen[low]
+            break
+    if band not in seen:
+        raise benchlib.BenchError("the band search did not settle within four steps")
+    return band, *seen[band]
 
 
-def preset_vctrl(c, band, f_mid):
-    """Two secant steps from VCTRL_SEARCH to the vctrl that gives 1200 MHz in the band; returns (vctrl, K_vco)."""
-    v0, f0 = VCTRL_SEARCH, f_mid
-    v1 = VCTRL_SEARCH + 0.1
-    f1 = open_loop_frequency(c, band, v1, "preset1")
-    for step in (2, 3):
-        kvco = (f1 - f0) / (v1 - v0)
-        if kvco <= 0:
-            raise benchlib.BenchError(f"the ring's frequency does not rise with vctrl in band {band} ({f0:.4g} Hz at {v0} V, {f1:.4g} Hz at {v1} V)")
-        v2 = min(1.4, max(0.4, v1 + (F_OUT - f1) / kvco))
-        f2 = open_loop_frequency(c, band, v2, f"preset{step}")
-        v0, f0, v1, f1 = v1, f1, v2, f2
-    kvco = (f1 - f0) / (v1 - v0) if v1 != v0 else kvco
-    return v1, f1, kvco
+def preset_vctrl(c, band, f_mid, f_up):
+    """The vctrl for 1200 MHz in the band: a secant step from VCTRL_SEARCH and 0.1 V above, then a second from
+    two points about the first estimate (measured together). Returns (vctrl, K_vco there in Hz/V)."""
+    v0, v1 = VCTRL_SEARCH, VCTRL_SEARCH + 0.1
+    kvco = (f_up - f_mid) / (v1 - v0)
+    if kvco <= 0:
+        raise benchlib.BenchError(f"the ring's frequency does not rise with vctrl in band {band} ({f_mid:.4g} Hz at {v0} V, {f_up:.4g} Hz at {v1} V)")
+    v2 = float(np.clip(v0 + (F_OUT - f_mid) / kvco, 0.4, 1.37))
+    v3 = v2 + 0.03
+    f2, f3 = open_loop_many(c, [(band, v2), (band, v3)])
+    kvco = (f3 - f2) / (v3 - v2)
+    if kvco <= 0:
+        raise benchlib.BenchError(f"the ring's frequency does not rise with vctrl in band {band} near {v2:.3f} V")
+    vc = float(np.clip(v2 + (F_OUT - f2) / kvco, 0.4, 1.4))
+    return vc, kvco
 
 
 SAVE = "v(ref_in) v(xcore.smp) v(xcore.osc) v(xcore.vtrip) v(clk_out) v(vctrl) i(vdd)"
@@ -189,15 +213,15 @@ def run():
     netlist = Path(c["netlist"]).read_text()
     (c["dir"] / "bench_cells.spice").write_text(benchlib.kit_cells([TIE_CELL, LOGIC_IN, REF_LOAD, TILE_LOAD], netlist))
 
-    band, f_mid = search_band(c)
-    vc0, f_pre, kvco = preset_vctrl(c, band, f_mid)
-    period = 1 / f_pre
+    band, f_mid, f_up = search_band(c)
+    vc0, kvco = preset_vctrl(c, band, f_mid, f_up)
+    period = 1 / F_OUT
 
-    # 3. where the first sampling edge falls, and the reference start that puts it a quarter period late
+    # 3. where the first sampling edge falls, and the reference start that puts it START_ERROR of a period late
     wave, _ = simulate(c, "phase", minutes=10, band=band, vc0=vc0, ss_en=1, ref_delay_ns=REF_DELAY_NS,
                        stop_ns=REF_DELAY_NS + 3, save=SAVE)
     error, _ = first_sample_error(wave, c["vdd"])
-    shift = (period / 4 - error) % period
+    shift = (START_ERROR * period - error) % period
     ref_delay = REF_DELAY_NS + shift * 1e9
 
     # 4. the closed loop
@@ -231,13 +255,17 @@ def measure(wave, vdd, folder):
     figures = {
         "freq_error_ppm": drill_meas.freq_error_ppm(out_rises, ref_edges, CHANNEL, start, stop),
         "phase_wander_ps": drill_meas.phase_wander_ps(smp_edges, out_rises, last=20),
-        "spur_dbc": drill_meas.spur_dbc(out_rises, F_REF, start, stop),
         "power_mw": drill_meas.power_mw(t, wave["i(vdd)"], vdd, start, stop),
         "duty_pct": drill_meas.duty_pct(t, wave["v(clk_out)"], half, start, stop),
         "vctrl_settled_v": float(np.trapezoid(wave["v(vctrl)"][in_window], t[in_window]) / (t[-1] - t[in_window][0])),
         "vctrl_ripple_mv": float(np.ptp(wave["v(vctrl)"][in_window]) * 1e3),
         "phase_error_start_s": float(sample_errors[0]),
     }
+    try:
+        figures["spur_dbc"] = drill_meas.spur_dbc(out_rises, F_REF, start, stop)
+    except drill_meas.SpurUnresolved as error:  # below what the run resolves: its bound stands, and says so
+        print(f"note: spur_dbc is an upper bound: {error}", flush=True)
+        figures["spur_dbc"] = error.bound_dbc
     try:
         figures["lock_time_us"] = drill_meas.lock_time(sample_at, osc_falls, LOCK_TOL) * 1e6
     except ValueError as error:  # not settled within the run: the hold and lock rows say so with their figures

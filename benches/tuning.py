@@ -7,36 +7,54 @@ Run by sign-off from the project's root (`signoff sim signoff/drill.toml tuning 
 is included from blocks/; the kit cells that only this deck uses (inverters, the tie cell, the clkbuf_16 load)
 are taken from the kit's cell netlist.
 
-The deck (one ngspice process, one transient a band):
+The deck (one transient a band, one ngspice process a run):
   - drill_vco on its own supply source, so that its current is the ring's, the band inverters' and the
     buffers' (the replica stage included), and nothing else's;
-  - band0..3 from kit inverters whose inputs are bench sources, altered between the bands;
+  - band0..3 from kit inverters whose inputs are bench sources;
   - drill_sampler on osc with smp held low by a kit inverter (tracking: one C_sam on osc, the dummy off);
   - drill_div on ck with nsel from a tie cell (N = 16); drill_clkbuf on ck with clk_en tied high and its
     load, one sky130_fd_sc_hd__clkbuf_16 input and 200 fF of wire;
-  - vctrl a staircase 0.4, 0.5, ... 1.4 V through 1 kohm, smooth 0.5 ns steps from a bench source without
-    breakpoints; each level settles SETTLE_NS, then the mean frequency of osc is taken over the next
-    WINDOW_NS from its falling crossings of its mid level (half way between its least and greatest value
-    in the window).
+  - vctrl a staircase 0.4, 0.5, ... 1.4 V through 1 kohm, smooth EDGE_NS steps from a bench source without
+    breakpoints. The ring starts from a kick (osc at 0 V in the operating point). Each level settles, then
+    the mean frequency of osc is taken over its window from the falling crossings of its mid level (half way
+    between its least and greatest value in the window), over whole periods, and the mean supply current
+    over the same whole periods.
+
+Timing of a band's transient, in periods of the ring rather than in fixed time: the band's slowest and
+fastest bands differ by about 4, the corners and temperatures by about 3 more, so one fixed schedule would
+be long at the bottom or coarse at the top. Each band's run is planned from a period for each level (an
+upper bound) and the band's least period:
+    first window   opens SETTLE_NS + START_PERIODS periods after the start, lasts WINDOW_PERIODS periods;
+    other windows  open SETTLE_NS + SETTLE_PERIODS periods after their vctrl edge, last WINDOW_PERIODS;
+    time step      the least period / PLAN_STEPS (ngspice's largest step; trap takes it throughout).
+The bands run from the fastest down, in JOBS chains (15, 13, .. 1 and 14, 12, .. 0); the first band of a
+chain is planned from GUESS_*_NS, every other one from the periods that the band before it in its chain
+gave (scaled by the ratio of the two before, bounded to RHO_MIN..RHO_MAX). A run's windows must then meet
+the measuring rules with the periods that they measured: at least MIN_PERIODS whole periods, a swing of at
+least SWING_MIN of vdd, the settling above, and at least MIN_STEPS time steps a period. A run that breaks a
+rule is run again, planned from its own measured periods (REPLAN_MARGIN above them); a band that still
+breaks one after MAX_RUNS runs ends the bench with the rule that failed. Planning only decides how long a
+run takes: no figure comes from a run that broke a rule.
 
 Figures (stdout, `name = number`), from the curves f_k(vctrl) of bands k = 0..15:
   channels_missed    channels N = 16..30 (f = 40 N MHz) that lie inside no band's range of f over 0.4..1.4 V
   f_lowest_mhz       the lowest frequency of any band (band 0 at 0.4 V when the curves are in order)
   f_highest_mhz      the highest frequency of any band (band 15 at 1.4 V)
   overlap_mhz        least over k of f_max(band k) - f_min(band k+1)
-  kvco_bandK_mhz_per_v   the slope of band K at 0.9 V (central difference over 0.8..1.0 V)
+  kvco_bandK_mhz_per_v   the slope of band K at the middle of the control range, 0.9 V (central difference
+                     over 0.8..1.0 V)
   kvco_1200_mhz_per_v, i_vco_1200_ma   slope and supply current of drill_vco at 1200 MHz, in the band that
                      holds 1200 MHz nearest its 0.9 V point (linear between grid points)
-The curves go to $SIGNOFF_DIR/tuning.csv. Any simulation error, missing or garbled value ends the bench with a
-non-zero exit.
+The curves go to $SIGNOFF_DIR/tuning.csv; stderr gets each band's runs, time step and wall time. Any
+simulation error, missing or garbled value ends the bench with a non-zero exit.
 
-`python3 benches/tuning.py --plot CSV PNG` draws the curves of a run's tuning.csv with the channel grid.
+`python3 benches/tuning.py --plot CSV [CSV ...] PNG` draws the curves of one or more runs' tuning.csv with the
+channel grid.
 """
 
 import argparse
 import csv
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -50,12 +68,26 @@ VCTRL = [round(0.4 + 0.1 * i, 3) for i in range(11)]      # V, the control range
 CHANNELS_MHZ = [40.0 * n for n in range(16, 31)]          # channels N = 16..30
 V_MID = 0.9                                                # where each band's K_vco is taken
 F_KVCO_MHZ = 1200.0                                        # where the loop's K_vco and current are reported
-START_NS = 16.0      # first level: the ring starts and the bias settles (its window is the last WINDOW_NS)
-EDGE_NS = 0.5        # vctrl step edge
-SETTLE_NS = 3.0      # each level settles this long before its window
-WINDOW_NS = 10.0     # mean frequency window (>= 3 periods at 300 MHz)
-STEP_PS = 16.0       # largest time step: >= 50 a period up to 1.25 GHz, >= 30 up to 2 GHz
-JOBS = 2             # ngspice processes, each a share of the bands
+EDGE_NS = 0.3          # vctrl step edge
+SETTLE_NS = 1.0        # bias settling after an edge (V-I stage and mirrors, about 0.5 ns), before the ring's periods
+START_NS = 4.0         # bias settling from the kick at the start (about 0.8 ns), before the ring's periods
+START_PERIODS = 2.0    # planned periods after START_NS to the first window
+SETTLE_PERIODS = 1.0   # planned periods after the end of a vctrl edge and SETTLE_NS to the window
+WINDOW_PERIODS = 3.0   # window length in planned periods: >= MIN_PERIODS whole periods between crossings
+MIN_PERIODS = 2        # whole periods a window must hold
+STEADY_TOL = 0.0025    # the periods of a window may differ by this share of their mean (else: not settled)
+SWING_MIN = 0.5        # least swing of osc in a window, as a share of vdd (below: the ring does not run)
+PLAN_STEPS = 34        # planned time steps in the band's least period
+MIN_STEPS = 30         # least time steps a measured period (trap reads about 312 / N^2 % low with N steps)
+GUESS_SLOW_NS = 2.0    # first band of a chain: planned period of every level (slow corner's band 14 at 0.4 V)
+GUESS_FAST_NS = 0.8    # first band of a chain: planned least period (slow corner's band 15 at 1.4 V)
+RHO_FIRST = 1.5        # second band of a chain: its periods over the first band's
+RHO_MARGIN = 1.1       # later bands: this times the ratio of the two bands before
+RHO_MIN, RHO_MAX = 1.05, 1.6
+REPLAN_MARGIN = 1.15   # a run again: planned periods this much above the measured ones
+MAX_RUNS = 3           # runs of one band before the bench gives up
+RUN_MINUTES = 10       # one ngspice run's time-out
+JOBS = 2               # ngspice processes at once, each a chain of bands
 
 
 class CurveError(ValueError):
@@ -82,9 +114,21 @@ def mid_level(t, v, t0, t1):
     return 0.5 * (min(sel) + max(sel))
 
 
-def mean_frequency(t, v, level, t0, t1, min_periods=2):
+def window_crossings(t, v, t0, t1):
+    """Falling crossings of v through its mid level in [t0, t1] and its swing (max - min) there."""
+    if len(t) != len(v) or len(t) < 2:
+        raise CurveError("waveform is empty or its time and value columns differ in length")
+    sel = [(a, b) for a, b in zip(t, v) if t0 <= a <= t1]
+    if not sel:
+        raise CurveError(f"no samples in {t0 * 1e9:.1f}..{t1 * 1e9:.1f} ns")
+    ts = [a for a, _ in sel]
+    vs = [b for _, b in sel]
+    return falling_crossings(ts, vs, 0.5 * (min(vs) + max(vs))), max(vs) - min(vs)
+
+
+def mean_frequency(t, v, level, t0, t1, min_periods=MIN_PERIODS):
     """Mean frequency (Hz) of v over [t0, t1] from its falling crossings of level: (n - 1) / (t_last - t_first).
-    Raises CurveError when fewer than min_periods whole periods lie in the window (a ring that stopped)."""
+    Raises CurveError when fewer than min_periods whole periods lie in the window."""
     if len(t) != len(v) or len(t) < 2:
         raise CurveError("waveform is empty or its time and value columns differ in length")
     sel = [(a, b) for a, b in zip(t, v) if t0 <= a <= t1]
@@ -92,8 +136,9 @@ def mean_frequency(t, v, level, t0, t1, min_periods=2):
     vs = [b for _, b in sel]
     cross = falling_crossings(ts, vs, level)
     if len(cross) < min_periods + 1:
-        raise CurveError(f"only {len(cross)} falling crossings of {level:.3g} V in {t0 * 1e9:.1f}..{t1 * 1e9:.1f} ns:"
-                         " the oscillator does not run there")
+        what = "the oscillator does not run there" if len(cross) < 2 else "the window is too short for its period"
+        raise CurveError(f"only {len(cross)} falling crossings of {level:.3g} V in {t0 * 1e9:.1f}..{t1 * 1e9:.1f} ns"
+                         f" (fewer than {min_periods} whole periods): {what}")
     return (len(cross) - 1) / (cross[-1] - cross[0])
 
 
@@ -262,26 +307,72 @@ def read_csv(path):
     return vctrl, curves, current
 
 
-# ---------------------------------------------------------------- the deck
+# ---------------------------------------------------------------- plan of a band's transient
 
-def band_bits(code):
-    return [(code >> b) & 1 for b in range(4)]
-
-
-def schedule():
-    """The measurement window (t_start, t_end) of each vctrl level, the steps of vctrl as (centre, rise) and
-    the stop time, all in seconds. Level 0 holds from the start; step i is centred EDGE_NS / 2 after the
-    previous window closes, and its level's window opens SETTLE_NS after the step ends."""
+def plan(periods, fastest, slow=1.0):
+    """The schedule of one band's transient from a planned period (s) for each vctrl level and the band's
+    least period (s): {'periods', 'fastest', 'slow', 'step', 'levels': [(edge_end, w0, w1)],
+    'steps': [(centre, dv)], 'tstop'}, in seconds. Level 0 holds from the start (its edge_end is 0); step i
+    is centred EDGE_NS / 2 after the previous window closes. `slow` stretches START_NS and SETTLE_NS (a run
+    again after a window that had not settled)."""
+    try:
+        ps = [float(p) for p in periods]
+        fastest, slow = float(fastest), float(slow)
+    except (TypeError, ValueError):
+        ps = None
+    if ps is None or len(ps) != len(VCTRL) or not all(math.isfinite(p) and p > 0 for p in ps + [fastest, slow]):
+        raise CurveError(f"a plan needs {len(VCTRL)} finite positive periods, a least period and a stretch:"
+                         f" {periods!r}, {fastest!r}, {slow!r}")
     ns = 1e-9
-    windows = [((START_NS - WINDOW_NS) * ns, START_NS * ns)]
+    w0 = slow * START_NS * ns + START_PERIODS * ps[0]
+    levels = [(0.0, w0, w0 + WINDOW_PERIODS * ps[0])]
     steps = []
-    t = START_NS
-    for v0, v1 in zip(VCTRL, VCTRL[1:]):
-        steps.append(((t + EDGE_NS / 2) * ns, v1 - v0))
-        t += EDGE_NS + SETTLE_NS
-        windows.append((t * ns, (t + WINDOW_NS) * ns))
-        t += WINDOW_NS
-    return windows, steps, t * ns
+    for j in range(1, len(VCTRL)):
+        prev_w1 = levels[-1][2]
+        steps.append((prev_w1 + EDGE_NS * ns / 2, VCTRL[j] - VCTRL[j - 1]))
+        edge_end = prev_w1 + EDGE_NS * ns
+        w0 = edge_end + slow * SETTLE_NS * ns + SETTLE_PERIODS * ps[j]
+        levels.append((edge_end, w0, w0 + WINDOW_PERIODS * ps[j]))
+    return {"periods": ps, "fastest": fastest, "slow": slow, "step": fastest / PLAN_STEPS, "levels": levels,
+            "steps": steps, "tstop": levels[-1][2]}
+
+
+def guess_plan():
+    """The first band of a chain: nothing measured yet."""
+    return plan([GUESS_SLOW_NS * 1e-9] * len(VCTRL), GUESS_FAST_NS * 1e-9)
+
+
+def predict_plan(prev, before=None):
+    """A band's plan from the measured periods of the faster band before it in its chain (`prev`) and, when
+    there is one, of the band before that (`before`): each level's period is prev's times rho, rho the ratio
+    prev / before times RHO_MARGIN, within RHO_MIN..RHO_MAX (RHO_FIRST with no `before`); the least period
+    is prev's least (a slower band's periods are longer)."""
+    for name, ps in (("prev", prev), ("before", before)):
+        if ps is not None and (len(ps) != len(VCTRL) or
+                               not all(isinstance(p, (int, float)) and math.isfinite(p) and p > 0 for p in ps)):
+            raise CurveError(f"{name}: {len(VCTRL)} finite positive periods needed, got {ps!r}")
+    if before is None:
+        rho = [RHO_FIRST] * len(VCTRL)
+    else:
+        rho = [min(RHO_MAX, max(RHO_MIN, RHO_MARGIN * a / b)) for a, b in zip(prev, before)]
+    return plan([r * p for r, p in zip(rho, prev)], min(prev))
+
+
+def replan(old, measured, unsteady=False):
+    """A band's plan again, from the periods (s) that its own run measured at each level (None where a level
+    showed fewer than two falling crossings: its period is then taken as the whole span it was given);
+    `unsteady` (a window had not settled) doubles the settling times."""
+    known = [p for p in measured if p is not None]
+    if not known:
+        raise CurveError("no level shows two falling crossings of osc: the oscillator does not run")
+    periods = []
+    for j, p in enumerate(measured):
+        if p is not None:
+            periods.append(REPLAN_MARGIN * p)
+        else:
+            edge_end, _, w1 = old["levels"][j]
+            periods.append(max(w1 - edge_end, REPLAN_MARGIN * old["periods"][j]))
+    return plan(periods, min(known) / REPLAN_MARGIN, old["slow"] * (2 if unsteady else 1))
 
 
 def staircase(steps, v0=VCTRL[0]):
@@ -293,27 +384,32 @@ def staircase(steps, v0=VCTRL[0]):
     return f"{v0:.4f}{terms}"
 
 
-def deck_text(header, netlist, div, kit, wave_prefix="band", codes=None):
-    """The tuning deck: header and netlist by path, drill_div by absolute path, kit cells file by path."""
-    windows, steps, tstop = schedule()
+# ---------------------------------------------------------------- the deck
+
+def band_bits(code):
+    return [(code >> b) & 1 for b in range(4)]
+
+
+def deck_text(header, netlist, div, kit, code, the_plan, wave):
+    """The tuning deck of one band: header and netlist by path, drill_div by absolute path, kit cells file by
+    path; the waveform goes to `wave` (time, v(osc), i(vddo))."""
     L = [
-        "* tuning: drill_vco with its band bank, loaded as in the loop (schematic)",
+        f"* tuning: drill_vco band {code} with its band bank, loaded as in the loop (schematic)",
         f".include {header}",
         f".include {netlist}",
         f".include {kit}",
         f".include {div}",
-        ".csparam vddc={vdd}",
-        ".options method=trap",
+        ".options method=trap klu",
         "Vdd vdd 0 {vdd}",
         "Vddo vddo 0 {vdd}",
         "Vss vss 0 0",
         "* control voltage: a smooth staircase (no breakpoints) through 1 kohm",
-        f"Bc vcs 0 V = {staircase(steps)}",
+        f"Bc vcs 0 V = {staircase(the_plan['steps'])}",
         "Rc vcs vctrl 1k",
-        "* band bits from kit inverters; the bench source is the inverse of the bit",
+        f"* band code {code} from kit inverters; the bench source is the inverse of the bit",
     ]
-    for b in range(4):
-        L.append(f"Vb{b} bs{b} 0 DC 0")
+    for b, bit in enumerate(band_bits(code)):
+        L.append(f"Vb{b} bs{b} 0 DC " + ("0" if bit else "{vdd}"))
         L.append(f"Xib{b} bs{b} vss vss vdd vdd band{b} sky130_fd_sc_hd__inv_1")
         L.append(f"Cw_band{b} band{b} vss 1f")
     L += [
@@ -344,14 +440,12 @@ def deck_text(header, netlist, div, kit, wave_prefix="band", codes=None):
         "set wr_vecnames",
         "option numdgt=8",
         "echo tuning_started = 1",
+        f"tran {the_plan['step'] * 1e12 / 10:.4g}p {the_plan['tstop'] * 1e9:.4f}n 0 {the_plan['step'] * 1e12:.4g}p",
+        f"wrdata {wave} v(osc) i(vddo)",
+        "echo tuning_done = 1",
+        ".endc",
+        ".end",
     ]
-    for code in (range(NBANDS) if codes is None else codes):
-        for b, bit in enumerate(band_bits(code)):
-            L.append(f"alter vb{b} dc = " + ("0" if bit else "$&vddc"))
-        L.append(f"tran {STEP_PS / 10:g}p {tstop * 1e9:.3f}n 0 {STEP_PS:g}p")
-        L.append(f"wrdata {wave_prefix}{code:02d}.txt v(osc) i(vddo)")
-        L.append("destroy all")
-    L += ["echo tuning_done = 1", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
@@ -375,6 +469,8 @@ def read_wave(path):
                 raise CurveError(f"{path} line {n}: garbled {line.strip()!r}") from None
     if len(t) < 100:
         raise CurveError(f"{path}: {len(t)} samples, the transient did not run")
+    if any(b <= a for a, b in zip(t, t[1:])):
+        raise CurveError(f"{path}: time does not rise from sample to sample")
     return t, v, i
 
 
@@ -384,34 +480,101 @@ def window_current(t, i, t0, t1):
     for k in range(1, len(t)):
         a, b = max(t[k - 1], t0), min(t[k], t1)
         if b > a:
-            acc += 0.5 * (i[k - 1] + i[k]) * (b - a)
+            # the trapezoid of the part of the interval inside [t0, t1], with i linear in between
+            ia = i[k - 1] + (i[k] - i[k - 1]) * (a - t[k - 1]) / (t[k] - t[k - 1])
+            ib = i[k - 1] + (i[k] - i[k - 1]) * (b - t[k - 1]) / (t[k] - t[k - 1])
+            acc += 0.5 * (ia + ib) * (b - a)
             span += b - a
     if span <= 0:
         raise CurveError(f"no samples in {t0}..{t1}")
     return acc / span
 
 
-def measure(run_dir, vdd, wave_prefix="band", codes=None):
-    """Curves (MHz) and VCO supply current (mA) from the run's waveform files."""
-    windows, _, _ = schedule()
-    curves, current = [], []
-    for code in (range(NBANDS) if codes is None else codes):
-        t, v, i = read_wave(Path(run_dir) / f"{wave_prefix}{code:02d}.txt")
-        fs, cs = [], []
-        for j, (t0, t1) in enumerate(windows):
-            try:
-                fs.append(mean_frequency(t, v, mid_level(t, v, t0, t1), t0, t1) / 1e6)
-            except CurveError as e:
-                raise CurveError(f"band {code}, vctrl {VCTRL[j]} V: {e}") from None
-            cs.append(-window_current(t, i, t0, t1) * 1e3)
-        curves.append(fs)
-        current.append(cs)
-    return curves, current
+def measure_band(t, v, i, the_plan, vdd):
+    """One band's run against its plan: (f_mhz, i_ma, periods, problems, unsteady). f_mhz and i_ma (mean supply
+    current over the window's whole periods, positive when drawn) are None at a level whose window breaks a
+    measuring rule; periods (s) are the measured ones (from the window, else from the whole level after its
+    edge; None with fewer than two crossings); problems lists the broken rules; unsteady is True when a
+    window's periods differ by more than STEADY_TOL."""
+    fs, cs, periods, problems = [], [], [], []
+    unsteady = False
+    for j, (edge_end, w0, w1) in enumerate(the_plan["levels"]):
+        where = f"vctrl {VCTRL[j]} V ({w0 * 1e9:.2f}..{w1 * 1e9:.2f} ns)"
+        cross, swing = window_crossings(t, v, w0, w1)
+        broken = []
+        period = None
+        if swing < SWING_MIN * vdd:
+            broken.append(f"osc swings {swing:.3g} V, less than {SWING_MIN:g} vdd: the oscillator does not run there")
+        elif len(cross) < MIN_PERIODS + 1:
+            broken.append(f"{max(0, len(cross) - 1)} whole periods, fewer than {MIN_PERIODS}")
+        else:
+            period = (cross[-1] - cross[0]) / (len(cross) - 1)
+            each = [b - a for a, b in zip(cross, cross[1:])]
+            spread = (max(each) - min(each)) / period
+            if spread > STEADY_TOL:
+                unsteady = True
+                broken.append(f"periods {min(each) * 1e12:.1f}..{max(each) * 1e12:.1f} ps differ by"
+                              f" {100 * spread:.2f} % (> {100 * STEADY_TOL:g} %): not settled")
+            dt = max((b - a for a, b in zip(t, t[1:]) if a >= cross[0] and b <= cross[-1]), default=float("inf"))
+            if dt > period / MIN_STEPS * (1 + 1e-9):
+                broken.append(f"time step {dt * 1e12:.3g} ps is more than the period / {MIN_STEPS}"
+                              f" ({period * 1e12:.0f} ps / {MIN_STEPS})")
+        if period is None and swing >= SWING_MIN * vdd:
+            span_cross, span_swing = window_crossings(t, v, edge_end, w1)
+            if span_swing >= SWING_MIN * vdd and len(span_cross) >= 2:
+                period = (span_cross[-1] - span_cross[0]) / (len(span_cross) - 1)
+        if broken:
+            fs.append(None)
+            cs.append(None)
+            problems += [f"{where}: {b}" for b in broken]
+        else:
+            fs.append(1e-6 / period)
+            cs.append(-window_current(t, i, cross[0], cross[-1]) * 1e3)
+        periods.append(period)
+    return fs, cs, periods, problems, unsteady
 
 
-def run(run_dir, header, netlist, vdd, div=None, codes=None, jobs=JOBS):
-    """Write the decks and the kit cells they need into run_dir, run ngspice (the bands split over `jobs`
-    processes), return (curves, current) in band order."""
+def run_band(run_dir, files, code, the_plan, n):
+    """Write and run band `code`'s deck, run `n` of it; return its waveform."""
+    stem = f"band{code:02d}_{n}"
+    deck = run_dir / f"{stem}.sp"
+    deck.write_text(deck_text(*files, code, the_plan, f"{stem}.txt"))
+    log = benchlib.run_ngspice(deck, deck.with_suffix(".log"), minutes=RUN_MINUTES)
+    if "tuning_done = 1" not in log:
+        raise benchlib.BenchError(f"ngspice did not reach the end of {deck}")
+    return read_wave(run_dir / f"{stem}.txt")
+
+
+def tune_band(run_dir, files, code, vdd, first_plan, note=lambda s: None):
+    """Band `code` from first_plan, run again from its own measured periods while a rule is broken:
+    (f_mhz, i_ma, periods) at every level."""
+    the_plan = first_plan
+    for n in range(1, MAX_RUNS + 1):
+        t0 = time.time()
+        t, v, i = run_band(run_dir, files, code, the_plan, n)
+        fs, cs, periods, problems, unsteady = measure_band(t, v, i, the_plan, vdd)
+        note(f"band {code} run {n}: step {the_plan['step'] * 1e12:.3g} ps, {the_plan['tstop'] * 1e9:.1f} ns,"
+             f" {len(t)} points, {time.time() - t0:.0f} s" + (f"; {len(problems)} rule(s) broken" if problems else ""))
+        if not problems:
+            return fs, cs, periods
+        if n == MAX_RUNS:
+            break
+        try:
+            the_plan = replan(the_plan, periods, unsteady)
+        except CurveError as e:
+            raise CurveError(f"band {code}: {e}; {problems[0]}") from None
+    raise CurveError(f"band {code}: after {MAX_RUNS} runs, {'; '.join(problems[:3])}")
+
+
+def chains(codes, jobs):
+    """Bands from the fastest (highest code) down, dealt into `jobs` chains: 15, 13, .. and 14, 12, .."""
+    order = sorted(codes, reverse=True)
+    return [order[k::jobs] for k in range(jobs) if order[k::jobs]]
+
+
+def run(run_dir, header, netlist, vdd, div=None, codes=None, jobs=JOBS, note=lambda s: None):
+    """Write the decks and the kit cells they need into run_dir, run the bands in `jobs` chains at once,
+    return (curves, current) in the order of `codes` (MHz, mA)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     div = Path(div) if div else benchlib.ROOT / "blocks" / "drill_div.spice"
@@ -422,21 +585,24 @@ def run(run_dir, header, netlist, vdd, div=None, codes=None, jobs=JOBS):
     kit.write_text("* kit cells used by the tuning deck itself\n" + benchlib.kit_cells(
         ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__clkbuf_16"], have))
     codes = list(range(NBANDS)) if codes is None else list(codes)
-    for old in run_dir.glob("band*.txt"):
+    for old in list(run_dir.glob("band*.txt")) + list(run_dir.glob("band*.sp")) + list(run_dir.glob("band*.log")):
         old.unlink()
-    parts = [codes[i::jobs] for i in range(jobs) if codes[i::jobs]]
-    decks = []
-    for n, part in enumerate(parts):
-        deck = run_dir / f"tuning{n}.sp"
-        deck.write_text(deck_text(Path(header).resolve(), Path(netlist).resolve(), div.resolve(), kit.resolve(),
-                                  codes=part))
-        decks.append(deck)
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        logs = list(pool.map(lambda d: benchlib.run_ngspice(d, d.with_suffix(".log"), minutes=20), decks))
-    for deck, log in zip(decks, logs):
-        if "tuning_done = 1" not in log:
-            raise benchlib.BenchError(f"ngspice did not reach the end of {deck}")
-    return measure(run_dir, vdd, codes=codes)
+    files = (Path(header).resolve(), Path(netlist).resolve(), div.resolve(), kit.resolve())
+
+    def chain(part):
+        out, measured = {}, []
+        for code in part:
+            first = guess_plan() if not measured else predict_plan(measured[-1], measured[-2] if len(measured) > 1 else None)
+            fs, cs, periods = tune_band(run_dir, files, code, vdd, first, note)
+            out[code] = (fs, cs)
+            measured.append(periods)
+        return out
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for part in pool.map(chain, chains(codes, jobs)):
+            results.update(part)
+    return [results[c][0] for c in codes], [results[c][1] for c in codes]
 
 
 def report(vctrl, curves, current, out=print):
@@ -444,42 +610,64 @@ def report(vctrl, curves, current, out=print):
     for name, value in figs.items():
         if isinstance(value, float) and not math.isfinite(value):
             raise CurveError(f"figure {name} is {value}")
+    for name, value in figs.items():
         out(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return figs
 
 
-def plot(csv_path, png_path, title=None):
+def plot(csv_paths, png_path, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    vctrl, curves, _ = read_csv(csv_path)
-    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    if isinstance(csv_paths, (str, Path)):
+        csv_paths = [csv_paths]
+    runs = [(Path(p), *read_csv(p)[:2]) for p in csv_paths]
+    fig, ax = plt.subplots(figsize=(6.4, 4.6), dpi=100)
     for ch in CHANNELS_MHZ:
         ax.axhline(ch, color="0.85", lw=0.6, zorder=0)
     cmap = plt.get_cmap("viridis")
-    for k, c in enumerate(curves):
-        ax.plot(vctrl, c, color=cmap(k / max(1, len(curves) - 1)), lw=1.1, marker=".", ms=3,
-                label=f"{k}" if k in (0, len(curves) - 1) else None)
+    styles = ["-", "--", ":", "-."]
+    for r, (path, vctrl, curves) in enumerate(runs):
+        for k, c in enumerate(curves):
+            label = None
+            if k in (0, len(curves) - 1):
+                label = f"band {k}" + (f", {path.parent.name}" if len(runs) > 1 else "")
+            ax.plot(vctrl, c, color=cmap(k / max(1, len(curves) - 1)), lw=1.0, ls=styles[r % len(styles)],
+                    marker="." if r == 0 else None, ms=3, label=label)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f(osc) (MHz)")
-    ax.set_xlim(vctrl[0], vctrl[-1])
-    ax.set_title(title or f"drill_vco tuning, schematic: {Path(csv_path).parent.name}", fontsize=9)
-    ax.legend(title="band", fontsize=7, title_fontsize=7, loc="upper left")
+    ax.set_xlim(runs[0][1][0], runs[0][1][-1])
+    if title is None:
+        folders = ", ".join(str(_shown(p.parent)) for p, _, _ in runs)
+        title = f"drill_vco tuning, schematic, 16 bands (grey: channels 16..30)\nrun: {folders}"
+    ax.set_title(title, fontsize=8)
+    ax.legend(fontsize=6, loc="upper left")
     fig.tight_layout()
     fig.savefig(png_path)
 
 
+def _shown(path):
+    """A run folder as the project names it: relative to the project's root where it lies inside it."""
+    try:
+        return Path(path).resolve().relative_to(benchlib.ROOT)
+    except ValueError:
+        return Path(path)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="draw a run's tuning.csv into a PNG")
+    ap.add_argument("--plot", nargs="+", metavar="CSV", help="CSV [CSV ...] PNG: draw runs' tuning.csv into a PNG")
     ap.add_argument("--title", help="figure title for --plot")
     a = ap.parse_args()
     if a.plot:
-        plot(a.plot[0], a.plot[1], a.title)
+        if len(a.plot) < 2:
+            ap.error("--plot needs at least one CSV and the PNG")
+        plot(a.plot[:-1], a.plot[-1], a.title)
         return
     c = benchlib.corner()
     t0 = time.time()
-    curves, current = run(c["dir"], c["header"], c["netlist"], c["vdd"])
+    curves, current = run(c["dir"], c["header"], c["netlist"], c["vdd"],
+                          note=lambda s: print(f"tuning: {s}", file=sys.stderr, flush=True))
     write_csv(c["dir"] / "tuning.csv", VCTRL, curves, current)
     report(VCTRL, curves, current, lambda s: print(s, flush=True))
     print(f"tuning: {c['name']} {c['temp']:g} C, {time.time() - t0:.0f} s", file=sys.stderr)

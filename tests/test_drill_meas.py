@@ -466,3 +466,19 @@ def test_behavioural_loop_against_the_module():
     assert m.freq_error_ppm(out, ref, 30, t[-1] - 1e-6, t[-1]) < 100
     assert printed["phase_wander_ps"] < 10
     shutil.rmtree(run, ignore_errors=True)
+
+
+def test_spur_unresolved_gives_its_bound():
+    """1 ps rms of timing noise over 1200 crossings and no tone: the 3-standard-error bound is
+    20 log10(2 pi f_out 3 sigma sqrt(2 / n) / 2) = -66.7 dBc; a -50 dBc tone in the same noise is resolved."""
+    rng = np.random.default_rng(3)
+    noise = rng.normal(0, 1e-12, 1200)
+    noisy = np.arange(1200) / F_OUT + noise
+    with pytest.raises(m.SpurUnresolved) as caught:
+        m.spur_dbc(noisy, F_REF, 0, 1e-6)
+    expected = 20 * np.log10(2 * np.pi * F_OUT * 3 * 1e-12 * np.sqrt(2 / 1200) / 2)
+    assert caught.value.bound_dbc == pytest.approx(expected, abs=1.0)
+    phi = 2 * 10 ** (-50 / 20)
+    tone = pm_crossings(F_OUT, F_REF, [(1, phi, 0)], 1e-6)[:1200]
+    t = tone + noise[:tone.size]
+    assert m.spur_dbc(t, F_REF, 0, 1e-6) == pytest.approx(-50, abs=0.5)

@@ -20,7 +20,8 @@
 *   pump_gm_us_vc0v4, pump_gm_us_vc0v9, pump_gm_us_vc1v4, pump_gm_us_cm0v8, pump_gm_us_cm1v0
 *   pump_isat_pos_ua, pump_isat_neg_ua (vctrl 0.9 V), pump_isat_min_ua (smallest |I_sat| of A)
 *   pump_lin15_pos, pump_lin15_neg (vctrl 0.9 V)
-*   pump_offset_mv_vc0v4, pump_offset_mv_vc0v9, pump_offset_mv_vc1v4
+*   pump_offset_mv_vc0v4, pump_offset_mv_vc0v9, pump_offset_mv_vc1v4 (vtrip 0.9 V)
+*   pump_offset_mv_cm0v8, pump_offset_mv_cm1v0 (vtrip 0.8 and 1.0 V, vctrl 0.9 V)
 *   pump_leak_off_pa (B, largest |I| with pul = 0 or en = 0)
 *   pump_q0_fc_vc0v4_cN, pump_q0_fc_vc0v9_cN, pump_q0_fc_vc1v4_cN (C, zero input, code N)
 *   pump_qinj_fc_vc0v9_cN (C, zero-input charge less the DC offset current times tau_pul)
@@ -224,6 +225,8 @@ let gm4 = gmv[4]
 let of0 = offv[0]
 let of1 = offv[1]
 let of2 = offv[2]
+let of3 = offv[3]
+let of4 = offv[4]
 echo "pump_gm_us_vc0v4 = $&gm0"
 echo "pump_gm_us_vc0v9 = $&gm1"
 echo "pump_gm_us_vc1v4 = $&gm2"
@@ -237,6 +240,8 @@ echo "pump_lin15_neg = $&linn"
 echo "pump_offset_mv_vc0v4 = $&of0"
 echo "pump_offset_mv_vc0v9 = $&of1"
 echo "pump_offset_mv_vc1v4 = $&of2"
+echo "pump_offset_mv_cm0v8 = $&of3"
+echo "pump_offset_mv_cm1v0 = $&of4"
 * ---------- B. off state, DC ----------
 while k < 12
   let kc = floor(k/4)
