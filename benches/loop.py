@@ -49,7 +49,7 @@ RUN_US = 1.5           # the closed-loop run; the figures take its last 1 us (an
 WINDOW_US = 1.0
 TRIM = 1               # pulser trim code held in this run (tau_pul = 0.5 ns + 0.25 ns x code at tt)
 VCTRL_SEARCH = 0.9     # band search level: the middle of the 0.4..1.4 V control range
-STEP_PS = 15           # largest time step: 55 a VCO period at 1200 MHz
+STEP_PS = 16           # largest time step: 52 a VCO period at 1200 MHz
 OPEN_NS = 30           # open-loop runs: the ring starts from the preset at once ...
 OPEN_FROM_NS = 10      # ... and its mean frequency is counted from here to OPEN_NS (about 24 periods)
 JOBS = 2               # open-loop runs at a time
@@ -120,24 +120,30 @@ def ic_filter(vc0):
     return f"v(xcore.xlpf.vc1)={vc0:.5f}"
 
 
-def simulate(c, name, minutes=40, **kwargs):
+def simulate(c, name, minutes=40, keep=False, **kwargs):
+    """Writes and runs one deck; returns its waveforms, its log and the data file. The data file is removed
+    once read (the figures keep what matters) unless keep is set: the caller removes it after measuring,
+    so that a run whose measurement fails leaves its waveforms to look at."""
     path = c["dir"] / f"{name}.sp"
     data = c["dir"] / f"{name}.dat"
     path.write_text(deck(c, data=data.name, **kwargs))
     log = benchlib.run_ngspice(path, c["dir"] / f"{name}.log", minutes)
     names = kwargs["save"].split()
     wave = drill_meas.read_wrdata(data, names)
-    data.unlink()  # waveforms stay out of the run folder once read (the figures keep what matters)
-    return wave, log
+    if not keep:
+        data.unlink()
+    return wave, log, data
 
 
 def open_loop_frequency(c, band, vc0, tag):
     """Frequency of ck, open loop (ss_en = 0), with vctrl held by the filter at vc0."""
-    wave, _ = simulate(c, f"open_{tag}", minutes=10, band=band, vc0=vc0, ss_en=0, ref_delay_ns=REF_DELAY_NS,
+    wave, _, _ = simulate(c, f"open_{tag}", minutes=10, band=band, vc0=vc0, ss_en=0, ref_delay_ns=REF_DELAY_NS,
                        stop_ns=OPEN_NS, save="v(xcore.ck) v(vctrl)")
     t, ck = wave["time"], wave["v(xcore.ck)"]
     rises = drill_meas.crossings(t, ck, c["vdd"] / 2, "rise")
-    return drill_meas.mean_frequency(rises, OPEN_FROM_NS * 1e-9, OPEN_NS * 1e-9)
+    f = drill_meas.mean_frequency(rises, OPEN_FROM_NS * 1e-9, OPEN_NS * 1e-9)
+    print(f"note: open loop, band {band}, vctrl {vc0:.4f} V: {f / 1e6:.2f} MHz", flush=True)
+    return f
 
 
 def open_loop_many(c, points):
@@ -218,16 +224,17 @@ def run():
     period = 1 / F_OUT
 
     # 3. where the first sampling edge falls, and the reference start that puts it START_ERROR of a period late
-    wave, _ = simulate(c, "phase", minutes=10, band=band, vc0=vc0, ss_en=1, ref_delay_ns=REF_DELAY_NS,
+    wave, _, _ = simulate(c, "phase", minutes=10, band=band, vc0=vc0, ss_en=1, ref_delay_ns=REF_DELAY_NS,
                        stop_ns=REF_DELAY_NS + 3, save=SAVE)
     error, _ = first_sample_error(wave, c["vdd"])
     shift = (START_ERROR * period - error) % period
     ref_delay = REF_DELAY_NS + shift * 1e9
 
     # 4. the closed loop
-    wave, _ = simulate(c, "lock", minutes=45, band=band, vc0=vc0, ss_en=1, ref_delay_ns=ref_delay,
-                       stop_ns=RUN_US * 1e3, save=SAVE)
+    wave, _, data = simulate(c, "lock", minutes=45, keep=True, band=band, vc0=vc0, ss_en=1, ref_delay_ns=ref_delay,
+                             stop_ns=RUN_US * 1e3, save=SAVE)
     figures = measure(wave, c["vdd"], c["dir"])
+    data.unlink()
     start_error = figures.pop("phase_error_start_s")
     if abs(start_error) < MIN_START_ERROR * period:
         raise benchlib.BenchError(f"the run started only {start_error * 1e12:.1f} ps from lock, under a tenth of a period")
@@ -286,12 +293,13 @@ def plot(folder, png):
         raise ValueError(f"{folder}/loop.csv holds too few rows to plot")
     t_us = data[:, 0] * 1e6
     fig, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
-    axes[0].plot(t_us, data[:, 1], lw=1)
-    axes[0].set_ylabel("vctrl (V)")
+    settled = data[-1, 1]
+    axes[0].plot(t_us, (data[:, 1] - settled) * 1e3, lw=1)
+    axes[0].set_ylabel(f"vctrl - {settled:.4f} V (mV)")
     axes[1].plot(t_us, data[:, 2] * 1e12, lw=1)
     axes[1].set_ylabel("sampling-point error (ps)")
     axes[1].set_xlabel("time (us)")
-    fig.suptitle(f"DRILL lock at 1200 MHz, transistor loop (schematic), run {Path(folder).name}", fontsize=9)
+    fig.suptitle(f"DRILL lock at 1200 MHz, transistor loop (schematic), run {folder}", fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
 

@@ -16,9 +16,11 @@
 *   On the falling smp edge ya falls first (CA < CB), so no pulse is made then.
 * Why RC and not starved inverters: the pulser has no bias input, and an RC delay of a kit
 *   resistor and MIM capacitors is the most corner-stable delay that the kit gives. res_xhigh_po
-*   (2 kOhm/sq, tc1 about -2.5e-3/K) is high at the slow process corner but drops when hot, and the
-*   opposite at the fast corner, so that R alone moves by well under 10 % over the three corners;
-*   the MIM capacitance moves by +-11 %. The width is t = R C ln(vdd / (vdd - V_trip)) for each
+*   (2 kOhm/sq) has a body tc1 of about -2.5e-3/K in the kit's model card, so in silicon it is high at
+*   the slow process corner but drops when hot, and the opposite at the fast corner; the kit's model
+*   shows no temperature dependence in ngspice, though (a check of build/dev/rt: 15.7 kOhm for
+*   0.69 x 5 um at -40, 27 and 105 C), so the simulated widths carry the process spread of R alone and
+*   not that partial cancellation. The MIM capacitance moves by +-11 %. The width is t = R C ln(vdd / (vdd - V_trip)) for each
 *   edge; both edges use the same R, the same inverter and so the same ln() factor, so the width
 *   scales with R (CB - CA) and the step stays positive (monotonic) at every corner by construction.
 * Sizes (R = 20 kOhm: res_xhigh_po 0.69 x 6.34 um; ln factor ~0.6 at a trip near 0.45 vdd)

@@ -5,7 +5,7 @@
 * stage's output (DC level through 5 kOhm and 20 fF). vctrl is held by a voltage source, whose
 * current is the pump's output (positive = sourced into vctrl).
 * A. DC, pul = en = 1 (kit inverters from static levels): I(vctrl) against vsam - vtrip, swept
-*    +-0.4 V, at vctrl = 0.4, 0.9, 1.4 V (vtrip = 0.9 V) and at vtrip = 0.8 and 1.0 V (vctrl 0.9 V).
+*    +-0.45 V, at vctrl = 0.4, 0.9, 1.4 V (vtrip = 0.9 V) and at vtrip = 0.8 and 1.0 V (vctrl 0.9 V).
 *    g_m is the slope over +-20 mV; lin15 is I(+-0.15 V) / (g_m 0.15 V); I_sat is I at +-0.4 V;
 *    the offset is the input that gives zero current.
 * B. Off state, DC: pul = 0 (en = 1) and en = 0 (pul = 1), vsam - vtrip = +-0.3 V, vctrl 0.4..1.4 V:
@@ -15,7 +15,10 @@
 *    and one with en = 0 (+0.3 V input). The charge into vctrl over one reference cycle (the sixth, once the pump's
 *    internal gate levels have settled)
 *    at codes 0, 7 and 15 gives the charge per pulse at zero input, the pulsed g_m
-*    (dQ / (0.1 V tau_pul), tau_pul measured on one pul) and the off charge per cycle.
+*    (dQ / (0.1 V tau_pul), tau_pul measured on one pul) and the off charge per cycle. The inputs are
+*    held DC levels, so the pulsed g_m does not include the pump's delay after a hold edge.
+* Run time: three 155 ns transients of six pulsers and pumps, about 8 to 10 minutes a corner on one
+*    thread (the code 15 figures come last).
 * Figures (name = number):
 *   pump_gm_us_vc0v4, pump_gm_us_vc0v9, pump_gm_us_vc1v4, pump_gm_us_cm0v8, pump_gm_us_cm1v0
 *   pump_isat_pos_ua, pump_isat_neg_ua (vctrl 0.9 V), pump_isat_min_ua (smallest |I_sat| of A)

@@ -1,16 +1,20 @@
-# Oscillator: the V-I resistors' temperature coefficient spread the band bank over temperature (drill_vco)
+# Oscillator: the band bank's span did not cover its spread over temperature (drill_vco)
 
 Seen in: the first-cut sweeps of drill_vco (bands 0 and 15 at vctrl 0.4, 0.9 and 1.4 V, the ring loaded by
-drill_sampler and 20 fF on ck), schematic, design runs under `build/dev/vco/` (v3c, v3h and v6c, v6h, not
-kept). With the V-I's degeneration and floor resistors of res_xhigh_po, ss at -40 C reached only 1146 MHz at
-band 15 and 1.4 V, while ff at 105 C did not come down below 657 MHz at band 0 and 0.4 V: both ends of
-the rows tuning_high and tuning_low missed at once.
+drill_sampler and 20 fF on ck), schematic, design runs under `build/dev/vco/` (v3c, v3h; not kept). With a
+unit band capacitor of 1.4 um and the V-I on res_xhigh_po with an nfet_01v8_lvt, ss at -40 C reached only
+1146 MHz at band 15 and 1.4 V, while ff at 105 C did not come down below 657 MHz at band 0 and 0.4 V: both
+ends of the rows tuning_high and tuning_low missed at once.
 
-Cause: res_xhigh_po's body coefficient in the kit is about -2.5e-3/K, so the V-I's current, and with it the
-ring's frequency, rose by about a third from -40 to 105 C. An nfet_01v8_lvt as the V-I device made it worse:
-at 0.4 V it was off at -40 C and conducting at 105 C.
+Cause: the ring ran about 1.5 times faster at ff 105 C than at ff -40 C for the same codes. Two parts of the
+V-I grow with temperature: the floor current (vdd - V_sg) / R_OFF, as V_sg of the p diode falls, and the lvt V-I
+device, which was off at 0.4 V at -40 C but conducted there at 105 C. The bank's span, f(15) / f(0) of about
+3, was narrower than that spread. (The first reading blamed res_xhigh_po's temperature coefficient; a later
+check, build/dev/rt, showed that the kit's res_xhigh_po model has none in ngspice: 15.7 kOhm at -40, 27 and
+105 C, so that was not the cause.)
 
-Fix: both resistors in res_high_po (325 Ohm/sq, small coefficient), and the V-I device an nfet_01v8 1 um long,
-off at 0.4 V at every corner, so that the floor resistor alone sets each band's bottom. The unit capacitor went
-from 1.4 to 1.9 um so that the bank's span (about 4.5 to 1) covers what temperature still moves (the ring's
-own devices). Run v10 then gave 582 MHz at ff 105 C band 0 and 1337 MHz at ss -40 C band 15.
+Fix: the V-I device an nfet_01v8 1 um long, off at 0.4 V at every corner and temperature, so that the floor
+resistor alone sets each band's bottom; the unit capacitor from 1.4 to 1.9 um so that the bank's span (about
+4.5 to 1) covers the spread; both V-I resistors on res_high_po (a few kOhm in a short device, and a
+temperature coefficient that the model applies). Run v10 then gave 582 MHz at ff 105 C band 0 and 1337 MHz
+at ss -40 C band 15.
