@@ -39,5 +39,12 @@ tuning:
 behavioural:
 	mkdir -p build/behavioural && cp benches/loop_behavioural.sp build/behavioural/ && cd build/behavioural && ngspice -b loop_behavioural.sp
 
+# The committed plots, from the last `signoff run` (build/signoff/drill): tuning at tt (both temperatures) and
+# the lock transient at tt.
+RUN := build/signoff/drill/spec
+plots:
+	python3 benches/tuning.py --plot $(RUN)/tuning/tt_temp_-40/tuning.csv $(RUN)/tuning/tt_temp_105/tuning.csv docs/plots/tuning_tt.png
+	python3 benches/loop.py --plot $(RUN)/loop/tt docs/plots/lock_tt.png
+
 clean:
 	rm -rf build/signoff build/behavioural build/dev

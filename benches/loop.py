@@ -166,10 +166,13 @@ def search_band(c):
     band = int(np.clip(np.floor(hi - (1 / F_OUT - 1 / f_hi) / slope + 1e-9), 0, 15))
     seen = {}
     for _ in range(4):
-        f_mid, f_up = open_loop_many(c, [(band, VCTRL_SEARCH), (band, VCTRL_SEARCH + 0.1)])
-        seen[band] = (f_mid, f_up)
+        if band not in seen:
+            seen[band] = tuple(open_loop_many(c, [(band, VCTRL_SEARCH), (band, VCTRL_SEARCH + 0.1)]))
+        f_mid, f_up = seen[band]
         if f_mid > F_OUT and band > 0:
             band -= 1
+            if band in seen:       # measured already, and below: the band to take
+                break
         elif band < 15 and band + 1 not in seen and 1 / f_mid - slope >= 1 / F_OUT:
             band += 1
         else:

@@ -20,21 +20,23 @@ The deck (one transient a band, one ngspice process a run):
     between its least and greatest value in the window), over whole periods, and the mean supply current
     over the same whole periods.
 
-Timing of a band's transient, in periods of the ring rather than in fixed time: the band's slowest and
-fastest bands differ by about 4, the corners and temperatures by about 3 more, so one fixed schedule would
-be long at the bottom or coarse at the top. Each band's run is planned from a period for each level (an
+Timing of a band's transient, in periods of the ring rather than in fixed time: the slowest and fastest
+bands differ by about 4 in frequency, the corners and temperatures by about 3 more, so one fixed schedule
+would be long at the bottom or coarse at the top. Each band's run is planned from a period for each level (an
 upper bound) and the band's least period:
-    first window   opens SETTLE_NS + START_PERIODS periods after the start, lasts WINDOW_PERIODS periods;
+    first window   opens START_NS + START_PERIODS periods after the start, lasts WINDOW_PERIODS periods;
     other windows  open SETTLE_NS + SETTLE_PERIODS periods after their vctrl edge, last WINDOW_PERIODS;
     time step      the least period / PLAN_STEPS (ngspice's largest step; trap takes it throughout).
-The bands run from the fastest down, in JOBS chains (15, 13, .. 1 and 14, 12, .. 0); the first band of a
-chain is planned from GUESS_*_NS, every other one from the periods that the band before it in its chain
-gave (scaled by the ratio of the two before, bounded to RHO_MIN..RHO_MAX). A run's windows must then meet
-the measuring rules with the periods that they measured: at least MIN_PERIODS whole periods, a swing of at
-least SWING_MIN of vdd, the settling above, and at least MIN_STEPS time steps a period. A run that breaks a
-rule is run again, planned from its own measured periods (REPLAN_MARGIN above them); a band that still
-breaks one after MAX_RUNS runs ends the bench with the rule that failed. Planning only decides how long a
-run takes: no figure comes from a run that broke a rule.
+The bands run from the fastest down, in JOBS chains (15, 13, .. 1 and 14, 12, .. 0). The first band of a
+chain starts with a pilot run of three levels (PILOT_VCTRL, planned from GUESS_*_NS; no figure comes from
+it), whose periods plan its first full run; every other band is planned from the periods that the band before
+it in its chain gave, scaled by the ratio of the two before (RHO_*). A run's windows must then meet the
+measuring rules with the periods that they measured: at least MIN_PERIODS whole periods, a swing of at least
+SWING_MIN of vdd, periods equal within STEADY_TOL (settled), and at least MIN_STEPS time steps a period. A
+run that breaks a rule is run again, planned from its own measured periods (REPLAN_MARGIN above them, with
+doubled settling after an unsettled window); a band that still breaks one after MAX_RUNS runs ends the bench
+with the rule that failed. Planning only decides how long a run takes: no figure comes from a pilot or from
+a run that broke a rule.
 
 Figures (stdout, `name = number`), from the curves f_k(vctrl) of bands k = 0..15:
   channels_missed    channels N = 16..30 (f = 40 N MHz) that lie inside no band's range of f over 0.4..1.4 V
@@ -56,6 +58,7 @@ import argparse
 import csv
 import math
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -70,20 +73,21 @@ V_MID = 0.9                                                # where each band's K
 F_KVCO_MHZ = 1200.0                                        # where the loop's K_vco and current are reported
 EDGE_NS = 0.3          # vctrl step edge
 SETTLE_NS = 1.0        # bias settling after an edge (V-I stage and mirrors, about 0.5 ns), before the ring's periods
-START_NS = 4.0         # bias settling from the kick at the start (about 0.8 ns), before the ring's periods
+START_NS = 6.0         # bias settling from the kick at the start (0.8 ns at tt, slower at ss -40 C)
 START_PERIODS = 2.0    # planned periods after START_NS to the first window
-SETTLE_PERIODS = 1.0   # planned periods after the end of a vctrl edge and SETTLE_NS to the window
+SETTLE_PERIODS = 0.5   # planned periods after the end of a vctrl edge and SETTLE_NS to the window
 WINDOW_PERIODS = 3.0   # window length in planned periods: >= MIN_PERIODS whole periods between crossings
 MIN_PERIODS = 2        # whole periods a window must hold
 STEADY_TOL = 0.0025    # the periods of a window may differ by this share of their mean (else: not settled)
 SWING_MIN = 0.5        # least swing of osc in a window, as a share of vdd (below: the ring does not run)
 PLAN_STEPS = 34        # planned time steps in the band's least period
-MIN_STEPS = 30         # least time steps a measured period (trap reads about 312 / N^2 % low with N steps)
-GUESS_SLOW_NS = 2.0    # first band of a chain: planned period of every level (slow corner's band 14 at 0.4 V)
-GUESS_FAST_NS = 0.8    # first band of a chain: planned least period (slow corner's band 15 at 1.4 V)
-RHO_FIRST = 1.5        # second band of a chain: its periods over the first band's
+MIN_STEPS = 30         # least time steps a measured period (trap read up to 312 / N^2 % low with N steps)
+PILOT_VCTRL = (0.4, 0.9, 1.4)   # levels of a chain's first run (its pilot), before anything is measured
+GUESS_SLOW_NS = 2.0    # pilot: planned period of each level (slow corner's band 14 at 0.4 V)
+GUESS_FAST_NS = 0.4    # pilot: planned least period (its time step: a coarse one costs more iterations)
+RHO_FIRST = 1.7        # second band of a chain: its periods over the first band's (15 -> 13: 1.57)
 RHO_MARGIN = 1.1       # later bands: this times the ratio of the two bands before
-RHO_MIN, RHO_MAX = 1.05, 1.6
+RHO_MIN, RHO_MAX = 1.05, 1.8
 REPLAN_MARGIN = 1.15   # a run again: planned periods this much above the measured ones
 MAX_RUNS = 3           # runs of one band before the bench gives up
 RUN_MINUTES = 10       # one ngspice run's time-out
@@ -106,14 +110,6 @@ def falling_crossings(t, v, level):
     return out
 
 
-def mid_level(t, v, t0, t1):
-    """Half way between the least and the greatest value of v over [t0, t1]."""
-    sel = [b for a, b in zip(t, v) if t0 <= a <= t1]
-    if not sel:
-        raise CurveError(f"no samples in {t0 * 1e9:.1f}..{t1 * 1e9:.1f} ns")
-    return 0.5 * (min(sel) + max(sel))
-
-
 def window_crossings(t, v, t0, t1):
     """Falling crossings of v through its mid level in [t0, t1] and its swing (max - min) there."""
     if len(t) != len(v) or len(t) < 2:
@@ -124,22 +120,6 @@ def window_crossings(t, v, t0, t1):
     ts = [a for a, _ in sel]
     vs = [b for _, b in sel]
     return falling_crossings(ts, vs, 0.5 * (min(vs) + max(vs))), max(vs) - min(vs)
-
-
-def mean_frequency(t, v, level, t0, t1, min_periods=MIN_PERIODS):
-    """Mean frequency (Hz) of v over [t0, t1] from its falling crossings of level: (n - 1) / (t_last - t_first).
-    Raises CurveError when fewer than min_periods whole periods lie in the window."""
-    if len(t) != len(v) or len(t) < 2:
-        raise CurveError("waveform is empty or its time and value columns differ in length")
-    sel = [(a, b) for a, b in zip(t, v) if t0 <= a <= t1]
-    ts = [a for a, _ in sel]
-    vs = [b for _, b in sel]
-    cross = falling_crossings(ts, vs, level)
-    if len(cross) < min_periods + 1:
-        what = "the oscillator does not run there" if len(cross) < 2 else "the window is too short for its period"
-        raise CurveError(f"only {len(cross)} falling crossings of {level:.3g} V in {t0 * 1e9:.1f}..{t1 * 1e9:.1f} ns"
-                         f" (fewer than {min_periods} whole periods): {what}")
-    return (len(cross) - 1) / (cross[-1] - cross[0])
 
 
 # ---------------------------------------------------------------- figures of the curves
@@ -309,37 +289,65 @@ def read_csv(path):
 
 # ---------------------------------------------------------------- plan of a band's transient
 
-def plan(periods, fastest, slow=1.0):
+def plan(periods, fastest, slow=1.0, vctrl=VCTRL):
     """The schedule of one band's transient from a planned period (s) for each vctrl level and the band's
-    least period (s): {'periods', 'fastest', 'slow', 'step', 'levels': [(edge_end, w0, w1)],
+    least period (s): {'vctrl', 'periods', 'fastest', 'slow', 'step', 'levels': [(edge_end, w0, w1)],
     'steps': [(centre, dv)], 'tstop'}, in seconds. Level 0 holds from the start (its edge_end is 0); step i
     is centred EDGE_NS / 2 after the previous window closes. `slow` stretches START_NS and SETTLE_NS (a run
-    again after a window that had not settled)."""
+    again after a window that had not settled); `vctrl` the levels (the pilot run has three)."""
     try:
         ps = [float(p) for p in periods]
         fastest, slow = float(fastest), float(slow)
     except (TypeError, ValueError):
         ps = None
-    if ps is None or len(ps) != len(VCTRL) or not all(math.isfinite(p) and p > 0 for p in ps + [fastest, slow]):
-        raise CurveError(f"a plan needs {len(VCTRL)} finite positive periods, a least period and a stretch:"
+    if ps is None or len(ps) != len(vctrl) or not all(math.isfinite(p) and p > 0 for p in ps + [fastest, slow]):
+        raise CurveError(f"a plan needs {len(vctrl)} finite positive periods, a least period and a stretch:"
                          f" {periods!r}, {fastest!r}, {slow!r}")
     ns = 1e-9
     w0 = slow * START_NS * ns + START_PERIODS * ps[0]
     levels = [(0.0, w0, w0 + WINDOW_PERIODS * ps[0])]
     steps = []
-    for j in range(1, len(VCTRL)):
+    for j in range(1, len(vctrl)):
         prev_w1 = levels[-1][2]
-        steps.append((prev_w1 + EDGE_NS * ns / 2, VCTRL[j] - VCTRL[j - 1]))
+        steps.append((prev_w1 + EDGE_NS * ns / 2, vctrl[j] - vctrl[j - 1]))
         edge_end = prev_w1 + EDGE_NS * ns
         w0 = edge_end + slow * SETTLE_NS * ns + SETTLE_PERIODS * ps[j]
         levels.append((edge_end, w0, w0 + WINDOW_PERIODS * ps[j]))
-    return {"periods": ps, "fastest": fastest, "slow": slow, "step": fastest / PLAN_STEPS, "levels": levels,
-            "steps": steps, "tstop": levels[-1][2]}
+    return {"vctrl": list(vctrl), "periods": ps, "fastest": fastest, "slow": slow, "step": fastest / PLAN_STEPS,
+            "levels": levels, "steps": steps, "tstop": levels[-1][2]}
 
 
-def guess_plan():
-    """The first band of a chain: nothing measured yet."""
-    return plan([GUESS_SLOW_NS * 1e-9] * len(VCTRL), GUESS_FAST_NS * 1e-9)
+def pilot_plan():
+    """The first band of a chain, nothing measured yet: a pilot run of PILOT_VCTRL only, planned from GUESS_*_NS."""
+    return plan([GUESS_SLOW_NS * 1e-9] * len(PILOT_VCTRL), GUESS_FAST_NS * 1e-9, vctrl=PILOT_VCTRL)
+
+
+def plan_from_pilot(pilot, measured):
+    """A band's plan from its pilot run's measured periods (s, None where a level showed fewer than two
+    crossings): each level takes the period of the highest pilot level at or below it (the ring is slower
+    at a lower vctrl), REPLAN_MARGIN above it; the least period is the least measured one."""
+    spans = _periods_or_spans(pilot, measured)
+    periods = []
+    for v in VCTRL:
+        k = max(n for n, pv in enumerate(pilot["vctrl"]) if pv <= v + 1e-9)
+        periods.append(spans[k])
+    return plan(periods, min(p for p in measured if p is not None) / REPLAN_MARGIN)
+
+
+def _periods_or_spans(old, measured):
+    """REPLAN_MARGIN times each measured period; where none was measured, the whole span that the level had."""
+    if len(measured) != len(old["levels"]):
+        raise CurveError(f"{len(measured)} measured periods for a plan of {len(old['levels'])} levels")
+    if not any(p is not None for p in measured):
+        raise CurveError("no level shows two falling crossings of osc: the oscillator does not run")
+    out = []
+    for j, p in enumerate(measured):
+        if p is not None:
+            out.append(REPLAN_MARGIN * p)
+        else:
+            edge_end, _, w1 = old["levels"][j]
+            out.append(max(w1 - edge_end, REPLAN_MARGIN * old["periods"][j]))
+    return out
 
 
 def predict_plan(prev, before=None):
@@ -362,24 +370,17 @@ def replan(old, measured, unsteady=False):
     """A band's plan again, from the periods (s) that its own run measured at each level (None where a level
     showed fewer than two falling crossings: its period is then taken as the whole span it was given);
     `unsteady` (a window had not settled) doubles the settling times."""
-    known = [p for p in measured if p is not None]
-    if not known:
-        raise CurveError("no level shows two falling crossings of osc: the oscillator does not run")
-    periods = []
-    for j, p in enumerate(measured):
-        if p is not None:
-            periods.append(REPLAN_MARGIN * p)
-        else:
-            edge_end, _, w1 = old["levels"][j]
-            periods.append(max(w1 - edge_end, REPLAN_MARGIN * old["periods"][j]))
-    return plan(periods, min(known) / REPLAN_MARGIN, old["slow"] * (2 if unsteady else 1))
+    periods = _periods_or_spans(old, measured)
+    return plan(periods, min(p for p in measured if p is not None) / REPLAN_MARGIN,
+                old["slow"] * (2 if unsteady else 1))
 
 
 def staircase(steps, v0=VCTRL[0]):
     """The vctrl source's expression: v0 and a smooth (tanh) step for each level change, 10-90 % in about
-    EDGE_NS / 2. It has no breakpoints (a PWL corner late in a long run can make ngspice stop with 'timestep
-    too small' one rounding step before the corner)."""
-    tau = EDGE_NS / 4
+    EDGE_NS / 4, within 0.04 % of the step from its levels EDGE_NS / 2 either side of its centre (in no
+    window). It has no breakpoints (a PWL corner late in a long run can make ngspice stop with 'timestep too
+    small' one rounding step before the corner)."""
+    tau = EDGE_NS / 8
     terms = "".join(f" + {dv / 2:.4f}*(1 + tanh((time - {tc * 1e9:.4f}e-9)/{tau:.4f}e-9))" for tc, dv in steps)
     return f"{v0:.4f}{terms}"
 
@@ -404,7 +405,7 @@ def deck_text(header, netlist, div, kit, code, the_plan, wave):
         "Vddo vddo 0 {vdd}",
         "Vss vss 0 0",
         "* control voltage: a smooth staircase (no breakpoints) through 1 kohm",
-        f"Bc vcs 0 V = {staircase(the_plan['steps'])}",
+        f"Bc vcs 0 V = {staircase(the_plan['steps'], the_plan['vctrl'][0])}",
         "Rc vcs vctrl 1k",
         f"* band code {code} from kit inverters; the bench source is the inverse of the bit",
     ]
@@ -494,12 +495,12 @@ def measure_band(t, v, i, the_plan, vdd):
     """One band's run against its plan: (f_mhz, i_ma, periods, problems, unsteady). f_mhz and i_ma (mean supply
     current over the window's whole periods, positive when drawn) are None at a level whose window breaks a
     measuring rule; periods (s) are the measured ones (from the window, else from the whole level after its
-    edge; None with fewer than two crossings); problems lists the broken rules; unsteady is True when a
-    window's periods differ by more than STEADY_TOL."""
+    edge; None with fewer than two crossings); problems lists the broken rules; unsteady is True when the
+    periods of a window with a short enough time step differ by more than STEADY_TOL."""
     fs, cs, periods, problems = [], [], [], []
     unsteady = False
     for j, (edge_end, w0, w1) in enumerate(the_plan["levels"]):
-        where = f"vctrl {VCTRL[j]} V ({w0 * 1e9:.2f}..{w1 * 1e9:.2f} ns)"
+        where = f"vctrl {the_plan['vctrl'][j]} V ({w0 * 1e9:.2f}..{w1 * 1e9:.2f} ns)"
         cross, swing = window_crossings(t, v, w0, w1)
         broken = []
         period = None
@@ -509,16 +510,17 @@ def measure_band(t, v, i, the_plan, vdd):
             broken.append(f"{max(0, len(cross) - 1)} whole periods, fewer than {MIN_PERIODS}")
         else:
             period = (cross[-1] - cross[0]) / (len(cross) - 1)
-            each = [b - a for a, b in zip(cross, cross[1:])]
-            spread = (max(each) - min(each)) / period
-            if spread > STEADY_TOL:
-                unsteady = True
-                broken.append(f"periods {min(each) * 1e12:.1f}..{max(each) * 1e12:.1f} ps differ by"
-                              f" {100 * spread:.2f} % (> {100 * STEADY_TOL:g} %): not settled")
             dt = max((b - a for a, b in zip(t, t[1:]) if a >= cross[0] and b <= cross[-1]), default=float("inf"))
             if dt > period / MIN_STEPS * (1 + 1e-9):
                 broken.append(f"time step {dt * 1e12:.3g} ps is more than the period / {MIN_STEPS}"
                               f" ({period * 1e12:.0f} ps / {MIN_STEPS})")
+            each = [b - a for a, b in zip(cross, cross[1:])]
+            spread = (max(each) - min(each)) / period
+            if spread > STEADY_TOL:
+                # with too long a time step the periods scatter anyway: then it is not taken as unsettled
+                unsteady = unsteady or not broken
+                broken.append(f"periods {min(each) * 1e12:.1f}..{max(each) * 1e12:.1f} ps differ by"
+                              f" {100 * spread:.2f} % (> {100 * STEADY_TOL:g} %): not settled")
         if period is None and swing >= SWING_MIN * vdd:
             span_cross, span_swing = window_crossings(t, v, edge_end, w1)
             if span_swing >= SWING_MIN * vdd and len(span_cross) >= 2:
@@ -545,6 +547,21 @@ def run_band(run_dir, files, code, the_plan, n):
     return read_wave(run_dir / f"{stem}.txt")
 
 
+def pilot(run_dir, files, code, vdd, note=lambda s: None):
+    """The pilot run of a chain's first band (run 0: PILOT_VCTRL only, no figure taken from it): its plan."""
+    t0 = time.time()
+    the_plan = pilot_plan()
+    t, v, i = run_band(run_dir, files, code, the_plan, 0)
+    periods = measure_band(t, v, i, the_plan, vdd)[2]
+    note(f"band {code} pilot: step {the_plan['step'] * 1e12:.3g} ps, {the_plan['tstop'] * 1e9:.1f} ns, {len(t)} points,"
+         f" {time.time() - t0:.0f} s; periods " + ", ".join("-" if p is None else f"{p * 1e12:.0f}" for p in periods)
+         + " ps")
+    try:
+        return plan_from_pilot(the_plan, periods)
+    except CurveError as e:
+        raise CurveError(f"band {code}, pilot run: {e}") from None
+
+
 def tune_band(run_dir, files, code, vdd, first_plan, note=lambda s: None):
     """Band `code` from first_plan, run again from its own measured periods while a rule is broken:
     (f_mhz, i_ma, periods) at every level."""
@@ -554,7 +571,8 @@ def tune_band(run_dir, files, code, vdd, first_plan, note=lambda s: None):
         t, v, i = run_band(run_dir, files, code, the_plan, n)
         fs, cs, periods, problems, unsteady = measure_band(t, v, i, the_plan, vdd)
         note(f"band {code} run {n}: step {the_plan['step'] * 1e12:.3g} ps, {the_plan['tstop'] * 1e9:.1f} ns,"
-             f" {len(t)} points, {time.time() - t0:.0f} s" + (f"; {len(problems)} rule(s) broken" if problems else ""))
+             f" {len(t)} points, {time.time() - t0:.0f} s"
+             + (f"; {len(problems)} rule(s) broken, first: {problems[0]}" if problems else ""))
         if not problems:
             return fs, cs, periods
         if n == MAX_RUNS:
@@ -589,14 +607,28 @@ def run(run_dir, header, netlist, vdd, div=None, codes=None, jobs=JOBS, note=lam
         old.unlink()
     files = (Path(header).resolve(), Path(netlist).resolve(), div.resolve(), kit.resolve())
 
+    failed = threading.Event()
+
     def chain(part):
         out, measured = {}, []
         for code in part:
-            first = guess_plan() if not measured else predict_plan(measured[-1], measured[-2] if len(measured) > 1 else None)
-            fs, cs, periods = tune_band(run_dir, files, code, vdd, first, note)
+            if failed.is_set():
+                break                       # another chain has failed: the bench ends with its error
+            try:
+                fs, cs, periods = one(code, measured)
+            except Exception:
+                failed.set()
+                raise
             out[code] = (fs, cs)
             measured.append(periods)
         return out
+
+    def one(code, measured):
+        if measured:
+            first = predict_plan(measured[-1], measured[-2] if len(measured) > 1 else None)
+        else:
+            first = pilot(run_dir, files, code, vdd, note)
+        return tune_band(run_dir, files, code, vdd, first, note)
 
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -616,34 +648,50 @@ def report(vctrl, curves, current, out=print):
 
 
 def plot(csv_paths, png_path, title=None):
-    import matplotlib
+    """The curves of one or more runs' tuning.csv side by side, with the channels 16..30; the title names the
+    run folders and says that the curves are from the schematic."""
+    import io
+    try:
+        import matplotlib
+    except ImportError:
+        raise benchlib.BenchError("--plot needs matplotlib: run it with build/venv/bin on PATH (make venv)") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     if isinstance(csv_paths, (str, Path)):
         csv_paths = [csv_paths]
     runs = [(Path(p), *read_csv(p)[:2]) for p in csv_paths]
-    fig, ax = plt.subplots(figsize=(6.4, 4.6), dpi=100)
-    for ch in CHANNELS_MHZ:
-        ax.axhline(ch, color="0.85", lw=0.6, zorder=0)
+    fig, axes = plt.subplots(1, len(runs), figsize=(3.6 * len(runs) + 0.8, 4.2), dpi=90, sharey=True,
+                             squeeze=False)
     cmap = plt.get_cmap("viridis")
-    styles = ["-", "--", ":", "-."]
-    for r, (path, vctrl, curves) in enumerate(runs):
+    for ax, (path, vctrl, curves) in zip(axes[0], runs):
+        for ch in CHANNELS_MHZ:
+            ax.axhline(ch, color="0.8", lw=0.5, zorder=0)
+        for ch in (CHANNELS_MHZ[0], CHANNELS_MHZ[-1]):
+            ax.axhline(ch, color="0.45", lw=0.7, ls="--", zorder=0)
         for k, c in enumerate(curves):
-            label = None
-            if k in (0, len(curves) - 1):
-                label = f"band {k}" + (f", {path.parent.name}" if len(runs) > 1 else "")
-            ax.plot(vctrl, c, color=cmap(k / max(1, len(curves) - 1)), lw=1.0, ls=styles[r % len(styles)],
-                    marker="." if r == 0 else None, ms=3, label=label)
-    ax.set_xlabel("vctrl (V)")
-    ax.set_ylabel("f(osc) (MHz)")
-    ax.set_xlim(runs[0][1][0], runs[0][1][-1])
+            ax.plot(vctrl, c, color=cmap(k / max(1, len(curves) - 1)), lw=1.0, marker=".", ms=2.5,
+                    label=f"band {k}" if k in (0, len(curves) - 1) else None)
+        ax.set_xlim(vctrl[0], vctrl[-1])
+        ax.set_xlabel("vctrl (V)")
+        ax.set_title(path.parent.name, fontsize=8)
+        ax.grid(False)
+    axes[0][0].set_ylabel("f(osc) (MHz)")
+    axes[0][0].legend(fontsize=7, loc="upper left")
     if title is None:
-        folders = ", ".join(str(_shown(p.parent)) for p, _, _ in runs)
-        title = f"drill_vco tuning, schematic, 16 bands (grey: channels 16..30)\nrun: {folders}"
-    ax.set_title(title, fontsize=8)
-    ax.legend(fontsize=6, loc="upper left")
+        parents = sorted({str(_shown(p.parent.parent)) for p, _, _ in runs})
+        title = (f"drill_vco tuning, schematic (16 bands; grey: channels 16..30, dashed 640 and 1200 MHz)\n"
+                 f"run folder {', '.join(parents)}")
+    fig.suptitle(title, fontsize=8)
     fig.tight_layout()
-    fig.savefig(png_path)
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png")
+    plt.close(fig)
+    try:
+        from PIL import Image                   # a palette PNG is a quarter of the size
+        buf.seek(0)
+        Image.open(buf).convert("RGB").quantize(colors=96).save(png_path, optimize=True)
+    except ImportError:
+        Path(png_path).write_bytes(buf.getvalue())
 
 
 def _shown(path):

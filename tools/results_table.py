@@ -1,0 +1,75 @@
+"""Writes the table of results of a sign-off run into README.md and docs/datasheet.md.
+
+usage: python3 tools/results_table.py RUN_FOLDER [FILE ...]
+
+RUN_FOLDER is the folder of a `signoff run` (build/signoff/drill): its spec/table.md, which sign-off leaves
+for datasheets, goes between the markers `<!-- results:begin -->` and `<!-- results:end -->` of each FILE
+(default README.md and docs/datasheet.md), under a line that names the run (folder, date of its table,
+the commit checked out) and says that the figures come from the schematic. Every row is copied as sign-off
+printed it, met, failed or pending alike. A missing or garbled table, or a file without the markers, is an
+error.
+"""
+
+import datetime
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+
+
+def read_table(run_folder):
+    path = Path(run_folder) / "spec" / "table.md"
+    if not path.is_file():
+        raise SystemExit(f"results_table: {path} does not exist (run `signoff run` first)")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or lines[0] != HEADER or not re.fullmatch(r"(\|---)+\|", lines[1]):
+        raise SystemExit(f"results_table: {path} is not sign-off's table of rows")
+    for number, line in enumerate(lines[2:], 3):
+        if not (line.startswith("| ") and line.endswith(" |")) or len(re.split(r"(?<!\\)\|", line)) != 10:
+            raise SystemExit(f"results_table: {path}:{number}: not a row of 8 cells: {line!r}")
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return lines, stamp
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def block(run_folder):
+    lines, stamp = read_table(run_folder)
+    try:
+        shown = Path(run_folder).resolve().relative_to(ROOT)
+    except ValueError:
+        shown = Path(run_folder)
+    intro = (f"From `signoff run signoff/drill.toml`, run folder `{shown}`, table of {stamp}, commit {commit()}; "
+             "every figure from the schematic (no block is drawn yet). Written by tools/results_table.py "
+             "from sign-off's spec/table.md.")
+    return "\n".join([BEGIN, intro, "", *lines, END])
+
+
+def fill(path, text):
+    body = Path(path).read_text()
+    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
+    if not pattern.search(body):
+        raise SystemExit(f"results_table: {path} has no {BEGIN} ... {END} markers")
+    Path(path).write_text(pattern.sub(lambda _: text, body, count=1))
+
+
+def main(argv):
+    if not argv:
+        raise SystemExit(__doc__)
+    text = block(argv[0])
+    for path in argv[1:] or [ROOT / "README.md", ROOT / "docs" / "datasheet.md"]:
+        fill(path, text)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

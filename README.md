@@ -31,7 +31,9 @@ model, all behind make targets.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:begin -->
+No sign-off run has filled this table yet.
+<!-- results:end -->
 
 ## Commands
 

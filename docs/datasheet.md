@@ -31,7 +31,9 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:begin -->
+No sign-off run has filled this table yet.
+<!-- results:end -->
 
 ## Tuning
 
