@@ -47,7 +47,7 @@ T_REF = 1 / F_REF
 F_OUT = CHANNEL * F_REF
 RUN_US = 1.5           # the closed-loop run; the figures take its last 1 us (and last 20 reference cycles)
 WINDOW_US = 1.0
-TRIM = 1               # pulser trim code held in this run (tau_pul = 0.5 ns + 0.25 ns x code at tt)
+TRIM = 3               # pulser trim code held in this run (tau_pul = 0.5 ns + 0.25 ns x code at tt)
 VCTRL_SEARCH = 0.9     # band search level: the middle of the 0.4..1.4 V control range
 STEP_PS = 16           # largest time step: 52 a VCO period at 1200 MHz
 OPEN_NS = 30           # open-loop runs: the ring starts from the preset at once ...
@@ -183,8 +183,9 @@ def search_band(c):
 
 
 def preset_vctrl(c, band, f_mid, f_up):
-    """The vctrl for 1200 MHz in the band: a secant step from VCTRL_SEARCH and 0.1 V above, then a second from
-    two points about the first estimate (measured together). Returns (vctrl, K_vco there in Hz/V)."""
+    """The vctrl for 1200 MHz in the band: a secant step from VCTRL_SEARCH and 0.1 V above, then two points about
+    that estimate (measured together) and a parabola through them and the nearer first point. Returns (vctrl,
+    K_vco there in Hz/V)."""
     v0, v1 = VCTRL_SEARCH, VCTRL_SEARCH + 0.1
     kvco = (f_up - f_mid) / (v1 - v0)
     if kvco <= 0:
@@ -195,8 +196,14 @@ def preset_vctrl(c, band, f_mid, f_up):
     kvco = (f3 - f2) / (v3 - v2)
     if kvco <= 0:
         raise benchlib.BenchError(f"the ring's frequency does not rise with vctrl in band {band} near {v2:.3f} V")
-    vc = float(np.clip(v2 + (F_OUT - f2) / kvco, 0.4, 1.4))
-    return vc, kvco
+    # the curve through v2, v3 and the nearer of the first two points (a parabola), solved for 1200 MHz
+    # near v2: the curve bends, and a straight secant leaves a few hundred ppm at the slow corner
+    vn, fn = (v0, f_mid) if abs(v0 - v2) < abs(v1 - v2) else (v1, f_up)
+    a, b, c0 = np.polyfit([vn, v2, v3], [fn, f2, f3], 2)
+    roots = [r.real for r in np.roots([a, b, c0 - F_OUT]) if abs(r.imag) < 1e-12 and 0.4 <= r.real <= 1.4]
+    vc = min(roots, key=lambda r: abs(r - v2)) if roots else v2 + (F_OUT - f2) / kvco
+    vc = float(np.clip(vc, 0.4, 1.4))
+    return vc, 2 * a * vc + b
 
 
 SAVE = "v(ref_in) v(xcore.smp) v(xcore.osc) v(xcore.vtrip) v(clk_out) v(vctrl) i(vdd)"

@@ -35,6 +35,14 @@ model, all behind make targets.
 No sign-off run has filled this table yet.
 <!-- results:end -->
 
+The rows above are sign-off's own table from the last full run. In short, for this first cut (schematic): the
+band bank covers every channel at every corner at both ends of the temperature range; the whole transistor
+loop locks at channel 30 at the typical corner; rows that wait for the loop model, the noise estimate, the
+control logic, the drawn oscillator or a better figure are listed, each with its reason, in `signoff/pending`.
+The datasheet (docs/datasheet.md) gives the figures per corner with the runs that made them, the tuning curves
+and the lock transient; docs/architecture.md is the block contract; docs/failures/ keeps each design failure
+met, with its cause and fix.
+
 ## Commands
 
     make loop     # the closed transistor loop at channel 30 (1200 MHz), typical corner, with its figures

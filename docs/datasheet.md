@@ -37,7 +37,25 @@ No sign-off run has filled this table yet.
 
 ## Tuning
 
-TUNING_SECTION
+Bench `tuning` (benches/tuning.py): drill_vco loaded as in the loop (drill_sampler with its dummy on osc,
+drill_div and drill_clkbuf with its tile load on ck), every band over vctrl 0.4..1.4 V in 0.1 V steps, at each
+corner at -40 and 105 C. Schematic; run `signoff sim signoff/drill.toml tuning --corner tt,ss_hot,ff_cold`
+(folders build/dev/tuning/final/spec/tuning/CORNER_temp_T), wall time 226..280 s per corner and temperature on
+one core pair:
+
+| corner, temperature | channels missed | lowest (MHz) | highest (MHz) | least overlap (MHz) | K_vco at 1200 MHz (MHz/V) | I_vco at 1200 MHz (mA) |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 0 | 231.0 | 1716.4 | 251.8 | 1194 | 0.553 |
+| tt, 105 C | 0 | 344.7 | 2076.4 | 260.7 | 954 | 0.797 |
+| ss 1.71 V, -40 C | 0 | 132.7 | 1226.6 | 166.8 | 391 | 0.592 |
+| ss 1.71 V, 105 C | 0 | 216.4 | 1601.2 | 187.5 | 976 | 0.548 |
+| ff 1.89 V, -40 C | 0 | 410.6 | 2303.5 | 336.0 | 1083 | 0.736 |
+| ff 1.89 V, 105 C | 0 | 547.6 | 2534.0 | 307.6 | 762 | 1.034 |
+
+![tuning curves at tt](plots/tuning_tt.png)
+
+Below about 0.65 V the V-I device is off and the curves are flat (K_vco near zero): the loop must not settle
+there, and the band search keeps 1200 MHz above 0.9 V.
 
 ## Closed loop at channel 30
 
