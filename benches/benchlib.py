@@ -63,14 +63,13 @@ def kit_cells(names, already=""):
     return "\n".join(out) + "\n"
 
 
-def run_ngspice(deck_path, log_path, minutes):
-    """Run one deck in its folder on one thread; raise BenchError on an error line, a crash or a time-out."""
+def run_ngspice(deck_path, log_path):
+    """Run one deck in its folder on one thread; raise BenchError on an error line or a crash. No time-out of
+    its own: a run that hangs is stopped by sign-off's time-out for the whole bench (the bench's minutes), so
+    that no figure depends on how busy the machine is."""
     deck_path, log_path = Path(deck_path), Path(log_path)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True,
-                              timeout=60 * minutes, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {minutes} minutes on {deck_path}") from None
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
     log_path.write_text(log)
     bad = [line.strip() for line in ERRORS.findall(log)]

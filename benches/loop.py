@@ -120,14 +120,14 @@ def ic_filter(vc0):
     return f"v(xcore.xlpf.vc1)={vc0:.5f}"
 
 
-def simulate(c, name, minutes=40, keep=False, **kwargs):
+def simulate(c, name, keep=False, **kwargs):
     """Writes and runs one deck; returns its waveforms, its log and the data file. The data file is removed
     once read (the figures keep what matters) unless keep is set: the caller removes it after measuring,
     so that a run whose measurement fails leaves its waveforms to look at."""
     path = c["dir"] / f"{name}.sp"
     data = c["dir"] / f"{name}.dat"
     path.write_text(deck(c, data=data.name, **kwargs))
-    log = benchlib.run_ngspice(path, c["dir"] / f"{name}.log", minutes)
+    log = benchlib.run_ngspice(path, c["dir"] / f"{name}.log")
     names = kwargs["save"].split()
     wave = drill_meas.read_wrdata(data, names)
     if not keep:
@@ -137,7 +137,7 @@ def simulate(c, name, minutes=40, keep=False, **kwargs):
 
 def open_loop_frequency(c, band, vc0, tag):
     """Frequency of ck, open loop (ss_en = 0), with vctrl held by the filter at vc0."""
-    wave, _, _ = simulate(c, f"open_{tag}", minutes=10, band=band, vc0=vc0, ss_en=0, ref_delay_ns=REF_DELAY_NS,
+    wave, _, _ = simulate(c, f"open_{tag}", band=band, vc0=vc0, ss_en=0, ref_delay_ns=REF_DELAY_NS,
                        stop_ns=OPEN_NS, save="v(xcore.ck) v(vctrl)")
     t, ck = wave["time"], wave["v(xcore.ck)"]
     rises = drill_meas.crossings(t, ck, c["vdd"] / 2, "rise")
@@ -234,14 +234,14 @@ def run():
     period = 1 / F_OUT
 
     # 3. where the first sampling edge falls, and the reference start that puts it START_ERROR of a period late
-    wave, _, _ = simulate(c, "phase", minutes=10, band=band, vc0=vc0, ss_en=1, ref_delay_ns=REF_DELAY_NS,
+    wave, _, _ = simulate(c, "phase", band=band, vc0=vc0, ss_en=1, ref_delay_ns=REF_DELAY_NS,
                        stop_ns=REF_DELAY_NS + 3, save=SAVE)
     error, _ = first_sample_error(wave, c["vdd"])
     shift = (START_ERROR * period - error) % period
     ref_delay = REF_DELAY_NS + shift * 1e9
 
     # 4. the closed loop
-    wave, _, data = simulate(c, "lock", minutes=45, keep=True, band=band, vc0=vc0, ss_en=1, ref_delay_ns=ref_delay,
+    wave, _, data = simulate(c, "lock", keep=True, band=band, vc0=vc0, ss_en=1, ref_delay_ns=ref_delay,
                              stop_ns=RUN_US * 1e3, save=SAVE)
     figures = measure(wave, c["vdd"], c["dir"])
     data.unlink()

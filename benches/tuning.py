@@ -90,7 +90,6 @@ RHO_MARGIN = 1.1       # later bands: this times the ratio of the two bands befo
 RHO_MIN, RHO_MAX = 1.05, 1.8
 REPLAN_MARGIN = 1.15   # a run again: planned periods this much above the measured ones
 MAX_RUNS = 3           # runs of one band before the bench gives up
-RUN_MINUTES = 10       # one ngspice run's time-out
 JOBS = 2               # ngspice processes at once, each a chain of bands
 
 
@@ -541,7 +540,7 @@ def run_band(run_dir, files, code, the_plan, n):
     stem = f"band{code:02d}_{n}"
     deck = run_dir / f"{stem}.sp"
     deck.write_text(deck_text(*files, code, the_plan, f"{stem}.txt"))
-    log = benchlib.run_ngspice(deck, deck.with_suffix(".log"), minutes=RUN_MINUTES)
+    log = benchlib.run_ngspice(deck, deck.with_suffix(".log"))
     if "tuning_done = 1" not in log:
         raise benchlib.BenchError(f"ngspice did not reach the end of {deck}")
     return read_wave(run_dir / f"{stem}.txt")
