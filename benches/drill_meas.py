@@ -279,28 +279,28 @@ def sampling_points(ref_edges, out_edges):
     """Signed time from each reference sampling edge to the nearest output crossing (out - ref).
 
     Returns (edges, errors): the reference edges kept and their errors, in s (sampling_errors gives the
-    errors alone). An edge is dropped when no
-    output crossing lies within half an output period (the median spacing of out_edges) of it; that is
-    allowed only outside the span of the output crossings (before the first or after the last), and raises
-    inside it, where it means that output crossings are missing.
+    errors alone). Inside the span of the output crossings every edge is kept: the nearer of the crossings
+    on either side of it lies within half their spacing; a spacing over 1.5 times the median (a missing
+    crossing) raises. Outside the span (before the first crossing or after the last) an edge is kept only
+    when a crossing lies within half an output period (the median spacing) of it.
     """
     ref = _times(ref_edges, "reference edges")
     out = _times(out_edges, "output crossings", 2)
-    half = 0.5 * float(np.median(np.diff(out)))
+    period = float(np.median(np.diff(out)))
     j = np.searchsorted(out, ref)
     lo = np.clip(j - 1, 0, out.size - 1)
     hi = np.clip(j, 0, out.size - 1)
     d_lo = out[lo] - ref
     d_hi = out[hi] - ref
     err = np.where(np.abs(d_hi) < np.abs(d_lo), d_hi, d_lo)
-    keep = np.abs(err) <= half
     inside = (ref >= out[0]) & (ref <= out[-1])
-    lost = np.flatnonzero(~keep & inside)
+    lost = np.flatnonzero(inside & (out[hi] - out[lo] > 1.5 * period))
     if lost.size:
         r = ref[lost[0]]
         raise ValueError(
             f"sampling errors: reference edge at {r:.6e} s has no output crossing within half an output "
-            f"period ({half:.3e} s); {lost.size} such edge(s) inside the output's span")
+            f"period ({0.5 * period:.3e} s); {lost.size} such edge(s) inside the output's span")
+    keep = inside | (np.abs(err) <= 0.5 * period)
     if not keep.any():
         raise ValueError("sampling errors: no reference edge has an output crossing within half an output period")
     return ref[keep], err[keep]
@@ -314,12 +314,20 @@ def sampling_errors(ref_edges, out_edges):
 
 
 def phase_wander_ps(ref_edges, out_edges, last=20):
-    """Peak-to-peak of the sampling errors over the last `last` reference edges, in ps."""
+    """Peak-to-peak of the sampling errors over the last `last` reference edges, in ps.
+
+    Where the output crossing sits about half an output period from the edges, the nearest crossing can
+    change sides from one edge to the next; the errors are therefore taken modulo the output period (the
+    median spacing of out_edges) about their circular mean before the peak-to-peak."""
     last = _count(last, "last", 2)
     err = sampling_errors(ref_edges, out_edges)
     if err.size < last:
         raise ValueError(f"phase_wander_ps: {err.size} sampling errors, the last {last} needed")
     tail = err[-last:]
+    period = float(np.median(np.diff(_times(out_edges, "output crossings", 2))))
+    angle = 2.0 * np.pi * tail / period
+    centre = float(np.angle(np.mean(np.exp(1j * angle)))) * period / (2.0 * np.pi)
+    tail = centre + (tail - centre + 0.5 * period) % period - 0.5 * period
     return float(tail.max() - tail.min()) * 1e12
 
 

@@ -482,3 +482,23 @@ def test_spur_unresolved_gives_its_bound():
     tone = pm_crossings(F_OUT, F_REF, [(1, phi, 0)], 1e-6)[:1200]
     t = tone + noise[:tone.size]
     assert m.spur_dbc(t, F_REF, 0, 1e-6) == pytest.approx(-50, abs=0.5)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_phase_wander_across_half_a_period(sign):
+    """Output crossings half an output period from the edges, 1 ps to either side in turn: the nearest
+    crossing changes sides from edge to edge (errors near +T/2 and -T/2), and the wander is still 2 ps."""
+    ref = 5e-9 + np.arange(30) / F_REF
+    out = np.arange(int(0.8e-6 * F_OUT)) * T_OUT + 0.5 * T_OUT
+    idx = np.rint(ref / T_OUT - 0.5).astype(int)
+    out[idx] += sign * 1e-12 * (-1.0) ** np.arange(idx.size)
+    assert m.phase_wander_ps(ref, out) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_sampling_points_keeps_an_edge_where_the_local_period_is_long():
+    """An edge in the middle of a spacing 0.2 % longer than the median: both neighbours are a little over
+    half the median away, and the edge is kept with the nearer one (no missing crossing)."""
+    out = np.arange(100) * 1000e-12
+    out[51:] += 2e-12  # the spacing from crossing 50 to 51 is 1002 ps
+    edges, err = m.sampling_points([50.5005e-9], out)
+    np.testing.assert_allclose(err, [-500.5e-12], atol=1e-18)

@@ -1,11 +1,11 @@
 """Writes the table of results of a sign-off run into README.md and docs/datasheet.md.
 
-usage: python3 tools/results_table.py RUN_FOLDER [FILE ...]
+usage: python3 tools/results_table.py [--commit REV] RUN_FOLDER [FILE ...]
 
 RUN_FOLDER is the folder of a `signoff run` (build/signoff/drill): its spec/table.md, which sign-off leaves
 for datasheets, goes between the markers `<!-- results:begin -->` and `<!-- results:end -->` of each FILE
 (default README.md and docs/datasheet.md), under a line that names the run (folder, date of its table,
-the commit checked out) and says that the figures come from the schematic. Every row is copied as sign-off
+the commit checked out, or REV where the run was made in another checkout of it) and says that the figures come from the schematic. Every row is copied as sign-off
 printed it, met, failed or pending alike. A missing or garbled table, or a file without the markers, is an
 error.
 """
@@ -43,13 +43,13 @@ def commit():
         return "unknown"
 
 
-def block(run_folder):
+def block(run_folder, rev=None):
     lines, stamp = read_table(run_folder)
     try:
         shown = Path(run_folder).resolve().relative_to(ROOT)
     except ValueError:
         shown = Path(run_folder)
-    intro = (f"From `signoff run signoff/drill.toml`, run folder `{shown}`, table of {stamp}, commit {commit()}; "
+    intro = (f"From `signoff run signoff/drill.toml`, run folder `{shown}`, table of {stamp}, commit {rev or commit()}; "
              "every figure from the schematic (no block is drawn yet). Written by tools/results_table.py "
              "from sign-off's spec/table.md.")
     return "\n".join([BEGIN, intro, "", *lines, END])
@@ -64,9 +64,14 @@ def fill(path, text):
 
 
 def main(argv):
+    rev = None
+    if argv[:1] == ["--commit"]:
+        if len(argv) < 2:
+            raise SystemExit(__doc__)
+        rev, argv = argv[1], argv[2:]
     if not argv:
         raise SystemExit(__doc__)
-    text = block(argv[0])
+    text = block(argv[0], rev)
     for path in argv[1:] or [ROOT / "README.md", ROOT / "docs" / "datasheet.md"]:
         fill(path, text)
 

@@ -63,4 +63,23 @@ LOOP_SECTION
 
 ## What is not built, and known risks
 
-RISKS_SECTION
+- **Spur.** The reference spur misses -32 dBc at tt and ss_hot (row spur, pending with its best figures). Folding
+  the ring's timing error by the reference phase in a locked tt run (150 ns, design run build/dev/lp/tt/run/sp.sp)
+  shows its source: the sampler. The ring runs about 550 ppm slower while the main switch tracks than while the
+  dummy holds (their loads on osc differ), and the smp edges exchange charge with osc (about +6 ps at the
+  rising edge, -16 ps at the falling one). The filter's ripple at f_ref is small (about 0.09 mV, under 1 ps).
+- **Headroom of the band bank.** At ss -40 C the top of band 15 is 1226.6 MHz, 2 % above 1200 MHz. An extracted
+  ring runs at 0.45 to 0.8 of its schematic's speed, so the drawn oscillator needs a faster ring (or a lower
+  fixed node capacitance) before it can meet tuning_high: the first cut is sized for the schematic rows only.
+- **Flat bottom of every band.** Below about 0.65 V the V-I device is off and K_vco is near zero; a third of the
+  control range does no tuning.
+- **Sampling offset.** The loop settles with the sample a few ps (tt) to tens of ps (ss_hot, ff_cold) off osc's
+  crossing through vtrip: the sampler's tracking delay (R_on C_sam) and its pedestal, and the pump's zero-input
+  charge. The row sampling_offset (mismatch, bench offset) is not built yet.
+- **res_xhigh_po in ngspice.** The kit's res_xhigh_po model shows no temperature dependence in ngspice (15.7 kOhm
+  for 0.69 x 5 um at -40, 27 and 105 C, design run build/dev/rt), though its model card gives a body coefficient of
+  about -2.5e-3/K. The filter's R and the pulser's R are res_xhigh_po: their drift over temperature is not in these
+  runs.
+- **Not built yet** (each a row or key of signoff/pending): the control logic drill_ctrl and its benches and flow,
+  the real-number model and the linear loop model (bandwidth, peaking, hop time, cold start, model agreement),
+  the noise estimate (jitter), the mismatch bench (sampling offset), the drawn oscillator, and the four faults.
