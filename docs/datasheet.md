@@ -59,7 +59,30 @@ there, and the band search keeps 1200 MHz above 0.9 V.
 
 ## Closed loop at channel 30
 
-LOOP_SECTION
+Bench `loop` (benches/loop.py): all of drill_core as transistors at channel 30 (1200 MHz), the codes held by kit
+tie cells as the logic holds them after handover (ss_en = 1, fll_en = 0 with the FLL pump present, en = 1 with the
+divider and PFD running, clk_en = 1), the reference a 40 MHz square through 50 ohm with 0.5 ns edges, the tile
+clock loaded by a clkbuf_16 and 200 fF. The bench finds the band (open loop, the bank's law), presets vctrl from
+the measured oscillator gain (open loop, secant and parabola), puts the first sample an eighth of a VCO period
+(104 ps) after osc's falling crossing of vtrip, and runs the closed loop for 1.5 us at trim 3. Schematic. tt and
+ss_hot: `signoff run signoff/drill.toml` of the CI run on a clean clone at commit c2ed029 (run folders
+build/signoff/drill/spec/loop/CORNER there); ff_cold: the design run build/dev/lp/r3_ff_cold of the same bench
+and blocks (the CI run's ff_cold result was not in when this page was written).
+
+| figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
+|---|---|---|---|
+| band | 13 | 14 | 11 |
+| frequency error, last 1 us (ppm) | 2.71 | 6.56 | 2.79 |
+| sampling-point wander, last 20 cycles (ps) | 0.57 | 2.54 | 0.51 |
+| reference spur (dBc) | -29.9 | -29.4 | -33.0 |
+| power (mW) | 3.17 | 2.74 | 3.68 |
+| lock time (us, within 5 ps) | 0.26 | 0.63 | 0.21 |
+
+![lock transient at tt](plots/lock_tt.png)
+
+The lock rows (frequency error at most 100 ppm, wander at most 10 ps) hold at all three corners. The spur misses
+-32 dBc at tt and ss_hot. Power is DRILL's supply alone (the tie cells, the tile load and the logic's stand-in
+inputs draw from another source).
 
 ## What is not built, and known risks
 
