@@ -32,7 +32,46 @@ model, all behind make targets.
 ## Results
 
 <!-- results:begin -->
-No sign-off run has filled this table yet.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 03:51 UTC, commit c2ed029; every figure from the schematic (no block is drawn yet). Written by tools/results_table.py from sign-off's spec/table.md.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| channels 16..30 that no band reaches with vctrl within 0.4..1.4 V | at most 0 | 0 | channels | tt temp=-40 | 0 | 0 | met on the schematic |
+| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 547.58 | MHz | ff_cold temp=105 | 132.69 | 547.58 | met on the schematic |
+| highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1226.6 | MHz | ss_hot temp=-40 | 1226.6 | 2534 | met on the schematic |
+| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 166.77 | MHz | ss_hot temp=-40 | 166.77 | 335.97 | met on the schematic |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 |  | us |  |  |  | not measured |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 |  | MHz |  |  |  | not measured |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 |  | MHz |  |  |  | not measured |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 |  | dB |  |  |  | not measured |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 |  | ps |  |  |  | not measured |
+| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -29.403 | dBc | ss_hot | -33.043 | -29.403 | missed on the schematic |
+| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 3.1705 | mW | tt | 3.1705 | 3.1705 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 |  | ps |  |  |  | not measured (stretch) |
+| stretch: reference spur at 1200 MHz | at most -35 | -29.403 | dBc | ss_hot | -33.043 | -29.403 | missed on the schematic (stretch) |
+| settled output frequency error, transistor loop, typical corner | at most 100 | 2.7077 | ppm | tt | 2.7077 | 2.7077 | met on the schematic |
+| settled output frequency error, transistor loop, every corner | at most 100 | 6.5639 | ppm | ss_hot | 2.7077 | 6.5639 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 0.57256 | ps | tt | 0.57256 | 0.57256 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 2.5363 | ps | ss_hot | 0.48643 | 2.5363 | met on the schematic |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit |  | dB |  |  |  | not measured (stretch) |
+| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit |  | us |  |  |  | not measured (stretch) |
+| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 41.65 | % | ff_cold | 41.65 | 45.207 | met on the schematic (stretch) |
+| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 |  | % |  |  |  | not measured |
+| assertions on the model's handover and hop timing that fired | at most 0 |  | failures |  |  |  | not measured |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 |  | ps |  |  |  | not measured |
+| failed checks of the self-checking logic bench closed around the loop model | at most 0 |  | failures |  |  |  | not measured |
+| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 |  | cycles |  |  |  | not measured |
+| tile clock edges let through before lock | at most 0 |  | edges |  |  |  | not measured |
+| band searches started by a hop between channels | at most 0 |  | searches |  |  |  | not measured |
+| channels left without a band after band search | at most 0 |  | channels |  |  |  | not measured |
+| output bits unknown after reset, in Icarus | at most 0 |  | bits |  |  |  | not measured |
+| worst setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| on-chip variation derate, early and late, that the flow's timing applied | at least 5 |  | % |  |  |  | not measured |
+| detailed-route DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
 The rows above are sign-off's own table from the last full run. In short, for this first cut (schematic): the
