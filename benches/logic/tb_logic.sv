@@ -1,0 +1,453 @@
+// Self-checking bench of drill_ctrl closed around DRILL's real-number model (drill_core_model), in Icarus.
+// benches/rtl_model.py compiles it and runs one case: +params=FILE (the model's gains) and +case=FILE (the
+// commands below, one a line). It prints the lines that the runner reads (each begins with a tag):
+//   CHECK <name> PASS|FAIL <words>       a self-check; every FAIL is a logic failure
+//   COLD us=<t>                          reset release to the lock flag
+//   HOP <from> <to> lock_us=<t> settle_us=<t> ss_locked=<0|1>   register write to lock flag / to the settled
+//                                        hop (below); the model's ss_locked at the end of the hold window
+//   TABLE <N> band=<b> valid=<0|1>       the band table, read through the register port
+//   TRIM <band> trim=<t> measured=<0|1> default=<0|1> count=<c>   the trim table
+//   COUNT <band> count=<c>               the band search count
+//   SUMMARY failures=<n> false_lock=<n> ungated=<n> glitches=<n> searches_after_lock=<n> assertions=<n> cycles=<n>
+//   DONE
+// Definitions (the monitors below, running through the whole case):
+//   reference cycle: from one rising edge of ref_clk (the logic's clock, the buffered reference) to the next;
+//   its mean output frequency: the advance of the model's ring phase phi over the cycle, over its length; its
+//   target: N / (cycle length), N the channel written last (a write takes effect on the edge that samples it).
+//   false lock: a cycle in which lock is high at any time after its first edge's update, and the mean
+//   frequency is more than 0.1 % from the target. With the reference stopped there is no cycle: an interval
+//   between ref_clk edges longer than 1.5 times the one before is a gap, not a cycle (ref_stop's own checks
+//   judge the lock flag there).
+//   ungated: a rising edge of clk_out while lock is low, other than those of drill_clkbuf's own shut-off
+//   latency after clk_en falls (its gate takes clk_en through two flip-flops on ck and a latch, so it passes
+//   whole pulses for three ck periods after the fall; GATE_TAIL = 4 VCO periods are allowed). An edge before
+//   the case's first lock, or later in the tail, counts. glitch: a high or low phase of clk_out shorter than a
+//   quarter of the VCO period, or a high or low pulse of clk_en shorter than 20 ns.
+//   band search: an interval of vc_mid = 1 in which the band output changes twice or more; counted after the
+//   first lock of the case and not after a start command.
+//   settled hop (settle_us): from the write to the end of the last reference cycle before the lock flag + the
+//   hold window in which the model's ss_locked was low or the mean frequency more than 0.1 % off.
+// Commands:
+//   reset                        rst_n low for 8 reference cycles, then high
+//   start <N> [fll]              CHAN = N, then CTRL.start (with the FLL-only mode bit when "fll")
+//   wait_lock <us>               the lock flag within us, else FAIL; prints COLD or HOP
+//   hop <N>                      CHAN = N (wait_lock follows)
+//   hold <us> locked|any         run; with "locked", lock must stay high and lol_irq low throughout
+//   no_lock <us>                 run; lock must stay low throughout
+//   ref_step <ppm>               the reference period changes by -ppm (frequency +ppm)
+//   ref_stop <us> <lock_drop_ns> the reference stops for us; lock and clk_en must fall and lol_irq rise within
+//                                lock_drop_ns of the last reference edge
+//   expect_status <mask> <value> STATUS & mask == value (hex), else FAIL
+//   wait_status <mask> <value> <us>  STATUS read every microsecond until & mask == value (hex), else FAIL
+//   expect_lol <0|1>             lol_irq, else FAIL
+//   clear_lol                    IRQ = 1
+//   expect_ss <0|1>              the model's ss_locked now
+//   tables                       prints TABLE, TRIM and COUNT lines (register reads)
+//   expect_valid <N> <0|1>       the band table's valid bit of channel N
+//   mode <normal|fll>            CTRL mode bit (a re-acquisition)
+//   expect_chan <N>              the channel last written is N (a case script's own consistency)
+//   write <addr> <data>          a register write (hex)
+//   expect_reg <addr> <mask> <v> a register read: value & mask == v (hex)
+`timescale 1ps/1fs
+module tb_logic;
+    logic       ref_in = 1'b0;
+    logic       rst_n = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [7:0] reg_wdata = 8'h00;
+    logic       reg_we = 1'b0;
+    wire  [7:0] reg_rdata;
+    wire        clk_out, ref_clk, div_out, up, dn;
+    wire  [3:0] band, trim, nsel;
+    wire        fll_en, ss_en, clk_en, vc_mid, en, lock, lol_irq;
+    real        vctrl;
+
+    drill_core_model core (
+        .ref_in(ref_in), .clk_out(clk_out), .ref_clk(ref_clk), .div_out(div_out), .up(up), .dn(dn),
+        .band(band), .trim(trim), .nsel(nsel), .fll_en(fll_en), .ss_en(ss_en), .clk_en(clk_en),
+        .vc_mid(vc_mid), .en(en), .vctrl(vctrl)
+    );
+
+    drill_ctrl ctrl (
+        .clk(ref_clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
+        .reg_rdata(reg_rdata), .div_out(div_out), .up(up), .dn(dn), .band(band), .trim(trim), .nsel(nsel),
+        .fll_en(fll_en), .ss_en(ss_en), .clk_en(clk_en), .vc_mid(vc_mid), .en(en), .lock(lock),
+        .lol_irq(lol_irq)
+    );
+
+    // ---- the reference: a square of period t_ref_ps, which a command may change or stop ----
+    real t_ref_ps = 25000.0;
+    bit  ref_run = 1'b1;
+    real t_last_ref_edge = 0.0;
+    always begin
+        if (!ref_run) begin
+            ref_in = 1'b0;
+            wait (ref_run);
+        end
+        ref_in = 1'b1;
+        t_last_ref_edge = $realtime;
+        #(t_ref_ps / 2.0);
+        ref_in = 1'b0;
+        #(t_ref_ps / 2.0);
+    end
+
+    // ---- counters ----
+    integer failures = 0, false_lock = 0, ungated = 0, glitches = 0, searches_after_lock = 0, cycles = 0;
+    integer checks = 0;
+    integer chan = 16;             // the channel last written
+    bit     locked_once = 1'b0;    // the case has locked since its last start
+    real    t_rst_release = 0.0;
+    real    t_write = 0.0;         // time of the last hop write
+    integer hop_from = 0, hop_to = 0;
+    bit     hop_pending = 1'b0;
+    bit     cold_pending = 1'b0;
+    real    t_bad_end = 0.0;       // end of the last unsettled cycle since the hop write
+
+    task automatic check(input string name, input bit ok, input string detail);
+        checks = checks + 1;
+        if (ok) $display("CHECK %s PASS %s", name, detail);
+        else begin
+            $display("CHECK %s FAIL %s", name, detail);
+            failures = failures + 1;
+        end
+    endtask
+
+    // ---- mean frequency of each reference cycle, and the false-lock count ----
+    // the model's ring phase (cycles), brought to the present moment at each ref_clk edge
+    real t_cyc = -1.0, phi_cyc = 0.0, t_len_prev = 0.0;
+    bit  lock_cyc = 1'b0;
+    integer chan_cyc = 16;       // the channel in effect in this cycle
+    integer false_shown = 0;
+    always @(posedge ref_clk) begin
+        real t_now, phi_now, t_len, f_mean, target, err;
+        core.observe();
+        t_now = $realtime;
+        phi_now = core.phi;
+        if (t_cyc >= 0.0 && t_len_prev > 0.0 && (t_now - t_cyc) * 1e-12 > 1.5 * t_len_prev) begin
+            $display("NOTE reference gap of %0.3f us at %0.3f us", (t_now - t_cyc) * 1e-6, t_cyc * 1e-6);
+        end else if (t_cyc >= 0.0) begin
+            t_len  = (t_now - t_cyc) * 1e-12;
+            t_len_prev = t_len;
+            f_mean = (phi_now - phi_cyc) / t_len;
+            target = chan_cyc / t_len;
+            err    = (f_mean - target) / target;
+            if (err < 0) err = -err;
+            cycles = cycles + 1;
+            if (lock_cyc && err > 1e-3) begin
+                false_lock = false_lock + 1;
+                if (false_shown < 5) begin
+                    $display("NOTE false lock cycle at %0.3f us: mean %0.4f MHz, target %0.4f MHz",
+                             t_cyc * 1e-6, f_mean / 1e6, target / 1e6);
+                    false_shown = false_shown + 1;
+                end
+            end
+            if (hop_pending && (!core.ss_locked || err > 1e-3)) t_bad_end = t_now;
+        end
+        t_cyc   = t_now;
+        phi_cyc = phi_now;
+        #1;                      // after this edge's flip-flops (and a write on it) have changed
+        lock_cyc = lock;
+        chan_cyc = chan;
+    end
+    always @(posedge lock) lock_cyc = 1'b1;
+
+    // ---- optional trace (+trace=FILE): one line a reference cycle ----
+    integer trace_fd = 0;
+    string  trace_file;
+    initial if ($value$plusargs("trace=%s", trace_file)) trace_fd = $fopen(trace_file, "w");
+    always @(posedge ref_clk) if (trace_fd != 0) begin
+        #2;
+        core.observe();
+        $fdisplay(trace_fd, "%0.4f %0.6f %0.5f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %g", $realtime * 1e-6, core.f_vco / 1e6,
+                  vctrl, ctrl.u_seq.st, ctrl.up_ev, ctrl.dn_ev, band, trim, nsel, fll_en, ss_en, vc_mid, lock,
+                  core.ss_locked, core.samp_err_s);
+    end
+
+    // ---- the tile clock: no edge before lock, no glitch ----
+    localparam real GATE_TAIL = 4.0;          // VCO periods
+    real t_ck_change = 0.0;
+    real t_en_fall = -1.0;
+    always @(negedge clk_en) t_en_fall = $realtime;
+    always @(posedge clk_out) if (!lock) begin
+        if (t_en_fall < 0.0 || core.f_vco <= 0.0 || ($realtime - t_en_fall) * 1e-12 > GATE_TAIL / core.f_vco) begin
+            ungated = ungated + 1;
+            if (ungated <= 3) $display("NOTE ungated tile clock edge at %0.3f us", $realtime * 1e-6);
+        end
+    end
+    always @(clk_out) begin
+        if (core.f_vco > 0 && ($realtime - t_ck_change) * 1e-12 < 0.25 / core.f_vco && t_ck_change > 0) begin
+            glitches = glitches + 1;
+            if (glitches <= 3) $display("NOTE clk_out glitch at %0.3f us", $realtime * 1e-6);
+        end
+        t_ck_change = $realtime;
+    end
+    real t_en_change = 0.0;
+    always @(clk_en) begin
+        if (($realtime - t_en_change) < 20000.0 && t_en_change > 0) begin
+            glitches = glitches + 1;
+            $display("NOTE clk_en pulse of %0.1f ns at %0.3f us", ($realtime - t_en_change) / 1000.0, $realtime * 1e-6);
+        end
+        t_en_change = $realtime;
+    end
+    // clk_en never stands without lock
+    always @(clk_en or lock) begin
+        #2;
+        if (clk_en && !lock) check("clk_en_without_lock", 1'b0, $sformatf("at %0.3f us", $realtime * 1e-6));
+    end
+
+    // ---- band searches: vc_mid intervals with two band changes or more ----
+    integer band_changes = 0;
+    bit     search_counted = 1'b0;
+    always @(posedge vc_mid) begin band_changes = 0; search_counted = 1'b0; end
+    always @(band) if (vc_mid) begin
+        band_changes = band_changes + 1;
+        if (band_changes == 2 && !search_counted) begin
+            search_counted = 1'b1;
+            if (locked_once) begin
+                searches_after_lock = searches_after_lock + 1;
+                $display("NOTE band search after lock at %0.3f us", $realtime * 1e-6);
+            end
+        end
+    end
+
+    // ---- register port ----
+    task automatic reg_write(input logic [3:0] a, input logic [7:0] d);
+        @(negedge ref_clk);
+        reg_addr  = a;
+        reg_wdata = d;
+        reg_we    = 1'b1;
+        @(posedge ref_clk);
+        if (a == 4'h1 && d >= 16 && d <= 30) chan = d;   // takes effect on this edge
+        if (a == 4'h1) t_write = $realtime;
+        #1;
+        @(negedge ref_clk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic reg_read(input logic [3:0] a, output logic [7:0] d);
+        @(negedge ref_clk);
+        reg_addr = a;
+        reg_we   = 1'b0;
+        @(posedge ref_clk);
+        #1;
+        d = reg_rdata;
+    endtask
+
+    // ---- lock watch ----
+    real t_lock_rise = 0.0;
+    always @(posedge lock) t_lock_rise = $realtime;
+
+    task automatic wait_lock(input real us);
+        real t0;
+        t0 = $realtime;
+        fork : w
+            begin wait (lock === 1'b1); disable w; end
+            begin #(us * 1e6); disable w; end
+        join
+        if (lock !== 1'b1) begin
+            check("lock_reached", 1'b0, $sformatf("no lock within %0.1f us", us));
+            hop_pending = 1'b0;
+            cold_pending = 1'b0;
+            return;
+        end
+        check("lock_reached", 1'b1, $sformatf("at %0.3f us", $realtime * 1e-6));
+        locked_once = 1'b1;
+        if (cold_pending) begin
+            $display("COLD us=%0.4f", ($realtime - t_rst_release) * 1e-6);
+            cold_pending = 1'b0;
+        end
+        if (hop_pending) begin
+            real t_lock;
+            t_lock = $realtime;
+            #(2.0e6);            // the hold window after the lock flag, still judging the settling
+            $display("HOP %0d %0d lock_us=%0.4f settle_us=%0.4f ss_locked=%0d", hop_from, hop_to,
+                     (t_lock - t_write) * 1e-6, (t_bad_end - t_write) * 1e-6, core.ss_locked);
+            hop_pending = 1'b0;
+        end
+    endtask
+
+    // ---- commands ----
+    string case_file, params_file, line, cmd, word;
+    integer fd, r, n1, n2;
+    real x1, x2;
+    logic [7:0] d8;
+
+    task automatic run_hold(input real us, input bit need_lock);
+        real t_end;
+        bit broke;
+        t_end = $realtime + us * 1e6;
+        broke = 1'b0;
+        while ($realtime < t_end) begin
+            #(1000.0);
+            if (need_lock && (lock !== 1'b1 || lol_irq !== 1'b0) && !broke) begin
+                broke = 1'b1;
+                check("hold_locked", 1'b0, $sformatf("lock %b lol_irq %b at %0.3f us", lock, lol_irq, $realtime * 1e-6));
+            end
+        end
+        if (need_lock && !broke) check("hold_locked", 1'b1, $sformatf("%0.1f us", us));
+    endtask
+
+    task automatic run_no_lock(input real us);
+        real t_end;
+        bit broke;
+        t_end = $realtime + us * 1e6;
+        broke = 1'b0;
+        while ($realtime < t_end) begin
+            #(1000.0);
+            if (lock !== 1'b0 && !broke) begin
+                broke = 1'b1;
+                check("no_lock", 1'b0, $sformatf("lock at %0.3f us", $realtime * 1e-6));
+            end
+        end
+        if (!broke) check("no_lock", 1'b1, $sformatf("%0.1f us", us));
+    endtask
+
+    task automatic ref_stop(input real us, input real drop_ns);
+        real t_stop;
+        bit was_locked;
+        was_locked = (lock === 1'b1);
+        @(negedge ref_in);
+        ref_run = 1'b0;
+        t_stop = t_last_ref_edge;
+        fork : drop
+            begin wait (lock !== 1'b1); disable drop; end
+            begin #(drop_ns * 1000.0 - ($realtime - t_stop)); disable drop; end
+        join
+        if (lock !== 1'b1) $display("NOTE lock fell %0.1f ns after the last reference edge", ($realtime - t_stop) / 1000.0);
+        if ($realtime < t_stop + drop_ns * 1000.0) #(t_stop + drop_ns * 1000.0 - $realtime);
+        check("ref_lost_lock_low", lock === 1'b0, $sformatf("lock %b %0.0f ns after the last edge", lock, drop_ns));
+        check("ref_lost_clk_en_low", clk_en === 1'b0, $sformatf("clk_en %b", clk_en));
+        if (was_locked)
+            check("ref_lost_lol_irq", lol_irq === 1'b1, $sformatf("lol_irq %b", lol_irq));
+        #(us * 1e6 - drop_ns * 1000.0);
+        ref_run = 1'b1;
+    endtask
+
+    initial begin
+        // a case whose fallback is expected (no sub-sampling lock) switches the model's hop-timing check off
+        if ($test$plusargs("no_hop_check")) core.hop_check_en = 1'b0;
+        if ($test$plusargs("no_handover_check")) core.handover_check_en = 1'b0;
+        if (!$value$plusargs("case=%s", case_file)) begin
+            $display("CHECK bench_setup FAIL no +case=FILE");
+            $finish;
+        end
+        fd = $fopen(case_file, "r");
+        if (fd == 0) begin
+            $display("CHECK bench_setup FAIL cannot open %s", case_file);
+            $finish;
+        end
+        while ($fgets(line, fd)) begin
+            cmd = "";
+            r = $sscanf(line, "%s", cmd);
+            if (r < 1 || cmd.substr(0, 0) == "#") continue;
+            if (cmd == "reset") begin
+                rst_n = 1'b0;
+                repeat (8) @(posedge ref_in);
+                #(3000.0);
+                rst_n = 1'b1;
+                t_rst_release = $realtime;
+                locked_once = 1'b0;
+                repeat (3) @(posedge ref_clk);   // the reset's release is synchronised: two edges
+            end else if (cmd == "start") begin
+                word = "";
+                r = $sscanf(line, "%s %d %s", cmd, n1, word);
+                reg_write(4'h1, n1[7:0]);
+                reg_write(4'h0, (word == "fll") ? 8'h03 : 8'h01);
+                locked_once = 1'b0;
+                cold_pending = 1'b1;
+            end else if (cmd == "wait_lock") begin
+                r = $sscanf(line, "%s %f", cmd, x1);
+                wait_lock(x1);
+            end else if (cmd == "hop") begin
+                r = $sscanf(line, "%s %d", cmd, n1);
+                hop_from = chan;
+                hop_to = n1;
+                hop_pending = 1'b1;
+                reg_write(4'h1, n1[7:0]);
+                t_bad_end = t_write;
+            end else if (cmd == "hold") begin
+                word = "";
+                r = $sscanf(line, "%s %f %s", cmd, x1, word);
+                run_hold(x1, word == "locked");
+            end else if (cmd == "no_lock") begin
+                r = $sscanf(line, "%s %f", cmd, x1);
+                run_no_lock(x1);
+            end else if (cmd == "ref_step") begin
+                r = $sscanf(line, "%s %f", cmd, x1);
+                @(negedge ref_in);
+                t_ref_ps = t_ref_ps / (1.0 + x1 * 1e-6);
+                $display("NOTE reference now %0.6f MHz at %0.3f us", 1e6 / t_ref_ps, $realtime * 1e-6);
+            end else if (cmd == "ref_stop") begin
+                r = $sscanf(line, "%s %f %f", cmd, x1, x2);
+                ref_stop(x1, x2);
+            end else if (cmd == "expect_status") begin
+                r = $sscanf(line, "%s %h %h", cmd, n1, n2);
+                reg_read(4'h3, d8);
+                check("status", (d8 & n1[7:0]) == n2[7:0], $sformatf("STATUS %02h mask %02h want %02h", d8, n1[7:0], n2[7:0]));
+            end else if (cmd == "wait_status") begin
+                real t_end;
+                bit met;
+                r = $sscanf(line, "%s %h %h %f", cmd, n1, n2, x1);
+                t_end = $realtime + x1 * 1e6;
+                met = 1'b0;
+                while (!met && $realtime < t_end) begin
+                    reg_read(4'h3, d8);
+                    met = ((d8 & n1[7:0]) == n2[7:0]);
+                    if (!met) #(1e6);
+                end
+                check("status_reached", met, $sformatf("STATUS %02h mask %02h want %02h at %0.3f us", d8, n1[7:0], n2[7:0], $realtime * 1e-6));
+                if (met) locked_once = locked_once | (lock === 1'b1);
+            end else if (cmd == "expect_lol") begin
+                r = $sscanf(line, "%s %d", cmd, n1);
+                check("lol_irq", lol_irq === n1[0], $sformatf("lol_irq %b want %0d", lol_irq, n1));
+            end else if (cmd == "clear_lol") begin
+                reg_write(4'h6, 8'h01);
+            end else if (cmd == "expect_ss") begin
+                r = $sscanf(line, "%s %d", cmd, n1);
+                check("model_ss_locked", core.ss_locked == n1[0], $sformatf("ss_locked %b want %0d", core.ss_locked, n1));
+            end else if (cmd == "mode") begin
+                r = $sscanf(line, "%s %s", cmd, word);
+                reg_write(4'h0, (word == "fll") ? 8'h02 : 8'h00);
+            end else if (cmd == "expect_valid") begin
+                r = $sscanf(line, "%s %d %d", cmd, n1, n2);
+                reg_write(4'h7, n1[7:0]);
+                reg_read(4'h8, d8);
+                check("band_valid", d8[7] == n2[0], $sformatf("channel %0d entry %02h want valid %0d", n1, d8, n2));
+            end else if (cmd == "tables") begin
+                logic [7:0] t8, c8;
+                for (int k = 16; k <= 30; k++) begin
+                    reg_write(4'h7, 8'(k));
+                    reg_read(4'h8, d8);
+                    $display("TABLE %0d band=%0d valid=%0d", k, d8[3:0], d8[7]);
+                end
+                for (int k = 0; k < 16; k++) begin
+                    reg_write(4'h7, 8'(k));
+                    reg_read(4'h9, t8);
+                    reg_read(4'hB, c8);
+                    reg_read(4'hA, d8);
+                    $display("TRIM %0d trim=%0d measured=%0d default=%0d count=%0d", k, t8[3:0], t8[6], t8[7], c8);
+                    $display("COUNT %0d count=%0d", k, d8);
+                end
+            end else if (cmd == "expect_chan") begin
+                r = $sscanf(line, "%s %d", cmd, n1);
+                check("case_channel", chan == n1, $sformatf("at channel %0d, the script says %0d", chan, n1));
+            end else if (cmd == "write") begin
+                r = $sscanf(line, "%s %h %h", cmd, n1, n2);
+                reg_write(n1[3:0], n2[7:0]);
+            end else if (cmd == "expect_reg") begin
+                integer n3;
+                r = $sscanf(line, "%s %h %h %h", cmd, n1, n2, n3);
+                reg_read(n1[3:0], d8);
+                check("register", (d8 & n2[7:0]) == n3[7:0], $sformatf("register %0h reads %02h, mask %02h want %02h", n1, d8, n2[7:0], n3[7:0]));
+            end else if (cmd == "end") begin
+                break;
+            end else begin
+                check("bench_command", 1'b0, {"unknown command ", cmd});
+            end
+        end
+        $fclose(fd);
+        $display("SUMMARY failures=%0d false_lock=%0d ungated=%0d glitches=%0d searches_after_lock=%0d assertions=%0d cycles=%0d",
+                 failures, false_lock, ungated, glitches, searches_after_lock, core.assertion_failures, cycles);
+        $display("DONE");
+        $finish;
+    end
+endmodule

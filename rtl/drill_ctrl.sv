@@ -1,0 +1,98 @@
+// drill_ctrl: DRILL's control logic (sky130_fd_sc_hd, clocked by ref_clk). Ports as drill_core's digital
+// ports need them: the register port, div_out, up and dn in (asynchronous to clk), the codes and enables out,
+// lock and lol_irq.
+//
+// Reset: rst_n low resets every flip-flop at once (asynchronously), whatever clk does; its release is
+// synchronised to clk (drill_rst_sync). In reset: en = vc_mid = fll_en = ss_en = clk_en = 0, lock = lol_irq = 0,
+// band = nsel = 0, trim = the default trim, reg_rdata = 0.
+//
+// Clock domains: clk; div_out (drill_div_count, drill_ref_watch); the PFD pulses (drill_pulse_catch).
+// Only Gray codes and single bits cross, each through two flip-flops (drill_sync).
+//
+// nsel leaves through a flip-flop on the falling clk edge: it changes half a reference period after the
+// sequencer decides it, far from the divided edge once that is near the reference edge (within the dead zone
+// plus a few VCO periods), so that a change held for one cycle is read by exactly one output period of the
+// divider, which takes its modulus at its own output edge.
+//
+// Outputs that must act with the reference gone (clk stopped): lock and clk_en are held low and lol_irq high
+// by ref_lost from the div_out domain, through one gate each. lock_q and clk_en_q are flip-flops of the clk
+// domain and ref_lost one of the div_out domain; they never change together (ref_lost rises only with clk
+// stopped and falls only after lock_q and clk_en_q are low), so the gates do not glitch.
+module drill_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    input  logic       div_out,
+    input  logic       up,
+    input  logic       dn,
+    output logic [3:0] band,
+    output logic [3:0] trim,
+    output logic [3:0] nsel,
+    output logic       fll_en,
+    output logic       ss_en,
+    output logic       clk_en,
+    output logic       vc_mid,
+    output logic       en,
+    output logic       lock,
+    output logic       lol_irq
+);
+    logic       rst_s;
+    logic       up_ev, dn_ev;
+    logic [9:0] div_cnt;
+    logic       ref_lost, ref_lost_s, ref_ack;
+
+    logic       start, reacquire, lol_clr, mode_fll, trim_ovr;
+    logic [4:0] chan, chan_next, tab_idx;
+    logic [3:0] trim_ovr_val, trim_cal;
+    logic       lock_q, clk_en_q, lol_q;
+    logic       cal_done, cal_busy, cal_fail, trim_fail, fll_only, chan_fault;
+    logic [4:0] state_code;
+    logic [7:0] lol_count, rd_band, rd_trim, rd_cnt, rd_tcnt;
+    logic [3:0] unbanded, trim_fails;
+    logic [3:0] nsel_seq;
+
+    drill_rst_sync u_rst (.clk(clk), .rst_n(rst_n), .rst_n_s(rst_s));
+
+    drill_pulse_catch u_up (.clk(clk), .rst_n(rst_s), .pulse(up), .ev(up_ev));
+    drill_pulse_catch u_dn (.clk(clk), .rst_n(rst_s), .pulse(dn), .ev(dn_ev));
+
+    drill_div_count #(.W(10)) u_cnt (.clk(clk), .rst_n(rst_s), .div_out(div_out), .count(div_cnt));
+
+    drill_ref_watch #(.MISS_MAX(4)) u_watch (.clk(clk), .rst_n(rst_s), .div_out(div_out), .ack(ref_ack),
+                                             .ref_lost(ref_lost));
+    drill_sync #(.W(1)) u_lost_sync (.clk(clk), .rst_n(rst_s), .d(ref_lost), .q(ref_lost_s));
+
+    drill_regs u_regs (
+        .clk(clk), .rst_n(rst_s), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
+        .reg_rdata(reg_rdata), .start(start), .reacquire(reacquire), .lol_clr(lol_clr), .chan(chan), .chan_next(chan_next),
+        .mode_fll(mode_fll), .trim_ovr(trim_ovr), .trim_ovr_val(trim_ovr_val), .tab_idx(tab_idx),
+        .lock(lock), .lol(lol_irq), .cal_done(cal_done), .cal_busy(cal_busy), .cal_fail(cal_fail),
+        .trim_fail(trim_fail), .fll_only(fll_only), .chan_fault(chan_fault), .band(band), .trim(trim),
+        .state_code(state_code), .lol_count(lol_count), .unbanded(unbanded), .trim_fails(trim_fails),
+        .rd_band(rd_band), .rd_trim(rd_trim), .rd_cnt(rd_cnt), .rd_tcnt(rd_tcnt)
+    );
+
+    drill_seq u_seq (
+        .clk(clk), .rst_n(rst_s), .start(start), .reacquire(reacquire), .chan_req(chan), .chan_next(chan_next),
+        .mode_fll(mode_fll), .lol_clr(lol_clr), .up_ev(up_ev), .dn_ev(dn_ev), .div_cnt(div_cnt),
+        .ref_lost_s(ref_lost_s), .band(band), .nsel(nsel_seq), .trim_cal(trim_cal), .en(en), .vc_mid(vc_mid),
+        .fll_en(fll_en), .ss_en(ss_en), .lock_q(lock_q), .clk_en_q(clk_en_q), .lol_q(lol_q),
+        .ref_ack(ref_ack), .cal_done(cal_done), .cal_busy(cal_busy), .cal_fail(cal_fail),
+        .trim_fail(trim_fail), .fll_only(fll_only), .chan_fault(chan_fault), .state_code(state_code),
+        .lol_count(lol_count), .unbanded(unbanded), .trim_fails(trim_fails), .rd_idx(tab_idx),
+        .rd_band(rd_band), .rd_trim(rd_trim), .rd_cnt(rd_cnt), .rd_tcnt(rd_tcnt)
+    );
+
+    always_ff @(negedge clk or negedge rst_s) begin
+        if (!rst_s) nsel <= 4'd0;
+        else        nsel <= nsel_seq;
+    end
+
+    assign trim    = trim_ovr ? trim_ovr_val : trim_cal;
+    assign lock    = lock_q & ~ref_lost;
+    assign clk_en  = clk_en_q & ~ref_lost;
+    assign lol_irq = lol_q | (ref_lost & lock_q);
+endmodule

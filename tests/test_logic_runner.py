@@ -1,0 +1,197 @@
+"""Tests of bench logic's runner (benches/rtl_model.py), its own checks (benches/logic.py) and its derived rings
+(benches/logic/derive_params.py): known outputs read right, garbled ones refused."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+
+import derive_params  # noqa: E402
+import logic  # noqa: E402
+import rtl_model  # noqa: E402
+
+
+def table_lines(bands, valid=None):
+    valid = valid or {}
+    return "\n".join(f"TABLE {n} band={bands[n]} valid={valid.get(n, 1)}" for n in range(16, 31))
+
+
+KNOWN = """drill_core_model: p.txt (corner tt, schematic), f_ref 4e+07 Hz
+CHECK lock_reached PASS at 153.500 us
+COLD us=153.2975
+NOTE reference gap of 2.025 us at 168.699 us
+{table}
+TRIM 9 trim=7 measured=1 default=0 count=18
+COUNT 9 count=66
+CHECK hold_locked FAIL lock 0 lol_irq 1 at 160.000 us
+drill_core_model ASSERTION at 185125.350 ns: hop to N = 23: no sub-sampling lock within 5.000 us
+HOP 30 16 lock_us=10.7750 settle_us=5.1250 ss_locked=1
+HOP 16 30 lock_us=11.1250 settle_us=4.6000 ss_locked=0
+SUMMARY failures=1 false_lock=2 ungated=0 glitches=0 searches_after_lock=1 assertions=1 cycles=8793
+DONE
+benches/logic/tb_logic.sv:422: $finish called at 229150450000 (1fs)
+"""
+BANDS = {n: 9 + (n - 16) // 3 for n in range(16, 31)}
+
+
+def known_text():
+    return KNOWN.format(table=table_lines(BANDS))
+
+
+def test_parse_known_output():
+    res = rtl_model.parse(known_text(), "known")
+    assert res.cold_us == [pytest.approx(153.2975)]
+    assert [(h.src, h.dst, h.settle_us, h.ss_locked) for h in res.hops] == [(30, 16, 5.125, 1), (16, 30, 4.6, 0)]
+    assert res.hops[0].lock_us == pytest.approx(10.775)
+    assert res.table[16] == (9, 1) and res.table[30] == (13, 1)
+    assert res.trims[9] == (7, 1, 0, 18) and res.counts[9] == 66
+    assert [c[0] for c in res.failed_checks] == ["hold_locked"]
+    assert res.summary == {"failures": 1, "false_lock": 2, "ungated": 0, "glitches": 0, "searches_after_lock": 1,
+                           "assertions": 1, "cycles": 8793}
+    assert res.assertions == [(pytest.approx(185125.35), "hop to N = 23: no sub-sampling lock within 5.000 us")]
+    assert res.notes == ["reference gap of 2.025 us at 168.699 us"]
+
+
+@pytest.mark.parametrize("bad", [
+    ("HOP 30 16 lock_us=10.7750 settle_us=5.1250 ss_locked=1", "HOP 30 16 lock_us=10.7750 settle_us= ss_locked=1"),
+    ("COLD us=153.2975", "COLD us=fast"),
+    ("TRIM 9 trim=7 measured=1 default=0 count=18", "TRIM 9 trim=7 measured=1 count=18"),
+    ("CHECK hold_locked FAIL", "CHECK hold_locked MAYBE"),
+    ("DONE\n", ""),                                            # the run did not finish
+    ("SUMMARY failures=1", "SUMMARY failures=0"),              # disagrees with the CHECK lines
+    ("assertions=1", "assertions=0"),                          # disagrees with the model's lines
+    ("TABLE 30 band=13 valid=1\n", ""),                        # a channel missing from the table
+    ("COLD us=153.2975", "COLD us=153.2975\nSegmentation fault"),   # a line that is not the bench's
+    ("DONE\n", "DONE\nCHECK late PASS\n"),                     # a line after DONE
+])
+def test_parse_refuses_garbled_output(bad):
+    text = known_text()
+    old, new = bad
+    assert old in text
+    with pytest.raises(rtl_model.RunError):
+        rtl_model.parse(text.replace(old, new, 1), "garbled")
+
+
+def test_parse_refuses_empty_output():
+    with pytest.raises(rtl_model.RunError):
+        rtl_model.parse("", "empty")
+
+
+def test_run_case_refuses_missing_parameter_file(tmp_path):
+    with pytest.raises(rtl_model.RunError, match="missing parameter file"):
+        rtl_model.run_case(tmp_path / "none.vvp", tmp_path / "params_none.txt", "end\n", tmp_path, "x")
+
+
+def test_hop_plan_takes_every_band_edge_both_ways():
+    table = {n: (BANDS[n], 1) for n in range(16, 31)}     # bands change at 19, 22, 25, 28
+    pairs = rtl_model.hop_plan(table)
+    assert pairs[:2] == [(30, 16), (16, 30)]
+    for a in (18, 21, 24, 27):
+        assert (a, a + 1) in pairs and (a + 1, a) in pairs
+    # the walk is continuous: every hop starts where the one before ended
+    assert all(pairs[i][1] == pairs[i + 1][0] for i in range(len(pairs) - 1))
+
+
+def test_choices_text_and_a_channel_without_band():
+    table = {n: (BANDS[n], 1) for n in range(16, 31)}
+    trims = {b: (b - 5, 1, 0, 20) for b in range(16)}
+    text = rtl_model.choices_text(table, trims, "test")
+    rows = [line.split() for line in text.splitlines() if not line.startswith("#")]
+    assert rows[0] == ["16", "9", "4"] and rows[-1] == ["30", "13", "8"] and len(rows) == 15
+    table[30] = (13, 0)
+    with pytest.raises(rtl_model.RunError):
+        rtl_model.choices_text(table, trims, "test")
+
+
+def params_with(curves, f_ref=40e6):
+    p = {"f_ref_hz": f_ref, "vctrl_grid_v": [0.0, 0.4, 0.9, 1.4, 1.8]}
+    for b in range(16):
+        p[f"fvco_hz_b{b:02d}"] = curves.get(b, [1e8] * 5)
+    return p
+
+
+def test_reaches_within_the_control_range_only_and_either_slope():
+    rising = [500e6, 600e6, 900e6, 1150e6, 1400e6]    # reaches 1200 only above 1.4 V
+    falling = list(reversed(rising))                   # a curve the other way round is judged the same way
+    p = params_with({3: rising, 4: falling})
+    assert logic.reaches(p, 3, 640e6) and logic.reaches(p, 3, 1140e6)
+    assert not logic.reaches(p, 3, 1200e6)             # 1.8 V would reach it: outside 0.4..1.4 V
+    assert not logic.reaches(p, 3, 560e6)              # below 0.4 V only
+    assert logic.reaches(p, 4, 1000e6) == logic.reaches(p, 3, 1000e6)
+    assert logic.reaches(p, 4, 700e6) and not logic.reaches(p, 4, 1300e6)
+
+
+def test_unbanded_counts_invalid_and_unreaching_entries():
+    p = params_with({3: [500e6, 600e6, 900e6, 1250e6, 1400e6]})
+    table = {n: (3, 1) for n in range(16, 31)}
+    assert logic.unbanded(p, table) == []
+    table[30] = (3, 0)                                  # invalid
+    table[16] = (5, 1)                                  # a band that does not reach 640 MHz
+    assert logic.unbanded(p, table) == [16, 30]
+
+
+def test_tally_counts_the_logics_assertions_only():
+    res = rtl_model.parse(known_text().replace(
+        "drill_core_model ASSERTION at 185125.350 ns: hop to N = 23: no sub-sampling lock within 5.000 us",
+        "drill_core_model ASSERTION at 185125.350 ns: handover (ss_en rising) 3.1 MHz from N f_ref"), "t")
+    tally = logic.Tally()
+    tally.add(res)
+    assert tally.failures == 2 and tally.false_lock == 2 and tally.searches == 1
+    other = logic.Tally()
+    other.add(rtl_model.parse(known_text(), "t"))       # a hop-time assertion is the model's figure, not the logic's
+    assert other.failures == 1
+
+
+def write_params(path, top_hz):
+    lines = ["# test", "corner tt", "source schematic", "leak_a 1e-12",
+             "kpd_c_per_s 16 " + " ".join(["1e-05"] * 16), "q0_c 16 " + " ".join(["1e-17"] * 16),
+             "qsat_pos_c 16 " + " ".join(["1e-15"] * 16), "qsat_neg_c 16 " + " ".join(["-1e-15"] * 16)]
+    for b in range(16):
+        lines.append(f"fvco_hz_b{b:02d} 3 {top_hz * (b + 1) / 32:.9g} {top_hz * (b + 1) / 24:.9g} {top_hz * (b + 1) / 16:.9g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_derive_unreachable_and_deadpump(tmp_path):
+    src = tmp_path / "params.txt"
+    write_params(src, 2000e6)
+    un = derive_params.derive(src, "unreachable")
+    assert un.startswith("# DERIVED")
+    top = max(float(x) for line in un.splitlines() if line.startswith("fvco_hz_b") for x in line.split()[2:])
+    assert top == pytest.approx(1180e6)
+    dp = derive_params.derive(src, "deadpump")
+    vals = {line.split()[0]: line.split()[1:] for line in dp.splitlines() if line and not line.startswith("#")}
+    assert float(vals["kpd_c_per_s"][1]) == pytest.approx(1e-8)
+    assert float(vals["qsat_neg_c"][1]) == pytest.approx(-1e-18)
+    assert vals["leak_a"] == ["5e-10"]
+    assert float(vals["fvco_hz_b15"][1]) == pytest.approx(1000e6)      # the ring as it was
+
+
+def test_derive_refuses_a_file_without_tables(tmp_path):
+    src = tmp_path / "params.txt"
+    src.write_text("corner tt\nleak_a 1e-12\n")
+    with pytest.raises(derive_params.DeriveError):
+        derive_params.derive(src, "unreachable")
+    with pytest.raises(derive_params.DeriveError):
+        derive_params.derive(tmp_path / "missing.txt", "deadpump")
+
+
+def test_bench_fails_without_its_gain_sets(tmp_path, capsys):
+    assert logic.main(["--params-dir", str(tmp_path / "none"), "--out", str(tmp_path / "run")]) == 1
+    err = capsys.readouterr()
+    assert "missing the tt gain set" in err.err and "failures =" not in err.out
+
+
+def test_gain_set_must_cite_its_run_and_not_be_a_draft(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("# from signoff run build/signoff/drill, bench model, corner tt, commit abc1234\ncorner tt\n")
+    logic.check_source(good)
+    for text in ["corner tt\n", "#\ncorner tt\n", "# SYNTHETIC DRAFT for development only\ncorner tt\n"]:
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(rtl_model.RunError):
+            logic.check_source(bad)
+    bad.write_text("# DRAFT numbers\ncorner tt\n")
+    logic.check_source(bad, allow_draft=True)

@@ -1,0 +1,612 @@
+"""Tests of the real-number model model/drill_core_model.sv (Icarus, `iverilog -g2012`) and of its step runner.
+
+The model runs on a synthetic parameter file written here (the keys of DRILL model parameters, with values of
+the size the block benches give at the typical corner), and on small test benches in tests/cases/model_tb_*.sv.
+Every known answer below is computed in Python from the same parameters, independently of the model's code:
+the ring's table, the filter's differential equations (integrated here by Runge-Kutta), the 3-state PFD with
+its dead zone, the divider's modulus, the loop's linear sampled recursion and the closed-loop poles of
+L(s) = beta Z(s) 2 pi K_vco / s (DRILL architecture and block contract, loop gain).
+"""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model" / "drill_core_model.sv"
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+import run_step  # noqa: E402
+
+F_REF = 40e6
+PFD_WMIN = 0.1e-9  # the model's narrowest PFD pulse (drill_pfd's unit bench at tt), a constant of the model
+GRID = [round(0.4 + 0.1 * i, 10) for i in range(11)]
+# band 13 at the typical corner: flat below about 0.65 V, about 1200 MHz near 1.01 V with about 1077 MHz/V
+F13 = [749e6, 750e6, 753e6, 790e6, 905e6, 1060e6, 1189.2e6, 1296.9e6, 1365e6, 1405e6, 1428e6]
+C_P = 4.4  # the band bank's fixed capacitance in units of C_u: f ~ 1 / (C_p + (15 - code) C_u)
+M_WAVE = 64
+
+
+def wave_table(m=M_WAVE, f=1200e6, sr_f=2.85e9, sr_r=6.8e9, lo=-0.83, hi=0.97):
+    """vsam - vtrip against the phase after the locking (falling) crossing: two tanh edges a half period apart."""
+    period = 1 / f
+    out = []
+    for k in range(m):
+        t = k * period / m
+        tr = 0.5 * period
+        if t < tr:
+            v = lo * min(math.tanh(t / (-lo / sr_f)), math.tanh((tr - t) / (-lo / sr_r)))
+        else:
+            v = hi * min(math.tanh((t - tr) / (hi / sr_r)), math.tanh((period - t) / (hi / sr_f)))
+        out.append(v + 0.0)
+    return out
+
+
+def synthetic_params(**change):
+    """The keys of DRILL model parameters with typical-corner values (synthetic: a test input, no measurement)."""
+    tau = [0.5e-9 + 0.25e-9 * c for c in range(16)]
+    gm, isat = 11e-6, 2.7e-6
+    p = {
+        "corner": "tt", "source": "schematic", "vdd_v": 1.8, "temp_c": 27, "f_ref_hz": F_REF,
+        "bias_settle_s": 1.5e-6, "vmid_v": 0.9, "preset_tau_s": 1.2e-7,
+        "r_ohm": 10e3, "c1_f": 40e-12, "c2_f": 2.06e-12, "leak_a": -2e-12,
+        "vctrl_grid_v": GRID,
+        **{f"fvco_hz_b{b:02d}": [f * (C_P + 2) / (C_P + 15 - b) for f in F13] for b in range(16)},
+        "kpd_cal_f_hz": 1200e6, "sr_lock_v_per_s": -2.85e9, "wave_v": wave_table(),
+        "tau_pul_s": tau, "pul_start_s": 0.65e-9,
+        "kpd_c_per_s": [gm * 2.85e9 * t for t in tau], "q0_c": [gm * 0.005 * t for t in tau],
+        "qsat_pos_c": [isat * t for t in tau], "qsat_neg_c": [-isat * t for t in tau],
+        "icp_up_a": 20e-6, "icp_dn_a": -20e-6, "pfd_dz_up_s": 1.42e-9, "pfd_dz_dn_s": 1.52e-9, "pfd_slope": 1.0,
+        "div_delay_s": 0.4e-9, "ref_to_smp_s": 0.35e-9, "ref_to_clk_s": 0.45e-9, "sam_memory": 0.0,
+    }
+    p.update(change)
+    return p
+
+
+def write_params(path, p, *, raw_lines=()):
+    lines = ["# synthetic parameters of tests/test_model_sv.py (no measurement)"]
+    for key, value in p.items():
+        if isinstance(value, str):
+            lines.append(f"{key} {value}")
+        elif isinstance(value, (list, tuple)):
+            lines.append(f"{key} {len(value)} " + " ".join(f"{x:.9g}" for x in value))
+        else:
+            lines.append(f"{key} {value:.9g}")
+    lines.extend(raw_lines)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def f_table(p, band, v):
+    return float(np.interp(v, p["vctrl_grid_v"], p[f"fvco_hz_b{band:02d}"]))
+
+
+@pytest.fixture(scope="session")
+def icarus():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed: the model's tests can't run")
+    return True
+
+
+@pytest.fixture(scope="session")
+def build(tmp_path_factory, icarus):
+    """Compiles each test bench with the model once; returns name -> vvp file."""
+    folder = tmp_path_factory.mktemp("model_build")
+    out = {}
+    for name in ("open", "filter", "pfd", "fll", "assert", "div"):
+        vvp = folder / f"{name}.vvp"
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(CASES / f"model_tb_{name}.sv"), str(MODEL)],
+                              capture_output=True, text=True, timeout=300)
+        assert done.returncode == 0, done.stdout + done.stderr
+        out[name] = vvp
+    return out
+
+
+def vvp(vvp_file, params, *args, cwd, expect_ok=True):
+    done = subprocess.run(["vvp", "-n", str(vvp_file), f"+params={params}", *args], capture_output=True, text=True,
+                          timeout=300, cwd=cwd)
+    log = done.stdout + done.stderr
+    if expect_ok:
+        assert done.returncode == 0 and "FATAL" not in log, log
+    return done.returncode, log
+
+
+def lines(log, tag):
+    return [line.split()[1:] for line in log.splitlines() if line.split()[:1] == [tag]]
+
+
+def fails(log):
+    got = lines(log, "fails")
+    assert got, log
+    return int(got[-1][0])
+
+
+# ------------------------------------------------------------------------------------------------- ring and divider
+
+@pytest.mark.parametrize("band,vmid,nsel", [(13, 0.9, 14), (13, 1.0123, 14), (0, 0.9, 0), (15, 1.37, 15),
+                                            (7, 0.3, 3), (9, 1.55, 9)])
+def test_open_loop_frequency_equals_table(build, tmp_path, band, vmid, nsel):
+    """The ring's frequency, counted through the divider (N = 16 + nsel), is the table's, interpolated between
+    grid points and held outside the grid."""
+    p = synthetic_params(vmid_v=vmid, leak_a=0.0)
+    params = write_params(tmp_path / "p.txt", p)
+    _, log = vvp(build["open"], params, f"+band={band}", f"+nsel={nsel}", cwd=tmp_path)
+    expect = f_table(p, band, vmid)
+    assert float(lines(log, "vctrl")[0][0]) == pytest.approx(vmid, abs=1e-9)
+    assert float(lines(log, "fvco")[0][0]) == pytest.approx(expect, rel=1e-9)
+    edges = np.array([float(x[0]) for x in lines(log, "div")])
+    assert edges.size == 40
+    periods = np.diff(edges)
+    counted = (16 + nsel) / periods
+    assert np.max(np.abs(counted / expect - 1)) < 1e-6, (counted.min(), counted.max(), expect)
+    assert fails(log) == 0
+
+
+def test_open_loop_band_order(build, tmp_path):
+    """A higher band is faster, by the bank's law (catches a reversed band code)."""
+    p = synthetic_params(leak_a=0.0)
+    params = write_params(tmp_path / "p.txt", p)
+    f = {}
+    for band in (3, 12):
+        _, log = vvp(build["open"], params, f"+band={band}", "+nsel=0", "+ndiv=3", cwd=tmp_path)
+        f[band] = float(lines(log, "fvco")[0][0])
+    assert f[12] / f[3] == pytest.approx((C_P + 15 - 3) / (C_P + 15 - 12), rel=1e-9)
+
+
+@pytest.mark.parametrize("n1,n2", [(14, 0), (0, 15), (5, 9)])
+def test_divider_modulus_and_change(build, tmp_path, n1, n2):
+    """div_out's period is (16 + nsel) ring periods; a new nsel counts from the period that starts at the next
+    rising div_out edge, the period in which it came keeping the old modulus."""
+    p = synthetic_params(leak_a=0.0)
+    params = write_params(tmp_path / "p.txt", p)
+    f = 1.1e9
+    _, log = vvp(build["div"], params, f"+f_hz={f}", f"+n1={n1}", f"+n2={n2}", "+t_change=201.3", cwd=tmp_path)
+    t_change = float(lines(log, "change")[0][0])
+    edges = np.array([float(x[0]) for x in lines(log, "div")])
+    periods = np.diff(edges) * f
+    ends = edges[1:]
+    before = periods[ends <= t_change]
+    n_old = 16 + n1
+    n_new = 16 + n2
+    assert before.size >= 3 and np.allclose(before, n_old, atol=1e-6), before
+    first_after = np.flatnonzero(ends > t_change)[0]
+    assert periods[first_after] == pytest.approx(n_old, abs=1e-6)     # the period the change fell in
+    assert np.allclose(periods[first_after + 1:], n_new, atol=1e-6), periods[first_after:]
+
+
+def test_clock_gate_whole_pulses(build, tmp_path):
+    """clk_out: no edge while clk_en = 0; from the third falling ck edge after clk_en rises, one whole pulse a
+    ring period (high for half a period, as ck is low); after clk_en falls, whole pulses stop within three."""
+    p = synthetic_params(leak_a=0.0)
+    params = write_params(tmp_path / "p.txt", p)
+    _, log = vvp(build["open"], params, "+band=13", "+nsel=14", "+t_log=3000", "+ndiv=2",
+                 "+clk_on=2500.01", "+clk_off=2700.3", cwd=tmp_path)
+    f = f_table(p, 13, 0.9)
+    on = float(lines(log, "clk_en_rise")[0][0])
+    off = float(lines(log, "clk_en_fall")[0][0])
+    ev = [(int(a), float(b)) for a, b in lines(log, "clk")]
+    rises = np.array([t for v, t in ev if v == 1])
+    falls = np.array([t for v, t in ev if v == 0])
+    assert rises.size and rises[0] > on
+    assert 2.0 / f < rises[0] - on <= 3.0 / f + 1e-12
+    assert 0.0 < rises[-1] - off <= 3.0 / f + 1e-12
+    assert rises.size == falls.size
+    widths = falls - rises
+    assert np.allclose(widths, 0.5 / f, atol=5e-12), (widths.min(), widths.max())
+    count = rises.size
+    expect = (off - on) * f
+    assert abs(count - expect) <= 2, (count, expect)
+
+
+# ------------------------------------------------------------------------------------------------- filter
+
+def rk4(deriv, y0, t_end, steps):
+    y = np.array(y0, dtype=float)
+    h = t_end / steps
+    for _ in range(steps):
+        k1 = deriv(y)
+        k2 = deriv(y + 0.5 * h * k1)
+        k3 = deriv(y + 0.5 * h * k2)
+        k4 = deriv(y + h * k3)
+        y = y + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return y
+
+
+def test_filter_step_and_preset(build, tmp_path):
+    """A constant current into vctrl (the FLL pump's dn, held on) and then the preset's relaxation onto vmid
+    follow the two-capacitor RC's equations, C2 dv/dt = I - (v - v1)/R, C1 dv1/dt = (v - v1)/R (with the preset,
+    C/preset_tau to vmid on each node), integrated here by Runge-Kutta."""
+    p = synthetic_params()
+    params = write_params(tmp_path / "p.txt", p)
+    _, log = vvp(build["filter"], params, cwd=tmp_path)
+    pts = np.array([[float(x) for x in row] for row in lines(log, "pt")])
+    t, v, v1, dn = pts[:, 0], pts[:, 1], pts[:, 2], pts[:, 3]
+    r, c1, c2, tau_p, vm = p["r_ohm"], p["c1_f"], p["c2_f"], p["preset_tau_s"], p["vmid_v"]
+    i_step = p["icp_dn_a"] + p["leak_a"]
+    assert np.all(dn == 1)
+    t0, t1 = 3e-6, 3.3e-6
+    before = t < t0 - 1e-12
+    assert np.allclose(v[before], vm, atol=1e-7) and np.allclose(v1[before], vm, atol=1e-7)
+
+    def ramp(y):
+        return np.array([(i_step - (y[0] - y[1]) / r) / c2, ((y[0] - y[1]) / r) / c1])
+
+    for k in np.flatnonzero((t > t0) & (t <= t1 + 1e-12)):
+        y = rk4(ramp, [vm, vm], t[k] - t0, 4000)
+        assert v[k] == pytest.approx(y[0], abs=2e-7) and v1[k] == pytest.approx(y[1], abs=2e-7)
+    # the current step's known size: about I t / (C1 + C2) after several R C1 C2 / (C1 + C2)
+    k = np.flatnonzero(t <= t1 + 1e-12)[-1]
+    assert v1[k] - vm == pytest.approx(i_step * (t[k] - t0) / (c1 + c2), rel=0.1)
+    assert v[k] < vm - 0.1
+    i0 = k
+
+    def relax(y):
+        return np.array([(p["leak_a"] - (y[0] - y[1]) / r - c2 / tau_p * (y[0] - vm)) / c2,
+                         ((y[0] - y[1]) / r - c1 / tau_p * (y[1] - vm)) / c1])
+
+    for k in np.flatnonzero(t > t1 + 1e-12):
+        y = rk4(relax, [v[i0], v1[i0]], t[k] - t[i0], 4000)
+        assert v[k] == pytest.approx(y[0], abs=2e-7) and v1[k] == pytest.approx(y[1], abs=2e-7)
+    assert fails(log) == 0
+
+
+# ------------------------------------------------------------------------------------------------- PFD and FLL
+
+def test_pfd_dead_zone_and_slope(build, tmp_path):
+    """up = w_min + slope (dt - dz_up) after ref_clk when div_out is dt > dz_up late, dn = w_min + slope (-dt - dz_dn)
+    when it is early, nothing inside the dead zone: div_out slides past ref_clk through a whole reference period."""
+    p = synthetic_params(pfd_dz_up_s=1.42e-9, pfd_dz_dn_s=1.87e-9, pfd_slope=1.1, leak_a=0.0)
+    params = write_params(tmp_path / "p.txt", p)
+    _, log = vvp(build["pfd"], params, "+f_hz=1203e6", "+cycles=420", cwd=tmp_path)
+    refs = [float(x[0]) for x in lines(log, "ref")]
+    divs = [float(x[0]) for x in lines(log, "div")]
+    ups = [(int(a), float(b)) for a, b in lines(log, "up")]
+    dns = [(int(a), float(b)) for a, b in lines(log, "dn")]
+    # the ideal 3-state PFD: the first edge of a pair sets its flip-flop, the other edge ends the pair
+    edges = sorted([(t, "r") for t in refs] + [(t, "d") for t in divs])
+    want_up, want_dn = [], []
+    first = None
+    for t, kind in edges:
+        if first is None:
+            first = (t, kind)
+        elif kind != first[1]:
+            dt = t - first[0]
+            if first[1] == "r" and dt > p["pfd_dz_up_s"]:
+                want_up.append((first[0] + p["pfd_dz_up_s"], PFD_WMIN + p["pfd_slope"] * (dt - p["pfd_dz_up_s"])))
+            if first[1] == "d" and dt > p["pfd_dz_dn_s"]:
+                want_dn.append((first[0] + p["pfd_dz_dn_s"], PFD_WMIN + p["pfd_slope"] * (dt - p["pfd_dz_dn_s"])))
+            first = None
+
+    def pulses(ev):
+        rise = [t for v, t in ev if v == 1]
+        fall = [t for v, t in ev if v == 0]
+        return [(a, b - a) for a, b in zip(rise, fall)]
+
+    got_up, got_dn = pulses(ups), pulses(dns)
+    assert len(want_up) > 50 and len(want_dn) > 50
+    assert len(got_up) == len(want_up) and len(got_dn) == len(want_dn)
+    for got, want in ((got_up, want_up), (got_dn, want_dn)):
+        g, w = np.array(got), np.array(want)
+        assert np.allclose(g[:, 0], w[:, 0], atol=3e-15) and np.allclose(g[:, 1], w[:, 1], atol=3e-15)
+    # the narrowest pulses that pass sit just beyond each dead zone, none narrower than w_min
+    assert PFD_WMIN <= min(w for _, w in got_up) < PFD_WMIN + 0.1e-9
+    assert PFD_WMIN <= min(w for _, w in got_dn) < PFD_WMIN + 0.1e-9
+
+
+@pytest.mark.parametrize("band", [13, 14])
+def test_fll_locks(build, tmp_path, band):
+    """From the vmid preset below (band 13) and above (band 14) 1200 MHz, the FLL brings the ring to N f_ref:
+    the PFD falls quiet for 64 reference cycles within 10 us and the ring's mean frequency is then within 0.1 %."""
+    p = synthetic_params()
+    params = write_params(tmp_path / "p.txt", p)
+    start = f_table(p, band, 0.9)
+    assert (start < 1200e6) == (band == 13)
+    _, log = vvp(build["fll"], params, f"+band={band}", cwd=tmp_path)
+    quiet = lines(log, "quiet")
+    assert quiet, "the PFD never fell quiet for 64 cycles"
+    t_quiet = float(quiet[0][0])
+    assert t_quiet < 13e-6
+    cyc = np.array([[float(x) for x in row] for row in lines(log, "cyc")])
+    last = cyc[(cyc[:, 0] > t_quiet - 64 / F_REF) & (cyc[:, 0] <= t_quiet)]
+    f_mean = last[:, 1].mean()
+    assert abs(f_mean / 1200e6 - 1) < 1e-3
+    tail = cyc[cyc[:, 0] > t_quiet + 1e-6]
+    assert abs(tail[:, 1].mean() / 1200e6 - 1) < 1e-3
+    assert fails(log) == 0
+
+
+# ------------------------------------------------------------------------------------------------- the loop
+
+def linear_recursion(p, band, trim, vc0, f0, err0, cycles, n_h=30, memory=None):
+    """The sampled loop as its equations give it, computed here: at each smp edge the new sample v = wave(theta)
+    reaches the pump's input through the sampler's memory m (sam_memory, or `memory` if given),
+    u = (1 - m) v + m u_prev (the first sample: u = v), and the charge Q = clip(q0 + G u) (G = kpd / |sr|)
+    flows as Q / tau during the pulse window; the filter moves
+    exactly between those instants; the ring's phase is the integral of f = f_scale (F + K vctrl) on the
+    table's segment (the run must stay on one). Returns the sampling errors (crossing minus smp edge)."""
+    grid, fb = np.array(p["vctrl_grid_v"]), np.array(p[f"fvco_hz_b{band:02d}"])
+    i = int(np.searchsorted(grid, vc0) - 1)
+    k_seg = (fb[i + 1] - fb[i]) / (grid[i + 1] - grid[i])
+    scale = f0 / f_table(p, band, vc0)
+    r, c1, c2 = p["r_ohm"], p["c1_f"], p["c2_f"]
+    ct, tau_rc = c1 + c2, p["r_ohm"] * c1 * c2 / (c1 + c2)
+    wave = np.array(p["wave_v"])
+    m = wave.size
+
+    def wave_at(th):
+        x = (th % 1.0) * m
+        j = int(math.floor(x))
+        return wave[j % m] + (x - j) * (wave[(j + 1) % m] - wave[j % m])
+
+    def freq(v):
+        return scale * (fb[i] + k_seg * (v - grid[i]))
+
+    def interval(state, cur, dt):
+        """Exact filter step with constant current; returns the new state and the phase it adds."""
+        v, v1 = state
+        s0, d0 = (c2 * v + c1 * v1) / ct, v - v1
+        dinf = cur * tau_rc / c2
+        e = math.exp(-dt / tau_rc)
+        s, d = s0 + cur * dt / ct, dinf + (d0 - dinf) * e
+        vint = s0 * dt + 0.5 * cur / ct * dt * dt + c1 / ct * (dinf * dt + (d0 - dinf) * tau_rc * (1 - e))
+        phase = scale * ((fb[i] - k_seg * grid[i]) * dt + k_seg * vint)
+        return (s + c1 / ct * d, s - c2 / ct * d), phase
+
+    t_ref = 1 / p["f_ref_hz"]
+    q0, kpd, g = p["q0_c"][trim], p["kpd_c_per_s"][trim], p["kpd_c_per_s"][trim] / -p["sr_lock_v_per_s"]
+    tau, t_p, leak = p["tau_pul_s"][trim], p["pul_start_s"], p["leak_a"]
+    state, theta = (vc0, vc0), -f0 * err0
+    mem = p["sam_memory"] if memory is None else memory
+    u = None
+    out = []
+    for _ in range(cycles):
+        th = theta - math.floor(theta + 0.5)            # nearest crossing
+        out.append(-(th / freq(state[0])))
+        v = wave_at(theta - math.floor(theta))
+        u = v if u is None else (1 - mem) * v + mem * u
+        q = min(max(q0 + g * u, p["qsat_neg_c"][trim]), p["qsat_pos_c"][trim])
+        dphi = 0.0
+        for cur, dt in ((leak, t_p), (leak + q / tau, tau), (leak, t_ref - t_p - tau)):
+            state, ph = interval(state, cur, dt)
+            dphi += ph
+        theta += dphi - n_h
+    return np.array(out), k_seg * scale
+
+
+def closed_loop_decay(p, trim, kvco, f):
+    """The slowest decay rate (1/s) of the closed loop 1 + beta Z(s) 2 pi K_vco / s = 0,
+    beta = kpd (f / kpd_cal_f) / (2 pi f T_ref), Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))."""
+    r, c1, c2 = p["r_ohm"], p["c1_f"], p["c2_f"]
+    ct = c1 + c2
+    beta = p["kpd_c_per_s"][trim] * (f / p["kpd_cal_f_hz"]) / (2 * math.pi * f / p["f_ref_hz"])
+    g = beta * 2 * math.pi * kvco
+    roots = np.roots([ct * r * c1 * c2 / ct, ct, g * r * c1, g])
+    return float(min(-roots.real)), beta
+
+
+@pytest.fixture(scope="session")
+def stepper(tmp_path_factory, icarus):
+    return run_step.StepModel(tmp_path_factory.mktemp("step_build"))
+
+
+@pytest.mark.parametrize("err0", [-6e-12, 6e-12])
+def test_small_error_follows_linear_loop(stepper, tmp_path, err0):
+    """A small sampling error (inside the detector's linear range, both signs) decays as the sampled loop's
+    equations give it (within 0.05 ps a cycle), and at the rate of the closed-loop poles of L(s) within 15 %."""
+    p = synthetic_params()
+    params = write_params(tmp_path / "p.txt", p)
+    band, trim, vc0, f0 = 13, 3, 1.03, 1200e6
+    rows = stepper.run(params, band=band, trim=trim, vc0=vc0, f0_hz=f0, first_error_s=err0, cycles=120,
+                       workdir=tmp_path)
+    want, kvco = linear_recursion(p, band, trim, vc0, f0, err0, 120)
+    got = rows["sampling_error_s"]
+    assert got[0] == pytest.approx(err0, abs=1e-16)
+    assert np.max(np.abs(got - want)) < 0.05e-12, np.max(np.abs(got - want))
+    # the decay rate: the error less its settled value, once the faster poles have died out, against the
+    # slowest pole of L(s)'s closed loop
+    sigma, _ = closed_loop_decay(p, trim, kvco, f0)
+    dev = np.abs(got - got[-1])
+    t = np.arange(got.size) / F_REF
+    fit = slice(15, 60)
+    rate = -np.polyfit(t[fit], np.log(dev[fit]), 1)[0]
+    assert rate == pytest.approx(sigma, rel=0.15), (rate, sigma)
+    assert abs(got[-1]) < 10e-12
+
+
+@pytest.mark.parametrize("memory", [0.37, 0.6])
+def test_sampler_memory_follows_its_recursion(stepper, tmp_path, memory):
+    """With the sampler's memory the model's errors follow the recursion u = (1 - m) v + m u_prev computed here
+    (within 0.05 ps a cycle); the loop without the memory is far further off (the pole is in the model), the
+    settled error is the same (the memory has unit dc gain), and sam_memory 0 gives the loop without it."""
+    p = synthetic_params(sam_memory=memory)
+    params = write_params(tmp_path / "p.txt", p)
+    band, trim, vc0, f0, err0 = 13, 3, 1.03, 1200e6, 6e-12
+    rows = stepper.run(params, band=band, trim=trim, vc0=vc0, f0_hz=f0, first_error_s=err0, cycles=120,
+                       workdir=tmp_path)
+    got = rows["sampling_error_s"]
+    want, _ = linear_recursion(p, band, trim, vc0, f0, err0, 120)
+    bare, _ = linear_recursion(p, band, trim, vc0, f0, err0, 120, memory=0.0)
+    assert np.max(np.abs(got - want)) < 0.05e-12, np.max(np.abs(got - want))
+    assert np.max(np.abs(got - bare)) > 20 * max(np.max(np.abs(got - want)), 0.01e-12)
+    # the memory in the wrong direction (the new sample's share m, the old one's 1 - m) is caught as well
+    swapped, _ = linear_recursion(p, band, trim, vc0, f0, err0, 120, memory=1 - memory)
+    assert np.max(np.abs(got - swapped)) > 20 * max(np.max(np.abs(got - want)), 0.01e-12)
+    assert got[-1] == pytest.approx(bare[-1], abs=0.05e-12)
+    p0 = write_params(tmp_path / "p0.txt", synthetic_params(sam_memory=0.0))
+    rows0 = stepper.run(p0, band=band, trim=trim, vc0=vc0, f0_hz=f0, first_error_s=err0, cycles=120, workdir=tmp_path)
+    assert np.max(np.abs(rows0["sampling_error_s"] - bare)) < 0.05e-12
+
+
+def capture_formula(p, trim, kvco):
+    """df_cap = df_p + sqrt(2 r A), computed here from the parameters (see the model's header)."""
+    qs = min(p["qsat_pos_c"][trim], -p["qsat_neg_c"][trim])
+    i_s = qs * p["f_ref_hz"]
+    r, c1, c2 = p["r_ohm"], p["c1_f"], p["c2_f"]
+    dfp = kvco * i_s * r * (c1 / (c1 + c2)) ** 2
+    slew = kvco * i_s / (c1 + c2)
+    wave = np.array(p["wave_v"])
+    th = np.linspace(-0.5, 1.5, 200001)
+    v = np.interp(th % 1.0, np.arange(wave.size + 1) / wave.size, np.append(wave, wave[0]))
+    q = np.clip(p["q0_c"][trim] + p["kpd_c_per_s"][trim] / -p["sr_lock_v_per_s"] * v,
+                p["qsat_neg_c"][trim], p["qsat_pos_c"][trim])
+    s = np.flatnonzero((np.abs(th) < 0.25)[:-1] & (q[:-1] >= 0) & (q[1:] < 0))[0]
+    h = th[1] - th[0]
+    fwd = q[s + 1:]
+    fwd = fwd[:np.argmax(fwd > 0)] if np.any(fwd > 0) else fwd
+    bwd = q[:s + 1][::-1]
+    bwd = bwd[:np.argmax(bwd < 0)] if np.any(bwd < 0) else bwd
+    area = min(-fwd.sum() * h, bwd.sum() * h) / qs
+    return dfp + math.sqrt(2 * slew * area)
+
+
+def test_capture_range_formula_and_pull_in(build, stepper, tmp_path):
+    """The model's capture range equals the formula computed here; from the locking crossing the sampler takes
+    out 0.85 of it without a cycle slip and slips at 1.15 of it, in both directions."""
+    p = synthetic_params()
+    params = write_params(tmp_path / "p.txt", p)
+    _, log = vvp(build["assert"], params, "+case=handover", "+df=0", cwd=tmp_path)
+    cap_model = float(log.split("capture_hz")[1].split()[0])
+    vc0 = 1.02
+    grid, fb = np.array(GRID), np.array(p["fvco_hz_b13"])
+    kvco = (fb[7] - fb[6]) / (grid[7] - grid[6]) * 1200e6 / f_table(p, 13, vc0)
+    cap = capture_formula(p, 3, kvco)
+    assert cap_model == pytest.approx(cap, rel=0.01)
+    assert 1.5e6 < cap < 6e6
+    for share, slips_expected in ((0.85, False), (1.15, True)):
+        for sign in (1, -1):
+            f0 = 1200e6 + sign * share * cap
+            rows = stepper.run(params, band=13, trim=3, vc0=vc0, f0_hz=f0, first_error_s=0.0, cycles=160,
+                               workdir=tmp_path)
+            e = rows["sampling_error_s"]
+            slipped = bool(np.any(np.abs(np.diff(e)) > 0.5 / 1200e6))
+            assert slipped == slips_expected, (share, sign, np.abs(e).max())
+
+
+@pytest.mark.parametrize("df_share,fire", [(0.5, False), (-0.5, False), (2.0, True), (-2.0, True)])
+def test_handover_assertion(build, tmp_path, df_share, fire):
+    """A handover inside the capture range fires nothing; one outside it (either side) fires and is counted."""
+    p = synthetic_params()
+    params = write_params(tmp_path / "p.txt", p)
+    cap = capture_formula(p, 3, (np.array(p["fvco_hz_b13"])[7] - np.array(p["fvco_hz_b13"])[6]) / 0.1
+                          * 1200e6 / f_table(p, 13, 1.02))
+    _, log = vvp(build["assert"], params, "+case=handover", f"+df={df_share * cap:.6g}", cwd=tmp_path)
+    end = log.split("end fails")[1].split()
+    count = int(end[0])
+    assert (count >= 1) == fire, log
+    assert ("outside the sampler's capture range" in log) == fire
+    if not fire:
+        assert "locked 1" in log or int(end[4]) == 1
+
+
+@pytest.mark.parametrize("case,count,message", [("band", 1, "band or nsel changed with ss_en = 1"),
+                                                 ("band_open", 0, None),
+                                                 ("hop_ok", 0, None),
+                                                 ("hop_late", None, "no sub-sampling lock within"),
+                                                 ("refloss", 0, "locked 0 after the reference stopped")])
+def test_hop_assertions(build, tmp_path, case, count, message):
+    """A band change with the sampler's loop closed fires, one on the edge that opens it does not; a hop that
+    regains lock in time fires nothing and is timed; one that can't (no FLL to bring it to the new channel)
+    fires the hop-time assertion (and the handover one)."""
+    p = synthetic_params()
+    params = write_params(tmp_path / "p.txt", p)
+    _, log = vvp(build["assert"], params, f"+case={case}", cwd=tmp_path)
+    assert "locked 1 at 3 us" in log
+    end = log.split("end fails")[1].split()
+    got = int(end[0])
+    if count is not None:
+        assert got == count, log
+    else:
+        assert got >= 2, log
+    if message:
+        assert message in log
+    if case == "hop_ok":
+        hops, last = int(end[6]), float(end[8])
+        assert hops == 2 and 0.0 < last < 5e-6
+
+
+# ------------------------------------------------------------------------------------------------- parameter file
+
+GARBLED = {
+    "missing": (lambda p: p.pop("pfd_slope") and None, (), "missing key 'pfd_slope'"),
+    "unknown": (None, ("fvco_hz_b16 11 " + " ".join(["1e9"] * 11),), "unknown key 'fvco_hz_b16'"),
+    "repeated": (None, ("r_ohm 1e4",), "repeated key 'r_ohm'"),
+    "count": (None, (), "count 12 but 11 values"),
+    "token": (None, (), "is not a number"),
+    "nan": (None, (), "is not a number"),
+    "short16": (None, (), "16 values due"),
+    "grid": (None, (), "has 10 values, vctrl_grid_v 11"),
+    "source": (None, (), "neither schematic nor extracted"),
+    "memory_missing": (lambda p: p.pop("sam_memory") and None, (), "missing key 'sam_memory'"),
+    "memory_token": (None, (), "sam_memory: 'zero' is not a number"),
+    "memory_one": (None, (), "sam_memory must lie in 0 <= m < 1"),
+    "memory_negative": (None, (), "sam_memory must lie in 0 <= m < 1"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_params_fail(build, tmp_path, case):
+    p = synthetic_params()
+    edit, extra, message = GARBLED[case]
+    if edit:
+        edit(p)
+    path = write_params(tmp_path / "p.txt", p, raw_lines=extra)
+    text = path.read_text().splitlines()
+    if case == "count":
+        text = [line.replace("vctrl_grid_v 11 ", "vctrl_grid_v 12 ") for line in text]
+    if case == "token":
+        text = [line.replace("c1_f 4e-11", "c1_f 4e-11x") for line in text]
+    if case == "nan":
+        text = [line.replace("leak_a -2e-12", "leak_a nan") for line in text]
+    if case == "short16":
+        text = [" ".join(line.split()[:1] + ["15"] + line.split()[2:-1]) if line.startswith("q0_c ") else line
+                for line in text]
+    if case == "grid":
+        text = [" ".join(line.split()[:1] + ["10"] + line.split()[2:-1]) if line.startswith("fvco_hz_b07 ") else line
+                for line in text]
+    if case == "source":
+        text = [line.replace("source schematic", "source layout") for line in text]
+    for name, value in (("memory_token", "zero"), ("memory_one", "1"), ("memory_negative", "-0.2")):
+        if case == name:
+            assert "sam_memory 0" in text
+            text = [f"sam_memory {value}" if line == "sam_memory 0" else line for line in text]
+    path.write_text("\n".join(text) + "\n")
+    rc, log = vvp(build["open"], path, "+band=13", "+nsel=14", "+ndiv=2", cwd=tmp_path, expect_ok=False)
+    assert rc != 0 and "FATAL" in log and message in log, log
+
+
+def test_no_params_fails(build, tmp_path):
+    done = subprocess.run(["vvp", "-n", str(build["open"]), "+band=13", "+nsel=14"], capture_output=True, text=True,
+                          timeout=60, cwd=tmp_path)
+    assert done.returncode != 0 and "no parameter file" in done.stdout + done.stderr
+    rc, log = vvp(build["open"], tmp_path / "absent.txt", "+band=13", "+nsel=14", cwd=tmp_path, expect_ok=False)
+    assert rc != 0 and "can't open" in log
+
+
+def test_run_step_checks_its_inputs(stepper, tmp_path):
+    p = synthetic_params()
+    params = write_params(tmp_path / "p.txt", p)
+    with pytest.raises(run_step.StepError):
+        stepper.run(params, band=16, trim=3, vc0=1.0, f0_hz=1.2e9, first_error_s=0.0, cycles=5, workdir=tmp_path)
+    with pytest.raises(run_step.StepError):
+        stepper.run(tmp_path / "absent.txt", band=13, trim=3, vc0=1.0, f0_hz=1.2e9, first_error_s=0.0, cycles=5,
+                    workdir=tmp_path)
+    with pytest.raises(run_step.StepError):
+        stepper.run(params, band=13, trim=3, vc0=float("nan"), f0_hz=1.2e9, first_error_s=0.0, cycles=5,
+                    workdir=tmp_path)
+    bad = write_params(tmp_path / "bad.txt", synthetic_params(), raw_lines=("r_ohm 1",))
+    with pytest.raises(run_step.StepError):
+        stepper.run(bad, band=13, trim=3, vc0=1.0, f0_hz=1.2e9, first_error_s=0.0, cycles=5, workdir=tmp_path)
+    rows = stepper.run(params, band=13, trim=3, vc0=1.0, f0_hz=1.2e9, first_error_s=-20e-12, cycles=5,
+                       workdir=tmp_path)
+    assert len(rows) == 5 and rows["sampling_error_s"][0] == pytest.approx(-20e-12, abs=1e-16)
+    assert np.all(np.diff(rows["time_s"]) == pytest.approx(1 / F_REF, rel=1e-9))
+    # at a grid point (1.0 V) K_vco is the slope of the segment above it
+    kvco = (np.array(p["fvco_hz_b13"])[7] - np.array(p["fvco_hz_b13"])[6]) / 0.1 * 1.2e9 / f_table(p, 13, 1.0)
+    assert stepper.figures["kvco_hz_per_v"] == pytest.approx(kvco, rel=1e-9)
+    assert stepper.figures["capture_hz"] == pytest.approx(capture_formula(p, 3, kvco), rel=0.01)
