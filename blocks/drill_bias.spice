@@ -16,24 +16,40 @@
 * mirrors the branch current 1:1. RS (w = 0.69 um, length RS_L below) is sized in simulation for 5 uA a branch
 * at the typical corner; the moderate-inversion devices do not follow square law closely.
 *
-* Start-up. MS1 (long weak pfet, about 1 uA) pulls node x up; MS2 (gate nbias, W/L = 4/1) pulls x to vss
-* once the loop carries current. While x is high, MS3 pulls pbias toward vss, so MP1 feeds the diode MN1
+* Start-up. MS1 (long weak pfet 0.42/8, about 1.4 uA) pulls node x up; MS2 (gate nbias, W/L = 4/1) pulls
+* x to vss once the loop carries current. While x is high, MS3 pulls pbias toward vss, so MP1 feeds the diode MN1
 * and nbias rises, which turns on both halves of the loop; the loop's own positive feedback then carries it
-* to the operating point. In operation nbias is about 0.76 V, MS2 holds x within about 10 mV of vss and
-* MS3 leaks a few pA (against 5 uA in the branch). The zero-current state (nbias = 0, pbias = vdd) always
-* has x high, so the loop cannot stay there while en = 1; the supply-ramp and en-toggle runs of the unit
-* bench show it at every corner. (Injecting from pbias into nbias instead, with the sense device on nbias,
-* handed over too early and settled 2-3 times slower.)
+* to the operating point. In operation (tt; a design run, not kept: the op of the block alone with the unit
+* bench's loads) nbias is 0.766 V, each branch carries 5.08 uA, MS1 sources 1.4 uA, MS2 holds x at 8 mV
+* and MS3 leaks 0.1 pA (against 5 uA in the branch).
+* The zero-current state (nbias = 0, pbias = vdd) always has x high, so the loop cannot stay there while
+* en = 1; the supply-ramp and en-toggle runs of the unit bench show it at every corner. (Injecting from
+* pbias into nbias instead, with the sense device on nbias, handed over too early and settled 2-3 times
+* slower.)
 * Enable. en = 0 (en_b = 1): MD1 pulls nbias to vss, MD2 pulls pbias to vdd, MS4 holds x low and MS1 is
 * off, the divider's head switch MH opens and MO pulls vmid to vss; only leakage flows.
 *
-* vmid. A divider of two equal res_xhigh_po (w = 1 um, about 180 kohm each, about 5 uA from a 1.8 V supply)
-* with MIM decoupling on its tap vref makes vdd/2; equal resistors on the same layer keep the ratio over
-* corners. The tap has a Thevenin resistance of about 90 kohm, far too high to preset the filter (about
-* 42 pF) in a microsecond, so a unity-gain five-transistor OTA (NMOS lvt input pair, PMOS mirror, tail of
-* 12 nbias units, about 60 uA) copies vref onto vmid. Slew into the filter is I_tail / C = 60 uA / 42 pF,
-* about 1.4 V/us. The OTA is a single stage: its dominant pole sits at its output, and the filter's
-* capacitance (through the preset switch) or CMID alone only lowers its bandwidth; it stays stable.
+* vmid. A divider of two equal res_xhigh_po (w = 0.69 um, one of the kit's fixed widths, l = 57.1 um:
+* 180.0 kohm each at tt, the value of the first cut's 1 x 85 um; about 5 uA from a 1.8 V supply) with MIM
+* decoupling on its tap vref makes vdd/2; equal resistors on the same layer keep the ratio over corners.
+* The tap has a Thevenin resistance of about 90 kohm, far too high to preset the filter (about 42 pF) in
+* a microsecond, so a unity-gain five-transistor OTA (NMOS lvt input pair, PMOS mirror, tail of TAIL_M =
+* 16 nbias units: 77.6 uA at tt in the same design run) copies vref onto vmid (0.898 V at the tap, 0.895 V
+* on vmid in that run).
+* Slew into the filter is I_tail / C = 78 uA / 42 pF, about 1.8 V/us. The OTA is a single stage: its
+* dominant pole sits at its output, and the filter's capacitance (through the preset switch) or CMID
+* alone only lowers its bandwidth; it stays stable.
+* The divider's drift. ngspice shows res_xhigh_po no temperature dependence (180.0 kohm at -40, 27 and
+* 105 C at tt, 207.0 kohm at res high, 153.0 kohm at res low: benches/unit/drill_resistors_tb.sp, tt,
+* ss_hot and ff_cold). Its card gives the body tc1 = -2.47e-3/K and tc2 = 2.7e-6/K^2 from 25 C (the heads,
+* 0.2 kohm of the 180, -0.43e-3/K), so in silicon each half is
+* about 18 % higher at -40 C (212 kohm at tt) and 18 % lower at 105 C (148 kohm) than at 27 C: the
+* divider draws 4.2 uA at -40 C and 6.1 uA at 105 C instead of 5.0 uA, and the tap's Thevenin resistance
+* (and its time constant with CREF, about 0.19 us) moves by the same factor. It does not matter: the
+* two halves drift together, so vref = vdd/2 holds at every temperature (the head switch MH, a few
+* hundred ohm, is under 0.2 % of the divider), and vmid only presets vctrl before the FLL acquires;
+* no loop gain depends on it. Only the settling of vref after en rises (time constant R CREF / 2) would
+* be up to 18 % slower at -40 C, and 18 % faster at 105 C, than the runs show.
 *
 * Decoupling: CN (nbias to vss) and CP (pbias to vdd) about 2 pF each of MIM (10 x 10 um units, about
 * 0.21 pF each), CREF and CMID about 2 pF each. MIM: c0 (top plate) on the signal, c1 (bottom plate) on
@@ -46,7 +62,7 @@
 .subckt drill_bias en nbias pbias vmid vdd vss
 * ---- sizes (edit here) ----
 .param RS_L = 36      $ um, res_high_po w = 0.69 um: core degeneration resistor
-.param RDIV_L = 85    $ um, res_xhigh_po w = 1 um, each half of the vmid divider (about 180 kohm)
+.param RDIV_L = 57.1  $ um, res_xhigh_po w = 0.69 um, each half of the vmid divider (180.0 kohm at tt)
 .param CDEC_M = 10    $ MIM units (10 x 10 um, about 0.21 pF each) on nbias, pbias, vref and vmid
 .param TAIL_M = 16    $ unit nfets (2/2) in the vmid buffer's tail
 
@@ -77,8 +93,8 @@ XCP pbias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={CDEC_M}
 
 * ---- vmid: divider, filter, unity-gain buffer ----
 XMH dtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-XRT dtop vref vss sky130_fd_pr__res_xhigh_po w=1 l={RDIV_L}
-XRB vref vss vss sky130_fd_pr__res_xhigh_po w=1 l={RDIV_L}
+XRT dtop vref vss sky130_fd_pr__res_xhigh_po w=0.69 l={RDIV_L}
+XRB vref vss vss sky130_fd_pr__res_xhigh_po w=0.69 l={RDIV_L}
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={CDEC_M}
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={TAIL_M}
 XMA pd vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2

@@ -8,16 +8,29 @@
 * low, so qa = qb = up = dn = 0.
 * Dead zone (Sub-Sampling PLL Techniques, section IV: the frequency loop must inject no current once the
 * phase error is small). qa and qb are each passed through a rising-edge filter: up = qa AND qa delayed
-* by t_l (four dlygate4sd3_1 and two dlygate4sd1_1), dn likewise. A phase error dt (div_out later than
-* ref_clk: dt > 0) makes qa high for dt + t_r and qb for t_r, t_r being the reset loop time from the later
-* edge (nand2, delay, and2, RESET_B -> Q). A pulse survives the filter only if it is longer than t_l, so
-*   up width = dt - t_dz  (dt > t_dz),   dn width = -dt - t_dz  (dt < -t_dz),   t_dz = t_l - t_r,
-* and the overlap pulse t_r that both outputs carry in a plain 3-state PFD never reaches the pump.
-* With t_l about 2.1 ns and t_r about 0.7 ns at tt, the widths fit |dt| - 1.42 ns with unit slope and the
-* smallest |dt| whose pulse crosses vdd/2 is 1.52 ns (up) and 1.51 ns (dn) at tt (unit bench); four sd3
-* alone gave 1.23 ns, one sd1 more 1.37 ns. Both terms are gate delays, so t_dz follows the process and
-* temperature (the unit bench reports it at each corner). The falling edge of up/dn follows qa/qb
-* through one and2, so the pulse ends with the reset.
+* by t_l (four clkdlybuf4s50_1 and two dlygate4sd1_1), dn likewise. A phase error dt (div_out later than
+* ref_clk: dt > 0) makes qa high for dt + t_r' and qb for t_r', t_r' being the reset loop time from the
+* later flip-flop's output (nand2, delay, and2, RESET_B -> Q). A pulse survives the filter only if it is
+* longer than t_l, so
+*   up width = dt - t_dz  (dt > t_dz),   dn width = -dt - t_dz  (dt < -t_dz),   t_dz = t_l - t_r',
+* and the overlap pulse t_r' that both outputs carry in a plain 3-state PFD never reaches the pump.
+* The unit bench (benches/unit/drill_pfd_tb.sp) measures at the pins t_r = t_cq + t_r' (the later edge to
+* the reset of the earlier flip-flop's Q) and t_cq (clock to Q), so t_dz = t_l + t_cq - t_r. Both terms
+* are gate delays, so t_dz follows the process and temperature. Runs (schematic; benches/unit/drill_pfd_tb.sp,
+* tt, ss_hot, ff_cold and ss_hot with TEMP=-40; ff 105 C, ff_cold with TEMP=105, from the same deck before a
+* change of the fit's point count alone, all eight points giving pulses there):
+*   run (corner, temp)      dead zone up / dn  fit: slope, offset  t_l    t_r    t_cq   t_l + t_cq - t_r
+*   tt 1.80 V, 27 C         1.509 / 1.501 ns   1.000, 1.409 ns     1.942  0.781  0.245  1.406 ns
+*   ss_hot 1.71 V, 105 C    1.966 / 1.958      1.025, 1.892        2.578  1.103  0.344  1.819
+*   ss 1.71 V, -40 C        2.141 / 2.127      1.000, 2.013 (a)    2.733  1.084  0.343  1.991
+*   ff_cold 1.89 V, -40 C   1.200 / 1.192      1.000, 1.131        1.510  0.592  0.195  1.113
+*   ff 1.89 V, 105 C        1.260 / 1.254      1.000, 1.181        1.580  0.624  0.206  1.162
+*   The dead zone is the smallest |dt| whose pulse crosses vdd/2 (bisection to 1 ps); the fit is the
+*   pulse width against |dt| at |dt| = 2..3.5 ns ((a) six points: at ss -40 C |dt| = 2 ns lies inside the
+*   dead zone). No pulse of the wrong sign in any run; with en = 0, up and dn stay below 6 uV. The dead zone
+*   spans 1.19..2.14 ns over the corners (ff -40 C to ss -40 C): the slowest corner is the cold ss one, where
+*   the delay cells are slowest. t_r' = t_r - t_cq is 0.54 ns at tt.
+* The falling edge of up/dn follows qa/qb through one and2, so the pulse ends with the reset.
 * up and dn drive the FLL pump's enable gates and the logic (and2_1 outputs).
 * Wire: 2 fF on every net driven here plus 1 fF for each cell input on the net.
 .subckt drill_pfd ref_clk div_out en up dn vdd vss

@@ -8,25 +8,27 @@
 *
 * Topology
 *   ref_in -> six-transistor Schmitt inverter (MP1 MP2 MN2 MN1, feedback MNF MPF) -> sa
-*   sa -> I1 -> s1 -> I2 -> s2 -> I3 -> smp           three custom inverters, tapered about x2.5
+*   sa -> I1 -> s1 -> I2 -> s2 -> I3 -> smp           three custom inverters (n/p 1/2.5, 1.5/4, 3/8 um)
 *   sa -> inv_1 -> r1 -> inv_2 -> r2 -> inv_4 -> ref_clk   kit cells, a separate branch so that the
 *                                                       load of the logic never slows smp
 *
 * Sizes
 * - Schmitt: the input stacks trip near vdd/2 (the pfet_01v8 threshold is about -1 V against about
-*   0.5 V for nfet_01v8, so the pfets are 2.4 times wider); the feedback devices MNF (0.42 um) and
-*   MPF (0.84 um) set the hysteresis to about 0.3 V, centred on vdd/2 so that the rising and the
+*   0.5 V for nfet_01v8, so the pfets are 3.5 times wider: 5.3 against 1.5 um); the feedback devices
+*   MNF and MPF (0.42 um each) set the hysteresis to 0.23 V (trips at 1.04 and 0.80 V at tt:
+*   benches/unit/drill_refbuf_tb.sp, tt), centred near vdd/2 (0.92 V) so that the rising and the
 *   falling trip points sit equally far from the middle of the 0.5 ns input edges and the duty
 *   cycle of smp stays that of ref_in.
 * - smp chain: only the rising edge of smp samples (Sub-Sampling PLL Techniques, section V: only the
 *   sampling edge must be clean), so the devices that make it are the strong ones: the nfet stack
 *   of the Schmitt (sa falls), the pfet of I1, the nfet of I2 and the pfet of I3. smp drives about
-*   15 fF (sampler switch gates, its local inverter, the pulser input and wire); I3's 6 um pfet
+*   15 fF (sampler switch gates, its local inverter, the pulser input and wire); I3's 8 um pfet
 *   gives it a rise of a few tens of ps. The falling edge only starts tracking, but its delay is
 *   kept close to the rising delay: a 50 % smp puts the tracking edge on an oscillator crossing
 *   too (T_ref/2 is N/2 periods), which keeps the charge that C_sam shares with the ring small
 *   (Sub-Sampling PLL Techniques, section V, Fig. 12).
-* - ref_clk: kit inverters 1, 2, 4 drive 20 fF and a clkbuf_4 input with a rise under 0.1 ns.
+* - ref_clk: kit inverters 1, 2, 4 drive 20 fF and a clkbuf_4 input with a rise of about 0.1 ns (105 ps
+*   at tt; smp rises in 41 ps and falls in 36 ps, 313 ps after ref_in: benches/unit/drill_refbuf_tb.sp, tt).
 *
 * Wire load estimate (until drawn): Cw = 2 fF + 1 fF for each gate inside the block on the net.
 .subckt drill_refbuf ref_in smp ref_clk vdd vss

@@ -1,56 +1,125 @@
 * drill_sampler: sub-sampling switch and capacitor of DRILL, with its complementary switched dummy
 *
 * Ports: osc smp vsam vdd vss
-*   osc   ring node of drill_vco (nearly rail to rail, 0.6..1.6 GHz, 100..200 ps edges)
+*   osc   ring node of drill_vco (nearly rail to rail; at channel 30 its falling edge crosses vtrip at
+*         2.85 V/ns, its rising edge at 6.8 V/ns: the open-loop run of drill_vco in drill_core, tt, band 13)
 *   smp   sampling clock from drill_refbuf: low = track, rising edge = sample, high = hold (12.5 ns)
-*   vsam  held voltage, to the input gate of drill_pump
+*   vsam  held sample, to the input gate of drill_pump; it holds the sample of the last rising smp edge for
+*         the whole reference cycle (it is written only while smp is high)
+*
+* Every figure below is schematic, with the estimated wire loads at the end of this file. The runs:
+*   unit bench benches/unit/drill_sampler_tb.sp (tools/devsim CORNER benches/unit/drill_sampler_tb.sp)
+*   spur bench benches/unit/drill_sampler_spur_tb.sp (the ring of drill_core at channel 30 with the real
+*     refbuf, pulser and pump); the first cut in the same bench at tt for the comparisons
+*   bench model and bench loop (signoff sim signoff/drill.toml model|loop --corner CORNER)
+* Triples read tt / ss_hot / ff_cold.
 *
 * Topology (Sub-Sampling PLL Techniques, section IV Fig. 7 and section V Fig. 11)
-*   main:  transmission gate MSN (nfet_01v8_lvt, gate smpb) + MSP (pfet_01v8, gate smp) from osc to
-*          vsam, C_sam (XCS) from vsam to vss: on while smp is low, opens on the rising smp edge.
-*   dummy: the same transmission gate switched the other way (MDN gate smp, MDP gate smpb) onto the
-*          same C_sam (XCD) at vdum, with XMR, a copy of the pump's input gate: while the main
-*          branch holds, the dummy is on, so osc always carries one C_sam and one pump gate, and the
-*          channel charge that the opening main switch gives to osc is taken back by the closing
-*          dummy switch (same devices, opposite edges).
-*   smpb:  local inverter MIN/MIP, sized so that smpb falls about as fast as smp rises; the main
-*          nfet opens as smpb falls through osc + V_th (about 1.4 V), i.e. a few ps after smp starts
-*          to rise, and the main pfet (gate smp) is already weak at the crossing level.
+*   main:  transmission gate XMSM (nfet_01v8_lvt, gate gm) + XMSMP (pfet_01v8, gate gd) from osc to a;
+*          C_sam XCA on a; canceller XMKA on a (gate gd); transfer switch XMTM from a to vsam (gate tm).
+*          The main switch conducts while smp is low (track) and opens at the rising smp edge (sample).
+*   dummy: the same devices on b, gates swapped (XMSD gate gd, XMSDP gate gm, XMKB gate gm), conducting
+*          while smp is high; its transfer switch XMTD (gate td) joins b to vsd, where XCV and Cw_vsd copy
+*          the load that vsam carries outside this block. So osc carries one switch pair and one C_sam at
+*          all times, and the two halves are the same devices: track and hold load osc alike.
+*   transfer: vsam is not on the tracked node. XMTM closes only once the main switch is open (rising smp
+*          edge) and opens before it closes again (falling smp edge), so the pump's gate never sees osc;
+*          the dummy's XMTD does the same onto vsd in the other phase. The pump's input device is no
+*          longer a load of osc (its gate capacitance moved with osc's swing: the first cut's 553 ppm of
+*          track/hold frequency step at tt, spur bench), and vsam is still while the pump uses it.
+*   gates: one complementary pair from smp through two branches of equal delay:
+*            inverting branch  smp -> XMIA (inverter) -> x,  x -> XMGD -> gd (= smp)   and x -> XMTT -> tm
+*            pass branch       smp -> XMPG (always-on transmission gate) -> y,
+*                                               y -> XMGM -> gm (= not smp)  and y -> XMTQ -> td
+*          XMGM and XMGD are the same inverter with the same load (each gate net carries one switch nfet,
+*          the other half's switch pfet and one canceller), and the transmission gate's delay is the mean of
+*          the inverter's two delays, so the gates that open the main switch and close the dummy at the
+*          rising edge are the mirror of those that open the dummy and close the main at the falling one:
+*          neither edge overlaps or gaps more than the other. The pair is ratioed (p 4 : n 1) so that the
+*          closing gate rises faster than the opening gate falls. The transfer gates' drivers (XMTT, XMTQ)
+*          are ratioed the other way (n 0.84 : p 0.42): a fast fall opens a transfer switch before its
+*          sampling switch closes, a slow rise closes it well after its sampling switch has opened.
 *
-* C_sam = 10 fF (cap_mim_m3_1, 2.1 x 2.1 um: 2 fF/um^2 on (w + 0.15)(l + 0.15))
-*   - noise, Sub-Sampling PLL Techniques, section IV eq. 15: L = 10 log(kT / (2 C_sam A^2 f_ref)).
-*     A ring has no sine amplitude; the slope that counts is SR at the crossing, A_eff = SR/(2 pi f).
-*     With 150 ps edges over 1.8 V at 1.2 GHz, SR ~ 10 V/ns and A_eff ~ 1.3 V; taking A_eff = 1 V
-*     and T = 378 K: L = 10 log(5.2e-21 / (2 * 10e-15 * 1 * 40e6)) = -142 dBc/Hz in band, which
-*     over a 2 MHz loop bandwidth gives well under 0.1 ps rms: negligible against the ring.
-*     kT/C itself is 0.7 mV rms at 105 C, 0.07 ps at 10 mV/ps.
-*   - larger C_sam only loads the ring more (its node capacitance is a few tens of fF) and slows
-*     tracking; smaller C_sam makes the hold pedestal (channel charge of MSN over C_sam) and the
-*     share of the pump's gate in the held node larger. 10 fF keeps the pedestal near 10 mV and
-*     the tracking band above 5 GHz with a 1 um lvt switch (R_on about 2 kOhm at 0.9 V).
-* Switches: nfet_01v8_lvt 1/0.15 (V_th about 0.45 V, so it still conducts well at 0.9 V with its
-*   gate at vdd); pfet_01v8 1/0.15 completes the gate near vdd and carries the opposite channel
-*   charge. Minimum length keeps the channel charge (0.15 * 1 * 8.4 fF/um^2 * V_ov ~ 0.4 fC) small.
-* XMR copies the gate of drill_pump's input device (nfet_01v8_lvt 2/0.5) on the dummy node, as an
-*   inversion capacitor to vss, so that the load that osc sees in hold matches the one it sees in
-*   track; Cw_vdum is 1 fF above Cw_vsam because the level above adds 1 fF to vsam for the pump.
+* Operating point and timing (unit bench part H, tt)
+*   The handover (the mean of the two switch gates' crossings of vdd/2) comes 90.1 ps after smp's rising
+*   crossing and 86.6 ps after its falling one; neither nfet conducts for 18.6 ps (rising) and 17.1 ps
+*   (falling) around it, with osc at its crossing level: no overlap at either edge, and gaps that differ by
+*   1.5 ps. In the loop the sample is therefore taken about 41 ps later than smp's crossing would put it on
+*   osc's falling edge (bench model's aperture figure: the held value crosses zero at a lateness of -40.9 ps
+*   at tt), a fixed delay that the sampling offset (bench offset) carries.
+*   Memory (unit bench part G; bench model's aperture run fits it in the loop's own waveform): vsam keeps
+*   m = 0.356 / 0.321 / 0.395 of its old value at each transfer (bench loop's runs, tt / ss_hot / ff_cold):
+*   the charge sharing of C_sam (about 8 fF with the switches) with vsam's load (the pump's input gate, the
+*   transfer switch and wire, about 4.5 fF): m = C_vsam / (C_a + C_vsam). The model carries it as a pole at
+*   z = m (model/PARAMS.md, sam_memory).
+*   Load on osc (unit bench parts E and F; spur bench): track and hold present the same devices, so the
+*   load step between them is under 1e-5 fF, and the ring runs -2.1 / -12.4 / 0 ppm faster while tracking
+*   than while holding (the first cut: 553 ppm at tt). The phase jumps of the ring at the rising and the
+*   falling smp edges differ by 0.2 / 0.8 / 2.5 ps (the first cut: 18.5 ps at tt): only that difference
+*   reaches f_ref.
 *
-* Wire load estimate (until drawn): Cw = 2 fF + 1 fF for each gate inside the block on the net.
+* Sizes and their reasons
+*   C_sam XCA cap_mim_m3_1 1.85 x 1.85 um (with the switches' junctions about 8 fF on a): eq. 15 of
+*     Sub-Sampling PLL Techniques, section IV, asks for only about 1 fF for the jitter row (the sampler's
+*     kT/C is 0.13 ps of the budget at tt, bench model's noise estimate); 8 fF sets the memory m above and
+*     the tracking bandwidth (part D) well above 1.2 GHz.
+*   Switches XMSM (lvt nfet) / XMSMP (pfet) 1.5 / 0.15 um: the least width whose on-resistance with C_sam
+*     tracks osc's 2.8 V/ns edge within the aperture; the lvt nfet conducts at osc's crossing level
+*     (0.83 V) with its gate near 1.5 V, the pfet hardly at all there.
+*   Cancellers XMKA / XMKB (lvt nfet 0.42 / 0.15, source and drain on the held node, gate on the opposite
+*     phase): the kit's narrowest device; a half-size one over-cancelled, since the pfet's and the transfer
+*     switch's gate overlaps already push the held node up. Charge into a still osc at the two edges:
+*     -0.09 / +0.08 fC (part B, tt; the first cut: -0.62 / +0.80 fC); pedestal on vsam +7..+21 mV (part C).
+*   Transfer switches XMTM / XMTD (lvt nfet 0.42 / 0.15): small, so that their charge on vsam stays in the
+*     pedestal above; their drivers (n 0.84 : p 0.42) open them fast and close them slowly.
+*   Gate pair: inverter XMIA (n 1.2 : p 3) against the always-on transmission gate XMPG (n 0.84 : p 2),
+*     whose delay matches the inverter's mean delay; the two switch drivers (n 1 : p 4) are the same inverter
+*     with the same load, ratioed so that the closing gate rises faster than the opening gate falls.
+*   Dummy load XCV cap_mim_m3_1 1.25 x 1.25 um on vsd: a copy of vsam's outer load (the pump's input gate and
+*     the wire), so that the dummy's transfer shares charge as the main one does.
+*
+* Wire load estimate (until drawn): Cw = 2 fF + 1 fF for each gate inside the block on the net:
+*   x (XMGD, XMTT: 4 gates) and y (XMGM, XMTQ) 6 fF; gm (XMSM, XMSDP, XMKB) and gd (XMSD, XMSMP, XMKA) 5 fF;
+*   tm, td (one gate each) 3 fF; a, b, vsam, vsd (no gate) 2 fF.
 .subckt drill_sampler osc smp vsam vdd vss
-* local inverter
-XMIN smpb smp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMIP smpb smp vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* main sampler: tracks while smp = 0
-XMSN osc smpb vsam vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP osc smp vsam vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCS vss vsam sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-* dummy sampler: on while smp = 1
-XMDN osc smp vdum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDP osc smpb vdum vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCD vss vdum sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XMR vss vdum vss vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+* inverting branch: x = not smp
+XMIAN x smp vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMIAP x smp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* pass branch: y = smp through an always-on transmission gate (the inverter's mean delay)
+XMPGN smp vdd y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPGP smp vss y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch gate drivers, identical: gm = not y (main, high in track), gd = not x (dummy, high in hold)
+XMGMN gm y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGMP gm y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGDN gd x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGDP gd x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* transfer gate drivers, identical (fast fall, slow rise): tm = not x (main, high in hold), td = not y
+XMTTN tm x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTTP tm x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTQN td y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTQP td y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* main half: switch pair, C_sam, canceller, transfer switch onto vsam
+XMSM osc gm a vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMSMP osc gd a vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCA vss a sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+XMKA a gd a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTM a tm vsam vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dummy half: the same devices, gates swapped, transfer switch onto vsd (a copy of vsam's outer load)
+XMSD osc gd b vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMSDP osc gm b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCB vss b sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+XMKB b gm b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD b td vsd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCV vss vsd sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 * estimated wire loads
-Cw_smpb smpb vss 4f
+Cw_x x vss 6f
+Cw_y y vss 6f
+Cw_gm gm vss 5f
+Cw_gd gd vss 5f
+Cw_tm tm vss 3f
+Cw_td td vss 3f
+Cw_a a vss 2f
+Cw_b b vss 2f
 Cw_vsam vsam vss 2f
-Cw_vdum vdum vss 3f
+Cw_vsd vsd vss 2f
 .ends drill_sampler

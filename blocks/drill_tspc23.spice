@@ -21,10 +21,12 @@
 * Dynamic nodes: x floats while ci is high, y and the stage-3 output float while ci is low. In the last cell
 * at ck = 500 MHz a phase lasts up to about 20 ns, so every pmos is pfet_01v8_hvt (off current at ss 105 C:
 * 0.7 pA/um against 2.5 nA/um for pfet_01v8 at L = 0.15 um; nfet_01v8: 3 pA/um); the droop of a 5 fF node
-* in 20 ns stays near 10 mV. All L = 0.15 um.
-* Sizes (W in um). Stage 1 of A: nmos 0.84 (two in series), pmos 1.0; clock devices 0.84..1.0 so the cell
-* toggles past 2 GHz at ss 105 C. Flop B stage 1 pmos 2.0: xb must recharge through qab and ci pmos in one
-* low phase after qab falls (1.0 um recharged xb only to 0.96 V at ss_hot 1.6 GHz, a double swallow).
+* in 20 ns is then some uV (with pfet_01v8 it would be about 10 mV). All L = 0.15 um.
+* Sizes (W in um). Stage 1 of A: nmos 0.84 (two in series), pmos 1.0; its clock devices 1.0 (stage 1
+* pmos), 0.84 (stage 2) and 0.64 (stage 3 nmos, with the 0.64 y nmos and a 1.0 pmos), so the cell toggles
+* past 2 GHz at ss 105 C. Flop B: stages 2 and 3 at 0.64 and 0.52 (nmos), 0.64 and 0.84 (pmos); its
+* stage 1 pmos 2.0: xb must recharge through qab and ci pmos in one low phase after qab falls (1.0 um
+* recharged xb only to 0.96 V at ss_hot 1.6 GHz, a double swallow).
 * qa -> qab inverter 0.84/1.68 (it feeds flop B and the co driver), co driver 0.84/1.68 for the next
 * cell's clock: six clocked stages, about 12 fF with the wire. mo inverter 0.52/1.0 (one stage in the
 * previous cell). pb inverter minimum (static).

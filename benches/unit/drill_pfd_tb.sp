@@ -7,9 +7,15 @@
 * Loads: up and dn drive the FLL pump drill_fllcp (biased by diode-connected units from a 5 uA bench
 * reference, vctrl held at 0.9 V) and one logic input each (sky130_fd_sc_hd__inv_1), with 2 fF of wire.
 * Figures: the dead zone on each side (bisection, 12 steps over 0..4 ns: the smallest |dt| that gives a
-* pulse crossing vdd/2), pulse widths at |dt| = 2, 2.5, 3, 3.5 ns, the width gain d(width)/d(dt) from a
-* fit over those points, pulses of the wrong sign (counted over every run), and the up/dn peaks with
-* en = 0 at dt = +-3.5 ns.
+* pulse crossing vdd/2), pulse widths at |dt| = 2, 2.5, 3, 3.5 ns, the width gain d(width)/d(dt) and the
+* offset from a fit over those points that give a pulse (pfd_fit_points of the eight; at least four), pulses
+* of the wrong sign (counted over every run), and the up/dn peaks with en = 0 at dt = +-3.5 ns. In the run at
+* dt = -3.5 ns (div_out first): t_l, the filter's delay from qb rising to qbd rising (pfd_t_l_ns), t_r, the
+* reset loop time from the later edge (ref_clk, at the pin) to qb falling (pfd_t_r_ns), and t_cq, div_out (at
+* the pin) to qb rising (pfd_t_cq_ns): the pulse on dn is then about |dt| + t_r - t_cq - t_l wide, so the
+* dead zone is about t_l + t_cq - t_r. A missing reference or divider edge, a bisection that finds no pulse,
+* fewer than four pulses for the fit, or a t_l / t_r / t_cq crossing not found stops the run with exit
+* status 1.
 .param tref=25n dtp=2n envl=0
 Vdd vdd 0 {vdd}
 Vref srcr 0 pulse(0 {vdd} 10n 0.5n 0.5n {tref/2-0.5n} {tref})
@@ -62,6 +68,7 @@ let sx = 0
 let sy = 0
 let sxx = 0
 let sxy = 0
+let nfit = 0
 let j = 0
 let dtm = 0
 let w = 0
@@ -90,6 +97,14 @@ while side < 2
     let td = -1
     meas tran tr when v(ref_clk)=$&vh rise=3 > /dev/null
     meas tran td when v(div_out)=$&vh rise=3 > /dev/null
+    if tr < 0
+      echo "bench failed: no third ref_clk edge"
+      quit 1
+    end
+    if td < 0
+      echo "bench failed: no third div_out edge"
+      quit 1
+    end
     let t1 = 57n
     let t2 = 72n
     let umx = 0
@@ -123,6 +138,10 @@ while side < 2
     end
     let it = it + 1
   end
+  if hi > 3.9e-9
+    echo "bench failed: no pulse within 4 ns of phase error (side $&side)"
+    quit 1
+  end
   if side = 0
     let dzu = dtlast
   else
@@ -155,12 +174,58 @@ while j < 8
   let td = -1
   meas tran tr when v(ref_clk)=$&vh rise=3 > /dev/null
   meas tran td when v(div_out)=$&vh rise=3 > /dev/null
+  if tr < 0
+    echo "bench failed: no third ref_clk edge"
+    quit 1
+  end
+  if td < 0
+    echo "bench failed: no third div_out edge"
+    quit 1
+  end
   let dtm = td - tr
   let umx = 0
   let dmx = 0
   meas tran umx max v(up) from=57n to=72n > /dev/null
   meas tran dmx max v(dn) from=57n to=72n > /dev/null
   let w = 0
+  if j = 7
+    let tla = -1
+    let tlb = -1
+    let tra = -1
+    let trb = -1
+    let tcd = -1
+    meas tran tcd when v(div_out)=$&vh rise=1 td=55n > /dev/null
+    meas tran tla when v(xdut.qb)=$&vh rise=1 td=55n > /dev/null
+    meas tran tlb when v(xdut.qbd)=$&vh rise=1 td=55n > /dev/null
+    meas tran tra when v(ref_clk)=$&vh rise=1 td=55n > /dev/null
+    meas tran trb when v(xdut.qb)=$&vh fall=1 td=55n > /dev/null
+    if tcd < 0
+      echo "bench failed: t_l or t_r not measured (tcd)"
+      quit 1
+    end
+    if tla < 0
+      echo "bench failed: t_l or t_r not measured (tla)"
+      quit 1
+    end
+    if tlb < 0
+      echo "bench failed: t_l or t_r not measured (tlb)"
+      quit 1
+    end
+    if tra < 0
+      echo "bench failed: t_l or t_r not measured (tra)"
+      quit 1
+    end
+    if trb < 0
+      echo "bench failed: t_l or t_r not measured (trb)"
+      quit 1
+    end
+    let a = (tlb - tla)*1e9
+    echo "pfd_t_l_ns = $&a"
+    let a = (trb - tra)*1e9
+    echo "pfd_t_r_ns = $&a"
+    let a = (tla - tcd)*1e9
+    echo "pfd_t_cq_ns = $&a"
+  end
   if j < 4
     if umx > vh
       meas tran w trig v(up) val=$&vh rise=1 td=57n targ v(up) val=$&vh fall=1 td=57n > /dev/null
@@ -180,10 +245,13 @@ while j < 8
   end
   let nruns = nruns + 1
   let adt = abs(dtm)
-  let sx = sx + adt
-  let sy = sy + w
-  let sxx = sxx + adt*adt
-  let sxy = sxy + adt*w
+  if w > 0
+    let sx = sx + adt
+    let sy = sy + w
+    let sxx = sxx + adt*adt
+    let sxy = sxy + adt*w
+    let nfit = nfit + 1
+  end
   let a = w*1e9
   let b = dtm*1e9
   if j = 0
@@ -212,11 +280,16 @@ while j < 8
   end
   let j = j + 1
 end
-let gain = (8*sxy - sx*sy)/(8*sxx - sx*sx)
+if nfit < 4
+  echo "bench failed: fewer than four of the fixed phase errors give a pulse"
+  quit 1
+end
+let gain = (nfit*sxy - sx*sy)/(nfit*sxx - sx*sx)
 echo "pfd_width_gain = $&gain"
-let a = (sy - gain*sx)/8*1e9
+let a = (sy - gain*sx)/nfit*1e9
 let a = -a
 echo "pfd_width_fit_offset_ns = $&a"
+echo "pfd_fit_points = $&nfit"
 echo "pfd_wrong_sign_pulses = $&nwrong"
 echo "pfd_runs = $&nruns"
 * en = 0 at dt = +3.5 ns and -3.5 ns

@@ -8,18 +8,24 @@
 *    +-0.45 V, at vctrl = 0.4, 0.9, 1.4 V (vtrip = 0.9 V) and at vtrip = 0.8 and 1.0 V (vctrl 0.9 V).
 *    g_m is the slope over +-20 mV; lin15 is I(+-0.15 V) / (g_m 0.15 V); I_sat is I at +-0.4 V;
 *    the offset is the input that gives zero current.
+* A0. Operating point before A: zero input (vsam = vtrip = 0.9 V), vctrl 0.9 V, pul = en = 1: the tail
+*    current I0 (MT1), MN6's and MP3's currents, g_m and n = 1 + g_mb/g_m of M1, g_m of MP1, V_gs and
+*    C_gg of M1, the internal levels, MP3's V_sd and the vdsat of MT1, MN6, MP3, MPA, MNA.
 * B. Off state, DC: pul = 0 (en = 1) and en = 0 (pul = 1), vsam - vtrip = +-0.3 V, vctrl 0.4..1.4 V:
 *    the largest |I(vctrl)|.
 * C. Pulsed: the 40 MHz reference (50 ohm, 0.5 ns edges) -> drill_refbuf -> smp -> a drill_pulser
 *    for each of six pumps (the same code): zero input at vctrl = 0.4, 0.9, 1.4 V, +-50 mV at vctrl = 0.9 V,
 *    and one with en = 0 (+0.3 V input). The charge into vctrl over one reference cycle (the sixth, once the pump's
 *    internal gate levels have settled)
-*    at codes 0, 7 and 15 gives the charge per pulse at zero input, the pulsed g_m
+*    at codes 0, 4 (the logic's trim at channel 30 at every corner, bench model), 7 and 15 gives the
+*    charge per pulse at zero input, the pulsed g_m
 *    (dQ / (0.1 V tau_pul), tau_pul measured on one pul) and the off charge per cycle. The inputs are
 *    held DC levels, so the pulsed g_m does not include the pump's delay after a hold edge.
-* Run time: three 155 ns transients of six pulsers and pumps, about 8 to 10 minutes a corner on one
-*    thread (the code 15 figures come last).
+* Run time: four 155 ns transients of six pulsers and pumps, about 10 to 13 minutes a corner on one
+*    thread (the code 15 figures come last). A missing smp or pul edge in part C stops the run with
+*    exit status 1.
 * Figures (name = number):
+*   pump_op_* (A0: currents in uA, g_m in uS, C_gg in fF, levels in V)
 *   pump_gm_us_vc0v4, pump_gm_us_vc0v9, pump_gm_us_vc1v4, pump_gm_us_cm0v8, pump_gm_us_cm1v0
 *   pump_isat_pos_ua, pump_isat_neg_ua (vctrl 0.9 V), pump_isat_min_ua (smallest |I_sat| of A)
 *   pump_lin15_pos, pump_lin15_neg (vctrl 0.9 V)
@@ -182,6 +188,50 @@ let vpd1 = 0
 let ved1 = 0
 alter vpd dc = 0
 alter ved dc = 0
+* ---------- operating point: zero input (0.9 V), vctrl 0.9 V, pul = en = 1 ----------
+op
+let op_i0 = @m.xpd.xmt1.msky130_fd_pr__nfet_01v8[id]*1e6
+let op_i6 = @m.xpd.xmn6.msky130_fd_pr__nfet_01v8[id]*1e6
+let op_ip3 = abs(@m.xpd.xmp3.msky130_fd_pr__pfet_01v8[id])*1e6
+let op_gm1 = @m.xpd.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
+let op_n = 1 + @m.xpd.xm1.msky130_fd_pr__nfet_01v8_lvt[gmbs]/@m.xpd.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let op_gmp1 = @m.xpd.xmp1.msky130_fd_pr__pfet_01v8[gm]*1e6
+let op_vgs1 = v(vsd) - v(xpd.s1)
+let op_d1 = v(xpd.d1)
+let op_s1 = v(xpd.s1)
+let op_xp = v(xpd.xp)
+let op_xq1 = v(xpd.xq1)
+let op_xn = v(xpd.xn)
+let op_vl = v(xpd.vl)
+let op_vh = v(xpd.vh)
+let op_vsd3 = v(vdd) - v(xpd.xp)
+let op_sat_t1 = @m.xpd.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let op_sat_n6 = @m.xpd.xmn6.msky130_fd_pr__nfet_01v8[vdsat]
+let op_sat_p3 = @m.xpd.xmp3.msky130_fd_pr__pfet_01v8[vdsat]
+let op_sat_pa = @m.xpd.xmpa.msky130_fd_pr__pfet_01v8[vdsat]
+let op_sat_na = @m.xpd.xmna.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let op_cgg1 = @m.xpd.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg]*1e15
+echo "pump_op_i0_ua = $&op_i0"
+echo "pump_op_imn6_ua = $&op_i6"
+echo "pump_op_imp3_ua = $&op_ip3"
+echo "pump_op_gm1_us = $&op_gm1"
+echo "pump_op_n = $&op_n"
+echo "pump_op_gm_mp1_us = $&op_gmp1"
+echo "pump_op_vgs_m1 = $&op_vgs1"
+echo "pump_op_cgg_m1_ff = $&op_cgg1"
+echo "pump_op_v_d1 = $&op_d1"
+echo "pump_op_v_s1 = $&op_s1"
+echo "pump_op_v_xp = $&op_xp"
+echo "pump_op_v_xq1 = $&op_xq1"
+echo "pump_op_v_xn = $&op_xn"
+echo "pump_op_v_vl = $&op_vl"
+echo "pump_op_v_vh = $&op_vh"
+echo "pump_op_vsd_mp3 = $&op_vsd3"
+echo "pump_op_vdsat_mt1 = $&op_sat_t1"
+echo "pump_op_vdsat_mn6 = $&op_sat_n6"
+echo "pump_op_vdsat_mp3 = $&op_sat_p3"
+echo "pump_op_vdsat_mpa = $&op_sat_pa"
+echo "pump_op_vdsat_mna = $&op_sat_na"
 while ncase < 5
   let vt = vtrv[ncase]
   let vc = vcv[ncase]
@@ -286,14 +336,17 @@ end
 let leakp = leak*1e12
 echo "pump_leak_off_pa = $&leakp"
 * ---------- C. pulsed ----------
-while ic < 3
+while ic < 4
   if ic = 0
     let code = 0
   end
   if ic = 1
-    let code = 7
+    let code = 4
   end
   if ic = 2
+    let code = 7
+  end
+  if ic = 3
     let code = 15
   end
   let c = code
@@ -310,9 +363,24 @@ while ic < 3
   reset
   tran 10p 155n
   let hv = v(vdd)[0]/2
+  let tsr = -1
+  let tpr = -1
+  let tpf = -1
   meas tran tsr when v(smp)=$&hv rise=6
   meas tran tpr when v(pul)=$&hv rise=6
   meas tran tpf when v(pul)=$&hv fall=6
+  if tsr < 0
+    echo "bench failed: no sixth smp edge (code $&code)"
+    quit 1
+  end
+  if tpr < tsr
+    echo "bench failed: no sixth pul rising edge after smp (code $&code)"
+    quit 1
+  end
+  if tpf < tpr
+    echo "bench failed: no sixth pul falling edge (code $&code)"
+    quit 1
+  end
   let tau = tpf - tpr
   let t1 = tsr - 1n
   let t2 = tsr + 24n

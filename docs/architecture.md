@@ -2,7 +2,8 @@
 
 This page fixes what each block of DRILL gives the next: levels, edges, gains, loads. Each block file's header
 repeats the part that concerns it, with the equations behind its sizes. Figures marked *target* are design
-targets; measured figures are in the datasheet with the run that made them.
+targets; measured figures are in the datasheet with the run that made them, and those of the loop-gain
+estimate and of the PFD's dead zone are below, each with its run (all schematic).
 
 ## Signal flow (locked, divider-less)
 
@@ -27,11 +28,80 @@ targets; measured figures are in the datasheet with the run that made them.
 The loop gain (Sub-Sampling PLL Techniques, section IV, eq. 10 and 13), written with the slew rate `SR` of `osc`
 at the locking crossing:
 
-    beta = SR / (2 pi f_vco) * g_m * tau_pul / T_ref          [A/rad]      (= 2 A g_m tau_pul / T_ref for a sine of amplitude A, sampled differentially)
+    beta = SR / (2 pi f_vco) * g_m * tau_pul / T_ref          [A/rad]      (a sine of amplitude A has SR / (2 pi f_vco) = A)
     L(s) = beta * Z(s) * 2 pi K_vco / s,   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
-    omega_c ~= beta * R * 2 pi K_vco = SR * g_m * tau_pul * R * K_vco / (T_ref * f_vco)
+    omega_c ~= beta * R * 2 pi K_vco = SR * g_m * tau_pul * R * K_vco / (T_ref * f_vco)      (for f_z << f_c << f_p)
 
 The filter and the pulser trim are sized from the measured `SR` and `K_vco` of the ring in the loop.
+
+### Loop-gain estimate at channel 30, from the measured locking edge
+
+The loop locks on the falling crossing of `osc` through `vtrip`, and that is the ring's slow edge: drill_vco's n
+starving devices carry 4 I_d and its p starving devices 16 I_d, so every node falls more slowly than it rises.
+`SR` is therefore the falling slope, measured open loop with the ring loaded as in the loop; a first estimate took
+SR = 10 V/ns, which put omega_c 3.5 times too high at tt. Runs (schematic, one ngspice each, the corner's process,
+supply, temperature and passive models): the ring, `benches/unit/drill_vco_tb.sp` at tt, ss_hot and ff_cold (all of
+drill_core open loop, ss_en = fll_en = 0, channel 30, the loop bench's band; at ss_hot and ff_cold with band 14 and
+band 11); the pulse and the pump at trim 4, the logic's trim at channel 30 at every corner in bench model,
+`benches/unit/drill_pump_tb.sp` at each corner; the filter, `benches/unit/drill_lpf_tb.sp` at each corner. SR is the
+mean slope of `v(osc) - v(vtrip)` at the falling crossings while `smp` is low (the phase that ends in the sample),
+about 24 of them, at vctrl 10 mV either side of the vctrl of 1200 MHz. With both pumps off, the open-loop runs do not
+depend on the pump's gain, the pulser or the filter's R; they load `osc` with drill_sampler as of commit c6f528f (and
+vsam with the pump's input pair, whose size did not change when its gain went down), so SR and K_vco are to be
+measured again when the sampler changes.
+
+| | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
+|---|---|---|---|
+| band; vctrl of 1200 MHz | 13; 1.010 V | 14; 0.989 V | 11; 1.020 V |
+| f_vco (MHz) | 1201.7 | 1199.0 | 1200.4 |
+| SR: osc falling through vtrip (V/ns) | 2.86 | 3.92 | 3.38 |
+| osc rising through vtrip (V/ns) | 6.79 | 6.33 | 7.03 |
+| vtrip (V) | 0.828 | 0.835 | 0.850 |
+| K_vco, +-10 mV (MHz/V) | 1081 | 1082 | 1036 |
+| tau_pul at trim 4 (ns) | 1.518 | 2.170 | 1.034 |
+| g_m, pulsed at trim 4 (DC) (uS) | 1.674 (1.754) | 1.396 (1.495) | 1.982 (2.085) |
+| R (kohm) | 19.97 | 23.41 | 16.82 |
+| C1, C2 (pF) | 39.98, 1.038 | 45.41, 1.179 | 34.92, 0.907 |
+| f_z, f_p | 199 kHz, 7.87 MHz | 150 kHz, 5.92 MHz | 271 kHz, 10.7 MHz |
+| beta (A/rad) | 3.85e-8 | 6.30e-8 | 3.68e-8 |
+| omega_c ~ beta R 2 pi K_vco (rad/s), / 2 pi | 5.22e6, 0.83 MHz | 1.00e7, 1.60 MHz | 4.02e6, 0.64 MHz |
+| \|L(j omega)\| = 1 with the whole Z(s), phase margin | 0.83 MHz, 70 deg | 1.51 MHz, 69 deg | 0.67 MHz, 64 deg |
+| bench model, channel 30: band, trim; K_vco (MHz/V) | 14, 4; 1172 | 15, 4; 1005 | 11, 4; 1269 |
+| bench model, channel 30: -3 dB, peaking | 2.05 MHz, 0.86 dB | 3.34 MHz, 0.53 dB | 1.70 MHz, 1.24 dB |
+
+At tt: beta = 2.86 V/ns / (2 pi 1201.7 MHz) x 1.674 uS x 1.518 ns / 25 ns = 3.85e-8 A/rad and omega_c = 3.85e-8
+A/rad x 19.97 kohm x 2 pi x 1081 MHz/V = 5.22e6 rad/s; |L| = 1 and the phase margin are from the linear model's
+L(s) P(s) exp(-s d) with the pulse's start d of bench model at the corner. These are estimates: g_m is the pump's
+pulsed g_m with held DC inputs, while the loop's own detector-and-pump gain (bench model's kpd, with the sampler
+tracking a ring-like edge) is larger, since the held sample moves about 1.7 times as fast as osc between the
+cycles near lock at tt (bench model, tt: the detector's note), and bench model's band at channel 30 differs from
+the ring bench's; the closed-loop -3 dB point lies above f_c. Bench model's rows are the ones that count.
+
+The pump's g_m (DC, tt) went from 11.4 to 1.75 uS and the filter's R from 10.0 to 20.0 kohm (C2 from 2.07 to 1.04
+pF) because the loop gain was too high for the pulser's trim range: with the first cut the logic's trims were codes
+1..2 and the bandwidth at tt still 2.86..3.76 MHz (the design failure note "Loop gain too high for the pulser's
+trim range"). Now, after the trim map was generated again from bench model's tt parameters, bench model gives:
+
+| corner | trims over channels 16..30 | bw_min .. bw_max | peaking | hop_us | jitter_ps | capture_mhz |
+|---|---|---|---|---|---|---|
+| tt | 4..8 | 1.82 .. 2.24 MHz | 0.94 dB | 9.0 | 11.3 | 1.60 |
+| ss_hot | 4..5 | 2.16 .. 3.53 MHz | 0.69 dB | 13.6 | 9.0 | 1.42 |
+| ff_cold | 4..8 | 1.58 .. 1.85 MHz | 1.31 dB | 14.7 | 10.2 | 1.46 |
+
+(ss_hot: bench model's oscillator run stops at band 13 with a period of 49 time steps, one short of its 50, in this
+design; its figures here are from a run whose plan had 54 steps a period instead of 52, not a bench model run.)
+At one trim the detector-and-pump gain kpd of ss_hot is 1.55 times that of tt (the pulse x1.44, the sampled slope
+x1.26, g_m x0.85; bench model's parameter files at the two corners) and that of ff_cold 0.91 times. The trim
+follows the FLL's kick count, which takes out the spread of K_vco R I_cp over the bands and the corners but not
+that of kpd: so ss_hot stands 1.5..1.7 times above tt at the same count and its bandwidth is above the row's
+2.8 MHz. The per-band trim calibration holds the bands' spread, not yet the corners'.
+
+The loop-gain resistors (the filter's R, the pulser's delay resistors, the pump's RD) are res_high_po, whose
+drift ngspice shows (see "Resistors" below), so the runs carry their temperature drift: at tt they bring omega_c
+about x0.99 at -40 C and x1.06 at 105 C (R x0.972 / x1.046 and tau_pul at trim 3 x1.004 / x1.051, measured,
+`benches/unit/drill_resistors_tb.sp` and `benches/unit/drill_pulser_tb.sp` at tt; g_m's RD part x1.020 / x0.968,
+computed, with RD 70 % of 1/g_m). With res_xhigh_po, whose drift ngspice does not show, the card's coefficients
+would have given about x1.26 at -40 C and x0.75 at 105 C, in no run.
 
 ## Frequency-locked helper (acquisition, hop, FLL-only fallback)
 
@@ -40,6 +110,29 @@ to `div_out`. `drill_pfd` (3-state, kit flip-flops, delayed reset) compares `ref
 `up`/`dn` only for phase errors wider than its dead zone (*target* 1.5 ns). `drill_fllcp` (*target* 20 uA)
 steers `vctrl` while `fll_en` = 1 and is high impedance when it is 0. The PFD runs with `en` so that the logic can
 watch `up`/`dn` after handover.
+
+### The PFD's dead zone at every corner
+
+The dead zone is a difference of gate delays, t_dz = t_l + t_cq - t_r (drill_pfd's header: t_l the rising-edge
+filter's delay, t_cq the flip-flop's clock to Q, t_r the reset loop from the later edge), so it moves with the
+process, the supply and the temperature. Unit bench `benches/unit/drill_pfd_tb.sp` (schematic; ref_clk through a
+clkbuf_2, div_out through clkinv_1 and clkinv_2, each from a 50 ohm source with 0.5 ns edges; up and dn into
+drill_fllcp and one inv_1 each), one ngspice, `tools/devsim CORNER benches/unit/drill_pfd_tb.sp` at tt, ss_hot
+and ff_cold, and with `TEMP=-40` at ss_hot; ff 105 C (ff_cold with `TEMP=105`) from the same deck before its fit
+counted its points (all eight gave pulses there):
+
+| corner, temperature | dead zone, up / dn (ns) | pulse width against \|dt\|: slope, offset (ns) | t_l, t_cq, t_r (ns) | run time |
+|---|---|---|---|---|
+| tt 1.80 V, 27 C | 1.509 / 1.501 | 1.000, 1.409 | 1.942, 0.245, 0.781 | 507 s |
+| ss_hot 1.71 V, 105 C | 1.966 / 1.958 | 1.025, 1.892 | 2.578, 0.344, 1.103 | 500 s |
+| ss 1.71 V, -40 C | 2.141 / 2.127 | 1.000, 2.013 (six points) | 2.733, 0.343, 1.084 | 479 s |
+| ff_cold 1.89 V, -40 C | 1.200 / 1.192 | 1.000, 1.131 | 1.510, 0.195, 0.592 | 472 s |
+| ff 1.89 V, 105 C | 1.260 / 1.254 | 1.000, 1.181 | 1.580, 0.206, 0.624 | 465 s |
+
+The dead zone (the smallest \|dt\| whose pulse crosses vdd/2, by bisection) spans 1.19..2.14 ns: at 1200 MHz,
+1.4 to 2.6 VCO periods. Inside it the FLL is blind: it leaves up to t_dz of phase error at handover, and after
+sub-sampling lock the divider may sit at a fixed phase offset up to the dead zone plus half a VCO period with no
+PFD pulse. No up or dn pulse of the wrong sign was seen in any run, and with en = 0 neither output rose above 6 uV.
 
 ## Supplies, bias and codes
 
@@ -55,7 +148,7 @@ watch `up`/`dn` after handover.
 ## Conventions of every block file
 
 - One `.subckt` a file, ports in the order of the block table, kit devices only: `sky130_fd_pr__nfet_01v8`,
-  `__nfet_01v8_lvt`, `__pfet_01v8`, `__pfet_01v8_hvt`, `__res_xhigh_po`, `__res_high_po`, `__cap_mim_m3_1`, and
+  `__nfet_01v8_lvt`, `__pfet_01v8`, `__pfet_01v8_hvt`, `__res_high_po`, `__res_xhigh_po` (see "Resistors"), `__cap_mim_m3_1`, and
   `sky130_fd_sc_hd__*` cells. No source, switch, controlled source, behavioural or XSPICE element.
 - Transistors are written `XMname d g s b model w=W l=L ad=.. as=.. pd=.. ps=.. m=M` (W, L in um). Junctions
   of a single-finger device: `ad = as = 0.29 W`, `pd = ps = 2 (W + 0.29)` (um^2, um). Parallel copies use `m`.
@@ -64,3 +157,28 @@ watch `up`/`dn` after handover.
   estimates of wiring, not devices; the extracted netlist replaces them once a block is drawn. `drill_core`
   adds 1 fF for each gate that a net between blocks drives in the next block.
 - The header comment gives topology, operating point and the reason for every size.
+
+## Resistors
+
+A resistor that sets a loop gain is `res_high_po` (the kit's fixed widths 0.35, 0.69, 1.41, 2.85, 5.73 um; in the
+kit's model R = 345.8 ohm um / (w_eff + 0.156 um) of heads, with no temperature coefficient, plus 325 ohm/sq x
+(l + 0.247 um) / w_eff of body, tc1 = +0.514e-3/K from 30 C). ngspice applies its temperature coefficient.
+`res_xhigh_po` shows no temperature dependence in ngspice, though its card gives a body tc1 of -2.47e-3/K (about
++18 % at -40 C and -18 % at 105 C against 27 C): it is used only where its value sets no gain, and its file says
+what its real drift is. Resistance from `benches/unit/drill_resistors_tb.sp` (each block's geometry; tt, ss_hot and
+ff_cold, the corner's resistor models at three temperatures), in kohm at -40 / 27 / 105 C:
+
+| resistor (block, geometry) | what it sets | tt (res typical) | ss (res high) | ff (res low) |
+|---|---|---|---|---|
+| R (drill_lpf, res_high_po 0.69 x 41.29) | omega_c, the zero | 19.41 / 19.97 / 20.89 | 21.75 / 22.38 / 23.41 | 16.82 / 17.31 / 18.10 |
+| RA = RB (drill_pulser, res_high_po 0.69 x 33.83) | tau_pul | 16.00 / 16.46 / 17.21 | 17.93 / 18.44 / 19.29 | 13.87 / 14.26 / 14.92 |
+| RD (drill_pump, res_high_po 0.35 x 89.4) | g_m | 87.37 / 89.91 / 94.10 | 96.22 / 99.02 / 103.64 | 77.07 / 79.32 / 83.02 |
+| RD (drill_vco, res_high_po 0.69 x 3.5) | K_vco | 2.12 / 2.17 / 2.26 | 2.38 / 2.43 / 2.53 | 1.85 / 1.89 / 1.96 |
+| ROFF (drill_vco, res_high_po 0.69 x 26) | band bottoms | 12.42 / 12.77 / 13.35 | 13.91 / 14.31 / 14.96 | 10.76 / 11.07 / 11.57 |
+| RS (drill_bias, res_high_po 0.69 x 36) | the bias currents | 16.99 / 17.48 / 18.28 | 19.04 / 19.58 / 20.48 | 14.73 / 15.15 / 15.84 |
+| RT = RB (drill_bias, res_xhigh_po 0.69 x 57.1) | vmid's divider (a ratio) | 180.0 at all three | 207.0 at all three | 153.0 at all three |
+
+The first cut's loop-gain resistors were res_xhigh_po of the same values at tt, 27 C (10.0, 16.5 and 42.5 kohm,
+flat over temperature in ngspice; the filter's R and RD have been resized since, see "Loop-gain estimate at
+channel 30"); the failure note "Loop-gain resistors: a resistor whose drift the simulator
+does not show" has the runs.

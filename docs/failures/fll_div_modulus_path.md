@@ -1,7 +1,7 @@
 # Divider: modulus path one input period long (drill_tspc23)
 
-Seen in: the unit bench of the divider (`benches/unit/drill_div_tb.sp`) at ss_hot, first cell design,
-run folder `build/dev/fll/div1-ss_hot`: every odd N divided by N + 2 at 1.6 GHz (8 failing windows),
+Seen in: the unit bench of the divider (`benches/unit/drill_div_tb.sp`) at ss_hot, first cell design
+(a run not kept): every odd N divided by N + 2 at 1.6 GHz (8 failing windows),
 while 1.2 GHz and 0.5 GHz were right.
 
 Cause: the first cell design (q1+ = NOR(q1, p mo), mo+ = mi AND q1) sampled mi on the ck edge right after
@@ -12,4 +12,4 @@ stage 1 had one input period (0.625 ns at 1.6 GHz) for about seven stage delays 
 Fix: new cell logic, q1+ = NOT q1 OR (p AND mo), mo+ = mi AND NOT q1. mi now matters only on edges with
 q1 = 0, at least two input periods after the next cell was clocked; the swallow holds q1 high for one
 more period instead of low. A logic model of the chain gives N = 16 + nsel for all codes from all 256
-start states. The cell now divides correctly at 1.6 GHz at ss_hot (run folder `build/dev/fll/div2-ss_hot`).
+start states. The cell now divides correctly at 1.6 GHz at ss_hot (`benches/unit/drill_div_tb.sp`, ss_hot).

@@ -2,7 +2,7 @@
 
 Seen in: the oscillator written out as blocks/drill_vco.spice with the wire-load convention of the block
 contract (2 fF plus 1 fF a gate on every net it drives), schematic, band 15 at ss -40 C and 1.4 V: 1169 MHz
-against 1337 MHz in the design run without them (build/dev/vco runs fin and finc, not kept), under the
+against 1337 MHz in the design runs without them (not kept), under the
 1200 MHz of tuning_high.
 
 Cause: each of the twelve bottom-plate nodes of the band capacitors carries 2 fF of estimated wire. With a
