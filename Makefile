@@ -1,11 +1,18 @@
 # DRILL: make targets. `make check` is the test command that CI runs (.ci/run).
-# Python tools run from build/venv (made by `make venv` from requirements.txt) when it exists.
+# Python tools run from build/venv (made by `make venv` from requirements.txt): its bin comes first on PATH.
+# No recipe line here holds $(MAKE): GNU make runs such a line even under `make -n`, and none may start sign-off.
 SHELL := /bin/bash
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PENDING := grep -vE '^\s*(\#|$$)' signoff/pending
 
-.PHONY: check test signoff pending loop tuning behavioural plots venv clean
+# Each bench target runs one bench with `signoff sim` into its own run folder, build/runs/TARGET (sign-off's
+# default folder is shared and emptied by every run); sign-off runs the temperatures that the rows name.
+SIM := signoff sim signoff/drill.toml
+RUNS := build/runs
+
+.PHONY: check test signoff pending venv loop loop-fine capture tuning tuning-curves model offset logic reset behavioural plots clean
 
 # The test command: the measurement tests, then sign-off whole on each configuration; the pending list is
 # printed after sign-off whatever its verdict.
@@ -17,34 +24,88 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-test:
-	python3 -m pytest -q tests
+# The measurement tests on the venv's packages; no bytecode or pytest cache is left in the tree.
+test: venv
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests
 
 signoff:
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
-	$(MAKE) --no-print-directory pending; exit $$rc
+	echo "== signoff/pending: what is not met or not built yet"; $(PENDING); exit $$rc
 
 pending:
-	@echo "== signoff/pending: what is not met or not built yet"; grep -vE '^\s*(#|$$)' signoff/pending
+	@echo "== signoff/pending: what is not met or not built yet"; $(PENDING)
 
-# The closed transistor loop at the typical corner, with its figures.
+# The closed transistor loop at channel 30 (1200 MHz), typical corner, with its figures: build/runs/loop.
 loop:
-	signoff sim signoff/drill.toml loop --corner tt
+	$(SIM) loop --corner tt --out $(RUNS)/loop
 
-# The oscillator's band bank at the typical corner.
+# The band bank at the sign-off run's points (every band at vctrl 0.4, 0.9 and 1.4 V), typical corner at
+# -40 and 105 C: build/runs/tuning.
 tuning:
-	signoff sim signoff/drill.toml tuning --corner tt
+	$(SIM) tuning --corner tt --out $(RUNS)/tuning
+
+# The block benches feeding the loop model, the model's figures: build/runs/model.
+model:
+	$(SIM) model --corner tt --out $(RUNS)/model
+
+# The sampling offset from sampler and pump mismatch: build/runs/offset.
+offset:
+	$(SIM) offset --corner tt --out $(RUNS)/offset
+
+# The self-checking bench of the control logic around the loop model (no corner bears on it): build/runs/logic.
+logic:
+	$(SIM) logic --corner tt --out $(RUNS)/logic
+
+# The reset test of the control logic in Icarus: build/runs/reset.
+reset:
+	$(SIM) reset --corner tt --out $(RUNS)/reset
+
+# Records of the transistor loop at channel 30, typical corner, that no row gates (each hours on one core; whoever
+# runs one records what it prints in the datasheet): loop-fine, one locked run at a quarter of the time step
+# against the normal step (how far the spur and the wander move); capture, the sampler's capture range on
+# transistors against the model's. Each runs from a configuration that benches/loop.py writes from
+# signoff/drill.toml (build/records/NAME.toml): build/runs/loop-fine, build/runs/capture.
+RECORDS := build/records
+loop-fine:
+	python3 benches/loop.py --config quarter $(RECORDS)/quarter.toml
+	signoff sim $(RECORDS)/quarter.toml quarter --corner tt --out $(RUNS)/loop-fine
+
+capture:
+	python3 benches/loop.py --config capture $(RECORDS)/capture.toml
+	signoff sim $(RECORDS)/capture.toml capture --corner tt --out $(RUNS)/capture
+
+# The full tuning curves (every band at vctrl 0.4, 0.5, .. 1.4 V, with K_vco and current) for the datasheet
+# and the plot, at CURVE_CORNERS at -40 and 105 C, J runs at a time (one ngspice each): build/runs/tuning-curves,
+# from the configuration build/tuning_curves.toml that benches/tuning.py writes from signoff/drill.toml.
+# Several minutes a corner and temperature; whoever runs it records the figures that it prints.
+CURVE_CORNERS ?= tt,ss_hot,ff_cold
+J ?= 2
+CURVES := $(RUNS)/tuning-curves
+tuning-curves:
+	python3 benches/tuning.py --curves-config build/tuning_curves.toml
+	signoff sim build/tuning_curves.toml tuning_curves --corner $(CURVE_CORNERS) --at temp=-40,105 -j $(J) --out $(CURVES)
 
 # The loop closed on behavioural blocks (no sign-off row).
 behavioural:
 	mkdir -p build/behavioural && cp benches/loop_behavioural.sp build/behavioural/ && cd build/behavioural && ngspice -b loop_behavioural.sp
 
-# The committed plots, from the last `signoff run` (build/signoff/drill): tuning at tt (both temperatures) and
-# the lock transient at tt.
-RUN := build/signoff/drill/spec
+# The committed plots, from the runs of the targets above: the tuning curves at tt at -40 and 105 C from
+# `make tuning-curves` (run folders build/runs/tuning-curves/spec/tuning_curves/tt_temp_-40.0 and
+# tt_temp_105.0, as sign-off names a temperature given by --at) and the lock transient at tt from `make loop`
+# (build/runs/loop/spec/loop/tt), with its comparison against the model's response, and the phase noise by
+# source at tt from `make model` (build/runs/model/spec/model/tt/noise/noise.csv). No run is started here: a
+# missing one fails.
+PLOT_CURVES := $(CURVES)/spec/tuning_curves/tt_temp_-40.0 $(CURVES)/spec/tuning_curves/tt_temp_105.0
+PLOT_LOOP := $(RUNS)/loop/spec/loop/tt
+PLOT_NOISE := $(RUNS)/model/spec/model/tt/noise/noise.csv
 plots:
-	python3 benches/tuning.py --plot $(RUN)/tuning/tt_temp_-40/tuning.csv $(RUN)/tuning/tt_temp_105/tuning.csv docs/plots/tuning_tt.png
-	python3 benches/loop.py --plot $(RUN)/loop/tt docs/plots/lock_tt.png
+	@for d in $(PLOT_CURVES); do [ -f $$d/tuning.csv ] || { echo "plots: no $$d/tuning.csv: run make tuning-curves first" >&2; exit 1; }; done
+	@[ -f $(PLOT_LOOP)/loop.csv ] || { echo "plots: no $(PLOT_LOOP)/loop.csv: run make loop first" >&2; exit 1; }
+	@[ -f $(PLOT_NOISE) ] || { echo "plots: no $(PLOT_NOISE): run make model first" >&2; exit 1; }
+	python3 benches/tuning.py --plot $(addsuffix /tuning.csv,$(PLOT_CURVES)) docs/plots/tuning_tt.png
+	python3 benches/loop.py --plot $(PLOT_LOOP) docs/plots/lock_tt.png
+	python3 benches/loop.py --plot-step $(PLOT_LOOP) docs/plots/step_tt.png
+	python3 model/noise_budget.py --plot $(PLOT_NOISE) docs/plots/phase_noise_tt.png
 
 clean:
-	rm -rf build/signoff build/behavioural build/dev
+	rm -rf build/signoff build/behavioural build/dev build/runs build/tuning_curves.toml

@@ -15,7 +15,17 @@ Definitions (the rows of the specification that use them say the same):
   spur_dbc         time-interval error of the output crossings against their straight-line fit, fitted
                    with sinusoids at k f_ref; phase amplitude phi = 2 pi f_out A; spur = 20 log10(phi / 2)
                    (narrow-band phase modulation of peak phi puts phi / 2 of the carrier in each sideband);
-                   a spur not resolved above 3 standard errors of the fit raises, with its upper bound
+                   a spur not resolved above 3 standard errors of the fit, or above what the crossing times
+                   resolve (resolution, below), raises, with its upper bound
+  resolution       of a crossing time: the largest difference, over the crossings in a window, between the
+                   linear interpolation of each crossing and a quadratic through three samples about it (the
+                   leading term of the interpolation's error); a timing modulation whose every crossing errs by
+                   at most d fits a sinusoid of amplitude at most 4 d / pi, so a spur is resolved only above
+                   that
+  step_error_pct   of two responses to one phase step, each a series of sampling errors at the same reference
+                   edges (the first edge the step): each taken from its own settled value (the mean of its last
+                   20), the largest difference between them as a percentage of the first one's deviation at
+                   the first edge (the step)
   duty_pct         mean high time over mean period, in percent
   power_mw         -vdd * (time average of the supply source's current) * 1e3; ngspice reports the current
                    into the source's + terminal, so a supply that delivers power shows a negative current
@@ -28,6 +38,8 @@ import numpy as np
 
 __all__ = [
     "read_wrdata",
+    "read_state",
+    "read_wrdata_named",
     "crossings",
     "mean_frequency",
     "freq_error_ppm",
@@ -35,9 +47,13 @@ __all__ = [
     "sampling_points",
     "phase_wander_ps",
     "lock_time",
+    "settled_index",
+    "spur_phasor_s",
     "spur_dbc",
     "SpurUnresolved",
     "spur_harmonics_dbc",
+    "crossing_resolution",
+    "step_error_pct",
     "duty_pct",
     "power_mw",
 ]
@@ -214,6 +230,103 @@ def read_wrdata(path, names, layout=None):
     return out
 
 
+def read_state(path):
+    """The node voltages at the last time point of an ngspice `wrdata` file of `save all` with a header line
+    (`set wr_vecnames`, `set wr_singlescale`): {node: volts}. The time column, branch currents (NAME#branch)
+    and the internal nodes of device models (m.INSTANCE#body and the like) are left out; each of them
+    stands wherever the others put it. Raises on a missing header, a row of another width, a token that is
+    no number, a repeated node or no node at all."""
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as fh:
+            lines = [line.split() for line in fh if line.strip()]
+    except (OSError, UnicodeDecodeError) as exc:
+        raise ValueError(f"{path}: cannot be read as a text file ({exc})") from None
+    if len(lines) < 2:
+        raise ValueError(f"{path}: {max(len(lines) - 1, 0)} data rows after the header, at least 1 needed")
+    header = lines[0]
+    if any(_is_float(tok) for tok in header) or header[0].lower() != "time":
+        raise ValueError(f"{path}:1: no header line of vector names starting with time")
+    for lineno, row in enumerate(lines[1:], start=2):
+        if len(row) != len(header):
+            raise ValueError(f"{path}:{lineno}: {len(row)} columns, expected {len(header)}")
+    last = lines[-1]
+    state = {}
+    for name, tok in zip(header, last):
+        low = name.lower()
+        if low == "time" or low.startswith("m.") or low.endswith("#branch"):
+            continue
+        if not _is_float(tok) or not math.isfinite(float(tok)):
+            raise ValueError(f"{path}:{len(lines)}: {name} = {tok!r}, not a finite number")
+        if name in state:
+            raise ValueError(f"{path}:1: node {name} repeats")
+        state[name] = float(tok)
+    if not state:
+        raise ValueError(f"{path}: no node voltage in the header")
+    return state
+
+
+def _plain_vector(name):
+    """A vector name as a header of `save all` writes it: v(x) as x, i(src) as src#branch, in lower case."""
+    n = name.strip().lower()
+    if n.startswith("v(") and n.endswith(")"):
+        return n[2:-1]
+    if n.startswith("i(") and n.endswith(")"):
+        return n[2:-1] + "#branch"
+    return n
+
+
+def read_wrdata_named(path, names):
+    """The named vectors of a `wrdata` file that has a header line (`set wr_vecnames`, `set wr_singlescale`),
+    such as one of `save all`: {'time': t, name: values, ...}. A name matches the header with or without
+    v( ) around it, and i(SRC) matches SRC#branch, in any case; each must stand in the header once (time
+    is the first column). Raises on a missing file or header, a name missing or repeated, a row of another
+    width, a token that is no finite number, or times that do not increase."""
+    path = os.fspath(path)
+    names = [names] if isinstance(names, str) else list(names)
+    if not names:
+        raise ValueError(f"{path}: no vector names given")
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path, "r", encoding="ascii", errors="replace") as fh:
+        header = fh.readline().split()
+        if not header or header[0].lower() != "time" or any(_is_float(tok) for tok in header):
+            raise ValueError(f"{path}:1: no header line of vector names starting with time")
+        low = [tok.lower() for tok in header]
+        cols = []
+        for name in names:
+            hits = [k for k, tok in enumerate(low) if tok == _plain_vector(name)]
+            if len(hits) != 1:
+                raise ValueError(f"{path}:1: vector {name} stands {len(hits)} times in the header, once needed")
+            cols.append(hits[0])
+        rows = []
+        for lineno, line in enumerate(fh, start=2):
+            tokens = line.split()
+            if not tokens:
+                continue
+            if len(tokens) != len(header):
+                raise ValueError(f"{path}:{lineno}: {len(tokens)} columns, expected {len(header)}")
+            try:
+                values = [float(tokens[0])] + [float(tokens[k]) for k in cols]
+            except ValueError:
+                raise ValueError(f"{path}:{lineno}: a value that is not a number") from None
+            if not all(math.isfinite(v) for v in values):
+                raise ValueError(f"{path}:{lineno}: a value that is not finite")
+            rows.append(values)
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} data rows, at least 2 needed")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        i = int(np.flatnonzero(np.diff(data[:, 0]) <= 0)[0]) + 1
+        raise ValueError(f"{path}: time {data[i, 0]:.9g} does not increase on {data[i - 1, 0]:.9g}")
+    out = {"time": data[:, 0].copy()}
+    for j, name in enumerate(names):
+        out[name] = data[:, j + 1].copy()
+    return out
+
+
 def _is_float(tok):
     try:
         float(tok)
@@ -334,9 +447,17 @@ def phase_wander_ps(ref_edges, out_edges, last=20):
 def lock_time(ref_edges, out_edges, tol, last=20):
     """Time (s) of the first reference edge from which every sampling error stays within tol of the mean of
     the last `last` errors. Raises if the last errors themselves leave that band (the run has not settled)."""
+    edges, err = sampling_points(ref_edges, out_edges)
+    return float(edges[settled_index(err, tol, last)])
+
+
+def settled_index(errors, tol, last=20):
+    """Index of the first of a series of sampling errors (s, one a reference edge) from which every error
+    stays within tol of the mean of the last `last`. Raises if the last errors themselves leave that band
+    (the series has not settled)."""
     tol = _scalar(tol, "tol", positive=True)
     last = _count(last, "last", 2)
-    edges, err = sampling_points(ref_edges, out_edges)
+    err = _vector(errors, "sampling errors")
     if err.size < last:
         raise ValueError(f"lock_time: {err.size} sampling errors, the last {last} needed")
     m = err[-last:].mean()
@@ -347,7 +468,7 @@ def lock_time(ref_edges, out_edges, tol, last=20):
             f"lock_time: not settled, the last {last} sampling errors reach {worst:.3e} s from their mean, "
             f"more than tol = {tol:.3e} s")
     bad = np.flatnonzero(outside)
-    return float(edges[bad[-1] + 1]) if bad.size else float(edges[0])
+    return int(bad[-1] + 1) if bad.size else 0
 
 
 def _count(x, what, minimum):
@@ -369,8 +490,11 @@ class SpurUnresolved(ValueError):
         self.bound_dbc = bound_dbc
 
 
-def _tie_fit(out_times, f_ref, start, stop, kmax, check):
+def _tie_fit(out_times, f_ref, start, stop, kmax, check, resolution=0.0, phasors=False):
     times = _times(out_times, "output crossing times")
+    resolution = _scalar(resolution, "resolution")
+    if resolution < 0:
+        raise ValueError(f"resolution: must not be negative, got {resolution}")
     f_ref = _scalar(f_ref, "f_ref", positive=True)
     start, stop = _window(start, stop)
     kmax = _count(kmax, "kmax", 1)
@@ -401,6 +525,8 @@ def _tie_fit(out_times, f_ref, start, stop, kmax, check):
     if not period > 0:
         raise ValueError("spur: the crossings give no positive mean period")
     f_out = 1.0 / period
+    if phasors:
+        return coef[2::2] - 1j * coef[3::2]
     amp = np.hypot(coef[2::2], coef[3::2])
     # Standard error of each sinusoid's amplitude from the fit's residual (each cos or sin column carries
     # about n/2 of the signal): a spur under 3 of it is not resolved, and then no figure is given. The
@@ -409,29 +535,112 @@ def _tie_fit(out_times, f_ref, start, stop, kmax, check):
     floor = 1e-15 * max(abs(sel[-1]), abs(sel[0]))
     sigma = max(math.sqrt(float(resid @ resid) / (sel.size - ncol)), floor)
     se = sigma * math.sqrt(2.0 / sel.size)
+    # the least amplitude resolved: 3 standard errors of the fit, and 4 / pi of the crossing times' resolution
+    # (an error of at most d at every crossing fits a sinusoid of amplitude at most 4 d / pi)
+    least = max(3.0 * se, 4.0 * resolution / np.pi)
+    why = ("3 standard errors of the fit" if least == 3.0 * se else
+           f"what crossing times resolved to {resolution:.3e} s give (4 / pi of it)")
     phi = 2.0 * np.pi * f_out * amp
     for k in range(check):
-        if not (math.isfinite(phi[k]) and amp[k] > 3.0 * se):
-            bound = 20.0 * math.log10(2.0 * np.pi * f_out * 3.0 * se / 2.0)
+        if not (math.isfinite(phi[k]) and amp[k] > least):
+            bound = 20.0 * math.log10(2.0 * np.pi * f_out * least / 2.0)
             raise SpurUnresolved(
                 f"spur: the timing modulation at {k + 1} x f_ref ({amp[k]:.3e} s) is not resolved above "
-                f"3 standard errors of the fit ({3.0 * se:.3e} s): the spur there is below {bound:.1f} dBc, "
-                f"with no figure", bound)
+                f"{why} ({least:.3e} s): the spur there is below {bound:.1f} dBc, with no figure", bound)
     return 20.0 * np.log10(phi / 2.0)
 
 
-def spur_dbc(out_times, f_ref, start, stop):
+def spur_dbc(out_times, f_ref, start, stop, resolution=0.0):
     """Reference spur (dBc) at f_ref offset from the output clock, from its crossing times in [start, stop].
-    The sinusoids at 2 and 3 f_ref are fitted with it (not checked); raises if the spur at f_ref is not
-    resolved above the fit's residual."""
-    return float(_tie_fit(out_times, f_ref, start, stop, 3, 1)[0])
+    The sinusoids at 2 and 3 f_ref are fitted with it (not checked); raises SpurUnresolved, with its bound,
+    if the spur at f_ref is not resolved above the fit's residual or above the crossing times' resolution
+    (s, as crossing_resolution gives it)."""
+    return float(_tie_fit(out_times, f_ref, start, stop, 3, 1, resolution)[0])
 
 
-def spur_harmonics_dbc(out_times, f_ref, start, stop, kmax=3):
+def spur_harmonics_dbc(out_times, f_ref, start, stop, kmax=3, resolution=0.0):
     """Spurs (dBc) at k f_ref, k = 1..kmax, fitted together; the worst is their max(). Raises if any of
-    them is not resolved above the fit's residual."""
+    them is not resolved above the fit's residual or the crossing times' resolution."""
     kmax = _count(kmax, "kmax", 1)
-    return _tie_fit(out_times, f_ref, start, stop, kmax, kmax)
+    return _tie_fit(out_times, f_ref, start, stop, kmax, kmax, resolution)
+
+
+def spur_phasor_s(out_times, f_ref, start, stop):
+    """The timing modulation at f_ref of the crossings in [start, stop] as a phasor (s): c - j s of the fit
+    c cos + s sin (2 pi f_ref (t - t_first)), fitted as spur_dbc fits it, with no test of resolution. Two
+    runs over the same window (the same first crossing) compare by the size of their phasors' difference."""
+    return complex(_tie_fit(out_times, f_ref, start, stop, 3, 0, phasors=True)[0])
+
+
+def crossing_resolution(t, v, level, edge, start, stop):
+    """The resolution (s) of the crossing times of v through level on edge ('rise' or 'fall') inside
+    [start, stop], as crossings() interpolates them: for each crossing, the largest difference between the
+    linear interpolation and the crossing of a parabola through three samples about it (the bracketing
+    pair and the sample before, and the pair and the sample after); the largest over the window. A parabola
+    with no crossing inside the bracketing step counts as that step's whole length. Raises if the window
+    holds no crossing with a sample on either side of its pair."""
+    t, v = _waveform(t, v)
+    level = _scalar(level, "level")
+    start, stop = _window(start, stop)
+    x = v - level
+    if edge == "rise":
+        idx = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0))
+    elif edge == "fall":
+        idx = np.flatnonzero((x[:-1] > 0) & (x[1:] <= 0))
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    idx = idx[(idx >= 1) & (idx + 2 < t.size)]
+    t0, t1 = t[idx], t[idx + 1]
+    lin = t0 - x[idx] * (t1 - t0) / (x[idx + 1] - x[idx])
+    keep = (lin >= start) & (lin <= stop)
+    idx, t0, t1, lin = idx[keep], t0[keep], t1[keep], lin[keep]
+    if not idx.size:
+        raise ValueError(f"crossing_resolution: no crossing in [{start:g}, {stop:g}] s with samples about it")
+    worst = np.zeros(idx.size)
+    for first in (idx - 1, idx):
+        # the parabola through samples first, first + 1, first + 2, in Newton's form about t0
+        ta, tb, tc = t[first], t[first + 1], t[first + 2]
+        xa, xb, xc = x[first], x[first + 1], x[first + 2]
+        d1 = (xb - xa) / (tb - ta)
+        d2 = ((xc - xb) / (tc - tb) - d1) / (tc - ta)
+        # x(s) = xa + d1 (s - ta) + d2 (s - ta)(s - tb): as a polynomial in u = s - t0
+        a = d2
+        b = d1 + d2 * ((t0 - ta) + (t0 - tb))
+        c = xa + d1 * (t0 - ta) + d2 * (t0 - ta) * (t0 - tb)
+        h = t1 - t0
+        disc = b * b - 4 * a * c
+        with np.errstate(divide="ignore", invalid="ignore"):
+            root = np.sqrt(np.maximum(disc, 0.0))
+            # the numerically stable pair of roots, then the one inside the step
+            q = -0.5 * (b + np.copysign(root, b))
+            u1 = np.where(q != 0, c / q, np.nan)
+            u2 = np.where(a != 0, q / a, np.nan)
+        in1 = (u1 >= 0) & (u1 <= h) & (disc >= 0)
+        in2 = (u2 >= 0) & (u2 <= h) & (disc >= 0)
+        u = np.where(in1, u1, np.where(in2, u2, np.nan))
+        err = np.where(np.isfinite(u), np.abs(t0 + u - lin), h)
+        worst = np.maximum(worst, err)
+    return float(worst.max())
+
+
+def step_error_pct(errors_a, errors_b, settle=20):
+    """Two responses to one phase step, each a series of sampling errors (s) at the same reference edges,
+    the first of them the step's first edge: each less its own settled value (the mean of its last `settle`
+    errors), the largest absolute difference between the two over the edges that both hold, as a
+    percentage of the first series' deviation at the first edge (the step). Raises on a series shorter than
+    2 settle, or a step of zero."""
+    a = _vector(errors_a, "first response")
+    b = _vector(errors_b, "second response")
+    settle = _count(settle, "settle", 2)
+    n = min(a.size, b.size)
+    if n < 2 * settle:
+        raise ValueError(f"step_error_pct: {n} edges in both responses, at least {2 * settle} needed")
+    da = a - a[-settle:].mean()
+    db = b - b[-settle:].mean()
+    step = da[0]
+    if step == 0:
+        raise ValueError("step_error_pct: the first response starts on its settled value (no step)")
+    return float(np.abs(da[:n] - db[:n]).max() / abs(step) * 100.0)
 
 
 # ---------------------------------------------------------------- duty and power

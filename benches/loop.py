@@ -1,38 +1,60 @@
-"""Bench `loop`: DRILL's whole transistor loop at channel 30 (1200 MHz), locked from a preset band and
-control voltage with a phase error, at the corner that sign-off gives.
+"""Bench `loop` and bench `model`: DRILL's blocks measured at the corner that sign-off gives, the loop model
+built from them, and (bench loop) the whole transistor loop at channel 30 (1200 MHz), locked from a preset
+band and control voltage with a phase error, compared with the model's response to the same start.
 
-Run by sign-off from the project's root (`signoff sim signoff/drill.toml loop --corner tt`, or whole in
-`signoff run`). Every leaf block comes from $SIGNOFF_NETLIST, the levels above (drill_div, drill_core) are
-included from blocks/. The codes (band, trim, nsel and the enables) are held by kit tie cells, as the logic holds
-them after handover: ss_en = 1, fll_en = 0 (the FLL pump present and off), en = 1 (bias, divider and PFD running),
-clk_en = 1, vc_mid = 0. The reference is a 40 MHz square through 50 ohm with 0.5 ns edges; clk_out drives one
-sky130_fd_sc_hd__clkbuf_16 input and 200 fF of wire; ref_clk, div_out, up and dn drive kit cells standing for
-the logic's inputs. The tie cells, the load and the logic's inputs draw from their own supplies, so that
-power_mw is DRILL's alone.
+    python3 benches/loop.py            bench loop   (signoff sim signoff/drill.toml loop --corner tt)
+    python3 benches/loop.py model      bench model  (signoff sim signoff/drill.toml model --corner tt)
+    python3 benches/loop.py quarter    one locked run at a quarter of the time step (make quarter)
+    python3 benches/loop.py capture    the sampler's capture range on transistors (make capture)
+    python3 benches/loop.py --plot RUN_FOLDER PNG        the lock transient of a run's loop.csv
+    python3 benches/loop.py --plot-step RUN_FOLDER PNG   transistors against the model, from loop_step.csv
 
-Steps, each a transient of the same deck (all of drill_core as transistors):
- 1. band: open loop (ss_en = 0) at vctrl = 0.9 V, bands 15 and 8, then the band that the bank's law
-    (1/f linear in the code) puts nearest 1200 MHz from below, measured at 0.9 and 1.0 V (two runs at a time);
- 2. preset: open loop, two secant steps on the preset vctrl for 1200 MHz in that band (the measured
-    oscillator gain of this corner, not an intended one);
- 3. phase: a short closed-loop run to the first sampling edge measures where it falls on the ring's
-    waveform; the reference's start is then moved so that the first sample lands an eighth of a VCO period
-    after the locking (falling) crossing of osc: a phase error of 104 ps at 1200 MHz (the least allowed is
-    a tenth, 83 ps);
- 4. lock: the closed loop from those presets for RUN_US, with every figure taken from it.
+Every leaf block comes from $SIGNOFF_NETLIST and the levels above (drill_div, drill_core) are included from
+blocks/. One ngspice runs at a time. Bench model: the block measurements (benches/gains.py, every band and trim
+code) write drill_params.txt (model/PARAMS.md) in the run folder, and the control logic closed around the
+real-number model (benches/rtl_model.py) gives the band and the trim that the logic chooses for each channel.
+Bench loop: the logic's band and trim for channel 30 come from the corner's gain set (tests/cases/
+params_CORNER.txt, as bench logic has it, typed in from bench model's run); the loop then measures, in its own
+run, what the model's response at that band and trim uses (loop_params: the filter, the ring's edge there, the
+sampler's memory, the detector and pump at that trim) and writes its own drill_params.txt.
 
-Figures (the locked rows' definitions): freq_error_ppm (mean clk_out frequency over the last 1 us against 30 x
-the reference), phase_wander_ps (peak-to-peak of clk_out's rising crossing less the sampling edge over the last
-20 reference cycles), spur_dbc (reference spur of clk_out from its crossing times over the last 1 us),
-power_mw (DRILL's supply over the last 1 us), duty_pct (clk_out over the last 1 us), and lock_time_us,
-vctrl_settled_v, phase_error_start_ps, kvco_mhz_per_v, band and trim.
+Bench loop's transistor deck: the codes (band, trim, nsel and the enables) are held by kit tie cells, as the
+logic holds them after handover: ss_en = 1, fll_en = 0 (the FLL pump present and off), en = 1 (bias, divider
+and PFD running), clk_en = 1, vc_mid = 0. The reference is a 40 MHz square through 50 ohm with 0.5 ns edges;
+clk_out drives one sky130_fd_sc_hd__clkbuf_16 input and 200 fF of wire; ref_clk, div_out, up and dn drive kit
+cells standing for the logic's inputs. The tie cells, the load and the logic's inputs draw from their own
+supply, so that power_mw is DRILL's alone. Steps, each a transient of that deck:
+ 1. check: open loop (ss_en = 0: the pump off, the sampler sampling) from the preset vctrl (the band's
+    measured f(vctrl) solved for 1200 MHz, moved by the error that the block measurements' own check of the
+    ring with every load of the loop found there): the ring's mean frequency over CHECK_CYCLES whole reference
+    cycles; a preset more than PRESET_TOL off is corrected (secant) and checked again, at most twice;
+ 2. phase: the check's last cycle gives where the sampling edge falls on the ring's waveform; the model,
+    started START_ERROR of a VCO period after a locking (falling) crossing of osc, gives the lock point that
+    the loop settles to, and the reference's first edge is moved later (by less than a VCO period) so that the
+    first sample lands START_STEP of a period (41.7 ps at 1200 MHz) before that lock point: the phase step of
+    the run (loop.phase_step_ps, measured against the run's own settled error; at least MIN_STEP of a period);
+ 3. the model predicts the lock time of that start;
+ 4. lock: one ngspice (pipe mode) runs the closed loop to the first edge plus LOCK_FIRST of that lock time
+    plus the measuring window (WINDOW_US), stops, is measured, and runs on while the lock time is missing or later
+    than the window's start (to the lock time plus the window), up to RUN_CAP_US; every figure from the
+    last stop; the bench fails if the lock time is still missing or later than the window's start;
+ 5. the model's response to the run's own start (preset vctrl, the check's open-loop frequency, the first
+    sampling error), on this run's block measurements: loop.step_error_pct (drill_meas.step_error_pct).
 
-`python3 benches/loop.py --plot RUN_FOLDER PNG` draws the lock transient from a run's loop.csv.
+Figures of bench loop (the locked rows' definitions): freq_error_ppm (mean clk_out frequency over the last
+1 us against 30 x the reference), phase_wander_ps (peak-to-peak of clk_out's rising crossing less the sampling
+edge over the last 20 reference cycles), spur_dbc (reference spur of clk_out from its crossing times over the
+last 1 us, only where the run resolves it; otherwise spur_bound_dbc, the bound), power_mw (DRILL's supply over
+the last 1 us), duty_pct, step_error_pct; and lock_time_us, start_freq_error_ppm, phase_error_start_ps,
+vctrl_preset_v, vctrl_settled_v, kvco_mhz_per_v, band, trim.
 """
 
 import argparse
+import math
+import os
+import re
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,53 +63,96 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib  # noqa: E402
 import drill_meas  # noqa: E402
 
+ROOT = benchlib.ROOT
 CHANNEL = 30
 F_REF = 40e6
 T_REF = 1 / F_REF
 F_OUT = CHANNEL * F_REF
-RUN_US = 1.5           # the closed-loop run; the figures take its last 1 us (and last 20 reference cycles)
-WINDOW_US = 1.0
-TRIM = 3               # pulser trim code held in this run (tau_pul = 0.5 ns + 0.25 ns x code at tt)
-VCTRL_SEARCH = 0.9     # band search level: the middle of the 0.4..1.4 V control range
-STEP_PS = 16           # largest time step: 52 a VCO period at 1200 MHz
-OPEN_NS = 30           # open-loop runs: the ring starts from the preset at once ...
-OPEN_FROM_NS = 10      # ... and its mean frequency is counted from here to OPEN_NS (about 24 periods)
-JOBS = 2               # open-loop runs at a time
-REF_DELAY_NS = 5.0     # first reference edge of the phase run (moved by step 3)
-START_ERROR = 0.125    # of a VCO period: where the first sample lands after the locking crossing
+WINDOW_US = 1.0        # freq_error, power, duty and spur over the last 1 us; wander over the last 20 cycles
+WANDER_CYCLES = 20
+STEP_PS = 16.6         # largest time step: 50.2 a VCO period at 1200 MHz (the quarter step 200.8)
+# What the time step resolves of the reference tone: the timing modulation of clk_out at f_ref moved by 0.47 ps
+# (as a phasor) between STEP_PS and a quarter of it (make loop-fine: `python3 benches/loop.py quarter`, tt,
+# schematic); rounded up. A spur whose modulation is not above it (and above the crossings' own resolution)
+# is printed as spur_bound_dbc, never as spur_dbc.
+STEP_TONE_ERROR_S = 0.5e-12
+LOCK_REF_NS = 5.0      # the first reference edge: the check and phase runs', and the lock run's (moved later
+                       # by less than a VCO period)
+CHECK_CYCLES = 4       # check run (open loop, the sampler sampling) from the presets: reference cycles (the
+                       # ring's start-up settles over the first two), its frequency over the last
+CHECK_AGAIN_CYCLES = 2 # a check continued from the one before with a corrected preset
+START_ERROR = 0.125    # of a VCO period: where the model's probe starts, after the locking crossing
+START_STEP = 0.05      # of a VCO period: the lock run's first sample lies this far (41.7 ps at 1200 MHz) before
+                       # the lock point that the model's probe settles to: the phase step that the run takes out
+                       # and that loop.step_error_pct is a share of. A larger step only lengthens the run: the
+                       # integral path's slow tail grows with the step (at ss_hot, where the bandwidth is 27
+                       # times the filter's zero, about a sixth of it), and the run is lock time plus its window
+MIN_STEP = 0.04        # of a VCO period: the least step (the first error less the run's own settled error)
+SETTLE_EDGES = 20      # a response's settled value: the mean of its last sampling errors
+PRESET_TOL = 500e-6    # a preset whose open-loop frequency is further off is corrected
+LOCK_TOL = 5e-12       # s: the sampling point is locked once it stays this close to its settled mean
+LOCK_MARGIN = 1.5      # the quarter-step record's state is taken this many times the model's lock time ...
+LOCK_PAD_NS = 50       # ... and this much more after the first edge
+LOCK_FIRST = 0.8       # the lock run is first measured at this share of the model's lock time (and its window)
+RUN_ON_NS = 100        # a lock run that has not settled runs on by this much before it is measured again
+RUN_CAP_US = 3.0       # and ends here at the latest
+MODEL_RUN_US = 6.0     # the model's step response against the transistors runs this long (cut to the run's edges)
+PLAN_RUN_US = 2.5      # the model's runs that plan the lock run: about as long as the lock run, so that the lock
+                       # time is judged as the run judges its own (against the mean of its last edges: a slow
+                       # tail of the integral path, 10 ps over 5 us at ss_hot, would otherwise put it microseconds
+                       # later than the run sees it)
 TIE_CELL, LOGIC_IN, REF_LOAD, TILE_LOAD = ("sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_1",
                                            "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16")
-LOCK_TOL = 5e-12       # s: the sampling point is locked once it stays this close to its settled mean
-MIN_START_ERROR = 0.1  # of a VCO period: the least phase error that the run must start from
+SAVE = "v(ref_in) v(xcore.smp) v(xcore.osc) v(xcore.vtrip) v(clk_out) v(vctrl) i(vdd)"
+GAINS = ROOT / "benches" / "gains.py"
+OFFSET = ROOT / "benches" / "offset.py"
+GAIN_SETS = ROOT / "tests" / "cases"
+RTL_MODEL = ROOT / "benches" / "rtl_model.py"
+LOOP_LINEAR = ROOT / "model" / "loop_linear.py"
+NOISE_BUDGET = ROOT / "model" / "noise_budget.py"
+RUN_STEP = ROOT / "model" / "run_step.py"
+
+
+class Missing(benchlib.BenchError):
+    """A part of the bench that is not built: the bench fails on it by name."""
 
 
 def bits(value, count=4):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def deck(c, *, band, vc0, ss_en, ref_delay_ns, stop_ns, data, save):
-    """The deck of one transient. vc0 presets vctrl and the filter's capacitors (the preset that vc_mid gives in use)."""
-    nsel = bits(CHANNEL - 16)
-    codes = {f"band{k}": b for k, b in enumerate(bits(band))} | {f"trim{k}": b for k, b in enumerate(bits(TRIM))} | \
-            {f"nsel{k}": b for k, b in enumerate(nsel)} | {"fll_en": 0, "ss_en": ss_en, "clk_en": 1, "vc_mid": 0, "en": 1}
+# ---------------------------------------------------------------- the transistor deck
+
+def deck(c, *, band, trim, vc0, ss_en, ref_delay_ns, stop_ns, data, save, step_ps=STEP_PS, ic=None, tstart_ns=0):
+    """The deck of one transient. vc0 presets vctrl and the filter's capacitors (the preset that vc_mid gives
+    in use); ic (node -> volts) replaces the presets with a whole state (a run continued from a snapshot)."""
+    codes = {f"band{k}": b for k, b in enumerate(bits(band))} | {f"trim{k}": b for k, b in enumerate(bits(trim))} | \
+            {f"nsel{k}": b for k, b in enumerate(bits(CHANNEL - 16))} | \
+            {"fll_en": 0, "ss_en": ss_en, "clk_en": 1, "vc_mid": 0, "en": 1}
     ties = "\n".join(f"Xtie_{name} vss vss vlog vlog {name}_hi {name}_lo {TIE_CELL}" for name in codes)
     core_ports = ("ref_in clk_out ref_clk div_out up dn "
                   + " ".join(f"{name}_{'hi' if codes[name] else 'lo'}" for name in
                              [*(f"band{k}" for k in range(4)), *(f"trim{k}" for k in range(4)), *(f"nsel{k}" for k in range(4)),
                               "fll_en", "ss_en", "clk_en", "vc_mid", "en"])
                   + " vctrl vdd vss")
-    return f"""* DRILL loop bench: channel {CHANNEL}, band {band}, trim {TRIM}, ss_en {ss_en}, corner {c['name']}
+    if ic is None:
+        # the filter at vc0 (its inner node behind R too: a settled preset); one ring node kicked so that the
+        # ring starts at once
+        initial = f".ic v(vctrl)={vc0:.5f} v(xcore.xlpf.vc1)={vc0:.5f} v(xcore.osc)=0"
+    else:
+        initial = ".ic\n" + "\n".join(f"+ v({node})={volts:.9g}" for node, volts in ic.items())
+    return f"""* DRILL loop bench: channel {CHANNEL}, band {band}, trim {trim}, ss_en {ss_en}, corner {c['name']}
 .include {c['header']}
 .include {c['netlist']}
 .include {c['dir'] / 'bench_cells.spice'}
-.include {benchlib.ROOT / 'blocks/drill_div.spice'}
-.include {benchlib.ROOT / 'blocks/drill_core.spice'}
+.include {ROOT / 'blocks/drill_div.spice'}
+.include {ROOT / 'blocks/drill_core.spice'}
 * DRILL's supply (measured), and the supply of what stands around it (tie cells, load, logic inputs)
 Vdd vdd 0 {{vdd}}
 Vlog vlog 0 {{vdd}}
 Vss vss 0 0
 * 40 MHz reference: square through 50 ohm, 0.5 ns edges
-Vref refsrc 0 pulse(0 {{vdd}} {ref_delay_ns}n 0.5n 0.5n 12n 25n)
+Vref refsrc 0 pulse(0 {{vdd}} {ref_delay_ns:.6f}n 0.5n 0.5n 12n 25n)
 Rref refsrc ref_in 50
 * the codes as the logic holds them after handover
 {ties}
@@ -101,33 +166,30 @@ Clref ref_clk 0 20f
 Xldiv div_out vss vss vlog vlog ldiv {LOGIC_IN}
 Xlup up vss vss vlog vlog lup {LOGIC_IN}
 Xldn dn vss vss vlog vlog ldn {LOGIC_IN}
-* presets: the filter at vc0; one ring node kicked so that the ring starts at once
-.ic v(vctrl)={vc0:.5f} {ic_filter(vc0)} v(xcore.osc)=0
+{initial}
 .control
 set num_threads=1
 set wr_singlescale
+set numdgt=15
 option method=trap klu
 save {save}
-tran 1p {stop_ns}n 0 {STEP_PS}p
+tran 1p {stop_ns:.6f}n {tstart_ns:.6f}n {step_ps}p
+rusage all
 wrdata {data} {save}
 .endc
 .end
 """
 
 
-def ic_filter(vc0):
-    """The inner filter node that holds C1 (behind R) starts where vctrl does: a settled preset."""
-    return f"v(xcore.xlpf.vc1)={vc0:.5f}"
-
-
 def simulate(c, name, keep=False, **kwargs):
     """Writes and runs one deck; returns its waveforms, its log and the data file. The data file is removed
-    once read (the figures keep what matters) unless keep is set: the caller removes it after measuring,
-    so that a run whose measurement fails leaves its waveforms to look at."""
+    once read unless keep is set: the caller removes it after measuring, so that a run whose measurement
+    fails leaves its waveforms to look at."""
     path = c["dir"] / f"{name}.sp"
     data = c["dir"] / f"{name}.dat"
     path.write_text(deck(c, data=data.name, **kwargs))
     log = benchlib.run_ngspice(path, c["dir"] / f"{name}.log")
+    note_effort(name, log)
     names = kwargs["save"].split()
     wave = drill_meas.read_wrdata(data, names)
     if not keep:
@@ -135,164 +197,859 @@ def simulate(c, name, keep=False, **kwargs):
     return wave, log, data
 
 
-def open_loop_frequency(c, band, vc0, tag):
-    """Frequency of ck, open loop (ss_en = 0), with vctrl held by the filter at vc0."""
-    wave, _, _ = simulate(c, f"open_{tag}", band=band, vc0=vc0, ss_en=0, ref_delay_ns=REF_DELAY_NS,
-                       stop_ns=OPEN_NS, save="v(xcore.ck) v(vctrl)")
-    t, ck = wave["time"], wave["v(xcore.ck)"]
-    rises = drill_meas.crossings(t, ck, c["vdd"] / 2, "rise")
-    f = drill_meas.mean_frequency(rises, OPEN_FROM_NS * 1e-9, OPEN_NS * 1e-9)
-    print(f"note: open loop, band {band}, vctrl {vc0:.4f} V: {f / 1e6:.2f} MHz", flush=True)
-    return f
+def note_effort(name, log):
+    """One line of what a run cost: time points, rejected ones, Newton iterations, seconds."""
+    got = {}
+    for key in ("Accepted timepoints", "Rejected timepoints", "Transient iterations", "Total elapsed time (seconds)"):
+        for line in log.splitlines():
+            if line.strip().startswith(key + " ="):
+                got[key] = line.split("=")[1].strip()
+    if got:
+        print(f"note: run {name}: {got.get('Accepted timepoints', '?')} points accepted, "
+              f"{got.get('Rejected timepoints', '?')} rejected, {got.get('Transient iterations', '?')} iterations, "
+              f"{got.get('Total elapsed time (seconds)', '?')} s", flush=True)
 
 
-def open_loop_many(c, points):
-    """open_loop_frequency at each (band, vctrl) of points, JOBS at a time; returns the list of frequencies."""
-    with ThreadPoolExecutor(JOBS) as pool:
-        runs = [pool.submit(open_loop_frequency, c, band, vc, f"b{band}_v{vc:.4f}") for band, vc in points]
-        return [run.result() for run in runs]
+class Session:
+    """One ngspice in pipe mode (ngspice -p) on a deck with no .control section: commands go in, its output
+    comes back up to a marker; an error line or the process's end raises BenchError. A transient runs until
+    a stop condition, is measured, and resumes: a run that goes on until its figures are there."""
 
+    def __init__(self, c, name, text):
+        self.folder = c["dir"]
+        self.name = name
+        self.log_path = self.folder / f"{name}.log"
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = []
+        self.marks = 0
+        self.proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                     env=os.environ | {"OMP_NUM_THREADS": "1"})
 
-def search_band(c):
-    """The highest band whose frequency at VCTRL_SEARCH is at most 1200 MHz, so that the channel sits in the
-    upper half of that band's curve. Two bands are measured first; the bank's law, 1/f linear in the code
-    (f = I / (C_p + (15 - code) C_u)), predicts the band; it is then measured at VCTRL_SEARCH and 0.1 V above,
-    and stepped by one code while the prediction was off. Returns (band, f at VCTRL_SEARCH, f at 0.1 V above)."""
-    hi, lo = 15, 8
-    f_hi, f_lo = open_loop_many(c, [(hi, VCTRL_SEARCH), (lo, VCTRL_SEARCH)])
-    slope = (1 / f_lo - 1 / f_hi) / (hi - lo)
-    if not slope > 0:
-        raise benchlib.BenchError(f"the band bank does not speed the ring up with the code ({f_lo:.4g} Hz at band {lo}, {f_hi:.4g} Hz at band {hi})")
-    band = int(np.clip(np.floor(hi - (1 / F_OUT - 1 / f_hi) / slope + 1e-9), 0, 15))
-    seen = {}
-    for _ in range(4):
-        if band not in seen:
-            seen[band] = tuple(open_loop_many(c, [(band, VCTRL_SEARCH), (band, VCTRL_SEARCH + 0.1)]))
-        f_mid, f_up = seen[band]
-        if f_mid > F_OUT and band > 0:
-            band -= 1
-            if band in seen:       # measured already, and below: the band to take
+    def do(self, *commands):
+        """Runs the commands; returns their output."""
+        self.marks += 1
+        mark = f"drill_mark_{self.marks}"
+        try:
+            self.proc.stdin.write("".join(f"{line}\n" for line in commands) + f"echo {mark}\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            pass
+        out = []
+        for line in self.proc.stdout:
+            if line.strip() == mark:
                 break
-        elif band < 15 and band + 1 not in seen and 1 / f_mid - slope >= 1 / F_OUT:
-            band += 1
+            out.append(line)
         else:
-            break
-    if band not in seen:
-        raise benchlib.BenchError("the band search did not settle within four steps")
-    return band, *seen[band]
+            self._fail(f"ngspice ended (exit {self.proc.wait()}) before its commands were done")
+        text = "".join(out)
+        self.log.append(text)
+        bad = [line.strip() for line in benchlib.ERRORS.findall(text)]
+        if bad:
+            self._fail("; ".join(bad[:3]))
+        return text
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            pass
+        rest = self.proc.communicate()[0] or ""
+        self.log.append(rest)
+        self.log_path.write_text("".join(self.log))
+        if self.proc.returncode != 0:
+            raise benchlib.BenchError(f"ngspice on {self.folder / self.name}.sp ended with exit {self.proc.returncode}; "
+                                      f"see {self.log_path}")
+        return "".join(self.log)
+
+    def _fail(self, why):
+        self.proc.kill()
+        self.log.append(self.proc.communicate()[0] or "")
+        self.log_path.write_text("".join(self.log))
+        raise benchlib.BenchError(f"ngspice failed on {self.folder / self.name}.sp: {why}; see {self.log_path}")
 
 
-def preset_vctrl(c, band, f_mid, f_up):
-    """The vctrl for 1200 MHz in the band: a secant step from VCTRL_SEARCH and 0.1 V above, then two points about
-    that estimate (measured together) and a parabola through them and the nearer first point. Returns (vctrl,
-    K_vco there in Hz/V)."""
-    v0, v1 = VCTRL_SEARCH, VCTRL_SEARCH + 0.1
-    kvco = (f_up - f_mid) / (v1 - v0)
-    if kvco <= 0:
-        raise benchlib.BenchError(f"the ring's frequency does not rise with vctrl in band {band} ({f_mid:.4g} Hz at {v0} V, {f_up:.4g} Hz at {v1} V)")
-    v2 = float(np.clip(v0 + (F_OUT - f_mid) / kvco, 0.4, 1.37))
-    v3 = v2 + 0.03
-    f2, f3 = open_loop_many(c, [(band, v2), (band, v3)])
-    kvco = (f3 - f2) / (v3 - v2)
-    if kvco <= 0:
-        raise benchlib.BenchError(f"the ring's frequency does not rise with vctrl in band {band} near {v2:.3f} V")
-    # the curve through v2, v3 and the nearer of the first two points (a parabola), solved for 1200 MHz
-    # near v2: the curve bends, and a straight secant leaves a few hundred ppm at the slow corner
-    vn, fn = (v0, f_mid) if abs(v0 - v2) < abs(v1 - v2) else (v1, f_up)
-    a, b, c0 = np.polyfit([vn, v2, v3], [fn, f2, f3], 2)
-    roots = [r.real for r in np.roots([a, b, c0 - F_OUT]) if abs(r.imag) < 1e-12 and 0.4 <= r.real <= 1.4]
-    vc = min(roots, key=lambda r: abs(r - v2)) if roots else v2 + (F_OUT - f2) / kvco
-    vc = float(np.clip(vc, 0.4, 1.4))
-    return vc, 2 * a * vc + b
+def without_control(text):
+    """A deck's netlist alone: its .control section and .end removed, for a Session."""
+    head = text.split("\n.control\n")[0]
+    return head + "\n.end\n"
 
 
-SAVE = "v(ref_in) v(xcore.smp) v(xcore.osc) v(xcore.vtrip) v(clk_out) v(vctrl) i(vdd)"
-
-
-def first_sample_error(wave, vdd):
-    """Signed time from the first sampling edge to the nearest falling crossing of osc through vtrip."""
-    t = wave["time"]
-    smp = drill_meas.crossings(t, wave["v(xcore.smp)"], vdd / 2, "rise")
-    if not len(smp):
-        raise benchlib.BenchError("the phase run saw no sampling edge")
-    osc = wave["v(xcore.osc)"] - wave["v(xcore.vtrip)"]
-    falls = drill_meas.crossings(t, osc, 0.0, "fall")
-    falls = falls[falls < smp[0] + 2e-9]
-    if not len(falls):
-        raise benchlib.BenchError("the ring did not cross vtrip before the first sampling edge")
-    nearest = falls[np.argmin(np.abs(falls - smp[0]))]
-    return smp[0] - nearest, smp[0]
-
-
-def run():
-    c = benchlib.corner()
+def prepare(c):
     netlist = Path(c["netlist"]).read_text()
     (c["dir"] / "bench_cells.spice").write_text(benchlib.kit_cells([TIE_CELL, LOGIC_IN, REF_LOAD, TILE_LOAD], netlist))
 
-    band, f_mid, f_up = search_band(c)
-    vc0, kvco = preset_vctrl(c, band, f_mid, f_up)
-    period = 1 / F_OUT
 
-    # 3. where the first sampling edge falls, and the reference start that puts it START_ERROR of a period late
-    wave, _, _ = simulate(c, "phase", band=band, vc0=vc0, ss_en=1, ref_delay_ns=REF_DELAY_NS,
-                       stop_ns=REF_DELAY_NS + 3, save=SAVE)
-    error, _ = first_sample_error(wave, c["vdd"])
-    shift = (START_ERROR * period - error) % period
-    ref_delay = REF_DELAY_NS + shift * 1e9
+# ---------------------------------------------------------------- the parts that the benches integrate
 
-    # 4. the closed loop
-    wave, _, data = simulate(c, "lock", keep=True, band=band, vc0=vc0, ss_en=1, ref_delay_ns=ref_delay,
-                             stop_ns=RUN_US * 1e3, save=SAVE)
-    figures = measure(wave, c["vdd"], c["dir"])
+def _python(script, args, c, log_name, what):
+    """Run one of the project's scripts (in the corner's environment) with its output in the run folder;
+    its printed lines are returned, not passed on as this bench's figures. Fails plainly when the script is
+    not there or fails."""
+    if not Path(script).is_file():
+        raise Missing(f"{what} ({Path(script).relative_to(ROOT)}) is not built: this bench cannot give its figures without it")
+    done = subprocess.run([sys.executable, str(script), *map(str, args)], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    (c["dir"] / log_name).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = (done.stderr.strip() or done.stdout.strip()).splitlines()[-3:]
+        raise benchlib.BenchError(f"{what} failed (exit {done.returncode}): {' / '.join(tail)}; see {c['dir'] / log_name}")
+    return done.stdout
+
+
+def printed_figures(text):
+    """name = number lines of a script's output, as a dict; a line of that form that is no number fails."""
+    out = {}
+    for line in text.splitlines():
+        if "=" not in line or line.lstrip().startswith(("note", "#")):
+            continue
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if not name or " " in name:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise benchlib.BenchError(f"a script printed {line.strip()!r}, not a number")
+        if name in out:
+            raise benchlib.BenchError(f"a script printed {name} twice")
+        out[name] = number
+    return out
+
+
+def _module(path, what):
+    """Import one of the project's modules by its file, failing plainly when it is not built."""
+    if not Path(path).is_file():
+        raise Missing(f"{what} ({Path(path).relative_to(ROOT)}) is not built: this bench cannot give its figures without it")
+    folder = str(Path(path).parent)
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    return __import__(Path(path).stem)
+
+
+def block_params(c, info=None):
+    """Bench model's block measurements at this corner (benches/gains.py, every band and trim code) into
+    drill_params.txt in the run folder; `info` (a dict) receives what else they found (gains.measure)."""
+    gains = _module(GAINS, "the block measurements")
+    path = c["dir"] / "drill_params.txt"
+    gains.write_params(gains.measure(c, info=info), path, comments=[
+        f"DRILL model parameters at corner {c['name']}, measured by benches/gains.py in this bench's run"])
+    if not path.is_file():
+        raise benchlib.BenchError(f"the block measurements wrote no {path}")
+    return path
+
+
+def gain_set(c):
+    """The corner's gain set as bench logic has it (tests/cases/params_CORNER.txt, typed in from bench model's
+    run at the corner): the control logic's band and trim for channel 30 come from it."""
+    path = GAIN_SETS / f"params_{c['name']}.txt"
+    if not path.is_file():
+        raise benchlib.BenchError(f"no gain set {path.relative_to(ROOT)} for corner {c['name']}: bench loop takes the "
+                                  f"logic's band and trim from it")
+    return path
+
+
+def loop_params(c, band, trim):
+    """Bench loop's own block measurements at the band and trim that it runs, into drill_params.txt in the run
+    folder: the filter, the FLL pump and vmid (gains.dc_stage); the ring in that band at 1200 MHz with the
+    sampler's loads (its falling slope, vtrip and shape, offset.ring_deck); the ring-like edge matched to it;
+    the aperture run with the sampler's memory; the detector and pump at that trim (kpd, q0, the saturating
+    charges, the pulse's width and start). Every other key (the other bands' curves and trim codes, the PFD,
+    the settling times, which the model's step response does not use) is the corner's gain set's. The band's
+    curve is the gain set's, scaled (bench loop's preset check puts it through its own open-loop point).
+    Returns (path, the ring's v30)."""
+    gains = _module(GAINS, "the block measurements")
+    offset = _module(OFFSET, "the offset bench's ring stage")
+    params = gains.read_params(gain_set(c))
+    run = gains.Run(c)
+    dc = gains.dc_stage(run)
+    log = run.run("ring", offset.ring_deck(run, band))
+    v30 = benchlib.measured(log, "gains_ring_v30")
+    w = run.wave("ring.txt", ["v(osc)", "v(vtrip)"])
+    ring = offset.ring_figures(w["time"], w["v(osc)"], w["v(vtrip)"], offset.RING_FROM_NS * 1e-9)
+    if abs(ring["f"] / gains.F_CAL - 1) > offset.F_TOL:
+        raise benchlib.BenchError(f"ring: band {band} at {v30:.4f} V runs at {ring['f'] / 1e6:.2f} MHz, not 1200")
+    edge = gains.edge_stage(run, ring)
+    found = {}
+    center = gains.aperture_stage(run, ring, edge, v30, found)
+    memory = found["memory"]["m"]
+    plan = gains.detector_plan(ring, edge, codes=[trim], sat_codes=(trim,), center=center)
+    run.run("detector", gains.detector_deck(run, ring, edge, v30, plan))
+    wd = run.wave("detector.txt", gains.det_save(run))
+    rows = gains.detector_cycles(wd, plan, run.vdd, run.sample_node, memory=memory)
+    g = gains.code_gains([r for r in rows if r["code"] == trim], ring["sr_fall"])
+    for key in ("r_ohm", "c1_f", "c2_f", "leak_a", "vmid_v", "icp_up_a", "icp_dn_a"):
+        params[key] = dc[key]
+    params.update({"corner": c["name"], "sam_memory": memory, "sr_lock_v_per_s": ring["sr_fall"],
+                   "wave_v": [float(x) for x in gains.wave_from_shape(ring["shape"])], "pul_start_s": g["pul_start"],
+                   "ref_to_smp_s": float(np.mean([r["ref_to_smp"] for r in rows]))})
+    for key, name in (("tau_pul_s", "tau"), ("kpd_c_per_s", "kpd"), ("q0_c", "q0"), ("qsat_pos_c", "qsat_pos"),
+                      ("qsat_neg_c", "qsat_neg")):
+        values = list(params[key])
+        values[trim] = g[name]
+        params[key] = values
+    path = c["dir"] / "drill_params.txt"
+    gains.write_params(params, path, comments=[
+        f"DRILL model parameters at corner {c['name']}: bench loop's own measurements at band {band}, trim {trim} "
+        f"(filter, ring edge, sampler memory, detector and pump); every other key from {gain_set(c).relative_to(ROOT)}"])
+    print(f"note: loop's block measurements: band {band} at {v30:.4f} V, falling slope {ring['sr_fall'] * 1e-9:.3f} V/ns, "
+          f"sampler memory {memory:.3f}, trim {trim}: kpd {g['kpd']:.4g} C/s, q0 {g['q0'] * 1e15:.3f} fC, pulse "
+          f"{g['tau'] * 1e9:.3f} ns; R {dc['r_ohm'] / 1e3:.3f} kohm", flush=True)
+    return path, v30
+
+
+def scale_band(path, band, vc, f_open):
+    """The loop's parameter file with the band's curve scaled so that it passes through the open-loop check's
+    point (vc, f_open): the curve's shape (K_vco relative to f) from the gain set, its level from this run."""
+    gains = _module(GAINS, "the block measurements")
+    params = gains.read_params(path)
+    key = f"fvco_hz_b{band:02d}"
+    f_curve = float(np.interp(vc, params["vctrl_grid_v"], params[key]))
+    if not f_curve > 0:
+        raise benchlib.BenchError(f"band {band}'s curve gives {f_curve} Hz at {vc:.4f} V")
+    params[key] = [x * f_open / f_curve for x in params[key]]
+    gains.write_params(params, path, comments=[line[2:] for line in Path(path).read_text().splitlines()
+                                               if line.startswith("# ")] +
+                       [f"band {band}'s curve scaled by {f_open / f_curve:.6f} to pass through bench loop's open-loop "
+                        f"check ({vc:.5f} V, {f_open / 1e6:.4f} MHz)"])
+
+
+def loop_linear():
+    return _module(LOOP_LINEAR, "the linear loop model")
+
+
+def load_params(path):
+    """The parameter file through its reader in model/loop_linear.py."""
+    linear = loop_linear()
+    try:
+        return linear.load_params(path)
+    except linear.ModelError as error:
+        raise benchlib.BenchError(f"the parameter file: {error}") from None
+
+
+def logic_choices(c, params_path, hops):
+    """The control logic closed around the model from a cold start to channel 30, and then (hops) through
+    the worst hops (benches/rtl_model.py): {'cold_start_us', 'hop_us', 'assertion_failures', 'table',
+    'trims', 'choices' (the choices file), ...}; band_trim(logic, channel) reads its choice for a channel."""
+    rtl_model = _module(RTL_MODEL, "the logic-and-model runner")
+    try:
+        return rtl_model.model_figures(params_path, c["dir"] / "rtl_model", hops=hops)
+    except rtl_model.RunError as error:
+        raise benchlib.BenchError(f"the logic around the model: {error}") from None
+
+
+def band_trim(logic, channel):
+    """The band that the logic's table holds for the channel and the trim that it calibrated for that band."""
+    band, valid = logic["table"][channel]
+    if not valid:
+        raise benchlib.BenchError(f"the logic's band table holds no band for channel {channel}")
+    return int(band), int(logic["trims"][band][0])
+
+
+def model_step(c, params_path, *, band, trim, vctrl, f_start, error_s, name, stop_us=MODEL_RUN_US):
+    """The model's response to a start (model/run_step.py): (time, sampling error) at each reference edge,
+    the error as bench loop's (osc's crossing less the sampling edge)."""
+    run_step = _module(RUN_STEP, "the model's step response")
+    work = c["dir"] / name
+    try:
+        model = run_step.StepModel(work)
+        rows = model.run(params_path, band=band, trim=trim, vc0=vctrl, f0_hz=f_start, first_error_s=error_s,
+                         cycles=int(round(stop_us * 1e-6 / T_REF)), workdir=work, out_csv=work / "step.csv")
+    except (run_step.StepError, subprocess.TimeoutExpired) as error:
+        raise benchlib.BenchError(f"the model's step response: {error}") from None
+    return np.asarray(rows["time_s"], float), np.asarray(rows["sampling_error_s"], float)
+
+
+def model_capture_hz(c, params_path, *, band, trim, vctrl):
+    """The sampler's capture range that the model uses (its capture_range_hz) at a band, trim and vctrl, as
+    the step run prints it at its preset."""
+    work = c["dir"] / "model_capture"
+    model_step(c, params_path, band=band, trim=trim, vctrl=vctrl, f_start=F_OUT, error_s=-START_ERROR / F_OUT,
+               name="model_capture", stop_us=2 * WANDER_CYCLES * T_REF * 1e6)
+    found = re.findall(r"tb_step: capture_hz (\S+)", (work / "step.log").read_text())
+    if len(found) != 1:
+        raise benchlib.BenchError(f"the model's step run printed {len(found)} capture ranges (see {work / 'step.log'})")
+    return float(found[0])
+
+
+# ---------------------------------------------------------------- band, preset and phase
+
+def table_vctrl(params, band, f):
+    """The vctrl at which the band's measured f(vctrl) reaches f, and the slope there (Hz/V): as the linear
+    loop model reads the table (loop_linear.lock_point), or linear through the bench's own two points."""
+    grid = np.asarray(params["vctrl_grid_v"], float)
+    if grid.size > 2:
+        linear = loop_linear()
+        try:
+            return tuple(float(x) for x in linear.lock_point(params, band, f))
+        except linear.ModelError as error:
+            raise benchlib.BenchError(f"the preset: {error}") from None
+    fv = np.asarray(params[f"fvco_hz_b{band:02d}"], float)
+    k = np.flatnonzero((fv[:-1] <= f) & (fv[1:] > f))
+    if not k.size and fv.size == 2 and fv[1] > fv[0]:
+        k = np.array([0])   # the bench's own two points: the secant, extrapolated
+    if not k.size:
+        raise benchlib.BenchError(f"band {band} does not reach {f / 1e6:.1f} MHz on its measured curve "
+                                  f"({fv.min() / 1e6:.1f}..{fv.max() / 1e6:.1f} MHz)")
+    k = int(k[0])
+    slope = (fv[k + 1] - fv[k]) / (grid[k + 1] - grid[k])
+    return float(grid[k] + (f - fv[k]) / slope), float(slope)
+
+
+def check_run(c, band, trim, vc, tag, state=None):
+    """The open-loop check of a preset: the deck with ss_en = 0 (the pump off, the sampler sampling, so that
+    the ring sees its track and hold loads as in the loop), the reference's edges at LOCK_REF_NS + k T_REF.
+    From the presets (state None) it runs CHECK_CYCLES reference cycles, so that the ring's start-up has
+    settled; from a state (an earlier check's, with vctrl and the filter set to vc) CHECK_AGAIN_CYCLES. It
+    ends 5 ns before a reference edge, keeping every node voltage there (the state that the next run starts
+    from) and its last reference cycle. Returns {'f_open': the ring's mean frequency over that last cycle,
+    'latency': the sampling edge after the reference source's edge, 'last_fall': osc's last locking crossing
+    (relative to the end), 'state', 'vc'}."""
+    cycles = CHECK_CYCLES if state is None else CHECK_AGAIN_CYCLES
+    stop_ns = cycles * T_REF * 1e9
+    if state is not None:
+        state = dict(state) | {"vctrl": vc, "xcore.xlpf.vc1": vc}
+    data = c["dir"] / f"check_{tag}.dat"
+    text = deck(c, band=band, trim=trim, vc0=vc, ss_en=0, ref_delay_ns=LOCK_REF_NS, stop_ns=stop_ns, data=data.name,
+                save="all", tstart_ns=stop_ns - T_REF * 1e9 - 0.5, ic=state)
+    path = c["dir"] / f"check_{tag}.sp"
+    path.write_text(text.replace("set wr_singlescale", "set wr_singlescale\nset wr_vecnames"))
+    note_effort(f"check_{tag}", benchlib.run_ngspice(path, c["dir"] / f"check_{tag}.log"))
+    wave = drill_meas.read_wrdata_named(data, SAVE.split())
+    got = {"state": drill_meas.read_state(data), "vc": vc}
     data.unlink()
-    start_error = figures.pop("phase_error_start_s")
-    if abs(start_error) < MIN_START_ERROR * period:
-        raise benchlib.BenchError(f"the run started only {start_error * 1e12:.1f} ps from lock, under a tenth of a period")
-    benchlib.say("band", band, "{:d}")
-    benchlib.say("trim", TRIM, "{:d}")
-    benchlib.say("vctrl_preset_v", vc0)
-    benchlib.say("kvco_mhz_per_v", kvco / 1e6)
-    benchlib.say("phase_error_start_ps", start_error * 1e12)
-    for name, value in figures.items():
-        benchlib.say(name, value)
+    t, half = wave["time"], c["vdd"] / 2
+    end = stop_ns * 1e-9
+    out = drill_meas.crossings(t, wave["v(clk_out)"], half, "rise")
+    got["f_open"] = drill_meas.mean_frequency(out, end - T_REF, end)
+    smp_edges, osc_falls = sampling_series(wave, c["vdd"])
+    last_edge = end - (T_REF * 1e9 - LOCK_REF_NS) * 1e-9   # the reference source's last edge in the run
+    after = smp_edges[(smp_edges > last_edge) & (smp_edges < last_edge + 2e-9)]
+    if after.size != 1 or not osc_falls.size:
+        raise benchlib.BenchError(f"check {tag}: no sampling edge after the last reference edge, or no crossing of osc")
+    got["latency"] = float(after[0] - last_edge)
+    got["last_fall"] = float(osc_falls[-1] - end)
+    print(f"note: check {tag}: band {band}, vctrl {vc:.5f} V: {got['f_open'] / 1e6:.4f} MHz open loop over its last "
+          f"reference cycle ({(got['f_open'] / F_OUT - 1) * 1e6:+.0f} ppm), smp {got['latency'] * 1e12:.0f} ps after "
+          f"the reference", flush=True)
+    return got
+
+
+def preset(c, params, band, trim, loaded=None):
+    """The preset vctrl from the band's measured curve (as the linear model reads it), checked open loop and
+    corrected (secant) while more than PRESET_TOL off, at most twice, each correction continuing from the
+    check before. Returns (the last check, K_vco: from the last two checks, or from the curve after one).
+    loaded = (band, v30, f_check): the block measurements' own check of the ring with every load of the loop at
+    v30 (the curve is measured on a ramp with the sampler's loads alone); when its band is this one, the first
+    preset is the curve's, moved by that check's error along the curve's slope."""
+    vc, slope = table_vctrl(params, band, F_OUT)
+    if loaded is not None and loaded[0] == band:
+        vc = loaded[1] + (F_OUT - loaded[2]) / slope
+    tried = []
+    check = None
+    for attempt in range(3):
+        vc = float(np.clip(vc, 0.4, 1.4))
+        check = check_run(c, band, trim, vc, str(attempt), None if check is None else check["state"])
+        tried.append((vc, check["f_open"]))
+        if len(tried) >= 2 and tried[-1][0] != tried[-2][0]:
+            slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        if abs(check["f_open"] / F_OUT - 1) <= PRESET_TOL or attempt == 2:
+            break
+        if not slope > 0:
+            raise benchlib.BenchError(f"the ring's frequency does not rise with vctrl in band {band} near {vc:.3f} V")
+        vc = vc + (F_OUT - check["f_open"]) / slope
+    return check, slope
+
+
+def first_edge(check, target=None):
+    """The first reference edge (ns) of a run continued from a check's state: LOCK_REF_NS, moved later by
+    less than a VCO period (a reference phase step) so that the first sample's error (osc's crossing less the
+    sample) is `target` (s; by default -START_ERROR of a period: the sample that far after a locking crossing
+    of osc), as the ring's crossings go on from the check's at its frequency."""
+    period = 1 / check["f_open"]
+    sample = LOCK_REF_NS * 1e-9 + check["latency"]
+    x = (sample - check["last_fall"]) % period          # the sample this long after a crossing
+    error = -x if x <= period / 2 else period - x      # osc's nearest crossing less the sample
+    return LOCK_REF_NS + edge_shift(error, period, target) * 1e9
+
+
+def edge_shift(error, period, target=None):
+    """How much later (s, less than a period) the reference's first edge must come so that a first sample
+    with this error (osc's crossing less the edge) has the error `target` instead (by default -START_ERROR
+    periods: START_ERROR of a period after the crossing): moving the edge later by d makes the error d
+    smaller."""
+    target = -START_ERROR * period if target is None else target
+    return (error - target) % period
+
+
+# ---------------------------------------------------------------- measurements of the lock run
+
+def sampling_series(wave, vdd):
+    t = wave["time"]
+    smp_edges = drill_meas.crossings(t, wave["v(xcore.smp)"], vdd / 2, "rise")
+    osc_falls = drill_meas.crossings(t, wave["v(xcore.osc)"] - wave["v(xcore.vtrip)"], 0.0, "fall")
+    return smp_edges, osc_falls
 
 
 def measure(wave, vdd, folder):
-    """Every figure of the lock run, from its waveforms; writes loop.csv (decimated) for the plot."""
+    """Every figure of the lock run, from its waveforms; writes loop.csv (one row a reference cycle) for the
+    plot. The lock time is None when the run did not settle (the caller fails on it)."""
     t = wave["time"]
     stop = t[-1]
     start = stop - WINDOW_US * 1e-6
     half = vdd / 2
     ref_edges = drill_meas.crossings(t, wave["v(ref_in)"], half, "rise")
-    smp_edges = drill_meas.crossings(t, wave["v(xcore.smp)"], half, "rise")
     out_rises = drill_meas.crossings(t, wave["v(clk_out)"], half, "rise")
-    osc_falls = drill_meas.crossings(t, wave["v(xcore.osc)"] - wave["v(xcore.vtrip)"], 0.0, "fall")
+    smp_edges, osc_falls = sampling_series(wave, vdd)
     sample_at, sample_errors = drill_meas.sampling_points(smp_edges, osc_falls)
     in_window = (t >= start)
     figures = {
         "freq_error_ppm": drill_meas.freq_error_ppm(out_rises, ref_edges, CHANNEL, start, stop),
-        "phase_wander_ps": drill_meas.phase_wander_ps(smp_edges, out_rises, last=20),
+        "phase_wander_ps": drill_meas.phase_wander_ps(smp_edges, out_rises, last=WANDER_CYCLES),
         "power_mw": drill_meas.power_mw(t, wave["i(vdd)"], vdd, start, stop),
         "duty_pct": drill_meas.duty_pct(t, wave["v(clk_out)"], half, start, stop),
         "vctrl_settled_v": float(np.trapezoid(wave["v(vctrl)"][in_window], t[in_window]) / (t[-1] - t[in_window][0])),
         "vctrl_ripple_mv": float(np.ptp(wave["v(vctrl)"][in_window]) * 1e3),
-        "phase_error_start_s": float(sample_errors[0]),
     }
-    try:
-        figures["spur_dbc"] = drill_meas.spur_dbc(out_rises, F_REF, start, stop)
-    except drill_meas.SpurUnresolved as error:  # below what the run resolves: its bound stands, and says so
-        print(f"note: spur_dbc is an upper bound: {error}", flush=True)
-        figures["spur_dbc"] = error.bound_dbc
+    figures.update(spur_figures(t, wave["v(clk_out)"], half, out_rises, start, stop))
     try:
         figures["lock_time_us"] = drill_meas.lock_time(sample_at, osc_falls, LOCK_TOL) * 1e6
-    except ValueError as error:  # not settled within the run: the hold and lock rows say so with their figures
+    except ValueError as error:
         print(f"note: no lock time: {error}", flush=True)
-    # the lock transient, one row a reference cycle: vctrl and the sampling-point error (osc against vtrip)
+        figures["lock_time_us"] = None
     vctrl_at = np.interp(sample_at, t, wave["v(vctrl)"])
     np.savetxt(folder / "loop.csv", np.column_stack([sample_at, vctrl_at, sample_errors]),
                delimiter=",", header="time_s,vctrl_v,sampling_error_s", comments="")
-    return figures
+    return figures, sample_at, sample_errors, start
 
+
+def spur_figures(t, v, level, out_rises, start, stop, step_ps=STEP_PS):
+    """spur_dbc where the run resolves the spur: above the fit's residual, above the linear interpolation's
+    resolution of each crossing (drill_meas.crossing_resolution) and above what the time step resolves of
+    the tone (STEP_TONE_ERROR_S at STEP_PS, as a crossing resolution of pi / 4 of it; a finer step is held to
+    the crossings' own resolution alone); else spur_bound_dbc, the bound. The crossings' resolution too."""
+    resolution = drill_meas.crossing_resolution(t, v, level, "rise", start, stop)
+    out = {"crossing_resolution_ps": resolution * 1e12}
+    if step_ps >= STEP_PS:
+        resolution = max(resolution, STEP_TONE_ERROR_S * math.pi / 4)
+    try:
+        out["spur_dbc"] = drill_meas.spur_dbc(out_rises, F_REF, start, stop, resolution=resolution)
+    except drill_meas.SpurUnresolved as error:
+        print(f"note: the spur is not resolved, its bound is printed as spur_bound_dbc: {error}", flush=True)
+        out["spur_bound_dbc"] = error.bound_dbc
+    return out
+
+
+def lock_run(c, *, band, trim, state, ref_ns, first_stop_ns):
+    """The closed loop from the presets, in one ngspice that stops at first_stop_ns, is measured there and runs
+    on while the lock time is missing or later than the start of the measuring window (the last WINDOW_US):
+    to the lock time measured so far plus the window and one reference cycle, or RUN_ON_NS further while it
+    has not settled, and at most to RUN_CAP_US. Returns the waveforms at the stop where it was locked before
+    its window (or at the cap), and the data file."""
+    data = c["dir"] / "lock.dat"
+    text = without_control(deck(c, band=band, trim=trim, vc0=0, ss_en=1, ref_delay_ns=ref_ns,
+                                stop_ns=RUN_CAP_US * 1e3, data=data.name, save=SAVE, ic=state))
+    run = Session(c, "lock", text)
+    stop_ns = min(quiet_ns(ref_ns, first_stop_ns), RUN_CAP_US * 1e3)
+    out = run.do("set num_threads=1", "set wr_singlescale", "set numdgt=15", "option method=trap klu",
+                 f"save {SAVE}", f"stop when time > {stop_ns:.3f}n", f"tran 1p {RUN_CAP_US * 1e3:.3f}n 0 {STEP_PS}p")
+    while True:
+        run.do(f"wrdata {data.name} {SAVE}")
+        wave = drill_meas.read_wrdata(data, SAVE.split())
+        t = wave["time"]
+        smp_edges, osc_falls = sampling_series(wave, c["vdd"])
+        try:
+            lock = drill_meas.lock_time(smp_edges, osc_falls, LOCK_TOL)
+        except ValueError:
+            lock = None
+        window_start = t[-1] - WINDOW_US * 1e-6
+        stopped = re.findall(r"(?m)^\s*(\d+)\s*:\s*condition met", out)
+        print(f"note: lock run at {t[-1] * 1e9:.1f} ns: lock time "
+              f"{'not yet' if lock is None else f'{lock * 1e6:.3f} us'}, the window from {window_start * 1e6:.3f} us",
+              flush=True)
+        if (lock is not None and lock <= window_start) or not stopped:
+            break   # locked before the window, or the run reached its cap
+        stop_ns = (lock + WINDOW_US * 1e-6) * 1e9 if lock is not None else t[-1] * 1e9 + RUN_ON_NS
+        stop_ns = quiet_ns(ref_ns, max(stop_ns, t[-1] * 1e9 + 1))
+        if stop_ns >= RUN_CAP_US * 1e3:
+            out = run.do(f"delete {stopped[-1]}", "resume")
+        else:
+            out = run.do(f"delete {stopped[-1]}", f"stop when time > {stop_ns:.3f}n", "resume")
+    run.do("rusage all")
+    note_effort("lock", run.close())
+    return wave, data
+
+
+def quiet_ns(ref_ns, at_least_ns):
+    """The first time (ns) from at_least_ns that lies 5 ns before a reference edge (edges at ref_ns + k T_REF):
+    the sampler tracking and no pump pulse, where a stopped run resumes without a sampling event under the
+    restart of its integration (a stop on a sampling edge moved that sample by about 1 ps)."""
+    period = T_REF * 1e9
+    k = math.ceil((at_least_ns + 5 - ref_ns) / period - 1e-9)
+    return ref_ns + k * period - 5
+
+
+# ---------------------------------------------------------------- bench loop
+
+def start_of_run(c):
+    """What the lock run starts from: the logic's band and trim for the channel (on the corner's gain set), the
+    loop's own block measurements at them, the preset and its check, the first reference edge and the model's
+    lock time for that start."""
+    s = {}
+    s["band"], s["trim"] = band_trim(logic_choices(c, gain_set(c), hops=False), CHANNEL)
+    s["params_path"], v30 = loop_params(c, s["band"], s["trim"])
+    s["params"] = load_params(s["params_path"])
+    s["check"], s["kvco"] = preset(c, s["params"], s["band"], s["trim"], loaded=(s["band"], v30, F_OUT))
+    s["vc0"], s["f_open"] = s["check"]["vc"], s["check"]["f_open"]
+    scale_band(s["params_path"], s["band"], s["vc0"], s["f_open"])
+    s["params"] = load_params(s["params_path"])
+    # the model's lock point from a start START_ERROR of a period after the crossing; the run then starts
+    # START_STEP of a period from that lock point (a phase step of that size), and the model plans its length
+    _, probe_e = model_step(c, s["params_path"], band=s["band"], trim=s["trim"], vctrl=s["vc0"],
+                            f_start=s["f_open"], error_s=-START_ERROR / s["f_open"], name="model_probe",
+                            stop_us=PLAN_RUN_US)
+    s["model_settled"] = float(np.mean(probe_e[-SETTLE_EDGES:]))
+    s["target"] = s["model_settled"] - START_STEP / s["f_open"]
+    s["ref_ns"] = first_edge(s["check"], s["target"])
+    model_t, model_e = model_step(c, s["params_path"], band=s["band"], trim=s["trim"], vctrl=s["vc0"],
+                                  f_start=s["f_open"], error_s=s["target"], name="model_plan", stop_us=PLAN_RUN_US)
+    s["lock_model"] = model_t[drill_meas.settled_index(model_e, LOCK_TOL)] - model_t[0]
+    return s
+
+
+def run_loop():
+    c = benchlib.corner()
+    prepare(c)
+    s = start_of_run(c)
+    band, trim, vc0, f_open, ref_ns = s["band"], s["trim"], s["vc0"], s["f_open"], s["ref_ns"]
+    start_freq_error_ppm = (f_open / F_OUT - 1) * 1e6
+    # the model's lock time for this start plans the run: it is first measured after LOCK_FIRST of that and
+    # its window, and runs on from there if it has not locked yet
+    stop_ns = ref_ns + LOCK_FIRST * s["lock_model"] * 1e9 + WINDOW_US * 1e3
+    print(f"note: the model locks {s['lock_model'] * 1e6:.3f} us after the first sample: the lock run is first "
+          f"measured at {stop_ns:.0f} ns", flush=True)
+
+    wave, data = lock_run(c, band=band, trim=trim, state=s["check"]["state"], ref_ns=ref_ns, first_stop_ns=stop_ns)
+    figures, sample_at, sample_errors, window_start = measure(wave, c["vdd"], c["dir"])
+    data.unlink()
+    period = 1 / F_OUT
+    start_error = float(sample_errors[0])
+    benchlib.say("band", band, "{:d}")
+    benchlib.say("trim", trim, "{:d}")
+    benchlib.say("vctrl_preset_v", vc0)
+    benchlib.say("kvco_mhz_per_v", s["kvco"] / 1e6)
+    benchlib.say("start_freq_error_ppm", start_freq_error_ppm)
+    benchlib.say("phase_error_start_ps", start_error * 1e12)
+    benchlib.say("model_lock_time_us", s["lock_model"] * 1e6)
+    lock = figures.pop("lock_time_us")
+    if lock is None or lock * 1e-6 > window_start:
+        for name, value in figures.items():
+            print(f"note: (not a figure: the run did not lock before its window) {name} {value:.6g}", flush=True)
+        raise benchlib.BenchError(
+            "the lock run did not settle before the start of its measuring window "
+            f"({window_start * 1e6:.3f} us): lock time {'missing' if lock is None else f'{lock:.3f} us'}")
+    step = start_error - float(np.mean(sample_errors[-SETTLE_EDGES:]))
+    benchlib.say("phase_step_ps", step * 1e12)
+    if abs(step) < MIN_STEP * period:
+        raise benchlib.BenchError(f"the run started only {step * 1e12:.1f} ps from its own lock point, under "
+                                  f"{MIN_STEP} of a period")
+    benchlib.say("lock_time_us", lock)
+    for name, value in figures.items():
+        benchlib.say(name, value)
+
+    # the model from the run's own start, against the transistors
+    model_t, model_e = model_step(c, s["params_path"], band=band, trim=trim, vctrl=vc0, f_start=f_open,
+                                  error_s=start_error, name="model_step")
+    # both over the same edges (the model's run is the longer), so that each one's settled value is the mean
+    # over the same last cycles
+    n = min(sample_errors.size, model_e.size)
+    pct = drill_meas.step_error_pct(sample_errors[:n], model_e[:n])
+    np.savetxt(c["dir"] / "loop_step.csv",
+               np.column_stack([np.arange(n), sample_at[:n] - sample_at[0], sample_errors[:n], model_e[:n]]),
+               delimiter=",", header="edge,time_s,transistor_error_s,model_error_s", comments="")
+    benchlib.say("step_error_pct", pct)
+
+
+# ---------------------------------------------------------------- a run continued from its state
+
+def snapshot(c, name, *, band, trim, state, ref_ns, at_ns):
+    """The lock run (from a check's state) to at_ns, keeping every node voltage at its end only: the state
+    that a run continued from it starts in (drill_meas.read_state). at_ns lies 5 ns before a reference edge."""
+    path = c["dir"] / f"{name}.sp"
+    data = c["dir"] / f"{name}.dat"
+    text = deck(c, band=band, trim=trim, vc0=0, ss_en=1, ref_delay_ns=ref_ns, stop_ns=at_ns, data=data.name,
+                save="all", tstart_ns=at_ns - 0.05, ic=state)
+    path.write_text(text.replace("set wr_singlescale", "set wr_singlescale\nset wr_vecnames"))
+    note_effort(name, benchlib.run_ngspice(path, c["dir"] / f"{name}.log"))
+    state = drill_meas.read_state(data)
+    data.unlink()
+    return state
+
+
+def continued(c, name, state, *, band, trim, cycles, judged, step_ps):
+    """A run from a snapshot's state for `cycles` reference cycles (its first edge 5 ns in), at step_ps; the
+    figures over its last `judged` cycles: wander, frequency error, sampling offset (the mean sampling
+    error) and its drift (the last error less the first of them), power, the spur (or its bound) and the
+    reference tone's phasor."""
+    stop_ns = 5 + cycles * T_REF * 1e9
+    wave, _, data = simulate(c, name, keep=True, band=band, trim=trim, vc0=0, ss_en=1, ref_delay_ns=5.0,
+                             stop_ns=stop_ns, save=SAVE, step_ps=step_ps, ic=state)
+    t, half = wave["time"], c["vdd"] / 2
+    stop = t[-1]
+    start = stop - judged * T_REF
+    out_rises = drill_meas.crossings(t, wave["v(clk_out)"], half, "rise")
+    ref_edges = drill_meas.crossings(t, wave["v(ref_in)"], half, "rise")
+    smp_edges, osc_falls = sampling_series(wave, c["vdd"])
+    at, errors = drill_meas.sampling_points(smp_edges, osc_falls)
+    np.savetxt(c["dir"] / f"{name}.csv", np.column_stack([at, errors]), delimiter=",",
+               header="time_s,sampling_error_s", comments="")
+    tail = errors[-judged:]
+    got = {
+        "phase_wander_ps": drill_meas.phase_wander_ps(smp_edges, out_rises, last=judged),
+        "freq_error_ppm": drill_meas.freq_error_ppm(out_rises, ref_edges, CHANNEL, start, stop),
+        "offset_ps": float(np.mean(tail)) * 1e12,
+        "drift_ps": float(tail[-1] - tail[0]) * 1e12,
+        "power_mw": drill_meas.power_mw(t, wave["i(vdd)"], c["vdd"], start, stop),
+        "phasor": drill_meas.spur_phasor_s(out_rises, F_REF, start, stop),
+    }
+    got.update(spur_figures(t, wave["v(clk_out)"], half, out_rises, start, stop, step_ps=step_ps))
+    data.unlink()
+    return got
+
+
+QUARTER_SETTLE_CYCLES = 12   # the quarter step's own lock point settles over these (the normal step's too): a few
+                             # of the loop's time constants (about 2 reference cycles at 3 MHz); the quarter step
+                             # costs four times the normal step's time, so the settling is kept short
+
+
+def run_quarter():
+    """One locked run at tt at a quarter of the time step against the normal step. A lock run at the normal
+    step to a state after lock (a snapshot, 5 ns before a reference edge); from it, the normal step and a
+    quarter of it each run QUARTER_SETTLE_CYCLES (their own lock point settles: the pump's zero-error charge
+    moves with the step) and then WANDER_CYCLES reference cycles, over which each one's figures are taken;
+    printed: both, and how far they moved."""
+    c = benchlib.corner()
+    prepare(c)
+    s = start_of_run(c)
+    settle_ns = s["lock_model"] * 1e9 * LOCK_MARGIN + LOCK_PAD_NS
+    k = math.ceil((settle_ns + 5) / (T_REF * 1e9))
+    at_ns = s["ref_ns"] + k * T_REF * 1e9 - 5
+    state = snapshot(c, "snapshot", band=s["band"], trim=s["trim"], state=s["check"]["state"], ref_ns=s["ref_ns"],
+                     at_ns=at_ns)
+    print(f"note: the state at {at_ns:.1f} ns, {len(state)} nodes", flush=True)
+    runs = {}
+    for tag, step in (("step", STEP_PS), ("quarter", STEP_PS / 4)):
+        runs[tag] = continued(c, f"cont_{tag}", state, band=s["band"], trim=s["trim"],
+                              cycles=QUARTER_SETTLE_CYCLES + WANDER_CYCLES, judged=WANDER_CYCLES, step_ps=step)
+    benchlib.say("band", s["band"], "{:d}")
+    benchlib.say("trim", s["trim"], "{:d}")
+    benchlib.say("step_ps", STEP_PS)
+    benchlib.say("quarter_step_ps", STEP_PS / 4)
+    benchlib.say("state_at_us", at_ns * 1e-3)
+    for tag, got in runs.items():
+        for name, value in got.items():
+            if name != "phasor":
+                benchlib.say(f"{name}_{tag}", value)
+        benchlib.say(f"tone_{tag}_ps", abs(got["phasor"]) * 1e12)
+    a, b = runs["step"], runs["quarter"]
+    benchlib.say("wander_moved_ps", a["phase_wander_ps"] - b["phase_wander_ps"])
+    benchlib.say("offset_moved_ps", a["offset_ps"] - b["offset_ps"])
+    benchlib.say("freq_error_moved_ppm", a["freq_error_ppm"] - b["freq_error_ppm"])
+    benchlib.say("power_moved_pct", (a["power_mw"] / b["power_mw"] - 1) * 100)
+    # the step's own error of the reference tone: the phasors' difference, and the spur that it alone makes
+    tone_error = abs(a["phasor"] - b["phasor"])
+    benchlib.say("tone_error_ps", tone_error * 1e12)
+    benchlib.say("tone_error_dbc", 20 * math.log10(math.pi * F_OUT * tone_error))
+    if "spur_dbc" in a and "spur_dbc" in b:
+        benchlib.say("spur_moved_db", a["spur_dbc"] - b["spur_dbc"])
+    else:
+        print("note: a spur not resolved in one of the runs: spur_moved_db is not given (their bounds are)", flush=True)
+
+
+CAPTURE_FIRST_MHZ = 1.0   # each side of 1200 MHz: the first offset, doubled while the sampler captures it ...
+CAPTURE_MAX_MHZ = 8.0     # ... up to this; then one run halfway between the last captured and the first missed
+CAPTURE_US = 0.8          # each run; judged over its last CAPTURE_JUDGE_US
+CAPTURE_JUDGE_US = 0.25
+
+
+CAPTURE_TURN_S = 20e-12   # the sampling error must come back this far from its extreme
+
+
+def captured(errors):
+    """Whether a run from a frequency offset was captured by the sampler (the model's definition of its
+    capture range: the offset taken out without a cycle slip): no slip (no two consecutive sampling errors
+    more than half a VCO period apart: the sample passing from one locking crossing to the next), and the
+    frequency error taken out within the run (the error past its extreme and back from it by at least
+    CAPTURE_TURN_S: the ring has been pulled through N f_ref). A run that neither slips nor turns within its
+    length is not counted as captured."""
+    e = np.asarray(errors, float)
+    if np.any(np.abs(np.diff(e)) > 0.5 / F_OUT):
+        return False
+    k = int(np.argmax(np.abs(e - e[0])))
+    return bool(np.abs(e[k:] - e[k]).max() >= CAPTURE_TURN_S) and k > 0
+
+
+def capture_one(c, s, vc, tag):
+    """One closed-loop run (FLL off, sub-sampling on) from a check at vc continued from the preset's state:
+    its offset (MHz), whether the sampler captured it (captured()), its slips, its frequency error over the
+    last CAPTURE_JUDGE_US and its lock time (None if not settled within the run)."""
+    band, trim = s["band"], s["trim"]
+    check = check_run(c, band, trim, vc, tag, s["check"]["state"])
+    wave, _, data = simulate(c, f"capture_{tag}", keep=True, band=band, trim=trim, vc0=0, ss_en=1,
+                             ref_delay_ns=first_edge(check), stop_ns=CAPTURE_US * 1e3, save=SAVE, ic=check["state"])
+    t = wave["time"]
+    half = c["vdd"] / 2
+    out_rises = drill_meas.crossings(t, wave["v(clk_out)"], half, "rise")
+    ref_edges = drill_meas.crossings(t, wave["v(ref_in)"], half, "rise")
+    smp_edges, osc_falls = sampling_series(wave, c["vdd"])
+    at, errors = drill_meas.sampling_points(smp_edges, osc_falls)
+    ppm = drill_meas.freq_error_ppm(out_rises, ref_edges, CHANNEL, t[-1] - CAPTURE_JUDGE_US * 1e-6, t[-1])
+    try:
+        lock_us = at[drill_meas.settled_index(errors, LOCK_TOL, last=10)] * 1e6
+    except ValueError:
+        lock_us = None
+    # a cycle slip: the sample passes from one locking crossing to the next (the nearest crossing changes
+    # sides: consecutive errors more than half a period apart)
+    slips = int(np.sum(np.abs(np.diff(errors)) > 0.5 / F_OUT))
+    np.savetxt(c["dir"] / f"capture_{tag}.csv", np.column_stack([at, errors]), delimiter=",",
+               header="time_s,sampling_error_s", comments="")
+    data.unlink()
+    got = {"vc": vc, "f_open": check["f_open"], "offset_mhz": (check["f_open"] - F_OUT) / 1e6, "slips": slips,
+           "ppm": ppm, "lock_us": lock_us, "captured": captured(errors)}
+    print(f"note: capture {tag}: {got['offset_mhz']:+.3f} MHz from 1200 MHz: {slips} slip(s), "
+          f"{ppm:.0f} ppm over the last {CAPTURE_JUDGE_US} us, "
+          f"{'settled at %.3f us' % lock_us if lock_us is not None else 'not settled'}: "
+          f"{'captured' if got['captured'] else 'not captured'}", flush=True)
+    return got
+
+
+def run_capture():
+    """The sampler's capture range on transistors, against the one that the model uses: closed-loop runs
+    (FLL off, sub-sampling on) from presets off 1200 MHz, above and below, each the first sample
+    START_ERROR of a period after the locking crossing. The sampler captures an offset when it takes it out
+    with no cycle slip (the model's definition of its capture range; captured()). Each
+    side starts at CAPTURE_FIRST_MHZ and doubles while captured; then one run halfway between the last
+    captured offset and the first missed. The preset for an offset comes from the local slope of the
+    checks (each continued from the preset's state). Figures per side: the largest offset captured and the
+    smallest missed (MHz, as measured open loop), and each run's."""
+    c = benchlib.corner()
+    prepare(c)
+    s = start_of_run(c)
+    model_hz = model_capture_hz(c, s["params_path"], band=s["band"], trim=s["trim"], vctrl=s["vc0"])
+    benchlib.say("band", s["band"], "{:d}")
+    benchlib.say("trim", s["trim"], "{:d}")
+    benchlib.say("model_capture_mhz", model_hz / 1e6)
+    for sign, side in ((+1, "above"), (-1, "below")):
+        slope = s["kvco"]
+        runs = []
+
+        def run_at(mhz):
+            vc = s["vc0"] + (F_OUT + sign * mhz * 1e6 - s["f_open"]) / slope
+            got = capture_one(c, s, vc, f"{side}{len(runs) + 1}")
+            runs.append(got)
+            return got
+
+        mhz, captured, missed = CAPTURE_FIRST_MHZ, None, None
+        while mhz <= CAPTURE_MAX_MHZ:
+            got = run_at(mhz)
+            if got["vc"] != s["vc0"]:
+                slope = (got["f_open"] - s["f_open"]) / (got["vc"] - s["vc0"])   # the local slope for the next
+            if got["captured"]:
+                captured = got
+                mhz = 2 * abs(got["offset_mhz"])
+            else:
+                missed = got
+                break
+        if captured is not None and missed is not None:
+            got = run_at((abs(captured["offset_mhz"]) + abs(missed["offset_mhz"])) / 2)
+            if got["captured"] and abs(got["offset_mhz"]) > abs(captured["offset_mhz"]):
+                captured = got
+            elif not got["captured"] and abs(got["offset_mhz"]) < abs(missed["offset_mhz"]):
+                missed = got
+        for k, got in enumerate(runs, start=1):
+            benchlib.say(f"offset_{side}{k}_mhz", got["offset_mhz"])
+            benchlib.say(f"captured_{side}{k}", int(got["captured"]), "{:d}")
+            benchlib.say(f"slips_{side}{k}", got["slips"], "{:d}")
+            benchlib.say(f"freq_error_{side}{k}_ppm", got["ppm"])
+            if got["lock_us"] is not None:
+                benchlib.say(f"lock_{side}{k}_us", got["lock_us"])
+        if captured is not None:
+            benchlib.say(f"captured_{side}_mhz", abs(captured["offset_mhz"]))
+        if missed is not None:
+            benchlib.say(f"missed_{side}_mhz", abs(missed["offset_mhz"]))
+
+
+# ---------------------------------------------------------------- bench model
+
+def run_model():
+    c = benchlib.corner()
+    params_path = block_params(c)
+    params = load_params(params_path)
+    # the dead zone at this corner, and the capture range that the model uses
+    benchlib.say("pfd_dz_up_ns", float(params["pfd_dz_up_s"]) * 1e9)
+    benchlib.say("pfd_dz_dn_ns", float(params["pfd_dz_dn_s"]) * 1e9)
+    logic = logic_choices(c, params_path, hops=True)
+    benchlib.say("cold_start_us", logic["cold_start_us"])
+    benchlib.say("hop_us", logic["hop_us"])
+    benchlib.say("assertion_failures", logic["assertion_failures"], "{:d}")
+    for t_ns, text in logic["assertions"]:
+        print(f"note: model assertion at {t_ns} ns: {text}", flush=True)
+    band, trim = band_trim(logic, CHANNEL)
+    vc, _ = table_vctrl(params, band, F_OUT)
+    benchlib.say("capture_mhz", model_capture_hz(c, params_path, band=band, trim=trim, vctrl=vc) / 1e6)
+    linear = loop_linear()
+    try:
+        figs, rows = linear.figures(params_path, logic["choices"])
+    except linear.ModelError as error:
+        raise benchlib.BenchError(f"the linear loop model: {error}") from None
+    for r in rows:
+        print(f"note: channel {r['channel']} band {r['band']} trim {r['trim']}: vctrl {r['vctrl_v']:.4f} V, "
+              f"K_vco {r['kvco_hz_per_v'] / 1e6:.1f} MHz/V, -3 dB {r['bw_hz'] / 1e6:.3f} MHz, "
+              f"peaking {r['peaking_db']:.2f} dB", flush=True)
+    for name in ("bw_min_mhz", "bw_max_mhz", "peaking_db"):
+        benchlib.say(name, figs[name])
+    got = printed_figures(_python(NOISE_BUDGET, [params_path, logic["choices"]], c, "noise_budget.log",
+                                  "the noise budget"))
+    for name in ("jitter_ps", "fom_db"):
+        if name not in got:
+            raise benchlib.BenchError(f"the noise budget printed no {name}")
+        benchlib.say(name, got[name])
+
+
+# ---------------------------------------------------------------- the records' configurations
+
+RECORDS = {"quarter": 240, "capture": 360}   # minutes for sign-off's time-out of each record's run
+
+
+def record_config(name, path):
+    """A configuration for one of the records (make quarter, make capture), which are no sign-off benches:
+    signoff/drill.toml as it stands plus a [[bench]] NAME running this script, with bench loop's cells."""
+    import tomllib
+    if name not in RECORDS:
+        raise ValueError(f"no record {name!r}: one of {', '.join(RECORDS)}")
+    source = ROOT / "signoff" / "drill.toml"
+    text = source.read_text()
+    benches = tomllib.loads(text).get("bench", [])
+    loop = [b for b in benches if b.get("name") == "loop"]
+    if len(loop) != 1 or not loop[0].get("cell"):
+        raise ValueError(f"{source}: no bench loop with its cells")
+    cells = ", ".join(f'"{cell}"' for cell in loop[0]["cell"])
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + f"""
+# Written by `python3 benches/loop.py --config {name} {path}`: a record, not a sign-off bench.
+[[bench]]
+name = "{name}"
+cell = [{cells}]
+command = "python3 benches/loop.py {name}"
+minutes = {RECORDS[name]}
+""")
+
+
+# ---------------------------------------------------------------- plots
 
 def plot(folder, png):
     import matplotlib
@@ -314,11 +1071,39 @@ def plot(folder, png):
     fig.savefig(png, dpi=90)
 
 
+def plot_step(folder, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    data = np.loadtxt(Path(folder) / "loop_step.csv", delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[0] < 2 * WANDER_CYCLES or data.shape[1] != 4:
+        raise ValueError(f"{folder}/loop_step.csv holds too few rows or not 4 columns")
+    fig, ax = plt.subplots(figsize=(6.4, 3.4))
+    ax.plot(data[:, 1] * 1e6, data[:, 2] * 1e12, lw=1, label="transistors (schematic)")
+    ax.plot(data[:, 1] * 1e6, data[:, 3] * 1e12, lw=1, ls="--", label="model")
+    ax.set_xlabel("time from the first sample (us)")
+    ax.set_ylabel("sampling error (ps)")
+    ax.legend()
+    fig.suptitle(f"DRILL at 1200 MHz: response to the start's phase step, transistors (schematic) and the model\n"
+                 f"on the block measurements of the same run: bench loop, run {folder}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", nargs="?", default="loop", choices=["loop", "model", "quarter", "capture"])
     parser.add_argument("--plot", nargs=2, metavar=("RUN_FOLDER", "PNG"))
+    parser.add_argument("--plot-step", nargs=2, metavar=("RUN_FOLDER", "PNG"))
+    parser.add_argument("--config", nargs=2, metavar=("RECORD", "TOML"),
+                        help="write the configuration of a record (quarter, capture) to TOML")
     arguments = parser.parse_args()
-    if arguments.plot:
+    if arguments.config:
+        benchlib.main_guard(lambda: record_config(*arguments.config))
+    elif arguments.plot:
         benchlib.main_guard(lambda: plot(*arguments.plot))
+    elif arguments.plot_step:
+        benchlib.main_guard(lambda: plot_step(*arguments.plot_step))
     else:
-        benchlib.main_guard(run)
+        benchlib.main_guard({"loop": run_loop, "model": run_model, "quarter": run_quarter,
+                             "capture": run_capture}[arguments.bench])

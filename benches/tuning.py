@@ -1,5 +1,5 @@
 """Bench `tuning`: the oscillator drill_vco with its band bank, loaded as in the loop, at the corner that
-sign-off gives: the frequency of `osc` against vctrl 0.4..1.4 V for each of the 16 bands.
+sign-off gives: the frequency of `osc` against vctrl for each of the 16 bands.
 
 Run by sign-off from the project's root (`signoff sim signoff/drill.toml tuning --corner tt`, or whole in
 `signoff run`), with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. The leaf blocks
@@ -7,90 +7,124 @@ Run by sign-off from the project's root (`signoff sim signoff/drill.toml tuning 
 is included from blocks/; the kit cells that only this deck uses (inverters, the tie cell, the clkbuf_16 load)
 are taken from the kit's cell netlist.
 
-The deck (one transient a band, one ngspice process a run):
+Two measurements, one deck:
+  sign-off run (no option)  each band at vctrl 0.4, 0.9 and 1.4 V (EDGES): the ends of the control range,
+                            where a rising curve has its least and greatest frequency, and the middle, which
+                            checks that the curve rises; only the four figures of the tuning rows
+  full curves (--curves)    each band at vctrl 0.4, 0.5, ... 1.4 V (VCTRL), for the datasheet and the plot,
+                            with the figures of the rows and the oscillator gain and current; `make
+                            tuning-curves` runs it at every corner at -40 and 105 C
+
+The deck (loaded once; one transient a band's run, one ngspice process):
   - drill_vco on its own supply source, so that its current is the ring's, the band inverters' and the
     buffers' (the replica stage included), and nothing else's;
   - band0..3 from kit inverters whose inputs are bench sources;
   - drill_sampler on osc with smp held low by a kit inverter (tracking: one C_sam on osc, the dummy off);
   - drill_div on ck with nsel from a tie cell (N = 16); drill_clkbuf on ck with clk_en tied high and its
     load, one sky130_fd_sc_hd__clkbuf_16 input and 200 fF of wire;
-  - vctrl a staircase 0.4, 0.5, ... 1.4 V through 1 kohm, smooth EDGE_NS steps from a bench source without
+  - vctrl a staircase through the levels through 1 kohm, smooth EDGE_NS steps from a bench source without
     breakpoints. The ring starts from a kick (osc at 0 V in the operating point). Each level settles, then
     the mean frequency of osc is taken over its window from the falling crossings of its mid level (half way
     between its least and greatest value in the window), over whole periods, and the mean supply current
-    over the same whole periods.
+    over the same whole periods (crossings, wrdata reading and the average from benches/drill_meas.py).
 
 Timing of a band's transient, in periods of the ring rather than in fixed time: the slowest and fastest
 bands differ by about 4 in frequency, the corners and temperatures by about 3 more, so one fixed schedule
 would be long at the bottom or coarse at the top. Each band's run is planned from a period for each level (an
 upper bound) and the band's least period:
     first window   opens START_NS + START_PERIODS periods after the start, lasts WINDOW_PERIODS periods;
-    other windows  open SETTLE_NS + SETTLE_PERIODS periods after their vctrl edge, last WINDOW_PERIODS;
+    other windows  open SETTLE_NS + SETTLE_PERIODS + SETTLE_PERIODS_PER_V |step| periods after their vctrl
+                   edge (a larger step settles over more periods of the ring), last WINDOW_PERIODS;
     time step      the least period / PLAN_STEPS (ngspice's largest step; trap takes it throughout).
-The bands run from the fastest down, in JOBS chains (15, 13, .. 1 and 14, 12, .. 0). The first band of a
-chain starts with a pilot run of three levels (PILOT_VCTRL, planned from GUESS_*_NS; no figure comes from
-it), whose periods plan its first full run; every other band is planned from the periods that the band before
-it in its chain gave, scaled by the ratio of the two before (RHO_*). A run's windows must then meet the
-measuring rules with the periods that they measured: at least MIN_PERIODS whole periods, a swing of at least
-SWING_MIN of vdd, periods equal within STEADY_TOL (settled), and at least MIN_STEPS time steps a period. A
-run that breaks a rule is run again, planned from its own measured periods (REPLAN_MARGIN above them, with
-doubled settling after an unsettled window); a band that still breaks one after MAX_RUNS runs ends the bench
-with the rule that failed. Planning only decides how long a run takes: no figure comes from a pilot or from
-a run that broke a rule.
+The bands run one after the other from the fastest code down (15, 14, .. 0), in one ngspice process that
+loads the deck once and runs each band's transient on its own commands (`ngspice -p`, commands on its input:
+the band code and the staircase's step times are bench sources that each run sets with `alter`; the circuit
+and every analysis option stay as loaded). The first band is planned from GUESS_PERIODS_NS and GUESS_FAST_NS:
+in the sign-off run that plan is its first run; for the full curves it is a pilot run at EDGES
+(no figure comes from it) whose periods plan the band's first full run. Every other band is planned from the
+periods that the band before it gave, scaled by the ratio of the two before (RHO_*). A run's windows must
+then meet the measuring rules with the periods that they measured: at least MIN_PERIODS whole periods, a
+swing of at least SWING_MIN of vdd, periods equal within STEADY_TOL (settled), and at least MIN_STEPS time
+steps a period. A run that breaks a rule is run again, planned from its own measured periods (REPLAN_MARGIN
+above them, with doubled settling after an unsettled window); a band that still breaks one after MAX_RUNS
+runs ends the bench with the rule that failed. Planning only decides how long a run takes: no figure comes
+from a pilot or from a run that broke a rule.
 
-Figures (stdout, `name = number`), from the curves f_k(vctrl) of bands k = 0..15:
-  channels_missed    channels N = 16..30 (f = 40 N MHz) that lie inside no band's range of f over 0.4..1.4 V
-  f_lowest_mhz       the lowest frequency of any band (band 0 at 0.4 V when the curves are in order)
-  f_highest_mhz      the highest frequency of any band (band 15 at 1.4 V)
-  overlap_mhz        least over k of f_max(band k) - f_min(band k+1)
+Figures (stdout, `name = number`), from the measured points f_k(vctrl) of bands k = 0..15:
+  channels_missed    channels N = 16..30 (f = 40 N MHz) that lie inside no band's range: a band's range runs
+                     from its least to its greatest measured point (the curve is continuous, so it reaches
+                     every frequency in between), and a channel is reached when any band's range holds it
+                     (the union of the ranges, whatever the order of the band codes)
+  f_lowest_mhz       the lowest frequency of any band
+  f_highest_mhz      the highest frequency of any band
+  overlap_mhz        the least overlap of bands adjacent in frequency: the bands are put in order of their
+                     ranges, a band whose range lies within another's left out (it adds no end to the union
+                     and has no neighbour of its own), and each pair next to each other in that order
+                     overlaps by f_max(lower) - f_min(upper) (negative: a gap)
+Every band's points must rise with vctrl (each at most RISE_TOL below the one before: a flat stretch passes,
+a fall does not), else the bench fails: the tuning rows take a rising curve's range from its ends, and a band
+that falls is no curve that the loop can use. With a rising curve the range at EDGES is exact at its ends; the
+middle point checks the rise, and the full curves show it between the points.
+Full curves only (--curves), as the datasheet gives them:
   kvco_bandK_mhz_per_v   the slope of band K at the middle of the control range, 0.9 V (central difference
                      over 0.8..1.0 V)
   kvco_1200_mhz_per_v, i_vco_1200_ma   slope and supply current of drill_vco at 1200 MHz, in the band that
                      holds 1200 MHz nearest its 0.9 V point (linear between grid points)
-The curves go to $SIGNOFF_DIR/tuning.csv; stderr gets each band's runs, time step and wall time. Any
-simulation error, missing or garbled value ends the bench with a non-zero exit.
+The points go to $SIGNOFF_DIR/tuning.csv; stderr gets each band's runs, time step and wall time, its
+frequencies and the pair of bands that overlap least. Any simulation error, missing or garbled value ends the
+bench with a non-zero exit.
 
 `python3 benches/tuning.py --plot CSV [CSV ...] PNG` draws the curves of one or more runs' tuning.csv with the
-channel grid.
+channel grid. `python3 benches/tuning.py --curves-config TOML` writes the configuration that `make tuning-curves`
+runs: signoff/drill.toml included, and a bench `tuning_curves` (no row) with bench tuning's cells and this
+script with --curves.
 """
 
 import argparse
 import csv
+import json
 import math
+import os
+import re
+import subprocess
 import sys
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib  # noqa: E402
+import drill_meas  # noqa: E402
 
 NBANDS = 16
-VCTRL = [round(0.4 + 0.1 * i, 3) for i in range(11)]      # V, the control range of the specification
+VCTRL = [round(0.4 + 0.1 * i, 3) for i in range(11)]      # V, the control range of the specification (full curves)
+EDGES = [0.4, 0.9, 1.4]                                    # V, the sign-off run's levels: the ends and the middle
 CHANNELS_MHZ = [40.0 * n for n in range(16, 31)]          # channels N = 16..30
 V_MID = 0.9                                                # where each band's K_vco is taken
 F_KVCO_MHZ = 1200.0                                        # where the loop's K_vco and current are reported
+RISE_TOL = 0.002       # a band's point may lie this share below the one before it (a flat stretch's scatter)
 EDGE_NS = 0.3          # vctrl step edge
 SETTLE_NS = 1.0        # bias settling after an edge (V-I stage and mirrors, about 0.5 ns), before the ring's periods
 START_NS = 6.0         # bias settling from the kick at the start (0.8 ns at tt, slower at ss -40 C)
 START_PERIODS = 2.0    # planned periods after START_NS to the first window
-SETTLE_PERIODS = 0.5   # planned periods after the end of a vctrl edge and SETTLE_NS to the window
+SETTLE_PERIODS = 0.5   # planned periods after the end of a vctrl edge and SETTLE_NS to the window, and
+SETTLE_PERIODS_PER_V = 3.0   # this many more for each volt of the step (0.1 V: 0.8 periods; 0.5 V: 2; tt 105 C,
+                       # band 14 after 0.4 -> 0.9 V: 729, 682, 675, 673.2, 672.8 ps, within 0.25 % after 2 periods)
 WINDOW_PERIODS = 3.0   # window length in planned periods: >= MIN_PERIODS whole periods between crossings
 MIN_PERIODS = 2        # whole periods a window must hold
 STEADY_TOL = 0.0025    # the periods of a window may differ by this share of their mean (else: not settled)
 SWING_MIN = 0.5        # least swing of osc in a window, as a share of vdd (below: the ring does not run)
-PLAN_STEPS = 34        # planned time steps in the band's least period
-MIN_STEPS = 30         # least time steps a measured period (trap read up to 312 / N^2 % low with N steps)
-PILOT_VCTRL = (0.4, 0.9, 1.4)   # levels of a chain's first run (its pilot), before anything is measured
-GUESS_SLOW_NS = 2.0    # pilot: planned period of each level (slow corner's band 14 at 0.4 V)
-GUESS_FAST_NS = 0.4    # pilot: planned least period (its time step: a coarse one costs more iterations)
-RHO_FIRST = 1.7        # second band of a chain: its periods over the first band's (15 -> 13: 1.57)
+PLAN_STEPS = 56        # planned time steps in the band's least period
+MIN_STEPS = 50         # least time steps a measured period (trap read up to 312 / N^2 % low with N steps)
+GUESS_PERIODS_NS = (2.0, 1.4, 1.0)   # first band: planned periods at EDGES (ss -40 C, band 15: 1.22 GHz at 1.4 V)
+GUESS_FAST_NS = 0.35   # first band: planned least period (ff 105 C, band 15 at 1.4 V: about 0.39 ns)
+RHO_FIRST = 1.35       # second band: its periods over the first band's (15 -> 14: 1.22 at tt, 0.9 V)
 RHO_MARGIN = 1.1       # later bands: this times the ratio of the two bands before
-RHO_MIN, RHO_MAX = 1.05, 1.8
+RHO_MIN, RHO_MAX = 1.05, 1.6
 REPLAN_MARGIN = 1.15   # a run again: planned periods this much above the measured ones
 MAX_RUNS = 3           # runs of one band before the bench gives up
-JOBS = 2               # ngspice processes at once, each a chain of bands
+CURVES_MINUTES = 90    # sign-off's time-out for one corner and temperature of the full curves
 
 
 class CurveError(ValueError):
@@ -99,26 +133,21 @@ class CurveError(ValueError):
 
 # ---------------------------------------------------------------- measurement on a waveform
 
-def falling_crossings(t, v, level):
-    """Times where v falls through level, linearly interpolated between samples."""
-    out = []
-    for i in range(1, len(t)):
-        a, b = v[i - 1], v[i]
-        if a > level >= b and a != b:
-            out.append(t[i - 1] + (a - level) / (a - b) * (t[i] - t[i - 1]))
-    return out
-
-
 def window_crossings(t, v, t0, t1):
-    """Falling crossings of v through its mid level in [t0, t1] and its swing (max - min) there."""
-    if len(t) != len(v) or len(t) < 2:
+    """Falling crossings of v through its mid level (half way between its least and greatest value) in
+    [t0, t1], and its swing (max - min) there."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
         raise CurveError("waveform is empty or its time and value columns differ in length")
-    sel = [(a, b) for a, b in zip(t, v) if t0 <= a <= t1]
-    if not sel:
+    sel = (t >= t0) & (t <= t1)
+    if not sel.any():
         raise CurveError(f"no samples in {t0 * 1e9:.1f}..{t1 * 1e9:.1f} ns")
-    ts = [a for a, _ in sel]
-    vs = [b for _, b in sel]
-    return falling_crossings(ts, vs, 0.5 * (min(vs) + max(vs))), max(vs) - min(vs)
+    ts, vs = t[sel], v[sel]
+    lo, hi = float(vs.min()), float(vs.max())
+    if ts.size < 2:
+        return [], hi - lo
+    return [float(x) for x in drill_meas.crossings(ts, vs, 0.5 * (lo + hi), "fall")], hi - lo
 
 
 # ---------------------------------------------------------------- figures of the curves
@@ -153,15 +182,28 @@ def check_curves(vctrl, curves):
     return vc, out
 
 
+def check_rising(vctrl, curves, tol=RISE_TOL):
+    """Raise CurveError unless every band's points rise with vctrl: each at most `tol` (a share) below the one
+    before it (a flat stretch's scatter passes; a fall does not)."""
+    vc, cs = check_curves(vctrl, curves)
+    for k, c in enumerate(cs):
+        for j in range(1, len(vc)):
+            if c[j] < c[j - 1] * (1 - tol):
+                raise CurveError(
+                    f"band {k} falls from {c[j - 1]:.1f} MHz at {vc[j - 1]:g} V to {c[j]:.1f} MHz at {vc[j]:g} V"
+                    f" (more than {100 * tol:g} %): the tuning rows take a rising curve's range, and the loop"
+                    f" can't use a falling one (run `make tuning-curves` to see the whole curve)")
+
+
 def band_ranges(vctrl, curves):
-    """(f_min, f_max) of each band over the grid."""
+    """(f_min, f_max) of each band over its measured points."""
     _, cs = check_curves(vctrl, curves)
     return [(min(c), max(c)) for c in cs]
 
 
 def channels_missed(vctrl, curves, channels=CHANNELS_MHZ):
     """Channels (same unit as the curves) that lie inside no band's [f_min, f_max] (a continuous curve reaches
-    every frequency between its least and greatest point)."""
+    every frequency between its least and greatest point): the channels outside the union of the ranges."""
     ranges = band_ranges(vctrl, curves)
     return [ch for ch in channels if not any(lo <= ch <= hi for lo, hi in ranges)]
 
@@ -174,17 +216,34 @@ def f_highest(vctrl, curves):
     return max(hi for _, hi in band_ranges(vctrl, curves))
 
 
+def frequency_order(ranges):
+    """Band codes in order of their ranges (f_min, then f_max), less every band whose range lies within
+    another's (of equal ranges the lowest code stays): the bands that make the ends of the union."""
+    keep = []
+    for i, (lo, hi) in enumerate(ranges):
+        inside = any(j != i and lo2 <= lo and hi <= hi2 and ((lo2, hi2) != (lo, hi) or j < i)
+                     for j, (lo2, hi2) in enumerate(ranges))
+        if not inside:
+            keep.append(i)
+    return sorted(keep, key=lambda i: ranges[i])
+
+
 def overlaps(vctrl, curves):
-    """f_max(band k) - f_min(band k+1) for k = 0 .. n-2 (negative: a gap)."""
+    """[(overlap, lower, upper)]: for each pair of bands next to each other in frequency order
+    (frequency_order), f_max(lower) - f_min(upper), negative for a gap; lower and upper are band codes (indices
+    into curves)."""
     r = band_ranges(vctrl, curves)
-    return [r[k][1] - r[k + 1][0] for k in range(len(r) - 1)]
+    order = frequency_order(r)
+    return [(r[a][1] - r[b][0], a, b) for a, b in zip(order, order[1:])]
 
 
 def least_overlap(vctrl, curves):
-    """(overlap, k): the least overlap of adjacent bands and the lower band k of that pair."""
+    """(overlap, (lower, upper)): the least overlap of bands adjacent in frequency and that pair's codes."""
     ov = overlaps(vctrl, curves)
-    k = min(range(len(ov)), key=lambda i: ov[i])
-    return ov[k], k
+    if not ov:
+        raise CurveError("no two bands are adjacent in frequency: every band's range lies within one other's")
+    o, a, b = min(ov, key=lambda x: x[0])
+    return o, (a, b)
 
 
 def slope_at(vctrl, curve, v0=V_MID):
@@ -222,12 +281,17 @@ def at_frequency(vctrl, curves, f_target, extra=None, v_pref=V_MID):
     return best[1], best[2], best[3], best[4]
 
 
-def figures(vctrl, curves, current=None):
-    """Every printed figure of the bench, from curves in MHz (and the supply current in mA, optional)."""
+def figures(vctrl, curves, current=None, full=False):
+    """The printed figures, from curves in MHz (and the supply current in mA, optional): the four of the
+    tuning rows; with `full` (the full curves) also each band's K_vco at V_MID and K_vco and current at
+    F_KVCO_MHZ. Every band's points must rise (check_rising)."""
+    check_rising(vctrl, curves)
     missed = channels_missed(vctrl, curves)
     ov, _ = least_overlap(vctrl, curves)
     out = {"channels_missed": len(missed), "f_lowest_mhz": f_lowest(vctrl, curves),
            "f_highest_mhz": f_highest(vctrl, curves), "overlap_mhz": ov}
+    if not full:
+        return out
     for k, c in enumerate(curves):
         out[f"kvco_band{k}_mhz_per_v"] = slope_at(vctrl, c)
     try:
@@ -293,7 +357,7 @@ def plan(periods, fastest, slow=1.0, vctrl=VCTRL):
     least period (s): {'vctrl', 'periods', 'fastest', 'slow', 'step', 'levels': [(edge_end, w0, w1)],
     'steps': [(centre, dv)], 'tstop'}, in seconds. Level 0 holds from the start (its edge_end is 0); step i
     is centred EDGE_NS / 2 after the previous window closes. `slow` stretches START_NS and SETTLE_NS (a run
-    again after a window that had not settled); `vctrl` the levels (the pilot run has three)."""
+    again after a window that had not settled); `vctrl` the levels."""
     try:
         ps = [float(p) for p in periods]
         fastest, slow = float(fastest), float(slow)
@@ -310,27 +374,35 @@ def plan(periods, fastest, slow=1.0, vctrl=VCTRL):
         prev_w1 = levels[-1][2]
         steps.append((prev_w1 + EDGE_NS * ns / 2, vctrl[j] - vctrl[j - 1]))
         edge_end = prev_w1 + EDGE_NS * ns
-        w0 = edge_end + slow * SETTLE_NS * ns + SETTLE_PERIODS * ps[j]
+        w0 = edge_end + slow * SETTLE_NS * ns + settle_periods(vctrl[j] - vctrl[j - 1]) * ps[j]
         levels.append((edge_end, w0, w0 + WINDOW_PERIODS * ps[j]))
     return {"vctrl": list(vctrl), "periods": ps, "fastest": fastest, "slow": slow, "step": fastest / PLAN_STEPS,
             "levels": levels, "steps": steps, "tstop": levels[-1][2]}
 
 
-def pilot_plan():
-    """The first band of a chain, nothing measured yet: a pilot run of PILOT_VCTRL only, planned from GUESS_*_NS."""
-    return plan([GUESS_SLOW_NS * 1e-9] * len(PILOT_VCTRL), GUESS_FAST_NS * 1e-9, vctrl=PILOT_VCTRL)
+def settle_periods(dv):
+    """Planned periods of the ring from SETTLE_NS after a vctrl step of dv (V) to its window."""
+    return SETTLE_PERIODS + SETTLE_PERIODS_PER_V * abs(dv)
 
 
-def plan_from_pilot(pilot, measured):
-    """A band's plan from its pilot run's measured periods (s, None where a level showed fewer than two
-    crossings): each level takes the period of the highest pilot level at or below it (the ring is slower
-    at a lower vctrl), REPLAN_MARGIN above it; the least period is the least measured one."""
+def guess_plan():
+    """The first band, nothing measured yet: at EDGES, planned from GUESS_PERIODS_NS and GUESS_FAST_NS (the
+    sign-off run's first run, and the pilot of the full curves)."""
+    return plan([p * 1e-9 for p in GUESS_PERIODS_NS], GUESS_FAST_NS * 1e-9, vctrl=EDGES)
+
+
+def plan_from_pilot(pilot, measured, vctrl=VCTRL):
+    """A band's plan at the levels `vctrl` from its pilot run's measured periods (s, None where a level showed
+    fewer than two crossings): each level takes the period of the highest pilot level at or below it (the
+    ring is slower at a lower vctrl), REPLAN_MARGIN above it; the least period is the least measured one."""
     spans = _periods_or_spans(pilot, measured)
     periods = []
-    for v in VCTRL:
-        k = max(n for n, pv in enumerate(pilot["vctrl"]) if pv <= v + 1e-9)
-        periods.append(spans[k])
-    return plan(periods, min(p for p in measured if p is not None) / REPLAN_MARGIN)
+    for v in vctrl:
+        below = [n for n, pv in enumerate(pilot["vctrl"]) if pv <= v + 1e-9]
+        if not below:
+            raise CurveError(f"{v} V lies below the pilot's levels {pilot['vctrl']}")
+        periods.append(spans[max(below)])
+    return plan(periods, min(p for p in measured if p is not None) / REPLAN_MARGIN, vctrl=vctrl)
 
 
 def _periods_or_spans(old, measured):
@@ -349,20 +421,21 @@ def _periods_or_spans(old, measured):
     return out
 
 
-def predict_plan(prev, before=None):
-    """A band's plan from the measured periods of the faster band before it in its chain (`prev`) and, when
-    there is one, of the band before that (`before`): each level's period is prev's times rho, rho the ratio
-    prev / before times RHO_MARGIN, within RHO_MIN..RHO_MAX (RHO_FIRST with no `before`); the least period
-    is prev's least (a slower band's periods are longer)."""
+def predict_plan(prev, before=None, vctrl=VCTRL):
+    """A band's plan at the levels `vctrl` from the measured periods of the band run before it (`prev`) and,
+    when there is one, of the band before that (`before`): each level's period is prev's times rho, rho the
+    ratio prev / before times RHO_MARGIN, within RHO_MIN..RHO_MAX (RHO_FIRST with no `before`); the least
+    period is prev's least (the bands run from the fastest code down, and a lower code is slower)."""
+    n = len(vctrl)
     for name, ps in (("prev", prev), ("before", before)):
-        if ps is not None and (len(ps) != len(VCTRL) or
+        if ps is not None and (len(ps) != n or
                                not all(isinstance(p, (int, float)) and math.isfinite(p) and p > 0 for p in ps)):
-            raise CurveError(f"{name}: {len(VCTRL)} finite positive periods needed, got {ps!r}")
+            raise CurveError(f"{name}: {n} finite positive periods needed, got {ps!r}")
     if before is None:
-        rho = [RHO_FIRST] * len(VCTRL)
+        rho = [RHO_FIRST] * n
     else:
         rho = [min(RHO_MAX, max(RHO_MIN, RHO_MARGIN * a / b)) for a, b in zip(prev, before)]
-    return plan([r * p for r, p in zip(rho, prev)], min(prev))
+    return plan([r * p for r, p in zip(rho, prev)], min(prev), vctrl=vctrl)
 
 
 def replan(old, measured, unsteady=False):
@@ -371,30 +444,34 @@ def replan(old, measured, unsteady=False):
     `unsteady` (a window had not settled) doubles the settling times."""
     periods = _periods_or_spans(old, measured)
     return plan(periods, min(p for p in measured if p is not None) / REPLAN_MARGIN,
-                old["slow"] * (2 if unsteady else 1))
+                old["slow"] * (2 if unsteady else 1), vctrl=old["vctrl"])
 
 
-def staircase(steps, v0=VCTRL[0]):
-    """The vctrl source's expression: v0 and a smooth (tanh) step for each level change, 10-90 % in about
-    EDGE_NS / 4, within 0.04 % of the step from its levels EDGE_NS / 2 either side of its centre (in no
-    window). It has no breakpoints (a PWL corner late in a long run can make ngspice stop with 'timestep too
-    small' one rounding step before the corner)."""
+def staircase(dvs, v0):
+    """The vctrl source's expression: v0 and a smooth (tanh) step of dvs[i] for each level change, centred at
+    the time v(tc<i+1>) ns (bench sources that each run sets), 10-90 % in about EDGE_NS / 4, within 0.04 % of
+    the step from its levels EDGE_NS / 2 either side of its centre (in no window). It has no breakpoints (a PWL
+    corner late in a long run can make ngspice stop with 'timestep too small' one rounding step before the
+    corner)."""
     tau = EDGE_NS / 8
-    terms = "".join(f" + {dv / 2:.4f}*(1 + tanh((time - {tc * 1e9:.4f}e-9)/{tau:.4f}e-9))" for tc, dv in steps)
+    terms = "".join(f" + {dv / 2:.4f}*(1 + tanh((time - v(tc{n + 1})*1e-9)/{tau:.4f}e-9))"
+                    for n, dv in enumerate(dvs))
     return f"{v0:.4f}{terms}"
 
 
-# ---------------------------------------------------------------- the deck
+# ---------------------------------------------------------------- the deck and its runs
 
 def band_bits(code):
     return [(code >> b) & 1 for b in range(4)]
 
 
-def deck_text(header, netlist, div, kit, code, the_plan, wave):
-    """The tuning deck of one band: header and netlist by path, drill_div by absolute path, kit cells file by
-    path; the waveform goes to `wave` (time, v(osc), i(vddo))."""
+def deck_text(header, netlist, div, kit, levels):
+    """The tuning deck, loaded once for every band's run: header and netlist by path, drill_div by absolute
+    path, kit cells file by path; vctrl's staircase through `levels`. It holds no analysis: each run's
+    commands (run_commands) set the band code and the step times and run the transient."""
+    dvs = [b - a for a, b in zip(levels, levels[1:])]
     L = [
-        f"* tuning: drill_vco band {code} with its band bank, loaded as in the loop (schematic)",
+        "* tuning: drill_vco with its band bank, loaded as in the loop (schematic)",
         f".include {header}",
         f".include {netlist}",
         f".include {kit}",
@@ -403,13 +480,16 @@ def deck_text(header, netlist, div, kit, code, the_plan, wave):
         "Vdd vdd 0 {vdd}",
         "Vddo vddo 0 {vdd}",
         "Vss vss 0 0",
-        "* control voltage: a smooth staircase (no breakpoints) through 1 kohm",
-        f"Bc vcs 0 V = {staircase(the_plan['steps'], the_plan['vctrl'][0])}",
+        f"* control voltage: a smooth staircase {', '.join(f'{v:g}' for v in levels)} V (no breakpoints) through"
+        " 1 kohm; its step times (ns) from bench sources that each run sets",
+        f"Bc vcs 0 V = {staircase(dvs, levels[0])}",
         "Rc vcs vctrl 1k",
-        f"* band code {code} from kit inverters; the bench source is the inverse of the bit",
     ]
-    for b, bit in enumerate(band_bits(code)):
-        L.append(f"Vb{b} bs{b} 0 DC " + ("0" if bit else "{vdd}"))
+    for n in range(len(dvs)):
+        L.append(f"Vtc{n + 1} tc{n + 1} 0 DC 1e6")
+    L.append("* band code from kit inverters; each bench source is the inverse of its bit, set by each run")
+    for b in range(4):
+        L.append(f"Vb{b} bs{b} 0 DC {{vdd}}")
         L.append(f"Xib{b} bs{b} vss vss vdd vdd band{b} sky130_fd_sc_hd__inv_1")
         L.append(f"Cw_band{b} band{b} vss 1f")
     L += [
@@ -432,62 +512,147 @@ def deck_text(header, netlist, div, kit, code, the_plan, wave):
         "Xcb ck tiehi clk_out vdd vss drill_clkbuf",
         "Xld clk_out vss vss vdd vdd ldout sky130_fd_sc_hd__clkbuf_16",
         "Cld clk_out vss 200f",
-        "* a start from a kick: osc held at 0 V in the operating point",
+        "* a start from a kick: osc held at 0 V in each run's operating point",
         ".ic v(osc)=0",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
-        "echo tuning_started = 1",
-        f"tran {the_plan['step'] * 1e12 / 10:.4g}p {the_plan['tstop'] * 1e9:.4f}n 0 {the_plan['step'] * 1e12:.4g}p",
-        f"wrdata {wave} v(osc) i(vddo)",
-        "echo tuning_done = 1",
+        "echo tuning_loaded = 1",
         ".endc",
         ".end",
     ]
     return "\n".join(L) + "\n"
 
 
+def step_times(the_plan, deck_levels):
+    """The time (s) of each of the deck's steps (deck_levels[n - 1] -> deck_levels[n]) for a plan whose levels
+    are some of the deck's, from its first: each deck step at the centre of the plan's step that passes it, so
+    that coincident deck steps make one larger step (the pilot at EDGES in the deck of VCTRL)."""
+    deck = [round(float(x), 6) for x in deck_levels]
+    levels = [round(float(x), 6) for x in the_plan["vctrl"]]
+    if len(the_plan["steps"]) + 1 != len(levels):
+        raise CurveError(f"a plan of {len(levels)} levels has {len(the_plan['steps'])} steps")
+    if levels[0] != deck[0] or not set(levels) <= set(deck) or levels != sorted(set(levels)):
+        raise CurveError(f"the plan's levels {levels} are not the deck's {deck} from its first, rising")
+    out = []
+    for n in range(1, len(deck)):
+        j = next((j for j in range(1, len(levels)) if levels[j - 1] < deck[n] <= levels[j]), None)
+        out.append(the_plan["steps"][j - 1][0] if j is not None else None)
+    return out
+
+
+def run_commands(code, the_plan, wave, vdd, deck_levels):
+    """The commands of one band's run in the loaded deck of deck_levels: the band code's sources (vdd for a 0
+    bit, 0 V for a 1 bit), the step times of the plan (step_times; a deck step above the plan's last level is
+    put off past the run's end), the transient, its waveform to `wave` (time, v(osc), i(vddo)), and the run's
+    vectors dropped."""
+    times = step_times(the_plan, deck_levels)
+    L = [f"alter vb{b} dc={0 if bit else vdd:g}" for b, bit in enumerate(band_bits(code))]
+    L += [f"alter vtc{n + 1} dc={1e6 if tc is None else tc * 1e9:.4f}" for n, tc in enumerate(times)]
+    L += [f"tran {the_plan['step'] * 1e12 / 10:.4g}p {the_plan['tstop'] * 1e9:.4f}n 0 {the_plan['step'] * 1e12:.4g}p",
+          f"wrdata {wave} v(osc) i(vddo)",
+          "echo tuning_done = 1",
+          "destroy all"]
+    return L
+
+
+# Lines of ngspice's output in pipe mode that void a run, besides benchlib.ERRORS (after an interrupted
+# command ngspice prints its output on the prompt's line, so the prompt is taken off each line first).
+PROMPT = re.compile(r"(?m)^ngspice \d+ -> ")
+SESSION_ERRORS = re.compile(r"(?im)^\s*(?:command '.*' failed.*|.*simulation interrupted due to error.*)$")
+
+
+class Session:
+    """One ngspice process in pipe mode (`ngspice -p`, one thread) in run_dir that loads `deck` (whose
+    staircase runs through `levels`) once; run()
+    sends one run's commands and reads ngspice's output up to an echo that ends them. Any error line
+    (benchlib.ERRORS, SESSION_ERRORS), or ngspice ending before that echo, raises BenchError. No time-out of its
+    own: sign-off's minutes for the bench stop a run that hangs."""
+
+    def __init__(self, run_dir, deck, vdd, levels):
+        self.run_dir, self.vdd, self.levels = Path(run_dir), float(vdd), list(levels)
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.run_dir, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                     env=os.environ | {"OMP_NUM_THREADS": "1"})
+        try:
+            log = self.run([f"source {deck}"], self.run_dir / "tuning_load.log", "load")
+            if "tuning_loaded = 1" not in log:
+                raise benchlib.BenchError(f"ngspice did not load {deck}: see {self.run_dir / 'tuning_load.log'}")
+        except BaseException:
+            self.close()
+            raise
+
+    def run(self, lines, log_path, tag):
+        end = f"tuning_end_{tag}"
+        out = []
+        try:
+            self.proc.stdin.write("\n".join(list(lines) + [f"echo {end}"]) + "\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            pass                                   # ngspice has ended: its output says why
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                break
+            out.append(line)
+            if PROMPT.sub("", line).strip() == end:
+                break
+        log = "".join(out)
+        Path(log_path).write_text(log)
+        if not out or PROMPT.sub("", out[-1]).strip() != end:
+            rc = self.proc.wait()
+            raise benchlib.BenchError(f"ngspice ended (exit {rc}) before the end of {tag}: see {log_path}")
+        bare = PROMPT.sub("", log)
+        bad = [line.strip() for line in benchlib.ERRORS.findall(bare) + SESSION_ERRORS.findall(bare)]
+        if bad:
+            raise benchlib.BenchError(f"ngspice failed in {tag}: {'; '.join(bad[:3])} (see {log_path})")
+        return log
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            try:
+                self.proc.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.proc.kill()
+                self.proc.wait()
+        self.proc.stdout.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
+
+
 def read_wave(path):
-    """(t, v_osc, i_vddo) columns of one wrdata file."""
+    """(t, v_osc, i_vddo) arrays of one wrdata file (drill_meas.read_wrdata, time then the two vectors)."""
     path = Path(path)
     if not path.is_file():
         raise CurveError(f"ngspice wrote no waveform {path}")
-    t, v, i = [], [], []
-    with open(path) as fh:
-        head = fh.readline().split()
-        if len(head) < 3:
-            raise CurveError(f"{path}: header {head} lacks time, v(osc), i(vddo)")
-        for n, line in enumerate(fh, start=2):
-            parts = line.split()
-            if len(parts) < 3:
-                raise CurveError(f"{path} line {n}: {line.strip()!r}")
-            try:
-                t.append(float(parts[0])); v.append(float(parts[1])); i.append(float(parts[2]))
-            except ValueError:
-                raise CurveError(f"{path} line {n}: garbled {line.strip()!r}") from None
-    if len(t) < 100:
-        raise CurveError(f"{path}: {len(t)} samples, the transient did not run")
-    if any(b <= a for a, b in zip(t, t[1:])):
-        raise CurveError(f"{path}: time does not rise from sample to sample")
-    return t, v, i
+    try:
+        d = drill_meas.read_wrdata(path, ["v(osc)", "i(vddo)"], layout="single")
+    except ValueError as e:
+        raise CurveError(str(e)) from None
+    if d["time"].size < 100:
+        raise CurveError(f"{path}: {d['time'].size} samples, the transient did not run")
+    return d["time"], d["v(osc)"], d["i(vddo)"]
 
 
-def window_current(t, i, t0, t1):
-    """Mean of i over [t0, t1] (trapezoid in time, as the samples are not evenly spaced)."""
-    acc, span = 0.0, 0.0
-    for k in range(1, len(t)):
-        a, b = max(t[k - 1], t0), min(t[k], t1)
-        if b > a:
-            # the trapezoid of the part of the interval inside [t0, t1], with i linear in between
-            ia = i[k - 1] + (i[k] - i[k - 1]) * (a - t[k - 1]) / (t[k] - t[k - 1])
-            ib = i[k - 1] + (i[k] - i[k - 1]) * (b - t[k - 1]) / (t[k] - t[k - 1])
-            acc += 0.5 * (ia + ib) * (b - a)
-            span += b - a
-    if span <= 0:
-        raise CurveError(f"no samples in {t0}..{t1}")
-    return acc / span
+def window_current_ma(t, i, t0, t1, vdd):
+    """Mean current drawn from the supply source (mA, positive when drawn) over [t0, t1]: drill_meas.power_mw
+    (the trapezoid mean of the source's current, as ngspice reports it into its + terminal) over vdd."""
+    try:
+        return drill_meas.power_mw(t, i, vdd, t0, t1) / vdd
+    except ValueError as e:
+        raise CurveError(f"supply current over {t0:.4g}..{t1:.4g} s: {e}") from None
 
 
 def measure_band(t, v, i, the_plan, vdd):
@@ -496,6 +661,8 @@ def measure_band(t, v, i, the_plan, vdd):
     measuring rule; periods (s) are the measured ones (from the window, else from the whole level after its
     edge; None with fewer than two crossings); problems lists the broken rules; unsteady is True when the
     periods of a window with a short enough time step differ by more than STEADY_TOL."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
     fs, cs, periods, problems = [], [], [], []
     unsteady = False
     for j, (edge_end, w0, w1) in enumerate(the_plan["levels"]):
@@ -509,16 +676,18 @@ def measure_band(t, v, i, the_plan, vdd):
             broken.append(f"{max(0, len(cross) - 1)} whole periods, fewer than {MIN_PERIODS}")
         else:
             period = (cross[-1] - cross[0]) / (len(cross) - 1)
-            dt = max((b - a for a, b in zip(t, t[1:]) if a >= cross[0] and b <= cross[-1]), default=float("inf"))
+            inside = (t[:-1] >= cross[0]) & (t[1:] <= cross[-1])
+            dts = np.diff(t)[inside]
+            dt = float(dts.max()) if dts.size else float("inf")
             if dt > period / MIN_STEPS * (1 + 1e-9):
                 broken.append(f"time step {dt * 1e12:.3g} ps is more than the period / {MIN_STEPS}"
                               f" ({period * 1e12:.0f} ps / {MIN_STEPS})")
-            each = [b - a for a, b in zip(cross, cross[1:])]
-            spread = (max(each) - min(each)) / period
+            each = np.diff(cross)
+            spread = float(each.max() - each.min()) / period
             if spread > STEADY_TOL:
                 # with too long a time step the periods scatter anyway: then it is not taken as unsettled
                 unsteady = unsteady or not broken
-                broken.append(f"periods {min(each) * 1e12:.1f}..{max(each) * 1e12:.1f} ps differ by"
+                broken.append(f"periods {each.min() * 1e12:.1f}..{each.max() * 1e12:.1f} ps differ by"
                               f" {100 * spread:.2f} % (> {100 * STEADY_TOL:g} %): not settled")
         if period is None and swing >= SWING_MIN * vdd:
             span_cross, span_swing = window_crossings(t, v, edge_end, w1)
@@ -530,48 +699,54 @@ def measure_band(t, v, i, the_plan, vdd):
             problems += [f"{where}: {b}" for b in broken]
         else:
             fs.append(1e-6 / period)
-            cs.append(-window_current(t, i, cross[0], cross[-1]) * 1e3)
+            cs.append(window_current_ma(t, i, cross[0], cross[-1], vdd))
         periods.append(period)
     return fs, cs, periods, problems, unsteady
 
 
-def run_band(run_dir, files, code, the_plan, n):
-    """Write and run band `code`'s deck, run `n` of it; return its waveform."""
+def run_band(sim, code, the_plan, n):
+    """Band `code`'s run `n` in the session `sim`: its commands (also written to band<code>_<n>.cmd, which
+    replays it: `ngspice -p < band<code>_<n>.cmd` in the run folder), its log; return its waveform."""
     stem = f"band{code:02d}_{n}"
-    deck = run_dir / f"{stem}.sp"
-    deck.write_text(deck_text(*files, code, the_plan, f"{stem}.txt"))
-    log = benchlib.run_ngspice(deck, deck.with_suffix(".log"))
+    lines = run_commands(code, the_plan, f"{stem}.txt", sim.vdd, sim.levels)
+    (sim.run_dir / f"{stem}.cmd").write_text("\n".join(["source tuning.sp"] + lines + ["quit"]) + "\n")
+    log = sim.run(lines, sim.run_dir / f"{stem}.log", stem)
     if "tuning_done = 1" not in log:
-        raise benchlib.BenchError(f"ngspice did not reach the end of {deck}")
-    return read_wave(run_dir / f"{stem}.txt")
+        raise benchlib.BenchError(f"ngspice did not reach the end of {stem}")
+    return read_wave(sim.run_dir / f"{stem}.txt")
 
 
-def pilot(run_dir, files, code, vdd, note=lambda s: None):
-    """The pilot run of a chain's first band (run 0: PILOT_VCTRL only, no figure taken from it): its plan."""
+def _fmt_periods(periods):
+    return ", ".join("-" if p is None else f"{p * 1e12:.0f}" for p in periods) + " ps"
+
+
+def pilot(sim, code, vdd, note=lambda s: None):
+    """The pilot run of the full curves' first band (run 0: EDGES only, planned from the guesses, no figure
+    taken from it): the plan of its full run."""
     t0 = time.time()
-    the_plan = pilot_plan()
-    t, v, i = run_band(run_dir, files, code, the_plan, 0)
+    the_plan = guess_plan()
+    t, v, i = run_band(sim, code, the_plan, 0)
     periods = measure_band(t, v, i, the_plan, vdd)[2]
     note(f"band {code} pilot: step {the_plan['step'] * 1e12:.3g} ps, {the_plan['tstop'] * 1e9:.1f} ns, {len(t)} points,"
-         f" {time.time() - t0:.0f} s; periods " + ", ".join("-" if p is None else f"{p * 1e12:.0f}" for p in periods)
-         + " ps")
+         f" {time.time() - t0:.0f} s; periods {_fmt_periods(periods)}")
     try:
-        return plan_from_pilot(the_plan, periods)
+        return plan_from_pilot(the_plan, periods, VCTRL)
     except CurveError as e:
         raise CurveError(f"band {code}, pilot run: {e}") from None
 
 
-def tune_band(run_dir, files, code, vdd, first_plan, note=lambda s: None):
+def tune_band(sim, code, vdd, first_plan, note=lambda s: None):
     """Band `code` from first_plan, run again from its own measured periods while a rule is broken:
-    (f_mhz, i_ma, periods) at every level."""
+    (f_mhz, i_ma, periods) at every level of the plan."""
     the_plan = first_plan
     for n in range(1, MAX_RUNS + 1):
         t0 = time.time()
-        t, v, i = run_band(run_dir, files, code, the_plan, n)
+        t, v, i = run_band(sim, code, the_plan, n)
         fs, cs, periods, problems, unsteady = measure_band(t, v, i, the_plan, vdd)
         note(f"band {code} run {n}: step {the_plan['step'] * 1e12:.3g} ps, {the_plan['tstop'] * 1e9:.1f} ns,"
              f" {len(t)} points, {time.time() - t0:.0f} s"
-             + (f"; {len(problems)} rule(s) broken, first: {problems[0]}" if problems else ""))
+             + (f"; {len(problems)} rule(s) broken, first: {problems[0]}" if problems else
+                "; f " + ", ".join(f"{f:.1f}" for f in fs) + " MHz"))
         if not problems:
             return fs, cs, periods
         if n == MAX_RUNS:
@@ -583,17 +758,15 @@ def tune_band(run_dir, files, code, vdd, first_plan, note=lambda s: None):
     raise CurveError(f"band {code}: after {MAX_RUNS} runs, {'; '.join(problems[:3])}")
 
 
-def chains(codes, jobs):
-    """Bands from the fastest (highest code) down, dealt into `jobs` chains: 15, 13, .. and 14, 12, .."""
-    order = sorted(codes, reverse=True)
-    return [order[k::jobs] for k in range(jobs) if order[k::jobs]]
-
-
-def run(run_dir, header, netlist, vdd, div=None, codes=None, jobs=JOBS, note=lambda s: None):
-    """Write the decks and the kit cells they need into run_dir, run the bands in `jobs` chains at once,
-    return (curves, current) in the order of `codes` (MHz, mA)."""
+def run(run_dir, header, netlist, vdd, div=None, codes=None, levels=EDGES, note=lambda s: None):
+    """Write the deck and the kit cells it needs into run_dir and run the bands one after the other in one
+    ngspice session (Session), from the highest code down, at the vctrl `levels` (EDGES: the sign-off run; VCTRL: the
+    full curves); return (curves, current) in the order of `codes` (MHz, mA)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
+    levels = [float(x) for x in levels]
+    if levels not in ([float(x) for x in EDGES], [float(x) for x in VCTRL]):
+        raise CurveError(f"levels {levels}: the bench runs at EDGES {EDGES} or VCTRL {VCTRL}")
     div = Path(div) if div else benchlib.ROOT / "blocks" / "drill_div.spice"
     if not div.is_file():
         raise benchlib.BenchError(f"no {div}: drill_div is a level above the leaf blocks and must exist")
@@ -602,42 +775,28 @@ def run(run_dir, header, netlist, vdd, div=None, codes=None, jobs=JOBS, note=lam
     kit.write_text("* kit cells used by the tuning deck itself\n" + benchlib.kit_cells(
         ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__clkbuf_16"], have))
     codes = list(range(NBANDS)) if codes is None else list(codes)
-    for old in list(run_dir.glob("band*.txt")) + list(run_dir.glob("band*.sp")) + list(run_dir.glob("band*.log")):
+    for old in [p for pat in ("band*.txt", "band*.cmd", "band*.log", "band*.sp") for p in run_dir.glob(pat)]:
         old.unlink()
-    files = (Path(header).resolve(), Path(netlist).resolve(), div.resolve(), kit.resolve())
+    deck = run_dir / "tuning.sp"
+    deck.write_text(deck_text(Path(header).resolve(), Path(netlist).resolve(), div.resolve(), kit.resolve(), levels))
 
-    failed = threading.Event()
-
-    def chain(part):
-        out, measured = {}, []
-        for code in part:
-            if failed.is_set():
-                break                       # another chain has failed: the bench ends with its error
-            try:
-                fs, cs, periods = one(code, measured)
-            except Exception:
-                failed.set()
-                raise
-            out[code] = (fs, cs)
+    results, measured = {}, []
+    with Session(run_dir, deck.name, vdd, levels) as sim:
+        for code in sorted(codes, reverse=True):
+            if measured:
+                first = predict_plan(measured[-1], measured[-2] if len(measured) > 1 else None, levels)
+            elif levels == EDGES:
+                first = guess_plan()
+            else:
+                first = pilot(sim, code, vdd, note)
+            fs, cs, periods = tune_band(sim, code, vdd, first, note)
+            results[code] = (fs, cs)
             measured.append(periods)
-        return out
-
-    def one(code, measured):
-        if measured:
-            first = predict_plan(measured[-1], measured[-2] if len(measured) > 1 else None)
-        else:
-            first = pilot(run_dir, files, code, vdd, note)
-        return tune_band(run_dir, files, code, vdd, first, note)
-
-    results = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for part in pool.map(chain, chains(codes, jobs)):
-            results.update(part)
     return [results[c][0] for c in codes], [results[c][1] for c in codes]
 
 
-def report(vctrl, curves, current, out=print):
-    figs = figures(vctrl, curves, current)
+def report(vctrl, curves, current, out=print, full=False):
+    figs = figures(vctrl, curves, current, full)
     for name, value in figs.items():
         if isinstance(value, float) and not math.isfinite(value):
             raise CurveError(f"figure {name} is {value}")
@@ -701,11 +860,47 @@ def _shown(path):
         return Path(path)
 
 
+def curves_config(config="signoff/drill.toml", bench="tuning"):
+    """The text of the configuration of the full curves: `config` (a path from the project's root) included,
+    and a bench tuning_curves with the cells of its bench `bench` and this script with --curves."""
+    import tomllib
+    path = benchlib.ROOT / config
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise CurveError(f"{config}: can't be read ({e})") from None
+    found = [b for b in data.get("bench", []) if b.get("name") == bench]
+    if len(found) != 1:
+        raise CurveError(f"{config}: {len(found)} benches named {bench!r}, need one")
+    cells = found[0].get("cell")
+    cells = [cells] if isinstance(cells, str) else list(cells or [])
+    if not cells or not all(isinstance(c, str) and c for c in cells):
+        raise CurveError(f"{config}: bench {bench!r} names no cells")
+    return "\n".join([
+        f"# The full tuning curves (make tuning-curves): written by benches/tuning.py --curves-config from {config}.",
+        f"# Bench tuning_curves has no row: it is bench {bench} (the same cells) at every vctrl level.",
+        f"include = {json.dumps(config)}",
+        "",
+        "[[bench]]",
+        'name = "tuning_curves"',
+        f"cell = [{', '.join(json.dumps(c) for c in cells)}]",
+        'command = "python3 benches/tuning.py --curves"',
+        f"minutes = {CURVES_MINUTES}",
+        ""])
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--plot", nargs="+", metavar="CSV", help="CSV [CSV ...] PNG: draw runs' tuning.csv into a PNG")
     ap.add_argument("--title", help="figure title for --plot")
+    ap.add_argument("--curves", action="store_true",
+                    help="the full curves (every band at vctrl 0.4, 0.5, .. 1.4 V), with K_vco and current")
+    ap.add_argument("--curves-config", metavar="TOML", help="write the configuration of the full curves")
     a = ap.parse_args()
+    if a.curves_config:
+        Path(a.curves_config).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.curves_config).write_text(curves_config())
+        return
     if a.plot:
         if len(a.plot) < 2:
             ap.error("--plot needs at least one CSV and the PNG")
@@ -713,11 +908,20 @@ def main():
         return
     c = benchlib.corner()
     t0 = time.time()
-    curves, current = run(c["dir"], c["header"], c["netlist"], c["vdd"],
-                          note=lambda s: print(f"tuning: {s}", file=sys.stderr, flush=True))
-    write_csv(c["dir"] / "tuning.csv", VCTRL, curves, current)
-    report(VCTRL, curves, current, lambda s: print(s, flush=True))
-    print(f"tuning: {c['name']} {c['temp']:g} C, {time.time() - t0:.0f} s", file=sys.stderr)
+    levels = VCTRL if a.curves else EDGES
+
+    def note(s):
+        print(f"tuning: {s}", file=sys.stderr, flush=True)
+
+    curves, current = run(c["dir"], c["header"], c["netlist"], c["vdd"], levels=levels, note=note)
+    write_csv(c["dir"] / "tuning.csv", levels, curves, current)
+    for k, fs in enumerate(curves):
+        note(f"band {k}: " + ", ".join(f"{f:.1f}" for f in fs) + f" MHz at {', '.join(f'{v:g}' for v in levels)} V")
+    report(levels, curves, current, lambda s: print(s, flush=True), full=a.curves)
+    ov, (lo, hi) = least_overlap(levels, curves)
+    note(f"least overlap {ov:.1f} MHz, between bands {lo} and {hi} (in frequency order)")
+    print(f"tuning: {c['name']} {c['temp']:g} C, {'full curves' if a.curves else 'sign-off levels'},"
+          f" {time.time() - t0:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -94,14 +94,12 @@ def test_read_wrdata_bad_arguments():
         m.read_wrdata(CASES / "meas_single.txt", ["time", "osc", "x"])
 
 
-def test_read_wrdata_from_ngspice():
+def test_read_wrdata_from_ngspice(tmp_path):
     """Both layouts as ngspice 45 writes them: v(b) = v(a) / 2 and i(v1) = -v(a) / 2 kohm tell the columns
     apart, and a 1 MHz sine gives the time scale."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not installed: this check cannot run"
-    run = ROOT / "build" / "dev" / "meas" / "pytest_wrdata"
-    shutil.rmtree(run, ignore_errors=True)
-    run.mkdir(parents=True)
+    run = tmp_path
     shutil.copy(CASES / "meas_wrdata_probe.sp", run / "probe.sp")
     res = subprocess.run([ngspice, "-b", "probe.sp"], cwd=run, capture_output=True, text=True, timeout=60)
     assert res.returncode == 0, res.stdout + res.stderr
@@ -433,14 +431,12 @@ def test_power_bad_input():
 
 # ---------------------------------------------------------------- the behavioural loop, measured twice
 
-def test_behavioural_loop_against_the_module():
+def test_behavioural_loop_against_the_module(tmp_path):
     """The behavioural loop deck measures its own figures in ngspice's control language; the same waveform,
     written with wrdata, measured here gives the same figures (an independent implementation of each)."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not installed: this check cannot run"
-    run = ROOT / "build" / "dev" / "meas" / "pytest_loop_behavioural"
-    shutil.rmtree(run, ignore_errors=True)
-    run.mkdir(parents=True)
+    run = tmp_path
     res = subprocess.run([ngspice, "-b", "-D", "wrfile=wave.txt", str(ROOT / "benches" / "loop_behavioural.sp")],
                          cwd=run, capture_output=True, text=True, timeout=120)
     assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
@@ -465,7 +461,6 @@ def test_behavioural_loop_against_the_module():
     # and it is locked: the specification's bars for the transistor loop, met with a wide margin here
     assert m.freq_error_ppm(out, ref, 30, t[-1] - 1e-6, t[-1]) < 100
     assert printed["phase_wander_ps"] < 10
-    shutil.rmtree(run, ignore_errors=True)
 
 
 def test_spur_unresolved_gives_its_bound():
@@ -502,3 +497,248 @@ def test_sampling_points_keeps_an_edge_where_the_local_period_is_long():
     out[51:] += 2e-12  # the spacing from crossing 50 to 51 is 1002 ps
     edges, err = m.sampling_points([50.5005e-9], out)
     np.testing.assert_allclose(err, [-500.5e-12], atol=1e-18)
+
+
+# ---------------------------------------------------------------- crossing resolution and the spur's floor
+
+def _linear_crossing_errors(t, v, level, exact):
+    """The true error of each linearly interpolated crossing against the exact crossing times."""
+    got = m.crossings(t, v, level, "rise")
+    return np.abs(got - exact[:got.size])
+
+
+@pytest.mark.parametrize("points", [40, 80])
+def test_crossing_resolution_of_a_sampled_sine(points):
+    """A sine sampled at `points` a period, crossing sin = 1/2 (rising at 1/12 of the period, where the
+    curvature is not zero): the resolution is the linear interpolation's own worst error (within 10 %, the
+    parabola being nearly exact), about h^2 |v''| / (8 |v'|), and a step twice as long gives 4 times it."""
+    f = 1e9
+    h = 1 / f / (points + 0.0917)  # incommensurate: the crossings fall everywhere between the samples
+    t = np.arange(0, 200e-9, h) + 0.37 * h
+    v = np.sin(2 * np.pi * f * t)
+    exact = (np.arange(200) + 1 / 12) / f
+    true = _linear_crossing_errors(t, v, 0.5, exact).max()
+    res = m.crossing_resolution(t, v, 0.5, "rise", 0, t[-1])
+    assert res == pytest.approx(true, rel=0.1)
+    w = 2 * np.pi * f
+    worst = h ** 2 * w ** 2 * 0.5 / (8 * w * np.cos(np.pi / 6))  # h^2 |v''| / (8 |v'|) at sin = 1/2
+    assert 0.8 * worst <= res <= 1.25 * worst  # and the terms beyond h^2
+    t2 = np.arange(0, 200e-9, 2 * h) + 0.37 * h
+    res2 = m.crossing_resolution(t2, np.sin(2 * np.pi * f * t2), 0.5, "rise", 0, t2[-1])
+    assert res2 == pytest.approx(4 * res, rel=0.1)
+
+
+@pytest.mark.parametrize("bent_first", [True, False])
+def test_crossing_resolution_edge_and_worst_either_order(bent_first):
+    """Straight falling ramps (resolved exactly) and rising edges of which one is bent: the rising
+    resolution is the bent edge's, wherever it stands; the falling one is nil; a swapped edge shows."""
+    h = 10e-12
+    t = np.arange(0, 4e-9, h) + 0.3 * h
+    v = np.zeros_like(t)
+    bent = 0 if bent_first else 2
+    for k in range(3):  # three cycles of 1 ns: a rise over 0.2 ns from 0.1 ns, a fall over 0.4 ns from 0.5 ns
+        ph = t - k * 1e-9
+        r = np.clip((ph - 0.1e-9) / 0.2e-9, 0, 1)
+        rise = r ** 2 if k == bent else r  # the bent edge: a parabola from 0 to 1
+        fall = np.clip((ph - 0.5e-9) / 0.4e-9, 0, 1)
+        v += np.where((ph >= 0) & (ph < 1e-9), rise - fall, 0)
+    res_rise = m.crossing_resolution(t, v, 0.3, "rise", 0, 3e-9)
+    # the parabola r^2 = 0.3 is crossed at r = sqrt(0.3): its linear interpolation errs by at most
+    # h^2 v'' / (8 v') = h^2 (2 / T^2) / (8 (2 sqrt(0.3) / T)) with T = 0.2 ns
+    bound = h ** 2 * (2 / 0.2e-9 ** 2) / (8 * 2 * np.sqrt(0.3) / 0.2e-9)
+    assert 0.05 * bound < res_rise <= 1.01 * bound
+    assert m.crossing_resolution(t, v, 0.3, "fall", 0, 3e-9) < 1e-18
+    # a window that leaves out the bent edge resolves the rise exactly
+    window = (1e-9, 3e-9) if bent_first else (0, 2e-9)
+    assert m.crossing_resolution(t, v, 0.3, "rise", *window) < 1e-18
+
+
+def test_crossing_resolution_bad_input():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.sin(2 * np.pi * 3e9 * t)
+    with pytest.raises(ValueError, match="edge must be"):
+        m.crossing_resolution(t, v, 0.0, "both", 0, 1e-9)
+    with pytest.raises(ValueError, match="no crossing"):
+        m.crossing_resolution(t, v, 2.0, "rise", 0, 1e-9)
+    with pytest.raises(ValueError, match="no crossing"):
+        m.crossing_resolution(t, v, 0.5, "rise", 2e-9, 3e-9)
+    with pytest.raises(ValueError, match="non-finite"):
+        m.crossing_resolution(t, np.where(t > 5e-10, np.nan, v), 0.5, "rise", 0, 1e-9)
+    with pytest.raises(ValueError, match="101 times but 100 values"):
+        m.crossing_resolution(t, v[:-1], 0.5, "rise", 0, 1e-9)
+    with pytest.raises(ValueError, match="must be after start"):
+        m.crossing_resolution(t, v, 0.5, "rise", 1e-9, 0)
+
+
+def test_spur_resolution_floor():
+    """A -50 dBc tone (2 pi f_out A / 2 = 10^(-50/20): A = 0.839 ps) on clean crossings: resolved with no
+    resolution given, or one of 0.5 ps (floor 4 d / pi = 0.64 ps); refused with 1 ps (floor 1.27 ps), its
+    bound then 20 log10(4 f_out d) = -46.4 dBc, whatever the fit's residual."""
+    phi = 2 * 10 ** (-50 / 20)
+    t = pm_crossings(F_OUT, F_REF, [(1, phi, 0.4)], 1.1e-6)
+    assert m.spur_dbc(t, F_REF, 0.1e-6, 1.1e-6) == pytest.approx(-50, abs=0.01)
+    assert m.spur_dbc(t, F_REF, 0.1e-6, 1.1e-6, resolution=0.5e-12) == pytest.approx(-50, abs=0.01)
+    with pytest.raises(m.SpurUnresolved, match="what crossing times resolved") as caught:
+        m.spur_dbc(t, F_REF, 0.1e-6, 1.1e-6, resolution=1e-12)
+    assert caught.value.bound_dbc == pytest.approx(20 * np.log10(4 * F_OUT * 1e-12), abs=0.01)
+    with pytest.raises(m.SpurUnresolved):
+        m.spur_harmonics_dbc(t, F_REF, 0.1e-6, 1.1e-6, kmax=1, resolution=1e-12)
+    with pytest.raises(ValueError, match="resolution: must not be negative"):
+        m.spur_dbc(t, F_REF, 0.1e-6, 1.1e-6, resolution=-1e-12)
+    with pytest.raises(ValueError, match="resolution: not finite"):
+        m.spur_dbc(t, F_REF, 0.1e-6, 1.1e-6, resolution=float("nan"))
+
+
+# ---------------------------------------------------------------- the model against the transistors
+
+def _damped(step, n, settled=0.0, scale=1.0):
+    """A damped response from settled + step, settled to 1e-6 of the step after 110 edges."""
+    k = np.arange(n)
+    return settled + step * np.exp(-k / (8 * scale)) * np.cos(k / (5 * scale))
+
+
+def test_step_error_known():
+    """A 100 ps step: one response with its deviation 10 ps larger at one edge, and another settled 30 ps
+    off (a static offset, not an error of the step): 10 % and 0 %."""
+    a = _damped(100e-12, 150)
+    b = a.copy()
+    b[7] += 10e-12
+    assert m.step_error_pct(a, b) == pytest.approx(10.0, rel=1e-4)
+    assert m.step_error_pct(b, a) == pytest.approx(10.0, rel=1e-4)
+    shifted = _damped(100e-12, 150, settled=30e-12)
+    shifted[0] = a[0]  # the same first sample: the first edge is where both start
+    assert m.step_error_pct(a, shifted) == pytest.approx(30.0, rel=1e-4)  # the first edge: 30 ps from settled
+    assert m.step_error_pct(a, _damped(100e-12, 150) + 30e-12) == pytest.approx(0.0, abs=1e-9)
+    # a step of the other sign, and a slower response: the difference is a share of the step's size
+    neg, slow = _damped(-100e-12, 150), _damped(-100e-12, 150, scale=1.25)
+    got = m.step_error_pct(neg, slow)
+    assert got == pytest.approx(np.abs(neg - slow).max() / 100e-12 * 100, rel=1e-3)
+    assert got == pytest.approx(m.step_error_pct(-neg, -slow), rel=1e-12)
+    assert m.step_error_pct(neg, slow) != pytest.approx(m.step_error_pct(slow, neg) * 2, rel=0.01)
+
+
+def test_step_error_worst_either_order():
+    a = _damped(100e-12, 150)
+    early, late = a.copy(), a.copy()
+    early[2] += 4e-12
+    early[30] += 12e-12
+    late[2] += 12e-12
+    late[30] += 4e-12
+    assert m.step_error_pct(a, early) == pytest.approx(12.0, rel=1e-4)
+    assert m.step_error_pct(a, late) == pytest.approx(12.0, rel=1e-4)
+
+
+def test_step_error_lengths_and_bad_input():
+    a = _damped(100e-12, 150)
+    b = _damped(100e-12, 130)  # the shorter sets the edges compared
+    assert m.step_error_pct(a, b) == pytest.approx(
+        np.abs((a - a[-20:].mean())[:130] - (b - b[-20:].mean())).max() / abs(a[0] - a[-20:].mean()) * 100)
+    with pytest.raises(ValueError, match="30 edges in both responses, at least 40"):
+        m.step_error_pct(a, a[:30])
+    with pytest.raises(ValueError, match="no step"):
+        m.step_error_pct(np.zeros(50), a)
+    with pytest.raises(ValueError, match="non-finite"):
+        m.step_error_pct(np.append(a, np.nan), a)
+    with pytest.raises(ValueError, match="not numeric"):
+        m.step_error_pct(["x"] * 50, a)
+    with pytest.raises(ValueError, match="settle: must be at least 2"):
+        m.step_error_pct(a, a, settle=1)
+
+
+# ---------------------------------------------------------------- a run's state, for a run continued from it
+
+STATE_HEADER = "time a xcore.osc xcore.xclkbuf.xfb.a_592_47# m.xcore.xm1.msky130_fd_pr__nfet_01v8#body vdd#branch\n"
+
+
+def test_read_state_last_row(tmp_path):
+    f = tmp_path / "snap.dat"
+    f.write_text(STATE_HEADER + " 1.0e-9 0.1 0.2 0.3 0.4 -1e-3\n 1.1e-9 1.5 -0.25 1.8 0.0 -2e-3\n")
+    assert m.read_state(f) == {"a": 1.5, "xcore.osc": -0.25, "xcore.xclkbuf.xfb.a_592_47#": 1.8}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", r"0 data rows"),
+    (STATE_HEADER, r"0 data rows"),
+    (" 1.0e-9 0.1 0.2 0.3 0.4 -1e-3\n 1.1e-9 1.5 -0.25 1.8 0.0 -2e-3\n", r":1: no header line"),
+    (STATE_HEADER + " 1.0e-9 0.1 0.2 0.3 0.4\n", r":2: 5 columns, expected 6"),
+    (STATE_HEADER + " 1.0e-9 0.1 0.2 0.3 0.4 0\n 1.1e-9 0.1 0.2x 0.3 0.4 0\n", r":3: xcore.osc = '0.2x'"),
+    (STATE_HEADER + " 1.0e-9 0.1 nan 0.3 0.4 0\n", r":2: xcore.osc = 'nan'"),
+    ("time a a\n 0 1 2\n", r"node a repeats"),
+    ("time vdd#branch\n 0 1\n", r"no node voltage"),
+])
+def test_read_state_garbled(tmp_path, text, message):
+    f = tmp_path / "snap.dat"
+    f.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        m.read_state(f)
+
+
+def test_read_state_missing(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        m.read_state(tmp_path / "none.dat")
+
+
+# ---------------------------------------------------------------- settling of a series, and the spur's phasor
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settled_index_known(sign):
+    err = np.full(60, 3e-12)
+    err[:10] = 3e-12 + sign * np.linspace(100e-12, 10e-12, 10)
+    err[25] = 3e-12 - sign * 5.5e-12  # a late excursion just beyond 5 ps, either side
+    assert m.settled_index(err, 5e-12) == 26
+    err[25] = 3e-12 - sign * 4.5e-12
+    assert m.settled_index(err, 5e-12) == 10
+    assert m.settled_index(err, 1e-9) == 0
+    with pytest.raises(ValueError, match="not settled"):
+        m.settled_index(np.append(err, 20e-12), 5e-12)
+    with pytest.raises(ValueError, match="the last 20 needed"):
+        m.settled_index(err[:12], 5e-12)
+    with pytest.raises(ValueError, match="non-finite"):
+        m.settled_index(np.append(err, np.inf), 5e-12)
+
+
+def test_spur_phasor_known_and_compared():
+    """A 2 ps timing modulation at f_ref with a phase of 0.7 rad: the phasor's size is 2 ps, and two runs
+    whose modulations differ by 0.2 ps in size (or by 0.1 rad in phase) differ by 0.2 ps (by 0.2 ps)."""
+    def tie(amp, ph):
+        phi = 2 * np.pi * F_OUT * amp
+        return pm_crossings(F_OUT, F_REF, [(1, phi, ph)], 0.6e-6)
+    p = m.spur_phasor_s(tie(2e-12, 0.7), F_REF, 0.1e-6, 0.6e-6)
+    assert abs(p) == pytest.approx(2e-12, rel=1e-3)
+    assert abs(p - m.spur_phasor_s(tie(2.2e-12, 0.7), F_REF, 0.1e-6, 0.6e-6)) == pytest.approx(0.2e-12, rel=1e-2)
+    assert abs(p - m.spur_phasor_s(tie(2e-12, 0.8), F_REF, 0.1e-6, 0.6e-6)) == pytest.approx(
+        2 * 2e-12 * np.sin(0.05), rel=1e-2)
+    with pytest.raises(ValueError, match="crossings in"):
+        m.spur_phasor_s(tie(2e-12, 0.7), F_REF, 0.1e-6, 0.102e-6)
+
+
+def test_read_wrdata_named(tmp_path):
+    f = tmp_path / "all.dat"
+    f.write_text(" time clk_out xcore.osc vdd#branch time m.x#body\n 1e-9 0.1 0.2 -1e-3 1e-9 0\n"
+                 " 2e-9 1.7 0.3 -2e-3 2e-9 0\n")
+    got = m.read_wrdata_named(f, ["v(clk_out)", "xcore.osc", "i(vdd)"])
+    np.testing.assert_array_equal(got["time"], [1e-9, 2e-9])
+    np.testing.assert_array_equal(got["v(clk_out)"], [0.1, 1.7])
+    np.testing.assert_array_equal(got["xcore.osc"], [0.2, 0.3])
+    np.testing.assert_array_equal(got["i(vdd)"], [-1e-3, -2e-3])
+    with pytest.raises(ValueError, match=r"vector time stands 2 times"):
+        m.read_wrdata_named(f, ["time"])
+    with pytest.raises(ValueError, match=r"vector v\(ck\) stands 0 times"):
+        m.read_wrdata_named(f, ["v(ck)"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1e-9 0.1\n2e-9 0.2\n", r":1: no header line"),
+    (" time a\n 1e-9 0.1\n 2e-9 0.2 0.3\n", r":3: 3 columns, expected 2"),
+    (" time a\n 1e-9 0.1\n 2e-9 x\n", r":3: a value that is not a number"),
+    (" time a\n 1e-9 0.1\n 2e-9 inf\n", r":3: a value that is not finite"),
+    (" time a\n 1e-9 0.1\n", r"1 data rows"),
+    (" time a\n 2e-9 0.1\n 2e-9 0.2\n", r"time 2e-09 does not increase"),
+])
+def test_read_wrdata_named_garbled(tmp_path, text, message):
+    f = tmp_path / "all.dat"
+    f.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        m.read_wrdata_named(f, ["a"])
+    with pytest.raises(ValueError, match="no such file"):
+        m.read_wrdata_named(tmp_path / "none.dat", ["a"])

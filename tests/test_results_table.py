@@ -18,7 +18,7 @@ def test_table_goes_between_the_markers(tmp_path):
     text = doc.read_text()
     assert "PLACEHOLDER" not in text and text.startswith("# title") and text.rstrip().endswith("after")
     assert "| reference spur at 1200 MHz in the closed-loop transistor run | <= -32 | -30.7 |" in text
-    assert "schematic" in text and "results_ok" in text
+    assert "transistor figure from the schematic" in text and "(model)" in text and "results_ok" in text
     results_table.main(["--commit", "abc1234", str(CASES / "results_ok"), str(doc)])  # again: the block is replaced, not added
     assert doc.read_text().count("<!-- results:begin -->") == 1 and "commit abc1234" in doc.read_text()
 

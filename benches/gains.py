@@ -1,0 +1,1854 @@
+"""DRILL's block gains for its loop model, measured at the corner that sign-off gives, written as the parameter
+file of model/PARAMS.md (drill_params.txt).
+
+Bench `model` and bench `loop` (benches/loop.py) call `measure(c)` with the corner of benchlib.corner() and
+`write_params(params, path)`; run alone (`python3 benches/gains.py`, from a [[bench]] whose cells are every leaf
+block) it does both and writes $SIGNOFF_DIR/drill_params.txt. Every leaf block comes from $SIGNOFF_NETLIST,
+drill_div from blocks/; the decks, logs and waveforms go to $SIGNOFF_DIR/gains/. ngspice runs one process at a
+time (benchlib.run_ngspice); any simulation error, missing or unparsed value, or broken measuring rule raises
+BenchError. Codes come from kit inverters or tie cells, the reference is a 40 MHz square through 50 ohm with
+0.5 ns edges, and each block drives its next stage.
+
+The runs, in order (each one ngspice process):
+ 1. dc       operating points and the filter's impedance: the FLL pump current into 0.9 V with up or dn high
+             (icp_up_a, icp_dn_a), the current into vctrl at 0.9 V with both pumps idle as in lock (leak_a),
+             vmid with the filter on it (vmid_v), and the admittance of drill_lpf at vctrl (vc_mid = 0) from
+             1 kHz to 300 MHz, to which Y = jw C2 + 1 / (R + 1 / (jw C1)) is fitted (r_ohm, c1_f, c2_f).
+ 2. pilot    drill_vco with the sampler on osc, bands 15 and 0 at vctrl 0.3 and 1.55 V for a few periods: the
+             periods that plan the oscillator run (no figure comes from it).
+ 3. oscillator  drill_vco with what loads osc, vsam and vtrip in the loop (drill_sampler tracking, the pump's
+             input pair, drill_bias; band bits from kit inverters) and CK_LOAD_F on ck for drill_div's and
+             drill_clkbuf's inputs (the whole blocks are run at channel 30 in the check, run 4); the 16 bands in
+             eight transients of two bands (same process), each with at least PLAN_STEPS time steps in its
+             fastest band's shortest period. Each band: a dwell at 0.3 V, vctrl ramped 0.3 -> 1.55 -> 0.3 V over
+             at least RAMP_NS (and RAMP_READS periods) each way, a tail at 0.3 V. Every period of osc between two
+             falling crossings of vdd/2 is one reading (f = 1 / period, at the period's middle). The readings
+             lag vctrl (the V-I stage's nodes follow it in 0.5..1 ns): band_curve fits a first-order lag, puts
+             each direction on its lag-corrected vctrl, interpolates both onto VCTRL_GRID and averages them, so
+             that the lag cancels to first order (fvco_hz_bNN). Its error, stated and tested: within 0.8 % at a
+             knee with a 0.9 ns lag and 0.1 % from 1.0 V up (tests/test_gains.py); against a settled staircase
+             of band 14 at tt (design run) within 0.35 %. Each run checks it: the two directions may differ by
+             at most RAMP_MISMATCH rms after the lag fit. At 1200 MHz in the band whose frequency at vmid is
+             nearest it (the band search's rule): sr_lock_v_per_s (the slope of osc through vtrip on its
+             falling crossing, over +-15 ps), the rising slope, the share of the period above vtrip, osc's
+             extremes about vtrip and vtrip itself, and osc - vtrip over one period from the falling crossing
+             (each taken at 1200 MHz from the periods either side of it in both ramp directions).
+ 4. check    that band at the control voltage of 1200 MHz with every load of the loop (drill_div for N = 30
+             with two logic inputs on div_out, drill_clkbuf with the tile clock's load): its frequency must
+             lie within CK_TOL of 1200 MHz (the ck-side blocks move osc by about 40 ppm at tt), and
+             div_delay_s, a rising ck edge to the rising div_out edge that it makes, traced through drill_div's
+             cells (ck -> co0 -> co1 -> co2 -> div_out).
+ 5. edge     the ring-like edge for the detector: a kit inv_1 then a kit nand2_2 with its inputs tied (it pulls
+             up about twice as hard as it pulls down, as the ring's osc does) on osc with the sampler and the
+             pump's input, at three loads EDGE_LOADS_F; the load that gives the ring's falling slope at vtrip is
+             found on a parabola through the three. Two pulsers (codes 0 and 15) on a refbuf give the pulse
+             widths that size the detector's windows.
+ 6. aperture the detector's chain of run 7 at one code: three cycles with osc's falling crossing on the sampling
+             edge and three APERTURE_STEP of a period earlier; a line through the held values of the last of
+             each gives the lateness at which the sample is zero (the sampler's sample lags osc, so the lock
+             point is not osc's crossing: -41 ps at tt with the sampler of this run). Then MEMORY_PHASES cycles
+             more at those phases, each after another phase: the sampler's memory sam_memory, fitted over all
+             the run's cycles in order (fit_memory): vsam as the pump sees it (HOLD_BEFORE_PUL_S before pul)
+             follows u_k = (1 - m) v_k + m u_{k-1}, each phase's new sample v a level of its own (the transfer's
+             offset in it) moving with the cycle's lateness at one common slope (m = 0.357 with 1.2 mV rms left
+             and about 23 s more in this run: bench model, tt, schematic).
+ 7. detector drill_refbuf (from the reference) -> smp -> drill_sampler on the ring-like osc -> drill_pump, with
+             drill_pulser at trim 0..15 (kit inverters, changed in the track phase) and drill_bias; vctrl is a
+             1.8 pF MIM to vss and 1 kohm of kit resistor to a source at channel 30's control voltage, a
+             filter-like node through which the whole charge of a cycle reaches the source within the cycle;
+             vtrip is the ring's replica level measured in run 3, held on a 1.8 pF MIM through a kit resistor
+             as the replica holds it on its own MIM. Each reference cycle samples one planned phase: every
+             code DELTA_PERIOD early of the zero sample (one pass over the codes) and then as late (a second
+             pass): the phase stays for sixteen cycles, so that each sample is one that the phase settles to
+             (the sampler's vsam keeps part of the last sample), and each code follows the same code in both
+             passes. From the two: kpd_c_per_s = the charge's slope against lateness (C/s, through the pump's
+             input: G = dQ/dv_held times the slope of the settled sample, (held_k - m held_{k-1}) / (1 - m)
+             with the memory of run 6: the value that vsam settles to at the cycle's phase; so kpd is the settled,
+             dc gain even for the first codes of a pass, whose vsam still carries part of the other pass, and the
+             sample is not read on the sampling capacitor, whose node is already sharing with vsam
+             SAMPLE_READ_S after the edge: about 10 mV below the settled vsam; against the settled figures that
+             sample gave kpd -2.9..+1.1 % off and the lock point 1.5..2.8 ps early, bench model, tt), q0_c = the
+             charge at zero lateness on that line
+             (the line's value, which may lie past the saturated charges when the lock point is far from osc's
+             crossing: the model clips q0 + G u, and this q0 puts its zero where the detector's is). Then
+             for SAT_CODES the ring's highest and lowest level, each twice (qsat_pos_c, qsat_neg_c; the codes
+             between interpolated on the measured pulse width); tau_pul_s and pul_start_s from pul;
+             ref_to_smp_s. osc runs from OSC_LEAD_S before each sampling edge to past its pulse (held high
+             between), time steps at most DET_TMAX_S.
+             wave_v is the ring's own osc - vtrip (run 3) at the phases 2 pi k / N_WAVE after its falling
+             crossing: the value that the sampling edge meets, so that wave(0) = 0 and the model's
+             G = kpd / |sr_lock| acting on it gives the measured slope (the held value itself moves faster than
+             osc, the factor in the run's note; kpd includes it).
+ 8. pfd      drill_refbuf -> ref_clk -> drill_pfd <- div_out with the divider's output edges (kit inv_1 then
+             clkinv_2, the size of drill_tspc23's output driver), up and dn loading drill_fllcp and a logic
+             input each. First transient: div_out late and early by PFD_FAR_S, well outside the zone; the up and
+             dn widths give pfd_slope (their mean) and their zero-width errors. Second transient: errors above
+             those on each side by the shares PFD_ABOVE of ref_clk's delay (a few of this corner's gate delays); pfd_dz_up_s / pfd_dz_dn_s is the least error whose up
+             (dn) pulse crosses vdd/2, interpolated on the pulses' peaks. ref_to_clk_s.
+ 9. settle   drill_bias from en rising with its loop loads (the pumps on nbias and pbias, drill_lpf on vmid
+             with vc_mid = 1): bias_settle_s, the last of nbias, pbias and vmid to stay within 1 %; drill_lpf
+             preset from vmid +- 0.3 V: preset_tau_s, the slower of the two directions and of vctrl and C1 (the
+             time to 1/e of the start distance).
+
+Sign conventions as model/PARAMS.md: a positive current or charge flows into vctrl; sampling lateness is the
+sampling edge later than osc's falling crossing of vtrip (then vsam < vtrip and the pump takes charge).
+"""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlib  # noqa: E402
+from benchlib import BenchError  # noqa: E402
+
+# ---------------------------------------------------------------- the operating point and the plan
+
+F_REF = 40e6
+T_REF = 1 / F_REF
+CHANNEL = 30
+F_CAL = CHANNEL * F_REF           # kpd_cal_f_hz: the detector is measured at channel 30
+NSEL = CHANNEL - 16               # drill_div code for N = 30, as in the loop
+VCTRL_GRID = [round(0.30 + 0.05 * k, 3) for k in range(25)]   # 0.30 .. 1.50 V
+V_LO, V_HI = 0.30, 1.55           # the oscillator ramp: a little past the grid's top
+RAMP_NS = 15.0                    # each way of a band's ramp lasts at least this long (the V-I stage lags
+                                  # by 0.5..1 ns: what is left after the two directions are averaged stays
+                                  # within 0.35 % of a settled staircase, band 14 at tt) ...
+RAMP_READS = 10                   # ... and holds at least this many periods of the band's mean frequency
+MIN_READS = 8                    # fewest readings a ramp direction may give
+END_SPAN = 0.06                   # V: a direction's readings must reach this close to the grid's ends
+DWELL_NS = 4.0                    # at V_LO after each band switch: the band bank's nodes settle in about 3 ns
+DWELL_PERIODS = 3.0               # ... and at least this many periods
+START_NS = 4.0                    # start-up of a group's first band (bias and the kicked ring), before its dwell
+TOP_NS = 1.5                      # at V_HI between the ramps, so that the rising readings reach V_HI ...
+TOP_PERIODS = 2.0                 # ... and at least this many periods
+TAIL_NS = 2.0                     # at V_LO after the falling ramp, so that its readings reach V_LO too ...
+TAIL_PERIODS = 2.0                # ... and at least this many periods
+KEEP_PERIODS = 2.0                # readings of the dwell's last periods are kept, earlier ones dropped
+PLAN_STEPS = 60                   # time steps planned for the group's least period: MIN_STEPS and a margin for the
+                                  # plan's periods, interpolated between bands 15 and 0 (52 left band 13 at ss_hot with 49)
+MIN_STEPS = 50                    # time steps every reading's period must hold
+LAG_MAX_S = 2e-9                  # the ramp's lag is searched over 0 .. LAG_MAX_S
+RAMP_MISMATCH = 0.015             # rms relative gap of rising against falling readings after the lag fit
+CHECK_NS = 45.0                   # the check run: at most this long (start-up, then div_out rises) ...
+CHECK_MIN_NS = 10.0               # ... and at least this long: periods enough for the frequency
+CK_TOL = 0.003                    # the fully loaded check run and the curve may differ this much at channel 30
+CK_LOAD_F = 14e-15                # drill_div's first cell clock (six clocked stages and wire, about 12 fF) and
+                                  # drill_clkbuf's input inverter (about 2 fF): what ck drives in the loop
+N_WAVE = 32                       # points of wave_v over one period
+DELTA_PERIOD = 1 / 64             # the detector's near samples: +-13 ps at 1200 MHz (+-37 mV at 2.85 V/ns)
+HOLD_BEFORE_PUL_S = 20e-12        # the held vsam is read this long before pul rises
+NEAR_MAX_V = 0.2                  # the near cycles' samples lie within this of vtrip (the pump's linear stretch)
+APERTURE_STEP = 1 / 32            # the aperture run's phases: osc's crossing on the sampling edge and this
+APERTURE_PHASES = 3               # many periods earlier each, three cycles at each
+MEMORY_PHASES = (0, 2, 1, 0, 2, 0)   # the memory cycles after the aperture's (phase indices of the aperture's
+                                  # phases): every phase after the others, so that vsam's old value differs
+                                  # from the new sample by up to the whole span (six cycles, about 24 s at tt)
+MEMORY_RESID_MAX = 3e-3           # V rms: the fit of u_k = (1 - m) v_k + m u_{k-1} may leave no more than this
+MEMORY_SPAN_MIN = 0.05            # V: the held values must span at least this for the fit to mean anything
+SAMPLE_READ_S = 0.15e-9           # the sampling capacitor's sample is read this long after the sampling edge
+CHGTOL = "1e-16"                  # truncation control on the small kit nodes (the default 1e-14 C lets
+                                  # steps ride over the ring-like edges)
+OSC_LEAD_S = 3.5e-9               # the ring-like osc runs from this long before each sampling edge (four
+                                  # periods: its falling slope settles in two after the quiet part) ...
+OSC_TAIL_S = 0.5e-9               # ... to this long after the pulse's planned end (SAT_TAIL_S after the
+SAT_TAIL_S = 0.3e-9               # sampling edge in the saturating cycles)
+SAT_CODES = (0, 7, 15)           # trim codes whose saturating charges are measured (the others: interpolated
+                                  # on the measured pulse width, monotone cubic)
+DET_TMAX_S = 20e-12               # the edge and detector runs' largest time step (42 a period at 1200 MHz: the
+                                  # charge's slope is then within 2 % of one at 8 ps; truncation control alone
+                                  # let the edge's slope run 10 % steep)
+EDGE_LOADS_F = (15e-15, 35e-15, 70e-15, 120e-15)   # the ring-like edge's trial loads (edge run)
+EDGE_DUTY0 = 0.45                 # input duty of the edge run's source (share of the period high)
+PFD_FAR_S = (3.0e-9, 4.0e-9)      # first pfd transient: errors well outside the zone at every corner
+PFD_ABOVE = (0.1, 0.2, 0.3, 0.4, 0.5)   # second pfd transient: errors this share of ref_clk's delay over the
+                                  # zero-width error, each side (the least pulse that crosses vdd/2 is 0.11 ns
+                                  # longer than zero at tt, where ref_clk's delay is 0.40 ns)
+PFD_TMAX_S = 400e-12              # the pfd runs' largest step (truncation control takes short ones on edges)
+VMID_BAND = 0.01                  # bias settle: within 1 % of the final values
+PRESET_STEP_V = 0.3
+TIE, INV, NAND2, CLKBUF4, CLKBUF16, CLKINV2 = (
+    "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_2", "sky130_fd_sc_hd__clkbuf_4",
+    "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__clkinv_2")
+KIT_CELLS = [TIE, INV, NAND2, CLKBUF4, CLKBUF16, CLKINV2]
+
+
+# ---------------------------------------------------------------- the parameter file (model/PARAMS.md)
+
+SCALARS = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz", "bias_settle_s", "vmid_v", "preset_tau_s", "r_ohm",
+           "c1_f", "c2_f", "leak_a", "kpd_cal_f_hz", "sr_lock_v_per_s", "pul_start_s", "icp_up_a", "icp_dn_a",
+           "pfd_dz_up_s", "pfd_dz_dn_s", "pfd_slope", "div_delay_s", "ref_to_smp_s", "ref_to_clk_s", "sam_memory"]
+ARRAYS = {"vctrl_grid_v": None, **{f"fvco_hz_b{b:02d}": "grid" for b in range(16)}, "wave_v": None,
+          "tau_pul_s": 16, "kpd_c_per_s": 16, "q0_c": 16, "qsat_pos_c": 16, "qsat_neg_c": 16}
+STRINGS = {"corner", "source"}
+ORDER = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz", "bias_settle_s", "vmid_v", "preset_tau_s", "r_ohm",
+         "c1_f", "c2_f", "leak_a", "vctrl_grid_v", *(f"fvco_hz_b{b:02d}" for b in range(16)), "kpd_cal_f_hz",
+         "sr_lock_v_per_s", "wave_v", "tau_pul_s", "pul_start_s", "kpd_c_per_s", "q0_c", "qsat_pos_c",
+         "qsat_neg_c", "sam_memory", "icp_up_a", "icp_dn_a", "pfd_dz_up_s", "pfd_dz_dn_s", "pfd_slope", "div_delay_s",
+         "ref_to_smp_s", "ref_to_clk_s"]
+assert sorted(ORDER) == sorted(SCALARS + list(ARRAYS))
+
+
+def _num(x, key):
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise BenchError(f"parameter {key}: {x!r} is not a number") from None
+    if not math.isfinite(v):
+        raise BenchError(f"parameter {key}: {v} is not finite")
+    return v
+
+
+def _token(s, key):
+    if not isinstance(s, str) or not re.fullmatch(r"[A-Za-z0-9_.+-]+", s):
+        raise BenchError(f"parameter {key}: {s!r} is not one token")
+    return s
+
+
+def check_params(params):
+    """The parameter dict in the file's terms: every key of model/PARAMS.md once, no other, numbers finite,
+    arrays of the right length (fvco_hz_bNN as long as vctrl_grid_v, which rises). Returns a clean copy."""
+    if not isinstance(params, dict):
+        raise BenchError("parameters: not a dict")
+    missing = [k for k in ORDER if k not in params]
+    unknown = [k for k in params if k not in ORDER]
+    if missing or unknown:
+        raise BenchError(f"parameters: missing {missing}, unknown {unknown}")
+    out = {}
+    for k in ORDER:
+        v = params[k]
+        if k in STRINGS:
+            out[k] = _token(v, k)
+        elif k in ARRAYS:
+            if isinstance(v, (str, bytes)) or not hasattr(v, "__len__"):
+                raise BenchError(f"parameter {k}: an array is due, got {v!r}")
+            out[k] = [_num(x, k) for x in v]
+        else:
+            out[k] = _num(v, k)
+    grid = out["vctrl_grid_v"]
+    if len(grid) < 2 or any(b <= a for a, b in zip(grid, grid[1:])):
+        raise BenchError(f"parameter vctrl_grid_v: not a rising grid of at least 2 points: {grid}")
+    for k, n in ARRAYS.items():
+        want = len(grid) if n == "grid" else n
+        if want is not None and len(out[k]) != want:
+            raise BenchError(f"parameter {k}: {len(out[k])} values, {want} due")
+    if len(out["wave_v"]) < 4:
+        raise BenchError("parameter wave_v: fewer than 4 points")
+    if out["source"] not in ("schematic", "extracted"):
+        raise BenchError(f"parameter source: {out['source']!r} is neither schematic nor extracted")
+    if not 0 <= out["sam_memory"] < 1:
+        raise BenchError(f"parameter sam_memory: {out['sam_memory']} is not a share of vsam's old value (0 <= m < 1)")
+    return out
+
+
+def format_params(params, comments=()):
+    """The file's text: comment lines, then one item a line in ORDER, numbers as C's %.9g."""
+    p = check_params(params)
+    lines = [f"# {c}" for c in comments]
+    for k in ORDER:
+        v = p[k]
+        if k in STRINGS:
+            lines.append(f"{k} {v}")
+        elif k in ARRAYS:
+            lines.append(f"{k} {len(v)} " + " ".join(f"{x:.9g}" for x in v))
+        else:
+            lines.append(f"{k} {v:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def write_params(params, path, comments=()):
+    """Write drill_params.txt (model/PARAMS.md) at path; raises BenchError on a parameter set that breaks it."""
+    text = format_params(params, comments)
+    Path(path).write_text(text)
+    return Path(path)
+
+
+def read_params(path):
+    """Read a parameter file as model/PARAMS.md states it: every reader fails on a missing, unknown or repeated
+    key, a count that disagrees with its values, or a token that is not a number where one is due."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no parameter file {path}")
+    out = {}
+    for n, line in enumerate(path.read_text().splitlines(), start=1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        tok = s.split()
+        key = tok[0]
+        if key in out:
+            raise BenchError(f"{path}:{n}: key {key} repeats")
+        if key not in ORDER:
+            raise BenchError(f"{path}:{n}: unknown key {key}")
+        if key in STRINGS:
+            if len(tok) != 2:
+                raise BenchError(f"{path}:{n}: {key} takes one token")
+            out[key] = tok[1]
+        elif key in ARRAYS:
+            if len(tok) < 2:
+                raise BenchError(f"{path}:{n}: {key} has no count")
+            try:
+                count = int(tok[1])
+            except ValueError:
+                raise BenchError(f"{path}:{n}: {key}'s count {tok[1]!r} is not an integer") from None
+            if count != len(tok) - 2:
+                raise BenchError(f"{path}:{n}: {key} says {count} values, {len(tok) - 2} follow")
+            out[key] = [_num(x, key) for x in tok[2:]]
+        else:
+            if len(tok) != 2:
+                raise BenchError(f"{path}:{n}: {key} takes one number")
+            out[key] = _num(tok[1], key)
+    return check_params(out)
+
+
+# ---------------------------------------------------------------- waveform helpers (numpy, checked)
+
+def _arr(x, what, n=2):
+    a = np.asarray(x, dtype=float)
+    if a.ndim != 1 or a.size < n:
+        raise BenchError(f"{what}: a 1-D array of at least {n} values is due, got shape {a.shape}")
+    if not np.all(np.isfinite(a)):
+        raise BenchError(f"{what}: non-finite values")
+    return a
+
+
+def _wave(t, v, what):
+    t = _arr(t, f"{what} time")
+    v = _arr(v, f"{what} values")
+    if t.size != v.size:
+        raise BenchError(f"{what}: {t.size} times, {v.size} values")
+    if np.any(np.diff(t) <= 0):
+        raise BenchError(f"{what}: time does not rise")
+    return t, v
+
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level rising ('rise') or falling ('fall'), linear between samples."""
+    t, v = _wave(t, v, "crossings")
+    if edge == "rise":
+        i = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    elif edge == "fall":
+        i = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    else:
+        raise BenchError(f"edge {edge!r}")
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+SLOPE_HALF_S = 15e-12              # slopes are taken over +-15 ps about the crossing
+
+
+def slope_at(t, v, tc, h=SLOPE_HALF_S):
+    """dv/dt at time tc: (v(tc + h) - v(tc - h)) / 2h, the waveform linear between its samples (so that the
+    estimate does not depend on where the simulator put its time points)."""
+    t, v = _wave(t, v, "slope")
+    if not t[0] <= tc - h < tc + h <= t[-1]:
+        raise BenchError(f"slope: {tc:.4e} s +- {h:.1e} s lies outside the waveform")
+    return float((np.interp(tc + h, t, v) - np.interp(tc - h, t, v)) / (2 * h))
+
+
+def nearest(times, t0):
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise BenchError(f"no event near {t0:.4e} s")
+    return float(times[np.argmin(np.abs(times - t0))])
+
+
+def pwl_expr(points, var="time"):
+    """A B-source expression, piecewise linear through (t, v) points and constant beyond them, written as a sum
+    of ramps (no nesting, no breakpoints)."""
+    pts = [(float(a), float(b)) for a, b in points]
+    if len(pts) < 1 or any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+        raise BenchError("pwl_expr: times must rise")
+    if len(pts) == 1:
+        return f"{pts[0][1]:.6g}"
+    terms = [f"{pts[0][1]:.6g}"]
+    slope = 0.0
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        s = (v1 - v0) / (t1 - t0)
+        d = s - slope
+        if d != 0.0:
+            terms.append(f"{d:+.9g}*max({var}-{t0:.9g},0)")
+        slope = s
+    if slope != 0.0:
+        terms.append(f"{-slope:+.9g}*max({var}-{pts[-1][0]:.9g},0)")
+    return "(" + "".join(terms) + ")"
+
+
+# ---------------------------------------------------------------- running decks
+
+LEAF_BLOCKS = ("drill_refbuf", "drill_bias", "drill_pulser", "drill_sampler", "drill_pump", "drill_lpf", "drill_vco",
+               "drill_tspc23", "drill_pfd", "drill_fllcp", "drill_clkbuf")
+
+
+class Run:
+    """The corner's files and the gains folder; writes and runs decks one at a time."""
+
+    def __init__(self, c, note=None, blocks=LEAF_BLOCKS):
+        self.c = c
+        self.vdd = float(c["vdd"])
+        self.dir = Path(c["dir"]) / "gains"
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.note = note or (lambda s: print(f"note: {s}", flush=True))
+        netlist = Path(c["netlist"]).read_text()
+        have = benchlib.defined_subckts(netlist)
+        missing = [b for b in blocks if b not in have]
+        if missing:
+            raise BenchError(f"$SIGNOFF_NETLIST lacks the leaf blocks {missing}: the bench must list them as cells")
+        self.sample_node = sampler_has_node(netlist) if "drill_sampler" in have else False
+        self.kit = self.dir / "gains_cells.spice"
+        self.kit.write_text("* kit cells of the gains decks themselves\n" + benchlib.kit_cells(KIT_CELLS, netlist))
+        self.div = benchlib.ROOT / "blocks" / "drill_div.spice"
+        if not self.div.is_file():
+            raise BenchError(f"no {self.div}: drill_div is a level above the leaf blocks and must exist")
+        self.times = {}
+
+    def head(self, title):
+        return "\n".join([f"* {title} (gains, corner {self.c['name']})", f".include {Path(self.c['header']).resolve()}",
+                          f".include {Path(self.c['netlist']).resolve()}", f".include {self.kit.resolve()}",
+                          f".include {self.div.resolve()}", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+                          f"Xtie vss vss vdd vdd hi lo {TIE}"]) + "\n"
+
+    def run(self, name, text):
+        deck = self.dir / f"{name}.sp"
+        deck.write_text(text)
+        t0 = time.time()
+        log = benchlib.run_ngspice(deck, self.dir / f"{name}.log")
+        self.times[name] = time.time() - t0
+        if f"gains_{name}_done = 1" not in log:
+            raise BenchError(f"ngspice did not reach the end of {deck}")
+        return log
+
+    def wave(self, name, names):
+        import drill_meas
+        try:
+            return drill_meas.read_wrdata(self.dir / name, names, layout="single")
+        except ValueError as e:
+            raise BenchError(str(e)) from None
+
+
+def control(lines, name, extra_opts=""):
+    """A .control block of one thread that ends by echoing the deck's done flag."""
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "option numdgt=9",
+                      f"option klu {extra_opts}".strip(), *lines, f"echo gains_{name}_done = 1", ".endc", ".end"]) + "\n"
+
+
+def bits(value, n=4):
+    return [(value >> k) & 1 for k in range(n)]
+
+
+# ---------------------------------------------------------------- oscillator: readings of a ramp (pure)
+
+def readings(t, osc, vctrl, level, min_steps=MIN_STEPS):
+    """One reading for each period of osc between two falling crossings of `level`: (t_mid, f, v_mid, steps),
+    v_mid the vctrl waveform at the period's middle and steps the time points inside the period. A period of
+    fewer than min_steps points raises (the run was too coarse for a frequency)."""
+    t, osc = _wave(t, osc, "osc")
+    _, vctrl = _wave(t, vctrl, "vctrl")
+    tc = crossings(t, osc, level, "fall")
+    if tc.size < 3:
+        raise BenchError(f"osc crosses {level:.3f} V falling only {tc.size} times: the ring does not run")
+    mid = 0.5 * (tc[1:] + tc[:-1])
+    per = np.diff(tc)
+    steps = np.searchsorted(t, tc[1:]) - np.searchsorted(t, tc[:-1])
+    return mid, 1.0 / per, np.interp(mid, t, vctrl), steps
+
+
+def pchip(x, y, xq):
+    """Monotone piecewise-cubic interpolation (Fritsch and Carlson) of the points (x, y), x strictly rising;
+    xq inside [x0, xn]. Between points it never overshoots, so a rising curve stays rising."""
+    x = _arr(x, "pchip x")
+    y = _arr(y, "pchip y")
+    xq = np.atleast_1d(np.asarray(xq, dtype=float))
+    if x.size != y.size or np.any(np.diff(x) <= 0):
+        raise BenchError("pchip: x must rise strictly, with one y each")
+    if np.any(xq < x[0] - 1e-12) or np.any(xq > x[-1] + 1e-12):
+        raise BenchError("pchip: a query outside the points")
+    h = np.diff(x)
+    d = np.diff(y) / h
+    m = np.zeros_like(y)
+    for k in range(1, x.size - 1):
+        if d[k - 1] * d[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            m[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k])
+    m[0], m[-1] = d[0], d[-1]
+    if x.size > 2:
+        for end, dd, dn in ((0, d[0], d[1]), (-1, d[-1], d[-2])):
+            hh0, hh1 = (h[0], h[1]) if end == 0 else (h[-1], h[-2])
+            e = ((2 * hh0 + hh1) * dd - hh0 * dn) / (hh0 + hh1)
+            if e * dd <= 0:
+                e = 0.0
+            elif dd * dn <= 0 and abs(e) > abs(3 * dd):
+                e = 3 * dd
+            m[end] = e
+    k = np.clip(np.searchsorted(x, xq) - 1, 0, x.size - 2)
+    s = (xq - x[k]) / h[k]
+    h00, h10, h01, h11 = 2 * s**3 - 3 * s**2 + 1, s**3 - 2 * s**2 + s, -2 * s**3 + 3 * s**2, s**3 - s**2
+    return h00 * y[k] + h10 * h[k] * m[k] + h01 * y[k + 1] + h11 * h[k] * m[k + 1]
+
+
+def _interp_other(v, f, vq):
+    o = np.argsort(v)
+    return np.interp(vq, v[o], f[o])
+
+
+def _direction(v, f):
+    """One ramp direction's readings sorted by vctrl, readings closer than 0.1 mV averaged."""
+    o = np.argsort(v)
+    v, f = v[o], f[o]
+    vs, fs = [v[0]], [[f[0]]]
+    for a, b in zip(v[1:], f[1:]):
+        if a - vs[-1] < 1e-4:
+            fs[-1].append(b)
+        else:
+            vs.append(a)
+            fs.append([b])
+    return np.array(vs), np.array([np.mean(x) for x in fs])
+
+
+def lagged(t, v, tau):
+    """v through a first-order lag of time constant tau (exact for v linear between its samples)."""
+    if tau <= 0:
+        return v.copy()
+    y = np.empty_like(v)
+    y[0] = v[0]
+    dt = np.diff(t)
+    a = np.exp(-dt / tau)
+    s = np.diff(v) / dt
+    for i in range(1, t.size):
+        y[i] = v[i] - s[i - 1] * tau + (y[i - 1] - v[i - 1] + s[i - 1] * tau) * a[i - 1]
+    return y
+
+
+def ramp_mismatch(t_mid, f, up, t, vctrl, lag):
+    """rms relative gap between the rising readings and the falling ones (each direction linearly interpolated
+    onto the other's lag-corrected vctrl, inside their common range)."""
+    v = np.interp(t_mid, t, lagged(t, vctrl, lag))
+    vu, fu, vd, fd = v[up], f[up], v[~up], f[~up]
+    if vu.size < 2 or vd.size < 2:
+        raise BenchError("ramp: fewer than two readings in a direction")
+    lo, hi = max(vu.min(), vd.min()), min(vu.max(), vd.max())
+    a = (vu >= lo) & (vu <= hi)
+    b = (vd >= lo) & (vd <= hi)
+    r = np.concatenate([(fu[a] - _interp_other(vd, fd, vu[a])) / fu[a], (fd[b] - _interp_other(vu, fu, vd[b])) / fd[b]])
+    if r.size < 4:
+        raise BenchError("ramp: the rising and falling readings overlap too little")
+    return float(np.sqrt(np.mean(r ** 2)))
+
+
+def band_curve(t_mid, f, up, t, vctrl, grid, lag_max=LAG_MAX_S, n_lag=41):
+    """A band's f on `grid` from the readings of a ramp up and then down.
+
+    The readings lag vctrl (the V-I stage's nodes follow it in 0.5..1 ns). A first-order lag is fitted whose
+    time constant makes the two directions agree best (grid search over 0..lag_max, refined by a parabola);
+    each direction's readings, on their lag-corrected vctrl, are interpolated onto the grid (monotone cubic),
+    and the two are averaged, so that what the fitted lag leaves (a lag that varies with vctrl) cancels to
+    first order. Tested (tests/test_gains.py) on a ring whose lag runs from 0.9 ns at its knee to 0.4 ns
+    above, ramped over RAMP_NS each way: within 0.8 % at the knee and 0.1 % from 1.0 V up; against a settled
+    staircase of band 14 at tt (design run) within 0.35 %. Each direction must
+    reach within END_SPAN of the grid's ends (beyond its last reading it is held). Returns (f_grid, lag,
+    mismatch), mismatch the rms gap left between the directions."""
+    t_mid = _arr(t_mid, "reading times")
+    f = _arr(f, "reading frequencies")
+    up = np.asarray(up, dtype=bool)
+    if not (t_mid.size == f.size == up.size):
+        raise BenchError("band_curve: readings of unequal lengths")
+    if np.any(f <= 0):
+        raise BenchError("band_curve: a frequency that is not positive")
+    lags = np.linspace(0.0, lag_max, n_lag)
+    cost = np.array([ramp_mismatch(t_mid, f, up, t, vctrl, x) for x in lags])
+    k = int(np.argmin(cost))
+    lag = lags[k]
+    if 0 < k < n_lag - 1:
+        c0, c1, c2 = cost[k - 1], cost[k], cost[k + 1]
+        den = c0 - 2 * c1 + c2
+        if den > 0:
+            lag = lags[k] + 0.5 * (c0 - c2) / den * (lags[1] - lags[0])
+    mism = ramp_mismatch(t_mid, f, up, t, vctrl, lag)
+    v = np.interp(t_mid, t, lagged(t, vctrl, lag))
+    grid = np.asarray(grid, dtype=float)
+    out = []
+    for d, name in ((up, "rising"), (~up, "falling")):
+        vs, fs = _direction(v[d], f[d])
+        if vs.size < 3 or vs[0] > grid[0] + END_SPAN or vs[-1] < grid[-1] - END_SPAN:
+            raise BenchError(f"band_curve: the {name} readings cover {vs[0]:.3f}..{vs[-1]:.3f} V, not the grid "
+                             f"{grid[0]}..{grid[-1]} V")
+        out.append(pchip(vs, fs, np.clip(grid, vs[0], vs[-1])))
+    return 0.5 * (out[0] + out[1]), float(lag), mism
+
+
+def at_level(x, y, x0):
+    """y at x = x0 from a least-squares line through the points within the nearest span of x0 (the two or three
+    points either side); raises if x0 is outside the points."""
+    x = _arr(x, "at_level x", 2)
+    y = _arr(y, "at_level y", 2)
+    o = np.argsort(x)
+    x, y = x[o], y[o]
+    if not x[0] <= x0 <= x[-1]:
+        raise BenchError(f"at_level: {x0:.6g} lies outside {x[0]:.6g}..{x[-1]:.6g}")
+    j = int(np.searchsorted(x, x0))
+    lo, hi = max(0, j - 3), min(x.size, j + 3)
+    a, b = np.polyfit(x[lo:hi] - x0, y[lo:hi], 1)
+    return float(b)
+
+
+# ---------------------------------------------------------------- oscillator: decks
+
+GROUPS = [[15, 14], [13, 12], [11, 10], [9, 8], [7, 6], [5, 4], [3, 2], [1, 0]]
+NSEL_BITS = bits(NSEL)
+CORE_WIRES = ("* wires between blocks (drill_core's estimate: 1 fF a gate driven in the next block)\n"
+              "Cw_smp smp vss 4f\nCw_vsam vsam vss 1f\nCw_vtrip vtrip vss 1f\nCw_nbias nbias vss 3f\n"
+              "Cw_pbias pbias vss 1f\nCw_vctrl vctrl vss 1f\nCw_osc osc vss 2f\nCw_ck ck vss 2f\nCw_divout div_out vss 1f\n")
+
+
+def osc_loads():
+    """What loads drill_vco's osc, vsam and vtrip in the loop: the sampler tracking (smp held low by a kit
+    inverter) with the pump's input pair on vsam and vtrip (pul low, en high, its tails biased by drill_bias);
+    the pump's output on vctrl."""
+    return (f"Xismp hi vss vss vdd vdd smp {INV}\n"
+            "Xsam osc smp vsam vdd vss drill_sampler\n"
+            "Xbias hi nbias pbias vmid vdd vss drill_bias\n"
+            "Xpump vsam vtrip lo hi nbias vctrl vdd vss drill_pump\n"
+            "Cw_smp smp vss 4f\nCw_vsam vsam vss 1f\nCw_vtrip vtrip vss 1f\nCw_nbias nbias vss 3f\n"
+            "Cw_pbias pbias vss 1f\nCw_vctrl vctrl vss 1f\nCw_osc osc vss 2f\nCw_ck ck vss 2f\n")
+
+
+def ck_loads():
+    """What ck drives in the loop: drill_div (N = 30) with two logic inputs on div_out (the PFD's flip-flop
+    clock and the logic) and drill_clkbuf (clk_en high) with the tile clock's load."""
+    nsel = " ".join("hi" if b else "lo" for b in NSEL_BITS)
+    return (f"Xdiv ck {nsel} div_out vdd vss drill_div\n"
+            f"Xlpfd div_out vss vss vdd vdd lpfd {INV}\nXllog div_out vss vss vdd vdd llog {INV}\nCw_divout div_out vss 1f\n"
+            "Xcb ck hi clk_out vdd vss drill_clkbuf\n"
+            f"Xtile clk_out vss vss vdd vdd tile {CLKBUF16}\nCtile clk_out vss 200f\n")
+
+
+def pilot_deck(run):
+    """drill_vco with the sampler tracking on osc (its ck loads left out: a plan only), four short runs."""
+    lines = [run.head("oscillator pilot: bands 15 and 0 at the ends of the ramp"),
+             "Vc vcs 0 dc 1.55", "Rc vcs vctrl 1k"]
+    for b in range(4):
+        lines += [f"Vb{b} bs{b} 0 dc 0", f"Xib{b} bs{b} vss vss vdd vdd band{b} {INV}", f"Cw_band{b} band{b} vss 1f"]
+    lines += ["Xvco vctrl band0 band1 band2 band3 osc ck vtrip vdd vss drill_vco",
+              f"Xismp hi vss vss vdd vdd smp {INV}", "Xsam osc smp vsam vdd vss drill_sampler",
+              "Cw_vsam vsam vss 5f", "Cw_osc osc vss 2f", "Cw_ck ck vss 8f", ".ic v(osc)=0"]
+    ctl = []
+    for tag, band, vc, step, stop in (("b15_hi", 15, V_HI, 8e-12, 5e-9), ("b15_lo", 15, V_LO, 10e-12, 7e-9),
+                                      ("b00_hi", 0, V_HI, 20e-12, 14e-9), ("b00_lo", 0, V_LO, 25e-12, 22e-9)):
+        ctl += [f"alter vc dc={vc}"] + [f"alter vb{b} dc={0 if bit else run.vdd}" for b, bit in enumerate(bits(band))]
+        ctl += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "let hv = v(vdd)[0]/2",
+                "meas tran ta when v(osc)=$&hv fall=2", "meas tran tb when v(osc)=$&hv fall=4",
+                "let per = (tb - ta)/2", f"echo gains_pilot_{tag} = $&per"]
+    return "\n".join(lines) + "\n" + control(ctl, "pilot")
+
+
+def plan_oscillator(periods):
+    """The oscillator run's plan from the pilot's four periods (s): {'groups': [{'bands', 'step', 'stop',
+    'segments': [(band, t_switch, t_up, t_top, t_end)], 'vctrl': [(t, v)], 'bits': [[(t, v)] x 4]}]}.
+    A band's period is taken linear in the code between bands 15 and 0 (the bank's law: 1/f linear in the
+    switched capacitance) and linear in vctrl between the ramp's ends; the step is the group's least period
+    over PLAN_STEPS."""
+    for k in ("b15_hi", "b15_lo", "b00_hi", "b00_lo"):
+        p = periods.get(k)
+        if p is None or not math.isfinite(p) or not 5e-11 < p < 1e-7:
+            raise BenchError(f"oscillator pilot: period {k} = {p!r}")
+
+    def per(band, v):
+        x = (15 - band) / 15
+        hi = periods["b15_hi"] + x * (periods["b00_hi"] - periods["b15_hi"])
+        lo = periods["b15_lo"] + x * (periods["b00_lo"] - periods["b15_lo"])
+        return lo + (hi - lo) * (v - V_LO) / (V_HI - V_LO)
+
+    groups = []
+    for bands in GROUPS:
+        fastest = min(per(b, V_HI) for b in bands)
+        step = fastest / PLAN_STEPS
+        t = START_NS * 1e-9
+        vc = [(0.0, V_LO)]
+        segs = []
+        switch = [0.0]
+        for n, band in enumerate(bands):
+            t_sw = switch[-1]
+            t_up = max(t, t_sw) + max(DWELL_NS * 1e-9, DWELL_PERIODS * per(band, V_LO))
+            ramp = max(RAMP_NS * 1e-9, RAMP_READS * 0.5 * (per(band, V_LO) + per(band, V_HI)))
+            t_hi = t_up + ramp
+            t_top = t_hi + max(TOP_NS * 1e-9, TOP_PERIODS * per(band, V_HI))   # the rising readings end here
+            t_end = t_top + ramp + max(TAIL_NS * 1e-9, TAIL_PERIODS * per(band, V_LO))
+            vc += [(t_up, V_LO), (t_hi, V_HI), (t_top, V_HI), (t_top + ramp, V_LO)]
+            segs.append((band, t_sw, t_up, t_top, t_end))
+            switch.append(t_end)
+            t = t_end
+        edge = 50e-12
+        bit_pts = []
+        for b in range(4):
+            pts = [(0.0, 0.0 if bits(bands[0])[b] else 1.0)]
+            for (band0, *_), (band1, t_sw, *_r) in zip(segs, segs[1:]):
+                v0, v1 = (0.0 if bits(band0)[b] else 1.0), (0.0 if bits(band1)[b] else 1.0)
+                if v0 != v1:
+                    pts += [(t_sw, v0), (t_sw + edge, v1)]
+            bit_pts.append(pts)
+        groups.append({"bands": bands, "step": step, "stop": segs[-1][4], "segments": segs, "vctrl": vc,
+                       "bits": bit_pts})
+    return {"groups": groups}
+
+
+def oscillator_deck(run, plan):
+    sel = []
+    for g in range(len(plan["groups"])):
+        lo, hi = g + 0.5, g + 1.5
+        sel.append(f"(v(gsel)>{lo})*(v(gsel)<{hi})")
+    vc = " + ".join(f"{s}*{pwl_expr(g['vctrl'])}" for s, g in zip(sel, plan["groups"]))
+    lines = [run.head("oscillator: 16 bands, vctrl ramped 0.3 -> 1.55 -> 0.3 V, loaded as in the loop"),
+             "Vgsel gsel 0 dc 1",
+             "* control voltage: the group's ramp schedule through 1 kohm",
+             f"Bvc vcs 0 V = {vc}", "Rvc vcs vctrl 1k",
+             "* band code from kit inverters (the source is the inverse of the bit)"]
+    for b in range(4):
+        e = " + ".join(f"{s}*{run.vdd}*{pwl_expr(g['bits'][b])}" for s, g in zip(sel, plan["groups"]))
+        lines += [f"Bb{b} bs{b} 0 V = {e}", f"Xib{b} bs{b} vss vss vdd vdd band{b} {INV}", f"Cw_band{b} band{b} vss 1f"]
+    lines += ["Xvco vctrl band0 band1 band2 band3 osc ck vtrip vdd vss drill_vco", osc_loads(),
+              f"* ck: the input capacitance of drill_div's first cell and of drill_clkbuf (the whole blocks are run"
+              f" at channel {CHANNEL} in the check run)", f"Cck ck vss {CK_LOAD_F * 1e15:.3g}f",
+              "* a start from a kick: osc at 0 V in the operating point", ".ic v(osc)=0"]
+    ctl = []
+    save = " ".join(OSC_SAVE)
+    for g, grp in enumerate(plan["groups"]):
+        ctl += [f"alter vgsel dc={g + 1}", f"tran {grp['step'] / 10:.4g} {grp['stop']:.6g} 0 {grp['step']:.4g}",
+                f"wrdata osc_g{g + 1}.txt {save}", f"echo gains_osc_g{g + 1} = 1"]
+    return "\n".join(lines) + "\n" + control(ctl, "osc")
+
+
+OSC_SAVE = ["v(osc)", "v(vtrip)", "v(vctrl)"]
+CHECK_SAVE = ["v(osc)", "v(ck)", "v(div_out)", "v(xdiv.co0)", "v(xdiv.co1)", "v(xdiv.co2)"]
+
+
+def check_deck(run, band, vc, period):
+    """drill_vco at channel 30's band and control voltage with every load of the loop (drill_div and
+    drill_clkbuf with the tile load on ck): the frequency, and the divider's delay on its first rising edges."""
+    lines = [run.head(f"oscillator check: band {band}, vctrl {vc:.4f} V, every load of the loop"),
+             f"Vc vcs 0 dc {vc:.6f}", "Rvc vcs vctrl 1k"]
+    for b, bit in enumerate(bits(band)):
+        lines += [f"Xib{b} {'lo' if bit else 'hi'} vss vss vdd vdd band{b} {INV}", f"Cw_band{b} band{b} vss 1f"]
+    lines += ["Xvco vctrl band0 band1 band2 band3 osc ck vtrip vdd vss drill_vco", osc_loads(), ck_loads(), ".ic v(osc)=0"]
+    step = period / PLAN_STEPS
+    stop = CHECK_NS * 1e-9
+    # the run pauses after CHECK_MIN_NS (enough periods for the frequency), then goes on until div_out next
+    # rises (through a fall first if it is high then), or to CHECK_NS
+    lo, hi = 0.2 * run.vdd, 0.8 * run.vdd
+    ctl = [f"stop when time > {CHECK_MIN_NS * 1e-9:.4g}", f"tran {step / 10:.4g} {stop:.6g} 0 {step:.4g}",
+           "let nd = length(time)", "let vd = v(div_out)[nd-1]", "delete all",
+           f"if vd > {0.5 * run.vdd:.4g}", f"stop when v(div_out) < {lo:.4g}", "resume", "delete all", "end",
+           f"stop when v(div_out) > {hi:.4g}", "resume", "delete all", f"wrdata check.txt {' '.join(CHECK_SAVE)}"]
+    return "\n".join(lines) + "\n" + control(ctl, "check")
+
+
+def band_readings(w, seg, vdd, lo_period):
+    """Readings of one band's segment of a group run: (t_mid, f, up) with the start (and the settling after
+    the band switch) left out; the number of steps in every period kept is checked."""
+    band, t_sw, t_up, t_top, t_end = seg
+    t = w["time"]
+    t_mid, f, v, steps = readings(t, w["v(osc)"], w["v(vctrl)"], vdd / 2)
+    start = t_up - KEEP_PERIODS * lo_period
+    keep = (t_mid - 0.5 / f > start) & (t_mid + 0.5 / f < t_end)
+    if np.any(steps[keep] < MIN_STEPS):
+        bad = int(np.min(steps[keep]))
+        raise BenchError(f"band {band}: a period of osc holds only {bad} time steps (at least {MIN_STEPS} due)")
+    up = t_mid < t_top
+    return t_mid[keep], f[keep], up[keep], (t_mid[keep] < t_up)
+
+
+def edge_figures(w, seg, f_target, n_shape=256):
+    """The ring's waveform at f_target in one band's segment: for each period between falling crossings of
+    osc through vtrip, its frequency and the falling slope at its start, the rising slope, the share above
+    vtrip, the extremes of osc - vtrip and vtrip; each taken at f_target (a line through the periods nearest
+    it, both ramp directions), and the shape osc - vtrip against phase (n_shape points from the falling
+    crossing), interpolated to f_target in each direction and averaged."""
+    band, t_sw, t_up, t_top, t_end = seg
+    t = w["time"]
+    osc, vt = w["v(osc)"], w["v(vtrip)"]
+    d = osc - vt
+    falls = crossings(t, d, 0.0, "fall")
+    rises = crossings(t, d, 0.0, "rise")
+    falls = falls[(falls > t_up) & (falls < t_end)]
+    rows = []
+    for a, b in zip(falls, falls[1:]):
+        r = rises[(rises > a) & (rises < b)]
+        if r.size != 1:
+            raise BenchError(f"band {band}: {r.size} rising crossings of vtrip in one period of osc")
+        sel = (t >= a) & (t <= b)
+        ph = np.linspace(0, 1, n_shape, endpoint=False)
+        shape = np.interp(a + ph * (b - a), t, d)
+        rows.append({"f": 1 / (b - a), "up": 0.5 * (a + b) < t_top, "sr_fall": slope_at(t, d, a),
+                     "sr_rise": slope_at(t, d, r[0]), "high": (b - r[0]) / (b - a), "max": float(d[sel].max()),
+                     "min": float(d[sel].min()), "vtrip": float(np.interp(a, t, vt)), "shape": shape})
+    out = {}
+    for key in ("sr_fall", "sr_rise", "high", "max", "min", "vtrip"):
+        out[key] = at_level([r["f"] for r in rows], [r[key] for r in rows], f_target)
+    shapes = []
+    for up in (True, False):
+        rr = sorted((r for r in rows if r["up"] == up), key=lambda r: r["f"])
+        fs = np.array([r["f"] for r in rr])
+        j = int(np.searchsorted(fs, f_target))
+        if j == 0 or j == fs.size:
+            raise BenchError(f"band {band}: no period either side of {f_target / 1e6:.0f} MHz on the {'rising' if up else 'falling'} ramp")
+        x = (f_target - fs[j - 1]) / (fs[j] - fs[j - 1])
+        shapes.append((1 - x) * rr[j - 1]["shape"] + x * rr[j]["shape"])
+    out["shape"] = 0.5 * (shapes[0] + shapes[1])
+    return out
+
+
+def divider_delays(w, vdd, t_from):
+    """(t_ck, delay) of each rising div_out edge after t_from: the ck rising edge that makes it is found by
+    tracing back through drill_div's cells, each output's rising edge to the last rising edge of its clock
+    before it (ck -> co0 -> co1 -> co2 -> div_out)."""
+    t = w["time"]
+    h = vdd / 2
+    chain = [crossings(t, w[n], h, "rise") for n in ("v(ck)", "v(xdiv.co0)", "v(xdiv.co1)", "v(xdiv.co2)", "v(div_out)")]
+    out = []
+    for td in chain[-1]:
+        if td < t_from:
+            continue
+        tt = td
+        for clk in reversed(chain[:-1]):
+            before = clk[clk < tt]
+            if before.size == 0:
+                raise BenchError(f"div_out edge at {td:.4e} s: no clock edge before it in drill_div's chain")
+            tt = float(before[-1])
+        out.append((tt, td - tt))
+    return out
+
+
+def choose_band(curves, grid, vmid, f_target):
+    """The band whose frequency at vmid is nearest f_target among those that reach f_target inside the grid
+    (the band search's rule), and the vctrl at which it reaches it (linear between grid points)."""
+    best = None
+    for b, f in enumerate(curves):
+        fm = float(np.interp(vmid, grid, f))
+        cross = [k for k in range(len(grid) - 1) if min(f[k], f[k + 1]) <= f_target <= max(f[k], f[k + 1]) and f[k + 1] > f[k]]
+        if not cross:
+            continue
+        k = min(cross, key=lambda i: abs(grid[i] - vmid))
+        v = grid[k] + (f_target - f[k]) / (f[k + 1] - f[k]) * (grid[k + 1] - grid[k])
+        cand = (abs(fm - f_target), b, v)
+        if best is None or cand[0] < best[0]:
+            best = cand
+    if best is None:
+        raise BenchError(f"no band reaches {f_target / 1e6:.0f} MHz on a rising stretch of the grid")
+    return best[1], best[2]
+
+
+def oscillator(run, vmid):
+    """Stages 1 and 3: the band curves on VCTRL_GRID, the ring's figures at F_CAL, the check run with every
+    load of the loop at channel 30, and the divider's delay."""
+    log = run.run("pilot", pilot_deck(run))
+    periods = {k: benchlib.measured(log, f"gains_pilot_{k}") for k in ("b15_hi", "b15_lo", "b00_hi", "b00_lo")}
+    plan = plan_oscillator(periods)
+    run.run("osc", oscillator_deck(run, plan))
+    curves, lags, mism, waves = {}, [], [], {}
+    for g, grp in enumerate(plan["groups"]):
+        w = run.wave(f"osc_g{g + 1}.txt", OSC_SAVE)
+        waves[g] = w
+        for seg in grp["segments"]:
+            band = seg[0]
+            t_mid, f, up, dwell = band_readings(w, seg, run.vdd, _lo_period(periods, band))
+            n_up, n_dn = int(np.sum(up & ~dwell)), int(np.sum(~up))
+            if min(n_up, n_dn) < MIN_READS:
+                raise BenchError(f"band {band}: {n_up} rising and {n_dn} falling readings, at least {MIN_READS} each due")
+            seg_t = (w["time"] >= seg[1]) & (w["time"] <= seg[4])
+            fg, lag, m = band_curve(t_mid, f, up, w["time"][seg_t], w["v(vctrl)"][seg_t], VCTRL_GRID)
+            if m > RAMP_MISMATCH:
+                raise BenchError(f"band {band}: rising and falling readings differ by {100 * m:.2f} % rms after the lag fit"
+                                 f" (at most {100 * RAMP_MISMATCH:.2f} %)")
+            if np.any(np.diff(fg) < -2e-3 * fg[:-1]):
+                raise BenchError(f"band {band}: f(vctrl) falls with vctrl somewhere on the grid")
+            curves[band] = fg
+            lags.append(lag)
+            mism.append(m)
+    fl = [curves[b] for b in range(16)]
+    band, v30 = choose_band(fl, VCTRL_GRID, vmid, F_CAL)
+    g = next(i for i, grp in enumerate(plan["groups"]) if band in grp["bands"])
+    seg = next(sg for sg in plan["groups"][g]["segments"] if sg[0] == band)
+    edge = edge_figures(waves[g], seg, F_CAL)
+    # every load of the loop at channel 30: the curve must hold there, and the divider's delay
+    run.run("check", check_deck(run, band, v30, 1 / F_CAL))
+    w = run.wave("check.txt", CHECK_SAVE)
+    tc = crossings(w["time"], w["v(osc)"], run.vdd / 2, "fall")
+    tc = tc[tc > START_NS * 1e-9 + 1e-9]
+    if tc.size < 6:
+        raise BenchError(f"check run: {tc.size} periods of osc after the start")
+    f_check = (tc.size - 1) / (tc[-1] - tc[0])
+    if abs(f_check / F_CAL - 1) > CK_TOL:
+        raise BenchError(f"check run: with every load of the loop, band {band} at {v30:.4f} V runs at {f_check / 1e6:.3f} MHz,"
+                         f" {1e6 * (f_check / F_CAL - 1):+.0f} ppm from the curve's {F_CAL / 1e6:.0f} MHz (at most"
+                         f" {1e6 * CK_TOL:.0f} ppm)")
+    delays = divider_delays(w, run.vdd, START_NS * 1e-9 + 2e-9)
+    if not delays:
+        raise BenchError("check run: no rising edge of div_out to trace")
+    dd = np.array([d for _, d in delays])
+    if dd.max() - dd.min() > 0.05 * dd.mean():
+        raise BenchError(f"the divider's delays spread over {dd.min() * 1e12:.0f}..{dd.max() * 1e12:.0f} ps")
+    run.note(f"oscillator: V-I lag fitted {min(lags) * 1e12:.0f}..{max(lags) * 1e12:.0f} ps, worst rising/falling gap"
+             f" after it {100 * max(mism):.2f} % rms; channel {CHANNEL} in band {band} at vctrl {v30:.4f} V, where every load of"
+             f" the loop gives {1e6 * (f_check / F_CAL - 1):+.0f} ppm; falling slope {edge['sr_fall'] * 1e-9:.2f} V/ns, rising"
+             f" {edge['sr_rise'] * 1e-9:.2f} V/ns, {100 * edge['high']:.1f} % of the period above vtrip ({edge['vtrip']:.4f} V)")
+    return {"curves": fl, "band": band, "v30": v30, "edge": edge, "div_delay": float(dd.mean()), "f_check": f_check,
+            "lags": lags, "mismatch": mism, "plan": plan}
+
+
+def _lo_period(periods, band):
+    return periods["b15_lo"] + (15 - band) / 15 * (periods["b00_lo"] - periods["b15_lo"])
+
+
+# ---------------------------------------------------------------- dc: pump currents, leakage, vmid, filter
+
+LPF_FREQS = np.logspace(3, np.log10(3e8), 45)   # the filter's fit: 1 kHz .. 300 MHz
+
+
+def dc_deck(run):
+    lines = [run.head("dc: FLL pump currents, leakage into vctrl, vmid, the filter's admittance"),
+             "Xbias hi nbias pbias vmid vdd vss drill_bias", "Cw_nbias nbias vss 9f", "Cw_pbias pbias vss 3f",
+             "* FLL pump (fll_en high) with up high and with dn high, into 0.9 V",
+             f"Xiu1 lo vss vss vdd vdd up1 {INV}", f"Xid1 hi vss vss vdd vdd dn1 {INV}",
+             "Xcp1 up1 dn1 hi nbias pbias vc1 vdd vss drill_fllcp", "Vc1 vc1 0 dc 0.9",
+             f"Xiu2 hi vss vss vdd vdd up2 {INV}", f"Xid2 lo vss vss vdd vdd dn2 {INV}",
+             "Xcp2 up2 dn2 hi nbias pbias vc2 vdd vss drill_fllcp", "Vc2 vc2 0 dc 0.9",
+             "* vctrl at 0.9 V with both pumps idle as in lock: the pump with pul low (ss_en high), the FLL pump",
+             "* with fll_en low, up and dn low, and the filter with vc_mid low",
+             "Xpl vmid vmid lo hi nbias vcl vdd vss drill_pump",
+             "Xcpl lo lo lo nbias pbias vcl vdd vss drill_fllcp",
+             "Xlpl vcl vmid lo vdd vss drill_lpf", "Vcl vcl 0 dc 0.9",
+             "* vmid with the filter on it (vc_mid high)", "Xlpm vcm vmid hi vdd vss drill_lpf",
+             "* the filter's admittance at vctrl (vc_mid low)", "Xlpa vca vmid lo vdd vss drill_lpf",
+             "Vca vca 0 dc 0.9 ac 1"]
+    ctl = ["op", "print i(vc1) i(vc2) i(vcl) v(vmid) v(nbias) v(pbias)",
+           "let gains_icp_up = i(vc1)", "let gains_icp_dn = i(vc2)", "let gains_leak = i(vcl)",
+           "let gains_vmid = v(vmid)", "echo gains_icp_up = $&gains_icp_up", "echo gains_icp_dn = $&gains_icp_dn",
+           "echo gains_leak = $&gains_leak", "echo gains_vmid = $&gains_vmid",
+           f"ac dec 8 {LPF_FREQS[0]:.4g} {LPF_FREQS[-1]:.4g}",
+           "let yre = -real(i(vca))", "let yim = -imag(i(vca))", "wrdata lpf_ac.txt yre yim"]
+    return "\n".join(lines) + "\n" + control(ctl, "dc")
+
+
+def fit_lpf(f, y):
+    """R, C1, C2 of Y(jw) = jw C2 + 1 / (R + 1 / (jw C1)) fitted to the complex admittance y at frequencies f
+    (Gauss-Newton on the logarithms, from the asymptotes: C1 + C2 at the lowest frequency, 1/R and C2 at the
+    highest). Returns (R, C1, C2, rms relative residual)."""
+    f = _arr(f, "filter frequencies", 4)
+    y = np.asarray(y, dtype=complex)
+    if y.shape != f.shape or not np.all(np.isfinite(y)):
+        raise BenchError("filter fit: admittances garbled")
+    w = 2 * np.pi * f
+    ctot = y[0].imag / w[0]
+    r0 = 1 / y[-1].real if y[-1].real > 0 else float("nan")
+    c2 = y[-1].imag / w[-1]
+    c1 = ctot - c2
+    if not (ctot > 0 and r0 > 0 and c2 > 0 and c1 > 0):
+        raise BenchError(f"filter fit: asymptotes give no RC filter (C1+C2 {ctot:.3g}, R {r0:.3g}, C2 {c2:.3g})")
+    x = np.log([r0, c1, c2])
+
+    def model(x):
+        r, a, b = np.exp(x)
+        return 1j * w * b + 1 / (r + 1 / (1j * w * a))
+
+    def resid(x):
+        e = (model(x) - y) / np.abs(y)
+        return np.concatenate([e.real, e.imag])
+
+    for _ in range(30):
+        r0v = resid(x)
+        jac = np.empty((r0v.size, 3))
+        for k in range(3):
+            dx = np.zeros(3)
+            dx[k] = 1e-6
+            jac[:, k] = (resid(x + dx) - r0v) / 1e-6
+        step = np.linalg.lstsq(jac, -r0v, rcond=None)[0]
+        x = x + step
+        if np.max(np.abs(step)) < 1e-10:
+            break
+    rms = float(np.sqrt(np.mean(resid(x) ** 2)))
+    r, a, b = np.exp(x)
+    return float(r), float(a), float(b), rms
+
+
+def dc_stage(run):
+    log = run.run("dc", dc_deck(run))
+    out = {"icp_up_a": benchlib.measured(log, "gains_icp_up"), "icp_dn_a": benchlib.measured(log, "gains_icp_dn"),
+           "leak_a": benchlib.measured(log, "gains_leak"), "vmid_v": benchlib.measured(log, "gains_vmid")}
+    if not out["icp_up_a"] > 0 or not out["icp_dn_a"] < 0:
+        raise BenchError(f"FLL pump: up gives {out['icp_up_a']:.3g} A, dn {out['icp_dn_a']:.3g} A (up must source, dn sink)")
+    if not 0.4 < out["vmid_v"] < 1.4:
+        raise BenchError(f"vmid = {out['vmid_v']:.4f} V lies outside the control range")
+    w = run.wave("lpf_ac.txt", ["yre", "yim"])
+    fr = w["time"]
+    y = w["yre"] + 1j * w["yim"]
+    r, c1, c2, rms = fit_lpf(fr, y)
+    if rms > 0.02:
+        raise BenchError(f"filter fit: the R, C1, C2 model leaves {100 * rms:.1f} % rms of drill_lpf's admittance")
+    out.update({"r_ohm": r, "c1_f": c1, "c2_f": c2})
+    run.note(f"dc: FLL pump {out['icp_up_a'] * 1e6:.2f} / {out['icp_dn_a'] * 1e6:.2f} uA, leakage {out['leak_a'] * 1e12:.2f} pA,"
+             f" vmid {out['vmid_v']:.4f} V; filter R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF"
+             f" ({100 * rms:.2f} % rms)")
+    return out
+
+
+# ---------------------------------------------------------------- settle: bias start-up and the preset
+
+SETTLE_STOP_S = 6e-6
+EN_AT_S = 20e-9
+PRESET_AT_S = 100e-9
+
+
+def settle_deck(run, vmid):
+    lines = [run.head("settle: drill_bias from en rising with its loads; drill_lpf preset from vmid +- 0.3 V"),
+             f"Ven ens 0 PWL(0 {{vdd}} {EN_AT_S:.4g} {{vdd}} {EN_AT_S + 0.1e-9:.4g} 0)",
+             f"Xie ens vss vss vdd vdd en {INV}",
+             "* the bias and what it drives in the loop: the pump and the FLL pump on nbias and pbias, the filter",
+             "* on vmid through its preset switch (vc_mid high, as in the start-up)",
+             "Xb en nbias pbias vmid vdd vss drill_bias",
+             "Xp vmid vmid lo hi nbias vcx vdd vss drill_pump",
+             "Xc lo lo lo nbias pbias vcx vdd vss drill_fllcp",
+             "Xl vcx vmid hi vdd vss drill_lpf", "Cw_nbias nbias vss 3f", "Cw_pbias pbias vss 1f", "Cw_vcx vcx vss 1f",
+             "* preset: vc_mid rises at PRESET_AT from a kit inverter; the filter starts 0.3 V above and below vmid",
+             f"Vpm pms 0 PWL(0 {{vdd}} {PRESET_AT_S:.4g} {{vdd}} {PRESET_AT_S + 0.1e-9:.4g} 0)",
+             f"Xipm pms vss vss vdd vdd vcmp {INV}"]
+    for tag, dv in (("u", PRESET_STEP_V), ("d", -PRESET_STEP_V)):
+        lines += [f"Xb{tag} hi nb{tag} pb{tag} vm{tag} vdd vss drill_bias", f"Xl{tag} vp{tag} vm{tag} vcmp vdd vss drill_lpf",
+                  f"Xp{tag} vm{tag} vm{tag} lo hi nb{tag} vp{tag} vdd vss drill_pump",
+                  f"Cw_vp{tag} vp{tag} vss 1f"]
+    lines += [f".ic v(vpu)={vmid + PRESET_STEP_V:.5f} v(vpd)={vmid - PRESET_STEP_V:.5f}"]
+    ctl = [f"tran 1n {SETTLE_STOP_S:.4g} 0 20n",
+           "wrdata settle.txt v(en) v(nbias) v(pbias) v(vmid) v(vcmp) v(vpu) v(xlu.vc1) v(vmu) v(vpd) v(xld.vc1) v(vmd)"]
+    return "\n".join(lines) + "\n" + control(ctl, "settle", f"chgtol={CHGTOL}")
+
+
+SETTLE_SAVE = ["v(en)", "v(nbias)", "v(pbias)", "v(vmid)", "v(vcmp)", "v(vpu)", "v(xlu.vc1)", "v(vmu)", "v(vpd)",
+               "v(xld.vc1)", "v(vmd)"]
+
+
+def settle_time(t, v, t0, band, what):
+    """The last time after t0 at which v lies farther than band x |final| from its final value (the mean of its
+    last 5 % of the run, which must itself be flat to a tenth of the band), less t0."""
+    t, v = _wave(t, v, what)
+    tail = t >= t[-1] - 0.05 * (t[-1] - t[0])
+    if tail.sum() < 3:
+        raise BenchError(f"{what}: too few points at the end of the run")
+    final = float(np.mean(v[tail]))
+    tol = band * abs(final)
+    if not tol > 0:
+        raise BenchError(f"{what}: a final value of 0 has no relative band")
+    if np.ptp(v[tail]) > 0.1 * tol:
+        raise BenchError(f"{what}: not settled at the end of the run ({np.ptp(v[tail]) * 1e3:.2f} mV over its last 5 %)")
+    out = np.flatnonzero((t >= t0) & (np.abs(v - final) > tol))
+    if out.size == 0:
+        return 0.0, final
+    i = out[-1]
+    if i + 1 >= t.size:
+        raise BenchError(f"{what}: outside its band at the end of the run")
+    # the crossing into the band, between the last point outside and the next
+    a, b = abs(v[i] - final) - tol, abs(v[i + 1] - final) - tol
+    tc = t[i] + a / (a - b) * (t[i + 1] - t[i]) if a != b else t[i + 1]
+    return float(tc - t0), final
+
+
+def decay_time(t, v, target, t0, frac=math.exp(-1)):
+    """The first time after t0 at which |v - target| falls to frac of |v(t0) - target| for good (from then on it
+    stays below), less t0: the time constant of a first-order approach for frac = 1/e."""
+    t, v = _wave(t, v, "decay")
+    d0 = abs(float(np.interp(t0, t, v)) - target)
+    if not d0 > 0:
+        raise BenchError("decay: no distance to decay from")
+    lim = frac * d0
+    above = np.flatnonzero((t >= t0) & (np.abs(v - target) > lim))
+    if above.size == 0:
+        raise BenchError("decay: already inside at the start")
+    i = above[-1]
+    if i + 1 >= t.size:
+        raise BenchError("decay: not inside its band by the end of the run")
+    a, b = abs(v[i] - target) - lim, abs(v[i + 1] - target) - lim
+    return float(t[i] + a / (a - b) * (t[i + 1] - t[i]) - t0)
+
+
+def slowest(values):
+    """The largest of (name, value) pairs: the worst settling."""
+    if not values:
+        raise BenchError("slowest: nothing to compare")
+    return max(values, key=lambda nv: nv[1])
+
+
+def settle_stage(run, vmid):
+    run.run("settle", settle_deck(run, vmid))
+    w = run.wave("settle.txt", SETTLE_SAVE)
+    t = w["time"]
+    ten = crossings(t, w["v(en)"], run.vdd / 2, "rise")
+    if ten.size != 1:
+        raise BenchError(f"settle: en rises {ten.size} times")
+    times = []
+    for n in ("v(nbias)", "v(pbias)", "v(vmid)"):
+        times.append((n, settle_time(t, w[n], ten[0], VMID_BAND, n)[0]))
+    name, bias_settle = slowest(times)
+    tp = crossings(t, w["v(vcmp)"], run.vdd / 2, "rise")
+    if tp.size != 1:
+        raise BenchError(f"settle: vc_mid rises {tp.size} times")
+    taus = []
+    for tag in ("u", "d"):
+        target = float(np.mean(w[f"v(vm{tag})"][t >= t[-1] - 0.05 * (t[-1] - t[0])]))
+        for n in (f"v(vp{tag})", f"v(xl{tag}.vc1)"):
+            taus.append((n, decay_time(t, w[n], target, tp[0])))
+    pname, preset = slowest(taus)
+    run.note(f"settle: bias within {100 * VMID_BAND:.0f} % {bias_settle * 1e6:.3f} us after en ({name} last); preset time"
+             f" constant {preset * 1e9:.1f} ns ({pname}; " + ", ".join(f"{n} {x * 1e9:.1f}" for n, x in taus) + " ns)")
+    return {"bias_settle_s": bias_settle, "preset_tau_s": preset}
+
+
+# ---------------------------------------------------------------- the ring-like edge and the detector
+
+T_OSC = 1 / F_CAL
+LOAD_C_F = 1.82e-12               # vctrl's MIM in the detector run (30 x 30 um at 2 fF/um^2, nominal)
+SRC_EDGE_S = 40e-12               # the edge source's corners: 40 ps ramps
+REF_T0_S = 5e-9                   # the first reference edge of the detector run
+
+
+def vtrip_standin(level):
+    """vtrip as the pump sees it: the ring's replica level measured on the ring (oscillator run, at channel 30),
+    held on a 1.8 pF MIM (the replica's own capacitor is 2 pF of MIM) through a kit resistor of about the
+    replica's output resistance (3 kohm)."""
+    return (f"* vtrip: the ring's replica level at channel 30 ({level:.5f} V, oscillator run), held as the replica holds it\n"
+            f"Vvt vts 0 dc {level:.6f}\nXRvt vts vtrip vss sky130_fd_pr__res_high_po w=1 l=10\n"
+            "XCvt vtrip vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30\nCw_vtrip vtrip vss 1f\n")
+
+
+def edge_periods(t_start, t_fall, t_stop, duty, stretch=0.0):
+    """(fall, rise) times of the ring-like edge's source for one window: periods of T_OSC from t_start on, one
+    falling edge at t_fall (osc's falling crossing follows it by the edge's delay), its low phase stretched by
+    `stretch` periods (so that osc keeps falling past its usual lowest point), and periods on to t_stop."""
+    out = []
+    n0 = math.floor((t_fall - t_start) / T_OSC + 1e-9)
+    for n in range(n0, 0, -1):
+        tf = t_fall - n * T_OSC
+        out.append((tf, tf + (1 - duty) * T_OSC))
+    tf = t_fall
+    tr = tf + (1 - duty + stretch) * T_OSC
+    out.append((tf, tr))
+    while tr < t_stop:
+        tf = tr + duty * T_OSC
+        tr = tf + (1 - duty) * T_OSC
+        out.append((tf, tr))
+    return out
+
+
+def edge_source(name, periods, t_end, vdd):
+    """A PWL source, high outside the given (fall, rise) pairs and low inside each, 40 ps ramps."""
+    pts = [(0.0, vdd)]
+    e = SRC_EDGE_S / 2
+    for tf, tr in periods:
+        if tf - e <= pts[-1][0] + 1e-13 or tr - tf < 2 * e:
+            raise BenchError("edge source: overlapping edges")
+        pts += [(tf - e, vdd), (tf + e, 0.0), (tr - e, 0.0), (tr + e, vdd)]
+    pts.append((max(t_end, pts[-1][0] + 1e-12), vdd))
+    return f"V{name} {name} 0 PWL(" + " ".join(f"{a * 1e9:.6f}n {b:.5g}" for a, b in pts) + ")"
+
+
+def edge_driver(tag, src, cload):
+    """The ring-like osc: the source -> kit inv_1 -> kit nand2_1 with its inputs tied -> osc{tag} with cload."""
+    return (f"Xpd{tag} {src} vss vss vdd vdd od{tag} {INV}\n"
+            f"Xdr{tag} od{tag} od{tag} vss vss vdd vdd osc{tag} {NAND2}\n"
+            f"Cosc{tag} osc{tag} vss {cload * 1e15:.4g}f\nCw_osc{tag} osc{tag} vss 2f\n")
+
+
+def edge_deck(run, vtrip_level):
+    ref_t0 = 2e-9
+    lines = [run.head("edge: the ring-like edge at three loads; pulse widths of codes 0 and 15"), vtrip_standin(vtrip_level),
+             "Xbias hi nbias pbias vmid vdd vss drill_bias", "Cw_nbias nbias vss 6f",
+             f"Vref refsrc 0 PULSE(0 {{vdd}} {ref_t0 * 1e9:.4g}n 0.5n 0.5n 12n 25n)", "Rref refsrc ref_in 50",
+             "Xrb ref_in smp ref_clk vdd vss drill_refbuf", "Cref ref_clk vss 25f", "Cw_smp smp vss 4f",
+             "Xpu0 smp hi lo lo lo lo pul0 vdd vss drill_pulser", "Xpu15 smp hi hi hi hi hi pul15 vdd vss drill_pulser",
+             "Cw_pul0 pul0 vss 2f", "Cw_pul15 pul15 vss 2f", "Xss vtrip smp vsx vdd vss drill_sampler", "Cw_vsx vsx vss 5f"]
+    t_end = 11e-9
+    for k, cl in enumerate(EDGE_LOADS_F):
+        lines += [edge_source(f"src{k}", edge_periods(1e-9, 1e-9, t_end - T_OSC, EDGE_DUTY0), t_end, run.vdd),
+                  edge_driver(str(k), f"src{k}", cl).rstrip(),
+                  f"Xs{k} osc{k} lo vsam{k} vdd vss drill_sampler", f"Cw_vsam{k} vsam{k} vss 1f",
+                  f"Xp{k} vsam{k} vtrip lo hi nbias vcp{k} vdd vss drill_pump", f"Vcp{k} vcp{k} 0 dc 0.9"]
+    save = ["v(ref_in)", "v(smp)", "v(pul0)", "v(pul15)", "v(vtrip)"] + [f"v(osc{k})" for k in range(len(EDGE_LOADS_F))]
+    ctl = [f"tran 1p {t_end:.4g} 0 {DET_TMAX_S:.4g}", f"wrdata edge.txt {' '.join(save)}"]
+    return "\n".join(lines) + "\n" + control(ctl, "edge", f"chgtol={CHGTOL}"), save, ref_t0
+
+
+def kit_edge_figures(t, osc, vt, t_src0, t_from):
+    """A ring-like edge's falling slope through vtrip, rising slope, share above vtrip, the delay from its source's
+    falling mid-edge (at t_src0 + k T_OSC) to osc's falling crossing, and the phases (in periods after the falling
+    crossing) of its highest and lowest point; means over its periods after t_from."""
+    d = osc - vt
+    falls = crossings(t, d, 0.0, "fall")
+    rises = crossings(t, d, 0.0, "rise")
+    falls = falls[falls > t_from]
+    if falls.size < 4:
+        raise BenchError(f"ring-like edge: {falls.size} falling crossings of vtrip")
+    rows = []
+    for a, b in zip(falls, falls[1:]):
+        r = rises[(rises > a) & (rises < b)]
+        if r.size != 1:
+            raise BenchError("ring-like edge: not one rising crossing of vtrip in a period")
+        sel = (t >= a) & (t <= b)
+        ts, ds = t[sel], d[sel]
+        k = math.floor((a - t_src0) / T_OSC)
+        rows.append((slope_at(t, d, a), slope_at(t, d, r[0]), (b - r[0]) / (b - a), a - (t_src0 + k * T_OSC),
+                     (ts[np.argmax(ds)] - a) / (b - a), (ts[np.argmin(ds)] - a) / (b - a), ds.max(), ds.min()))
+    m = np.mean(np.array(rows), axis=0)
+    return dict(zip(("sr_fall", "sr_rise", "high", "delay", "ph_max", "ph_min", "max", "min"), m))
+
+
+def match_load(loads, inv_slopes, target):
+    """The load at which a parabola through (load, 1/|slope|) of the trial loads reaches target (1/|slope| of
+    the ring); raises outside the trial loads."""
+    c2, c1, c0 = np.polyfit(loads, inv_slopes, 2)
+    roots = [r.real for r in np.roots([c2, c1, c0 - target]) if abs(r.imag) < 1e-30 and loads[0] <= r.real <= loads[-1]]
+    if not roots:
+        raise BenchError(f"the ring-like edge reaches the ring's falling slope ({1 / target * 1e-9:.2f} V/ns) at no load in"
+                         f" {loads[0] * 1e15:.0f}..{loads[-1] * 1e15:.0f} fF")
+    return float(min(roots, key=lambda r: abs(r - loads[1])))
+
+
+def edge_stage(run, ring):
+    """Stage 4: the load and the input duty of the ring-like edge that match the ring at channel 30, the
+    source-to-crossing delay, and the pulse widths of codes 0 and 15 (to size the detector run)."""
+    text, save, ref_t0 = edge_deck(run, ring["vtrip"])
+    run.run("edge", text)
+    w = run.wave("edge.txt", save)
+    t = w["time"]
+    figs, cl = [], []
+    for k, load in enumerate(EDGE_LOADS_F):
+        try:
+            figs.append(kit_edge_figures(t, w[f"v(osc{k})"], w["v(vtrip)"], 1e-9, 5e-9))
+            cl.append(load)
+        except BenchError as e:          # a load too heavy to swing through vtrip at this corner: not a trial
+            run.note(f"edge: the {load * 1e15:.0f} fF trial gives no edge ({e})")
+    if len(figs) < 3:
+        raise BenchError(f"the ring-like edge swings through vtrip at only {len(figs)} of its trial loads")
+    cl = np.array(cl)
+    inv = np.array([1 / abs(f["sr_fall"]) for f in figs])
+    if np.any(np.diff(inv) <= 0):
+        raise BenchError("the ring-like edge does not slow down with its load")
+    target = 1 / abs(ring["sr_fall"])
+    # the three trial loads about the target
+    j = int(np.clip(np.searchsorted(inv, target) - 1, 0, len(cl) - 3))
+    sel = slice(j, j + 3)
+    c_star = match_load(cl[sel], inv[sel], target)
+    at = {k: float(np.polyval(np.polyfit(cl[sel], [f[k] for f in figs[sel]], 2), c_star)) for k in figs[0]}
+    duty = EDGE_DUTY0
+    smp = crossings(t, w["v(smp)"], run.vdd / 2, "rise")
+    ref = crossings(t, w["v(ref_in)"], run.vdd / 2, "rise")
+    if smp.size != 1 or ref.size != 1:
+        raise BenchError("edge run: not one reference edge")
+    pul = {}
+    for code in (0, 15):
+        r = crossings(t, w[f"v(pul{code})"], run.vdd / 2, "rise")
+        f = crossings(t, w[f"v(pul{code})"], run.vdd / 2, "fall")
+        r, f = r[r > smp[0]], f[f > smp[0]]
+        if not r.size or not f.size:
+            raise BenchError(f"edge run: no pulse of code {code}")
+        pul[code] = (r[0] - smp[0], f[0] - r[0])
+    return {"cload": float(c_star), "duty": float(duty), "kit": at, "ref_to_smp": float(smp[0] - ref[0]), "pul": pul}
+
+
+def detector_plan(ring, edge, ref_t0=REF_T0_S, codes=range(16), sat_codes=None, center=0.0, cycles=None):
+    """The detector run's cycles (trim code changed during the track phase before each): every code
+    DELTA_PERIOD early and late of the lateness `center` at which the sample is zero, in two passes each
+    after two settling cycles, then for SAT_CODES osc at the ring's highest and its lowest held level, each
+    twice. Each: (code, lateness in periods, stretch of the low phase, used, kind), its sampling time and the
+    windows in which the ring-like edge runs."""
+    codes = list(codes)
+    sat_codes = SAT_CODES if sat_codes is None else sat_codes
+    kit = edge["kit"]
+    t_smp = 0.25e-9 + edge["ref_to_smp"]          # ref_in's mid-edge is 0.25 ns after the source's start
+    th_max = kit["ph_max"] - 1.0                  # the edge's highest point, before the crossing
+    th_min = ring["min"] / ring["sr_fall"] / T_OSC   # the ring's lowest level, on a falling edge kept falling
+    # the edge falls from its source's falling edge (osc crosses vtrip kit["delay"] later) until its rising
+    # edge: to be still falling th_min periods after the crossing, the low phase is stretched
+    stretch_min = th_min + 0.15 + kit["delay"] / T_OSC - (1 - edge["duty"])
+    # the near pair alternates its order from code to code, so that each code's first cycle follows a sample
+    # at its own phase (a sampler whose vsam keeps part of the last sample then starts it near its value);
+    # after the saturating pair a cycle at the near phase (not used) lets vsam come back
+    c0 = center / T_OSC                           # the near pair straddles the lateness of zero sample
+    if cycles is None:
+        # two passes over the codes, the first DELTA_PERIOD early of the zero sample, the second as late: the
+        # phase stays for sixteen cycles, so that every sample is one that the phase settles to (a sampler
+        # whose vsam keeps part of the last sample, and the pump's input after it, have no step to follow),
+        # and each code follows the same code in both passes (the pulse width's own after-effect is common)
+        a, b = c0 - DELTA_PERIOD, c0 + DELTA_PERIOD
+        last = codes[-1]
+        cycles = [(last, a, 0.0, False, "near")] * 2 + [(k, a, 0.0, True, "near") for k in codes]
+        cycles += [(last, b, 0.0, False, "near")] * 2 + [(k, b, 0.0, True, "near") for k in codes]
+        # the saturating phases come last, each twice (the first not used), so that a vsam that keeps part
+        # of the last sample reaches well past the pump's knee and no near cycle follows them
+        for code in [k for k in codes if k in sat_codes]:
+            hi = (code, th_max, 0.0, True, "sat")
+            lo = (code, th_min, max(0.0, stretch_min), True, "sat")
+            cycles += [hi[:3] + (False, "sat"), hi, lo[:3] + (False, "sat"), lo]
+    w0, w15 = edge["pul"][0][1], edge["pul"][15][1]
+    start = max(edge["pul"][0][0], edge["pul"][15][0])
+    plan = []
+    for k, (code, th, st, use, kind) in enumerate(cycles):
+        ts = ref_t0 + k * T_REF + t_smp
+        if kind == "near":
+            # osc runs through the pulse: the pump sees what the held node picks up from it
+            end = ts + start + 1.15 * (w0 + (w15 - w0) * code / 15) + OSC_TAIL_S
+        else:
+            # a saturated pump does not feel that: osc stops (high) just after the sampling edge
+            end = ts + SAT_TAIL_S
+        t_fall = ts - th * T_OSC - kit["delay"]
+        plan.append({"code": code, "theta": th, "stretch": st, "t_smp": ts, "use": use, "kind": kind,
+                     "periods": edge_periods(ts - OSC_LEAD_S, t_fall, end, edge["duty"], st)})
+    return plan
+
+
+def detector_deck(run, ring, edge, v30, plan):
+    periods = [p for c in plan for p in c["periods"]]
+    t_end = plan[-1]["t_smp"] + T_REF - 0.5e-9
+    lines = [run.head("detector: refbuf, sampler on a ring-like edge, pulser at trim 0..15, pump into a filter-like node"),
+             vtrip_standin(ring["vtrip"]),
+             "Xbias hi nbias pbias vmid vdd vss drill_bias", "Cw_nbias nbias vss 3f",
+             "* 40 MHz reference through 50 ohm, 0.5 ns edges; ref_clk loaded by the PFD clock, the logic's clock",
+             "* buffer input and 20 fF of wire (a capacitor: its edge does not reach smp)",
+             f"Vref refsrc 0 PULSE(0 {{vdd}} {REF_T0_S * 1e9:.4g}n 0.5n 0.5n 12n 25n)", "Rref refsrc ref_in 50",
+             "Xrb ref_in smp ref_clk vdd vss drill_refbuf", "Cref ref_clk vss 25f", "Cw_smp smp vss 4f",
+             f"* the ring-like edge on osc ({edge['cload'] * 1e15:.1f} fF: the ring's falling slope at vtrip)",
+             edge_source("src", periods, t_end, run.vdd), edge_driver("", "src", edge["cload"]).rstrip(),
+             "Xs osc smp vsam vdd vss drill_sampler", "Cw_vsam vsam vss 1f",
+             "* trim code from kit inverters, changed 15 ns after each sampling edge (in the track phase)"]
+    for b in range(4):
+        pts = [(0.0, run.vdd * (1 - bits(plan[0]["code"])[b]))]
+        for prev, cur in zip(plan, plan[1:]):
+            v0, v1 = run.vdd * (1 - bits(prev["code"])[b]), run.vdd * (1 - bits(cur["code"])[b])
+            if v0 != v1:
+                tsw = prev["t_smp"] + 15e-9
+                pts += [(tsw, v0), (tsw + 0.1e-9, v1)]
+        lines += [f"Btn{b} tn{b} 0 V = {pwl_expr(pts)}", f"Xit{b} tn{b} vss vss vdd vdd trim{b} {INV}",
+                  f"Cw_trim{b} trim{b} vss 1f"]
+    lines += ["Xpu smp hi trim0 trim1 trim2 trim3 pul vdd vss drill_pulser", "Cw_pul pul vss 2f",
+              "Xp vsam vtrip pul hi nbias vctrl vdd vss drill_pump", "Cw_vctrl vctrl vss 1f",
+              "* vctrl: a 1.8 pF MIM (as C2) and 1 kohm of kit resistor to the channel-30 control voltage",
+              "XCl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30", "XRl vctrl vl vss sky130_fd_pr__res_high_po w=1 l=3",
+              f"Vl vl 0 dc {v30:.6f}"]
+    ctl = [f"tran 1p {t_end:.6g} 0 {DET_TMAX_S:.4g}", f"wrdata detector.txt {' '.join(det_save(run))}"]
+    return "\n".join(lines) + "\n" + control(ctl, "detector", f"chgtol={CHGTOL}")
+
+
+DET_SAVE = ["v(ref_in)", "v(smp)", "v(osc)", "v(vtrip)", "v(vsam)", "v(pul)", "v(vctrl)", "i(vl)"]
+SAMPLE_NODE = "a"                 # drill_sampler's sampling capacitor node, when vsam is a transfer node
+
+
+def sampler_has_node(netlist_text, node=SAMPLE_NODE):
+    """Whether drill_sampler's subcircuit has an inner node of that name (a sampler whose vsam is written
+    from its sampling capacitor through a transfer switch): its value at the sampling edge is the sample that
+    vsam settles to when the phase stays, whatever vsam held before."""
+    m = re.search(r"(?ims)^\.subckt\s+drill_sampler\s.*?^\.ends", netlist_text)
+    if not m:
+        raise BenchError("no drill_sampler in the netlist")
+    body = [ln.split() for ln in m[0].splitlines()[1:] if ln.strip() and not ln.lstrip().startswith(("*", "+", "."))]
+    return any(node in tok[1:] for tok in body)
+
+
+def det_save(run):
+    return DET_SAVE + (["v(xs.a)"] if run.sample_node else [])
+
+
+def detector_cycles(w, plan, vdd, sample_node=False, memory=None):
+    """Per cycle of the detector run: sampling edge, sampling lateness (smp's edge less osc's nearest falling
+    crossing of vtrip), the held vsam - vtrip, osc - vtrip on the same edge (for the aperture), the charge into
+    vctrl over the cycle, and pul's start and width.
+    The sample: with the sampler's memory m given (fit_memory), the settled value of the cycle's sample,
+    (held_k - m held_{k-1}) / (1 - m): the value that vsam settles to if the phase stays, whatever it held
+    before (the first cycle, which has no cycle before it, may not be used); without it, the sampling
+    capacitor's node a read SAMPLE_READ_S after the sampling edge (sample_node), or the held value."""
+    t = w["time"]
+    h = vdd / 2
+    smp = crossings(t, w["v(smp)"], h, "rise")
+    ref = crossings(t, w["v(ref_in)"], h, "rise")
+    d = w["v(osc)"] - w["v(vtrip)"]
+    falls = crossings(t, d, 0.0, "fall")
+    pr = crossings(t, w["v(pul)"], h, "rise")
+    pf = crossings(t, w["v(pul)"], h, "fall")
+    held = w["v(vsam)"] - w["v(vtrip)"]
+    cum = np.concatenate([[0.0], np.cumsum(0.5 * (w["i(vl)"][1:] + w["i(vl)"][:-1]) * np.diff(t))])
+    out = []
+    for c in plan:
+        s = smp[np.abs(smp - c["t_smp"]) < 1e-9]
+        if s.size != 1:
+            raise BenchError(f"detector: {s.size} sampling edges near {c['t_smp'] * 1e9:.2f} ns")
+        ts = float(s[0])
+        r = ref[(ref < ts) & (ref > ts - 3e-9)]
+        if r.size != 1:
+            raise BenchError(f"detector: no reference edge before the sampling edge at {ts * 1e9:.2f} ns")
+        fc = nearest(falls, ts)
+        p0 = pr[(pr > ts) & (pr < ts + 3e-9)]
+        if p0.size != 1:
+            raise BenchError(f"detector: {p0.size} pulses after the sampling edge at {ts * 1e9:.2f} ns")
+        p1 = pf[pf > p0[0]]
+        if p1.size == 0:
+            raise BenchError(f"detector: the pulse at {p0[0] * 1e9:.2f} ns does not end")
+        if p0[0] < ts + SAMPLE_READ_S + HOLD_BEFORE_PUL_S:
+            raise BenchError(f"detector: the pulse starts {(p0[0] - ts) * 1e12:.0f} ps after the sampling edge, before the sample is read")
+        window_end = c["periods"][-1][1]
+        if p1[0] > window_end and c["kind"] == "near":
+            raise BenchError(f"detector: the pulse of code {c['code']} ends after the ring-like edge stops")
+        a, b = ts - 1e-9, ts + T_REF - 1e-9
+        if b > t[-1]:
+            raise BenchError("detector: the run ends inside a cycle")
+        q = float(np.interp(b, t, cum) - np.interp(a, t, cum))
+        held_at = p0[0] - HOLD_BEFORE_PUL_S
+        samp = (float(np.interp(ts + SAMPLE_READ_S, t, w["v(xs.a)"] - w["v(vtrip)"])) if sample_node
+                else float(np.interp(held_at, t, held)))
+        out.append({"code": c["code"], "theta": c["theta"], "t_smp": ts, "ref_to_smp": ts - r[0], "err": ts - fc,
+                    "sample": samp, "use": c["use"], "kind": c["kind"],
+                    "sr": float(np.mean([slope_at(t, d, x) for x in falls[(falls > ts - OSC_LEAD_S + 1.6e-9) & (falls < ts - 0.3e-9)]]))
+                    if np.any((falls > ts - OSC_LEAD_S + 1.6e-9) & (falls < ts - 0.3e-9)) else float("nan"),
+                    "held": float(np.interp(held_at, t, held)), "q": q, "pul_start": p0[0] - ts,
+                    "tau": p1[0] - p0[0], "vdrift": float(np.interp(b, t, w["v(vctrl)"]) - np.interp(a, t, w["v(vctrl)"]))})
+    if memory is not None:
+        if out and out[0]["use"]:
+            raise BenchError("detector: the first cycle has no cycle before it and can't be used")
+        for r, v in zip(out, settled_samples([r["held"] for r in out], memory)):
+            r["sample"] = v
+    return out
+
+
+def settled_samples(held, memory):
+    """The settled sample of each cycle from vsam as the pump sees it (held, in cycle order) and the sampler's
+    memory m: v_k = (u_k - m u_{k-1}) / (1 - m), the value that u settles to if the phase stays (the first
+    cycle, which has no cycle before it, as it is held)."""
+    u = _arr(held, "settled samples: held values", 1)
+    m = float(memory)
+    if not (math.isfinite(m) and 0 <= m < 1):
+        raise BenchError(f"the sampler's memory {memory!r} is not a share of vsam's old value (0 <= m < 1)")
+    out = u.copy()
+    out[1:] = (u[1:] - m * u[:-1]) / (1 - m)
+    return [float(x) for x in out]
+
+
+def code_gains(rows, sr_ring):
+    """One trim code's figures from its cycles (used ones: the two near ones, early and late of the zero sample,
+    and none or two saturating ones), the edge's falling slope matched to the ring's (sr_ring):
+        G    = dQ / d(held)          the charge per volt at the pump's input (C/V)
+        kpd  = -G d(sample)/d(lateness)   (C/s), the sample being what the phase settles vsam to
+        q0   = the charge at zero lateness on that line
+        qsat_pos, qsat_neg: the charges of the cycles that hold the most positive and the most negative value.
+    Also the edge's own settled slope before the sampling edge, and how much faster than osc the sample moves
+    between the near cycles, for the notes."""
+    rows = [r for r in rows if r.get("use", True)]
+    near = sorted((r for r in rows if r.get("kind", "near") == "near"), key=lambda r: r["err"])
+    sat = [r for r in rows if r.get("kind") == "sat"]
+    if len(near) != 2 or len(sat) not in (0, 2):
+        raise BenchError(f"code {rows[0]['code']}: {len(near)} near and {len(sat)} saturating cycles, 2 and 0 or 2 due")
+    e, l = near                                         # early (sample higher) and late
+    if not (e["err"] < l["err"] and e["sample"] > l["sample"]) or max(abs(e["sample"]), abs(l["sample"])) > NEAR_MAX_V:
+        raise BenchError(f"code {rows[0]['code']}: the near cycles are not on the linear stretch about the zero"
+                         f" sample (lateness {e['err'] * 1e12:.1f} and {l['err'] * 1e12:.1f} ps, samples"
+                         f" {e['sample'] * 1e3:.1f} and {l['sample'] * 1e3:.1f} mV)")
+    if not e["held"] > l["held"]:
+        raise BenchError(f"code {rows[0]['code']}: the pump's inputs {e['held']:.4f} and {l['held']:.4f} V do not follow the samples")
+    de = l["err"] - e["err"]
+    g = (e["q"] - l["q"]) / (e["held"] - l["held"])          # C per volt at the pump's input
+    ds = (l["sample"] - e["sample"]) / de                    # the sample's slope against lateness (V/s)
+    s0 = e["sample"] - e["err"] * ds                         # the sample at zero lateness
+    kpd = -g * ds
+    q0 = e["q"] + g * (s0 - e["held"])
+    slope_q = -(l["q"] - e["q"]) / de
+    sr_edge = 0.5 * (e["sr"] + l["sr"])        # the edge's falling slope before the sampling edge (no kick)
+    amp = ds / sr_edge
+    if not (math.isfinite(sr_edge) and sr_edge < 0 and amp > 0):
+        raise BenchError(f"code {rows[0]['code']}: the edge falls at {sr_edge * 1e-9:.2f} V/ns, sample slope x{amp:.2f}")
+    out = {"kpd": kpd, "kpd_edge": slope_q, "q0": q0, "amp": amp, "sr_edge": sr_edge,
+           "tau": float(np.mean([r["tau"] for r in rows])), "pul_start": float(np.mean([r["pul_start"] for r in rows]))}
+    if not kpd > 0:
+        raise BenchError(f"code {rows[0]['code']}: the charge does not fall with lateness (kpd = {kpd:.3e} C/s)")
+    if not sat:
+        return out
+    hi = max(sat, key=lambda r: r["sample"])
+    lo = min(sat, key=lambda r: r["sample"])
+    if not (hi["held"] > 0 > lo["held"]):
+        raise BenchError(f"code {rows[0]['code']}: the saturating cycles hold {hi['held']:.3f} and {lo['held']:.3f} V")
+    qpos, qneg = hi["q"], lo["q"]
+    if not (qpos > max(e["q"], l["q"]) and qneg < min(e["q"], l["q"])):
+        raise BenchError(f"code {rows[0]['code']}: the saturating charges {qpos:.3e}, {qneg:.3e} C do not bound the near ones")
+    out.update({"qsat_pos": qpos, "qsat_neg": qneg, "held_sat": (hi["held"], lo["held"])})
+    return out
+
+
+def fill_saturation(codes):
+    """qsat_pos and qsat_neg of every code: the measured ones (SAT_CODES) as they are, the others by monotone
+    cubic interpolation on the pulse width (the saturated pump gives I0 for the pulse's window, so its charge
+    follows the width)."""
+    have = [k for k, c in enumerate(codes) if "qsat_pos" in c]
+    if len(have) < 3 or have[0] != 0 or have[-1] != len(codes) - 1:
+        raise BenchError(f"saturating charges measured at codes {have}: the first, the last and one between are due")
+    tau = np.array([codes[k]["tau"] for k in have])
+    if np.any(np.diff(tau) <= 0):
+        raise BenchError("pulse widths of the saturating codes do not rise with the code")
+    for key in ("qsat_pos", "qsat_neg"):
+        y = np.array([codes[k][key] for k in have])
+        for c in codes:
+            if key not in c:
+                c[key] = float(pchip(tau, y, c["tau"])[0])
+                c[key + "_interpolated"] = True
+    return codes
+
+
+def wave_from_shape(shape, n=N_WAVE):
+    """wave_v: osc - vtrip of the ring (one period from its falling crossing, evenly sampled) at the phases
+    2 pi k / n: the value that the sampling edge meets (and the sampler holds, through the aperture that kpd
+    measures), so that wave(0) = 0 and the model's G = kpd / |sr_lock| acts on it with the measured slope."""
+    shape = _arr(shape, "ring shape", 8)
+    ps = np.arange(shape.size) / shape.size
+    return np.interp(np.arange(n) / n, ps, shape, period=1.0)
+
+
+def zero_between(x, y, what):
+    """Where y (falling as x rises) crosses zero: linear between the two neighbouring points that bracket it,
+    or beyond the nearest end by no more than one spacing; raises if y does not fall."""
+    x = _arr(x, f"{what} x")
+    y = _arr(y, f"{what} y")
+    o = np.argsort(x)
+    x, y = x[o], y[o]
+    if np.any(np.diff(y) >= 0):
+        raise BenchError(f"{what} does not fall with lateness: {np.round(y, 4).tolist()} V")
+    j = int(np.clip(np.searchsorted(-y, 0.0), 1, x.size - 1))
+    z = x[j - 1] - y[j - 1] * (x[j] - x[j - 1]) / (y[j] - y[j - 1])
+    span = x[j] - x[j - 1]
+    if not x[0] - span <= z <= x[-1] + span:
+        raise BenchError(f"{what} crosses zero at {z * 1e12:.0f} ps, beyond the points by more than their spacing")
+    return float(z)
+
+
+def fit_memory(held, group, err=None):
+    """The sampler's memory from consecutive cycles: vsam after each transfer, u_k (held, V, in cycle order),
+    follows u_k = (1 - m) v_k + m u_{k-1}, v_k the new sample. The cycles come at a few planned phases (group:
+    one label a cycle); each phase's sample is a level of its own (no shape of the edge assumed, and an offset of
+    the transfer is in it), and if err (the cycles' lateness, s) is given the sample moves with the lateness about
+    each phase's mean at one slope common to all. Least squares over k = 1..N-1 of
+        u_k = a_group(k) [+ b (err_k - mean err of the group)] + m u_{k-1}
+    (a = (1 - m) times the phase's settled value). Returns {'m', 'levels' (settled vsam at each group, V),
+    'resid' (rms, V), 'n'}. Raises BenchError when the cycles can't tell m (too few, a phase never follows
+    another, the held values span less than MEMORY_SPAN_MIN), when the fit leaves more than MEMORY_RESID_MAX
+    rms, or when m is not a share of the old value (0 <= m < 1: a vsam that overshoots, or that keeps more than
+    all of its old value, is not this sampler)."""
+    u = _arr(held, "memory: held values", 4)
+    labels = list(group)
+    if len(labels) != u.size:
+        raise BenchError(f"memory: {u.size} held values, {len(labels)} phase labels")
+    names = sorted(set(labels), key=labels.index)
+    idx = np.array([names.index(g) for g in labels])
+    if len(names) < 2:
+        raise BenchError("memory: the cycles hold one phase: vsam never steps")
+    if np.ptp(u) < MEMORY_SPAN_MIN:
+        raise BenchError(f"memory: the held values span {np.ptp(u) * 1e3:.1f} mV, less than {MEMORY_SPAN_MIN * 1e3:.0f} mV")
+    cols = [(idx[1:] == j).astype(float) for j in range(len(names))]
+    if err is not None:
+        e = _arr(err, "memory: lateness", u.size)
+        if e.size != u.size:
+            raise BenchError(f"memory: {u.size} held values, {e.size} lateness values")
+        dev = e - np.array([e[idx == j].mean() for j in idx])
+        if np.ptp(dev[1:]) > 0:
+            cols.append(dev[1:] / np.max(np.abs(dev[1:])))     # scaled to the others' size (conditioning)
+    cols.append(u[:-1])
+    a = np.column_stack(cols)
+    y = u[1:]
+    if a.shape[0] < a.shape[1] + 2:
+        raise BenchError(f"memory: {a.shape[0]} cycle pairs for {a.shape[1]} unknowns")
+    sol, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
+    if rank < a.shape[1]:
+        raise BenchError("memory: the cycles can't tell vsam's old value from the new sample (the fit is singular)")
+    m = float(sol[-1])
+    resid = float(np.sqrt(np.mean((a @ sol - y) ** 2)))
+    if resid > MEMORY_RESID_MAX:
+        raise BenchError(f"memory: u_k = (1 - m) v_k + m u_(k-1) leaves {resid * 1e3:.2f} mV rms (at most"
+                         f" {MEMORY_RESID_MAX * 1e3:.1f} mV): vsam does not follow the transfer's recursion")
+    if not 0 <= m < 1:
+        raise BenchError(f"memory: the fit gives m = {m:.4f}, not a share of vsam's old value (0 <= m < 1)")
+    levels = {g: float(sol[j] / (1 - m)) for j, g in enumerate(names)}
+    return {"m": m, "levels": levels, "resid": resid, "n": int(a.shape[0])}
+
+
+def aperture_stage(run, ring, edge, v30, found=None):
+    """Where the sample crosses zero: the detector's chain at one code, three cycles each at osc's falling
+    crossing on the sampling edge and at APERTURE_PHASES - 1 phases APERTURE_STEP of a period apart before it
+    (a sampler whose vsam keeps part of the last sample settles in a few cycles at one phase); the held values
+    of the last cycle at each, interpolated, give the lateness at which it is zero. Returns the planned
+    lateness that lands there (s): the detector's near cycles straddle it.
+    The same run then gives the sampler's memory: MEMORY_PHASES more cycles, each at one of the aperture's
+    phases after another phase, and fit_memory over all its cycles in order (vsam after each transfer, read as
+    the pump sees it, HOLD_BEFORE_PUL_S before pul). If `found` is a dict, it receives 'memory' (fit_memory's
+    answer)."""
+    code = 3
+    cyc = []
+    for k in range(APERTURE_PHASES):
+        cyc += [(code, -k * APERTURE_STEP, 0.0, True, "near")] * 3
+    if any(not 0 <= k < APERTURE_PHASES for k in MEMORY_PHASES):
+        raise BenchError(f"MEMORY_PHASES {MEMORY_PHASES}: each an index of the aperture's phases")
+    cyc += [(code, -k * APERTURE_STEP, 0.0, True, "near") for k in MEMORY_PHASES]
+    plan = detector_plan(ring, edge, cycles=cyc)
+    run.run("aperture", detector_deck(run, ring, edge, v30, plan).replace("gains_detector_done", "gains_aperture_done")
+            .replace("wrdata detector.txt", "wrdata aperture.txt"))
+    w = run.wave("aperture.txt", det_save(run))
+    rows = detector_cycles(w, plan, run.vdd, run.sample_node)
+    last = sorted((rows[3 * k + 2] for k in range(APERTURE_PHASES)), key=lambda r: r["err"])   # settled, by lateness
+    x = zero_between([r["err"] for r in last], [r["held"] for r in last], "aperture: the held value")
+    a, b = last[0], last[-1]
+    # the detector's deck is this deck with other phases: its lateness lands off its plan as this one's does
+    # (the edge's delay in these decks differs from the edge run's by the instances' own mismatch)
+    off = float(np.mean([r["err"] - r["theta"] * T_OSC for r in rows]))
+    if np.ptp([r["err"] - r["theta"] * T_OSC for r in rows]) > 5e-12:
+        raise BenchError("aperture: the cycles' lateness lands off their plan by unequal amounts")
+    if abs(x) > 0.25 * T_OSC:
+        raise BenchError(f"aperture: the held value crosses zero {x * 1e12:.0f} ps from osc's crossing")
+    mem = fit_memory([r["held"] for r in rows], [round(r["theta"] / APERTURE_STEP) for r in rows],
+                     [r["err"] for r in rows])
+    if found is not None:
+        found["memory"] = mem
+    run.note(f"memory: vsam keeps m = {mem['m']:.4f} of its old value at each transfer (u_k = (1 - m) v_k + m u_(k-1)"
+             f" over {mem['n']} cycle pairs at code {code}, {mem['resid'] * 1e3:.2f} mV rms left; settled vsam - vtrip "
+             + ", ".join(f"{v * 1e3:+.1f} mV" for v in mem["levels"].values()) + " at the phases)")
+    run.note(f"aperture: the held value crosses zero at a lateness of {x * 1e12:+.1f} ps ({a['held'] * 1e3:+.1f} mV at"
+             f" {a['err'] * 1e12:+.1f} ps, {b['held'] * 1e3:+.1f} mV at {b['err'] * 1e12:+.1f} ps); the edge lands"
+             f" {off * 1e12:+.1f} ps off its plan")
+    return x - off
+
+
+def detector_stage(run, ring, edge, v30, center=0.0, memory=None):
+    """The detector's gains at every code (detector_plan, code_gains). With the sampler's memory m (aperture
+    run), each cycle's sample is the value that vsam settles to at its phase, (held_k - m held_{k-1}) / (1 - m),
+    so that kpd_c_per_s and q0_c are the settled figures even for a cycle whose vsam still carries part of an
+    earlier phase (the first code of each pass follows the other pass by two cycles)."""
+    plan = detector_plan(ring, edge, center=center)
+    run.run("detector", detector_deck(run, ring, edge, v30, plan))
+    w = run.wave("detector.txt", det_save(run))
+    rows = detector_cycles(w, plan, run.vdd, run.sample_node, memory=memory)
+    for r in rows:
+        # the charge left on (or taken from) the 1.8 pF MIM between a cycle's window ends is not in its Q
+        left = abs(r["vdrift"]) * LOAD_C_F
+        if r["use"] and left > max(0.01 * abs(r["q"]), 0.02e-15):
+            raise BenchError(f"detector: {left * 1e15:.3f} fC of code {r['code']}'s cycle at {r['t_smp'] * 1e9:.1f} ns is"
+                             f" still on vctrl's capacitor at the cycle's end ({r['q'] * 1e15:.3f} fC in the cycle)")
+    codes = fill_saturation([code_gains([r for r in rows if r["code"] == c], ring["sr_fall"]) for c in range(16)])
+    if memory is not None:
+        # against the sample read on C_sam (node a, SAMPLE_READ_S after the sampling edge, while the transfer
+        # is already under way) or the held value: how far that figure was from the settled one
+        old = detector_cycles(w, plan, run.vdd, run.sample_node)
+        was = [code_gains([r for r in old if r["code"] == c], ring["sr_fall"]) for c in range(16)]
+        dk = [cd["kpd"] / o["kpd"] - 1 for cd, o in zip(codes, was)]
+        dq = [(cd["q0"] - o["q0"]) / cd["kpd"] for cd, o in zip(codes, was)]
+        run.note(f"detector: with the settled samples (memory {memory:.4f}) kpd moves by {min(dk) * 100:+.2f}.."
+                 f"{max(dk) * 100:+.2f} % and the lock point q0 / kpd by {min(dq) * 1e12:+.2f}..{max(dq) * 1e12:+.2f} ps"
+                 f" against the samples read {'on C_sam' if run.sample_node else 'on vsam'}; the charge's own slope"
+                 f" between the passes (kpd_edge, the dc gain only where vsam has settled) differs from kpd by "
+                 + ", ".join(f"{(cd['kpd_edge'] / cd['kpd'] - 1) * 100:+.1f} %" for cd in codes[:4])
+                 + f" at codes 0..3 and by {max(abs(cd['kpd_edge'] / cd['kpd'] - 1) for cd in codes[4:]) * 100:.2f} %"
+                 f" at most from code 4 on")
+    for c in codes:
+        if not (c["qsat_pos"] > 0 > c["qsat_neg"]):
+            raise BenchError("saturating charges of both signs are due at every code")
+    wave = wave_from_shape(ring["shape"])
+    starts = [c["pul_start"] for c in codes]
+    r2s = [r["ref_to_smp"] for r in rows]
+    if np.ptp(starts) > 20e-12 or np.ptp(r2s) > 5e-12:
+        raise BenchError(f"detector: pul's start spreads over {np.ptp(starts) * 1e12:.0f} ps or smp's delay over {np.ptp(r2s) * 1e12:.1f} ps")
+    amp = np.array([c["amp"] for c in codes])
+    sre = np.array([c["sr_edge"] for c in codes])
+    run.note(f"detector: ring-like edge {edge['cload'] * 1e15:.1f} fF, falling {sre.mean() * 1e-9:.3f} V/ns at the samples"
+             f" (ring {ring['sr_fall'] * 1e-9:.3f}), rising {edge['kit']['sr_rise'] * 1e-9:.2f} V/ns (ring"
+             f" {ring['sr_rise'] * 1e-9:.2f}); the sample moves x{amp.mean():.2f} as fast as osc between the near"
+             f" cycles;"
+             f" saturating cycles hold {codes[0]['held_sat'][0]:+.3f} / {codes[0]['held_sat'][1]:+.3f} V (ring's osc"
+             f" {ring['max']:+.3f} / {ring['min']:+.3f} V about vtrip)")
+    return {"codes": codes, "wave": wave, "pul_start": float(np.mean(starts)), "ref_to_smp": float(np.mean(r2s)),
+            "rows": rows}
+
+
+# ---------------------------------------------------------------- PFD: dead zone and slope
+
+def pfd_deck(run, name, dts, offset):
+    """drill_pfd between the reference path (drill_refbuf's ref_clk, loaded as in the loop) and a div_out with
+    the divider's output edges (kit inv_1 then clkinv_2, the size of drill_tspc23's output driver), up and dn
+    loading drill_fllcp (its current copies held off by tie cells: only its logic inputs load up and dn) and a
+    logic input each. Cycle k puts div_out's rising edge dts[k] after ref_clk's (offset: the delay of the div path
+    less the reference path, from an earlier run)."""
+    edge = 0.1e-9
+    pts = [(0.0, 0.0)]
+    for k, dt in enumerate(dts):
+        t_ref = REF_T0_S + k * T_REF + 0.25e-9
+        tr = t_ref + dt - offset
+        tf = tr + T_REF / 2
+        if tr - edge / 2 <= pts[-1][0] + 1e-12:
+            raise BenchError("pfd: the div_out edges overlap")
+        pts += [(tr - edge / 2, 0.0), (tr + edge / 2, run.vdd), (tf - edge / 2, run.vdd), (tf + edge / 2, 0.0)]
+    t_end = REF_T0_S + len(dts) * T_REF
+    pts.append((t_end, 0.0))
+    lines = [run.head("pfd: dead zone and width slope of drill_pfd"),
+             f"Vref refsrc 0 PULSE(0 {{vdd}} {REF_T0_S * 1e9:.4g}n 0.5n 0.5n 12n 25n)", "Rref refsrc ref_in 50",
+             "Xrb ref_in smp ref_clk vdd vss drill_refbuf",
+             "* smp: the sampler's gates and the pulser's input (a capacitor: smp's chain does not reach ref_clk)",
+             "Csmp smp vss 14f", "Cw_smp smp vss 4f",
+             f"Xlref ref_clk vss vss vdd vdd lref {CLKBUF4}", "Clref ref_clk vss 20f", "Cw_refclk ref_clk vss 1f",
+             "Vdv dvs 0 PWL(" + " ".join(f"{a * 1e9:.6f}n {b:.5g}" for a, b in pts) + ")",
+             f"Xd1 dvs vss vss vdd vdd dvb {INV}", f"Xd2 dvb vss vss vdd vdd div_out {CLKINV2}",
+             f"Xldiv div_out vss vss vdd vdd ldiv {INV}", "Cw_divout div_out vss 1f",
+             "Xpfd ref_clk div_out hi up dn vdd vss drill_pfd",
+             "Xcp up dn hi lo hi vcp vdd vss drill_fllcp", "Vcp vcp 0 dc 0.9",
+             f"Xlup up vss vss vdd vdd lup {INV}", f"Xldn dn vss vss vdd vdd ldn {INV}", "Cw_up up vss 1f", "Cw_dn dn vss 1f"]
+    ctl = [f"tran 1p {t_end:.6g} 0 {PFD_TMAX_S:.4g}", f"wrdata {name}.txt {' '.join(PFD_SAVE)}"]
+    return "\n".join(lines) + "\n" + control(ctl, name, f"chgtol={CHGTOL}")
+
+
+PFD_SAVE = ["v(ref_in)", "v(ref_clk)", "v(div_out)", "v(up)", "v(dn)"]
+
+
+def pfd_cycles(w, n, vdd):
+    """Per cycle: the error dt = div_out's rising edge less ref_clk's (vdd/2, at the PFD's pins), and for up and
+    dn the peak and the width at vdd/2 of the pulse after the later edge (width 0 when none crosses)."""
+    t = w["time"]
+    h = vdd / 2
+    rc = crossings(t, w["v(ref_clk)"], h, "rise")
+    dc = crossings(t, w["v(div_out)"], h, "rise")
+    ri = crossings(t, w["v(ref_in)"], h, "rise")
+    out = []
+    for k in range(n):
+        t0 = REF_T0_S + k * T_REF
+        r = rc[(rc > t0 - 6e-9) & (rc < t0 + 8e-9)]
+        d = dc[(dc > t0 - 6e-9) & (dc < t0 + 8e-9)]
+        i = ri[(ri > t0 - 1e-9) & (ri < t0 + 2e-9)]
+        if r.size != 1 or d.size != 1 or i.size != 1:
+            raise BenchError(f"pfd: cycle {k} has {r.size} ref_clk, {d.size} div_out and {i.size} ref_in edges")
+        a = min(r[0], d[0])
+        sel = (t >= a) & (t <= a + 10e-9)
+        row = {"dt": float(d[0] - r[0]), "ref_to_clk": float(r[0] - i[0])}
+        for s in ("up", "dn"):
+            v = w[f"v({s})"]
+            row[f"{s}_peak"] = float(v[sel].max())
+            up_r = crossings(t, v, h, "rise")
+            up_f = crossings(t, v, h, "fall")
+            rr = up_r[(up_r >= a) & (up_r <= a + 10e-9)]
+            ff = up_f[(up_f >= a) & (up_f <= a + 12e-9)]
+            row[f"{s}_w"] = float(ff[ff > rr[0]][0] - rr[0]) if rr.size and ff[ff > rr[0]].size else 0.0
+        out.append(row)
+    return out
+
+
+def width_line(rows, side):
+    """Slope and zero-width error of a side's pulse widths against |dt| (a line through its cycles)."""
+    x = np.array([abs(r["dt"]) for r in rows])
+    y = np.array([r[f"{side}_w"] for r in rows])
+    if x.size < 2 or np.any(y <= 0):
+        raise BenchError(f"pfd: the far errors give no {side} pulse in every cycle")
+    s, c = np.polyfit(x, y, 1)
+    return float(s), float(-c / s)
+
+
+def dead_zone(rows, side, vdd):
+    """The least |dt| whose `side` pulse crosses vdd/2: the peaks of the cycles (in order of |dt|) interpolated
+    at vdd/2 between the last cycle below and the first above; raises unless the cycles bracket it."""
+    rows = sorted(rows, key=lambda r: abs(r["dt"]))
+    pk = np.array([r[f"{side}_peak"] for r in rows])
+    x = np.array([abs(r["dt"]) for r in rows])
+    h = vdd / 2
+    above = np.flatnonzero(pk >= h)
+    if above.size == 0 or above[0] == 0:
+        raise BenchError(f"pfd: the {side} pulses' peaks ({pk.min():.2f}..{pk.max():.2f} V) do not bracket vdd/2 over"
+                         f" |dt| {x.min() * 1e9:.3f}..{x.max() * 1e9:.3f} ns")
+    j = above[0]
+    if np.any(pk[j:] < h):
+        raise BenchError(f"pfd: the {side} pulse comes and goes as |dt| grows")
+    return float(x[j - 1] + (h - pk[j - 1]) * (x[j] - x[j - 1]) / (pk[j] - pk[j - 1]))
+
+
+def pfd_stage(run):
+    far = [2.0e-9] + [d for d in PFD_FAR_S] + [-d for d in PFD_FAR_S]
+    run.run("pfd1", pfd_deck(run, "pfd1", far, 0.0))
+    w = run.wave("pfd1.txt", PFD_SAVE)
+    rows = pfd_cycles(w, len(far), run.vdd)[1:]
+    offset = float(np.mean([r["dt"] - d for r, d in zip(rows, far[1:])]))
+    su, zu = width_line([r for r in rows if r["dt"] > 0], "up")
+    sd, zd = width_line([r for r in rows if r["dt"] < 0], "dn")
+    for r in rows:
+        other = "dn" if r["dt"] > 0 else "up"
+        if r[f"{other}_peak"] > run.vdd / 2:
+            raise BenchError(f"pfd: a {other} pulse at dt = {r['dt'] * 1e9:+.2f} ns")
+    # the least pulse that crosses vdd/2 is a few gate delays longer than zero: the steps scale with ref_clk's
+    # delay through drill_refbuf's kit gates at this corner
+    r2c = float(np.mean([r["ref_to_clk"] for r in rows]))
+    above = [r2c * f for f in PFD_ABOVE]
+    steps = [zu + a for a in above]
+    steps_dn = [-(zd + a) for a in above]
+    dts = [2.0e-9] + steps + steps_dn
+    run.run("pfd2", pfd_deck(run, "pfd2", dts, offset))
+    w2 = run.wave("pfd2.txt", PFD_SAVE)
+    rows2 = pfd_cycles(w2, len(dts), run.vdd)[1:]
+    dz_up = dead_zone([r for r in rows2 if r["dt"] > 0], "up", run.vdd)
+    dz_dn = dead_zone([r for r in rows2 if r["dt"] < 0], "dn", run.vdd)
+    r2c = [r["ref_to_clk"] for r in rows + rows2]
+    if np.ptp(r2c) > 20e-12:          # the pfd runs' time steps leave a few ps of timing noise, no more
+        raise BenchError(f"pfd: ref_clk's delay spreads over {np.ptp(r2c) * 1e12:.1f} ps")
+    run.note(f"pfd: dead zone {dz_up * 1e9:.3f} ns (up) / {dz_dn * 1e9:.3f} ns (dn); widths |dt| - {zu * 1e9:.3f} ns"
+             f" x {su:.3f} (up), |dt| - {zd * 1e9:.3f} ns x {sd:.3f} (dn); ref_clk {np.mean(r2c) * 1e12:.0f} ps after ref_in"
+             f" (+-{0.5 * np.ptp(r2c) * 1e12:.1f} ps over the cycles: the runs' timing noise)")
+    return {"pfd_dz_up_s": dz_up, "pfd_dz_dn_s": dz_dn, "pfd_slope": 0.5 * (su + sd), "ref_to_clk_s": float(np.mean(r2c)),
+            "slopes": (su, sd), "zero_width": (zu, zd)}
+
+
+# ---------------------------------------------------------------- the whole measurement
+
+def measure(c, source="schematic", info=None, note=None):
+    """Every block measurement at corner c (benchlib.corner()); returns the parameter dict of model/PARAMS.md.
+    `source` says what the netlists are (schematic until a block is drawn). If `info` is a dict, it receives what
+    else the runs found (the channel-30 band and control voltage, the ring's edge, run times) for notes."""
+    t0 = time.time()
+    run = Run(c, note)
+    dc = dc_stage(run)
+    osc = oscillator(run, dc["vmid_v"])
+    edge = edge_stage(run, osc["edge"])
+    found = {}
+    center = aperture_stage(run, osc["edge"], edge, osc["v30"], found)
+    det = detector_stage(run, osc["edge"], edge, osc["v30"], center, memory=found["memory"]["m"])
+    pfd = pfd_stage(run)
+    st = settle_stage(run, dc["vmid_v"])
+    codes = det["codes"]
+    params = {
+        "corner": c["name"], "source": source, "vdd_v": float(c["vdd"]), "temp_c": float(c["temp"]), "f_ref_hz": F_REF,
+        "bias_settle_s": st["bias_settle_s"], "vmid_v": dc["vmid_v"], "preset_tau_s": st["preset_tau_s"],
+        "r_ohm": dc["r_ohm"], "c1_f": dc["c1_f"], "c2_f": dc["c2_f"], "leak_a": dc["leak_a"],
+        "vctrl_grid_v": list(VCTRL_GRID),
+        **{f"fvco_hz_b{b:02d}": [float(x) for x in osc["curves"][b]] for b in range(16)},
+        "kpd_cal_f_hz": F_CAL, "sr_lock_v_per_s": osc["edge"]["sr_fall"], "wave_v": [float(x) for x in det["wave"]],
+        "tau_pul_s": [cd["tau"] for cd in codes], "pul_start_s": det["pul_start"],
+        "kpd_c_per_s": [cd["kpd"] for cd in codes], "q0_c": [cd["q0"] for cd in codes],
+        "qsat_pos_c": [cd["qsat_pos"] for cd in codes], "qsat_neg_c": [cd["qsat_neg"] for cd in codes],
+        "sam_memory": found["memory"]["m"], "icp_up_a": dc["icp_up_a"], "icp_dn_a": dc["icp_dn_a"], "pfd_dz_up_s": pfd["pfd_dz_up_s"],
+        "pfd_dz_dn_s": pfd["pfd_dz_dn_s"], "pfd_slope": pfd["pfd_slope"], "div_delay_s": osc["div_delay"],
+        "ref_to_smp_s": det["ref_to_smp"], "ref_to_clk_s": pfd["ref_to_clk_s"],
+    }
+    params = check_params(params)
+    run.note(f"gains: corner {c['name']}, {time.time() - t0:.0f} s in all (" +
+             ", ".join(f"{k} {v:.0f} s" for k, v in run.times.items()) + ")")
+    if info is not None:
+        info.update({"band": osc["band"], "v30": osc["v30"], "ring": {k: v for k, v in osc["edge"].items() if k != "shape"},
+                     "f_check": osc["f_check"], "edge": edge, "times": dict(run.times), "seconds": time.time() - t0,
+                     "lags": osc["lags"], "pfd": pfd, "memory": found["memory"]})
+    return params
+
+
+def main():
+    c = benchlib.corner()
+    info = {}
+    params = measure(c, info=info)
+    path = write_params(params, Path(c["dir"]) / "drill_params.txt",
+                        comments=[f"DRILL model parameters at corner {c['name']} ({params['vdd_v']:g} V, {params['temp_c']:g} C),"
+                                  f" measured by benches/gains.py on the {params['source']} netlists of this run",
+                                  f"channel {CHANNEL}: band {info['band']}, vctrl {info['v30']:.4f} V"])
+    print(f"note: wrote {path}", flush=True)
+
+
+if __name__ == "__main__":
+    benchlib.main_guard(main)

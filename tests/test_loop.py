@@ -1,0 +1,265 @@
+"""Known-answer and bad-input tests of bench loop's own helpers (benches/loop.py): the deck's codes, the preset
+from a two-point table, the first reference edge, the figures read from a script's output, the records'
+configurations. The measurements themselves are tested in tests/test_drill_meas.py."""
+
+import re
+import tomllib
+
+import numpy as np
+import pytest
+
+import benchlib
+import loop
+
+T_VCO = 1 / loop.F_OUT
+
+
+def corner(tmp_path):
+    return {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "dir": tmp_path, "vdd": 1.8,
+            "temp": 27.0, "name": "tt"}
+
+
+@pytest.mark.parametrize("band, trim", [(13, 3), (3, 13)])
+def test_deck_codes_and_presets(tmp_path, band, trim):
+    """Each code bit from the tie cell's HI or LO as the code's binary digits (bit 0 first); nsel 14 for
+    channel 30; the enables as after handover; the presets and the step."""
+    text = loop.deck(corner(tmp_path), band=band, trim=trim, vc0=1.01234, ss_en=1, ref_delay_ns=5.25,
+                     stop_ns=100, data="x.dat", save=loop.SAVE)
+    core = next(line for line in text.splitlines() if line.startswith("Xcore "))
+    ports = core.split()[1:-1]
+    got = {p.rsplit("_", 1)[0]: int(p.endswith("_hi")) for p in ports[6:23]}
+    assert sum(got[f"band{k}"] << k for k in range(4)) == band
+    assert sum(got[f"trim{k}"] << k for k in range(4)) == trim
+    assert sum(got[f"nsel{k}"] << k for k in range(4)) == 14
+    assert (got["fll_en"], got["ss_en"], got["clk_en"], got["vc_mid"], got["en"]) == (0, 1, 1, 0, 1)
+    assert ".ic v(vctrl)=1.01234 v(xcore.xlpf.vc1)=1.01234 v(xcore.osc)=0" in text
+    assert re.search(r"pulse\(0 \{vdd\} 5\.250000n 0\.5n 0\.5n 12n 25n\)", text)
+    assert f"tran 1p 100.000000n 0.000000n {loop.STEP_PS}p" in text
+    assert "set num_threads=1" in text and "method=trap" in text
+
+
+def test_deck_from_a_state(tmp_path):
+    text = loop.deck(corner(tmp_path), band=13, trim=3, vc0=0, ss_en=1, ref_delay_ns=5, stop_ns=505, data="x.dat",
+                     save=loop.SAVE, step_ps=4.15, ic={"vctrl": 1.011, "xcore.osc": 0.25})
+    assert ".ic\n+ v(vctrl)=1.011\n+ v(xcore.osc)=0.25\n" in text
+    assert "v(xcore.xlpf.vc1)" not in text
+    assert "4.15p" in text
+
+
+def test_step_is_fifty_a_period_at_least():
+    assert T_VCO / (loop.STEP_PS * 1e-12) >= 50
+    assert T_VCO / (loop.STEP_PS / 4 * 1e-12) >= 200
+
+
+def test_table_vctrl_two_points():
+    """The bench's own two points: the secant, inside and extrapolated above; a falling curve fails."""
+    table = {"vctrl_grid_v": [0.9, 1.0], "fvco_hz_b13": [1080e6, 1190e6]}
+    v, k = loop.table_vctrl(table, 13, 1135e6)
+    assert (v, k) == (pytest.approx(0.95), pytest.approx(1100e6))
+    v, _ = loop.table_vctrl(table, 13, 1200e6)
+    assert v == pytest.approx(0.9 + 120 / 1100)
+    with pytest.raises(benchlib.BenchError, match="does not reach"):
+        loop.table_vctrl({"vctrl_grid_v": [0.9, 1.0], "fvco_hz_b02": [1190e6, 1080e6]}, 2, 1200e6)
+
+
+@pytest.mark.parametrize("error", [-300e-12, -104e-12, 0.0, 50e-12, 400e-12])
+def test_edge_shift_puts_the_sample_after_a_locking_crossing(error):
+    """A first sample with error e (osc's crossing less the edge): the edge moved later by the shift gives
+    e - shift, which is -START_ERROR of a period (the sample late, not early) give or take whole periods."""
+    shift = loop.edge_shift(error, T_VCO)
+    assert 0 <= shift < T_VCO
+    new = error - shift
+    assert new / T_VCO - round(new / T_VCO + loop.START_ERROR) == pytest.approx(-loop.START_ERROR, abs=1e-9)
+    assert loop.START_ERROR * T_VCO == pytest.approx(104.17e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("error, target", [(-300e-12, 37.5e-12 - 62.5e-12), (50e-12, -25e-12), (-25e-12, 10e-12),
+                                           (400e-12, -400e-12)])
+def test_edge_shift_to_a_target(error, target):
+    """With a target error the moved edge gives exactly that error, give or take whole periods; moving the edge
+    later makes the error smaller (a swapped sign would give error + shift)."""
+    shift = loop.edge_shift(error, T_VCO, target)
+    assert 0 <= shift < T_VCO
+    new = error - shift
+    assert (new - target) / T_VCO == pytest.approx(round((new - target) / T_VCO), abs=1e-9)
+    assert loop.edge_shift(target, T_VCO, target) == pytest.approx(0.0, abs=1e-18) or \
+        loop.edge_shift(target, T_VCO, target) == pytest.approx(T_VCO, abs=1e-18)
+
+
+def test_start_step_is_a_sizeable_share_of_the_period():
+    assert loop.START_STEP * T_VCO == pytest.approx(41.67e-12, abs=0.01e-12)
+    assert loop.MIN_STEP < loop.START_STEP
+
+
+def test_gain_set_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "GAIN_SETS", tmp_path)
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(benchlib.BenchError, match="no gain set"):
+        loop.gain_set({"name": "tt"})
+    (tmp_path / "params_tt.txt").write_text("# a\n")
+    assert loop.gain_set({"name": "tt"}) == tmp_path / "params_tt.txt"
+
+
+def test_scale_band_passes_the_curve_through_the_check(tmp_path, monkeypatch):
+    """The band's curve scaled by f_open / f_curve(vc): it passes through the check's point, its shape kept;
+    the other bands are left as they were."""
+    calls = {}
+
+    class FakeGains:
+        @staticmethod
+        def read_params(path):
+            return {"vctrl_grid_v": [0.8, 0.9, 1.0], "fvco_hz_b14": [1.1e9, 1.2e9, 1.3e9],
+                    "fvco_hz_b13": [1.0e9, 1.1e9, 1.2e9]}
+
+        @staticmethod
+        def write_params(params, path, comments=()):
+            calls["params"], calls["comments"] = params, list(comments)
+
+    monkeypatch.setattr(loop, "_module", lambda path, what: FakeGains)
+    path = tmp_path / "p.txt"
+    path.write_text("# first\nkey 1\n")
+    loop.scale_band(path, 14, 0.85, 1.2e9)
+    got = calls["params"]["fvco_hz_b14"]
+    assert np.interp(0.85, [0.8, 0.9, 1.0], got) == pytest.approx(1.2e9)
+    assert got[2] / got[0] == pytest.approx(1.3 / 1.1)
+    assert calls["params"]["fvco_hz_b13"] == [1.0e9, 1.1e9, 1.2e9]
+    assert calls["comments"][0] == "first" and "scaled by" in calls["comments"][-1]
+
+
+def test_printed_figures():
+    text = "note: a = 3\nbw_min_mhz = 1.52\n  peaking_db =-0.5\nrun_step: 60 cycles, last = x\n# c = 1\nnothing\n"
+    assert loop.printed_figures(text) == {"bw_min_mhz": 1.52, "peaking_db": -0.5}
+    for bad in ("jitter_ps = 3.2ps\n", "jitter_ps = nan\n", "fom_db = \n"):
+        with pytest.raises(benchlib.BenchError, match="not a number"):
+            loop.printed_figures(bad)
+    with pytest.raises(benchlib.BenchError, match="twice"):
+        loop.printed_figures("jitter_ps = 3\njitter_ps = 4\n")
+
+
+def test_record_config(tmp_path):
+    path = tmp_path / "q" / "drill.toml"
+    loop.record_config("quarter", path)
+    text = path.read_text()
+    config = tomllib.loads(text)
+    names = [b["name"] for b in config["bench"]]
+    assert names.count("quarter") == 1 and "loop" in names
+    quarter = next(b for b in config["bench"] if b["name"] == "quarter")
+    loop_bench = next(b for b in config["bench"] if b["name"] == "loop")
+    assert quarter["cell"] == loop_bench["cell"]
+    assert quarter["command"] == "python3 benches/loop.py quarter"
+    with pytest.raises(ValueError, match="no record"):
+        loop.record_config("spur", tmp_path / "x.toml")
+
+
+RC_DECK = """* an RC low-pass on a 40 MHz square
+V1 a 0 pulse(0 1 5n 0.5n 0.5n 12n 25n)
+R1 a b 1k
+C1 b 0 1p
+.end
+"""
+
+
+def test_session_stops_measures_and_resumes(tmp_path):
+    """A transient in pipe mode stops past 100 ns, writes what it has, and resumes to its end at 300 ns; the
+    stop's number is what `delete` takes."""
+    run = loop.Session({"dir": tmp_path}, "rc", RC_DECK)
+    out = run.do("set wr_singlescale", "set numdgt=15", "save v(b)", "stop when time > 100n", "tran 1p 300n 0 16p")
+    stopped = re.findall(r"(?m)^\s*(\d+)\s*:\s*condition met", out)
+    assert stopped == ["2"]
+    run.do("wrdata part.txt v(b)")
+    part = np.loadtxt(tmp_path / "part.txt")
+    assert 100e-9 < part[-1, 0] < 100.1e-9
+    out = run.do(f"delete {stopped[0]}", "resume")
+    assert not re.findall(r"condition met", out)
+    run.do("wrdata whole.txt v(b)")
+    whole = np.loadtxt(tmp_path / "whole.txt")
+    assert whole[-1, 0] == pytest.approx(300e-9, abs=1e-15)
+    np.testing.assert_array_equal(whole[:len(part) - 1], part[:-1])
+    assert np.all(np.diff(whole[:, 0]) > 0)
+    log = run.close()
+    assert (tmp_path / "rc.log").read_text() == log
+
+
+def test_session_fails_on_an_error(tmp_path):
+    bad = RC_DECK.replace("C1 b 0 1p", "X1 b 0 no_such_cell")
+    run = loop.Session({"dir": tmp_path}, "bad", bad)
+    with pytest.raises(benchlib.BenchError, match="ngspice failed"):
+        run.do("tran 1p 100n")
+    assert (tmp_path / "bad.log").is_file()
+
+
+def test_without_control():
+    text = "* t\nR1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n"
+    assert loop.without_control(text) == "* t\nR1 a 0 1k\n.end\n"
+
+
+@pytest.mark.parametrize("last_fall", [-0.05e-9, -0.3e-9, -0.8e-9])
+@pytest.mark.parametrize("latency", [0.565e-9, 0.9e-9])
+def test_first_edge_after_a_check(last_fall, latency):
+    """A check that ends with osc's last locking crossing at last_fall (before its end) and the ring at
+    1200.3 MHz: the crossings go on every period from there; the first edge chosen lies within a period of
+    LOCK_REF_NS, later, and its sample (edge + latency) lands START_ERROR of a period after a crossing."""
+    f = 1200.3e6
+    check = {"f_open": f, "latency": latency, "last_fall": last_fall}
+    edge = loop.first_edge(check) * 1e-9
+    assert loop.LOCK_REF_NS * 1e-9 <= edge < loop.LOCK_REF_NS * 1e-9 + 1 / f
+    crossings = last_fall + np.arange(1, 20) / f
+    sample = edge + latency
+    before = crossings[crossings <= sample].max()
+    assert sample - before == pytest.approx(loop.START_ERROR / f, abs=1e-15)
+
+
+@pytest.mark.parametrize("at_least", [0.0, 1485.2, 1830.7, 1830.8 - 25])
+def test_quiet_ns(at_least):
+    """Stops 5 ns before a reference edge (edges at 5.3 + 25 k ns), the first at or after the time asked."""
+    got = loop.quiet_ns(5.3, at_least)
+    assert got >= at_least - 1e-9
+    assert got - 25 < at_least
+    assert ((got + 5 - 5.3) / 25) == pytest.approx(round((got + 5 - 5.3) / 25), abs=1e-9)
+
+
+def _pm_clock(dbc, t_stop=1.05e-6, points=64):
+    """clk_out as a sine of 1200 MHz phase-modulated at f_ref with a spur of `dbc`, sampled `points` a period."""
+    phi = 2 * 10 ** (dbc / 20)
+    t = np.arange(0, t_stop, 1 / loop.F_OUT / points)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * loop.F_OUT * t + phi * np.sin(2 * np.pi * loop.F_REF * t + 0.4))
+    return t, v
+
+
+@pytest.mark.parametrize("dbc", [-40.0, -50.0])
+def test_spur_figures_resolved(dbc):
+    t, v = _pm_clock(dbc)
+    rises = loop.drill_meas.crossings(t, v, 0.9, "rise")
+    got = loop.spur_figures(t, v, 0.9, rises, 0.05e-6, t[-1])
+    assert got["spur_dbc"] == pytest.approx(dbc, abs=0.05)
+    assert "spur_bound_dbc" not in got
+
+
+def test_spur_figures_below_what_the_step_resolves():
+    """A -60 dBc tone: below the step's floor, 20 log10(pi f_out STEP_TONE_ERROR_S), it is printed as that
+    bound, never as spur_dbc; at a quarter of the step the floor is the crossings' own and it is resolved."""
+    t, v = _pm_clock(-60.0)
+    rises = loop.drill_meas.crossings(t, v, 0.9, "rise")
+    got = loop.spur_figures(t, v, 0.9, rises, 0.05e-6, t[-1])
+    assert "spur_dbc" not in got
+    floor = 20 * np.log10(np.pi * loop.F_OUT * loop.STEP_TONE_ERROR_S)
+    assert got["spur_bound_dbc"] == pytest.approx(floor, abs=0.01)
+    assert got["spur_bound_dbc"] > -60
+    fine = loop.spur_figures(t, v, 0.9, rises, 0.05e-6, t[-1], step_ps=loop.STEP_PS / 4)
+    assert fine["spur_dbc"] == pytest.approx(-60.0, abs=0.2)
+
+
+def test_captured_runs():
+    """Sampling errors (ps) of three runs from a frequency offset: one that swings out and comes back (no
+    slip: captured), one that slips a cycle (the nearest crossing changes sides), and one still swinging
+    out at its end (not counted); the same with the other sign."""
+    T = 1e12 / loop.F_OUT
+    back = np.array([-104, -136, -173, -202, -223, -231, -229, -213, -181, -129, -94.0])
+    slip = np.array([-104, -177, -257, -328, -410, -410 + T, 218, 104, -30, -115.0])
+    out = np.array([-104, -140, -170, -195, -215, -230, -240.0])
+    for sign in (+1, -1):
+        assert loop.captured(sign * back * 1e-12)
+        assert not loop.captured(sign * slip * 1e-12)
+        assert not loop.captured(sign * out * 1e-12)
+    # back by less than CAPTURE_TURN_S from the extreme: not yet
+    assert not loop.captured(np.array([-104, -150, -200, -231, -220.0]) * 1e-12)

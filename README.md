@@ -74,21 +74,37 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The rows above are sign-off's own table from the last full run. In short, for this first cut (schematic): the
-band bank covers every channel at every corner at both ends of the temperature range; the whole transistor
-loop locks at channel 30 at the typical corner; rows that wait for the loop model, the noise estimate, the
-control logic, the drawn oscillator or a better figure are listed, each with its reason, in `signoff/pending`.
-The datasheet (docs/datasheet.md) gives the figures per corner with the runs that made them, the tuning curves
-and the lock transient; docs/architecture.md is the block contract; docs/failures/ keeps each design failure
-met, with its cause and fix.
+The rows above are sign-off's own table from the last full run; `signoff/pending` lists, each with its reason,
+every row not met yet and every part not built yet, and CI prints it. In short (schematic; the model's rows on
+the gains that bench model measures at each corner): the band bank covers every channel at every corner at both
+ends of the temperature range; the whole transistor loop locks at channel 30 at every corner, with its reference
+spur below what the bench's time step resolves; the control logic calibrates a band for every channel and a
+pulser trim for every band in use from its own measurement, hops without a band search and keeps the tile clock
+gated until lock; the loop bandwidth holds 1.4..2.8 MHz after trim at tt and ff_cold but not at ss_hot, and hops
+take 8..10 us against 5 (both pending with their attempts). The datasheet (docs/datasheet.md) gives the figures
+per corner with the runs that made them, the register map and how to use the model; docs/architecture.md is the
+block contract; docs/failures/ keeps each design failure met, with its cause and fix.
+
+## What is in it
+
+| part | where | what |
+|---|---|---|
+| analog blocks | blocks/*.spice | one hand-written kit-device subcircuit a file, each header giving its topology, sizes and their reasons |
+| control logic | rtl/*.sv | drill_ctrl: registers, sequencer (bias, band search, per-band trim by a kick of the FLL, acquisition, handover, lock, loss of lock, FLL-only fallback), synthesisable SystemVerilog on ref_clk |
+| real-number model | model/drill_core_model.sv | drill_core as charge per reference cycle, the filter's exact update and the ring's phase, with assertions on handover and hop time; parameters from bench model (model/PARAMS.md) |
+| linear model, noise | model/loop_linear.py, model/noise_budget.py | the sampled loop's bandwidth and peaking per channel; the jitter estimate by source |
+| benches | benches/ | plain ngspice decks (benches/unit/) and the sign-off benches loop, model, tuning, offset, logic, reset |
 
 ## Commands
 
-    make loop     # the closed transistor loop at channel 30 (1200 MHz), typical corner, with its figures
     make check    # the test command: measurement tests, `signoff run` on each configuration, the pending list
+    make loop     # the closed transistor loop at channel 30 (1200 MHz), typical corner, with its figures
+    make model    # the block benches at the typical corner feeding the loop model: bandwidth, peaking, hops, jitter
+    make logic    # the control logic closed around the model, self-checking, on the three corners' gain sets
 
-Also: `make tuning` (the band bank at the typical corner), `make behavioural` (the loop closed on behavioural
-blocks, no sign-off row), `make plots`.
+Also: `make tuning`, `make offset`, `make reset`, `make tuning-curves` (the full tuning curves), `make loop-fine`
+(a locked run at a quarter of the time step, hours), `make capture` (the sampler's capture range on
+transistors, hours), `make behavioural`, `make plots`. Each writes its run folder under build/runs/.
 
 ## Sign-off
 

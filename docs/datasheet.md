@@ -78,9 +78,8 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 
 Bench `tuning` (benches/tuning.py): drill_vco loaded as in the loop (drill_sampler with its dummy on osc,
 drill_div and drill_clkbuf with its tile load on ck), every band over vctrl 0.4..1.4 V in 0.1 V steps, at each
-corner at -40 and 105 C. Schematic; run `signoff sim signoff/drill.toml tuning --corner tt,ss_hot,ff_cold`
-(folders build/dev/tuning/final/spec/tuning/CORNER_temp_T), wall time 226..280 s per corner and temperature on
-one core pair:
+corner at -40 and 105 C. Schematic; run `signoff sim signoff/drill.toml tuning --corner tt,ss_hot,ff_cold`,
+wall time 226..280 s per corner and temperature on one core pair:
 
 | corner, temperature | channels missed | lowest (MHz) | highest (MHz) | least overlap (MHz) | K_vco at 1200 MHz (MHz/V) | I_vco at 1200 MHz (mA) |
 |---|---|---|---|---|---|---|
@@ -104,9 +103,8 @@ divider and PFD running, clk_en = 1), the reference a 40 MHz square through 50 o
 clock loaded by a clkbuf_16 and 200 fF. The bench finds the band (open loop, the bank's law), presets vctrl from
 the measured oscillator gain (open loop, secant and parabola), puts the first sample an eighth of a VCO period
 (104 ps) after osc's falling crossing of vtrip, and runs the closed loop for 1.5 us at trim 3. Schematic. tt and
-ss_hot: `signoff run signoff/drill.toml` of the CI run on a clean clone at commit c2ed029 (run folders
-build/signoff/drill/spec/loop/CORNER there); ff_cold: the design run build/dev/lp/r3_ff_cold of the same bench
-and blocks (the CI run gave ff_cold 4.21 ppm, 0.49 ps, -33.0 dBc).
+ss_hot: `signoff run signoff/drill.toml` of the CI run on a clean clone at commit c2ed029; ff_cold: a design run
+of the same bench and blocks at ff_cold, not kept (the CI run gave ff_cold 4.21 ppm, 0.49 ps, -33.0 dBc).
 
 | figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
@@ -126,7 +124,7 @@ inputs draw from another source).
 ## What is not built, and known risks
 
 - **Spur.** The reference spur misses -32 dBc at tt and ss_hot (row spur, pending with its best figures). Folding
-  the ring's timing error by the reference phase in a locked tt run (150 ns, design run build/dev/lp/tt/run/sp.sp)
+  the ring's timing error by the reference phase in a locked tt run (150 ns, a design run, not kept)
   shows its source: the sampler. The ring runs about 550 ppm slower while the main switch tracks than while the
   dummy holds (their loads on osc differ), and the smp edges exchange charge with osc (about +6 ps at the
   rising edge, -16 ps at the falling one). The filter's ripple at f_ref is small (about 0.09 mV, under 1 ps).
@@ -139,9 +137,76 @@ inputs draw from another source).
   crossing through vtrip: the sampler's tracking delay (R_on C_sam) and its pedestal, and the pump's zero-input
   charge. The row sampling_offset (mismatch, bench offset) is not built yet.
 - **res_xhigh_po in ngspice.** The kit's res_xhigh_po model shows no temperature dependence in ngspice (15.7 kOhm
-  for 0.69 x 5 um at -40, 27 and 105 C, design run build/dev/rt), though its model card gives a body coefficient of
+  for 0.69 x 5 um at -40, 27 and 105 C, a design run, not kept), though its model card gives a body coefficient of
   about -2.5e-3/K. The filter's R and the pulser's R are res_xhigh_po: their drift over temperature is not in these
   runs.
 - **Not built yet** (each a row or key of signoff/pending): the control logic drill_ctrl and its benches and flow,
   the real-number model and the linear loop model (bandwidth, peaking, hop time, cold start, model agreement),
   the noise estimate (jitter), the mismatch bench (sampling offset), the drawn oscillator, and the four faults.
+
+## Register map
+
+drill_ctrl (rtl/, top `drill_ctrl`) runs on ref_clk. The register port is synchronous to it: a write takes
+effect on the rising ref_clk edge that samples `reg_we` = 1 with `reg_addr` and `reg_wdata`; a read gives on
+`reg_rdata` the register that `reg_addr` named at the previous rising edge (one cycle of latency). rst_n resets
+every register at once, whatever ref_clk does; its release is synchronised to ref_clk, so the first write
+must come on the third rising edge after rst_n rises or later. Values are hexadecimal; bits not listed read 0
+and are ignored on a write.
+
+| addr | name | access | bits | reset | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | R/W | [0] start (write 1; reads 0) | 0 | calibrate from the beginning, then acquire the channel of CHAN |
+| | | | [1] mode | 0 | 0: normal (FLL, then handover to the sampler); 1: FLL-only. A change re-acquires |
+| | | | [2] trim_ovr | 0 | 1: the pulser trim is TRIM, not the calibrated one |
+| 0x1 | CHAN | R/W | [4:0] channel N | 0x10 (16) | output N x f_ref; a write of 16..30 other than the present value is a hop; other values are ignored |
+| 0x2 | TRIM | R/W | [3:0] trim | 0 | the trim used while CTRL.trim_ovr = 1 |
+| 0x3 | STATUS | R | [0] lock | 0 | the lock flag (as the `lock` output) |
+| | | | [1] lol | 0 | loss of lock since the last clear (as `lol_irq`) |
+| | | | [2] cal_done | 0 | calibration finished (the tables hold) |
+| | | | [3] cal_busy | 0 | calibration running |
+| | | | [4] cal_fail | 0 | a channel has no band (see BANDTAB) |
+| | | | [5] trim_fail | 0 | a band's trim measurement did not settle: it has the default trim (see TRIMTAB) |
+| | | | [6] fll_only | 0 | FLL-only mode in force: CTRL.mode, or the fallback after repeated failed sub-sampling locks |
+| | | | [7] chan_fault | 0 | the channel of CHAN can't be locked: it has no band, or its acquisition failed |
+| 0x4 | CODES | R | [3:0] band, [7:4] trim | band 0, trim 4 | the codes on drill_core's band and trim inputs now |
+| 0x5 | STATE | R | [4:0] | 0 | the sequencer's state (drill_seq.sv, state_t), for debug |
+| 0x6 | IRQ | W, R | [0] | 0 | write 1: clear lol (STATUS[1], `lol_irq`); read: lol |
+| 0x7 | INDEX | R/W | [4:0] | 0 | the entry that BANDTAB (a channel, 16..30) and TRIMTAB, BANDCNT, TRIMCNT (a band, INDEX[3:0]) read |
+| 0x8 | BANDTAB | R | [3:0] band, [7] valid | 0 | the band of channel INDEX; valid = 0: no band reaches it |
+| 0x9 | TRIMTAB | R | [3:0] trim, [6] measured, [7] default | trim 4 | the trim of band INDEX[3:0]; measured: a kick measured it; default: its measurement failed and the default trim stands |
+| 0xA | BANDCNT | R | [7:0] | 0 | band search count of band INDEX[3:0]: div_out edges at N = 31 in 128 reference cycles, vctrl at vmid (f = count x 31 x f_ref / 128, 9.7 MHz a count; 255: 2.47 GHz or more) |
+| 0xB | TRIMCNT | R | [7:0] | 0 | the kick count that gave the trim of band INDEX[3:0] |
+| 0xC | LOLCNT | R | [7:0] | 0 | losses of lock since reset (saturates at 255) |
+| 0xD | FAILS | R | [3:0] channels without a band, [7:4] bands with the default trim | 0 | |
+| 0xE, 0xF | | R | | 0 | reserved |
+
+Outputs in reset (rst_n low): en = vc_mid = fll_en = ss_en = clk_en = 0, lock = lol_irq = 0, band = 0, nsel = 0,
+trim = 4 (the default trim), reg_rdata = 0. The tile clock is gated (clk_en = 0) from reset, through
+calibration and through every acquisition, until the lock flag rises; clk_en rises and falls with it, from
+flip-flops, and drops at once (with lock, and lol_irq rises) when the reference stops.
+
+Programming sequences:
+
+- **Start.** After reset (and the two-edge wait), write CHAN = N (16..30), then CTRL = 0x01 (or 0x03 for
+  FLL-only). The sequencer settles the bias (128 cycles), searches the 16 bands (144 cycles each), fills the band
+  table, then acquires every channel 16..30 once with the FLL (preset to vmid when the band changes) and measures
+  the trim of each band in use, and then acquires channel N. Poll STATUS until lock (bit 0), or wait for the
+  `lock` output. STATUS.cal_done = 1 with cal_fail = 0 and trim_fail = 0 means every channel has a band and every
+  band in use a measured trim; cal_fail = 1: read BANDTAB for each channel (INDEX = N) to see which have none;
+  a channel without a band is never locked (STATUS.chan_fault, the tile clock stays gated) and the others work.
+- **Hop.** Write CHAN = the new N. On that edge lock and clk_en fall; the band and trim come from the tables
+  (no band search), vctrl is preset to vmid if the band changes, the FLL acquires, and after 40 quiet PFD
+  cycles (80 at N = 16) the divider's phase is stepped towards the edge of the dead zone that the FLL last
+  pulsed from, to prove the frequency error below f_ref / 40 = 1 MHz (the sampler's capture range is 1.2 to
+  1.4 MHz); the divider is walked back into the zone, the sampler takes over, and lock and clk_en rise after
+  256 more cycles that show the loop holding phase on channel N. Writing the present channel does nothing.
+- **FLL-only.** Write CTRL = 0x02 (mode = 1, start = 0) at any time after calibration: the channel is
+  re-acquired and held by the FLL alone (STATUS.fll_only = 1); CTRL = 0x00 goes back to normal mode. The logic
+  takes FLL-only mode by itself for the present channel after three failed sub-sampling locks or losses in a
+  row; a hop or a start tries the sampler again.
+- **Loss of lock.** lol_irq rises, lock and clk_en fall, and the logic re-acquires in the stored band by
+  itself. lol_irq stays high until IRQ = 0x01 is written; LOLCNT counts the losses.
+- **Trim override.** Write TRIM = t, then CTRL = 0x04 (with the mode bit as it stands): the pulser runs at
+  trim t from the next edge; CTRL = 0x00 returns to the calibrated trim. CODES reads the trim in use.
+- **Reading the tables.** For each channel N write INDEX = N and read BANDTAB; for each band b write INDEX = b
+  and read TRIMTAB, BANDCNT and TRIMCNT (each read gives the value one cycle after its address is presented).
