@@ -32,11 +32,11 @@
 * vmid. A divider of two equal res_xhigh_po (w = 0.69 um, one of the kit's fixed widths, l = 57.1 um:
 * 180.0 kohm each at tt, the value of the first cut's 1 x 85 um; about 5 uA from a 1.8 V supply) with MIM
 * decoupling on its tap vref makes vdd/2; equal resistors on the same layer keep the ratio over corners.
-* The tap has a Thevenin resistance of about 90 kohm, far too high to preset the filter (about 42 pF) in
+* The tap has a Thevenin resistance of about 90 kohm, far too high to preset the filter (about 41 pF: C1 40.0 pF and C2 1.04 pF at tt) in
 * a microsecond, so a unity-gain five-transistor OTA (NMOS lvt input pair, PMOS mirror, tail of TAIL_M =
 * 16 nbias units: 77.6 uA at tt in the same design run) copies vref onto vmid (0.898 V at the tap, 0.895 V
 * on vmid in that run).
-* Slew into the filter is I_tail / C = 78 uA / 42 pF, about 1.8 V/us. The OTA is a single stage: its
+* Slew into the filter is I_tail / C = 78 uA / 41 pF, about 1.9 V/us. The OTA is a single stage: its
 * dominant pole sits at its output, and the filter's capacitance (through the preset switch) or CMID
 * alone only lowers its bandwidth; it stays stable.
 * The divider's drift. ngspice shows res_xhigh_po no temperature dependence (180.0 kohm at -40, 27 and
