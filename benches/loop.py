@@ -89,7 +89,9 @@ START_STEP = 0.05      # of a VCO period: the lock run's first sample lies this 
                        # times the filter's zero, about a sixth of it), and the run is lock time plus its window
 MIN_STEP = 0.04        # of a VCO period: the least step (the first error less the run's own settled error)
 SETTLE_EDGES = 20      # a response's settled value: the mean of its last sampling errors
-PRESET_TOL = 500e-6    # a preset whose open-loop frequency is further off is corrected
+PRESET_TOL = 150e-6    # a preset whose open-loop frequency is further off is corrected: the start's frequency
+                       # error leaves a phase offset that the integral path takes out with the filter's R C1
+                       # (about 1 us): -490 ppm at ss_hot gave a 10 ps tail over 2 us and put lock 0.85 us later
 LOCK_TOL = 5e-12       # s: the sampling point is locked once it stays this close to its settled mean
 LOCK_MARGIN = 1.5      # the quarter-step record's state is taken this many times the model's lock time ...
 LOCK_PAD_NS = 50       # ... and this much more after the first edge

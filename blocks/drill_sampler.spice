@@ -47,13 +47,16 @@
 *   1.5 ps. In the loop the sample is therefore taken about 41 ps later than smp's crossing would put it on
 *   osc's falling edge (bench model's aperture figure: the held value crosses zero at a lateness of -40.9 ps
 *   at tt), a fixed delay that the sampling offset (bench offset) carries.
-*   Memory (unit bench part G; bench model's aperture run fits it in the loop's own waveform): vsam keeps
-*   m = 0.356 / 0.321 / 0.395 of its old value at each transfer (bench loop's runs, tt / ss_hot / ff_cold):
+*   Memory: vsam keeps m = 0.356 / 0.321 / 0.395 of its old value at each transfer (the aperture run of bench
+*   loop's block measurements, which fits it in the loop's own waveform, tt / ss_hot / ff_cold; unit bench
+*   part G, a step from a preset vsam at a held osc, gives 0.305 at tt):
 *   the charge sharing of C_sam (about 8 fF with the switches) with vsam's load (the pump's input gate, the
 *   transfer switch and wire, about 4.5 fF): m = C_vsam / (C_a + C_vsam). The model carries it as a pole at
 *   z = m (model/PARAMS.md, sam_memory).
-*   Load on osc (unit bench parts E and F; spur bench): track and hold present the same devices, so the
-*   load step between them is under 1e-5 fF, and the ring runs -2.1 / -12.4 / 0 ppm faster while tracking
+*   Load on osc (unit bench parts E and F at tt; spur bench): track and hold present the same devices, so the
+*   charge of a rail-to-rail osc edge is the same in both (part F: 0 fF of difference with the dummy, 14.7 fF
+*   without it); the small-signal load at a fixed osc differs by 1.6..3.8 fF at 0.5..1.3 V (part E; 14.4 fF
+*   without the dummy). The ring runs -2.1 / -12.4 / 0 ppm faster while tracking
 *   than while holding (the first cut: 553 ppm at tt). The phase jumps of the ring at the rising and the
 *   falling smp edges differ by 0.2 / 0.8 / 2.5 ps (the first cut: 18.5 ps at tt): only that difference
 *   reaches f_ref.
@@ -69,7 +72,7 @@
 *   Cancellers XMKA / XMKB (lvt nfet 0.42 / 0.15, source and drain on the held node, gate on the opposite
 *     phase): the kit's narrowest device; a half-size one over-cancelled, since the pfet's and the transfer
 *     switch's gate overlaps already push the held node up. Charge into a still osc at the two edges:
-*     -0.09 / +0.08 fC (part B, tt; the first cut: -0.62 / +0.80 fC); pedestal on vsam +7..+21 mV (part C).
+*     -0.09 / +0.08 fC (part B, tt; the first cut: -0.62 / +0.80 fC); pedestal on vsam +6.9 / +11.5 / +17.4 mV at osc 0.8 / 0.9 / 1.0 V (part C, tt).
 *   Transfer switches XMTM / XMTD (lvt nfet 0.42 / 0.15): small, so that their charge on vsam stays in the
 *     pedestal above; their drivers (n 0.84 : p 0.42) open them fast and close them slowly.
 *   Gate pair: inverter XMIA (n 1.2 : p 3) against the always-on transmission gate XMPG (n 0.84 : p 2),

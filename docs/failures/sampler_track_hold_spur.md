@@ -33,14 +33,15 @@ Fix (drill_sampler; its header gives the runs and figures):
 - The pump's gate is off the tracked node: C_sam alone tracks osc, and a small transfer switch, closed only
   while the sampler holds, moves the sample onto vsam (its gate driver opens it before the main switch closes
   and closes it after the main switch opens). The dummy has the same transfer switch onto a MIM copy of vsam's
-  outer load. Both halves are then the same devices at every corner: the load step between track and hold is
-  under 1e-5 fF, and on the ring -2.1 / -12.4 / 0 ppm (spur runs, tt / ss_hot / ff_cold). The transfer costs a
-  memory: vsam keeps z = 0.31..0.37 of its old value at each sample (a pole at z in the loop's discrete-time
-  model of the sampler).
+  outer load. Both halves are then the same devices at every corner: a rail-to-rail osc edge carries the same
+  charge in track and hold (0 fF of difference, against 14.7 fF without the dummy: unit bench, tt), and on the
+  ring -2.1 / -12.4 / 0 ppm (spur runs, tt / ss_hot / ff_cold). The transfer costs a memory: vsam keeps
+  0.32..0.40 of its old value at each sample (a pole at z = m in the loop's discrete-time model of the sampler;
+  the model's sam_memory, measured by bench model).
 - Less switched charge: 8 fF of C_sam (eq. 15 of Sub-Sampling PLL Techniques, section IV, asks for only about
   1 fF here; the memory sets 8 fF), 1.5 um switches, and 0.42 um cancellers on both held nodes (a half-size
   one over-cancelled, since the pfet's and the transfer switch's gate overlaps already push the held node up):
-  -0.09 / +0.08 fC into a still osc at the two edges (tt), a pedestal of +7..+21 mV on vsam.
+  -0.09 / +0.08 fC into a still osc at the two edges (tt), a pedestal of +7..+17 mV on vsam (osc 0.8..1.0 V, tt).
 - Result: on the ring the rising and the falling jumps differ by 0.2 / 0.8 / 2.5 ps (spur runs). In the closed
   transistor loop (bench loop, tt, with the pump and filter of that time) the timing modulation of clk_out at
   f_ref is 0.44 ps, under the 0.5 ps that the bench's time step resolves: the spur is no longer resolved, and
