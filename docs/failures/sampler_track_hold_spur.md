@@ -46,4 +46,4 @@ Fix (drill_sampler; its header gives the runs and figures):
   transistor loop (bench loop, tt, with the pump and filter of that time) the timing modulation of clk_out at
   f_ref is 0.44 ps, under the 0.5 ps that the bench's time step resolves: the spur is no longer resolved, and
   the bench gives its bound, loop.spur_bound_dbc = -54.5 dBc, against the first cut's -29.9 dBc. The datasheet
-  gives the bound at every corner from the CI run, and the quarter-step record (make loop-fine) resolves it.
+  gives the bound at every corner from the CI run and the quarter-step record (make loop-fine).
