@@ -66,8 +66,8 @@ measured again when the sampler changes.
 | beta (A/rad) | 3.85e-8 | 6.30e-8 | 3.68e-8 |
 | omega_c ~ beta R 2 pi K_vco (rad/s), / 2 pi | 5.22e6, 0.83 MHz | 1.00e7, 1.60 MHz | 4.02e6, 0.64 MHz |
 | \|L(j omega)\| = 1 with the whole Z(s), phase margin | 0.83 MHz, 70 deg | 1.51 MHz, 69 deg | 0.67 MHz, 64 deg |
-| bench model, channel 30: band, trim; K_vco (MHz/V) | 14, 4; 1172 | 15, 4; 1005 | 11, 4; 1269 |
-| bench model, channel 30: -3 dB, peaking | 2.05 MHz, 0.86 dB | 3.34 MHz, 0.53 dB | 1.70 MHz, 1.24 dB |
+| bench model (CI run), channel 30: band, trim; K_vco (MHz/V) | 14, 5; 1172 | 15, 5; 1004 | 11, 5; 1269 |
+| bench model (CI run), channel 30: -3 dB, peaking | 2.68 MHz, 0.89 dB | 4.05 MHz, 1.04 dB | 2.16 MHz, 1.29 dB |
 
 At tt: beta = 2.86 V/ns / (2 pi 1201.7 MHz) x 1.674 uS x 1.518 ns / 25 ns = 3.85e-8 A/rad and omega_c = 3.85e-8
 A/rad x 19.97 kohm x 2 pi x 1081 MHz/V = 5.22e6 rad/s; |L| = 1 and the phase margin are from the linear model's
@@ -80,16 +80,18 @@ the ring bench's; the closed-loop -3 dB point lies above f_c. Bench model's rows
 The pump's g_m (DC, tt) went from 11.4 to 1.75 uS and the filter's R from 10.0 to 20.0 kohm (C2 from 2.07 to 1.04
 pF) because the loop gain was too high for the pulser's trim range: with the first cut the logic's trims were codes
 1..2 and the bandwidth at tt still 2.86..3.76 MHz (the design failure note "Loop gain too high for the pulser's
-trim range"). Now, after the trim map was generated again from bench model's tt parameters, bench model gives:
+trim range"). The trim map, generated again from bench model's tt parameters (benches/logic/trim_constants.py),
+aims at 1.94 MHz (N / 16)^0.5, 2.66 MHz at N = 30, where the jitter row is taken. Bench model (the CI run of
+`signoff run signoff/drill.toml`, schematic) gives:
 
-| corner | trims over channels 16..30 | bw_min .. bw_max | peaking | hop_us | jitter_ps | capture_mhz |
+| corner | trims over channels 16..30 | bw_min .. bw_max | peaking | hop_us | jitter_ps (estimate) | capture_mhz |
 |---|---|---|---|---|---|---|
-| tt | 4..8 | 1.82 .. 2.24 MHz | 0.94 dB | 9.0 | 11.3 | 1.60 |
-| ss_hot | 4..5 | 2.16 .. 3.53 MHz | 0.69 dB | 13.6 | 9.0 | 1.42 |
-| ff_cold | 4..8 | 1.58 .. 1.85 MHz | 1.31 dB | 14.7 | 10.2 | 1.46 |
+| tt | 5..7 | 1.85 .. 2.68 MHz | 1.10 dB | 9.65 | 11.13 | 1.79 |
+| ss_hot | 4..5 | 2.39 .. 4.05 MHz | 1.04 dB | 9.95 | 9.10 | 1.61 |
+| ff_cold | 5..7 | 1.68 .. 2.16 MHz | 1.51 dB | 8.30 | 10.11 | 1.62 |
 
-(ss_hot: bench model's oscillator run stops at band 13 with a period of 49 time steps, one short of its 50, in this
-design; its figures here are from a run whose plan had 54 steps a period instead of 52, not a bench model run.)
+(Bench model's oscillator run plans 60 time steps for each group's least period; 52 left band 13 at ss_hot with
+49, one short of the 50 that every period must hold.)
 At one trim the detector-and-pump gain kpd of ss_hot is 1.55 times that of tt (the pulse x1.44, the sampled slope
 x1.26, g_m x0.85; bench model's parameter files at the two corners) and that of ff_cold 0.91 times. The trim
 follows the FLL's kick count, which takes out the spread of K_vco R I_cp over the bands and the corners but not

@@ -1,11 +1,13 @@
-# DRILL datasheet (first cut)
+# DRILL datasheet
 
 DRILL is a divider-less sub-sampling ring PLL for SKY130 at 1.8 V +-5 %, -40..105 C: a per-tile clock of
-640..1200 MHz in 40 MHz channels (N = 16..30) off a 40 MHz reference. This page is the datasheet of the first
-cut: every analog block as a hand-written transistor netlist, the whole loop closed and locked in ngspice at
-channel 30. Nothing is drawn yet; every figure here comes from the **schematic** (kit devices, junction areas
-and estimated wire loads), and each names the run that made it. The control logic, the loop model, the noise
-estimate and the drawn oscillator are not built yet: their rows stand open in `signoff/pending`.
+640..1200 MHz in 40 MHz channels (N = 16..30) off a 40 MHz reference. Every analog block is a hand-written
+transistor netlist; the control logic drill_ctrl is synthesisable SystemVerilog; a real-number SystemVerilog
+model of drill_core, a linear loop model and a noise budget give the rows that the specification takes from the
+model. Nothing is drawn yet: every transistor figure here comes from the **schematic** (kit devices, junction
+areas and estimated wire loads), every figure marked (model) from the model on gains that bench model measures
+on that schematic at the corner, and each names the run that made it. What is not met or not built stands in
+`signoff/pending` with its reason.
 
 ## Ports of drill_core
 
@@ -32,39 +34,39 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 03:51 UTC, commit c2ed029; every figure from the schematic (no block is drawn yet). Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 17:31 UTC, commit d600fdf; every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | channels 16..30 that no band reaches with vctrl within 0.4..1.4 V | at most 0 | 0 | channels | tt temp=-40 | 0 | 0 | met on the schematic |
-| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 547.58 | MHz | ff_cold temp=105 | 132.69 | 547.58 | met on the schematic |
-| highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1226.6 | MHz | ss_hot temp=-40 | 1226.6 | 2534 | met on the schematic |
-| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 166.77 | MHz | ss_hot temp=-40 | 166.77 | 335.97 | met on the schematic |
-| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 |  | us |  |  |  | not measured |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 |  | MHz |  |  |  | not measured |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 |  | MHz |  |  |  | not measured |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 |  | dB |  |  |  | not measured |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 |  | ps |  |  |  | not measured |
-| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -29.403 | dBc | ss_hot | -33.043 | -29.403 | missed on the schematic |
-| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 3.1705 | mW | tt | 3.1705 | 3.1705 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 |  | ps |  |  |  | not measured (stretch) |
-| stretch: reference spur at 1200 MHz | at most -35 | -29.403 | dBc | ss_hot | -33.043 | -29.403 | missed on the schematic (stretch) |
-| settled output frequency error, transistor loop, typical corner | at most 100 | 2.7077 | ppm | tt | 2.7077 | 2.7077 | met on the schematic |
-| settled output frequency error, transistor loop, every corner | at most 100 | 6.5639 | ppm | ss_hot | 2.7077 | 6.5639 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 0.57256 | ps | tt | 0.57256 | 0.57256 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 2.5363 | ps | ss_hot | 0.48643 | 2.5363 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit |  | dB |  |  |  | not measured (stretch) |
-| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit |  | us |  |  |  | not measured (stretch) |
-| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 41.65 | % | ff_cold | 41.65 | 45.207 | met on the schematic (stretch) |
-| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 |  | % |  |  |  | not measured |
-| assertions on the model's handover and hop timing that fired | at most 0 |  | failures |  |  |  | not measured |
+| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 529.93 | MHz | ff_cold temp=105 | 137.5 | 529.93 | met on the schematic |
+| highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1273.4 | MHz | ss_hot temp=-40 | 1273.4 | 2619.8 | met on the schematic |
+| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 172.28 | MHz | ss_hot temp=-40 | 172.28 | 394.74 | met on the schematic |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 9.95 | us | ss_hot | 8.3 | 9.95 | missed on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6844 | MHz | ff_cold | 1.6844 | 2.3904 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 4.0525 | MHz | ss_hot | 2.1599 | 4.0525 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5067 | dB | ff_cold | 1.0416 | 1.5067 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 11.13 | ps | tt | 9.0979 | 11.13 | met on the schematic |
+| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 |  | dBc |  |  |  | not measured |
+| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 3.1178 | mW | tt | 3.1178 | 3.1178 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 11.13 | ps | tt | 9.0979 | 11.13 | missed on the schematic (stretch) |
+| stretch: reference spur at 1200 MHz | at most -35 |  | dBc |  |  |  | not measured (stretch) |
+| settled output frequency error, transistor loop, typical corner | at most 100 | 1.3124 | ppm | tt | 1.3124 | 1.3124 | met on the schematic |
+| settled output frequency error, transistor loop, every corner | at most 100 | 4.8223 | ppm | ff_cold | 0.39014 | 4.8223 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.3573 | ps | tt | 1.3573 | 1.3573 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 4.1558 | ps | ff_cold | 0.33521 | 4.1558 | met on the schematic |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -214.15 | dB | tt | -216.48 | -214.02 | measured on the schematic (stretch) |
+| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 201.37 | us | tt | 187.67 | 212.45 | measured on the schematic (stretch) |
+| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 42.058 | % | ff_cold | 42.058 | 44.642 | met on the schematic (stretch) |
+| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 52.91 | % | ss_hot | 10.283 | 52.91 | missed on the schematic |
+| assertions on the model's handover and hop timing that fired | at most 0 | 1 | failures | ss_hot | 0 | 1 | missed on the schematic |
 | sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 |  | ps |  |  |  | not measured |
-| failed checks of the self-checking logic bench closed around the loop model | at most 0 |  | failures |  |  |  | not measured |
-| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 |  | cycles |  |  |  | not measured |
-| tile clock edges let through before lock | at most 0 |  | edges |  |  |  | not measured |
-| band searches started by a hop between channels | at most 0 |  | searches |  |  |  | not measured |
-| channels left without a band after band search | at most 0 |  | channels |  |  |  | not measured |
-| output bits unknown after reset, in Icarus | at most 0 |  | bits |  |  |  | not measured |
+| failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 2 | cycles | tt | 2 | 2 | missed |
+| tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
+| band searches started by a hop between channels | at most 0 | 0 | searches | tt | 0 | 0 | met |
+| channels left without a band after band search | at most 0 | 0 | channels | tt | 0 | 0 | met |
+| output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | worst setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
@@ -77,72 +79,195 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 ## Tuning
 
 Bench `tuning` (benches/tuning.py): drill_vco loaded as in the loop (drill_sampler with its dummy on osc,
-drill_div and drill_clkbuf with its tile load on ck), every band over vctrl 0.4..1.4 V in 0.1 V steps, at each
-corner at -40 and 105 C. Schematic; run `signoff sim signoff/drill.toml tuning --corner tt,ss_hot,ff_cold`,
-wall time 226..280 s per corner and temperature on one core pair:
+drill_div and drill_clkbuf with its tile load on ck), every band at vctrl 0.4, 0.9 and 1.4 V (the points that
+the rows need), at each corner at -40 and 105 C, one ngspice a run. Schematic; the CI run (commit d600fdf, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
 
-| corner, temperature | channels missed | lowest (MHz) | highest (MHz) | least overlap (MHz) | K_vco at 1200 MHz (MHz/V) | I_vco at 1200 MHz (mA) |
-|---|---|---|---|---|---|---|
-| tt, -40 C | 0 | 231.0 | 1716.4 | 251.8 | 1194 | 0.553 |
-| tt, 105 C | 0 | 344.7 | 2076.4 | 260.7 | 954 | 0.797 |
-| ss 1.71 V, -40 C | 0 | 132.7 | 1226.6 | 166.8 | 391 | 0.592 |
-| ss 1.71 V, 105 C | 0 | 216.4 | 1601.2 | 187.5 | 976 | 0.548 |
-| ff 1.89 V, -40 C | 0 | 410.6 | 2303.5 | 336.0 | 1083 | 0.736 |
-| ff 1.89 V, 105 C | 0 | 547.6 | 2534.0 | 307.6 | 762 | 1.034 |
+| corner, temperature | channels missed | lowest (MHz) | highest (MHz) | least overlap (MHz) |
+|---|---|---|---|---|
+| tt, -40 C | 0 | 238.4 | 1809.6 | 268.6 |
+| tt, 105 C | 0 | 336.8 | 2070.0 | 262.4 |
+| ss 1.71 V, -40 C | 0 | 137.5 | 1273.4 | 172.3 |
+| ss 1.71 V, 105 C | 0 | 210.9 | 1571.1 | 182.6 |
+| ff 1.89 V, -40 C | 0 | 412.7 | 2496.6 | 394.7 |
+| ff 1.89 V, 105 C | 0 | 529.9 | 2619.8 | 354.1 |
+
+The full curves (every band at vctrl 0.4, 0.5 .. 1.4 V, with K_vco and the ring's current) are `make
+tuning-curves` (benches/tuning.py --curves); the plot and the K_vco column below are its run at tt
+(`make tuning-curves CURVE_CORNERS=tt`, schematic):
+
+| tt, temperature | K_vco at 1200 MHz (MHz/V) | ring current at 1200 MHz (mA) |
+|---|---|---|
+| -40 C | 1389 | 0.633 |
+| 105 C | 981 | 0.898 |
 
 ![tuning curves at tt](plots/tuning_tt.png)
 
-Below about 0.65 V the V-I device is off and the curves are flat (K_vco near zero): the loop must not settle
-there, and the band search keeps 1200 MHz above 0.9 V.
+Below about 0.65 V the V-I device is off and the curves are flat (K_vco near zero): the band search puts every
+channel's lock voltage near vmid (0.9 V), on the steep part.
 
 ## Closed loop at channel 30
 
 Bench `loop` (benches/loop.py): all of drill_core as transistors at channel 30 (1200 MHz), the codes held by kit
 tie cells as the logic holds them after handover (ss_en = 1, fll_en = 0 with the FLL pump present, en = 1 with the
 divider and PFD running, clk_en = 1), the reference a 40 MHz square through 50 ohm with 0.5 ns edges, the tile
-clock loaded by a clkbuf_16 and 200 fF. The bench finds the band (open loop, the bank's law), presets vctrl from
-the measured oscillator gain (open loop, secant and parabola), puts the first sample an eighth of a VCO period
-(104 ps) after osc's falling crossing of vtrip, and runs the closed loop for 1.5 us at trim 3. Schematic. tt and
-ss_hot: `signoff run signoff/drill.toml` of the CI run on a clean clone at commit c2ed029; ff_cold: a design run
-of the same bench and blocks at ff_cold, not kept (the CI run gave ff_cold 4.21 ppm, 0.49 ps, -33.0 dBc).
+clock loaded by a clkbuf_16 and 200 fF. The band and trim are those that the control logic picks at the corner
+(the RTL around the model on the corner's gain set, tests/cases/params_CORNER.txt); the bench measures the
+filter, the ring's edge, the sampler's memory and the detector-and-pump at that band and trim in its own run,
+presets vctrl and checks it open loop, and starts the closed loop with its first sample 41.7 ps (a twentieth
+of a VCO period) before the lock point that the model predicts: a reference phase step. The run lasts until
+lock plus its 1 us measuring window. Schematic; the CI run (commit d600fdf, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
 
 | figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
-| band | 13 | 14 | 11 |
-| frequency error, last 1 us (ppm) | 2.71 | 6.56 | 2.79 |
-| sampling-point wander, last 20 cycles (ps) | 0.57 | 2.54 | 0.51 |
-| reference spur (dBc) | -29.9 | -29.4 | -33.0 |
-| power (mW) | 3.17 | 2.74 | 3.68 |
-| lock time (us, within 5 ps) | 0.26 | 0.63 | 0.21 |
+| band at channel 30 | 14 | 15 | 11 |
+| trim at channel 30 | 5 | 5 | 5 |
+| vctrl preset (V) | 0.8289 | 0.8643 | 0.9607 |
+| K_vco at lock (MHz/V) | 1294 | 792 | 1225 |
+| start: frequency error (ppm) | 86 | -103 | -17 |
+| phase step (ps) | -44.0 | -39.2 | -50.7 |
+| lock time (us, within 5 ps) | 0.081 | 0.156 | 0.156 |
+| model lock time (us) | 0.100 | 0.200 | 0.250 |
+| frequency error, last 1 us (ppm) | 1.31 | 0.39 | 4.82 |
+| wander, last 20 cycles (ps) | 1.36 | 0.34 | 4.16 |
+| reference spur (dBc) | - | - | -48.1 |
+| spur bound, not resolved (dBc) | -54.5 | -54.5 | - |
+| power (mW) | 3.12 | 2.73 | 3.88 |
+| duty (%) | 44.6 | 43.4 | 42.1 |
+| vctrl ripple (mV p-p) | 0.32 | 0.29 | 0.27 |
+| model against transistors (% of the step) | 10.3 | 52.9 | 29.7 |
 
 ![lock transient at tt](plots/lock_tt.png)
 
-The lock rows (frequency error at most 100 ppm, wander at most 10 ps) hold at all three corners. The spur misses
--32 dBc at tt and ss_hot. Power is DRILL's supply alone (the tie cells, the tile load and the logic's stand-in
-inputs draw from another source).
+![the phase step, transistors against the model, tt](plots/step_tt.png)
+
+The lock rows (frequency error at most 100 ppm, wander at most 10 ps) hold at all three corners. The reference
+spur is resolved at ff_cold, -48.1 dBc (the row's -32 and the stretch's -35 met there); at tt and ss_hot it lies
+below what the bench's time step (16.6 ps, 50 a VCO period) resolves, and the bench prints its bound, -54.5 dBc
+(loop.spur_bound_dbc), never loop.spur_dbc: so the row spur stays open. The model's response to the same phase
+step (plotted at tt) follows the transistors within 10.3 % of the step at tt, but not at the other corners
+(row model_agreement, pending): at ff_cold the model settles 9 ps from the transistors' lock point (29.7 %), at
+ss_hot the transistors answer about twice as fast as the model in the first cycles (52.9 %), so the model's
+detector-and-pump gain at ss_hot, measured on the ring-like edge, is low against the ring's, and its bandwidth
+figures there are low too. One locked run at tt at a
+quarter of the time step (`make loop-fine`: from a locked state at 0.93 us, 12 reference cycles to settle and 20
+judged, at 16.6 ps and at 4.15 ps, 200 steps a period; run on the blocks before the pump and filter change, band
+14 at trim 1 of the first pump, schematic) did not show the jitter-class figures holding: at the quarter step the
+lock point moved by 14.7 ps and was still settling in the judged cycles (drift 33.1 ps, wander 31.3 ps against
+0.83 ps at the normal step, frequency error 65 ppm against 0.17 ppm), so 12 cycles were too few for the new
+lock point. The reference tone's phasor moved by 0.43 ps between the two steps (a -55.9 dBc tone of its own); at
+neither step was the spur resolved (bounds -54.5 and -51.7 dBc). Power moved by 0.16 %. A longer settle at the
+quarter step, on the present blocks, is the next record to make. Power is DRILL's supply alone (the tie cells,
+the tile load and the logic's stand-in inputs draw from another source).
+
+## Loop dynamics, hops and calibration (model)
+
+Bench `model` (benches/loop.py model): benches/gains.py measures every block at the corner through sign-off's
+netlist (f(band, vctrl) of all 16 bands, the locking edge's slope and shape, the sampler's memory, the
+detector-and-pump's charge per reference cycle at every trim code with the sampler tracking a ring-like edge, the
+FLL pump, the PFD's dead zone, the filter, the bias and preset settling) and writes the model's parameter file
+(model/PARAMS.md). The control logic (rtl/) runs around the real-number model (model/drill_core_model.sv) from a
+cold start and through the worst hops; the linear model (model/loop_linear.py) gives the closed-loop -3 dB
+bandwidth and peaking of every channel 16..30 at the band and trim that the logic chose; the noise budget gives
+the jitter estimate. Schematic; the CI run (commit d600fdf, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
+
+| figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
+|---|---|---|---|
+| PFD dead zone, up (ns) | 1.527 | 1.991 | 1.196 |
+| PFD dead zone, dn (ns) | 1.492 | 1.943 | 1.169 |
+| sampler capture range at channel 30 (MHz) | 1.79 | 1.61 | 1.62 |
+| cold start to lock (us) | 201.4 | 212.4 | 187.7 |
+| worst hop (us) | 9.65 | 9.95 | 8.30 |
+| assertions fired | 0 | 1 | 0 |
+| least bandwidth, channels 16..30 (MHz) | 1.85 | 2.39 | 1.68 |
+| greatest bandwidth (MHz) | 2.68 | 4.05 | 2.16 |
+| greatest peaking (dB) | 1.10 | 1.04 | 1.51 |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz (ps, estimate) | 11.13 | 9.10 | 10.11 |
+| FoM (dB, estimate) | -214.2 | -216.5 | -214.0 |
+
+The bands and trims that the logic chose, and each channel's -3 dB bandwidth (MHz), from the same runs:
+
+| corner | channel: band / trim, bandwidth |
+|---|---|
+| tt | 16-17: 8 / 7, 2.13; 18: 9 / 6, 2.05; 19-20: 10 / 5, 1.85-1.90; 21-23: 11 / 5, 2.02-2.08; 24-26: 12 / 5, 2.31-2.39; 27-29: 13 / 5, 2.51-2.59; 30: 14 / 5, 2.68 |
+| ss_hot | 16-17: 11 / 4, 2.39-2.42; 18-20: 12 / 5, 2.97-3.36; 21-23: 13 / 5, 3.48-3.64; 24-27: 14 / 5, 3.63-4.02; 28-30: 15 / 5, 3.73-4.05 |
+| ff_cold | 16-17: 3 / 7, 1.68-1.69; 18: 4 / 7, 1.79; 19: 5 / 6, 1.70; 20: 6 / 7, 2.01; 21-22: 7 / 6, 1.91-1.92; 23-24: 8 / 6, 2.08-2.11; 25-26: 9 / 5, 1.85-1.87; 27-28: 10 / 5, 1.99-2.02; 29-30: 11 / 5, 2.13-2.16 |
+
+The trim: the logic measures each band's loop gain with a kick of the FLL (the divider's phase stepped by about a
+third of a reference period, the FLL's pulse run counted), and drill_trim_map maps the count and the band's
+first channel to the pulser code that aims at 1.94 MHz (N / 16)^0.5 (2.66 MHz at N = 30, where the jitter row
+is taken). The kick sees K_vco R I_cp but not the detector-and-pump's own corner spread, so at ss_hot, whose kpd
+per code is about 1.55 times tt's, the bandwidth sits above the row (bandwidth_high, pending). Hops take 8 to
+10 us against the row's 5 (hop_time, pending): the FLL's slew and settling with the filter's R C1 and the
+sampler's pull-in; the cold start (bias, band search of 16 bands, FLL acquisition and a trim kick for every band
+in use, every channel) takes about 200 us.
+
+## Jitter (estimate)
+
+model/noise_budget.py: the ring's phase noise from its impulse sensitivity function (50 small charge kicks in
+one transient at the channel-30 operating point) and the device noise of `.noise` at the cycle's bias points,
+the sampler's kT/C on its sampling node with the transfer's share, the pump's noise at its duty, the filter's
+resistor and the reference (the phase noise that the datasheet of Texas Instruments' CC3120 Wi-Fi network
+processor asks of its external 40 MHz TCXO: -125 dBc/Hz at 1 kHz, -138.5 at 10 kHz, -143 at 100 kHz, held
+at -143 above, an assumption of the budget), each shaped by the linear model's transfers at the corner
+and integrated from 10 kHz to 20 MHz at 1200 MHz. These are estimates from simulated sensitivities and device
+noise, not a measured random jitter; no noiseless transient's jitter is random jitter. At tt (CI run, bench
+model): 11.13 ps in all, of it the ring 10.68 ps, the filter's resistor 2.99 ps, the reference 0.72 ps, the
+pump 0.55 ps and the sampler's kT/C 0.13 ps (rms, each alone; 14.1 fF of kT/C on the sampling node, 0.87 mV
+with the transfer's share); free running, the ring's L(1 MHz) is -85.8 dBc/Hz.
+
+![phase noise by source at tt](plots/phase_noise_tt.png)
+
+The ring's own noise dominates: its bias mirrors and V-I devices (MND, MPD, MPN, MVI into pd and nd, and the
+starving MSN0) at L(1 MHz) of -92 to -95 dBc/Hz each, free running -85.8 dBc/Hz; the loop removes it only inside
+its bandwidth, which is why the trim aims higher at N = 30.
+
+## Sampling offset
+
+Bench `offset` (benches/offset.py): the sampler, pulser and pump (with the refbuf, bias and ring that clock and
+load them) at the channel-30 operating point and the logic's trim there, the kit's mismatch on, at the 10
+fixed-seed samples of the row sampling_offset; each sample measures its own ring edge, the sampler's memory and
+the zero of its detector-and-pump charge against the sampling lateness. The CI run (bench offset, tt, the logic's
+band 14 and trim 5): nine samples give -34.9 .. -47.3 ps, mean -40.8 ps, sigma 5.1 ps, so mean - 3 sigma is
+-56 ps against the row's -50 (missed); the tenth (seed 6) stops in the bench's aperture run, whose cycles land
+off their plan by unequal amounts under that sample's mismatch (the row is pending on both). Most of the
+offset is the sampler's aperture: the sample is taken about 41 ps after smp's crossing (the delay of its gate
+pair to the switches), a fixed delay that no trim takes out; the mismatch adds 5 ps rms.
+
+## Using the model
+
+- model/drill_core_model.sv is drill_core as a real-number SystemVerilog module with drill_core's ports (vctrl
+  a real): `iverilog -g2012 model/drill_core_model.sv ...` with `+params=FILE`, a parameter file of bench model
+  (build/signoff/drill/spec/model/CORNER/drill_params.txt of a sign-off run, or tests/cases/params_CORNER.txt).
+  It holds the sampler and pump as charge per reference cycle with their saturation and the sampler's memory,
+  the filter's exact state update, the ring as phase integrated from the measured f(band, vctrl), the divider,
+  the PFD with its dead zone and narrowest pulse, the FLL pump, the preset and the bias settling, and the tile
+  clock's gate. It leaves out noise, the supply, the ring's waveform beyond the sampled value and any
+  cycle-to-cycle coupling but the sampler's memory.
+- Its assertions fire on a handover outside the sampler's capture range, on band or nsel changed with ss_en
+  high, and on a hop that does not regain sub-sampling lock within 5 us; model.assertion_failures counts them.
+- Agreement with the transistors: bench loop compares the model's response to its own phase step at every corner
+  (loop.step_error_pct, the worst difference as a share of the step; the row model_agreement at most 20 %).
+- The linear model: `python3 model/loop_linear.py PARAMS CHOICES` (CHOICES: lines `CHANNEL BAND TRIM`, written by
+  bench model's logic run) prints bw_min_mhz, bw_max_mhz and peaking_db; `python3 model/noise_budget.py
+  --plot NOISE_CSV PNG` draws a run's phase noise by source.
 
 ## What is not built, and known risks
 
-- **Spur.** The reference spur misses -32 dBc at tt and ss_hot (row spur, pending with its best figures). Folding
-  the ring's timing error by the reference phase in a locked tt run (150 ns, a design run, not kept)
-  shows its source: the sampler. The ring runs about 550 ppm slower while the main switch tracks than while the
-  dummy holds (their loads on osc differ), and the smp edges exchange charge with osc (about +6 ps at the
-  rising edge, -16 ps at the falling one). The filter's ripple at f_ref is small (about 0.09 mV, under 1 ps).
-- **Headroom of the band bank.** At ss -40 C the top of band 15 is 1226.6 MHz, 2 % above 1200 MHz. An extracted
-  ring runs at 0.45 to 0.8 of its schematic's speed, so the drawn oscillator needs a faster ring (or a lower
-  fixed node capacitance) before it can meet tuning_high: the first cut is sized for the schematic rows only.
+- **Not built yet** (each a key of signoff/pending): the drawn oscillator (its layout, extraction and the layout
+  fault), the control logic's OpenROAD flow and its rows, the hop-time table of this datasheet.
+- **Rows measured and not met** (signoff/pending, each with its attempts): hop_time, bandwidth_high at ss_hot,
+  model_assertions at ss_hot (a hop over 5 us), sampling_offset, logic_false_lock (two cycles in the FLL-only
+  fallback, where the FLL's narrowest correction pulse moves the ring's mean frequency over its cycle by 0.12 %
+  with R = 20 kohm), and spur (not resolved at the bench's time step).
+- **Headroom of the band bank.** At ss -40 C the top of band 15 is 1273 MHz, 6 % above 1200 MHz. An extracted
+  ring runs at 0.45 to 0.8 of its schematic's speed, so the drawn oscillator needs a faster ring before it can
+  meet tuning_high on the extracted netlist.
 - **Flat bottom of every band.** Below about 0.65 V the V-I device is off and K_vco is near zero; a third of the
   control range does no tuning.
-- **Sampling offset.** The loop settles with the sample a few ps (tt) to tens of ps (ss_hot, ff_cold) off osc's
-  crossing through vtrip: the sampler's tracking delay (R_on C_sam) and its pedestal, and the pump's zero-input
-  charge. The row sampling_offset (mismatch, bench offset) is not built yet.
-- **res_xhigh_po in ngspice.** The kit's res_xhigh_po model shows no temperature dependence in ngspice (15.7 kOhm
-  for 0.69 x 5 um at -40, 27 and 105 C, a design run, not kept), though its model card gives a body coefficient of
-  about -2.5e-3/K. The filter's R and the pulser's R are res_xhigh_po: their drift over temperature is not in these
-  runs.
-- **Not built yet** (each a row or key of signoff/pending): the control logic drill_ctrl and its benches and flow,
-  the real-number model and the linear loop model (bandwidth, peaking, hop time, cold start, model agreement),
-  the noise estimate (jitter), the mismatch bench (sampling offset), the drawn oscillator, and the four faults.
+- **Resistors.** Every loop-gain resistor (the filter's R, the pulser's delay resistors, the pump's RD) is
+  res_high_po, whose body drift ngspice applies (tc1 = +0.514e-3/K): the runs carry it. res_xhigh_po, whose drift
+  ngspice does not show, remains only in drill_bias's vmid divider, a ratio of two equal resistors
+  (docs/architecture.md, "Resistors").
 
 ## Register map
 
