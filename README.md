@@ -74,7 +74,12 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The rows above are sign-off's own table from the last full run; `signoff/pending` lists, each with its reason,
+The CI run that made this table ended **SIGNOFF FAIL** after 63.7 minutes on 8 cores (over the hour): every
+row that fails is on the pending list, but the fault pump_degeneration_length was not caught, since its faulty
+copy's bench model stopped at ss_hot and ff_cold (the detector's saturating charges no longer bounded the near
+ones) instead of failing the bandwidth row; the slip is now a factor of two, which fails bandwidth_low at every
+corner on a patched copy (docs/failures, "Fault: the pump's degeneration three times too long stopped bench
+model instead of failing a row"), not yet in a CI run. The rows above are sign-off's own table from that run; `signoff/pending` lists, each with its reason,
 every row not met yet and every part not built yet, and CI prints it. In short (schematic; the model's rows on
 the gains that bench model measures at each corner): the band bank covers every channel at every corner at both
 ends of the temperature range; the whole transistor loop locks at channel 30 at every corner (its reference
