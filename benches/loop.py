@@ -107,7 +107,7 @@ TIE_CELL, LOGIC_IN, REF_LOAD, TILE_LOAD = ("sky130_fd_sc_hd__conb_1", "sky130_fd
                                            "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16")
 SAVE = "v(ref_in) v(xcore.smp) v(xcore.osc) v(xcore.vtrip) v(clk_out) v(vctrl) i(vdd)"
 GAINS = ROOT / "benches" / "gains.py"
-OFFSET = ROOT / "benches" / "offset.py"
+CHANNEL30 = ROOT / "benches" / "channel30.py"
 GAIN_SETS = ROOT / "tests" / "cases"
 RTL_MODEL = ROOT / "benches" / "rtl_model.py"
 LOOP_LINEAR = ROOT / "model" / "loop_linear.py"
@@ -356,33 +356,20 @@ def gain_set(c):
 
 def loop_params(c, band, trim):
     """Bench loop's own block measurements at the band and trim that it runs, into drill_params.txt in the run
-    folder: the filter, the FLL pump and vmid (gains.dc_stage); the ring in that band at 1200 MHz with the
-    sampler's loads (its falling slope, vtrip and shape, offset.ring_deck); the ring-like edge matched to it;
-    the aperture run with the sampler's memory; the detector and pump at that trim (kpd, q0, the saturating
-    charges, the pulse's width and start). Every other key (the other bands' curves and trim codes, the PFD,
+    folder: the filter, the FLL pump and vmid (gains.dc_stage); then channel30.operating_point (the sequence
+    that bench offset runs too): the ring in that band at 1200 MHz with the sampler's loads (its falling slope,
+    vtrip and shape); the ring-like edge matched to it; the aperture run with the sampler's memory; the
+    detector and pump at that trim (kpd, q0, the saturating charges, the pulse's width and start). Every other key (the other bands' curves and trim codes, the PFD,
     the settling times, which the model's step response does not use) is the corner's gain set's. The band's
     curve is the gain set's, scaled (bench loop's preset check puts it through its own open-loop point).
     Returns (path, the ring's v30)."""
     gains = _module(GAINS, "the block measurements")
-    offset = _module(OFFSET, "the offset bench's ring stage")
+    channel30 = _module(CHANNEL30, "the channel-30 operating point")
     params = gains.read_params(gain_set(c))
     run = gains.Run(c)
     dc = gains.dc_stage(run)
-    log = run.run("ring", offset.ring_deck(run, band))
-    v30 = benchlib.measured(log, "gains_ring_v30")
-    w = run.wave("ring.txt", ["v(osc)", "v(vtrip)"])
-    ring = offset.ring_figures(w["time"], w["v(osc)"], w["v(vtrip)"], offset.RING_FROM_NS * 1e-9)
-    if abs(ring["f"] / gains.F_CAL - 1) > offset.F_TOL:
-        raise benchlib.BenchError(f"ring: band {band} at {v30:.4f} V runs at {ring['f'] / 1e6:.2f} MHz, not 1200")
-    edge = gains.edge_stage(run, ring)
-    found = {}
-    center = gains.aperture_stage(run, ring, edge, v30, found)
-    memory = found["memory"]["m"]
-    plan = gains.detector_plan(ring, edge, codes=[trim], sat_codes=(trim,), center=center)
-    run.run("detector", gains.detector_deck(run, ring, edge, v30, plan))
-    wd = run.wave("detector.txt", gains.det_save(run))
-    rows = gains.detector_cycles(wd, plan, run.vdd, run.sample_node, memory=memory)
-    g = gains.code_gains([r for r in rows if r["code"] == trim], ring["sr_fall"])
+    op = channel30.operating_point(run, band, trim, sat_codes=(trim,))
+    v30, ring, memory, g, rows = op["v30"], op["ring"], op["memory"], op["gains"], op["rows"]
     for key in ("r_ohm", "c1_f", "c2_f", "leak_a", "vmid_v", "icp_up_a", "icp_dn_a"):
         params[key] = dc[key]
     params.update({"corner": c["name"], "sam_memory": memory, "sr_lock_v_per_s": ring["sr_fall"],
