@@ -40,8 +40,8 @@ The runs, in order (each one ngspice process):
              cells (ck -> co0 -> co1 -> co2 -> div_out).
  5. edge     the ring-like edge for the detector: a kit inv_1 then a kit nand2_2 with its inputs tied (it pulls
              up about twice as hard as it pulls down, as the ring's osc does) on osc with the sampler and the
-             pump's input, at three loads EDGE_LOADS_F; the load that gives the ring's falling slope at vtrip is
-             found on a parabola through the three. Two pulsers (codes 0 and 15) on a refbuf give the pulse
+             pump's input, at the trial loads EDGE_LOADS_F; the load that gives the ring's falling slope at
+             vtrip is found on a parabola through the three trials about it (of those that swing through vtrip). Two pulsers (codes 0 and 15) on a refbuf give the pulse
              widths that size the detector's windows.
  6. aperture the detector's chain of run 7 at one code: three cycles with osc's falling crossing on the sampling
              edge and three APERTURE_STEP of a period earlier; a line through the held values of the last of
@@ -163,7 +163,10 @@ SAT_CODES = (0, 7, 15)           # trim codes whose saturating charges are measu
 DET_TMAX_S = 20e-12               # the edge and detector runs' largest time step (42 a period at 1200 MHz: the
                                   # charge's slope is then within 2 % of one at 8 ps; truncation control alone
                                   # let the edge's slope run 10 % steep)
-EDGE_LOADS_F = (15e-15, 35e-15, 70e-15, 120e-15)   # the ring-like edge's trial loads (edge run)
+EDGE_LOADS_F = (5e-15, 15e-15, 35e-15, 70e-15, 120e-15)   # the ring-like edge's trial loads (edge run); the
+                                  # lightest keeps three trials that swing through vtrip where the heavy ones do
+                                  # not (bench offset at ss_hot: 2 samples of 10 under mismatch, whose ring falls
+                                  # at 3.5..3.9 V/ns, between the 15 and 35 fF trials)
 EDGE_DUTY0 = 0.45                 # input duty of the edge run's source (share of the period high)
 PFD_FAR_S = (3.0e-9, 4.0e-9)      # first pfd transient: errors well outside the zone at every corner
 PFD_ABOVE = (0.1, 0.2, 0.3, 0.4, 0.5)   # second pfd transient: errors this share of ref_clk's delay over the
