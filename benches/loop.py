@@ -778,21 +778,59 @@ def snapshot(c, name, *, band, trim, state, ref_ns, at_ns):
     return state
 
 
-def continued(c, name, state, *, band, trim, cycles, judged, step_ps):
-    """A run from a snapshot's state for `cycles` reference cycles (its first edge 5 ns in), at step_ps; the
-    figures over its last `judged` cycles: wander, frequency error, sampling offset (the mean sampling
-    error) and its drift (the last error less the first of them), power, the spur (or its bound) and the
-    reference tone's phasor."""
-    stop_ns = 5 + cycles * T_REF * 1e9
-    wave, _, data = simulate(c, name, keep=True, band=band, trim=trim, vc0=0, ss_en=1, ref_delay_ns=5.0,
-                             stop_ns=stop_ns, save=SAVE, step_ps=step_ps, ic=state)
+def settled_halves(errors, judged, tol_s):
+    """Whether the last `judged` sampling errors have settled: the means of their first and second halves
+    differ by at most tol_s (a lock point still moving shows as that difference, the wander alone does not).
+    Returns (settled, the difference in s). Fewer errors than `judged` is not settled."""
+    e = np.asarray(errors, float)
+    if judged < 4 or e.size < judged or not np.all(np.isfinite(e[-judged:])):
+        return False, math.inf
+    tail = e[-judged:]
+    half = judged // 2
+    moved = float(np.mean(tail[half:]) - np.mean(tail[:half]))
+    return abs(moved) <= tol_s, moved
+
+
+def continued(c, name, state, *, band, trim, judged, step_ps):
+    """A run from a snapshot's state (its first edge 5 ns in), at step_ps, in one ngspice (pipe mode): first
+    measured after QUARTER_SETTLE_CYCLES plus `judged` reference cycles, then run on by QUARTER_MORE_CYCLES at a
+    time while its last `judged` cycles have not settled (settled_halves within QUARTER_DRIFT_S), up to
+    QUARTER_MAX_CYCLES; the figures over its last `judged` cycles: wander, frequency error, sampling offset
+    (the mean sampling error) and its drift (the last error less the first of them), power, the spur (or its
+    bound) and the reference tone's phasor, and how many cycles it ran and whether it settled."""
+    data = c["dir"] / f"{name}.dat"
+    cap_ns = 5 + QUARTER_MAX_CYCLES * T_REF * 1e9
+    text = without_control(deck(c, band=band, trim=trim, vc0=0, ss_en=1, ref_delay_ns=5.0, stop_ns=cap_ns,
+                                data=data.name, save=SAVE, step_ps=step_ps, ic=state))
+    run = Session(c, name, text)
+    cycles = QUARTER_SETTLE_CYCLES + judged
+    out = run.do("set num_threads=1", "set wr_singlescale", "set numdgt=15", "option method=trap klu",
+                 f"save {SAVE}", f"stop when time > {quiet_ns(5.0, 5 + cycles * T_REF * 1e9):.3f}n",
+                 f"tran 1p {cap_ns:.3f}n 0 {step_ps}p")
+    while True:
+        run.do(f"wrdata {data.name} {SAVE}")
+        wave = drill_meas.read_wrdata(data, SAVE.split())
+        smp_edges, osc_falls = sampling_series(wave, c["vdd"])
+        at, errors = drill_meas.sampling_points(smp_edges, osc_falls)
+        settled, moved = settled_halves(errors, judged, QUARTER_DRIFT_S)
+        stopped = re.findall(r"(?m)^\s*(\d+)\s*:\s*condition met", out)
+        print(f"note: {name} at {wave['time'][-1] * 1e9:.1f} ns ({cycles} cycles): its last {judged} cycles' halves "
+              f"differ by {moved * 1e12:+.2f} ps{'' if settled else ', not settled'}", flush=True)
+        if settled or not stopped or cycles >= QUARTER_MAX_CYCLES:
+            break
+        cycles = min(cycles + QUARTER_MORE_CYCLES, QUARTER_MAX_CYCLES)
+        if cycles >= QUARTER_MAX_CYCLES:
+            out = run.do(f"delete {stopped[-1]}", "resume")
+        else:
+            out = run.do(f"delete {stopped[-1]}", f"stop when time > {quiet_ns(5.0, 5 + cycles * T_REF * 1e9):.3f}n",
+                         "resume")
+    run.do("rusage all")
+    note_effort(name, run.close())
     t, half = wave["time"], c["vdd"] / 2
     stop = t[-1]
     start = stop - judged * T_REF
     out_rises = drill_meas.crossings(t, wave["v(clk_out)"], half, "rise")
     ref_edges = drill_meas.crossings(t, wave["v(ref_in)"], half, "rise")
-    smp_edges, osc_falls = sampling_series(wave, c["vdd"])
-    at, errors = drill_meas.sampling_points(smp_edges, osc_falls)
     np.savetxt(c["dir"] / f"{name}.csv", np.column_stack([at, errors]), delimiter=",",
                header="time_s,sampling_error_s", comments="")
     tail = errors[-judged:]
@@ -801,6 +839,9 @@ def continued(c, name, state, *, band, trim, cycles, judged, step_ps):
         "freq_error_ppm": drill_meas.freq_error_ppm(out_rises, ref_edges, CHANNEL, start, stop),
         "offset_ps": float(np.mean(tail)) * 1e12,
         "drift_ps": float(tail[-1] - tail[0]) * 1e12,
+        "halves_moved_ps": moved * 1e12,
+        "cycles": float(round((stop * 1e9 - 5) / (T_REF * 1e9))),
+        "settled": float(settled),
         "power_mw": drill_meas.power_mw(t, wave["i(vdd)"], c["vdd"], start, stop),
         "phasor": drill_meas.spur_phasor_s(out_rises, F_REF, start, stop),
     }
@@ -809,17 +850,22 @@ def continued(c, name, state, *, band, trim, cycles, judged, step_ps):
     return got
 
 
-QUARTER_SETTLE_CYCLES = 12   # the quarter step's own lock point settles over these (the normal step's too): a few
-                             # of the loop's time constants (about 2 reference cycles at 3 MHz); the quarter step
-                             # costs four times the normal step's time, so the settling is kept short
+QUARTER_SETTLE_CYCLES = 24   # the quarter step's own lock point settles (the pump's zero-error charge moves with the
+                             # step, 14.7 ps in the first record): each run is first measured after these and its
+                             # judged cycles; 12 were too few (the first record still drifted by 33 ps), and the
+                             # integral path's slow tail has the filter's R C1 (0.8 us, 32 cycles) ...
+QUARTER_MORE_CYCLES = 12     # ... so a run goes on by this many cycles at a time while its judged cycles drift ...
+QUARTER_MAX_CYCLES = 144     # ... up to this many in all (3.6 us; the quarter step costs four times the normal's)
+QUARTER_DRIFT_S = 1e-12      # settled: the two halves of the judged cycles differ by at most this on the mean
 
 
 def run_quarter():
     """One locked run at tt at a quarter of the time step against the normal step. A lock run at the normal
     step to a state after lock (a snapshot, 5 ns before a reference edge); from it, the normal step and a
     quarter of it each run QUARTER_SETTLE_CYCLES (their own lock point settles: the pump's zero-error charge
-    moves with the step) and then WANDER_CYCLES reference cycles, over which each one's figures are taken;
-    printed: both, and how far they moved."""
+    moves with the step) and then WANDER_CYCLES reference cycles, and on while those have not settled
+    (continued); each one's figures are taken over its last WANDER_CYCLES; printed: both, and how far they
+    moved."""
     c = benchlib.corner()
     prepare(c)
     s = start_of_run(c)
@@ -831,8 +877,8 @@ def run_quarter():
     print(f"note: the state at {at_ns:.1f} ns, {len(state)} nodes", flush=True)
     runs = {}
     for tag, step in (("step", STEP_PS), ("quarter", STEP_PS / 4)):
-        runs[tag] = continued(c, f"cont_{tag}", state, band=s["band"], trim=s["trim"],
-                              cycles=QUARTER_SETTLE_CYCLES + WANDER_CYCLES, judged=WANDER_CYCLES, step_ps=step)
+        runs[tag] = continued(c, f"cont_{tag}", state, band=s["band"], trim=s["trim"], judged=WANDER_CYCLES,
+                              step_ps=step)
     benchlib.say("band", s["band"], "{:d}")
     benchlib.say("trim", s["trim"], "{:d}")
     benchlib.say("step_ps", STEP_PS)

@@ -2,6 +2,7 @@
 from a two-point table, the first reference edge, the figures read from a script's output, the records'
 configurations. The measurements themselves are tested in tests/test_drill_meas.py."""
 
+import math
 import re
 import tomllib
 
@@ -263,3 +264,23 @@ def test_captured_runs():
         assert not loop.captured(sign * out * 1e-12)
     # back by less than CAPTURE_TURN_S from the extreme: not yet
     assert not loop.captured(np.array([-104, -150, -200, -231, -220.0]) * 1e-12)
+
+
+def test_settled_halves_ramp_flat_and_short():
+    # a lock point moving 0.09 ps a cycle: over 20 cycles the halves' means differ by 10 cycles x 0.09 ps
+    ramp = np.arange(30) * 0.09e-12
+    ok, moved = loop.settled_halves(ramp, 20, 1e-12)
+    assert moved == pytest.approx(0.9e-12, rel=1e-9) and ok
+    ok, moved = loop.settled_halves(2 * ramp, 20, 1e-12)
+    assert moved == pytest.approx(1.8e-12, rel=1e-9) and not ok
+    ok, moved = loop.settled_halves(-2 * ramp, 20, 1e-12)   # the other sign moves as far
+    assert moved == pytest.approx(-1.8e-12, rel=1e-9) and not ok
+    # wander alone (alternating +-3 ps) is settled; the judged cycles are the last ones only
+    wander = np.concatenate([np.linspace(50e-12, 0, 40), 3e-12 * (-1.0) ** np.arange(20)])
+    assert loop.settled_halves(wander, 20, 1e-12)[0]
+    assert not loop.settled_halves(wander, 30, 1e-12)[0]
+    # too few errors, or a missing one, is not settled
+    assert loop.settled_halves(ramp[:10], 20, 1e-12) == (False, math.inf)
+    broken = ramp.copy()
+    broken[-3] = np.nan
+    assert not loop.settled_halves(broken, 20, 1e-12)[0]
