@@ -32,7 +32,7 @@ model, all behind make targets.
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 17:31 UTC, commit d600fdf; every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 20:19 UTC, commit 90e7b5a; every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,24 +41,24 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1273.4 | MHz | ss_hot temp=-40 | 1273.4 | 2619.8 | met on the schematic |
 | least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 172.28 | MHz | ss_hot temp=-40 | 172.28 | 394.74 | met on the schematic |
 | worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 9.95 | us | ss_hot | 8.3 | 9.95 | missed on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6844 | MHz | ff_cold | 1.6844 | 2.3904 | met on the schematic |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 4.0525 | MHz | ss_hot | 2.1599 | 4.0525 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5067 | dB | ff_cold | 1.0416 | 1.5067 | met on the schematic |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 11.13 | ps | tt | 9.0979 | 11.13 | met on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6687 | MHz | ff_cold | 1.6687 | 2.3332 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.9876 | MHz | ss_hot | 2.1477 | 3.9876 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5182 | dB | ff_cold | 1.0025 | 1.5182 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 11.114 | ps | tt | 9.1701 | 11.114 | met on the schematic |
 | reference spur at 1200 MHz in the closed-loop transistor run | at most -32 |  | dBc |  |  |  | not measured |
-| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 3.1178 | mW | tt | 3.1178 | 3.1178 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 11.13 | ps | tt | 9.0979 | 11.13 | missed on the schematic (stretch) |
+| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 3.1179 | mW | tt | 3.1179 | 3.1179 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 11.114 | ps | tt | 9.1701 | 11.114 | missed on the schematic (stretch) |
 | stretch: reference spur at 1200 MHz | at most -35 |  | dBc |  |  |  | not measured (stretch) |
-| settled output frequency error, transistor loop, typical corner | at most 100 | 1.3124 | ppm | tt | 1.3124 | 1.3124 | met on the schematic |
-| settled output frequency error, transistor loop, every corner | at most 100 | 4.8223 | ppm | ff_cold | 0.39014 | 4.8223 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.3573 | ps | tt | 1.3573 | 1.3573 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 4.1558 | ps | ff_cold | 0.33521 | 4.1558 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -214.15 | dB | tt | -216.48 | -214.02 | measured on the schematic (stretch) |
+| settled output frequency error, transistor loop, typical corner | at most 100 | 1.3152 | ppm | tt | 1.3152 | 1.3152 | met on the schematic |
+| settled output frequency error, transistor loop, every corner | at most 100 | 4.9075 | ppm | ff_cold | 0.39598 | 4.9075 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.3571 | ps | tt | 1.3571 | 1.3571 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 4.1867 | ps | ff_cold | 0.34703 | 4.1867 | met on the schematic |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -214.16 | dB | tt | -216.41 | -213.99 | measured on the schematic (stretch) |
 | reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 201.37 | us | tt | 187.67 | 212.45 | measured on the schematic (stretch) |
-| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 42.058 | % | ff_cold | 42.058 | 44.642 | met on the schematic (stretch) |
-| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 52.91 | % | ss_hot | 10.283 | 52.91 | missed on the schematic |
+| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 42.059 | % | ff_cold | 42.059 | 44.642 | met on the schematic (stretch) |
+| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 55.288 | % | ss_hot | 10.306 | 55.288 | missed on the schematic |
 | assertions on the model's handover and hop timing that fired | at most 0 | 1 | failures | ss_hot | 0 | 1 | missed on the schematic |
-| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 |  | ps |  |  |  | not measured |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -58.601 | ps | tt, 3sigma of 10 samples | -58.601 | -23.132 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 2 | cycles | tt | 2 | 2 | missed |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
@@ -74,21 +74,19 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The CI run that made this table ended **SIGNOFF FAIL** after 63.7 minutes on 8 cores (over the hour): every
-row that fails is on the pending list, but the fault pump_degeneration_length was not caught, since its faulty
-copy's bench model stopped at ss_hot and ff_cold (the detector's saturating charges no longer bounded the near
-ones) instead of failing the bandwidth row; the slip is now a factor of two, which fails bandwidth_low at every
-corner on a patched copy (docs/failures, "Fault: the pump's degeneration three times too long stopped bench
-model instead of failing a row"), not yet in a CI run. The rows above are sign-off's own table from that run; `signoff/pending` lists, each with its reason,
+The CI run that made this table (`.ci/run` on a clean clone at commit 90e7b5a, 8 cores) took 34.3 minutes and
+ended **SIGNOFF OPEN**: every row that fails stands in the pending list, and the three planted faults were
+caught (a logic slip by logic_bench, the ring's floor resistor by tuning_overlap, the pump's degeneration
+resistor by bandwidth_low). The rows above are sign-off's own table from that run; `signoff/pending` lists, each with its reason,
 every row not met yet and every part not built yet, and CI prints it. In short (schematic; the model's rows on
 the gains that bench model measures at each corner): the band bank covers every channel at every corner at both
 ends of the temperature range; the whole transistor loop locks at channel 30 at every corner (its reference
 spur -48 dBc at ff_cold, and at tt below what the bench's time step resolves); the control logic calibrates a
 band for every channel and a pulser trim for every band in use from its own measurement, hops without a band
-search and keeps the tile clock gated until lock; the jitter estimate at 1200 MHz is 9.1..11.1 ps; the loop
+search and keeps the tile clock gated until lock; the jitter estimate at 1200 MHz is 9.2..11.1 ps; the loop
 bandwidth holds 1.4..2.8 MHz after trim at tt and ff_cold but not at ss_hot, hops take 8..10 us against 5, the
-sampling offset reaches -56 ps against +-50, and the model follows the transistors' phase step within 10 % at
-tt but not at ss_hot (53 %) or ff_cold (30 %) (each pending with its attempts). The datasheet (docs/datasheet.md) gives the figures
+sampling offset reaches -58.6 ps against +-50 at tt, and the model follows the transistors' phase step within 10 % at
+tt but not at ss_hot (55 %) or ff_cold (30 %) (each pending with its attempts). The datasheet (docs/datasheet.md) gives the figures
 per corner with the runs that made them, the register map and how to use the model; docs/architecture.md is the
 block contract; docs/failures/ keeps each design failure met, with its cause and fix.
 

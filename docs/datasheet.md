@@ -34,7 +34,7 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 17:31 UTC, commit d600fdf; every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 20:19 UTC, commit 90e7b5a; every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,24 +43,24 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1273.4 | MHz | ss_hot temp=-40 | 1273.4 | 2619.8 | met on the schematic |
 | least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 172.28 | MHz | ss_hot temp=-40 | 172.28 | 394.74 | met on the schematic |
 | worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 9.95 | us | ss_hot | 8.3 | 9.95 | missed on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6844 | MHz | ff_cold | 1.6844 | 2.3904 | met on the schematic |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 4.0525 | MHz | ss_hot | 2.1599 | 4.0525 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5067 | dB | ff_cold | 1.0416 | 1.5067 | met on the schematic |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 11.13 | ps | tt | 9.0979 | 11.13 | met on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6687 | MHz | ff_cold | 1.6687 | 2.3332 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.9876 | MHz | ss_hot | 2.1477 | 3.9876 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5182 | dB | ff_cold | 1.0025 | 1.5182 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 11.114 | ps | tt | 9.1701 | 11.114 | met on the schematic |
 | reference spur at 1200 MHz in the closed-loop transistor run | at most -32 |  | dBc |  |  |  | not measured |
-| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 3.1178 | mW | tt | 3.1178 | 3.1178 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 11.13 | ps | tt | 9.0979 | 11.13 | missed on the schematic (stretch) |
+| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 3.1179 | mW | tt | 3.1179 | 3.1179 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 11.114 | ps | tt | 9.1701 | 11.114 | missed on the schematic (stretch) |
 | stretch: reference spur at 1200 MHz | at most -35 |  | dBc |  |  |  | not measured (stretch) |
-| settled output frequency error, transistor loop, typical corner | at most 100 | 1.3124 | ppm | tt | 1.3124 | 1.3124 | met on the schematic |
-| settled output frequency error, transistor loop, every corner | at most 100 | 4.8223 | ppm | ff_cold | 0.39014 | 4.8223 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.3573 | ps | tt | 1.3573 | 1.3573 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 4.1558 | ps | ff_cold | 0.33521 | 4.1558 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -214.15 | dB | tt | -216.48 | -214.02 | measured on the schematic (stretch) |
+| settled output frequency error, transistor loop, typical corner | at most 100 | 1.3152 | ppm | tt | 1.3152 | 1.3152 | met on the schematic |
+| settled output frequency error, transistor loop, every corner | at most 100 | 4.9075 | ppm | ff_cold | 0.39598 | 4.9075 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.3571 | ps | tt | 1.3571 | 1.3571 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 4.1867 | ps | ff_cold | 0.34703 | 4.1867 | met on the schematic |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -214.16 | dB | tt | -216.41 | -213.99 | measured on the schematic (stretch) |
 | reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 201.37 | us | tt | 187.67 | 212.45 | measured on the schematic (stretch) |
-| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 42.058 | % | ff_cold | 42.058 | 44.642 | met on the schematic (stretch) |
-| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 52.91 | % | ss_hot | 10.283 | 52.91 | missed on the schematic |
+| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 42.059 | % | ff_cold | 42.059 | 44.642 | met on the schematic (stretch) |
+| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 55.288 | % | ss_hot | 10.306 | 55.288 | missed on the schematic |
 | assertions on the model's handover and hop timing that fired | at most 0 | 1 | failures | ss_hot | 0 | 1 | missed on the schematic |
-| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 |  | ps |  |  |  | not measured |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -58.601 | ps | tt, 3sigma of 10 samples | -58.601 | -23.132 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 2 | cycles | tt | 2 | 2 | missed |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
@@ -80,7 +80,7 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 
 Bench `tuning` (benches/tuning.py): drill_vco loaded as in the loop (drill_sampler with its dummy on osc,
 drill_div and drill_clkbuf with its tile load on ck), every band at vctrl 0.4, 0.9 and 1.4 V (the points that
-the rows need), at each corner at -40 and 105 C, one ngspice a run. Schematic; the CI run (commit d600fdf, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
+the rows need), at each corner at -40 and 105 C, one ngspice a run. Schematic; the CI run (commit 90e7b5a, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
 
 | corner, temperature | channels missed | lowest (MHz) | highest (MHz) | least overlap (MHz) |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ clock loaded by a clkbuf_16 and 200 fF. The band and trim are those that the con
 filter, the ring's edge, the sampler's memory and the detector-and-pump at that band and trim in its own run,
 presets vctrl and checks it open loop, and starts the closed loop with its first sample 41.7 ps (a twentieth
 of a VCO period) before the lock point that the model predicts: a reference phase step. The run lasts until
-lock plus its 1 us measuring window. Schematic; the CI run (commit d600fdf, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
+lock plus its 1 us measuring window. Schematic; the CI run (commit 90e7b5a, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
 
 | figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
@@ -124,17 +124,17 @@ lock plus its 1 us measuring window. Schematic; the CI run (commit d600fdf, `sig
 | vctrl preset (V) | 0.8289 | 0.8643 | 0.9607 |
 | K_vco at lock (MHz/V) | 1294 | 792 | 1225 |
 | start: frequency error (ppm) | 86 | -103 | -17 |
-| phase step (ps) | -44.0 | -39.2 | -50.7 |
+| phase step (ps) | -44.1 | -39.0 | -50.7 |
 | lock time (us, within 5 ps) | 0.081 | 0.156 | 0.156 |
 | model lock time (us) | 0.100 | 0.200 | 0.250 |
-| frequency error, last 1 us (ppm) | 1.31 | 0.39 | 4.82 |
-| wander, last 20 cycles (ps) | 1.36 | 0.34 | 4.16 |
+| frequency error, last 1 us (ppm) | 1.32 | 0.40 | 4.91 |
+| wander, last 20 cycles (ps) | 1.36 | 0.35 | 4.19 |
 | reference spur (dBc) | - | - | -48.1 |
 | spur bound, not resolved (dBc) | -54.5 | -54.5 | - |
 | power (mW) | 3.12 | 2.73 | 3.88 |
 | duty (%) | 44.6 | 43.4 | 42.1 |
 | vctrl ripple (mV p-p) | 0.32 | 0.29 | 0.27 |
-| model against transistors (% of the step) | 10.3 | 52.9 | 29.7 |
+| model against transistors (% of the step) | 10.3 | 55.3 | 29.8 |
 
 ![lock transient at tt](plots/lock_tt.png)
 
@@ -145,8 +145,8 @@ spur is resolved at ff_cold, -48.1 dBc (the row's -32 and the stretch's -35 met 
 below what the bench's time step (16.6 ps, 50 a VCO period) resolves, and the bench prints its bound, -54.5 dBc
 (loop.spur_bound_dbc), never loop.spur_dbc: so the row spur stays open. The model's response to the same phase
 step (plotted at tt) follows the transistors within 10.3 % of the step at tt, but not at the other corners
-(row model_agreement, pending): at ff_cold the model settles 9 ps from the transistors' lock point (29.7 %), at
-ss_hot the transistors answer about twice as fast as the model in the first cycles (52.9 %), so the model's
+(row model_agreement, pending): at ff_cold the model settles 9 ps from the transistors' lock point (29.8 %), at
+ss_hot the transistors answer about twice as fast as the model in the first cycles (55.3 %), so the model's
 detector-and-pump gain at ss_hot, measured on the ring-like edge, is low against the ring's, and its bandwidth
 figures there are low too. One locked run at tt at a
 quarter of the time step (`make loop-fine`: from a locked state at 0.93 us, 12 reference cycles to settle and 20
@@ -168,29 +168,29 @@ FLL pump, the PFD's dead zone, the filter, the bias and preset settling) and wri
 (model/PARAMS.md). The control logic (rtl/) runs around the real-number model (model/drill_core_model.sv) from a
 cold start and through the worst hops; the linear model (model/loop_linear.py) gives the closed-loop -3 dB
 bandwidth and peaking of every channel 16..30 at the band and trim that the logic chose; the noise budget gives
-the jitter estimate. Schematic; the CI run (commit d600fdf, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
+the jitter estimate. Schematic; the CI run (commit 90e7b5a, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
 
 | figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
 | PFD dead zone, up (ns) | 1.527 | 1.991 | 1.196 |
 | PFD dead zone, dn (ns) | 1.492 | 1.943 | 1.169 |
-| sampler capture range at channel 30 (MHz) | 1.79 | 1.61 | 1.62 |
+| sampler capture range at channel 30 (MHz) | 1.80 | 1.60 | 1.62 |
 | cold start to lock (us) | 201.4 | 212.4 | 187.7 |
 | worst hop (us) | 9.65 | 9.95 | 8.30 |
 | assertions fired | 0 | 1 | 0 |
-| least bandwidth, channels 16..30 (MHz) | 1.85 | 2.39 | 1.68 |
-| greatest bandwidth (MHz) | 2.68 | 4.05 | 2.16 |
-| greatest peaking (dB) | 1.10 | 1.04 | 1.51 |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz (ps, estimate) | 11.13 | 9.10 | 10.11 |
-| FoM (dB, estimate) | -214.2 | -216.5 | -214.0 |
+| least bandwidth, channels 16..30 (MHz) | 1.85 | 2.33 | 1.67 |
+| greatest bandwidth (MHz) | 2.68 | 3.99 | 2.15 |
+| greatest peaking (dB) | 1.09 | 1.00 | 1.52 |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz (ps, estimate) | 11.11 | 9.17 | 10.15 |
+| FoM (dB, estimate) | -214.2 | -216.4 | -214.0 |
 
 The bands and trims that the logic chose, and each channel's -3 dB bandwidth (MHz), from the same runs:
 
 | corner | channel: band / trim, bandwidth |
 |---|---|
-| tt | 16-17: 8 / 7, 2.13; 18: 9 / 6, 2.05; 19-20: 10 / 5, 1.85-1.90; 21-23: 11 / 5, 2.02-2.08; 24-26: 12 / 5, 2.31-2.39; 27-29: 13 / 5, 2.51-2.59; 30: 14 / 5, 2.68 |
-| ss_hot | 16-17: 11 / 4, 2.39-2.42; 18-20: 12 / 5, 2.97-3.36; 21-23: 13 / 5, 3.48-3.64; 24-27: 14 / 5, 3.63-4.02; 28-30: 15 / 5, 3.73-4.05 |
-| ff_cold | 16-17: 3 / 7, 1.68-1.69; 18: 4 / 7, 1.79; 19: 5 / 6, 1.70; 20: 6 / 7, 2.01; 21-22: 7 / 6, 1.91-1.92; 23-24: 8 / 6, 2.08-2.11; 25-26: 9 / 5, 1.85-1.87; 27-28: 10 / 5, 1.99-2.02; 29-30: 11 / 5, 2.13-2.16 |
+| tt | 16-17: 8 / 7, 2.12; 18: 9 / 6, 2.04; 19-20: 10 / 5, 1.85-1.90; 21-23: 11 / 5, 2.02-2.08; 24-26: 12 / 5, 2.31-2.38; 27-29: 13 / 5, 2.51-2.59; 30: 14 / 5, 2.68 |
+| ss_hot | 16-17: 11 / 4, 2.33-2.36; 18-20: 12 / 5, 2.92-3.30; 21-23: 13 / 5, 3.41-3.58; 24-27: 14 / 5, 3.57-3.95; 28-30: 15 / 5, 3.67-3.99 |
+| ff_cold | 16-17: 3 / 7, 1.67; 18: 4 / 7, 1.77; 19: 5 / 6, 1.70; 20: 6 / 7, 1.99; 21-22: 7 / 6, 1.91-1.92; 23-24: 8 / 6, 2.08-2.11; 25-26: 9 / 5, 1.84-1.86; 27-28: 10 / 5, 1.98-2.01; 29-30: 11 / 5, 2.12-2.15 |
 
 The trim: the logic measures each band's loop gain with a kick of the FLL (the divider's phase stepped by about a
 third of a reference period, the FLL's pulse run counted), and drill_trim_map maps the count and the band's
@@ -211,7 +211,7 @@ processor asks of its external 40 MHz TCXO: -125 dBc/Hz at 1 kHz, -138.5 at 10 k
 at -143 above, an assumption of the budget), each shaped by the linear model's transfers at the corner
 and integrated from 10 kHz to 20 MHz at 1200 MHz. These are estimates from simulated sensitivities and device
 noise, not a measured random jitter; no noiseless transient's jitter is random jitter. At tt (CI run, bench
-model): 11.13 ps in all, of it the ring 10.68 ps, the filter's resistor 2.99 ps, the reference 0.72 ps, the
+model): 11.11 ps in all, of it the ring 10.67 ps, the filter's resistor 2.98 ps, the reference 0.72 ps, the
 pump 0.55 ps and the sampler's kT/C 0.13 ps (rms, each alone; 14.1 fF of kT/C on the sampling node, 0.87 mV
 with the transfer's share); free running, the ring's L(1 MHz) is -85.8 dBc/Hz.
 
@@ -225,13 +225,15 @@ its bandwidth, which is why the trim aims higher at N = 30.
 
 Bench `offset` (benches/offset.py): the sampler, pulser and pump (with the refbuf, bias and ring that clock and
 load them) at the channel-30 operating point and the logic's trim there, the kit's mismatch on, at the 10
-fixed-seed samples of the row sampling_offset; each sample measures its own ring edge, the sampler's memory and
-the zero of its detector-and-pump charge against the sampling lateness. The CI run (bench offset, tt, the logic's
-band 14 and trim 5): nine samples give -34.9 .. -47.3 ps, mean -40.8 ps, sigma 5.1 ps, so mean - 3 sigma is
--56 ps against the row's -50 (missed); the tenth (seed 6) stops in the bench's aperture run, whose cycles land
-off their plan by unequal amounts under that sample's mismatch (the row is pending on both). Most of the
-offset is the sampler's aperture: the sample is taken about 41 ps after smp's crossing (the delay of its gate
-pair to the switches), a fixed delay that no trim takes out; the mismatch adds 5 ps rms.
+fixed-seed samples of the row sampling_offset (sign-off runs them at tt); each sample measures its own ring at
+1200 MHz and a ring-like edge matched to its falling slope, then the zero of its detector-and-pump charge against
+the sampling lateness in two detector runs, the second straddling the first one's zero (benches/channel30.py).
+The CI run (commit 90e7b5a, bench offset at tt, the logic's band 14 and trim 5): the ten samples give -34.3 ..
+-49.6 ps, mean -40.9 ps, sigma 5.9 ps, so mean - 3 sigma is -58.6 ps against the row's -50 (missed, pending).
+Most of the offset is the sampler's aperture: the sample is taken about 41 ps after smp's crossing (the delay of
+its gate pair to the switches), a fixed delay that no trim takes out; the mismatch adds 5.9 ps rms. The same
+bench at the other corners (`signoff sim signoff/drill.toml offset --corner ss_hot`, and ff_cold, on the blocks
+of this run, schematic; no row binds them there): mean - 3 sigma -48.8 ps at ss_hot, -57.4 ps at ff_cold.
 
 ## Using the model
 
@@ -250,6 +252,23 @@ pair to the switches), a fixed delay that no trim takes out; the mismatch adds 5
 - The linear model: `python3 model/loop_linear.py PARAMS CHOICES` (CHOICES: lines `CHANNEL BAND TRIM`, written by
   bench model's logic run) prints bw_min_mhz, bw_max_mhz and peaking_db; `python3 model/noise_budget.py
   --plot NOISE_CSV PNG` draws a run's phase noise by source.
+
+## Verification runs and their times
+
+`make check` (CI: `.ci/run`) runs the measurement tests and then `signoff run signoff/drill.toml` whole: every
+bench at the corners that its rows name, then the three planted faults, each in a copy of the project. In the
+CI run at commit 90e7b5a (a clean clone on 8 cores) the whole took 34.3 minutes: the benches 19.1 minutes, the
+faults 14.1. Each bench's run time at one corner in that run (one ngspice at a time a bench, several benches at
+once):
+
+| bench | what it runs | time at one corner |
+|---|---|---|
+| loop | the whole transistor loop at channel 30: block measurements, preset checks, the lock run | 14.8 min (tt), 14.5 (ss_hot), 16.7 (ff_cold) |
+| model | every block's gains, the logic around the model, bandwidth, hops, the noise estimate | 6.8 min (tt), 6.7 (ss_hot), 7.3 (ff_cold) |
+| tuning | every band at 0.4, 0.9 and 1.4 V | 2.1..2.9 min a corner and temperature |
+| offset | one mismatch sample (of ten, at tt) | about 50 s a sample |
+| logic | the RTL around the model on the three gain sets | 1.1 min (no corner) |
+| reset | every output known after reset (Icarus) | under a second |
 
 ## What is not built, and known risks
 
