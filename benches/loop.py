@@ -420,9 +420,10 @@ def load_params(path):
 
 
 def logic_choices(c, params_path, hops):
-    """The control logic closed around the model from a cold start to channel 30, and then (hops) through
-    the worst hops (benches/rtl_model.py): {'cold_start_us', 'hop_us', 'assertion_failures', 'table',
-    'trims', 'choices' (the choices file), ...}; band_trim(logic, channel) reads its choice for a channel."""
+    """The control logic closed around the model from a cold start to channel 30, and then (hops) a hop
+    between every two channels, each way (benches/rtl_model.py): {'cold_start_us', 'hop_us',
+    'assertion_failures', 'table', 'trims', 'choices' (the choices file), ...}; band_trim(logic, channel)
+    reads its choice for a channel."""
     rtl_model = _module(RTL_MODEL, "the logic-and-model runner")
     try:
         return rtl_model.model_figures(params_path, c["dir"] / "rtl_model", hops=hops)

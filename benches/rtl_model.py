@@ -240,6 +240,25 @@ def hop_plan(table, start=30):
     return pairs
 
 
+def all_pairs_walk(start=30, channels=range(16, 31)):
+    """Every ordered pair of distinct channels once, as one walk from `start` (each hop from where the last one
+    ended): an Euler circuit of the complete directed graph on the channels (Hierholzer's algorithm; every
+    channel has as many hops out as in, so the circuit exists and ends at `start`). 210 hops for 16..30."""
+    channels = list(channels)
+    if start not in channels or len(set(channels)) != len(channels) or len(channels) < 2:
+        raise ValueError(f"a walk over channels {channels} from {start}: distinct channels holding the start")
+    left = {a: [b for b in reversed(channels) if b != a] for a in channels}
+    stack, circuit = [start], []
+    while stack:
+        a = stack[-1]
+        if left[a]:
+            stack.append(left[a].pop())
+        else:
+            circuit.append(stack.pop())
+    circuit.reverse()
+    return list(zip(circuit, circuit[1:]))
+
+
 def choices_text(table, trims, source):
     """The linear model's choices file: CHANNEL BAND TRIM for every channel 16..30."""
     lines = [f"# band and trim that drill_ctrl chose (benches/rtl_model.py), {source}"]
@@ -252,8 +271,9 @@ def choices_text(table, trims, source):
 
 
 def model_figures(params, workdir, hops=True, rtl_dir=RTL_DIR):
-    """Bench model's run at one corner: a cold start to channel 30 with the tables read back, then the
-    worst hops (both ends of the range, and every neighbouring pair that changes band, each way). Returns
+    """Bench model's run at one corner: a cold start to channel 30 with the tables read back, then a hop
+    between every two channels, each way (all_pairs_walk: 210 hops, so that hop_us is the worst hop between
+    any two channels). Returns
     {'cold_start_us', 'hop_us', 'hops', 'assertion_failures', 'assertions', 'table', 'trims', 'choices',
     'checks_failed'} and writes workdir/choices.txt (the linear model's input)."""
     workdir = Path(workdir)
@@ -267,7 +287,7 @@ def model_figures(params, workdir, hops=True, rtl_dir=RTL_DIR):
     choices.write_text(choices_text(first.table, first.trims, f"parameters {Path(params).name}"))
     out["choices"] = choices
     if hops:
-        pairs = hop_plan(first.table)
+        pairs = all_pairs_walk(30)
         script = cold_script(30, tables=False) + hop_lines(pairs) + ["end"]
         second = run_case(vvp, params, "\n".join(script) + "\n", workdir, "hops")
         if len(second.hops) != len(pairs) or second.failed_checks:
@@ -285,7 +305,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("params", help="parameter file (model/PARAMS.md)")
     ap.add_argument("outdir", help="run folder")
-    ap.add_argument("--hops", action="store_true", help="also the worst hops")
+    ap.add_argument("--hops", action="store_true", help="also a hop between every two channels, each way")
     args = ap.parse_args(argv)
     try:
         fig = model_figures(args.params, args.outdir, hops=args.hops)

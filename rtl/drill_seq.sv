@@ -12,11 +12,13 @@
 //            edges in BS_WIN cycles are counted: cnt = f(band, vmid) BS_WIN / (31 f_ref), one count 9.7 MHz.
 //            The order of the bands is not assumed.
 //  3. TAB    for each channel N = 16..30 the band whose vmid frequency is nearest N f_ref (least
-//            |31 cnt - BS_WIN N|), so that lock voltages sit near vmid.
-//  4. CAL    each channel in turn is acquired by the FLL in its band (as below). A channel whose FLL is not
-//            quiet within FLL_TIMEOUT is tried in the next band by count in the direction that the PFD
-//            pulled (more up pulses: a faster band), at most ALT_TRIES other bands; if none reaches it the
-//            channel has no band (table entry invalid, STATUS.cal_fail).
+//            |31 cnt - BS_WIN N|), so that lock voltages sit near vmid. N = 16 takes the nearest band whose
+//            count is not above it (band 0 if there is none): its divided edge can only be moved later (nsel = 0
+//            is the shortest modulus), so its injection (below) must raise the ring's frequency from vmid.
+//  4. CAL    each channel in turn is acquired by the FLL in its band (as below, without an injection). A
+//            channel whose FLL is not quiet within FLL_TIMEOUT is tried in the next band by count in the
+//            direction that the PFD pulled (more up pulses: a faster band), at most ALT_TRIES other bands; if
+//            none reaches it the channel has no band (table entry invalid, STATUS.cal_fail).
 //            The first channel N acquired in each band measures the band's loop gain for the pulser trim
 //            (KICK): with the FLL locked and quiet, the divider's phase is stepped by M = (N + 1) / 3 VCO
 //            periods (nsel's lowest bit flipped for M cycles with the FLL pump off: a step of about T_ref / 3
@@ -30,45 +32,87 @@
 //            rises with the count and falls as N: drill_trim_map gives the trim from the count and N (design
 //            constants fitted at the typical corner, benches/logic/trim_constants.py). A kick that does not
 //            settle in KICK_TIMEOUT gives the band TRIM_DEFAULT and STATUS.trim_fail (the fallback).
+//            Then each channel's injection (INJ, below) is found: SAR_BITS trials of the use's own sequence
+//            (PRESET; INJ of the trial's size; KT), bit by bit from 32 periods down, keep the largest size that
+//            falls short; then a last trial of that size plus one: if it falls short too it is taken; if it
+//            holds the quiet run, the handover check follows (KPRB): passed, the size plus one, else the size
+//            (a shortfall of less than a period, which the FLL holds on the edge, aligns and checks toward);
+//            if it goes past, the size. N = 16 takes the size plus one unless that falls short (the edge of
+//            its last pulses, the late one, must be left by the drift: it cannot align off it).
+//            KT: the trial fell short if the FLL's pulses of the injection's sign go on (no quiet cycle in
+//            KT_WAIT cycles) or come back within the quiet run that the handover needs (FLL_QUIET, FLL_QUIET_16
+//            at N = 16) after the first quiet cycle; a pulse of the other sign means it went past. The sizes
+//            found are 2..32 periods in bench model's gains; the search makes the cold start about 400 us
+//            (200 us without it).
 //  5. RUN    the channel of CHAN is acquired. A channel without a band: NOBAND, STATUS.chan_fault.
 //
 // Acquisition of channel N (after calibration, after a hop, after a loss of lock): band and trim from the
-// tables, never a band search. PRESET (vc_mid = 1, T_PRESET cycles) when the band changes or after a loss of
-// lock; FLL (fll_en = 1) until the PFD has been quiet FLL_QUIET = 40 cycles, then the handover check (PRB).
-// A quiet run alone bounds the frequency error only by the zone's width, 2 t_dz / (k T_ref) (k = 40: 3e-3 at
-// t_dz = 1.5 ns, 3.6 MHz at 1200 MHz), wider than the sampler's capture range (1.7..2.1 MHz at tt, 1.3..1.8
-// MHz at ff_cold in bench model's gains; design failure note: handover frequency check). The check measures
-// the drift against one VCO period instead: the run starts next to a known edge E of the zone (the edge of the
-// last pulses, the phase just inside it; or, after an alignment, one period off it, two after the extra
-// step), so with the FLL pump off the divider's phase is stepped toward E one period at a time (as in ALIGN)
+// tables, never a band search. PRESET (vc_mid = 1, T_PRESET cycles) after a hop, when the band changes or after
+// a loss of lock, with the FLL pump on: its proportional kick holds the divider's phase on the ring's (the
+// preset takes its charge), so that the phase at the preset's end is the channel's own and not that of the
+// channel before. T_PRESET = 40 leaves e^-4.8 (0.85 %) of the old vctrl's offset from vmid at ss_hot's
+// preset time constant (209 ns in bench model's gains), under a period of the injection.
+// INJ: the FLL alone would take the ring from vmid (up to 8 % off N f_ref) at the pace of its R C1 (0.6..1.1 us
+// in bench model's gains, 2..4 us from vmid); instead the divided edge is stepped by the channel's stored count
+// of VCO periods, INJ_STEP a cycle (one less at N = 16, where INJ_STEP let the PFD's lag pass half a reference
+// period at ss_hot and the count lose its monotony), earlier (dn pulses) or later (up pulses), with the FLL
+// pump on: every period that the FLL takes out moves the ring's frequency by about 1 / (R C1) (the charge of
+// the pulses that take out one period through R ends on C1), whatever the band, and what the FLL's own pull
+// adds meanwhile is in the count, found by the same sequence in calibration. If the preset left no pulse of
+// the injection's sign (the phase inside the zone), single steps that way come first until its pulses come
+// (at most INJ_SEEK), so the count starts from the edge. FLL-only mode (CTRL.mode or the fallback) takes no
+// injection. Then FLL (fll_en = 1) until the PFD has been quiet FLL_QUIET = 28 cycles, then the handover
+// check (PRB).
+// A quiet run alone bounds the frequency error only by the zone's width, 2 t_dz / (k T_ref) (k = 28: 4e-3 at
+// t_dz = 1.5 ns, 5.1 MHz at 1200 MHz), wider than the sampler's capture range (1.2..1.8 MHz over the channels
+// at the calibrated trims, 2.1..3.3 MHz at the handover's boosted trims, in bench model's gains; design
+// failure note: handover frequency check). The check measures the drift against one VCO period instead: the
+// run starts next to a known edge E of the zone (the edge of the last pulses, the phase just inside it; or,
+// after an alignment, one period off it, two after the extra step), so with the FLL pump off the divider's phase is stepped toward E one period at a time (as in ALIGN)
 // and read ALIGN_OBS cycles after each step: E's pulses at step prb_m (one, or two after the extra step) and
 // not before mean the phase moved less than one period T_vco = T_ref / N in the run, so |f - N f_ref| <
-// f_ref / k whatever N: 1.0 MHz for k = 40. The divider is then walked back into the zone (one period, two
-// from 1040 MHz: the phase lies less than one period off E, or one to two from 1040 MHz) and HAND follows. No pulse at step prb_m: the
+// f_ref / k whatever N: 1.43 MHz for k = 28, inside the boosted capture range (2.14 MHz at least, ff_cold
+// N = 17). After an alignment the run may begin up to one narrowest correction more than the move off E (its
+// last pulse had put the phase inside), so there one step more is taken when step prb_m finds none: E's
+// pulses there still mean less than a period and that correction of drift. The divider is then walked back
+// into the zone (one period, two from 1040 MHz: the phase lies less than one period off E, or one to two from
+// 1040 MHz) and HAND follows. No pulse at step prb_m: the
 // phase drifts away from E faster than that; it is stepped PUSH_STEPS more periods across the zone (two from
 // 1040 MHz) so that the FLL meets the far edge at once instead of after a slow crawl, and the FLL goes on.
 // Pulses before step prb_m, or on the other edge: the FLL goes on. N = 16 cannot move its divided edge
-// earlier (nsel = 0 is the shortest modulus) and has no probe: it is handed over after FLL_QUIET_16 = 80
-// quiet cycles, the zone's bound, 2 t_dz N f_ref^2 / 80 = 0.96 MHz at t_dz = 1.5 ns (0.76 MHz at ff_cold's
-// 1.18 ns), inside its capture range (1.9 MHz at tt). After a failed sub-sampling lock the next attempts wait
-// for twice the quiet cycles (half the bound); after SS_TRIES failed ones FLL-only mode is taken.
+// earlier (nsel = 0 is the shortest modulus) and has no probe: it is handed over after FLL_QUIET_16 = 56
+// quiet cycles, the zone's bound, 2 t_dz N f_ref^2 / 56 = 1.37 MHz at t_dz = 1.5 ns (1.8 MHz at ss_hot's
+// 1.99 ns, 1.09 MHz at ff_cold's 1.2 ns), inside its boosted capture range (2.07..2.38 MHz). After a failed
+// sub-sampling lock the next attempts wait for twice the quiet cycles (half the bound); after SS_TRIES failed
+// ones FLL-only mode is taken. The capture ranges here are the model's (capture_range_hz) at the lock points
+// and trims that the logic chose in bench model's gains.
 //   ALIGN (inside FLL): the FLL settles on an edge of its dead zone, where its narrowest pulses keep it, and
 //   may stay there long before it has been quiet FLL_QUIET cycles. When the last 8 cycles hold 2..4 pulses, none in
-//   consecutive cycles, and the last 16 pulses of one sign only, the FLL pump is switched off (vctrl holds,
+//   consecutive cycles, and the last 16 pulses of one sign only (or a pulse comes on the edge of the last one
+//   SPARSE_Q quiet cycles or more after it, as that one did after the one before: a drift too slow for its
+//   pulses to bunch, after an injection that fell just short), the FLL pump is switched off (vctrl holds,
 //   the frequency with it) and the divider's phase is moved into the dead zone by whole VCO periods, away
 //   from the edge whose pulses those were: nsel's lowest bit flipped for one cycle (one cell of the 2/3
 //   chain swallows one period more or less: N + 1 for an even N, which moves the divided edge later and so
 //   takes out dn pulses; N - 1 for an odd N, which takes out up pulses), or for the other sign a reverse step
 //   of single-bit changes: bit k >= 1 of nsel flipped for one cycle (N - 2^k for an even N, whose bit k is
 //   set; N + 2^k for an odd N, whose bit k is clear), then the lowest bit for 2^k - 1 cycles, one period the
-//   other way in 2^k cycles. N = 16 has no such bit and goes the long way round (the lowest bit for N - 4
-//   cycles, then single steps). After each move ALIGN_OBS cycles show where the phase is. At 1040 MHz and
+//   other way in 2^k cycles. N = 16 has no such bit and goes the long way round (the lowest bit for N - 1
+//   cycles, then single steps, until the lag passes a reference period and the PFD slips one: one period
+//   earlier in the PFD's count). After each move ALIGN_OBS cycles show where the phase is. At 1040 MHz and
 //   above (a VCO period shorter than the dead zone) the move is made once more after the first quiet
 //   observation, off the zone's edge. The FLL pump then comes back on and counts its quiet cycles (the
 //   observation's last 4 among them). nsel leaves drill_ctrl half a cycle after these decisions
 //   (drill_ctrl), so that each cycle of a changed modulus is read by exactly one period of the divider.
 //   normal mode: PRB (the handover check above), HAND (fll_en = 0, ss_en = 1, SS_SETTLE cycles), ALIGN again,
 //   QUAL, LOCK; FLL-only mode (CTRL.mode, or the fallback): FQUAL, LOCKF, with the FLL kept on.
+//   Trim boost: from the edge on which ss_en rises the pulser trim is TRIM_BOOST codes above the band's (at
+//   most 15) for BOOST_CYC cycles, the last 64 of them one code less every 8 cycles: the detector's gain is
+//   1.9..2.5 times larger, so the capture range at handover is 2.1..3.3 MHz instead of 1.2..1.8 (bench model's
+//   gains), and the pull-in's tail, whose phase error falls with the loop gain, settles sooner; one step of
+//   the boost's end at once let the sub-sampling lock's sampling errors jump by more than LOCK_PP_S (the
+//   model's 5 ps) at ss_hot, its steps down of one code did not. A loss of lock or a failed handover ends it.
+//   The trim override (TRIM register) is not boosted.
 //
 // After sub-sampling lock the divider keeps a fixed phase offset against ref_clk, up to the dead zone plus
 // half a VCO period (the sampler pulls the ring by up to half a period from where the FLL left it), so the
@@ -85,8 +129,9 @@
 // handover to the end of QUAL, any ramp that would reach 0.1 % before the phase leaves the zone (a rate below
 // 1e-6 / (4 t_dz), 180 ppm a millisecond at t_dz = 1.4 ns) cannot have crossed it in the window, and one
 // faster leaves it inside the window. Then lock = 1 and clk_en = 1 on the same edge (clk_en is a flip-flop:
-// the tile clock's gate opens once, without a glitch). The sampler's pull-in to a steady phase takes 1..1.5 us
-// at tt (longer than SS_SETTLE), so the phase that ALIGN put into the zone may still be carried off it: the
+// the tile clock's gate opens once, without a glitch). The sampler's pull-in to a steady phase takes 0.55..1.9 us
+// with the trim boost over bench logic's hop plan (1.1..2.4 us at tt without it; longer than SS_SETTLE), so the
+// phase that ALIGN put into the zone may still be carried off it: the
 // first time in a handover that QUAL sees more than QUAL_SLACK cycles with pulses, all of one sign, it sends
 // the divider back to ALIGN (sampler paused around each step) and QUAL starts again from nothing. Pulses of
 // both signs, a second time, or no way into the zone count as a failed handover: the FLL takes over again
@@ -123,7 +168,7 @@ module drill_seq (
     // to drill_core
     output logic [3:0] band,
     output logic [3:0] nsel,
-    output logic [3:0] trim_cal,     // the trim table's entry of the band in use
+    output logic [3:0] trim_cal,     // the trim table's entry of the band in use (boosted after a handover)
     output logic       en,
     output logic       vc_mid,
     output logic       fll_en,
@@ -155,9 +200,9 @@ module drill_seq (
     localparam int BS_SETTLE    = 16;    // 0.4 us: after a band change, before counting
     localparam int BS_WIN       = 128;   // 3.2 us count window: one count = 31 f_ref / 128 = 9.7 MHz
     localparam logic [3:0] BS_NSEL = 4'd15;  // N = 31 in band search
-    localparam int T_PRESET     = 16;    // 0.4 us: vctrl onto vmid through the preset switch
-    localparam int FLL_QUIET    = 40;    // quiet PFD cycles before the handover check (its bound: f_ref / 40)
-    localparam int FLL_QUIET_16 = 80;    // N = 16, without a check: the zone's bound (see the header)
+    localparam int T_PRESET     = 40;    // 1.0 us: vctrl onto vmid through the preset switch (FLL pump on)
+    localparam int FLL_QUIET    = 28;    // quiet PFD cycles before the handover check (its bound: f_ref / 28)
+    localparam int FLL_QUIET_16 = 56;    // N = 16, without a check: the zone's bound (see the header)
     localparam int FLL_QUIET_CAL = 64;   // in calibration (the band's FLL lock before its kicks)
     localparam int FLL_TIMEOUT  = 1024;  // 25.6 us: FLL acquisition gives up (a slow band's whole range)
     localparam int ALT_TRIES    = 2;     // other bands tried for a channel in calibration
@@ -172,7 +217,7 @@ module drill_seq (
     localparam logic [3:0] TRIM_DEFAULT = 4'd4;  // the fallback trim (a middle band at the typical corner)
     localparam int PUSH_STEPS   = 1;     // periods across the zone after a failed handover check (2 from 1040 MHz)
     localparam int SS_SETTLE    = 12;    // 0.3 us before the alignment after handover (the sampler's pull-in to a
-                                         // steady phase takes 1..1.5 us at tt: see the handover note)
+                                         // steady phase takes 0.55..1.9 us with the boost: see the handover note)
     localparam int QUAL_WIN     = 256;   // lock qualification window (6.4 us; see the header)
     localparam int QUAL_SLACK   = 2;     // cycles with a pulse allowed in it
     localparam int CNT_WIN      = 128;   // frequency count window while locked
@@ -183,6 +228,14 @@ module drill_seq (
     localparam int SS_STABLE    = 4096;  // locked cycles after which a loss counts as the first again
     localparam int FQ_RESTARTS  = 32;    // FLL-only qualification windows that fail before FAIL
     localparam int FQ_PULSES    = 64;    // FLL-only: cycles with a pulse allowed in QUAL_WIN
+    localparam int INJ_STEP     = 3;     // periods of the divider's phase a cycle in an injection
+    localparam logic [4:0] INJ_STEP_N = 5'd17;  // channels below: one period a cycle less
+    localparam int INJ_SEEK     = 8;     // single steps at most to find the injection's edge
+    localparam int SAR_BITS     = 6;     // injection sizes 0..63 periods, found bit by bit in calibration
+    localparam int KT_WAIT      = 32;    // injection test: cycles for the first quiet cycle
+    localparam int TRIM_BOOST   = 8;     // trim codes added from handover for BOOST_CYC cycles (at most 15)
+    localparam int BOOST_CYC    = 96;    // (its last 64 cycles step the boost down one code every 8: boost_add)
+    localparam int SPARSE_Q     = 6;     // quiet cycles before a lone pulse on the same edge (see sparse_edge)
 
     typedef enum logic [4:0] {
         ST_IDLE    = 5'd0,
@@ -212,7 +265,10 @@ module drill_seq (
         ST_KSETTLE = 5'd24,  // kick: the FLL settles before the next kick
         ST_AL_PRE  = 5'd25,  // alignment after handover: the sampler paused before the step
         ST_AL_POST = 5'd26,  // and taken back after it
-        ST_PRB     = 5'd27   // handover check: the divider's phase probed toward the edge of the last pulses
+        ST_PRB     = 5'd27,  // handover check: the divider's phase probed toward the edge of the last pulses
+        ST_INJ     = 5'd28,  // injection: the divider's phase stepped by the channel's stored count, FLL pump on
+        ST_KT      = 5'd29,  // calibration: the test of one injection size
+        ST_KPRB    = 5'd30   // calibration: the handover check after the last trial
     } state_t;
 
     state_t      st;
@@ -257,11 +313,28 @@ module drill_seq (
     logic        e_up;               // the edge of the last pulses before the quiet run: up (late) or dn (early)
     logic        e_valid;            // e_up is known, and the run started next to that edge
     logic [1:0]  prb_m;              // periods from that edge at the start of the run (1, or 2 after the extra step)
+    logic        prb_x;              // the run began after an alignment's move off the edge (see ST_PRB)
+    logic        prb_ext;            // the check has taken its one step more
     logic [1:0]  prb_j;              // probe steps taken toward the edge
     logic [1:0]  prb_w;              // steps of the walk back still to make
     logic        prb_on, prb_back;   // probing; walking back
     logic        prb_push;           // the walk goes on across the zone, to the far edge (a failed probe)
     logic        q_again;            // QUAL has sent the divider back to alignment once in this handover
+    logic [6:0]  inj_left;           // periods of the injection still to make
+    logic        inj_go;             // the injection's edge has been found (its pulses come)
+    logic [3:0]  inj_seek;           // single steps taken to find it
+    logic        inj_dn;             // the injection moves the divided edge earlier (dn pulses: the ring slows)
+    logic        pre_up;             // the last pulse in the preset was up
+    logic        sar_on;             // calibration: the injection size is being found
+    logic        sar_first;          // its first trial (the direction is taken from the preset's pulses)
+    logic        sar_dn;             // its direction
+    logic [2:0]  sar_bit;            // the bit on trial
+    logic [6:0]  sar_acc;            // the largest size found to fall short so far
+    logic        kt_q;               // injection test: the first quiet cycle has come
+    logic        sar_fin;            // the last trial: the search's size plus one, with the handover check
+    logic        kp_hit;             // that check: pulses of the injection's edge seen
+    logic [7:0]  boost_tmr;          // cycles of the trim boost left
+    logic        gap_ok;             // the last pulse came SPARSE_Q quiet cycles or more after one on its edge
 
     logic [7:0]  cnt_tab   [16];     // band search counts
     logic [3:0]  band_tab  [15];     // channel 16..30 -> band
@@ -270,6 +343,7 @@ module drill_seq (
     logic        trim_meas [16];
     logic        trim_dflt [16];
     logic [7:0]  tcnt_tab  [16];
+    logic [7:0]  inj_tab   [15];     // channel 16..30 -> injection: [7] dn, [6:0] periods
 
     logic        pulse;
     logic [15:0] phist_next, uhist_next, dhist_next;
@@ -324,6 +398,7 @@ module drill_seq (
         f_band  = {cnt_tab[bidx], 5'b00000} - {5'b00000, cnt_tab[bidx]};
         f_chan  = {1'b0, ch, 7'b0000000};
         tab_err = (f_band > f_chan) ? (f_band - f_chan) : (f_chan - f_band);
+        if (ch == 5'd16 && f_band > f_chan) tab_err = '1;   // N = 16: a band below it, if any (see TAB)
     end
 
     // one band a cycle in the table pass: the nearest so far, with this band
@@ -373,6 +448,13 @@ module drill_seq (
     assign aw_next   = (aw_single || !rev_ok) ? (ch_off ^ 4'd1) : (ch_off ^ rev_bit);
     assign tw_hold   = tw_single ? 6'd1 : rev_ok ? 6'(rev_bit) : 6'(ch - 5'd1);
     assign aw_hold   = aw_single ? 6'd1 : rev_ok ? 6'(rev_bit) : 6'(ch - 5'd1);
+    // the same move toward the edge of an injection's pulses (dn injection: the dn edge), for ST_KPRB
+    logic       tw_single_k;
+    logic [3:0] tw_next_k;
+    logic [5:0] tw_hold_k;
+    assign tw_single_k = (inj_dn == ch[0]);
+    assign tw_next_k   = (tw_single_k || !rev_ok) ? (ch_off ^ 4'd1) : (ch_off ^ rev_bit);
+    assign tw_hold_k   = tw_single_k ? 6'd1 : rev_ok ? 6'(rev_bit) : 6'(ch - 5'd1);
     logic hit_e, hit_o;              // probe: pulses on that edge, on the other
     assign hit_e = e_up ? seen_up : seen_dn;
     assign hit_o = e_up ? seen_dn : seen_up;
@@ -384,6 +466,11 @@ module drill_seq (
     logic fll_edge;
     assign fll_edge = (np8 >= 4'd2) && (np8 <= 4'd4) && ((phist_next[7:0] & (phist_next[7:0] >> 1)) == 8'h00) &&
                       ((nd16 == 0) || (nu16 == 0));
+    // or it holds the phase on the edge of its last pulses with pulses SPARSE_Q quiet cycles apart or more: a
+    // frequency error too small for its pulses to come in bunches, which it takes out only at the pace of
+    // R C1 (after an injection that fell just short)
+    logic sparse_edge;
+    assign sparse_edge = e_valid && (up_ev != dn_ev) && (up_ev == e_up) && (quiet >= 8'(SPARSE_Q)) && gap_ok;
 
     // loss of lock in ST_LOCK / ST_LOCKF (other than the reference)
     logic lost;
@@ -404,15 +491,43 @@ module drill_seq (
         mv_single = (seen_up == fav_up) || al_far;
         mv_rev    = !mv_single && rev_ok;
         mv_next   = mv_single ? (ch_off ^ 4'd1) : mv_rev ? (ch_off ^ rev_bit) : (ch_off ^ 4'd1);
-        mv_hold   = mv_single ? 6'd1 : mv_rev ? 6'(rev_bit) : 6'(ch - 5'd4);
+        mv_hold   = mv_single ? 6'd1 : mv_rev ? 6'(rev_bit) : 6'(ch - 5'd1);
     end
 
     drill_trim_map u_map (.count(kcount), .chan(ch), .trim(trim_new));
 
+    // injection: the step of this cycle (at most INJ_STEP periods, what is left, and what nsel allows: N - 16
+    // earlier, 31 - N later), and the size of a calibration trial
+    logic [6:0] inj_room, inj_step, sar_try;
+    always_comb begin
+        inj_room = inj_dn ? {3'b000, ch_off} : {3'b000, 4'd15 - ch_off};
+        inj_step = (ch < INJ_STEP_N) ? 7'(INJ_STEP - 1) : 7'(INJ_STEP);
+        if (inj_room < inj_step) inj_step = inj_room;
+        if (inj_left < inj_step) inj_step = inj_left;
+        sar_try  = sar_fin ? ((sar_acc == 7'h7f) ? 7'h7f : 7'(sar_acc + 1'b1)) : (sar_acc | (7'd1 << sar_bit));
+    end
+    logic       kt_short;            // injection test: this trial fell short
+    logic [6:0] kt_done_acc;
+    logic       kt_same, kt_opp;     // a pulse of the injection's sign, of the other sign
+    logic [7:0] kt_win;              // the test's quiet window: the quiet run that the channel's handover needs
+    assign kt_win      = (ch == 5'd16) ? 8'(FLL_QUIET_16) : 8'(FLL_QUIET);
+    assign kt_same     = inj_dn ? dn_ev : up_ev;
+    assign kt_opp      = inj_dn ? up_ev : dn_ev;
+    assign kt_short    = !kt_opp && ((!kt_q && pulse && tmr == 16'(KT_WAIT - 1)) || (kt_q && kt_same));
+    assign kt_done_acc = kt_short ? sar_try : sar_acc;
+    logic [7:0] inj_ch;              // the stored injection of channel ch
+    assign inj_ch = inj_tab[ch_idx];
+
+    // the trim boost after handover: TRIM_BOOST codes more, at most 15
+    logic [3:0] trim_band;
+    logic [3:0] boost_add;           // codes added: TRIM_BOOST, then one less every 8 cycles to 0
+    assign trim_band = trim_tab[cur_band];
+    assign boost_add = (boost_tmr[7:3] > 5'(TRIM_BOOST)) ? 4'(TRIM_BOOST) : boost_tmr[6:3];
+
     // ---- outputs of the tables ----
     assign band       = cur_band;
     assign nsel       = nsel_q;
-    assign trim_cal   = trim_tab[cur_band];
+    assign trim_cal   = (trim_band > 4'd15 - boost_add) ? 4'd15 : trim_band + boost_add;
     assign state_code = st;
     assign fll_only   = mode_eff;
     assign ref_ack    = ack_q;
@@ -485,12 +600,29 @@ module drill_seq (
             e_up         <= 1'b0;
             e_valid      <= 1'b0;
             prb_m        <= 2'd1;
+            prb_x        <= 1'b0;
+            prb_ext      <= 1'b0;
             prb_j        <= '0;
             prb_w        <= '0;
             prb_on       <= 1'b0;
             prb_back     <= 1'b0;
             prb_push     <= 1'b0;
             q_again      <= 1'b0;
+            inj_left     <= '0;
+            inj_go       <= 1'b0;
+            inj_seek     <= '0;
+            inj_dn       <= 1'b0;
+            pre_up       <= 1'b0;
+            sar_on       <= 1'b0;
+            sar_first    <= 1'b0;
+            sar_dn       <= 1'b0;
+            sar_bit      <= '0;
+            sar_acc      <= '0;
+            kt_q         <= 1'b0;
+            sar_fin      <= 1'b0;
+            kp_hit       <= 1'b0;
+            boost_tmr    <= '0;
+            gap_ok       <= 1'b0;
             en           <= 1'b0;
             vc_mid       <= 1'b0;
             fll_en       <= 1'b0;
@@ -514,10 +646,12 @@ module drill_seq (
             for (int k = 0; k < 15; k++) begin
                 band_tab[k] <= '0;
                 band_ok[k]  <= 1'b0;
+                inj_tab[k]  <= '0;
             end
         end else begin
             tmr     <= tmr + 1'b1;
             acq_tmr <= acq_tmr + 1'b1;
+            if (boost_tmr != 0) boost_tmr <= boost_tmr - 1'b1;
             phist   <= phist_next;
             uhist   <= uhist_next;
             dhist   <= dhist_next;
@@ -554,7 +688,13 @@ module drill_seq (
                     trim_dflt[k] <= 1'b0;
                     tcnt_tab[k]  <= '0;
                 end
-                for (int k = 0; k < 15; k++) band_ok[k] <= 1'b0;
+                for (int k = 0; k < 15; k++) begin
+                    band_ok[k] <= 1'b0;
+                    inj_tab[k] <= '0;
+                end
+                sar_on    <= 1'b0;
+                sar_fin   <= 1'b0;
+                boost_tmr <= '0;
             end else if (reacquire && cal_done) begin
                 // a hop (or a new mode): the stored band and trim, no band search
                 st         <= ST_RUN;
@@ -567,6 +707,8 @@ module drill_seq (
                 ss_fails   <= '0;
                 run_fails  <= '0;
                 chan_fault <= 1'b0;
+                boost_tmr  <= '0;
+                if (chan_next != ch) force_preset <= 1'b1;   // a hop: from the preset, where the injection counts
             end else begin
                 case (st)
                 ST_IDLE: begin
@@ -660,13 +802,16 @@ module drill_seq (
                 end
 
                 ST_PRESET: begin
+                    // vctrl onto vmid with the FLL pump on: the FLL holds the divider's phase on the ring's
+                    // (its proportional kick only; the preset takes the charge), so the injection that follows
+                    // starts from a phase that does not depend on the channel before
                     vc_mid <= 1'b1;
-                    fll_en <= 1'b0;
+                    fll_en <= 1'b1;
                     ss_en  <= 1'b0;
                     nsel_q <= ch_off;
                     force_preset <= 1'b0;
+                    if (pulse) pre_up <= up_ev;
                     if (tmr == 16'(T_PRESET - 1)) begin
-                        st       <= ST_FLL;
                         vc_mid   <= 1'b0;
                         fll_en   <= 1'b1;
                         tmr      <= '0;
@@ -675,6 +820,98 @@ module drill_seq (
                         pull     <= '0;
                         al_tries <= '0;
                         e_valid  <= 1'b0;
+                        inj_go   <= 1'b0;
+                        inj_seek <= '0;
+                        if (ctx_cal && !sar_on) begin
+                            st <= ST_FLL;                  // calibration: the FLL alone finds the channel
+                        end else if (ctx_cal) begin
+                            // a trial of the calibration's search: its size, in the direction of the first
+                            // trial's preset pulses (a ring fast on vmid gives dn pulses: the edge moves earlier)
+                            st       <= ST_INJ;
+                            inj_left <= sar_try;
+                            inj_dn   <= sar_first ? !(pulse ? up_ev : pre_up) : sar_dn;
+                            if (sar_first) sar_dn <= !(pulse ? up_ev : pre_up);
+                            sar_first <= 1'b0;
+                        end else if (mode_eff) begin
+                            st <= ST_FLL;                  // FLL-only: the FLL alone takes the channel
+                        end else begin
+                            st       <= ST_INJ;            // the channel's stored injection
+                            inj_left <= inj_ch[6:0];
+                            inj_dn   <= inj_ch[7];
+                        end
+                    end
+                end
+
+                ST_INJ: begin
+                    // the divided edge moves inj_step periods a cycle (earlier: nsel lower; later: higher) while
+                    // the FLL pump takes each step out: every period taken out moves the ring's frequency by
+                    // about 1 / (R C1) (the charge of the FLL's pulses that take out one period through R ends on
+                    // C1), whatever the band; what the FLL's own pull adds on the way is in the stored count
+                    fll_en <= 1'b1;
+                    vc_mid <= 1'b0;
+                    if (!inj_go && !(inj_dn ? dn_ev : up_ev) && inj_left != 0 && inj_room != 0 &&
+                        inj_seek != 4'(INJ_SEEK)) begin
+                        // the phase inside the zone (the preset left no pulses of the injection's sign): single
+                        // steps toward that edge until its pulses come, so that the count starts from it
+                        nsel_q   <= inj_dn ? (ch_off - 4'd1) : (ch_off + 4'd1);
+                        inj_seek <= inj_seek + 1'b1;
+                    end else if (inj_step != 0) begin
+                        inj_go   <= 1'b1;
+                        nsel_q   <= inj_dn ? (ch_off - inj_step[3:0]) : (ch_off + inj_step[3:0]);
+                        inj_left <= inj_left - inj_step;
+                    end else begin
+                        nsel_q   <= ch_off;
+                        inj_left <= '0;
+                        tmr      <= '0;
+                        acq_tmr  <= '0;
+                        quiet    <= '0;
+                        pull     <= '0;
+                        al_tries <= '0;
+                        e_valid  <= 1'b0;
+                        kt_q     <= 1'b0;
+                        if (ctx_cal && sar_on) st <= ST_KT;
+                        else                   st <= ST_FLL;
+                    end
+                end
+
+                ST_KT: begin
+                    // calibration: did the trial fall short? It did if the FLL's pulses of the injection's sign
+                    // go on (no quiet cycle within KT_WAIT cycles), or come back within kt_win cycles after the
+                    // first quiet one (the phase still drifts onto that edge: the handover's quiet run would not
+                    // hold); a pulse of the other sign, or kt_win quiet cycles, and it reached or passed the
+                    // channel. A search of SAR_BITS trials keeps the largest size that fell short; the last
+                    // trial (sar_fin, that size plus one) decides the channel's injection (see the header)
+                    fll_en <= 1'b1;
+                    if (!kt_q && !pulse) begin
+                        kt_q <= 1'b1;
+                        tmr  <= '0;
+                    end
+                    if (kt_opp || (!kt_q && pulse && tmr == 16'(KT_WAIT - 1)) || (kt_q && kt_same) ||
+                        (kt_q && tmr == 16'(kt_win - 1))) begin
+                        tmr <= '0;
+                        if (sar_fin && !kt_short && !kt_opp && ch != 5'd16) begin
+                            // the search's size plus one held the quiet run: does the handover check pass?
+                            st      <= ST_KPRB;
+                            fll_en  <= 1'b0;
+                            e_up    <= !inj_dn;
+                            nsel_q  <= tw_next_k;
+                            kp_hit  <= 1'b0;
+                        end else if (sar_fin) begin
+                            // fell short (it is the channel's size), or went past the zone's far edge (the size
+                            // found): N = 16 keeps the size plus one (its edge of the last pulses must be left)
+                            sar_on  <= 1'b0;
+                            sar_fin <= 1'b0;
+                            inj_tab[ch_idx] <= {sar_dn, (kt_short || ch == 5'd16) ? sar_try : sar_acc};
+                            st      <= ST_CAL_ADV;
+                        end else if (sar_bit == 3'd0) begin
+                            sar_acc <= kt_done_acc;
+                            sar_fin <= 1'b1;               // then the last trial
+                            st      <= ST_PRESET;
+                        end else begin
+                            sar_acc <= kt_done_acc;
+                            sar_bit <= sar_bit - 1'b1;
+                            st      <= ST_PRESET;
+                        end
                     end
                 end
 
@@ -688,9 +925,11 @@ module drill_seq (
                     if (dn_ev && !up_ev && pull != -10'sd511) pull <= pull - 10'sd1;
                     if (pulse) begin
                         // the quiet run that follows starts next to this pulse's edge
+                        gap_ok  <= e_valid && (up_ev != dn_ev) && (up_ev == e_up) && (quiet >= 8'(SPARSE_Q));
                         e_up    <= up_ev;
                         e_valid <= !(up_ev && dn_ev);
                         prb_m   <= 2'd1;
+                        prb_x   <= 1'b0;
                     end
                     if (!pulse && quiet == quiet_need && !ctx_cal && !mode_eff && !e_valid && ch != 5'd16) begin
                         // quiet, but not from a known place next to an edge: no bound for the handover yet
@@ -708,7 +947,11 @@ module drill_seq (
                                 kcount <= '0;
                                 kicks  <= '0;
                             end else begin
-                                st <= ST_CAL_ADV;
+                                st <= ST_PRESET;                   // then the channel's injection is found (ST_KT)
+                                sar_on    <= 1'b1;
+                                sar_first <= 1'b1;
+                                sar_bit   <= 3'(SAR_BITS - 1);
+                                sar_acc   <= '0;
                             end
                         end else if (mode_eff) begin
                             st        <= ST_FQUAL;
@@ -718,9 +961,10 @@ module drill_seq (
                             n_dn      <= '0;
                         end else if (ch == 5'd16) begin
                             // N = 16 can't move its divided edge earlier: no probe, the zone's bound
-                            st     <= ST_HAND;
-                            fll_en <= 1'b0;
-                            ss_en  <= 1'b1;
+                            st        <= ST_HAND;
+                            fll_en    <= 1'b0;
+                            ss_en     <= 1'b1;
+                            boost_tmr <= 8'(BOOST_CYC);
                         end else begin
                             // the handover check: probe the divider's phase toward the edge (FLL pump off)
                             st       <= ST_AL_STEP;
@@ -730,6 +974,7 @@ module drill_seq (
                             prb_on   <= 1'b1;
                             prb_back <= 1'b0;
                             prb_push <= 1'b0;
+                            prb_ext  <= 1'b0;
                             prb_j    <= 2'd1;
                             al_up    <= 1'b0;
                             al_dn    <= 1'b0;
@@ -755,7 +1000,7 @@ module drill_seq (
                             run_fails <= run_fails + 1'b1;
                             st        <= ST_PRESET;
                         end
-                    end else if (pulse && fll_edge && acq_tmr >= 16'(AL_START) && al_tries != 2'(AL_TRIES)) begin
+                    end else if (pulse && (fll_edge || sparse_edge) && acq_tmr >= 16'(AL_START) && al_tries != 2'(AL_TRIES)) begin
                         // settled on the dead zone's edge: move the divider's phase in, with the pump off
                         // (the edge is the one whose pulses these are: the first move is decided from them
                         // on the next edge, as at the end of an observation)
@@ -806,6 +1051,7 @@ module drill_seq (
                                 fll_en  <= 1'b1;
                                 quiet   <= 8'd4;
                                 prb_m   <= al_extra ? 2'd2 : 2'd1;
+                                prb_x   <= al_unit;
                                 e_valid <= al_unit;           // one period (two after the extra step) off the edge
                             end
                         end else if (seen_up != seen_dn && al_steps != 3'(ALIGN_MAX)) begin
@@ -846,14 +1092,23 @@ module drill_seq (
                         tmr   <= '0;
                         al_up <= 1'b0;
                         al_dn <= 1'b0;
-                        if (hit_o || (hit_e && prb_j != prb_m)) begin
+                        if (hit_o || (hit_e && prb_j != prb_m + {1'b0, prb_ext})) begin
                             // pulses before step prb_m, or on the other edge: the FLL goes on
                             st      <= ST_FLL;
                             fll_en  <= 1'b1;
                             quiet   <= '0;
                             prb_on  <= 1'b0;
                             e_valid <= 1'b0;
-                        end else if (!hit_e && prb_j == prb_m) begin
+                        end else if (!hit_e && prb_j == prb_m && prb_x && !prb_ext) begin
+                            // after an alignment the run began up to one narrowest correction more than the move
+                            // off the edge (its last pulse had put the phase inside): one step more, and the
+                            // edge's pulses there still mean less than a period (and that correction) of drift
+                            prb_ext <= 1'b1;
+                            prb_j   <= prb_j + 1'b1;
+                            st      <= ST_AL_STEP;
+                            nsel_q  <= tw_next;
+                            al_hold <= tw_hold;
+                        end else if (!hit_e && prb_j == prb_m + {1'b0, prb_ext}) begin
                             // still inside: the phase drifts away from the edge faster than the check allows.
                             // Rather than wait for it to crawl across the zone, the divider takes it to the far
                             // edge (PUSH_STEPS periods away), where the FLL's pulses take the error out
@@ -870,11 +1125,30 @@ module drill_seq (
                             al_hold <= tw_hold;
                         end else begin
                             prb_back <= 1'b1;
-                            prb_w    <= (ch >= ALIGN_EXTRA_N) ? 2'd2 : 2'd1;
+                            prb_w    <= ((ch >= ALIGN_EXTRA_N) ? 2'd2 : 2'd1) + {1'b0, prb_ext};
                             st       <= ST_AL_STEP;
                             nsel_q   <= aw_next;
                             al_hold  <= aw_hold;
                         end
+                    end
+                end
+
+                ST_KPRB: begin
+                    // one VCO period toward the edge of the injection's pulses, FLL pump off (as ST_AL_STEP and
+                    // ST_PRB): that edge's pulses in the last 4 of ALIGN_OBS cycles after the move mean that the
+                    // handover check would pass after the size plus one; else the search's size is kept (it falls
+                    // short by less than a period: the FLL holds the edge, aligns, and checks toward it)
+                    fll_en <= 1'b0;
+                    if (tmr < 16'(tw_hold_k) - 16'd1) nsel_q <= ch_off ^ 4'd1;
+                    else                              nsel_q <= ch_off;
+                    if (tmr >= 16'(tw_hold_k) + 16'(ALIGN_OBS - 4) && (e_up ? up_ev : dn_ev)) kp_hit <= 1'b1;
+                    if (tmr == 16'(tw_hold_k) + 16'(ALIGN_OBS - 1)) begin
+                        sar_on  <= 1'b0;
+                        sar_fin <= 1'b0;
+                        inj_tab[ch_idx] <= {sar_dn, (kp_hit || (e_up ? up_ev : dn_ev)) ? sar_try : sar_acc};
+                        fll_en  <= 1'b1;
+                        tmr     <= '0;
+                        st      <= ST_CAL_ADV;
                     end
                 end
 
@@ -907,6 +1181,7 @@ module drill_seq (
                             prb_push <= 1'b0;
                         end else if (prb_on) begin
                             st       <= ST_HAND;            // ss_en rises on the next edge, after nsel is back
+                            boost_tmr <= 8'(BOOST_CYC);
                             prb_on   <= 1'b0;
                             prb_back <= 1'b0;
                         end else if (al_ss) st <= ST_AL_POST;
@@ -970,7 +1245,11 @@ module drill_seq (
                             trim_tab[cur_band]  <= trim_new;
                             trim_meas[cur_band] <= 1'b1;
                             tcnt_tab[cur_band]  <= kcount;
-                            st <= ST_CAL_ADV;
+                            st <= ST_PRESET;                   // then the channel's injection is found (ST_KT)
+                            sar_on    <= 1'b1;
+                            sar_first <= 1'b1;
+                            sar_bit   <= 3'(SAR_BITS - 1);
+                            sar_acc   <= '0;
                         end else begin
                             kicks <= kicks + 1'b1;
                             st    <= ST_KSETTLE;
@@ -982,7 +1261,11 @@ module drill_seq (
                         tcnt_tab[cur_band]  <= kcount;
                         trim_fail    <= 1'b1;
                         force_preset <= 1'b1;
-                        st  <= ST_CAL_ADV;
+                        st <= ST_PRESET;                   // then the channel's injection is found (ST_KT)
+                        sar_on    <= 1'b1;
+                        sar_first <= 1'b1;
+                        sar_bit   <= 3'(SAR_BITS - 1);
+                        sar_acc   <= '0;
                         tmr <= '0;
                     end
                 end
@@ -1003,7 +1286,11 @@ module drill_seq (
                         tcnt_tab[cur_band]  <= kcount;
                         trim_fail    <= 1'b1;
                         force_preset <= 1'b1;
-                        st  <= ST_CAL_ADV;
+                        st <= ST_PRESET;                   // then the channel's injection is found (ST_KT)
+                        sar_on    <= 1'b1;
+                        sar_first <= 1'b1;
+                        sar_bit   <= 3'(SAR_BITS - 1);
+                        sar_acc   <= '0;
                         tmr <= '0;
                     end
                 end
@@ -1080,6 +1367,7 @@ module drill_seq (
                     ss_en    <= 1'b0;
                     fll_en   <= 1'b1;
                     nsel_q   <= ch_off;
+                    boost_tmr <= '0;
                     tmr      <= '0;
                     acq_tmr  <= '0;
                     quiet    <= '0;
@@ -1109,6 +1397,7 @@ module drill_seq (
                         if (lol_count != 8'hff) lol_count <= lol_count + 1'b1;
                         ss_en        <= 1'b0;
                         force_preset <= 1'b1;
+                        boost_tmr    <= '0;
                         tmr          <= '0;
                         if (st == ST_LOCK) begin
                             if (ss_fails == 2'(SS_TRIES - 1)) fll_fb <= 1'b1;

@@ -95,6 +95,19 @@ def test_hop_plan_takes_every_band_edge_both_ways():
     assert all(pairs[i][1] == pairs[i + 1][0] for i in range(len(pairs) - 1))
 
 
+def test_all_pairs_walk_every_ordered_pair_once():
+    pairs = rtl_model.all_pairs_walk(30)
+    assert len(pairs) == 15 * 14 and len(set(pairs)) == len(pairs)
+    assert set(pairs) == {(a, b) for a in range(16, 31) for b in range(16, 31) if a != b}
+    assert pairs[0][0] == 30 and pairs[-1][1] == 30
+    assert all(pairs[i][1] == pairs[i + 1][0] for i in range(len(pairs) - 1))
+    small = rtl_model.all_pairs_walk(17, channels=[16, 17, 18])       # another start, a small set
+    assert small[0][0] == 17 and len(small) == 6 and len(set(small)) == 6
+    for bad in ((31, range(16, 31)), (16, [16]), (16, [16, 16, 17])):
+        with pytest.raises(ValueError):
+            rtl_model.all_pairs_walk(bad[0], channels=bad[1])
+
+
 def test_choices_text_and_a_channel_without_band():
     table = {n: (BANDS[n], 1) for n in range(16, 31)}
     trims = {b: (b - 5, 1, 0, 20) for b in range(16)}
