@@ -49,9 +49,16 @@
 // Acquisition of channel N (after calibration, after a hop, after a loss of lock): band and trim from the
 // tables, never a band search. PRESET (vc_mid = 1, T_PRESET cycles) after a hop, when the band changes or after
 // a loss of lock, with the FLL pump on: its proportional kick holds the divider's phase on the ring's (the
-// preset takes its charge), so that the phase at the preset's end is the channel's own and not that of the
-// channel before. T_PRESET = 40 leaves e^-4.8 (0.85 %) of the old vctrl's offset from vmid at ss_hot's
-// preset time constant (209 ns in bench model's gains), under a period of the injection.
+// preset takes its charge), so that the phase at the preset's end follows the new channel rather than the old
+// one. T_PRESET = 40 leaves e^-4.8 (0.85 %) of the old vctrl's offset from vmid at ss_hot's preset time
+// constant (209 ns in bench model's gains), under a period of the injection. The end still depends on the
+// channel before in one way: the sign of the preset's last pulses (from a faster setting, dn pulses and the
+// phase at the zone's far edge; from a slower one, up pulses). A channel whose stored injection is 0 (26 at
+// ss_hot: band 14 on vmid 0.8..2.2 MHz below 1040 MHz, and a trial of 1 overshoots, since the single steps
+// that look for the edge run about three periods past it while the PFD's pulses reach the logic three cycles
+// late) then waits for the phase to cross the zone, fails its first handover check and takes a second FLL
+// run: 4.8..7.9 us into channel 26 at ss_hot, 6.4..6.7 us into 25 at tt from two channels, against 3.3 us for
+// the others (bench model's hop between every two channels; the row hop_time is open on it).
 // INJ: the FLL alone would take the ring from vmid (up to 8 % off N f_ref) at the pace of its R C1 (0.6..1.1 us
 // in bench model's gains, 2..4 us from vmid); instead the divided edge is stepped by the channel's stored count
 // of VCO periods, INJ_STEP a cycle (one less at N = 16, where INJ_STEP let the PFD's lag pass half a reference

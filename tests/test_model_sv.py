@@ -508,11 +508,13 @@ def test_handover_assertion(build, tmp_path, df_share, fire):
                                                  ("band_open", 0, None),
                                                  ("hop_ok", 0, None),
                                                  ("hop_late", None, "no sub-sampling lock within"),
+                                                 ("hop_steps", 1, "no sub-sampling lock within"),
                                                  ("refloss", 0, "locked 0 after the reference stopped")])
 def test_hop_assertions(build, tmp_path, case, count, message):
     """A band change with the sampler's loop closed fires, one on the edge that opens it does not; a hop that
     regains lock in time fires nothing and is timed; one that can't (no FLL to bring it to the new channel)
-    fires the hop-time assertion (and the handover one)."""
+    fires the hop-time assertion (and the handover one); a hop whose nsel changes go on for 6 us is timed
+    from its first change and fires once, though no two changes are 5 us apart."""
     p = synthetic_params()
     params = write_params(tmp_path / "p.txt", p)
     _, log = vvp(build["assert"], params, f"+case={case}", cwd=tmp_path)
@@ -525,9 +527,13 @@ def test_hop_assertions(build, tmp_path, case, count, message):
         assert got >= 2, log
     if message:
         assert message in log
+    hops, last = int(end[6]), float(end[8])
     if case == "hop_ok":
-        hops, last = int(end[6]), float(end[8])
-        assert hops == 2 and 0.0 < last < 5e-6
+        # nsel to 13 and back: one hop (the second change belongs to it), timed from the first change
+        assert hops == 1 and 0.4e-6 < last < 5e-6
+    if case == "hop_steps":
+        # six changes a microsecond apart are one hop, which relocks more than 6 us after its first change
+        assert hops == 1 and last > 6e-6
 
 
 # ------------------------------------------------------------------------------------------------- parameter file

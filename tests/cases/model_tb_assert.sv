@@ -5,6 +5,8 @@
 //   +case=band_open the same, but ss_en falls on the same edge as the band changes
 //   +case=hop_ok    lock (df = 0); at 3 us ss_en = 0, nsel to 13 and back to 14 at 3.2 us, ss_en = 1 at 3.4 us
 //   +case=hop_late  lock (df = 0); at 3 us ss_en = 0 and nsel to 13; ss_en = 1 at 3.2 us (no FLL: no relock)
+//   +case=hop_steps lock (df = 0); at 3 us ss_en = 0 and nsel stepped 13, 14, 13 .. every 1 us, back on 14 at
+//                   8 us, ss_en = 1 at 9.2 us: relock on 14 soon after, but 6 us and more after the hop's first change
 //   +case=refloss   lock (df = 0); at 3 us the reference stops (ref_in low)
 // It prints the assertion count, capture_hz, ss_locked, hop_count and last_hop_s at the end.
 `timescale 1ps/1fs
@@ -31,6 +33,10 @@ module model_tb_assert;
       else if (c == "band_open") begin band = 12; ss_en = 0; #1_000_000; end
       else if (c == "hop_ok") begin
         ss_en = 0; nsel = 13; #200_000; nsel = 14; #200_000; ss_en = 1; #4_000_000;
+      end else if (c == "hop_steps") begin
+        ss_en = 0;
+        repeat (3) begin nsel = 13; #1_000_000; nsel = 14; #1_000_000; end
+        #200_000; ss_en = 1; #4_000_000;
       end else if (c == "hop_late") begin
         ss_en = 0; nsel = 13; #200_000; ss_en = 1; #6_000_000;
       end else if (c == "refloss") begin

@@ -24,5 +24,14 @@ moved later). Over the same plan: 4.6 / 3.9 / 4.7 us, no assertion. The cold sta
 
 **Still open.** Bench model now hops between every two channels, each way (210 hops a corner), so that hop_us is
 the row's "worst hop between any two channels": 6.7 / 7.9 / 5.6 us. The slow hops end on one channel (25 at tt,
-from 16 and 23 only; 26 at ss_hot, from most channels, 4.8..7.9 us; 25 at ff_cold): their first handover check
-fails and a second FLL run follows, so that channel's stored injection is marginal; the row stays pending.
+from 16 and 23 only; 26 at ss_hot, from most channels, 4.8..7.9 us; 25 at ff_cold). Traced at ss_hot: channel
+26's stored injection is 0, and neither 0 nor 1 fits it (band 14 on vmid runs 0.8..2.2 MHz below 1040 MHz; the
+trial of 1 landed 3 MHz fast, since the single steps that look for the injection's edge run about three
+periods past it while the PFD's pulses reach the logic three cycles late); and the preset's end depends on the
+channel before by the sign of its last pulses, so from a faster setting the phase starts at the zone's far
+edge, crawls across it, fails the first handover check and takes a second FLL run. The model's hop-time
+assertion, which restarted at every nsel change (the injection's and alignment's steps among them), now times
+a hop from its first change: it fires 2 / 12 / 3 times. A longer preset (64 cycles) made those hops slower
+(8.4 and 10.7 us). Next: a seek that does not overshoot (the FLL pump off while it looks for the edge, or a step
+back for each step taken after the pulses were seen), or two injections a channel, one for each sign of the
+preset's last pulses.
