@@ -32,7 +32,7 @@ model, all behind make targets.
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 20:19 UTC, commit 90e7b5a; every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 23:12 UTC, commit cc899a4; every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -40,10 +40,10 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 529.93 | MHz | ff_cold temp=105 | 137.5 | 529.93 | met on the schematic |
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1273.4 | MHz | ss_hot temp=-40 | 1273.4 | 2619.8 | met on the schematic |
 | least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 172.28 | MHz | ss_hot temp=-40 | 172.28 | 394.74 | met on the schematic |
-| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 9.95 | us | ss_hot | 8.3 | 9.95 | missed on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6687 | MHz | ff_cold | 1.6687 | 2.3332 | met on the schematic |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 7.925 | us | ss_hot | 5.6 | 7.925 | missed on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.5881 | MHz | tt | 1.5881 | 2.8065 | met on the schematic |
 | greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.9876 | MHz | ss_hot | 2.1477 | 3.9876 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5182 | dB | ff_cold | 1.0025 | 1.5182 | met on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5171 | dB | ff_cold | 1.0025 | 1.5171 | met on the schematic |
 | rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 11.114 | ps | tt | 9.1701 | 11.114 | met on the schematic |
 | reference spur at 1200 MHz in the closed-loop transistor run | at most -32 |  | dBc |  |  |  | not measured |
 | supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 3.1179 | mW | tt | 3.1179 | 3.1179 | met on the schematic |
@@ -54,13 +54,13 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.3571 | ps | tt | 1.3571 | 1.3571 | met on the schematic |
 | sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 4.1867 | ps | ff_cold | 0.34703 | 4.1867 | met on the schematic |
 | reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -214.16 | dB | tt | -216.41 | -213.99 | measured on the schematic (stretch) |
-| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 201.37 | us | tt | 187.67 | 212.45 | measured on the schematic (stretch) |
+| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 409.07 | us | tt | 380.65 | 424.57 | measured on the schematic (stretch) |
 | reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 42.059 | % | ff_cold | 42.059 | 44.642 | met on the schematic (stretch) |
 | model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 55.288 | % | ss_hot | 10.306 | 55.288 | missed on the schematic |
-| assertions on the model's handover and hop timing that fired | at most 0 | 1 | failures | ss_hot | 0 | 1 | missed on the schematic |
+| assertions on the model's handover and hop timing that fired | at most 0 | 12 | failures | ss_hot | 2 | 12 | missed on the schematic |
 | sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -58.601 | ps | tt, 3sigma of 10 samples | -58.601 | -23.132 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 2 | cycles | tt | 2 | 2 | missed |
+| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 0 | cycles | tt | 0 | 0 | met |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | band searches started by a hop between channels | at most 0 | 0 | searches | tt | 0 | 0 | met |
 | channels left without a band after band search | at most 0 | 0 | channels | tt | 0 | 0 | met |
@@ -74,19 +74,21 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The CI run that made this table (`.ci/run` on a clean clone at commit 90e7b5a, 8 cores) took 34.3 minutes and
+The CI run that made this table (`.ci/run` on a clean clone at commit cc899a4, 8 cores) took 50.2 minutes and
 ended **SIGNOFF OPEN**: every row that fails stands in the pending list, and the three planted faults were
 caught (a logic slip by logic_bench, the ring's floor resistor by tuning_overlap, the pump's degeneration
 resistor by bandwidth_low). The rows above are sign-off's own table from that run; `signoff/pending` lists, each with its reason,
 every row not met yet and every part not built yet, and CI prints it. In short (schematic; the model's rows on
 the gains that bench model measures at each corner): the band bank covers every channel at every corner at both
 ends of the temperature range; the whole transistor loop locks at channel 30 at every corner (its reference
-spur -48 dBc at ff_cold, and at tt below what the bench's time step resolves); the control logic calibrates a
-band for every channel and a pulser trim for every band in use from its own measurement, hops without a band
-search and keeps the tile clock gated until lock; the jitter estimate at 1200 MHz is 9.2..11.1 ps; the loop
-bandwidth holds 1.4..2.8 MHz after trim at tt and ff_cold but not at ss_hot, hops take 8..10 us against 5, the
-sampling offset reaches -58.6 ps against +-50 at tt, and the model follows the transistors' phase step within 10 % at
-tt but not at ss_hot (55 %) or ff_cold (30 %) (each pending with its attempts). The datasheet (docs/datasheet.md) gives the figures
+spur -48 dBc at ff_cold, and at tt below what the bench's time step resolves; -60 dBc in the quarter-step
+record); the control logic calibrates a band for every channel, a pulser trim for every band in use and a
+divider-phase injection for every channel from its own measurements, hops without a band search and keeps the
+tile clock gated until lock; the jitter estimate at 1200 MHz is 9.2..11.1 ps; the loop bandwidth holds
+1.4..2.8 MHz after trim at tt and ff_cold but not at ss_hot, a hop takes about 3.3 us but the worst hop between
+any two channels 5.6..7.9 us against 5, the sampling offset reaches -58.6 ps against +-50 at tt, and the model
+follows the transistors' phase step within 10 % at tt but not at ss_hot (55 %) or ff_cold (30 %) (each pending
+with its attempts). The datasheet (docs/datasheet.md) gives the figures
 per corner with the runs that made them, the register map and how to use the model; docs/architecture.md is the
 block contract; docs/failures/ keeps each design failure met, with its cause and fix.
 

@@ -34,7 +34,7 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 20:19 UTC, commit 90e7b5a; every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 23:12 UTC, commit cc899a4; every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,10 +42,10 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 529.93 | MHz | ff_cold temp=105 | 137.5 | 529.93 | met on the schematic |
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1273.4 | MHz | ss_hot temp=-40 | 1273.4 | 2619.8 | met on the schematic |
 | least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 172.28 | MHz | ss_hot temp=-40 | 172.28 | 394.74 | met on the schematic |
-| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 9.95 | us | ss_hot | 8.3 | 9.95 | missed on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6687 | MHz | ff_cold | 1.6687 | 2.3332 | met on the schematic |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 7.925 | us | ss_hot | 5.6 | 7.925 | missed on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.5881 | MHz | tt | 1.5881 | 2.8065 | met on the schematic |
 | greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.9876 | MHz | ss_hot | 2.1477 | 3.9876 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5182 | dB | ff_cold | 1.0025 | 1.5182 | met on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5171 | dB | ff_cold | 1.0025 | 1.5171 | met on the schematic |
 | rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 11.114 | ps | tt | 9.1701 | 11.114 | met on the schematic |
 | reference spur at 1200 MHz in the closed-loop transistor run | at most -32 |  | dBc |  |  |  | not measured |
 | supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 3.1179 | mW | tt | 3.1179 | 3.1179 | met on the schematic |
@@ -56,13 +56,13 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.3571 | ps | tt | 1.3571 | 1.3571 | met on the schematic |
 | sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 4.1867 | ps | ff_cold | 0.34703 | 4.1867 | met on the schematic |
 | reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -214.16 | dB | tt | -216.41 | -213.99 | measured on the schematic (stretch) |
-| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 201.37 | us | tt | 187.67 | 212.45 | measured on the schematic (stretch) |
+| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 409.07 | us | tt | 380.65 | 424.57 | measured on the schematic (stretch) |
 | reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 42.059 | % | ff_cold | 42.059 | 44.642 | met on the schematic (stretch) |
 | model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 55.288 | % | ss_hot | 10.306 | 55.288 | missed on the schematic |
-| assertions on the model's handover and hop timing that fired | at most 0 | 1 | failures | ss_hot | 0 | 1 | missed on the schematic |
+| assertions on the model's handover and hop timing that fired | at most 0 | 12 | failures | ss_hot | 2 | 12 | missed on the schematic |
 | sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -58.601 | ps | tt, 3sigma of 10 samples | -58.601 | -23.132 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 2 | cycles | tt | 2 | 2 | missed |
+| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 0 | cycles | tt | 0 | 0 | met |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | band searches started by a hop between channels | at most 0 | 0 | searches | tt | 0 | 0 | met |
 | channels left without a band after band search | at most 0 | 0 | channels | tt | 0 | 0 | met |
@@ -80,7 +80,7 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 
 Bench `tuning` (benches/tuning.py): drill_vco loaded as in the loop (drill_sampler with its dummy on osc,
 drill_div and drill_clkbuf with its tile load on ck), every band at vctrl 0.4, 0.9 and 1.4 V (the points that
-the rows need), at each corner at -40 and 105 C, one ngspice a run. Schematic; the CI run (commit 90e7b5a, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
+the rows need), at each corner at -40 and 105 C, one ngspice a run. Schematic; the CI run (commit cc899a4, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
 
 | corner, temperature | channels missed | lowest (MHz) | highest (MHz) | least overlap (MHz) |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ clock loaded by a clkbuf_16 and 200 fF. The band and trim are those that the con
 filter, the ring's edge, the sampler's memory and the detector-and-pump at that band and trim in its own run,
 presets vctrl and checks it open loop, and starts the closed loop with its first sample 41.7 ps (a twentieth
 of a VCO period) before the lock point that the model predicts: a reference phase step. The run lasts until
-lock plus its 1 us measuring window. Schematic; the CI run (commit 90e7b5a, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
+lock plus its 1 us measuring window. Schematic; the CI run (commit cc899a4, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
 
 | figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
@@ -149,14 +149,19 @@ step (plotted at tt) follows the transistors within 10.3 % of the step at tt, bu
 ss_hot the transistors answer about twice as fast as the model in the first cycles (55.3 %), so the model's
 detector-and-pump gain at ss_hot, measured on the ring-like edge, is low against the ring's, and its bandwidth
 figures there are low too. One locked run at tt at a
-quarter of the time step (`make loop-fine`: from a locked state at 0.93 us, 12 reference cycles to settle and 20
-judged, at 16.6 ps and at 4.15 ps, 200 steps a period; run on the blocks before the pump and filter change, band
-14 at trim 1 of the first pump, schematic) did not show the jitter-class figures holding: at the quarter step the
-lock point moved by 14.7 ps and was still settling in the judged cycles (drift 33.1 ps, wander 31.3 ps against
-0.83 ps at the normal step, frequency error 65 ppm against 0.17 ppm), so 12 cycles were too few for the new
-lock point. The reference tone's phasor moved by 0.43 ps between the two steps (a -55.9 dBc tone of its own); at
-neither step was the spur resolved (bounds -54.5 and -51.7 dBc). Power moved by 0.16 %. A longer settle at the
-quarter step, on the present blocks, is the next record to make. Power is DRILL's supply alone (the tie cells,
+quarter of the time step (`make loop-fine` at commit 6a856e1, schematic, band 14 at trim 5): from
+a locked state at 0.23 us, the normal step (16.6 ps) and a quarter of it (4.15 ps, 200 steps a VCO period) each
+ran on, 12 reference cycles at a time, until the two halves of their last 20 cycles differed by at most 1 ps on
+the mean (the pump's zero moves with the step and the loop settles onto it with the filter's R C1): 45 cycles at
+the normal step, 117 at the quarter step. Over the last 20 cycles of each: wander 1.03 ps against 1.70 ps (moved
+0.67 ps), frequency error 0.22 against 1.28 ppm, the lock point 36.42 against 36.06 ps (moved 0.36 ps), power
+moved 0.09 %. The reference tone's phasor moved by 0.078 ps between the two steps (a -70.7 dBc tone of its
+own): at the quarter step the spur is resolved, -60.1 dBc (tone 0.263 ps), and at the normal step the tone
+(0.341 ps, -57.8 dBc if it were taken as resolved) lies under the bound that the bench holds it to (0.5 ps of
+the step's own error, from the first record, whose quarter-step run had not settled: lock point moved 14.7 ps,
+wander 31.3 ps in 12 cycles), so the loop bench prints the bound. The jitter-class figures hold at a quarter of
+the step within 0.7 ps of wander and 0.36 ps of lock point; the step's own tone error measured here (0.078 ps)
+would let the bench resolve tt's tone, which is the next change to the bench's bound. Power is DRILL's supply alone (the tie cells,
 the tile load and the logic's stand-in inputs draw from another source).
 
 ## Loop dynamics, hops and calibration (model)
@@ -166,21 +171,21 @@ netlist (f(band, vctrl) of all 16 bands, the locking edge's slope and shape, the
 detector-and-pump's charge per reference cycle at every trim code with the sampler tracking a ring-like edge, the
 FLL pump, the PFD's dead zone, the filter, the bias and preset settling) and writes the model's parameter file
 (model/PARAMS.md). The control logic (rtl/) runs around the real-number model (model/drill_core_model.sv) from a
-cold start and through the worst hops; the linear model (model/loop_linear.py) gives the closed-loop -3 dB
+cold start and through a hop between every two channels, each way (210 hops); the linear model (model/loop_linear.py) gives the closed-loop -3 dB
 bandwidth and peaking of every channel 16..30 at the band and trim that the logic chose; the noise budget gives
-the jitter estimate. Schematic; the CI run (commit 90e7b5a, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
+the jitter estimate. Schematic; the CI run (commit cc899a4, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
 
 | figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
 | PFD dead zone, up (ns) | 1.527 | 1.991 | 1.196 |
 | PFD dead zone, dn (ns) | 1.492 | 1.943 | 1.169 |
 | sampler capture range at channel 30 (MHz) | 1.80 | 1.60 | 1.62 |
-| cold start to lock (us) | 201.4 | 212.4 | 187.7 |
-| worst hop (us) | 9.65 | 9.95 | 8.30 |
-| assertions fired | 0 | 1 | 0 |
-| least bandwidth, channels 16..30 (MHz) | 1.85 | 2.33 | 1.67 |
+| cold start to lock (us) | 409.1 | 424.6 | 380.6 |
+| worst hop between any two channels (us) | 6.70 | 7.93 | 5.60 |
+| assertions fired | 2 | 12 | 3 |
+| least bandwidth, channels 16..30 (MHz) | 1.59 | 2.81 | 1.67 |
 | greatest bandwidth (MHz) | 2.68 | 3.99 | 2.15 |
-| greatest peaking (dB) | 1.09 | 1.00 | 1.52 |
+| greatest peaking (dB) | 1.20 | 1.00 | 1.52 |
 | rms jitter at 1200 MHz, 10 kHz..20 MHz (ps, estimate) | 11.11 | 9.17 | 10.15 |
 | FoM (dB, estimate) | -214.2 | -216.4 | -214.0 |
 
@@ -188,18 +193,21 @@ The bands and trims that the logic chose, and each channel's -3 dB bandwidth (MH
 
 | corner | channel: band / trim, bandwidth |
 |---|---|
-| tt | 16-17: 8 / 7, 2.12; 18: 9 / 6, 2.04; 19-20: 10 / 5, 1.85-1.90; 21-23: 11 / 5, 2.02-2.08; 24-26: 12 / 5, 2.31-2.38; 27-29: 13 / 5, 2.51-2.59; 30: 14 / 5, 2.68 |
-| ss_hot | 16-17: 11 / 4, 2.33-2.36; 18-20: 12 / 5, 2.92-3.30; 21-23: 13 / 5, 3.41-3.58; 24-27: 14 / 5, 3.57-3.95; 28-30: 15 / 5, 3.67-3.99 |
-| ff_cold | 16-17: 3 / 7, 1.67; 18: 4 / 7, 1.77; 19: 5 / 6, 1.70; 20: 6 / 7, 1.99; 21-22: 7 / 6, 1.91-1.92; 23-24: 8 / 6, 2.08-2.11; 25-26: 9 / 5, 1.84-1.86; 27-28: 10 / 5, 1.98-2.01; 29-30: 11 / 5, 2.12-2.15 |
+| tt | 16: 7 / 7, 1.94; 17: 8 / 5, 1.59; 18: 9 / 6, 2.04; 19-20: 10 / 5, 1.85-1.90; 21-23: 11 / 5, 2.02-2.08; 24-26: 12 / 5, 2.31-2.38; 27-29: 13 / 5, 2.51-2.59; 30: 14 / 5, 2.68 |
+| ss_hot | 16: 10 / 6, 3.16; 17: 11 / 5, 2.81; 18-20: 12 / 5, 2.92-3.30; 21-23: 13 / 5, 3.41-3.58; 24-27: 14 / 5, 3.57-3.95; 28-30: 15 / 5, 3.67-3.99 |
+| ff_cold | 16: 2 / 8, 1.88; 17: 3 / 7, 1.67; 18: 4 / 8, 2.09; 19: 5 / 6, 1.70; 20: 6 / 7, 1.99; 21-22: 7 / 6, 1.91-1.92; 23-24: 8 / 6, 2.08-2.11; 25-26: 9 / 5, 1.84-1.86; 27-28: 10 / 5, 1.98-2.01; 29-30: 11 / 5, 2.12-2.15 |
 
 The trim: the logic measures each band's loop gain with a kick of the FLL (the divider's phase stepped by about a
 third of a reference period, the FLL's pulse run counted), and drill_trim_map maps the count and the band's
 first channel to the pulser code that aims at 1.94 MHz (N / 16)^0.5 (2.66 MHz at N = 30, where the jitter row
 is taken). The kick sees K_vco R I_cp but not the detector-and-pump's own corner spread, so at ss_hot, whose kpd
-per code is about 1.55 times tt's, the bandwidth sits above the row (bandwidth_high, pending). Hops take 8 to
-10 us against the row's 5 (hop_time, pending): the FLL's slew and settling with the filter's R C1 and the
-sampler's pull-in; the cold start (bias, band search of 16 bands, FLL acquisition and a trim kick for every band
-in use, every channel) takes about 200 us.
+per code is about 1.55 times tt's, the bandwidth sits above the row (bandwidth_high, pending). A hop takes
+about 3.3 us (preset, the channel's stored injection, the FLL's quiet run and check, handover with the trim
+boost), but the hops into one channel at each corner take a second FLL run (26 at ss_hot, 4.8..7.9 us; 25 at
+tt from two channels and at ff_cold from three), so the worst hop between any two channels is 6.7 / 7.9 / 5.6
+us against the row's 5 (hop_time and model_assertions, pending; docs/failures, "Hops took twice the hop_time
+row"). The cold start (bias, band search of 16 bands, FLL acquisition and a trim kick for every band in use,
+the injection search of every channel) takes about 400 us.
 
 ## Jitter (estimate)
 
@@ -228,7 +236,7 @@ load them) at the channel-30 operating point and the logic's trim there, the kit
 fixed-seed samples of the row sampling_offset (sign-off runs them at tt); each sample measures its own ring at
 1200 MHz and a ring-like edge matched to its falling slope, then the zero of its detector-and-pump charge against
 the sampling lateness in two detector runs, the second straddling the first one's zero (benches/channel30.py).
-The CI run (commit 90e7b5a, bench offset at tt, the logic's band 14 and trim 5): the ten samples give -34.3 ..
+The CI run (commit cc899a4, bench offset at tt, the logic's band 14 and trim 5): the ten samples give -34.3 ..
 -49.6 ps, mean -40.9 ps, sigma 5.9 ps, so mean - 3 sigma is -58.6 ps against the row's -50 (missed, pending).
 Most of the offset is the sampler's aperture: the sample is taken about 41 ps after smp's crossing (the delay of
 its gate pair to the switches), a fixed delay that no trim takes out; the mismatch adds 5.9 ps rms. The same
@@ -256,28 +264,37 @@ of this run, schematic; no row binds them there): mean - 3 sigma -48.8 ps at ss_
 ## Verification runs and their times
 
 `make check` (CI: `.ci/run`) runs the measurement tests and then `signoff run signoff/drill.toml` whole: every
-bench at the corners that its rows name, then the three planted faults, each in a copy of the project. In the
-CI run at commit 90e7b5a (a clean clone on 8 cores) the whole took 34.3 minutes: the benches 19.1 minutes, the
-faults 14.1. Each bench's run time at one corner in that run (one ngspice at a time a bench, several benches at
-once):
+bench at the corners that its rows name, then the three planted faults, each in a copy of the project (sign-off
+starts the faults' runs while the last benches still run). In the CI run at commit cc899a4 (a clean clone on 8
+cores) the whole took 50.2 minutes; sign-off gives its spec check 31.4 minutes and its faults check 17.4. Each
+bench's run time at one corner in that run (one ngspice at a time a bench, several benches at once; the same
+benches took a third to three quarters of these times in the CI run at commit 90e7b5a, 34.3 minutes in all,
+before bench model's hops over every pair of channels and with no other run on the machine; the run at cc899a4
+shared the machine with the quarter-step record for its first 26 minutes):
 
 | bench | what it runs | time at one corner |
 |---|---|---|
-| loop | the whole transistor loop at channel 30: block measurements, preset checks, the lock run | 14.8 min (tt), 14.5 (ss_hot), 16.7 (ff_cold) |
-| model | every block's gains, the logic around the model, bandwidth, hops, the noise estimate | 6.8 min (tt), 6.7 (ss_hot), 7.3 (ff_cold) |
-| tuning | every band at 0.4, 0.9 and 1.4 V | 2.1..2.9 min a corner and temperature |
-| offset | one mismatch sample (of ten, at tt) | about 50 s a sample |
-| logic | the RTL around the model on the three gain sets | 1.1 min (no corner) |
+| loop | the whole transistor loop at channel 30: block measurements, preset checks, the lock run | 19.1 min (tt), 19.5 (ss_hot), 23.8 (ff_cold) |
+| model | every block's gains, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 15.6 min (tt), 15.5 (ss_hot), 12.5 (ff_cold) |
+| tuning | every band at 0.4, 0.9 and 1.4 V | 6.4..8.1 min a corner and temperature |
+| offset | one mismatch sample (of ten, at tt) | 71..115 s a sample |
+| logic | the RTL around the model on the three gain sets | 3.4 min (no corner) |
 | reset | every output known after reset (Icarus) | under a second |
 
 ## What is not built, and known risks
 
 - **Not built yet** (each a key of signoff/pending): the drawn oscillator (its layout, extraction and the layout
   fault), the control logic's OpenROAD flow and its rows, the hop-time table of this datasheet.
-- **Rows measured and not met** (signoff/pending, each with its attempts): hop_time, bandwidth_high at ss_hot,
-  model_assertions at ss_hot (a hop over 5 us), sampling_offset, logic_false_lock (two cycles in the FLL-only
-  fallback, where the FLL's narrowest correction pulse moves the ring's mean frequency over its cycle by 0.12 %
-  with R = 20 kohm), and spur (not resolved at the bench's time step).
+- **Rows measured and not met** (signoff/pending, each with its attempts): hop_time (hops into one channel at
+  each corner take a second FLL run), model_assertions (those hops, over 5 us), bandwidth_high at ss_hot,
+  sampling_offset, and spur (not resolved at the bench's time step).
+- **FLL-only mode and the lock flag.** logic_false_lock is met in bench logic's runs (0 cycles), but the
+  mechanism that gave two such cycles in an earlier version of the sequencer is still there: in FLL-only lock
+  each of the FLL's narrowest correction pulses moves the ring's mean frequency over its reference cycle by
+  K_vco I_cp R w / T_ref, about 0.12 % at 960 MHz with R = 20 kohm, over the row's 0.1 %; the runs simply held no
+  such pulse in the cycles that the lock flag stood. The FLL pump at half its current would take it under the
+  row (0.06 %; bench logic on copies of the gain sets with the pump's current halved, a design run of the
+  earlier sequencer, gave 0 such cycles), and needs the trim map fitted again for the halved kick.
 - **Headroom of the band bank.** At ss -40 C the top of band 15 is 1273 MHz, 6 % above 1200 MHz. An extracted
   ring runs at 0.45 to 0.8 of its schematic's speed, so the drawn oscillator needs a faster ring before it can
   meet tuning_high on the extracted netlist.
@@ -333,17 +350,20 @@ Programming sequences:
 
 - **Start.** After reset (and the two-edge wait), write CHAN = N (16..30), then CTRL = 0x01 (or 0x03 for
   FLL-only). The sequencer settles the bias (128 cycles), searches the 16 bands (144 cycles each), fills the band
-  table, then acquires every channel 16..30 once with the FLL (preset to vmid when the band changes) and measures
-  the trim of each band in use, and then acquires channel N. Poll STATUS until lock (bit 0), or wait for the
+  table, then acquires every channel 16..30 once with the FLL (preset to vmid when the band changes), measures
+  the trim of each band in use, finds each channel's injection (the divider-phase step that takes its ring from
+  vmid to its channel, below), and then acquires channel N (about 400 us from the start in the model). Poll STATUS until lock (bit 0), or wait for the
   `lock` output. STATUS.cal_done = 1 with cal_fail = 0 and trim_fail = 0 means every channel has a band and every
   band in use a measured trim; cal_fail = 1: read BANDTAB for each channel (INDEX = N) to see which have none;
   a channel without a band is never locked (STATUS.chan_fault, the tile clock stays gated) and the others work.
 - **Hop.** Write CHAN = the new N. On that edge lock and clk_en fall; the band and trim come from the tables
-  (no band search), vctrl is preset to vmid if the band changes, the FLL acquires, and after 40 quiet PFD
-  cycles (80 at N = 16) the divider's phase is stepped towards the edge of the dead zone that the FLL last
-  pulsed from, to prove the frequency error below f_ref / 40 = 1 MHz (the sampler's capture range is 1.2 to
-  1.4 MHz); the divider is walked back into the zone, the sampler takes over, and lock and clk_en rise after
-  256 more cycles that show the loop holding phase on channel N. Writing the present channel does nothing.
+  (no band search), vctrl is preset to vmid for 40 cycles with the FLL pump on, the divider's phase is stepped
+  by the channel's stored injection (the FLL takes each period out, and each period moves the ring by about
+  1 / (R C1)), the FLL acquires, and after 28 quiet PFD cycles (56 at N = 16) the divider's phase is stepped
+  towards the edge of the dead zone that the FLL last pulsed from, to prove the frequency error below f_ref / 28
+  = 1.43 MHz; the divider is walked back into the zone, the sampler takes over with the pulser trim raised by 8
+  codes (its capture range 2.1 to 3.3 MHz) and stepped back over 96 cycles, and lock and clk_en rise after 256
+  more cycles that show the loop holding phase on channel N. Writing the present channel does nothing.
 - **FLL-only.** Write CTRL = 0x02 (mode = 1, start = 0) at any time after calibration: the channel is
   re-acquired and held by the FLL alone (STATUS.fll_only = 1); CTRL = 0x00 goes back to normal mode. The logic
   takes FLL-only mode by itself for the present channel after three failed sub-sampling locks or losses in a
