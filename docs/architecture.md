@@ -82,13 +82,13 @@ pF) because the loop gain was too high for the pulser's trim range: with the fir
 1..2 and the bandwidth at tt still 2.86..3.76 MHz (the design failure note "Loop gain too high for the pulser's
 trim range"). The trim map, generated again from bench model's tt parameters (benches/logic/trim_constants.py),
 aims at 1.94 MHz (N / 16)^0.5, 2.66 MHz at N = 30, where the jitter row is taken. Bench model (the CI run of
-`signoff run signoff/drill.toml`, schematic) gives:
+`signoff run signoff/drill.toml` at commit cc899a4, schematic; hop_us over a hop between every two channels) gives:
 
 | corner | trims over channels 16..30 | bw_min .. bw_max | peaking | hop_us | jitter_ps (estimate) | capture_mhz |
 |---|---|---|---|---|---|---|
-| tt | 5..7 | 1.85 .. 2.68 MHz | 1.10 dB | 9.65 | 11.13 | 1.79 |
-| ss_hot | 4..5 | 2.39 .. 4.05 MHz | 1.04 dB | 9.95 | 9.10 | 1.61 |
-| ff_cold | 5..7 | 1.68 .. 2.16 MHz | 1.51 dB | 8.30 | 10.11 | 1.62 |
+| tt | 5..7 | 1.59 .. 2.68 MHz | 1.20 dB | 6.70 | 11.11 | 1.80 |
+| ss_hot | 5..6 | 2.81 .. 3.99 MHz | 1.00 dB | 7.93 | 9.17 | 1.60 |
+| ff_cold | 5..8 | 1.67 .. 2.15 MHz | 1.52 dB | 5.60 | 10.15 | 1.62 |
 
 (Bench model's oscillator run plans 60 time steps for each group's least period; 52 left band 13 at ss_hot with
 49, one short of the 50 that every period must hold.)
