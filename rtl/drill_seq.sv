@@ -561,6 +561,16 @@ module drill_seq (
     end
 
     // ---- the sequencer ----
+    // the FLL's acquisition counters started afresh (a preset's end, an injection's end, a failed handover)
+    task automatic fll_restart();
+        tmr      <= '0;
+        acq_tmr  <= '0;
+        quiet    <= '0;
+        pull     <= '0;
+        al_tries <= '0;
+        e_valid  <= 1'b0;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st           <= ST_IDLE;
@@ -821,12 +831,7 @@ module drill_seq (
                     if (tmr == 16'(T_PRESET - 1)) begin
                         vc_mid   <= 1'b0;
                         fll_en   <= 1'b1;
-                        tmr      <= '0;
-                        acq_tmr  <= '0;
-                        quiet    <= '0;
-                        pull     <= '0;
-                        al_tries <= '0;
-                        e_valid  <= 1'b0;
+                        fll_restart();
                         inj_go   <= 1'b0;
                         inj_seek <= '0;
                         if (ctx_cal && !sar_on) begin
@@ -869,12 +874,7 @@ module drill_seq (
                     end else begin
                         nsel_q   <= ch_off;
                         inj_left <= '0;
-                        tmr      <= '0;
-                        acq_tmr  <= '0;
-                        quiet    <= '0;
-                        pull     <= '0;
-                        al_tries <= '0;
-                        e_valid  <= 1'b0;
+                        fll_restart();
                         kt_q     <= 1'b0;
                         if (ctx_cal && sar_on) st <= ST_KT;
                         else                   st <= ST_FLL;
@@ -1375,12 +1375,7 @@ module drill_seq (
                     fll_en   <= 1'b1;
                     nsel_q   <= ch_off;
                     boost_tmr <= '0;
-                    tmr      <= '0;
-                    acq_tmr  <= '0;
-                    quiet    <= '0;
-                    pull     <= '0;
-                    al_tries <= '0;
-                    e_valid  <= 1'b0;
+                    fll_restart();
                     if (ss_fails == 2'(SS_TRIES - 1)) fll_fb <= 1'b1;
                     else ss_fails <= ss_fails + 1'b1;
                     st <= ST_FLL;
