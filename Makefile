@@ -1,5 +1,7 @@
 # DRILL: make targets. `make check` is the test command that CI runs (.ci/run).
-# Python tools run from build/venv (made by `make venv` from requirements.txt): its bin comes first on PATH.
+# Python tools run from build/venv (made by `make venv` from requirements.txt): its bin comes first on PATH, and
+# every target that runs Python (a bench through sign-off included) depends on it, so that a fresh clone's
+# `make loop` or `make check` builds it first.
 # No recipe line here holds $(MAKE): GNU make runs such a line even under `make -n`, and none may start sign-off.
 SHELL := /bin/bash
 VENV := build/venv
@@ -28,7 +30,7 @@ $(VENV)/.done: requirements.txt
 test: venv
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: venv
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; $(PENDING); exit $$rc
 
@@ -36,28 +38,28 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"; $(PENDING)
 
 # The closed transistor loop at channel 30 (1200 MHz), typical corner, with its figures: build/runs/loop.
-loop:
+loop: venv
 	$(SIM) loop --corner tt --out $(RUNS)/loop
 
 # The band bank at the sign-off run's points (every band at vctrl 0.4, 0.9 and 1.4 V), typical corner at
 # -40 and 105 C: build/runs/tuning.
-tuning:
+tuning: venv
 	$(SIM) tuning --corner tt --out $(RUNS)/tuning
 
 # The block benches feeding the loop model, the model's figures: build/runs/model.
-model:
+model: venv
 	$(SIM) model --corner tt --out $(RUNS)/model
 
 # The sampling offset from sampler and pump mismatch: build/runs/offset.
-offset:
+offset: venv
 	$(SIM) offset --corner tt --out $(RUNS)/offset
 
 # The self-checking bench of the control logic around the loop model (no corner bears on it): build/runs/logic.
-logic:
+logic: venv
 	$(SIM) logic --corner tt --out $(RUNS)/logic
 
 # The reset test of the control logic in Icarus: build/runs/reset.
-reset:
+reset: venv
 	$(SIM) reset --corner tt --out $(RUNS)/reset
 
 # Records of the transistor loop at channel 30, typical corner, that no row gates (each hours on one core; whoever
@@ -66,11 +68,11 @@ reset:
 # transistors against the model's. Each runs from a configuration that benches/loop.py writes from
 # signoff/drill.toml (build/records/NAME.toml): build/runs/loop-fine, build/runs/capture.
 RECORDS := build/records
-loop-fine:
+loop-fine: venv
 	python3 benches/loop.py --config quarter $(RECORDS)/quarter.toml
 	signoff sim $(RECORDS)/quarter.toml quarter --corner tt --out $(RUNS)/loop-fine
 
-capture:
+capture: venv
 	python3 benches/loop.py --config capture $(RECORDS)/capture.toml
 	signoff sim $(RECORDS)/capture.toml capture --corner tt --out $(RUNS)/capture
 
@@ -81,7 +83,7 @@ capture:
 CURVE_CORNERS ?= tt,ss_hot,ff_cold
 J ?= 2
 CURVES := $(RUNS)/tuning-curves
-tuning-curves:
+tuning-curves: venv
 	python3 benches/tuning.py --curves-config build/tuning_curves.toml
 	signoff sim build/tuning_curves.toml tuning_curves --corner $(CURVE_CORNERS) --at temp=-40,105 -j $(J) --out $(CURVES)
 
@@ -98,7 +100,7 @@ behavioural:
 PLOT_CURVES := $(CURVES)/spec/tuning_curves/tt_temp_-40.0 $(CURVES)/spec/tuning_curves/tt_temp_105.0
 PLOT_LOOP := $(RUNS)/loop/spec/loop/tt
 PLOT_NOISE := $(RUNS)/model/spec/model/tt/noise/noise.csv
-plots:
+plots: venv
 	@for d in $(PLOT_CURVES); do [ -f $$d/tuning.csv ] || { echo "plots: no $$d/tuning.csv: run make tuning-curves first" >&2; exit 1; }; done
 	@[ -f $(PLOT_LOOP)/loop.csv ] || { echo "plots: no $(PLOT_LOOP)/loop.csv: run make loop first" >&2; exit 1; }
 	@[ -f $(PLOT_NOISE) ] || { echo "plots: no $(PLOT_NOISE): run make model first" >&2; exit 1; }

@@ -101,3 +101,56 @@ def main_guard(function):
     except (BenchError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+
+
+def netlist_source(config=None):
+    """What the transistor figures of a configuration come from, read from it (never a fixed phrase): 'the
+    schematic' where no cell has a layout, else 'the schematic, with CELL extracted from its layout' (each cell
+    whose [[cell]] entry, or the [library], gives a non-empty `layout`). A configuration that can't be read
+    raises BenchError."""
+    import tomllib
+    path = Path(config) if config else ROOT / "signoff" / "drill.toml"
+    try:
+        conf = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"the configuration {path} can't be read: {error}") from None
+    library = conf.get("library", {})
+    cells = list(library.get("cells", []))
+    entries = {entry.get("name"): entry for entry in conf.get("cell", [])}
+    cells += [name for name in entries if name not in cells]
+    drawn = [name for name in cells if entries.get(name, {}).get("layout", library.get("layout", ""))]
+    if not drawn:
+        return "the schematic"
+    return f"the schematic, with {', '.join(drawn)} extracted from its layout"
+
+
+def run_label(folder):
+    """How a plot or a table names the run that it comes from, so that anyone can repeat it: the make target
+    whose run folder holds it (build/runs/TARGET/...), the bench and corner as sign-off names its folders
+    (spec/BENCH/CORNER), and the commit checked out (with '+ changes' where the tree differs from it); never a
+    machine's path (a folder outside build/runs is named by its last part alone)."""
+    try:
+        parts = Path(folder).resolve().relative_to(ROOT).parts
+    except ValueError:
+        parts = ()
+    words = []
+    if parts[:2] == ("build", "runs") and len(parts) > 2:
+        words.append(f"make {parts[2]}")
+    if "spec" in parts and parts.index("spec") + 1 < len(parts):
+        k = parts.index("spec")
+        words.append(" at ".join(parts[k + 1:k + 3]))
+    if not words:
+        words.append(f"run {Path(folder).name}")
+    return ", ".join(words + [f"commit {git_commit()}"])
+
+
+def git_commit():
+    """The commit checked out, short, with ' + changes' where the tree differs from it; 'unknown' without git."""
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" + changes" if dirty else "")

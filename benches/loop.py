@@ -35,17 +35,19 @@ supply, so that power_mw is DRILL's alone. Steps, each a transient of that deck:
     the run (loop.phase_step_ps, measured against the run's own settled error; at least MIN_STEP of a period);
  3. the model predicts the lock time of that start;
  4. lock: one ngspice (pipe mode) runs the closed loop to the first edge plus LOCK_FIRST of that lock time
-    plus the measuring window (WINDOW_US), stops, is measured, and runs on while the lock time is missing or later
-    than the window's start (to the lock time plus the window), up to RUN_CAP_US; every figure from the
-    last stop; the bench fails if the lock time is still missing or later than the window's start;
+    plus the judged cycles (JUDGED_CYCLES, the wander row's 20 reference cycles), stops and is judged
+    (lock_judgement): done when the judged cycles have settled (the means of their two halves within
+    SETTLED_TOL_S, the quarter-step record's test) and the lock time lies before them; else it runs on,
+    MORE_CYCLES at a time (to the lock time plus the judged cycles where that is later), up to RUN_CAP_US;
+    every figure from the last stop, over the judged cycles; the bench fails if the run is not done by then;
  5. the model's response to the run's own start (preset vctrl, the check's open-loop frequency, the first
     sampling error), on this run's block measurements: loop.step_error_pct (drill_meas.step_error_pct).
 
-Figures of bench loop (the locked rows' definitions): freq_error_ppm (mean clk_out frequency over the last
-1 us against 30 x the reference), phase_wander_ps (peak-to-peak of clk_out's rising crossing less the sampling
-edge over the last 20 reference cycles), spur_dbc (reference spur of clk_out from its crossing times over the
-last 1 us, only where the run resolves it; otherwise spur_bound_dbc, the bound), power_mw (DRILL's supply over
-the last 1 us), duty_pct, step_error_pct; and lock_time_us, start_freq_error_ppm, phase_error_start_ps,
+Figures of bench loop (the locked rows' definitions), each over the judged cycles (the last 20 reference
+cycles, settled): freq_error_ppm (mean clk_out frequency against 30 x the reference), phase_wander_ps
+(peak-to-peak of clk_out's rising crossing less the sampling edge), spur_dbc (reference spur of clk_out from its
+crossing times, only where the run resolves it; otherwise spur_bound_dbc, the bound), power_mw (DRILL's
+supply), duty_pct; step_error_pct; settled_moved_ps (the judged cycles' second half less their first); and lock_time_us, start_freq_error_ppm, phase_error_start_ps,
 vctrl_preset_v, vctrl_settled_v, kvco_mhz_per_v, band, trim.
 """
 
@@ -68,14 +70,19 @@ CHANNEL = 30
 F_REF = 40e6
 T_REF = 1 / F_REF
 F_OUT = CHANNEL * F_REF
-WINDOW_US = 1.0        # freq_error, power, duty and spur over the last 1 us; wander over the last 20 cycles
-WANDER_CYCLES = 20
+WANDER_CYCLES = 20     # the wander row's cycles: the lock run is judged over these last reference cycles, and
+JUDGED_CYCLES = WANDER_CYCLES   # freq_error, power, duty and spur are taken over them too
+SETTLED_TOL_S = 1e-12  # settled: the means of the judged cycles' two halves differ by at most this (a lock point
+                       # drifting 0.1 ps a cycle reaches it; the quarter-step record uses the same test)
+MORE_CYCLES = 12       # a lock run not yet settled runs on by this many reference cycles before it is judged again
 STEP_PS = 16.6         # largest time step: 50.2 a VCO period at 1200 MHz (the quarter step 200.8)
-# What the time step resolves of the reference tone: the timing modulation of clk_out at f_ref moved by 0.47 ps
-# (as a phasor) between STEP_PS and a quarter of it (make loop-fine: `python3 benches/loop.py quarter`, tt,
-# schematic); rounded up. A spur whose modulation is not above it (and above the crossings' own resolution)
-# is printed as spur_bound_dbc, never as spur_dbc.
-STEP_TONE_ERROR_S = 0.5e-12
+# What the time step resolves of the reference tone: the settled quarter-step record (make loop-fine at commit
+# 6a856e1, tt, schematic, band 14 at trim 5: from a locked state the normal step and a quarter of it each ran
+# on until the halves of their last 20 cycles agreed within 1 ps, 45 and 117 cycles) puts the phasor of clk_out's
+# timing modulation at f_ref 0.078 ps apart between STEP_PS and a quarter of it; rounded up to 0.1 ps. (The
+# first record's 0.5 ps came from a quarter-step run that had not settled.) A spur whose modulation is not
+# above it (and above the crossings' own resolution) is printed as spur_bound_dbc, never as spur_dbc.
+STEP_TONE_ERROR_S = 0.1e-12
 LOCK_REF_NS = 5.0      # the first reference edge: the check and phase runs', and the lock run's (moved later
                        # by less than a VCO period)
 CHECK_CYCLES = 4       # check run (open loop, the sampler sampling) from the presets: reference cycles (the
@@ -95,9 +102,8 @@ PRESET_TOL = 150e-6    # a preset whose open-loop frequency is further off is co
 LOCK_TOL = 5e-12       # s: the sampling point is locked once it stays this close to its settled mean
 LOCK_MARGIN = 1.5      # the quarter-step record's state is taken this many times the model's lock time ...
 LOCK_PAD_NS = 50       # ... and this much more after the first edge
-LOCK_FIRST = 0.8       # the lock run is first measured at this share of the model's lock time (and its window)
-RUN_ON_NS = 100        # a lock run that has not settled runs on by this much before it is measured again
-RUN_CAP_US = 3.0       # and ends here at the latest
+LOCK_FIRST = 0.8       # the lock run is first judged at this share of the model's lock time (and its judged cycles)
+RUN_CAP_US = 3.0       # and ends here at the latest (the bench fails if it is not settled by then)
 MODEL_RUN_US = 6.0     # the model's step response against the transistors runs this long (cut to the run's edges)
 PLAN_RUN_US = 2.5      # the model's runs that plan the lock run: about as long as the lock run, so that the lock
                        # time is judged as the run judges its own (against the mean of its last edges: a slow
@@ -585,11 +591,12 @@ def sampling_series(wave, vdd):
 
 
 def measure(wave, vdd, folder):
-    """Every figure of the lock run, from its waveforms; writes loop.csv (one row a reference cycle) for the
-    plot. The lock time is None when the run did not settle (the caller fails on it)."""
+    """Every figure of the lock run over its judged cycles (the last JUDGED_CYCLES reference cycles), from its
+    waveforms; writes loop.csv (one row a reference cycle) for the plot. Whether the run was done (settled and
+    locked before the judged cycles) is lock_run's judgement (lock_judgement), not this one's."""
     t = wave["time"]
     stop = t[-1]
-    start = stop - WINDOW_US * 1e-6
+    start = stop - JUDGED_CYCLES * T_REF
     half = vdd / 2
     ref_edges = drill_meas.crossings(t, wave["v(ref_in)"], half, "rise")
     out_rises = drill_meas.crossings(t, wave["v(clk_out)"], half, "rise")
@@ -598,18 +605,13 @@ def measure(wave, vdd, folder):
     in_window = (t >= start)
     figures = {
         "freq_error_ppm": drill_meas.freq_error_ppm(out_rises, ref_edges, CHANNEL, start, stop),
-        "phase_wander_ps": drill_meas.phase_wander_ps(smp_edges, out_rises, last=WANDER_CYCLES),
+        "phase_wander_ps": drill_meas.phase_wander_ps(smp_edges, out_rises, last=JUDGED_CYCLES),
         "power_mw": drill_meas.power_mw(t, wave["i(vdd)"], vdd, start, stop),
         "duty_pct": drill_meas.duty_pct(t, wave["v(clk_out)"], half, start, stop),
         "vctrl_settled_v": float(np.trapezoid(wave["v(vctrl)"][in_window], t[in_window]) / (t[-1] - t[in_window][0])),
         "vctrl_ripple_mv": float(np.ptp(wave["v(vctrl)"][in_window]) * 1e3),
     }
     figures.update(spur_figures(t, wave["v(clk_out)"], half, out_rises, start, stop))
-    try:
-        figures["lock_time_us"] = drill_meas.lock_time(sample_at, osc_falls, LOCK_TOL) * 1e6
-    except ValueError as error:
-        print(f"note: no lock time: {error}", flush=True)
-        figures["lock_time_us"] = None
     vctrl_at = np.interp(sample_at, t, wave["v(vctrl)"])
     np.savetxt(folder / "loop.csv", np.column_stack([sample_at, vctrl_at, sample_errors]),
                delimiter=",", header="time_s,vctrl_v,sampling_error_s", comments="")
@@ -633,12 +635,28 @@ def spur_figures(t, v, level, out_rises, start, stop, step_ps=STEP_PS):
     return out
 
 
+def lock_judgement(sample_at, errors, stop):
+    """Whether a lock run that stopped at `stop` (s) is done: its judged cycles (the last JUDGED_CYCLES sampling
+    errors) have settled (settled_halves within SETTLED_TOL_S: a lock point still drifting is refused, the
+    wander alone is not) and its lock time (drill_meas.settled_index: every error from then on within LOCK_TOL
+    of the judged cycles' mean) lies before them. Returns {'done', 'lock' (s, or None where the errors never
+    stay within LOCK_TOL), 'settled', 'moved' (s), 'window_start' (s)}."""
+    at = np.asarray(sample_at, float)
+    settled, moved = settled_halves(errors, JUDGED_CYCLES, SETTLED_TOL_S)
+    try:
+        lock = float(at[drill_meas.settled_index(errors, LOCK_TOL, JUDGED_CYCLES)])
+    except ValueError:
+        lock = None
+    window_start = stop - JUDGED_CYCLES * T_REF
+    done = settled and lock is not None and lock <= window_start
+    return {"done": done, "lock": lock, "settled": settled, "moved": moved, "window_start": window_start}
+
+
 def lock_run(c, *, band, trim, state, ref_ns, first_stop_ns):
-    """The closed loop from the presets, in one ngspice that stops at first_stop_ns, is measured there and runs
-    on while the lock time is missing or later than the start of the measuring window (the last WINDOW_US):
-    to the lock time measured so far plus the window and one reference cycle, or RUN_ON_NS further while it
-    has not settled, and at most to RUN_CAP_US. Returns the waveforms at the stop where it was locked before
-    its window (or at the cap), and the data file."""
+    """The closed loop from the presets, in one ngspice that stops at first_stop_ns, is judged there
+    (lock_judgement) and runs on until it is done: to the lock time so far plus the judged cycles where that
+    is later, else MORE_CYCLES reference cycles further, at most to RUN_CAP_US. Returns the waveforms at the
+    last stop, the data file and the last judgement (the caller fails on one that is not done)."""
     data = c["dir"] / "lock.dat"
     text = without_control(deck(c, band=band, trim=trim, vc0=0, ss_en=1, ref_delay_ns=ref_ns,
                                 stop_ns=RUN_CAP_US * 1e3, data=data.name, save=SAVE, ic=state))
@@ -650,27 +668,27 @@ def lock_run(c, *, band, trim, state, ref_ns, first_stop_ns):
         run.do(f"wrdata {data.name} {SAVE}")
         wave = drill_meas.read_wrdata(data, SAVE.split())
         t = wave["time"]
-        smp_edges, osc_falls = sampling_series(wave, c["vdd"])
-        try:
-            lock = drill_meas.lock_time(smp_edges, osc_falls, LOCK_TOL)
-        except ValueError:
-            lock = None
-        window_start = t[-1] - WINDOW_US * 1e-6
+        sample_at, errors = drill_meas.sampling_points(*sampling_series(wave, c["vdd"]))
+        judged = lock_judgement(sample_at, errors, t[-1])
+        lock = judged["lock"]
         stopped = re.findall(r"(?m)^\s*(\d+)\s*:\s*condition met", out)
         print(f"note: lock run at {t[-1] * 1e9:.1f} ns: lock time "
-              f"{'not yet' if lock is None else f'{lock * 1e6:.3f} us'}, the window from {window_start * 1e6:.3f} us",
-              flush=True)
-        if (lock is not None and lock <= window_start) or not stopped:
-            break   # locked before the window, or the run reached its cap
-        stop_ns = (lock + WINDOW_US * 1e-6) * 1e9 if lock is not None else t[-1] * 1e9 + RUN_ON_NS
-        stop_ns = quiet_ns(ref_ns, max(stop_ns, t[-1] * 1e9 + 1))
+              f"{'not yet' if lock is None else f'{lock * 1e6:.3f} us'}, the judged cycles from "
+              f"{judged['window_start'] * 1e6:.3f} us, their halves {judged['moved'] * 1e12:+.2f} ps apart"
+              f"{'' if judged['settled'] else ' (not settled)'}", flush=True)
+        if judged["done"] or not stopped:
+            break   # settled and locked before the judged cycles, or the run reached its cap
+        stop_ns = t[-1] * 1e9 + MORE_CYCLES * T_REF * 1e9
+        if lock is not None:
+            stop_ns = max(stop_ns, (lock + JUDGED_CYCLES * T_REF) * 1e9)
+        stop_ns = quiet_ns(ref_ns, stop_ns)
         if stop_ns >= RUN_CAP_US * 1e3:
             out = run.do(f"delete {stopped[-1]}", "resume")
         else:
             out = run.do(f"delete {stopped[-1]}", f"stop when time > {stop_ns:.3f}n", "resume")
     run.do("rusage all")
     note_effort("lock", run.close())
-    return wave, data
+    return wave, data, judged
 
 
 def quiet_ns(ref_ns, at_least_ns):
@@ -716,13 +734,14 @@ def run_loop():
     s = start_of_run(c)
     band, trim, vc0, f_open, ref_ns = s["band"], s["trim"], s["vc0"], s["f_open"], s["ref_ns"]
     start_freq_error_ppm = (f_open / F_OUT - 1) * 1e6
-    # the model's lock time for this start plans the run: it is first measured after LOCK_FIRST of that and
-    # its window, and runs on from there if it has not locked yet
-    stop_ns = ref_ns + LOCK_FIRST * s["lock_model"] * 1e9 + WINDOW_US * 1e3
+    # the model's lock time for this start plans the run: it is first judged after LOCK_FIRST of that and its
+    # judged cycles, and runs on from there until it is settled and locked before them
+    stop_ns = ref_ns + LOCK_FIRST * s["lock_model"] * 1e9 + JUDGED_CYCLES * T_REF * 1e9
     print(f"note: the model locks {s['lock_model'] * 1e6:.3f} us after the first sample: the lock run is first "
           f"measured at {stop_ns:.0f} ns", flush=True)
 
-    wave, data = lock_run(c, band=band, trim=trim, state=s["check"]["state"], ref_ns=ref_ns, first_stop_ns=stop_ns)
+    wave, data, judged = lock_run(c, band=band, trim=trim, state=s["check"]["state"], ref_ns=ref_ns,
+                                  first_stop_ns=stop_ns)
     figures, sample_at, sample_errors, window_start = measure(wave, c["vdd"], c["dir"])
     data.unlink()
     period = 1 / F_OUT
@@ -734,13 +753,16 @@ def run_loop():
     benchlib.say("start_freq_error_ppm", start_freq_error_ppm)
     benchlib.say("phase_error_start_ps", start_error * 1e12)
     benchlib.say("model_lock_time_us", s["lock_model"] * 1e6)
-    lock = figures.pop("lock_time_us")
-    if lock is None or lock * 1e-6 > window_start:
+    lock = judged["lock"]
+    if not judged["done"]:
         for name, value in figures.items():
-            print(f"note: (not a figure: the run did not lock before its window) {name} {value:.6g}", flush=True)
+            print(f"note: (not a figure: the run was not done by its cap) {name} {value:.6g}", flush=True)
         raise benchlib.BenchError(
-            "the lock run did not settle before the start of its measuring window "
-            f"({window_start * 1e6:.3f} us): lock time {'missing' if lock is None else f'{lock:.3f} us'}")
+            f"the lock run was not settled and locked before its judged cycles by {RUN_CAP_US} us: the judged "
+            f"cycles' halves {judged['moved'] * 1e12:+.2f} ps apart (at most {SETTLED_TOL_S * 1e12:g}), lock time "
+            f"{'missing' if lock is None else f'{lock * 1e6:.3f} us'} against their start {window_start * 1e6:.3f} us")
+    lock *= 1e6
+    benchlib.say("settled_moved_ps", judged["moved"] * 1e12)
     step = start_error - float(np.mean(sample_errors[-SETTLE_EDGES:]))
     benchlib.say("phase_step_ps", step * 1e12)
     if abs(step) < MIN_STEP * period:
@@ -795,7 +817,7 @@ def settled_halves(errors, judged, tol_s):
 def continued(c, name, state, *, band, trim, judged, step_ps):
     """A run from a snapshot's state (its first edge 5 ns in), at step_ps, in one ngspice (pipe mode): first
     measured after QUARTER_SETTLE_CYCLES plus `judged` reference cycles, then run on by QUARTER_MORE_CYCLES at a
-    time while its last `judged` cycles have not settled (settled_halves within QUARTER_DRIFT_S), up to
+    time while its last `judged` cycles have not settled (settled_halves within SETTLED_TOL_S), up to
     QUARTER_MAX_CYCLES; the figures over its last `judged` cycles: wander, frequency error, sampling offset
     (the mean sampling error) and its drift (the last error less the first of them), power, the spur (or its
     bound) and the reference tone's phasor, and how many cycles it ran and whether it settled."""
@@ -813,7 +835,7 @@ def continued(c, name, state, *, band, trim, judged, step_ps):
         wave = drill_meas.read_wrdata(data, SAVE.split())
         smp_edges, osc_falls = sampling_series(wave, c["vdd"])
         at, errors = drill_meas.sampling_points(smp_edges, osc_falls)
-        settled, moved = settled_halves(errors, judged, QUARTER_DRIFT_S)
+        settled, moved = settled_halves(errors, judged, SETTLED_TOL_S)
         stopped = re.findall(r"(?m)^\s*(\d+)\s*:\s*condition met", out)
         print(f"note: {name} at {wave['time'][-1] * 1e9:.1f} ns ({cycles} cycles): its last {judged} cycles' halves "
               f"differ by {moved * 1e12:+.2f} ps{'' if settled else ', not settled'}", flush=True)
@@ -857,7 +879,6 @@ QUARTER_SETTLE_CYCLES = 24   # the quarter step's own lock point settles (the pu
                              # integral path's slow tail has the filter's R C1 (0.8 us, 32 cycles) ...
 QUARTER_MORE_CYCLES = 12     # ... so a run goes on by this many cycles at a time while its judged cycles drift ...
 QUARTER_MAX_CYCLES = 144     # ... up to this many in all (3.6 us; the quarter step costs four times the normal's)
-QUARTER_DRIFT_S = 1e-12      # settled: the two halves of the judged cycles differ by at most this on the mean
 
 
 def run_quarter():
@@ -1102,7 +1123,8 @@ def plot(folder, png):
     axes[1].plot(t_us, data[:, 2] * 1e12, lw=1)
     axes[1].set_ylabel("sampling-point error (ps)")
     axes[1].set_xlabel("time (us)")
-    fig.suptitle(f"DRILL lock at 1200 MHz, transistor loop (schematic), run {folder}", fontsize=9)
+    fig.suptitle(f"DRILL lock at 1200 MHz, transistor loop on {benchlib.netlist_source()}\n"
+                 f"bench loop, {benchlib.run_label(folder)}", fontsize=8)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
 
@@ -1115,13 +1137,14 @@ def plot_step(folder, png):
     if data.shape[0] < 2 * WANDER_CYCLES or data.shape[1] != 4:
         raise ValueError(f"{folder}/loop_step.csv holds too few rows or not 4 columns")
     fig, ax = plt.subplots(figsize=(6.4, 3.4))
-    ax.plot(data[:, 1] * 1e6, data[:, 2] * 1e12, lw=1, label="transistors (schematic)")
+    ax.plot(data[:, 1] * 1e6, data[:, 2] * 1e12, lw=1, label="transistors")
     ax.plot(data[:, 1] * 1e6, data[:, 3] * 1e12, lw=1, ls="--", label="model")
     ax.set_xlabel("time from the first sample (us)")
     ax.set_ylabel("sampling error (ps)")
     ax.legend()
-    fig.suptitle(f"DRILL at 1200 MHz: response to the start's phase step, transistors (schematic) and the model\n"
-                 f"on the block measurements of the same run: bench loop, run {folder}", fontsize=8)
+    fig.suptitle(f"DRILL at 1200 MHz: response to the start's phase step, transistors and the model on the block\n"
+                 f"measurements of the same run ({benchlib.netlist_source()}): bench loop, {benchlib.run_label(folder)}",
+                 fontsize=7)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
 

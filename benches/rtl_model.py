@@ -273,32 +273,30 @@ def choices_text(table, trims, source):
 
 
 def model_figures(params, workdir, hops=True, rtl_dir=RTL_DIR):
-    """Bench model's run at one corner: a cold start to channel 30 with the tables read back, then a hop
-    between every two channels, each way (all_pairs_walk: 210 hops, so that hop_us is the worst hop between
-    any two channels). Returns
+    """Bench model's run at one corner, one Icarus run: a cold start to channel 30 with the tables read back,
+    then (hops) a hop between every two channels, each way (all_pairs_walk: 210 hops, so that hop_us is the
+    worst hop between any two channels), from the state that the cold start left. Returns
     {'cold_start_us', 'hop_us', 'hops', 'assertion_failures', 'assertions', 'table', 'trims', 'choices',
     'checks_failed'} and writes workdir/choices.txt (the linear model's input)."""
     workdir = Path(workdir)
     vvp = compile_bench(workdir, rtl_dir=rtl_dir)
-    first = run_case(vvp, params, "\n".join(cold_script(30) + ["end"]) + "\n", workdir, "cold")
-    if len(first.cold_us) != 1:
-        raise RunError("cold start: no lock flag (see cold.log)")
-    out = {"cold_start_us": first.cold_us[0], "table": first.table, "trims": first.trims,
-           "assertions": list(first.assertions), "checks_failed": list(first.failed_checks), "hops": []}
+    pairs = all_pairs_walk(30) if hops else []
+    script = cold_script(30) + hop_lines(pairs) + ["end"]
+    name = "hops" if hops else "cold"
+    run = run_case(vvp, params, "\n".join(script) + "\n", workdir, name)
+    if len(run.cold_us) != 1:
+        raise RunError(f"cold start: no lock flag (see {name}.log)")
+    out = {"cold_start_us": run.cold_us[0], "table": run.table, "trims": run.trims,
+           "assertions": list(run.assertions), "checks_failed": list(run.failed_checks), "hops": []}
     choices = workdir / "choices.txt"
-    choices.write_text(choices_text(first.table, first.trims, f"parameters {Path(params).name}"))
+    choices.write_text(choices_text(run.table, run.trims, f"parameters {Path(params).name}"))
     out["choices"] = choices
     if hops:
-        pairs = all_pairs_walk(30)
-        script = cold_script(30, tables=False) + hop_lines(pairs) + ["end"]
-        second = run_case(vvp, params, "\n".join(script) + "\n", workdir, "hops")
-        if len(second.hops) != len(pairs) or second.failed_checks:
-            raise RunError(f"hops: {len(second.hops)} of {len(pairs)} hops locked, "
-                           f"{len(second.failed_checks)} failed checks (see hops.log)")
-        out["hops"] = second.hops
-        out["hop_us"] = max(h.settle_us for h in second.hops)
-        out["assertions"] += second.assertions
-        out["checks_failed"] += second.failed_checks
+        if len(run.hops) != len(pairs) or run.failed_checks:
+            raise RunError(f"hops: {len(run.hops)} of {len(pairs)} hops locked, "
+                           f"{len(run.failed_checks)} failed checks (see hops.log)")
+        out["hops"] = run.hops
+        out["hop_us"] = max(h.settle_us for h in run.hops)
     out["assertion_failures"] = len(out["assertions"])
     return out
 

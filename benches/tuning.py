@@ -836,9 +836,9 @@ def plot(csv_paths, png_path, title=None):
     axes[0][0].set_ylabel("f(osc) (MHz)")
     axes[0][0].legend(fontsize=7, loc="upper left")
     if title is None:
-        parents = sorted({str(_shown(p.parent.parent)) for p, _, _ in runs})
-        title = (f"drill_vco tuning, schematic (16 bands; grey: channels 16..30, dashed 640 and 1200 MHz)\n"
-                 f"run folder {', '.join(parents)}")
+        labels = sorted({benchlib.run_label(p.parent.parent) for p, _, _ in runs})
+        title = (f"drill_vco tuning on {benchlib.netlist_source()} (16 bands; grey: channels 16..30, dashed 640 and "
+                 f"1200 MHz)\n{'; '.join(labels)}")
     fig.suptitle(title, fontsize=8)
     fig.tight_layout()
     buf = io.BytesIO()
@@ -850,14 +850,6 @@ def plot(csv_paths, png_path, title=None):
         Image.open(buf).convert("RGB").quantize(colors=96).save(png_path, optimize=True)
     except ImportError:
         Path(png_path).write_bytes(buf.getvalue())
-
-
-def _shown(path):
-    """A run folder as the project names it: relative to the project's root where it lies inside it."""
-    try:
-        return Path(path).resolve().relative_to(benchlib.ROOT)
-    except ValueError:
-        return Path(path)
 
 
 def curves_config(config="signoff/drill.toml", bench="tuning"):

@@ -237,17 +237,21 @@ def test_spur_figures_resolved(dbc):
 
 
 def test_spur_figures_below_what_the_step_resolves():
-    """A -60 dBc tone: below the step's floor, 20 log10(pi f_out STEP_TONE_ERROR_S), it is printed as that
-    bound, never as spur_dbc; at a quarter of the step the floor is the crossings' own and it is resolved."""
-    t, v = _pm_clock(-60.0)
+    """A -72 dBc tone: below the step's floor, 20 log10(pi f_out STEP_TONE_ERROR_S) (-68.5 dBc), it is printed
+    as that bound, never as spur_dbc; at a quarter of the step the floor is the crossings' own and it is
+    resolved. A -60 dBc tone lies above the floor and is resolved at the normal step."""
+    t, v = _pm_clock(-72.0)
     rises = loop.drill_meas.crossings(t, v, 0.9, "rise")
     got = loop.spur_figures(t, v, 0.9, rises, 0.05e-6, t[-1])
     assert "spur_dbc" not in got
     floor = 20 * np.log10(np.pi * loop.F_OUT * loop.STEP_TONE_ERROR_S)
     assert got["spur_bound_dbc"] == pytest.approx(floor, abs=0.01)
-    assert got["spur_bound_dbc"] > -60
+    assert got["spur_bound_dbc"] > -72
     fine = loop.spur_figures(t, v, 0.9, rises, 0.05e-6, t[-1], step_ps=loop.STEP_PS / 4)
-    assert fine["spur_dbc"] == pytest.approx(-60.0, abs=0.2)
+    assert fine["spur_dbc"] == pytest.approx(-72.0, abs=0.3)
+    t, v = _pm_clock(-60.0)
+    rises = loop.drill_meas.crossings(t, v, 0.9, "rise")
+    assert loop.spur_figures(t, v, 0.9, rises, 0.05e-6, t[-1])["spur_dbc"] == pytest.approx(-60.0, abs=0.2)
 
 
 def test_captured_runs():
@@ -284,3 +288,40 @@ def test_settled_halves_ramp_flat_and_short():
     broken = ramp.copy()
     broken[-3] = np.nan
     assert not loop.settled_halves(broken, 20, 1e-12)[0]
+
+
+def test_lock_judgement_refuses_a_slow_ramp():
+    """Bench loop's judgement of its lock run: a lock point still drifting 0.17 ps a cycle (0.45 ps a cycle
+    passed the wander row at 8.6 ps) is refused though every error lies within LOCK_TOL of the judged mean;
+    the same run settled (flat, with +-1 ps of wander) is done, its lock time the first error within LOCK_TOL."""
+    n = 60
+    at = 5e-9 + np.arange(n) * loop.T_REF
+    stop = at[-1] + 5e-9
+    decay = 40e-12 * np.exp(-np.arange(n) / 4.0)
+    for sign in (+1, -1):
+        ramp = sign * (decay + 0.17e-12 * np.arange(n))
+        got = loop.lock_judgement(at, ramp, stop)
+        assert not got["settled"] and not got["done"]
+        assert got["moved"] == pytest.approx(sign * 1.7e-12, rel=0.02)
+        flat = sign * decay + 1e-12 * (-1.0) ** np.arange(n)
+        got = loop.lock_judgement(at, flat, stop)
+        assert got["settled"] and got["done"]
+        first = int(np.flatnonzero(np.abs(flat - flat[-loop.JUDGED_CYCLES:].mean()) > loop.LOCK_TOL)[-1] + 1)
+        assert got["lock"] == pytest.approx(at[first], abs=1e-15)
+        assert got["window_start"] == pytest.approx(stop - loop.JUDGED_CYCLES * loop.T_REF, abs=1e-15)
+
+
+def test_lock_judgement_locked_too_late_or_too_short():
+    """A run whose errors settle only inside the judged cycles, or one too short to judge, is not done; a
+    garbled error (nan) is never done."""
+    n = 30
+    at = 5e-9 + np.arange(n) * loop.T_REF
+    stop = at[-1] + 5e-9
+    late = np.where(np.arange(n) < n - 12, 30e-12, 0.0)    # within LOCK_TOL only over the last 12 cycles
+    got = loop.lock_judgement(at, late, stop)
+    assert not got["done"]
+    short = np.zeros(loop.JUDGED_CYCLES - 1)
+    assert not loop.lock_judgement(at[:short.size], short, stop)["done"]
+    broken = np.zeros(n)
+    broken[-5] = np.nan
+    assert not loop.lock_judgement(at, broken, stop)["done"]

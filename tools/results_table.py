@@ -5,8 +5,9 @@ usage: python3 tools/results_table.py [--commit REV] RUN_FOLDER [FILE ...]
 RUN_FOLDER is the folder of a `signoff run` (build/signoff/drill): its spec/table.md, which sign-off leaves
 for datasheets, goes between the markers `<!-- results:begin -->` and `<!-- results:end -->` of each FILE
 (default README.md and docs/datasheet.md), under a line that names the run (folder, date of its table,
-the commit checked out, or REV where the run was made in another checkout of it) and says that the
-transistor figures come from the schematic and the rows marked (model) from the loop model. Every row is
+the commit checked out, or REV where the run was made in another checkout of it) and says what the transistor
+figures come from (the schematic, and each block extracted from its layout, as signoff/drill.toml gives it) and
+that the rows marked (model) come from the loop model. Every row is
 copied as sign-off printed it, met, failed or pending alike. A missing or garbled table, or a file without
 the markers, is an error.
 """
@@ -18,6 +19,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from benchlib import netlist_source  # noqa: E402
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
@@ -51,9 +54,9 @@ def block(run_folder, rev=None):
     except ValueError:
         shown = Path(run_folder)
     intro = (f"From `signoff run signoff/drill.toml`, run folder `{shown}`, table of {stamp}, commit {rev or commit()}; "
-             "every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) "
-             "from the loop model fed by the block benches of the same run. Written by tools/results_table.py "
-             "from sign-off's spec/table.md.")
+             f"every transistor figure from {netlist_source()} (as signoff/drill.toml names the netlists), and "
+             "the rows marked (model) from the loop model fed by the block benches of the same run. Written by "
+             "tools/results_table.py from sign-off's spec/table.md.")
     return "\n".join([BEGIN, intro, "", *lines, END])
 
 

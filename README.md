@@ -7,8 +7,8 @@ samples the ring oscillator's node on a switch and MIM capacitor (with a complem
 pulser gates a transconductor pump into a passive RC filter, and a three-stage current-starved ring with a
 16-band switched-capacitor bank closes the loop. A frequency-locked helper (TSPC 2/3 divider, 3-state PFD with a
 dead zone, charge pump) brings every start and hop inside the sampler's capture range. It ships as hand-written
-SPICE netlists of kit devices, one drawn block, SystemVerilog control logic and a real-number SystemVerilog
-model, all behind make targets.
+SPICE netlists of kit devices, SystemVerilog control logic and a real-number SystemVerilog model, all behind make
+targets; its one block to be drawn, the ring oscillator with its band bank, is not drawn yet.
 
 ## Block diagram
 
@@ -104,12 +104,23 @@ block contract; docs/failures/ keeps each design failure met, with its cause and
 
 ## Commands
 
-    make check    # the test command: measurement tests, `signoff run` on each configuration, the pending list
+On a fresh machine with the tools below, these two need nothing else (each builds build/venv first):
+
     make loop     # the closed transistor loop at channel 30 (1200 MHz), typical corner, with its figures
+    make check    # the test command: measurement tests, `signoff run` on each configuration, the pending list
+
+Tools the project needs, all on this machine and none from a registry (`.ci/run` checks each and fails plainly
+without it): ngspice (every bench), Icarus Verilog (iverilog, vvp: the control logic and the real-number model),
+Yosys (the logic's synthesis test), `signoff` (sign-off, below), the sky130A kit under $PDK_ROOT, and KLayout's
+Python ($PYTHON_EXE with the klayout module, for the layout script). Python packages come pinned from
+requirements.txt into build/venv (`make venv`).
+
+Other targets:
+
     make model    # the block benches at the typical corner feeding the loop model: bandwidth, peaking, hops, jitter
     make logic    # the control logic closed around the model, self-checking, on the three corners' gain sets
 
-Also: `make tuning`, `make offset`, `make reset`, `make tuning-curves` (the full tuning curves), `make loop-fine`
+and `make tuning`, `make offset`, `make reset`, `make tuning-curves` (the full tuning curves), `make loop-fine`
 (a locked run at a quarter of the time step, hours), `make capture` (the sampler's capture range on
 transistors, hours), `make behavioural`, `make plots`. Each writes its run folder under build/runs/.
 
