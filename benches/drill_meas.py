@@ -623,18 +623,20 @@ def crossing_resolution(t, v, level, edge, start, stop):
     return float(worst.max())
 
 
-def step_error_pct(errors_a, errors_b, settle=20):
+def step_error_pct(errors_a, errors_b, settle=20, least=None):
     """Two responses to one phase step, each a series of sampling errors (s) at the same reference edges,
     the first of them the step's first edge: each less its own settled value (the mean of its last `settle`
     errors), the largest absolute difference between the two over the edges that both hold, as a
     percentage of the first series' deviation at the first edge (the step). Raises on a series shorter than
-    2 settle, or a step of zero."""
+    `least` edges (by default 2 settle; a caller that has judged its last `settle` errors settled, and its
+    response over before them, may ask for fewer, but never for settle or fewer), or a step of zero."""
     a = _vector(errors_a, "first response")
     b = _vector(errors_b, "second response")
     settle = _count(settle, "settle", 2)
+    least = 2 * settle if least is None else _count(least, "least", settle + 1)
     n = min(a.size, b.size)
-    if n < 2 * settle:
-        raise ValueError(f"step_error_pct: {n} edges in both responses, at least {2 * settle} needed")
+    if n < least:
+        raise ValueError(f"step_error_pct: {n} edges in both responses, at least {least} needed")
     da = a - a[-settle:].mean()
     db = b - b[-settle:].mean()
     step = da[0]

@@ -96,6 +96,8 @@ START_STEP = 0.05      # of a VCO period: the lock run's first sample lies this 
                        # times the filter's zero, about a sixth of it), and the run is lock time plus its window
 MIN_STEP = 0.04        # of a VCO period: the least step (the first error less the run's own settled error)
 SETTLE_EDGES = 20      # a response's settled value: the mean of its last sampling errors
+STEP_EDGES_BEFORE = 2  # the step comparison needs at least this many edges before the settled ones (the lock
+                       # judgement puts the lock time before them)
 PRESET_TOL = 150e-6    # a preset whose open-loop frequency is further off is corrected: the start's frequency
                        # error leaves a phase offset that the integral path takes out with the filter's R C1
                        # (about 1 us): -490 ppm at ss_hot gave a 10 ps tail over 2 us and put lock 0.85 us later
@@ -778,7 +780,10 @@ def run_loop():
     # both over the same edges (the model's run is the longer), so that each one's settled value is the mean
     # over the same last cycles
     n = min(sample_errors.size, model_e.size)
-    pct = drill_meas.step_error_pct(sample_errors[:n], model_e[:n])
+    # the run's last JUDGED_CYCLES errors are judged settled and its lock lies before them (lock_judgement),
+    # so the response is whole with a few edges before them: the run need not be twice their length
+    pct = drill_meas.step_error_pct(sample_errors[:n], model_e[:n], settle=SETTLE_EDGES,
+                                    least=SETTLE_EDGES + STEP_EDGES_BEFORE)
     np.savetxt(c["dir"] / "loop_step.csv",
                np.column_stack([np.arange(n), sample_at[:n] - sample_at[0], sample_errors[:n], model_e[:n]]),
                delimiter=",", header="edge,time_s,transistor_error_s,model_error_s", comments="")

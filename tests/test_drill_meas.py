@@ -742,3 +742,18 @@ def test_read_wrdata_named_garbled(tmp_path, text, message):
         m.read_wrdata_named(f, ["a"])
     with pytest.raises(ValueError, match="no such file"):
         m.read_wrdata_named(tmp_path / "none.dat", ["a"])
+
+
+def test_step_error_pct_fewer_edges_when_asked():
+    """A caller that judged its last errors settled may compare a series shorter than twice them, never one of
+    settle edges or fewer; the figure is that of the same edges."""
+    a = np.concatenate([[40e-12, 10e-12], np.zeros(20)])
+    b = np.concatenate([[40e-12, 14e-12], np.zeros(20)])
+    with pytest.raises(ValueError, match="at least 40 needed"):
+        m.step_error_pct(a, b)
+    assert m.step_error_pct(a, b, settle=20, least=22) == pytest.approx(10.0, rel=1e-9)
+    assert m.step_error_pct(b, a, settle=20, least=22) == pytest.approx(10.0 * 40 / 40, rel=1e-9)
+    with pytest.raises(ValueError, match="least"):
+        m.step_error_pct(a, b, settle=20, least=20)
+    with pytest.raises(ValueError, match="at least 23 needed"):
+        m.step_error_pct(a, b, settle=20, least=23)
