@@ -124,6 +124,12 @@ def netlist_source(config=None):
     return f"the schematic, with {', '.join(drawn)} extracted from its layout"
 
 
+def params_source(config=None):
+    """The parameter file's `source` token (model/PARAMS.md) for the netlists of a configuration: 'extracted'
+    where a cell of it is drawn (netlist_source names it), else 'schematic'."""
+    return "schematic" if netlist_source(config) == "the schematic" else "extracted"
+
+
 def run_label(folder):
     """How a plot or a table names the run that it comes from, so that anyone can repeat it: the make target
     whose run folder holds it (build/runs/TARGET/...), the bench and corner as sign-off names its folders

@@ -13,9 +13,11 @@ Every leaf block comes from $SIGNOFF_NETLIST and the levels above (drill_div, dr
 blocks/. One ngspice runs at a time. Bench model: the block measurements (benches/gains.py, every band and trim
 code) write drill_params.txt (model/PARAMS.md) in the run folder, and the control logic closed around the
 real-number model (benches/rtl_model.py) gives the band and the trim that the logic chooses for each channel.
-Bench loop: the logic's band and trim for channel 30 come from the corner's gain set (tests/cases/
-params_CORNER.txt, as bench logic has it, typed in from bench model's run); the loop then measures, in its own
-run, what the model's response at that band and trim uses (loop_params: the filter, the ring's edge there, the
+Bench loop: the logic's band and trim for channel 30 come from the logic closed around the model on the
+loop's own measurements of the ring (every band's curve), the filter, the FLL pump, the PFD and the settling
+times (own_blocks); only the other trim codes' detector-and-pump figures come from the corner's gain set
+(benches/logic/gain_sets/params_CORNER.txt, bench logic's, generated from bench model's run). The loop then
+measures, in its own run, what the model's response at that band and trim uses (loop_params: the filter, the ring's edge there, the
 sampler's memory, the detector and pump at that trim) and writes its own drill_params.txt.
 
 Bench loop's transistor deck: the codes (band, trim, nsel and the enables) are held by kit tie cells, as the
@@ -116,7 +118,7 @@ TIE_CELL, LOGIC_IN, REF_LOAD, TILE_LOAD = ("sky130_fd_sc_hd__conb_1", "sky130_fd
 SAVE = "v(ref_in) v(xcore.smp) v(xcore.osc) v(xcore.vtrip) v(clk_out) v(vctrl) i(vdd)"
 GAINS = ROOT / "benches" / "gains.py"
 CHANNEL30 = ROOT / "benches" / "channel30.py"
-GAIN_SETS = ROOT / "tests" / "cases"
+GAIN_SETS = ROOT / "benches" / "logic" / "gain_sets"
 RTL_MODEL = ROOT / "benches" / "rtl_model.py"
 LOOP_LINEAR = ROOT / "model" / "loop_linear.py"
 NOISE_BUDGET = ROOT / "model" / "noise_budget.py"
@@ -345,41 +347,77 @@ def block_params(c, info=None):
     drill_params.txt in the run folder; `info` (a dict) receives what else they found (gains.measure)."""
     gains = _module(GAINS, "the block measurements")
     path = c["dir"] / "drill_params.txt"
-    gains.write_params(gains.measure(c, info=info), path, comments=[
-        f"DRILL model parameters at corner {c['name']}, measured by benches/gains.py in this bench's run"])
+    gains.write_params(gains.measure(c, source=benchlib.params_source(), info=info), path, comments=[
+        f"DRILL model parameters at corner {c['name']}, measured by benches/gains.py in this bench's run at commit "
+        f"{benchlib.git_commit()}"])
     if not path.is_file():
         raise benchlib.BenchError(f"the block measurements wrote no {path}")
     return path
 
 
 def gain_set(c):
-    """The corner's gain set as bench logic has it (tests/cases/params_CORNER.txt, typed in from bench model's
-    run at the corner): the control logic's band and trim for channel 30 come from it."""
+    """The corner's gain set as bench logic has it (benches/logic/gain_sets/params_CORNER.txt, generated from
+    bench model's run at the corner): bench loop takes the trim codes' detector-and-pump figures from it."""
     path = GAIN_SETS / f"params_{c['name']}.txt"
     if not path.is_file():
         raise benchlib.BenchError(f"no gain set {path.relative_to(ROOT)} for corner {c['name']}: bench loop takes the "
-                                  f"logic's band and trim from it")
+                                  f"trim codes' detector-and-pump figures from it")
     return path
 
 
-def loop_params(c, band, trim):
-    """Bench loop's own block measurements at the band and trim that it runs, into drill_params.txt in the run
-    folder: the filter, the FLL pump and vmid (gains.dc_stage); then channel30.operating_point (the sequence
-    that bench offset runs too): the ring in that band at 1200 MHz with the sampler's loads (its falling slope,
-    vtrip and shape); the ring-like edge matched to it; the aperture run with the sampler's memory; the
-    detector and pump at that trim (kpd, q0, the saturating charges, the pulse's width and start). Every other key (the other bands' curves and trim codes, the PFD,
-    the settling times, which the model's step response does not use) is the corner's gain set's. The band's
-    curve is the gain set's, scaled (bench loop's preset check puts it through its own open-loop point).
-    Returns (path, the ring's v30)."""
+OWN_RING_KEYS = ("r_ohm", "c1_f", "c2_f", "leak_a", "vmid_v", "icp_up_a", "icp_dn_a", "div_delay_s",
+                 "pfd_dz_up_s", "pfd_dz_dn_s", "pfd_slope", "ref_to_clk_s", "bias_settle_s", "preset_tau_s")
+
+
+def own_blocks(c):
+    """Bench loop's own measurements of what the logic's choice of band and trim rests on, on this run's
+    netlists (benches/gains.py's stages): the filter, the FLL pump and vmid (dc_stage), every band's curve and
+    the divider's delay (oscillator), the PFD's dead zone (pfd_stage) and the bias and preset times
+    (settle_stage). They replace those keys of the corner's gain set, whose detector-and-pump table (every trim
+    code's kpd, q0 and saturating charges: the model's cold start runs on it, the choice of trim does not) is
+    the one part taken from a committed file. Returns (the gains Run, dc, the parameter dict)."""
     gains = _module(GAINS, "the block measurements")
-    channel30 = _module(CHANNEL30, "the channel-30 operating point")
     params = gains.read_params(gain_set(c))
     run = gains.Run(c)
     dc = gains.dc_stage(run)
+    osc = gains.oscillator(run, dc["vmid_v"])
+    pfd = gains.pfd_stage(run)
+    st = gains.settle_stage(run, dc["vmid_v"])
+    own = {**dc, **pfd, **st, "div_delay_s": osc["div_delay"]}
+    for key in OWN_RING_KEYS:
+        params[key] = own[key]
+    for b in range(16):
+        params[f"fvco_hz_b{b:02d}"] = [float(x) for x in osc["curves"][b]]
+    params["vctrl_grid_v"] = list(gains.VCTRL_GRID)
+    params["source"] = benchlib.params_source()
+    params["corner"] = c["name"]
+    return run, dc, params
+
+
+def choice_params(c, params):
+    """The parameter file that the logic's choice runs on (ring_params.txt in the run folder)."""
+    gains = _module(GAINS, "the block measurements")
+    path = c["dir"] / "ring_params.txt"
+    gains.write_params(params, path, comments=[
+        f"DRILL model parameters at corner {c['name']}: bench loop's own measurements (filter, FLL pump, vmid, every "
+        f"band's curve, the divider's delay, the PFD, the settling times); the detector-and-pump table from "
+        f"{gain_set(c).relative_to(ROOT)}"])
+    return path
+
+
+def loop_params(c, band, trim, run, dc, params):
+    """Bench loop's own block measurements at the band and trim that it runs, added to its own_blocks
+    parameters into drill_params.txt in the run folder: channel30.operating_point (the sequence that bench
+    offset runs too): the ring in that band at 1200 MHz with the sampler's loads (its falling slope, vtrip and
+    shape); the ring-like edge matched to it; the aperture run with the sampler's memory; the detector and pump
+    at that trim (kpd, q0, the saturating charges, the pulse's width and start). The other trim codes'
+    detector-and-pump figures, which the model's step response does not use, are the corner's gain set's.
+    Returns (path, the ring's v30)."""
+    gains = _module(GAINS, "the block measurements")
+    channel30 = _module(CHANNEL30, "the channel-30 operating point")
+    params = dict(params)
     op = channel30.operating_point(run, band, trim, sat_codes=(trim,))
     v30, ring, memory, g, rows = op["v30"], op["ring"], op["memory"], op["gains"], op["rows"]
-    for key in ("r_ohm", "c1_f", "c2_f", "leak_a", "vmid_v", "icp_up_a", "icp_dn_a"):
-        params[key] = dc[key]
     params.update({"corner": c["name"], "sam_memory": memory, "sr_lock_v_per_s": ring["sr_fall"],
                    "wave_v": [float(x) for x in gains.wave_from_shape(ring["shape"])], "pul_start_s": g["pul_start"],
                    "ref_to_smp_s": float(np.mean([r["ref_to_smp"] for r in rows]))})
@@ -390,8 +428,10 @@ def loop_params(c, band, trim):
         params[key] = values
     path = c["dir"] / "drill_params.txt"
     gains.write_params(params, path, comments=[
-        f"DRILL model parameters at corner {c['name']}: bench loop's own measurements at band {band}, trim {trim} "
-        f"(filter, ring edge, sampler memory, detector and pump); every other key from {gain_set(c).relative_to(ROOT)}"])
+        f"DRILL model parameters at corner {c['name']}: bench loop's own measurements (filter, FLL pump, vmid, every "
+        f"band's curve, the PFD, the settling times; at band {band}, trim {trim}: the ring's edge, the sampler's "
+        f"memory, the detector and pump); the other trim codes' detector-and-pump figures from "
+        f"{gain_set(c).relative_to(ROOT)}"])
     print(f"note: loop's block measurements: band {band} at {v30:.4f} V, falling slope {ring['sr_fall'] * 1e-9:.3f} V/ns, "
           f"sampler memory {memory:.3f}, trim {trim}: kpd {g['kpd']:.4g} C/s, q0 {g['q0'] * 1e15:.3f} fC, pulse "
           f"{g['tau'] * 1e9:.3f} ns; R {dc['r_ohm'] / 1e3:.3f} kohm", flush=True)
@@ -400,7 +440,8 @@ def loop_params(c, band, trim):
 
 def scale_band(path, band, vc, f_open):
     """The loop's parameter file with the band's curve scaled so that it passes through the open-loop check's
-    point (vc, f_open): the curve's shape (K_vco relative to f) from the gain set, its level from this run."""
+    point (vc, f_open): the curve's shape (K_vco relative to f) from this run's oscillator stage, its level from
+    the check with every load of the loop."""
     gains = _module(GAINS, "the block measurements")
     params = gains.read_params(path)
     key = f"fvco_hz_b{band:02d}"
@@ -705,12 +746,13 @@ def quiet_ns(ref_ns, at_least_ns):
 # ---------------------------------------------------------------- bench loop
 
 def start_of_run(c):
-    """What the lock run starts from: the logic's band and trim for the channel (on the corner's gain set), the
-    loop's own block measurements at them, the preset and its check, the first reference edge and the model's
+    """What the lock run starts from: the logic's band and trim for the channel (on the loop's own measurements
+    of the ring, filter, FLL pump and PFD: own_blocks), the loop's own block measurements at them, the preset and its check, the first reference edge and the model's
     lock time for that start."""
     s = {}
-    s["band"], s["trim"] = band_trim(logic_choices(c, gain_set(c), hops=False), CHANNEL)
-    s["params_path"], v30 = loop_params(c, s["band"], s["trim"])
+    run, dc, own = own_blocks(c)
+    s["band"], s["trim"] = band_trim(logic_choices(c, choice_params(c, own), hops=False), CHANNEL)
+    s["params_path"], v30 = loop_params(c, s["band"], s["trim"], run, dc, own)
     s["params"] = load_params(s["params_path"])
     s["check"], s["kvco"] = preset(c, s["params"], s["band"], s["trim"], loaded=(s["band"], v30, F_OUT))
     s["vc0"], s["f_open"] = s["check"]["vc"], s["check"]["f_open"]

@@ -35,10 +35,10 @@ import gains  # noqa: E402
 from benchlib import BenchError  # noqa: E402
 
 # The operating point: the band and trim that the control logic picks for channel 30 at the corner, from the
-# corner's gain set as bench logic has it (tests/cases/params_CORNER.txt, typed in from bench model's run): the
+# corner's gain set as bench logic has it (benches/logic/gain_sets/params_CORNER.txt, from bench model's run): the
 # logic closed around the model (benches/rtl_model.py) from a cold start, its band table and trim table read
 # back (logic_choice). The same gain set gives the nominal zero-charge point and the sampler's memory.
-GAIN_SETS = Path(__file__).resolve().parents[1] / "tests" / "cases"
+GAIN_SETS = Path(__file__).resolve().parents[1] / "benches" / "logic" / "gain_sets"
 BLOCKS = ("drill_refbuf", "drill_bias", "drill_pulser", "drill_sampler", "drill_pump", "drill_vco")   # the cells
 MISMATCH_MIN = 1e-4      # two identical transistors must differ by at least this share when a seed is set
 

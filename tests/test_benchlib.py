@@ -24,6 +24,16 @@ def test_netlist_source_from_the_configuration(tmp_path):
     assert benchlib.netlist_source().startswith("the schematic")
 
 
+def test_params_source_token(tmp_path):
+    conf = tmp_path / "a.toml"
+    conf.write_text('[library]\ncells = ["drill_vco", "drill_pump"]\n')
+    assert benchlib.params_source(conf) == "schematic"
+    conf.write_text('[library]\ncells = ["drill_vco"]\n[[cell]]\nname = "drill_vco"\nlayout = "x.gds"\n')
+    assert benchlib.params_source(conf) == "extracted"
+    with pytest.raises(benchlib.BenchError):
+        benchlib.params_source(tmp_path / "none.toml")
+
+
 def test_netlist_source_garbled_or_missing_fails(tmp_path):
     bad = tmp_path / "bad.toml"
     bad.write_text("[library\ncells = 3\n")

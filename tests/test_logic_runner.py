@@ -201,10 +201,12 @@ def test_gain_set_must_cite_its_run_and_not_be_a_draft(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("# from signoff run build/signoff/drill, bench model, corner tt, commit abc1234\ncorner tt\n")
     logic.check_source(good)
-    for text in ["corner tt\n", "#\ncorner tt\n", "# SYNTHETIC DRAFT for development only\ncorner tt\n"]:
+    for text in ["corner tt\n", "#\ncorner tt\n", "# SYNTHETIC DRAFT for development only\ncorner tt\n",
+                 "# from bench model's run at corner tt, on the blocks as committed\ncorner tt\n",
+                 "# from bench model's run at commit xyz1234\ncorner tt\n"]:
         bad = tmp_path / "bad.txt"
         bad.write_text(text)
         with pytest.raises(rtl_model.RunError):
             logic.check_source(bad)
-    bad.write_text("# DRAFT numbers\ncorner tt\n")
+    bad.write_text("# DRAFT numbers, commit abc1234\ncorner tt\n")
     logic.check_source(bad, allow_draft=True)

@@ -111,8 +111,9 @@ Bench `loop` (benches/loop.py): all of drill_core as transistors at channel 30 (
 tie cells as the logic holds them after handover (ss_en = 1, fll_en = 0 with the FLL pump present, en = 1 with the
 divider and PFD running, clk_en = 1), the reference a 40 MHz square through 50 ohm with 0.5 ns edges, the tile
 clock loaded by a clkbuf_16 and 200 fF. The band and trim are those that the control logic picks at the corner
-(the RTL around the model on the corner's gain set, tests/cases/params_CORNER.txt); the bench measures the
-filter, the ring's edge, the sampler's memory and the detector-and-pump at that band and trim in its own run,
+(the RTL around the model on the bench's own measurements of every band's curve, the filter, the FLL pump, the
+PFD and the settling times, with the trim codes' detector-and-pump figures of the corner's gain set,
+benches/logic/gain_sets/params_CORNER.txt); the bench measures the filter, the ring's edge, the sampler's memory and the detector-and-pump at that band and trim in its own run,
 presets vctrl and checks it open loop, and starts the closed loop with its first sample 41.7 ps (a twentieth
 of a VCO period) before the lock point that the model predicts: a reference phase step. The run lasts until
 lock plus its 1 us measuring window. Schematic; the CI run (commit cc899a4, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
@@ -247,7 +248,7 @@ of this run, schematic; no row binds them there): mean - 3 sigma -48.8 ps at ss_
 
 - model/drill_core_model.sv is drill_core as a real-number SystemVerilog module with drill_core's ports (vctrl
   a real): `iverilog -g2012 model/drill_core_model.sv ...` with `+params=FILE`, a parameter file of bench model
-  (build/signoff/drill/spec/model/CORNER/drill_params.txt of a sign-off run, or tests/cases/params_CORNER.txt).
+  (build/signoff/drill/spec/model/CORNER/drill_params.txt of a sign-off run, or benches/logic/gain_sets/params_CORNER.txt).
   It holds the sampler and pump as charge per reference cycle with their saturation and the sampler's memory,
   the filter's exact state update, the ring as phase integrated from the measured f(band, vctrl), the divider,
   the PFD with its dead zone and narrowest pulse, the FLL pump, the preset and the bias settling, and the tile
