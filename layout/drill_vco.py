@@ -1,0 +1,642 @@
+"""drill_vco layout: the three-stage starved ring with its band bank, drawn with klayout.db on sky130A.
+
+Run with the kit's Python ($PYTHON_EXE, which has the klayout module), from the project's root:
+    $PYTHON_EXE layout/drill_vco.py [--gds build/layout/drill_vco.gds] [--png docs/plots/layout_drill_vco.png]
+        [--lvs build/layout/drill_vco_lvs.spice]
+It writes the GDS, the LVS netlist (blocks/drill_vco.spice without its estimated wire loads, the Cw lines) and,
+with --png, a small picture of the layout.
+
+Plan (every coordinate in nm, every one a multiple of GRID, checked as it is drawn):
+  - devices in rows, each row one type (p rows in one n-well with n-taps, n rows with p-taps); a transistor is
+    drawn with vertical poly fingers, its source columns joined by a strap on one side of the diffusion and its
+    drain columns by a strap on the other, the gate's poly bar on the source side ending in a contact pad;
+  - each pin rises on metal1 into the routing channel on its side of the row (one channel above and one below
+    each row, each with one metal2 track a net); a net found in more than one channel, or a port, gets a metal3
+    column left of the rows (columns packed where their spans do not meet), and its tracks run to it;
+  - MIM units (cap_mim_m3_1) over the rows: each band capacitor's met3 plate over its stage, reached from its
+    switch's track by a via2; the top plates (met4) of a stage's bank joined and taken to the node's column;
+    the replica's decoupling XCT over the bias rows;
+  - ports labelled on their metal3 columns in the top cell.
+A resize is an edit of SIZES (and of the netlist); each stage is one call of stage_rows().
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "blocks" / "drill_vco.spice"
+GRID = 5                      # nm: every coordinate is a multiple of this
+
+# ---------------------------------------------------------------- sizes (um): the netlist's devices
+# name: (type, w of one finger, l, fingers) for MOS; (w, l) for resistors; (w, l, units) for MIM capacitors.
+# The drawn fingers give the netlist's total width: w x fingers = w x m of the netlist line.
+SIZES = {
+    # V-I converter and bias diodes
+    "MVI": ("nfet_01v8", 4.0, 1.0, 2),
+    "MPD": ("pfet_01v8", 2.0, 0.15, 1),
+    "MPN": ("pfet_01v8", 2.0, 0.15, 2),
+    "MND": ("nfet_01v8_lvt", 2.0, 0.3, 4),
+    "RD": (0.69, 3.5),
+    "ROFF": (0.69, 26.0),
+    # one ring stage (the same for stages 0, 1, 2)
+    "MSP": ("pfet_01v8", 4.0, 0.15, 8),
+    "MIP": ("pfet_01v8", 4.0, 0.15, 2),
+    "MIN": ("nfet_01v8_lvt", 4.0, 0.15, 1),
+    "MSN": ("nfet_01v8_lvt", 2.0, 0.3, 7),
+    # band bank bit b (b = 0..3): capacitor units 2^b, switch 0.5 um a unit, weak pull-up
+    "C_UNIT": (1.9, 1.9),
+    "MW_UNIT_W": 0.5,
+    "MW_L": 0.15,
+    "MU": ("pfet_01v8", 0.42, 1.0, 1),
+    # band inverters (the kit's inv_1 devices, drawn as transistors)
+    "INVN": ("nfet_01v8", 0.65, 0.15, 1),
+    "INVP": ("pfet_01v8_hvt", 1.0, 0.15, 1),
+    # replica stage and its decoupling
+    "MRSP": ("pfet_01v8", 4.0, 0.15, 2),
+    "MRIP": ("pfet_01v8", 2.0, 0.15, 1),
+    "MRIN": ("nfet_01v8_lvt", 1.0, 0.15, 1),
+    "MRSN": ("nfet_01v8_lvt", 3.5, 0.3, 1),
+    "CT": (10.0, 10.0, 10),
+    # ck buffer and its ballast copy
+    "MB1N": ("nfet_01v8", 1.0, 0.15, 1),
+    "MB1P": ("pfet_01v8", 2.0, 0.15, 1),
+    "MB2N": ("nfet_01v8", 2.0, 0.15, 1),
+    "MB2P": ("pfet_01v8", 4.0, 0.15, 1),
+    "MB3N": ("nfet_01v8", 1.0, 0.15, 1),
+    "MB3P": ("pfet_01v8", 2.0, 0.15, 1),
+}
+NBITS = 4
+NODES = ["osc", "r2", "r3"]           # stage i drives NODES[i] from NODES[i - 1]
+PORTS = ["vctrl", "band0", "band1", "band2", "band3", "osc", "ck", "vtrip", "vdd", "vss"]
+
+# GDS layers of sky130A (libs.tech/klayout/tech/sky130A.map)
+L = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44),
+    "rpm": (86, 20), "m3label": (70, 5), "m3pin": (70, 16), "prbnd": (235, 4),
+}
+
+# rules used (nm), from the kit's design rules
+TRACK = 280          # metal2 track width; tracks 440 apart
+TRACK_PITCH = 440
+RISER = 300          # metal1 riser width
+COL = 340            # metal3 column width
+COL_PITCH = 640
+DEV_GAP = 1000       # between devices in a row
+CH_MARGIN = 350      # from a row's extent to its channel's first track edge
+
+
+class GridError(ValueError):
+    pass
+
+
+def on_grid(*vals):
+    """Every value a multiple of GRID nm (an int); else GridError."""
+    for v in vals:
+        if not isinstance(v, int) or v % GRID:
+            raise GridError(f"coordinate {v} nm is off the {GRID} nm grid")
+    return vals
+
+
+def nm(um):
+    """um to nm, which must land on the grid."""
+    v = round(um * 1000)
+    if abs(v - um * 1000) > 1e-6:
+        raise GridError(f"{um} um is no whole nm")
+    on_grid(v)
+    return v
+
+
+# ---------------------------------------------------------------- the netlist's device table
+
+def netlist_devices(path=NETLIST):
+    """The subcircuit's devices: {name: (model, nets, params)}, continuation lines joined; Cw lines left out."""
+    text = Path(path).read_text().replace("\n+", " ")
+    devs = {}
+    inside = False
+    for line in text.splitlines():
+        s = line.strip()
+        if s.lower().startswith(".subckt drill_vco"):
+            inside = True
+            continue
+        if s.lower().startswith(".ends"):
+            inside = False
+        if not inside or not s or s.startswith("*") or s.lower().startswith("cw"):
+            continue
+        tok = s.split()
+        params = dict(t.split("=", 1) for t in tok if "=" in t)
+        pos = [t for t in tok[1:] if "=" not in t]
+        devs[tok[0]] = (pos[-1], pos[:-1], params)
+    return devs
+
+
+def lvs_netlist(src=NETLIST):
+    """The block's file without its estimated wire loads (lines starting Cw), with a first line saying so."""
+    lines = Path(src).read_text().splitlines()
+    kept = [ln for ln in lines if not re.match(r"^\s*Cw", ln)]
+    head = (f"* GENERATED by layout/drill_vco.py from blocks/drill_vco.spice: the estimated wire loads (Cw lines) "
+            f"removed for LVS against the drawn layout. Do not edit.")
+    return "\n".join([head] + kept) + "\n"
+
+
+# ---------------------------------------------------------------- drawing
+
+class Drawing:
+    def __init__(self):
+        import klayout.db as db
+        self.db = db
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell("drill_vco")
+        self.li = {k: self.ly.layer(*v) for k, v in L.items()}
+        self.count = 0
+
+    def rect(self, layer, x0, y0, x1, y1):
+        on_grid(x0, y0, x1, y1)
+        if x1 < x0:
+            x0, x1 = x1, x0
+        if y1 < y0:
+            y0, y1 = y1, y0
+        self.top.shapes(self.li[layer]).insert(self.db.Box(x0, y0, x1, y1))
+
+    def label(self, layer, text, x, y):
+        on_grid(x, y)
+        self.top.shapes(self.li[layer]).insert(self.db.Text(text, self.db.Trans(x, y)))
+
+
+def cut_array(d, layer, x0, y0, x1, y1, size, space, margin):
+    """Square cuts of `size` in the box shrunk by `margin`, `space` apart, centred."""
+    pitch = size + space
+    nx = max(1, (x1 - x0 - 2 * margin + space) // pitch)
+    ny = max(1, (y1 - y0 - 2 * margin + space) // pitch)
+    wx = nx * size + (nx - 1) * space
+    wy = ny * size + (ny - 1) * space
+    sx = x0 + ((x1 - x0 - wx) // 2) // GRID * GRID
+    sy = y0 + ((y1 - y0 - wy) // 2) // GRID * GRID
+    for i in range(nx):
+        for j in range(ny):
+            d.rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+
+class Pin:
+    """A pin on metal1: a riser of RISER at x (its left edge) from y toward the channel on side +1 (up) or -1."""
+    def __init__(self, net, x, y, side):
+        self.net, self.x, self.y, self.side = net, x, y, side
+
+
+def mos(d, name, x, yc, kind, w_um, l_um, nf, nets, flip=False):
+    """A MOS of nf fingers (w_um each, l_um long) with its diffusion centred at yc, its left at x. nets = (s, g, d).
+    Not flipped: source strap, gate bar and pad above the diffusion, drain strap below; flipped: mirrored.
+    Returns (right edge, [Pin s, Pin g, Pin d], (y low, y high))."""
+    W, Lg = nm(w_um), nm(l_um)
+    sgn = -1 if flip else 1
+    y0 = yc - (W // 2) // GRID * GRID
+    y1 = y0 + W
+
+    def Y(v):                          # a height measured from the diffusion's source-side edge outward
+        return y1 + v if not flip else y0 - v
+
+    def Yd(v):                         # from the drain-side edge outward
+        return y0 - v if not flip else y1 + v
+
+    pitch = Lg + 290
+    dl = 310 + nf * pitch
+    d.rect("diff", x, y0, x + dl, y1)
+    ptype = kind.startswith("pfet")
+    d.rect("psdm" if ptype else "nsdm", x - 125, y0 - 125, x + dl + 125, y1 + 125)
+    if "lvt" in kind:
+        d.rect("lvtn", x - 180, y0 - 180, x + dl + 180, y1 + 180)
+    if "hvt" in kind:
+        d.rect("hvtp", x - 180, y0 - 180, x + dl + 180, y1 + 180)
+    # S/D columns
+    ny = max(1, (W - 120 + 170) // 340)
+    wy = ny * 170 + (ny - 1) * 170
+    ly0 = y0 + ((W - wy) // 2) // GRID * GRID
+    cols = []
+    for k in range(nf + 1):
+        cx = x + 70 + k * pitch
+        cols.append(cx)
+        for j in range(ny):
+            d.rect("licon", cx, ly0 + j * 340, cx + 170, ly0 + j * 340 + 170)
+    lic_lo, lic_hi = ly0 - 80, ly0 + wy + 80
+    # straps: source (even columns) on the source side, drain (odd columns) on the other
+    s_cols, d_cols = cols[0::2], cols[1::2]
+    s_in, s_out = 250, 540              # strap from 250 to 540 nm outside the diffusion
+    for cset, Yf in ((s_cols, Y), (d_cols, Yd)):
+        sa, sb = Yf(s_in), Yf(s_out)
+        xa, xb = cset[0], cset[-1] + 170
+        if xb - xa < 400:
+            xb = xa + 400
+        d.rect("li", xa, sa, xb, sb)
+        d.rect("m1", xa, sa, xb, sb)
+        cut_array(d, "mcon", xa, min(sa, sb), xb, max(sa, sb), 170, 190, 60)
+        is_s = Yf is Y
+        far = (lic_lo if not flip else lic_hi) if is_s else (lic_hi if not flip else lic_lo)
+        for cx in cset:                 # column from the far end of its licons to its strap
+            d.rect("li", cx, far, cx + 170, sa)
+    # gate: fingers, bar on the source side, pad at the right
+    bar_a, bar_b = Y(200), Y(370)
+    for k in range(nf):
+        px = x + 300 + k * pitch
+        d.rect("poly", px, Yd(130), px + Lg, bar_b)
+    pad_x = x + dl + 400
+    d.rect("poly", x + 300, bar_a, pad_x + 330, bar_b)
+    pc = (min(bar_a, bar_b) + max(bar_a, bar_b)) // 2 // GRID * GRID
+    d.rect("poly", pad_x, pc - 165, pad_x + 330, pc + 165)
+    d.rect("licon", pad_x + 80, pc - 85, pad_x + 250, pc + 85)
+    d.rect("npc", pad_x - 20, pc - 185, pad_x + 350, pc + 185)
+    d.rect("li", pad_x, pc - 165, pad_x + 330, pc + 165)
+    d.rect("mcon", pad_x + 80, pc - 85, pad_x + 250, pc + 85)
+    d.rect("m1", pad_x + 15, pc - 165, pad_x + 315, pc + 165)
+    right = pad_x + 330
+    s, g, dn = nets
+    pins = [Pin(s, s_cols[0], Y(s_out), sgn), Pin(g, pad_x + 15, pc + sgn * 165, sgn),
+            Pin(dn, d_cols[0], Yd(s_out), -sgn)]
+    ext = sorted([Y(s_out), Yd(s_out), pc - 165, pc + 165, y0 - 180, y1 + 180])
+    d.count += 1
+    return right, pins, (ext[0], ext[-1])
+
+
+def tap(d, x, yc, ptype_well, net, side=1):
+    """A tap 0.5 um square with its contact: an n-tap (in the n-well, ptype_well False) or a p-tap."""
+    s = 500
+    y0 = yc - 250
+    d.rect("tap", x, y0, x + s, y0 + s)
+    d.rect("psdm" if ptype_well else "nsdm", x - 125, y0 - 125, x + s + 125, y0 + s + 125)
+    d.rect("licon", x + 165, y0 + 165, x + 335, y0 + 335)
+    d.rect("li", x + 85, y0 + 85, x + 415, y0 + 415)
+    d.rect("mcon", x + 165, y0 + 165, x + 335, y0 + 335)
+    d.rect("m1", x + 100, y0 + 100, x + 400, y0 + 400)
+    pin = Pin(net, x + 100, y0 + (400 if side > 0 else 100), side)
+    return x + s, [pin], (y0 - 125, y0 + s + 125)
+
+
+def resistor(d, x, yc, w_um, l_um, nets):
+    """res_high_po, horizontal: body l_um (poly under the poly-resistor marker), 2.2 um heads with the kit's
+    0.19 x 2.0 um contact slot, psdm, npc and rpm around it. Pins rise from both heads."""
+    W, Lb, H = nm(w_um), nm(l_um), 2200
+    x += 600                            # room for rpm's spacing to the next device
+    y0 = yc - (W // 2) // GRID * GRID
+    y1 = y0 + W
+    xa, xb = x + H, x + H + Lb
+    d.rect("poly", x, y0, xb + H, y1)
+    d.rect("polyres", xa, y0, xb, y1)
+    d.rect("rpm", x - 200, y0 - 290, xb + H + 200, y1 + 290)
+    d.rect("psdm", x - 110, y0 - 110, xb + H + 110, y1 + 110)
+    d.rect("npc", x - 95, y0 - 95, xb + H + 95, y1 + 95)
+    pins = []
+    for hx, net in ((x + 100, nets[0]), (xb + 100, nets[1])):
+        cy = (y0 + y1) // 2 // GRID * GRID
+        d.rect("licon", hx, cy - 95, hx + 2000, cy + 95)
+        d.rect("li", hx - 80, cy - 175, hx + 2080, cy + 175)
+        cut_array(d, "mcon", hx - 80, cy - 175, hx + 2080, cy + 175, 170, 190, 90)
+        d.rect("m1", hx - 80, cy - 175, hx + 2080, cy + 175)
+        pins.append(Pin(net, hx - 80, cy + 175, 1))
+    d.count += 1
+    return xb + H + 600, pins, (y0 - 290, y1 + 290)
+
+
+TAB = 600            # the met3 plate's tab left of its MIM units, where the via2 to the bottom plate's net lands
+
+
+def mim(d, x0, y0, nx, ny, w_um, l_um, via_pitch=400, units=None):
+    """A MIM capacitor of `units` (default nx x ny) cap_mim_m3_1 units (w x l um each, 840 nm apart, filled row
+    by row) on one met3 plate with a TAB on its left for the bottom plate's via2 (kept off the MIM), the top
+    plates under one met4 rectangle. Returns the plate's box."""
+    W, Lc = nm(w_um), nm(l_um)
+    gap = 840
+    units = nx * ny if units is None else units
+    for k in range(units):
+        j, i = divmod(k, nx)
+        if True:
+            cx, cy = x0 + TAB + 140 + i * (W + gap), y0 + 140 + j * (Lc + gap)
+            d.rect("capm", cx, cy, cx + W, cy + Lc)
+            cut_array(d, "via3", cx, cy, cx + W, cy + Lc, 200, via_pitch - 200, 140)
+            d.count += 1
+    x1 = x0 + TAB + 280 + nx * W + (nx - 1) * gap
+    y1 = y0 + 280 + ny * Lc + (ny - 1) * gap
+    d.rect("m3", x0, y0, x1, y1)
+    d.rect("m4", x0 + TAB + 75, y0 + 75, x1 - 75, y1 - 75)
+    return (x0, y0, x1, y1)
+
+
+def via12(d, x, y):
+    """via1 centred at (x, y) with its met1 and met2 landings."""
+    d.rect("via1", x - 75, y - 75, x + 75, y + 75)
+
+
+def via23(d, x, y):
+    d.rect("via2", x - 100, y - 100, x + 100, y + 100)
+
+
+def via34(d, x, y):
+    d.rect("via3", x - 100, y - 100, x + 100, y + 100)
+
+
+# ---------------------------------------------------------------- rows
+
+class Row:
+    def __init__(self, name, well):
+        self.name, self.well, self.items = name, well, []   # well: "n" (p devices) or "p"
+
+    def add(self, fn, *args, **kw):
+        self.items.append((fn, args, kw))
+        return self
+
+
+def mos_item(dev, nets, flip=False, size=None):
+    kind, w, l, nf = size or SIZES[dev]
+    return (lambda d, x, yc: mos(d, dev, x, yc, kind, w, l, nf, nets, flip))
+
+
+def tap_item(net):
+    return (lambda d, x, yc: tap(d, x, yc, net == "vss", net))
+
+
+def res_item(dev, nets):
+    w, l = SIZES[dev]
+    return (lambda d, x, yc: resistor(d, x, yc, w, l, nets))
+
+
+def stage_rows(i):
+    """Stage i: its p row (starving MSP, inverter MIP, the four pull-ups) and its n row (MIN, MSN, switches)."""
+    out, inn = NODES[i], NODES[i - 1]
+    p = Row(f"p{i}", "n")
+    p.items = [mos_item(f"MSP{i}", ("vdd", "pd", f"sp{i}"), size=SIZES["MSP"]),
+               mos_item(f"MIP{i}", (f"sp{i}", inn, out), flip=True, size=SIZES["MIP"])]
+    p.items += [mos_item(f"MU{i}_{b}", ("vdd", f"bb{b}", f"cb{i}_{b}"), size=SIZES["MU"]) for b in range(NBITS)]
+    p.items = [tap_item("vdd")] + p.items + [tap_item("vdd")]
+    n = Row(f"n{i}", "p")
+    n.items = [mos_item(f"MIN{i}", (f"sn{i}", inn, out), flip=True, size=SIZES["MIN"]),
+               mos_item(f"MSN{i}", ("vss", "nd", f"sn{i}"), size=SIZES["MSN"])]
+    n.items += [mos_item(f"MW{i}_{b}", ("vss", f"bb{b}", f"cb{i}_{b}"), flip=True,
+                         size=("nfet_01v8", SIZES["MW_UNIT_W"] * 2 ** b, SIZES["MW_L"], 1)) for b in range(NBITS)]
+    n.items = [tap_item("vss")] + n.items + [tap_item("vss")]
+    return [p, n]
+
+
+def bias_rows():
+    pa = Row("pa", "n")
+    pa.items = [tap_item("vdd"), mos_item("MPD", ("vdd", "pd", "pd")), mos_item("MPN", ("vdd", "pd", "nd")),
+                mos_item("MRSP", ("vdd", "pd", "rsp")), mos_item("MRIP", ("rsp", "vtrip", "vtrip"), flip=True),
+                tap_item("vdd")]
+    na = Row("na", "p")
+    na.items = [tap_item("vss"), mos_item("MVI", ("sd", "vctrl", "pd")), mos_item("MND", ("vss", "nd", "nd")),
+                mos_item("MRSN", ("vss", "nd", "rsn")), mos_item("MRIN", ("rsn", "vtrip", "vtrip"), flip=True),
+                tap_item("vss")]
+    pb = Row("pb", "n")
+    pb.items = [mos_item("MB1P", ("vdd", "r2", "b1")), mos_item("MB2P", ("vdd", "b1", "ck")),
+                mos_item("MB3P", ("vdd", "r3", "b3"))]
+    pb.items += [mos_item(f"INVP{b}", ("vdd", f"band{b}", f"bb{b}"), size=SIZES["INVP"]) for b in range(NBITS)]
+    pb.items = [tap_item("vdd")] + pb.items + [tap_item("vdd")]
+    nb = Row("nb", "p")
+    nb.items = [mos_item("MB1N", ("vss", "r2", "b1"), flip=True), mos_item("MB2N", ("vss", "b1", "ck"), flip=True),
+                mos_item("MB3N", ("vss", "r3", "b3"), flip=True)]
+    nb.items += [mos_item(f"INVN{b}", ("vss", f"band{b}", f"bb{b}"), flip=True, size=SIZES["INVN"])
+                 for b in range(NBITS)]
+    nb.items = [tap_item("vss")] + nb.items + [tap_item("vss")]
+    rr = Row("res", "p")
+    rr.items = [res_item("RD", ("sd", "vss")), res_item("ROFF", ("pd", "vss")), tap_item("vss")]
+    return [pb, nb, pa, na, rr]
+
+
+# ---------------------------------------------------------------- the whole cell
+
+def build(args):
+    d = Drawing()
+    rows = stage_rows(0) + stage_rows(1) + stage_rows(2) + bias_rows()
+    X0 = 0                                   # rows start here; columns are placed left of it afterwards
+    # place rows top down: first draw each row at a trial height to learn its extent, then place for real
+    y = 0
+    channels = []                            # [(row index, side, list of pins)]
+    placed = []
+    for ri, row in enumerate(rows):
+        # measure with a scratch drawing
+        scratch = Drawing()
+        ext_lo, ext_hi = 0, 0
+        x = X0
+        for fn in row.items:
+            x, pins, (lo, hi) = fn(scratch, x, 0)
+            ext_lo, ext_hi = min(ext_lo, lo), max(ext_hi, hi)
+            x += DEV_GAP
+        # pins in this row: count the nets above and below to size the channels
+        nup = len({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1] if p.side > 0})
+        ndn = len({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1] if p.side < 0})
+        top_ch = CH_MARGIN + nup * TRACK_PITCH
+        yc = y - top_ch - ext_hi
+        yc = yc // GRID * GRID
+        x = X0
+        pins_all, devx = [], []
+        lo_all, hi_all = None, None
+        for fn in row.items:
+            x1, pins, (lo, hi) = fn(d, x, yc)
+            pins_all += pins
+            devx.append((x, x1))
+            x = x1 + DEV_GAP
+        row_lo, row_hi = yc + ext_lo, yc + ext_hi
+        # n-well over a p row
+        if row.well == "n":
+            d.rect("nwell", X0 - 400, row_lo - 200, x - DEV_GAP + 400, row_hi + 200)
+        placed.append((row, row_lo, row_hi, X0, x - DEV_GAP))
+        channels.append(dict(row=ri, side=1, base=row_hi + CH_MARGIN, pins=[p for p in pins_all if p.side > 0]))
+        channels.append(dict(row=ri, side=-1, base=row_lo - CH_MARGIN, pins=[p for p in pins_all if p.side < 0]))
+        y = row_lo - CH_MARGIN - ndn * TRACK_PITCH - 300
+    y_bottom = y
+
+    # nets per channel and which nets need a column
+    where = {}
+    for ci, ch in enumerate(channels):
+        for p in ch["pins"]:
+            where.setdefault(p.net, set()).add(ci)
+    # caps' plates reach their nets from a channel: cb{i}_{b} from stage i's p row bottom channel (index 4i + 1)
+    extra = {}                               # (channel index, net) -> [x] of plate vias
+    for i in range(3):
+        for b in range(NBITS):
+            where.setdefault(f"cb{i}_{b}", set()).add(4 * i + 1)
+    global_nets = {n for n, chs in where.items() if len(chs) > 1} | set(PORTS)
+    # track heights: in each channel, one track a net, in order of first pin from the left
+    track_y = {}
+    for ci, ch in enumerate(channels):
+        nets = []
+        for p in sorted(ch["pins"], key=lambda p: p.x):
+            if p.net not in nets:
+                nets.append(p.net)
+        for k, n in enumerate(nets):
+            track_y[(ci, n)] = ch["base"] + ch["side"] * (k * TRACK_PITCH + TRACK // 2)
+        ch["nets"] = nets
+    # columns: each global net spans its channels' track heights; pack spans into columns (greedy)
+    spans = {}
+    for n in global_nets:
+        ys = [track_y[(ci, n)] for ci in where.get(n, ()) if (ci, n) in track_y]
+        if not ys:
+            raise SystemExit(f"net {n} has no pin")
+        lo, hi = min(ys), max(ys)
+        if hi - lo < 1000:                   # a column of one channel: long enough for metal3's least area
+            lo, hi = lo - 500, hi + 500
+        spans[n] = (lo, hi)
+    order = sorted(spans, key=lambda n: (-(spans[n][1] - spans[n][0]), n))
+    cols = []                                # list of lists of nets
+    for n in order:
+        lo, hi = spans[n]
+        for c in cols:
+            if all(hi + 1500 < spans[m][0] or lo - 1500 > spans[m][1] for m in c):
+                c.append(n)
+                break
+        else:
+            cols.append([n])
+    ncol = len(cols)
+    col_x = {}
+    for k, c in enumerate(cols):
+        for n in c:
+            col_x[n] = X0 - 1500 - (ncol - k) * COL_PITCH     # column's left edge
+    # plate positions: each stage's bank over its rows, right of the first devices
+    row_right = max(p[4] for p in placed)
+    # draw tracks and risers
+    for ci, ch in enumerate(channels):
+        for p in ch["pins"]:
+            ty = track_y[(ci, p.net)]
+            end = ty + ch["side"] * (75 + 85)
+            d.rect("m1", p.x, p.y, p.x + RISER, end)
+            via12(d, p.x + RISER // 2, ty)
+    # MIM banks (stage i over rows 2i, 2i + 1), anchors on channel 4i + 1 (p row's lower channel)
+    unit_w = nm(SIZES["C_UNIT"][0])
+    bank_x0 = 9000
+    stage_banks = []
+    for i in range(3):
+        ci = 4 * i + 1
+        row_p, row_n = placed[2 * i], placed[2 * i + 1]
+        mid = (row_p[1] + row_n[2]) // 2 // GRID * GRID
+        x = bank_x0
+        boxes = []
+        for b, (nx, ny) in enumerate([(1, 1), (1, 2), (1, 4), (2, 4)]):
+            hgt = 280 + ny * unit_w + (ny - 1) * 840
+            ty = track_y[(ci, f"cb{i}_{b}")]
+            y0 = (ty - hgt // 2) // GRID * GRID             # each plate centred on its own track
+            box = mim(d, x, y0, nx, ny, SIZES["C_UNIT"][0], SIZES["C_UNIT"][1])
+            boxes.append(box)
+            if not box[1] + 200 <= ty <= box[3] - 200:
+                raise SystemExit(f"plate of cb{i}_{b} misses its track")
+            extra.setdefault((ci, f"cb{i}_{b}"), []).append(box[0] + 250)
+            via23(d, box[0] + 250, ty)
+            x = box[2] + 1200
+        stage_banks.append(boxes)
+    # the replica's decoupling over the bias rows: vss plate reached from the last bias row's upper channel
+    ct_w, ct_l, ct_n = SIZES["CT"]
+    ci_v = [ci for ci, ch in enumerate(channels) if ch["row"] == len(rows) - 2 and ch["side"] > 0][0]
+    ty_v = track_y.get((ci_v, "vss"))
+    bias_top = min(placed[6][2], min(b[1] for b in stage_banks[2]) - 1500)
+    ct_box = mim(d, 1500, bias_top - 280 - 4 * nm(ct_l) - 3 * 840, 3, 4, ct_w, ct_l, via_pitch=1000, units=ct_n)
+    if ty_v is None or not ct_box[1] + 200 <= ty_v <= ct_box[3] - 200:
+        raise SystemExit("the decoupling plate misses a vss track")
+    extra.setdefault((ci_v, "vss"), []).append(ct_box[0] + 250)
+    via23(d, ct_box[0] + 250, ty_v)
+    # tracks: from the leftmost to the rightmost point (pins, plate vias, the column)
+    for ci, ch in enumerate(channels):
+        for n in ch["nets"]:
+            ty = track_y[(ci, n)]
+            xs = [p.x + RISER // 2 for p in ch["pins"] if p.net == n] + extra.get((ci, n), [])
+            if n in col_x:
+                cx = col_x[n] + COL // 2
+                xs.append(cx)
+                via23(d, cx, ty)
+            d.rect("m2", min(xs) - 250, ty - TRACK // 2, max(xs) + 250, ty + TRACK // 2)
+    for n, (lo, hi) in spans.items():
+        d.rect("m3", col_x[n], lo - 250, col_x[n] + COL, hi + 250)
+    # met4 straps: each bank's top plates to its node's column; the decoupling's to vtrip's column
+    for i, boxes in enumerate(stage_banks):
+        n = NODES[i]
+        ys = [track_y[k] for k in track_y if k[1] == n]
+        mid = (boxes[0][1] + boxes[0][3]) // 2 // GRID * GRID
+        # a strap at the bank's middle height, and a via3 on the column there (the column spans it)
+        lo, hi = spans[n]
+        sy = min(max(mid, lo + 400), hi - 400)
+        d.rect("m4", col_x[n], sy - 300, boxes[-1][2] - 75, sy + 300)
+        via34(d, col_x[n] + COL // 2, sy)
+        if not boxes[0][1] + 375 <= sy <= boxes[0][3] - 375:
+            # the strap is not at the plates' height: join it to them with a vertical piece
+            d.rect("m4", boxes[0][0] + TAB + 75, min(sy, mid) - 300, boxes[0][0] + TAB + 675, max(sy, mid) + 300)
+    lo, hi = spans["vtrip"]
+    cmid = (ct_box[1] + ct_box[3]) // 2
+    sy = min(max(cmid, lo + 400), hi - 400) // GRID * GRID
+    d.rect("m4", col_x["vtrip"], sy - 300, ct_box[0] + TAB + 600, sy + 300)
+    via34(d, col_x["vtrip"] + COL // 2, sy)
+    if not ct_box[1] + 375 <= sy <= ct_box[3] - 375:
+        raise SystemExit("vtrip's strap misses the decoupling's plate")
+    # port labels on the metal3 columns
+    for n in PORTS:
+        lo, hi = spans[n]
+        cx = col_x[n] + COL // 2
+        cy = (lo + hi) // 2 // GRID * GRID
+        d.rect("m3pin", col_x[n], cy - 200, col_x[n] + COL, cy + 200)
+        d.label("m3label", n, cx, cy)
+        d.label("m3pin", n, cx, cy)
+    bb = d.top.bbox()
+    d.rect("prbnd", bb.left // GRID * GRID, bb.bottom // GRID * GRID, -(-bb.right // GRID) * GRID,
+           -(-bb.top // GRID) * GRID)
+    return d, dict(columns=ncol, nets=len(where), channels=len(channels))
+
+
+def write_png(d, path, title):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    idx = view.create_layout(False)
+    cv = view.cellview(idx)
+    cv.layout().assign(d.ly)
+    cv.cell = cv.layout().top_cell()
+    lyp = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if lyp.exists():
+        view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.zoom_fit()
+    bb = d.top.dbbox()
+    ant = lay.Annotation()
+    ant.p1 = d.db.DPoint(bb.left, bb.top + 2.0)
+    ant.p2 = d.db.DPoint(bb.left, bb.top + 2.0)
+    ant.fmt = title
+    ant.style = lay.Annotation.StyleLine
+    ant.outline = lay.Annotation.OutlineDiag
+    view.insert_annotation(ant)
+    view.zoom_box(d.db.DBox(bb.left - 2, bb.bottom - 2, bb.right + 2, bb.top + 6))
+    view.save_image(str(path), 560, 900)
+    _png_title(path, title)
+
+
+def _png_title(path, title):
+    """Add a tEXt chunk 'Title' to the PNG."""
+    import struct
+    import zlib
+    data = Path(path).read_bytes()
+    chunk = b"Title\x00" + title.encode()
+    c = struct.pack(">I", len(chunk)) + b"tEXt" + chunk + struct.pack(">I", zlib.crc32(b"tEXt" + chunk))
+    Path(path).write_bytes(data[:33] + c + data[33:])
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--gds", default=str(ROOT / "build/layout/drill_vco.gds"))
+    ap.add_argument("--lvs", default=str(ROOT / "build/layout/drill_vco_lvs.spice"))
+    ap.add_argument("--png", default=None)
+    ap.add_argument("--title", default="layout/drill_vco.py")
+    a = ap.parse_args(argv)
+    d, info = build(a)
+    Path(a.gds).parent.mkdir(parents=True, exist_ok=True)
+    d.ly.write(a.gds)
+    Path(a.lvs).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.lvs).write_text(lvs_netlist())
+    bb = d.top.bbox()
+    print(f"drill_vco: {bb.width() / 1000:.2f} x {bb.height() / 1000:.2f} um, {info['columns']} columns, "
+          f"{info['nets']} nets, {d.count} devices drawn -> {a.gds}")
+    if a.png:
+        write_png(d, a.png, a.title)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
