@@ -14,7 +14,7 @@ PENDING := grep -vE '^\s*(\#|$$)' signoff/pending
 SIM := signoff sim signoff/drill.toml
 RUNS := build/runs
 
-.PHONY: check test signoff pending venv loop loop-fine capture tuning tuning-curves model offset logic reset behavioural plots clean
+.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture tuning tuning-curves model offset logic reset behavioural plots clean
 
 # The test command: the measurement tests, then sign-off whole on each configuration; the pending list is
 # printed after sign-off whatever its verdict.
@@ -30,7 +30,22 @@ $(VENV)/.done: requirements.txt
 test: venv
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: venv
+# The drawn ring: layout/drill_vco.py (run by the kit's Python, $$PYTHON_EXE, which has klayout.db) writes
+# build/layout/drill_vco.gds and build/layout/drill_vco_lvs.spice (the block's netlist without its estimated
+# wire loads, for LVS). Sign-off reads the GDS: `signoff` depends on this target. `make layout-plot` also
+# draws the committed picture docs/plots/layout_drill_vco.png, titled with the script and the commit.
+KLAYOUT_PY = $${PYTHON_EXE:?PYTHON_EXE must name the kit Python that has klayout}
+LAYOUT_ARGS := --gds build/layout/drill_vco.gds --lvs build/layout/drill_vco_lvs.spice
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_PY) layout/drill_vco.py $(LAYOUT_ARGS)
+
+layout-plot:
+	mkdir -p build/layout
+	$(KLAYOUT_PY) layout/drill_vco.py $(LAYOUT_ARGS) --png docs/plots/layout_drill_vco.png \
+	  --title "layout/drill_vco.py, commit $$(git rev-parse --short HEAD)"
+
+signoff: venv layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; $(PENDING); exit $$rc
 
@@ -110,4 +125,4 @@ plots: venv
 	python3 model/noise_budget.py --plot $(PLOT_NOISE) docs/plots/phase_noise_tt.png
 
 clean:
-	rm -rf build/signoff build/behavioural build/dev build/runs build/tuning_curves.toml
+	rm -rf build/signoff build/layout build/extracted build/behavioural build/dev build/runs build/tuning_curves.toml

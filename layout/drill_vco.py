@@ -86,6 +86,7 @@ TRACK_PITCH = 440
 RISER = 300          # metal1 riser width
 COL = 340            # metal3 column width
 COL_PITCH = 640
+NODE_GAP = 1500      # around each ring node's metal3 column
 DEV_GAP = 1000       # between devices in a row
 CH_MARGIN = 350      # from a row's extent to its channel's first track edge
 
@@ -312,11 +313,10 @@ def mim(d, x0, y0, nx, ny, w_um, l_um, via_pitch=400, units=None):
     units = nx * ny if units is None else units
     for k in range(units):
         j, i = divmod(k, nx)
-        if True:
-            cx, cy = x0 + TAB + 140 + i * (W + gap), y0 + 140 + j * (Lc + gap)
-            d.rect("capm", cx, cy, cx + W, cy + Lc)
-            cut_array(d, "via3", cx, cy, cx + W, cy + Lc, 200, via_pitch - 200, 140)
-            d.count += 1
+        cx, cy = x0 + TAB + 140 + i * (W + gap), y0 + 140 + j * (Lc + gap)
+        d.rect("capm", cx, cy, cx + W, cy + Lc)
+        cut_array(d, "via3", cx, cy, cx + W, cy + Lc, 200, via_pitch - 200, 140)
+        d.count += 1
     x1 = x0 + TAB + 280 + nx * W + (nx - 1) * gap
     y1 = y0 + 280 + ny * Lc + (ny - 1) * gap
     d.rect("m3", x0, y0, x1, y1)
@@ -348,18 +348,34 @@ class Row:
         return self
 
 
+class Item:
+    """One thing drawn in a row: a MOS (kind, w of a finger, l, fingers, nets (s, g, d), flip), a resistor
+    (w, l, nets (a, b)) or a tap (net). Calling it draws it (d, x, yc) -> (right edge, pins, (low, high))."""
+
+    def __init__(self, what, name, nets, kind=None, w=None, l=None, nf=1, flip=False):
+        self.what, self.name, self.nets = what, name, tuple(nets)
+        self.kind, self.w, self.l, self.nf, self.flip = kind, w, l, nf, flip
+
+    def __call__(self, d, x, yc):
+        if self.what == "mos":
+            return mos(d, self.name, x, yc, self.kind, self.w, self.l, self.nf, self.nets, self.flip)
+        if self.what == "res":
+            return resistor(d, x, yc, self.w, self.l, self.nets)
+        return tap(d, x, yc, self.nets[0] == "vss", self.nets[0])
+
+
 def mos_item(dev, nets, flip=False, size=None):
     kind, w, l, nf = size or SIZES[dev]
-    return (lambda d, x, yc: mos(d, dev, x, yc, kind, w, l, nf, nets, flip))
+    return Item("mos", dev, nets, kind, w, l, nf, flip)
 
 
 def tap_item(net):
-    return (lambda d, x, yc: tap(d, x, yc, net == "vss", net))
+    return Item("tap", "tap", (net,))
 
 
 def res_item(dev, nets):
     w, l = SIZES[dev]
-    return (lambda d, x, yc: resistor(d, x, yc, w, l, nets))
+    return Item("res", dev, nets, "res_high_po", w, l)
 
 
 def stage_rows(i):
@@ -399,16 +415,53 @@ def bias_rows():
     nb.items += [mos_item(f"INVN{b}", ("vss", f"band{b}", f"bb{b}"), flip=True, size=SIZES["INVN"])
                  for b in range(NBITS)]
     nb.items = [tap_item("vss")] + nb.items + [tap_item("vss")]
-    rr = Row("res", "p")
-    rr.items = [res_item("RD", ("sd", "vss")), res_item("ROFF", ("pd", "vss")), tap_item("vss")]
-    return [pb, nb, pa, na, rr]
+    r1 = Row("roff", "p")
+    r1.items = [res_item("ROFF", ("pd", "vss"))]
+    r2 = Row("rd", "p")
+    r2.items = [tap_item("vss"), res_item("RD", ("sd", "vss")), tap_item("vss")]
+    return [pb, nb, pa, na, r2, r1]
+
+
+def all_rows():
+    return stage_rows(0) + stage_rows(1) + stage_rows(2) + bias_rows()
+
+
+def capacitors():
+    """The MIM capacitors drawn: {name: (top net, bottom net, unit w, unit l, units)}."""
+    uw, ul = SIZES["C_UNIT"]
+    caps = {f"C{i}_{b}": (NODES[i], f"cb{i}_{b}", uw, ul, 2 ** b) for i in range(3) for b in range(NBITS)}
+    ct_w, ct_l, ct_n = SIZES["CT"]
+    caps["CT"] = ("vtrip", "vss", ct_w, ct_l, ct_n)
+    return caps
+
+
+def device_table():
+    """What the script draws, device by device: {name: (model, nets, total w, l)} with MOS nets in the
+    netlist's order (d, g, s), resistors (a, b) and capacitors (top, bottom) with w x l a unit and the units
+    as total w. The test compares it with the netlist."""
+    out = {}
+    for row in all_rows():
+        for it in row.items:
+            if it.what == "mos":
+                s_, g, d_ = it.nets
+                out[it.name] = ("sky130_fd_pr__" + it.kind, (d_, g, s_), round(it.w * it.nf, 4), it.l)
+            elif it.what == "res":
+                out[it.name] = ("sky130_fd_pr__res_high_po", it.nets, it.w, it.l)
+    for name, (top, bot, uw, ul, n) in capacitors().items():
+        out[name] = ("sky130_fd_pr__cap_mim_m3_1", (top, bot), (uw, ul), n)
+    return out
 
 
 # ---------------------------------------------------------------- the whole cell
 
+def channel_slots(nets):
+    """Track slots that a channel of these nets needs: one a net, and at most two spacers for each ring node."""
+    return len(nets) + 2 * len(set(nets) & set(NODES))
+
+
 def build(args):
     d = Drawing()
-    rows = stage_rows(0) + stage_rows(1) + stage_rows(2) + bias_rows()
+    rows = all_rows()
     X0 = 0                                   # rows start here; columns are placed left of it afterwards
     # place rows top down: first draw each row at a trial height to learn its extent, then place for real
     y = 0
@@ -424,8 +477,8 @@ def build(args):
             ext_lo, ext_hi = min(ext_lo, lo), max(ext_hi, hi)
             x += DEV_GAP
         # pins in this row: count the nets above and below to size the channels
-        nup = len({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1] if p.side > 0})
-        ndn = len({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1] if p.side < 0})
+        nup = channel_slots({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1] if p.side > 0})
+        ndn = channel_slots({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1] if p.side < 0})
         top_ch = CH_MARGIN + nup * TRACK_PITCH
         yc = y - top_ch - ext_hi
         yc = yc // GRID * GRID
@@ -465,9 +518,21 @@ def build(args):
         for p in sorted(ch["pins"], key=lambda p: p.x):
             if p.net not in nets:
                 nets.append(p.net)
-        for k, n in enumerate(nets):
-            track_y[(ci, n)] = ch["base"] + ch["side"] * (k * TRACK_PITCH + TRACK // 2)
+        slots = []                       # a ring node's track keeps an empty slot either side (less coupling)
+        for n in nets:
+            if n in NODES:
+                if slots and slots[-1] is not None:
+                    slots.append(None)
+                slots += [n, None]
+            else:
+                slots.append(n)
+        if slots and slots[-1] is None:
+            slots.pop()
+        for k, n in enumerate(slots):
+            if n is not None:
+                track_y[(ci, n)] = ch["base"] + ch["side"] * (k * TRACK_PITCH + TRACK // 2)
         ch["nets"] = nets
+        ch["slots"] = len(slots)
     # columns: each global net spans its channels' track heights; pack spans into columns (greedy)
     spans = {}
     for n in global_nets:
@@ -478,7 +543,13 @@ def build(args):
         if hi - lo < 1000:                   # a column of one channel: long enough for metal3's least area
             lo, hi = lo - 500, hi + 500
         spans[n] = (lo, hi)
-    order = sorted(spans, key=lambda n: (-(spans[n][1] - spans[n][0]), n))
+    # the three ring nodes: equal spans (the union of theirs), each a column of its own nearest the rows,
+    # NODE_GAP from its neighbours; the other nets' columns packed left of them
+    lo = min(spans[n][0] for n in NODES)
+    hi = max(spans[n][1] for n in NODES)
+    for n in NODES:
+        spans[n] = (lo, hi)
+    order = sorted((n for n in spans if n not in NODES), key=lambda n: (-(spans[n][1] - spans[n][0]), n))
     cols = []                                # list of lists of nets
     for n in order:
         lo, hi = spans[n]
@@ -490,9 +561,12 @@ def build(args):
             cols.append([n])
     ncol = len(cols)
     col_x = {}
+    node_left = X0 - 1500 - len(NODES) * (COL + NODE_GAP)
+    for k, n in enumerate(NODES):
+        col_x[n] = node_left + NODE_GAP + k * (COL + NODE_GAP)
     for k, c in enumerate(cols):
         for n in c:
-            col_x[n] = X0 - 1500 - (ncol - k) * COL_PITCH     # column's left edge
+            col_x[n] = node_left - (ncol - k) * COL_PITCH     # column's left edge
     # plate positions: each stage's bank over its rows, right of the first devices
     row_right = max(p[4] for p in placed)
     # draw tracks and risers
@@ -526,7 +600,7 @@ def build(args):
         stage_banks.append(boxes)
     # the replica's decoupling over the bias rows: vss plate reached from the last bias row's upper channel
     ct_w, ct_l, ct_n = SIZES["CT"]
-    ci_v = [ci for ci, ch in enumerate(channels) if ch["row"] == len(rows) - 2 and ch["side"] > 0][0]
+    ci_v = [ci for ci, ch in enumerate(channels) if rows[ch["row"]].name == "na" and ch["side"] > 0][0]
     ty_v = track_y.get((ci_v, "vss"))
     bias_top = min(placed[6][2], min(b[1] for b in stage_banks[2]) - 1500)
     ct_box = mim(d, 1500, bias_top - 280 - 4 * nm(ct_l) - 3 * 840, 3, 4, ct_w, ct_l, via_pitch=1000, units=ct_n)
@@ -554,7 +628,10 @@ def build(args):
         # a strap at the bank's middle height, and a via3 on the column there (the column spans it)
         lo, hi = spans[n]
         sy = min(max(mid, lo + 400), hi - 400)
-        d.rect("m4", col_x[n], sy - 300, boxes[-1][2] - 75, sy + 300)
+        for bx in boxes:
+            if not bx[1] + 375 <= sy <= bx[3] - 375:
+                raise SystemExit(f"the met4 strap of {n} misses a plate")
+        d.rect("m4", col_x[n], sy - 300, boxes[-1][2] - 140, sy + 300)
         via34(d, col_x[n] + COL // 2, sy)
         if not boxes[0][1] + 375 <= sy <= boxes[0][3] - 375:
             # the strap is not at the plates' height: join it to them with a vertical piece

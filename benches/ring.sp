@@ -1,0 +1,122 @@
+* ring: the drawn drill_vco alone (extracted) at vctrl 1.4 V, every band 15..0, its ports loaded as in the loop
+*
+* Bench `ring` of signoff/ring.toml (plain ngspice deck; sign-off supplies the models, the corner's vdd and
+* temperature and the cells: drill_vco extracted from its layout, the other blocks from their schematics).
+* Loads, as in drill_core:
+*   osc    drill_sampler, whose smp comes from drill_refbuf on a 40 MHz reference through 50 ohm with 0.5 ns
+*          edges (its ref_clk loaded by a clkbuf_4 input and 20 fF, as the logic loads it); the reference's
+*          first pulse ends by 2.2 ns, so that every window (from 3 ns, each run shorter than the 25 ns period)
+*          falls in the tracking phase, smp low, where the sampler's capacitor hangs on osc: the slower phase,
+*          as bench tuning of signoff/drill.toml holds it
+*   ck     drill_tspc23 (the divider's first cell, toggling: mi and p low; its co and mo each on a kit
+*          inverter input, as the next cell's clock and the logic load them) and drill_clkbuf (clk_en high) with
+*          its tile-clock load, a clkbuf_16 input and 200 fF
+*   vtrip  drill_pump's input (its M2 gate), the pump idle (pul and en low) on drill_bias's nbias (en high);
+*          the pump's output on the vctrl source
+*   band0..3 from kit inverters whose inputs are bench sources (the complement of each bit)
+*   vctrl  1.4 V from a bench source through 1 kohm (the filter's node is no ideal source, but the level is held)
+* Wire between blocks: 1 fF on vsam, vtrip, vctrl and the band lines, 2 fF on osc and ck.
+* Runs: one transient a band from 15 down to 0, each from a kick (osc at 0 V in the operating point). Band 15
+* runs 3 ns of start-up and then 8 periods; the others 3 ns and 3 periods, each planned from the band before it
+* (the period grows as the code falls). The period is measured between falling crossings of osc's mid level
+* (half way between its least and greatest value after 3 ns).
+* Figures (name = number):
+*   f_top_mhz          band 15's frequency at vctrl 1.4 V over 8 settled periods (the row ring_top)
+*   f_bandK_mhz        band K's frequency over 3 periods, K = 0..14
+*   osc_swing_v        osc's swing in band 15's window
+* Time step at most 1/60 of the band's expected period (trap).
+
+.param vctl=1.4
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vc vcs 0 {vctl}
+Rc vcs vctrl 1k
+* band code through kit inverters: Vnb<b> is the complement of bit b (set by each run with alter)
+Vnb0 nb0 0 0
+Vnb1 nb1 0 0
+Vnb2 nb2 0 0
+Vnb3 nb3 0 0
+XIB0 nb0 vss vss vdd vdd band0 sky130_fd_sc_hd__inv_1
+XIB1 nb1 vss vss vdd vdd band1 sky130_fd_sc_hd__inv_1
+XIB2 nb2 vss vss vdd vdd band2 sky130_fd_sc_hd__inv_1
+XIB3 nb3 vss vss vdd vdd band3 sky130_fd_sc_hd__inv_1
+Cw_band0 band0 vss 1f
+Cw_band1 band1 vss 1f
+Cw_band2 band2 vss 1f
+Cw_band3 band3 vss 1f
+
+XDUT vctrl band0 band1 band2 band3 osc ck vtrip vdd vss drill_vco
+Cw_vctrl vctrl vss 1f
+Cw_osc osc vss 2f
+Cw_ck ck vss 2f
+Cw_vtrip vtrip vss 1f
+
+* osc: the sampler, clocked by drill_refbuf from a 40 MHz reference through 50 ohm, 0.5 ns edges
+Vref refsrc 0 pulse(0 {vdd} 0.2n 0.5n 0.5n 1n 25n)
+Rref refsrc ref_in 50
+Xref ref_in smp ref_clk vdd vss drill_refbuf
+Xlref ref_clk vss vss vdd vdd lref sky130_fd_sc_hd__clkbuf_4
+Clref ref_clk vss 20f
+Xsam osc smp vsam vdd vss drill_sampler
+Cw_vsam vsam vss 1f
+
+* vtrip: the pump's input, the pump idle, biased by drill_bias
+Xtie vss vss vdd vdd tiehi tielo sky130_fd_sc_hd__conb_1
+Xbias tiehi nbias pbias vmid vdd vss drill_bias
+Xpump vsam vtrip tielo tielo nbias vctrl vdd vss drill_pump
+
+* ck: the divider's first cell (toggling) and the clock buffer with the tile clock's load
+Xdiv ck tielo tielo co mo vdd vss drill_tspc23
+Xlco co vss vss vdd vdd lco sky130_fd_sc_hd__inv_1
+Xlmo mo vss vss vdd vdd lmo sky130_fd_sc_hd__inv_1
+Xcb ck tiehi clk_out vdd vss drill_clkbuf
+Xld clk_out vss vss vdd vdd ldout sky130_fd_sc_hd__clkbuf_16
+Cld clk_out vss 200f
+
+.ic v(osc)=0
+
+.control
+set num_threads=1
+let vh = 0
+let code = 15
+let tp = 0.9e-9
+let np = 8
+while code >= 0
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  op
+  let vh = v(vdd)
+  destroy
+  let n0 = vh*(1 - b0)
+  let n1 = vh*(1 - b1)
+  let n2 = vh*(1 - b2)
+  let n3 = vh*(1 - b3)
+  alter vnb0 dc = $&n0
+  alter vnb1 dc = $&n1
+  alter vnb2 dc = $&n2
+  alter vnb3 dc = $&n3
+  let tstop = 3e-9 + (np + 1.5)*tp*1.3
+  let tmax = tp/60
+  tran $&tmax $&tstop 0 $&tmax
+  meas tran vmx MAX v(osc) FROM=3n
+  meas tran vmn MIN v(osc) FROM=3n
+  let vm = (vmx + vmn)/2
+  let lastf = np + 1
+  meas tran tper TRIG v(osc) VAL=$&vm TD=3n FALL=1 TARG v(osc) VAL=$&vm TD=3n FALL=$&lastf
+  let tp = tper/np
+  let fm = 1e-6/tp
+  if code = 15
+    echo f_top_mhz = $&fm
+    let sw = vmx - vmn
+    echo osc_swing_v = $&sw
+  else
+    echo f_band{$&code}_mhz = $&fm
+  end
+  destroy all
+  let code = code - 1
+  let np = 3
+end
+.endc
+.end
