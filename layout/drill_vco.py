@@ -81,12 +81,15 @@ L = {
 }
 
 # rules used (nm), from the kit's design rules
-TRACK = 280          # metal2 track width; tracks 440 apart
-TRACK_PITCH = 440
+TRACK = 280          # metal2 track width; tracks 420 apart
+TRACK_PITCH = 420
 RISER = 300          # metal1 riser width
 COL = 340            # metal3 column width
 COL_PITCH = 640
 NODE_GAP = 1500      # around each ring node's metal3 column
+NODE_X0 = 1500       # the first ring node's column, from the rows' left edge
+MU_GAP = 1700        # between the pull-ups: each carries its capacitor's plate above it (plates 1.2 um apart)
+NODE_SPACERS = False # an empty track slot either side of a ring node's track
 DEV_GAP = 1000       # between devices in a row
 CH_MARGIN = 350      # from a row's extent to its channel's first track edge
 
@@ -352,8 +355,8 @@ class Item:
     """One thing drawn in a row: a MOS (kind, w of a finger, l, fingers, nets (s, g, d), flip), a resistor
     (w, l, nets (a, b)) or a tap (net). Calling it draws it (d, x, yc) -> (right edge, pins, (low, high))."""
 
-    def __init__(self, what, name, nets, kind=None, w=None, l=None, nf=1, flip=False):
-        self.what, self.name, self.nets = what, name, tuple(nets)
+    def __init__(self, what, name, nets, kind=None, w=None, l=None, nf=1, flip=False, like=None, gap=DEV_GAP):
+        self.what, self.name, self.nets, self.like, self.gap = what, name, tuple(nets), like, gap
         self.kind, self.w, self.l, self.nf, self.flip = kind, w, l, nf, flip
 
     def __call__(self, d, x, yc):
@@ -361,12 +364,20 @@ class Item:
             return mos(d, self.name, x, yc, self.kind, self.w, self.l, self.nf, self.nets, self.flip)
         if self.what == "res":
             return resistor(d, x, yc, self.w, self.l, self.nets)
+        if self.what == "gap":
+            right, _, ext = self.like(Drawing(), x, yc)
+            return right, [], (yc, yc)
         return tap(d, x, yc, self.nets[0] == "vss", self.nets[0])
 
 
-def mos_item(dev, nets, flip=False, size=None):
+def mos_item(dev, nets, flip=False, size=None, gap=DEV_GAP):
     kind, w, l, nf = size or SIZES[dev]
-    return Item("mos", dev, nets, kind, w, l, nf, flip)
+    return Item("mos", dev, nets, kind, w, l, nf, flip, gap=gap)
+
+
+def gap_item(like):
+    """An empty place as wide as the item `like` draws."""
+    return Item("gap", "gap", (), like=like)
 
 
 def tap_item(net):
@@ -379,19 +390,27 @@ def res_item(dev, nets):
 
 
 def stage_rows(i):
-    """Stage i: its p row (starving MSP, inverter MIP, the four pull-ups) and its n row (MIN, MSN, switches)."""
+    """Stage i: its p row (inverter MIP, starving MSP, the four pull-ups) and its n row (MIN, MSN, switches),
+    the ring's devices first, next to the node columns. Stages 1 and 2 carry the ck buffer's input MB1 (on
+    r2) and its ballast copy MB3 (on r3) next to the inverter; stage 0 an empty place of the same width, so
+    that the three stages' devices stand at the same places."""
     out, inn = NODES[i], NODES[i - 1]
+    extra_p = {1: mos_item("MB1P", ("vdd", "r2", "b1")), 2: mos_item("MB3P", ("vdd", "r3", "b3"))}
+    extra_n = {1: mos_item("MB1N", ("vss", "r2", "b1")), 2: mos_item("MB3N", ("vss", "r3", "b3"))}
     p = Row(f"p{i}", "n")
-    p.items = [mos_item(f"MSP{i}", ("vdd", "pd", f"sp{i}"), size=SIZES["MSP"]),
-               mos_item(f"MIP{i}", (f"sp{i}", inn, out), flip=True, size=SIZES["MIP"])]
-    p.items += [mos_item(f"MU{i}_{b}", ("vdd", f"bb{b}", f"cb{i}_{b}"), size=SIZES["MU"]) for b in range(NBITS)]
-    p.items = [tap_item("vdd")] + p.items + [tap_item("vdd")]
+    p.items = [tap_item("vdd"), mos_item(f"MIP{i}", (f"sp{i}", inn, out), flip=True, size=SIZES["MIP"]),
+               extra_p.get(i, gap_item(extra_p[1])),
+               mos_item(f"MSP{i}", ("vdd", "pd", f"sp{i}"), size=SIZES["MSP"])]
+    p.items += [mos_item(f"MU{i}_{b}", ("vdd", f"bb{b}", f"cb{i}_{b}"), size=SIZES["MU"], gap=MU_GAP)
+                for b in range(NBITS)]
+    p.items += [tap_item("vdd")]
     n = Row(f"n{i}", "p")
-    n.items = [mos_item(f"MIN{i}", (f"sn{i}", inn, out), flip=True, size=SIZES["MIN"]),
+    n.items = [tap_item("vss"), mos_item(f"MIN{i}", (f"sn{i}", inn, out), flip=True, size=SIZES["MIN"]),
+               extra_n.get(i, gap_item(extra_n[1])),
                mos_item(f"MSN{i}", ("vss", "nd", f"sn{i}"), size=SIZES["MSN"])]
     n.items += [mos_item(f"MW{i}_{b}", ("vss", f"bb{b}", f"cb{i}_{b}"), flip=True,
                          size=("nfet_01v8", SIZES["MW_UNIT_W"] * 2 ** b, SIZES["MW_L"], 1)) for b in range(NBITS)]
-    n.items = [tap_item("vss")] + n.items + [tap_item("vss")]
+    n.items += [tap_item("vss")]
     return [p, n]
 
 
@@ -405,13 +424,11 @@ def bias_rows():
                 mos_item("MRSN", ("vss", "nd", "rsn")), mos_item("MRIN", ("rsn", "vtrip", "vtrip"), flip=True),
                 tap_item("vss")]
     pb = Row("pb", "n")
-    pb.items = [mos_item("MB1P", ("vdd", "r2", "b1")), mos_item("MB2P", ("vdd", "b1", "ck")),
-                mos_item("MB3P", ("vdd", "r3", "b3"))]
+    pb.items = [mos_item("MB2P", ("vdd", "b1", "ck"))]
     pb.items += [mos_item(f"INVP{b}", ("vdd", f"band{b}", f"bb{b}"), size=SIZES["INVP"]) for b in range(NBITS)]
     pb.items = [tap_item("vdd")] + pb.items + [tap_item("vdd")]
     nb = Row("nb", "p")
-    nb.items = [mos_item("MB1N", ("vss", "r2", "b1"), flip=True), mos_item("MB2N", ("vss", "b1", "ck"), flip=True),
-                mos_item("MB3N", ("vss", "r3", "b3"), flip=True)]
+    nb.items = [mos_item("MB2N", ("vss", "b1", "ck"), flip=True)]
     nb.items += [mos_item(f"INVN{b}", ("vss", f"band{b}", f"bb{b}"), flip=True, size=SIZES["INVN"])
                  for b in range(NBITS)]
     nb.items = [tap_item("vss")] + nb.items + [tap_item("vss")]
@@ -454,9 +471,12 @@ def device_table():
 
 # ---------------------------------------------------------------- the whole cell
 
+BANK_NETS = {f"cb{i}_{b}" for i in range(3) for b in range(NBITS)}
+
+
 def channel_slots(nets):
     """Track slots that a channel of these nets needs: one a net, and at most two spacers for each ring node."""
-    return len(nets) + 2 * len(set(nets) & set(NODES))
+    return len(nets) + (2 * len(set(nets) & set(NODES)) if NODE_SPACERS else 0)
 
 
 def build(args):
@@ -466,6 +486,7 @@ def build(args):
     # place rows top down: first draw each row at a trial height to learn its extent, then place for real
     y = 0
     channels = []                            # [(row index, side, list of pins)]
+    drain_pin, bank_pins = {}, {}
     placed = []
     for ri, row in enumerate(rows):
         # measure with a scratch drawing
@@ -475,10 +496,12 @@ def build(args):
         for fn in row.items:
             x, pins, (lo, hi) = fn(scratch, x, 0)
             ext_lo, ext_hi = min(ext_lo, lo), max(ext_hi, hi)
-            x += DEV_GAP
-        # pins in this row: count the nets above and below to size the channels
-        nup = channel_slots({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1] if p.side > 0})
-        ndn = channel_slots({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1] if p.side < 0})
+            x += fn.gap
+        # pins in this row: count the nets above and below to size the channels (a bank net has no track)
+        nup = channel_slots({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1]
+                             if p.side > 0 and p.net not in BANK_NETS})
+        ndn = channel_slots({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1]
+                             if p.side < 0 and p.net not in BANK_NETS})
         top_ch = CH_MARGIN + nup * TRACK_PITCH
         yc = y - top_ch - ext_hi
         yc = yc // GRID * GRID
@@ -486,15 +509,28 @@ def build(args):
         pins_all, devx = [], []
         lo_all, hi_all = None, None
         for fn in row.items:
+            if fn.name.startswith("MW"):
+                # a switch stands under its pull-up: the two drains' pins at one x, joined by one metal1 jumper
+                want = drain_pin[fn.name.replace("MW", "MU")] - 70 - (nm(fn.l) + 290)
+                if want < x:
+                    raise SystemExit(f"{fn.name} cannot stand under its pull-up")
+                x = want
             x1, pins, (lo, hi) = fn(d, x, yc)
+            if fn.what == "mos":
+                drain_pin[fn.name] = pins[2].x
+                for pn in pins:
+                    if pn.net in BANK_NETS:
+                        bank_pins.setdefault(pn.net, []).append(pn)
+            pins = [pn for pn in pins if pn.net not in BANK_NETS]
             pins_all += pins
             devx.append((x, x1))
-            x = x1 + DEV_GAP
+            x = x1 + fn.gap
+            last = x1
         row_lo, row_hi = yc + ext_lo, yc + ext_hi
         # n-well over a p row
         if row.well == "n":
-            d.rect("nwell", X0 - 400, row_lo - 200, x - DEV_GAP + 400, row_hi + 200)
-        placed.append((row, row_lo, row_hi, X0, x - DEV_GAP))
+            d.rect("nwell", X0 - 400, row_lo - 200, last + 400, row_hi + 200)
+        placed.append((row, row_lo, row_hi, X0, last))
         channels.append(dict(row=ri, side=1, base=row_hi + CH_MARGIN, pins=[p for p in pins_all if p.side > 0]))
         channels.append(dict(row=ri, side=-1, base=row_lo - CH_MARGIN, pins=[p for p in pins_all if p.side < 0]))
         y = row_lo - CH_MARGIN - ndn * TRACK_PITCH - 300
@@ -505,11 +541,7 @@ def build(args):
     for ci, ch in enumerate(channels):
         for p in ch["pins"]:
             where.setdefault(p.net, set()).add(ci)
-    # caps' plates reach their nets from a channel: cb{i}_{b} from stage i's p row bottom channel (index 4i + 1)
     extra = {}                               # (channel index, net) -> [x] of plate vias
-    for i in range(3):
-        for b in range(NBITS):
-            where.setdefault(f"cb{i}_{b}", set()).add(4 * i + 1)
     global_nets = {n for n, chs in where.items() if len(chs) > 1} | set(PORTS)
     # track heights: in each channel, one track a net, in order of first pin from the left
     track_y = {}
@@ -520,7 +552,7 @@ def build(args):
                 nets.append(p.net)
         slots = []                       # a ring node's track keeps an empty slot either side (less coupling)
         for n in nets:
-            if n in NODES:
+            if n in NODES and NODE_SPACERS:
                 if slots and slots[-1] is not None:
                     slots.append(None)
                 slots += [n, None]
@@ -543,12 +575,13 @@ def build(args):
         if hi - lo < 1000:                   # a column of one channel: long enough for metal3's least area
             lo, hi = lo - 500, hi + 500
         spans[n] = (lo, hi)
-    # the three ring nodes: equal spans (the union of theirs), each a column of its own nearest the rows,
-    # NODE_GAP from its neighbours; the other nets' columns packed left of them
-    lo = min(spans[n][0] for n in NODES)
-    hi = max(spans[n][1] for n in NODES)
+    # the three ring nodes: each a column of its own over the rows, next to the inverters whose pins it joins,
+    # NODE_GAP apart; all three of one length (the longest natural span; a shorter one runs on upward past its
+    # last track, away from the decoupling's plate below the stages), so that each node carries the same wire
+    length = max(spans[n][1] - spans[n][0] for n in NODES)
     for n in NODES:
-        spans[n] = (lo, hi)
+        lo, hi = spans[n]
+        spans[n] = (lo, lo + length)
     order = sorted((n for n in spans if n not in NODES), key=lambda n: (-(spans[n][1] - spans[n][0]), n))
     cols = []                                # list of lists of nets
     for n in order:
@@ -561,9 +594,9 @@ def build(args):
             cols.append([n])
     ncol = len(cols)
     col_x = {}
-    node_left = X0 - 1500 - len(NODES) * (COL + NODE_GAP)
+    node_left = X0 - 1500
     for k, n in enumerate(NODES):
-        col_x[n] = node_left + NODE_GAP + k * (COL + NODE_GAP)
+        col_x[n] = X0 + NODE_X0 + k * (COL + NODE_GAP)
     for k, c in enumerate(cols):
         for n in c:
             col_x[n] = node_left - (ncol - k) * COL_PITCH     # column's left edge
@@ -576,28 +609,38 @@ def build(args):
             end = ty + ch["side"] * (75 + 85)
             d.rect("m1", p.x, p.y, p.x + RISER, end)
             via12(d, p.x + RISER // 2, ty)
-    # MIM banks (stage i over rows 2i, 2i + 1), anchors on channel 4i + 1 (p row's lower channel)
+    # MIM banks: each capacitor's plate over its pull-up, reached from the jumper that joins the pull-up's and
+    # the switch's drains (metal1 across the two channels between the rows) by a via1 / metal2 / via2 stack in
+    # the p row's lower channel, at its first track's height, where no other track reaches the bank
     unit_w = nm(SIZES["C_UNIT"][0])
-    bank_x0 = 9000
     stage_banks = []
     for i in range(3):
-        ci = 4 * i + 1
-        row_p, row_n = placed[2 * i], placed[2 * i + 1]
-        mid = (row_p[1] + row_n[2]) // 2 // GRID * GRID
-        x = bank_x0
+        cu = 4 * i + 1
+        ch = channels[cu]
+        pad_y = ch["base"] - TRACK // 2
         boxes = []
         for b, (nx, ny) in enumerate([(1, 1), (1, 2), (1, 4), (2, 4)]):
+            net = f"cb{i}_{b}"
+            pu, pw = sorted(bank_pins[net], key=lambda p: -p.y)     # the pull-up's pin above, the switch's below
+            if pu.x != pw.x or len(bank_pins[net]) != 2:
+                raise SystemExit(f"{net}: the drains are not aligned")
+            jx = pu.x + RISER // 2
+            d.rect("m1", pu.x, pu.y, pu.x + RISER, pw.y)
+            via12(d, jx, pad_y)
+            d.rect("m2", jx - 250, pad_y - 200, jx + 250, pad_y + 200)
+            via23(d, jx, pad_y)
             hgt = 280 + ny * unit_w + (ny - 1) * 840
-            ty = track_y[(ci, f"cb{i}_{b}")]
-            y0 = (ty - hgt // 2) // GRID * GRID             # each plate centred on its own track
-            box = mim(d, x, y0, nx, ny, SIZES["C_UNIT"][0], SIZES["C_UNIT"][1])
-            boxes.append(box)
-            if not box[1] + 200 <= ty <= box[3] - 200:
-                raise SystemExit(f"plate of cb{i}_{b} misses its track")
-            extra.setdefault((ci, f"cb{i}_{b}"), []).append(box[0] + 250)
-            via23(d, box[0] + 250, ty)
-            x = box[2] + 1200
+            y0 = (pad_y - hgt // 2) // GRID * GRID
+            x0 = jx - 250
+            if boxes and x0 < boxes[-1][2] + 1200:
+                raise SystemExit(f"plate of {net} too close to the one before")
+            boxes.append(mim(d, x0, y0, nx, ny, SIZES["C_UNIT"][0], SIZES["C_UNIT"][1]))
         stage_banks.append(boxes)
+        # no other track of the channel may reach the bank's pads
+        for n in ch["nets"]:
+            xs = [p.x for p in ch["pins"] if p.net == n]
+            if max(xs) + 250 + 500 > boxes[0][0] + 250 - 250 and abs(track_y[(cu, n)] - pad_y) < TRACK_PITCH:
+                raise SystemExit(f"track {n} runs into the bank's pads")
     # the replica's decoupling over the bias rows: vss plate reached from the last bias row's upper channel
     ct_w, ct_l, ct_n = SIZES["CT"]
     ci_v = [ci for ci, ch in enumerate(channels) if rows[ch["row"]].name == "na" and ch["side"] > 0][0]
