@@ -1,7 +1,8 @@
 * ring: the drawn drill_vco alone (extracted) at vctrl 1.4 V, every band 15..0, its ports loaded as in the loop
 *
 * Bench `ring` of signoff/ring.toml (plain ngspice deck; sign-off supplies the models, the corner's vdd and
-* temperature and the cells: drill_vco extracted from its layout, the other blocks from their schematics).
+* temperature, drill_vco extracted from its layout and the kit's cells). The blocks that load the ring are
+* not drawn: their schematics are included from blocks/ below.
 * Loads, as in drill_core:
 *   osc    drill_sampler, whose smp comes from drill_refbuf on a 40 MHz reference through 50 ohm with 0.5 ns
 *          edges (its ref_clk loaded by a clkbuf_4 input and 20 fF, as the logic loads it); the reference's
@@ -25,6 +26,13 @@
 *   f_bandK_mhz        band K's frequency over 3 periods, K = 0..14
 *   osc_swing_v        osc's swing in band 15's window
 * Time step at most 1/60 of the band's expected period (trap).
+
+.include $ROOT/blocks/drill_sampler.spice
+.include $ROOT/blocks/drill_refbuf.spice
+.include $ROOT/blocks/drill_tspc23.spice
+.include $ROOT/blocks/drill_clkbuf.spice
+.include $ROOT/blocks/drill_pump.spice
+.include $ROOT/blocks/drill_bias.spice
 
 .param vctl=1.4
 Vdd vdd 0 {vdd}
