@@ -88,7 +88,18 @@ COL = 340            # metal3 column width
 COL_PITCH = 640
 NODE_GAP = 1500      # around each ring node's metal3 column
 NODE_X0 = 1500       # the first ring node's column, from the rows' left edge
-MU_GAP = 1700        # between the pull-ups: each carries its capacitor's plate above it (plates 1.2 um apart)
+BANK_SHAPES = [(1, 1), (1, 2), (2, 2), (4, 2)]   # MIM units across x up of bits 0..3: plates at most two units
+                     # tall, over the middle of the stage (its channels there carry no track under the bank)
+
+
+def plate_width(b):
+    nx = BANK_SHAPES[b][0]
+    return 600 + 280 + nx * nm(SIZES["C_UNIT"][0]) + (nx - 1) * 840
+
+
+def pullup_gap(b):
+    """The gap after pull-up b: its capacitor's plate stands over it, 1.2 um from the next plate."""
+    return max(DEV_GAP, plate_width(b) + 1200 + 100 - 2330)
 NODE_SPACERS = False # an empty track slot either side of a ring node's track
 DEV_GAP = 1000       # between devices in a row
 CH_MARGIN = 350      # from a row's extent to its channel's first track edge
@@ -367,7 +378,7 @@ class Item:
         if self.what == "gap":
             right, _, ext = self.like(Drawing(), x, yc)
             return right, [], (yc, yc)
-        return tap(d, x, yc, self.nets[0] == "vss", self.nets[0])
+        return tap(d, x, yc, self.nets[0] == "vss", self.nets[0], getattr(self, "side", 1))
 
 
 def mos_item(dev, nets, flip=False, size=None, gap=DEV_GAP):
@@ -380,8 +391,10 @@ def gap_item(like):
     return Item("gap", "gap", (), like=like)
 
 
-def tap_item(net):
-    return Item("tap", "tap", (net,))
+def tap_item(net, side=1):
+    it = Item("tap", "tap", (net,))
+    it.side = side
+    return it
 
 
 def res_item(dev, nets):
@@ -401,16 +414,21 @@ def stage_rows(i):
     p.items = [tap_item("vdd"), mos_item(f"MIP{i}", (f"sp{i}", inn, out), flip=True, size=SIZES["MIP"]),
                extra_p.get(i, gap_item(extra_p[1])),
                mos_item(f"MSP{i}", ("vdd", "pd", f"sp{i}"), size=SIZES["MSP"])]
-    p.items += [mos_item(f"MU{i}_{b}", ("vdd", f"bb{b}", f"cb{i}_{b}"), size=SIZES["MU"], gap=MU_GAP)
-                for b in range(NBITS)]
+    for b in range(NBITS):
+        p.items.append(mos_item(f"MU{i}_{b}", ("vdd", f"bb{b}", f"cb{i}_{b}"), size=SIZES["MU"], gap=pullup_gap(b)))
+        if b == 1:
+            p.items.append(tap_item("vdd"))    # a middle n-tap: every p diffusion within 15 um of one (LU.3)
     p.items += [tap_item("vdd")]
     n = Row(f"n{i}", "p")
     n.items = [tap_item("vss"), mos_item(f"MIN{i}", (f"sn{i}", inn, out), flip=True, size=SIZES["MIN"]),
                extra_n.get(i, gap_item(extra_n[1])),
                mos_item(f"MSN{i}", ("vss", "nd", f"sn{i}"), size=SIZES["MSN"])]
-    n.items += [mos_item(f"MW{i}_{b}", ("vss", f"bb{b}", f"cb{i}_{b}"), flip=True,
-                         size=("nfet_01v8", SIZES["MW_UNIT_W"] * 2 ** b, SIZES["MW_L"], 1)) for b in range(NBITS)]
-    n.items += [tap_item("vss")]
+    for b in range(NBITS):
+        n.items.append(mos_item(f"MW{i}_{b}", ("vss", f"bb{b}", f"cb{i}_{b}"), flip=True,
+                                size=("nfet_01v8", SIZES["MW_UNIT_W"] * 2 ** b, SIZES["MW_L"], 1)))
+        if b == 1:
+            n.items.append(tap_item("vss", side=-1))    # a middle p-tap (LU.2), its pin below
+    n.items += [tap_item("vss", side=-1)]     # its pin below: no vss track under the bank's plates
     return [p, n]
 
 
@@ -619,7 +637,7 @@ def build(args):
         ch = channels[cu]
         pad_y = ch["base"] - TRACK // 2
         boxes = []
-        for b, (nx, ny) in enumerate([(1, 1), (1, 2), (1, 4), (2, 4)]):
+        for b, (nx, ny) in enumerate(BANK_SHAPES):
             net = f"cb{i}_{b}"
             pu, pw = sorted(bank_pins[net], key=lambda p: -p.y)     # the pull-up's pin above, the switch's below
             if pu.x != pw.x or len(bank_pins[net]) != 2:
