@@ -7,15 +7,20 @@ It writes the GDS, the LVS netlist (blocks/drill_vco.spice without its estimated
 with --png, a small picture of the layout.
 
 Plan (every coordinate in nm, every one a multiple of GRID, checked as it is drawn):
-  - devices in rows, each row one type (p rows in one n-well with n-taps, n rows with p-taps); a transistor is
-    drawn with vertical poly fingers, its source columns joined by a strap on one side of the diffusion and its
-    drain columns by a strap on the other, the gate's poly bar on the source side ending in a contact pad;
+  - devices in rows, each row one type (p rows in one n-well with n-taps, n rows with p-taps, taps at both
+    ends and in the middle); a transistor is drawn with vertical poly fingers, its source columns joined by a
+    strap on one side of the diffusion and its drain columns by a strap on the other, the gate's poly bar on
+    the source side ending in a contact pad;
   - each pin rises on metal1 into the routing channel on its side of the row (one channel above and one below
-    each row, each with one metal2 track a net); a net found in more than one channel, or a port, gets a metal3
-    column left of the rows (columns packed where their spans do not meet), and its tracks run to it;
-  - MIM units (cap_mim_m3_1) over the rows: each band capacitor's met3 plate over its stage, reached from its
-    switch's track by a via2; the top plates (met4) of a stage's bank joined and taken to the node's column;
-    the replica's decoupling XCT over the bias rows;
+    each row, one metal2 track a net); a net found in more than one channel, or a port, gets a metal3 column
+    left of the rows (columns packed where their spans do not meet), and its tracks run to it;
+  - three stages, one above the other, each a p row and an n row with the same devices at the same places;
+    the ring nodes osc, r2, r3 each a metal3 column of its own over the rows next to the inverters, all three
+    of one length;
+  - the band bank: each switch stands under its pull-up, their drains joined by one metal1 jumper with a via
+    stack to its capacitor's met3 plate right above (MIM units cap_mim_m3_1, plates at most two units tall);
+    a stage's top plates (met4) joined by one strap to its node's column; the replica's decoupling XCT over
+    the bias rows, its plate on vss from a track below it, its top plate strapped to vtrip's column;
   - ports labelled on their metal3 columns in the top cell.
 A resize is an edit of SIZES (and of the netlist); each stage is one call of stage_rows().
 """
