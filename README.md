@@ -8,7 +8,8 @@ pulser gates a transconductor pump into a passive RC filter, and a three-stage c
 16-band switched-capacitor bank closes the loop. A frequency-locked helper (TSPC 2/3 divider, 3-state PFD with a
 dead zone, charge pump) brings every start and hop inside the sampler's capture range. It ships as hand-written
 SPICE netlists of kit devices, SystemVerilog control logic and a real-number SystemVerilog model, all behind make
-targets; its one block to be drawn, the ring oscillator with its band bank, is not drawn yet.
+targets; its one block to be drawn, the ring oscillator with its band bank, is drawn by a klayout.db script
+(layout/drill_vco.py) and signed off alone by its own configuration, signoff/ring.toml (kind analog).
 
 ## Block diagram
 
@@ -100,6 +101,7 @@ block contract; docs/failures/ keeps each design failure met, with its cause and
 | control logic | rtl/*.sv | drill_ctrl: registers, sequencer (bias, band search, per-band trim by a kick of the FLL, acquisition, handover, lock, loss of lock, FLL-only fallback), synthesisable SystemVerilog on ref_clk |
 | real-number model | model/drill_core_model.sv | drill_core as charge per reference cycle, the filter's exact update and the ring's phase, with assertions on handover and hop time; parameters from bench model (model/PARAMS.md) |
 | linear model, noise | model/loop_linear.py, model/noise_budget.py | the sampled loop's bandwidth and peaking per channel; the jitter estimate by source |
+| ring layout | layout/drill_vco.py | drill_vco drawn with klayout.db on sky130A (sizes in a table at its top): `make layout` writes build/layout/drill_vco.gds and the LVS netlist without the estimated wire loads; `make layout-plot` the picture docs/plots/layout_drill_vco.png |
 | benches | benches/ | plain ngspice decks (benches/unit/) and the sign-off benches loop, model, tuning, offset, logic, reset |
 
 ## Commands
@@ -120,7 +122,7 @@ Other targets:
     make model    # the block benches at the typical corner feeding the loop model: bandwidth, peaking, hops, jitter
     make logic    # the control logic closed around the model, self-checking, on the three corners' gain sets
 
-and `make tuning`, `make offset`, `make reset`, `make tuning-curves` (the full tuning curves), `make loop-fine`
+and `make layout` (the ring's GDS, which `make signoff` builds first), `make tuning`, `make offset`, `make reset`, `make tuning-curves` (the full tuning curves), `make loop-fine`
 (a locked run at a quarter of the time step, hours), `make capture` (the sampler's capture range on
 transistors, hours), `make behavioural`, `make plots`. Each writes its run folder under build/runs/.
 

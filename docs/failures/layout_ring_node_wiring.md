@@ -1,0 +1,25 @@
+# Ring layout: wire on the ring nodes and the band capacitors' bottom plates costs the top band (drill_vco)
+
+Seen in: the first drawings of layout/drill_vco.py (not kept), bench ring of signoff/ring.toml at tt
+(`signoff sim signoff/ring.toml ring --corner tt`), band 15 at vctrl 1.4 V, -40 C: 1226 MHz where the
+same bench on the schematic with its estimated wire loads gives 1811 MHz (0.68) and on the schematic without
+them 2472 MHz. Magic put 30 to 33 fF on each ring node, against 4 to 6 fF of estimate.
+
+Cause: two kinds of wire, found by deleting groups of the extracted capacitors from the run's netlist and
+rerunning band 15 (tt, -40 C):
+- the ring nodes' own wire: metal3 columns left of the rows, spanning all three stages, and metal2 tracks
+  from the inverters to them (without the node's capacitors 2040 MHz);
+- the band capacitors' bottom plates (cb nets): with a bit off, the plate's capacitance to ground sits in
+  series with its MIM capacitor, and a plate's few fF to ground is nearly all seen by the node. Each cb
+  first ran on tracks to a column of its own, its plate over the stage's busy channels (without the cb
+  nets' capacitance to nets other than the node, 1646 MHz in the later drawing).
+The capacitance between a node and its own bottom plates (the MIM's edge, 8 fF a node) changes nothing at
+band 15 (1420 MHz with and without it).
+
+Fix: the node columns over the rows next to the inverters whose pins they join (tracks of 1 to 3 um), all
+three of one length; each switch under its pull-up, their drains joined by one metal1 jumper with a via
+stack to the plate right above; plates at most two units tall over the middle of the stage, where no track
+passes under them. At the committed drawing: 1442 MHz at tt -40 C (0.80 of the schematic with its
+estimates), 21.8 / 25.0 / 25.5 fF on osc / r2 / r3. What remains is mostly the columns' 40 um of metal3
+and the plates' own area; the next steps are shorter stages (fewer tracks a channel) and plates over empty
+field. The row ring_top still misses at ss_hot -40 C (signoff/pending).
