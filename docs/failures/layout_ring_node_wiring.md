@@ -5,14 +5,16 @@ Seen in: the first drawings of layout/drill_vco.py (not kept), bench ring of sig
 same bench on the schematic with its estimated wire loads gives 1811 MHz (0.68) and on the schematic without
 them 2472 MHz. Magic put 30 to 33 fF on each ring node, against 4 to 6 fF of estimate.
 
-Cause: two kinds of wire, found by deleting groups of the extracted capacitors from the run's netlist and
-rerunning band 15 (tt, -40 C):
+Cause: two kinds of wire, found by deleting groups of the extracted capacitors from a run's netlist and
+rerunning band 15 (tt, -40 C; two later drawings, not kept either, at 1243 and 1420 MHz):
 - the ring nodes' own wire: metal3 columns left of the rows, spanning all three stages, and metal2 tracks
-  from the inverters to them (without the node's capacitors 2040 MHz);
+  from the inverters to them (at 1243 MHz: 2040 MHz without the nodes' capacitors, 1371 MHz without those
+  between the nodes alone);
 - the band capacitors' bottom plates (cb nets): with a bit off, the plate's capacitance to ground sits in
   series with its MIM capacitor, and a plate's few fF to ground is nearly all seen by the node. Each cb
-  first ran on tracks to a column of its own, its plate over the stage's busy channels (without the cb
-  nets' capacitance to nets other than the node, 1646 MHz in the later drawing).
+  first ran on tracks to a column of its own, its plate over the stage's busy channels (at 1420 MHz, with
+  the columns already moved: 1646 MHz without the cb nets' capacitance to nets other than the node, 1665 MHz
+  without the nodes' capacitance to vdd and vss).
 The capacitance between a node and its own bottom plates (the MIM's edge, 8 fF a node) changes nothing at
 band 15 (1420 MHz with and without it).
 
