@@ -65,6 +65,13 @@ Every band's points must rise with vctrl (each at most RISE_TOL below the one be
 a fall does not), else the bench fails: the tuning rows take a rising curve's range from its ends, and a band
 that falls is no curve that the loop can use. With a rising curve the range at EDGES is exact at its ends; the
 middle point checks the rise, and the full curves show it between the points.
+Supply pushing (both measurements; a printed figure, no row):
+  pushing_mhz_per_v  the frequency change per volt of vdd at the channel-30 operating point: the band and vctrl
+                     where the measured points reach 1200 MHz (at_frequency: the crossing nearest 0.9 V, linear
+                     between points), run twice in the pushing deck (the tuning deck with vctrl from a DC
+                     source) with every supply source at the corner's vdd - PUSH_DV and + PUSH_DV; each run's
+                     window (PUSH_START_NS, then PUSH_PERIODS periods) is measured by the bands' rules, and
+                     the figure is (f(vdd + PUSH_DV) - f(vdd - PUSH_DV)) / (2 PUSH_DV)
 Full curves only (--curves), as the datasheet gives them:
   kvco_bandK_mhz_per_v   the slope of band K at the middle of the control range, 0.9 V (central difference
                      over 0.8..1.0 V)
@@ -105,7 +112,7 @@ V_MID = 0.9                                                # where each band's K
 F_KVCO_MHZ = 1200.0                                        # where the loop's K_vco and current are reported
 RISE_TOL = 0.002       # a band's point may lie this share below the one before it (a flat stretch's scatter)
 EDGE_NS = 0.3          # vctrl step edge
-SETTLE_NS = 1.0        # bias settling after an edge (V-I stage and mirrors, about 0.5 ns), before the ring's periods
+SETTLE_NS = 3.0        # bias settling after an edge (V-I stage and mirrors: 1 ns time constant at ff 105 C), before the ring's periods
 START_NS = 6.0         # bias settling from the kick at the start (0.8 ns at tt, slower at ss -40 C)
 START_PERIODS = 2.0    # planned periods after START_NS to the first window
 SETTLE_PERIODS = 0.5   # planned periods after the end of a vctrl edge and SETTLE_NS to the window, and
@@ -117,14 +124,17 @@ STEADY_TOL = 0.0025    # the periods of a window may differ by this share of the
 SWING_MIN = 0.5        # least swing of osc in a window, as a share of vdd (below: the ring does not run)
 PLAN_STEPS = 56        # planned time steps in the band's least period
 MIN_STEPS = 50         # least time steps a measured period (trap read up to 312 / N^2 % low with N steps)
-GUESS_PERIODS_NS = (2.0, 1.4, 1.0)   # first band: planned periods at EDGES (ss -40 C, band 15: 1.22 GHz at 1.4 V)
-GUESS_FAST_NS = 0.35   # first band: planned least period (ff 105 C, band 15 at 1.4 V: about 0.39 ns)
+GUESS_PERIODS_NS = (1.2, 0.9, 0.8)   # first band: planned periods at EDGES (ss -40 C, band 15: 1.36, 1.54, 1.76 GHz)
+GUESS_FAST_NS = 0.28   # first band: planned least period (ff -40 C, band 15 at 1.4 V: about 0.30 ns)
 RHO_FIRST = 1.35       # second band: its periods over the first band's (15 -> 14: 1.22 at tt, 0.9 V)
 RHO_MARGIN = 1.1       # later bands: this times the ratio of the two bands before
 RHO_MIN, RHO_MAX = 1.05, 1.6
 REPLAN_MARGIN = 1.15   # a run again: planned periods this much above the measured ones
 MAX_RUNS = 3           # runs of one band before the bench gives up
 CURVES_MINUTES = 90    # sign-off's time-out for one corner and temperature of the full curves
+PUSH_DV = 0.05         # V: the pushing runs at the corner's vdd - PUSH_DV and + PUSH_DV
+PUSH_START_NS = 12.0   # pushing run: settling from the kick before its window (bias, replica, off plates)
+PUSH_PERIODS = 12      # pushing run: the window's length in periods at 1200 MHz
 
 
 class CurveError(ValueError):
@@ -526,6 +536,85 @@ def deck_text(header, netlist, div, kit, levels):
     return "\n".join(L) + "\n"
 
 
+def pushing_deck_text(header, netlist, div, kit):
+    """The pushing deck: the tuning deck (deck_text) with vctrl from a DC bench source (Vc, set by each run)
+    through 1 kohm in place of the staircase; vdd and vddo (the ring's own source) are bench sources that each run
+    sets, and so are the band code's sources."""
+    text = deck_text(header, netlist, div, kit, EDGES)
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("Bc vcs 0 V =") or ln.startswith("Vtc"):
+            continue
+        if ln.startswith("* control voltage: a smooth staircase"):
+            lines.append("* control voltage: a DC bench source (set by each run) through 1 kohm")
+            lines.append("Vc vcs 0 DC 0.9")
+            continue
+        lines.append(ln)
+    return "\n".join(lines) + "\n"
+
+
+def pushing_mhz_per_v(f_lo_mhz, f_hi_mhz, vdd_lo, vdd_hi):
+    """Supply pushing (MHz/V): the frequency change per volt of vdd from two runs, f_lo_mhz at vdd_lo and f_hi_mhz
+    at vdd_hi (vdd_hi > vdd_lo, both frequencies finite and positive)."""
+    try:
+        fl, fh, vl, vh = (float(x) for x in (f_lo_mhz, f_hi_mhz, vdd_lo, vdd_hi))
+    except (TypeError, ValueError):
+        raise CurveError(f"pushing: inputs {f_lo_mhz!r}, {f_hi_mhz!r}, {vdd_lo!r}, {vdd_hi!r} are not numbers") from None
+    if not all(math.isfinite(x) for x in (fl, fh, vl, vh)) or fl <= 0 or fh <= 0 or vl <= 0:
+        raise CurveError(f"pushing: frequencies {fl}, {fh} MHz and vdd {vl}, {vh} V must be finite and positive")
+    if not vh > vl:
+        raise CurveError(f"pushing: the upper supply {vh} V is not above the lower {vl} V")
+    return (fh - fl) / (vh - vl)
+
+
+def pushing_plan(vctrl):
+    """The plan of one pushing run at a fixed vctrl: one level from the start, its window from PUSH_START_NS over
+    PUSH_PERIODS periods of 1200 MHz (about), the time step as the bands' (PLAN_STEPS a period)."""
+    p = 1e-6 / F_KVCO_MHZ
+    w0 = PUSH_START_NS * 1e-9
+    return {"vctrl": [float(vctrl)], "periods": [p], "fastest": p / REPLAN_MARGIN, "slow": 1.0,
+            "step": p / REPLAN_MARGIN / PLAN_STEPS, "levels": [(0.0, w0, w0 + PUSH_PERIODS * p)], "steps": [],
+            "tstop": w0 + PUSH_PERIODS * p}
+
+
+def pushing_commands(code, vctrl, vdd, the_plan, wave):
+    """The commands of one pushing run: vdd and vddo at `vdd`, the band code's sources (vdd for a 0 bit), vctrl."""
+    L = [f"alter vdd dc={vdd:.6g}", f"alter vddo dc={vdd:.6g}", f"alter vsmp dc={vdd:.6g}"]
+    L += [f"alter vb{b} dc={0 if bit else vdd:.6g}" for b, bit in enumerate(band_bits(code))]
+    L += [f"alter vc dc={vctrl:.6f}",
+          f"tran {the_plan['step'] * 1e12 / 10:.4g}p {the_plan['tstop'] * 1e9:.4f}n 0 {the_plan['step'] * 1e12:.4g}p",
+          f"wrdata {wave} v(osc) i(vddo)",
+          "echo tuning_done = 1",
+          "destroy all"]
+    return L
+
+
+def pushing(run_dir, header, netlist, div, kit, vdd, code, vctrl, note=lambda s: None):
+    """The pushing figure at (band `code`, `vctrl`): two runs of the pushing deck at vdd - PUSH_DV and
+    vdd + PUSH_DV, each measured as a band's window (measure_band's rules); returns (pushing in MHz/V, f_lo, f_hi)."""
+    run_dir = Path(run_dir)
+    deck = run_dir / "pushing.sp"
+    deck.write_text(pushing_deck_text(Path(header).resolve(), Path(netlist).resolve(), Path(div).resolve(),
+                                      Path(kit).resolve()))
+    the_plan = pushing_plan(vctrl)
+    fs = []
+    with Session(run_dir, deck.name, vdd, EDGES) as sim:
+        for n, v in enumerate((vdd - PUSH_DV, vdd + PUSH_DV)):
+            stem = f"pushing_{n}"
+            lines = pushing_commands(code, vctrl, v, the_plan, f"{stem}.txt")
+            (run_dir / f"{stem}.cmd").write_text("\n".join(["source pushing.sp"] + lines + ["quit"]) + "\n")
+            log = sim.run(lines, run_dir / f"{stem}.log", stem)
+            if "tuning_done = 1" not in log:
+                raise benchlib.BenchError(f"ngspice did not reach the end of {stem}")
+            t, w, i = read_wave(run_dir / f"{stem}.txt")
+            f, _, _, problems, _ = measure_band(t, w, i, the_plan, v)
+            if problems:
+                raise CurveError(f"pushing run at vdd {v:g} V: {problems[0]}")
+            fs.append(f[0])
+            note(f"pushing: band {code}, vctrl {vctrl:.4f} V, vdd {v:g} V: {f[0]:.2f} MHz")
+    return pushing_mhz_per_v(fs[0], fs[1], vdd - PUSH_DV, vdd + PUSH_DV), fs[0], fs[1]
+
+
 def step_times(the_plan, deck_levels):
     """The time (s) of each of the deck's steps (deck_levels[n - 1] -> deck_levels[n]) for a plan whose levels
     are some of the deck's, from its first: each deck step at the centre of the plan's step that passes it, so
@@ -910,6 +999,13 @@ def main():
     for k, fs in enumerate(curves):
         note(f"band {k}: " + ", ".join(f"{f:.1f}" for f in fs) + f" MHz at {', '.join(f'{v:g}' for v in levels)} V")
     report(levels, curves, current, lambda s: print(s, flush=True), full=a.curves)
+    # supply pushing at the channel-30 operating point: the band and vctrl of 1200 MHz (linear between points)
+    code, v30, _, _ = at_frequency(levels, curves, F_KVCO_MHZ)
+    push, f_lo, f_hi = pushing(c["dir"], c["header"], c["netlist"], benchlib.ROOT / "blocks" / "drill_div.spice",
+                               c["dir"] / "tuning_kit.spice", c["vdd"], code, v30, note)
+    print(f"pushing_mhz_per_v = {push:.6g}", flush=True)
+    note(f"pushing {push:.1f} MHz/V at band {code}, vctrl {v30:.4f} V ({f_lo:.2f} and {f_hi:.2f} MHz at vdd"
+         f" {c['vdd'] - PUSH_DV:g} and {c['vdd'] + PUSH_DV:g} V)")
     ov, (lo, hi) = least_overlap(levels, curves)
     note(f"least overlap {ov:.1f} MHz, between bands {lo} and {hi} (in frequency order)")
     print(f"tuning: {c['name']} {c['temp']:g} C, {'full curves' if a.curves else 'sign-off levels'},"

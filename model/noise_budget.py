@@ -41,7 +41,8 @@ The runs (channel 30: band and trim from CHOICES, the lock voltage v30 where the
  2. device noise (`.noise`, the default solver: KLU breaks it): copies of stage 0's devices (starving MSP0, MSN0;
     inverter MIP0, MIN0), each terminal held at its voltage at BIAS_PHASES points of the pilot's cycle, the drain
     current's noise split into flicker (the `1overf` components) and white (every other component); the V-I stage and
-    mirrors (MVI, RD, ROFF, MPD into pd; MPN, MND into nd) as the Norton noise current into pd and into nd with those
+    mirrors (MVI, RD, MPD and the floor's MF1, MF2, RF, MFP, MFS into pd; MPN, MND into nd) as the Norton noise
+    current into pd and into nd with those
     held at their mean; drill_pump on (pul = en = 1) at the lock point with its bias, vtrip from a copy of the
     replica and V-I chain, its output current noise into vctrl held at v30; drill_sampler tracking with a drill_pump
     input on vsam, the integrated noise of its sampling node a (the kT/C of C_sam and what hangs on a).
@@ -119,7 +120,7 @@ KICK_RISE_PS = 5                     # each kick: 0 -> peak in 5 ps -> 0 in 5 ps
 BIAS_PHASES = 32                     # bias points of the cycle for the stage-0 devices' noise
 NOISE_FREQ = (1e3, 1e9, 10)          # .noise: from, to, points a decade
 STAGE0 = ["XMSP0", "XMIP0", "XMIN0", "XMSN0"]
-VI_PD = ["XMVI", "XRD", "XROFF", "XMPD"]
+VI_PD = ["XMVI", "XRD", "XMPD", "XMF2", "XRF", "XMF1", "XMFP", "XMFS"]   # V-I, its diode and the floor
 VI_ND = ["XMPN", "XMND"]
 REPLICA = ["XMRSP", "XMRIP", "XMRIN", "XMRSN", "XCT"]
 RAILS = {"vdd", "vss", "0"}

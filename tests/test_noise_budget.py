@@ -423,3 +423,17 @@ def test_budget_refuses_a_file_without_the_memory(tmp_path, capsys, edit):
     assert nb.main([str(p), str(c)]) == 1           # before any run or the corner's environment
     err = capsys.readouterr().err
     assert "noise budget failed" in err and "sam_memory" in err
+
+
+def test_device_lists_name_the_ring():
+    """Every device that the budget copies by name is in blocks/drill_vco.spice, and every device of drill_vco
+    with a drain or source on the floor's inner nodes (fx, fy) or on sd is in the V-I list."""
+    text = (Path(__file__).resolve().parent.parent / "blocks" / "drill_vco.spice").read_text()
+    _, lines = nb.subckt_lines(text, "drill_vco")
+    for name in nb.STAGE0 + nb.VI_PD + nb.VI_ND + nb.REPLICA:
+        assert nb.device(lines, name)[0].upper() == name
+    inner = {nb.parse_element(ln)[0].upper() for ln in lines if ln.upper().startswith("X")
+             and {"fx", "fy", "sd"} & set(nb.parse_element(ln)[1])}
+    assert inner and inner <= set(nb.VI_PD)
+    with pytest.raises(nb.NoiseError):
+        nb.device(lines, "XROFF")

@@ -971,3 +971,36 @@ def test_curves_config_refuses_a_missing_bench_or_file(tmp_path):
         tuning.curves_config(str(cfg))
     with pytest.raises(tuning.CurveError, match="can't be read"):
         tuning.curves_config(str(tmp_path / "absent.toml"))
+
+
+# ---------------------------------------------------------------- supply pushing
+
+def test_pushing_known_answer():
+    # 1190 MHz at 1.75 V and 1210 MHz at 1.85 V: 200 MHz/V; a falling frequency gives a negative figure
+    assert tuning.pushing_mhz_per_v(1190.0, 1210.0, 1.75, 1.85) == pytest.approx(200.0)
+    assert tuning.pushing_mhz_per_v(1210.0, 1190.0, 1.75, 1.85) == pytest.approx(-200.0)
+    assert tuning.pushing_mhz_per_v(1195.0, 1205.0, 1.75, 1.85) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("args", [
+    ("x", 1210.0, 1.75, 1.85), (1190.0, None, 1.75, 1.85), (float("nan"), 1210.0, 1.75, 1.85),
+    (1190.0, 1210.0, 1.85, 1.75), (1190.0, 1210.0, 1.8, 1.8), (0.0, 1210.0, 1.75, 1.85),
+    (1190.0, float("inf"), 1.75, 1.85)])
+def test_pushing_garbled_fails(args):
+    with pytest.raises(tuning.CurveError):
+        tuning.pushing_mhz_per_v(*args)
+
+
+def test_pushing_deck_and_commands(tmp_path):
+    text = tuning.pushing_deck_text(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "d.spice",
+                                    tmp_path / "k.spice")
+    assert "Vc vcs 0 DC" in text and "Rc vcs vctrl 1k" in text
+    assert "Bc vcs" not in text and "Vtc1" not in text
+    the_plan = tuning.pushing_plan(0.83)
+    assert the_plan["levels"][0][1] == pytest.approx(tuning.PUSH_START_NS * 1e-9)
+    assert the_plan["tstop"] == pytest.approx((tuning.PUSH_START_NS + tuning.PUSH_PERIODS / 1.2) * 1e-9)
+    lines = tuning.pushing_commands(13, 0.83, 1.75, the_plan, "w.txt")
+    assert "alter vdd dc=1.75" in lines and "alter vddo dc=1.75" in lines
+    # band 13 = 1101 (LSB first 1, 0, 1, 1): a 1 bit's source at 0 V, a 0 bit's at vdd
+    assert lines[3:7] == ["alter vb0 dc=0", "alter vb1 dc=1.75", "alter vb2 dc=0", "alter vb3 dc=0"]
+    assert "alter vc dc=0.830000" in lines
