@@ -116,9 +116,11 @@ F_CAL = CHANNEL * F_REF           # kpd_cal_f_hz: the detector is measured at ch
 NSEL = CHANNEL - 16               # drill_div code for N = 30, as in the loop
 VCTRL_GRID = [round(0.30 + 0.05 * k, 3) for k in range(25)]   # 0.30 .. 1.50 V
 V_LO, V_HI = 0.30, 1.55           # the oscillator ramp: a little past the grid's top
-RAMP_NS = 15.0                    # each way of a band's ramp lasts at least this long (the V-I stage lags
+RAMP_NS = 30.0                    # each way of a band's ramp lasts at least this long (the V-I stage lags
                                   # by 0.5..1 ns: what is left after the two directions are averaged stays
-                                  # within 0.35 % of a settled staircase, band 14 at tt) ...
+                                  # within 0.35 % of a settled staircase, band 14 at tt; drill_vco's bank bias
+                                  # settles over several ns more, and 15 ns ramps left its rising and falling
+                                  # readings 1.56 % rms apart at ss_hot, against RAMP_MISMATCH) ...
 RAMP_READS = 10                   # ... and holds at least this many periods of the band's mean frequency
 MIN_READS = 8                    # fewest readings a ramp direction may give
 END_SPAN = 0.06                   # V: a direction's readings must reach this close to the grid's ends

@@ -679,10 +679,16 @@ def operating_point(params, choices, c):
 
 
 def kick_schedule(t_anchor, period):
-    """[(node key, time, charge, settle periods)] from KICK_PLAN, starting one period after t_anchor."""
+    """[(node key, time, charge, settle periods)] from KICK_PLAN, starting one period after t_anchor. Each node's
+    group starts one period after the last kick's spacing of the group before it: a group's last kick lies
+    late in its period and the next group's first early in its own, so that without that period the two would be
+    spacing - 1 periods apart, and a kick settling over a whole period (the ring nodes') might leave no crossing
+    of the six sequences between it and the next kick."""
     out = []
     n_per = 1.0
-    for node, count, spacing, settle in KICK_PLAN:
+    for g, (node, count, spacing, settle) in enumerate(KICK_PLAN):
+        if g:
+            n_per += 1.0
         for j in range(count):
             x = (j + 0.5) / count
             out.append((node, t_anchor + (n_per + x) * period, KICK_Q[node], settle))

@@ -377,6 +377,10 @@ def test_kick_schedule_is_20_to_50_kicks_in_rising_time():
     for node, count, _, _ in nb.KICK_PLAN:                             # each node's kicks spread over the period
         xs = sorted(((s[1] - 20e-9) / T) % 1 for s in sched if s[0] == node)
         assert len(xs) == count and max(np.diff(xs + [xs[0] + 1])) < 1.5 / count
+    # after each kick's settling there is at least half a period before the next kick (crossings for the fit),
+    # across the change from one node's group to the next too
+    for a, b in zip(sched, sched[1:]):
+        assert b[1] - (a[1] + a[3] * T) >= 0.5 * T
 
 
 # ---------------------------------------------------------------- the loop's transfers with the sampler's memory

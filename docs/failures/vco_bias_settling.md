@@ -14,3 +14,11 @@ m = 6, RD and RF 1.41 um wide), which halves the mirror ratios (p side 14 / 8, n
 constant (330.8 / 330.5 / 330.5 ps at 14 / 16 / 18 ns in the same deck); and bench tuning's SETTLE_NS from 1 to
 3 ns, the chain's settling after a step (its docstring). Every band then passes in its first run at ff_cold but
 band 15 (whose first run is planned before any period is known).
+
+Seen again in bench model (the block measurements that feed the loop model, tt and ss_hot, schematic): with the
+p unit at 4/0.5 um the ring's frequency lagged vctrl by 1.15..1.24 ns on the bench's 15 ns ramps (its lag fit),
+the rising and falling readings differed by up to 1.37 % rms after the fit (1.5 % allowed), the falling
+readings of band 14 at ss_hot stopped at 0.364 V (the grid starts at 0.3 V), and at tt band 12's curve dipped
+at the grid's foot; the bench failed at both corners. Fix: the p unit at 4/0.35 um (pfet_01v8_lvt's least
+length): less gate area on pd and a higher W/L for the same current. After the same vctrl step at ss -40 C the
+period settles within 0.1 ps by 3.5 ns where 4/0.5 took about 6 ns (design decks, not kept).
