@@ -377,6 +377,10 @@ def test_kick_schedule_is_20_to_50_kicks_in_rising_time():
     for node, count, _, _ in nb.KICK_PLAN:                             # each node's kicks spread over the period
         xs = sorted(((s[1] - 20e-9) / T) % 1 for s in sched if s[0] == node)
         assert len(xs) == count and max(np.diff(xs + [xs[0] + 1])) < 1.5 / count
+    # after each kick's settling there is at least half a period before the next kick (crossings for the fit),
+    # across the change from one node's group to the next too
+    for a, b in zip(sched, sched[1:]):
+        assert b[1] - (a[1] + a[3] * T) >= 0.5 * T
 
 
 # ---------------------------------------------------------------- the loop's transfers with the sampler's memory
@@ -423,3 +427,17 @@ def test_budget_refuses_a_file_without_the_memory(tmp_path, capsys, edit):
     assert nb.main([str(p), str(c)]) == 1           # before any run or the corner's environment
     err = capsys.readouterr().err
     assert "noise budget failed" in err and "sam_memory" in err
+
+
+def test_device_lists_name_the_ring():
+    """Every device that the budget copies by name is in blocks/drill_vco.spice, and every device of drill_vco
+    with a drain or source on the floor's inner nodes (fx, fy) or on sd is in the V-I list."""
+    text = (Path(__file__).resolve().parent.parent / "blocks" / "drill_vco.spice").read_text()
+    _, lines = nb.subckt_lines(text, "drill_vco")
+    for name in nb.STAGE0 + nb.VI_PD + nb.VI_ND + nb.REPLICA:
+        assert nb.device(lines, name)[0].upper() == name
+    inner = {nb.parse_element(ln)[0].upper() for ln in lines if ln.upper().startswith("X")
+             and {"fx", "fy", "sd"} & set(nb.parse_element(ln)[1])}
+    assert inner and inner <= set(nb.VI_PD)
+    with pytest.raises(nb.NoiseError):
+        nb.device(lines, "XROFF")
