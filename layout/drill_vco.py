@@ -38,31 +38,41 @@ GRID = 5                      # nm: every coordinate is a multiple of this
 # name: (type, w of one finger, l, fingers) for MOS; (w, l) for resistors; (w, l, units) for MIM capacitors.
 # The drawn fingers give the netlist's total width: w x fingers = w x m of the netlist line.
 SIZES = {
-    # V-I converter and bias diodes
-    "MVI": ("nfet_01v8", 4.0, 1.0, 2),
-    "MPD": ("pfet_01v8", 2.0, 0.15, 1),
-    "MPN": ("pfet_01v8", 2.0, 0.15, 2),
-    "MND": ("nfet_01v8_lvt", 2.0, 0.3, 4),
-    "RD": (0.69, 3.5),
-    "ROFF": (0.69, 26.0),
+    # V-I converter and its degeneration; the floor generator (MF1, MF2, RF, MFP) and its start-up MFS
+    "MVI": ("nfet_01v8_lvt", 4.0, 1.0, 12),
+    "RD": (1.41, 6.0),
+    "MPD": ("pfet_01v8_lvt", 4.0, 0.5, 8),
+    "MF2": ("nfet_01v8_lvt", 4.0, 1.0, 4),
+    "RF": (1.41, 9.0),
+    "MF1": ("nfet_01v8_lvt", 4.0, 1.0, 4),
+    "MFP": ("pfet_01v8_lvt", 4.0, 0.5, 1),
+    "MFS": ("pfet_01v8", 0.42, 8.0, 1),
+    # the n side's copy
+    "MPN": ("pfet_01v8_lvt", 4.0, 0.5, 8),
+    "MND": ("nfet_01v8_lvt", 2.0, 0.3, 8),
     # one ring stage (the same for stages 0, 1, 2)
-    "MSP": ("pfet_01v8", 4.0, 0.15, 8),
-    "MIP": ("pfet_01v8", 4.0, 0.15, 2),
-    "MIN": ("nfet_01v8_lvt", 4.0, 0.15, 1),
-    "MSN": ("nfet_01v8_lvt", 2.0, 0.3, 7),
-    # band bank bit b (b = 0..3): capacitor units 2^b, switch 0.5 um a unit, weak pull-up
-    "C_UNIT": (1.9, 1.9),
-    "MW_UNIT_W": 0.5,
-    "MW_L": 0.15,
-    "MU": ("pfet_01v8", 0.42, 1.0, 1),
+    "MSP": ("pfet_01v8_lvt", 4.0, 0.5, 14),
+    "MIP": ("pfet_01v8", 2.0, 0.15, 4),
+    "MIN": ("nfet_01v8_lvt", 3.0, 0.15, 2),
+    "MSN": ("nfet_01v8_lvt", 2.0, 0.3, 18),
+    # one bank slice of n = 2^b units (drill_vco_slice): n MIM units, the switch MW (one finger a unit), the
+    # off plate's bias resistor RB (res_xhigh_po) and bias nfet MB
+    "C_UNIT": (2.3, 2.3),
+    "MW": ("nfet_01v8_lvt", 0.84, 0.15, 1),
+    "MB": ("nfet_01v8_lvt", 0.42, 0.15, 1),
+    "RB": (0.35, 24.0),
+    # the off plates' bias vbp: divider and its decoupling
+    "RBT": (0.35, 14.0),
+    "RBB": (0.35, 17.0),
+    "CB": (10.0, 10.0, 2),
     # band inverters (the kit's inv_1 devices, drawn as transistors)
     "INVN": ("nfet_01v8", 0.65, 0.15, 1),
     "INVP": ("pfet_01v8_hvt", 1.0, 0.15, 1),
-    # replica stage and its decoupling
-    "MRSP": ("pfet_01v8", 4.0, 0.15, 2),
-    "MRIP": ("pfet_01v8", 2.0, 0.15, 1),
-    "MRIN": ("nfet_01v8_lvt", 1.0, 0.15, 1),
-    "MRSN": ("nfet_01v8_lvt", 3.5, 0.3, 1),
+    # replica stage (in the stage's units) and its decoupling
+    "MRSP": ("pfet_01v8_lvt", 4.0, 0.5, 7),
+    "MRIP": ("pfet_01v8", 2.0, 0.15, 2),
+    "MRIN": ("nfet_01v8_lvt", 3.0, 0.15, 1),
+    "MRSN": ("nfet_01v8_lvt", 2.0, 0.3, 9),
     "CT": (10.0, 10.0, 10),
     # ck buffer and its ballast copy
     "MB1N": ("nfet_01v8", 1.0, 0.15, 1),
@@ -72,6 +82,8 @@ SIZES = {
     "MB3N": ("nfet_01v8", 1.0, 0.15, 1),
     "MB3P": ("pfet_01v8", 2.0, 0.15, 1),
 }
+RES_KIND = {"RD": "res_high_po", "RF": "res_high_po", "RB": "res_xhigh_po", "RBT": "res_xhigh_po",
+            "RBB": "res_xhigh_po"}
 NBITS = 4
 NODES = ["osc", "r2", "r3"]           # stage i drives NODES[i] from NODES[i - 1]
 PORTS = ["vctrl", "band0", "band1", "band2", "band3", "osc", "ck", "vtrip", "vdd", "vss"]
@@ -82,7 +94,7 @@ L = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44),
-    "rpm": (86, 20), "m3label": (70, 5), "m3pin": (70, 16), "prbnd": (235, 4),
+    "rpm": (86, 20), "urpm": (79, 20), "m3label": (70, 5), "m3pin": (70, 16), "prbnd": (235, 4),
 }
 
 # rules used (nm), from the kit's design rules
@@ -94,7 +106,8 @@ COL_PITCH = 640
 NODE_GAP = 1500      # around each ring node's metal3 column
 NODE_X0 = 1500       # the first ring node's column, from the rows' left edge
 BANK_SHAPES = [(1, 1), (1, 2), (2, 2), (4, 2)]   # MIM units across x up of bits 0..3: plates at most two units
-                     # tall, over the middle of the stage (its channels there carry no track under the bank)
+                     # tall, over the stage's bank devices and its bias resistors (no track under the bank)
+RB_PITCH = 1000      # the four bias resistors of a stage, one above the other
 
 
 def plate_width(b):
@@ -102,9 +115,18 @@ def plate_width(b):
     return 600 + 280 + nx * nm(SIZES["C_UNIT"][0]) + (nx - 1) * 840
 
 
-def pullup_gap(b):
-    """The gap after pull-up b: its capacitor's plate stands over it, 1.2 um from the next plate."""
-    return max(DEV_GAP, plate_width(b) + 1200 + 100 - 2330)
+def mos_width(size):
+    """A MOS's drawn width from its left edge to its gate pad's right edge (see mos())."""
+    kind, w, l, nf = size
+    return 310 + nf * (nm(l) + 290) + 730
+
+
+def switch_gap(b):
+    """The gap after switch b: its capacitor's plate stands over it, 1.2 um from the next plate."""
+    size = SIZES["MW"][:3] + (2 ** b,)
+    return max(DEV_GAP, plate_width(b) + 1200 - mos_width(size))
+
+
 NODE_SPACERS = False # an empty track slot either side of a ring node's track
 DEV_GAP = 1000       # between devices in a row
 CH_MARGIN = 350      # from a row's extent to its channel's first track edge
@@ -133,24 +155,46 @@ def nm(um):
 
 # ---------------------------------------------------------------- the netlist's device table
 
-def netlist_devices(path=NETLIST):
-    """The subcircuit's devices: {name: (model, nets, params)}, continuation lines joined; Cw lines left out."""
+def _subckts(path):
+    """Every subcircuit of the file: {name: (ports, {param: default}, [(name, model, nets, params)])},
+    continuation lines joined, Cw lines left out."""
     text = Path(path).read_text().replace("\n+", " ")
-    devs = {}
-    inside = False
+    subs, cur = {}, None
     for line in text.splitlines():
         s = line.strip()
-        if s.lower().startswith(".subckt drill_vco"):
-            inside = True
+        tok = s.split()
+        if s.lower().startswith(".subckt"):
+            cur = tok[1]
+            subs[cur] = ([t for t in tok[2:] if "=" not in t],
+                         dict(t.split("=", 1) for t in tok[2:] if "=" in t), [])
             continue
         if s.lower().startswith(".ends"):
-            inside = False
-        if not inside or not s or s.startswith("*") or s.lower().startswith("cw"):
+            cur = None
+        if cur is None or not s or s.startswith("*") or s.lower().startswith("cw"):
             continue
-        tok = s.split()
         params = dict(t.split("=", 1) for t in tok if "=" in t)
         pos = [t for t in tok[1:] if "=" not in t]
-        devs[tok[0]] = (pos[-1], pos[:-1], params)
+        subs[cur][2].append((tok[0], pos[-1], pos[:-1], params))
+    return subs
+
+
+def netlist_devices(path=NETLIST):
+    """drill_vco's devices, its slice instances expanded: {name: (model, nets, params)}. A slice instance XS<k>
+    gives its devices the names X<device without X><k> and its inner nets <net><k>; {n} in a parameter takes
+    the instance's n."""
+    subs = _subckts(path)
+    devs = {}
+    for name, model, nets, params in subs["drill_vco"][2]:
+        if model not in subs:
+            devs[name] = (model, nets, params)
+            continue
+        ports, defaults, inner = subs[model]
+        vals = dict(defaults, **params)
+        k = name[2:] if name.startswith("XS") else name[1:]
+        conn = dict(zip(ports, nets))
+        for iname, imodel, inets, iparams in inner:
+            p2 = {key: (vals[v[1:-1]] if v.startswith("{") and v[1:-1] in vals else v) for key, v in iparams.items()}
+            devs["X" + iname[1:] + k] = (imodel, [conn.get(n, n + k) for n in inets], p2)
     return devs
 
 
@@ -295,17 +339,19 @@ def tap(d, x, yc, ptype_well, net, side=1):
     return x + s, [pin], (y0 - 125, y0 + s + 125)
 
 
-def resistor(d, x, yc, w_um, l_um, nets):
-    """res_high_po, horizontal: body l_um (poly under the poly-resistor marker), 2.2 um heads with the kit's
-    0.19 x 2.0 um contact slot, psdm, npc and rpm around it. Pins rise from both heads."""
+def resistor(d, x, yc, w_um, l_um, nets, kind="res_high_po", lead=600):
+    """A poly resistor (res_high_po under rpm, res_xhigh_po under urpm), horizontal: body l_um (poly under the
+    poly-resistor marker), 2.2 um heads with the kit's 0.19 x 2.0 um contact slot, psdm, npc and the implant
+    around it (at least 1.27 um tall). Pins rise from both heads, the first 20 nm right of x + lead."""
     W, Lb, H = nm(w_um), nm(l_um), 2200
-    x += 600                            # room for rpm's spacing to the next device
+    x += lead                           # room for the implant's spacing to the next device
     y0 = yc - (W // 2) // GRID * GRID
     y1 = y0 + W
     xa, xb = x + H, x + H + Lb
     d.rect("poly", x, y0, xb + H, y1)
     d.rect("polyres", xa, y0, xb, y1)
-    d.rect("rpm", x - 200, y0 - 290, xb + H + 200, y1 + 290)
+    ey = max(290, (1270 - W + 1) // 2 // GRID * GRID + GRID)
+    d.rect("rpm" if kind == "res_high_po" else "urpm", x - 200, y0 - ey, xb + H + 200, y1 + ey)
     d.rect("psdm", x - 110, y0 - 110, xb + H + 110, y1 + 110)
     d.rect("npc", x - 95, y0 - 95, xb + H + 95, y1 + 95)
     pins = []
@@ -317,7 +363,22 @@ def resistor(d, x, yc, w_um, l_um, nets):
         d.rect("m1", hx - 80, cy - 175, hx + 2080, cy + 175)
         pins.append(Pin(net, hx - 80, cy + 175, 1))
     d.count += 1
-    return xb + H + 600, pins, (y0 - 290, y1 + 290)
+    return xb + H + lead, pins, (y0 - ey, y1 + ey)
+
+
+def resistor_stack(d, xs, yc, size, names_nets):
+    """A stage's four bias resistors, one above the other RB_PITCH apart (bit 3 on top), resistor b's first
+    head pin at xs[b]: each head under the drain it joins. Returns (right edge, pins, (low, high))."""
+    right, pins, lo, hi = 0, [], None, None
+    n = len(names_nets)
+    for k, nets in enumerate(names_nets):
+        yk = yc + (k - (n - 1) / 2) * RB_PITCH
+        yk = int(yk) // GRID * GRID
+        r, ps, (a, b) = resistor(d, xs[k] - 20, yk, size[0], size[1], nets, kind="res_xhigh_po", lead=0)
+        right, pins = max(right, r), pins + ps
+        lo = a if lo is None else min(lo, a)
+        hi = b if hi is None else max(hi, b)
+    return right, pins, (lo, hi)
 
 
 TAB = 600            # the met3 plate's tab left of its MIM units, where the via2 to the bottom plate's net lands
@@ -374,12 +435,17 @@ class Item:
     def __init__(self, what, name, nets, kind=None, w=None, l=None, nf=1, flip=False, like=None, gap=DEV_GAP):
         self.what, self.name, self.nets, self.like, self.gap = what, name, tuple(nets), like, gap
         self.kind, self.w, self.l, self.nf, self.flip = kind, w, l, nf, flip
+        self.align = None                # (item name, dx): drawn dx right of that item's left edge
+        self.xs = None                   # a resistor stack's head positions (set when its row is placed)
 
     def __call__(self, d, x, yc):
         if self.what == "mos":
             return mos(d, self.name, x, yc, self.kind, self.w, self.l, self.nf, self.nets, self.flip)
         if self.what == "res":
-            return resistor(d, x, yc, self.w, self.l, self.nets)
+            return resistor(d, x, yc, self.w, self.l, self.nets, kind=self.kind)
+        if self.what == "rstack":
+            xs = self.xs or [x + k * 5000 for k in range(len(self.nets))]
+            return resistor_stack(d, xs, yc, (self.w, self.l), self.nets)
         if self.what == "gap":
             right, _, ext = self.like(Drawing(), x, yc)
             return right, [], (yc, yc)
@@ -402,48 +468,58 @@ def tap_item(net, side=1):
     return it
 
 
-def res_item(dev, nets):
-    w, l = SIZES[dev]
-    return Item("res", dev, nets, "res_high_po", w, l)
+def res_item(dev, nets, size=None):
+    w, l = size or SIZES[dev]
+    return Item("res", dev, nets, RES_KIND[dev.rstrip("0123456789_")], w, l)
 
 
 def stage_rows(i):
-    """Stage i: its p row (inverter MIP, starving MSP, the four pull-ups) and its n row (MIN, MSN, switches),
-    the ring's devices first, next to the node columns. Stages 1 and 2 carry the ck buffer's input MB1 (on
-    r2) and its ballast copy MB3 (on r3) next to the inverter; stage 0 an empty place of the same width, so
-    that the three stages' devices stand at the same places."""
+    """Stage i: its p row (inverter MIP, starving MSP), its n row (MIN, MSN, then the bank slices' switches
+    MW and bias nfets MB) and the slices' bias resistors RB under the bank, the ring's devices first, next to
+    the node columns. Stages 1 and 2 carry the ck buffer's input MB1 (on r2) and its ballast copy MB3 (on r3)
+    next to the inverter; stage 0 an empty place of the same width, so that the three stages' devices stand
+    at the same places. Each RB's heads stand under the drains they join: MW's (the plate) and MB's (rb)."""
     out, inn = NODES[i], NODES[i - 1]
     extra_p = {1: mos_item("MB1P", ("vdd", "r2", "b1")), 2: mos_item("MB3P", ("vdd", "r3", "b3"))}
     extra_n = {1: mos_item("MB1N", ("vss", "r2", "b1")), 2: mos_item("MB3N", ("vss", "r3", "b3"))}
     p = Row(f"p{i}", "n")
     p.items = [tap_item("vdd"), mos_item(f"MIP{i}", (f"sp{i}", inn, out), flip=True, size=SIZES["MIP"]),
                extra_p.get(i, gap_item(extra_p[1])),
-               mos_item(f"MSP{i}", ("vdd", "pd", f"sp{i}"), size=SIZES["MSP"])]
-    for b in range(NBITS):
-        p.items.append(mos_item(f"MU{i}_{b}", ("vdd", f"bb{b}", f"cb{i}_{b}"), size=SIZES["MU"], gap=pullup_gap(b)))
-        if b == 1:
-            p.items.append(tap_item("vdd"))    # a middle n-tap: every p diffusion within 15 um of one (LU.3)
-    p.items += [tap_item("vdd")]
+               mos_item(f"MSP{i}", ("vdd", "pd", f"sp{i}"), size=SIZES["MSP"]), tap_item("vdd")]
     n = Row(f"n{i}", "p")
     n.items = [tap_item("vss"), mos_item(f"MIN{i}", (f"sn{i}", inn, out), flip=True, size=SIZES["MIN"]),
                extra_n.get(i, gap_item(extra_n[1])),
-               mos_item(f"MSN{i}", ("vss", "nd", f"sn{i}"), size=SIZES["MSN"])]
+               mos_item(f"MSN{i}", ("vss", "nd", f"sn{i}"), size=SIZES["MSN"]), tap_item("vss")]
     for b in range(NBITS):
-        n.items.append(mos_item(f"MW{i}_{b}", ("vss", f"bb{b}", f"cb{i}_{b}"), flip=True,
-                                size=("nfet_01v8", SIZES["MW_UNIT_W"] * 2 ** b, SIZES["MW_L"], 1)))
-        if b == 1:
-            n.items.append(tap_item("vss", side=-1))    # a middle p-tap (LU.2), its pin below
-    n.items += [tap_item("vss", side=-1)]     # its pin below: no vss track under the bank's plates
-    return [p, n]
+        n.items.append(mos_item(f"MW{i}_{b}", ("vss", f"bb{b}", f"plate{i}_{b}"),
+                                size=SIZES["MW"][:3] + (2 ** b,), gap=switch_gap(b)))
+    n.items[-1].gap = DEV_GAP
+    n.items.append(tap_item("vss"))       # a middle p-tap (LU.2)
+    dx = 2200 + nm(SIZES["RB"][1])        # from a resistor's first head pin to its second
+    for b in range(NBITS):
+        it = mos_item(f"MB{i}_{b}", ("vbp", f"band{b}", f"rb{i}_{b}"), size=SIZES["MB"])
+        it.align = (f"MW{i}_{b}", dx)
+        n.items.append(it)
+    n.items.append(tap_item("vss"))
+    r = Row(f"r{i}", "p")
+    w, l = SIZES["RB"]
+    st = Item("rstack", f"RB{i}", [(f"plate{i}_{b}", f"rb{i}_{b}") for b in range(NBITS)], "res_xhigh_po", w, l)
+    st.names = [f"RB{i}_{b}" for b in range(NBITS)]
+    r.items = [st]
+    return [p, n, r]
 
 
 def bias_rows():
     pa = Row("pa", "n")
-    pa.items = [tap_item("vdd"), mos_item("MPD", ("vdd", "pd", "pd")), mos_item("MPN", ("vdd", "pd", "nd")),
+    pa.items = [tap_item("vdd"), mos_item("MPD", ("vdd", "pd", "pd")), tap_item("vdd"),
+                mos_item("MPN", ("vdd", "pd", "nd")), tap_item("vdd"), mos_item("MFP", ("vdd", "pd", "fy")),
+                mos_item("MFS", ("vdd", "vss", "fy")), tap_item("vdd"),
                 mos_item("MRSP", ("vdd", "pd", "rsp")), mos_item("MRIP", ("rsp", "vtrip", "vtrip"), flip=True),
                 tap_item("vdd")]
     na = Row("na", "p")
-    na.items = [tap_item("vss"), mos_item("MVI", ("sd", "vctrl", "pd")), mos_item("MND", ("vss", "nd", "nd")),
+    na.items = [tap_item("vss"), mos_item("MVI", ("sd", "vctrl", "pd")), tap_item("vss"),
+                mos_item("MF2", ("fx", "fy", "pd")), mos_item("MF1", ("vss", "fx", "fy")), tap_item("vss"),
+                mos_item("MND", ("vss", "nd", "nd")), tap_item("vss"),
                 mos_item("MRSN", ("vss", "nd", "rsn")), mos_item("MRIN", ("rsn", "vtrip", "vtrip"), flip=True),
                 tap_item("vss")]
     pb = Row("pb", "n")
@@ -455,11 +531,12 @@ def bias_rows():
     nb.items += [mos_item(f"INVN{b}", ("vss", f"band{b}", f"bb{b}"), flip=True, size=SIZES["INVN"])
                  for b in range(NBITS)]
     nb.items = [tap_item("vss")] + nb.items + [tap_item("vss")]
-    r1 = Row("roff", "p")
-    r1.items = [res_item("ROFF", ("pd", "vss"))]
-    r2 = Row("rd", "p")
-    r2.items = [tap_item("vss"), res_item("RD", ("sd", "vss")), tap_item("vss")]
-    return [pb, nb, pa, na, r2, r1]
+    r1 = Row("rdf", "p")
+    r1.items = [tap_item("vss"), res_item("RD", ("sd", "vss")), res_item("RF", ("fx", "vss")), tap_item("vss")]
+    r2 = Row("rbias", "p")
+    r2.items = [tap_item("vss"), res_item("RBT", ("vdd", "vbp")), res_item("RBB", ("vbp", "vss")),
+                tap_item("vss")]
+    return [pb, nb, pa, na, r1, r2]
 
 
 def all_rows():
@@ -469,16 +546,17 @@ def all_rows():
 def capacitors():
     """The MIM capacitors drawn: {name: (top net, bottom net, unit w, unit l, units)}."""
     uw, ul = SIZES["C_UNIT"]
-    caps = {f"C{i}_{b}": (NODES[i], f"cb{i}_{b}", uw, ul, 2 ** b) for i in range(3) for b in range(NBITS)}
-    ct_w, ct_l, ct_n = SIZES["CT"]
-    caps["CT"] = ("vtrip", "vss", ct_w, ct_l, ct_n)
+    caps = {f"C{i}_{b}": (NODES[i], f"plate{i}_{b}", uw, ul, 2 ** b) for i in range(3) for b in range(NBITS)}
+    for name, net in (("CT", "vtrip"), ("CB", "vbp")):
+        w, l, n = SIZES[name]
+        caps[name] = (net, "vss", w, l, n)
     return caps
 
 
 def device_table():
     """What the script draws, device by device: {name: (model, nets, total w, l)} with MOS nets in the
     netlist's order (d, g, s), resistors (a, b) and capacitors (top, bottom) with w x l a unit and the units
-    as total w. The test compares it with the netlist."""
+    as total w. The test compares it with the netlist (its slices expanded)."""
     out = {}
     for row in all_rows():
         for it in row.items:
@@ -486,7 +564,10 @@ def device_table():
                 s_, g, d_ = it.nets
                 out[it.name] = ("sky130_fd_pr__" + it.kind, (d_, g, s_), round(it.w * it.nf, 4), it.l)
             elif it.what == "res":
-                out[it.name] = ("sky130_fd_pr__res_high_po", it.nets, it.w, it.l)
+                out[it.name] = ("sky130_fd_pr__" + it.kind, it.nets, it.w, it.l)
+            elif it.what == "rstack":
+                for name, nets in zip(it.names, it.nets):
+                    out[name] = ("sky130_fd_pr__" + it.kind, nets, it.w, it.l)
     for name, (top, bot, uw, ul, n) in capacitors().items():
         out[name] = ("sky130_fd_pr__cap_mim_m3_1", (top, bot), (uw, ul), n)
     return out
@@ -494,7 +575,12 @@ def device_table():
 
 # ---------------------------------------------------------------- the whole cell
 
-BANK_NETS = {f"cb{i}_{b}" for i in range(3) for b in range(NBITS)}
+BANK_NETS = {f"{k}{i}_{b}" for k in ("plate", "rb") for i in range(3) for b in range(NBITS)}
+
+
+def bank_channel(i):
+    """The channel index of stage i's n row's lower channel (each row has two, the upper first)."""
+    return 2 * (3 * i + 1) + 1
 
 
 def channel_slots(nets):
@@ -509,7 +595,7 @@ def build(args):
     # place rows top down: first draw each row at a trial height to learn its extent, then place for real
     y = 0
     channels = []                            # [(row index, side, list of pins)]
-    drain_pin, bank_pins = {}, {}
+    drain_pin, bank_pins, left_x = {}, {}, {}
     placed = []
     for ri, row in enumerate(rows):
         # measure with a scratch drawing
@@ -532,18 +618,22 @@ def build(args):
         pins_all, devx = [], []
         lo_all, hi_all = None, None
         for fn in row.items:
-            if fn.name.startswith("MW"):
-                # a switch stands under its pull-up: the two drains' pins at one x, joined by one metal1 jumper
-                want = drain_pin[fn.name.replace("MW", "MU")] - 70 - (nm(fn.l) + 290)
+            if fn.align:
+                # a slice's bias nfet stands its resistor's length right of its switch: the resistor's two
+                # heads right under the two drains, each joined by one metal1 jumper
+                want = left_x[fn.align[0]] + fn.align[1]
                 if want < x:
-                    raise SystemExit(f"{fn.name} cannot stand under its pull-up")
+                    raise SystemExit(f"{fn.name} cannot stand {fn.align[1]} nm right of {fn.align[0]}")
                 x = want
+            if fn.what == "rstack":
+                fn.xs = [drain_pin[nm_.replace("RB", "MW")] for nm_ in fn.names]
             x1, pins, (lo, hi) = fn(d, x, yc)
+            left_x[fn.name] = x
             if fn.what == "mos":
                 drain_pin[fn.name] = pins[2].x
-                for pn in pins:
-                    if pn.net in BANK_NETS:
-                        bank_pins.setdefault(pn.net, []).append(pn)
+            for pn in pins:
+                if pn.net in BANK_NETS:
+                    bank_pins.setdefault(pn.net, []).append(pn)
             pins = [pn for pn in pins if pn.net not in BANK_NETS]
             pins_all += pins
             devx.append((x, x1))
@@ -601,6 +691,9 @@ def build(args):
     # the three ring nodes: each a column of its own over the rows, next to the inverters whose pins it joins,
     # NODE_GAP apart; all three of one length (the longest natural span; a shorter one runs on upward past its
     # last track, away from the decoupling's plate below the stages), so that each node carries the same wire
+    for i, n in enumerate(NODES):           # each column reaches its bank's strap, at the bank channel's pad height
+        py = channels[bank_channel(i)]["base"] - TRACK // 2
+        spans[n] = (min(spans[n][0], py - 500), max(spans[n][1], py + 500))
     length = max(spans[n][1] - spans[n][0] for n in NODES)
     for n in NODES:
         lo, hi = spans[n]
@@ -632,23 +725,26 @@ def build(args):
             end = ty + ch["side"] * (75 + 85)
             d.rect("m1", p.x, p.y, p.x + RISER, end)
             via12(d, p.x + RISER // 2, ty)
-    # MIM banks: each capacitor's plate over its pull-up, reached from the jumper that joins the pull-up's and
-    # the switch's drains (metal1 across the two channels between the rows) by a via1 / metal2 / via2 stack in
-    # the p row's lower channel, at its first track's height, where no other track reaches the bank
+    # MIM banks: each capacitor's plate over its switch and the stage's bias resistors, reached from the jumper
+    # that joins the switch's drain to its resistor's first head (metal1 across the n row's lower channel) by a
+    # via1 / metal2 / via2 stack at the channel's first track height, where no other track reaches the bank;
+    # the second jumper joins the resistor's other head to its bias nfet's drain
     unit_w = nm(SIZES["C_UNIT"][0])
     stage_banks = []
     for i in range(3):
-        cu = 4 * i + 1
+        cu = bank_channel(i)
         ch = channels[cu]
         pad_y = ch["base"] - TRACK // 2
         boxes = []
         for b, (nx, ny) in enumerate(BANK_SHAPES):
-            net = f"cb{i}_{b}"
-            pu, pw = sorted(bank_pins[net], key=lambda p: -p.y)     # the pull-up's pin above, the switch's below
-            if pu.x != pw.x or len(bank_pins[net]) != 2:
-                raise SystemExit(f"{net}: the drains are not aligned")
-            jx = pu.x + RISER // 2
-            d.rect("m1", pu.x, pu.y, pu.x + RISER, pw.y)
+            for net in (f"rb{i}_{b}", f"plate{i}_{b}"):
+                if len(bank_pins[net]) != 2:
+                    raise SystemExit(f"{net}: {len(bank_pins[net])} pins, not 2")
+                up, dn = sorted(bank_pins[net], key=lambda p: -p.y)     # the drain's pin above, the head's below
+                if up.x != dn.x or up.side > 0 or dn.side < 0:
+                    raise SystemExit(f"{net}: the drain and the resistor's head are not aligned")
+                d.rect("m1", up.x, up.y, up.x + RISER, dn.y)
+            jx = up.x + RISER // 2
             via12(d, jx, pad_y)
             d.rect("m2", jx - 250, pad_y - 200, jx + 250, pad_y + 200)
             via23(d, jx, pad_y)
@@ -662,18 +758,28 @@ def build(args):
         # no other track of the channel may reach the bank's pads
         for n in ch["nets"]:
             xs = [p.x for p in ch["pins"] if p.net == n]
-            if max(xs) + 250 + 500 > boxes[0][0] + 250 - 250 and abs(track_y[(cu, n)] - pad_y) < TRACK_PITCH:
+            if max(xs) + 250 + 500 > boxes[0][0] and abs(track_y[(cu, n)] - pad_y) < TRACK_PITCH:
                 raise SystemExit(f"track {n} runs into the bank's pads")
-    # the replica's decoupling over the bias rows: vss plate reached from the last bias row's upper channel
-    ct_w, ct_l, ct_n = SIZES["CT"]
-    ci_v = [ci for ci, ch in enumerate(channels) if rows[ch["row"]].name == "na" and ch["side"] > 0][0]
-    ty_v = track_y.get((ci_v, "vss"))
-    bias_top = min(placed[6][2], min(b[1] for b in stage_banks[2]) - 1500)
-    ct_box = mim(d, 1500, bias_top - 280 - 4 * nm(ct_l) - 3 * 840, 3, 4, ct_w, ct_l, via_pitch=1000, units=ct_n)
-    if ty_v is None or not ct_box[1] + 200 <= ty_v <= ct_box[3] - 200:
-        raise SystemExit("the decoupling plate misses a vss track")
-    extra.setdefault((ci_v, "vss"), []).append(ct_box[0] + 250)
-    via23(d, ct_box[0] + 250, ty_v)
+    # the replica's decoupling (vtrip) and the plate bias's (vbp) over the bias rows, one above the other, each
+    # on its column's height; their vss plates from a vss track that passes under their tabs
+    bias_top = min(placed[9][2], min(b[1] for b in stage_banks[2]) - 1500)
+    caps_box = {}
+    top = bias_top
+    for name, net, nx, ny in (("CT", "vtrip", 5, 2), ("CB", "vbp", 2, 1)):
+        w_, l_, n_ = SIZES[name]
+        hgt = 280 + ny * nm(l_) + (ny - 1) * 840
+        lo, hi = spans[net]
+        want = ((lo + hi) // 2 + hgt // 2) // GRID * GRID      # centred on its column's middle if it can be
+        y1 = min(top, want)
+        box = mim(d, 1500, y1 - hgt, nx, ny, w_, l_, via_pitch=1000, units=n_)
+        caps_box[name] = box
+        top = box[1] - 1200
+        hits = sorted((ci, ty) for (ci, n), ty in track_y.items() if n == "vss" and box[1] + 200 <= ty <= box[3] - 200)
+        if not hits:
+            raise SystemExit(f"the plate of {name} misses a vss track")
+        ci_v, ty_v = hits[0]
+        extra.setdefault((ci_v, "vss"), []).append(box[0] + 250)
+        via23(d, box[0] + 250, ty_v)
     # tracks: from the leftmost to the rightmost point (pins, plate vias, the column)
     for ci, ch in enumerate(channels):
         for n in ch["nets"]:
@@ -702,13 +808,15 @@ def build(args):
         if not boxes[0][1] + 375 <= sy <= boxes[0][3] - 375:
             # the strap is not at the plates' height: join it to them with a vertical piece
             d.rect("m4", boxes[0][0] + TAB + 75, min(sy, mid) - 300, boxes[0][0] + TAB + 675, max(sy, mid) + 300)
-    lo, hi = spans["vtrip"]
-    cmid = (ct_box[1] + ct_box[3]) // 2
-    sy = min(max(cmid, lo + 400), hi - 400) // GRID * GRID
-    d.rect("m4", col_x["vtrip"], sy - 300, ct_box[0] + TAB + 600, sy + 300)
-    via34(d, col_x["vtrip"] + COL // 2, sy)
-    if not ct_box[1] + 375 <= sy <= ct_box[3] - 375:
-        raise SystemExit("vtrip's strap misses the decoupling's plate")
+    for name, net in (("CT", "vtrip"), ("CB", "vbp")):
+        box = caps_box[name]
+        lo, hi = spans[net]
+        cmid = (box[1] + box[3]) // 2
+        sy = min(max(cmid, lo + 400), hi - 400) // GRID * GRID
+        if not box[1] + 375 <= sy <= box[3] - 375:
+            raise SystemExit(f"{net}'s strap misses the plate of {name}")
+        d.rect("m4", col_x[net], sy - 300, box[0] + TAB + 600, sy + 300)
+        via34(d, col_x[net] + COL // 2, sy)
     # port labels on the metal3 columns
     for n in PORTS:
         lo, hi = spans[n]

@@ -6,8 +6,8 @@
 *   lpf_r      drill_lpf XR        res_high_po w = 0.69 l = R_L        (the filter's R)
 *   pul_r      drill_pulser XRA/XRB res_high_po w = 0.69 l = 33.83      (both delay resistors)
 *   pump_rd    drill_pump XRD      res_high_po w = 0.35 l = 89.4       (the input pair's degeneration)
-*   vco_rd     drill_vco XRD       res_high_po w = 0.69 l = 3.5        (the V-I degeneration)
-*   vco_roff   drill_vco XROFF     res_high_po w = 0.69 l = 26         (the floor current)
+*   vco_rd     drill_vco XRD       res_high_po w = 1.41 l = 6          (the V-I degeneration)
+*   vco_rf     drill_vco XRF       res_high_po w = 1.41 l = 9          (the floor current V_gs(MF1) / R_F)
 *   bias_rs    drill_bias XRS      res_high_po w = 0.69 l = 36         (the beta-multiplier's RS)
 *   bias_rdiv  drill_bias XRT/XRB  res_xhigh_po w = 0.69 l = 57.1      (each half of the vmid divider)
 * and, for comparison, the res_xhigh_po that the loop-gain resistors were before:
@@ -32,8 +32,8 @@ V11 hi a11 0
 XR1 a1 lo 0 sky130_fd_pr__res_high_po w=0.69 l={R_L}
 XR2 a2 lo 0 sky130_fd_pr__res_high_po w=0.69 l=33.83
 XR3 a3 lo 0 sky130_fd_pr__res_high_po w=0.35 l=89.4
-XR4 a4 lo 0 sky130_fd_pr__res_high_po w=0.69 l=3.5
-XR5 a5 lo 0 sky130_fd_pr__res_high_po w=0.69 l=26
+XR4 a4 lo 0 sky130_fd_pr__res_high_po w=1.41 l=6
+XR5 a5 lo 0 sky130_fd_pr__res_high_po w=1.41 l=9
 XR6 a6 lo 0 sky130_fd_pr__res_high_po w=0.69 l=36
 XR7 a7 lo 0 sky130_fd_pr__res_xhigh_po w=0.69 l=57.1
 XR8 a8 lo 0 sky130_fd_pr__res_xhigh_po w=1 l=4.70
@@ -79,10 +79,10 @@ while k < 3
   echo "res_vco_rd_ohm_t$&t = $&r"
   let r = 0.01 / i(v5)
   if r <= 0
-    echo "bench failed: no current in vco_roff at $&t C"
+    echo "bench failed: no current in vco_rf at $&t C"
     quit 1
   end
-  echo "res_vco_roff_ohm_t$&t = $&r"
+  echo "res_vco_rf_ohm_t$&t = $&r"
   let r = 0.01 / i(v6)
   if r <= 0
     echo "bench failed: no current in bias_rs at $&t C"
