@@ -10,18 +10,26 @@ Plan (every coordinate in nm, every one a multiple of GRID, checked as it is dra
   - devices in rows, each row one type (p rows in one n-well with n-taps, n rows with p-taps, taps at both
     ends and in the middle); a transistor is drawn with vertical poly fingers, its source columns joined by a
     strap on one side of the diffusion and its drain columns by a strap on the other, the gate's poly bar on
-    the source side ending in a contact pad;
+    the source side ending in a contact pad; the netlist's slice subcircuit drill_vco_slice is drawn flat,
+    device by device (LVS flattens it);
   - each pin rises on metal1 into the routing channel on its side of the row (one channel above and one below
     each row, one metal2 track a net); a net found in more than one channel, or a port, gets a metal3 column
     left of the rows (columns packed where their spans do not meet), and its tracks run to it;
   - three stages, one above the other, each a p row and an n row with the same devices at the same places;
     the ring nodes osc, r2, r3 each a metal3 column of its own over the rows next to the inverters, all three
-    of one length;
-  - the band bank: each switch stands under its pull-up, their drains joined by one metal1 jumper with a via
-    stack to its capacitor's met3 plate right above (MIM units cap_mim_m3_1, plates at most two units tall);
-    a stage's top plates (met4) joined by one strap to its node's column; the replica's decoupling XCT over
-    the bias rows, its plate on vss from a track below it, its top plate strapped to vtrip's column;
+    of one length (the longest, r3's, which reaches from stage 0's inputs to stage 2 and its bank);
+  - the band bank, right of each stage's ring devices: the slices' switches MW and bias nfets MB in the n
+    row, drains up; their bias resistors RB (res_xhigh_po) one above the other in the p row's band, out of
+    the n-well, each head right above the drain it joins by one metal1 jumper; the plate jumper's via stack
+    in the p row's lower channel (no track there under the bank) reaches its capacitor's met3 plate (MIM units
+    cap_mim_m3_1, plates at most two units tall, over the resistors and the bank's own jumpers); a stage's
+    top plates (met4) joined by one strap to its node's column;
+  - the bias rows below the stages (V-I, floor generator and start-up, mirrors, replica, band inverters, ck
+    buffer, RD / RF and the vbp divider); over them the replica's decoupling XCT and the plate bias's XCB,
+    each bottom plate on vss from a track under its tab, each top plate strapped to its column (vtrip, vbp);
   - ports labelled on their metal3 columns in the top cell.
+Drawn figures (make layout; signoff run signoff/ring.toml, extracted with Magic): 80.45 x 112.53 um; ring-node
+wiring osc / r2 / r3 15.7 / 18.4 / 18.7 fF besides 11.6 fF from each node to its own bank's bottom plates.
 A resize is an edit of SIZES (and of the netlist); each stage is one call of stage_rows().
 """
 
@@ -339,10 +347,11 @@ def tap(d, x, yc, ptype_well, net, side=1):
     return x + s, [pin], (y0 - 125, y0 + s + 125)
 
 
-def resistor(d, x, yc, w_um, l_um, nets, kind="res_high_po", lead=600):
+def resistor(d, x, yc, w_um, l_um, nets, kind="res_high_po", lead=600, side=1):
     """A poly resistor (res_high_po under rpm, res_xhigh_po under urpm), horizontal: body l_um (poly under the
     poly-resistor marker), 2.2 um heads with the kit's 0.19 x 2.0 um contact slot, psdm, npc and the implant
-    around it (at least 1.27 um tall). Pins rise from both heads, the first 20 nm right of x + lead."""
+    around it (at least 1.27 um tall). Pins rise (side 1) or fall (side -1) from both heads, the first 20 nm right
+    of x + lead."""
     W, Lb, H = nm(w_um), nm(l_um), 2200
     x += lead                           # room for the implant's spacing to the next device
     y0 = yc - (W // 2) // GRID * GRID
@@ -361,20 +370,20 @@ def resistor(d, x, yc, w_um, l_um, nets, kind="res_high_po", lead=600):
         d.rect("li", hx - 80, cy - 175, hx + 2080, cy + 175)
         cut_array(d, "mcon", hx - 80, cy - 175, hx + 2080, cy + 175, 170, 190, 90)
         d.rect("m1", hx - 80, cy - 175, hx + 2080, cy + 175)
-        pins.append(Pin(net, hx - 80, cy + 175, 1))
+        pins.append(Pin(net, hx - 80, cy + side * 175, side))
     d.count += 1
     return xb + H + lead, pins, (y0 - ey, y1 + ey)
 
 
 def resistor_stack(d, xs, yc, size, names_nets):
-    """A stage's four bias resistors, one above the other RB_PITCH apart (bit 3 on top), resistor b's first
-    head pin at xs[b]: each head under the drain it joins. Returns (right edge, pins, (low, high))."""
+    """A stage's four bias resistors, one above the other RB_PITCH apart (bit 0 on top), resistor b's first
+    head pin at xs[b], its pins falling: each head right above the drain it joins, whose jumper passes the
+    resistors below it beside their heads. Returns (right edge, pins, (low, high))."""
     right, pins, lo, hi = 0, [], None, None
     n = len(names_nets)
     for k, nets in enumerate(names_nets):
-        yk = yc + (k - (n - 1) / 2) * RB_PITCH
-        yk = int(yk) // GRID * GRID
-        r, ps, (a, b) = resistor(d, xs[k] - 20, yk, size[0], size[1], nets, kind="res_xhigh_po", lead=0)
+        yk = yc + ((n - 1) * RB_PITCH) // 2 - k * RB_PITCH
+        r, ps, (a, b) = resistor(d, xs[k] - 20, yk, size[0], size[1], nets, kind="res_xhigh_po", lead=0, side=-1)
         right, pins = max(right, r), pins + ps
         lo = a if lo is None else min(lo, a)
         hi = b if hi is None else max(hi, b)
@@ -473,12 +482,27 @@ def res_item(dev, nets, size=None):
     return Item("res", dev, nets, RES_KIND[dev.rstrip("0123456789_")], w, l)
 
 
+def walk(items):
+    """The left edge of each item of a row and the row's right edge, items placed as build() places them."""
+    x, left, right, pins = 0, {}, 0, {}
+    scratch = Drawing()
+    for it in items:
+        if it.align:
+            x = max(x, left[it.align[0]] + it.align[1])
+        if it.what != "rstack":
+            left[it.name] = x
+            right, ps, _ = it(scratch, x, 0)
+            x = right + it.gap
+    return left, right
+
+
 def stage_rows(i):
-    """Stage i: its p row (inverter MIP, starving MSP), its n row (MIN, MSN, then the bank slices' switches
-    MW and bias nfets MB) and the slices' bias resistors RB under the bank, the ring's devices first, next to
-    the node columns. Stages 1 and 2 carry the ck buffer's input MB1 (on r2) and its ballast copy MB3 (on r3)
-    next to the inverter; stage 0 an empty place of the same width, so that the three stages' devices stand
-    at the same places. Each RB's heads stand under the drains they join: MW's (the plate) and MB's (rb)."""
+    """Stage i: its p row (inverter MIP, starving MSP, then, out of the n-well, the bank slices' bias
+    resistors RB one above the other) and its n row (MIN, MSN, then the slices' switches MW and bias nfets MB,
+    their drains up), the ring's devices first, next to the node columns. Stages 1 and 2 carry the ck buffer's
+    input MB1 (on r2) and its ballast copy MB3 (on r3) next to the inverter; stage 0 an empty place of the same
+    width, so that the three stages' devices stand at the same places. Each RB's heads stand right above the
+    drains they join: MW's (the plate) and MB's (rb)."""
     out, inn = NODES[i], NODES[i - 1]
     extra_p = {1: mos_item("MB1P", ("vdd", "r2", "b1")), 2: mos_item("MB3P", ("vdd", "r3", "b3"))}
     extra_n = {1: mos_item("MB1N", ("vss", "r2", "b1")), 2: mos_item("MB3N", ("vss", "r3", "b3"))}
@@ -486,27 +510,31 @@ def stage_rows(i):
     p.items = [tap_item("vdd"), mos_item(f"MIP{i}", (f"sp{i}", inn, out), flip=True, size=SIZES["MIP"]),
                extra_p.get(i, gap_item(extra_p[1])),
                mos_item(f"MSP{i}", ("vdd", "pd", f"sp{i}"), size=SIZES["MSP"]), tap_item("vdd")]
+    _, p_right = walk(p.items)
     n = Row(f"n{i}", "p")
     n.items = [tap_item("vss"), mos_item(f"MIN{i}", (f"sn{i}", inn, out), flip=True, size=SIZES["MIN"]),
                extra_n.get(i, gap_item(extra_n[1])),
                mos_item(f"MSN{i}", ("vss", "nd", f"sn{i}"), size=SIZES["MSN"]), tap_item("vss")]
     for b in range(NBITS):
-        n.items.append(mos_item(f"MW{i}_{b}", ("vss", f"bb{b}", f"plate{i}_{b}"),
+        n.items.append(mos_item(f"MW{i}_{b}", ("vss", f"bb{b}", f"plate{i}_{b}"), flip=True,
                                 size=SIZES["MW"][:3] + (2 ** b,), gap=switch_gap(b)))
+    # the first switch far enough right that its resistor (and its implant) keeps 2.2 um from the p row's n-well
+    n.items[4].gap = max(DEV_GAP, p_right + 400 + 2200 + 220 - 510 - walk(n.items[:5])[1])
     n.items[-1].gap = DEV_GAP
-    n.items.append(tap_item("vss"))       # a middle p-tap (LU.2)
+    n.items.append(tap_item("vss", side=-1))       # a middle p-tap (LU.2), its pin below
     dx = 2200 + nm(SIZES["RB"][1])        # from a resistor's first head pin to its second
     for b in range(NBITS):
-        it = mos_item(f"MB{i}_{b}", ("vbp", f"band{b}", f"rb{i}_{b}"), size=SIZES["MB"])
+        it = mos_item(f"MB{i}_{b}", ("vbp", f"band{b}", f"rb{i}_{b}"), flip=True, size=SIZES["MB"])
         it.align = (f"MW{i}_{b}", dx)
         n.items.append(it)
-    n.items.append(tap_item("vss"))
-    r = Row(f"r{i}", "p")
+    n.items.append(tap_item("vss", side=-1))
     w, l = SIZES["RB"]
     st = Item("rstack", f"RB{i}", [(f"plate{i}_{b}", f"rb{i}_{b}") for b in range(NBITS)], "res_xhigh_po", w, l)
     st.names = [f"RB{i}_{b}" for b in range(NBITS)]
-    r.items = [st]
-    return [p, n, r]
+    left, _ = walk(n.items)
+    st.xs = [left[f"MW{i}_{b}"] + 510 for b in range(NBITS)]     # each switch's drain pin (see mos())
+    p.items.append(st)
+    return [p, n]
 
 
 def bias_rows():
@@ -579,8 +607,8 @@ BANK_NETS = {f"{k}{i}_{b}" for k in ("plate", "rb") for i in range(3) for b in r
 
 
 def bank_channel(i):
-    """The channel index of stage i's n row's lower channel (each row has two, the upper first)."""
-    return 2 * (3 * i + 1) + 1
+    """The channel index of stage i's p row's lower channel (each row has two, the upper first)."""
+    return 4 * i + 1
 
 
 def channel_slots(nets):
@@ -625,8 +653,6 @@ def build(args):
                 if want < x:
                     raise SystemExit(f"{fn.name} cannot stand {fn.align[1]} nm right of {fn.align[0]}")
                 x = want
-            if fn.what == "rstack":
-                fn.xs = [drain_pin[nm_.replace("RB", "MW")] for nm_ in fn.names]
             x1, pins, (lo, hi) = fn(d, x, yc)
             left_x[fn.name] = x
             if fn.what == "mos":
@@ -637,8 +663,9 @@ def build(args):
             pins = [pn for pn in pins if pn.net not in BANK_NETS]
             pins_all += pins
             devx.append((x, x1))
-            x = x1 + fn.gap
-            last = x1
+            if fn.what != "rstack":
+                x = x1 + fn.gap
+                last = x1
         row_lo, row_hi = yc + ext_lo, yc + ext_hi
         # n-well over a p row
         if row.well == "n":
@@ -695,9 +722,11 @@ def build(args):
         py = channels[bank_channel(i)]["base"] - TRACK // 2
         spans[n] = (min(spans[n][0], py - 500), max(spans[n][1], py + 500))
     length = max(spans[n][1] - spans[n][0] for n in NODES)
-    for n in NODES:
-        lo, hi = spans[n]
-        spans[n] = (lo, lo + length)
+    stack_top = placed[0][2]
+    for n in NODES:                          # a shorter column runs on upward, as far as the first row's top,
+        lo, hi = spans[n]                    # and then downward
+        hi = min(lo + length, max(hi, stack_top))
+        spans[n] = (hi - length, hi)
     order = sorted((n for n in spans if n not in NODES), key=lambda n: (-(spans[n][1] - spans[n][0]), n))
     cols = []                                # list of lists of nets
     for n in order:
@@ -762,7 +791,7 @@ def build(args):
                 raise SystemExit(f"track {n} runs into the bank's pads")
     # the replica's decoupling (vtrip) and the plate bias's (vbp) over the bias rows, one above the other, each
     # on its column's height; their vss plates from a vss track that passes under their tabs
-    bias_top = min(placed[9][2], min(b[1] for b in stage_banks[2]) - 1500)
+    bias_top = min(placed[6][2], min(b[1] for b in stage_banks[2]) - 1500)
     caps_box = {}
     top = bias_top
     for name, net, nx, ny in (("CT", "vtrip", 5, 2), ("CB", "vbp", 2, 1)):
