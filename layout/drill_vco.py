@@ -240,6 +240,18 @@ class Drawing:
         self.top.shapes(self.li[layer]).insert(self.db.Text(text, self.db.Trans(x, y)))
 
 
+class Measure:
+    """A drawing that keeps nothing: to learn where a row's items stand without klayout."""
+    def __init__(self):
+        self.count = 0
+
+    def rect(self, layer, x0, y0, x1, y1):
+        on_grid(x0, y0, x1, y1)
+
+    def label(self, layer, text, x, y):
+        on_grid(x, y)
+
+
 def cut_array(d, layer, x0, y0, x1, y1, size, space, margin):
     """Square cuts of `size` in the box shrunk by `margin`, `space` apart, centred."""
     pitch = size + space
@@ -456,7 +468,7 @@ class Item:
             xs = self.xs or [x + k * 5000 for k in range(len(self.nets))]
             return resistor_stack(d, xs, yc, (self.w, self.l), self.nets)
         if self.what == "gap":
-            right, _, ext = self.like(Drawing(), x, yc)
+            right, _, ext = self.like(Measure(), x, yc)
             return right, [], (yc, yc)
         return tap(d, x, yc, self.nets[0] == "vss", self.nets[0], getattr(self, "side", 1))
 
@@ -484,8 +496,8 @@ def res_item(dev, nets, size=None):
 
 def walk(items):
     """The left edge of each item of a row and the row's right edge, items placed as build() places them."""
-    x, left, right, pins = 0, {}, 0, {}
-    scratch = Drawing()
+    x, left, right = 0, {}, 0
+    scratch = Measure()
     for it in items:
         if it.align:
             x = max(x, left[it.align[0]] + it.align[1])
@@ -627,7 +639,7 @@ def build(args):
     placed = []
     for ri, row in enumerate(rows):
         # measure with a scratch drawing
-        scratch = Drawing()
+        scratch = Measure()
         ext_lo, ext_hi = 0, 0
         x = X0
         for fn in row.items:
@@ -635,9 +647,9 @@ def build(args):
             ext_lo, ext_hi = min(ext_lo, lo), max(ext_hi, hi)
             x += fn.gap
         # pins in this row: count the nets above and below to size the channels (a bank net has no track)
-        nup = channel_slots({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1]
+        nup = channel_slots({p.net for fn in row.items for p in fn(Measure(), 0, 0)[1]
                              if p.side > 0 and p.net not in BANK_NETS})
-        ndn = channel_slots({p.net for fn in row.items for p in fn(Drawing(), 0, 0)[1]
+        ndn = channel_slots({p.net for fn in row.items for p in fn(Measure(), 0, 0)[1]
                              if p.side < 0 and p.net not in BANK_NETS})
         top_ch = CH_MARGIN + nup * TRACK_PITCH
         yc = y - top_ch - ext_hi
