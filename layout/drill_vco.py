@@ -49,20 +49,20 @@ SIZES = {
     # V-I converter and its degeneration; the floor generator (MF1, MF2, RF, MFP) and its start-up MFS
     "MVI": ("nfet_01v8_lvt", 4.0, 1.0, 12),
     "RD": (1.41, 6.0),
-    "MPD": ("pfet_01v8_lvt", 4.0, 0.5, 8),
+    "MPD": ("pfet_01v8_lvt", 4.0, 0.35, 8),
     "MF2": ("nfet_01v8_lvt", 4.0, 1.0, 4),
-    "RF": (1.41, 9.0),
+    "RF": (1.41, 10.0),
     "MF1": ("nfet_01v8_lvt", 4.0, 1.0, 4),
-    "MFP": ("pfet_01v8_lvt", 4.0, 0.5, 1),
+    "MFP": ("pfet_01v8_lvt", 4.0, 0.35, 1),
     "MFS": ("pfet_01v8", 0.42, 8.0, 1),
     # the n side's copy
-    "MPN": ("pfet_01v8_lvt", 4.0, 0.5, 8),
+    "MPN": ("pfet_01v8_lvt", 4.0, 0.35, 8),
     "MND": ("nfet_01v8_lvt", 2.0, 0.3, 8),
     # one ring stage (the same for stages 0, 1, 2)
-    "MSP": ("pfet_01v8_lvt", 4.0, 0.5, 14),
+    "MSP": ("pfet_01v8_lvt", 4.0, 0.35, 22),
     "MIP": ("pfet_01v8", 2.0, 0.15, 4),
     "MIN": ("nfet_01v8_lvt", 3.0, 0.15, 2),
-    "MSN": ("nfet_01v8_lvt", 2.0, 0.3, 18),
+    "MSN": ("nfet_01v8_lvt", 2.0, 0.3, 10),
     # one bank slice of n = 2^b units (drill_vco_slice): n MIM units, the switch MW (one finger a unit), the
     # off plate's bias resistor RB (res_xhigh_po) and bias nfet MB
     "C_UNIT": (2.3, 2.3),
@@ -77,10 +77,10 @@ SIZES = {
     "INVN": ("nfet_01v8", 0.65, 0.15, 1),
     "INVP": ("pfet_01v8_hvt", 1.0, 0.15, 1),
     # replica stage (in the stage's units) and its decoupling
-    "MRSP": ("pfet_01v8_lvt", 4.0, 0.5, 7),
+    "MRSP": ("pfet_01v8_lvt", 4.0, 0.35, 11),
     "MRIP": ("pfet_01v8", 2.0, 0.15, 2),
     "MRIN": ("nfet_01v8_lvt", 3.0, 0.15, 1),
-    "MRSN": ("nfet_01v8_lvt", 2.0, 0.3, 9),
+    "MRSN": ("nfet_01v8_lvt", 2.0, 0.3, 5),
     "CT": (10.0, 10.0, 10),
     # ck buffer and its ballast copy
     "MB1N": ("nfet_01v8", 1.0, 0.15, 1),
@@ -530,8 +530,10 @@ def stage_rows(i):
     for b in range(NBITS):
         n.items.append(mos_item(f"MW{i}_{b}", ("vss", f"bb{b}", f"plate{i}_{b}"), flip=True,
                                 size=SIZES["MW"][:3] + (2 ** b,), gap=switch_gap(b)))
-    # the first switch far enough right that its resistor (and its implant) keeps 2.2 um from the p row's n-well
-    n.items[4].gap = max(DEV_GAP, p_right + 400 + 2200 + 220 - 510 - walk(n.items[:5])[1])
+    # the first switch far enough right that its resistor (and its implant) keeps 2.2 um from the p row's n-well,
+    # with a p-tap right before it (LU.2: the switches within 15 um of one)
+    n.items.insert(5, tap_item("vss"))
+    n.items[4].gap = max(DEV_GAP, p_right + 400 + 2200 + 220 - 510 - walk(n.items[:5])[1] - 500 - DEV_GAP)
     n.items[-1].gap = DEV_GAP
     n.items.append(tap_item("vss", side=-1))       # a middle p-tap (LU.2), its pin below
     dx = 2200 + nm(SIZES["RB"][1])        # from a resistor's first head pin to its second

@@ -59,16 +59,16 @@ def test_device_table_matches_netlist():
 
 
 def test_device_table_catches_a_resize(tmp_path):
-    """A netlist whose MSN0 has m=36 (twice the drawn fingers) no longer matches the table."""
+    """A netlist whose MSN0 has m=20 (twice the drawn fingers) no longer matches the table."""
     text = lay.NETLIST.read_text().replace("XMSN0 sn0 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 "
-                                           "ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18",
+                                           "ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10",
                                            "XMSN0 sn0 nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 "
-                                           "ad=0.58 as=0.58 pd=4.58 ps=4.58 m=36")
-    assert "m=36" in text
+                                           "ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20")
+    assert "m=20" in text
     p = tmp_path / "vco.spice"
     p.write_text(text)
     want = expected_from_netlist(p)
-    assert want["MSN0"][2] == 72.0
+    assert want["MSN0"][2] == 40.0
     assert lay.device_table()["MSN0"] != want["MSN0"]
 
 

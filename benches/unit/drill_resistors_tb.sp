@@ -7,7 +7,7 @@
 *   pul_r      drill_pulser XRA/XRB res_high_po w = 0.69 l = 33.83      (both delay resistors)
 *   pump_rd    drill_pump XRD      res_high_po w = 0.35 l = 89.4       (the input pair's degeneration)
 *   vco_rd     drill_vco XRD       res_high_po w = 1.41 l = 6          (the V-I degeneration)
-*   vco_rf     drill_vco XRF       res_high_po w = 1.41 l = 9          (the floor current V_gs(MF1) / R_F)
+*   vco_rf     drill_vco XRF       res_high_po w = 1.41 l = 10         (the floor current V_gs(MF1) / R_F)
 *   bias_rs    drill_bias XRS      res_high_po w = 0.69 l = 36         (the beta-multiplier's RS)
 *   bias_rdiv  drill_bias XRT/XRB  res_xhigh_po w = 0.69 l = 57.1      (each half of the vmid divider)
 * and, for comparison, the res_xhigh_po that the loop-gain resistors were before:
@@ -33,7 +33,7 @@ XR1 a1 lo 0 sky130_fd_pr__res_high_po w=0.69 l={R_L}
 XR2 a2 lo 0 sky130_fd_pr__res_high_po w=0.69 l=33.83
 XR3 a3 lo 0 sky130_fd_pr__res_high_po w=0.35 l=89.4
 XR4 a4 lo 0 sky130_fd_pr__res_high_po w=1.41 l=6
-XR5 a5 lo 0 sky130_fd_pr__res_high_po w=1.41 l=9
+XR5 a5 lo 0 sky130_fd_pr__res_high_po w=1.41 l=10
 XR6 a6 lo 0 sky130_fd_pr__res_high_po w=0.69 l=36
 XR7 a7 lo 0 sky130_fd_pr__res_xhigh_po w=0.69 l=57.1
 XR8 a8 lo 0 sky130_fd_pr__res_xhigh_po w=1 l=4.70

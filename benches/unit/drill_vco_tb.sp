@@ -30,7 +30,7 @@
 * with vctrl or 1200 MHz outside 0.45..1.39 V stops the run with exit status 1; so do runs 2 and 3 that are not
 * 20 mV apart. (ngspice's own errors in the control block do not set the exit status: read the log.)
 
-.param band=13 vc0=1.0108
+.param band=13 vc0=0.887
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)}
 + b3={floor(band/8)-2*floor(band/16)}
 Vdd vdd 0 {vdd}
