@@ -28,8 +28,8 @@ Plan (every coordinate in nm, every one a multiple of GRID, checked as it is dra
     buffer, RD / RF and the vbp divider); over them the replica's decoupling XCT and the plate bias's XCB,
     each bottom plate on vss from a track under its tab, each top plate strapped to its column (vtrip, vbp);
   - ports labelled on their metal3 columns in the top cell.
-Drawn figures (make layout; signoff run signoff/ring.toml, extracted with Magic): 80.45 x 112.53 um; ring-node
-wiring osc / r2 / r3 15.7 / 18.4 / 18.7 fF besides 11.6 fF from each node to its own bank's bottom plates.
+Drawn figures (make layout; signoff run signoff/ring.toml, extracted with Magic): 83.47 x 112.53 um; ring-node
+wiring osc / r2 / r3 16.0 / 18.7 / 18.9 fF besides 11.6 fF from each node to its own bank's bottom plates.
 A resize is an edit of SIZES (and of the netlist); each stage is one call of stage_rows().
 """
 
