@@ -31,11 +31,11 @@ test: venv
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests
 
 # The drawn ring: layout/drill_vco.py (run by the kit's Python, $$PYTHON_EXE, which has klayout.db) writes
-# build/layout/drill_vco.gds and build/layout/drill_vco_lvs.spice (the block's netlist without its estimated
-# wire loads, for LVS). Sign-off reads the GDS: `signoff` depends on this target. `make layout-plot` also
+# build/layout/drill_vco.gds, which both configurations read (LVS against blocks/drill_vco.spice in
+# signoff/ring.toml; the extracted ring in every bench of signoff/drill.toml): `signoff` depends on this target. `make layout-plot` also
 # draws the committed picture docs/plots/layout_drill_vco.png, titled with the script and the commit.
 KLAYOUT_PY = $${PYTHON_EXE:?PYTHON_EXE must name the kit Python that has klayout}
-LAYOUT_ARGS := --gds build/layout/drill_vco.gds --lvs build/layout/drill_vco_lvs.spice
+LAYOUT_ARGS := --gds build/layout/drill_vco.gds
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT_PY) layout/drill_vco.py $(LAYOUT_ARGS)
