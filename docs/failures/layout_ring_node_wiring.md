@@ -27,13 +27,15 @@ and the plates' own area; the next steps are shorter stages (fewer tracks a chan
 field. The row ring_top still misses at ss_hot -40 C (signoff/pending).
 
 The redesigned ring (drill_vco with its bank slices, the V_gs-referenced floor, 15 fF of estimated wire a
-node): its schematic leaves room for the drawn wire, and the drawing follows the steps above. Each stage is
-now one p row and one n row (20.4 um a stage): the slices' switches and bias nfets stand in the n row right of
-the ring's devices, drains up, and their bias resistors lie one above the other in the p row's band, out of
-the n-well, each head right above the drain it joins; the plates lie over those resistors and the bank's own
-jumpers, where no track passes. A first drawing with the resistors in a third row under each stage (28 um a
-stage, 77.8 x 145.1 um, not kept) put 17.1 / 20.6 / 20.6 fF on osc / r2 / r3 besides the 11.6 fF from each
-node to its own bottom plates, and ran band 15 at 1528 MHz at ss_hot -40 C (bench ring); the committed one,
-80.45 x 112.53 um, has 15.7 / 18.4 / 18.7 fF (plus the same 11.6 fF) and meets the row ring_top at every corner
-and temperature, 1580 MHz at its worst, ss_hot -40 C (signoff run of signoff/ring.toml). The columns are still
-41.7 um long: r3 reaches from stage 0's inputs to stage 2 and its bank, and the other two are drawn as long.
+node) leaves room for the drawn wire in its schematic, and its drawing takes the steps above. Each stage is one
+p row and one n row (20.4 um a stage): the slices' switches and bias nfets stand in the n row right of the
+ring's devices, drains up, and their bias resistors lie one above the other in the p row's band, out of the
+n-well, each head right above the drain it joins; the plates lie over those resistors and the bank's own
+jumpers, where no track passes. On the netlist at commit 1bf77e6 (bench ring, ss_hot -40 C), a first drawing
+with the resistors in a third row under each stage (28 um a stage, 77.8 x 145.1 um, not kept) put 17.1 / 20.6
+/ 20.6 fF on osc / r2 / r3 besides 11.6 fF from each node to its own bottom plates, and ran band 15 at 1528 MHz;
+the two-row stage, 15.7 / 18.4 / 18.7 fF, at 1580 MHz. With the netlist at commit 6ff94b1 the drawing is
+83.47 x 112.53 um with 16.0 / 18.7 / 18.9 fF (plus the same 11.6 fF) and meets ring_top at every corner and
+temperature (signoff run of signoff/ring.toml; the figures are in the README). The node columns are still
+41.7 um long: r3 reaches from stage 0's inputs to stage 2 and its bank, and the other two are drawn as long; r2
+and r3 carry the buffer's gates and their tracks, osc the shortest wire.
