@@ -831,7 +831,9 @@ def budget(params, choices, c, folder, params_name="the parameter file"):
     t_start = time.time()
     op = operating_point(params, choices, c)
     netlist = Path(c["netlist"]).read_text()
-    _, vco_lines = subckt_lines(netlist, "drill_vco")
+    # the devices as the schematic gives them, by name (an extracted netlist renumbers its devices; its nets keep
+    # the schematic's names, so the ring's runs and the bias points below are the netlist's own)
+    _, vco_lines = subckt_lines((benchlib.ROOT / "blocks" / "drill_vco.spice").read_text(), "drill_vco")
     op["ck_load"] = ck_load_lines(netlist, (benchlib.ROOT / "blocks/drill_div.spice").read_text())
     (c["dir"] / "noise_cells.spice").write_text(benchlib.kit_cells([TIE_CELL, INV, REF_LOAD, TILE_LOAD], netlist))
     isf, bias, period = ring_runs(c, folder, op, vco_lines)
