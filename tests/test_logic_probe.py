@@ -51,8 +51,8 @@ def displacement(n, first, hold):
     return sum(m - n for m in moduli)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None, reason="needs Icarus")
 def test_probe_moves_one_period_the_right_way(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus (iverilog, vvp) is needed: the test fails without it"
     (tmp_path / "tb.sv").write_text(TB)
     out = tmp_path / "a.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-s", "tb", "-o", str(out), str(tmp_path / "tb.sv"),

@@ -26,8 +26,8 @@ def _tables(b):
     return trim_constants.tables_for(1.5, b, kpd)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None, reason="needs Icarus")
 def test_generated_map_with_negative_thresholds_compiles_and_matches_python(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus (iverilog, vvp) is needed: the test fails without it"
     # b chosen so that the first thresholds are negative
     logc, logn, th = _tables(-14.5)
     assert min(th) < 0, "the case must hold negative thresholds"
