@@ -438,7 +438,7 @@ class Run:
 
 def control(lines, name, extra_opts=""):
     """A .control block of one thread that ends by echoing the deck's done flag."""
-    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "option numdgt=9",
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set numdgt=15",
                       f"option klu {extra_opts}".strip(), *lines, f"echo gains_{name}_done = 1", ".endc", ".end"]) + "\n"
 
 
