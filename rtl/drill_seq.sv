@@ -319,6 +319,7 @@ module drill_seq (
     logic        ack_q;              // handshake answer, given once lock_q is low
     logic        e_up;               // the edge of the last pulses before the quiet run: up (late) or dn (early)
     logic        e_valid;            // e_up is known, and the run started next to that edge
+    logic        seek_step;          // ST_FLL: the divider's phase steps by one VCO period in this reference cycle
     logic [1:0]  prb_m;              // periods from that edge at the start of the run (1, or 2 after the extra step)
     logic        prb_x;              // the run began after an alignment's move off the edge (see ST_PRB)
     logic        prb_ext;            // the check has taken its one step more
@@ -616,6 +617,7 @@ module drill_seq (
             ack_q        <= 1'b0;
             e_up         <= 1'b0;
             e_valid      <= 1'b0;
+            seek_step    <= 1'b0;
             prb_m        <= 2'd1;
             prb_x        <= 1'b0;
             prb_ext      <= 1'b0;
@@ -938,9 +940,21 @@ module drill_seq (
                         prb_m   <= 2'd1;
                         prb_x   <= 1'b0;
                     end
+                    if (seek_step) begin
+                        nsel_q    <= ch_off;
+                        seek_step <= 1'b0;
+                    end
                     if (!pulse && quiet == quiet_need && !ctx_cal && !mode_eff && !e_valid && ch != 5'd16) begin
-                        // quiet, but not from a known place next to an edge: no bound for the handover yet
+                        // quiet, but not from a known place next to an edge: no bound for the handover yet. A
+                        // ring that the preset and the injection left within the zone and close to N f_ref drifts
+                        // to an edge too slowly (about 1.5 ps a cycle at 58 ppm: past the acquisition's time-out
+                        // at ss_hot, channel 29, extracted ring), so the divider's phase is stepped by one VCO
+                        // period (N +- 1 for one cycle, as a kick steps it) to seek the zone's edge
                         quiet <= '0;
+                        if (acq_tmr < 16'(FLL_TIMEOUT - 2)) begin
+                            nsel_q    <= ch_off ^ 4'd1;
+                            seek_step <= 1'b1;
+                        end
                     end else if (!pulse && quiet == quiet_need) begin
                         // quiet for FLL_QUIET cycles: acquired
                         tmr <= '0;
