@@ -70,8 +70,8 @@ SIZES = {
     "MB": ("nfet_01v8_lvt", 0.42, 0.15, 1),
     "RB": (0.35, 24.0),
     # the off plates' bias vbp: divider and its decoupling
-    "RBT": (0.35, 14.0),
-    "RBB": (0.35, 17.0),
+    "RBT": (0.35, 1.4),
+    "RBB": (0.35, 1.7),
     "CB": (10.0, 10.0, 2),
     # band inverters (the kit's inv_1 devices, drawn as transistors)
     "INVN": ("nfet_01v8", 0.65, 0.15, 1),
