@@ -36,6 +36,9 @@ with the resistors in a third row under each stage (28 um a stage, 77.8 x 145.1 
 / 20.6 fF on osc / r2 / r3 besides 11.6 fF from each node to its own bottom plates, and ran band 15 at 1528 MHz;
 the two-row stage, 15.7 / 18.4 / 18.7 fF, at 1580 MHz. With the netlist at commit 6ff94b1 the drawing is
 83.47 x 112.53 um with 16.0 / 18.7 / 18.9 fF (plus the same 11.6 fF) and meets ring_top at every corner and
-temperature (signoff run of signoff/ring.toml; the figures are in the README). The node columns are still
+temperature (signoff run of signoff/ring.toml; the figures are in the README): band 15 at 1.4 V runs at 0.87 to
+0.90 of the schematic with its estimated wire loads and 0.59 to 0.61 of the bare schematic at the six corner-
+temperatures (bench ring; the schematic runs with `signoff sim ... --schematic`, the estimates from a copy of
+the configuration whose schematic is blocks/drill_vco.spice; netlist at commit 4eda267). The node columns are still
 41.7 um long: r3 reaches from stage 0's inputs to stage 2 and its bank, and the other two are drawn as long; r2
 and r3 carry the buffer's gates and their tracks, osc the shortest wire.
