@@ -101,7 +101,7 @@ block contract; docs/failures/ keeps each design failure met, with its cause and
 | control logic | rtl/*.sv | drill_ctrl: registers, sequencer (bias, band search, per-band trim by a kick of the FLL, acquisition, handover, lock, loss of lock, FLL-only fallback), synthesisable SystemVerilog on ref_clk |
 | real-number model | model/drill_core_model.sv | drill_core as charge per reference cycle, the filter's exact update and the ring's phase, with assertions on handover and hop time; parameters from bench model (model/PARAMS.md) |
 | linear model, noise | model/loop_linear.py, model/noise_budget.py | the sampled loop's bandwidth and peaking per channel; the jitter estimate by source |
-| ring layout | layout/drill_vco.py | drill_vco drawn with klayout.db on sky130A (sizes in a table at its top, the bank slices drawn device by device): `make layout` writes build/layout/drill_vco.gds and the LVS netlist without the estimated wire loads; `make layout-plot` the picture docs/plots/layout_drill_vco.png. 83.47 x 112.53 um; extracted (Magic), 16.0 / 18.7 / 18.9 fF of wire on osc / r2 / r3 besides 11.6 fF from each node to its own bank's bottom plates; band 15 at vctrl 1.4 V 1331 MHz at its worst (ss_hot -40 C; 1787 / 1892 at tt, 2373 / 2397 at ff_cold, 1466 at ss_hot 105 C: `signoff run signoff/ring.toml`, which also catches its two planted faults) |
+| ring layout | layout/drill_vco.py | drill_vco drawn with klayout.db on sky130A (sizes in a table at its top, the bank slices drawn device by device): `make layout` writes build/layout/drill_vco.gds and the LVS netlist without the estimated wire loads; `make layout-plot` the picture docs/plots/layout_drill_vco.png. 83.47 x 112.53 um; extracted (Magic), 16.0 / 18.7 / 18.9 fF of wire on osc / r2 / r3 besides 11.6 fF from each node to its own bank's bottom plates; band 15 at vctrl 1.4 V 1330 MHz at its worst (ss_hot -40 C; 1787 / 1893 at tt, 2376 / 2398 at ff_cold, 1466 at ss_hot 105 C: commit b6404a0, `signoff run signoff/ring.toml`, which also catches its two planted faults) |
 | benches | benches/ | plain ngspice decks (benches/unit/) and the sign-off benches loop, model, tuning, offset, logic, reset |
 
 ## Commands
