@@ -14,7 +14,8 @@ Runs (each an Icarus run of benches/logic/tb_logic.sv through benches/rtl_model.
            cleared;
     hops   cold start, then 30 -> 16 and 16 -> 30 (the ends of the range), and every pair of neighbouring
            channels whose bands differ, each way (benches/rtl_model.py, hop_plan; the walk between them counts);
-  unreachable  the ring of params_tt.txt slowed until channel 30 is beyond every band (derive_params.py):
+  unreachable  the ring of params_tt.txt slowed until channel 30 is beyond every band, its bands held above
+           1.4 V (derive_params.py):
            calibration can't give channel 30 a band and must say so (STATUS.cal_fail, the table's valid bit);
            asked for channel 30 it must not lock and must say so (STATUS.chan_fault), with the tile clock gated,
            and every other channel must still lock; the channels it gives a band are checked against the

@@ -159,7 +159,7 @@ def test_tally_counts_the_logics_assertions_only():
 
 
 def write_params(path, top_hz):
-    lines = ["# test", "corner tt", "source schematic", "leak_a 1e-12",
+    lines = ["# test", "corner tt", "source schematic", "leak_a 1e-12", "vctrl_grid_v 3 0.4 0.9 1.5",
              "kpd_c_per_s 16 " + " ".join(["1e-05"] * 16), "q0_c 16 " + " ".join(["1e-17"] * 16),
              "qsat_pos_c 16 " + " ".join(["1e-15"] * 16), "qsat_neg_c 16 " + " ".join(["-1e-15"] * 16)]
     for b in range(16):
@@ -174,6 +174,15 @@ def test_derive_unreachable_and_deadpump(tmp_path):
     assert un.startswith("# DERIVED")
     top = max(float(x) for line in un.splitlines() if line.startswith("fvco_hz_b") for x in line.split()[2:])
     assert top == pytest.approx(1180e6)
+    # the fastest band: 1180 MHz at 1.4 V and held there at 1.5 V; below 1.4 V the ring scaled as it was
+    b15 = [float(x) for x in next(ln for ln in un.splitlines() if ln.startswith("fvco_hz_b15")).split()[2:]]
+    at_14 = 2000e6 * 16 / 24 + (2000e6 - 2000e6 * 16 / 24) * 0.5 / 0.6
+    scale = 1180e6 / at_14
+    assert b15 == pytest.approx([scale * 1000e6, scale * 2000e6 * 16 / 24, 1180e6], rel=1e-6)
+    nogrid = tmp_path / "nogrid.txt"
+    nogrid.write_text("\n".join(ln for ln in src.read_text().splitlines() if not ln.startswith("vctrl_grid_v")) + "\n")
+    with pytest.raises(derive_params.DeriveError):
+        derive_params.derive(nogrid, "unreachable")
     dp = derive_params.derive(src, "deadpump")
     vals = {line.split()[0]: line.split()[1:] for line in dp.splitlines() if line and not line.startswith("#")}
     assert float(vals["kpd_c_per_s"][1]) == pytest.approx(1e-8)

@@ -80,20 +80,52 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 
 Bench `tuning` (benches/tuning.py): drill_vco loaded as in the loop (drill_sampler with its dummy on osc,
 drill_div and drill_clkbuf with its tile load on ck), every band at vctrl 0.4, 0.9 and 1.4 V (the points that
-the rows need), at each corner at -40 and 105 C, one ngspice a run. Schematic; the CI run (commit cc899a4, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
+the rows need), at each corner at -40 and 105 C, one ngspice a run. The ring extracted from its layout (the rest
+schematic), commit ff7e018 (`signoff sim signoff/drill.toml tuning --corner CORNER`); pushing_mhz_per_v is the
+frequency's change per volt of vdd (+- 50 mV) at the band and vctrl of 1200 MHz (a reported figure, no row):
 
-| corner, temperature | channels missed | lowest (MHz) | highest (MHz) | least overlap (MHz) |
-|---|---|---|---|---|
-| tt, -40 C | 0 | 238.4 | 1809.6 | 268.6 |
-| tt, 105 C | 0 | 336.8 | 2070.0 | 262.4 |
-| ss 1.71 V, -40 C | 0 | 137.5 | 1273.4 | 172.3 |
-| ss 1.71 V, 105 C | 0 | 210.9 | 1571.1 | 182.6 |
-| ff 1.89 V, -40 C | 0 | 412.7 | 2496.6 | 394.7 |
-| ff 1.89 V, 105 C | 0 | 529.9 | 2619.8 | 354.1 |
+| corner, temperature | channels missed | lowest (MHz) | highest (MHz) | least overlap (MHz) | pushing (MHz/V) |
+|---|---|---|---|---|---|
+| tt, -40 C | 0 | 262.1 | 1793.0 | 207.7 | 787.9 |
+| tt, 105 C | 0 | 278.8 | 1901.2 | 221.9 | 526.0 |
+| ss 1.71 V, -40 C | 0 | 174.4 | 1334.8 | 134.6 | 1097.7 |
+| ss 1.71 V, 105 C | 0 | 193.3 | 1471.1 | 150.7 | 754.6 |
+| ff 1.89 V, -40 C | 0 | 396.5 | 2384.4 | 313.3 | 522.5 |
+| ff 1.89 V, 105 C | 0 | 405.5 | 2407.9 | 317.3 | 248.1 |
+
+**Supply tones.** The ring is not regulated: a tone on vdd frequency-modulates it by the pushing above, and at
+10 MHz (above the loop's 1.8..3.3 MHz bandwidth, so the loop takes little of it out) a 1 mV tone gives a phase
+deviation of pushing x 1 mV / 10 MHz: 0.079 rad at tt -40 C and 0.110 rad at ss -40 C, that is 7.4 and 10.3 ps
+rms of periodic jitter at 1200 MHz (peak / sqrt 2, from the extracted figures above; an estimate, not a
+simulated tone). A tile supply for DRILL should keep tones near 10 MHz well under 0.3 mV (3 ps), or feed it
+from a regulator; none is part of this IP.
+
+### The drawn ring
+
+layout/drill_vco.py draws drill_vco (`make layout`; picture docs/plots/layout_drill_vco.png): 83.47 x 112.53 um
+(9393 um^2). signoff/ring.toml signs it off alone (kind analog): DRC in KLayout and Magic, LVS, extraction and
+the row ring_top (band 15 at vctrl 1.4 V, its ports loaded as in the loop, bench ring). Extracted (Magic, C
+only): 16.0 / 18.7 / 18.9 fF of wire on osc / r2 / r3 and 11.6 fF from each node to its own bank's bottom
+plates. Band 15 at vctrl 1.4 V (bench ring, `signoff sim signoff/ring.toml ring`, MHz), the extracted ring at
+commit b6404a0 against the schematic with the estimated wire loads it held until drawn (commit 4eda267):
+
+| corner, temperature | extracted | schematic with estimates | ratio |
+|---|---|---|---|
+| tt, -40 C | 1787.1 | 2016.5 | 0.89 |
+| tt, 105 C | 1893.1 | 2144.2 | 0.88 |
+| ss 1.71 V, -40 C | 1330.4 | 1481.6 | 0.90 |
+| ss 1.71 V, 105 C | 1465.5 | 1636.0 | 0.90 |
+| ff 1.89 V, -40 C | 2375.8 | 2715.0 | 0.87 |
+| ff 1.89 V, 105 C | 2397.9 | 2751.8 | 0.87 |
+
+Two planted faults belong to the drawn block: a band capacitor's plate left unconnected in the script (LVS
+catches it) and the n starving devices drawn and netlisted with half their units (ring_top catches it, 840 MHz
+at ss -40 C).
 
 The full curves (every band at vctrl 0.4, 0.5 .. 1.4 V, with K_vco and the ring's current) are `make
-tuning-curves` (benches/tuning.py --curves); the plot and the K_vco column below are its run at tt
-(`make tuning-curves CURVE_CORNERS=tt`, schematic):
+tuning-curves` (benches/tuning.py --curves). The plot and the K_vco column below are a run at tt of the earlier
+ring's schematic (commit cc899a4), not yet made again on the drawn ring; bench loop on the drawn ring measures
+K_vco 920 MHz/V at channel 30, tt:
 
 | tt, temperature | K_vco at 1200 MHz (MHz/V) | ring current at 1200 MHz (mA) |
 |---|---|---|
@@ -102,8 +134,8 @@ tuning-curves` (benches/tuning.py --curves); the plot and the K_vco column below
 
 ![tuning curves at tt](plots/tuning_tt.png)
 
-Below about 0.65 V the V-I device is off and the curves are flat (K_vco near zero): the band search puts every
-channel's lock voltage near vmid (0.9 V), on the steep part.
+On the earlier ring the curves were flat below about 0.65 V (its V-I device off); the drawn ring's V-I is off
+below about 0.45 V and linear above (drill_vco's header).
 
 ## Closed loop at channel 30
 
@@ -219,15 +251,27 @@ resistor and the reference (the phase noise that the datasheet of Texas Instrume
 processor asks of its external 40 MHz TCXO: -125 dBc/Hz at 1 kHz, -138.5 at 10 kHz, -143 at 100 kHz, held
 at -143 above, an assumption of the budget), each shaped by the linear model's transfers at the corner
 and integrated from 10 kHz to 20 MHz at 1200 MHz. These are estimates from simulated sensitivities and device
-noise, not a measured random jitter; no noiseless transient's jitter is random jitter. At tt (CI run, bench
-model): 11.11 ps in all, of it the ring 10.67 ps, the filter's resistor 2.98 ps, the reference 0.72 ps, the
-pump 0.55 ps and the sampler's kT/C 0.13 ps (rms, each alone; 14.1 fF of kT/C on the sampling node, 0.87 mV
-with the transfer's share); free running, the ring's L(1 MHz) is -85.8 dBc/Hz.
+noise, not a measured random jitter; no noiseless transient's jitter is random jitter. On the drawn ring
+(extracted; bench model at commit ff7e018, `signoff sim signoff/drill.toml model --corner CORNER`), rms, each
+source alone:
+
+| corner | in all | ring | filter R | reference | pump | sampler kT/C | ring free running, L(1 MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 6.87 ps | 6.50 | 2.09 | 0.74 | 0.32 | 0.08 | -89.9 dBc/Hz |
+| ss_hot | 7.21 ps | 6.86 | 2.08 | 0.71 | 0.32 | 0.07 | -90.0 dBc/Hz |
+| ff_cold | 6.39 ps | 6.09 | 1.82 | 0.65 | 0.25 | 0.06 | -91.7 dBc/Hz |
+
+Its largest sources at ss_hot, free running at 1 MHz: the n starving device MSN0 -95.7, the n diode MND -96.4,
+the p diode MPD -97.5 and the mirror MPN -99.0 dBc/Hz. The earlier ring's schematic (CI run at commit cc899a4)
+gave 11.11 ps at tt, 10.67 ps of it the ring, free running -85.8 dBc/Hz. The device noise is taken from
+drill_vco's schematic devices at the extracted ring's bias points (the extracted netlist renumbers its devices).
 
 ![phase noise by source at tt](plots/phase_noise_tt.png)
 
-The ring's own noise dominates: its bias mirrors and V-I devices (MND, MPD, MPN, MVI into pd and nd, and the
-starving MSN0) at L(1 MHz) of -92 to -95 dBc/Hz each, free running -85.8 dBc/Hz; the loop removes it only inside
+(The plot is the earlier ring's, from `make model` on its schematic at commit cc899a4; it is not yet drawn again
+for the drawn ring.)
+
+The ring's own noise still dominates (its starving devices and bias mirrors); the loop removes it only inside
 its bandwidth, which is why the trim aims higher at N = 30.
 
 ## Sampling offset
@@ -284,8 +328,8 @@ shared the machine with the quarter-step record for its first 26 minutes):
 
 ## What is not built, and known risks
 
-- **Not built yet** (each a key of signoff/pending): the drawn oscillator (its layout, extraction and the layout
-  fault), the control logic's OpenROAD flow and its rows, the hop-time table of this datasheet.
+- **Not built yet** (each a key of signoff/pending): the control logic's OpenROAD flow and its rows, the hop-time
+  table of this datasheet.
 - **Rows measured and not met** (signoff/pending, each with its attempts): hop_time (hops into one channel at
   each corner take a second FLL run), model_assertions (those hops, over 5 us), bandwidth_high at ss_hot,
   sampling_offset, and spur (not resolved at the bench's time step).
@@ -296,11 +340,11 @@ shared the machine with the quarter-step record for its first 26 minutes):
   such pulse in the cycles that the lock flag stood. The FLL pump at half its current would take it under the
   row (0.06 %; bench logic on copies of the gain sets with the pump's current halved, a design run of the
   earlier sequencer, gave 0 such cycles), and needs the trim map fitted again for the halved kick.
-- **Headroom of the band bank.** At ss -40 C the top of band 15 is 1273 MHz, 6 % above 1200 MHz. An extracted
-  ring runs at 0.45 to 0.8 of its schematic's speed, so the drawn oscillator needs a faster ring before it can
-  meet tuning_high on the extracted netlist.
-- **Flat bottom of every band.** Below about 0.65 V the V-I device is off and K_vco is near zero; a third of the
-  control range does no tuning.
+- **Headroom of the band bank.** The drawn ring reaches 1334.8 MHz at ss -40 C (extracted, bench tuning), 11 %
+  above 1200 MHz.
+- **The off plates' bias.** An off slice's plate is biased through a large resistor (res_xhigh_po, about
+  180 kohm) from vbp; after a start or a band change its mean settles over tens of nanoseconds, and with the
+  first, weaker vbp divider the ring crept 0.22 % over 200 ns (docs/failures/vco_plate_bias_divider.md).
 - **Resistors.** Every loop-gain resistor (the filter's R, the pulser's delay resistors, the pump's RD) is
   res_high_po, whose body drift ngspice applies (tc1 = +0.514e-3/K): the runs carry it. res_xhigh_po, whose drift
   ngspice does not show, remains only in drill_bias's vmid divider, a ratio of two equal resistors
