@@ -33,33 +33,33 @@ targets; its one block to be drawn, the ring oscillator with its band bank, is d
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-19 23:12 UTC, commit cc899a4; every transistor figure from the schematic (no block is drawn yet), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 12:33 UTC, commit 3755403; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -47.416 | dBc | ff_cold | -53.362 | -47.416 | met on the schematic |
+| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6189 | mW | tt | 4.6189 | 4.6189 | met on the schematic |
 | channels 16..30 that no band reaches with vctrl within 0.4..1.4 V | at most 0 | 0 | channels | tt temp=-40 | 0 | 0 | met on the schematic |
-| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 529.93 | MHz | ff_cold temp=105 | 137.5 | 529.93 | met on the schematic |
-| highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1273.4 | MHz | ss_hot temp=-40 | 1273.4 | 2619.8 | met on the schematic |
-| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 172.28 | MHz | ss_hot temp=-40 | 172.28 | 394.74 | met on the schematic |
-| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 7.925 | us | ss_hot | 5.6 | 7.925 | missed on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.5881 | MHz | tt | 1.5881 | 2.8065 | met on the schematic |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.9876 | MHz | ss_hot | 2.1477 | 3.9876 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5171 | dB | ff_cold | 1.0025 | 1.5171 | met on the schematic |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 11.114 | ps | tt | 9.1701 | 11.114 | met on the schematic |
-| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 |  | dBc |  |  |  | not measured |
-| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 3.1179 | mW | tt | 3.1179 | 3.1179 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 11.114 | ps | tt | 9.1701 | 11.114 | missed on the schematic (stretch) |
-| stretch: reference spur at 1200 MHz | at most -35 |  | dBc |  |  |  | not measured (stretch) |
-| settled output frequency error, transistor loop, typical corner | at most 100 | 1.3152 | ppm | tt | 1.3152 | 1.3152 | met on the schematic |
-| settled output frequency error, transistor loop, every corner | at most 100 | 4.9075 | ppm | ff_cold | 0.39598 | 4.9075 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.3571 | ps | tt | 1.3571 | 1.3571 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 4.1867 | ps | ff_cold | 0.34703 | 4.1867 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -214.16 | dB | tt | -216.41 | -213.99 | measured on the schematic (stretch) |
-| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 409.07 | us | tt | 380.65 | 424.57 | measured on the schematic (stretch) |
-| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 42.059 | % | ff_cold | 42.059 | 44.642 | met on the schematic (stretch) |
-| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 55.288 | % | ss_hot | 10.306 | 55.288 | missed on the schematic |
-| assertions on the model's handover and hop timing that fired | at most 0 | 12 | failures | ss_hot | 2 | 12 | missed on the schematic |
-| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -58.601 | ps | tt, 3sigma of 10 samples | -58.601 | -23.132 | missed on the schematic |
+| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.53 | MHz | ff_cold temp=105 | 174.41 | 405.53 | met on the schematic |
+| highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1334.8 | MHz | ss_hot temp=-40 | 1334.8 | 2407.9 | met on the schematic |
+| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.59 | MHz | ss_hot temp=-40 | 134.59 | 317.28 | met on the schematic |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 31.975 | us | tt | 6 | 31.975 | missed on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.525 | MHz | ff_cold | 1.525 | 2.3196 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.2661 | MHz | ss_hot | 2.2787 | 3.2661 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.6017 | dB | ff_cold | 0.76174 | 1.6017 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.2098 | ps | ss_hot | 6.394 | 7.2098 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.2098 | ps | ss_hot | 6.394 | 7.2098 | met on the schematic (stretch) |
+| stretch: reference spur at 1200 MHz | at most -35 | -47.416 | dBc | ff_cold | -53.362 | -47.416 | met on the schematic (stretch) |
+| settled output frequency error, transistor loop, typical corner | at most 100 | 6.0461 | ppm | tt | 6.0461 | 6.0461 | met on the schematic |
+| settled output frequency error, transistor loop, every corner | at most 100 | 6.0461 | ppm | tt | 3.4408 | 6.0461 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.9055 | ps | tt | 1.9055 | 1.9055 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 2.8108 | ps | ff_cold | 1.0106 | 2.8108 | met on the schematic |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.62 | dB | tt | -216.85 | -216.06 | measured on the schematic (stretch) |
+| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 409.3 | us | tt | 406.22 | 432.1 | measured on the schematic (stretch) |
+| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.923 | % | ff_cold | 44.923 | 46.761 | met on the schematic (stretch) |
+| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 25.615 | % | tt | 20.811 | 25.615 | missed on the schematic |
+| assertions on the model's handover and hop timing that fired | at most 0 | 37 | failures | tt | 4 | 37 | missed on the schematic |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 |  | ps |  |  |  | not measured |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 0 | cycles | tt | 0 | 0 | met |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
@@ -75,21 +75,23 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The CI run that made this table (`.ci/run` on a clean clone at commit cc899a4, 8 cores) took 50.2 minutes and
-ended **SIGNOFF OPEN**: every row that fails stands in the pending list, and the three planted faults were
-caught (a logic slip by logic_bench, the ring's floor resistor by tuning_overlap, the pump's degeneration
-resistor by bandwidth_low). The rows above are sign-off's own table from that run; `signoff/pending` lists, each with its reason,
-every row not met yet and every part not built yet, and CI prints it. In short (schematic; the model's rows on
-the gains that bench model measures at each corner): the band bank covers every channel at every corner at both
-ends of the temperature range; the whole transistor loop locks at channel 30 at every corner (its reference
-spur -48 dBc at ff_cold, and at tt below what the bench's time step resolves; -60 dBc in the quarter-step
-record); the control logic calibrates a band for every channel, a pulser trim for every band in use and a
-divider-phase injection for every channel from its own measurements, hops without a band search and keeps the
-tile clock gated until lock; the jitter estimate at 1200 MHz is 9.2..11.1 ps; the loop bandwidth holds
-1.4..2.8 MHz after trim at tt and ff_cold but not at ss_hot, a hop takes about 3.3 us but the worst hop between
-any two channels 5.6..7.9 us against 5, the sampling offset reaches -58.6 ps against +-50 at tt, and the model
-follows the transistors' phase step within 10 % at tt but not at ss_hot (55 %) or ff_cold (30 %) (each pending
-with its attempts). The datasheet (docs/datasheet.md) gives the figures
+The CI run that made this table (`.ci/run` on a clean clone at commit 3755403, 8 cores) gave sign-off's spec
+check of signoff/drill.toml 38.1 minutes and ended it **SIGNOFF OPEN**: every row that fails stands in the pending
+list. The rows above are sign-off's own table from that run; `signoff/pending` lists, each with its reason, every
+row not met yet and every part not built yet, and CI prints it. The ring oscillator, drill_vco, is drawn
+(layout/drill_vco.py, 83.47 x 112.53 um) and signed off alone by signoff/ring.toml (DRC in KLayout and Magic,
+LVS, extraction, and band 15 at 1.4 V reaching 1330 MHz at its worst, ss -40 C); every bench of signoff/drill.toml
+simulates its extracted netlist. In short (the model's rows on the gains that bench model measures at each corner
+on that netlist): the band bank covers every channel at every corner at both ends of the temperature range
+(1334.8 MHz at the top at ss -40 C, 405.5 MHz at the bottom at ff 105 C, bands overlapping by 134.6 MHz or more);
+the whole transistor loop locks at channel 30 at every corner, within 6.1 ppm, its sampling point wandering 2.8 ps
+at most, its reference spur -47.4 dBc at worst, 4.62 mW at tt; the control logic calibrates a band for every
+channel, a pulser trim for every band in use and a divider-phase injection for every channel from its own
+measurements, hops without a band search and keeps the tile clock gated until lock; the jitter estimate at
+1200 MHz is 6.4..7.2 ps (the stretch row's 10 ps met); the loop bandwidth holds 1.4..2.8 MHz after trim at tt and
+ff_cold but not at ss_hot (3.27 MHz), the worst hop between any two channels takes 6.0..32 us against 5, the
+sampling offset's bench stops on four of its ten samples, and the model follows the transistors' phase step
+within 21..26 % against 20 (each pending with its attempts). The datasheet (docs/datasheet.md) gives the figures
 per corner with the runs that made them, the register map and how to use the model; docs/architecture.md is the
 block contract; docs/failures/ keeps each design failure met, with its cause and fix.
 
