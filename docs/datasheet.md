@@ -197,6 +197,20 @@ the step within 0.7 ps of wander and 0.36 ps of lock point; the step's own tone 
 would let the bench resolve tt's tone, which is the next change to the bench's bound. Power is DRILL's supply alone (the tie cells,
 the tile load and the logic's stand-in inputs draw from another source).
 
+### On the drawn ring
+
+The CI run at commit 3755403 (bench loop, drill_vco extracted from its layout, the rest schematic; the band and
+trim the logic chose on the bench's own measurements; every run judged settled, its last 20 cycles' halves within
+1 ps):
+
+| corner | band, trim | K_vco (MHz/V) | lock (us) | freq. error (ppm) | wander (ps) | halves moved (ps) | spur (dBc) | power (mW) | duty (%) | step error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14, 3 | 920 | 0.381 | 6.05 | 1.91 | -0.97 | -53.4 | 4.62 | 46.8 | 25.6 |
+| ss_hot | 15, 2 | 405 | 0.106 | 4.11 | 1.01 | -0.54 | -48.5 | 3.98 | 46.5 | 20.8 |
+| ff_cold | 11, 3 | 529 | 0.256 | 3.44 | 2.81 | -0.88 | -47.4 | 6.07 | 44.9 | 20.8 |
+
+The figures above this heading are the earlier ring's schematic (CI run at commit cc899a4).
+
 ## Loop dynamics, hops and calibration (model)
 
 Bench `model` (benches/loop.py model): benches/gains.py measures every block at the corner through sign-off's
