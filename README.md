@@ -75,9 +75,12 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The CI run that made this table (`.ci/run` on a clean clone at commit 3755403, 8 cores) gave sign-off's spec
-check of signoff/drill.toml 38.1 minutes and ended it **SIGNOFF OPEN**: every row that fails stands in the pending
-list. The rows above are sign-off's own table from that run; `signoff/pending` lists, each with its reason, every
+The CI run that made this table (`.ci/run` on a clean clone at commit 3755403, 8 cores, 58.0 minutes in all)
+gave sign-off's spec check of signoff/drill.toml 38.1 minutes, **OPEN** (every row that fails stands in the
+pending list), and ended signoff/drill.toml **SIGNOFF FAIL** on one planted fault that was not caught: the pump's
+degeneration slip takes bandwidth_low to 1.22 MHz at tt, but bench model stopped at ff_cold on its sampler-memory
+fit under it, and an error is no catch. That fault stays in as a listed miss on `signoff/pending`. signoff/ring.toml
+ended **SIGNOFF PASS**. The rows above are sign-off's own table from that run; `signoff/pending` lists, each with its reason, every
 row not met yet and every part not built yet, and CI prints it. The ring oscillator, drill_vco, is drawn
 (layout/drill_vco.py, 83.47 x 112.53 um) and signed off alone by signoff/ring.toml (DRC in KLayout and Magic,
 LVS, extraction, and band 15 at 1.4 V reaching 1330 MHz at its worst, ss -40 C); every bench of signoff/drill.toml

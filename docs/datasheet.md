@@ -322,13 +322,16 @@ of this run, schematic; no row binds them there): mean - 3 sigma -48.8 ps at ss_
 
 ## Verification runs and their times
 
-`make check` (CI: `.ci/run`) runs the measurement tests and then `signoff run signoff/drill.toml` whole: every
-bench at the corners that its rows name, then the three planted faults, each in a copy of the project (sign-off
-starts the faults' runs while the last benches still run). In the CI run at commit cc899a4 (a clean clone on 8
-cores) the whole took 50.2 minutes; sign-off gives its spec check 31.4 minutes and its faults check 17.4. Each
-bench's run time at one corner in that run (one ngspice at a time a bench, several benches at once; the same
-benches took a third to three quarters of these times in the CI run at commit 90e7b5a, 34.3 minutes in all,
-before bench model's hops over every pair of channels and with no other run on the machine; the run at cc899a4
+`make check` (CI: `.ci/run`) builds the ring's GDS, runs the measurement tests and then `signoff run` whole on
+signoff/drill.toml (every bench at the corners that its rows name, then its planted faults, each in a copy of
+the project) and on signoff/ring.toml (the drawn ring's DRC, LVS, extraction, bench ring and its two faults).
+In the CI run at commit 3755403 (a clean clone on 8 cores, the ring extracted in every bench) the whole took
+58.0 minutes: drill.toml's spec check 38.1 minutes and its faults 12.3, ring.toml about 7. Bench times at one
+corner in that run (one ngspice at a time a bench, up to eight benches at once): loop 38 min at tt (32 at
+ss_hot, 31 at ff_cold), model 17 min at tt (15, 19), tuning 6..9 min a corner and temperature, offset about a
+minute a sample, logic 3 min, reset under a minute; about 207 core-minutes for the spec check's benches and
+near 290 with the faults and ring.toml, over the 200 that a two-core machine allows within CI's limit. The
+table below is the earlier run at commit cc899a4 (schematic ring, 50.2 minutes; the run at cc899a4
 shared the machine with the quarter-step record for its first 26 minutes):
 
 | bench | what it runs | time at one corner |
