@@ -41,7 +41,118 @@ def corner():
         raise BenchError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {told['vdd']!r}, {told['temp']!r}") from None
     told["dir"] = Path(told["dir"])
     told["dir"].mkdir(parents=True, exist_ok=True)
+    told["netlist_given"] = told["netlist"]
+    merged, before, after = merge_fingers(Path(told["netlist"]).read_text())
+    told["netlist"] = str(told["dir"] / "netlist_merged.spice")
+    Path(told["netlist"]).write_text(merged)
+    if before != after:
+        print(f"note: netlist: {before} transistors as given, {after} instances after parallel fingers were merged "
+              f"(same model, W, L, gate, bulk and channel nets; m and mult = the count, junctions summed per net)",
+              flush=True)
     return told
+
+
+# The kit's transistors whose subcircuit uses `mult` only to scale its mismatch (AGAUSS(...)/sqrt(l*w*mult)).
+MERGEABLE = re.compile(r"(?i)^sky130_fd_pr__(?:nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|pfet_01v8_hvt)$")
+
+
+def merge_fingers(text):
+    """The netlist with each subcircuit's parallel fingers merged: transistors of one model, W and L whose gate,
+    bulk and pair of channel nets are the same become one instance with m = mult = their count, so that ngspice
+    evaluates one device where an extracted layout lists one per finger. The junctions are summed per net (a
+    finger's drain on a net adds its ad and pd there, its source its as and ps) and divided by the count, so the
+    merged device's junction areas, perimeters and currents are those of the fingers; mult = count gives one
+    mismatch draw of the kit's sigma / sqrt(l w mult), the spread of the fingers' sum. Instances that already
+    carry m or mult, and other devices, are left as they are. Returns (text, transistors before, after); a
+    transistor line without w or l, or with a size that is not a number, raises BenchError."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    out, body, inside = [], [], False
+    before = after = 0
+    for line in lines:
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            out.append(line)
+            body, inside = [], True
+        elif low.startswith(".ends") and inside:
+            merged, n0, n1 = _merge_body(body)
+            out += merged + [line]
+            before, after, inside = before + n0, after + n1, False
+        elif inside:
+            body.append(line)
+        else:
+            out.append(line)
+    if inside:
+        raise BenchError("the netlist ends inside a .subckt (no .ends)")
+    return "\n".join(out) + "\n", before, after
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (1.5u, 2meg, 650000u); ValueError if it is none."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", word.strip().lower())
+    if not found:
+        raise ValueError(f"not a number: {word!r}")
+    return float(found[1]) * SCALE.get(found[2] or "", 1.0)
+
+
+def _merge_body(body):
+    groups, order = {}, []
+    for k, line in enumerate(body):
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "xX":
+            order.append(line)
+            continue
+        nets = [t for t in tokens[1:] if "=" not in t]
+        if len(nets) != 5 or not MERGEABLE.match(nets[4]):
+            order.append(line)
+            continue
+        try:
+            values = dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
+        except ValueError:
+            raise BenchError(f"a transistor line that can't be read: {line.strip()}") from None
+        values = {key.lower(): value for key, value in values.items()}
+        if "m" in values or "mult" in values:
+            order.append(line)
+            continue
+        try:
+            sizes = {key: spice_number(values[key]) for key in ("w", "l")}
+            junction = {key: spice_number(values.get(key, "0")) for key in ("ad", "as", "pd", "ps")}
+        except (KeyError, ValueError):
+            raise BenchError(f"a transistor line without a size that is a number: {line.strip()}") from None
+        d, g, s, b, model = nets
+        key = (model.lower(), sizes["w"], sizes["l"], g, b, tuple(sorted((d, s))))
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((tokens[0], d, s, values, junction, line))
+    out, n_before, n_after = [], 0, 0
+    for item in order:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        fingers = groups[item]
+        n_before += len(fingers)
+        n_after += 1
+        name, d, s, values, _, line = fingers[0]
+        if len(fingers) == 1:
+            out.append(line)
+            continue
+        area, perim = {d: 0.0, s: 0.0}, {d: 0.0, s: 0.0}
+        for _, fd, fs, _, j, _ in fingers:
+            area[fd] += j["ad"]
+            perim[fd] += j["pd"]
+            area[fs] += j["as"]
+            perim[fs] += j["ps"]
+        n = len(fingers)
+        if d == s:
+            area, perim = {d: area[d] / 2}, {d: perim[d] / 2}
+        out.append(f"{name} {d} {item[3]} {s} {item[4]} {item[0]} w={values['w']} l={values['l']} "
+                   f"ad={area[d] / n:.9g} pd={perim[d] / n:.9g} as={area[s] / n:.9g} ps={perim[s] / n:.9g} "
+                   f"m={n} mult={n}")
+    return out, n_before, n_after
 
 
 def defined_subckts(text):

@@ -49,9 +49,11 @@ The runs, in order (each one ngspice process):
              point is not osc's crossing: -41 ps at tt with the sampler of this run). Then MEMORY_PHASES cycles
              more at those phases, each after another phase: the sampler's memory sam_memory, fitted over all
              the run's cycles in order (fit_memory): vsam as the pump sees it (HOLD_BEFORE_PUL_S before pul)
-             follows u_k = (1 - m) v_k + m u_{k-1}, each phase's new sample v a level of its own (the transfer's
-             offset in it) moving with the cycle's lateness at one common slope (m = 0.357 with 1.2 mV rms left
-             and about 23 s more in this run: bench model, tt, schematic).
+             follows u_k = (1 - m) v_k + m w_k, w_k vsam just before the transfer (BEFORE_SAMPLE_S before the
+             sampling edge), each phase's new sample v a level of its own (the transfer's offset in it) moving
+             with the cycle's lateness at one common slope (m = 0.359 / 0.319 / 0.388 with 0.8 / 1.2 / 1.9 mV
+             rms left at tt / ss_hot / ff_cold, the aperture runs of the CI run at commit 3755403 fitted again;
+             about 23 s more in this run).
  7. detector drill_refbuf (from the reference) -> smp -> drill_sampler on the ring-like osc -> drill_pump, with
              drill_pulser at trim 0..15 (kit inverters, changed in the track phase) and drill_bias; vctrl is a
              1.8 pF MIM to vss and 1 kohm of kit resistor to a source at channel 30's control voltage, a
@@ -145,13 +147,15 @@ CK_LOAD_F = 14e-15                # drill_div's first cell clock (six clocked st
 N_WAVE = 32                       # points of wave_v over one period
 DELTA_PERIOD = 1 / 64             # the detector's near samples: +-13 ps at 1200 MHz (+-37 mV at 2.85 V/ns)
 HOLD_BEFORE_PUL_S = 20e-12        # the held vsam is read this long before pul rises
+BEFORE_SAMPLE_S = 0.1e-9          # vsam's old value is read this long before the sampling edge (the transfer
+                                  # switch closes about 90 ps after it)
 NEAR_MAX_V = 0.2                  # the near cycles' samples lie within this of vtrip (the pump's linear stretch)
 APERTURE_STEP = 1 / 32            # the aperture run's phases: osc's crossing on the sampling edge and this
 APERTURE_PHASES = 3               # many periods earlier each, three cycles at each
 MEMORY_PHASES = (0, 2, 1, 0, 2, 0)   # the memory cycles after the aperture's (phase indices of the aperture's
                                   # phases): every phase after the others, so that vsam's old value differs
                                   # from the new sample by up to the whole span (six cycles, about 24 s at tt)
-MEMORY_RESID_MAX = 3e-3           # V rms: the fit of u_k = (1 - m) v_k + m u_{k-1} may leave no more than this
+MEMORY_RESID_MAX = 3e-3           # V rms: the fit of u_k = (1 - m) v_k + m w_k may leave no more than this
 MEMORY_SPAN_MIN = 0.05            # V: the held values must span at least this for the fit to mean anything
 SAMPLE_READ_S = 0.15e-9           # the sampling capacitor's sample is read this long after the sampling edge
 CHGTOL = "1e-16"                  # truncation control on the small kit nodes (the default 1e-14 C lets
@@ -1412,7 +1416,8 @@ def detector_cycles(w, plan, vdd, sample_node=False, memory=None):
                     "sample": samp, "use": c["use"], "kind": c["kind"],
                     "sr": float(np.mean([slope_at(t, d, x) for x in falls[(falls > ts - OSC_LEAD_S + 1.6e-9) & (falls < ts - 0.3e-9)]]))
                     if np.any((falls > ts - OSC_LEAD_S + 1.6e-9) & (falls < ts - 0.3e-9)) else float("nan"),
-                    "held": float(np.interp(held_at, t, held)), "q": q, "pul_start": p0[0] - ts,
+                    "held": float(np.interp(held_at, t, held)), "before": float(np.interp(ts - BEFORE_SAMPLE_S, t, held)),
+                    "q": q, "pul_start": p0[0] - ts,
                     "tau": p1[0] - p0[0], "vdrift": float(np.interp(b, t, w["v(vctrl)"]) - np.interp(a, t, w["v(vctrl)"]))})
     if memory is not None:
         if out and out[0]["use"]:
@@ -1529,22 +1534,35 @@ def zero_between(x, y, what):
     return float(z)
 
 
-def fit_memory(held, group, err=None):
+def fit_memory(held, group, err=None, before=None):
     """The sampler's memory from consecutive cycles: vsam after each transfer, u_k (held, V, in cycle order),
-    follows u_k = (1 - m) v_k + m u_{k-1}, v_k the new sample. The cycles come at a few planned phases (group:
-    one label a cycle); each phase's sample is a level of its own (no shape of the edge assumed, and an offset of
-    the transfer is in it), and if err (the cycles' lateness, s) is given the sample moves with the lateness about
-    each phase's mean at one slope common to all. Least squares over k = 1..N-1 of
-        u_k = a_group(k) [+ b (err_k - mean err of the group)] + m u_{k-1}
-    (a = (1 - m) times the phase's settled value). Returns {'m', 'levels' (settled vsam at each group, V),
-    'resid' (rms, V), 'n'}. Raises BenchError when the cycles can't tell m (too few, a phase never follows
-    another, the held values span less than MEMORY_SPAN_MIN), when the fit leaves more than MEMORY_RESID_MAX
-    rms, or when m is not a share of the old value (0 <= m < 1: a vsam that overshoots, or that keeps more than
-    all of its old value, is not this sampler)."""
+    follows u_k = (1 - m) v_k + m w_k, v_k the new sample and w_k vsam's old value as the transfer finds it
+    (before: vsam read just before each cycle's sampling edge); without `before`, w_k = u_{k-1}. The two differ:
+    after the read vsam steps by about -40 mV as the transfer switch opens, and at ff_cold it fell 7 and 13 mV
+    more over one hold and the track after it where vsam - vtrip first rose past about -190 mV (cause not
+    traced; the aperture run of the CI run at commit 3755403: fitted on u_{k-1} that one cycle left 7 mV and
+    the fit 2.99 mV rms; on w_k 1.9 mV, with m 0.388 against 0.392). The cycles come at a few planned phases
+    (group: one label a cycle); each phase's sample is a level of its own (no shape of the edge assumed, and an
+    offset of the transfer is in it), and if err (the cycles' lateness, s) is given the sample moves with the
+    lateness about each phase's mean at one slope common to all. Least squares over k = 1..N-1 of
+        u_k = a_group(k) [+ b (err_k - mean err of the group)] + m w_k
+    (a = (1 - m) times the phase's sample). Returns {'m', 'levels' (the held value that each group settles to,
+    V: (a + m d) / (1 - m), d the mean of w_k - u_{k-1}), 'resid' (rms, V), 'n'}. Raises BenchError when the
+    cycles can't tell m (too few, a phase never follows another, the held values span less than
+    MEMORY_SPAN_MIN), when the fit leaves more than MEMORY_RESID_MAX rms, or when m is not a share of the old
+    value (0 <= m < 1: a vsam that overshoots, or that keeps more than all of its old value, is not this
+    sampler)."""
     u = _arr(held, "memory: held values", 4)
     labels = list(group)
     if len(labels) != u.size:
         raise BenchError(f"memory: {u.size} held values, {len(labels)} phase labels")
+    if before is None:
+        old = u[:-1]
+    else:
+        wb = _arr(before, "memory: values before the transfers", u.size)
+        if wb.size != u.size:
+            raise BenchError(f"memory: {u.size} held values, {wb.size} values before the transfers")
+        old = wb[1:]
     names = sorted(set(labels), key=labels.index)
     idx = np.array([names.index(g) for g in labels])
     if len(names) < 2:
@@ -1559,7 +1577,7 @@ def fit_memory(held, group, err=None):
         dev = e - np.array([e[idx == j].mean() for j in idx])
         if np.ptp(dev[1:]) > 0:
             cols.append(dev[1:] / np.max(np.abs(dev[1:])))     # scaled to the others' size (conditioning)
-    cols.append(u[:-1])
+    cols.append(old)
     a = np.column_stack(cols)
     y = u[1:]
     if a.shape[0] < a.shape[1] + 2:
@@ -1570,11 +1588,12 @@ def fit_memory(held, group, err=None):
     m = float(sol[-1])
     resid = float(np.sqrt(np.mean((a @ sol - y) ** 2)))
     if resid > MEMORY_RESID_MAX:
-        raise BenchError(f"memory: u_k = (1 - m) v_k + m u_(k-1) leaves {resid * 1e3:.2f} mV rms (at most"
+        raise BenchError(f"memory: u_k = (1 - m) v_k + m w_k leaves {resid * 1e3:.2f} mV rms (at most"
                          f" {MEMORY_RESID_MAX * 1e3:.1f} mV): vsam does not follow the transfer's recursion")
     if not 0 <= m < 1:
         raise BenchError(f"memory: the fit gives m = {m:.4f}, not a share of vsam's old value (0 <= m < 1)")
-    levels = {g: float(sol[j] / (1 - m)) for j, g in enumerate(names)}
+    shift = float(np.mean(old - u[:-1]))
+    levels = {g: float((sol[j] + m * shift) / (1 - m)) for j, g in enumerate(names)}
     return {"m": m, "levels": levels, "resid": resid, "n": int(a.shape[0])}
 
 
@@ -1611,10 +1630,11 @@ def aperture_stage(run, ring, edge, v30, found=None):
     if abs(x) > 0.25 * T_OSC:
         raise BenchError(f"aperture: the held value crosses zero {x * 1e12:.0f} ps from osc's crossing")
     mem = fit_memory([r["held"] for r in rows], [round(r["theta"] / APERTURE_STEP) for r in rows],
-                     [r["err"] for r in rows])
+                     [r["err"] for r in rows], [r["before"] for r in rows])
     if found is not None:
         found["memory"] = mem
-    run.note(f"memory: vsam keeps m = {mem['m']:.4f} of its old value at each transfer (u_k = (1 - m) v_k + m u_(k-1)"
+    run.note(f"memory: vsam keeps m = {mem['m']:.4f} of its old value at each transfer (u_k = (1 - m) v_k + m w_k, w_k"
+             f" vsam before the transfer,"
              f" over {mem['n']} cycle pairs at code {code}, {mem['resid'] * 1e3:.2f} mV rms left; settled vsam - vtrip "
              + ", ".join(f"{v * 1e3:+.1f} mV" for v in mem["levels"].values()) + " at the phases)")
     run.note(f"aperture: the held value crosses zero at a lateness of {x * 1e12:+.1f} ps ({a['held'] * 1e3:+.1f} mV at"

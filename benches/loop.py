@@ -29,7 +29,7 @@ supply, so that power_mw is DRILL's alone. Steps, each a transient of that deck:
  1. check: open loop (ss_en = 0: the pump off, the sampler sampling) from the preset vctrl (the band's
     measured f(vctrl) solved for 1200 MHz, moved by the error that the block measurements' own check of the
     ring with every load of the loop found there): the ring's mean frequency over CHECK_CYCLES whole reference
-    cycles; a preset more than PRESET_TOL off is corrected (secant) and checked again, at most twice;
+    cycles; a preset more than PRESET_TOL off is corrected (secant) and checked again, PRESET_CHECKS in all;
  2. phase: the check's last cycle gives where the sampling edge falls on the ring's waveform; the model,
     started START_ERROR of a VCO period after a locking (falling) crossing of osc, gives the lock point that
     the loop settles to, and the reference's first edge is moved later (by less than a VCO period) so that the
@@ -100,9 +100,14 @@ MIN_STEP = 0.04        # of a VCO period: the least step (the first error less t
 SETTLE_EDGES = 20      # a response's settled value: the mean of its last sampling errors
 STEP_EDGES_BEFORE = 2  # the step comparison needs at least this many edges before the settled ones (the lock
                        # judgement puts the lock time before them)
-PRESET_TOL = 150e-6    # a preset whose open-loop frequency is further off is corrected: the start's frequency
+PRESET_TOL = 50e-6     # a preset whose open-loop frequency is further off is corrected: the start's frequency
                        # error leaves a phase offset that the integral path takes out with the filter's R C1
-                       # (about 1 us): -490 ppm at ss_hot gave a 10 ps tail over 2 us and put lock 0.85 us later
+                       # (about 1 us): -490 ppm at ss_hot gave a 10 ps tail over 2 us and put lock 0.85 us later;
+                       # on the drawn ring (CI run at commit 3755403) -149 ppm at tt left a tail of about 1.3 us
+                       # (the judged halves 1.55, 1.19, 0.97 ps apart at 0.90, 1.23, 1.55 us), -19 ppm at ff_cold
+                       # was settled at the first judgement (0.83 us); a check costs 1 to 2 minutes at tt, 0.33 us of
+                       # the lock run about 5
+PRESET_CHECKS = 5      # checks of the preset at most (the first and up to four corrections)
 LOCK_TOL = 5e-12       # s: the sampling point is locked once it stays this close to its settled mean
 LOCK_MARGIN = 1.5      # the quarter-step record's state is taken this many times the model's lock time ...
 LOCK_PAD_NS = 50       # ... and this much more after the first edge
@@ -579,7 +584,7 @@ def check_run(c, band, trim, vc, tag, state=None):
 
 def preset(c, params, band, trim, loaded=None):
     """The preset vctrl from the band's measured curve (as the linear model reads it), checked open loop and
-    corrected (secant) while more than PRESET_TOL off, at most twice, each correction continuing from the
+    corrected (secant) while more than PRESET_TOL off, PRESET_CHECKS checks at most, each continuing from the
     check before. Returns (the last check, K_vco: from the last two checks, or from the curve after one).
     loaded = (band, v30, f_check): the block measurements' own check of the ring with every load of the loop at
     v30 (the curve is measured on a ramp with the sampler's loads alone); when its band is this one, the first
@@ -589,13 +594,13 @@ def preset(c, params, band, trim, loaded=None):
         vc = loaded[1] + (F_OUT - loaded[2]) / slope
     tried = []
     check = None
-    for attempt in range(3):
+    for attempt in range(PRESET_CHECKS):
         vc = float(np.clip(vc, 0.4, 1.4))
         check = check_run(c, band, trim, vc, str(attempt), None if check is None else check["state"])
         tried.append((vc, check["f_open"]))
         if len(tried) >= 2 and tried[-1][0] != tried[-2][0]:
             slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-        if abs(check["f_open"] / F_OUT - 1) <= PRESET_TOL or attempt == 2:
+        if abs(check["f_open"] / F_OUT - 1) <= PRESET_TOL or attempt == PRESET_CHECKS - 1:
             break
         if not slope > 0:
             raise benchlib.BenchError(f"the ring's frequency does not rise with vctrl in band {band} near {vc:.3f} V")

@@ -47,9 +47,12 @@
 *   1.5 ps. In the loop the sample is therefore taken about 41 ps later than smp's crossing would put it on
 *   osc's falling edge (bench model's aperture figure: the held value crosses zero at a lateness of -40.9 ps
 *   at tt), a fixed delay that the sampling offset (bench offset) carries.
-*   Memory: vsam keeps m = 0.356 / 0.321 / 0.395 of its old value at each transfer (the aperture run of bench
-*   loop's block measurements, which fits it in the loop's own waveform, tt / ss_hot / ff_cold; unit bench
-*   part G, a step from a preset vsam at a held osc, gives 0.305 at tt):
+*   Memory: vsam keeps m = 0.359 / 0.319 / 0.388 of its old value at each transfer (the aperture run of the
+*   block measurements of bench model, the CI run at commit 3755403, fitted on vsam's value just before
+*   each transfer, tt / ss_hot / ff_cold; unit bench part G, a step from a preset vsam at a held osc, gives
+*   0.305 at tt). Between a read and the next transfer vsam steps by about -40 mV as the transfer switch
+*   opens; at ff_cold it fell 7 and 13 mV more over one hold and the track after it where vsam - vtrip first
+*   rose past about -190 mV in that run (the cause is not traced). The memory itself is
 *   the charge sharing of C_sam (about 8 fF with the switches) with vsam's load (the pump's input gate, the
 *   transfer switch and wire, about 4.5 fF): m = C_vsam / (C_a + C_vsam). The model carries it as a pole at
 *   z = m (model/PARAMS.md, sam_memory).

@@ -50,3 +50,52 @@ def test_run_label_names_target_bench_corner_and_commit(tmp_path):
     # a folder outside the project is named by its last part alone: no machine's path
     outside = benchlib.run_label(tmp_path / "scratch" / "tt")
     assert outside.startswith("run tt, commit ") and str(tmp_path) not in outside
+
+
+FINGERS = """* three fingers of one nfet, one of them turned round, a fourth on another gate, a pfet with m already
+.subckt cell a b g h vdd vss
+X0 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=0.3 pd=2.0 as=0.1 ps=1.0 w=2 l=0.3
+X1 b g a vss sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=3.0 as=0.7 ps=5.0
++ w=2 l=0.3
+X2 a g b vss sky130_fd_pr__nfet_01v8_lvt ad=0.2 pd=1.0 as=0.2 ps=1.0 w=2 l=0.3
+X3 a h b vss sky130_fd_pr__nfet_01v8_lvt ad=0.2 pd=1.0 as=0.2 ps=1.0 w=2 l=0.3
+X4 a g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3
+X5 a g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3
+C0 a vss 1f
+.ends cell
+"""
+
+
+def test_merge_fingers_known_answer():
+    text, before, after = benchlib.merge_fingers(FINGERS)
+    assert (before, after) == (4, 2)  # the m= pfets are not counted or touched
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    merged = [line for line in lines if "m=3 mult=3" in line]
+    assert len(merged) == 1
+    words = dict(t.split("=") for t in merged[0].split() if "=" in t)
+    # net a: X0 drain 0.3, X1 source 0.7, X2 drain 0.2 -> 1.2 / 3; net b: 0.1 + 0.5 + 0.2 -> 0.8 / 3
+    assert merged[0].split()[1:6] == ["a", "g", "b", "vss", "sky130_fd_pr__nfet_01v8_lvt"]
+    assert float(words["ad"]) == pytest.approx(0.4) and float(words["as"]) == pytest.approx(0.8 / 3)
+    assert float(words["pd"]) == pytest.approx(8.0 / 3) and float(words["ps"]) == pytest.approx(5.0 / 3)
+    assert (words["w"], words["l"]) == ("2", "0.3")
+    assert any(line.startswith("X3 a h b") and "m=" not in line for line in lines)  # another gate: its own
+    assert sum("m=3" in line and "mult" not in line for line in lines) == 2  # given multipliers left alone
+    assert "C0 a vss 1f" in text
+
+
+def test_merge_fingers_keeps_sizes_apart_and_reads_suffixes():
+    text, before, after = benchlib.merge_fingers(
+        ".subckt c a g b vss\nX0 a g b vss sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+        "X1 a g b vss sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n"
+        "X2 b g a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+    assert (before, after) == (3, 2)  # 650000u and 0.65 are one width; 420000u is another
+    assert benchlib.spice_number("2meg") == 2e6 and benchlib.spice_number("1.5m") == pytest.approx(1.5e-3)
+
+
+def test_merge_fingers_refuses_a_garbled_transistor():
+    with pytest.raises(benchlib.BenchError):
+        benchlib.merge_fingers(".subckt c a g b vss\nX0 a g b vss sky130_fd_pr__nfet_01v8 w=2u\n.ends\n")
+    with pytest.raises(benchlib.BenchError):
+        benchlib.merge_fingers(".subckt c a g b vss\nX0 a g b vss sky130_fd_pr__nfet_01v8 w=wide l=1\n.ends\n")
+    with pytest.raises(benchlib.BenchError):
+        benchlib.merge_fingers(".subckt c a g b vss\nX0 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=1\n")

@@ -519,6 +519,41 @@ def test_fit_memory_catches_the_wrong_direction_and_a_factor_of_two():
         gains.fit_memory(memory_sequence(-0.3, APERTURE_ORDER, levels), APERTURE_ORDER)
 
 
+def memory_with_pull(m, phases, levels, pulls, u0=-0.34, step=-0.040):
+    """vsam as the pump reads it (u) and just before the next transfer (w): after each read the transfer
+    switch's opening moves it by `step`, and cycle k's hold pulls it a further pulls[k]; the transfer shares
+    the new sample with w: u_k = (1 - m) v_k + m w_k."""
+    w, us, ws = u0, [], []
+    for k, ph in enumerate(phases):
+        ws.append(w)
+        u = (1 - m) * levels[ph] + m * w
+        us.append(u)
+        w = u + step + pulls[k]
+    return np.array(us), np.array(ws)
+
+
+@pytest.mark.parametrize("m", [0.32, 0.39])
+def test_fit_memory_reads_the_old_value_before_the_transfer(m):
+    levels = {0: -0.27, 1: -0.12, 2: 0.08}
+    pulls = np.zeros(len(APERTURE_ORDER))
+    pulls[3] = -0.010                                    # one hold pulled 10 mV (the input stage at ff_cold)
+    u, w = memory_with_pull(m, APERTURE_ORDER, levels, pulls)
+    fit = gains.fit_memory(u, APERTURE_ORDER, before=w)
+    assert fit["m"] == pytest.approx(m, abs=1e-9) and fit["resid"] < 1e-9
+    # the level each phase settles to, with the mean shift of w from the last read
+    shift = np.mean(w[1:] - u[:-1])
+    for ph, lv in levels.items():
+        assert fit["levels"][ph] == pytest.approx(lv + m * shift / (1 - m), abs=1e-9)
+    # the same cycles fitted on u_(k-1) misread the pull: the fit leaves most of a millivolt, m moves a little
+    blind = gains.fit_memory(u, APERTURE_ORDER)
+    assert blind["resid"] > 5e-4 and abs(blind["m"] - m) > 1e-4
+    # a before-list that does not match the cycles, or is not numbers, fails
+    with pytest.raises(BenchError):
+        gains.fit_memory(u, APERTURE_ORDER, before=w[:-1])
+    with pytest.raises(BenchError):
+        gains.fit_memory(u, APERTURE_ORDER, before=np.where(np.arange(w.size) == 2, np.nan, w))
+
+
 def test_fit_memory_refuses_what_cant_tell_m():
     levels = {0: -0.169, 1: -0.061, 2: 0.071}
     u = memory_sequence(0.35, APERTURE_ORDER, levels)
