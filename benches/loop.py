@@ -1102,7 +1102,14 @@ def run_model():
     benchlib.say("pfd_dz_dn_ns", float(params["pfd_dz_dn_s"]) * 1e9)
     logic = logic_choices(c, params_path, hops=True)
     benchlib.say("cold_start_us", logic["cold_start_us"])
-    benchlib.say("hop_us", logic["hop_us"])
+    if logic["hop_us"] is None:
+        # no figure for hop_time at this corner (its row has no value there and fails); the other rows go on
+        text = (f"{logic['hops_unlocked']} of {len(logic['hops']) + logic['hops_unlocked']} hops never locked "
+                f"within the logic bench's wait (rtl_model/hops.log): hop_us is not given")
+        print(f"note: {text}", flush=True)
+        print(f"bench model: {text}", file=sys.stderr, flush=True)
+    else:
+        benchlib.say("hop_us", logic["hop_us"])
     benchlib.say("assertion_failures", logic["assertion_failures"], "{:d}")
     for t_ns, text in logic["assertions"]:
         print(f"note: model assertion at {t_ns} ns: {text}", flush=True)

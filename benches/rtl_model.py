@@ -272,12 +272,28 @@ def choices_text(table, trims, source):
     return "\n".join(lines) + "\n"
 
 
+def hop_figures(run, planned):
+    """The hops of a run (CaseResult) that planned `planned` hops: {'hops', 'hops_unlocked', 'hop_us'}. A hop
+    whose lock check failed counts in hops_unlocked and leaves hop_us None (a hop that never locked has no
+    settling time, so the worst hop is unknown, not the worst of those that locked); any other failed check,
+    or hops that the run lost, raises RunError."""
+    unlocked = [c for c in run.failed_checks if c[0] == "lock_reached"]
+    other = [c for c in run.failed_checks if c[0] != "lock_reached"]
+    if other or len(run.hops) + len(unlocked) != planned or not run.hops:
+        raise RunError(f"hops: {len(run.hops)} of {planned} hops locked, "
+                       f"{len(run.failed_checks)} failed checks (see hops.log)")
+    return {"hops": run.hops, "hops_unlocked": len(unlocked),
+            "hop_us": None if unlocked else max(h.settle_us for h in run.hops)}
+
+
 def model_figures(params, workdir, hops=True, rtl_dir=RTL_DIR):
     """Bench model's run at one corner, one Icarus run: a cold start to channel 30 with the tables read back,
     then (hops) a hop between every two channels, each way (all_pairs_walk: 210 hops, so that hop_us is the
     worst hop between any two channels), from the state that the cold start left. Returns
-    {'cold_start_us', 'hop_us', 'hops', 'assertion_failures', 'assertions', 'table', 'trims', 'choices',
-    'checks_failed'} and writes workdir/choices.txt (the linear model's input)."""
+    {'cold_start_us', 'hop_us', 'hops', 'hops_unlocked', 'assertion_failures', 'assertions', 'table', 'trims',
+    'choices', 'checks_failed'} and writes workdir/choices.txt (the linear model's input). A hop whose lock
+    check fails (no lock within the bench's wait; the walk goes on from where it ends) is counted in
+    hops_unlocked and leaves hop_us None; any other failed check, or a hop that the run lost, raises RunError."""
     workdir = Path(workdir)
     vvp = compile_bench(workdir, rtl_dir=rtl_dir)
     pairs = all_pairs_walk(30) if hops else []
@@ -292,11 +308,7 @@ def model_figures(params, workdir, hops=True, rtl_dir=RTL_DIR):
     choices.write_text(choices_text(run.table, run.trims, f"parameters {Path(params).name}"))
     out["choices"] = choices
     if hops:
-        if len(run.hops) != len(pairs) or run.failed_checks:
-            raise RunError(f"hops: {len(run.hops)} of {len(pairs)} hops locked, "
-                           f"{len(run.failed_checks)} failed checks (see hops.log)")
-        out["hops"] = run.hops
-        out["hop_us"] = max(h.settle_us for h in run.hops)
+        out.update(hop_figures(run, len(pairs)))
     out["assertion_failures"] = len(out["assertions"])
     return out
 
@@ -316,6 +328,9 @@ def main(argv=None):
     if args.hops:
         for h in fig["hops"]:
             print(f"hop {h.src} to {h.dst}: {h.settle_us:.3f} us to settle, {h.lock_us:.3f} us to the lock flag")
+        if fig["hop_us"] is None:
+            print(f"rtl_model: {fig['hops_unlocked']} hops never locked: no hop_us", file=sys.stderr)
+            return 1
         print(f"hop_us = {fig['hop_us']:.4g}")
     print(f"assertion_failures = {fig['assertion_failures']}")
     return 0

@@ -219,3 +219,24 @@ def test_gain_set_must_cite_its_run_and_not_be_a_draft(tmp_path):
             logic.check_source(bad)
     bad.write_text("# DRAFT numbers, commit abc1234\ncorner tt\n")
     logic.check_source(bad, allow_draft=True)
+
+
+def test_hop_figures_known_answer_and_an_unlocked_hop():
+    two = rtl_model.parse(known_text().replace("CHECK hold_locked FAIL lock 0 lol_irq 1 at 160.000 us\n", "")
+                          .replace("SUMMARY failures=1", "SUMMARY failures=0"), "two")
+    got = rtl_model.hop_figures(two, 2)
+    assert got["hop_us"] == pytest.approx(5.125) and got["hops_unlocked"] == 0   # the worse of 5.125 and 4.6
+    swapped = rtl_model.parse(known_text().replace("CHECK hold_locked FAIL lock 0 lol_irq 1 at 160.000 us\n", "")
+                              .replace("SUMMARY failures=1", "SUMMARY failures=0")
+                              .replace("settle_us=5.1250", "settle_us=4.0000"), "swapped")
+    assert rtl_model.hop_figures(swapped, 2)["hop_us"] == pytest.approx(4.6)
+    # a third hop planned whose lock check failed: counted, and no worst hop given
+    unlocked = rtl_model.parse(known_text().replace("CHECK hold_locked FAIL lock 0 lol_irq 1 at 160.000 us",
+                                                    "CHECK lock_reached FAIL no lock within 60.0 us"), "unlocked")
+    got = rtl_model.hop_figures(unlocked, 3)
+    assert got["hops_unlocked"] == 1 and got["hop_us"] is None
+    # any other failed check, or a hop lost, is an error
+    with pytest.raises(rtl_model.RunError):
+        rtl_model.hop_figures(rtl_model.parse(known_text(), "other"), 2)
+    with pytest.raises(rtl_model.RunError):
+        rtl_model.hop_figures(unlocked, 4)
