@@ -63,18 +63,22 @@ def merge_fingers(text):
     finger's drain on a net adds its ad and pd there, its source its as and ps) and divided by the count, so the
     merged device's junction areas, perimeters and currents are those of the fingers; mult = count gives one
     mismatch draw of the kit's sigma / sqrt(l w mult), the spread of the fingers' sum. Instances that already
-    carry m or mult, and other devices, are left as they are. Returns (text, transistors before, after); a
-    transistor line without w or l, or with a size that is not a number, raises BenchError."""
+    carry m or mult, other devices, and the kit's standard cells (sky130_fd_sc_*: their op points are taken as
+    the kit writes them; with their inverters merged, a settling deck of bench loop at ss_hot met a singular
+    matrix at its operating point where the kit's netlist did not) are left as they are. In DRILL's netlists
+    only the extracted drill_vco has fingers to merge (250 transistors into 62). Returns (text, transistors
+    before, after); a transistor line without w or l, or with a size that is not a number, raises BenchError."""
     lines = re.sub(r"\n\+", " ", text).splitlines()
-    out, body, inside = [], [], False
+    out, body, inside, kit_cell = [], [], False, False
     before = after = 0
     for line in lines:
         low = line.strip().lower()
         if low.startswith(".subckt"):
             out.append(line)
             body, inside = [], True
+            kit_cell = low.split()[1].startswith("sky130_fd_sc_") if len(low.split()) > 1 else False
         elif low.startswith(".ends") and inside:
-            merged, n0, n1 = _merge_body(body)
+            merged, n0, n1 = (body, 0, 0) if kit_cell else _merge_body(body)
             out += merged + [line]
             before, after, inside = before + n0, after + n1, False
         elif inside:

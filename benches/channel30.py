@@ -22,9 +22,10 @@ The steps, each one ngspice process (benches/gains.py's Run):
  4. detector  drill_refbuf -> smp -> drill_sampler on the ring-like edge -> drill_pump, drill_pulser at `trim`:
               the near cycles DELTA_PERIOD either side of `center`, and the saturating cycles of sat_codes
               (gains.detector_plan, detector_cycles, code_gains with the memory); with a given centre, a
-              second run (detector2) whose near cycles straddle the first run's zero, planned by how far the
-              first run's cycles landed off their plan (the line is then taken about the sample's own zero, as
-              the aperture run puts it for bench loop).
+              second run (detector2) whose near cycles straddle the first run's zero (where the first run's
+              near cycles are off the pump's linear stretch, the zero of the line through their samples),
+              planned by how far the first run's cycles landed off their plan (the line is then taken about the
+              sample's own zero, as the aperture run puts it for bench loop).
 """
 
 import numpy as np
@@ -112,15 +113,21 @@ def operating_point(run, band, trim, *, center=None, memory=None, sat_codes=()):
         memory = found["memory"]["m"]
     rows = _detector(run, ring, edge, v30, trim, sat_codes, center, memory, "detector")
     if given:
-        # a second run whose near cycles straddle this sample's own zero: the first run's, or the given centre
-        # where the first run's cycles fell off the linear stretch; each planned by how far the first landed
+        # a second run whose near cycles straddle this sample's own zero: the first run's; where the first run's
+        # cycles fell off the linear stretch, the zero of the line through its two near samples (sample_zero),
+        # else the given centre; each planned by how far the first landed
         off = landing(rows)
         try:
             g = gains.code_gains([r for r in rows if r["code"] == trim], ring["sr_fall"])
             aim = g["q0"] / g["kpd"]
         except BenchError as error:
-            run.note(f"detector: the first run gives no zero ({error}); the second straddles the given centre")
-            aim = center
+            aim = sample_zero([r for r in rows if r["code"] == trim])
+            if aim is None:
+                run.note(f"detector: the first run gives no zero ({error}); the second straddles the given centre")
+                aim = center
+            else:
+                run.note(f"detector: the first run gives no zero ({error}); the second straddles the zero of the"
+                         f" line through its two near samples, {aim * 1e12:+.1f} ps")
         rows = _detector(run, ring, edge, v30, trim, sat_codes, aim - off, memory, "detector2")
         # the deck's own delay repeats, so the second run's cycles straddle the zero that it aimed at
         if abs(miss := landing(rows) - off) > REPLAN_TOL_S:
@@ -130,6 +137,21 @@ def operating_point(run, band, trim, *, center=None, memory=None, sat_codes=()):
         center = aim - off
     g = gains.code_gains([r for r in rows if r["code"] == trim], ring["sr_fall"])
     return {"v30": v30, "ring": ring, "edge": edge, "center": center, "memory": memory, "gains": g, "rows": rows}
+
+
+def sample_zero(rows):
+    """The lateness (s) at which the line through one code's two near cycles (their measured lateness and
+    sample) crosses zero, or None where there are not two near cycles or their sample does not fall with
+    lateness. It aims a second run when the first run's near cycles are not both on the pump's linear stretch
+    (gains.code_gains refuses them): a sample falls about 12 mV a picosecond there, so a centre 6 ps off the
+    zero puts one near cycle past NEAR_MAX_V."""
+    near = sorted((r for r in rows if r.get("use", True) and r.get("kind", "near") == "near"), key=lambda r: r["err"])
+    if len(near) != 2:
+        return None
+    e, l = near
+    if not (l["err"] > e["err"] and e["sample"] > l["sample"]) or not all(map(np.isfinite, (e["sample"], l["sample"]))):
+        return None
+    return float(e["err"] + e["sample"] * (l["err"] - e["err"]) / (e["sample"] - l["sample"]))
 
 
 def _detector(run, ring, edge, v30, trim, sat_codes, center, memory, name):

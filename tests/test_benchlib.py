@@ -99,3 +99,13 @@ def test_merge_fingers_refuses_a_garbled_transistor():
         benchlib.merge_fingers(".subckt c a g b vss\nX0 a g b vss sky130_fd_pr__nfet_01v8 w=wide l=1\n.ends\n")
     with pytest.raises(benchlib.BenchError):
         benchlib.merge_fingers(".subckt c a g b vss\nX0 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=1\n")
+
+
+def test_merge_fingers_leaves_the_kits_standard_cells():
+    cell = ("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+            "X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n")
+    text, before, after = benchlib.merge_fingers(f".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n{cell}.ends\n"
+                                                 f".subckt mine A VGND VNB Y\n{cell}.ends\n")
+    assert (before, after) == (2, 1)                  # only the project's own subcircuit is merged
+    kit = text.split(".ends")[0]
+    assert "m=" not in kit and kit.count("sky130_fd_pr__nfet_01v8") == 2

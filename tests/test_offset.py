@@ -76,3 +76,17 @@ def test_landing_mean_offset_of_near_cycles():
     assert channel30.landing([dict(r, err=r["theta"] * T - 6e-12) for r in rows[:2]]) == pytest.approx(-6e-12)
     with pytest.raises(BenchError):
         channel30.landing(rows[2:])
+
+
+def test_sample_zero_known_answer_both_orders_and_refusals():
+    e = {"err": -66.4e-12, "sample": 0.2789, "kind": "near", "code": 3}
+    l = {"err": -44.7e-12, "sample": 0.0163, "kind": "near", "code": 3}
+    # the line through (-66.4 ps, 278.9 mV) and (-44.7 ps, 16.3 mV) crosses zero at -43.35 ps
+    assert channel30.sample_zero([e, l]) == pytest.approx(-43.353e-12, abs=0.01e-12)
+    assert channel30.sample_zero([l, e]) == pytest.approx(-43.353e-12, abs=0.01e-12)
+    sat = {"err": -90e-12, "sample": 0.5, "kind": "sat", "code": 3}
+    assert channel30.sample_zero([sat, l, e]) == pytest.approx(-43.353e-12, abs=0.01e-12)   # saturating ones left out
+    assert channel30.sample_zero([e]) is None                                   # one near cycle
+    rising = dict(l, sample=0.35)
+    assert channel30.sample_zero([e, rising]) is None                           # a sample that rises with lateness
+    assert channel30.sample_zero([e, dict(l, sample=float("nan"))]) is None     # not a number

@@ -107,7 +107,7 @@ block contract; docs/failures/ keeps each design failure met, with its cause and
 | real-number model | model/drill_core_model.sv | drill_core as charge per reference cycle, the filter's exact update and the ring's phase, with assertions on handover and hop time; parameters from bench model (model/PARAMS.md) |
 | linear model, noise | model/loop_linear.py, model/noise_budget.py | the sampled loop's bandwidth and peaking per channel; the jitter estimate by source |
 | ring layout | layout/drill_vco.py | drill_vco drawn with klayout.db on sky130A (sizes in a table at its top, the bank slices drawn device by device): `make layout` writes build/layout/drill_vco.gds; `make layout-plot` the picture docs/plots/layout_drill_vco.png. 83.47 x 112.53 um; extracted (Magic), 16.0 / 18.7 / 18.9 fF of wire on osc / r2 / r3 besides 11.6 fF from each node to its own bank's bottom plates; band 15 at vctrl 1.4 V 1330 MHz at its worst (ss_hot -40 C; 1787 / 1893 at tt, 2376 / 2398 at ff_cold, 1466 at ss_hot 105 C: commit b6404a0, `signoff run signoff/ring.toml`, which also catches its two planted faults) |
-| benches | benches/ | plain ngspice decks (benches/unit/) and the sign-off benches loop, model, tuning, offset, logic, reset |
+| benches | benches/ | plain ngspice decks (benches/unit/) and the sign-off benches loop, model, tuning, offset, logic, reset. The command benches simulate the netlist that sign-off hands them with each subcircuit's parallel fingers merged (benches/benchlib.py: transistors of one model, W and L on the same gate, bulk and channel nets become one instance with m = mult = their count, junctions summed per net): the extracted ring's 250 transistors run as 62, about half the time, and bench tuning at tt gave the same figures to the printed digits as the CI run at commit 3755403 without it |
 
 ## Commands
 
