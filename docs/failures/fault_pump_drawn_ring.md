@@ -11,6 +11,10 @@ an error, and sign-off counts no catch.
 logic run failed at ss_hot under both (14 hops of 210 not locked at a quarter, 1 at a half), again an error and
 no catch. Not kept.
 
-**Open.** The memory fit at ff_cold on the extracted ring has no margin; until it has, the fault stays in as a
-listed miss (signoff/pending), and no fault that reaches bench model through the sampler, pump or filter is
-caught at every corner.
+**Fix.** Two causes, both in bench model rather than in the design. The memory fit took vsam's last read as the
+old value of the next transfer, and one cycle at ff_cold where vsam fell 20 mV between them carried the misfit
+(model_memory_fit_pull.md): fitted on vsam just before each transfer it leaves 1.9 mV at ff_cold (1.6 mV under
+the fault). And under the fault one hop at tt (22 to 21) never locked within the logic bench's 60 us, which
+stopped the bench: such a hop now leaves hop_time without a value at that corner and the other rows are judged.
+Signoff sim of bench model on patched copies (commit f3911e1 at tt, 4836715 at ss_hot and ff_cold) then gave
+bandwidth_low 1.22 / 1.55 / 1.13 MHz at tt / ss_hot / ff_cold (1.4 the row). The fault's pending row is removed; the CI run after it decides the catch.
