@@ -1825,12 +1825,13 @@ def pfd_stage(run):
 
 # ---------------------------------------------------------------- the whole measurement
 
-def measure(c, source="schematic", info=None, note=None):
+def measure(c, source="schematic", info=None, note=None, run=None):
     """Every block measurement at corner c (benchlib.corner()); returns the parameter dict of model/PARAMS.md.
     `source` says what the netlists are (schematic until a block is drawn). If `info` is a dict, it receives what
-    else the runs found (the channel-30 band and control voltage, the ring's edge, run times) for notes."""
+    else the runs found (the channel-30 band and control voltage, the ring's edge, the dc stage, run times) for
+    notes. `run`: a Run to measure in (its folder and decks), else a new one."""
     t0 = time.time()
-    run = Run(c, note)
+    run = run if run is not None else Run(c, note)
     dc = dc_stage(run)
     osc = oscillator(run, dc["vmid_v"])
     edge = edge_stage(run, osc["edge"])
@@ -1860,7 +1861,7 @@ def measure(c, source="schematic", info=None, note=None):
     if info is not None:
         info.update({"band": osc["band"], "v30": osc["v30"], "ring": {k: v for k, v in osc["edge"].items() if k != "shape"},
                      "f_check": osc["f_check"], "edge": edge, "times": dict(run.times), "seconds": time.time() - t0,
-                     "lags": osc["lags"], "pfd": pfd, "memory": found["memory"]})
+                     "lags": osc["lags"], "pfd": pfd, "memory": found["memory"], "dc": dc})
     return params
 
 

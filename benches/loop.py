@@ -14,9 +14,7 @@ blocks/. One ngspice runs at a time. Bench model: the block measurements (benche
 code) write drill_params.txt (model/PARAMS.md) in the run folder, and the control logic closed around the
 real-number model (benches/rtl_model.py) gives the band and the trim that the logic chooses for each channel.
 Bench loop: the logic's band and trim for channel 30 come from the logic closed around the model on the
-loop's own measurements of the ring (every band's curve), the filter, the FLL pump, the PFD and the settling
-times (own_blocks); only the other trim codes' detector-and-pump figures come from the corner's gain set
-(benches/logic/gain_sets/params_CORNER.txt, bench logic's, generated from bench model's run). The loop then
+loop's own block measurements, every stage that bench model runs (own_blocks): no committed gain set. The loop then
 measures, in its own run, what the model's response at that band and trim uses (loop_params: the filter, the ring's edge there, the
 sampler's memory, the detector and pump at that trim) and writes its own drill_params.txt.
 
@@ -123,7 +121,6 @@ TIE_CELL, LOGIC_IN, REF_LOAD, TILE_LOAD = ("sky130_fd_sc_hd__conb_1", "sky130_fd
 SAVE = "v(ref_in) v(xcore.smp) v(xcore.osc) v(xcore.vtrip) v(clk_out) v(vctrl) i(vdd)"
 GAINS = ROOT / "benches" / "gains.py"
 CHANNEL30 = ROOT / "benches" / "channel30.py"
-GAIN_SETS = ROOT / "benches" / "logic" / "gain_sets"
 RTL_MODEL = ROOT / "benches" / "rtl_model.py"
 LOOP_LINEAR = ROOT / "model" / "loop_linear.py"
 NOISE_BUDGET = ROOT / "model" / "noise_budget.py"
@@ -360,43 +357,18 @@ def block_params(c, info=None):
     return path
 
 
-def gain_set(c):
-    """The corner's gain set as bench logic has it (benches/logic/gain_sets/params_CORNER.txt, generated from
-    bench model's run at the corner): bench loop takes the trim codes' detector-and-pump figures from it."""
-    path = GAIN_SETS / f"params_{c['name']}.txt"
-    if not path.is_file():
-        raise benchlib.BenchError(f"no gain set {path.relative_to(ROOT)} for corner {c['name']}: bench loop takes the "
-                                  f"trim codes' detector-and-pump figures from it")
-    return path
-
-
-OWN_RING_KEYS = ("r_ohm", "c1_f", "c2_f", "leak_a", "vmid_v", "icp_up_a", "icp_dn_a", "div_delay_s",
-                 "pfd_dz_up_s", "pfd_dz_dn_s", "pfd_slope", "ref_to_clk_s", "bias_settle_s", "preset_tau_s")
-
-
 def own_blocks(c):
-    """Bench loop's own measurements of what the logic's choice of band and trim rests on, on this run's
-    netlists (benches/gains.py's stages): the filter, the FLL pump and vmid (dc_stage), every band's curve and
-    the divider's delay (oscillator), the PFD's dead zone (pfd_stage) and the bias and preset times
-    (settle_stage). They replace those keys of the corner's gain set, whose detector-and-pump table (every trim
-    code's kpd, q0 and saturating charges: the model's cold start runs on it, the choice of trim does not) is
-    the one part taken from a committed file. Returns (the gains Run, dc, the parameter dict)."""
+    """Bench loop's own measurements of what the logic's choice of band and trim and the model's cold start rest
+    on, on this run's netlists: every stage of benches/gains.py (the filter, the FLL pump and vmid, every band's
+    curve and the divider's delay, the ring with every load at channel 30, the edge, the aperture and the
+    sampler's memory, the detector and pump at every trim code, the PFD, the settling times), as bench model
+    runs them. Returns (the gains Run, dc, the parameter dict)."""
     gains = _module(GAINS, "the block measurements")
-    params = gains.read_params(gain_set(c))
     run = gains.Run(c)
-    dc = gains.dc_stage(run)
-    osc = gains.oscillator(run, dc["vmid_v"])
-    pfd = gains.pfd_stage(run)
-    st = gains.settle_stage(run, dc["vmid_v"])
-    own = {**dc, **pfd, **st, "div_delay_s": osc["div_delay"]}
-    for key in OWN_RING_KEYS:
-        params[key] = own[key]
-    for b in range(16):
-        params[f"fvco_hz_b{b:02d}"] = [float(x) for x in osc["curves"][b]]
-    params["vctrl_grid_v"] = list(gains.VCTRL_GRID)
-    params["source"] = benchlib.params_source()
+    info = {}
+    params = gains.measure(c, source=benchlib.params_source(), info=info, run=run)
     params["corner"] = c["name"]
-    return run, dc, params
+    return run, info["dc"], params
 
 
 def choice_params(c, params):
@@ -404,9 +376,8 @@ def choice_params(c, params):
     gains = _module(GAINS, "the block measurements")
     path = c["dir"] / "ring_params.txt"
     gains.write_params(params, path, comments=[
-        f"DRILL model parameters at corner {c['name']}: bench loop's own measurements (filter, FLL pump, vmid, every "
-        f"band's curve, the divider's delay, the PFD, the settling times); the detector-and-pump table from "
-        f"{gain_set(c).relative_to(ROOT)}"])
+        f"DRILL model parameters at corner {c['name']}: bench loop's own block measurements (every stage of "
+        f"benches/gains.py) in this run at commit {benchlib.git_commit()}"])
     return path
 
 
@@ -415,9 +386,9 @@ def loop_params(c, band, trim, run, dc, params):
     parameters into drill_params.txt in the run folder: channel30.operating_point (the sequence that bench
     offset runs too): the ring in that band at 1200 MHz with the sampler's loads (its falling slope, vtrip and
     shape); the ring-like edge matched to it; the aperture run with the sampler's memory; the detector and pump
-    at that trim (kpd, q0, the saturating charges, the pulse's width and start). The other trim codes'
-    detector-and-pump figures, which the model's step response does not use, are the corner's gain set's.
-    Returns (path, the ring's v30)."""
+    at that trim (kpd, q0, the saturating charges, the pulse's width and start), in place of the detector
+    stage's figures at that code. The other trim codes' figures, which the model's step response does not use,
+    are own_blocks' detector stage's. Returns (path, the ring's v30)."""
     gains = _module(GAINS, "the block measurements")
     channel30 = _module(CHANNEL30, "the channel-30 operating point")
     params = dict(params)
@@ -435,8 +406,8 @@ def loop_params(c, band, trim, run, dc, params):
     gains.write_params(params, path, comments=[
         f"DRILL model parameters at corner {c['name']}: bench loop's own measurements (filter, FLL pump, vmid, every "
         f"band's curve, the PFD, the settling times; at band {band}, trim {trim}: the ring's edge, the sampler's "
-        f"memory, the detector and pump); the other trim codes' detector-and-pump figures from "
-        f"{gain_set(c).relative_to(ROOT)}"])
+        f"memory, the detector and pump, measured again at the loop's operating point); the rest from every stage "
+        f"of benches/gains.py in this run at commit {benchlib.git_commit()}"])
     print(f"note: loop's block measurements: band {band} at {v30:.4f} V, falling slope {ring['sr_fall'] * 1e-9:.3f} V/ns, "
           f"sampler memory {memory:.3f}, trim {trim}: kpd {g['kpd']:.4g} C/s, q0 {g['q0'] * 1e15:.3f} fC, pulse "
           f"{g['tau'] * 1e9:.3f} ns; R {dc['r_ohm'] / 1e3:.3f} kohm", flush=True)
@@ -752,7 +723,7 @@ def quiet_ns(ref_ns, at_least_ns):
 
 def start_of_run(c):
     """What the lock run starts from: the logic's band and trim for the channel (on the loop's own measurements
-    of the ring, filter, FLL pump and PFD: own_blocks), the loop's own block measurements at them, the preset and its check, the first reference edge and the model's
+    block measurements: own_blocks), the loop's own block measurements at them, the preset and its check, the first reference edge and the model's
     lock time for that start."""
     s = {}
     run, dc, own = own_blocks(c)

@@ -471,7 +471,7 @@ def bits(value, count=4):
 def common_head(c, title, extra_includes=()):
     inc = [f".include {c['header']}", f".include {c['netlist']}", f".include {c['dir'] / 'noise_cells.spice'}"]
     inc += [f".include {p}" for p in extra_includes]
-    return [f"* {title} (DRILL noise budget, corner {c['name']}; schematic)", *inc]
+    return [f"* {title} (DRILL noise budget, corner {c['name']}; {benchlib.netlist_source()})", *inc]
 
 
 def ring_deck(c, op, kicks, tstop_ns, data, save):
@@ -918,7 +918,7 @@ def run(params_path, choices_path):
     folder.mkdir(parents=True, exist_ok=True)
     c = dict(c)
     c["dir"] = folder
-    name = str(params_path)
+    name = Path(params_path).name           # the run folder's file, named without a machine's path
     if re.search(r"(?im)^#.*\bsynthetic\b", Path(params_path).read_text()):
         name += " (SYNTHETIC parameters, not measured)"
     figs, _ = budget(params, choices, c, folder, name)

@@ -92,15 +92,6 @@ def test_start_step_is_a_sizeable_share_of_the_period():
     assert loop.MIN_STEP < loop.START_STEP
 
 
-def test_gain_set_missing_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "GAIN_SETS", tmp_path)
-    monkeypatch.setattr(loop, "ROOT", tmp_path)
-    with pytest.raises(benchlib.BenchError, match="no gain set"):
-        loop.gain_set({"name": "tt"})
-    (tmp_path / "params_tt.txt").write_text("# a\n")
-    assert loop.gain_set({"name": "tt"}) == tmp_path / "params_tt.txt"
-
-
 def test_scale_band_passes_the_curve_through_the_check(tmp_path, monkeypatch):
     """The band's curve scaled by f_open / f_curve(vc): it passes through the check's point, its shape kept;
     the other bands are left as they were."""
