@@ -33,33 +33,33 @@ targets; its one block to be drawn, the ring oscillator with its band bank, is d
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 12:33 UTC, commit 3755403; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 15:15 UTC, commit 431c383; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -47.416 | dBc | ff_cold | -53.362 | -47.416 | met on the schematic |
-| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6189 | mW | tt | 4.6189 | 4.6189 | met on the schematic |
+| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -47.415 | dBc | ff_cold | -54.33 | -47.415 | met on the schematic |
+| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6182 | mW | tt | 4.6182 | 4.6182 | met on the schematic |
 | channels 16..30 that no band reaches with vctrl within 0.4..1.4 V | at most 0 | 0 | channels | tt temp=-40 | 0 | 0 | met on the schematic |
 | lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.53 | MHz | ff_cold temp=105 | 174.41 | 405.53 | met on the schematic |
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1334.8 | MHz | ss_hot temp=-40 | 1334.8 | 2407.9 | met on the schematic |
-| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.59 | MHz | ss_hot temp=-40 | 134.59 | 317.28 | met on the schematic |
+| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.6 | MHz | ss_hot temp=-40 | 134.6 | 317.28 | met on the schematic |
 | worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 31.975 | us | tt | 6 | 31.975 | missed on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.525 | MHz | ff_cold | 1.525 | 2.3196 | met on the schematic |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.2661 | MHz | ss_hot | 2.2787 | 3.2661 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.6017 | dB | ff_cold | 0.76174 | 1.6017 | met on the schematic |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.2098 | ps | ss_hot | 6.394 | 7.2098 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.2098 | ps | ss_hot | 6.394 | 7.2098 | met on the schematic (stretch) |
-| stretch: reference spur at 1200 MHz | at most -35 | -47.416 | dBc | ff_cold | -53.362 | -47.416 | met on the schematic (stretch) |
-| settled output frequency error, transistor loop, typical corner | at most 100 | 6.0461 | ppm | tt | 6.0461 | 6.0461 | met on the schematic |
-| settled output frequency error, transistor loop, every corner | at most 100 | 6.0461 | ppm | tt | 3.4408 | 6.0461 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.9055 | ps | tt | 1.9055 | 1.9055 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 2.8108 | ps | ff_cold | 1.0106 | 2.8108 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.62 | dB | tt | -216.85 | -216.06 | measured on the schematic (stretch) |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.5231 | MHz | ff_cold | 1.5231 | 2.3173 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.2653 | MHz | ss_hot | 2.276 | 3.2653 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5987 | dB | ff_cold | 0.76059 | 1.5987 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.2044 | ps | ss_hot | 6.3884 | 7.2044 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.2044 | ps | ss_hot | 6.3884 | 7.2044 | met on the schematic (stretch) |
+| stretch: reference spur at 1200 MHz | at most -35 | -47.415 | dBc | ff_cold | -54.33 | -47.415 | met on the schematic (stretch) |
+| settled output frequency error, transistor loop, typical corner | at most 100 | 4.4761 | ppm | tt | 4.4761 | 4.4761 | met on the schematic |
+| settled output frequency error, transistor loop, every corner | at most 100 | 4.4761 | ppm | tt | 1.6495 | 4.4761 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.2427 | ps | tt | 1.2427 | 1.2427 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 2.8367 | ps | ff_cold | 1.0991 | 2.8367 | met on the schematic |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.63 | dB | tt | -216.86 | -216.07 | measured on the schematic (stretch) |
 | reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 409.3 | us | tt | 406.22 | 432.1 | measured on the schematic (stretch) |
 | reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.923 | % | ff_cold | 44.923 | 46.761 | met on the schematic (stretch) |
-| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 25.615 | % | tt | 20.811 | 25.615 | missed on the schematic |
+| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 20.734 | % | ff_cold | 9.9359 | 20.734 | missed on the schematic |
 | assertions on the model's handover and hop timing that fired | at most 0 | 37 | failures | tt | 4 | 37 | missed on the schematic |
-| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 |  | ps |  |  |  | not measured |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -55.301 | ps | tt, 3sigma of 10 samples | -55.301 | -38.165 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 0 | cycles | tt | 0 | 0 | met |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
@@ -75,28 +75,27 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The CI run that made this table (`.ci/run` on a clean clone at commit 3755403, 8 cores, 58.0 minutes in all)
-gave sign-off's spec check of signoff/drill.toml 38.1 minutes, **OPEN** (every row that fails stands in the
-pending list), and ended signoff/drill.toml **SIGNOFF FAIL** on one planted fault that was not caught: the pump's
-degeneration slip takes bandwidth_low to 1.22 MHz at tt, but bench model stopped at ff_cold on its sampler-memory
-fit under it, and an error is no catch. That fault stays in as a listed miss on `signoff/pending`. signoff/ring.toml
-ended **SIGNOFF PASS**. The rows above are sign-off's own table from that run; `signoff/pending` lists, each with its reason, every
-row not met yet and every part not built yet, and CI prints it. The ring oscillator, drill_vco, is drawn
-(layout/drill_vco.py, 83.47 x 112.53 um) and signed off alone by signoff/ring.toml (DRC in KLayout and Magic,
-LVS, extraction, and band 15 at 1.4 V reaching 1330 MHz at its worst, ss -40 C); every bench of signoff/drill.toml
-simulates its extracted netlist. In short (the model's rows on the gains that bench model measures at each corner
-on that netlist): the band bank covers every channel at every corner at both ends of the temperature range
-(1334.8 MHz at the top at ss -40 C, 405.5 MHz at the bottom at ff 105 C, bands overlapping by 134.6 MHz or more);
-the whole transistor loop locks at channel 30 at every corner, within 6.1 ppm, its sampling point wandering 2.8 ps
-at most, its reference spur -47.4 dBc at worst, 4.62 mW at tt; the control logic calibrates a band for every
-channel, a pulser trim for every band in use and a divider-phase injection for every channel from its own
-measurements, hops without a band search and keeps the tile clock gated until lock; the jitter estimate at
-1200 MHz is 6.4..7.2 ps (the stretch row's 10 ps met); the loop bandwidth holds 1.4..2.8 MHz after trim at tt and
-ff_cold but not at ss_hot (3.27 MHz), the worst hop between any two channels takes 6.0..32 us against 5, the
-sampling offset's bench stops on four of its ten samples, and the model follows the transistors' phase step
-within 21..26 % against 20 (each pending with its attempts). The datasheet (docs/datasheet.md) gives the figures
-per corner with the runs that made them, the register map and how to use the model; docs/architecture.md is the
-block contract; docs/failures/ keeps each design failure met, with its cause and fix.
+The CI run that made this table (`.ci/run` on a clean clone at commit 431c383, 8 cores, 41.2 minutes in all,
+about 194 core-minutes of benches) gave sign-off's spec check of signoff/drill.toml 22.4 minutes, **OPEN** (every
+row that fails stands in the pending list), its faults check 9.0 minutes with both planted faults caught, and
+signoff/ring.toml **SIGNOFF PASS**. The rows above are sign-off's own table from that run; `signoff/pending` lists,
+each with its reason, every row not met yet and every part not built yet, and CI prints it. The ring oscillator,
+drill_vco, is drawn (layout/drill_vco.py, 83.47 x 112.53 um) and signed off alone by signoff/ring.toml (DRC in
+KLayout and Magic, LVS, extraction, and band 15 at 1.4 V reaching 1330 MHz at its worst, ss -40 C); every bench of
+signoff/drill.toml simulates its extracted netlist. In short (the model's rows on the gains that bench model
+measures at each corner on that netlist): the band bank covers every channel at every corner at both ends of the
+temperature range (1334.8 MHz at the top at ss -40 C, 405.5 MHz at the bottom at ff 105 C, bands overlapping by
+134.6 MHz or more); the whole transistor loop locks at channel 30 at every corner, within 4.5 ppm, its sampling
+point wandering 2.8 ps at most, its reference spur -47.4 dBc at worst, 4.62 mW at tt; the control logic
+calibrates a band for every channel, a pulser trim for every band in use and a divider-phase injection for every
+channel from its own measurements, hops without a band search and keeps the tile clock gated until lock; the
+jitter estimate at 1200 MHz is 6.4..7.2 ps (the stretch row's 10 ps met); the loop bandwidth holds 1.4..2.8 MHz
+after trim at tt and ff_cold but not at ss_hot (3.27 MHz), the worst hop between any two channels takes 6.0..32 us
+against 5, the sampling offset's mean less 3 sigma is -55.3 ps against -50 (all ten samples: -43.2..-51.6 ps),
+and the model follows the transistors' phase step within 9.9..20.7 % against 20, missed at ff_cold only (each
+pending with its attempts). The datasheet (docs/datasheet.md) gives the figures per corner with the runs that made
+them, the register map and how to use the model; docs/architecture.md is the block contract; docs/failures/ keeps
+each design failure met, with its cause and fix.
 
 ## What is in it
 
