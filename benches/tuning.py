@@ -3,8 +3,7 @@ sign-off gives: the frequency of `osc` against vctrl for each of the 16 bands.
 
 Run by sign-off from the project's root (`signoff sim signoff/drill.toml tuning --corner tt`, or whole in
 `signoff run`), with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. The leaf blocks
-(drill_vco, drill_sampler, drill_tspc23, drill_clkbuf) come from $SIGNOFF_NETLIST; the level above, drill_div,
-is included from blocks/; the kit cells that only this deck uses (inverters, the tie cell, the clkbuf_16 load)
+(drill_vco, drill_sampler, drill_tspc23, drill_clkbuf) come from $SIGNOFF_NETLIST; the kit cells that only this deck uses (inverters, the tie cell, the clkbuf_16 load)
 are taken from the kit's cell netlist.
 
 Two measurements, one deck:
@@ -20,7 +19,10 @@ The deck (loaded once; one transient a band's run, one ngspice process):
     buffers' (the replica stage included), and nothing else's;
   - band0..3 from kit inverters whose inputs are bench sources;
   - drill_sampler on osc with smp held low by a kit inverter (tracking: one C_sam on osc, the dummy off);
-  - drill_div on ck with nsel from a tie cell (N = 16); drill_clkbuf on ck with clk_en tied high and its
+  - on ck the divider's first cell, drill_tspc23, toggling with its outputs on kit inverter inputs (the next
+    cell's clock and the logic's load: the rest of drill_div does not load ck; with the whole divider at N = 16
+    band 15 at tt -40 C ran at the same 1026.17 / 1381.34 / 1793.00 MHz and took 17.2 s against 11.9 s: the
+    deck of the CI run at commit 431c383 run once each way), and drill_clkbuf on ck with clk_en tied high and its
     load, one sky130_fd_sc_hd__clkbuf_16 input and 200 fF of wire;
   - vctrl a staircase through the levels through 1 kohm, smooth EDGE_NS steps from a bench source without
     breakpoints. The ring starts from a kick (osc at 0 V in the operating point). Each level settles, then
@@ -475,9 +477,9 @@ def band_bits(code):
     return [(code >> b) & 1 for b in range(4)]
 
 
-def deck_text(header, netlist, div, kit, levels):
-    """The tuning deck, loaded once for every band's run: header and netlist by path, drill_div by absolute
-    path, kit cells file by path; vctrl's staircase through `levels`. It holds no analysis: each run's
+def deck_text(header, netlist, kit, levels):
+    """The tuning deck, loaded once for every band's run: header and netlist by path, kit cells file by path;
+    vctrl's staircase through `levels`. It holds no analysis: each run's
     commands (run_commands) set the band code and the step times and run the transient."""
     dvs = [b - a for a, b in zip(levels, levels[1:])]
     L = [
@@ -485,7 +487,6 @@ def deck_text(header, netlist, div, kit, levels):
         f".include {header}",
         f".include {netlist}",
         f".include {kit}",
-        f".include {div}",
         ".options method=trap klu",
         "Vdd vdd 0 {vdd}",
         "Vddo vddo 0 {vdd}",
@@ -514,11 +515,13 @@ def deck_text(header, netlist, div, kit, levels):
         "Cw_vctrl vctrl vss 1f",
         "Cw_osc osc vss 2f",
         "Cw_ck ck vss 2f",
-        "* divider N = 16 (nsel from a tie cell) and the clock buffer (clk_en tied high) on ck",
+        "* the divider's first cell on ck (drill_tspc23 toggling: mi and p low; its co and mo each on a kit",
+        "* inverter input, as the next cell's clock and the logic load them: the rest of drill_div does not load",
+        "* ck) and the clock buffer (clk_en tied high) on ck",
         "Xtie vss vss vdd vdd tiehi tielo sky130_fd_sc_hd__conb_1",
-        "Xdiv ck tielo tielo tielo tielo div_out vdd vss drill_div",
-        "Xpfdin div_out vss vss vdd vdd pfdin sky130_fd_sc_hd__inv_1",
-        "Cw_divout div_out vss 1f",
+        "Xdiv ck tielo tielo co mo vdd vss drill_tspc23",
+        "Xlco co vss vss vdd vdd lco sky130_fd_sc_hd__inv_1",
+        "Xlmo mo vss vss vdd vdd lmo sky130_fd_sc_hd__inv_1",
         "Xcb ck tiehi clk_out vdd vss drill_clkbuf",
         "Xld clk_out vss vss vdd vdd ldout sky130_fd_sc_hd__clkbuf_16",
         "Cld clk_out vss 200f",
@@ -536,11 +539,11 @@ def deck_text(header, netlist, div, kit, levels):
     return "\n".join(L) + "\n"
 
 
-def pushing_deck_text(header, netlist, div, kit):
+def pushing_deck_text(header, netlist, kit):
     """The pushing deck: the tuning deck (deck_text) with vctrl from a DC bench source (Vc, set by each run)
     through 1 kohm in place of the staircase; vdd and vddo (the ring's own source) are bench sources that each run
     sets, and so are the band code's sources."""
-    text = deck_text(header, netlist, div, kit, EDGES)
+    text = deck_text(header, netlist, kit, EDGES)
     lines = []
     for ln in text.splitlines():
         if ln.startswith("Bc vcs 0 V =") or ln.startswith("Vtc"):
@@ -589,13 +592,12 @@ def pushing_commands(code, vctrl, vdd, the_plan, wave):
     return L
 
 
-def pushing(run_dir, header, netlist, div, kit, vdd, code, vctrl, note=lambda s: None):
+def pushing(run_dir, header, netlist, kit, vdd, code, vctrl, note=lambda s: None):
     """The pushing figure at (band `code`, `vctrl`): two runs of the pushing deck at vdd - PUSH_DV and
     vdd + PUSH_DV, each measured as a band's window (measure_band's rules); returns (pushing in MHz/V, f_lo, f_hi)."""
     run_dir = Path(run_dir)
     deck = run_dir / "pushing.sp"
-    deck.write_text(pushing_deck_text(Path(header).resolve(), Path(netlist).resolve(), Path(div).resolve(),
-                                      Path(kit).resolve()))
+    deck.write_text(pushing_deck_text(Path(header).resolve(), Path(netlist).resolve(), Path(kit).resolve()))
     the_plan = pushing_plan(vctrl)
     fs = []
     with Session(run_dir, deck.name, vdd, EDGES) as sim:
@@ -847,7 +849,7 @@ def tune_band(sim, code, vdd, first_plan, note=lambda s: None):
     raise CurveError(f"band {code}: after {MAX_RUNS} runs, {'; '.join(problems[:3])}")
 
 
-def run(run_dir, header, netlist, vdd, div=None, codes=None, levels=EDGES, note=lambda s: None):
+def run(run_dir, header, netlist, vdd, codes=None, levels=EDGES, note=lambda s: None):
     """Write the deck and the kit cells it needs into run_dir and run the bands one after the other in one
     ngspice session (Session), from the highest code down, at the vctrl `levels` (EDGES: the sign-off run; VCTRL: the
     full curves); return (curves, current) in the order of `codes` (MHz, mA)."""
@@ -856,9 +858,6 @@ def run(run_dir, header, netlist, vdd, div=None, codes=None, levels=EDGES, note=
     levels = [float(x) for x in levels]
     if levels not in ([float(x) for x in EDGES], [float(x) for x in VCTRL]):
         raise CurveError(f"levels {levels}: the bench runs at EDGES {EDGES} or VCTRL {VCTRL}")
-    div = Path(div) if div else benchlib.ROOT / "blocks" / "drill_div.spice"
-    if not div.is_file():
-        raise benchlib.BenchError(f"no {div}: drill_div is a level above the leaf blocks and must exist")
     have = Path(netlist).read_text()
     kit = run_dir / "tuning_kit.spice"
     kit.write_text("* kit cells used by the tuning deck itself\n" + benchlib.kit_cells(
@@ -867,7 +866,7 @@ def run(run_dir, header, netlist, vdd, div=None, codes=None, levels=EDGES, note=
     for old in [p for pat in ("band*.txt", "band*.cmd", "band*.log", "band*.sp") for p in run_dir.glob(pat)]:
         old.unlink()
     deck = run_dir / "tuning.sp"
-    deck.write_text(deck_text(Path(header).resolve(), Path(netlist).resolve(), div.resolve(), kit.resolve(), levels))
+    deck.write_text(deck_text(Path(header).resolve(), Path(netlist).resolve(), kit.resolve(), levels))
 
     results, measured = {}, []
     with Session(run_dir, deck.name, vdd, levels) as sim:
@@ -1001,8 +1000,8 @@ def main():
     report(levels, curves, current, lambda s: print(s, flush=True), full=a.curves)
     # supply pushing at the channel-30 operating point: the band and vctrl of 1200 MHz (linear between points)
     code, v30, _, _ = at_frequency(levels, curves, F_KVCO_MHZ)
-    push, f_lo, f_hi = pushing(c["dir"], c["header"], c["netlist"], benchlib.ROOT / "blocks" / "drill_div.spice",
-                               c["dir"] / "tuning_kit.spice", c["vdd"], code, v30, note)
+    push, f_lo, f_hi = pushing(c["dir"], c["header"], c["netlist"], c["dir"] / "tuning_kit.spice", c["vdd"], code,
+                               v30, note)
     print(f"pushing_mhz_per_v = {push:.6g}", flush=True)
     note(f"pushing {push:.1f} MHz/V at band {code}, vctrl {v30:.4f} V ({f_lo:.2f} and {f_hi:.2f} MHz at vdd"
          f" {c['vdd'] - PUSH_DV:g} and {c['vdd'] + PUSH_DV:g} V)")

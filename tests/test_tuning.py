@@ -369,7 +369,7 @@ def staircase_at(expr, t, centres_ns):
 
 def deck_and_commands(levels, the_plan, code=5):
     """vctrl's expression from the deck of `levels` and the step times from a run's commands."""
-    deck = tuning.deck_text("h.spice", "n.spice", "/d/drill_div.spice", "k.spice", levels)
+    deck = tuning.deck_text("h.spice", "n.spice", "k.spice", levels)
     expr = next(line for line in deck.splitlines() if line.startswith("Bc vcs 0 V = "))[len("Bc vcs 0 V = "):]
     lines = tuning.run_commands(code, the_plan, "w.txt", 1.8, levels)
     centres = [float(line.split("=")[1]) for line in lines if line.startswith("alter vtc")]
@@ -650,8 +650,10 @@ def test_tune_band_stopped_ring_fails_clearly(monkeypatch):
 
 @pytest.mark.parametrize("levels", [tuning.EDGES, tuning.VCTRL])
 def test_deck_holds_the_circuit_and_no_analysis(levels):
-    deck = tuning.deck_text("h.spice", "n.spice", "/d/drill_div.spice", "k.spice", levels)
+    deck = tuning.deck_text("h.spice", "n.spice", "k.spice", levels)
     assert "XDUT vctrl band0 band1 band2 band3 osc ck vtrip vddo vss drill_vco" in deck
+    assert "Xdiv ck tielo tielo co mo vdd vss drill_tspc23" in deck          # the divider's first cell on ck
+    assert not any(line.startswith(".include") and "drill_div" in line for line in deck.splitlines())
     assert "Xsam osc smp vsam vdd vss drill_sampler" in deck and ".ic v(osc)=0" in deck
     assert "set num_threads=1" in deck and "echo tuning_loaded = 1" in deck
     assert "tran " not in deck and "wrdata" not in deck
@@ -832,7 +834,7 @@ def band_freqs(k):
 
 
 def run_fake(tmp_path, **kw):
-    return tuning.run(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.8, div=tmp_path / "div.spice", **kw)
+    return tuning.run(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.8, **kw)
 
 
 def test_sign_off_run_measures_each_band_at_the_edges_in_code_order(monkeypatch, tmp_path):
@@ -873,12 +875,10 @@ def test_run_failing_band_ends_the_bench(monkeypatch, tmp_path):
     assert FakeSession.opened[0].closed
 
 
-def test_run_refuses_other_levels_and_a_missing_divider(monkeypatch, tmp_path):
+def test_run_refuses_other_levels(monkeypatch, tmp_path):
     fake_bench(monkeypatch, tmp_path, {0: band_freqs(0)})
     with pytest.raises(tuning.CurveError, match="runs at EDGES"):
         run_fake(tmp_path, levels=[0.4, 1.4])
-    with pytest.raises(tuning.benchlib.BenchError, match="drill_div is a level above"):
-        tuning.run(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.8, div=tmp_path / "absent.spice")
 
 
 # ---------------------------------------------------------------- the ngspice session, on a small deck
@@ -992,8 +992,7 @@ def test_pushing_garbled_fails(args):
 
 
 def test_pushing_deck_and_commands(tmp_path):
-    text = tuning.pushing_deck_text(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "d.spice",
-                                    tmp_path / "k.spice")
+    text = tuning.pushing_deck_text(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "k.spice")
     assert "Vc vcs 0 DC" in text and "Rc vcs vctrl 1k" in text
     assert "Bc vcs" not in text and "Vtc1" not in text
     the_plan = tuning.pushing_plan(0.83)

@@ -79,7 +79,8 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 ## Tuning
 
 Bench `tuning` (benches/tuning.py): drill_vco loaded as in the loop (drill_sampler with its dummy on osc,
-drill_div and drill_clkbuf with its tile load on ck), every band at vctrl 0.4, 0.9 and 1.4 V (the points that
+drill_div's first cell, drill_tspc23, with its outputs on kit inverters as the next cell and the logic load them,
+and drill_clkbuf with its tile load on ck), every band at vctrl 0.4, 0.9 and 1.4 V (the points that
 the rows need), at each corner at -40 and 105 C, one ngspice a run. The ring extracted from its layout (the rest
 schematic), commit ff7e018 (`signoff sim signoff/drill.toml tuning --corner CORNER`); pushing_mhz_per_v is the
 frequency's change per volt of vdd (+- 50 mV) at the band and vctrl of 1200 MHz (a reported figure, no row):
