@@ -45,8 +45,17 @@ layout-plot:
 	$(KLAYOUT_PY) layout/drill_vco.py $(LAYOUT_ARGS) --png docs/plots/layout_drill_vco.png \
 	  --title "layout/drill_vco.py, commit $$(git rev-parse --short HEAD)"
 
+# Every configuration at once: signoff/drill.toml on all the cores, the others (the drawn ring's, a few minutes of
+# benches) beside it on SIDE_J cores, in the idle cores that drill.toml's long loop runs leave; each one's output
+# is printed whole, in turn, once all have ended, and any failure fails the target.
+MAIN_CONFIG := signoff/drill.toml
+SIDE_J ?= 2
 signoff: venv layout
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	@mkdir -p build/logs; rc=0; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); j=$$([ "$$c" = "$(MAIN_CONFIG)" ] || echo "-j $(SIDE_J)"); \
+	  ( signoff run $$j $$c > build/logs/signoff-$$n.log 2>&1; echo $$? > build/logs/signoff-$$n.rc ) & done; wait; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/logs/signoff-$$n.log; \
+	  [ "$$(cat build/logs/signoff-$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; $(PENDING); exit $$rc
 
 pending:
@@ -125,4 +134,4 @@ plots: venv
 	python3 model/noise_budget.py --plot $(PLOT_NOISE) docs/plots/phase_noise_tt.png
 
 clean:
-	rm -rf build/signoff build/layout build/extracted build/behavioural build/dev build/runs build/tuning_curves.toml
+	rm -rf build/signoff build/layout build/extracted build/behavioural build/dev build/runs build/tuning_curves.toml build/logs
