@@ -1164,7 +1164,7 @@ def plot_step(folder, png):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     data = np.loadtxt(Path(folder) / "loop_step.csv", delimiter=",", skiprows=1, ndmin=2)
-    if data.shape[0] < 2 * WANDER_CYCLES or data.shape[1] != 4:
+    if data.shape[0] < WANDER_CYCLES or data.shape[1] != 4:      # the judged cycles at least
         raise ValueError(f"{folder}/loop_step.csv holds too few rows or not 4 columns")
     fig, ax = plt.subplots(figsize=(6.4, 3.4))
     ax.plot(data[:, 1] * 1e6, data[:, 2] * 1e12, lw=1, label="transistors")
