@@ -266,12 +266,13 @@ def run_label(folder):
 
 
 def git_commit():
-    """The commit checked out, short, with ' + changes' where the tree differs from it; 'unknown' without git."""
+    """The commit checked out, short, with ' + changes' where the tree differs from it (the plots in docs/plots,
+    which the plotting itself rewrites, aside); 'unknown' without git."""
     try:
         head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                ":(exclude)docs/plots"], capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
     return head + (" + changes" if dirty else "")

@@ -963,7 +963,7 @@ def plot(csv_path, png):
     words, rows, row = title.split(), [], ""
     for w in words + [f"(estimate from simulated sensitivities and device noise on {benchlib.netlist_source()}; "
                        f"bench model, {benchlib.run_label(Path(csv_path).parent.parent)})"]:
-        if len(row) + len(w) > 110:
+        if len(row) + len(w) > 95:
             rows.append(row)
             row = ""
         row = (row + " " + w).strip()
