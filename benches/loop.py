@@ -1173,7 +1173,7 @@ def plot_step(folder, png):
     ax.set_ylabel("sampling error (ps)")
     ax.legend()
     fig.suptitle(f"DRILL at 1200 MHz: response to the start's phase step, transistors and the model on the block\n"
-                 f"measurements of the same run ({benchlib.netlist_source()}): bench loop, {benchlib.run_label(folder)}",
+                 f"measurements of the same run ({benchlib.netlist_source()}):\nbench loop, {benchlib.run_label(folder)}",
                  fontsize=7)
     fig.tight_layout()
     fig.savefig(png, dpi=90)

@@ -961,8 +961,8 @@ def plot(csv_path, png):
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="upper right")
     words, rows, row = title.split(), [], ""
-    for w in words + [f"(estimate from simulated sensitivities and device noise on {benchlib.netlist_source()}; "
-                       f"bench model, {benchlib.run_label(Path(csv_path).parent.parent)})"]:
+    for w in words + (f"(estimate from simulated sensitivities and device noise on {benchlib.netlist_source()}; "
+                      f"bench model, {benchlib.run_label(Path(csv_path).parent.parent)})").split():
         if len(row) + len(w) > 95:
             rows.append(row)
             row = ""
