@@ -124,14 +124,14 @@ catches it) and the n starving devices drawn and netlisted with half their units
 at ss -40 C).
 
 The full curves (every band at vctrl 0.4, 0.5 .. 1.4 V, with K_vco and the ring's current) are `make
-tuning-curves` (benches/tuning.py --curves). The plot and the K_vco column below are a run at tt of the earlier
-ring's schematic (commit cc899a4), not yet made again on the drawn ring; bench loop on the drawn ring measures
-K_vco 920 MHz/V at channel 30, tt:
+tuning-curves` (benches/tuning.py --curves). The plot and the table below are its run at tt on the drawn ring
+(extracted; `make tuning-curves CURVE_CORNERS=tt` at commit 9442670, the plot's title naming the commit that drew
+it); bench model in the CI run at commit 431c383 measures K_vco 836 MHz/V at channel 30, tt, band 14 at 27 C:
 
 | tt, temperature | K_vco at 1200 MHz (MHz/V) | ring current at 1200 MHz (mA) |
 |---|---|---|
-| -40 C | 1389 | 0.633 |
-| 105 C | 981 | 0.898 |
+| -40 C | 822 | 1.597 |
+| 105 C | 680 | 1.788 |
 
 ![tuning curves at tt](plots/tuning_tt.png)
 
@@ -148,8 +148,9 @@ clock loaded by a clkbuf_16 and 200 fF. The band and trim are those that the con
 band's curve, the filter, the FLL pump, the ring's edge, the sampler's memory, the detector-and-pump at every
 trim code, the PFD and the settling times); the bench measures the ring's edge, the sampler's memory and the detector-and-pump again at that band and trim in its own run,
 presets vctrl and checks it open loop, and starts the closed loop with its first sample 41.7 ps (a twentieth
-of a VCO period) before the lock point that the model predicts: a reference phase step. The run lasts until
-lock plus its 1 us measuring window. Schematic; the CI run (commit cc899a4, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
+of a VCO period) before the lock point that the model predicts: a reference phase step. The run goes on until
+it is locked and settled (its last 20 cycles' halves within 1 ps), judged first after the model's lock time and the
+20 cycles, then every 12 cycles more. The table below is the earlier ring's schematic; the CI run (commit cc899a4, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
 
 | figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
@@ -169,6 +170,11 @@ lock plus its 1 us measuring window. Schematic; the CI run (commit cc899a4, `sig
 | duty (%) | 44.6 | 43.4 | 42.1 |
 | vctrl ripple (mV p-p) | 0.32 | 0.29 | 0.27 |
 | model against transistors (% of the step) | 10.3 | 55.3 | 29.8 |
+
+The two plots are the drawn ring's (extracted): `make loop` at commit 9442670, their titles naming the commit
+that drew them; the model ends 7.4 ps below the transistors there (46.3 against 38.9 ps of sampling error at
+the run's end; the largest difference, 8.6 ps, is within the settled cycles), and bench loop's step comparison
+gives 19.4 % of the 48.8 ps step at tt.
 
 ![lock transient at tt](plots/lock_tt.png)
 
