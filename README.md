@@ -33,16 +33,16 @@ targets; its one block to be drawn, the ring oscillator with its band bank, is d
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 15:15 UTC, commit 431c383; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 16:28 UTC, commit 37d32f2; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -47.415 | dBc | ff_cold | -54.33 | -47.415 | met on the schematic |
 | supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6182 | mW | tt | 4.6182 | 4.6182 | met on the schematic |
 | channels 16..30 that no band reaches with vctrl within 0.4..1.4 V | at most 0 | 0 | channels | tt temp=-40 | 0 | 0 | met on the schematic |
-| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.53 | MHz | ff_cold temp=105 | 174.41 | 405.53 | met on the schematic |
+| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.54 | MHz | ff_cold temp=105 | 174.41 | 405.54 | met on the schematic |
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1334.8 | MHz | ss_hot temp=-40 | 1334.8 | 2407.9 | met on the schematic |
-| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.6 | MHz | ss_hot temp=-40 | 134.6 | 317.28 | met on the schematic |
+| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.58 | MHz | ss_hot temp=-40 | 134.58 | 317.28 | met on the schematic |
 | worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 31.975 | us | tt | 6 | 31.975 | missed on the schematic |
 | least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.5231 | MHz | ff_cold | 1.5231 | 2.3173 | met on the schematic |
 | greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.2653 | MHz | ss_hot | 2.276 | 3.2653 | missed on the schematic |
@@ -59,7 +59,7 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.923 | % | ff_cold | 44.923 | 46.761 | met on the schematic (stretch) |
 | model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 20.734 | % | ff_cold | 9.9359 | 20.734 | missed on the schematic |
 | assertions on the model's handover and hop timing that fired | at most 0 | 37 | failures | tt | 4 | 37 | missed on the schematic |
-| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -55.301 | ps | tt, 3sigma of 10 samples | -55.301 | -38.165 | missed on the schematic |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -55.299 | ps | tt, 3sigma of 10 samples | -55.299 | -38.178 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 0 | cycles | tt | 0 | 0 | met |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
@@ -75,9 +75,9 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The CI run that made this table (`.ci/run` on a clean clone at commit 431c383, 8 cores, 41.2 minutes in all,
-about 194 core-minutes of benches) gave sign-off's spec check of signoff/drill.toml 22.4 minutes, **OPEN** (every
-row that fails stands in the pending list), its faults check 9.0 minutes with both planted faults caught, and
+The CI run that made this table (`.ci/run` on a clean clone at commit 37d32f2, 8 cores, 28.1 minutes in all,
+about 155 core-minutes of benches) gave sign-off's spec check of signoff/drill.toml 20.1 minutes, **OPEN** (every
+row that fails stands in the pending list), its faults check 7.3 minutes with both planted faults caught, and
 signoff/ring.toml **SIGNOFF PASS**. The rows above are sign-off's own table from that run; `signoff/pending` lists,
 each with its reason, every row not met yet and every part not built yet, and CI prints it. The ring oscillator,
 drill_vco, is drawn (layout/drill_vco.py, 83.47 x 112.53 um) and signed off alone by signoff/ring.toml (DRC in

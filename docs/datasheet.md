@@ -34,16 +34,16 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 15:15 UTC, commit 431c383; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 16:28 UTC, commit 37d32f2; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -47.415 | dBc | ff_cold | -54.33 | -47.415 | met on the schematic |
 | supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6182 | mW | tt | 4.6182 | 4.6182 | met on the schematic |
 | channels 16..30 that no band reaches with vctrl within 0.4..1.4 V | at most 0 | 0 | channels | tt temp=-40 | 0 | 0 | met on the schematic |
-| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.53 | MHz | ff_cold temp=105 | 174.41 | 405.53 | met on the schematic |
+| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.54 | MHz | ff_cold temp=105 | 174.41 | 405.54 | met on the schematic |
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1334.8 | MHz | ss_hot temp=-40 | 1334.8 | 2407.9 | met on the schematic |
-| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.6 | MHz | ss_hot temp=-40 | 134.6 | 317.28 | met on the schematic |
+| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.58 | MHz | ss_hot temp=-40 | 134.58 | 317.28 | met on the schematic |
 | worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 31.975 | us | tt | 6 | 31.975 | missed on the schematic |
 | least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.5231 | MHz | ff_cold | 1.5231 | 2.3173 | met on the schematic |
 | greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.2653 | MHz | ss_hot | 2.276 | 3.2653 | missed on the schematic |
@@ -60,7 +60,7 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.923 | % | ff_cold | 44.923 | 46.761 | met on the schematic (stretch) |
 | model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 20.734 | % | ff_cold | 9.9359 | 20.734 | missed on the schematic |
 | assertions on the model's handover and hop timing that fired | at most 0 | 37 | failures | tt | 4 | 37 | missed on the schematic |
-| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -55.301 | ps | tt, 3sigma of 10 samples | -55.301 | -38.165 | missed on the schematic |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -55.299 | ps | tt, 3sigma of 10 samples | -55.299 | -38.178 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 0 | cycles | tt | 0 | 0 | met |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
@@ -206,11 +206,11 @@ the tile load and the logic's stand-in inputs draw from another source).
 
 ### On the drawn ring
 
-The CI run at commit 431c383 (bench loop, drill_vco extracted from its layout, the rest schematic; the band and
-trim the logic chose on the bench's own measurements, the other trim codes' detector figures then still from the
-corner's gain set; the preset checked open loop until within 50 ppm; every run
-judged settled at its first judgement, its last 20 cycles' halves within 1 ps; K_vco is bench model's at channel
-30 in the same run, from the band's measured curve):
+The CI run at commit 37d32f2 (bench loop, drill_vco extracted from its layout, the rest schematic; the band and
+trim the logic chose on the bench's own block measurements, every stage that bench model runs; the preset checked
+open loop until within 50 ppm; every run judged settled at its first judgement, its last 20 cycles' halves within
+1 ps; K_vco is bench model's at channel 30 in the same run, from the band's measured curve; the run at commit
+431c383, with the other trim codes' detector figures from the corner's gain set, gave the same figures):
 
 | corner | band, trim | K_vco (MHz/V) | lock (us) | freq. error (ppm) | wander (ps) | halves moved (ps) | spur (dBc) | power (mW) | duty (%) | step error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -334,17 +334,20 @@ of this run, schematic; no row binds them there): mean - 3 sigma -48.8 ps at ss_
 `make check` (CI: `.ci/run`) builds the ring's GDS, runs the measurement tests and then `signoff run` whole on
 signoff/drill.toml (every bench at the corners that its rows name, then its planted faults, each in a copy of
 the project) and on signoff/ring.toml (the drawn ring's DRC, LVS, extraction, bench ring and its two faults).
-In the CI run at commit 431c383 (a clean clone on 8 cores, the ring extracted in every bench) the whole took
-41.2 minutes: drill.toml's spec check 22.4 minutes and its faults 9.0, ring.toml 8.9 (spec 3.9, faults 5.1).
-The command benches simulate the extracted ring with its parallel fingers merged (benches/benchlib.py), about
-half the time of the netlist as given, and bench loop checks its preset until the ring runs within 50 ppm, which
+In the CI run at commit 37d32f2 (a clean clone on 8 cores, the ring extracted in every bench) the whole took
+28.1 minutes: drill.toml's spec check 20.1 minutes and its faults 7.3, with ring.toml beside them on two cores
+(`make signoff`), 16.3 minutes (spec 6.1, faults 10.2). The command benches simulate the extracted ring with its
+parallel fingers merged (benches/benchlib.py), about half the time of the netlist as given; bench tuning loads ck
+with the divider's first cell alone; bench loop checks its preset until the ring runs within 50 ppm, which
 settles the lock run at its first judgement (0.70..0.83 us against 0.83..1.55 in the run at commit 3755403).
 Bench times in that run (from each run folder's first and last file; one ngspice at a time a bench, up to eight
-benches at once): loop 18.9 min at tt (19.7 at ss_hot, 22.4 at ff_cold), model 9.1 min at tt (8.6, 10.0),
-tuning 4.4..5.7 min a corner and temperature, offset 0.8..1.1 min a sample, logic 3.1 min, reset under a
-second; drill.toml's spec check 131.7 core-minutes, its faults 28.3 (the pump fault's bench model at three
-corners 25.4, the logic fault 2.9), ring.toml 34.1 (bench ring 19.2, its ring fault 14.9): 194 in all, within
-the 200 that a two-core machine allows inside CI's limit. The run at commit 3755403 took 58.0 minutes and about
+benches at once): loop 16.1 min at tt (17.1 at ss_hot, 20.1 at ff_cold), model 8.0 min at tt (7.4, 9.1),
+tuning 2.0..2.8 min a corner and temperature, offset 0.8 min a sample on average, logic 2.4 min, reset under a
+second; drill.toml's spec check 102.6 core-minutes, its faults 22.2 (the pump fault's bench model at three
+corners 20.0, the logic fault 2.2), ring.toml 30.2 (bench ring 11.9, its ring fault 18.3): 155 in all, within
+the 200 that a two-core machine allows inside CI's limit. The run at commit 431c383 took 41.2 minutes and about
+194 core-minutes with the configurations one after the other and the whole divider on ck in bench tuning.
+The run at commit 3755403 took 58.0 minutes and about
 290 core-minutes. The table below is the earlier run at commit cc899a4 (schematic ring, 50.2 minutes; the run at cc899a4
 shared the machine with the quarter-step record for its first 26 minutes):
 
