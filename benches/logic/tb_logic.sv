@@ -30,7 +30,8 @@
 // Commands:
 //   reset                        rst_n low for 8 reference cycles, then high
 //   start <N> [fll]              CHAN = N, then CTRL.start (with the FLL-only mode bit when "fll")
-//   wait_lock <us>               the lock flag within us, else FAIL; prints COLD or HOP
+//   wait_lock <us>               a rising edge of the lock flag after the last mode or channel write, reset
+//                                or loss of the reference, within us, else FAIL; prints COLD or HOP
 //   hop <N>                      CHAN = N (wait_lock follows)
 //   hold <us> locked|any         run; with "locked", lock must stay high and lol_irq low throughout
 //   no_lock <us>                 run; lock must stay low throughout
@@ -97,6 +98,7 @@ module tb_logic;
     bit     locked_once = 1'b0;    // the case has locked since its last start
     real    t_rst_release = 0.0;
     real    t_write = 0.0;         // time of the last hop write
+    real    t_arm = 0.0;           // the last mode or channel write, reset release or loss of the reference
     integer hop_from = 0, hop_to = 0;
     bit     hop_pending = 1'b0;
     bit     cold_pending = 1'b0;
@@ -218,6 +220,7 @@ module tb_logic;
         @(posedge ref_clk);
         if (a == 4'h1 && d >= 16 && d <= 30) chan = d;   // takes effect on this edge
         if (a == 4'h1) t_write = $realtime;
+        if (a == 4'h0 || a == 4'h1) t_arm = $realtime;   // a mode or channel write: wait_lock wants a new lock
         #1;
         @(negedge ref_clk);
         reg_we = 1'b0;
@@ -233,17 +236,19 @@ module tb_logic;
     endtask
 
     // ---- lock watch ----
-    real t_lock_rise = 0.0;
+    // wait_lock wants a rising edge of lock after the last mode or channel write, reset or loss of the
+    // reference (t_arm), not a lock flag that still stands from before it
+    real t_lock_rise = -1.0;
     always @(posedge lock) t_lock_rise = $realtime;
 
     task automatic wait_lock(input real us);
         real t0;
         t0 = $realtime;
         fork : w
-            begin wait (lock === 1'b1); disable w; end
+            begin wait (lock === 1'b1 && t_lock_rise > t_arm); disable w; end
             begin #(us * 1e6); disable w; end
         join
-        if (lock !== 1'b1) begin
+        if (lock !== 1'b1 || !(t_lock_rise > t_arm)) begin
             check("lock_reached", 1'b0, $sformatf("no lock within %0.1f us", us));
             hop_pending = 1'b0;
             cold_pending = 1'b0;
@@ -308,6 +313,7 @@ module tb_logic;
         @(negedge ref_in);
         ref_run = 1'b0;
         t_stop = t_last_ref_edge;
+        t_arm = $realtime;
         fork : drop
             begin wait (lock !== 1'b1); disable drop; end
             begin #(drop_ns * 1000.0 - ($realtime - t_stop)); disable drop; end
@@ -345,6 +351,7 @@ module tb_logic;
                 #(3000.0);
                 rst_n = 1'b1;
                 t_rst_release = $realtime;
+                t_arm = $realtime;
                 locked_once = 1'b0;
                 repeat (3) @(posedge ref_clk);   // the reset's release is synchronised: two edges
             end else if (cmd == "start") begin
