@@ -7,7 +7,9 @@ from bench model's parameter files: each names in its first comment the run and 
 
 Runs (each an Icarus run of benches/logic/tb_logic.sv through benches/rtl_model.py; the commands are that file's):
   for each of the three gain sets
-    main   cold start to channel 30 with the tables read back; 5 us held; FLL-only mode by register and back;
+    main   cold start to channel 30 with the tables read back (the injection table checked against the
+           sequencer's own); a write of channel 31 refused (CHAN kept, IRQ.chan_err set, the lock held 5 us, the
+           flag cleared by its write); FLL-only mode by register and back;
            the trim override; a reference step of +200 ppm and back (a crystal's pull, inside what the loop
            follows: lock must hold through it); the reference stopped for 2 us (lock and clk_en low and lol_irq
            high within 300 ns of the last reference edge, with clk stopped), its return, re-acquisition, lol
@@ -83,7 +85,12 @@ start 30
 wait_lock 600
 tables
 expect_status 3c 04
+write 1 1f
+expect_reg 1 1f 1e
+expect_reg 6 02 02
 hold 5 locked
+write 6 02
+expect_reg 6 02 00
 mode fll
 wait_lock 60
 expect_status 41 41

@@ -50,7 +50,7 @@ module drill_ctrl (
     logic       lock_q, clk_en_q, lol_q;
     logic       cal_done, cal_busy, cal_fail, trim_fail, fll_only, chan_fault;
     logic [4:0] state_code;
-    logic [7:0] lol_count, rd_band, rd_trim, rd_cnt, rd_tcnt;
+    logic [7:0] lol_count, rd_band, rd_trim, rd_cnt, rd_tcnt, rd_inj;
     logic [3:0] unbanded, trim_fails;
     logic [3:0] nsel_seq;
 
@@ -72,7 +72,7 @@ module drill_ctrl (
         .lock(lock), .lol(lol_irq), .cal_done(cal_done), .cal_busy(cal_busy), .cal_fail(cal_fail),
         .trim_fail(trim_fail), .fll_only(fll_only), .chan_fault(chan_fault), .band(band), .trim(trim),
         .state_code(state_code), .lol_count(lol_count), .unbanded(unbanded), .trim_fails(trim_fails),
-        .rd_band(rd_band), .rd_trim(rd_trim), .rd_cnt(rd_cnt), .rd_tcnt(rd_tcnt)
+        .rd_band(rd_band), .rd_trim(rd_trim), .rd_cnt(rd_cnt), .rd_tcnt(rd_tcnt), .rd_inj(rd_inj)
     );
 
     drill_seq u_seq (
@@ -83,7 +83,7 @@ module drill_ctrl (
         .ref_ack(ref_ack), .cal_done(cal_done), .cal_busy(cal_busy), .cal_fail(cal_fail),
         .trim_fail(trim_fail), .fll_only(fll_only), .chan_fault(chan_fault), .state_code(state_code),
         .lol_count(lol_count), .unbanded(unbanded), .trim_fails(trim_fails), .rd_idx(tab_idx),
-        .rd_band(rd_band), .rd_trim(rd_trim), .rd_cnt(rd_cnt), .rd_tcnt(rd_tcnt)
+        .rd_band(rd_band), .rd_trim(rd_trim), .rd_cnt(rd_cnt), .rd_tcnt(rd_tcnt), .rd_inj(rd_inj)
     );
 
     always_ff @(negedge clk or negedge rst_s) begin

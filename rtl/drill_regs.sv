@@ -39,14 +39,17 @@ module drill_regs (
     input  logic [7:0] rd_band,
     input  logic [7:0] rd_trim,
     input  logic [7:0] rd_cnt,
-    input  logic [7:0] rd_tcnt
+    input  logic [7:0] rd_tcnt,
+    input  logic [7:0] rd_inj
 );
     localparam logic [3:0] A_CTRL = 4'h0, A_CHAN = 4'h1, A_TRIM = 4'h2, A_STATUS = 4'h3, A_CODES = 4'h4,
                            A_STATE = 4'h5, A_IRQ = 4'h6, A_INDEX = 4'h7, A_BANDTAB = 4'h8, A_TRIMTAB = 4'h9,
-                           A_BANDCNT = 4'hA, A_TRIMCNT = 4'hB, A_LOLCNT = 4'hC, A_FAILS = 4'hD;
+                           A_BANDCNT = 4'hA, A_TRIMCNT = 4'hB, A_LOLCNT = 4'hC, A_FAILS = 4'hD,
+                           A_INJTAB = 4'hE;
     localparam logic [4:0] CHAN_RESET = 5'd16;
 
     logic       wr_ok_chan, wr_chan, wr_ctrl;
+    logic       chan_err;            // a write to CHAN outside 16..30 since the last clear (IRQ bit 1)
     assign wr_ok_chan = (reg_wdata[4:0] >= 5'd16) && (reg_wdata[4:0] <= 5'd30);
     assign wr_chan    = reg_we && (reg_addr == A_CHAN) && wr_ok_chan;
     assign wr_ctrl    = reg_we && (reg_addr == A_CTRL);
@@ -62,7 +65,11 @@ module drill_regs (
             trim_ovr     <= 1'b0;
             trim_ovr_val <= 4'd0;
             tab_idx      <= 5'd0;
+            chan_err     <= 1'b0;
         end else begin
+            // an out-of-range channel is refused (CHAN keeps its value) and flagged until IRQ bit 1 is written
+            if (reg_we && reg_addr == A_CHAN && !wr_ok_chan) chan_err <= 1'b1;
+            else if (reg_we && reg_addr == A_IRQ && reg_wdata[1]) chan_err <= 1'b0;
             if (reg_we) begin
                 case (reg_addr)
                 A_CTRL: begin
@@ -88,7 +95,7 @@ module drill_regs (
             A_STATUS:  reg_rdata <= {chan_fault, fll_only, trim_fail, cal_fail, cal_busy, cal_done, lol, lock};
             A_CODES:   reg_rdata <= {trim, band};
             A_STATE:   reg_rdata <= {3'b000, state_code};
-            A_IRQ:     reg_rdata <= {7'b0000000, lol};
+            A_IRQ:     reg_rdata <= {6'b000000, chan_err, lol};
             A_INDEX:   reg_rdata <= {3'b000, tab_idx};
             A_BANDTAB: reg_rdata <= rd_band;
             A_TRIMTAB: reg_rdata <= rd_trim;
@@ -96,6 +103,7 @@ module drill_regs (
             A_TRIMCNT: reg_rdata <= rd_tcnt;
             A_LOLCNT:  reg_rdata <= lol_count;
             A_FAILS:   reg_rdata <= {trim_fails, unbanded};
+            A_INJTAB:  reg_rdata <= rd_inj;
             default:   reg_rdata <= 8'h00;
             endcase
         end

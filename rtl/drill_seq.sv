@@ -200,7 +200,8 @@ module drill_seq (
     output logic [7:0] rd_band,      // [7] valid, [3:0] band
     output logic [7:0] rd_trim,      // [7] default taken, [6] measured, [3:0] trim
     output logic [7:0] rd_cnt,       // band search count
-    output logic [7:0] rd_tcnt       // kick count
+    output logic [7:0] rd_tcnt,      // kick count
+    output logic [7:0] rd_inj        // [7] dn, [6:0] periods: the stored injection of channel 16..30
 );
     // ---- design constants (cycles of the reference, 25 ns each at 40 MHz) ----
     localparam int T_BIAS       = 128;   // 3.2 us: bias start-up and vctrl onto vmid
@@ -551,6 +552,8 @@ module drill_seq (
         rd_trim = {trim_dflt[rd_b], trim_meas[rd_b], 2'b00, trim_tab[rd_b]};
         rd_cnt  = cnt_tab[rd_b];
         rd_tcnt = tcnt_tab[rd_b];
+        rd_inj  = 8'h00;
+        if (rd_idx >= 5'd16 && rd_idx <= 5'd30) rd_inj = inj_tab[rd_c];
     end
 
     always_comb begin
@@ -570,6 +573,28 @@ module drill_seq (
         pull     <= '0;
         al_tries <= '0;
         e_valid  <= 1'b0;
+    endtask
+
+    // calibration: the band's trim is set; the channel's injection is found next, from the preset (ST_KT)
+    task automatic sar_start();
+        st        <= ST_PRESET;
+        sar_on    <= 1'b1;
+        sar_first <= 1'b1;
+        sar_bit   <= 3'(SAR_BITS - 1);
+        sar_acc   <= '0;
+    endtask
+
+    // calibration: a trim measurement that did not settle within KICK_TIMEOUT: the band takes TRIM_DEFAULT
+    // (STATUS.trim_fail, TRIMTAB's default bit) and its channel's injection is found next
+    task automatic trim_give_up();
+        trim_tab[cur_band]  <= TRIM_DEFAULT;
+        trim_meas[cur_band] <= 1'b1;
+        trim_dflt[cur_band] <= 1'b1;
+        tcnt_tab[cur_band]  <= kcount;
+        trim_fail    <= 1'b1;
+        force_preset <= 1'b1;
+        tmr          <= '0;
+        sar_start();
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -1266,28 +1291,13 @@ module drill_seq (
                             trim_tab[cur_band]  <= trim_new;
                             trim_meas[cur_band] <= 1'b1;
                             tcnt_tab[cur_band]  <= kcount;
-                            st <= ST_PRESET;                   // then the channel's injection is found (ST_KT)
-                            sar_on    <= 1'b1;
-                            sar_first <= 1'b1;
-                            sar_bit   <= 3'(SAR_BITS - 1);
-                            sar_acc   <= '0;
+                            sar_start();
                         end else begin
                             kicks <= kicks + 1'b1;
                             st    <= ST_KSETTLE;
                         end
                     end else if (tmr == 16'(KICK_TIMEOUT - 1)) begin
-                        trim_tab[cur_band]  <= TRIM_DEFAULT;
-                        trim_meas[cur_band] <= 1'b1;
-                        trim_dflt[cur_band] <= 1'b1;
-                        tcnt_tab[cur_band]  <= kcount;
-                        trim_fail    <= 1'b1;
-                        force_preset <= 1'b1;
-                        st <= ST_PRESET;                   // then the channel's injection is found (ST_KT)
-                        sar_on    <= 1'b1;
-                        sar_first <= 1'b1;
-                        sar_bit   <= 3'(SAR_BITS - 1);
-                        sar_acc   <= '0;
-                        tmr <= '0;
+                        trim_give_up();
                     end
                 end
 
@@ -1301,18 +1311,7 @@ module drill_seq (
                         nsel_q <= ch_off ^ 4'd1;
                         tmr    <= '0;
                     end else if (tmr == 16'(KICK_TIMEOUT - 1)) begin
-                        trim_tab[cur_band]  <= TRIM_DEFAULT;
-                        trim_meas[cur_band] <= 1'b1;
-                        trim_dflt[cur_band] <= 1'b1;
-                        tcnt_tab[cur_band]  <= kcount;
-                        trim_fail    <= 1'b1;
-                        force_preset <= 1'b1;
-                        st <= ST_PRESET;                   // then the channel's injection is found (ST_KT)
-                        sar_on    <= 1'b1;
-                        sar_first <= 1'b1;
-                        sar_bit   <= 3'(SAR_BITS - 1);
-                        sar_acc   <= '0;
-                        tmr <= '0;
+                        trim_give_up();
                     end
                 end
 

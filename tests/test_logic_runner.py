@@ -16,7 +16,8 @@ import rtl_model  # noqa: E402
 
 def table_lines(bands, valid=None):
     valid = valid or {}
-    return "\n".join(f"TABLE {n} band={bands[n]} valid={valid.get(n, 1)}" for n in range(16, 31))
+    return "\n".join(f"TABLE {n} band={bands[n]} valid={valid.get(n, 1)}\nINJ {n} dn={n % 2} periods={n - 10}"
+                     for n in range(16, 31))
 
 
 KNOWN = """drill_core_model: p.txt (corner tt, schematic), f_ref 4e+07 Hz
@@ -47,6 +48,7 @@ def test_parse_known_output():
     assert [(h.src, h.dst, h.settle_us, h.ss_locked) for h in res.hops] == [(30, 16, 5.125, 1), (16, 30, 4.6, 0)]
     assert res.hops[0].lock_us == pytest.approx(10.775)
     assert res.table[16] == (9, 1) and res.table[30] == (13, 1)
+    assert res.injections[16] == (0, 6) and res.injections[29] == (1, 19)
     assert res.trims[9] == (7, 1, 0, 18) and res.counts[9] == 66
     assert [c[0] for c in res.failed_checks] == ["hold_locked"]
     assert res.summary == {"failures": 1, "false_lock": 2, "ungated": 0, "glitches": 0, "searches_after_lock": 1,
@@ -64,6 +66,8 @@ def test_parse_known_output():
     ("SUMMARY failures=1", "SUMMARY failures=0"),              # disagrees with the CHECK lines
     ("assertions=1", "assertions=0"),                          # disagrees with the model's lines
     ("TABLE 30 band=13 valid=1\n", ""),                        # a channel missing from the table
+    ("INJ 30 dn=0 periods=20\n", ""),                          # ... and from the injection table
+    ("INJ 18 dn=0 periods=8", "INJ 18 dn=2 periods=8"),        # a garbled sign
     ("COLD us=153.2975", "COLD us=153.2975\nSegmentation fault"),   # a line that is not the bench's
     ("DONE\n", "DONE\nCHECK late PASS\n"),                     # a line after DONE
 ])

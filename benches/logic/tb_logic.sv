@@ -8,6 +8,7 @@
 //   TABLE <N> band=<b> valid=<0|1>       the band table, read through the register port
 //   TRIM <band> trim=<t> measured=<0|1> default=<0|1> count=<c>   the trim table
 //   COUNT <band> count=<c>               the band search count
+//   INJ <N> dn=<0|1> periods=<p>         channel N's stored injection, read back from INJTAB ("tables")
 //   SUMMARY failures=<n> false_lock=<n> ungated=<n> glitches=<n> searches_after_lock=<n> assertions=<n> cycles=<n>
 //   DONE
 // Definitions (the monitors below, running through the whole case):
@@ -425,6 +426,10 @@ module tb_logic;
                     reg_write(4'h7, 8'(k));
                     reg_read(4'h8, d8);
                     $display("TABLE %0d band=%0d valid=%0d", k, d8[3:0], d8[7]);
+                    reg_read(4'hE, t8);
+                    $display("INJ %0d dn=%0d periods=%0d", k, t8[7], t8[6:0]);
+                    check("inj_readback", t8 == ctrl.u_seq.inj_tab[k - 16],
+                          $sformatf("channel %0d: INJTAB %02h, the sequencer's table %02h", k, t8, ctrl.u_seq.inj_tab[k - 16]));
                 end
                 for (int k = 0; k < 16; k++) begin
                     reg_write(4'h7, 8'(k));

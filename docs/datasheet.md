@@ -398,7 +398,7 @@ and are ignored on a write.
 | 0x0 | CTRL | R/W | [0] start (write 1; reads 0) | 0 | calibrate from the beginning, then acquire the channel of CHAN |
 | | | | [1] mode | 0 | 0: normal (FLL, then handover to the sampler); 1: FLL-only. A change re-acquires |
 | | | | [2] trim_ovr | 0 | 1: the pulser trim is TRIM, not the calibrated one |
-| 0x1 | CHAN | R/W | [4:0] channel N | 0x10 (16) | output N x f_ref; a write of 16..30 other than the present value is a hop; other values are ignored |
+| 0x1 | CHAN | R/W | [4:0] channel N | 0x10 (16) | output N x f_ref; a write of 16..30 other than the present value is a hop; a write of any other value is refused (CHAN keeps its value, the loop is not disturbed) and sets IRQ.chan_err |
 | 0x2 | TRIM | R/W | [3:0] trim | 0 | the trim used while CTRL.trim_ovr = 1 |
 | 0x3 | STATUS | R | [0] lock | 0 | the lock flag (as the `lock` output) |
 | | | | [1] lol | 0 | loss of lock since the last clear (as `lol_irq`) |
@@ -410,15 +410,17 @@ and are ignored on a write.
 | | | | [7] chan_fault | 0 | the channel of CHAN can't be locked: it has no band, or its acquisition failed |
 | 0x4 | CODES | R | [3:0] band, [7:4] trim | band 0, trim 4 | the codes on drill_core's band and trim inputs now |
 | 0x5 | STATE | R | [4:0] | 0 | the sequencer's state (drill_seq.sv, state_t), for debug |
-| 0x6 | IRQ | W, R | [0] | 0 | write 1: clear lol (STATUS[1], `lol_irq`); read: lol |
-| 0x7 | INDEX | R/W | [4:0] | 0 | the entry that BANDTAB (a channel, 16..30) and TRIMTAB, BANDCNT, TRIMCNT (a band, INDEX[3:0]) read |
+| 0x6 | IRQ | W, R | [0] lol | 0 | write 1: clear lol (STATUS[1], `lol_irq`); read: lol |
+| | | | [1] chan_err | 0 | a write to CHAN outside 16..30 since the last clear; write 1: clear it |
+| 0x7 | INDEX | R/W | [4:0] | 0 | the entry that BANDTAB and INJTAB (a channel, 16..30) and TRIMTAB, BANDCNT, TRIMCNT (a band, INDEX[3:0]) read |
 | 0x8 | BANDTAB | R | [3:0] band, [7] valid | 0 | the band of channel INDEX; valid = 0: no band reaches it |
 | 0x9 | TRIMTAB | R | [3:0] trim, [6] measured, [7] default | trim 4 | the trim of band INDEX[3:0]; measured: a kick measured it; default: its measurement failed and the default trim stands |
 | 0xA | BANDCNT | R | [7:0] | 0 | band search count of band INDEX[3:0]: div_out edges at N = 31 in 128 reference cycles, vctrl at vmid (f = count x 31 x f_ref / 128, 9.7 MHz a count; 255: 2.47 GHz or more) |
 | 0xB | TRIMCNT | R | [7:0] | 0 | the kick count that gave the trim of band INDEX[3:0] |
 | 0xC | LOLCNT | R | [7:0] | 0 | losses of lock since reset (saturates at 255) |
 | 0xD | FAILS | R | [3:0] channels without a band, [7:4] bands with the default trim | 0 | |
-| 0xE, 0xF | | R | | 0 | reserved |
+| 0xE | INJTAB | R | [6:0] periods, [7] dn | 0 | the stored injection of channel INDEX (16..30), found in calibration: the divider's phase is stepped by this many VCO periods at a hop (dn = 1: the divided edge moved earlier); 0 outside 16..30 |
+| 0xF | | R | | 0 | reserved |
 
 Outputs in reset (rst_n low): en = vc_mid = fll_en = ss_en = clk_en = 0, lock = lol_irq = 0, band = 0, nsel = 0,
 trim = 4 (the default trim), reg_rdata = 0. The tile clock is gated (clk_en = 0) from reset, through
