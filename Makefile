@@ -14,7 +14,7 @@ PENDING := grep -vE '^\s*(\#|$$)' signoff/pending
 SIM := signoff sim signoff/drill.toml
 RUNS := build/runs
 
-.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture tuning tuning-curves model offset logic reset behavioural plots clean
+.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture tuning tuning-curves model offset logic reset behavioural plots flow flow-bench clean
 
 # The test command: the measurement tests, then sign-off whole on each configuration; the pending list is
 # printed after sign-off whatever its verdict.
@@ -44,6 +44,17 @@ layout-plot:
 	mkdir -p build/layout
 	$(KLAYOUT_PY) layout/drill_vco.py $(LAYOUT_ARGS) --png docs/plots/layout_drill_vco.png \
 	  --title "layout/drill_vco.py, commit $$(git rev-parse --short HEAD)"
+
+# drill_ctrl through the stock OpenROAD flow as installed ($(FLOW_HOME)) for sky130hd, on flow/config.mk: it
+# writes build/flow only (bench flow runs this target and reads its reports).
+FLOW_HOME ?= /opt/orfs/flow
+flow:
+	rm -rf build/flow
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow DRILL_ROOT=$(CURDIR)
+
+# bench flow on its own (benches/flow.py: make flow, then the timing at each Liberty corner): build/runs/flow.
+flow-bench: venv
+	SIGNOFF_DIR=$(RUNS)/flow python3 benches/flow.py
 
 # Every configuration at once: signoff/drill.toml on all the cores, the others (the drawn ring's, a few minutes of
 # benches) beside it on SIDE_J cores, in the idle cores that drill.toml's long loop runs leave; each one's output
@@ -134,4 +145,4 @@ plots: venv
 	python3 model/noise_budget.py --plot $(PLOT_NOISE) docs/plots/phase_noise_tt.png
 
 clean:
-	rm -rf build/signoff build/layout build/extracted build/behavioural build/dev build/runs build/tuning_curves.toml build/logs
+	rm -rf build/signoff build/layout build/extracted build/behavioural build/dev build/runs build/tuning_curves.toml build/logs build/flow

@@ -1,0 +1,28 @@
+# drill_ctrl through the stock OpenROAD flow (ORFS, $FLOW_HOME) for sky130hd: `make flow` from the project's root
+# runs ORFS's own Makefile with this file as DESIGN_CONFIG and build/flow as WORK_HOME (DRILL_ROOT: the root).
+# Every setting that is not ORFS's default carries its reason.
+export DESIGN_NAME     = drill_ctrl
+export DESIGN_NICKNAME = drill_ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(DRILL_ROOT)/rtl/*.sv))
+export SDC_FILE      = $(DRILL_ROOT)/flow/drill_ctrl.sdc
+# the RTL is SystemVerilog (typed enums, automatic tasks): read by slang, as the project's synthesis test reads it
+export SYNTH_HDL_FRONTEND = slang
+
+# both Liberty corners in the repair steps, not the typical one alone: slow (ss, 100 C, 1.60 V: below the
+# specification's 1.71 V, the kit's slowest standard-cell view at 100 C) and fast (ff, -40 C, 1.95 V)
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# hold repaired with some margin, so that the sign-off timing of one corner at a time still meets it
+export HOLD_SLACK_MARGIN = 0.1
+
+# a block of about 6,300 cells with no macro: a square core at 25 % utilisation and a placement density of 0.45,
+# room for the router (its first iteration met 4,070 violations here and 4,335 at 40 % and 0.6; both runs
+# ended with none)
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY    = 0.45
+
+# two threads: CI runs this beside the other benches, each on one core (ORFS's default takes every core)
+export NUM_CORES = 2

@@ -103,6 +103,7 @@ each design failure met, with its cause and fix.
 |---|---|---|
 | analog blocks | blocks/*.spice | one hand-written kit-device subcircuit a file, each header giving its topology, sizes and their reasons |
 | control logic | rtl/*.sv | drill_ctrl: registers, sequencer (bias, band search, per-band trim by a kick of the FLL, acquisition, handover, lock, loss of lock, FLL-only fallback), synthesisable SystemVerilog on ref_clk |
+| logic flow | flow/ | flow/config.mk and flow/drill_ctrl.sdc: drill_ctrl through the stock OpenROAD flow for sky130hd (`make flow`), both Liberty corners, a 5 % derate, routed with antenna repair; flow/report.tcl times the routed block one corner at a time for bench flow (benches/flow.py) |
 | real-number model | model/drill_core_model.sv | drill_core as charge per reference cycle, the filter's exact update and the ring's phase, with assertions on handover and hop time; parameters from bench model (model/PARAMS.md) |
 | linear model, noise | model/loop_linear.py, model/noise_budget.py | the sampled loop's bandwidth and peaking per channel; the jitter estimate by source |
 | ring layout | layout/drill_vco.py | drill_vco drawn with klayout.db on sky130A (sizes in a table at its top, the bank slices drawn device by device): `make layout` writes build/layout/drill_vco.gds; `make layout-plot` the picture docs/plots/layout_drill_vco.png. 83.47 x 112.53 um; extracted (Magic), 16.0 / 18.7 / 18.9 fF of wire on osc / r2 / r3 besides 11.6 fF from each node to its own bank's bottom plates; band 15 at vctrl 1.4 V 1330 MHz at its worst (ss_hot -40 C; 1787 / 1893 at tt, 2376 / 2398 at ff_cold, 1466 at ss_hot 105 C: commit b6404a0, `signoff run signoff/ring.toml`, which also catches its two planted faults) |
@@ -117,7 +118,8 @@ On a fresh machine with the tools below, these two need nothing else (each build
 
 Tools the project needs, all on this machine and none from a registry (`.ci/run` checks each and fails plainly
 without it): ngspice (every bench), Icarus Verilog (iverilog, vvp: the control logic and the real-number model),
-Yosys (the logic's synthesis test), `signoff` (sign-off, below), the sky130A kit under $PDK_ROOT, and KLayout's
+Yosys (the logic's synthesis test), OpenROAD with the stock OpenROAD flow scripts under $FLOW_HOME (the logic's
+flow, bench flow), `signoff` (sign-off, below), the sky130A kit under $PDK_ROOT, and KLayout's
 Python ($PYTHON_EXE with the klayout module, for the layout script). Python packages come pinned from
 requirements.txt into build/venv (`make venv`).
 
@@ -126,7 +128,9 @@ Other targets:
     make model    # the block benches at the typical corner feeding the loop model: bandwidth, peaking, hops, jitter
     make logic    # the control logic closed around the model, self-checking, on the three corners' gain sets
 
-and `make layout` (the ring's GDS, which `make signoff` builds first), `make tuning`, `make offset`, `make reset`, `make tuning-curves` (the full tuning curves), `make loop-fine`
+and `make layout` (the ring's GDS, which `make signoff` builds first), `make flow` (drill_ctrl through the stock
+OpenROAD flow for sky130hd on flow/config.mk, into build/flow) and `make flow-bench` (that and its timing at both
+Liberty corners, as bench flow prints it), `make tuning`, `make offset`, `make reset`, `make tuning-curves` (the full tuning curves), `make loop-fine`
 (a locked run at a quarter of the time step, hours), `make capture` (the sampler's capture range on
 transistors, hours), `make behavioural`, `make plots`. Each writes its run folder under build/runs/.
 

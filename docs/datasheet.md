@@ -362,11 +362,10 @@ shared the machine with the quarter-step record for its first 26 minutes):
 
 ## What is not built, and known risks
 
-- **Not built yet** (each a key of signoff/pending): the control logic's OpenROAD flow and its rows, the hop-time
-  table of this datasheet.
+- **Not built yet** (a key of signoff/pending): the hop-time table of this datasheet.
 - **Rows measured and not met** (signoff/pending, each with its attempts): hop_time (hops into one channel at
   each corner take a second FLL run), model_assertions (those hops, over 5 us), bandwidth_high at ss_hot,
-  sampling_offset, and spur (not resolved at the bench's time step).
+  sampling_offset, model_agreement at ff_cold.
 - **FLL-only mode and the lock flag.** logic_false_lock is met in bench logic's runs (0 cycles), but the
   mechanism that gave two such cycles in an earlier version of the sequencer is still there: in FLL-only lock
   each of the FLL's narrowest correction pulses moves the ring's mean frequency over its reference cycle by
@@ -374,6 +373,10 @@ shared the machine with the quarter-step record for its first 26 minutes):
   such pulse in the cycles that the lock flag stood. The FLL pump at half its current would take it under the
   row (0.06 %; bench logic on copies of the gain sets with the pump's current halved, a design run of the
   earlier sequencer, gave 0 such cycles), and needs the trim map fitted again for the halved kick.
+- **The PFD's pulses as clocks.** drill_pulse_catch's toggle flip-flops are clocked by up and dn themselves,
+  whose narrowest pulse (0.1 ns) is under dfrtp_1's minimum high pulse (0.154 ns at tt, 0.326 ns at ss); the
+  flow (flow/drill_ctrl.sdc) makes no clock of them, so no check of the flow covers those flip-flops. The pulses
+  are to be stretched in drill_pfd, or detected synchronously.
 - **Headroom of the band bank.** The drawn ring reaches 1334.8 MHz at ss -40 C (extracted, bench tuning), 11 %
   above 1200 MHz.
 - **The off plates' bias.** An off slice's plate is biased through a large resistor (res_xhigh_po, about
