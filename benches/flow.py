@@ -1,8 +1,9 @@
 """Bench `flow`: the control logic, drill_ctrl, through the stock OpenROAD flow for sky130hd, and its timing.
 
-Run by sign-off from the project's root (`signoff sim signoff/drill.toml flow`, or whole in `signoff run`), or
-by `make flow-bench` (folder build/runs/flow); no transistor corner bears on it: the flow times its own two
-Liberty corners. Steps:
+Run from the project's root by `make flow-bench` (folder build/runs/flow, or $SIGNOFF_DIR where sign-off sets it);
+no transistor corner bears on it: the flow times its own two Liberty corners. It was a bench of
+signoff/drill.toml in the CI run at commit 9f2feec (all seven flow rows met) and is not one now: its 35
+CPU-minutes take CI past its budget of 200 core-minutes (signoff/pending). Steps:
  1. `make flow`: ORFS's own Makefile ($FLOW_HOME) on flow/config.mk, writing build/flow only (synthesis of
     rtl/*.sv by slang and Yosys, floorplan, placement, clock tree, global and detailed routing with antenna
     repair, the flow's RC extraction); its output goes to flow.log in the bench's folder;

@@ -33,7 +33,7 @@ targets; its one block to be drawn, the ring oscillator with its band bank, is d
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 16:28 UTC, commit 37d32f2; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 18:20 UTC, commit 9f2feec; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,18 +66,23 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | band searches started by a hop between channels | at most 0 | 0 | searches | tt | 0 | 0 | met |
 | channels left without a band after band search | at most 0 | 0 | channels | tt | 0 | 0 | met |
 | output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| worst setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| on-chip variation derate, early and late, that the flow's timing applied | at least 5 |  | % |  |  |  | not measured |
-| detailed-route DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack, slow corner, 5 % derate | at least 0 | 5.0796 | ns | tt | 5.0796 | 5.0796 | met |
+| worst hold slack, slow corner, 5 % derate | at least 0 | 0.4383 | ns | tt | 0.4383 | 0.4383 | met |
+| worst setup slack, fast corner, 5 % derate | at least 0 | 6.6078 | ns | tt | 6.6078 | 6.6078 | met |
+| worst hold slack, fast corner, 5 % derate | at least 0 | 0.195 | ns | tt | 0.195 | 0.195 | met |
+| on-chip variation derate, early and late, that the flow's timing applied | at least 5 | 5 | % | tt | 5 | 5 | met |
+| detailed-route DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 <!-- results:end -->
 
-The CI run that made this table (`.ci/run` on a clean clone at commit 37d32f2, 8 cores, 28.1 minutes in all,
-about 155 core-minutes of benches) gave sign-off's spec check of signoff/drill.toml 20.1 minutes, **OPEN** (every
-row that fails stands in the pending list), its faults check 7.3 minutes with both planted faults caught, and
+The CI run that made this table (`.ci/run` on a clean clone at commit 9f2feec, 8 cores, 40.7 minutes in all)
+ran bench flow too: the control logic through the stock OpenROAD flow met all seven flow rows (setup slack 5.08 /
+6.61 ns and hold slack 0.44 / 0.20 ns at the slow / fast Liberty corner, 5 % derate, no route or antenna
+violation), but its 35 CPU-minutes took CI's benches past the 200 core-minutes that a two-core machine allows, so
+it is no bench of signoff/drill.toml after that run (`make flow-bench` runs it; its rows stand on the pending
+list with those figures). Without it, the CI run at commit 37d32f2 took 28.1 minutes and about 155 core-minutes of
+benches. In the run at 9f2feec sign-off's spec check of signoff/drill.toml took 31.7 minutes, **OPEN** (every row
+that fails stands in the pending list), its faults check 7.8 minutes with both planted faults caught, and
 signoff/ring.toml **SIGNOFF PASS**. The rows above are sign-off's own table from that run; `signoff/pending` lists,
 each with its reason, every row not met yet and every part not built yet, and CI prints it. The ring oscillator,
 drill_vco, is drawn (layout/drill_vco.py, 83.47 x 112.53 um) and signed off alone by signoff/ring.toml (DRC in

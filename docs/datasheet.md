@@ -34,7 +34,7 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 16:28 UTC, commit 37d32f2; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 18:20 UTC, commit 9f2feec; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,13 +67,13 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table o
 | band searches started by a hop between channels | at most 0 | 0 | searches | tt | 0 | 0 | met |
 | channels left without a band after band search | at most 0 | 0 | channels | tt | 0 | 0 | met |
 | output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| worst setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| on-chip variation derate, early and late, that the flow's timing applied | at least 5 |  | % |  |  |  | not measured |
-| detailed-route DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack, slow corner, 5 % derate | at least 0 | 5.0796 | ns | tt | 5.0796 | 5.0796 | met |
+| worst hold slack, slow corner, 5 % derate | at least 0 | 0.4383 | ns | tt | 0.4383 | 0.4383 | met |
+| worst setup slack, fast corner, 5 % derate | at least 0 | 6.6078 | ns | tt | 6.6078 | 6.6078 | met |
+| worst hold slack, fast corner, 5 % derate | at least 0 | 0.195 | ns | tt | 0.195 | 0.195 | met |
+| on-chip variation derate, early and late, that the flow's timing applied | at least 5 | 5 | % | tt | 5 | 5 | met |
+| detailed-route DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 <!-- results:end -->
 
 ## Tuning
@@ -386,6 +386,30 @@ shared the machine with the quarter-step record for its first 26 minutes):
   res_high_po, whose body drift ngspice applies (tc1 = +0.514e-3/K): the runs carry it. res_xhigh_po, whose drift
   ngspice does not show, remains only in drill_bias's vmid divider, a ratio of two equal resistors
   (docs/architecture.md, "Resistors").
+
+## Control logic through the stock OpenROAD flow
+
+`make flow` runs the stock OpenROAD flow as installed ($FLOW_HOME) on drill_ctrl for sky130hd, with flow/config.mk
+(both Liberty corners in the repair steps: slow ss 100 C 1.60 V, fast ff -40 C 1.95 V; hold repaired with 0.1 ns of
+margin; a 25 % core, placement density 0.45; two threads) and flow/drill_ctrl.sdc (ref_clk at 25 ns; div_out a
+clock of its own, asynchronous to it; the register port 5 ns each way; a derate of 5 % early and late). Bench
+flow (benches/flow.py, `make flow-bench`) times the routed block at each corner with one Liberty loaded and the
+flow's extracted parasitics (flow/report.tcl). In the CI run at commit 9f2feec, where it was a bench of
+signoff/drill.toml:
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 5.08 | 6.61 |
+| worst hold slack (ns) | 0.44 | 0.20 |
+| derate read back (%) | 5.0 | 5.0 |
+
+Detailed routing ended with no violation and check_antennas found none. The block holds 6,339 standard cells
+(tap cells aside; 931 flip-flops) on a die of 0.236 mm^2 (485.6 um square); the flow's own power estimate, at its
+default activities and not a simulation of the logic's activity, is 6.66 mW. The flow took 19.5 minutes on two
+threads and 34.7 CPU-minutes, which CI's budget does not hold with the loop's benches: the bench is run by `make
+flow-bench`, not by CI (signoff/pending). The PFD's pulses, which clock drill_pulse_catch's toggle flip-flops,
+are no clock of the flow (see the known risks). The synthesised netlist is not simulated against bench logic's
+cases yet.
 
 ## Register map
 
