@@ -81,7 +81,8 @@ ran bench flow too: the control logic through the stock OpenROAD flow met all se
 violation), but its 35 CPU-minutes took CI's benches past the 200 core-minutes that a two-core machine allows, so
 it is no bench of signoff/drill.toml after that run (`make flow-bench` runs it; its rows stand on the pending
 list with those figures). Without it, the CI run at commit 37d32f2 took 28.1 minutes and about 155 core-minutes of
-benches. In the run at 9f2feec sign-off's spec check of signoff/drill.toml took 31.7 minutes, **OPEN** (every row
+benches, and the run at commit 7a45e94 (this configuration) 34.4 minutes and about 196 (run-folder times, which move
+with the machine's load). In the run at 9f2feec sign-off's spec check of signoff/drill.toml took 31.7 minutes, **OPEN** (every row
 that fails stands in the pending list), its faults check 7.8 minutes with both planted faults caught, and
 signoff/ring.toml **SIGNOFF PASS**. The rows above are sign-off's own table from that run; `signoff/pending` lists,
 each with its reason, every row not met yet and every part not built yet, and CI prints it. The ring oscillator,

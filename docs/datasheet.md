@@ -347,7 +347,9 @@ second; drill.toml's spec check 102.6 core-minutes, its faults 22.2 (the pump fa
 corners 20.0, the logic fault 2.2), ring.toml 30.2 (bench ring 11.9, its ring fault 18.3): 155 in all, within
 the 200 that a two-core machine allows inside CI's limit. The run at commit 431c383 took 41.2 minutes and about
 194 core-minutes with the configurations one after the other and the whole divider on ck in bench tuning.
-The run at commit 3755403 took 58.0 minutes and about
+The run at commit 7a45e94 (the same configuration, bench flow out again after the run at 9f2feec) took 34.4
+minutes and about 196 core-minutes by the same measure (drill.toml's spec check 23.0 minutes, faults 10.4): run-folder
+times move with the machine's load, and the margin under 200 is small. The run at commit 3755403 took 58.0 minutes and about
 290 core-minutes. The table below is the earlier run at commit cc899a4 (schematic ring, 50.2 minutes; the run at cc899a4
 shared the machine with the quarter-step record for its first 26 minutes):
 
