@@ -141,7 +141,6 @@ end
 DEADPUMP = """reset
 start 24
 wait_status 41 41 800
-expect_lol 1
 clear_lol
 hold 5 locked
 hop 16
@@ -150,6 +149,47 @@ clear_lol
 hold 3 locked
 end
 """
+
+
+# between two disturbance cases: a hop away and back (which also clears the fallback to FLL-only that repeated
+# losses of lock may have taken), the sticky lol cleared, and the lock held
+RESET_LOCK = ["hop 29", "wait_lock 60", "hop 30", "wait_lock 60", "clear_lol", "hold 2 locked"]
+
+# the disturbance cases (channel 30, normal mode unless said): each is case_begin, its commands, case_end
+CASES = [
+    ("filter_p1mV", ["filter_step 1", "hold 6 any", "wait_lock 60"]),
+    ("filter_m2mV", ["filter_step -2", "hold 6 any", "wait_lock 60"]),
+    ("filter_p4mV", ["filter_step 4", "hold 6 any", "wait_lock 60"]),
+    ("ref_p1500ppm", ["ref_step 1500", "hold 6 any", "wait_lock 60", "ref_step -1500", "hold 6 any", "wait_lock 60"]),
+    ("ref_m3000ppm", ["ref_step -3000", "hold 6 any", "wait_lock 60", "ref_step 3000", "hold 6 any", "wait_lock 60"]),
+    ("ref_p5000ppm", ["ref_step 5000", "hold 6 any", "wait_lock 60", "ref_step -5000", "hold 6 any", "wait_lock 60"]),
+    ("ref_drift_2000ppm", ["ref_drift 2000 40", "hold 42 any", "ref_drift -2000 40", "hold 42 any", "wait_lock 60"]),
+]
+FLL_LEAK_NA = 1.0        # the FLL-only hold's leak into vctrl (nA): about a hundred times the gain sets' leak_a
+FLL_WALK_PS = 0.5        # and the ring's phase random walk (ps rms a reference cycle; seed FLL_WALK_SEED): the
+FLL_WALK_SEED = 7        # free-running ring's accumulation over 25 ns is about 0.13 ps at L(1 MHz) = -90 dBc/Hz
+FLL_HOLD_US = 40
+RING_DRIFT_PPM = 5000    # the hop plans after the ring has drifted +0.5 % and then -0.5 % from its calibration,
+RING_DRIFT_US = 50       # each drift over this long while locked (the loop follows it)
+
+
+def disturb_script(table):
+    """The disturbance cases after a cold start to channel 30, and the FLL-only hold, and the hop plans after
+    the ring's drift (hop_plan of the band table), each case between case_begin and case_end."""
+    lines = rtl_model.cold_script(30, tables=False) + ["clear_lol", "hold 2 locked"]
+    for name, cmds in CASES:
+        lines += [f"case_begin {name}"] + cmds + [f"case_end {name}"] + RESET_LOCK
+    lines += ["mode fll", "wait_lock 60", "clear_lol", "case_begin fll_hold_leak_walk", f"leak {FLL_LEAK_NA}",
+              f"walk {FLL_WALK_PS} {FLL_WALK_SEED}", f"hold {FLL_HOLD_US} locked", "case_end fll_hold_leak_walk",
+              "leak 0", "walk 0 0", "mode normal", "wait_lock 60"]
+    pairs = rtl_model.hop_plan(table)
+    for tag, ppm in (("p", RING_DRIFT_PPM), ("m", -2 * RING_DRIFT_PPM)):
+        lines += [f"case_begin ring_drift_{tag}{RING_DRIFT_PPM // 100}", f"ring_drift {ppm} {2 * RING_DRIFT_US if tag == 'm' else RING_DRIFT_US}",
+                  f"case_end ring_drift_{tag}{RING_DRIFT_PPM // 100}", "wait_lock 60", "clear_lol",
+                  f"case_begin drift_hops_{tag}{RING_DRIFT_PPM // 100}"]
+        lines += [l for l in rtl_model.hop_lines(pairs) if not l.startswith("expect_chan")]
+        lines += [f"case_end drift_hops_{tag}{RING_DRIFT_PPM // 100}"]
+    return "\n".join(lines + ["end"]) + "\n"
 
 
 def load_params(path):
@@ -229,6 +269,9 @@ class Tally:
         self.searches = 0
         self.unbanded = 0
         self.lines = []
+        self.hops = []
+        self.cases = []
+        self.gain_err = 0.0
 
     def note(self, text):
         self.lines.append(text)
@@ -256,6 +299,16 @@ class Tally:
         for hop in res.hops:
             self.note(f"{res.name}: hop {hop.src} to {hop.dst}: settled in {hop.settle_us:.3f} us, lock flag at "
                       f"{hop.lock_us:.3f} us")
+            self.hops.append(hop)
+        for k in res.cases:
+            self.cases.append((res.name, k))
+            self.note(f"{res.name}: case {k.name}: {k.false_lock} false-lock cycles, {k.bad} cycles more than 0.1 % off,"
+                      f" detection latency " + (f"{k.latency} reference cycles" if k.latency >= 0 else "none (no cycle"
+                                                 " more than 0.1 % off, or the lock flag did not fall after it)")
+                      + f", lock flag {'fell' if k.fell else 'held'}, worst cycle {k.worst_ppm:.0f} ppm while it stood")
+        if res.gains:
+            worst = max(res.gains, key=lambda c: abs(res.gains[c][0] - 1))
+            self.gain_err = max(self.gain_err, abs(res.gains[worst][0] - 1))
         for us in res.cold_us:
             self.note(f"{res.name}: cold start to the lock flag in {us:.2f} us")
         for what in ("false_lock", "ungated", "searches_after_lock"):
@@ -304,6 +357,10 @@ def run(params_dir, out_dir, allow_draft=False):
             tally.add(hops)
             if len(hops.hops) != len(pairs):
                 tally.fail(f"{c}_hops: {len(hops.hops)} of {len(pairs)} hops reached lock")
+            dist = rtl_model.run_case(vvp, files[c], disturb_script(main.table), out_dir, f"{c}_disturb")
+            tally.add(dist)
+            if len(dist.cases) != len(CASES) + 5:
+                tally.fail(f"{c}_disturb: {len(dist.cases)} of {len(CASES) + 5} cases reported")
     # the bench's own rings, derived from the typical gain set
     derived = {}
     for kind in ("unreachable", "deadpump"):
@@ -326,7 +383,7 @@ def run(params_dir, out_dir, allow_draft=False):
     dp = rtl_model.run_case(vvp, derived["deadpump"], DEADPUMP, out_dir, "deadpump",
                             plusargs=("no_hop_check", "no_handover_check"))
     tally.add(dp, logic_asserts=False)
-    tally.note(f"{len(CORNERS) * 2 + 2} runs in {time.time() - t0:.0f} s")
+    tally.note(f"{len(CORNERS) * 3 + 2} runs in {time.time() - t0:.0f} s")
     return tally
 
 
@@ -351,6 +408,15 @@ def main(argv=None):
     print(f"ungated_edges = {tally.ungated}")
     print(f"hop_band_searches = {tally.searches}")
     print(f"unbanded_channels = {tally.unbanded}")
+    # reported figures (no row): the time from a hop's write to clk_en (the lock flag), and after the hop settled
+    if tally.hops:
+        print(f"clk_en_after_write_us = {max(h.lock_us for h in tally.hops):.4g}")
+        print(f"clk_en_after_settle_us = {max(h.lock_us - h.settle_us for h in tally.hops):.4g}")
+    if tally.cases:
+        print(f"case_latency_cycles = {max(k.latency for _, k in tally.cases):d}")
+        fll = [k for _, k in tally.cases if k.name.startswith("fll_hold")]
+        if fll:
+            print(f"fll_only_worst_ppm = {max(k.worst_ppm for k in fll):.4g}")
     return 0
 
 

@@ -57,6 +57,17 @@ class Hop:
 
 
 @dataclass
+class Case:
+    """A disturbance case of tb_logic (case_begin .. case_end)."""
+    name: str
+    false_lock: int
+    bad: int
+    latency: int
+    fell: int
+    worst_ppm: float
+
+
+@dataclass
 class CaseResult:
     name: str
     checks: list = field(default_factory=list)        # (name, ok, detail)
@@ -65,7 +76,8 @@ class CaseResult:
     table: dict = field(default_factory=dict)         # channel -> (band, valid)
     trims: dict = field(default_factory=dict)         # band -> (trim, measured, default, count)
     counts: dict = field(default_factory=dict)        # band -> band search count
-    injections: dict = field(default_factory=dict)    # channel -> (dn, periods), read back from INJTAB
+    cases: list = field(default_factory=list)         # Case
+    gains: dict = field(default_factory=dict)         # trim code -> (the model's gain at its lock point / kpd, lock ps)
     assertions: list = field(default_factory=list)    # (t_ns, text) from the model
     summary: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
@@ -84,7 +96,8 @@ _PATTERNS = {
     "TABLE": re.compile(rf"^TABLE {_INT} band={_INT} valid=([01])$"),
     "TRIM": re.compile(rf"^TRIM {_INT} trim={_INT} measured=([01]) default=([01]) count={_INT}$"),
     "COUNT": re.compile(rf"^COUNT {_INT} count={_INT}$"),
-    "INJ": re.compile(rf"^INJ {_INT} dn=([01]) periods={_INT}$"),
+    "MODELGAIN": re.compile(rf"^MODELGAIN {_INT} ratio={_NUM} lock_ps={_NUM}$"),
+    "CASE": re.compile(rf"^CASE (\S+) false_lock={_INT} bad={_INT} latency={_INT} fell=([01]) worst_ppm={_NUM}$"),
     "SUMMARY": re.compile(r"^SUMMARY failures=(\d+) false_lock=(\d+) ungated=(\d+) glitches=(\d+) "
                           r"searches_after_lock=(\d+) assertions=(\d+) cycles=(\d+)$"),
     "DONE": re.compile(r"^DONE$"),
@@ -132,8 +145,10 @@ def parse(text, name="case"):
             res.trims[int(g[0])] = (int(g[1]), int(g[2]), int(g[3]), int(g[4]))
         elif tag == "COUNT":
             res.counts[int(g[0])] = int(g[1])
-        elif tag == "INJ":
-            res.injections[int(g[0])] = (int(g[1]), int(g[2]))
+        elif tag == "CASE":
+            res.cases.append(Case(g[0], int(g[1]), int(g[2]), int(g[3]), int(g[4]), float(g[5])))
+        elif tag == "MODELGAIN":
+            res.gains[int(g[0])] = (float(g[1]), float(g[2]))
         elif tag == "ASSERT":
             res.assertions.append((float(g[0]), g[1]))
         elif tag == "SUMMARY":
@@ -154,8 +169,8 @@ def parse(text, name="case"):
                        f"the run printed {len(res.assertions)}")
     if res.table and sorted(res.table) != list(range(16, 31)):
         raise RunError(f"{name}: the band table has channels {sorted(res.table)}, 16..30 due")
-    if res.injections and sorted(res.injections) != list(range(16, 31)):
-        raise RunError(f"{name}: the injection table has channels {sorted(res.injections)}, 16..30 due")
+    if res.gains and sorted(res.gains) != list(range(16)):
+        raise RunError(f"{name}: the model's gain lines have codes {sorted(res.gains)}, 0..15 due")
     return res
 
 

@@ -7,28 +7,32 @@
 *   smp, trim0..3 -> drill_pulser -> pul ; vsam, vtrip, pul -> drill_pump -> vctrl (sub-sampling loop)
 *   vctrl -> drill_lpf (R, C1, C2; vc_mid presets vctrl to vmid) ; vctrl, band0..3 -> drill_vco -> osc, ck, vtrip
 *   ck -> drill_div (N = 16 + nsel) -> div_out ; ref_clk, div_out -> drill_pfd (dead zone) -> up, dn
-*   up, dn -> drill_fllcp -> vctrl (frequency-locked helper) ; ck, clk_en -> drill_clkbuf -> clk_out
+*   up, dn -> drill_fllcp -> vctrl (frequency-locked helper, four times its current with gear, a quarter with fine;
+*   gear also puts drill_lpf's series R at a quarter) ; ck, clk_en -> drill_clkbuf -> clk_out
+*   vsam, vtrip, smp -> drill_lockdet -> win_hi, win_lo (the held sample above / below its window, once a cycle)
 *   drill_bias -> nbias, pbias (pump and FLL pump currents), vmid (the preset level)
-* Enables: en (bias, PFD), ss_en (pulser and pump), fll_en (FLL pump), clk_en (tile clock gate), vc_mid (preset).
+* Enables: en (bias, PFD), ss_en (pulser, pump and window detector), fll_en (FLL pump), clk_en (tile clock gate),
+* vc_mid (preset), gear (the FLL's fast setting: drill_lpf's R / 4, drill_fllcp x 4), fine (drill_fllcp / 4).
 * vctrl is a port to observe it only.
 *
 * Wire loads: each leaf block carries its own nets' estimate (2 fF and 1 fF for each of its own gates); here each
 * net between blocks adds 1 fF for each gate that it drives in the receiving blocks (counts in the comments).
 
 .subckt drill_core ref_in clk_out ref_clk div_out up dn band0 band1 band2 band3 trim0 trim1 trim2 trim3
-+ nsel0 nsel1 nsel2 nsel3 fll_en ss_en clk_en vc_mid en vctrl vdd vss
++ nsel0 nsel1 nsel2 nsel3 fll_en ss_en clk_en vc_mid en gear fine win_hi win_lo vctrl vdd vss
 
 Xrefbuf  ref_in smp ref_clk vdd vss drill_refbuf
 Xbias    en nbias pbias vmid vdd vss drill_bias
 Xpulser  smp ss_en trim0 trim1 trim2 trim3 pul vdd vss drill_pulser
 Xsampler osc smp vsam vdd vss drill_sampler
 Xpump    vsam vtrip pul ss_en nbias vctrl vdd vss drill_pump
-Xlpf     vctrl vmid vc_mid vdd vss drill_lpf
+Xlpf     vctrl vmid vc_mid gear vdd vss drill_lpf
 Xvco     vctrl band0 band1 band2 band3 osc ck vtrip vdd vss drill_vco
 Xdiv     ck nsel0 nsel1 nsel2 nsel3 div_out vdd vss drill_div
 Xpfd     ref_clk div_out en up dn vdd vss drill_pfd
-Xfllcp   up dn fll_en nbias pbias vctrl vdd vss drill_fllcp
+Xfllcp   up dn fll_en gear fine nbias pbias vctrl vdd vss drill_fllcp
 Xclkbuf  ck clk_en clk_out vdd vss drill_clkbuf
+Xlockdet vsam vtrip smp ss_en win_hi win_lo vdd vss drill_lockdet
 
 * Gates that each net between blocks drives in the receiving blocks (1 fF each, estimated wire load).
 * smp: sampler switch drivers and pulser input (4); ref_clk: PFD flip-flop clock (1); pul: pump switches (2)

@@ -24,18 +24,24 @@
 //    dt > pfd_dz_up_s, a dn pulse likewise for -dt > pfd_dz_dn_s; inside the dead zone neither output moves.
 //    up rises pfd_dz_up_s after ref_clk (dn pfd_dz_dn_s after div_out) and falls when the width is reached.
 //    When the frequencies differ the first flip-flop stays set and up (or dn) stays high until the other edge
-//    comes. PFD_WMIN_S is the width of the narrowest pulse that gets through the rising-edge filter (at the
-//    dead zone's edge): drill_pfd's unit bench gives widths of |dt| - 1.42 ns and a least |dt| of 1.52 ns at
-//    tt, so 0.1 ns. It is a constant here until the parameter file carries it: without it the FLL would
+//    comes. PFD_WMIN_S is pfd_wmin_s, the width of the narrowest pulse that gets through the rising-edge
+//    filter (at the dead zone's edge, from the width line of the PFD's block bench): without it the FLL would
 //    close on the dead zone's edge with ever narrower pulses, which the circuit does not make.
-//  * FLL pump (drill_fllcp): icp_up_a while up, icp_dn_a while dn, when fll_en = 1 and the bias has settled.
+//  * FLL pump (drill_fllcp): icp_up_a while up, icp_dn_a while dn, when fll_en = 1 and the bias has settled;
+//    icp_gear_up_a / icp_gear_dn_a while gear = 1 (its leg of four times the current), icp_fine_up_a /
+//    icp_fine_dn_a while fine = 1 and gear = 0 (a quarter).
 //  * sampler, pulser and pump (drill_sampler, drill_pulser, drill_pump): at each rising smp edge the phase
-//    theta = phi - floor(phi) after osc's last locking crossing gives the new sample v = wave(theta); the
+//    theta = phi - floor(phi) after osc's last locking crossing, and the sampler's aperture (the switch opens
+//    aperture_s after smp: the held value crosses zero when smp leads osc's crossing by aperture_s), give the
+//    new sample v = wave(theta + aperture_s f); the
 //    sampler moves it onto vsam through its transfer switch, and vsam keeps the share m = sam_memory of its
 //    old value: the pump's input u = (1 - m) v + m u_prev (held from one reference cycle to the next, at every
 //    smp edge whether or not the loop is on; the first sample has no old value: u = v). kpd is the settled
 //    gain (u = v when the phase stays), so the memory is a pole at z = m with unit dc gain. The charge of the
-//    cycle is Q = clip(q0 + G u, qsat_neg, qsat_pos), G = kpd / |sr_lock| (C/V), for the trim code at that edge; it
+//    cycle is Q = clip(q0 + kpd aperture_s + G u, qsat_neg, qsat_pos), G = kpd / |sr_lock| (C/V), for the trim
+//    code at that edge (q0 is the charge at zero lateness of the smp edge, so q0 + kpd aperture_s is the pump's
+//    own offset at the sample, and the lock point stays at lateness q0 / kpd; the sample sits on the part of the
+//    wave whose slope is sr_lock, so the model's gain at its lock point is kpd: task report_gain prints it); it
 //    flows as a constant current Q / tau_pul during [smp + pul_start_s, smp + pul_start_s + tau_pul] while
 //    ss_en = 1 and the bias has settled (Sub-Sampling PLL Techniques, section IV: the detector-and-pump gain
 //    beta, here kpd, is charge per reference cycle against sampling time). The waveform is taken as the same
@@ -43,7 +49,13 @@
 //    from using wave(theta) in phase, with nothing more to scale. The loop gain (DRILL architecture and block
 //    contract, loop gain; Sub-Sampling PLL Techniques, section IV, eq. 10 and 13):
 //        beta = kpd f / (kpd_cal_f 2 pi f T_ref) [A/rad],  omega_c ~ beta R 2 pi K_vco   (see loop_wc()).
-//  * filter (drill_lpf): C2 on vctrl, R in series with C1 (top node vc1). With a constant current I into vctrl
+//  * window detector (drill_lockdet): win_hi = 1 when the pump's input u (vsam as the pump sees it, after the
+//    transfer) lies above win_hi_v, win_lo = 1 below win_lo_v (both in the units of u: the block bench's
+//    thresholds on vsam carried onto the wave through the held value's lateness), decided win_strobe_s after
+//    the sampling edge and held until the next decision; both 0 while ss_en = 0 (the block's enable).
+//  * filter (drill_lpf): C2 on vctrl, R in series with C1 (top node vc1); R is r_gear_ohm while gear = 1 (the
+//    switch across three quarters of R, its on-resistance included), and the switch's opening (gear falling)
+//    moves both nodes by gear_step_v (its charge). With a constant current I into vctrl
 //    between events the state moves exactly as
 //        s = (C2 vctrl + C1 vc1) / (C1 + C2),  d = vctrl - vc1,  tau_rc = R C1 C2 / (C1 + C2)
 //        s(t) = s0 + I t / (C1 + C2),  d(t) = I tau_rc / C2 + (d0 - I tau_rc / C2) exp(-t / tau_rc)
@@ -86,6 +98,9 @@
 //                         fallback is expected
 //  real    u_sam          the pump's input held from the last sampling edge (V about vtrip: the sampler's memory)
 //  event   sampled        triggered after every sampling edge's bookkeeping
+//  task    report_gain: prints, for each trim code, the model's detector gain at its own lock point over kpd
+//          (MODELGAIN lines; gain_ratio(code))
+//  tasks   filter_step, ring_drift, set_leak, set_walk: disturbances for benches of the logic (see their code)
 //  task    preset_loop(vctrl, vc1, f_hz, first_err_s, t_first_ref_s): the state a transistor run starts from
 //          (bias settled, filter at vctrl / vc1, the table scaled so that the ring runs at f_hz there, and the
 //          phase put so that the first smp edge after t_first_ref_s has sampling error first_err_s);
@@ -137,6 +152,10 @@ module drill_core_model (
     input  wire       clk_en,
     input  wire       vc_mid,
     input  wire       en,
+    input  wire       gear,
+    input  wire       fine,
+    output wire       win_hi,
+    output wire       win_lo,
     output real       vctrl
 );
 
@@ -144,14 +163,13 @@ module drill_core_model (
   localparam integer MAXG = 256;            // most points of vctrl_grid_v
   localparam integer MAXW = 1024;           // most points of wave_v
   localparam integer MAXT = MAXW + 4;       // most tokens on a line
-  localparam integer NKEY = 47;
+  localparam integer NKEY = 58;
   localparam real    CK_PHASE = 1.0 / 6.0;  // ck rises a stage (a sixth of a period) after osc's locking crossing
   localparam integer CK_ANCHOR = 8;         // ck edges placed from one anchor on the ring's phase (clock gate)
   localparam integer LOCK_K = 16;           // reference cycles that ss_locked looks at
   localparam real    LOCK_PP_S = 5e-12;     // their sampling errors' largest spread
   localparam integer HANDOVER_CYCLES = 4;   // mean frequency at handover over this many reference cycles
   localparam real    HOP_FREQ_TOL = 1e-3;   // a hop ends within 0.1 % of N f_ref (the specification's limit)
-  localparam real    PFD_WMIN_S = 0.1e-9;   // the narrowest up or dn pulse (drill_pfd's unit bench at tt; see above)
   localparam real    PI = 3.14159265358979323846;
 
   // ---------------------------------------------------------------- parameters (from the file)
@@ -167,6 +185,8 @@ module drill_core_model (
   real    wave [0:MAXW-1];
   real    tau_pul [0:15], kpd [0:15], q0 [0:15], qsat_pos [0:15], qsat_neg [0:15];
   real    p_pul_start, p_icp_up, p_icp_dn, p_dz_up, p_dz_dn, p_pfd_slope, p_div_delay, p_ref_to_smp, p_ref_to_clk;
+  real    p_r_gear, p_gear_step, p_icp_gear_up, p_icp_gear_dn, p_icp_fine_up, p_icp_fine_dn, p_pfd_wmin, p_aperture;
+  real    p_win_hi, p_win_lo, p_win_strobe;
   bit     loaded = 0;
 
   // ---------------------------------------------------------------- exposed figures and bench controls
@@ -254,6 +274,10 @@ module drill_core_model (
     def_key(38, "icp_up_a", 1);     def_key(39, "icp_dn_a", 1);     def_key(40, "pfd_dz_up_s", 1);
     def_key(41, "pfd_dz_dn_s", 1);  def_key(42, "pfd_slope", 1);    def_key(43, "div_delay_s", 1);
     def_key(44, "ref_to_smp_s", 1); def_key(45, "ref_to_clk_s", 1);  def_key(46, "sam_memory", 1);
+    def_key(47, "r_gear_ohm", 1);   def_key(48, "gear_step_v", 1);   def_key(49, "icp_gear_up_a", 1);
+    def_key(50, "icp_gear_dn_a", 1); def_key(51, "icp_fine_up_a", 1); def_key(52, "icp_fine_dn_a", 1);
+    def_key(53, "pfd_wmin_s", 1);   def_key(54, "aperture_s", 1);    def_key(55, "win_hi_v", 1);
+    def_key(56, "win_lo_v", 1);     def_key(57, "win_strobe_s", 1);
   endtask
 
   function bit is_space(input byte c);
@@ -331,6 +355,10 @@ module drill_core_model (
         40: p_dz_up = vals[0];        41: p_dz_dn = vals[0];      42: p_pfd_slope = vals[0];
         43: p_div_delay = vals[0];    44: p_ref_to_smp = vals[0]; 45: p_ref_to_clk = vals[0];
         46: p_sam_mem = vals[0];
+        47: p_r_gear = vals[0];       48: p_gear_step = vals[0];  49: p_icp_gear_up = vals[0];
+        50: p_icp_gear_dn = vals[0];  51: p_icp_fine_up = vals[0]; 52: p_icp_fine_dn = vals[0];
+        53: p_pfd_wmin = vals[0];     54: p_aperture = vals[0];   55: p_win_hi = vals[0];
+        56: p_win_lo = vals[0];       57: p_win_strobe = vals[0];
         default: bad(lineno, "internal: no scalar slot");
       endcase
       return;
@@ -409,6 +437,13 @@ module drill_core_model (
           "bias_settle_s, pul_start_s, div_delay_s, ref_to_smp_s and ref_to_clk_s can't be negative");
     check(p_dz_up >= 0 && p_dz_dn >= 0 && p_pfd_slope > 0, "the PFD's dead zone can't be negative, its slope must be positive");
     check(p_icp_up > 0 && p_icp_dn < 0, "icp_up_a must be positive and icp_dn_a negative");
+    check(p_icp_gear_up > 0 && p_icp_gear_dn < 0 && p_icp_fine_up > 0 && p_icp_fine_dn < 0,
+          "icp_gear_up_a and icp_fine_up_a must be positive, icp_gear_dn_a and icp_fine_dn_a negative");
+    check(p_r_gear > 0 && p_r_gear < p_r, "r_gear_ohm must be positive and less than r_ohm");
+    check(p_pfd_wmin > 0 && p_pfd_wmin < 0.5 / p_fref, "pfd_wmin_s must be positive and short");
+    check(p_aperture > -0.25 / p_kpd_cal_f && p_aperture < 0.25 / p_kpd_cal_f, "aperture_s must lie within a quarter period");
+    check(p_win_hi > p_win_lo, "win_hi_v must lie above win_lo_v");
+    check(p_win_strobe > 0 && p_win_strobe < 1.0 / p_fref, "win_strobe_s must lie inside the reference period");
     check(p_kpd_cal_f > 0 && p_sr_lock < 0, "kpd_cal_f_hz must be positive, sr_lock_v_per_s negative (the falling edge)");
     check(p_sam_mem >= 0.0 && p_sam_mem < 1.0, "sam_memory must lie in 0 <= m < 1 (the share of vsam's old value kept at a sample)");
     for (i = 1; i < n_grid; i = i + 1) check(grid[i] > grid[i - 1], "vctrl_grid_v must increase");
@@ -457,11 +492,13 @@ module drill_core_model (
   // ================================================================= filter: exact trajectory between events
   // from the state (vc, vc1) at t_st with the current i_now and the preset as applied (see the header)
   real tr_s0, tr_as, tr_bs, tr_ts, tr_d0, tr_dinf, tr_lam, tr_ctot;
+  real r_now = 1.0;          // the series R as the gear switch stands (r_ohm, or r_gear_ohm with gear = 1)
+  bit  gear_on = 0, fine_on = 0;   // gear and fine as applied
 
   task traj_setup;
     real tau_rc;
     tr_ctot = p_c1 + p_c2;
-    tau_rc = p_r * p_c1 * p_c2 / tr_ctot;
+    tau_rc = r_now * p_c1 * p_c2 / tr_ctot;
     tr_s0 = (p_c2 * vc + p_c1 * vc1) / tr_ctot;
     tr_d0 = vc - vc1;
     if (preset_on) begin
@@ -585,7 +622,10 @@ module drill_core_model (
     real i_ss, i_fll;
     i_ss = (pul_on && ss_en === 1'b1 && en === 1'b1 && bias_ok) ? q_cycle / tau_cycle : 0.0;
     i_fll = 0.0;
-    if (fll_en === 1'b1 && en === 1'b1 && bias_ok) i_fll = (up_r ? p_icp_up : 0.0) + (dn_r ? p_icp_dn : 0.0);
+    if (fll_en === 1'b1 && en === 1'b1 && bias_ok)
+      i_fll = gear_on ? ((up_r ? p_icp_gear_up : 0.0) + (dn_r ? p_icp_gear_dn : 0.0))
+            : fine_on ? ((up_r ? p_icp_fine_up : 0.0) + (dn_r ? p_icp_fine_dn : 0.0))
+            : ((up_r ? p_icp_up : 0.0) + (dn_r ? p_icp_dn : 0.0));
     i_now = i_ss + i_fll + p_leak;
   endtask
 
@@ -613,6 +653,9 @@ module drill_core_model (
     vctrl = 0.0;
     band_now = code4(band);
     preset_on = (vc_mid === 1'b1);
+    gear_on = (gear === 1'b1);
+    fine_on = (fine === 1'b1);
+    r_now = gear_on ? p_r_gear : p_r;
     if (en === 1'b1) begin             // en high from the start: the bias settles from time 0
       t_bias_ok = p_bias_settle;
       vmid_now = p_vmid;
@@ -621,6 +664,42 @@ module drill_core_model (
     update_current();
     $display("drill_core_model: %s (corner %s, %s), f_ref %.6g Hz", params_file, p_corner, p_source, p_fref);
   end
+
+  // disturbances for benches of the logic (none runs unless a bench calls it):
+  //   filter_step(dv)   the filter's state (vctrl and vc1) moves by dv at once: a lasting step of the ring's
+  //                     frequency, K_vco dv (a charge of dv (C1 + C2) into the filter)
+  //   ring_drift(ppm)   every band's curve scaled by (1 + ppm 1e-6) from now on (the ring drifted since its
+  //                     calibration)
+  //   set_leak(a)       the current into vctrl with both pumps idle becomes a (A)
+  //   set_walk(s, seed) from the next sampling edge on, the ring's phase takes a seeded normal step of s (s rms
+  //                     of time) at each sampling edge: a random walk of the ring's phase (s = 0 stops it)
+  real    walk_sigma_s = 0.0;
+  integer walk_seed = 1;
+
+  task filter_step(input real dv);
+    wait (loaded);
+    advance();
+    vc = vc + dv; vc1 = vc1 + dv; vctrl = vc; f_vco = f_of(vc);
+  endtask
+
+  task ring_drift(input real ppm);
+    wait (loaded);
+    advance();
+    f_scale = f_scale * (1.0 + ppm * 1e-6);
+    f_vco = f_of(vc);
+  endtask
+
+  task set_leak(input real a);
+    wait (loaded);
+    advance();
+    p_leak = a;
+    update_current();
+  endtask
+
+  task set_walk(input real sigma_s, input integer seed);
+    walk_sigma_s = sigma_s;
+    walk_seed = seed;
+  endtask
 
   // preset_loop: the state of a transistor run's start (see the header); call at time 0 with en = 1
   real pin_t = 0.0, pin_err = 0.0;
@@ -681,6 +760,9 @@ module drill_core_model (
   always @(ref_in) if (loaded) smp_r <= #(p_ref_to_smp * 1e12) (ref_in === 1'b1);
 
   // ================================================================= sampler, pulser and pump
+  bit     win_hi_next = 0, win_lo_next = 0;
+  reg     win_hi_r = 0, win_lo_r = 0;
+  event   win_evt;
   real    t_hist [0:15], phi_hist [0:15];   // the last 16 sampling edges (for mean frequencies)
   integer n_smp = 0;
   real    err_hist [0:LOCK_K-1];
@@ -726,17 +808,26 @@ module drill_core_model (
       pin_pending = 0;
       phi = $floor(phi + pin_err * f_vco + 0.5) - pin_err * f_vco;
     end
+    if (walk_sigma_s > 0.0)                          // a bench's seeded random walk of the ring's phase
+      phi = phi + walk_sigma_s * f_vco * ($dist_normal(walk_seed, 0, 1000000) * 1e-6);
     th = phi - $floor(phi);
-    v = wave_at(th);
+    // the sample is osc one aperture after the smp edge (the sampler's switch opens aperture_s late)
+    v = wave_at(th + p_aperture * f_vco);
     late = (th < 0.5) ? th / f_vco : (th - 1.0) / f_vco;   // smp after osc's nearest locking crossing
     samp_err_s = -late;
     // the transfer onto vsam: u = (1 - m) v + m u_prev (the first sample: u = v)
     if (u_valid) u_sam = (1.0 - p_sam_mem) * v + p_sam_mem * u_sam;
     else u_sam = v;
     u_valid = 1;
-    // Q = clip(q0 + G u, qsat_neg, qsat_pos), G = kpd / |sr_lock| (C/V)
-    q = q0[c] + kpd[c] / (-p_sr_lock) * u_sam;
+    // Q = clip(q0 + kpd aperture + G u, qsat_neg, qsat_pos), G = kpd / |sr_lock| (C/V): q0 is the charge at
+    // zero lateness of the smp edge, so the pump's own (residual) offset at the aperture's sample is
+    // q0 + kpd aperture, and the lock point stays at lateness q0 / kpd
+    q = q0[c] + kpd[c] * p_aperture + kpd[c] / (-p_sr_lock) * u_sam;
     lin = (q > qsat_neg[c] && q < qsat_pos[c] && (th < 0.25 || th > 0.75));
+    // the window detector (drill_lockdet) compares vsam - vtrip with its thresholds late in the hold
+    win_hi_next = (u_sam > p_win_hi);
+    win_lo_next = (u_sam < p_win_lo);
+    -> win_evt;
     if (q > qsat_pos[c]) q = qsat_pos[c];
     if (q < qsat_neg[c]) q = qsat_neg[c];
     q_cycle = q;
@@ -779,6 +870,20 @@ module drill_core_model (
     -> sampled;
   end
 
+  // the window detector's outputs: decided win_strobe_s after the sampling edge, held until the next decision;
+  // low while its enable (ss_en) is low
+  assign win_hi = win_hi_r;
+  assign win_lo = win_lo_r;
+  always @(win_evt) begin
+    #(p_win_strobe * 1e12);
+    win_hi_r = (ss_en === 1'b1) && win_hi_next;
+    win_lo_r = (ss_en === 1'b1) && win_lo_next;
+  end
+  always @(negedge ss_en) begin
+    win_hi_r = 0;
+    win_lo_r = 0;
+  end
+
   // without reference edges there is no sub-sampling lock; a hop's time keeps running
   initial forever begin : reference_watch
     integer n;
@@ -815,10 +920,10 @@ module drill_core_model (
   end
 
   // both flip-flops set: the later edge ends the cycle; an output that has risen falls when its width,
-  // PFD_WMIN_S + pfd_slope (|dt| - dead zone), is reached; one that has not risen (inside the dead zone) never does
+  // pfd_wmin_s + pfd_slope (|dt| - dead zone), is reached; one that has not risen (inside the dead zone) never does
   task pfd_reset;
-    if (up_r) begin up_fall_s = ta + p_dz_up + PFD_WMIN_S + p_pfd_slope * (tb - ta - p_dz_up); -> up_fall_evt; end
-    if (dn_r) begin dn_fall_s = tb + p_dz_dn + PFD_WMIN_S + p_pfd_slope * (ta - tb - p_dz_dn); -> dn_fall_evt; end
+    if (up_r) begin up_fall_s = ta + p_dz_up + p_pfd_wmin + p_pfd_slope * (tb - ta - p_dz_up); -> up_fall_evt; end
+    if (dn_r) begin dn_fall_s = tb + p_dz_dn + p_pfd_wmin + p_pfd_slope * (ta - tb - p_dz_dn); -> dn_fall_evt; end
     qa = 0; qb = 0;
   endtask
 
@@ -920,15 +1025,61 @@ module drill_core_model (
     update_current();
   end
 
+  // the gear (drill_lpf's switch across three quarters of R, drill_fllcp's leg of twelve units) and the fine
+  // current (drill_fllcp at a quarter): the state is brought to now with the old setting, then the new one holds;
+  // the switch's opening leaves the lasting step gear_step_v on vctrl and vc1 (its charge, mostly on C1)
+  always @(gear or fine) begin : gear_switch
+    bit g;
+    wait (loaded);
+    advance();
+    g = (gear === 1'b1);
+    if (gear_on && !g) begin
+      vc = vc + p_gear_step; vc1 = vc1 + p_gear_step; vctrl = vc; f_vco = f_of(vc);
+    end
+    gear_on = g;
+    fine_on = (fine === 1'b1);
+    r_now = gear_on ? p_r_gear : p_r;
+    update_current();
+  end
+
   // handover: ss_en rising, or fll_en falling while ss_en = 1
   real t_ss_rise = -1.0, t_last_handover = -1.0;
 
   // the detector's charge of one cycle against the sampling phase theta (cycles after the locking crossing)
-  function real q_of_theta(input integer c, input real th);
+  function real q_at(input integer c, input real th, input real f);
     real q;
-    q = q0[c] + kpd[c] / (-p_sr_lock) * wave_at(th - $floor(th));
-    q_of_theta = (q > qsat_pos[c]) ? qsat_pos[c] : (q < qsat_neg[c]) ? qsat_neg[c] : q;
+    q = q0[c] + kpd[c] * p_aperture + kpd[c] / (-p_sr_lock) * wave_at(th - $floor(th) + p_aperture * f);
+    q_at = (q > qsat_pos[c]) ? qsat_pos[c] : (q < qsat_neg[c]) ? qsat_neg[c] : q;
   endfunction
+
+  function real q_of_theta(input integer c, input real th);
+    q_of_theta = q_at(c, th, f_vco);
+  endfunction
+
+  // the model's own detector gain at its lock point, over kpd: -dQ/d(lateness) at the settled charge's zero
+  // (within a quarter period of the locking crossing), at kpd_cal_f_hz, over kpd of the code (1 when the
+  // model's sample sits on the part of the wave whose slope is sr_lock_v_per_s, as kpd was measured)
+  function real gain_ratio(input integer c);
+    real h, ths, f, d;
+    integer i, n;
+    f = p_kpd_cal_f;
+    n = 64 * n_wave; h = 1.0 / n;
+    ths = 1e9;
+    for (i = -n / 4; i < n / 4; i = i + 1)
+      if (ths > 1e8 && q_at(c, i * h, f) >= 0.0 && q_at(c, (i + 1) * h, f) < 0.0)
+        ths = i * h + h * q_at(c, i * h, f) / (q_at(c, i * h, f) - q_at(c, (i + 1) * h, f));
+    if (ths > 1e8) return 0.0;
+    d = 0.25 / n_wave;                       // a quarter of a wave step either side
+    gain_ratio = -(q_at(c, ths + d, f) - q_at(c, ths - d, f)) / (2.0 * d / f) / kpd[c];
+  endfunction
+
+  // prints the gain ratio of every code (the bench reads these lines)
+  task report_gain;
+    integer c;
+    wait (loaded);
+    for (c = 0; c < 16; c = c + 1)
+      $display("MODELGAIN %0d ratio=%.5f lock_ps=%.3f", c, gain_ratio(c), 1e12 * q0[c] / kpd[c]);
+  endtask
 
   // the sampler's capture range (see the header): df_lock = df_p + sqrt(2 r A)
   function real capture_range_hz(input integer c, input integer b, input real v);

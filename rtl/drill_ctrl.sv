@@ -1,9 +1,10 @@
 // drill_ctrl: DRILL's control logic (sky130_fd_sc_hd, clocked by ref_clk). Ports as drill_core's digital
-// ports need them: the register port, div_out, up and dn in (asynchronous to clk), the codes and enables out,
-// lock and lol_irq.
+// ports need them: the register port, div_out, up and dn in (asynchronous to clk), drill_lockdet's window bits
+// win_hi and win_lo (decided half a reference cycle before the clk edge that reads them), the codes and enables
+// out (gear and fine: the FLL's current steps and drill_lpf's gear switch), lock and lol_irq.
 //
 // Reset: rst_n low resets every flip-flop at once (asynchronously), whatever clk does; its release is
-// synchronised to clk (drill_rst_sync). In reset: en = vc_mid = fll_en = ss_en = clk_en = 0, lock = lol_irq = 0,
+// synchronised to clk (drill_rst_sync). In reset: en = vc_mid = fll_en = ss_en = gear = fine = clk_en = 0, lock = lol_irq = 0,
 // band = nsel = 0, trim = the default trim, reg_rdata = 0.
 //
 // Clock domains: clk; div_out (drill_div_count, drill_ref_watch); the PFD pulses (drill_pulse_catch).
@@ -28,11 +29,15 @@ module drill_ctrl (
     input  logic       div_out,
     input  logic       up,
     input  logic       dn,
+    input  logic       win_hi,
+    input  logic       win_lo,
     output logic [3:0] band,
     output logic [3:0] trim,
     output logic [3:0] nsel,
     output logic       fll_en,
     output logic       ss_en,
+    output logic       gear,
+    output logic       fine,
     output logic       clk_en,
     output logic       vc_mid,
     output logic       en,
@@ -49,8 +54,8 @@ module drill_ctrl (
     logic [3:0] trim_ovr_val, trim_cal;
     logic       lock_q, clk_en_q, lol_q;
     logic       cal_done, cal_busy, cal_fail, trim_fail, fll_only, chan_fault;
-    logic [4:0] state_code;
-    logic [7:0] lol_count, rd_band, rd_trim, rd_cnt, rd_tcnt, rd_inj;
+    logic [7:0] state_code;
+    logic [7:0] lol_count, rd_band, rd_trim, rd_cnt, rd_tcnt;
     logic [3:0] unbanded, trim_fails;
     logic [3:0] nsel_seq;
 
@@ -72,18 +77,18 @@ module drill_ctrl (
         .lock(lock), .lol(lol_irq), .cal_done(cal_done), .cal_busy(cal_busy), .cal_fail(cal_fail),
         .trim_fail(trim_fail), .fll_only(fll_only), .chan_fault(chan_fault), .band(band), .trim(trim),
         .state_code(state_code), .lol_count(lol_count), .unbanded(unbanded), .trim_fails(trim_fails),
-        .rd_band(rd_band), .rd_trim(rd_trim), .rd_cnt(rd_cnt), .rd_tcnt(rd_tcnt), .rd_inj(rd_inj)
+        .rd_band(rd_band), .rd_trim(rd_trim), .rd_cnt(rd_cnt), .rd_tcnt(rd_tcnt)
     );
 
     drill_seq u_seq (
         .clk(clk), .rst_n(rst_s), .start(start), .reacquire(reacquire), .chan_req(chan), .chan_next(chan_next),
         .mode_fll(mode_fll), .lol_clr(lol_clr), .up_ev(up_ev), .dn_ev(dn_ev), .div_cnt(div_cnt),
-        .ref_lost_s(ref_lost_s), .band(band), .nsel(nsel_seq), .trim_cal(trim_cal), .en(en), .vc_mid(vc_mid),
-        .fll_en(fll_en), .ss_en(ss_en), .lock_q(lock_q), .clk_en_q(clk_en_q), .lol_q(lol_q),
+        .ref_lost_s(ref_lost_s), .win_hi(win_hi), .win_lo(win_lo), .band(band), .nsel(nsel_seq), .trim_cal(trim_cal),
+        .en(en), .vc_mid(vc_mid), .fll_en(fll_en), .gear(gear), .fine(fine), .ss_en(ss_en), .lock_q(lock_q), .clk_en_q(clk_en_q), .lol_q(lol_q),
         .ref_ack(ref_ack), .cal_done(cal_done), .cal_busy(cal_busy), .cal_fail(cal_fail),
         .trim_fail(trim_fail), .fll_only(fll_only), .chan_fault(chan_fault), .state_code(state_code),
         .lol_count(lol_count), .unbanded(unbanded), .trim_fails(trim_fails), .rd_idx(tab_idx),
-        .rd_band(rd_band), .rd_trim(rd_trim), .rd_cnt(rd_cnt), .rd_tcnt(rd_tcnt), .rd_inj(rd_inj)
+        .rd_band(rd_band), .rd_trim(rd_trim), .rd_cnt(rd_cnt), .rd_tcnt(rd_tcnt)
     );
 
     always_ff @(negedge clk or negedge rst_s) begin

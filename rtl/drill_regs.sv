@@ -32,20 +32,18 @@ module drill_regs (
     input  logic       chan_fault,
     input  logic [3:0] band,
     input  logic [3:0] trim,
-    input  logic [4:0] state_code,
+    input  logic [7:0] state_code,
     input  logic [7:0] lol_count,
     input  logic [3:0] unbanded,
     input  logic [3:0] trim_fails,
     input  logic [7:0] rd_band,
     input  logic [7:0] rd_trim,
     input  logic [7:0] rd_cnt,
-    input  logic [7:0] rd_tcnt,
-    input  logic [7:0] rd_inj
+    input  logic [7:0] rd_tcnt
 );
     localparam logic [3:0] A_CTRL = 4'h0, A_CHAN = 4'h1, A_TRIM = 4'h2, A_STATUS = 4'h3, A_CODES = 4'h4,
                            A_STATE = 4'h5, A_IRQ = 4'h6, A_INDEX = 4'h7, A_BANDTAB = 4'h8, A_TRIMTAB = 4'h9,
-                           A_BANDCNT = 4'hA, A_TRIMCNT = 4'hB, A_LOLCNT = 4'hC, A_FAILS = 4'hD,
-                           A_INJTAB = 4'hE;
+                           A_BANDCNT = 4'hA, A_TRIMCNT = 4'hB, A_LOLCNT = 4'hC, A_FAILS = 4'hD;
     localparam logic [4:0] CHAN_RESET = 5'd16;
 
     logic       wr_ok_chan, wr_chan, wr_ctrl;
@@ -94,7 +92,7 @@ module drill_regs (
             A_TRIM:    reg_rdata <= {4'b0000, trim_ovr_val};
             A_STATUS:  reg_rdata <= {chan_fault, fll_only, trim_fail, cal_fail, cal_busy, cal_done, lol, lock};
             A_CODES:   reg_rdata <= {trim, band};
-            A_STATE:   reg_rdata <= {3'b000, state_code};
+            A_STATE:   reg_rdata <= state_code;
             A_IRQ:     reg_rdata <= {6'b000000, chan_err, lol};
             A_INDEX:   reg_rdata <= {3'b000, tab_idx};
             A_BANDTAB: reg_rdata <= rd_band;
@@ -103,7 +101,6 @@ module drill_regs (
             A_TRIMCNT: reg_rdata <= rd_tcnt;
             A_LOLCNT:  reg_rdata <= lol_count;
             A_FAILS:   reg_rdata <= {trim_fails, unbanded};
-            A_INJTAB:  reg_rdata <= rd_inj;
             default:   reg_rdata <= 8'h00;
             endcase
         end

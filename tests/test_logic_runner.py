@@ -16,11 +16,15 @@ import rtl_model  # noqa: E402
 
 def table_lines(bands, valid=None):
     valid = valid or {}
-    return "\n".join(f"TABLE {n} band={bands[n]} valid={valid.get(n, 1)}\nINJ {n} dn={n % 2} periods={n - 10}"
-                     for n in range(16, 31))
+    return "\n".join(f"TABLE {n} band={bands[n]} valid={valid.get(n, 1)}" for n in range(16, 31))
+
+
+def gain_lines():
+    return "\n".join(f"MODELGAIN {c} ratio={1 + 0.001 * c:.5f} lock_ps={-40 - 0.5 * c:.3f}" for c in range(16))
 
 
 KNOWN = """drill_core_model: p.txt (corner tt, schematic), f_ref 4e+07 Hz
+{gains}
 CHECK lock_reached PASS at 153.500 us
 COLD us=153.2975
 NOTE reference gap of 2.025 us at 168.699 us
@@ -31,6 +35,8 @@ CHECK hold_locked FAIL lock 0 lol_irq 1 at 160.000 us
 drill_core_model ASSERTION at 185125.350 ns: hop to N = 23: no sub-sampling lock within 5.000 us
 HOP 30 16 lock_us=10.7750 settle_us=5.1250 ss_locked=1
 HOP 16 30 lock_us=11.1250 settle_us=4.6000 ss_locked=0
+CASE filter_m2mV false_lock=2 bad=19 latency=3 fell=1 worst_ppm=1276.4
+CASE ref_drift false_lock=0 bad=0 latency=-1 fell=0 worst_ppm=4.0
 SUMMARY failures=1 false_lock=2 ungated=0 glitches=0 searches_after_lock=1 assertions=1 cycles=8793
 DONE
 benches/logic/tb_logic.sv:422: $finish called at 229150450000 (1fs)
@@ -39,7 +45,7 @@ BANDS = {n: 9 + (n - 16) // 3 for n in range(16, 31)}
 
 
 def known_text():
-    return KNOWN.format(table=table_lines(BANDS))
+    return KNOWN.format(table=table_lines(BANDS), gains=gain_lines())
 
 
 def test_parse_known_output():
@@ -48,7 +54,10 @@ def test_parse_known_output():
     assert [(h.src, h.dst, h.settle_us, h.ss_locked) for h in res.hops] == [(30, 16, 5.125, 1), (16, 30, 4.6, 0)]
     assert res.hops[0].lock_us == pytest.approx(10.775)
     assert res.table[16] == (9, 1) and res.table[30] == (13, 1)
-    assert res.injections[16] == (0, 6) and res.injections[29] == (1, 19)
+    assert res.gains[0] == (pytest.approx(1.0), pytest.approx(-40.0)) and res.gains[15][0] == pytest.approx(1.015)
+    assert [(k.name, k.false_lock, k.bad, k.latency, k.fell) for k in res.cases] == [
+        ("filter_m2mV", 2, 19, 3, 1), ("ref_drift", 0, 0, -1, 0)]
+    assert res.cases[0].worst_ppm == pytest.approx(1276.4)
     assert res.trims[9] == (7, 1, 0, 18) and res.counts[9] == 66
     assert [c[0] for c in res.failed_checks] == ["hold_locked"]
     assert res.summary == {"failures": 1, "false_lock": 2, "ungated": 0, "glitches": 0, "searches_after_lock": 1,
@@ -66,8 +75,9 @@ def test_parse_known_output():
     ("SUMMARY failures=1", "SUMMARY failures=0"),              # disagrees with the CHECK lines
     ("assertions=1", "assertions=0"),                          # disagrees with the model's lines
     ("TABLE 30 band=13 valid=1\n", ""),                        # a channel missing from the table
-    ("INJ 30 dn=0 periods=20\n", ""),                          # ... and from the injection table
-    ("INJ 18 dn=0 periods=8", "INJ 18 dn=2 periods=8"),        # a garbled sign
+    ("MODELGAIN 15 ratio=1.01500 lock_ps=-47.500\n", ""),      # a code missing from the model's gains
+    ("MODELGAIN 3 ratio=1.00300", "MODELGAIN 3 ratio=fast"),    # a garbled ratio
+    ("fell=1 worst_ppm=1276.4", "fell=2 worst_ppm=1276.4"),    # a garbled case line
     ("COLD us=153.2975", "COLD us=153.2975\nSegmentation fault"),   # a line that is not the bench's
     ("DONE\n", "DONE\nCHECK late PASS\n"),                     # a line after DONE
 ])

@@ -33,4 +33,5 @@ def test_synthesis_has_no_error_and_no_latch(tmp_path):
     flops = sum(int(n) for n in re.findall(r"(?m)^\s+(\d+)\s+\$_DFFE?_\w+$", stats))
     assert flops > 500
     ports = re.search(r"(?m)^\s+(\d+) port bits$", stats)
-    assert ports and int(ports.group(1)) == 45           # 18 bits in, 27 out (BLOCKS.md's ports)
+    assert ports and int(ports.group(1)) == 49           # 20 bits in, 29 out (BLOCKS.md's ports, drill_lockdet's
+                                                         # win_hi and win_lo in, the FLL's gear and fine out)

@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import run_step  # noqa: E402
 
 F_REF = 40e6
-PFD_WMIN = 0.1e-9  # the model's narrowest PFD pulse (drill_pfd's unit bench at tt), a constant of the model
+PFD_WMIN = 0.1e-9  # the narrowest PFD pulse of the synthetic file (pfd_wmin_s)
 GRID = [round(0.4 + 0.1 * i, 10) for i in range(11)]
 # band 13 at the typical corner: flat below about 0.65 V, about 1200 MHz near 1.01 V with about 1077 MHz/V
 F13 = [749e6, 750e6, 753e6, 790e6, 905e6, 1060e6, 1189.2e6, 1296.9e6, 1365e6, 1405e6, 1428e6]
@@ -63,6 +63,9 @@ def synthetic_params(**change):
         "qsat_pos_c": [isat * t for t in tau], "qsat_neg_c": [-isat * t for t in tau],
         "icp_up_a": 20e-6, "icp_dn_a": -20e-6, "pfd_dz_up_s": 1.42e-9, "pfd_dz_dn_s": 1.52e-9, "pfd_slope": 1.0,
         "div_delay_s": 0.4e-9, "ref_to_smp_s": 0.35e-9, "ref_to_clk_s": 0.45e-9, "sam_memory": 0.0,
+        "r_gear_ohm": 2.6e3, "gear_step_v": 0.0, "icp_gear_up_a": 80e-6, "icp_gear_dn_a": -80e-6,
+        "icp_fine_up_a": 5e-6, "icp_fine_dn_a": -5e-6, "pfd_wmin_s": PFD_WMIN, "aperture_s": 0.0,
+        "win_hi_v": 0.06, "win_lo_v": -0.06, "win_strobe_s": 12.6e-9,
     }
     p.update(change)
     return p

@@ -8,7 +8,12 @@
 //   TABLE <N> band=<b> valid=<0|1>       the band table, read through the register port
 //   TRIM <band> trim=<t> measured=<0|1> default=<0|1> count=<c>   the trim table
 //   COUNT <band> count=<c>               the band search count
-//   INJ <N> dn=<0|1> periods=<p>         channel N's stored injection, read back from INJTAB ("tables")
+//   CASE <name> false_lock=<n> bad=<n> latency=<c> fell=<0|1> worst_ppm=<e>   a disturbance case (case_begin ..
+//                                        case_end): its false-lock cycles, its cycles more than 0.1 % off, the
+//                                        detection latency (reference cycles from the start of the first cycle more
+//                                        than 0.1 % off to the lock flag's fall; -1 if none of the two came),
+//                                        whether the lock flag fell, and the worst cycle's error while it stood
+//   MODELGAIN <code> ratio=<r> lock_ps=<t>   the model's detector gain at its lock point over kpd (at start)
 //   SUMMARY failures=<n> false_lock=<n> ungated=<n> glitches=<n> searches_after_lock=<n> assertions=<n> cycles=<n>
 //   DONE
 // Definitions (the monitors below, running through the whole case):
@@ -37,6 +42,13 @@
 //   hold <us> locked|any         run; with "locked", lock must stay high and lol_irq low throughout
 //   no_lock <us>                 run; lock must stay low throughout
 //   ref_step <ppm>               the reference period changes by -ppm (frequency +ppm)
+//   ref_drift <ppm> <us>         the reference frequency moves by +ppm, linearly over us (one step a cycle)
+//   filter_step <mV>             the model's filter state moves by mV at once (a lasting frequency step)
+//   ring_drift <ppm> <us>        the model's ring drifts to run ppm faster than before, linearly over us (a step a
+//                                reference cycle; the command returns when the drift is done)
+//   leak <nA>                    the model's vctrl leakage becomes nA (signed: positive charges vctrl)
+//   walk <ps> <seed>             a seeded random walk of the ring's phase, ps rms a reference cycle (0 stops it)
+//   case_begin <name>            starts counting a disturbance case (see CASE); case_end <name> prints it
 //   ref_stop <us> <lock_drop_ns> the reference stops for us; lock and clk_en must fall and lol_irq rise within
 //                                lock_drop_ns of the last reference edge
 //   expect_status <mask> <value> STATUS & mask == value (hex), else FAIL
@@ -60,24 +72,26 @@ module tb_logic;
     wire  [7:0] reg_rdata;
     wire        clk_out, ref_clk, div_out, up, dn;
     wire  [3:0] band, trim, nsel;
-    wire        fll_en, ss_en, clk_en, vc_mid, en, lock, lol_irq;
+    wire        fll_en, ss_en, clk_en, vc_mid, en, gear, fine, win_hi, win_lo, lock, lol_irq;
     real        vctrl;
 
     drill_core_model core (
         .ref_in(ref_in), .clk_out(clk_out), .ref_clk(ref_clk), .div_out(div_out), .up(up), .dn(dn),
         .band(band), .trim(trim), .nsel(nsel), .fll_en(fll_en), .ss_en(ss_en), .clk_en(clk_en),
-        .vc_mid(vc_mid), .en(en), .vctrl(vctrl)
+        .vc_mid(vc_mid), .en(en), .gear(gear), .fine(fine), .win_hi(win_hi), .win_lo(win_lo), .vctrl(vctrl)
     );
 
     drill_ctrl ctrl (
         .clk(ref_clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
-        .reg_rdata(reg_rdata), .div_out(div_out), .up(up), .dn(dn), .band(band), .trim(trim), .nsel(nsel),
-        .fll_en(fll_en), .ss_en(ss_en), .clk_en(clk_en), .vc_mid(vc_mid), .en(en), .lock(lock),
+        .reg_rdata(reg_rdata), .div_out(div_out), .up(up), .dn(dn), .win_hi(win_hi), .win_lo(win_lo), .band(band),
+        .trim(trim), .nsel(nsel), .fll_en(fll_en), .ss_en(ss_en), .gear(gear), .fine(fine), .clk_en(clk_en), .vc_mid(vc_mid), .en(en), .lock(lock),
         .lol_irq(lol_irq)
     );
 
     // ---- the reference: a square of period t_ref_ps, which a command may change or stop ----
     real t_ref_ps = 25000.0;
+    real ref_dstep = 0.0;          // ref_drift: the period's change a cycle (ps), for ref_dleft more cycles
+    integer ref_dleft = 0;
     bit  ref_run = 1'b1;
     real t_last_ref_edge = 0.0;
     always begin
@@ -90,6 +104,10 @@ module tb_logic;
         #(t_ref_ps / 2.0);
         ref_in = 1'b0;
         #(t_ref_ps / 2.0);
+        if (ref_dleft > 0) begin
+            t_ref_ps = t_ref_ps + ref_dstep;
+            ref_dleft = ref_dleft - 1;
+        end
     end
 
     // ---- counters ----
@@ -114,6 +132,13 @@ module tb_logic;
         end
     endtask
 
+    // ---- disturbance cases ----
+    bit     case_on = 1'b0;
+    integer case_fl0 = 0, case_bad = 0;
+    real    case_worst = 0.0;      // the case's worst cycle error (share) while the lock flag stood
+    real    t_first_bad = -1.0, t_case_fall = -1.0;
+    always @(negedge lock) if (case_on && t_case_fall < 0.0) t_case_fall = $realtime;
+
     // ---- mean frequency of each reference cycle, and the false-lock count ----
     // the model's ring phase (cycles), brought to the present moment at each ref_clk edge
     real t_cyc = -1.0, phi_cyc = 0.0, t_len_prev = 0.0;
@@ -135,6 +160,9 @@ module tb_logic;
             err    = (f_mean - target) / target;
             if (err < 0) err = -err;
             cycles = cycles + 1;
+            if (case_on && err > 1e-3 && t_first_bad < 0.0) t_first_bad = t_cyc;
+            if (case_on && err > 1e-3) case_bad = case_bad + 1;
+            if (case_on && lock_cyc && err > case_worst) case_worst = err;
             if (lock_cyc && err > 1e-3) begin
                 false_lock = false_lock + 1;
                 if (false_shown < 5) begin
@@ -160,9 +188,9 @@ module tb_logic;
     always @(posedge ref_clk) if (trace_fd != 0) begin
         #2;
         core.observe();
-        $fdisplay(trace_fd, "%0.4f %0.6f %0.5f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %g", $realtime * 1e-6, core.f_vco / 1e6,
-                  vctrl, ctrl.u_seq.st, ctrl.up_ev, ctrl.dn_ev, band, trim, nsel, fll_en, ss_en, vc_mid, lock,
-                  core.ss_locked, core.samp_err_s);
+        $fdisplay(trace_fd, "%0.4f %0.6f %0.5f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %g %g", $realtime * 1e-6, core.f_vco / 1e6,
+                  vctrl, ctrl.state_code, ctrl.up_ev, ctrl.dn_ev, band, trim, nsel, fll_en, ss_en, vc_mid, lock,
+                  core.ss_locked, core.samp_err_s, core.capture_hz);
     end
 
     // ---- the tile clock: no edge before lock, no glitch ----
@@ -270,6 +298,11 @@ module tb_logic;
             hop_pending = 1'b0;
         end
     endtask
+
+    initial begin
+        #1;
+        core.report_gain();
+    end
 
     // ---- commands ----
     string case_file, params_file, line, cmd, word;
@@ -426,10 +459,6 @@ module tb_logic;
                     reg_write(4'h7, 8'(k));
                     reg_read(4'h8, d8);
                     $display("TABLE %0d band=%0d valid=%0d", k, d8[3:0], d8[7]);
-                    reg_read(4'hE, t8);
-                    $display("INJ %0d dn=%0d periods=%0d", k, t8[7], t8[6:0]);
-                    check("inj_readback", t8 == ctrl.u_seq.inj_tab[k - 16],
-                          $sformatf("channel %0d: INJTAB %02h, the sequencer's table %02h", k, t8, ctrl.u_seq.inj_tab[k - 16]));
                 end
                 for (int k = 0; k < 16; k++) begin
                     reg_write(4'h7, 8'(k));
@@ -450,6 +479,49 @@ module tb_logic;
                 r = $sscanf(line, "%s %h %h %h", cmd, n1, n2, n3);
                 reg_read(n1[3:0], d8);
                 check("register", (d8 & n2[7:0]) == n3[7:0], $sformatf("register %0h reads %02h, mask %02h want %02h", n1, d8, n2[7:0], n3[7:0]));
+            end else if (cmd == "ref_drift") begin
+                r = $sscanf(line, "%s %f %f", cmd, x1, x2);
+                ref_dleft = $rtoi(x2 * 1e6 / t_ref_ps);
+                if (ref_dleft < 1) ref_dleft = 1;
+                // the period goes to t_ref / (1 + ppm 1e-6) in ref_dleft equal steps
+                ref_dstep = (t_ref_ps / (1.0 + x1 * 1e-6) - t_ref_ps) / ref_dleft;
+                $display("NOTE reference drifting by %0.1f ppm over %0.3f us from %0.3f us", x1, x2, $realtime * 1e-6);
+            end else if (cmd == "filter_step") begin
+                r = $sscanf(line, "%s %f", cmd, x1);
+                core.filter_step(x1 * 1e-3);
+                $display("NOTE filter step of %0.3f mV at %0.3f us", x1, $realtime * 1e-6);
+            end else if (cmd == "ring_drift") begin
+                integer k, nd;
+                r = $sscanf(line, "%s %f %f", cmd, x1, x2);
+                nd = $rtoi(x2 * 1e6 / t_ref_ps);
+                if (nd < 1) nd = 1;
+                $display("NOTE ring drifting by %0.1f ppm over %0.3f us from %0.3f us", x1, x2, $realtime * 1e-6);
+                for (k = 0; k < nd; k++) begin
+                    @(posedge ref_clk);
+                    core.ring_drift(1e6 * ($pow(1.0 + x1 * 1e-6, 1.0 / nd) - 1.0));
+                end
+            end else if (cmd == "leak") begin
+                r = $sscanf(line, "%s %f", cmd, x1);
+                core.set_leak(x1 * 1e-9);
+            end else if (cmd == "walk") begin
+                r = $sscanf(line, "%s %f %d", cmd, x1, n1);
+                core.set_walk(x1 * 1e-12, n1);
+            end else if (cmd == "case_begin") begin
+                case_on = 1'b1;
+                case_fl0 = false_lock;
+                case_bad = 0;
+                case_worst = 0.0;
+                t_first_bad = -1.0;
+                t_case_fall = -1.0;
+            end else if (cmd == "case_end") begin
+                integer lat;
+                r = $sscanf(line, "%s %s", cmd, word);
+                lat = -1;
+                if (t_first_bad >= 0.0 && t_case_fall >= t_first_bad)
+                    lat = $rtoi($ceil((t_case_fall - t_first_bad) / t_ref_ps));
+                $display("CASE %s false_lock=%0d bad=%0d latency=%0d fell=%0d worst_ppm=%0.1f", word, false_lock - case_fl0,
+                         case_bad, lat, t_case_fall >= 0.0, case_worst * 1e6);
+                case_on = 1'b0;
             end else if (cmd == "end") begin
                 break;
             end else begin
