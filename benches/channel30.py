@@ -96,7 +96,7 @@ def operating_point(run, band, trim, *, center=None, memory=None, sat_codes=()):
     """The ring, the edge and the detector at `trim` (module docstring). With center None the aperture run gives
     the near cycles' centre and the memory; else both are given (center: the planned lateness, s; memory: the
     sampler's m), and a second detector run straddles the first one's zero. Returns {v30, ring, edge, center,
-    memory, gains (code_gains at trim), rows}."""
+    memory, gains (code_gains at trim), rows, aperture (the aperture run's, None when the centre was given)}."""
     if (center is None) != (memory is None):
         raise BenchError("the detector's centre and the sampler's memory come together: both measured or both given")
     log = run.run("ring", ring_deck(run, band))
@@ -107,10 +107,12 @@ def operating_point(run, band, trim, *, center=None, memory=None, sat_codes=()):
         raise BenchError(f"ring: band {band} at {v30:.4f} V runs at {ring['f'] / 1e6:.2f} MHz, not 1200")
     edge = gains.edge_stage(run, ring)
     given = center is not None
+    aperture = None
     if not given:
         found = {}
         center = gains.aperture_stage(run, ring, edge, v30, found)
         memory = found["memory"]["m"]
+        aperture = found["aperture"]
     rows = _detector(run, ring, edge, v30, trim, sat_codes, center, memory, "detector")
     if given:
         # a second run whose near cycles straddle this sample's own zero: the first run's; where the first run's
@@ -136,7 +138,8 @@ def operating_point(run, band, trim, *, center=None, memory=None, sat_codes=()):
                  f" {center * 1e12:+.1f} ps; the second aimed at {aim * 1e12:+.1f} ps and landed {miss * 1e12:+.1f} ps from it")
         center = aim - off
     g = gains.code_gains([r for r in rows if r["code"] == trim], ring["sr_fall"])
-    return {"v30": v30, "ring": ring, "edge": edge, "center": center, "memory": memory, "gains": g, "rows": rows}
+    return {"v30": v30, "ring": ring, "edge": edge, "center": center, "memory": memory, "gains": g, "rows": rows,
+            "aperture": aperture}
 
 
 def sample_zero(rows):

@@ -144,7 +144,9 @@ CHECK_MIN_NS = 10.0               # ... and at least this long: periods enough f
 CK_TOL = 0.003                    # the fully loaded check run and the curve may differ this much at channel 30
 CK_LOAD_F = 14e-15                # drill_div's first cell clock (six clocked stages and wire, about 12 fF) and
                                   # drill_clkbuf's input inverter (about 2 fF): what ck drives in the loop
-N_WAVE = 32                       # points of wave_v over one period
+N_WAVE = 128                      # points of wave_v over one period, 6.5 ps apart at 1200 MHz: the model reads
+                                  # the edge a few ps from its crossing, where 32 points (26 ps apart) left the
+                                  # interpolated wave's slope far from the edge's own
 DELTA_PERIOD = 1 / 64             # the detector's near samples: +-13 ps at 1200 MHz (+-37 mV at 2.85 V/ns)
 HOLD_BEFORE_PUL_S = 20e-12        # the held vsam is read this long before pul rises
 BEFORE_SAMPLE_S = 0.1e-9          # vsam's old value is read this long before the sampling edge (the transfer
@@ -191,7 +193,9 @@ KIT_CELLS = [TIE, INV, NAND2, CLKBUF4, CLKBUF16, CLKINV2]
 
 SCALARS = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz", "bias_settle_s", "vmid_v", "preset_tau_s", "r_ohm",
            "c1_f", "c2_f", "leak_a", "kpd_cal_f_hz", "sr_lock_v_per_s", "pul_start_s", "icp_up_a", "icp_dn_a",
-           "pfd_dz_up_s", "pfd_dz_dn_s", "pfd_slope", "div_delay_s", "ref_to_smp_s", "ref_to_clk_s", "sam_memory"]
+           "pfd_dz_up_s", "pfd_dz_dn_s", "pfd_slope", "div_delay_s", "ref_to_smp_s", "ref_to_clk_s", "sam_memory",
+           "r_gear_ohm", "gear_step_v", "icp_gear_up_a", "icp_gear_dn_a", "icp_fine_up_a", "icp_fine_dn_a",
+           "pfd_wmin_s", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s"]
 ARRAYS = {"vctrl_grid_v": None, **{f"fvco_hz_b{b:02d}": "grid" for b in range(16)}, "wave_v": None,
           "tau_pul_s": 16, "kpd_c_per_s": 16, "q0_c": 16, "qsat_pos_c": 16, "qsat_neg_c": 16}
 STRINGS = {"corner", "source"}
@@ -199,7 +203,8 @@ ORDER = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz", "bias_settle_s", "vm
          "c1_f", "c2_f", "leak_a", "vctrl_grid_v", *(f"fvco_hz_b{b:02d}" for b in range(16)), "kpd_cal_f_hz",
          "sr_lock_v_per_s", "wave_v", "tau_pul_s", "pul_start_s", "kpd_c_per_s", "q0_c", "qsat_pos_c",
          "qsat_neg_c", "sam_memory", "icp_up_a", "icp_dn_a", "pfd_dz_up_s", "pfd_dz_dn_s", "pfd_slope", "div_delay_s",
-         "ref_to_smp_s", "ref_to_clk_s"]
+         "ref_to_smp_s", "ref_to_clk_s", "r_gear_ohm", "gear_step_v", "icp_gear_up_a", "icp_gear_dn_a", "icp_fine_up_a",
+         "icp_fine_dn_a", "pfd_wmin_s", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s"]
 assert sorted(ORDER) == sorted(SCALARS + list(ARRAYS))
 
 
@@ -252,6 +257,19 @@ def check_params(params):
         raise BenchError(f"parameter source: {out['source']!r} is neither schematic nor extracted")
     if not 0 <= out["sam_memory"] < 1:
         raise BenchError(f"parameter sam_memory: {out['sam_memory']} is not a share of vsam's old value (0 <= m < 1)")
+    if not 0 < out["r_gear_ohm"] < out["r_ohm"]:
+        raise BenchError(f"parameter r_gear_ohm: {out['r_gear_ohm']} is not a series R below r_ohm ({out['r_ohm']})")
+    for tag in ("", "_gear", "_fine"):
+        if not (out[f"icp{tag}_up_a"] > 0 > out[f"icp{tag}_dn_a"]):
+            raise BenchError(f"parameters icp{tag}_up_a / icp{tag}_dn_a: up must source and dn sink")
+    if not 0 < out["pfd_wmin_s"] < T_REF / 2:
+        raise BenchError(f"parameter pfd_wmin_s: {out['pfd_wmin_s']} is no pulse width")
+    if not abs(out["aperture_s"]) < 0.25 / out["kpd_cal_f_hz"]:
+        raise BenchError(f"parameter aperture_s: {out['aperture_s']} lies more than a quarter period off")
+    if not out["win_hi_v"] > out["win_lo_v"]:
+        raise BenchError("parameters win_hi_v / win_lo_v: the window is empty")
+    if not 0 < out["win_strobe_s"] < T_REF:
+        raise BenchError(f"parameter win_strobe_s: {out['win_strobe_s']} lies outside the reference period")
     return out
 
 
@@ -391,7 +409,7 @@ def pwl_expr(points, var="time"):
 # ---------------------------------------------------------------- running decks
 
 LEAF_BLOCKS = ("drill_refbuf", "drill_bias", "drill_pulser", "drill_sampler", "drill_pump", "drill_lpf", "drill_vco",
-               "drill_tspc23", "drill_pfd", "drill_fllcp", "drill_clkbuf")
+               "drill_tspc23", "drill_pfd", "drill_fllcp", "drill_clkbuf", "drill_lockdet")
 
 
 class Run:
@@ -917,28 +935,40 @@ def _lo_period(periods, band):
 LPF_FREQS = np.logspace(3, np.log10(3e8), 45)   # the filter's fit: 1 kHz .. 300 MHz
 
 
+# drill_fllcp's settings: (tag, gear, fine) nets of the dc deck (the tie cell's hi and lo)
+FLL_SETTINGS = (("", "lo", "lo"), ("gear", "hi", "lo"), ("fine", "lo", "hi"))
+
+
 def dc_deck(run):
-    lines = [run.head("dc: FLL pump currents, leakage into vctrl, vmid, the filter's admittance"),
+    lines = [run.head("dc: FLL pump currents at its three settings, leakage into vctrl, vmid, the filter's admittance"
+                      " with the gear switch open and closed"),
              "Xbias hi nbias pbias vmid vdd vss drill_bias", "Cw_nbias nbias vss 9f", "Cw_pbias pbias vss 3f",
-             "* FLL pump (fll_en high) with up high and with dn high, into 0.9 V",
-             f"Xiu1 lo vss vss vdd vdd up1 {INV}", f"Xid1 hi vss vss vdd vdd dn1 {INV}",
-             "Xcp1 up1 dn1 hi nbias pbias vc1 vdd vss drill_fllcp", "Vc1 vc1 0 dc 0.9",
-             f"Xiu2 hi vss vss vdd vdd up2 {INV}", f"Xid2 lo vss vss vdd vdd dn2 {INV}",
-             "Xcp2 up2 dn2 hi nbias pbias vc2 vdd vss drill_fllcp", "Vc2 vc2 0 dc 0.9",
-             "* vctrl at 0.9 V with both pumps idle as in lock: the pump with pul low (ss_en high), the FLL pump",
-             "* with fll_en low, up and dn low, and the filter with vc_mid low",
-             "Xpl vmid vmid lo hi nbias vcl vdd vss drill_pump",
-             "Xcpl lo lo lo nbias pbias vcl vdd vss drill_fllcp",
-             "Xlpl vcl vmid lo vdd vss drill_lpf", "Vcl vcl 0 dc 0.9",
-             "* vmid with the filter on it (vc_mid high)", "Xlpm vcm vmid hi vdd vss drill_lpf",
-             "* the filter's admittance at vctrl (vc_mid low)", "Xlpa vca vmid lo vdd vss drill_lpf",
-             "Vca vca 0 dc 0.9 ac 1"]
-    ctl = ["op", "print i(vc1) i(vc2) i(vcl) v(vmid) v(nbias) v(pbias)",
-           "let gains_icp_up = i(vc1)", "let gains_icp_dn = i(vc2)", "let gains_leak = i(vcl)",
-           "let gains_vmid = v(vmid)", "echo gains_icp_up = $&gains_icp_up", "echo gains_icp_dn = $&gains_icp_dn",
-           "echo gains_leak = $&gains_leak", "echo gains_vmid = $&gains_vmid",
-           f"ac dec 8 {LPF_FREQS[0]:.4g} {LPF_FREQS[-1]:.4g}",
-           "let yre = -real(i(vca))", "let yim = -imag(i(vca))", "wrdata lpf_ac.txt yre yim"]
+             "* FLL pump (fll_en high) with up high and with dn high, into 0.9 V, at each setting (gear, fine)"]
+    for k, (tag, gear, fine) in enumerate(FLL_SETTINGS):
+        lines += [f"Xiu1{tag} lo vss vss vdd vdd up1{tag} {INV}", f"Xid1{tag} hi vss vss vdd vdd dn1{tag} {INV}",
+                  f"Xcp1{tag} up1{tag} dn1{tag} hi {gear} {fine} nbias pbias vc1{tag} vdd vss drill_fllcp",
+                  f"Vc1{tag} vc1{tag} 0 dc 0.9",
+                  f"Xiu2{tag} hi vss vss vdd vdd up2{tag} {INV}", f"Xid2{tag} lo vss vss vdd vdd dn2{tag} {INV}",
+                  f"Xcp2{tag} up2{tag} dn2{tag} hi {gear} {fine} nbias pbias vc2{tag} vdd vss drill_fllcp",
+                  f"Vc2{tag} vc2{tag} 0 dc 0.9"]
+    lines += ["* vctrl at 0.9 V with both pumps idle as in lock: the pump with pul low (ss_en high), the FLL pump",
+              "* with fll_en low, up and dn low, and the filter with vc_mid and gear low",
+              "Xpl vmid vmid lo hi nbias vcl vdd vss drill_pump",
+              "Xcpl lo lo lo lo lo nbias pbias vcl vdd vss drill_fllcp",
+              "Xlpl vcl vmid lo lo vdd vss drill_lpf", "Vcl vcl 0 dc 0.9",
+              "* vmid with the filter on it (vc_mid high)", "Xlpm vcm vmid hi lo vdd vss drill_lpf",
+              "* the filter's admittance at vctrl (vc_mid low), gear open and gear closed",
+              "Xlpa vca vmid lo lo vdd vss drill_lpf", "Vca vca 0 dc 0.9 ac 1",
+              "Xlpg vcg vmid lo hi vdd vss drill_lpf", "Vcg vcg 0 dc 0.9 ac 1"]
+    ctl = ["op", "print i(vc1) i(vc2) i(vcl) v(vmid) v(nbias) v(pbias)"]
+    for tag, _, _ in FLL_SETTINGS:
+        ctl += [f"let gains_icp_up{tag} = i(vc1{tag})", f"let gains_icp_dn{tag} = i(vc2{tag})",
+                f"echo gains_icp_up{tag} = $&gains_icp_up{tag}", f"echo gains_icp_dn{tag} = $&gains_icp_dn{tag}"]
+    ctl += ["let gains_leak = i(vcl)", "let gains_vmid = v(vmid)",
+            "echo gains_leak = $&gains_leak", "echo gains_vmid = $&gains_vmid",
+            f"ac dec 8 {LPF_FREQS[0]:.4g} {LPF_FREQS[-1]:.4g}",
+            "let yre = -real(i(vca))", "let yim = -imag(i(vca))", "wrdata lpf_ac.txt yre yim",
+            "let gre = -real(i(vcg))", "let gim = -imag(i(vcg))", "wrdata lpf_gear_ac.txt gre gim"]
     return "\n".join(lines) + "\n" + control(ctl, "dc")
 
 
@@ -985,10 +1015,18 @@ def fit_lpf(f, y):
 
 def dc_stage(run):
     log = run.run("dc", dc_deck(run))
-    out = {"icp_up_a": benchlib.measured(log, "gains_icp_up"), "icp_dn_a": benchlib.measured(log, "gains_icp_dn"),
-           "leak_a": benchlib.measured(log, "gains_leak"), "vmid_v": benchlib.measured(log, "gains_vmid")}
-    if not out["icp_up_a"] > 0 or not out["icp_dn_a"] < 0:
-        raise BenchError(f"FLL pump: up gives {out['icp_up_a']:.3g} A, dn {out['icp_dn_a']:.3g} A (up must source, dn sink)")
+    out = {"leak_a": benchlib.measured(log, "gains_leak"), "vmid_v": benchlib.measured(log, "gains_vmid")}
+    for tag, _, _ in FLL_SETTINGS:
+        key = f"_{tag}" if tag else ""
+        up, dn = benchlib.measured(log, f"gains_icp_up{tag}"), benchlib.measured(log, f"gains_icp_dn{tag}")
+        if not up > 0 or not dn < 0:
+            raise BenchError(f"FLL pump{' (' + tag + ')' if tag else ''}: up gives {up:.3g} A, dn {dn:.3g} A (up must"
+                             f" source, dn sink)")
+        out[f"icp{key}_up_a"], out[f"icp{key}_dn_a"] = up, dn
+    # the settings' order: the gear's current above the normal one, the fine one below it
+    if not (out["icp_gear_up_a"] > out["icp_up_a"] > out["icp_fine_up_a"]
+            and out["icp_gear_dn_a"] < out["icp_dn_a"] < out["icp_fine_dn_a"]):
+        raise BenchError("FLL pump: the gear and fine currents do not lie above and below the normal one")
     if not 0.4 < out["vmid_v"] < 1.4:
         raise BenchError(f"vmid = {out['vmid_v']:.4f} V lies outside the control range")
     w = run.wave("lpf_ac.txt", ["yre", "yim"])
@@ -998,9 +1036,19 @@ def dc_stage(run):
     if rms > 0.02:
         raise BenchError(f"filter fit: the R, C1, C2 model leaves {100 * rms:.1f} % rms of drill_lpf's admittance")
     out.update({"r_ohm": r, "c1_f": c1, "c2_f": c2})
-    run.note(f"dc: FLL pump {out['icp_up_a'] * 1e6:.2f} / {out['icp_dn_a'] * 1e6:.2f} uA, leakage {out['leak_a'] * 1e12:.2f} pA,"
-             f" vmid {out['vmid_v']:.4f} V; filter R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF"
-             f" ({100 * rms:.2f} % rms)")
+    wg = run.wave("lpf_gear_ac.txt", ["gre", "gim"])
+    rg, c1g, c2g, rmsg = fit_lpf(wg["time"], wg["gre"] + 1j * wg["gim"])
+    if rmsg > 0.02:
+        raise BenchError(f"filter fit, gear closed: the R, C1, C2 model leaves {100 * rmsg:.1f} % rms of its admittance")
+    if not 0 < rg < r or abs(c1g / c1 - 1) > 0.02 or abs(c2g / c2 - 1) > 0.1:
+        raise BenchError(f"filter with the gear closed: R {rg:.4g} ohm, C1 {c1g:.4g} F, C2 {c2g:.4g} F against"
+                         f" R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g} open: the switch must lower R alone")
+    out["r_gear_ohm"] = rg
+    run.note(f"dc: FLL pump {out['icp_up_a'] * 1e6:.2f} / {out['icp_dn_a'] * 1e6:.2f} uA (gear"
+             f" {out['icp_gear_up_a'] * 1e6:.2f} / {out['icp_gear_dn_a'] * 1e6:.2f}, fine {out['icp_fine_up_a'] * 1e6:.3f} /"
+             f" {out['icp_fine_dn_a'] * 1e6:.3f}), leakage {out['leak_a'] * 1e12:.2f} pA, vmid {out['vmid_v']:.4f} V;"
+             f" filter R {r / 1e3:.2f} kohm ({rg / 1e3:.3f} with the gear closed, {rg / r:.3f} of it), C1"
+             f" {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF ({100 * rms:.2f} % rms)")
     return out
 
 
@@ -1019,23 +1067,43 @@ def settle_deck(run, vmid):
              "* on vmid through its preset switch (vc_mid high, as in the start-up)",
              "Xb en nbias pbias vmid vdd vss drill_bias",
              "Xp vmid vmid lo hi nbias vcx vdd vss drill_pump",
-             "Xc lo lo lo nbias pbias vcx vdd vss drill_fllcp",
-             "Xl vcx vmid hi vdd vss drill_lpf", "Cw_nbias nbias vss 3f", "Cw_pbias pbias vss 1f", "Cw_vcx vcx vss 1f",
+             "Xc lo lo lo lo lo nbias pbias vcx vdd vss drill_fllcp",
+             "Xl vcx vmid hi lo vdd vss drill_lpf", "Cw_nbias nbias vss 3f", "Cw_pbias pbias vss 1f", "Cw_vcx vcx vss 1f",
              "* preset: vc_mid rises at PRESET_AT from a kit inverter; the filter starts 0.3 V above and below vmid",
              f"Vpm pms 0 PWL(0 {{vdd}} {PRESET_AT_S:.4g} {{vdd}} {PRESET_AT_S + 0.1e-9:.4g} 0)",
              f"Xipm pms vss vss vdd vdd vcmp {INV}"]
     for tag, dv in (("u", PRESET_STEP_V), ("d", -PRESET_STEP_V)):
-        lines += [f"Xb{tag} hi nb{tag} pb{tag} vm{tag} vdd vss drill_bias", f"Xl{tag} vp{tag} vm{tag} vcmp vdd vss drill_lpf",
+        lines += [f"Xb{tag} hi nb{tag} pb{tag} vm{tag} vdd vss drill_bias", f"Xl{tag} vp{tag} vm{tag} vcmp lo vdd vss drill_lpf",
                   f"Xp{tag} vm{tag} vm{tag} lo hi nb{tag} vp{tag} vdd vss drill_pump",
                   f"Cw_vp{tag} vp{tag} vss 1f"]
-    lines += [f".ic v(vpu)={vmid + PRESET_STEP_V:.5f} v(vpd)={vmid - PRESET_STEP_V:.5f}"]
+    lines += ["* the gear switch: a filter at rest at 0.9 V (vctrl loaded as in the loop: the V-I gate and the pumps'",
+              "* outputs, 50 fF), gear from a kit inverter: closed at GEAR_ON_S, opened at GEAR_OFF_S",
+              f"Vgr grs 0 PWL(0 {{vdd}} {GEAR_ON_S:.4g} {{vdd}} {GEAR_ON_S + 0.1e-9:.4g} 0 {GEAR_OFF_S:.4g} 0"
+              f" {GEAR_OFF_S + 0.1e-9:.4g} {{vdd}})",
+              f"Xigr grs vss vss vdd vdd gear {INV}", "Cw_gear gear vss 6f",
+              "Xlg vcg vmid lo gear vdd vss drill_lpf", "Cvcg vcg vss 50f",
+              f".ic v(vpu)={vmid + PRESET_STEP_V:.5f} v(vpd)={vmid - PRESET_STEP_V:.5f} v(vcg)=0.9 v(xlg.vc1)=0.9"]
     ctl = [f"tran 1n {SETTLE_STOP_S:.4g} 0 20n",
-           "wrdata settle.txt v(en) v(nbias) v(pbias) v(vmid) v(vcmp) v(vpu) v(xlu.vc1) v(vmu) v(vpd) v(xld.vc1) v(vmd)"]
+           "wrdata settle.txt v(en) v(nbias) v(pbias) v(vmid) v(vcmp) v(vpu) v(xlu.vc1) v(vmu) v(vpd) v(xld.vc1) v(vmd)"
+           " v(gear) v(vcg)"]
     return "\n".join(lines) + "\n" + control(ctl, "settle", f"chgtol={CHGTOL}")
 
 
 SETTLE_SAVE = ["v(en)", "v(nbias)", "v(pbias)", "v(vmid)", "v(vcmp)", "v(vpu)", "v(xlu.vc1)", "v(vmu)", "v(vpd)",
-               "v(xld.vc1)", "v(vmd)"]
+               "v(xld.vc1)", "v(vmd)", "v(gear)", "v(vcg)"]
+GEAR_ON_S = 2.0e-6                # the settle run's gear switch: closed here ...
+GEAR_OFF_S = 4.0e-6               # ... and opened here
+GEAR_READ_S = 1.0e-6              # the step is read this long after each edge (five times R C2 and more) ...
+GEAR_BEFORE_S = 20e-9             # ... against the level this long before it
+
+
+def gear_step(t, v, t_edge):
+    """The lasting step that a switch edge at t_edge leaves on v: v GEAR_READ_S after it less v GEAR_BEFORE_S
+    before it (the filter at rest: its leakage moves it by far less over the run)."""
+    t, v = _wave(t, v, "gear step")
+    if not (t[0] < t_edge - GEAR_BEFORE_S and t_edge + GEAR_READ_S < t[-1]):
+        raise BenchError("gear step: the run does not hold the edge and the read after it")
+    return float(np.interp(t_edge + GEAR_READ_S, t, v) - np.interp(t_edge - GEAR_BEFORE_S, t, v))
 
 
 def settle_time(t, v, t0, band, what):
@@ -1108,9 +1176,16 @@ def settle_stage(run, vmid):
         for n in (f"v(vp{tag})", f"v(xl{tag}.vc1)"):
             taus.append((n, decay_time(t, w[n], target, tp[0])))
     pname, preset = slowest(taus)
+    ge_r = crossings(t, w["v(gear)"], run.vdd / 2, "rise")
+    ge_f = crossings(t, w["v(gear)"], run.vdd / 2, "fall")
+    if ge_r.size != 1 or ge_f.size != 1 or not ge_r[0] < ge_f[0]:
+        raise BenchError(f"settle: gear rises {ge_r.size} and falls {ge_f.size} times")
+    on_step, off_step = gear_step(t, w["v(vcg)"], ge_r[0]), gear_step(t, w["v(vcg)"], ge_f[0])
     run.note(f"settle: bias within {100 * VMID_BAND:.0f} % {bias_settle * 1e6:.3f} us after en ({name} last); preset time"
-             f" constant {preset * 1e9:.1f} ns ({pname}; " + ", ".join(f"{n} {x * 1e9:.1f}" for n, x in taus) + " ns)")
-    return {"bias_settle_s": bias_settle, "preset_tau_s": preset}
+             f" constant {preset * 1e9:.1f} ns ({pname}; " + ", ".join(f"{n} {x * 1e9:.1f}" for n, x in taus) + " ns);"
+             f" the gear switch's step on vctrl at 0.9 V: {on_step * 1e3:+.3f} mV closing, {off_step * 1e3:+.3f} mV"
+             f" opening")
+    return {"bias_settle_s": bias_settle, "preset_tau_s": preset, "gear_step_v": off_step, "gear_on_step_v": on_step}
 
 
 # ---------------------------------------------------------------- the ring-like edge and the detector
@@ -1328,6 +1403,9 @@ def detector_deck(run, ring, edge, v30, plan):
              f"* the ring-like edge on osc ({edge['cload'] * 1e15:.1f} fF: the ring's falling slope at vtrip)",
              edge_source("src", periods, t_end, run.vdd), edge_driver("", "src", edge["cload"]).rstrip(),
              "Xs osc smp vsam vdd vss drill_sampler", "Cw_vsam vsam vss 1f",
+             "* the window detector on vsam and vtrip, as in the loop (its outputs into a logic input each)",
+             "Xld vsam vtrip smp hi wh wl vdd vss drill_lockdet", f"Xlwh wh vss vss vdd vdd lwh {INV}",
+             f"Xlwl wl vss vss vdd vdd lwl {INV}", "Cw_wh wh vss 1f", "Cw_wl wl vss 1f",
              "* trim code from kit inverters, changed 15 ns after each sampling edge (in the track phase)"]
     for b in range(4):
         pts = [(0.0, run.vdd * (1 - bits(plan[0]["code"])[b]))]
@@ -1633,6 +1711,11 @@ def aperture_stage(run, ring, edge, v30, found=None):
                      [r["err"] for r in rows], [r["before"] for r in rows])
     if found is not None:
         found["memory"] = mem
+        # the aperture: the smp edge leads osc's crossing by this much when the held value crosses zero; and the
+        # held value against lateness at the three phases (settled), which carries drill_lockdet's thresholds
+        # onto the sampling time
+        found["aperture"] = -x
+        found["held_line"] = [(r["err"], r["held"]) for r in last]
     run.note(f"memory: vsam keeps m = {mem['m']:.4f} of its old value at each transfer (u_k = (1 - m) v_k + m w_k, w_k"
              f" vsam before the transfer,"
              f" over {mem['n']} cycle pairs at code {code}, {mem['resid'] * 1e3:.2f} mV rms left; settled vsam - vtrip "
@@ -1722,7 +1805,7 @@ def pfd_deck(run, name, dts, offset):
              f"Xd1 dvs vss vss vdd vdd dvb {INV}", f"Xd2 dvb vss vss vdd vdd div_out {CLKINV2}",
              f"Xldiv div_out vss vss vdd vdd ldiv {INV}", "Cw_divout div_out vss 1f",
              "Xpfd ref_clk div_out hi up dn vdd vss drill_pfd",
-             "Xcp up dn hi lo hi vcp vdd vss drill_fllcp", "Vcp vcp 0 dc 0.9",
+             "Xcp up dn hi lo lo lo hi vcp vdd vss drill_fllcp", "Vcp vcp 0 dc 0.9",
              f"Xlup up vss vss vdd vdd lup {INV}", f"Xldn dn vss vss vdd vdd ldn {INV}", "Cw_up up vss 1f", "Cw_dn dn vss 1f"]
     ctl = [f"tran 1p {t_end:.6g} 0 {PFD_TMAX_S:.4g}", f"wrdata {name}.txt {' '.join(PFD_SAVE)}"]
     return "\n".join(lines) + "\n" + control(ctl, name, f"chgtol={CHGTOL}")
@@ -1816,11 +1899,168 @@ def pfd_stage(run):
     r2c = [r["ref_to_clk"] for r in rows + rows2]
     if np.ptp(r2c) > 20e-12:          # the pfd runs' time steps leave a few ps of timing noise, no more
         raise BenchError(f"pfd: ref_clk's delay spreads over {np.ptp(r2c) * 1e12:.1f} ps")
+    # the narrowest pulse: the width that the far errors' line gives at the dead zone's edge (the pulses vanish
+    # there, before the line reaches zero width: the step that the model's pulse width takes at the edge)
+    wmin = 0.5 * (su * (dz_up - zu) + sd * (dz_dn - zd))
+    if not 0 < wmin < 1e-9:
+        raise BenchError(f"pfd: the narrowest pulse comes out {wmin * 1e12:.1f} ps (the zone's edge against the width"
+                         f" line's zero)")
+    run.note(f"pfd: narrowest pulse {wmin * 1e12:.1f} ps (the width line at the zone's edges)")
     run.note(f"pfd: dead zone {dz_up * 1e9:.3f} ns (up) / {dz_dn * 1e9:.3f} ns (dn); widths |dt| - {zu * 1e9:.3f} ns"
              f" x {su:.3f} (up), |dt| - {zd * 1e9:.3f} ns x {sd:.3f} (dn); ref_clk {np.mean(r2c) * 1e12:.0f} ps after ref_in"
              f" (+-{0.5 * np.ptp(r2c) * 1e12:.1f} ps over the cycles: the runs' timing noise)")
     return {"pfd_dz_up_s": dz_up, "pfd_dz_dn_s": dz_dn, "pfd_slope": 0.5 * (su + sd), "ref_to_clk_s": float(np.mean(r2c)),
+            "pfd_wmin_s": wmin,
             "slopes": (su, sd), "zero_width": (zu, zd)}
+
+
+# ---------------------------------------------------------------- the window detector's thresholds
+
+WIN_SPAN_V = 0.2                  # the lockdet run's vsam - vtrip staircase: from -WIN_SPAN_V to +WIN_SPAN_V ...
+WIN_STEP_V = 4e-3                 # ... one step a reference cycle, up then down (a threshold to +-2 mV) ...
+WIN_LEAD = 48                     # ... after this many cycles at its first level (the bias settles)
+WIN_SET_S = 18e-9                 # vsam takes each level this long after the sampling edge (in the track phase)
+
+
+def lockdet_deck(run, vtrip_level):
+    """drill_lockdet between smp (drill_refbuf on the reference) and vsam, a staircase about vtrip from a source
+    through 1 kohm (a held node's level, changed in the track phase) with vsam's load in the loop (the pump's
+    input), vtrip held as the replica holds it; its outputs drive a logic input each."""
+    n = int(round(2 * WIN_SPAN_V / WIN_STEP_V))
+    levels = [-WIN_SPAN_V + WIN_STEP_V * k for k in range(n + 1)]
+    levels = [levels[0]] * WIN_LEAD + levels + levels[::-1]
+    pts = [(0.0, vtrip_level + levels[0])]
+    for k in range(1, len(levels)):
+        ts = REF_T0_S + 0.25e-9 + (k - 1) * T_REF + WIN_SET_S
+        pts += [(ts, vtrip_level + levels[k - 1]), (ts + 0.2e-9, vtrip_level + levels[k])]
+    t_end = REF_T0_S + len(levels) * T_REF + 2e-9
+    lines = [run.head("lockdet: the window detector's thresholds on vsam - vtrip and its decision time"),
+             vtrip_standin(vtrip_level),
+             "Xbias hi nbias pbias vmid vdd vss drill_bias", "Cw_nbias nbias vss 3f",
+             f"Vref refsrc 0 PULSE(0 {{vdd}} {REF_T0_S * 1e9:.4g}n 0.5n 0.5n 12n 25n)", "Rref refsrc ref_in 50",
+             "Xrb ref_in smp ref_clk vdd vss drill_refbuf", "Cref ref_clk vss 25f", "Csmp smp vss 14f", "Cw_smp smp vss 4f",
+             "Vsm vsms 0 PWL(" + " ".join(f"{a * 1e9:.6f}n {b:.6f}" for a, b in pts) + ")",
+             "XRsm vsms vsam vss sky130_fd_pr__res_high_po w=1 l=2", "Cw_vsam vsam vss 1f",
+             "Xp vsam vtrip lo hi nbias vpx vdd vss drill_pump", "Vpx vpx 0 dc 0.9",
+             "Xld vsam vtrip smp hi wh wl vdd vss drill_lockdet", f"Xlwh wh vss vss vdd vdd lwh {INV}",
+             f"Xlwl wl vss vss vdd vdd lwl {INV}", "Cw_wh wh vss 1f", "Cw_wl wl vss 1f"]
+    ctl = [f"tran 1p {t_end:.6g} 0 50p", "wrdata lockdet.txt v(smp) v(vsam) v(vtrip) v(wh) v(wl)"]
+    return "\n".join(lines) + "\n" + control(ctl, "lockdet", f"chgtol={CHGTOL}"), levels
+
+
+LOCKDET_SAVE = ["v(smp)", "v(vsam)", "v(vtrip)", "v(wh)", "v(wl)"]
+
+
+def window_decisions(w, n_cycles, vdd, skip=0):
+    """Per reference cycle of the lockdet run after the first `skip`: vsam - vtrip at the sampling edge's cycle
+    (read just before the next level change), and the two outputs just before the next sampling edge; and the
+    latest time, after a sampling edge, at which an output changed in those cycles."""
+    t = w["time"]
+    h = vdd / 2
+    smp = crossings(t, w["v(smp)"], h, "rise")
+    if smp.size < n_cycles:
+        raise BenchError(f"lockdet: {smp.size} sampling edges for {n_cycles} cycles")
+    rows, late = [], 0.0
+    for k in range(skip, n_cycles):
+        t0 = smp[k]
+        t1 = smp[k + 1] if k + 1 < smp.size else t0 + T_REF
+        dv = float(np.interp(t0 + WIN_SET_S - 1e-9, t, w["v(vsam)"] - w["v(vtrip)"]))
+        row = {"dv": dv}
+        for o in ("wh", "wl"):
+            v = w[f"v({o})"]
+            row[o] = float(np.interp(t1 - 0.3e-9, t, v)) > h
+            ch = np.concatenate([crossings(t, v, h, "rise"), crossings(t, v, h, "fall")])
+            ch = ch[(ch > t0) & (ch < t1)]
+            if ch.size > 1:
+                raise BenchError(f"lockdet: {o} changes {ch.size} times in cycle {k}")
+            if ch.size:
+                late = max(late, float(ch[0] - t0))
+        rows.append(row)
+    return rows, late
+
+
+def threshold(rows, out):
+    """The level of vsam - vtrip at which output `out` changes over one pass of the staircase: midway between the
+    levels of the cycles either side of its one change. Raises unless it changes exactly once."""
+    on = [r[out] for r in rows]
+    ch = [k for k in range(1, len(on)) if on[k] != on[k - 1]]
+    if len(ch) != 1:
+        raise BenchError(f"lockdet: {out} changes {len(ch)} times over one pass of the staircase")
+    k = ch[0]
+    return 0.5 * (rows[k]["dv"] + rows[k - 1]["dv"])
+
+
+def window_thresholds(rows):
+    """win_hi's and win_lo's thresholds on vsam - vtrip, each the mean of the staircase's two passes (up and
+    down), and the passes' largest difference (the comparators' hysteresis and memory)."""
+    n = len(rows) // 2
+    up, dn = rows[:n], rows[n:]
+    out = {}
+    for o in ("wh", "wl"):
+        a, b = threshold(up, o), threshold(dn, o)
+        out[o] = 0.5 * (a + b)
+        out[o + "_hyst"] = abs(a - b)
+    # the window's sense: win_hi on above its threshold, win_lo below its own, the window between them
+    if not (up[-1]["wh"] and not up[0]["wh"] and up[0]["wl"] and not up[-1]["wl"]):
+        raise BenchError("lockdet: win_hi must be on at the top of the staircase and win_lo at its bottom")
+    if not out["wh"] > out["wl"]:
+        raise BenchError(f"lockdet: the window is empty (win_hi at {out['wh'] * 1e3:.1f} mV, win_lo at {out['wl'] * 1e3:.1f} mV)")
+    return out
+
+
+def held_lateness(held_line, v):
+    """The sampling lateness at which the settled held value vsam - vtrip is v, on the line through the aperture
+    run's settled cycles (lateness, held), extrapolated beyond them (the held value falls with lateness on the
+    locking edge)."""
+    pts = sorted(held_line)
+    x = np.array([p[0] for p in pts])
+    y = np.array([p[1] for p in pts])
+    if x.size < 2 or np.any(np.diff(y) >= 0):
+        raise BenchError("lockdet: the held value must fall with lateness on the locking edge")
+    # piecewise linear inside, the end segments' lines outside
+    if v >= y[0]:
+        i = 0
+    elif v <= y[-1]:
+        i = x.size - 2
+    else:
+        i = int(np.flatnonzero(y >= v)[-1])
+        i = min(i, x.size - 2)
+    return float(x[i] + (v - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+def wave_value(wave, phase):
+    """The model's wave (osc - vtrip against the phase in cycles after the locking crossing, periodic) at
+    phase, linearly interpolated: as the model reads it."""
+    wave = np.asarray(wave, dtype=float)
+    x = (phase % 1.0) * wave.size
+    i = int(math.floor(x))
+    f = x - i
+    return float(wave[i % wave.size] + f * (wave[(i + 1) % wave.size] - wave[i % wave.size]))
+
+
+def window_in_wave(v_hi, v_lo, held_line, aperture, wave, f_cal=F_CAL):
+    """drill_lockdet's thresholds on vsam - vtrip carried onto the model's sample u: the lateness at which the
+    settled held value meets each (held_lateness), then the wave one aperture later there (the model's u at
+    that lateness of the smp edge, at f_cal). Returns (win_hi_v, win_lo_v, lateness of each)."""
+    l_hi, l_lo = held_lateness(held_line, v_hi), held_lateness(held_line, v_lo)
+    u_hi, u_lo = wave_value(wave, (l_hi + aperture) * f_cal), wave_value(wave, (l_lo + aperture) * f_cal)
+    if not u_hi > u_lo:
+        raise BenchError(f"lockdet: the window carried onto the wave is empty ({u_hi:.4f} .. {u_lo:.4f} V)")
+    return u_hi, u_lo, l_hi, l_lo
+
+
+def lockdet_stage(run, vtrip_level):
+    text, levels = lockdet_deck(run, vtrip_level)
+    run.run("lockdet", text)
+    w = run.wave("lockdet.txt", LOCKDET_SAVE)
+    rows, late = window_decisions(w, len(levels), run.vdd, skip=WIN_LEAD)
+    th = window_thresholds(rows)
+    if not 0 < late < T_REF:
+        raise BenchError(f"lockdet: its outputs change {late * 1e9:.2f} ns after the sampling edge")
+    run.note(f"lockdet: win_hi above {th['wh'] * 1e3:+.1f} mV, win_lo below {th['wl'] * 1e3:+.1f} mV of vsam - vtrip"
+             f" (the staircase's passes {th['wh_hyst'] * 1e3:.1f} / {th['wl_hyst'] * 1e3:.1f} mV apart); its outputs"
+             f" settle {late * 1e9:.2f} ns after the sampling edge at the latest")
+    return {"v_hi": th["wh"], "v_lo": th["wl"], "strobe_s": late, "hyst": (th["wh_hyst"], th["wl_hyst"])}
 
 
 # ---------------------------------------------------------------- the whole measurement
@@ -1840,6 +2080,13 @@ def measure(c, source="schematic", info=None, note=None, run=None):
     det = detector_stage(run, osc["edge"], edge, osc["v30"], center, memory=found["memory"]["m"])
     pfd = pfd_stage(run)
     st = settle_stage(run, dc["vmid_v"])
+    ld = lockdet_stage(run, osc["edge"]["vtrip"])
+    win_hi, win_lo, l_hi, l_lo = window_in_wave(ld["v_hi"], ld["v_lo"], found["held_line"], found["aperture"],
+                                                det["wave"])
+    run.note(f"lockdet: the window on the sampling time (settled held value, aperture run): win_hi for a smp edge"
+             f" earlier than {l_hi * 1e12:+.1f} ps, win_lo later than {l_lo * 1e12:+.1f} ps of osc's crossing"
+             f" ({(l_lo - l_hi) * 1e12:.1f} ps wide at {F_CAL / 1e6:.0f} MHz; the sample's zero at"
+             f" {-found['aperture'] * 1e12:+.1f} ps); in the model's sample u {win_hi * 1e3:+.1f} / {win_lo * 1e3:+.1f} mV")
     codes = det["codes"]
     params = {
         "corner": c["name"], "source": source, "vdd_v": float(c["vdd"]), "temp_c": float(c["temp"]), "f_ref_hz": F_REF,
@@ -1854,6 +2101,10 @@ def measure(c, source="schematic", info=None, note=None, run=None):
         "sam_memory": found["memory"]["m"], "icp_up_a": dc["icp_up_a"], "icp_dn_a": dc["icp_dn_a"], "pfd_dz_up_s": pfd["pfd_dz_up_s"],
         "pfd_dz_dn_s": pfd["pfd_dz_dn_s"], "pfd_slope": pfd["pfd_slope"], "div_delay_s": osc["div_delay"],
         "ref_to_smp_s": det["ref_to_smp"], "ref_to_clk_s": pfd["ref_to_clk_s"],
+        "r_gear_ohm": dc["r_gear_ohm"], "gear_step_v": st["gear_step_v"], "icp_gear_up_a": dc["icp_gear_up_a"],
+        "icp_gear_dn_a": dc["icp_gear_dn_a"], "icp_fine_up_a": dc["icp_fine_up_a"], "icp_fine_dn_a": dc["icp_fine_dn_a"],
+        "pfd_wmin_s": pfd["pfd_wmin_s"], "aperture_s": found["aperture"], "win_hi_v": win_hi, "win_lo_v": win_lo,
+        "win_strobe_s": ld["strobe_s"],
     }
     params = check_params(params)
     run.note(f"gains: corner {c['name']}, {time.time() - t0:.0f} s in all (" +
@@ -1861,7 +2112,8 @@ def measure(c, source="schematic", info=None, note=None, run=None):
     if info is not None:
         info.update({"band": osc["band"], "v30": osc["v30"], "ring": {k: v for k, v in osc["edge"].items() if k != "shape"},
                      "f_check": osc["f_check"], "edge": edge, "times": dict(run.times), "seconds": time.time() - t0,
-                     "lags": osc["lags"], "pfd": pfd, "memory": found["memory"], "dc": dc})
+                     "lags": osc["lags"], "pfd": pfd, "memory": found["memory"], "dc": dc, "lockdet": ld,
+                     "window_lateness": (l_hi, l_lo), "settle": st})
     return params
 
 

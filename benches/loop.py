@@ -142,13 +142,13 @@ def deck(c, *, band, trim, vc0, ss_en, ref_delay_ns, stop_ns, data, save, step_p
     in use); ic (node -> volts) replaces the presets with a whole state (a run continued from a snapshot)."""
     codes = {f"band{k}": b for k, b in enumerate(bits(band))} | {f"trim{k}": b for k, b in enumerate(bits(trim))} | \
             {f"nsel{k}": b for k, b in enumerate(bits(CHANNEL - 16))} | \
-            {"fll_en": 0, "ss_en": ss_en, "clk_en": 1, "vc_mid": 0, "en": 1}
+            {"fll_en": 0, "ss_en": ss_en, "clk_en": 1, "vc_mid": 0, "en": 1, "gear": 0, "fine": 0}
     ties = "\n".join(f"Xtie_{name} vss vss vlog vlog {name}_hi {name}_lo {TIE_CELL}" for name in codes)
     core_ports = ("ref_in clk_out ref_clk div_out up dn "
                   + " ".join(f"{name}_{'hi' if codes[name] else 'lo'}" for name in
                              [*(f"band{k}" for k in range(4)), *(f"trim{k}" for k in range(4)), *(f"nsel{k}" for k in range(4)),
-                              "fll_en", "ss_en", "clk_en", "vc_mid", "en"])
-                  + " vctrl vdd vss")
+                              "fll_en", "ss_en", "clk_en", "vc_mid", "en", "gear", "fine"])
+                  + " win_hi win_lo vctrl vdd vss")
     if ic is None:
         # the filter at vc0 (its inner node behind R too: a settled preset); one ring node kicked so that the
         # ring starts at once
@@ -180,6 +180,8 @@ Clref ref_clk 0 20f
 Xldiv div_out vss vss vlog vlog ldiv {LOGIC_IN}
 Xlup up vss vss vlog vlog lup {LOGIC_IN}
 Xldn dn vss vss vlog vlog ldn {LOGIC_IN}
+Xlwh win_hi vss vss vlog vlog lwh {LOGIC_IN}
+Xlwl win_lo vss vss vlog vlog lwl {LOGIC_IN}
 {initial}
 .control
 set num_threads=1
@@ -394,6 +396,8 @@ def loop_params(c, band, trim, run, dc, params):
     params = dict(params)
     op = channel30.operating_point(run, band, trim, sat_codes=(trim,))
     v30, ring, memory, g, rows = op["v30"], op["ring"], op["memory"], op["gains"], op["rows"]
+    if op.get("aperture") is not None:
+        params["aperture_s"] = op["aperture"]
     params.update({"corner": c["name"], "sam_memory": memory, "sr_lock_v_per_s": ring["sr_fall"],
                    "wave_v": [float(x) for x in gains.wave_from_shape(ring["shape"])], "pul_start_s": g["pul_start"],
                    "ref_to_smp_s": float(np.mean([r["ref_to_smp"] for r in rows]))})

@@ -39,7 +39,8 @@ from benchlib import BenchError  # noqa: E402
 # logic closed around the model (benches/rtl_model.py) from a cold start, its band table and trim table read
 # back (logic_choice). The same gain set gives the nominal zero-charge point and the sampler's memory.
 GAIN_SETS = Path(__file__).resolve().parents[1] / "benches" / "logic" / "gain_sets"
-BLOCKS = ("drill_refbuf", "drill_bias", "drill_pulser", "drill_sampler", "drill_pump", "drill_vco")   # the cells
+BLOCKS = ("drill_refbuf", "drill_bias", "drill_pulser", "drill_sampler", "drill_pump", "drill_vco",
+          "drill_lockdet")   # the cells (drill_lockdet: the window detector on vsam, as in the loop)
 MISMATCH_MIN = 1e-4      # two identical transistors must differ by at least this share when a seed is set
 
 

@@ -95,7 +95,9 @@ class ModelError(ValueError):
 
 SCALARS = ["vdd_v", "temp_c", "f_ref_hz", "bias_settle_s", "vmid_v", "preset_tau_s", "r_ohm", "c1_f", "c2_f",
            "leak_a", "kpd_cal_f_hz", "sr_lock_v_per_s", "pul_start_s", "icp_up_a", "icp_dn_a", "pfd_dz_up_s",
-           "pfd_dz_dn_s", "pfd_slope", "div_delay_s", "ref_to_smp_s", "ref_to_clk_s", "sam_memory"]
+           "pfd_dz_dn_s", "pfd_slope", "div_delay_s", "ref_to_smp_s", "ref_to_clk_s", "sam_memory",
+           "r_gear_ohm", "gear_step_v", "icp_gear_up_a", "icp_gear_dn_a", "icp_fine_up_a", "icp_fine_dn_a",
+           "pfd_wmin_s", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s"]
 STRINGS = ["corner", "source"]
 ARRAYS16 = ["tau_pul_s", "kpd_c_per_s", "q0_c", "qsat_pos_c", "qsat_neg_c"]
 BAND_KEYS = [f"fvco_hz_b{b:02d}" for b in range(NBANDS)]

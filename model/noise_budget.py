@@ -490,7 +490,10 @@ def ring_deck(c, op, kicks, tstop_ns, data, save):
         "Xsam osc smp vsam vdd vss drill_sampler",
         "Xbias tiehi nbias pbias vmid vdd vss drill_bias",
         "Xpump vsam vtrip tielo tiehi nbias vctrl vdd vss drill_pump",
-        "Xlpf vctrl vmid tielo vdd vss drill_lpf",
+        "Xlpf vctrl vmid tielo tielo vdd vss drill_lpf",
+        "* the window detector on vsam and vtrip (sampling on smp, its outputs into logic inputs)",
+        "Xld vsam vtrip smp tiehi wh wl vdd vss drill_lockdet", f"Xlwh wh vss vss vdd vdd lwh {INV}",
+        f"Xlwl wl vss vss vdd vdd lwl {INV}",
         "* wires between blocks (as drill_core adds them)",
         "Cw_vsam vsam vss 1f", "Cw_vtrip vtrip vss 1f", "Cw_vctrl vctrl vss 1f", "Cw_osc osc vss 2f",
         "Cw_ck ck vss 2f", "Cw_smp smp vss 4f", "Cw_nbias nbias vss 3f",
@@ -615,12 +618,12 @@ def power_deck(c, op, data):
     codes = ({f"band{k}": b for k, b in enumerate(bits(op["band"]))}
              | {f"trim{k}": b for k, b in enumerate(bits(op["trim"]))}
              | {f"nsel{k}": b for k, b in enumerate(bits(CHANNEL - 16))}
-             | {"fll_en": 0, "ss_en": 1, "clk_en": 1, "vc_mid": 0, "en": 1})
+             | {"fll_en": 0, "ss_en": 1, "clk_en": 1, "vc_mid": 0, "en": 1, "gear": 0, "fine": 0})
     ties = [f"Xtie_{n} vss vss vlog vlog {n}_hi {n}_lo {TIE_CELL}" for n in codes]
     order = [*(f"band{k}" for k in range(4)), *(f"trim{k}" for k in range(4)), *(f"nsel{k}" for k in range(4)),
-             "fll_en", "ss_en", "clk_en", "vc_mid", "en"]
+             "fll_en", "ss_en", "clk_en", "vc_mid", "en", "gear", "fine"]
     ports = ("ref_in clk_out ref_clk div_out up dn " + " ".join(f"{n}_{'hi' if codes[n] else 'lo'}" for n in order)
-             + " vctrl vdd vss")
+             + " win_hi win_lo vctrl vdd vss")
     stop = POWER_WINDOW_NS[1]
     lines = common_head(c, f"power: drill_core at the channel-{CHANNEL} preset",
                         [benchlib.ROOT / "blocks/drill_div.spice", benchlib.ROOT / "blocks/drill_core.spice"]) + [
@@ -632,7 +635,8 @@ def power_deck(c, op, data):
         f"Xtile clk_out vss vss vlog vlog tile_clk {TILE_LOAD}", "Ctile clk_out 0 200f",
         f"Xlref ref_clk vss vss vlog vlog lref {REF_LOAD}", "Clref ref_clk 0 20f",
         f"Xldiv div_out vss vss vlog vlog ldiv {INV}", f"Xlup up vss vss vlog vlog lup {INV}",
-        f"Xldn dn vss vss vlog vlog ldn {INV}",
+        f"Xldn dn vss vss vlog vlog ldn {INV}", f"Xlwh win_hi vss vss vlog vlog lwh {INV}",
+        f"Xlwl win_lo vss vss vlog vlog lwl {INV}",
         f".ic v(vctrl)={op['vctrl']:.6f} v(xcore.xlpf.vc1)={op['vctrl']:.6f} v(xcore.osc)=0",
         ".control", "set num_threads=1", "set wr_singlescale", "option method=trap klu",
         f"tran 1p {stop:.3f}n 0 {POWER_STEP_PS}p",

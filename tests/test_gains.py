@@ -17,7 +17,9 @@ def full_params():
     grid = list(gains.VCTRL_GRID)
     p = {k: 1.0 for k in gains.SCALARS}
     p.update({"corner": "tt", "source": "schematic", "vdd_v": 1.8, "temp_c": 27.0, "f_ref_hz": 40e6,
-              "sr_lock_v_per_s": -2.3e9, "icp_dn_a": -2e-5, "leak_a": -1.5e-13, "sam_memory": 0.37})
+              "sr_lock_v_per_s": -2.3e9, "icp_dn_a": -2e-5, "leak_a": -1.5e-13, "sam_memory": 0.37,
+              "r_gear_ohm": 0.26, "gear_step_v": 1e-4, "icp_gear_dn_a": -8e-5, "icp_fine_dn_a": -5e-6,
+              "pfd_wmin_s": 1e-10, "aperture_s": 4.1e-11, "win_hi_v": 0.08, "win_lo_v": -0.09, "win_strobe_s": 1.26e-8})
     p["vctrl_grid_v"] = grid
     for b in range(16):
         p[f"fvco_hz_b{b:02d}"] = [3e8 + 5e7 * b + 1e9 * (v - 0.3) / 1.2 for v in grid]
@@ -61,6 +63,13 @@ def test_round_trip_and_format(tmp_path):
     lambda p: p.__setitem__("sam_memory", 1.0),                 # all of the old value kept: no share
     lambda p: p.__setitem__("sam_memory", -0.1),                # a memory in the wrong direction
     lambda p: p.__setitem__("sam_memory", "none"),              # not a number
+    lambda p: p.__setitem__("r_gear_ohm", 1.0),                 # the gear switch does not lower R
+    lambda p: p.__setitem__("icp_gear_dn_a", 8e-5),             # the gear's dn current sources
+    lambda p: p.__setitem__("icp_fine_up_a", -5e-6),            # the fine up current sinks
+    lambda p: p.__setitem__("pfd_wmin_s", 0.0),                 # no narrowest pulse
+    lambda p: p.__setitem__("aperture_s", 0.3),                 # more than a quarter period (kpd_cal_f_hz 1 here)
+    lambda p: p.__setitem__("win_lo_v", 0.1),                   # an empty window
+    lambda p: p.__setitem__("win_strobe_s", 3e-8),              # a decision after the next sampling edge
 ])
 def test_writer_refuses_garbled(tmp_path, edit):
     p = full_params()
@@ -605,3 +614,67 @@ def test_code_gains_settled_through_the_memory():
     assert g["q0"] == pytest.approx(q_of(0.0), rel=1e-9)
     lagged = gains.code_gains([dict(r, sample=r["held"]) for r in rows], -2.3e9)
     assert abs(lagged["kpd"] / g["kpd"] - 1) > 0.3                 # without the memory: far off
+
+
+# ---------------------------------------------------------------- the gear switch's step and the window detector
+
+def test_gear_step_known_answer():
+    t = np.linspace(0, 5e-6, 50001)
+    v = 0.9 + np.where(t > 2e-6, 0.4e-3 * (1 - np.exp(-(t - 2e-6) / 20e-9)), 0.0)     # +0.4 mV settling in 20 ns
+    assert gains.gear_step(t, v, 2e-6) == pytest.approx(0.4e-3, rel=1e-3)
+    assert gains.gear_step(t, 1.8 - v, 2e-6) == pytest.approx(-0.4e-3, rel=1e-3)      # the other sign
+    with pytest.raises(BenchError):
+        gains.gear_step(t, v, 4.5e-6)                    # the read after the edge lies past the run
+
+
+def staircase_rows(v_hi, v_lo, step=4e-3, span=0.2, shift_down=0.0):
+    """The lockdet run's rows of an ideal window: up then down over the staircase."""
+    levels = [-span + step * k for k in range(int(round(2 * span / step)) + 1)]
+    up = [{"dv": v, "wh": v > v_hi, "wl": v < v_lo} for v in levels]
+    dn = [{"dv": v, "wh": v > v_hi + shift_down, "wl": v < v_lo + shift_down} for v in levels[::-1]]
+    return up + dn
+
+
+def test_window_thresholds_known_answer():
+    th = gains.window_thresholds(staircase_rows(0.0871, -0.0913))
+    assert th["wh"] == pytest.approx(0.0871, abs=2.1e-3) and th["wl"] == pytest.approx(-0.0913, abs=2.1e-3)
+    assert th["wh_hyst"] < 4.1e-3 and th["wl_hyst"] < 4.1e-3
+    # a hysteresis of 10 mV shows as the passes' difference, the mean in the middle
+    th = gains.window_thresholds(staircase_rows(0.08, -0.08, shift_down=-0.01))
+    assert th["wh"] == pytest.approx(0.075, abs=2.1e-3) and th["wh_hyst"] == pytest.approx(0.01, abs=4.1e-3)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda rows: [dict(r, wh=not r["wh"]) for r in rows],                  # win_hi in the wrong sense
+    lambda rows: [dict(r, wl=(r["dv"] < -0.09 or abs(r["dv"]) < 0.01)) for r in rows],   # win_lo twice
+    lambda rows: [dict(r, wh=r["dv"] > -0.1, wl=r["dv"] < 0.1) for r in rows],          # an empty window
+    lambda rows: [dict(r, wh=False) for r in rows],                        # win_hi never on
+])
+def test_window_thresholds_refuse_garbled(garble):
+    with pytest.raises(BenchError):
+        gains.window_thresholds(garble(staircase_rows(0.08, -0.08)))
+
+
+def test_held_lateness_and_wave_value():
+    line = [(-52e-12, 0.30), (-26e-12, 0.14), (0.0, -0.02)]           # falling with lateness, 6.15 mV/ps
+    assert gains.held_lateness(line, 0.0) == pytest.approx(-3.25e-12, rel=1e-6)
+    assert gains.held_lateness(list(reversed(line)), 0.22) == pytest.approx(-39e-12, rel=1e-6)   # either order
+    assert gains.held_lateness(line, -0.10) == pytest.approx(13e-12, rel=1e-6)    # past the last point: its line
+    with pytest.raises(BenchError):
+        gains.held_lateness([(0.0, 0.1), (1e-11, 0.2)], 0.0)                      # rising: not the locking edge
+    wave = [0.0, -0.1, -0.2, 0.1]
+    assert gains.wave_value(wave, 0.125) == pytest.approx(-0.05)
+    assert gains.wave_value(wave, 0.875) == pytest.approx(0.05)                   # between the last and the first
+    assert gains.wave_value(wave, -0.125) == pytest.approx(0.05)                  # periodic
+
+
+def test_window_in_wave_known_answer():
+    # a held value of -4 V/ns about its zero at -41 ps, a wave of -4 V/ns about the crossing (128 points at 1.2 GHz)
+    f = 1.2e9
+    line = [(-60e-12, 0.076), (-41e-12, 0.0), (-20e-12, -0.084)]
+    wave = [-4e9 * (k / 128) / f if k < 64 else -4e9 * (k / 128 - 1) / f for k in range(128)]
+    u_hi, u_lo, l_hi, l_lo = gains.window_in_wave(0.08, -0.08, line, 41e-12, wave, f_cal=f)
+    assert l_hi == pytest.approx(-61e-12, rel=1e-6) and l_lo == pytest.approx(-21e-12, rel=1e-6)
+    assert u_hi == pytest.approx(0.08, rel=1e-3) and u_lo == pytest.approx(-0.08, rel=1e-3)
+    with pytest.raises(BenchError):
+        gains.window_in_wave(-0.08, 0.08, line, 41e-12, wave, f_cal=f)            # thresholds swapped

@@ -105,7 +105,10 @@ def params_text(kpd=4e-5, kvco=1e9, c2=2e-12, quadratic=0.0, drop=None, extra=""
               "qsat_pos_c 16 " + " ".join("3e-15" for _ in range(16)),
               "qsat_neg_c 16 " + " ".join("-3e-15" for _ in range(16)),
               "icp_up_a 2e-5", "icp_dn_a -2e-5", "pfd_dz_up_s 1.5e-9", "pfd_dz_dn_s 1.5e-9", "pfd_slope 1",
-              "div_delay_s 3e-10", "ref_to_smp_s 2e-10", "ref_to_clk_s 3e-10", f"sam_memory {memory:g}"]
+              "div_delay_s 3e-10", "ref_to_smp_s 2e-10", "ref_to_clk_s 3e-10", f"sam_memory {memory:g}",
+              "r_gear_ohm 2.6e3", "gear_step_v 1e-4", "icp_gear_up_a 8e-5", "icp_gear_dn_a -8e-5",
+              "icp_fine_up_a 5e-6", "icp_fine_dn_a -5e-6", "pfd_wmin_s 1e-10", "aperture_s 4.1e-11",
+              "win_hi_v 0.08", "win_lo_v -0.08", "win_strobe_s 1.26e-8"]
     if drop:
         lines = [ln for ln in lines if not ln.startswith(drop + " ")]
     return "\n".join(lines) + "\n" + extra
