@@ -102,7 +102,7 @@ def build(tmp_path_factory, icarus):
     """Compiles each test bench with the model once; returns name -> vvp file."""
     folder = tmp_path_factory.mktemp("model_build")
     out = {}
-    for name in ("open", "filter", "pfd", "fll", "assert", "div"):
+    for name in ("open", "filter", "pfd", "fll", "assert", "div", "gear", "window"):
         vvp = folder / f"{name}.vvp"
         done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(CASES / f"model_tb_{name}.sv"), str(MODEL)],
                               capture_output=True, text=True, timeout=300)
@@ -257,6 +257,92 @@ def test_filter_step_and_preset(build, tmp_path):
         y = rk4(relax, [v[i0], v1[i0]], t[k] - t[i0], 4000)
         assert v[k] == pytest.approx(y[0], abs=2e-7) and v1[k] == pytest.approx(y[1], abs=2e-7)
     assert fails(log) == 0
+
+
+def test_gear_and_fine_currents_and_the_gear_switch(build, tmp_path):
+    """gear = 1: icp_gear_dn_a into the filter with R = r_gear_ohm; gear's fall: both nodes step by gear_step_v,
+    then fine = 1: icp_fine_dn_a with R = r_ohm; fine's fall: icp_dn_a. Each segment follows the two-capacitor
+    RC's equations (Runge-Kutta here) from where the one before ended."""
+    p = synthetic_params(gear_step_v=0.7e-3, r_gear_ohm=2.9e3, icp_gear_dn_a=-83e-6, icp_fine_dn_a=-4.7e-6)
+    params = write_params(tmp_path / "p.txt", p)
+    _, log = vvp(build["gear"], params, cwd=tmp_path)
+    pts = np.array([[float(x) for x in row] for row in lines(log, "pt")])
+    t, v, v1, dn = pts[:, 0], pts[:, 1], pts[:, 2], pts[:, 3]
+    c1, c2 = p["c1_f"], p["c2_f"]
+    assert np.all(dn == 1)
+    segs = [(3.0e-6, 3.1e-6, p["icp_gear_dn_a"], p["r_gear_ohm"]), (3.1e-6, 3.4e-6, p["icp_fine_dn_a"], p["r_ohm"]),
+            (3.4e-6, 9.9, p["icp_dn_a"], p["r_ohm"])]
+    y = np.array([p["vmid_v"], p["vmid_v"]])
+    k_prev = np.flatnonzero(t < 3.0e-6 - 1e-12)[-1]
+    assert v[k_prev] == pytest.approx(p["vmid_v"], abs=1e-7)
+    t_prev = 3.0e-6
+    for n, (ta, tb, i_fll, r) in enumerate(segs):
+        def deriv(yy, i=i_fll + p["leak_a"], r=r):
+            return np.array([(i - (yy[0] - yy[1]) / r) / c2, ((yy[0] - yy[1]) / r) / c1])
+        if n == 1:
+            y = y + p["gear_step_v"]          # the switch's opening: its charge on both nodes
+        for k in np.flatnonzero((t > ta + 1e-12) & (t <= min(tb, t[-1]) + 1e-12)):
+            yk = rk4(deriv, y, t[k] - ta, 2000)
+            assert v[k] == pytest.approx(yk[0], abs=3e-7) and v1[k] == pytest.approx(yk[1], abs=3e-7), (n, t[k])
+        y = rk4(deriv, y, min(tb, t[-1]) - ta, 4000)
+    # the segments' slopes differ as their currents: about I / (C1 + C2) once C2's bump has spread
+    slope = lambda a, b: (np.interp(b, t, v1) - np.interp(a, t, v1)) / (b - a)
+    assert slope(3.05e-6, 3.095e-6) == pytest.approx(p["icp_gear_dn_a"] / (c1 + c2), rel=0.05)
+    assert slope(3.2e-6, 3.39e-6) == pytest.approx(p["icp_fine_dn_a"] / (c1 + c2), rel=0.1)
+    assert fails(log) == 0
+
+
+def test_window_bits_follow_the_sample(build, tmp_path):
+    """win_hi = (u > win_hi_v) and win_lo = (u < win_lo_v) on each sample, win_strobe_s after the sampling edge,
+    both low while ss_en = 0; the thresholds asymmetric here so that a swapped pair or sign would show."""
+    p = synthetic_params(win_hi_v=0.05, win_lo_v=-0.11, win_strobe_s=12.6e-9, sam_memory=0.3)
+    params = write_params(tmp_path / "p.txt", p)
+    _, log = vvp(build["window"], params, f"+strobe={p['win_strobe_s'] * 1e12:.3f}", cwd=tmp_path)
+    rows = [(float(a), int(b), int(c), int(d)) for a, b, c, d in lines(log, "w")]
+    assert len(rows) > 60
+    assert all(ss == 1 for *_, ss in rows)
+    for u, hi, lo, _ in rows:
+        assert hi == (u > p["win_hi_v"]) and lo == (u < p["win_lo_v"]), (u, hi, lo)
+    # every case came up: above, below and in the window
+    assert {(hi, lo) for _, hi, lo, _ in rows} == {(1, 0), (0, 1), (0, 0)}
+    assert lines(log, "off") == [["0", "0"]]
+    assert fails(log) == 0
+
+
+def test_aperture_puts_the_lock_point_on_the_measured_slope(build, tmp_path):
+    """With aperture_s the model reads the wave one aperture after the smp edge and adds kpd aperture_s to q0:
+    its lock point stays at lateness q0 / kpd, and its gain there is the wave's slope at the effective sample over
+    sr_lock (1 where the sample sits near the crossing, as kpd was measured); without the aperture the same q0
+    puts the sample 45 ps before the crossing, on another part of the edge (known answers from the wave here)."""
+    f = 1200e6
+    tau = [0.5e-9 + 0.25e-9 * c for c in range(16)]
+    kpd = [11e-6 * 2.85e9 * t for t in tau]
+    late = -45e-12                                  # the lock point's lateness q0 / kpd
+    sr = -2.85e9
+
+    def edge(th):                                   # the falling edge near its crossing: sr from 15 ps before it
+        x = ((th + 0.5) % 1.0 - 0.5) / f            # on, twice as steep before that, held at +-0.8 V
+        v = sr * x if x > -15e-12 else sr * -15e-12 + 2 * sr * (x + 15e-12)
+        return max(-0.8, min(0.8, v))
+    wave = [edge(k / 256) for k in range(256)]
+
+    def slope_at(th):                               # the wave's slope (V/s) at a phase, by its linear pieces
+        x = (th % 1.0) * len(wave)
+        i = int(math.floor(x))
+        return (wave[(i + 1) % len(wave)] - wave[i % len(wave)]) * len(wave) * f
+
+    for ap, effective in ((41e-12, late + 41e-12), (0.0, late)):
+        p = synthetic_params(wave_v=wave, aperture_s=ap, kpd_c_per_s=kpd, q0_c=[k * late for k in kpd],
+                             qsat_pos_c=[5e-15] * 16, qsat_neg_c=[-5e-15] * 16)
+        params = write_params(tmp_path / f"p{ap:g}.txt", p)
+        _, log = vvp(build["open"], params, "+band=13", "+nsel=14", "+ndiv=2", cwd=tmp_path)
+        gains = {int(r[0]): float(r[1].split("=")[1]) for r in lines(log, "MODELGAIN")}
+        assert len(gains) == 16
+        want = slope_at(effective * f) / p["sr_lock_v_per_s"]     # both negative: the falling edge
+        assert gains[5] == pytest.approx(want, rel=0.03), (ap, gains[5], want)
+    # the edge's slope 4 ps before its crossing is the crossing's own; 45 ps before it, twice that
+    assert slope_at(-4e-12 * f) / sr == pytest.approx(1.0, rel=0.01)
+    assert slope_at(-45e-12 * f) / sr == pytest.approx(2.0, rel=0.01)
 
 
 # ------------------------------------------------------------------------------------------------- PFD and FLL

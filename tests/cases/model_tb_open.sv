@@ -26,6 +26,9 @@ module model_tb_open;
     if (clk_off >= 0.0) begin #(clk_off * 1000.0 - $realtime); clk_en = 0; $display("clk_en_fall %.15e", $realtime * 1e-12); end
   end
   initial begin
+    #1 dut.report_gain();          // the model's gain at its lock point over kpd, each trim code (MODELGAIN lines)
+  end
+  initial begin
     seen = 0;
     #(t_log * 1000.0);
     dut.observe();

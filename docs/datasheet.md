@@ -438,20 +438,19 @@ and are ignored on a write.
 | | | | [6] fll_only | 0 | FLL-only mode in force: CTRL.mode, or the fallback after repeated failed sub-sampling locks |
 | | | | [7] chan_fault | 0 | the channel of CHAN can't be locked: it has no band, or its acquisition failed |
 | 0x4 | CODES | R | [3:0] band, [7:4] trim | band 0, trim 4 | the codes on drill_core's band and trim inputs now |
-| 0x5 | STATE | R | [4:0] | 0 | the sequencer's state (drill_seq.sv, state_t), for debug |
+| 0x5 | STATE | R | [7:5] sequencer, [4:0] job | 0 | for debug: drill_seq's state (seq_t) and the state of the job it runs (drill_cal's cal_t in calibration, else drill_acq's acq_t) |
 | 0x6 | IRQ | W, R | [0] lol | 0 | write 1: clear lol (STATUS[1], `lol_irq`); read: lol |
 | | | | [1] chan_err | 0 | a write to CHAN outside 16..30 since the last clear; write 1: clear it |
-| 0x7 | INDEX | R/W | [4:0] | 0 | the entry that BANDTAB and INJTAB (a channel, 16..30) and TRIMTAB, BANDCNT, TRIMCNT (a band, INDEX[3:0]) read |
+| 0x7 | INDEX | R/W | [4:0] | 0 | the entry that BANDTAB (a channel, 16..30) and TRIMTAB, BANDCNT, TRIMCNT (a band, INDEX[3:0]) read |
 | 0x8 | BANDTAB | R | [3:0] band, [7] valid | 0 | the band of channel INDEX; valid = 0: no band reaches it |
 | 0x9 | TRIMTAB | R | [3:0] trim, [6] measured, [7] default | trim 4 | the trim of band INDEX[3:0]; measured: a kick measured it; default: its measurement failed and the default trim stands |
 | 0xA | BANDCNT | R | [7:0] | 0 | band search count of band INDEX[3:0]: div_out edges at N = 31 in 128 reference cycles, vctrl at vmid (f = count x 31 x f_ref / 128, 9.7 MHz a count; 255: 2.47 GHz or more) |
 | 0xB | TRIMCNT | R | [7:0] | 0 | the kick count that gave the trim of band INDEX[3:0] |
 | 0xC | LOLCNT | R | [7:0] | 0 | losses of lock since reset (saturates at 255) |
 | 0xD | FAILS | R | [3:0] channels without a band, [7:4] bands with the default trim | 0 | |
-| 0xE | INJTAB | R | [6:0] periods, [7] dn | 0 | the stored injection of channel INDEX (16..30), found in calibration: the divider's phase is stepped by this many VCO periods at a hop (dn = 1: the divided edge moved earlier); 0 outside 16..30 |
-| 0xF | | R | | 0 | reserved |
+| 0xE, 0xF | | R | | 0 | reserved |
 
-Outputs in reset (rst_n low): en = vc_mid = fll_en = ss_en = clk_en = 0, lock = lol_irq = 0, band = 0, nsel = 0,
+Outputs in reset (rst_n low): en = vc_mid = fll_en = ss_en = gear = fine = clk_en = 0, lock = lol_irq = 0, band = 0, nsel = 0,
 trim = 4 (the default trim), reg_rdata = 0. The tile clock is gated (clk_en = 0) from reset, through
 calibration and through every acquisition, until the lock flag rises; clk_en rises and falls with it, from
 flip-flops, and drops at once (with lock, and lol_irq rises) when the reference stops.
@@ -460,26 +459,28 @@ Programming sequences:
 
 - **Start.** After reset (and the two-edge wait), write CHAN = N (16..30), then CTRL = 0x01 (or 0x03 for
   FLL-only). The sequencer settles the bias (128 cycles), searches the 16 bands (144 cycles each), fills the band
-  table, then acquires every channel 16..30 once with the FLL (preset to vmid when the band changes), measures
-  the trim of each band in use, finds each channel's injection (the divider-phase step that takes its ring from
-  vmid to its channel, below), and then acquires channel N (about 400 us from the start in the model). Poll STATUS until lock (bit 0), or wait for the
+  table, then acquires every channel 16..30 once with the geared FLL, measures the trim of each band in use (a
+  kick of the FLL at its normal current), and then acquires channel N (about 170 us from the start in the
+  model). Poll STATUS until lock (bit 0), or wait for the
   `lock` output. STATUS.cal_done = 1 with cal_fail = 0 and trim_fail = 0 means every channel has a band and every
   band in use a measured trim; cal_fail = 1: read BANDTAB for each channel (INDEX = N) to see which have none;
   a channel without a band is never locked (STATUS.chan_fault, the tile clock stays gated) and the others work.
-- **Hop.** Write CHAN = the new N. On that edge lock and clk_en fall; the band and trim come from the tables
-  (no band search), vctrl is preset to vmid for 40 cycles with the FLL pump on, the divider's phase is stepped
-  by the channel's stored injection (the FLL takes each period out, and each period moves the ring by about
-  1 / (R C1)), the FLL acquires, and after 28 quiet PFD cycles (56 at N = 16) the divider's phase is stepped
-  towards the edge of the dead zone that the FLL last pulsed from, to prove the frequency error below f_ref / 28
-  = 1.43 MHz; the divider is walked back into the zone, the sampler takes over with the pulser trim raised by 8
-  codes (its capture range 2.1 to 3.3 MHz) and stepped back over 96 cycles, and lock and clk_en rise after 256
-  more cycles that show the loop holding phase on channel N. Writing the present channel does nothing.
+- **Hop.** Write CHAN = the new N. On that edge lock and clk_en fall and the sampler stops; the band and trim
+  come from the tables (no band search); the geared FLL (gear = 1: the filter's R at a quarter, the FLL pump at
+  four times its current) acquires from wherever vctrl stands, until its PFD has been quiet for 12 cycles (the
+  frequency error then under 2 t_dz / (12 T_ref), about 0.1 %); the sampler takes over with the pulser trim
+  raised by 8 codes; 16 held samples in a row inside drill_lockdet's window mean captured (the boost ends), and
+  lock and clk_en rise once 32 samples in a row lie in the window and a 64-cycle count of div_out edges is
+  within one of 64. No capture within 96 cycles: the FLL runs again. Writing the present channel does nothing.
 - **FLL-only.** Write CTRL = 0x02 (mode = 1, start = 0) at any time after calibration: the channel is
-  re-acquired and held by the FLL alone (STATUS.fll_only = 1); CTRL = 0x00 goes back to normal mode. The logic
-  takes FLL-only mode by itself for the present channel after three failed sub-sampling locks or losses in a
-  row; a hop or a start tries the sampler again.
-- **Loss of lock.** lol_irq rises, lock and clk_en fall, and the logic re-acquires in the stored band by
-  itself. lol_irq stays high until IRQ = 0x01 is written; LOLCNT counts the losses.
+  re-acquired by the geared FLL and then held by the FLL alone at a quarter of its current (fine = 1;
+  STATUS.fll_only = 1); lock and clk_en rise after a 64-cycle count within one edge with no PFD pulses in three
+  cycles in a row; CTRL = 0x00 goes back to normal mode. The logic takes FLL-only mode by itself for the
+  present channel after three failed sub-sampling locks (handovers not captured, or losses of lock) in a row; a
+  hop or a start tries the sampler again.
+- **Loss of lock.** Two held samples in a row outside drill_lockdet's window, or a 64-cycle count of div_out
+  edges off by more than one (FLL-only mode: PFD pulses in three cycles in a row, or the count): lol_irq rises,
+  lock and clk_en fall, and the logic re-acquires in the stored band by itself. lol_irq stays high until IRQ = 0x01 is written; LOLCNT counts the losses.
 - **Trim override.** Write TRIM = t, then CTRL = 0x04 (with the mode bit as it stands): the pulser runs at
   trim t from the next edge; CTRL = 0x00 returns to the calibrated trim. CODES reads the trim in use.
 - **Reading the tables.** For each channel N write INDEX = N and read BANDTAB; for each band b write INDEX = b

@@ -39,6 +39,8 @@ Bias, preset and filter
 | `vmid_v` | the preset level vmid (drill_bias, loaded by drill_lpf) |
 | `preset_tau_s` | time constant of vctrl (and C1) settling onto vmid with vc_mid = 1, from 0.3 V away |
 | `r_ohm`, `c1_f`, `c2_f` | the filter's R, C1 and C2, fitted to drill_lpf's impedance at vctrl |
+| `r_gear_ohm` | the filter's series R with its gear switch closed (gear = 1: the switch across three quarters of R, its on-resistance included), fitted to the impedance at vctrl as `r_ohm` is |
+| `gear_step_v` | the lasting step on vctrl (signed) that the gear switch's opening leaves, the filter at rest at 0.9 V with vctrl's loads (read 1 us after the edge against 20 ns before it) |
 | `leak_a` | current into vctrl at 0.9 V with both pumps idle (signed; positive charges vctrl) |
 
 Oscillator (drill_vco loaded as in the loop: sampler with its dummy on osc, divider and clock buffer on ck)
@@ -61,6 +63,9 @@ tracking a ring-like edge of the locking slope at `kpd_cal_f_hz`)
 | `kpd_c_per_s` | array of 16: the detector-and-pump gain at each trim code: the charge that the pump takes from vctrl in one reference cycle per second of sampling lateness (the sampling edge later than osc's locking crossing), the slope of the settled charge per cycle at the point where it is zero (the lock point); positive. Settled: the gain when the phase stays, vsam having reached the sample (the dc gain; the sampler's memory, `sam_memory`, is purely dynamic). Measured as G times the settled sample's slope against lateness, G the charge per volt of vsam as the pump sees it, the settled sample of each cycle (held_k - m held_{k-1}) / (1 - m) with m = `sam_memory` |
 | `q0_c` | array of 16: the intercept at zero lateness (the sampling edge on osc's locking crossing) of the straight line of slope -kpd through the lock point: the lock point is at lateness q0 / kpd (the static sampling offset, negative when the sampler locks early); q0 may lie outside qsat_neg..qsat_pos when the lock point is more than the linear range away from osc's crossing |
 | `qsat_pos_c`, `qsat_neg_c` | arrays of 16: the most positive and the most negative charge into vctrl in one cycle (the pump's saturation) |
+| `aperture_s` | the sampler's aperture: how far the smp edge leads osc's falling crossing when the settled held value crosses zero (the aperture run: the negative of its zero lateness); the model takes its sample osc one aperture after the smp edge |
+| `win_hi_v`, `win_lo_v` | drill_lockdet's thresholds carried onto the model's sample u: each comparator's threshold on vsam - vtrip (a staircase run of the block, both directions averaged) gives the lateness at which the settled held value meets it (the aperture run's line), and the wave one aperture later at that lateness is the threshold in u (at `kpd_cal_f_hz`); win_hi = 1 above `win_hi_v`, win_lo = 1 below `win_lo_v` |
+| `win_strobe_s` | from the rising smp edge to the latest change of a window output in that run: when the decision on the cycle's sample stands |
 | `sam_memory` | dimensionless, 0 <= m < 1: the share of its old value that vsam keeps at each sample. drill_sampler moves the sample from its sampling capacitor onto vsam through a transfer switch, so u_k = (1 - m) v_k + m u_{k-1} (v_k the new sample, u_k vsam after the transfer, as the pump sees it). Measured in the aperture run of benches/gains.py (the detector's chain at trim 3, the sampler tracking the ring-like edge): cycles at three phases in an order in which each follows the others; vsam read just before each pulse; u_k = a_phase + b (lateness - the phase's mean) + m u_{k-1} fitted by least squares (a = (1 - m) times the phase's settled vsam, so that neither the edge's shape nor the transfer's offset enters m); the fit must leave at most 3 mV rms |
 
 Frequency-locked helper (drill_div, drill_pfd, drill_fllcp)
@@ -68,8 +73,11 @@ Frequency-locked helper (drill_div, drill_pfd, drill_fllcp)
 | key | meaning |
 |---|---|
 | `icp_up_a`, `icp_dn_a` | FLL pump current into vctrl at 0.9 V while up (positive) or dn (negative) is high |
+| `icp_gear_up_a`, `icp_gear_dn_a` | the same with gear = 1 (drill_fllcp's leg of four times the current) |
+| `icp_fine_up_a`, `icp_fine_dn_a` | the same with fine = 1 and gear = 0 (a quarter of the current: FLL-only mode's hold) |
 | `pfd_dz_up_s`, `pfd_dz_dn_s` | dead zone: the least lateness of div_out (up) or of ref_clk (dn) whose pulse reaches the pump |
 | `pfd_slope` | up or dn width per second of phase error beyond the dead zone (about 1) |
+| `pfd_wmin_s` | the narrowest pulse: the width that the far errors' width line gives at the dead zone's edge (the mean of up and dn), the step that a pulse's width takes when the error leaves the zone |
 | `div_delay_s` | from a rising ck edge to the rising div_out edge that it makes |
 | `ref_to_smp_s`, `ref_to_clk_s` | from ref_in's mid-edge to smp and to ref_clk (drill_refbuf) |
 
@@ -78,22 +86,27 @@ Frequency-locked helper (drill_div, drill_pfd, drill_fllcp)
 - The ring: f(band, vctrl) by linear interpolation on the grid, held at the end values outside it; the phase
   of osc is the integral of f.
 - The detector: at each rising smp edge the phase theta of osc after its last locking crossing gives
-  v = wave(theta) (linear interpolation, periodic); the sampler's memory gives the pump's input
+  v = wave(theta + aperture_s f) (linear interpolation, periodic); the sampler's memory gives the pump's input
       u = (1 - m) v + m u_prev,   m = sam_memory   (u_prev the last cycle's u; the first sample has none: u = v)
   and the charge of that cycle is
-      Q = clip(q0 + G u, qsat_neg, qsat_pos),   G = kpd / |sr_lock|   (C/V; v < 0 late on the locking edge, so Q < 0)
+      Q = clip(q0 + kpd aperture_s + G u, qsat_neg, qsat_pos),   G = kpd / |sr_lock|   (C/V; v < 0 late on the
+      locking edge, so Q < 0; q0 + kpd aperture_s is the pump's own offset at the sample, so the lock point stays
+      at lateness q0 / kpd)
   and flows during [smp + pul_start_s, smp + pul_start_s + tau_pul_s]. The waveform is taken as the same in
   phase at every band (a starved ring's edges scale with its period), so at another frequency f the gain in
   C/s is kpd f / kpd_cal_f_hz; the model's source says so where it uses it.
 - The filter: the exact state update of (vctrl, vc1) for piecewise-constant current between events.
-- The FLL: a 3-state PFD on ref_clk and div_out with the dead zone, driving icp_up_a / icp_dn_a.
+- The FLL: a 3-state PFD on ref_clk and div_out with the dead zone, driving icp_up_a / icp_dn_a (the gear's or
+  the fine currents with gear or fine high); the filter's R is r_gear_ohm while gear is high, and gear_step_v
+  lands on vctrl and vc1 when it falls.
+- The window detector: win_hi = (u > win_hi_v), win_lo = (u < win_lo_v) on each sample, standing from
+  win_strobe_s after the smp edge to the next decision; both low while ss_en is low.
 - The preset (vc_mid = 1): vctrl and vc1 relax onto vmid with `preset_tau_s` (each node as if tied to vmid
   by C / `preset_tau_s`), the pump currents still adding their share; `leak_a` flows at all times.
 - The bias: the pumps (sub-sampling and FLL) work only from `bias_settle_s` after `en` rises; vmid is
   `vmid_v` while `en` = 1 and 0 V while `en` = 0.
 - The PFD: `up` rises `pfd_dz_up_s` after ref_clk when div_out has not come by then, and is
-  w_min + `pfd_slope` (dt - `pfd_dz_up_s`) wide (dn likewise); w_min, the narrowest pulse that passes the
-  dead zone's filter (0.1 ns in drill_pfd's unit bench at tt), is a constant of the model, not a key.
+  `pfd_wmin_s` + `pfd_slope` (dt - `pfd_dz_up_s`) wide (dn likewise).
 - Delays: ref_clk and smp follow ref_in by `ref_to_clk_s` and `ref_to_smp_s`; div_out rises `div_delay_s`
   after the ck edge that ends its period.
 - The linear loop and the noise budget: the memory is a pole M(z) = (1 - m) / (1 - m z^-1) between the sample
