@@ -14,7 +14,7 @@ PENDING := grep -vE '^\s*(\#|$$)' signoff/pending
 SIM := signoff sim signoff/drill.toml
 RUNS := build/runs
 
-.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture tuning tuning-curves model offset logic reset behavioural plots flow flow-bench clean
+.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture pullin tuning tuning-curves model offset logic reset behavioural plots flow flow-bench clean
 
 # The test command: the measurement tests, then sign-off whole on each configuration; the pending list is
 # printed after sign-off whatever its verdict.
@@ -100,7 +100,7 @@ reset: venv
 # Records of the transistor loop at channel 30, typical corner, that no row gates (each hours on one core; whoever
 # runs one records what it prints in the datasheet): loop-fine, one locked run at a quarter of the time step
 # against the normal step (how far the spur and the wander move); capture, the sampler's capture range on
-# transistors against the model's. Each runs from a configuration that benches/loop.py writes from
+# transistors against the model's; pullin, one run of it. Each runs from a configuration that benches/loop.py writes from
 # signoff/drill.toml (build/records/NAME.toml): build/runs/loop-fine, build/runs/capture.
 RECORDS := build/records
 loop-fine: venv
@@ -110,6 +110,12 @@ loop-fine: venv
 capture: venv
 	python3 benches/loop.py --config capture $(RECORDS)/capture.toml
 	signoff sim $(RECORDS)/capture.toml capture --corner tt --out $(RUNS)/capture
+
+# pullin: one closed-loop transistor run at tt, the FLL off, from half the model's capture range at the handover's
+# trim above 1200 MHz: does the sampler pull it in alone (build/runs/pullin; about half an hour)
+pullin: venv layout
+	python3 benches/loop.py --config pullin $(RECORDS)/pullin.toml
+	signoff sim $(RECORDS)/pullin.toml pullin --corner tt --out $(RUNS)/pullin
 
 # The full tuning curves (every band at vctrl 0.4, 0.5, .. 1.4 V, with K_vco and current) for the datasheet
 # and the plot, at CURVE_CORNERS at -40 and 105 C, J runs at a time (one ngspice each): build/runs/tuning-curves,

@@ -1078,8 +1078,8 @@ def settle_deck(run, vmid):
                   f"Cw_vp{tag} vp{tag} vss 1f"]
     lines += ["* the gear switch: a filter at rest at 0.9 V (vctrl loaded as in the loop: the V-I gate and the pumps'",
               "* outputs, 50 fF), gear from a kit inverter: closed at GEAR_ON_S, opened at GEAR_OFF_S",
-              f"Vgr grs 0 PWL(0 {{vdd}} {GEAR_ON_S:.4g} {{vdd}} {GEAR_ON_S + 0.1e-9:.4g} 0 {GEAR_OFF_S:.4g} 0"
-              f" {GEAR_OFF_S + 0.1e-9:.4g} {{vdd}})",
+              f"Vgr grs 0 PWL(0 {{vdd}} {GEAR_ON_S:.9g} {{vdd}} {GEAR_ON_S + 0.1e-9:.9g} 0 {GEAR_OFF_S:.9g} 0"
+              f" {GEAR_OFF_S + 0.1e-9:.9g} {{vdd}})",
               f"Xigr grs vss vss vdd vdd gear {INV}", "Cw_gear gear vss 6f",
               "Xlg vcg vmid lo gear vdd vss drill_lpf", "Cvcg vcg vss 50f",
               f".ic v(vpu)={vmid + PRESET_STEP_V:.5f} v(vpd)={vmid - PRESET_STEP_V:.5f} v(vcg)=0.9 v(xlg.vc1)=0.9"]

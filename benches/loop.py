@@ -460,6 +460,15 @@ def logic_choices(c, params_path, hops):
         raise benchlib.BenchError(f"the logic around the model: {error}") from None
 
 
+def handover_boost():
+    """drill_seq's TRIM_BOOST (rtl/drill_seq.sv): the trim codes that the logic adds while a handover pulls in."""
+    text = (ROOT / "rtl" / "drill_seq.sv").read_text()
+    found = re.findall(r"localparam\s+int\s+TRIM_BOOST\s*=\s*(\d+)\s*;", text)
+    if len(found) != 1:
+        raise benchlib.BenchError("rtl/drill_seq.sv: no single TRIM_BOOST to read the handover's trim from")
+    return int(found[0])
+
+
 def band_trim(logic, channel):
     """The band that the logic's table holds for the channel and the trim that it calibrated for that band."""
     band, valid = logic["table"][channel]
@@ -1066,6 +1075,34 @@ def run_capture():
             benchlib.say(f"missed_{side}_mhz", abs(missed["offset_mhz"]))
 
 
+PULLIN_SHARE = 0.5       # the pull-in record's offset: this share of the model's capture range at the handover's trim
+
+
+def run_pullin():
+    """One closed-loop run on transistors (FLL off, sub-sampling on, the pulser at the handover's trim: the logic's
+    trim for channel 30 plus drill_seq's boost) from a preset PULLIN_SHARE of the model's capture range at that trim
+    above 1200 MHz, the first sample START_ERROR of a period after the locking crossing: whether the sampler pulls
+    it in alone (captured(): no slip, the error taken out), against the model's capture range there. A record (make
+    pullin), no row."""
+    c = benchlib.corner()
+    prepare(c)
+    s = start_of_run(c)
+    boost = min(15, s["trim"] + handover_boost())
+    model_hz = model_capture_hz(c, s["params_path"], band=s["band"], trim=boost, vctrl=s["vc0"])
+    benchlib.say("band", s["band"], "{:d}")
+    benchlib.say("trim", boost, "{:d}")
+    benchlib.say("model_capture_mhz", model_hz / 1e6)
+    target = F_OUT + PULLIN_SHARE * model_hz
+    vc = s["vc0"] + (target - s["f_open"]) / s["kvco"]
+    got = capture_one(c, dict(s, trim=boost), vc, "pullin")
+    benchlib.say("offset_mhz", got["offset_mhz"])
+    benchlib.say("captured", int(got["captured"]), "{:d}")
+    benchlib.say("slips", got["slips"], "{:d}")
+    benchlib.say("freq_error_ppm", got["ppm"])
+    if got["lock_us"] is not None:
+        benchlib.say("lock_us", got["lock_us"])
+
+
 # ---------------------------------------------------------------- bench model
 
 def run_model():
@@ -1091,6 +1128,20 @@ def run_model():
     band, trim = band_trim(logic, CHANNEL)
     vc, _ = table_vctrl(params, band, F_OUT)
     benchlib.say("capture_mhz", model_capture_hz(c, params_path, band=band, trim=trim, vctrl=vc) / 1e6)
+    # and at the handover's trim (drill_seq's boost of TRIM_BOOST codes, at most 15), where the geared FLL's quiet run
+    # hands over
+    boost = min(15, trim + handover_boost())
+    benchlib.say("capture_handover_mhz", model_capture_hz(c, params_path, band=band, trim=boost, vctrl=vc) / 1e6)
+    # the model's detector gain at its own lock point over kpd (the real-number model's report_gain): at the
+    # trims that the logic uses over channels 16..30, the worst, and at channel 30's
+    used = sorted({band_trim(logic, n)[1] for n in range(16, 31)})
+    if not logic.get("gains") or any(t not in logic["gains"] for t in used):
+        raise benchlib.BenchError("the logic's run printed no model gain for a trim in use")
+    worst = max(used, key=lambda t: abs(logic["gains"][t][0] - 1))
+    print("note: the model's gain at its lock point over kpd: " +
+          ", ".join(f"trim {t} {logic['gains'][t][0]:.4f}" for t in used), flush=True)
+    benchlib.say("model_gain_ratio_ch30", logic["gains"][trim][0])
+    benchlib.say("model_gain_error_pct", 100 * abs(logic["gains"][worst][0] - 1))
     linear = loop_linear()
     try:
         figs, rows = linear.figures(params_path, logic["choices"])
@@ -1112,7 +1163,7 @@ def run_model():
 
 # ---------------------------------------------------------------- the records' configurations
 
-RECORDS = {"quarter": 240, "capture": 360}   # minutes for sign-off's time-out of each record's run
+RECORDS = {"quarter": 240, "capture": 360, "pullin": 90}   # minutes for sign-off's time-out of each record's run
 
 
 def record_config(name, path):
@@ -1185,7 +1236,7 @@ def plot_step(folder, png):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", nargs="?", default="loop", choices=["loop", "model", "quarter", "capture"])
+    parser.add_argument("bench", nargs="?", default="loop", choices=["loop", "model", "quarter", "capture", "pullin"])
     parser.add_argument("--plot", nargs=2, metavar=("RUN_FOLDER", "PNG"))
     parser.add_argument("--plot-step", nargs=2, metavar=("RUN_FOLDER", "PNG"))
     parser.add_argument("--config", nargs=2, metavar=("RECORD", "TOML"),
@@ -1199,4 +1250,4 @@ if __name__ == "__main__":
         benchlib.main_guard(lambda: plot_step(*arguments.plot_step))
     else:
         benchlib.main_guard({"loop": run_loop, "model": run_model, "quarter": run_quarter,
-                             "capture": run_capture}[arguments.bench])
+                             "capture": run_capture, "pullin": run_pullin}[arguments.bench])

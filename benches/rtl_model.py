@@ -323,7 +323,7 @@ def model_figures(params, workdir, hops=True, rtl_dir=RTL_DIR):
     run = run_case(vvp, params, "\n".join(script) + "\n", workdir, name)
     if len(run.cold_us) != 1:
         raise RunError(f"cold start: no lock flag (see {name}.log)")
-    out = {"cold_start_us": run.cold_us[0], "table": run.table, "trims": run.trims,
+    out = {"cold_start_us": run.cold_us[0], "table": run.table, "trims": run.trims, "gains": run.gains,
            "assertions": list(run.assertions), "checks_failed": list(run.failed_checks), "hops": []}
     choices = workdir / "choices.txt"
     choices.write_text(choices_text(run.table, run.trims, f"parameters {Path(params).name}"))

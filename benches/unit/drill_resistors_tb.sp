@@ -3,7 +3,9 @@
 * control block below, so one run gives the three temperatures of its corner's resistor models).
 * Each resistor carries 10 mV about a 0.9 V common level with its bulk terminal at 0 V; R = 10 mV / I.
 * The geometries are those of the block files (keep them in step):
-*   lpf_r      drill_lpf XR        res_high_po w = 0.69 l = R_L        (the filter's R)
+*   lpf_ra     drill_lpf XRA       res_high_po w = 0.69 l = RA_L       (the filter's R/4, from vctrl)
+*   lpf_rb     drill_lpf XRB       res_high_po w = 0.69 l = RB_L       (the filter's 3R/4, to C1)
+*   lpf_r      lpf_ra + lpf_rb, in series                              (the filter's R)
 *   pul_r      drill_pulser XRA/XRB res_high_po w = 0.69 l = 33.83      (both delay resistors)
 *   pump_rd    drill_pump XRD      res_high_po w = 0.35 l = 89.4       (the input pair's degeneration)
 *   vco_rd     drill_vco XRD       res_high_po w = 1.41 l = 6          (the V-I degeneration)
@@ -15,7 +17,8 @@
 *   x_rdiv     res_xhigh_po w = 1 l = 85 (the vmid divider's former geometry)
 * Figures: res_NAME_ohm_t-40, res_NAME_ohm_t27, res_NAME_ohm_t105 (ohm). A resistor whose current is not
 * positive stops the run with exit status 1. Run time: under a second a corner.
-.param R_L = 41.29
+.param RA_L = 9.485
+.param RB_L = 30.69
 Vhi hi 0 0.905
 Vlo lo 0 0.895
 V1 hi a1 0
@@ -29,7 +32,9 @@ V8 hi a8 0
 V9 hi a9 0
 V10 hi a10 0
 V11 hi a11 0
-XR1 a1 lo 0 sky130_fd_pr__res_high_po w=0.69 l={R_L}
+V12 hi a12 0
+XR1 a1 lo 0 sky130_fd_pr__res_high_po w=0.69 l={RA_L}
+XR12 a12 lo 0 sky130_fd_pr__res_high_po w=0.69 l={RB_L}
 XR2 a2 lo 0 sky130_fd_pr__res_high_po w=0.69 l=33.83
 XR3 a3 lo 0 sky130_fd_pr__res_high_po w=0.35 l=89.4
 XR4 a4 lo 0 sky130_fd_pr__res_high_po w=1.41 l=6
@@ -55,9 +60,18 @@ while k < 3
   op
   let r = 0.01 / i(v1)
   if r <= 0
-    echo "bench failed: no current in lpf_r at $&t C"
+    echo "bench failed: no current in lpf_ra at $&t C"
     quit 1
   end
+  echo "res_lpf_ra_ohm_t$&t = $&r"
+  let ra = r
+  let r = 0.01 / i(v12)
+  if r <= 0
+    echo "bench failed: no current in lpf_rb at $&t C"
+    quit 1
+  end
+  echo "res_lpf_rb_ohm_t$&t = $&r"
+  let r = ra + r
   echo "res_lpf_r_ohm_t$&t = $&r"
   let r = 0.01 / i(v2)
   if r <= 0
