@@ -1082,6 +1082,9 @@ def settle_deck(run, vmid):
               f" {GEAR_OFF_S + 0.1e-9:.9g} {{vdd}})",
               f"Xigr grs vss vss vdd vdd gear {INV}", "Cw_gear gear vss 6f",
               "Xlg vcg vmid lo gear vdd vss drill_lpf", "Cvcg vcg vss 50f",
+              "* the bias is off at the start (en low): its lines at the rails, where the operating point starts from",
+              "* (ngspice's first Newton steps otherwise run a kit resistor's expression out of range, in hsa mode)",
+              ".nodeset v(nbias)=0 v(pbias)={vdd}",
               f".ic v(vpu)={vmid + PRESET_STEP_V:.5f} v(vpd)={vmid - PRESET_STEP_V:.5f} v(vcg)=0.9 v(xlg.vc1)=0.9"]
     ctl = [f"tran 1n {SETTLE_STOP_S:.4g} 0 20n",
            "wrdata settle.txt v(en) v(nbias) v(pbias) v(vmid) v(vcmp) v(vpu) v(xlu.vc1) v(vmu) v(vpd) v(xld.vc1) v(vmd)"
@@ -1916,45 +1919,57 @@ def pfd_stage(run):
 
 # ---------------------------------------------------------------- the window detector's thresholds
 
-WIN_SPAN_V = 0.2                  # the lockdet run's vsam - vtrip staircase: from -WIN_SPAN_V to +WIN_SPAN_V ...
-WIN_STEP_V = 4e-3                 # ... one step a reference cycle, up then down (a threshold to +-2 mV) ...
-WIN_LEAD = 48                     # ... after this many cycles at its first level (the bias settles)
-WIN_SET_S = 18e-9                 # vsam takes each level this long after the sampling edge (in the track phase)
+WIN_FROM_V = 0.12                 # the lockdet run: the sampler holds a level that steps from +-WIN_FROM_V ...
+WIN_TO_V = 0.32                   # ... to +-WIN_TO_V (the held value moves about twice as fast as osc: a window of
+                                  # about 20 ps at 1200 MHz is about +-0.2 V of it) ...
+WIN_STEP_V = 7e-3                 # ... one step a reference cycle (a threshold to +-3.5 mV, +-0.4 ps): win_hi's
+                                  # staircase up on one copy, win_lo's down on another, in the same run
+WIN_LEAD = 4                      # cycles at the first level before the staircase
+WIN_SET_S = 18e-9                 # the level steps this long after the sampling edge (in the track phase)
+WIN_READ_S = 6e-9                 # the held value is read this long after the sampling edge (the hold's middle)
+
+
+def lockdet_levels():
+    """The staircase's levels (above vtrip) for win_hi's copy; win_lo's copy takes their negatives."""
+    n = int(round((WIN_TO_V - WIN_FROM_V) / WIN_STEP_V))
+    return [WIN_FROM_V] * WIN_LEAD + [WIN_FROM_V + WIN_STEP_V * k for k in range(n + 1)]
 
 
 def lockdet_deck(run, vtrip_level):
-    """drill_lockdet between smp (drill_refbuf on the reference) and vsam, a staircase about vtrip from a source
-    through 1 kohm (a held node's level, changed in the track phase) with vsam's load in the loop (the pump's
-    input), vtrip held as the replica holds it; its outputs drive a logic input each."""
-    n = int(round(2 * WIN_SPAN_V / WIN_STEP_V))
-    levels = [-WIN_SPAN_V + WIN_STEP_V * k for k in range(n + 1)]
-    levels = [levels[0]] * WIN_LEAD + levels + levels[::-1]
-    pts = [(0.0, vtrip_level + levels[0])]
-    for k in range(1, len(levels)):
-        ts = REF_T0_S + 0.25e-9 + (k - 1) * T_REF + WIN_SET_S
-        pts += [(ts, vtrip_level + levels[k - 1]), (ts + 0.2e-9, vtrip_level + levels[k])]
+    """Two copies of the sampler and window detector as the loop has them (drill_sampler on a level held through
+    1 kohm, vsam loaded by the pump's input and drill_lockdet, smp from drill_refbuf on the reference, vtrip held
+    as the replica holds it, each output into a logic input): the level steps once a cycle, up through win_hi's
+    threshold on one copy ("h") and down through win_lo's on the other ("l")."""
+    levels = lockdet_levels()
     t_end = REF_T0_S + len(levels) * T_REF + 2e-9
-    lines = [run.head("lockdet: the window detector's thresholds on vsam - vtrip and its decision time"),
+    lines = [run.head("lockdet: the window detector's thresholds on the held vsam - vtrip and its decision time"),
              vtrip_standin(vtrip_level),
              "Xbias hi nbias pbias vmid vdd vss drill_bias", "Cw_nbias nbias vss 3f",
              f"Vref refsrc 0 PULSE(0 {{vdd}} {REF_T0_S * 1e9:.4g}n 0.5n 0.5n 12n 25n)", "Rref refsrc ref_in 50",
-             "Xrb ref_in smp ref_clk vdd vss drill_refbuf", "Cref ref_clk vss 25f", "Csmp smp vss 14f", "Cw_smp smp vss 4f",
-             "Vsm vsms 0 PWL(" + " ".join(f"{a * 1e9:.6f}n {b:.6f}" for a, b in pts) + ")",
-             "XRsm vsms vsam vss sky130_fd_pr__res_high_po w=1 l=2", "Cw_vsam vsam vss 1f",
-             "Xp vsam vtrip lo hi nbias vpx vdd vss drill_pump", "Vpx vpx 0 dc 0.9",
-             "Xld vsam vtrip smp hi wh wl vdd vss drill_lockdet", f"Xlwh wh vss vss vdd vdd lwh {INV}",
-             f"Xlwl wl vss vss vdd vdd lwl {INV}", "Cw_wh wh vss 1f", "Cw_wl wl vss 1f"]
-    ctl = [f"tran 1p {t_end:.6g} 0 50p", "wrdata lockdet.txt v(smp) v(vsam) v(vtrip) v(wh) v(wl)"]
+             "Xrb ref_in smp ref_clk vdd vss drill_refbuf", "Cref ref_clk vss 25f", "Csmp smp vss 10f", "Cw_smp smp vss 4f"]
+    for tag, sign in (("h", 1.0), ("l", -1.0)):
+        pts = [(0.0, vtrip_level + sign * levels[0])]
+        for k in range(1, len(levels)):
+            ts = REF_T0_S + 0.25e-9 + (k - 1) * T_REF + WIN_SET_S
+            pts += [(ts, vtrip_level + sign * levels[k - 1]), (ts + 0.2e-9, vtrip_level + sign * levels[k])]
+        lines += [f"V{tag} src{tag} 0 PWL(" + " ".join(f"{a * 1e9:.6f}n {b:.6f}" for a, b in pts) + ")",
+                  f"XR{tag} src{tag} osc{tag} vss sky130_fd_pr__res_high_po w=1 l=2",
+                  f"Xs{tag} osc{tag} smp vsam{tag} vdd vss drill_sampler", f"Cw_vsam{tag} vsam{tag} vss 1f",
+                  f"Xp{tag} vsam{tag} vtrip lo hi nbias vp{tag} vdd vss drill_pump", f"Vp{tag} vp{tag} 0 dc 0.9",
+                  f"Xld{tag} vsam{tag} vtrip smp hi wh{tag} wl{tag} vdd vss drill_lockdet",
+                  f"Xlwh{tag} wh{tag} vss vss vdd vdd lwh{tag} {INV}", f"Xlwl{tag} wl{tag} vss vss vdd vdd lwl{tag} {INV}",
+                  f"Cw_wh{tag} wh{tag} vss 1f", f"Cw_wl{tag} wl{tag} vss 1f"]
+    ctl = [f"tran 1p {t_end:.6g} 0 100p", f"wrdata lockdet.txt {' '.join(LOCKDET_SAVE)}"]
     return "\n".join(lines) + "\n" + control(ctl, "lockdet", f"chgtol={CHGTOL}"), levels
 
 
-LOCKDET_SAVE = ["v(smp)", "v(vsam)", "v(vtrip)", "v(wh)", "v(wl)"]
+LOCKDET_SAVE = ["v(smp)", "v(vtrip)", "v(vsamh)", "v(whh)", "v(wlh)", "v(vsaml)", "v(whl)", "v(wll)"]
 
 
-def window_decisions(w, n_cycles, vdd, skip=0):
-    """Per reference cycle of the lockdet run after the first `skip`: vsam - vtrip at the sampling edge's cycle
-    (read just before the next level change), and the two outputs just before the next sampling edge; and the
-    latest time, after a sampling edge, at which an output changed in those cycles."""
+def window_decisions(w, n_cycles, vdd, tag, skip=0):
+    """Per reference cycle of copy `tag` of the lockdet run after the first `skip`: the held vsam - vtrip (read
+    WIN_READ_S after the sampling edge, as the pump sees it) and the two outputs just before the next sampling
+    edge; and the latest time, after a sampling edge, at which one of its outputs changed in those cycles."""
     t = w["time"]
     h = vdd / 2
     smp = crossings(t, w["v(smp)"], h, "rise")
@@ -1964,15 +1979,14 @@ def window_decisions(w, n_cycles, vdd, skip=0):
     for k in range(skip, n_cycles):
         t0 = smp[k]
         t1 = smp[k + 1] if k + 1 < smp.size else t0 + T_REF
-        dv = float(np.interp(t0 + WIN_SET_S - 1e-9, t, w["v(vsam)"] - w["v(vtrip)"]))
-        row = {"dv": dv}
+        row = {"dv": float(np.interp(t0 + WIN_READ_S, t, w[f"v(vsam{tag})"] - w["v(vtrip)"]))}
         for o in ("wh", "wl"):
-            v = w[f"v({o})"]
+            v = w[f"v({o}{tag})"]
             row[o] = float(np.interp(t1 - 0.3e-9, t, v)) > h
             ch = np.concatenate([crossings(t, v, h, "rise"), crossings(t, v, h, "fall")])
             ch = ch[(ch > t0) & (ch < t1)]
             if ch.size > 1:
-                raise BenchError(f"lockdet: {o} changes {ch.size} times in cycle {k}")
+                raise BenchError(f"lockdet: {o} of copy {tag} changes {ch.size} times in cycle {k}")
             if ch.size:
                 late = max(late, float(ch[0] - t0))
         rows.append(row)
@@ -1980,8 +1994,8 @@ def window_decisions(w, n_cycles, vdd, skip=0):
 
 
 def threshold(rows, out):
-    """The level of vsam - vtrip at which output `out` changes over one pass of the staircase: midway between the
-    levels of the cycles either side of its one change. Raises unless it changes exactly once."""
+    """The held value of vsam - vtrip at which output `out` changes over one pass of a staircase: midway between
+    the cycles either side of its one change. Raises unless it changes exactly once."""
     on = [r[out] for r in rows]
     ch = [k for k in range(1, len(on)) if on[k] != on[k - 1]]
     if len(ch) != 1:
@@ -1990,19 +2004,14 @@ def threshold(rows, out):
     return 0.5 * (rows[k]["dv"] + rows[k - 1]["dv"])
 
 
-def window_thresholds(rows):
-    """win_hi's and win_lo's thresholds on vsam - vtrip, each the mean of the staircase's two passes (up and
-    down), and the passes' largest difference (the comparators' hysteresis and memory)."""
-    n = len(rows) // 2
-    up, dn = rows[:n], rows[n:]
-    out = {}
-    for o in ("wh", "wl"):
-        a, b = threshold(up, o), threshold(dn, o)
-        out[o] = 0.5 * (a + b)
-        out[o + "_hyst"] = abs(a - b)
-    # the window's sense: win_hi on above its threshold, win_lo below its own, the window between them
-    if not (up[-1]["wh"] and not up[0]["wh"] and up[0]["wl"] and not up[-1]["wl"]):
-        raise BenchError("lockdet: win_hi must be on at the top of the staircase and win_lo at its bottom")
+def window_thresholds(rows_h, rows_l):
+    """win_hi's threshold from the rising staircase (it turns on there, win_lo staying off), win_lo's from the
+    falling one (it turns on there, win_hi staying off); the window's sense and width checked."""
+    if not (rows_h[-1]["wh"] and not rows_h[0]["wh"] and not any(r["wl"] for r in rows_h)):
+        raise BenchError("lockdet: win_hi must turn on up the rising staircase, with win_lo off")
+    if not (rows_l[-1]["wl"] and not rows_l[0]["wl"] and not any(r["wh"] for r in rows_l)):
+        raise BenchError("lockdet: win_lo must turn on down the falling staircase, with win_hi off")
+    out = {"wh": threshold(rows_h, "wh"), "wl": threshold(rows_l, "wl")}
     if not out["wh"] > out["wl"]:
         raise BenchError(f"lockdet: the window is empty (win_hi at {out['wh'] * 1e3:.1f} mV, win_lo at {out['wl'] * 1e3:.1f} mV)")
     return out
@@ -2053,14 +2062,16 @@ def lockdet_stage(run, vtrip_level):
     text, levels = lockdet_deck(run, vtrip_level)
     run.run("lockdet", text)
     w = run.wave("lockdet.txt", LOCKDET_SAVE)
-    rows, late = window_decisions(w, len(levels), run.vdd, skip=WIN_LEAD)
-    th = window_thresholds(rows)
+    rows_h, late_h = window_decisions(w, len(levels), run.vdd, "h", skip=WIN_LEAD)
+    rows_l, late_l = window_decisions(w, len(levels), run.vdd, "l", skip=WIN_LEAD)
+    th = window_thresholds(rows_h, rows_l)
+    late = max(late_h, late_l)
     if not 0 < late < T_REF:
         raise BenchError(f"lockdet: its outputs change {late * 1e9:.2f} ns after the sampling edge")
-    run.note(f"lockdet: win_hi above {th['wh'] * 1e3:+.1f} mV, win_lo below {th['wl'] * 1e3:+.1f} mV of vsam - vtrip"
-             f" (the staircase's passes {th['wh_hyst'] * 1e3:.1f} / {th['wl_hyst'] * 1e3:.1f} mV apart); its outputs"
-             f" settle {late * 1e9:.2f} ns after the sampling edge at the latest")
-    return {"v_hi": th["wh"], "v_lo": th["wl"], "strobe_s": late, "hyst": (th["wh_hyst"], th["wl_hyst"])}
+    run.note(f"lockdet: win_hi above {th['wh'] * 1e3:+.1f} mV, win_lo below {th['wl'] * 1e3:+.1f} mV of the held"
+             f" vsam - vtrip (as the pump sees it); its outputs settle {late * 1e9:.2f} ns after the sampling edge at"
+             f" the latest")
+    return {"v_hi": th["wh"], "v_lo": th["wl"], "strobe_s": late}
 
 
 # ---------------------------------------------------------------- the whole measurement

@@ -4,7 +4,7 @@
 benches/logic/tb_reset.sv drives drill_ctrl through power-up with every input unknown and no clock, reset held
 with the clock running and the inputs still unknown, release between clock edges, a running start (div_out
 toggling, PFD pulses, register writes) and reset asserted again between clock edges, and looks at every one of
-drill_ctrl's 27 output bits after each step (tb_reset.sv's header lists the checks).
+drill_ctrl's 29 output bits after each step (tb_reset.sv's header lists the checks).
 
 Figure (printed as "unknown_outputs = number"; sign-off reads it as reset.unknown_outputs):
   unknown_outputs   output bits found unknown (x or z) at any of the checks, each bit counted once
@@ -27,7 +27,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "benches" / "logic" / "tb_reset.sv"
-OUTPUT_BITS = 27
+OUTPUT_BITS = 29
 
 
 class ResetError(RuntimeError):

@@ -627,32 +627,32 @@ def test_gear_step_known_answer():
         gains.gear_step(t, v, 4.5e-6)                    # the read after the edge lies past the run
 
 
-def staircase_rows(v_hi, v_lo, step=4e-3, span=0.2, shift_down=0.0):
-    """The lockdet run's rows of an ideal window: up then down over the staircase."""
-    levels = [-span + step * k for k in range(int(round(2 * span / step)) + 1)]
+def staircase_rows(v_hi, v_lo, step=7e-3, lo=0.08, hi=0.36):
+    """The lockdet run's rows of an ideal window: win_hi's copy up its staircase, win_lo's copy down its own."""
+    levels = [lo + step * k for k in range(int(round((hi - lo) / step)) + 1)]
     up = [{"dv": v, "wh": v > v_hi, "wl": v < v_lo} for v in levels]
-    dn = [{"dv": v, "wh": v > v_hi + shift_down, "wl": v < v_lo + shift_down} for v in levels[::-1]]
-    return up + dn
+    dn = [{"dv": -v, "wh": -v > v_hi, "wl": -v < v_lo} for v in levels]
+    return up, dn
 
 
 def test_window_thresholds_known_answer():
-    th = gains.window_thresholds(staircase_rows(0.0871, -0.0913))
-    assert th["wh"] == pytest.approx(0.0871, abs=2.1e-3) and th["wl"] == pytest.approx(-0.0913, abs=2.1e-3)
-    assert th["wh_hyst"] < 4.1e-3 and th["wl_hyst"] < 4.1e-3
-    # a hysteresis of 10 mV shows as the passes' difference, the mean in the middle
-    th = gains.window_thresholds(staircase_rows(0.08, -0.08, shift_down=-0.01))
-    assert th["wh"] == pytest.approx(0.075, abs=2.1e-3) and th["wh_hyst"] == pytest.approx(0.01, abs=4.1e-3)
+    th = gains.window_thresholds(*staircase_rows(0.2031, -0.1913))
+    assert th["wh"] == pytest.approx(0.2031, abs=3.6e-3) and th["wl"] == pytest.approx(-0.1913, abs=3.6e-3)
+    # the other way round: a window off centre the other way, the figures follow it
+    th = gains.window_thresholds(*staircase_rows(0.12, -0.27))
+    assert th["wh"] == pytest.approx(0.12, abs=3.6e-3) and th["wl"] == pytest.approx(-0.27, abs=3.6e-3)
 
 
 @pytest.mark.parametrize("garble", [
-    lambda rows: [dict(r, wh=not r["wh"]) for r in rows],                  # win_hi in the wrong sense
-    lambda rows: [dict(r, wl=(r["dv"] < -0.09 or abs(r["dv"]) < 0.01)) for r in rows],   # win_lo twice
-    lambda rows: [dict(r, wh=r["dv"] > -0.1, wl=r["dv"] < 0.1) for r in rows],          # an empty window
-    lambda rows: [dict(r, wh=False) for r in rows],                        # win_hi never on
+    lambda up, dn: ([dict(r, wh=not r["wh"]) for r in up], dn),                     # win_hi in the wrong sense
+    lambda up, dn: (up, [dict(r, wl=(r["dv"] < -0.29 or abs(r["dv"] + 0.15) < 0.01)) for r in dn]),   # twice
+    lambda up, dn: ([dict(r, wl=True) for r in up], dn),                            # win_lo on where win_hi moves
+    lambda up, dn: ([dict(r, wh=False) for r in up], dn),                           # win_hi never on
+    lambda up, dn: (up, [dict(r, wl=False) for r in dn]),                           # win_lo never on
 ])
 def test_window_thresholds_refuse_garbled(garble):
     with pytest.raises(BenchError):
-        gains.window_thresholds(garble(staircase_rows(0.08, -0.08)))
+        gains.window_thresholds(*garble(*staircase_rows(0.2, -0.2)))
 
 
 def test_held_lateness_and_wave_value():

@@ -1,22 +1,38 @@
-* drill_pfd unit bench: dead zone and up/dn pulse width against phase error, and en = 0.
+* drill_pfd unit bench: dead zone, narrowest pulse and up/dn pulse width against phase error, overlap at
+* dt = 0, reset, and en = 0.
 * ref_clk: 40 MHz square, 50 ohm source with 0.5 ns edges, through the kit buffer sky130_fd_sc_hd__clkbuf_2.
 * div_out: 40 MHz square delayed by dtp, 50 ohm and 0.5 ns edges, through sky130_fd_sc_hd__clkinv_1 and
 * clkinv_2 (the divider's output inverter is of that size). The phase error dt = t(div_out) - t(ref_clk)
 * is measured at the PFD pins (vdd/2) on the third cycle, after two cycles of settling; dt > 0 (reference
 * leads) must give up, dt < 0 dn. Each phase error is one short transient (alterparam, reset).
 * Loads: up and dn drive the FLL pump drill_fllcp (biased by diode-connected units from a 5 uA bench
-* reference, vctrl held at 0.9 V) and one logic input each (sky130_fd_sc_hd__inv_1), with 2 fF of wire.
-* Figures: the dead zone on each side (bisection, 12 steps over 0..4 ns: the smallest |dt| that gives a
-* pulse crossing vdd/2), pulse widths at |dt| = 2, 2.5, 3, 3.5 ns, the width gain d(width)/d(dt) and the
-* offset from a fit over those points that give a pulse (pfd_fit_points of the eight; at least four), pulses
-* of the wrong sign (counted over every run), and the up/dn peaks with en = 0 at dt = +-3.5 ns. In the run at
-* dt = -3.5 ns (div_out first): t_l, the filter's delay from qb rising to qbd rising (pfd_t_l_ns), t_r, the
-* reset loop time from the later edge (ref_clk, at the pin) to qb falling (pfd_t_r_ns), and t_cq, div_out (at
-* the pin) to qb rising (pfd_t_cq_ns): the pulse on dn is then about |dt| + t_r - t_cq - t_l wide, so the
-* dead zone is about t_l + t_cq - t_r. A missing reference or divider edge, a bisection that finds no pulse,
-* fewer than four pulses for the fit, or a t_l / t_r / t_cq crossing not found stops the run with exit
-* status 1.
-.param tref=25n dtp=2n envl=0
+* reference, vctrl held at 0.9 V; its current-step controls gear and fine, when it has them, tied low by a
+* conb_1) and one logic input each (sky130_fd_sc_hd__inv_1), with 2 fF of wire.
+* Figures (a pulse is one that crosses vdd/2 at the pin):
+*   pfd_dead_zone_up_ns / _dn_ns / pfd_dead_zone_ns: bisection of the source delay over 0..1 ns in 10 steps
+*     (0.98 ps) on each side: the smallest |dt| that gives a pulse;
+*   pfd_up_width_edge_ns / pfd_dn_width_edge_ns: the width at vdd/2 of the pulse at that |dt| (the zone's
+*     edge, within one bisection step past it), pfd_min_width_ns the narrower of the two: the narrowest
+*     pulse that reaches vdd/2 at the pins;
+*   pfd_up_width_ns_dz20p / pfd_dn_width_ns_dz20p: widths at |dt| = zone + 20 ps on each side;
+*   pfd_up_width_ns_dt0p40 .. _dt1p50, pfd_dn_width_ns_dtm0p40 .. _dtm1p50: widths at |dt| = 0.4, 0.75, 1.1,
+*     1.5 ns (source delays; the measured |dt| enters the fit), and pfd_width_gain, pfd_width_fit_offset_ns
+*     from a line through those that give a pulse (pfd_fit_points of the eight; at least four);
+*   pfd_up_peak_dt0_v, pfd_dn_peak_dt0_v: the peaks at dt = 0 (source delay 0, measured dt printed as
+*     pfd_dt0_ps), where a plain 3-state PFD puts its overlap pulse on both outputs; pfd_dt0_pulses counts
+*     up or dn pulses there (0 wanted);
+*   pfd_reset_low_ns: how long RESET_B stays below vdd/2 in the dt = 0 run, when both flip-flops clear at
+*     once (the run stops if either Q is above vdd/2 5 ns after the edges);
+*   pfd_wrong_sign_pulses: pulses of the wrong sign over every run with en = 1; pfd_runs;
+*   pfd_t_l_ns, pfd_t_r_ns, pfd_t_cq_ns in the run at dt = -1.5 ns (div_out first): t_l, the filter's delay
+*     from qb rising to qbd rising; t_r, the later edge (ref_clk, at the pin) to qb falling; t_cq, div_out (at
+*     the pin) to qb rising. The dn pulse is then about |dt| + t_r - t_cq - t_l wide, so the dead zone is about
+*     t_l + t_cq - t_r plus the least overlap that and2 passes to vdd/2;
+*   pfd_up_max_en0_v, pfd_dn_max_en0_v: peaks with en = 0 at dt = +-1.5 ns (eni at vdd, en below 0.1 V).
+* A missing reference or divider edge, a bisection that finds no pulse within 1 ns, fewer than four pulses
+* for the fit, a pulse width or a t_l / t_r / t_cq / reset crossing not found, or a flip-flop left set after
+* the reset stops the run with exit status 1.
+.param tref=25n dtp=0.5n envl=0
 Vdd vdd 0 {vdd}
 Vref srcr 0 pulse(0 {vdd} 10n 0.5n 0.5n {tref/2-0.5n} {tref})
 Rr srcr rin 50
@@ -32,32 +48,38 @@ Cw_up up 0 2f
 Cw_dn dn 0 2f
 Xlu up 0 0 vdd vdd lu sky130_fd_sc_hd__inv_1
 Xld dn 0 0 vdd vdd ld sky130_fd_sc_hd__inv_1
-* FLL pump as the load, with its bias
+* FLL pump as the load, with its bias; tgl: the low level of its current-step controls
 Iref vdd nbias 5u
 XMDN nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN pbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDP pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcp up dn en nbias pbias vc vdd 0 drill_fllcp
+Xtg 0 0 vdd vdd tgh tgl sky130_fd_sc_hd__conb_1
+Xcp up dn en tgl tgl nbias pbias vc vdd 0 drill_fllcp
 Vc vc 0 0.9
 .options method=trap
 .control
 set num_threads=1
-* one run at phase error dtp: measures dt, up and dn widths on the third cycle
-* (vectors: dtm, wu, wd)
 let nwrong = 0
 let nruns = 0
 let side = 0
 let dzu = 0
 let dzd = 0
+let wedu = 0
+let wedd = 0
+let hiu = 0
+let hid = 0
 let lo = 0
 let hi = 0
 let dtlast = 0
+let wlast = 0
 let it = 0
 let mid = 0
 let dtv = 0
 let vh = 0
 let tr = -1
 let td = -1
+let t1 = 57n
+let t2 = 72n
 let umx = 0
 let dmx = 0
 let pulse = 0
@@ -78,12 +100,14 @@ let upmax = 0
 let dnmax = 0
 let upmax2 = 0
 let dnmax2 = 0
+* ---- the dead zone on each side: bisection of the source delay over 0..1 ns
 while side < 2
   let lo = 0
-  let hi = 4e-9
+  let hi = 1e-9
   let dtlast = 0
+  let wlast = -1
   let it = 0
-  while it < 12
+  while it < 10
     let mid = 0.5*(lo + hi)
     let dtv = mid
     if side = 1
@@ -105,17 +129,17 @@ while side < 2
       echo "bench failed: no third div_out edge"
       quit 1
     end
-    let t1 = 57n
-    let t2 = 72n
     let umx = 0
     let dmx = 0
     meas tran umx max v(up) from=$&t1 to=$&t2 > /dev/null
     meas tran dmx max v(dn) from=$&t1 to=$&t2 > /dev/null
     let nruns = nruns + 1
     let pulse = 0
+    let w = -1
     if side = 0
       if umx > vh
         let pulse = 1
+        meas tran w trig v(up) val=$&vh rise=1 td=57n targ v(up) val=$&vh fall=1 td=57n > /dev/null
       end
       if dmx > vh
         let nwrong = nwrong + 1
@@ -124,6 +148,7 @@ while side < 2
     else
       if dmx > vh
         let pulse = 1
+        meas tran w trig v(dn) val=$&vh rise=1 td=57n targ v(dn) val=$&vh fall=1 td=57n > /dev/null
       end
       if umx > vh
         let nwrong = nwrong + 1
@@ -131,21 +156,30 @@ while side < 2
       end
     end
     if pulse = 1
+      if w < 0
+        echo "bench failed: a pulse's width at vdd/2 not measured (dt = $&dtv)"
+        quit 1
+      end
       let hi = mid
       let dtlast = td - tr
+      let wlast = w
     else
       let lo = mid
     end
     let it = it + 1
   end
-  if hi > 3.9e-9
-    echo "bench failed: no pulse within 4 ns of phase error (side $&side)"
+  if wlast < 0
+    echo "bench failed: no pulse within 1 ns of phase error (side $&side)"
     quit 1
   end
   if side = 0
     let dzu = dtlast
+    let wedu = wlast
+    let hiu = hi
   else
     let dzd = -dtlast
+    let wedd = wlast
+    let hid = hi
   end
   let side = side + 1
 end
@@ -155,15 +189,132 @@ let a = dzd*1e9
 echo "pfd_dead_zone_dn_ns = $&a"
 let a = 0.5e9*(dzu + dzd)
 echo "pfd_dead_zone_ns = $&a"
-* widths at fixed phase errors
-let pts[0] = 2e-9
-let pts[1] = 2.5e-9
-let pts[2] = 3e-9
-let pts[3] = 3.5e-9
-let pts[4] = -2e-9
-let pts[5] = -2.5e-9
-let pts[6] = -3e-9
-let pts[7] = -3.5e-9
+let a = wedu*1e9
+echo "pfd_up_width_edge_ns = $&a"
+let a = wedd*1e9
+echo "pfd_dn_width_edge_ns = $&a"
+let a = wedu*1e9
+if wedd < wedu
+  let a = wedd*1e9
+end
+echo "pfd_min_width_ns = $&a"
+* ---- widths 20 ps past the zone's edge on each side (the source delay moves dt one for one)
+let side = 0
+while side < 2
+  let dtv = hiu + 20e-12
+  if side = 1
+    let dtv = -(hid + 20e-12)
+  end
+  alterparam dtp = $&dtv
+  reset
+  tran 10p 90n 0 20p
+  let vh = 0.5*v(vdd)[0]
+  let umx = 0
+  let dmx = 0
+  meas tran umx max v(up) from=$&t1 to=$&t2 > /dev/null
+  meas tran dmx max v(dn) from=$&t1 to=$&t2 > /dev/null
+  let nruns = nruns + 1
+  let w = -1
+  if side = 0
+    if umx > vh
+      meas tran w trig v(up) val=$&vh rise=1 td=57n targ v(up) val=$&vh fall=1 td=57n > /dev/null
+    end
+    if dmx > vh
+      let nwrong = nwrong + 1
+      echo "wrong-sign dn pulse at dt = $&dtv"
+    end
+  else
+    if dmx > vh
+      meas tran w trig v(dn) val=$&vh rise=1 td=57n targ v(dn) val=$&vh fall=1 td=57n > /dev/null
+    end
+    if umx > vh
+      let nwrong = nwrong + 1
+      echo "wrong-sign up pulse at dt = $&dtv"
+    end
+  end
+  if w < 0
+    echo "bench failed: no pulse width 20 ps past the zone (side $&side)"
+    quit 1
+  end
+  let a = w*1e9
+  if side = 0
+    echo "pfd_up_width_ns_dz20p = $&a"
+  else
+    echo "pfd_dn_width_ns_dz20p = $&a"
+  end
+  let side = side + 1
+end
+* ---- dt = 0: the overlap case, and the reset when both flip-flops clear at once
+alterparam dtp = 0
+reset
+tran 10p 90n 0 20p
+let vh = 0.5*v(vdd)[0]
+let tr = -1
+let td = -1
+meas tran tr when v(ref_clk)=$&vh rise=3 > /dev/null
+meas tran td when v(div_out)=$&vh rise=3 > /dev/null
+if tr < 0
+  echo "bench failed: no third ref_clk edge (dt = 0)"
+  quit 1
+end
+if td < 0
+  echo "bench failed: no third div_out edge (dt = 0)"
+  quit 1
+end
+let nruns = nruns + 1
+let umx = 0
+let dmx = 0
+meas tran umx max v(up) from=$&t1 to=$&t2 > /dev/null
+meas tran dmx max v(dn) from=$&t1 to=$&t2 > /dev/null
+let a = (td - tr)*1e12
+echo "pfd_dt0_ps = $&a"
+echo "pfd_up_peak_dt0_v = $&umx"
+echo "pfd_dn_peak_dt0_v = $&dmx"
+let b = 0
+if umx > vh
+  let b = b + 1
+end
+if dmx > vh
+  let b = b + 1
+end
+echo "pfd_dt0_pulses = $&b"
+let rf = -1
+let rr = -1
+meas tran rf when v(xdut.rstb)=$&vh fall=1 td=57n > /dev/null
+meas tran rr when v(xdut.rstb)=$&vh rise=1 td=57n > /dev/null
+if rf < 0
+  echo "bench failed: RESET_B does not fall at dt = 0"
+  quit 1
+end
+if rr < 0
+  echo "bench failed: RESET_B does not rise again at dt = 0"
+  quit 1
+end
+let a = (rr - rf)*1e9
+echo "pfd_reset_low_ns = $&a"
+let qx = 0
+let qy = 0
+let t3 = tr + 5n
+let t4 = tr + 10n
+meas tran qx max v(xdut.qa) from=$&t3 to=$&t4 > /dev/null
+meas tran qy max v(xdut.qb) from=$&t3 to=$&t4 > /dev/null
+if qx > vh
+  echo "bench failed: qa left set after the reset at dt = 0"
+  quit 1
+end
+if qy > vh
+  echo "bench failed: qb left set after the reset at dt = 0"
+  quit 1
+end
+* ---- widths at fixed phase errors and the fit
+let pts[0] = 0.4e-9
+let pts[1] = 0.75e-9
+let pts[2] = 1.1e-9
+let pts[3] = 1.5e-9
+let pts[4] = -0.4e-9
+let pts[5] = -0.75e-9
+let pts[6] = -1.1e-9
+let pts[7] = -1.5e-9
 while j < 8
   let dtv = pts[j]
   alterparam dtp = $&dtv
@@ -185,8 +336,8 @@ while j < 8
   let dtm = td - tr
   let umx = 0
   let dmx = 0
-  meas tran umx max v(up) from=57n to=72n > /dev/null
-  meas tran dmx max v(dn) from=57n to=72n > /dev/null
+  meas tran umx max v(up) from=$&t1 to=$&t2 > /dev/null
+  meas tran dmx max v(dn) from=$&t1 to=$&t2 > /dev/null
   let w = 0
   if j = 7
     let tla = -1
@@ -253,30 +404,29 @@ while j < 8
     let nfit = nfit + 1
   end
   let a = w*1e9
-  let b = dtm*1e9
   if j = 0
-    echo "pfd_up_width_ns_dt2p0 = $&a"
+    echo "pfd_up_width_ns_dt0p40 = $&a"
   end
   if j = 1
-    echo "pfd_up_width_ns_dt2p5 = $&a"
+    echo "pfd_up_width_ns_dt0p75 = $&a"
   end
   if j = 2
-    echo "pfd_up_width_ns_dt3p0 = $&a"
+    echo "pfd_up_width_ns_dt1p10 = $&a"
   end
   if j = 3
-    echo "pfd_up_width_ns_dt3p5 = $&a"
+    echo "pfd_up_width_ns_dt1p50 = $&a"
   end
   if j = 4
-    echo "pfd_dn_width_ns_dtm2p0 = $&a"
+    echo "pfd_dn_width_ns_dtm0p40 = $&a"
   end
   if j = 5
-    echo "pfd_dn_width_ns_dtm2p5 = $&a"
+    echo "pfd_dn_width_ns_dtm0p75 = $&a"
   end
   if j = 6
-    echo "pfd_dn_width_ns_dtm3p0 = $&a"
+    echo "pfd_dn_width_ns_dtm1p10 = $&a"
   end
   if j = 7
-    echo "pfd_dn_width_ns_dtm3p5 = $&a"
+    echo "pfd_dn_width_ns_dtm1p50 = $&a"
   end
   let j = j + 1
 end
@@ -292,14 +442,21 @@ echo "pfd_width_fit_offset_ns = $&a"
 echo "pfd_fit_points = $&nfit"
 echo "pfd_wrong_sign_pulses = $&nwrong"
 echo "pfd_runs = $&nruns"
-* en = 0 at dt = +3.5 ns and -3.5 ns
-alterparam envl = $&vh
-alterparam dtp = 3.5e-9
+* ---- en = 0 at dt = +1.5 ns and -1.5 ns (eni at the supply level, so en = 0 from its inv_1)
+let vfull = v(vdd)[0]
+alterparam envl = $&vfull
+alterparam dtp = 1.5e-9
 reset
 tran 10p 90n 0 20p
 meas tran upmax max v(up) from=20n to=90n > /dev/null
 meas tran dnmax max v(dn) from=20n to=90n > /dev/null
-alterparam dtp = -3.5e-9
+let enmax = 1
+meas tran enmax max v(en) from=20n to=90n > /dev/null
+if enmax > 0.1
+  echo "bench failed: en does not go low in the en = 0 runs"
+  quit 1
+end
+alterparam dtp = -1.5e-9
 reset
 tran 10p 90n 0 20p
 meas tran upmax2 max v(up) from=20n to=90n > /dev/null

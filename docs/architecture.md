@@ -109,9 +109,30 @@ would have given about x1.26 at -40 C and x0.75 at 105 C, in no run.
 
 `drill_div` (four `drill_tspc23`, N = 16 + nsel, nsel0 the LSB: N = 16 + 8 p3 + 4 p2 + 2 p1 + p0) divides `ck`
 to `div_out`. `drill_pfd` (3-state, kit flip-flops, delayed reset) compares `ref_clk` and `div_out` and gives
-`up`/`dn` only for phase errors wider than its dead zone (*target* 1.5 ns). `drill_fllcp` (*target* 20 uA)
-steers `vctrl` while `fll_en` = 1 and is high impedance when it is 0. The PFD runs with `en` so that the logic can
-watch `up`/`dn` after handover.
+`up`/`dn` only for phase errors wider than its dead zone (*target* 0.2 ns). `drill_fllcp` steers `vctrl` while
+`fll_en` = 1 and is high impedance when it is 0: 20 uA each way, 80 uA with `gear` = 1 and 5 uA with `fine` = 1.
+`gear` also closes `drill_lpf`'s switch across three quarters of R, so that during acquisition the FLL runs with
+R / 4 and four times the current: the same kick I R and C2 bump, R (C1 + C2) about 0.2 us, about four times faster
+(damping about 0.8 where the normal setting's is about 1.6, K_vco about 1 GHz/V at N = 30).
+
+### Acquisition and lock detection (drill_acq, drill_lockmon)
+
+A quiet run of n reference cycles that begins next to an edge of the dead zone (just after a pulse) bounds the
+frequency error to |df / f| < 2 t_dz / (n T_ref): the phase has not crossed the zone. With the zone about 0.2 ns
+that is about 0.1 % after 12 cycles, inside the sampler's capture range at the handover's trim (the pulser 8
+codes above the band's trim: the model's capture_range_hz is 0.16 % or more over the channels in bench model's
+gains). So an acquisition is: the geared FLL from wherever vctrl stands (no preset: the 3-state PFD takes any
+start inside the control range) until 12 quiet cycles; then, on one edge, gear and the FLL pump off and the
+sampler on with the boosted trim. `drill_lockdet` decides once a reference cycle, at the falling edge of `smp`
+(the end of the hold, after the pump's pulse), whether the held sample lies above its window (`win_hi`), below
+it (`win_lo`) or in it (neither), about +-20 ps of sampling time at 1200 MHz on the held value's own slope; the
+logic reads the two bits at the next rising `ref_clk`, half a cycle after the decision. 16 samples in a row in
+the window mean captured (the boost ends); none such within 96 cycles means the phase still rotates, and the
+geared FLL takes over again. The lock flag rises with 32 samples in a row in the window and a 64-cycle count of
+`div_out` edges within one of 64 (a neighbouring harmonic is two edges or more away); it falls on two samples in
+a row out of the window (a frequency error of 0.08 % at 1200 MHz, or a slip) or a count off by more than one.
+FLL-only mode holds with gear = 0 and fine = 1 (a quarter of the current, so that the narrowest pulse moves a
+cycle's mean frequency a quarter as much) and is judged by the count and by PFD pulses in three cycles in a row.
 
 ### The PFD's dead zone at every corner
 
