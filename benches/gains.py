@@ -153,7 +153,10 @@ BEFORE_SAMPLE_S = 0.1e-9          # vsam's old value is read this long before th
                                   # switch closes about 90 ps after it)
 NEAR_MAX_V = 0.2                  # the near cycles' samples lie within this of vtrip (the pump's linear stretch)
 APERTURE_STEP = 1 / 32            # the aperture run's phases: osc's crossing on the sampling edge and this
-APERTURE_PHASES = 3               # many periods earlier each, three cycles at each
+APERTURE_PHASES = 4               # many periods earlier each, three cycles at each (down to 78 ps before the
+                                  # crossing at 1200 MHz: the held value's zero lies about 47 ps before it and
+                                  # drill_lockdet's thresholds about 20 ps either side of that, which the
+                                  # held value's line through these phases carries onto the sampling time)
 MEMORY_PHASES = (0, 2, 1, 0, 2, 0)   # the memory cycles after the aperture's (phase indices of the aperture's
                                   # phases): every phase after the others, so that vsam's old value differs
                                   # from the new sample by up to the whole span (six cycles, about 24 s at tt)
