@@ -153,10 +153,7 @@ BEFORE_SAMPLE_S = 0.1e-9          # vsam's old value is read this long before th
                                   # switch closes about 90 ps after it)
 NEAR_MAX_V = 0.2                  # the near cycles' samples lie within this of vtrip (the pump's linear stretch)
 APERTURE_STEP = 1 / 32            # the aperture run's phases: osc's crossing on the sampling edge and this
-APERTURE_PHASES = 4               # many periods earlier each, three cycles at each (down to 78 ps before the
-                                  # crossing at 1200 MHz: the held value's zero lies about 47 ps before it and
-                                  # drill_lockdet's thresholds about 20 ps either side of that, which the
-                                  # held value's line through these phases carries onto the sampling time)
+APERTURE_PHASES = 3               # many periods earlier each, three cycles at each
 MEMORY_PHASES = (0, 2, 1, 0, 2, 0)   # the memory cycles after the aperture's (phase indices of the aperture's
                                   # phases): every phase after the others, so that vsam's old value differs
                                   # from the new sample by up to the whole span (six cycles, about 24 s at tt)
@@ -1431,7 +1428,7 @@ def detector_deck(run, ring, edge, v30, plan):
     return "\n".join(lines) + "\n" + control(ctl, "detector", f"chgtol={CHGTOL}")
 
 
-DET_SAVE = ["v(ref_in)", "v(smp)", "v(osc)", "v(vtrip)", "v(vsam)", "v(pul)", "v(vctrl)", "i(vl)"]
+DET_SAVE = ["v(ref_in)", "v(smp)", "v(osc)", "v(vtrip)", "v(vsam)", "v(pul)", "v(vctrl)", "i(vl)", "v(wh)", "v(wl)"]
 SAMPLE_NODE = "a"                 # drill_sampler's sampling capacitor node, when vsam is a transfer node
 
 
@@ -1717,11 +1714,8 @@ def aperture_stage(run, ring, edge, v30, found=None):
                      [r["err"] for r in rows], [r["before"] for r in rows])
     if found is not None:
         found["memory"] = mem
-        # the aperture: the smp edge leads osc's crossing by this much when the held value crosses zero; and the
-        # held value against lateness at the three phases (settled), which carries drill_lockdet's thresholds
-        # onto the sampling time
+        # the aperture: the smp edge leads osc's crossing by this much when the held value crosses zero
         found["aperture"] = -x
-        found["held_line"] = [(r["err"], r["held"]) for r in last]
     run.note(f"memory: vsam keeps m = {mem['m']:.4f} of its old value at each transfer (u_k = (1 - m) v_k + m w_k, w_k"
              f" vsam before the transfer,"
              f" over {mem['n']} cycle pairs at code {code}, {mem['resid'] * 1e3:.2f} mV rms left; settled vsam - vtrip "
@@ -1922,122 +1916,70 @@ def pfd_stage(run):
 
 # ---------------------------------------------------------------- the window detector's thresholds
 
-WIN_FROM_V = 0.12                 # the lockdet run: the sampler holds a level that steps from +-WIN_FROM_V ...
-WIN_TO_V = 0.32                   # ... to +-WIN_TO_V (the held value moves about twice as fast as osc: a window of
-                                  # about 20 ps at 1200 MHz is about +-0.2 V of it) ...
-WIN_STEP_V = 7e-3                 # ... one step a reference cycle (a threshold to +-3.5 mV, +-0.4 ps): win_hi's
-                                  # staircase up on one copy, win_lo's down on another, in the same run
-WIN_LEAD = 4                      # cycles at the first level before the staircase
-WIN_SET_S = 18e-9                 # the level steps this long after the sampling edge (in the track phase)
-WIN_READ_S = 6e-9                 # the held value is read this long after the sampling edge (the hold's middle)
+WIN_SPAN_S = 40e-12               # the window run: the sampling lateness from the held value's zero less this ...
+WIN_STEP_S = 2.5e-12              # ... to its zero plus this, one step every two cycles (the second read: vsam
+                                  # keeps m^2, about 0.17, of the last phase's step, so an edge lands about
+                                  # 0.4 ps early)
+WIN_CODE = 3                      # the pulser's code in that run (the window is decided before the pump acts)
+WIN_READ_BEFORE_S = 0.3e-9        # the outputs are read this long before the next sampling edge
 
 
-def lockdet_levels():
-    """The staircase's levels (above vtrip) for win_hi's copy; win_lo's copy takes their negatives."""
-    n = int(round((WIN_TO_V - WIN_FROM_V) / WIN_STEP_V))
-    return [WIN_FROM_V] * WIN_LEAD + [WIN_FROM_V + WIN_STEP_V * k for k in range(n + 1)]
-
-
-def lockdet_deck(run, vtrip_level):
-    """Two copies of the sampler and window detector as the loop has them (drill_sampler on a level held through
-    1 kohm, vsam loaded by the pump's input and drill_lockdet, smp from drill_refbuf on the reference, vtrip held
-    as the replica holds it, each output into a logic input): the level steps once a cycle, up through win_hi's
-    threshold on one copy ("h") and down through win_lo's on the other ("l")."""
-    levels = lockdet_levels()
-    t_end = REF_T0_S + len(levels) * T_REF + 2e-9
-    lines = [run.head("lockdet: the window detector's thresholds on the held vsam - vtrip and its decision time"),
-             vtrip_standin(vtrip_level),
-             "Xbias hi nbias pbias vmid vdd vss drill_bias", "Cw_nbias nbias vss 3f",
-             f"Vref refsrc 0 PULSE(0 {{vdd}} {REF_T0_S * 1e9:.4g}n 0.5n 0.5n 12n 25n)", "Rref refsrc ref_in 50",
-             "Xrb ref_in smp ref_clk vdd vss drill_refbuf", "Cref ref_clk vss 25f", "Csmp smp vss 10f", "Cw_smp smp vss 4f"]
-    for tag, sign in (("h", 1.0), ("l", -1.0)):
-        pts = [(0.0, vtrip_level + sign * levels[0])]
-        for k in range(1, len(levels)):
-            ts = REF_T0_S + 0.25e-9 + (k - 1) * T_REF + WIN_SET_S
-            pts += [(ts, vtrip_level + sign * levels[k - 1]), (ts + 0.2e-9, vtrip_level + sign * levels[k])]
-        lines += [f"V{tag} src{tag} 0 PWL(" + " ".join(f"{a * 1e9:.6f}n {b:.6f}" for a, b in pts) + ")",
-                  f"XR{tag} src{tag} osc{tag} vss sky130_fd_pr__res_high_po w=1 l=2",
-                  f"Xs{tag} osc{tag} smp vsam{tag} vdd vss drill_sampler", f"Cw_vsam{tag} vsam{tag} vss 1f",
-                  f"Xp{tag} vsam{tag} vtrip lo hi nbias vp{tag} vdd vss drill_pump", f"Vp{tag} vp{tag} 0 dc 0.9",
-                  f"Xld{tag} vsam{tag} vtrip smp hi wh{tag} wl{tag} vdd vss drill_lockdet",
-                  f"Xlwh{tag} wh{tag} vss vss vdd vdd lwh{tag} {INV}", f"Xlwl{tag} wl{tag} vss vss vdd vdd lwl{tag} {INV}",
-                  f"Cw_wh{tag} wh{tag} vss 1f", f"Cw_wl{tag} wl{tag} vss 1f"]
-    ctl = [f"tran 1p {t_end:.6g} 0 100p", f"wrdata lockdet.txt {' '.join(LOCKDET_SAVE)}"]
-    return "\n".join(lines) + "\n" + control(ctl, "lockdet", f"chgtol={CHGTOL}"), levels
-
-
-LOCKDET_SAVE = ["v(smp)", "v(vtrip)", "v(vsamh)", "v(whh)", "v(wlh)", "v(vsaml)", "v(whl)", "v(wll)"]
-
-
-def window_decisions(w, n_cycles, vdd, tag, skip=0):
-    """Per reference cycle of copy `tag` of the lockdet run after the first `skip`: the held vsam - vtrip (read
-    WIN_READ_S after the sampling edge, as the pump sees it) and the two outputs just before the next sampling
-    edge; and the latest time, after a sampling edge, at which one of its outputs changed in those cycles."""
-    t = w["time"]
-    h = vdd / 2
-    smp = crossings(t, w["v(smp)"], h, "rise")
-    if smp.size < n_cycles:
-        raise BenchError(f"lockdet: {smp.size} sampling edges for {n_cycles} cycles")
-    rows, late = [], 0.0
-    for k in range(skip, n_cycles):
-        t0 = smp[k]
-        t1 = smp[k + 1] if k + 1 < smp.size else t0 + T_REF
-        row = {"dv": float(np.interp(t0 + WIN_READ_S, t, w[f"v(vsam{tag})"] - w["v(vtrip)"]))}
-        for o in ("wh", "wl"):
-            v = w[f"v({o}{tag})"]
-            row[o] = float(np.interp(t1 - 0.3e-9, t, v)) > h
-            ch = np.concatenate([crossings(t, v, h, "rise"), crossings(t, v, h, "fall")])
-            ch = ch[(ch > t0) & (ch < t1)]
-            if ch.size > 1:
-                raise BenchError(f"lockdet: {o} of copy {tag} changes {ch.size} times in cycle {k}")
-            if ch.size:
-                late = max(late, float(ch[0] - t0))
-        rows.append(row)
-    return rows, late
-
-
-def threshold(rows, out):
-    """The held value of vsam - vtrip at which output `out` changes over one pass of a staircase: midway between
-    the cycles either side of its one change. Raises unless it changes exactly once."""
-    on = [r[out] for r in rows]
-    ch = [k for k in range(1, len(on)) if on[k] != on[k - 1]]
-    if len(ch) != 1:
-        raise BenchError(f"lockdet: {out} changes {len(ch)} times over one pass of the staircase")
-    k = ch[0]
-    return 0.5 * (rows[k]["dv"] + rows[k - 1]["dv"])
-
-
-def window_thresholds(rows_h, rows_l):
-    """win_hi's threshold from the rising staircase (it turns on there, win_lo staying off), win_lo's from the
-    falling one (it turns on there, win_hi staying off); the window's sense and width checked."""
-    if not (rows_h[-1]["wh"] and not rows_h[0]["wh"] and not any(r["wl"] for r in rows_h)):
-        raise BenchError("lockdet: win_hi must turn on up the rising staircase, with win_lo off")
-    if not (rows_l[-1]["wl"] and not rows_l[0]["wl"] and not any(r["wh"] for r in rows_l)):
-        raise BenchError("lockdet: win_lo must turn on down the falling staircase, with win_hi off")
-    out = {"wh": threshold(rows_h, "wh"), "wl": threshold(rows_l, "wl")}
-    if not out["wh"] > out["wl"]:
-        raise BenchError(f"lockdet: the window is empty (win_hi at {out['wh'] * 1e3:.1f} mV, win_lo at {out['wl'] * 1e3:.1f} mV)")
+def window_cycles(center):
+    """The window run's cycles for detector_plan: each lateness (periods) of the span twice, the first not used."""
+    n = int(round(2 * WIN_SPAN_S / WIN_STEP_S))
+    out = []
+    for k in range(n + 1):
+        th = (center - WIN_SPAN_S + k * WIN_STEP_S) / T_OSC
+        out += [(WIN_CODE, th, 0.0, False, "near"), (WIN_CODE, th, 0.0, True, "near")]
     return out
 
 
-def held_lateness(held_line, v):
-    """The sampling lateness at which the settled held value vsam - vtrip is v, on the line through the aperture
-    run's settled cycles (lateness, held), extrapolated beyond them (the held value falls with lateness on the
-    locking edge)."""
-    pts = sorted(held_line)
-    x = np.array([p[0] for p in pts])
-    y = np.array([p[1] for p in pts])
-    if x.size < 2 or np.any(np.diff(y) >= 0):
-        raise BenchError("lockdet: the held value must fall with lateness on the locking edge")
-    # piecewise linear inside, the end segments' lines outside
-    if v >= y[0]:
-        i = 0
-    elif v <= y[-1]:
-        i = x.size - 2
-    else:
-        i = int(np.flatnonzero(y >= v)[-1])
-        i = min(i, x.size - 2)
-    return float(x[i] + (v - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+def window_reads(w, rows, vdd):
+    """The window outputs of each used cycle of the window run: (lateness, win_hi, win_lo) read just before the
+    next sampling edge, by lateness; and the latest time after a sampling edge at which an output changed."""
+    t = w["time"]
+    h = vdd / 2
+    out, late = [], 0.0
+    for r in rows:
+        t0, t1 = r["t_smp"], r["t_smp"] + T_REF - WIN_READ_BEFORE_S
+        if t1 > t[-1]:
+            raise BenchError("window run: the run ends inside a cycle")
+        bits = []
+        for o in ("wh", "wl"):
+            v = w[f"v({o})"]
+            bits.append(float(np.interp(t1, t, v)) > h)
+            ch = np.concatenate([crossings(t, v, h, "rise"), crossings(t, v, h, "fall")])
+            ch = ch[(ch > t0) & (ch < t1)]
+            if ch.size > 1:
+                raise BenchError(f"window run: {o} changes {ch.size} times in the cycle at {t0 * 1e9:.2f} ns")
+            if ch.size:
+                late = max(late, float(ch[0] - t0))
+        if r["use"]:
+            out.append((r["err"], bits[0], bits[1]))
+    return sorted(out), late
+
+
+def window_edges(reads):
+    """The sampling lateness at which win_hi turns off (it is on for an earlier smp edge: osc still high) and at
+    which win_lo turns on (later), each midway between the cycles either side of its one change over the run's
+    rising lateness; raises unless each changes exactly once, in that sense, and they are never on together."""
+    reads = sorted(reads)
+    if len(reads) < 4:
+        raise BenchError("window run: too few cycles")
+    if any(hi and lo for _, hi, lo in reads):
+        raise BenchError("window run: win_hi and win_lo on together")
+    edges = {}
+    for k, (name, first) in enumerate((("win_hi", True), ("win_lo", False))):
+        on = [r[1 + k] for r in reads]
+        ch = [i for i in range(1, len(on)) if on[i] != on[i - 1]]
+        if len(ch) != 1 or on[0] != first:
+            raise BenchError(f"window run: {name} changes {len(ch)} times over the run (once due, "
+                             f"{'on' if first else 'off'} at its earliest lateness)")
+        i = ch[0]
+        edges[name] = 0.5 * (reads[i][0] + reads[i - 1][0])
+    if not edges["win_hi"] < edges["win_lo"]:
+        raise BenchError("window run: the window is empty")
+    return edges["win_hi"], edges["win_lo"]
 
 
 def wave_value(wave, phase):
@@ -2050,31 +1992,29 @@ def wave_value(wave, phase):
     return float(wave[i % wave.size] + f * (wave[(i + 1) % wave.size] - wave[i % wave.size]))
 
 
-def window_in_wave(v_hi, v_lo, held_line, aperture, wave, f_cal=F_CAL):
-    """drill_lockdet's thresholds on vsam - vtrip carried onto the model's sample u: the lateness at which the
-    settled held value meets each (held_lateness), then the wave one aperture later there (the model's u at
-    that lateness of the smp edge, at f_cal). Returns (win_hi_v, win_lo_v, lateness of each)."""
-    l_hi, l_lo = held_lateness(held_line, v_hi), held_lateness(held_line, v_lo)
+def window_stage(run, ring, edge, v30, center):
+    """drill_lockdet's window on the sampling time: the detector's chain (the sampler on the ring-like edge, as
+    the aperture and detector runs) with the smp edge swept over the held value's zero +- WIN_SPAN_S; the
+    lateness at which each output changes (window_edges) and the decision time (window_reads)."""
+    plan = detector_plan(ring, edge, cycles=window_cycles(center))
+    run.run("window", detector_deck(run, ring, edge, v30, plan).replace("gains_detector_done", "gains_window_done")
+            .replace("wrdata detector.txt", "wrdata window.txt"))
+    w = run.wave("window.txt", det_save(run))
+    rows = detector_cycles(w, plan, run.vdd, run.sample_node)
+    reads, late = window_reads(w, rows, run.vdd)
+    l_hi, l_lo = window_edges(reads)
+    if not 0 < late < T_REF - WIN_READ_BEFORE_S:
+        raise BenchError(f"window run: an output changes {late * 1e9:.2f} ns after the sampling edge")
+    return {"l_hi": l_hi, "l_lo": l_lo, "strobe_s": late}
+
+
+def window_in_wave(l_hi, l_lo, aperture, wave, f_cal=F_CAL):
+    """The window's edges on the sampling time carried onto the model's sample u: the wave one aperture after the
+    smp edge at each edge's lateness (at f_cal). Returns (win_hi_v, win_lo_v)."""
     u_hi, u_lo = wave_value(wave, (l_hi + aperture) * f_cal), wave_value(wave, (l_lo + aperture) * f_cal)
     if not u_hi > u_lo:
-        raise BenchError(f"lockdet: the window carried onto the wave is empty ({u_hi:.4f} .. {u_lo:.4f} V)")
-    return u_hi, u_lo, l_hi, l_lo
-
-
-def lockdet_stage(run, vtrip_level):
-    text, levels = lockdet_deck(run, vtrip_level)
-    run.run("lockdet", text)
-    w = run.wave("lockdet.txt", LOCKDET_SAVE)
-    rows_h, late_h = window_decisions(w, len(levels), run.vdd, "h", skip=WIN_LEAD)
-    rows_l, late_l = window_decisions(w, len(levels), run.vdd, "l", skip=WIN_LEAD)
-    th = window_thresholds(rows_h, rows_l)
-    late = max(late_h, late_l)
-    if not 0 < late < T_REF:
-        raise BenchError(f"lockdet: its outputs change {late * 1e9:.2f} ns after the sampling edge")
-    run.note(f"lockdet: win_hi above {th['wh'] * 1e3:+.1f} mV, win_lo below {th['wl'] * 1e3:+.1f} mV of the held"
-             f" vsam - vtrip (as the pump sees it); its outputs settle {late * 1e9:.2f} ns after the sampling edge at"
-             f" the latest")
-    return {"v_hi": th["wh"], "v_lo": th["wl"], "strobe_s": late}
+        raise BenchError(f"window: carried onto the wave it is empty ({u_hi:.4f} .. {u_lo:.4f} V)")
+    return u_hi, u_lo
 
 
 # ---------------------------------------------------------------- the whole measurement
@@ -2094,13 +2034,15 @@ def measure(c, source="schematic", info=None, note=None, run=None):
     det = detector_stage(run, osc["edge"], edge, osc["v30"], center, memory=found["memory"]["m"])
     pfd = pfd_stage(run)
     st = settle_stage(run, dc["vmid_v"])
-    ld = lockdet_stage(run, osc["edge"]["vtrip"])
-    win_hi, win_lo, l_hi, l_lo = window_in_wave(ld["v_hi"], ld["v_lo"], found["held_line"], found["aperture"],
-                                                det["wave"])
-    run.note(f"lockdet: the window on the sampling time (settled held value, aperture run): win_hi for a smp edge"
-             f" earlier than {l_hi * 1e12:+.1f} ps, win_lo later than {l_lo * 1e12:+.1f} ps of osc's crossing"
-             f" ({(l_lo - l_hi) * 1e12:.1f} ps wide at {F_CAL / 1e6:.0f} MHz; the sample's zero at"
-             f" {-found['aperture'] * 1e12:+.1f} ps); in the model's sample u {win_hi * 1e3:+.1f} / {win_lo * 1e3:+.1f} mV")
+    ld = window_stage(run, osc["edge"], edge, osc["v30"], center)
+    l_hi, l_lo = ld["l_hi"], ld["l_lo"]
+    win_hi, win_lo = window_in_wave(l_hi, l_lo, found["aperture"], det["wave"])
+    run.note(f"window: win_hi for a smp edge earlier than {l_hi * 1e12:+.1f} ps, win_lo later than"
+             f" {l_lo * 1e12:+.1f} ps of osc's crossing ({(l_lo - l_hi) * 1e12:.1f} ps wide at {F_CAL / 1e6:.0f} MHz,"
+             f" {(-found['aperture'] - l_hi) * 1e12:.1f} / {(l_lo + found['aperture']) * 1e12:.1f} ps either side of"
+             f" the held value's zero at {-found['aperture'] * 1e12:+.1f} ps); in the model's sample u"
+             f" {win_hi * 1e3:+.1f} / {win_lo * 1e3:+.1f} mV; the outputs settle {ld['strobe_s'] * 1e9:.2f} ns after the"
+             f" sampling edge at the latest")
     codes = det["codes"]
     params = {
         "corner": c["name"], "source": source, "vdd_v": float(c["vdd"]), "temp_c": float(c["temp"]), "f_ref_hz": F_REF,

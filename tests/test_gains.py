@@ -627,41 +627,35 @@ def test_gear_step_known_answer():
         gains.gear_step(t, v, 4.5e-6)                    # the read after the edge lies past the run
 
 
-def staircase_rows(v_hi, v_lo, step=7e-3, lo=0.08, hi=0.36):
-    """The lockdet run's rows of an ideal window: win_hi's copy up its staircase, win_lo's copy down its own."""
-    levels = [lo + step * k for k in range(int(round((hi - lo) / step)) + 1)]
-    up = [{"dv": v, "wh": v > v_hi, "wl": v < v_lo} for v in levels]
-    dn = [{"dv": -v, "wh": -v > v_hi, "wl": -v < v_lo} for v in levels]
-    return up, dn
+def window_reads(l_hi, l_lo, lo=-90e-12, hi=-5e-12, step=2.5e-12):
+    """The window run's reads of an ideal window: win_hi on earlier than l_hi, win_lo on later than l_lo."""
+    lat = [lo + step * k for k in range(int(round((hi - lo) / step)) + 1)]
+    return [(x, x < l_hi, x > l_lo) for x in lat]
 
 
-def test_window_thresholds_known_answer():
-    th = gains.window_thresholds(*staircase_rows(0.2031, -0.1913))
-    assert th["wh"] == pytest.approx(0.2031, abs=3.6e-3) and th["wl"] == pytest.approx(-0.1913, abs=3.6e-3)
-    # the other way round: a window off centre the other way, the figures follow it
-    th = gains.window_thresholds(*staircase_rows(0.12, -0.27))
-    assert th["wh"] == pytest.approx(0.12, abs=3.6e-3) and th["wl"] == pytest.approx(-0.27, abs=3.6e-3)
+def test_window_edges_known_answer():
+    l_hi, l_lo = gains.window_edges(window_reads(-68.3e-12, -26.1e-12))
+    assert l_hi == pytest.approx(-68.3e-12, abs=1.3e-12) and l_lo == pytest.approx(-26.1e-12, abs=1.3e-12)
+    # unsorted reads, and a window off centre the other way
+    reads = window_reads(-80e-12, -50e-12)[::-1]
+    l_hi, l_lo = gains.window_edges(reads)
+    assert l_hi == pytest.approx(-80e-12, abs=1.3e-12) and l_lo == pytest.approx(-50e-12, abs=1.3e-12)
 
 
 @pytest.mark.parametrize("garble", [
-    lambda up, dn: ([dict(r, wh=not r["wh"]) for r in up], dn),                     # win_hi in the wrong sense
-    lambda up, dn: (up, [dict(r, wl=(r["dv"] < -0.29 or abs(r["dv"] + 0.15) < 0.01)) for r in dn]),   # twice
-    lambda up, dn: ([dict(r, wl=True) for r in up], dn),                            # win_lo on where win_hi moves
-    lambda up, dn: ([dict(r, wh=False) for r in up], dn),                           # win_hi never on
-    lambda up, dn: (up, [dict(r, wl=False) for r in dn]),                           # win_lo never on
+    lambda r: [(x, not hi, lo) for x, hi, lo in r],                              # win_hi in the wrong sense
+    lambda r: [(x, hi, lo or abs(x + 60e-12) < 2e-12) for x, hi, lo in r],       # win_lo on twice
+    lambda r: [(x, hi, True) for x, hi, lo in r],                                # both on together
+    lambda r: [(x, False, lo) for x, hi, lo in r],                               # win_hi never on
+    lambda r: [(x, hi, False) for x, hi, lo in r],                               # win_lo never on
+    lambda r: r[:3],                                                             # too few cycles
 ])
-def test_window_thresholds_refuse_garbled(garble):
+def test_window_edges_refuse_garbled(garble):
     with pytest.raises(BenchError):
-        gains.window_thresholds(*garble(*staircase_rows(0.2, -0.2)))
+        gains.window_edges(garble(window_reads(-68e-12, -26e-12)))
 
 
-def test_held_lateness_and_wave_value():
-    line = [(-52e-12, 0.30), (-26e-12, 0.14), (0.0, -0.02)]           # falling with lateness, 6.15 mV/ps
-    assert gains.held_lateness(line, 0.0) == pytest.approx(-3.25e-12, rel=1e-6)
-    assert gains.held_lateness(list(reversed(line)), 0.22) == pytest.approx(-39e-12, rel=1e-6)   # either order
-    assert gains.held_lateness(line, -0.10) == pytest.approx(13e-12, rel=1e-6)    # past the last point: its line
-    with pytest.raises(BenchError):
-        gains.held_lateness([(0.0, 0.1), (1e-11, 0.2)], 0.0)                      # rising: not the locking edge
+def test_wave_value_interpolates_periodically():
     wave = [0.0, -0.1, -0.2, 0.1]
     assert gains.wave_value(wave, 0.125) == pytest.approx(-0.05)
     assert gains.wave_value(wave, 0.875) == pytest.approx(0.05)                   # between the last and the first
@@ -669,12 +663,11 @@ def test_held_lateness_and_wave_value():
 
 
 def test_window_in_wave_known_answer():
-    # a held value of -4 V/ns about its zero at -41 ps, a wave of -4 V/ns about the crossing (128 points at 1.2 GHz)
+    # a wave of -4 V/ns about the crossing (128 points at 1.2 GHz), the aperture 41 ps: a window from 61 ps to
+    # 21 ps before osc's crossing is +0.08 / -0.08 V of the model's sample
     f = 1.2e9
-    line = [(-60e-12, 0.076), (-41e-12, 0.0), (-20e-12, -0.084)]
     wave = [-4e9 * (k / 128) / f if k < 64 else -4e9 * (k / 128 - 1) / f for k in range(128)]
-    u_hi, u_lo, l_hi, l_lo = gains.window_in_wave(0.08, -0.08, line, 41e-12, wave, f_cal=f)
-    assert l_hi == pytest.approx(-61e-12, rel=1e-6) and l_lo == pytest.approx(-21e-12, rel=1e-6)
+    u_hi, u_lo = gains.window_in_wave(-61e-12, -21e-12, 41e-12, wave, f_cal=f)
     assert u_hi == pytest.approx(0.08, rel=1e-3) and u_lo == pytest.approx(-0.08, rel=1e-3)
     with pytest.raises(BenchError):
-        gains.window_in_wave(-0.08, 0.08, line, 41e-12, wave, f_cal=f)            # thresholds swapped
+        gains.window_in_wave(-21e-12, -61e-12, 41e-12, wave, f_cal=f)            # edges swapped

@@ -38,7 +38,8 @@
 //   start <N> [fll]              CHAN = N, then CTRL.start (with the FLL-only mode bit when "fll")
 //   wait_lock <us>               a rising edge of the lock flag after the last mode or channel write, reset
 //                                or loss of the reference, within us, else FAIL; prints COLD or HOP
-//   hop <N>                      CHAN = N (wait_lock follows)
+//   hop <N>                      CHAN = N (wait_lock follows); lock and clk_en must be low half a cycle after
+//                                the write's edge (a check), as the register map has it
 //   hold <us> locked|any         run; with "locked", lock must stay high and lol_irq low throughout
 //   no_lock <us>                 run; lock must stay low throughout
 //   ref_step <ppm>               the reference period changes by -ppm (frequency +ppm)
@@ -405,6 +406,11 @@ module tb_logic;
                 hop_pending = 1'b1;
                 reg_write(4'h1, n1[7:0]);
                 t_bad_end = t_write;
+                // the register map: lock and clk_en fall on the edge that takes a new channel (reg_write
+                // returns half a cycle after it)
+                if (hop_to != hop_from)
+                    check("lock_falls_on_write", lock === 1'b0 && clk_en === 1'b0,
+                          $sformatf("lock %b clk_en %b half a cycle after the write of channel %0d", lock, clk_en, hop_to));
             end else if (cmd == "hold") begin
                 word = "";
                 r = $sscanf(line, "%s %f %s", cmd, x1, word);
