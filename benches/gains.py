@@ -177,9 +177,10 @@ EDGE_LOADS_F = (5e-15, 15e-15, 35e-15, 70e-15, 120e-15)   # the ring-like edge's
                                   # at 3.5..3.9 V/ns, between the 15 and 35 fF trials)
 EDGE_DUTY0 = 0.45                 # input duty of the edge run's source (share of the period high)
 PFD_FAR_S = (3.0e-9, 4.0e-9)      # first pfd transient: errors well outside the zone at every corner
-PFD_ABOVE = (0.1, 0.2, 0.3, 0.4, 0.5)   # second pfd transient: errors this share of ref_clk's delay over the
-                                  # zero-width error, each side (the least pulse that crosses vdd/2 is 0.11 ns
-                                  # longer than zero at tt, where ref_clk's delay is 0.40 ns)
+PFD_ABOVE = tuple(0.05 * k for k in range(1, 11))   # second pfd transient: errors this share of ref_clk's
+                                  # delay over the zero-width error, each side: 20 ps apart at tt (ref_clk's
+                                  # delay 0.40 ns), where the zone (about 0.2 ns) lies about 0.1 ns above it
+                                  # and the pulse's peak grows from a runt to full swing within about 20 ps
 PFD_TMAX_S = 400e-12              # the pfd runs' largest step (truncation control takes short ones on edges)
 VMID_BAND = 0.01                  # bias settle: within 1 % of the final values
 PRESET_STEP_V = 0.3
@@ -1921,7 +1922,8 @@ WIN_STEP_S = 2.5e-12              # ... to its zero plus this, one step every tw
                                   # keeps m^2, about 0.17, of the last phase's step, so an edge lands about
                                   # 0.4 ps early)
 WIN_CODE = 3                      # the pulser's code in that run (the window is decided before the pump acts)
-WIN_READ_BEFORE_S = 0.3e-9        # the outputs are read this long before the next sampling edge
+WIN_READ_BEFORE_S = 0.6e-9        # the outputs are read this long before the next sampling edge (the run
+                                  # ends 0.5 ns before the cycle after its last)
 
 
 def window_cycles(center):
