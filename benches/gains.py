@@ -11,9 +11,11 @@ BenchError. Codes come from kit inverters or tie cells, the reference is a 40 MH
 
 The runs, in order (each one ngspice process):
  1. dc       operating points and the filter's impedance: the FLL pump current into 0.9 V with up or dn high
-             (icp_up_a, icp_dn_a), the current into vctrl at 0.9 V with both pumps idle as in lock (leak_a),
-             vmid with the filter on it (vmid_v), and the admittance of drill_lpf at vctrl (vc_mid = 0) from
-             1 kHz to 300 MHz, to which Y = jw C2 + 1 / (R + 1 / (jw C1)) is fitted (r_ohm, c1_f, c2_f).
+             (icp_up_a, icp_dn_a; with gear high icp_gear_*, with fine high icp_fine_*), the current into vctrl at
+             0.9 V with both pumps idle as in lock (leak_a), vmid with the filter on it (vmid_v), and the
+             admittance of drill_lpf at vctrl (vc_mid = 0) from 1 kHz to 300 MHz, to which
+             Y = jw C2 + 1 / (R + 1 / (jw C1)) is fitted (r_ohm, c1_f, c2_f), and again with its gear switch
+             closed (r_gear_ohm; C1 and C2 must agree with the open fit).
  2. pilot    drill_vco with the sampler on osc, bands 15 and 0 at vctrl 0.3 and 1.55 V for a few periods: the
              periods that plan the oscillator run (no figure comes from it).
  3. oscillator  drill_vco with what loads osc, vsam and vtrip in the loop (drill_sampler tracking, the pump's
@@ -46,7 +48,8 @@ The runs, in order (each one ngspice process):
  6. aperture the detector's chain of run 7 at one code: three cycles with osc's falling crossing on the sampling
              edge and three APERTURE_STEP of a period earlier; a line through the held values of the last of
              each gives the lateness at which the sample is zero (the sampler's sample lags osc, so the lock
-             point is not osc's crossing: -41 ps at tt with the sampler of this run). Then MEMORY_PHASES cycles
+             point is not osc's crossing: about -47 ps at tt with the sampler of this run; aperture_s is its
+             negative). Then MEMORY_PHASES cycles
              more at those phases, each after another phase: the sampler's memory sam_memory, fitted over all
              the run's cycles in order (fit_memory): vsam as the pump sees it (HOLD_BEFORE_PUL_S before pul)
              follows u_k = (1 - m) v_k + m w_k, w_k vsam just before the transfer (BEFORE_SAMPLE_S before the
@@ -87,10 +90,17 @@ The runs, in order (each one ngspice process):
              dn widths give pfd_slope (their mean) and their zero-width errors. Second transient: errors above
              those on each side by the shares PFD_ABOVE of ref_clk's delay (a few of this corner's gate delays); pfd_dz_up_s / pfd_dz_dn_s is the least error whose up
              (dn) pulse crosses vdd/2, interpolated on the pulses' peaks. ref_to_clk_s.
+ 8. pfd      (continued) pfd_wmin_s, the narrowest pulse: the far errors' width line at the zone's edge.
  9. settle   drill_bias from en rising with its loop loads (the pumps on nbias and pbias, drill_lpf on vmid
              with vc_mid = 1): bias_settle_s, the last of nbias, pbias and vmid to stay within 1 %; drill_lpf
              preset from vmid +- 0.3 V: preset_tau_s, the slower of the two directions and of vctrl and C1 (the
-             time to 1/e of the start distance).
+             time to 1/e of the start distance); a filter at rest at 0.9 V whose gear switch closes and opens:
+             gear_step_v, the lasting step that the opening leaves on vctrl.
+10. window   the detector's chain (drill_lockdet on vsam, as in every detector run) with the smp edge swept over
+             two regions about the held value's zero (WIN_REGIONS_S): the lateness at which win_hi turns off
+             and win_lo turns on (drill_lockdet's window on the sampling time), carried onto the model's sample
+             through the wave one aperture later (win_hi_v, win_lo_v), and the latest output change after the
+             sampling edge (win_strobe_s).
 
 Sign conventions as model/PARAMS.md: a positive current or charge flows into vctrl; sampling lateness is the
 sampling edge later than osc's falling crossing of vtrip (then vsam < vtrip and the pump takes charge).
@@ -1917,23 +1927,36 @@ def pfd_stage(run):
 
 # ---------------------------------------------------------------- the window detector's thresholds
 
-WIN_SPAN_S = 40e-12               # the window run: the sampling lateness from the held value's zero less this ...
-WIN_STEP_S = 2.5e-12              # ... to its zero plus this, one step every two cycles (the second read: vsam
-                                  # keeps m^2, about 0.17, of the last phase's step, so an edge lands about
-                                  # 0.4 ps early)
+WIN_REGIONS_S = ((-30e-12, -8e-12), (10e-12, 52e-12))   # the window run's two sweeps of the sampling lateness,
+                                  # from the held value's zero: about the early edge (about 20 ps before it over
+                                  # the corners) and the late one (24..36 ps after it: the held value flattens
+                                  # on that side), each rising ...
+WIN_STEP_S = 3e-12                # ... one step a cycle (each after WIN_LEAD cycles at its first lateness): vsam
+                                  # keeps m of its old value, so a rising sweep reads a held value m / (1 - m)
+                                  # steps behind, and each edge is taken that much earlier than where it was seen
+WIN_LEAD = 2
 WIN_CODE = 3                      # the pulser's code in that run (the window is decided before the pump acts)
 WIN_READ_BEFORE_S = 0.6e-9        # the outputs are read this long before the next sampling edge (the run
                                   # ends 0.5 ns before the cycle after its last)
 
 
 def window_cycles(center):
-    """The window run's cycles for detector_plan: each lateness (periods) of the span twice, the first not used."""
-    n = int(round(2 * WIN_SPAN_S / WIN_STEP_S))
+    """The window run's cycles for detector_plan (code, lateness in periods, stretch, used, kind): each region of
+    WIN_REGIONS_S about `center`, WIN_LEAD cycles at its first lateness (not used), then one a step."""
     out = []
-    for k in range(n + 1):
-        th = (center - WIN_SPAN_S + k * WIN_STEP_S) / T_OSC
-        out += [(WIN_CODE, th, 0.0, False, "near"), (WIN_CODE, th, 0.0, True, "near")]
+    for a, b in WIN_REGIONS_S:
+        n = int(round((b - a) / WIN_STEP_S))
+        out += [(WIN_CODE, (center + a) / T_OSC, 0.0, False, "near")] * WIN_LEAD
+        out += [(WIN_CODE, (center + a + k * WIN_STEP_S) / T_OSC, 0.0, True, "near") for k in range(n + 1)]
     return out
+
+
+def sweep_lag(memory, step=WIN_STEP_S):
+    """How far behind a held value reads in a sweep of `step` a cycle: m / (1 - m) steps (u_k = (1 - m) v_k +
+    m u_(k-1) with v rising by one step a cycle settles that far below v)."""
+    if not 0 <= memory < 1:
+        raise BenchError(f"window: the sampler's memory {memory} is not a share")
+    return step * memory / (1 - memory)
 
 
 def window_reads(w, rows, vdd):
@@ -1994,10 +2017,11 @@ def wave_value(wave, phase):
     return float(wave[i % wave.size] + f * (wave[(i + 1) % wave.size] - wave[i % wave.size]))
 
 
-def window_stage(run, ring, edge, v30, center):
+def window_stage(run, ring, edge, v30, center, memory):
     """drill_lockdet's window on the sampling time: the detector's chain (the sampler on the ring-like edge, as
-    the aperture and detector runs) with the smp edge swept over the held value's zero +- WIN_SPAN_S; the
-    lateness at which each output changes (window_edges) and the decision time (window_reads)."""
+    the aperture and detector runs) with the smp edge swept over the regions of WIN_REGIONS_S about the held
+    value's zero; the lateness at which each output changes (window_edges, less the sweep's lag) and the decision
+    time (window_reads)."""
     plan = detector_plan(ring, edge, cycles=window_cycles(center))
     run.run("window", detector_deck(run, ring, edge, v30, plan).replace("gains_detector_done", "gains_window_done")
             .replace("wrdata detector.txt", "wrdata window.txt"))
@@ -2005,6 +2029,8 @@ def window_stage(run, ring, edge, v30, center):
     rows = detector_cycles(w, plan, run.vdd, run.sample_node)
     reads, late = window_reads(w, rows, run.vdd)
     l_hi, l_lo = window_edges(reads)
+    lag = sweep_lag(memory)
+    l_hi, l_lo = l_hi - lag, l_lo - lag
     if not 0 < late < T_REF - WIN_READ_BEFORE_S:
         raise BenchError(f"window run: an output changes {late * 1e9:.2f} ns after the sampling edge")
     return {"l_hi": l_hi, "l_lo": l_lo, "strobe_s": late}
@@ -2036,7 +2062,7 @@ def measure(c, source="schematic", info=None, note=None, run=None):
     det = detector_stage(run, osc["edge"], edge, osc["v30"], center, memory=found["memory"]["m"])
     pfd = pfd_stage(run)
     st = settle_stage(run, dc["vmid_v"])
-    ld = window_stage(run, osc["edge"], edge, osc["v30"], center)
+    ld = window_stage(run, osc["edge"], edge, osc["v30"], center, found["memory"]["m"])
     l_hi, l_lo = ld["l_hi"], ld["l_lo"]
     win_hi, win_lo = window_in_wave(l_hi, l_lo, found["aperture"], det["wave"])
     run.note(f"window: win_hi for a smp edge earlier than {l_hi * 1e12:+.1f} ps, win_lo later than"

@@ -655,6 +655,26 @@ def test_window_edges_refuse_garbled(garble):
         gains.window_edges(garble(window_reads(-68e-12, -26e-12)))
 
 
+def test_sweep_lag_known_answer():
+    # u_k = (1 - m) v_k + m u_(k-1) on a ramp of one step a cycle: it settles m / (1 - m) steps behind
+    m, step = 0.41, 3e-12
+    u, v = 0.0, 0.0
+    for k in range(200):
+        v = k * step
+        u = (1 - m) * v + m * u
+    assert v - u == pytest.approx(gains.sweep_lag(m, step), rel=1e-9)
+    assert gains.sweep_lag(0.0, step) == 0.0
+    with pytest.raises(BenchError):
+        gains.sweep_lag(1.0, step)
+
+
+def test_window_cycles_cover_the_regions():
+    cyc = gains.window_cycles(-47e-12)
+    used = [c[1] * gains.T_OSC for c in cyc if c[3]]
+    assert min(used) == pytest.approx(-77e-12) and max(used) == pytest.approx(5e-12)
+    assert sum(1 for c in cyc if not c[3]) == 2 * gains.WIN_LEAD and all(c[0] == gains.WIN_CODE for c in cyc)
+
+
 def test_wave_value_interpolates_periodically():
     wave = [0.0, -0.1, -0.2, 0.1]
     assert gains.wave_value(wave, 0.125) == pytest.approx(-0.05)
