@@ -5,33 +5,33 @@
 // sub-sampling loop's bandwidth as kpd R K_vco, so the kpd that holds the bandwidth at the target
 // 1.9 MHz (N / 16)^0.5 goes as c^p N^(0.5 - 1). Fitted on rings of the typical file with K_vco
 // scaled by 0.6, 1.0, 1.6:
-//   p = 1.3092, log2 beta = -16.7112 (kpd in C/s)
+//   p = 1.4049, log2 beta = -17.3421 (kpd in C/s)
 //   level L = LOGC[c] - LOGN[N], LOGC[c] = round(32 p log2 c) (c saturated at 63),
 //   LOGN[N] = round(32 (log2 N - 0.5 log2 (N / 16)))
 //   trim = the count of thresholds TH[t] (t = 1..15) with L >= TH[t], TH[t] = round(32 (log2 of the geometric
 //   mean of kpd[t-1] and kpd[t] of the typical file - log2 beta)): the code whose kpd is nearest the fitted one.
 // The fit's points (ring scale, band, channel, count, the kpd for the target at that channel, the code it gives):
-//   K x0.6: band 8, N 16, count 28, kpd 4.523e-05 C/s, trim 9 (1.92 MHz at N)
-//   K x0.6: band 9, N 17, count 26, kpd 4.26e-05 C/s, trim 8 (1.90 MHz at N)
-//   K x0.6: band 10, N 19, count 26, kpd 4.122e-05 C/s, trim 8 (2.08 MHz at N)
-//   K x0.6: band 11, N 21, count 27, kpd 3.987e-05 C/s, trim 8 (2.27 MHz at N)
-//   K x0.6: band 12, N 23, count 26, kpd 3.546e-05 C/s, trim 7 (2.38 MHz at N)
-//   K x0.6: band 13, N 26, count 28, kpd 3.407e-05 C/s, trim 7 (2.64 MHz at N)
-//   K x0.6: band 14, N 30, count 28, kpd 3.177e-05 C/s, trim 6 (2.71 MHz at N)
-//   K x1: band 8, N 16, count 20, kpd 2.724e-05 C/s, trim 5 (2.03 MHz at N)
-//   K x1: band 9, N 17, count 18, kpd 2.58e-05 C/s, trim 4 (1.89 MHz at N)
-//   K x1: band 10, N 19, count 18, kpd 2.487e-05 C/s, trim 4 (2.08 MHz at N)
-//   K x1: band 11, N 21, count 18, kpd 2.399e-05 C/s, trim 4 (2.27 MHz at N)
-//   K x1: band 12, N 23, count 18, kpd 2.162e-05 C/s, trim 3 (2.16 MHz at N)
-//   K x1: band 13, N 26, count 19, kpd 2.063e-05 C/s, trim 3 (2.42 MHz at N)
-//   K x1: band 14, N 30, count 19, kpd 1.936e-05 C/s, trim 3 (2.78 MHz at N)
-//   K x1.6: band 8, N 16, count 14, kpd 1.707e-05 C/s, trim 3 (2.34 MHz at N)
-//   K x1.6: band 9, N 17, count 12, kpd 1.62e-05 C/s, trim 2 (2.04 MHz at N)
-//   K x1.6: band 10, N 19, count 12, kpd 1.559e-05 C/s, trim 1 (1.67 MHz at N)
-//   K x1.6: band 11, N 20, count 14, kpd 1.444e-05 C/s, trim 2 (2.52 MHz at N)
-//   K x1.6: band 12, N 23, count 12, kpd 1.358e-05 C/s, trim 1 (2.14 MHz at N)
-//   K x1.6: band 13, N 26, count 14, kpd 1.304e-05 C/s, trim 2 (3.18 MHz at N)
-//   K x1.6: band 14, N 30, count 14, kpd 1.218e-05 C/s, trim 1 (2.76 MHz at N)
+//   K x0.6: band 8, N 16, count 30, kpd 4.453e-05 C/s, trim 9 (1.97 MHz at N)
+//   K x0.6: band 9, N 17, count 28, kpd 4.195e-05 C/s, trim 8 (1.97 MHz at N)
+//   K x0.6: band 10, N 19, count 28, kpd 4.063e-05 C/s, trim 7 (1.88 MHz at N)
+//   K x0.6: band 11, N 21, count 28, kpd 3.933e-05 C/s, trim 7 (2.05 MHz at N)
+//   K x0.6: band 12, N 23, count 28, kpd 3.501e-05 C/s, trim 6 (2.15 MHz at N)
+//   K x0.6: band 13, N 26, count 30, kpd 3.369e-05 C/s, trim 7 (2.70 MHz at N)
+//   K x0.6: band 14, N 30, count 30, kpd 3.149e-05 C/s, trim 6 (2.75 MHz at N)
+//   K x1: band 8, N 16, count 22, kpd 2.682e-05 C/s, trim 5 (2.07 MHz at N)
+//   K x1: band 9, N 17, count 20, kpd 2.54e-05 C/s, trim 4 (1.91 MHz at N)
+//   K x1: band 10, N 19, count 20, kpd 2.45e-05 C/s, trim 4 (2.10 MHz at N)
+//   K x1: band 11, N 20, count 20, kpd 2.26e-05 C/s, trim 4 (2.36 MHz at N)
+//   K x1: band 12, N 23, count 20, kpd 2.134e-05 C/s, trim 3 (2.23 MHz at N)
+//   K x1: band 13, N 26, count 22, kpd 2.038e-05 C/s, trim 4 (2.98 MHz at N)
+//   K x1: band 14, N 30, count 22, kpd 1.919e-05 C/s, trim 3 (2.85 MHz at N)
+//   K x1.6: band 8, N 16, count 16, kpd 1.68e-05 C/s, trim 3 (2.41 MHz at N)
+//   K x1.6: band 9, N 17, count 14, kpd 1.595e-05 C/s, trim 2 (2.09 MHz at N)
+//   K x1.6: band 10, N 19, count 14, kpd 1.537e-05 C/s, trim 1 (1.76 MHz at N)
+//   K x1.6: band 11, N 21, count 14, kpd 1.483e-05 C/s, trim 1 (1.93 MHz at N)
+//   K x1.6: band 12, N 23, count 14, kpd 1.34e-05 C/s, trim 1 (2.25 MHz at N)
+//   K x1.6: band 13, N 26, count 16, kpd 1.288e-05 C/s, trim 2 (3.21 MHz at N)
+//   K x1.6: band 14, N 30, count 16, kpd 1.207e-05 C/s, trim 1 (2.87 MHz at N)
 module drill_trim_map (
     input  logic [7:0] count,
     input  logic [4:0] chan,
@@ -46,68 +46,68 @@ module drill_trim_map (
         case (c)
             6'd0: logc = 10'sd0;
             6'd1: logc = 10'sd0;
-            6'd2: logc = 10'sd42;
-            6'd3: logc = 10'sd66;
-            6'd4: logc = 10'sd84;
-            6'd5: logc = 10'sd97;
-            6'd6: logc = 10'sd108;
-            6'd7: logc = 10'sd118;
-            6'd8: logc = 10'sd126;
-            6'd9: logc = 10'sd133;
-            6'd10: logc = 10'sd139;
-            6'd11: logc = 10'sd145;
-            6'd12: logc = 10'sd150;
-            6'd13: logc = 10'sd155;
-            6'd14: logc = 10'sd160;
-            6'd15: logc = 10'sd164;
-            6'd16: logc = 10'sd168;
-            6'd17: logc = 10'sd171;
-            6'd18: logc = 10'sd175;
-            6'd19: logc = 10'sd178;
-            6'd20: logc = 10'sd181;
-            6'd21: logc = 10'sd184;
-            6'd22: logc = 10'sd187;
-            6'd23: logc = 10'sd190;
-            6'd24: logc = 10'sd192;
-            6'd25: logc = 10'sd195;
-            6'd26: logc = 10'sd197;
-            6'd27: logc = 10'sd199;
-            6'd28: logc = 10'sd201;
-            6'd29: logc = 10'sd204;
-            6'd30: logc = 10'sd206;
-            6'd31: logc = 10'sd208;
-            6'd32: logc = 10'sd209;
-            6'd33: logc = 10'sd211;
-            6'd34: logc = 10'sd213;
-            6'd35: logc = 10'sd215;
-            6'd36: logc = 10'sd217;
-            6'd37: logc = 10'sd218;
-            6'd38: logc = 10'sd220;
-            6'd39: logc = 10'sd221;
-            6'd40: logc = 10'sd223;
-            6'd41: logc = 10'sd224;
-            6'd42: logc = 10'sd226;
-            6'd43: logc = 10'sd227;
-            6'd44: logc = 10'sd229;
-            6'd45: logc = 10'sd230;
-            6'd46: logc = 10'sd231;
-            6'd47: logc = 10'sd233;
-            6'd48: logc = 10'sd234;
-            6'd49: logc = 10'sd235;
-            6'd50: logc = 10'sd236;
-            6'd51: logc = 10'sd238;
-            6'd52: logc = 10'sd239;
-            6'd53: logc = 10'sd240;
-            6'd54: logc = 10'sd241;
-            6'd55: logc = 10'sd242;
-            6'd56: logc = 10'sd243;
-            6'd57: logc = 10'sd244;
-            6'd58: logc = 10'sd245;
-            6'd59: logc = 10'sd246;
-            6'd60: logc = 10'sd247;
-            6'd61: logc = 10'sd248;
-            6'd62: logc = 10'sd249;
-            6'd63: logc = 10'sd250;
+            6'd2: logc = 10'sd45;
+            6'd3: logc = 10'sd71;
+            6'd4: logc = 10'sd90;
+            6'd5: logc = 10'sd104;
+            6'd6: logc = 10'sd116;
+            6'd7: logc = 10'sd126;
+            6'd8: logc = 10'sd135;
+            6'd9: logc = 10'sd143;
+            6'd10: logc = 10'sd149;
+            6'd11: logc = 10'sd156;
+            6'd12: logc = 10'sd161;
+            6'd13: logc = 10'sd166;
+            6'd14: logc = 10'sd171;
+            6'd15: logc = 10'sd176;
+            6'd16: logc = 10'sd180;
+            6'd17: logc = 10'sd184;
+            6'd18: logc = 10'sd187;
+            6'd19: logc = 10'sd191;
+            6'd20: logc = 10'sd194;
+            6'd21: logc = 10'sd197;
+            6'd22: logc = 10'sd200;
+            6'd23: logc = 10'sd203;
+            6'd24: logc = 10'sd206;
+            6'd25: logc = 10'sd209;
+            6'd26: logc = 10'sd211;
+            6'd27: logc = 10'sd214;
+            6'd28: logc = 10'sd216;
+            6'd29: logc = 10'sd218;
+            6'd30: logc = 10'sd221;
+            6'd31: logc = 10'sd223;
+            6'd32: logc = 10'sd225;
+            6'd33: logc = 10'sd227;
+            6'd34: logc = 10'sd229;
+            6'd35: logc = 10'sd231;
+            6'd36: logc = 10'sd232;
+            6'd37: logc = 10'sd234;
+            6'd38: logc = 10'sd236;
+            6'd39: logc = 10'sd238;
+            6'd40: logc = 10'sd239;
+            6'd41: logc = 10'sd241;
+            6'd42: logc = 10'sd242;
+            6'd43: logc = 10'sd244;
+            6'd44: logc = 10'sd245;
+            6'd45: logc = 10'sd247;
+            6'd46: logc = 10'sd248;
+            6'd47: logc = 10'sd250;
+            6'd48: logc = 10'sd251;
+            6'd49: logc = 10'sd252;
+            6'd50: logc = 10'sd254;
+            6'd51: logc = 10'sd255;
+            6'd52: logc = 10'sd256;
+            6'd53: logc = 10'sd258;
+            6'd54: logc = 10'sd259;
+            6'd55: logc = 10'sd260;
+            6'd56: logc = 10'sd261;
+            6'd57: logc = 10'sd262;
+            6'd58: logc = 10'sd263;
+            6'd59: logc = 10'sd264;
+            6'd60: logc = 10'sd266;
+            6'd61: logc = 10'sd267;
+            6'd62: logc = 10'sd268;
+            6'd63: logc = 10'sd269;
             default: logc = '0;
         endcase
     end
@@ -137,20 +137,20 @@ module drill_trim_map (
 
     always_comb begin
         trim = 4'd0;
-        if (level >= 10'sd9) trim = 4'd1;
-        if (level >= 10'sd20) trim = 4'd2;
-        if (level >= 10'sd31) trim = 4'd3;
-        if (level >= 10'sd40) trim = 4'd4;
-        if (level >= 10'sd48) trim = 4'd5;
-        if (level >= 10'sd54) trim = 4'd6;
-        if (level >= 10'sd60) trim = 4'd7;
-        if (level >= 10'sd65) trim = 4'd8;
-        if (level >= 10'sd70) trim = 4'd9;
-        if (level >= 10'sd75) trim = 4'd10;
-        if (level >= 10'sd78) trim = 4'd11;
-        if (level >= 10'sd82) trim = 4'd12;
-        if (level >= 10'sd85) trim = 4'd13;
-        if (level >= 10'sd88) trim = 4'd14;
-        if (level >= 10'sd91) trim = 4'd15;
+        if (level >= 10'sd32) trim = 4'd1;
+        if (level >= 10'sd41) trim = 4'd2;
+        if (level >= 10'sd52) trim = 4'd3;
+        if (level >= 10'sd61) trim = 4'd4;
+        if (level >= 10'sd68) trim = 4'd5;
+        if (level >= 10'sd75) trim = 4'd6;
+        if (level >= 10'sd81) trim = 4'd7;
+        if (level >= 10'sd86) trim = 4'd8;
+        if (level >= 10'sd91) trim = 4'd9;
+        if (level >= 10'sd95) trim = 4'd10;
+        if (level >= 10'sd98) trim = 4'd11;
+        if (level >= 10'sd103) trim = 4'd12;
+        if (level >= 10'sd106) trim = 4'd13;
+        if (level >= 10'sd109) trim = 4'd14;
+        if (level >= 10'sd112) trim = 4'd15;
     end
 endmodule
