@@ -638,20 +638,17 @@ def at_level(x, y, x0):
 
 GROUPS = [[15, 14], [13, 12], [11, 10], [9, 8], [7, 6], [5, 4], [3, 2], [1, 0]]
 NSEL_BITS = bits(NSEL)
-CORE_WIRES = ("* wires between blocks (drill_core's estimate: 1 fF a gate driven in the next block)\n"
-              "Cw_smp smp vss 4f\nCw_vsam vsam vss 1f\nCw_vtrip vtrip vss 1f\nCw_nbias nbias vss 3f\n"
-              "Cw_pbias pbias vss 1f\nCw_vctrl vctrl vss 1f\nCw_osc osc vss 2f\nCw_ck ck vss 2f\nCw_divout div_out vss 1f\n")
-
-
 def osc_loads():
     """What loads drill_vco's osc, vsam and vtrip in the loop: the sampler tracking (smp held low by a kit
-    inverter) with the pump's input pair on vsam and vtrip (pul low, en high, its tails biased by drill_bias);
-    the pump's output on vctrl."""
+    inverter) with the pump's input pair (pul low, en high, its tails biased by drill_bias) and drill_lockdet's
+    two comparators on vsam and vtrip; the pump's output on vctrl; drill_core's wires between the blocks."""
     return (f"Xismp hi vss vss vdd vdd smp {INV}\n"
             "Xsam osc smp vsam vdd vss drill_sampler\n"
             "Xbias hi nbias pbias vmid vdd vss drill_bias\n"
             "Xpump vsam vtrip lo hi nbias vctrl vdd vss drill_pump\n"
-            "Cw_smp smp vss 4f\nCw_vsam vsam vss 1f\nCw_vtrip vtrip vss 1f\nCw_nbias nbias vss 3f\n"
+            f"Xld vsam vtrip smp hi wh wl vdd vss drill_lockdet\nXlwh wh vss vss vdd vdd lwh {INV}\n"
+            f"Xlwl wl vss vss vdd vdd lwl {INV}\nCw_wh wh vss 1f\nCw_wl wl vss 1f\n"
+            "Cw_smp smp vss 5f\nCw_vsam vsam vss 3f\nCw_vtrip vtrip vss 3f\nCw_nbias nbias vss 3f\n"
             "Cw_pbias pbias vss 1f\nCw_vctrl vctrl vss 1f\nCw_osc osc vss 2f\nCw_ck ck vss 2f\n")
 
 
@@ -1213,10 +1210,10 @@ REF_T0_S = 5e-9                   # the first reference edge of the detector run
 def vtrip_standin(level):
     """vtrip as the pump sees it: the ring's replica level measured on the ring (oscillator run, at channel 30),
     held on a 1.8 pF MIM (the replica's own capacitor is 2 pF of MIM) through a kit resistor of about the
-    replica's output resistance (3 kohm)."""
+    replica's output resistance (3 kohm); its wire as drill_core's (the pump's and the window detector's gates)."""
     return (f"* vtrip: the ring's replica level at channel 30 ({level:.5f} V, oscillator run), held as the replica holds it\n"
             f"Vvt vts 0 dc {level:.6f}\nXRvt vts vtrip vss sky130_fd_pr__res_high_po w=1 l=10\n"
-            "XCvt vtrip vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30\nCw_vtrip vtrip vss 1f\n")
+            "XCvt vtrip vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30\nCw_vtrip vtrip vss 3f\n")
 
 
 def edge_periods(t_start, t_fall, t_stop, duty, stretch=0.0):
@@ -1413,10 +1410,10 @@ def detector_deck(run, ring, edge, v30, plan):
              "* 40 MHz reference through 50 ohm, 0.5 ns edges; ref_clk loaded by the PFD clock, the logic's clock",
              "* buffer input and 20 fF of wire (a capacitor: its edge does not reach smp)",
              f"Vref refsrc 0 PULSE(0 {{vdd}} {REF_T0_S * 1e9:.4g}n 0.5n 0.5n 12n 25n)", "Rref refsrc ref_in 50",
-             "Xrb ref_in smp ref_clk vdd vss drill_refbuf", "Cref ref_clk vss 25f", "Cw_smp smp vss 4f",
+             "Xrb ref_in smp ref_clk vdd vss drill_refbuf", "Cref ref_clk vss 25f", "Cw_smp smp vss 5f",
              f"* the ring-like edge on osc ({edge['cload'] * 1e15:.1f} fF: the ring's falling slope at vtrip)",
              edge_source("src", periods, t_end, run.vdd), edge_driver("", "src", edge["cload"]).rstrip(),
-             "Xs osc smp vsam vdd vss drill_sampler", "Cw_vsam vsam vss 1f",
+             "Xs osc smp vsam vdd vss drill_sampler", "Cw_vsam vsam vss 3f",
              "* the window detector on vsam and vtrip, as in the loop (its outputs into a logic input each)",
              "Xld vsam vtrip smp hi wh wl vdd vss drill_lockdet", f"Xlwh wh vss vss vdd vdd lwh {INV}",
              f"Xlwl wl vss vss vdd vdd lwl {INV}", "Cw_wh wh vss 1f", "Cw_wl wl vss 1f",
@@ -1809,8 +1806,9 @@ def pfd_deck(run, name, dts, offset):
     lines = [run.head("pfd: dead zone and width slope of drill_pfd"),
              f"Vref refsrc 0 PULSE(0 {{vdd}} {REF_T0_S * 1e9:.4g}n 0.5n 0.5n 12n 25n)", "Rref refsrc ref_in 50",
              "Xrb ref_in smp ref_clk vdd vss drill_refbuf",
-             "* smp: the sampler's gates and the pulser's input (a capacitor: smp's chain does not reach ref_clk)",
-             "Csmp smp vss 14f", "Cw_smp smp vss 4f",
+             "* smp: the sampler's gates, the pulser's input and the window detector's clock gate (a capacitor:",
+             "* smp's chain does not reach ref_clk)",
+             "Csmp smp vss 16f", "Cw_smp smp vss 5f",
              f"Xlref ref_clk vss vss vdd vdd lref {CLKBUF4}", "Clref ref_clk vss 20f", "Cw_refclk ref_clk vss 1f",
              "Vdv dvs 0 PWL(" + " ".join(f"{a * 1e9:.6f}n {b:.5g}" for a, b in pts) + ")",
              f"Xd1 dvs vss vss vdd vdd dvb {INV}", f"Xd2 dvb vss vss vdd vdd div_out {CLKINV2}",

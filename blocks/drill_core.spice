@@ -35,13 +35,13 @@ Xclkbuf  ck clk_en clk_out vdd vss drill_clkbuf
 Xlockdet vsam vtrip smp ss_en win_hi win_lo vdd vss drill_lockdet
 
 * Gates that each net between blocks drives in the receiving blocks (1 fF each, estimated wire load).
-* smp: sampler switch drivers and pulser input (4); ref_clk: PFD flip-flop clock (1); pul: pump switches (2)
-Cw_smp     smp     vss 4f
+* smp: sampler switch drivers and pulser input (4), the window detector's clock gate (1); ref_clk: PFD flip-flop clock (1); pul: pump switches (2)
+Cw_smp     smp     vss 5f
 Cw_refclk  ref_clk vss 1f
 Cw_pul     pul     vss 2f
-* vsam, vtrip: pump input pair (1 each); nbias: pump and FLL pump sources (3); pbias: FLL pump (1)
-Cw_vsam    vsam    vss 1f
-Cw_vtrip   vtrip   vss 1f
+* vsam, vtrip: pump input pair (1 each) and the window detector's two comparators (2 each); nbias: pump and FLL pump sources (3); pbias: FLL pump (1)
+Cw_vsam    vsam    vss 3f
+Cw_vtrip   vtrip   vss 3f
 Cw_nbias   nbias   vss 3f
 Cw_pbias   pbias   vss 1f
 * vctrl: the oscillator's V-I gate (1); osc: sampler and dummy switches (2); ck: divider and clock buffer (2)
