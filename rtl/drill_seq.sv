@@ -16,8 +16,10 @@
 // A hop (a new channel written) or a mode change takes lock and clk_en down on the write's own edge and starts
 // drill_acq in the channel's stored band and trim: no band search. ss_en falls on that edge, band and nsel change
 // on the next, so that neither ever changes under the sampler.
-// Loss of lock (drill_lockmon), or a handover that drill_acq judged not captured, counts as a failed
-// sub-sampling lock; after SS_TRIES of them with fewer than SS_STABLE locked cycles between, the channel falls
+// Loss of lock (drill_lockmon), a handover that drill_acq judged not captured, or a capture that drill_lockmon
+// does not qualify within QUAL_WAIT cycles (the loop held the window for a while and drifted off: no lock ever
+// stands on it, so nothing else would end the wait) counts as a failed sub-sampling lock and starts drill_acq
+// again; after SS_TRIES of them with fewer than SS_STABLE locked cycles between, the channel falls
 // back to FLL-only mode (STATUS.fll_only) until the next hop, mode write or start. lol (STATUS, lol_irq) is set
 // by a loss of lock and stays until cleared.
 // Every output to drill_core leaves a flip-flop (no combinational path from the state to an analog input).
@@ -69,6 +71,9 @@ module drill_seq (
     localparam int RUN_TRIES  = 2;      // FLL time-outs of one acquisition before FAIL
     localparam int SS_STABLE  = 4096;   // locked cycles after which a loss counts as the first again
     localparam int TRIM_BOOST = 8;      // trim codes added while a handover pulls in (at most 15): see drill_acq
+    localparam int QUAL_WAIT  = 256;    // cycles from a capture to lock qualification: four of drill_lockmon's count
+                                        // windows (qualification needs one whole good window and LOCK_RUN samples in
+                                        // the window, 64 to 128 cycles after a capture that holds)
 
     typedef enum logic [2:0] {S_IDLE = 3'd0, S_CAL = 3'd1, S_ACQ = 3'd2, S_LOCK = 3'd3, S_NOBAND = 3'd4,
                               S_FAIL = 3'd5, S_LOLREF = 3'd6} seq_t;
@@ -127,6 +132,11 @@ module drill_seq (
     assign ref_back = ref_lost_s && !ref_seen;
     assign cal_go   = start;
 
+    // a capture that drill_lockmon has not qualified for QUAL_WAIT cycles
+    logic [7:0] qwait;
+    logic       q_to;
+    assign q_to = (st == S_ACQ) && a_held && !lm_ok && !ref_back && (qwait == 8'(QUAL_WAIT - 1));
+
     always_comb begin
         acq_go   = 1'b0;
         acq_stop = start;
@@ -139,6 +149,7 @@ module drill_seq (
                 S_ACQ:    begin
                               if (a_fail && run_fails == 2'(RUN_TRIES - 1)) acq_stop = 1'b1;
                               else if (a_cap_fail && ss_fails == 2'(SS_TRIES - 1)) acq_go = 1'b1;   // FLL-only
+                              else if (q_to) acq_go = 1'b1;
                           end
                 S_LOCK:   if (!ref_back && lm_lost) acq_go = 1'b1;
                 S_LOLREF: acq_go = 1'b1;
@@ -157,9 +168,10 @@ module drill_seq (
         if (!rst_n) begin
             st <= S_IDLE; ch <= 5'd16; ss_fails <= '0; run_fails <= '0; fll_fb <= 1'b0; stable <= '0;
             ref_seen <= 1'b0; ref_ack <= 1'b0; lock_q <= 1'b0; clk_en_q <= 1'b0; lol_q <= 1'b0; lol_count <= '0;
-            cal_done <= 1'b0; chan_fault <= 1'b0; a_state_q <= '0;
+            cal_done <= 1'b0; chan_fault <= 1'b0; a_state_q <= '0; qwait <= '0;
         end else begin
             a_state_q <= a_state;
+            qwait     <= (st == S_ACQ && a_held && !acq_go && !q_to) ? qwait + 1'b1 : 8'd0;
             if (lol_clr) lol_q <= 1'b0;
             // the reference-lost handshake: answered once lock_q is low, so that ref_lost (which holds the
             // outputs lock and clk_en low) falls only after lock_q has
@@ -189,7 +201,7 @@ module drill_seq (
                     end else if (a_cap_fail) ss_failed();
                     else if (lm_ok && a_held) begin
                         st <= S_LOCK; lock_q <= 1'b1; clk_en_q <= 1'b1; stable <= '0; run_fails <= '0;
-                    end
+                    end else if (q_to && !mode_eff) ss_failed();
                 end
                 S_LOCK: begin
                     if (stable != 13'h1fff) stable <= stable + 1'b1;

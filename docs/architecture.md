@@ -140,22 +140,26 @@ The dead zone is a difference of gate delays, t_dz = t_l + t_cq - t_r (drill_pfd
 filter's delay, t_cq the flip-flop's clock to Q, t_r the reset loop from the later edge), so it moves with the
 process, the supply and the temperature. Unit bench `benches/unit/drill_pfd_tb.sp` (schematic; ref_clk through a
 clkbuf_2, div_out through clkinv_1 and clkinv_2, each from a 50 ohm source with 0.5 ns edges; up and dn into
-drill_fllcp and one inv_1 each), one ngspice, `tools/devsim CORNER benches/unit/drill_pfd_tb.sp` at tt, ss_hot
-and ff_cold, and with `TEMP=-40` at ss_hot; ff 105 C (ff_cold with `TEMP=105`) from the same deck before its fit
-counted its points (all eight gave pulses there):
+drill_fllcp with gear = fine = 0 and one inv_1 each), one ngspice, `tools/devsim CORNER
+benches/unit/drill_pfd_tb.sp` at tt, ss_hot and ff_cold, with `TEMP=-40` at ss_hot and with `TEMP=105` at
+ff_cold; zone by bisection to 0.98 ps, the width's fit over |dt| = 0.4, 0.75, 1.1 and 1.5 ns (all eight points at
+every corner):
 
-| corner, temperature | dead zone, up / dn (ns) | pulse width against \|dt\|: slope, offset (ns) | t_l, t_cq, t_r (ns) | run time |
-|---|---|---|---|---|
-| tt 1.80 V, 27 C | 1.509 / 1.501 | 1.000, 1.409 | 1.942, 0.245, 0.781 | 507 s |
-| ss_hot 1.71 V, 105 C | 1.966 / 1.958 | 1.025, 1.892 | 2.578, 0.344, 1.103 | 500 s |
-| ss 1.71 V, -40 C | 2.141 / 2.127 | 1.000, 2.013 (six points) | 2.733, 0.343, 1.084 | 479 s |
-| ff_cold 1.89 V, -40 C | 1.200 / 1.192 | 1.000, 1.131 | 1.510, 0.195, 0.592 | 472 s |
-| ff 1.89 V, 105 C | 1.260 / 1.254 | 1.000, 1.181 | 1.580, 0.206, 0.624 | 465 s |
+| corner, temperature | dead zone, up / dn (ns) | pulse width against \|dt\|: slope, offset (ns) | t_l, t_r, t_cq (ns) |
+|---|---|---|---|
+| tt 1.80 V, 27 C | 0.210 / 0.200 | 1.000, 0.071 | 0.621, 0.800, 0.254 |
+| ss_hot 1.71 V, 105 C | 0.252 / 0.244 | 1.006, 0.082 | 0.842, 1.122, 0.354 |
+| ss 1.71 V, -40 C | 0.258 / 0.242 | 1.004, 0.079 | 0.845, 1.109, 0.355 |
+| ff_cold 1.89 V, -40 C | 0.168 / 0.163 | 1.000, 0.059 | 0.474, 0.603, 0.203 |
+| ff 1.89 V, 105 C | 0.207 / 0.202 | 1.000, 0.091 | 0.520, 0.637, 0.215 |
 
-The dead zone (the smallest \|dt\| whose pulse crosses vdd/2, by bisection) spans 1.19..2.14 ns: at 1200 MHz,
-1.4 to 2.6 VCO periods. Inside it the FLL is blind: it leaves up to t_dz of phase error at handover, and after
-sub-sampling lock the divider may sit at a fixed phase offset up to the dead zone plus half a VCO period with no
-PFD pulse. No up or dn pulse of the wrong sign was seen in any run, and with en = 0 neither output rose above 6 uV.
+The zone spans 0.16..0.26 ns: at 1200 MHz, 0.2 to 0.3 VCO periods each side, so that in sub-sampling lock (the
+divided edge within half a VCO period of the reference) the FLL still sees the divided edge and is kept off by
+`fll_en`, not by the zone. The narrowest pulse that reaches vdd/2 is a runt: the width rises from zero to about
+0.1 ns within 20 ps of dt past the zone's edge and then follows the fit's line, 0.11..0.17 ns above zero at the
+edge. No up or dn pulse of the wrong sign was seen in any run, and with en = 0 neither output rose above 6 uV.
+In the loop (bench model's gains, the PFD between the logic's own loads) the zone is 0.221 / 0.177 ns at tt,
+0.277 / 0.216 ns at ss_hot (bench model at commit 4724909).
 
 ## Supplies, bias and codes
 
