@@ -14,7 +14,7 @@ PENDING := grep -vE '^\s*(\#|$$)' signoff/pending
 SIM := signoff sim signoff/drill.toml
 RUNS := build/runs
 
-.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture pullin tuning tuning-curves model offset logic reset behavioural plots flow flow-bench clean
+.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture pullin tuning tuning-curves model offset logic reset lockdet-mc behavioural plots flow flow-bench clean
 
 # The test command: the measurement tests, then sign-off whole on each configuration; the pending list is
 # printed after sign-off whatever its verdict.
@@ -116,6 +116,16 @@ capture: venv
 pullin: venv layout
 	python3 benches/loop.py --config pullin $(RECORDS)/pullin.toml
 	signoff sim $(RECORDS)/pullin.toml pullin --corner tt --out $(RUNS)/pullin
+
+# lockdet-mc: the window detector's comparator offsets, seeds 1..10 of the unit bench's mismatch mode at MC_CORNER
+# (one ngspice a seed, J at a time; about 35 minutes a seed), then tools/mc_stats.py over the ten runs
+# (build/runs/lockdet-mc/stats.txt). Whoever runs it records what it prints in drill_lockdet's header.
+MC_CORNER ?= tt
+MC_DIR := $(RUNS)/lockdet-mc
+lockdet-mc:
+	mkdir -p $(MC_DIR)
+	seq 1 10 | xargs -P $(J) -I{} sh -c 'mkdir -p $(MC_DIR)/s{} && MC_SEED={} tools/devsim $(MC_CORNER) benches/unit/drill_lockdet_tb.sp $(MC_DIR)/s{} > $(MC_DIR)/s{}/log.txt 2>&1'
+	python3 tools/mc_stats.py $(MC_DIR)/s1 $(MC_DIR)/s2 $(MC_DIR)/s3 $(MC_DIR)/s4 $(MC_DIR)/s5 $(MC_DIR)/s6 $(MC_DIR)/s7 $(MC_DIR)/s8 $(MC_DIR)/s9 $(MC_DIR)/s10 | tee $(MC_DIR)/stats.txt
 
 # The full tuning curves (every band at vctrl 0.4, 0.5, .. 1.4 V, with K_vco and current) for the datasheet
 # and the plot, at CURVE_CORNERS at -40 and 105 C, J runs at a time (one ngspice each): build/runs/tuning-curves,

@@ -33,65 +33,45 @@
 *   never fall far enough to take the cascodes, and then the input pair, out of saturation (that would kick
 *   vsam through MAH1's source). A kit nand2 SR latch holds the result through the next reset; and2 XOH gates
 *   it with en.
-*   Reference string (vdd -> MSW -> R1A -> vcg -> R1B -> r4 -> RO2 -> r3 -> RM -> r2 -> RO1 -> r1 -> R2 -> MB):
-*   one current sets the thresholds (HI: r3 - r2 = I RM, LO: r4 - r1 = I (RM + 2 RO)), the cascode gate vcg and,
-*   through the diode MB, every tail. The thresholds are resistor ratios of (vdd - V_gs(MB)):
-*       V_ref,HI = (vdd - V_gs,MB - V_sw) RM / R_tot,   V_ref,LO = (vdd - V_gs,MB - V_sw) (RM + 2 RO) / R_tot.
+*   Two reference strings (the window is too wide for one: LO's lower tap would sit below the diode's gate).
+*   HI and bias: vdd -> MSW -> R1A -> vcg -> R1B -> r3 -> RM -> r2 -> R2 -> nb (diode MB). One current I1 sets
+*   HI's threshold r3 - r2 = I1 RM, the cascode gate vcg and, through MB, every tail: a resistor ratio of
+*   (vdd - V_gs,MB - V_sw), V_ref,HI = (vdd - V_gs,MB - V_sw) RM / R_tot1.
+*   LO: vdd -> MSW2 -> R3A -> r4 -> RO2 -> RML -> RO1 -> r1 -> R3B -> vss, a divider of vdd: r4 sits near vtrip
+*   (0.83 V at tt) and r1 = r4 - I2 (RML + 2 RO) near the LO threshold, so that at LO's decision the B pair
+*   (r1 / r4) stands where the A pair (vsam / vtrip) does: the threshold is then r1 - r4 whatever the pairs'
+*   common-mode (the lvt device on vsam takes its tail out of saturation near -0.36 V; its replica on r1 does
+*   the same). V_ref,LO = vdd (RML + 2 RO) / R_tot2.
 *   Why HI's and LO's references differ: the decision integrates after the falling smp edge, when drill_sampler's
 *   transfer switch has opened and stepped vsam by about -25 mV (a design ramp run at tt: the held value 0.2 ns
-*   before the edge against the value 5 ns after it); RO shifts both references by about that step, so that the window is
-*   centred on vsam - vtrip as the pump saw it during the pulse.
+*   before the edge against the value 5 ns after it); LO's reference is larger by about that step (RO and
+*   the strings' currents), so that the window is centred on vsam - vtrip as the pump saw it during the pulse.
 *
 * Strobe: the falling smp edge. It is the latest instant of the hold (the pump's pulse ends by 0.9 + 6.1 ns
 *   at trim 15, ss_hot, against 12.5 ns), it needs no delay line whose spread over corners would have to be
 *   bounded, and the integration then has the whole track phase (12.5 ns) to finish before the next rising
 *   smp edge. The input stage is continuous, so the comparators see vsam after the transfer switch's step:
-*   the string's RO takes that step out (above).
+*   LO's larger reference takes that step out (above).
 *
 * Sizes and their reasons
 *   MA*, MB* nfet_01v8_lvt 0.42 / 0.5: the two gates on vsam load it with 1.25 fF (part D, tt: a little above
-*     the aim of 1 fF); lvt keeps the tails' drains (0.25 V at zero input) above their saturation at the LO
-*     threshold.
-*   RDA, RDB res_xhigh_po 0.35 x 62 um (about 460 kOhm): the pairs' linear range I0 (2/g_m + n RD), estimated
-*     0.3 V (not measured), above V_w, so that the pairs keep gain at the thresholds; RD cancels in the
-*     threshold (A against B).
+*     the aim of 1 fF); lvt keeps the tails' drains (0.25 V at zero input) above their saturation in the window;
+*     near the LO threshold the vsam device's tail leaves saturation, as its replica's on r1 does (above).
+*   RDA, RDB res_xhigh_po 0.35 x 160 um (about 1.2 MOhm): the pairs' linear range I0 (2/g_m + n RD) above
+*     V_w (about 0.35 V), so that the pairs keep some gain at the thresholds; RD cancels in the threshold
+*     (A against B). The one-string cut's 62 um left the pairs saturated short of a window this wide.
 *   Tails nfet_01v8 1.5 / 8, MB 1 / 8: I0 = 1.5 x the string current; the long devices keep the tails'
 *     mismatch (3.356 mV um / sqrt(12 um^2) = 1 mV) small against the pairs'.
 *   MC* nfet_01v8_lvt 0.42 / 0.5 on vcg (1.10 V): the sums' nodes sit at 0.48 V, 0.23 V over the pairs'
 *     sources (part D, tt).
 *   MI* pfet_01v8 0.42 / 0.15, latch and reset devices the kit's least sizes: the d nodes' capacitance sets
 *     the decision time (I / C), so the second stage's inputs are small.
-*   String res_xhigh_po 0.35 um (ratios only: its drift, which ngspice does not show, moves the current, I0
+*   Strings res_xhigh_po 0.35 um (ratios only: their drift, which ngspice does not show, moves the currents, I0
 *     and the gain of the first stage, not the thresholds); MIM 4 x 4 um on each tap and vcg, 5 x 5 um on nb.
 *
-* Operating point (unit bench part D, tt: vsam = vtrip = 0.828 V, hold phase): string current 0.250 uA
-*   (V_gs(MB) = nb = 0.674 V), tails 0.407 uA each (eight: 3.26 uA), references r3 - r2 = 169.5 mV (HI) and
-*   r4 - r1 = 232.4 mV (LO), r1 / r4 = 0.712 / 0.945 V, vcg 1.098 V, tail drain 0.253 V, cascode source
-*   0.481 V. ss_hot / ff_cold: string 0.205 / 0.311 uA, tails 0.345 / 0.490 uA, references 159.8 / 179.3 mV
-*   (HI) and 219.2 / 245.9 mV (LO), vcg 1.047 / 1.147 V, tail drain 0.273 / 0.257 V.
-*
-* Figures (unit bench benches/unit/drill_lockdet_tb.sp, tools/devsim CORNER; triples tt / ss_hot / ff_cold; one
-*   run each, 1133 / about 1200 / about 1000 s)
-*   osc's falling slope at vtrip -4.31 / -4.85 / -5.51 V/ns; the held value's slope at the lock point -9.57 /
-*     -8.71 / -11.11 V/ns (part A)
-*   thresholds on vsam - vtrip as the pump saw it: win_lo below -206.2 / -193.4 / -220.8 mV, win_hi above
-*     +201.5 / +231.5 / +210.7 mV (+205.8 / +234.9 / +206.4 mV coming down: no hysteresis beyond the ramp's
-*     5 / 10 mV steps); V_w 203.8 / 212.5 / 215.8 mV, centre -2.3 / +19.1 / -5.0 mV
-*   window on the held slope 21.3 / 24.4 / 19.4 ps (win_hi side 21.1 / 26.6 / 19.0 ps, win_lo side 21.6 /
-*     22.2 / 19.9 ps)
-*   latency, falling smp edge to the output's vdd/2: at most 7.6 / 8.9 / 6.0 ns (the flips, the slowest
-*     decisions), so the outputs stand 17.4 / 16.1 / 19.0 ns before the next rising smp edge; the flip-flops
-*     at ref_clk read the decision in every cycle at the three corners
-*   kickback on vsam (against a twin sampler without the block): 1.8 / 1.7 / 1.9 mV in the window (0.2 / 0.4 /
-*     0.2 mV still there before the next transfer), 1.6 / 1.6 / 1.9 mV with win_lo = 1, 3.8 / 3.4 / 4.2 mV with
-*     win_hi = 1 (what stays until the next transfer: the held node of a decision out of the window); on vtrip
-*     at most 6 uV
-*   input: 1.25 / 1.49 / 1.10 fF on vsam and on vtrip (hold phase, 100 MHz), no DC current
-*   supply: 11.8 / 11.0 / 14.8 uA mean in the window (the first stage and the string 3.5 uA at tt; the rest the
-*     second stages, the kit inverters and xnor2 while the d nodes fall, and the reset edge); en = 0: 2.4 /
-*     0.4 / 0.07 nA, outputs at most 2.5 mV
-*   Mismatch: the 10-seed run of the bench's mismatch mode at tt is not finished yet (the comparators' offset
-*   sigma is not in this header).
+* Operating point and figures: the unit bench runs of this netlist (benches/unit/drill_lockdet_tb.sp, tools/devsim
+*   CORNER, and make lockdet-mc for the mismatch) are being made; the one-string netlist's figures (a window of
+*   21.3 / 24.4 / 19.4 ps) are in docs/failures/lockdet_window_narrow.md.
 *
 * Wire load estimate (until drawn): Cw = 2 fF + 1 fF for each gate inside the block on the net (below);
 *   vsam and vtrip reach two gates each, smp one, en three: the level above adds 1 fF for each.
@@ -102,14 +82,18 @@ XCLK smp enb vss vss vdd vdd clk sky130_fd_sc_hd__nor2_1
 XCLB clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
 * reference string and bias: vdd -> MSW -> R1A -> vcg -> R1B -> r4 -> RO2 -> r3 -> RM -> r2 -> RO1 -> r1 -> R2 -> nb (diode MB)
 XMSW st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR1A st vcg vss sky130_fd_pr__res_xhigh_po w=0.35 l=380
-XR1B vcg r4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=83
-XRO2 r4 r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.1
-XRM r3 r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=92
-XRO1 r2 r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.1
-XR2 r1 nb vss sky130_fd_pr__res_xhigh_po w=0.35 l=21
+XR1A st vcg vss sky130_fd_pr__res_xhigh_po w=0.35 l=227.2
+XR1B vcg r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=178
+XRM r3 r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=167
+XR2 r2 nb vss sky130_fd_pr__res_xhigh_po w=0.35 l=38
 XMB nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBO nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSW2 st2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR3A st2 r4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=527
+XRO2 r4 r4i vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+XRML r4i r1i vss sky130_fd_pr__res_xhigh_po w=0.35 l=167
+XRO1 r1i r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+XR3B r1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=252
 XCNB vss nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCG vss vcg sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCR1 vss r1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -120,12 +104,12 @@ XCR4 vss r4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 *   dhp carries I(vsam) + I(r2), dhq carries I(vtrip) + I(r3)
 XMAH1 chp vsam sah1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMAH2 chq vtrip sah2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDAH sah1 sah2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=62
+XRDAH sah1 sah2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=160
 XMTAH1 sah1 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMTAH2 sah2 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMBH1 chp r2 sbh1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBH2 chq r3 sbh2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDBH sbh1 sbh2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=62
+XRDBH sbh1 sbh2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=160
 XMTBH1 sbh1 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMTBH2 sbh2 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMCH1 dhp vcg chp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -155,12 +139,12 @@ XPH clk uh vss vss vdd vdd preh sky130_fd_sc_hd__and2_1
 *   dlp carries I(vtrip) + I(r1), dlq carries I(vsam) + I(r4)
 XMAL1 clp vtrip sal1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMAL2 clq vsam sal2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDAL sal1 sal2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=62
+XRDAL sal1 sal2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=160
 XMTAL1 sal1 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMTAL2 sal2 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMBL1 clp r1 sbl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBL2 clq r4 sbl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDBL sbl1 sbl2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=62
+XRDBL sbl1 sbl2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=160
 XMTBL1 sbl1 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMTBL2 sbl2 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMCL1 dlp vcg clp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -193,6 +177,7 @@ Cw_enb enb vss 5f
 Cw_clk clk vss 5f
 Cw_clkb clkb vss 12f
 Cw_st st vss 2f
+Cw_st2 st2 vss 2f
 Cw_vcg vcg vss 6f
 Cw_r1 r1 vss 3f
 Cw_r2 r2 vss 3f

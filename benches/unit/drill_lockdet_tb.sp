@@ -19,15 +19,15 @@
 *    that line; lockdet_osc_slope_vns: osc's mean slope at its falling crossings of vtrip. The lateness falls
 *    steadily, so vsam's memory of the last sample shifts the line by a constant, not its slope.
 * B. Thresholds (run "ramp", 2.83 us, steps of at most 0.5 ns, chgtol 1e-14): osc is a slowly moving level (through 1 kOhm)
-*    that the sampler tracks: 6 cycles at vtrip, then -330 -> -120 mV at 5 mV a cycle (win_lo falls), +120 ->
-*    +330 mV at 5 mV a cycle (win_hi rises), +330 -> +120 mV at 10 mV a cycle (win_hi falls: hysteresis). A
+*    that the sampler tracks: 6 cycles at vtrip, then -450 -> -240 mV at 5 mV a cycle (win_lo falls), +240 ->
+*    +450 mV at 5 mV a cycle (win_hi rises), +450 -> +240 mV at 10 mV a cycle (win_hi falls: hysteresis). A
 *    threshold is the mean of the held values (as in A) of the two cycles about the flip of the flip-flop's Q:
 *    lockdet_th_lo_mv, lockdet_th_hi_mv, lockdet_th_hi_down_mv; lockdet_vw_mv = (hi - lo) / 2,
 *    lockdet_centre_mv = (hi + lo) / 2; lockdet_win_ps = vw / |held slope of A|, and each side alone
 *    (lockdet_win_hi_from_mv_ps, lockdet_win_lo_from_mv_ps).
 *    Latency (smp's falling crossing of vdd/2 to the output's crossing of vdd/2): at each flip (held within
 *    2.5 mV of the threshold: the slowest decisions; lockdet_lat_flip_*_ns, the largest _max_) and at the step
-*    from the window to -330 mV (lockdet_lat_step_lo_ns). lockdet_last_edge_ns: the latest output edge after
+*    from the window to -450 mV (lockdet_lat_step_lo_ns). lockdet_last_edge_ns: the latest output edge after
 *    its strobe over the run; lockdet_ff_err: cycles whose flip-flop Q differs from the output 0.2 ns before
 *    the rising smp edge (ref_clk rises about 0.1 ns after it).
 *    Kickback: a twin sampler and pump on the same osc without the lockdet (vsam_c with 1 fF more wire for the
@@ -42,11 +42,11 @@
 * D. Input and operating point (op and ac at 100 MHz, hold phase: smp high from a kit inverter, so the comparators are reset):
 *    lockdet_cin_vsam_ff, lockdet_cin_vtrip_ff from the imaginary part of the input current, and the DC input
 *    currents lockdet_idc_vsam_pa, lockdet_idc_vtrip_pa.
-* E. Mismatch mode: with a header whose MC_MM_SWITCH = 1 (the run folder's own copy of tools/devsim's header;
-*    tools/devsim itself is not changed), run A's edge source is held still and only run B is simulated, with
-*    a shorter ramp (-270 -> -150 mV and +150 -> +270 mV at 4 mV a cycle), for seeds 1..10 (setseed N; reset):
-*    lockdet_mc_hi_mv_sN, lockdet_mc_lo_mv_sN, their means and the standard deviations (n - 1)
-*    lockdet_mc_sigma_hi_mv, _lo_mv, _centre_mv, _vw_mv.
+* E. Mismatch mode (MC_SEED=N tools/devsim CORNER DECK: a header with MC_MM_SWITCH = 1 and mcseed = N; make
+*    lockdet-mc runs seeds 1..10): run A's edge source is held still and only run B is simulated, with a
+*    shorter ramp (-440 -> -240 mV and +240 -> +440 mV at 4 mV a cycle), one seed a run (setseed N; reset):
+*    lockdet_mc_seed, lockdet_mc_hi_mv, lockdet_mc_lo_mv. tools/mc_stats.py gives the means and the standard
+*    deviations (n - 1) over the runs of the thresholds, the centre (hi + lo) / 2 and V_w (hi - lo) / 2.
 * A measurement that fails stops the run with exit status 1.
 .option method=trap
 .param vtl = {vdd<1.75 ? 0.835 : (vdd>1.85 ? 0.850 : 0.828)}
@@ -84,9 +84,9 @@ XCvt out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Cw out vss 3f
 .ends vtstand
 .param mcm = {MC_MM_SWITCH > 0 ? 1 : 0}
-.param nr = {mcm > 0 ? 30 : 42}
-.param v0 = {mcm > 0 ? 0.27 : 0.33}
-.param v1 = {mcm > 0 ? 0.15 : 0.12}
+.param nr = {mcm > 0 ? 50 : 42}
+.param v0 = {mcm > 0 ? 0.44 : 0.45}
+.param v1 = {mcm > 0 ? 0.24 : 0.24}
 Vos oss 0 PWL(0 {vtl} 160n {vtl} 165n {vtl-v0} {165n+nr*25n} {vtl-v1} {170n+nr*25n} {vtl+v1}
 + {170n+2*nr*25n} {vtl+v0} {170n+2*nr*25n+21*25n} {vtl+v1})
 Rosb oss oscb 1k
@@ -244,24 +244,15 @@ echo lockdet_lock_late_ps = $&lz
 echo lockdet_fit_points = $&n
 set gslope = $&slopev
 end
-* shell variables carry values from one analysis's plot to the next
+* mismatch mode: one seed a run (the header's mcseed); the statistics over seeds come from tools/mc_stats.py
 if $mcs > 0
-  set nrep = 10
-else
-  set nrep = 1
-end
-let mchi = vector(10)
-let mclo = vector(10)
-set sd = 0
-repeat $nrep
-let sdv = $sd + 1
-set sd = $&sdv
-if $mcs > 0
+  let sdv = mcseed
+  set sd = $&sdv
   setseed $sd
   reset
   option chgtol=1e-14
-  tran 1p 1.7u 0 0.5n
-  let ncyc = 66
+  tran 1p 2.7u 0 0.5n
+  let ncyc = 106
   let dvb = v(vsamb) - v(vtripb)
 else
   option chgtol=1e-14
@@ -313,7 +304,7 @@ end
 if $mcs > 0
   let sa = vector(2)
   let sa[0] = 8
-  let sa[1] = 40
+  let sa[1] = 60
   let nseg = 2
 else
   let sa = vector(3)
@@ -364,36 +355,9 @@ end
 let thlo = th[0] * 1000
 let thhi = th[1] * 1000
 if $mcs > 0
-  echo lockdet_mc_hi_mv_s$sd = $&thhi
-  echo lockdet_mc_lo_mv_s$sd = $&thlo
-  set thh = $&thhi
-  set thl = $&thlo
-  let ix = $sd - 1
-  set ixs = $&ix
-  setplot const
-  let mchi[$ixs] = $thh
-  let mclo[$ixs] = $thl
-end
-end
-if $mcs > 0
-  setplot const
-  let nseed = 10
-  let mh = mean(mchi)
-  let ml = mean(mclo)
-  let sh = sqrt(mean((mchi - mh) * (mchi - mh)) * nseed / (nseed - 1))
-  let sl = sqrt(mean((mclo - ml) * (mclo - ml)) * nseed / (nseed - 1))
-  let cc = (mchi + mclo) / 2
-  let ww = (mchi - mclo) / 2
-  let mc = mean(cc)
-  let mw = mean(ww)
-  let sc = sqrt(mean((cc - mc) * (cc - mc)) * nseed / (nseed - 1))
-  let sw = sqrt(mean((ww - mw) * (ww - mw)) * nseed / (nseed - 1))
-  echo lockdet_mc_mean_hi_mv = $&mh
-  echo lockdet_mc_mean_lo_mv = $&ml
-  echo lockdet_mc_sigma_hi_mv = $&sh
-  echo lockdet_mc_sigma_lo_mv = $&sl
-  echo lockdet_mc_sigma_centre_mv = $&sc
-  echo lockdet_mc_sigma_vw_mv = $&sw
+  echo lockdet_mc_seed = $sd
+  echo lockdet_mc_hi_mv = $&thhi
+  echo lockdet_mc_lo_mv = $&thlo
   echo lockdet_done = 1
   quit 0
 end
@@ -442,7 +406,7 @@ while j < 3
   let j = j + 1
 end
 echo lockdet_lat_flip_max_ns = $&latmax
-* large overdrive: win_lo rises after the step from the window to -320 mV (the first cycle with Q = 1 from 5 on)
+* large overdrive: win_lo rises after the step from the window to -450 mV (the first cycle with Q = 1 from 5 on)
 let k = 5
 let kj = -1
 while k < 20
