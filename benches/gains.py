@@ -1925,10 +1925,11 @@ def pfd_stage(run):
 
 # ---------------------------------------------------------------- the window detector's thresholds
 
-WIN_REGIONS_S = ((-30e-12, -8e-12), (10e-12, 52e-12))   # the window run's two sweeps of the sampling lateness,
-                                  # from the held value's zero: about the early edge (about 20 ps before it over
-                                  # the corners) and the late one (24..36 ps after it: the held value flattens
-                                  # on that side), each rising ...
+WIN_REGIONS_S = ((-72e-12, -18e-12), (16e-12, 85e-12))   # the window run's two sweeps of the sampling lateness,
+                                  # from the held value's zero: about the early edge and the late one (the
+                                  # window of about +-0.35 V on the held value, 30..45 ps either side at the
+                                  # unit bench's held slopes; the held value flattens toward its saturation,
+                                  # +0.43 / -0.45 V at tt, so each sweep reaches well past its edge), each rising ...
 WIN_STEP_S = 3e-12                # ... one step a cycle (each after WIN_LEAD cycles at its first lateness): vsam
                                   # keeps m of its old value, so a rising sweep reads a held value m / (1 - m)
                                   # steps behind, and each edge is taken that much earlier than where it was seen
