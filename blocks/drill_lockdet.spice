@@ -33,25 +33,32 @@
 *   never fall far enough to take the cascodes, and then the input pair, out of saturation (that would kick
 *   vsam through MAH1's source). A kit nand2 SR latch holds the result through the next reset; and2 XOH gates
 *   it with en.
-*   Two reference strings (the window is too wide for one: LO's lower tap would sit below the diode's gate).
+*   Two reference strings (a window this wide does not fit one: the taps would leave the diode's gate no room).
 *   HI and bias: vdd -> MSW -> R1A -> vcg -> R1B -> r3 -> RM -> r2 -> R2 -> nb (diode MB). One current I1 sets
 *   HI's threshold r3 - r2 = I1 RM, the cascode gate vcg and, through MB, every tail: a resistor ratio of
 *   (vdd - V_gs,MB - V_sw), V_ref,HI = (vdd - V_gs,MB - V_sw) RM / R_tot1.
 *   LO: vdd -> MSW2 -> R3A -> r4 -> RO2 -> RML -> RO1 -> r1 -> R3B -> vss, a divider of vdd: r4 sits near vtrip
 *   (0.83 V at tt) and r1 = r4 - I2 (RML + 2 RO) near the LO threshold, so that at LO's decision the B pair
 *   (r1 / r4) stands where the A pair (vsam / vtrip) does: the threshold is then r1 - r4 whatever the pairs'
-*   common-mode (the lvt device on vsam takes its tail out of saturation near -0.36 V; its replica on r1 does
-*   the same). V_ref,LO = vdd (RML + 2 RO) / R_tot2.
-*   Why HI's and LO's references differ: the decision integrates after the falling smp edge, when drill_sampler's
-*   transfer switch has opened and stepped vsam by about -25 mV (a design ramp run at tt: the held value 0.2 ns
-*   before the edge against the value 5 ns after it); LO's reference is larger by about that step (RO and
-*   the strings' currents), so that the window is centred on vsam - vtrip as the pump saw it during the pulse.
+*   common-mode (the lvt device on vsam takes its tail out of saturation near the LO threshold; its replica on
+*   r1 does the same). V_ref,LO = vdd (RML + 2 RO) / R_tot2.
+*   Why the references are not the thresholds: the decision integrates after the falling smp edge, when
+*   drill_sampler's transfer switch has opened and stepped vsam by about -25 mV (a design ramp run at tt: the
+*   held value 0.2 ns before the edge against the value 5 ns after it), so each threshold on vsam - vtrip as the
+*   pump saw it during the pulse lies about that step above its reference (HI +347 against +308 mV DC, LO about
+*   -250 against -275 mV at tt).
+*   Why the window is not symmetric (about +0.35 / -0.25 V): the held value flattens toward its saturation on
+*   the late side (a sample after the crossing; about -0.45 V at tt, less at ss_hot), so that the same voltage
+*   there is a much longer time: a -0.34 V threshold lay 67 ps after the held value's zero at tt in bench model's
+*   window run and was never reached at ss_hot and ff_cold within 85 ps. HI is set for the loop's own tracking
+*   of a 200 ppm reference step (the sample up to about +0.13 V in the model's terms at ss_hot), LO about 1.2
+*   times the one-string cut's.
 *
 * Strobe: the falling smp edge. It is the latest instant of the hold (the pump's pulse ends by 0.9 + 6.1 ns
 *   at trim 15, ss_hot, against 12.5 ns), it needs no delay line whose spread over corners would have to be
 *   bounded, and the integration then has the whole track phase (12.5 ns) to finish before the next rising
 *   smp edge. The input stage is continuous, so the comparators see vsam after the transfer switch's step:
-*   LO's larger reference takes that step out (above).
+*   each threshold lies about that step above its reference (above).
 *
 * Sizes and their reasons
 *   MA*, MB* nfet_01v8_lvt 0.42 / 0.5: the two gates on vsam load it with 1.25 fF (part D, tt: a little above
@@ -91,9 +98,9 @@ XMBO nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMSW2 st2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR3A st2 r4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=527
 XRO2 r4 r4i vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
-XRML r4i r1i vss sky130_fd_pr__res_xhigh_po w=0.35 l=167
+XRML r4i r1i vss sky130_fd_pr__res_xhigh_po w=0.35 l=119
 XRO1 r1i r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
-XR3B r1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=252
+XR3B r1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=300
 XCNB vss nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCG vss vcg sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCR1 vss r1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4

@@ -18,16 +18,17 @@
 *    cycles (from the third) with |held| < 200 mV; lockdet_lock_late_ps: the lateness of zero held value on
 *    that line; lockdet_osc_slope_vns: osc's mean slope at its falling crossings of vtrip. The lateness falls
 *    steadily, so vsam's memory of the last sample shifts the line by a constant, not its slope.
-* B. Thresholds (run "ramp", 2.83 us, steps of at most 0.5 ns, chgtol 1e-14): osc is a slowly moving level (through 1 kOhm)
-*    that the sampler tracks: 6 cycles at vtrip, then -450 -> -240 mV at 5 mV a cycle (win_lo falls), +240 ->
-*    +450 mV at 5 mV a cycle (win_hi rises), +450 -> +240 mV at 10 mV a cycle (win_hi falls: hysteresis). A
+* B. Thresholds (run "ramp", 3.35 us, steps of at most 0.5 ns, chgtol 1e-14): osc is a slowly moving level (through 1 kOhm)
+*    that the sampler tracks: 6 cycles at vtrip, then -400 -> -150 mV at 5 mV a cycle (win_lo falls), +240 ->
+*    +450 mV at 5 mV a cycle (win_hi rises), +450 -> +240 mV at 10 mV a cycle and 12 cycles at +240 mV (win_hi
+*    falls: hysteresis; at ss_hot the held value follows a high level slowly, over about ten cycles). A
 *    threshold is the mean of the held values (as in A) of the two cycles about the flip of the flip-flop's Q:
 *    lockdet_th_lo_mv, lockdet_th_hi_mv, lockdet_th_hi_down_mv; lockdet_vw_mv = (hi - lo) / 2,
 *    lockdet_centre_mv = (hi + lo) / 2; lockdet_win_ps = vw / |held slope of A|, and each side alone
 *    (lockdet_win_hi_from_mv_ps, lockdet_win_lo_from_mv_ps).
 *    Latency (smp's falling crossing of vdd/2 to the output's crossing of vdd/2): at each flip (held within
 *    2.5 mV of the threshold: the slowest decisions; lockdet_lat_flip_*_ns, the largest _max_) and at the step
-*    from the window to -450 mV (lockdet_lat_step_lo_ns). lockdet_last_edge_ns: the latest output edge after
+*    from the window to -400 mV (lockdet_lat_step_lo_ns). lockdet_last_edge_ns: the latest output edge after
 *    its strobe over the run; lockdet_ff_err: cycles whose flip-flop Q differs from the output 0.2 ns before
 *    the rising smp edge (ref_clk rises about 0.1 ns after it).
 *    Kickback: a twin sampler and pump on the same osc without the lockdet (vsam_c with 1 fF more wire for the
@@ -44,7 +45,7 @@
 *    currents lockdet_idc_vsam_pa, lockdet_idc_vtrip_pa.
 * E. Mismatch mode (MC_SEED=N tools/devsim CORNER DECK: a header with MC_MM_SWITCH = 1 and mcseed = N; make
 *    lockdet-mc runs seeds 1..10): run A's edge source is held still and only run B is simulated, with a
-*    shorter ramp (-440 -> -240 mV and +240 -> +440 mV at 4 mV a cycle), one seed a run (setseed N; reset):
+*    shorter ramp (-360 -> -160 mV and +240 -> +440 mV at 4 mV a cycle), one seed a run (setseed N; reset):
 *    lockdet_mc_seed, lockdet_mc_hi_mv, lockdet_mc_lo_mv. tools/mc_stats.py gives the means and the standard
 *    deviations (n - 1) over the runs of the thresholds, the centre (hi + lo) / 2 and V_w (hi - lo) / 2.
 * A measurement that fails stops the run with exit status 1.
@@ -84,11 +85,14 @@ XCvt out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Cw out vss 3f
 .ends vtstand
 .param mcm = {MC_MM_SWITCH > 0 ? 1 : 0}
-.param nr = {mcm > 0 ? 50 : 42}
-.param v0 = {mcm > 0 ? 0.44 : 0.45}
-.param v1 = {mcm > 0 ? 0.24 : 0.24}
-Vos oss 0 PWL(0 {vtl} 160n {vtl} 165n {vtl-v0} {165n+nr*25n} {vtl-v1} {170n+nr*25n} {vtl+v1}
-+ {170n+2*nr*25n} {vtl+v0} {170n+2*nr*25n+21*25n} {vtl+v1})
+.param nrl = 50
+.param nrh = {mcm > 0 ? 50 : 42}
+.param v0l = {mcm > 0 ? 0.36 : 0.40}
+.param v1l = {mcm > 0 ? 0.16 : 0.15}
+.param v1h = 0.24
+.param v0h = {mcm > 0 ? 0.44 : 0.45}
+Vos oss 0 PWL(0 {vtl} 160n {vtl} 165n {vtl-v0l} {165n+nrl*25n} {vtl-v1l} {170n+nrl*25n} {vtl+v1h}
++ {170n+(nrl+nrh)*25n} {vtl+v0h} {170n+(nrl+nrh)*25n+21*25n} {vtl+v1h})
 Rosb oss oscb 1k
 XVTB vtripb 0 vtstand lvl={vtl}
 XSB oscb smp vsamb vdd 0 drill_sampler
@@ -256,8 +260,8 @@ if $mcs > 0
   let dvb = v(vsamb) - v(vtripb)
 else
   option chgtol=1e-14
-  tran 1p 2.83u 0 0.5n
-  let ncyc = 111
+  tran 1p 3.35u 0 0.5n
+  let ncyc = 132
   let dvb = v(vsamb) - v(vtripb)
   let dbc = v(vsamb) - v(vsamc)
   let dtc = v(vtripb) - v(vtripc)
@@ -300,7 +304,8 @@ while k < ncyc
   let ql[k] = y
   let k = k + 1
 end
-* ---- thresholds: first flip of Q within each segment (LO falls, HI rises, HI falls)
+* ---- thresholds: the first flip of Q in its sense within each segment (LO falls, HI rises, HI falls; a
+*      decision of the step into the segment that lands a cycle late is no threshold)
 if $mcs > 0
   let sa = vector(2)
   let sa[0] = 8
@@ -309,8 +314,8 @@ if $mcs > 0
 else
   let sa = vector(3)
   let sa[0] = 8
-  let sa[1] = 52
-  let sa[2] = 94
+  let sa[1] = 60
+  let sa[2] = 102
   let nseg = 3
 end
 let th = vector(3)
@@ -329,13 +334,17 @@ while j < nseg
         let qb = qh[k]
       end
       let ch = 0
-      if qa > vh
-        if qb < vh
-          let ch = 1
+      if j = 1
+        if qa < vh
+          if qb > vh
+            let ch = 1
+          end
         end
       else
-        if qb > vh
-          let ch = 1
+        if qa > vh
+          if qb < vh
+            let ch = 1
+          end
         end
       end
       if ch = 1
@@ -406,7 +415,8 @@ while j < 3
   let j = j + 1
 end
 echo lockdet_lat_flip_max_ns = $&latmax
-* large overdrive: win_lo rises after the step from the window to -450 mV (the first cycle with Q = 1 from 5 on)
+* large overdrive: win_lo rises after the step from the window to -400 mV (the first cycle with Q = 1 from 5 on,
+* or the one before it where that decision came after the flip-flop's edge); its held value is printed
 let k = 5
 let kj = -1
 while k < 20
@@ -421,15 +431,22 @@ if kj < 0
   echo lockdet: no win_lo after the step
   quit 1
 end
-let t0 = tsf[kj]
+* the edge may come from the strobe before (a decision near the threshold that the flip-flop missed)
+let t0 = tsf[kj-1]
 let t1 = tsr[kj+1]
 let x = -1
 meas tran x when v(wlob)=$&vh rise=1 from=$&t0 to=$&t1
 if x < 0
+  echo lockdet: no win_lo edge about the step
   quit 1
 end
+let k0 = kj
+if x < tsf[kj]
+  let k0 = kj - 1
+end
+let t0 = tsf[k0]
 let lat = (x - t0) * 1e9
-let hk = held[kj] * 1000
+let hk = held[k0] * 1000
 echo lockdet_lat_step_lo_ns = $&lat
 echo lockdet_lat_step_held_mv = $&hk
 * last output edge after its strobe, and the flip-flops against the outputs before ref_clk
@@ -471,11 +488,11 @@ end
 let lastedge = lastedge * 1e9
 echo lockdet_last_edge_ns = $&lastedge
 echo lockdet_ff_err = $&fferr
-* ---- kickback: cycle 3 (in the window), 9 (win_lo = 1), 88 (win_hi = 1)
+* ---- kickback: cycle 3 (in the window), 9 (win_lo = 1), 95 (win_hi = 1)
 let kc = vector(3)
 let kc[0] = 3
 let kc[1] = 9
-let kc[2] = 88
+let kc[2] = 95
 let j = 0
 while j < 3
   let k = kc[j]
