@@ -5,33 +5,33 @@
 // sub-sampling loop's bandwidth as kpd R K_vco, so the kpd that holds the bandwidth at the target
 // 1.9 MHz (N / 16)^0.5 goes as c^p N^(0.5 - 1). Fitted on rings of the typical file with K_vco
 // scaled by 0.6, 1.0, 1.6:
-//   p = 1.4049, log2 beta = -17.3421 (kpd in C/s)
+//   p = 1.4061, log2 beta = -17.3609 (kpd in C/s)
 //   level L = LOGC[c] - LOGN[N], LOGC[c] = round(32 p log2 c) (c saturated at 63),
 //   LOGN[N] = round(32 (log2 N - 0.5 log2 (N / 16)))
 //   trim = the count of thresholds TH[t] (t = 1..15) with L >= TH[t], TH[t] = round(32 (log2 of the geometric
 //   mean of kpd[t-1] and kpd[t] of the typical file - log2 beta)): the code whose kpd is nearest the fitted one.
 // The fit's points (ring scale, band, channel, count, the kpd for the target at that channel, the code it gives):
-//   K x0.6: band 8, N 16, count 30, kpd 4.453e-05 C/s, trim 9 (1.97 MHz at N)
-//   K x0.6: band 9, N 17, count 28, kpd 4.195e-05 C/s, trim 8 (1.97 MHz at N)
-//   K x0.6: band 10, N 19, count 28, kpd 4.063e-05 C/s, trim 7 (1.88 MHz at N)
-//   K x0.6: band 11, N 21, count 28, kpd 3.933e-05 C/s, trim 7 (2.05 MHz at N)
-//   K x0.6: band 12, N 23, count 28, kpd 3.501e-05 C/s, trim 6 (2.15 MHz at N)
-//   K x0.6: band 13, N 26, count 30, kpd 3.369e-05 C/s, trim 7 (2.70 MHz at N)
-//   K x0.6: band 14, N 30, count 30, kpd 3.149e-05 C/s, trim 6 (2.75 MHz at N)
-//   K x1: band 8, N 16, count 22, kpd 2.682e-05 C/s, trim 5 (2.07 MHz at N)
-//   K x1: band 9, N 17, count 20, kpd 2.54e-05 C/s, trim 4 (1.91 MHz at N)
-//   K x1: band 10, N 19, count 20, kpd 2.45e-05 C/s, trim 4 (2.10 MHz at N)
-//   K x1: band 11, N 20, count 20, kpd 2.26e-05 C/s, trim 4 (2.36 MHz at N)
-//   K x1: band 12, N 23, count 20, kpd 2.134e-05 C/s, trim 3 (2.23 MHz at N)
-//   K x1: band 13, N 26, count 22, kpd 2.038e-05 C/s, trim 4 (2.98 MHz at N)
-//   K x1: band 14, N 30, count 22, kpd 1.919e-05 C/s, trim 3 (2.85 MHz at N)
-//   K x1.6: band 8, N 16, count 16, kpd 1.68e-05 C/s, trim 3 (2.41 MHz at N)
-//   K x1.6: band 9, N 17, count 14, kpd 1.595e-05 C/s, trim 2 (2.09 MHz at N)
-//   K x1.6: band 10, N 19, count 14, kpd 1.537e-05 C/s, trim 1 (1.76 MHz at N)
-//   K x1.6: band 11, N 21, count 14, kpd 1.483e-05 C/s, trim 1 (1.93 MHz at N)
-//   K x1.6: band 12, N 23, count 14, kpd 1.34e-05 C/s, trim 1 (2.25 MHz at N)
-//   K x1.6: band 13, N 26, count 16, kpd 1.288e-05 C/s, trim 2 (3.21 MHz at N)
-//   K x1.6: band 14, N 30, count 16, kpd 1.207e-05 C/s, trim 1 (2.87 MHz at N)
+//   K x0.6: band 8, N 16, count 30, kpd 4.397e-05 C/s, trim 9 (2.02 MHz at N)
+//   K x0.6: band 9, N 17, count 28, kpd 4.144e-05 C/s, trim 8 (1.98 MHz at N)
+//   K x0.6: band 10, N 19, count 28, kpd 4.018e-05 C/s, trim 7 (1.90 MHz at N)
+//   K x0.6: band 11, N 21, count 28, kpd 3.895e-05 C/s, trim 7 (2.07 MHz at N)
+//   K x0.6: band 12, N 23, count 28, kpd 3.471e-05 C/s, trim 6 (2.18 MHz at N)
+//   K x0.6: band 13, N 26, count 30, kpd 3.346e-05 C/s, trim 7 (2.70 MHz at N)
+//   K x0.6: band 14, N 30, count 30, kpd 3.137e-05 C/s, trim 6 (2.77 MHz at N)
+//   K x1: band 8, N 16, count 22, kpd 2.648e-05 C/s, trim 5 (2.09 MHz at N)
+//   K x1: band 9, N 17, count 20, kpd 2.509e-05 C/s, trim 4 (1.94 MHz at N)
+//   K x1: band 10, N 19, count 20, kpd 2.423e-05 C/s, trim 4 (2.13 MHz at N)
+//   K x1: band 11, N 20, count 20, kpd 2.236e-05 C/s, trim 4 (2.38 MHz at N)
+//   K x1: band 12, N 23, count 20, kpd 2.116e-05 C/s, trim 3 (2.19 MHz at N)
+//   K x1: band 13, N 26, count 22, kpd 2.024e-05 C/s, trim 4 (2.98 MHz at N)
+//   K x1: band 14, N 30, count 22, kpd 1.91e-05 C/s, trim 3 (2.78 MHz at N)
+//   K x1.6: band 8, N 16, count 16, kpd 1.658e-05 C/s, trim 3 (2.37 MHz at N)
+//   K x1.6: band 9, N 17, count 14, kpd 1.576e-05 C/s, trim 1 (1.74 MHz at N)
+//   K x1.6: band 10, N 19, count 14, kpd 1.52e-05 C/s, trim 1 (1.92 MHz at N)
+//   K x1.6: band 11, N 21, count 14, kpd 1.467e-05 C/s, trim 1 (2.10 MHz at N)
+//   K x1.6: band 12, N 23, count 14, kpd 1.328e-05 C/s, trim 0 (2.22 MHz at N)
+//   K x1.6: band 13, N 26, count 16, kpd 1.28e-05 C/s, trim 1 (2.69 MHz at N)
+//   K x1.6: band 14, N 30, count 16, kpd 1.202e-05 C/s, trim 1 (3.06 MHz at N)
 module drill_trim_map (
     input  logic [7:0] count,
     input  logic [4:0] chan,
@@ -57,43 +57,43 @@ module drill_trim_map (
             6'd10: logc = 10'sd149;
             6'd11: logc = 10'sd156;
             6'd12: logc = 10'sd161;
-            6'd13: logc = 10'sd166;
+            6'd13: logc = 10'sd167;
             6'd14: logc = 10'sd171;
             6'd15: logc = 10'sd176;
             6'd16: logc = 10'sd180;
             6'd17: logc = 10'sd184;
-            6'd18: logc = 10'sd187;
+            6'd18: logc = 10'sd188;
             6'd19: logc = 10'sd191;
             6'd20: logc = 10'sd194;
-            6'd21: logc = 10'sd197;
-            6'd22: logc = 10'sd200;
-            6'd23: logc = 10'sd203;
+            6'd21: logc = 10'sd198;
+            6'd22: logc = 10'sd201;
+            6'd23: logc = 10'sd204;
             6'd24: logc = 10'sd206;
             6'd25: logc = 10'sd209;
-            6'd26: logc = 10'sd211;
+            6'd26: logc = 10'sd212;
             6'd27: logc = 10'sd214;
             6'd28: logc = 10'sd216;
-            6'd29: logc = 10'sd218;
+            6'd29: logc = 10'sd219;
             6'd30: logc = 10'sd221;
             6'd31: logc = 10'sd223;
             6'd32: logc = 10'sd225;
             6'd33: logc = 10'sd227;
             6'd34: logc = 10'sd229;
             6'd35: logc = 10'sd231;
-            6'd36: logc = 10'sd232;
+            6'd36: logc = 10'sd233;
             6'd37: logc = 10'sd234;
             6'd38: logc = 10'sd236;
             6'd39: logc = 10'sd238;
             6'd40: logc = 10'sd239;
             6'd41: logc = 10'sd241;
-            6'd42: logc = 10'sd242;
+            6'd42: logc = 10'sd243;
             6'd43: logc = 10'sd244;
-            6'd44: logc = 10'sd245;
+            6'd44: logc = 10'sd246;
             6'd45: logc = 10'sd247;
-            6'd46: logc = 10'sd248;
+            6'd46: logc = 10'sd249;
             6'd47: logc = 10'sd250;
             6'd48: logc = 10'sd251;
-            6'd49: logc = 10'sd252;
+            6'd49: logc = 10'sd253;
             6'd50: logc = 10'sd254;
             6'd51: logc = 10'sd255;
             6'd52: logc = 10'sd256;
@@ -102,8 +102,8 @@ module drill_trim_map (
             6'd55: logc = 10'sd260;
             6'd56: logc = 10'sd261;
             6'd57: logc = 10'sd262;
-            6'd58: logc = 10'sd263;
-            6'd59: logc = 10'sd264;
+            6'd58: logc = 10'sd264;
+            6'd59: logc = 10'sd265;
             6'd60: logc = 10'sd266;
             6'd61: logc = 10'sd267;
             6'd62: logc = 10'sd268;
@@ -137,20 +137,20 @@ module drill_trim_map (
 
     always_comb begin
         trim = 4'd0;
-        if (level >= 10'sd32) trim = 4'd1;
-        if (level >= 10'sd41) trim = 4'd2;
+        if (level >= 10'sd37) trim = 4'd1;
+        if (level >= 10'sd43) trim = 4'd2;
         if (level >= 10'sd52) trim = 4'd3;
         if (level >= 10'sd61) trim = 4'd4;
-        if (level >= 10'sd68) trim = 4'd5;
+        if (level >= 10'sd69) trim = 4'd5;
         if (level >= 10'sd75) trim = 4'd6;
         if (level >= 10'sd81) trim = 4'd7;
         if (level >= 10'sd86) trim = 4'd8;
-        if (level >= 10'sd91) trim = 4'd9;
-        if (level >= 10'sd95) trim = 4'd10;
-        if (level >= 10'sd98) trim = 4'd11;
+        if (level >= 10'sd92) trim = 4'd9;
+        if (level >= 10'sd96) trim = 4'd10;
+        if (level >= 10'sd99) trim = 4'd11;
         if (level >= 10'sd103) trim = 4'd12;
         if (level >= 10'sd106) trim = 4'd13;
-        if (level >= 10'sd109) trim = 4'd14;
-        if (level >= 10'sd112) trim = 4'd15;
+        if (level >= 10'sd110) trim = 4'd14;
+        if (level >= 10'sd113) trim = 4'd15;
     end
 endmodule
