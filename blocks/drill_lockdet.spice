@@ -65,20 +65,46 @@
 *     the aim of 1 fF); lvt keeps the tails' drains (0.25 V at zero input) above their saturation in the window;
 *     near the LO threshold the vsam device's tail leaves saturation, as its replica's on r1 does (above).
 *   RDA, RDB res_xhigh_po 0.35 x 160 um (about 1.2 MOhm): the pairs' linear range I0 (2/g_m + n RD) above
-*     V_w (about 0.35 V), so that the pairs keep some gain at the thresholds; RD cancels in the threshold
-*     (A against B). The one-string cut's 62 um left the pairs saturated short of a window this wide.
-*   Tails nfet_01v8 1.5 / 8, MB 1 / 8: I0 = 1.5 x the string current; the long devices keep the tails'
+*     the thresholds (up to 0.36 V), so that the pairs keep some gain at the thresholds; RD cancels in the threshold
+*     (A against B). The one-string cut's 62 um gave an estimated linear range of 0.3 V, under these thresholds.
+*   Tails nfet_01v8 1.5 / 8, MB 1 / 8: I0 = 1.6 x HI's string current; the long devices keep the tails'
 *     mismatch (3.356 mV um / sqrt(12 um^2) = 1 mV) small against the pairs'.
-*   MC* nfet_01v8_lvt 0.42 / 0.5 on vcg (1.10 V): the sums' nodes sit at 0.48 V, 0.23 V over the pairs'
+*   MC* nfet_01v8_lvt 0.42 / 0.5 on vcg (1.38 V): the sums' nodes sit at 0.73 V, 0.47 V over the pairs'
 *     sources (part D, tt).
 *   MI* pfet_01v8 0.42 / 0.15, latch and reset devices the kit's least sizes: the d nodes' capacitance sets
 *     the decision time (I / C), so the second stage's inputs are small.
 *   Strings res_xhigh_po 0.35 um (ratios only: their drift, which ngspice does not show, moves the currents, I0
 *     and the gain of the first stage, not the thresholds); MIM 4 x 4 um on each tap and vcg, 5 x 5 um on nb.
 *
-* Operating point and figures: the unit bench runs of this netlist (benches/unit/drill_lockdet_tb.sp, tools/devsim
-*   CORNER, and make lockdet-mc for the mismatch) are being made; the one-string netlist's figures (a window of
-*   21.3 / 24.4 / 19.4 ps) are in docs/failures/lockdet_window_narrow.md.
+* Operating point (unit bench part D, tt: vsam = vtrip = 0.828 V, hold phase): HI's string 0.250 uA
+*   (V_gs(MB) = nb = 0.674 V), tails 0.407 uA each (eight: 3.26 uA), references r3 - r2 = 307.7 mV (HI) and
+*   r4 - r1 = 274.3 mV (LO), r1 / r4 = 0.553 / 0.827 V, vcg 1.379 V, tail drain 0.256 V, cascode source
+*   0.727 V. ss_hot / ff_cold: HI's string 0.205 / 0.311 uA, tails 0.345 / 0.490 uA, references 290.2 / 325.5 mV
+*   (HI) and 260.6 / 288.1 mV (LO), r4 0.786 / 0.868 V, vcg 1.313 / 1.445 V, tail drain 0.279 / 0.261 V.
+*
+* Figures (unit bench benches/unit/drill_lockdet_tb.sp, tools/devsim CORNER at commit ae0d319; triples tt /
+*   ss_hot / ff_cold; one run each, 1023 / 846 / 1065 s; schematic)
+*   osc's falling slope at vtrip -4.31 / -4.85 / -5.51 V/ns; the held value's slope at the lock point -9.66 /
+*     -8.73 / -11.12 V/ns (part A)
+*   thresholds on vsam - vtrip as the pump saw it: win_lo below -244.9 / -254.7 / -241.7 mV, win_hi above
+*     +347.2 / +328.3 / +363.3 mV (+351.3 / +323.0 / +367.8 mV coming down: no hysteresis beyond the ramp's
+*     5 / 10 mV steps); V_w 296.1 / 291.5 / 302.5 mV, centre +51.2 / +36.8 / +60.8 mV (by design, above)
+*   window on the held slope of part A (a line): win_hi side 36.0 / 37.6 / 32.7 ps, win_lo side 25.4 / 29.2 /
+*     21.7 ps. On the ring-like edge of bench model's window run (commit ae0d319), where the held value
+*     flattens on the late side: 30.9 / 36.2, 30.6 / 31.2 and 28.1 / 32.1 ps either side of the held value's
+*     zero, +155.2 / -144.6, +178.1 / -134.9 and +152.4 / -161.7 mV in the model's sample u
+*   latency, falling smp edge to the output's vdd/2: at most 7.8 / 9.6 / 6.5 ns at the flips (the slowest
+*     decisions), 7.9 / 8.3 / 6.0 ns after the step out of the window, so the outputs stand 4.7 / 2.9 / 6.0 ns
+*     before the next rising smp edge; the flip-flops at ref_clk read the decision in every cycle at the three
+*     corners (ff_err 0). A sample within a few mV of a threshold can decide later still (a latch's
+*     resolution): in a run of the unit bench before its step search was fixed, at ff_cold, such a decision
+*     came after the next rising smp edge and the flip-flop read it a cycle late
+*   kickback on vsam (against a twin sampler without the block): 1.95 / 2.30 / 2.31 mV in the window (-0.31 /
+*     -0.17 / -0.19 mV still there before the next transfer), 1.72 / 1.80 / 2.11 mV with win_lo = 1, 8.30 /
+*     7.81 / 4.36 mV with win_hi = 1 (0.98 / 1.46 / 0.34 mV left at the next transfer); on vtrip at most 14 uV
+*   input: 1.19 / 1.37 / 1.01 fF on vsam and on vtrip (hold phase, 100 MHz), no DC current
+*   supply: 12.0 / 12.5 / 14.6 uA mean in the window; en = 0: 4.5 / 0.64 / 0.06 nA, outputs at most 2.5 mV
+*   Mismatch: make lockdet-mc (ten seeds of the mismatch mode at tt); its figures are not in this header yet.
 *
 * Wire load estimate (until drawn): Cw = 2 fF + 1 fF for each gate inside the block on the net (below);
 *   vsam and vtrip reach two gates each, smp one, en three: the level above adds 1 fF for each.

@@ -125,7 +125,10 @@ gains). So an acquisition is: the geared FLL from wherever vctrl stands (no pres
 start inside the control range) until 12 quiet cycles; then, on one edge, gear and the FLL pump off and the
 sampler on with the boosted trim. `drill_lockdet` decides once a reference cycle, at the falling edge of `smp`
 (the end of the hold, after the pump's pulse), whether the held sample lies above its window (`win_hi`), below
-it (`win_lo`) or in it (neither), about +-20 ps of sampling time at 1200 MHz on the held value's own slope; the
+it (`win_lo`) or in it (neither): about +0.35 / -0.25 V on the held value, about 30 ps of sampling time each
+side at 1200 MHz (the late side flattens toward the held value's saturation, so its threshold is lower in volts).
+A window of about 20 ps was too narrow: the loop's own tracking of a 200 ppm reference step took the sample
+outside it for 8 cycles at ss_hot (docs/failures/lockdet_window_narrow.md). The
 logic reads the two bits at the next rising `ref_clk`, half a cycle after the decision. 16 samples in a row in
 the window mean captured (the boost ends); none such within 96 cycles means the phase still rotates, and the
 geared FLL takes over again. The lock flag rises with 32 samples in a row in the window and a 64-cycle count of

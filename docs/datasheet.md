@@ -225,45 +225,59 @@ The figures above this heading are the earlier ring's schematic (CI run at commi
 Bench `model` (benches/loop.py model): benches/gains.py measures every block at the corner through sign-off's
 netlist (f(band, vctrl) of all 16 bands, the locking edge's slope and shape, the sampler's memory, the
 detector-and-pump's charge per reference cycle at every trim code with the sampler tracking a ring-like edge, the
-FLL pump, the PFD's dead zone, the filter, the bias and preset settling) and writes the model's parameter file
-(model/PARAMS.md). The control logic (rtl/) runs around the real-number model (model/drill_core_model.sv) from a
-cold start and through a hop between every two channels, each way (210 hops); the linear model (model/loop_linear.py) gives the closed-loop -3 dB
+FLL pump at each of its currents, the PFD's dead zone, the filter and its gear switch, the bias and preset
+settling, drill_lockdet's window) and writes the model's parameter file (model/PARAMS.md). The control logic
+(rtl/) runs around the real-number model (model/drill_core_model.sv) from a cold start and through a hop between
+every two channels, each way (210 hops); the linear model (model/loop_linear.py) gives the closed-loop -3 dB
 bandwidth and peaking of every channel 16..30 at the band and trim that the logic chose; the noise budget gives
-the jitter estimate. Schematic; the CI run (commit cc899a4, `signoff run signoff/drill.toml` in `.ci/run` on a clean clone):
+the jitter estimate. Model, on the blocks' schematics with the drawn ring's extracted netlist: `signoff sim
+signoff/drill.toml model --corner CORNER` at commit ae0d319, one run a corner (about 24 minutes each):
 
 | figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
 |---|---|---|---|
-| PFD dead zone, up (ns) | 1.527 | 1.991 | 1.196 |
-| PFD dead zone, dn (ns) | 1.492 | 1.943 | 1.169 |
-| sampler capture range at channel 30 (MHz) | 1.80 | 1.60 | 1.62 |
-| cold start to lock (us) | 409.1 | 424.6 | 380.6 |
-| worst hop between any two channels (us) | 6.70 | 7.93 | 5.60 |
-| assertions fired | 2 | 12 | 3 |
-| least bandwidth, channels 16..30 (MHz) | 1.59 | 2.81 | 1.67 |
-| greatest bandwidth (MHz) | 2.68 | 3.99 | 2.15 |
-| greatest peaking (dB) | 1.20 | 1.00 | 1.52 |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz (ps, estimate) | 11.11 | 9.17 | 10.15 |
-| FoM (dB, estimate) | -214.2 | -216.4 | -214.0 |
+| PFD dead zone, up / dn (ns) | 0.223 / 0.178 | 0.277 / 0.216 | 0.176 / 0.147 |
+| sampler capture range at channel 30, its trim (MHz) | 1.07 | 0.82 | 0.80 |
+| the same at the handover's trim (8 codes up, MHz) | 2.26 | 2.00 | 1.61 |
+| model's detector gain at its lock point over kpd (channel 30) | 1.009 | 1.044 | 1.003 |
+| drill_lockdet's window either side of the held value's zero (ps) | 30.9 / 36.2 | 30.6 / 31.2 | 28.1 / 32.1 |
+| cold start to lock (us) | 158.0 | 145.2 | 168.6 |
+| worst hop, settled (us; any two channels, each way) | 3.98 (20 to 22) | 4.48 (22 to 17) | 3.80 (17 to 30) |
+| median hop, settled (us) | 3.25 | 3.14 | 3.08 |
+| lock flag and clk_en after the write: worst / median (us) | 3.65 / 2.78 | 3.73 / 3.36 | 3.48 / 3.08 |
+| assertions fired | 0 | 0 | 0 |
+| least bandwidth, channels 16..30 (MHz) | 1.87 | 2.32 | 1.60 |
+| greatest bandwidth (MHz) | 2.98 | 3.33 | 2.28 |
+| greatest peaking (dB) | 1.16 | 1.00 | 1.67 |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz (ps, estimate) | 7.16 | 7.45 | 6.63 |
+| FoM (dB, estimate) | -216.3 | -216.6 | -215.7 |
+
+A hop is settled at the end of the last reference cycle in which the model's sub-sampling lock was off or the
+cycle's mean frequency more than 0.1 % from N f_ref, judged until 2 us after the lock flag; the lock flag can
+rise before that (a cycle's mean frequency moves 0.1 % for 25 ps of phase in one cycle, inside the window).
 
 The bands and trims that the logic chose, and each channel's -3 dB bandwidth (MHz), from the same runs:
 
 | corner | channel: band / trim, bandwidth |
 |---|---|
-| tt | 16: 7 / 7, 1.94; 17: 8 / 5, 1.59; 18: 9 / 6, 2.04; 19-20: 10 / 5, 1.85-1.90; 21-23: 11 / 5, 2.02-2.08; 24-26: 12 / 5, 2.31-2.38; 27-29: 13 / 5, 2.51-2.59; 30: 14 / 5, 2.68 |
-| ss_hot | 16: 10 / 6, 3.16; 17: 11 / 5, 2.81; 18-20: 12 / 5, 2.92-3.30; 21-23: 13 / 5, 3.41-3.58; 24-27: 14 / 5, 3.57-3.95; 28-30: 15 / 5, 3.67-3.99 |
-| ff_cold | 16: 2 / 8, 1.88; 17: 3 / 7, 1.67; 18: 4 / 8, 2.09; 19: 5 / 6, 1.70; 20: 6 / 7, 1.99; 21-22: 7 / 6, 1.91-1.92; 23-24: 8 / 6, 2.08-2.11; 25-26: 9 / 5, 1.84-1.86; 27-28: 10 / 5, 1.98-2.01; 29-30: 11 / 5, 2.12-2.15 |
+| tt | 16: 8 / 5, 2.09; 17: 9 / 4, 1.94; 18: 9 / 4, 1.87; 19: 10 / 4, 2.13; 20: 11 / 4, 2.38; 21: 11 / 4, 2.32; 22: 11 / 4, 2.25; 23: 12 / 3, 2.19; 24: 12 / 3, 2.16; 25: 12 / 3, 2.09; 26: 13 / 4, 2.98; 27: 13 / 4, 2.91; 28: 13 / 4, 2.85; 29: 13 / 4, 2.75; 30: 14 / 3, 2.78 |
+| ss_hot | 16: 11 / 4, 2.55; 17: 12 / 3, 2.49; 18: 12 / 3, 2.44; 19: 12 / 3, 2.32; 20: 13 / 4, 3.33; 21: 13 / 4, 3.23; 22: 13 / 4, 3.11; 23: 14 / 2, 2.59; 24: 14 / 2, 2.54; 25: 14 / 2, 2.46; 26: 14 / 2, 2.35; 27: 15 / 2, 2.89; 28: 15 / 2, 2.84; 29: 15 / 2, 2.76; 30: 15 / 2, 2.67 |
+| ff_cold | 16: 3 / 5, 1.60; 17: 4 / 5, 1.71; 18: 4 / 5, 1.66; 19: 5 / 5, 1.75; 20: 6 / 5, 1.90; 21: 7 / 4, 1.77; 22: 7 / 4, 1.72; 23: 8 / 4, 1.93; 24: 9 / 4, 2.09; 25: 9 / 4, 2.04; 26: 10 / 4, 2.28; 27: 10 / 4, 2.24; 28: 10 / 4, 2.19; 29: 11 / 3, 2.05; 30: 11 / 3, 2.01 |
 
 The trim: the logic measures each band's loop gain with a kick of the FLL (the divider's phase stepped by about a
 third of a reference period, the FLL's pulse run counted), and drill_trim_map maps the count and the band's
-first channel to the pulser code that aims at 1.94 MHz (N / 16)^0.5 (2.66 MHz at N = 30, where the jitter row
-is taken). The kick sees K_vco R I_cp but not the detector-and-pump's own corner spread, so at ss_hot, whose kpd
-per code is about 1.55 times tt's, the bandwidth sits above the row (bandwidth_high, pending). A hop takes
-about 3.3 us (preset, the channel's stored injection, the FLL's quiet run and check, handover with the trim
-boost), but the hops into one channel at each corner take a second FLL run (26 at ss_hot, 4.8..7.9 us; 25 at
-tt from two channels and at ff_cold from three), so the worst hop between any two channels is 6.7 / 7.9 / 5.6
-us against the row's 5 (hop_time and model_assertions, pending; docs/failures, "Hops took twice the hop_time
-row"). The cold start (bias, band search of 16 bands, FLL acquisition and a trim kick for every band in use,
-the injection search of every channel) takes about 400 us.
+first channel to the pulser code that aims at 1.9 MHz (N / 16)^0.5. The kick sees K_vco R I_cp but not the
+detector-and-pump's own corner spread, so at ss_hot the bandwidth sits above the row (bandwidth_high, pending;
+2.98 MHz at tt, channel 26, is over it too).
+
+The hop (docs/architecture.md, "Acquisition and lock detection"): on the write, lock and clk_en fall, the band and
+trim come from the tables, and the geared FLL (the filter's R at a quarter, the FLL pump at four times its
+current) acquires from wherever vctrl stands, with no preset and no stored injection, until its PFD is quiet for
+12 cycles; then the sampler takes over with the trim boosted by 8 codes and drill_lockdet judges capture (16 samples
+in a row in its window) and lock (32 in the window and a 64-cycle count of div_out within one edge). The capture
+range at the handover's trim (1.6..2.3 MHz, 0.13..0.19 % at 1200 MHz) is about the frequency bound that 12 quiet
+cycles of the PFD's 0.15..0.28 ns zone give (2 t_dz / (n T_ref), 0.1..0.18 %). The capture range stands far
+short of the specification's plus or minus 20 MHz at the channel's own trim (0.80..1.07 MHz; capture-range on
+the pending list): the FLL brings the loop into it, so acquisition does not rest on it.
 
 ## Jitter (estimate)
 

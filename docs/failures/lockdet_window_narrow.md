@@ -11,10 +11,17 @@ drill_lockmon's rule asks (two consecutive samples outside).
 excursion on a legitimate disturbance and a slip. Counting more consecutive cycles before loss of lock would
 need 9 or more, which would let a real slip stand for 9 cycles, against the two that the lock flag is for.
 
-**Fix.** The window widened about 1.65 times (about 33 ps): a trial in a copy of the model with win_hi_v and
+**Fix.** The window widened on the side that the step pushes: a trial in a copy of the model with win_hi_v and
 win_lo_v times 1.65 passed every bench logic case (false-lock cycles on the abrupt disturbance cases 1..9 each,
-latency 3..5 cycles). A single string cannot give it: LO's lower tap would sit below the tails' diode. The block
+latency 3..5 cycles). A single string cannot give it: the taps would leave the tails' diode no room. The block
 now has two strings (HI and the bias from the old one, LO a divider of vdd whose top tap sits at vtrip) and the
-pairs' degeneration at 160 um instead of 62 um, so that they still have gain at about +-0.35 V. A quick ramp
-of the unit bench's part B (design runs) gave thresholds of -335 / +344 mV at tt, -338 / +330 at ss_hot and
-about -357 / +362 at ff_cold; the unit bench's figures are in the block's header.
+pairs' degeneration at 160 um instead of 62 um.
+
+**Then.** The first cut of the two strings set both thresholds about 1.65 times wider in volts (-339 / +347 mV
+at tt, unit bench): bench model's window run found the LO side 67 ps after the held value's zero at tt and out
+of its reach (85 ps) at ss_hot and ff_cold, since the held value flattens toward its saturation (about -0.45 V
+at tt) on the late side; its noise-budget supply run also printed a resistor-model range error during gmin
+stepping at tt. LO came back to about -0.25 V (RML 119 um, R3B 300 um): unit bench -244.9 / -254.7 / -241.7 mV
+and +347.2 / +328.3 / +363.3 mV at tt / ss_hot / ff_cold; bench model's window run (commit ae0d319) 30.9 / 36.2,
+30.6 / 31.2 and 28.1 / 32.1 ps either side of the held value's zero, +155 / -145, +178 / -135 and +152 / -162 mV
+in the model's sample, and the supply run without the error.
