@@ -104,7 +104,11 @@
 *     7.81 / 4.36 mV with win_hi = 1 (0.98 / 1.46 / 0.34 mV left at the next transfer); on vtrip at most 14 uV
 *   input: 1.19 / 1.37 / 1.01 fF on vsam and on vtrip (hold phase, 100 MHz), no DC current
 *   supply: 12.0 / 12.5 / 14.6 uA mean in the window; en = 0: 4.5 / 0.64 / 0.06 nA, outputs at most 2.5 mV
-*   Mismatch: make lockdet-mc (ten seeds of the mismatch mode at tt); its figures are not in this header yet.
+*   Mismatch (make lockdet-mc at commit ae0d319: the mismatch mode at tt, seeds 1..10, about 10 minutes a seed;
+*     tools/mc_stats.py): win_hi above +336.5 mV, sigma 16.6 mV (+295.9 .. +354.0); win_lo below -253.5 mV,
+*     sigma 18.8 mV (-275.9 .. -217.9); centre sigma 15.3 mV, V_w sigma 8.9 mV. At 3 sigma the window still
+*     spans +286.7 / -197.3 mV, 29.7 / 20.4 ps on part A's held slope at tt, against the sampling point's own
+*     mismatch of about 8.6 ps at 3 sigma (bench offset).
 *
 * Wire load estimate (until drawn): Cw = 2 fF + 1 fF for each gate inside the block on the net (below);
 *   vsam and vtrip reach two gates each, smp one, en three: the level above adds 1 fF for each.

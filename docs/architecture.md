@@ -161,8 +161,8 @@ divided edge within half a VCO period of the reference) the FLL still sees the d
 `fll_en`, not by the zone. The narrowest pulse that reaches vdd/2 is a runt: the width rises from zero to about
 0.1 ns within 20 ps of dt past the zone's edge and then follows the fit's line, 0.11..0.17 ns above zero at the
 edge. No up or dn pulse of the wrong sign was seen in any run, and with en = 0 neither output rose above 6 uV.
-In the loop (bench model's gains, the PFD between the logic's own loads) the zone is 0.221 / 0.177 ns at tt,
-0.277 / 0.216 ns at ss_hot (bench model at commit 4724909).
+In the loop (bench model's gains, the PFD between the logic's own loads) the zone is 0.223 / 0.178 ns at tt,
+0.277 / 0.216 ns at ss_hot and 0.176 / 0.147 ns at ff_cold (bench model at commit ae0d319).
 
 ## Supplies, bias and codes
 

@@ -279,6 +279,33 @@ cycles of the PFD's 0.15..0.28 ns zone give (2 t_dz / (n T_ref), 0.1..0.18 %). T
 short of the specification's plus or minus 20 MHz at the channel's own trim (0.80..1.07 MHz; capture-range on
 the pending list): the FLL brings the loop into it, so acquisition does not rest on it.
 
+## Lock detection (drill_lockdet and the logic)
+
+drill_lockdet decides once a reference cycle, at the falling edge of smp, whether the held sample (vsam - vtrip as
+the pump saw it) lies above its window (win_hi), below it (win_lo) or in it. Unit bench
+benches/unit/drill_lockdet_tb.sp (`tools/devsim CORNER benches/unit/drill_lockdet_tb.sp`, commit ae0d319;
+schematic; 17, 14 and 18 minutes), and `make lockdet-mc` (ten mismatch seeds at tt, about 10 minutes a seed):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| win_hi above (mV) | +347.2 | +328.3 | +363.3 |
+| win_lo below (mV) | -244.9 | -254.7 | -241.7 |
+| window on the held slope, hi / lo side (ps) | 36.0 / 25.4 | 37.6 / 29.2 | 32.7 / 21.7 |
+| window in bench model's run, either side of the held value's zero (ps) | 30.9 / 36.2 | 30.6 / 31.2 | 28.1 / 32.1 |
+| latency, smp's fall to the output, at most (ns) | 7.8 | 9.6 | 6.5 |
+| kickback on vsam, in the window / out of it (mV) | 1.95 / 8.30 | 2.30 / 7.81 | 2.31 / 4.36 |
+| supply current (uA) | 12.0 | 12.5 | 14.6 |
+
+Mismatch at tt (ten seeds): win_hi sigma 16.6 mV, win_lo sigma 18.8 mV, the window's centre 15.3 mV; at 3 sigma the
+window still spans +286.7 / -197.3 mV (about 30 / 20 ps). The logic reads the two bits at the next rising ref_clk.
+Bench logic (`python3 benches/logic.py`, commit 16b1435, the three gain sets of commit ae0d319; model): every
+check passes; the lock flag and clk_en rise 5.6 us after a channel write at the latest and 1.23 us after the
+loop has settled at the latest; on abrupt disturbances (vctrl stepped by -2 or +4 mV, the reference stepped by
++1500, -3000 or +5000 ppm) the lock flag falls 3..4 reference cycles after the first cycle more than 0.1 % off,
+leaving 1..8 such cycles with the flag up (79 in all: logic_false_lock, pending); on slow ones (a 2000 ppm
+reference drift, FLL-only hold with a leak, the ring drifting +-50 ppm) it holds with no such cycle; a +200 ppm
+reference step keeps the lock at every corner. FLL-only mode's worst cycle while locked: 288 ppm.
+
 ## Jitter (estimate)
 
 model/noise_budget.py: the ring's phase noise from its impulse sensitivity function (50 small charge kicks in
@@ -378,17 +405,19 @@ shared the machine with the quarter-step record for its first 26 minutes):
 
 ## What is not built, and known risks
 
-- **Not built yet** (a key of signoff/pending): the hop-time table of this datasheet.
-- **Rows measured and not met** (signoff/pending, each with its attempts): hop_time (hops into one channel at
-  each corner take a second FLL run), model_assertions (those hops, over 5 us), bandwidth_high at ss_hot,
-  sampling_offset, model_agreement at ff_cold.
-- **FLL-only mode and the lock flag.** logic_false_lock is met in bench logic's runs (0 cycles), but the
-  mechanism that gave two such cycles in an earlier version of the sequencer is still there: in FLL-only lock
-  each of the FLL's narrowest correction pulses moves the ring's mean frequency over its reference cycle by
-  K_vco I_cp R w / T_ref, about 0.12 % at 960 MHz with R = 20 kohm, over the row's 0.1 %; the runs simply held no
-  such pulse in the cycles that the lock flag stood. The FLL pump at half its current would take it under the
-  row (0.06 %; bench logic on copies of the gain sets with the pump's current halved, a design run of the
-  earlier sequencer, gave 0 such cycles), and needs the trim map fitted again for the halved kick.
+- **Not built yet** (keys of signoff/pending): the hop-time table of this datasheet; a capture range of plus or
+  minus 20 MHz (capture-range: the sampler pulls in 0.80..1.07 MHz at the channel's trim, 1.6..2.3 MHz at the
+  handover's; the FLL brings every start and hop inside it).
+- **Rows measured and not met** (signoff/pending, each with its attempts): bandwidth_high at ss_hot (and at tt,
+  channel 26), logic_false_lock (abrupt disturbances: the lock flag falls 3..4 reference cycles after a step,
+  and the row counts the cycles before), sampling_offset, model_agreement.
+- **FLL-only mode.** The FLL holds at a quarter of its current (fine = 1), so that its narrowest pulse moves a
+  cycle's mean frequency a quarter as much; bench logic's worst cycle while the FLL-only lock flag stood is
+  288 ppm (commit 16b1435's gain sets), inside the row's 0.1 %.
+- **drill_lockdet near a threshold.** A sample within a few mV of a threshold can take a latch's resolution time
+  past the next rising smp edge (seen once at ff_cold in a run of the unit bench); the logic reads each bit
+  through one flip-flop at ref_clk, so such a decision is read a cycle late, and its flip-flop can go
+  metastable. Either value is right for such a sample.
 - **The PFD's pulses as clocks.** drill_pulse_catch's toggle flip-flops are clocked by up and dn themselves,
   whose narrowest pulse (0.1 ns) is under dfrtp_1's minimum high pulse (0.154 ns at tt, 0.326 ns at ss); the
   flow (flow/drill_ctrl.sdc) makes no clock of them, so no check of the flow covers those flip-flops. The pulses
