@@ -1925,11 +1925,11 @@ def pfd_stage(run):
 
 # ---------------------------------------------------------------- the window detector's thresholds
 
-WIN_REGIONS_S = ((-72e-12, -18e-12), (16e-12, 85e-12))   # the window run's two sweeps of the sampling lateness,
-                                  # from the held value's zero: about the early edge and the late one (the
-                                  # window of about +-0.35 V on the held value, 30..45 ps either side at the
-                                  # unit bench's held slopes; the held value flattens toward its saturation,
-                                  # +0.43 / -0.45 V at tt, so each sweep reaches well past its edge), each rising ...
+WIN_REGIONS_S = ((-46e-12, -16e-12), (18e-12, 51e-12))   # the window run's two sweeps of the sampling lateness,
+                                  # from the held value's zero: about the early edge and the late one (28..31 ps
+                                  # before it and 31..36 ps after it at the three corners in bench model's runs
+                                  # at commit ae0d319, which swept -72..-18 and +16..+85 ps), each reaching
+                                  # about 13 ps or more past its edge, each rising ...
 WIN_STEP_S = 3e-12                # ... one step a cycle (each after WIN_LEAD cycles at its first lateness): vsam
                                   # keeps m of its old value, so a rising sweep reads a held value m / (1 - m)
                                   # steps behind, and each edge is taken that much earlier than where it was seen

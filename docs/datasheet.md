@@ -277,7 +277,12 @@ in a row in its window) and lock (32 in the window and a 64-cycle count of div_o
 range at the handover's trim (1.6..2.3 MHz, 0.13..0.19 % at 1200 MHz) is about the frequency bound that 12 quiet
 cycles of the PFD's 0.15..0.28 ns zone give (2 t_dz / (n T_ref), 0.1..0.18 %). The capture range stands far
 short of the specification's plus or minus 20 MHz at the channel's own trim (0.80..1.07 MHz; capture-range on
-the pending list): the FLL brings the loop into it, so acquisition does not rest on it.
+the pending list): the FLL brings the loop into it, so acquisition does not rest on it. One transistor run at tt
+(`make pullin` at commit 5c40b0d; schematic blocks, the drawn ring extracted; the FLL off, band 14 at the handover's
+trim 11, +0.966 MHz from 1200 MHz, about 43 % of the model's 2.26 MHz there) pulled in with no cycle slip: the
+sampling error went from -104 ps to +50 ps and settled at +38 ps by 0.53 us, 17 ppm over the run's last 0.25 us.
+The bench's captured rule, which asks the error to come back 20 ps from its extreme, printed captured = 0 (it came
+back 17 ps).
 
 ## Lock detection (drill_lockdet and the logic)
 
