@@ -640,14 +640,15 @@ GROUPS = [[15, 14], [13, 12], [11, 10], [9, 8], [7, 6], [5, 4], [3, 2], [1, 0]]
 NSEL_BITS = bits(NSEL)
 def osc_loads():
     """What loads drill_vco's osc, vsam and vtrip in the loop: the sampler tracking (smp held low by a kit
-    inverter) with the pump's input pair (pul low, en high, its tails biased by drill_bias) and drill_lockdet's
-    two comparators on vsam and vtrip; the pump's output on vctrl; drill_core's wires between the blocks."""
+    inverter) with the pump's input pair (pul low, en high, its tails biased by drill_bias); the pump's output on
+    vctrl; drill_core's wires between the blocks. drill_lockdet is left out of these ring runs: it hangs on vsam,
+    which the sampler's open transfer switch keeps off osc while it tracks, and on vtrip with two gates (about
+    1.2 fF against the replica's 2 pF), and it slowed the runs of every band. The detector, aperture and window
+    runs, which sample, keep it."""
     return (f"Xismp hi vss vss vdd vdd smp {INV}\n"
             "Xsam osc smp vsam vdd vss drill_sampler\n"
             "Xbias hi nbias pbias vmid vdd vss drill_bias\n"
             "Xpump vsam vtrip lo hi nbias vctrl vdd vss drill_pump\n"
-            f"Xld vsam vtrip smp hi wh wl vdd vss drill_lockdet\nXlwh wh vss vss vdd vdd lwh {INV}\n"
-            f"Xlwl wl vss vss vdd vdd lwl {INV}\nCw_wh wh vss 1f\nCw_wl wl vss 1f\n"
             "Cw_smp smp vss 5f\nCw_vsam vsam vss 3f\nCw_vtrip vtrip vss 3f\nCw_nbias nbias vss 3f\n"
             "Cw_pbias pbias vss 1f\nCw_vctrl vctrl vss 1f\nCw_osc osc vss 2f\nCw_ck ck vss 2f\n")
 
@@ -1925,11 +1926,12 @@ def pfd_stage(run):
 
 # ---------------------------------------------------------------- the window detector's thresholds
 
-WIN_REGIONS_S = ((-46e-12, -16e-12), (18e-12, 51e-12))   # the window run's two sweeps of the sampling lateness,
+WIN_REGIONS_S = ((-72e-12, -18e-12), (16e-12, 85e-12))   # the window run's two sweeps of the sampling lateness,
                                   # from the held value's zero: about the early edge and the late one (28..31 ps
                                   # before it and 31..36 ps after it at the three corners in bench model's runs
-                                  # at commit ae0d319, which swept -72..-18 and +16..+85 ps), each reaching
-                                  # about 13 ps or more past its edge, each rising ...
+                                  # at commit ae0d319). Each sweep starts well before its edge: vsam keeps part of
+                                  # its old value, and a sweep started 15 ps before the early edge (commit 95f0fa5)
+                                  # saw win_hi change twice at tt and ss_hot. Each rising ...
 WIN_STEP_S = 3e-12                # ... one step a cycle (each after WIN_LEAD cycles at its first lateness): vsam
                                   # keeps m of its old value, so a rising sweep reads a held value m / (1 - m)
                                   # steps behind, and each edge is taken that much earlier than where it was seen
