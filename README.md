@@ -33,75 +33,77 @@ targets; its one block to be drawn, the ring oscillator with its band bank, is d
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 18:20 UTC, commit 9f2feec; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill` of a clean clone, table of 2026-12-21 06:33 UTC, commit fafa4bf; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -47.415 | dBc | ff_cold | -54.33 | -47.415 | met on the schematic |
-| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6182 | mW | tt | 4.6182 | 4.6182 | met on the schematic |
+| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -46.606 | dBc | ff_cold | -53.81 | -46.606 | met on the schematic |
+| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6166 | mW | tt | 4.6166 | 4.6166 | met on the schematic |
 | channels 16..30 that no band reaches with vctrl within 0.4..1.4 V | at most 0 | 0 | channels | tt temp=-40 | 0 | 0 | met on the schematic |
 | lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.54 | MHz | ff_cold temp=105 | 174.41 | 405.54 | met on the schematic |
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1334.8 | MHz | ss_hot temp=-40 | 1334.8 | 2407.9 | met on the schematic |
 | least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.58 | MHz | ss_hot temp=-40 | 134.58 | 317.28 | met on the schematic |
-| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 31.975 | us | tt | 6 | 31.975 | missed on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.5231 | MHz | ff_cold | 1.5231 | 2.3173 | met on the schematic |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.2653 | MHz | ss_hot | 2.276 | 3.2653 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5987 | dB | ff_cold | 0.76059 | 1.5987 | met on the schematic |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.2044 | ps | ss_hot | 6.3884 | 7.2044 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.2044 | ps | ss_hot | 6.3884 | 7.2044 | met on the schematic (stretch) |
-| stretch: reference spur at 1200 MHz | at most -35 | -47.415 | dBc | ff_cold | -54.33 | -47.415 | met on the schematic (stretch) |
-| settled output frequency error, transistor loop, typical corner | at most 100 | 4.4761 | ppm | tt | 4.4761 | 4.4761 | met on the schematic |
-| settled output frequency error, transistor loop, every corner | at most 100 | 4.4761 | ppm | tt | 1.6495 | 4.4761 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.2427 | ps | tt | 1.2427 | 1.2427 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 2.8367 | ps | ff_cold | 1.0991 | 2.8367 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.63 | dB | tt | -216.86 | -216.07 | measured on the schematic (stretch) |
-| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 409.3 | us | tt | 406.22 | 432.1 | measured on the schematic (stretch) |
-| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.923 | % | ff_cold | 44.923 | 46.761 | met on the schematic (stretch) |
-| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 20.734 | % | ff_cold | 9.9359 | 20.734 | missed on the schematic |
-| assertions on the model's handover and hop timing that fired | at most 0 | 37 | failures | tt | 4 | 37 | missed on the schematic |
-| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -55.299 | ps | tt, 3sigma of 10 samples | -55.299 | -38.178 | missed on the schematic |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 4.475 | us | ss_hot | 3.8 | 4.475 | met on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6136 | MHz | ff_cold | 1.6136 | 2.3011 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.3217 | MHz | ss_hot | 2.3102 | 3.3217 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.6617 | dB | ff_cold | 0.99595 | 1.6617 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.4827 | ps | ss_hot | 6.6705 | 7.4827 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.4827 | ps | ss_hot | 6.6705 | 7.4827 | met on the schematic (stretch) |
+| stretch: reference spur at 1200 MHz | at most -35 | -46.606 | dBc | ff_cold | -53.81 | -46.606 | met on the schematic (stretch) |
+| settled output frequency error, transistor loop, typical corner | at most 100 | 5.9114 | ppm | tt | 5.9114 | 5.9114 | met on the schematic |
+| settled output frequency error, transistor loop, every corner | at most 100 | 5.9114 | ppm | tt | 0.59933 | 5.9114 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.7731 | ps | tt | 1.7731 | 1.7731 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 3.1688 | ps | ff_cold | 1.1873 | 3.1688 | met on the schematic |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.28 | dB | tt | -216.52 | -215.68 | measured on the schematic (stretch) |
+| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 158.02 | us | tt | 145.2 | 168.82 | measured on the schematic (stretch) |
+| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.924 | % | ff_cold | 44.924 | 46.76 | met on the schematic (stretch) |
+| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 22.635 | % | ss_hot | 12.033 | 22.635 | missed on the schematic |
+| assertions on the model's handover and hop timing that fired | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -54.253 | ps | tt, 3sigma of 10 samples | -54.253 | -30.626 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 0 | cycles | tt | 0 | 0 | met |
+| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 79 | cycles | tt | 79 | 79 | missed |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | band searches started by a hop between channels | at most 0 | 0 | searches | tt | 0 | 0 | met |
 | channels left without a band after band search | at most 0 | 0 | channels | tt | 0 | 0 | met |
 | output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| worst setup slack, slow corner, 5 % derate | at least 0 | 5.0796 | ns | tt | 5.0796 | 5.0796 | met |
-| worst hold slack, slow corner, 5 % derate | at least 0 | 0.4383 | ns | tt | 0.4383 | 0.4383 | met |
-| worst setup slack, fast corner, 5 % derate | at least 0 | 6.6078 | ns | tt | 6.6078 | 6.6078 | met |
-| worst hold slack, fast corner, 5 % derate | at least 0 | 0.195 | ns | tt | 0.195 | 0.195 | met |
-| on-chip variation derate, early and late, that the flow's timing applied | at least 5 | 5 | % | tt | 5 | 5 | met |
-| detailed-route DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| on-chip variation derate, early and late, that the flow's timing applied | at least 5 |  | % |  |  |  | not measured |
+| detailed-route DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The CI run that made this table (`.ci/run` on a clean clone at commit 9f2feec, 8 cores, 40.7 minutes in all)
-ran bench flow too: the control logic through the stock OpenROAD flow met all seven flow rows (setup slack 5.08 /
-6.61 ns and hold slack 0.44 / 0.20 ns at the slow / fast Liberty corner, 5 % derate, no route or antenna
-violation), but its 35 CPU-minutes took CI's benches past the 200 core-minutes that a two-core machine allows, so
-it is no bench of signoff/drill.toml after that run (`make flow-bench` runs it; its rows stand on the pending
-list with those figures). Without it, the CI run at commit 37d32f2 took 28.1 minutes and about 155 core-minutes of
-benches, and the run at commit 7a45e94 (this configuration) 34.4 minutes and about 196 (run-folder times, which move
-with the machine's load). In the run at 9f2feec sign-off's spec check of signoff/drill.toml took 31.7 minutes, **OPEN** (every row
-that fails stands in the pending list), its faults check 7.8 minutes with both planted faults caught, and
-signoff/ring.toml **SIGNOFF PASS**. The rows above are sign-off's own table from that run; `signoff/pending` lists,
-each with its reason, every row not met yet and every part not built yet, and CI prints it. The ring oscillator,
-drill_vco, is drawn (layout/drill_vco.py, 83.47 x 112.53 um) and signed off alone by signoff/ring.toml (DRC in
-KLayout and Magic, LVS, extraction, and band 15 at 1.4 V reaching 1330 MHz at its worst, ss -40 C); every bench of
-signoff/drill.toml simulates its extracted netlist. In short (the model's rows on the gains that bench model
-measures at each corner on that netlist): the band bank covers every channel at every corner at both ends of the
-temperature range (1334.8 MHz at the top at ss -40 C, 405.5 MHz at the bottom at ff 105 C, bands overlapping by
-134.6 MHz or more); the whole transistor loop locks at channel 30 at every corner, within 4.5 ppm, its sampling
-point wandering 2.8 ps at most, its reference spur -47.4 dBc at worst, 4.62 mW at tt; the control logic
-calibrates a band for every channel, a pulser trim for every band in use and a divider-phase injection for every
-channel from its own measurements, hops without a band search and keeps the tile clock gated until lock; the
-jitter estimate at 1200 MHz is 6.4..7.2 ps (the stretch row's 10 ps met); the loop bandwidth holds 1.4..2.8 MHz
-after trim at tt and ff_cold but not at ss_hot (3.27 MHz), the worst hop between any two channels takes 6.0..32 us
-against 5, the sampling offset's mean less 3 sigma is -55.3 ps against -50 (all ten samples: -43.2..-51.6 ps),
-and the model follows the transistors' phase step within 9.9..20.7 % against 20, missed at ff_cold only (each
-pending with its attempts). The datasheet (docs/datasheet.md) gives the figures per corner with the runs that made
-them, the register map and how to use the model; docs/architecture.md is the block contract; docs/failures/ keeps
-each design failure met, with its cause and fix.
+The CI run that made this table (`.ci/run` on a clean clone at commit fafa4bf, 8 cores, empty HOME) took
+72.9 minutes in all, with sign-off's benches at about 380 core-minutes by their run folders' times: over the
+200 that a two-core machine allows inside CI's limit (bench loop 45..52 minutes a corner, bench model 23..26, the
+ten offset samples 1.6..2.1 each; docs/datasheet.md, "Verification runs and their times"). Bench flow is no bench
+of signoff/drill.toml: in the CI run at commit 9f2feec, where it was one, it met all seven flow rows (setup slack
+5.08 / 6.61 ns and hold slack 0.44 / 0.20 ns at the slow / fast Liberty corner, 5 % derate, no route or antenna
+violation) but its 35 CPU-minutes took CI past its budget (`make flow-bench` runs it; its rows stand on the
+pending list with those figures). Sign-off's spec check of signoff/drill.toml is **OPEN** (every row that fails
+stands in the pending list), its faults check catches both planted faults, and signoff/ring.toml is **SIGNOFF
+PASS**. `signoff/pending` lists, each with its reason, every row not met yet and every part not built yet, and
+CI prints it. The ring oscillator, drill_vco, is drawn (layout/drill_vco.py, 83.47 x 112.53 um) and signed off
+alone by signoff/ring.toml (DRC in KLayout and Magic, LVS, extraction, and band 15 at 1.4 V reaching 1330 MHz at
+its worst, ss -40 C); every bench of signoff/drill.toml simulates its extracted netlist. In short (the model's
+rows on the gains that bench model measures at each corner on that netlist): the band bank covers every channel
+at every corner at both ends of the temperature range (1334.8 MHz at the top at ss -40 C, 405.5 MHz at the bottom
+at ff 105 C, bands overlapping by 134.6 MHz or more); the whole transistor loop locks at channel 30 at every
+corner, within 5.9 ppm, its sampling point wandering 3.2 ps at most, its reference spur -46.6 dBc at worst, 4.62
+mW at tt; the control logic calibrates a band for every channel and a pulser trim for every band in use from its
+own measurements, hops with a geared FLL and hands over to the sampler, which judges its own capture and lock
+through drill_lockdet's window (about 30 ps each side), and keeps the tile clock gated until lock; the worst hop
+between any two channels takes 3.8..4.5 us (hop_time met at every corner, no model assertion); the jitter
+estimate at 1200 MHz is 6.7..7.5 ps (the stretch row's 10 ps met); the loop bandwidth holds 1.4..2.8 MHz after
+trim at ff_cold but not at ss_hot (3.32 MHz) or at tt (2.97 MHz); the sampling offset's mean less 3 sigma is
+-54.3 ps against -50; the model follows the transistors' phase step within 12.0..22.6 % against 20; the lock flag
+stands 1..8 cycles after abrupt disturbances (79 cycles over bench logic's cases against 0), each pending with its
+attempts. Only the last line of `signoff run` saying SIGNOFF PASS means signed off. The datasheet
+(docs/datasheet.md) gives the figures per corner with the runs that made them, the register map and how to use
+the model; docs/architecture.md is the block contract; docs/failures/ keeps each design failure met, with its
+cause and fix.
 
 ## What is in it
 

@@ -34,46 +34,46 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill`, table of 2026-12-20 18:20 UTC, commit 9f2feec; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill` of a clean clone, table of 2026-12-21 06:33 UTC, commit fafa4bf; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -47.415 | dBc | ff_cold | -54.33 | -47.415 | met on the schematic |
-| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6182 | mW | tt | 4.6182 | 4.6182 | met on the schematic |
+| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -46.606 | dBc | ff_cold | -53.81 | -46.606 | met on the schematic |
+| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6166 | mW | tt | 4.6166 | 4.6166 | met on the schematic |
 | channels 16..30 that no band reaches with vctrl within 0.4..1.4 V | at most 0 | 0 | channels | tt temp=-40 | 0 | 0 | met on the schematic |
 | lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.54 | MHz | ff_cold temp=105 | 174.41 | 405.54 | met on the schematic |
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1334.8 | MHz | ss_hot temp=-40 | 1334.8 | 2407.9 | met on the schematic |
 | least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.58 | MHz | ss_hot temp=-40 | 134.58 | 317.28 | met on the schematic |
-| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 31.975 | us | tt | 6 | 31.975 | missed on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.5231 | MHz | ff_cold | 1.5231 | 2.3173 | met on the schematic |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.2653 | MHz | ss_hot | 2.276 | 3.2653 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.5987 | dB | ff_cold | 0.76059 | 1.5987 | met on the schematic |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.2044 | ps | ss_hot | 6.3884 | 7.2044 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.2044 | ps | ss_hot | 6.3884 | 7.2044 | met on the schematic (stretch) |
-| stretch: reference spur at 1200 MHz | at most -35 | -47.415 | dBc | ff_cold | -54.33 | -47.415 | met on the schematic (stretch) |
-| settled output frequency error, transistor loop, typical corner | at most 100 | 4.4761 | ppm | tt | 4.4761 | 4.4761 | met on the schematic |
-| settled output frequency error, transistor loop, every corner | at most 100 | 4.4761 | ppm | tt | 1.6495 | 4.4761 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.2427 | ps | tt | 1.2427 | 1.2427 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 2.8367 | ps | ff_cold | 1.0991 | 2.8367 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.63 | dB | tt | -216.86 | -216.07 | measured on the schematic (stretch) |
-| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 409.3 | us | tt | 406.22 | 432.1 | measured on the schematic (stretch) |
-| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.923 | % | ff_cold | 44.923 | 46.761 | met on the schematic (stretch) |
-| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 20.734 | % | ff_cold | 9.9359 | 20.734 | missed on the schematic |
-| assertions on the model's handover and hop timing that fired | at most 0 | 37 | failures | tt | 4 | 37 | missed on the schematic |
-| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -55.299 | ps | tt, 3sigma of 10 samples | -55.299 | -38.178 | missed on the schematic |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 4.475 | us | ss_hot | 3.8 | 4.475 | met on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6136 | MHz | ff_cold | 1.6136 | 2.3011 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.3217 | MHz | ss_hot | 2.3102 | 3.3217 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.6617 | dB | ff_cold | 0.99595 | 1.6617 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.4827 | ps | ss_hot | 6.6705 | 7.4827 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.4827 | ps | ss_hot | 6.6705 | 7.4827 | met on the schematic (stretch) |
+| stretch: reference spur at 1200 MHz | at most -35 | -46.606 | dBc | ff_cold | -53.81 | -46.606 | met on the schematic (stretch) |
+| settled output frequency error, transistor loop, typical corner | at most 100 | 5.9114 | ppm | tt | 5.9114 | 5.9114 | met on the schematic |
+| settled output frequency error, transistor loop, every corner | at most 100 | 5.9114 | ppm | tt | 0.59933 | 5.9114 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.7731 | ps | tt | 1.7731 | 1.7731 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 3.1688 | ps | ff_cold | 1.1873 | 3.1688 | met on the schematic |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.28 | dB | tt | -216.52 | -215.68 | measured on the schematic (stretch) |
+| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 158.02 | us | tt | 145.2 | 168.82 | measured on the schematic (stretch) |
+| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.924 | % | ff_cold | 44.924 | 46.76 | met on the schematic (stretch) |
+| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 22.635 | % | ss_hot | 12.033 | 22.635 | missed on the schematic |
+| assertions on the model's handover and hop timing that fired | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -54.253 | ps | tt, 3sigma of 10 samples | -54.253 | -30.626 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 0 | cycles | tt | 0 | 0 | met |
+| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 79 | cycles | tt | 79 | 79 | missed |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | band searches started by a hop between channels | at most 0 | 0 | searches | tt | 0 | 0 | met |
 | channels left without a band after band search | at most 0 | 0 | channels | tt | 0 | 0 | met |
 | output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| worst setup slack, slow corner, 5 % derate | at least 0 | 5.0796 | ns | tt | 5.0796 | 5.0796 | met |
-| worst hold slack, slow corner, 5 % derate | at least 0 | 0.4383 | ns | tt | 0.4383 | 0.4383 | met |
-| worst setup slack, fast corner, 5 % derate | at least 0 | 6.6078 | ns | tt | 6.6078 | 6.6078 | met |
-| worst hold slack, fast corner, 5 % derate | at least 0 | 0.195 | ns | tt | 0.195 | 0.195 | met |
-| on-chip variation derate, early and late, that the flow's timing applied | at least 5 | 5 | % | tt | 5 | 5 | met |
-| detailed-route DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| on-chip variation derate, early and late, that the flow's timing applied | at least 5 |  | % |  |  |  | not measured |
+| detailed-route DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
 ## Tuning
@@ -380,33 +380,32 @@ of this run, schematic; no row binds them there): mean - 3 sigma -48.8 ps at ss_
 `make check` (CI: `.ci/run`) builds the ring's GDS, runs the measurement tests and then `signoff run` whole on
 signoff/drill.toml (every bench at the corners that its rows name, then its planted faults, each in a copy of
 the project) and on signoff/ring.toml (the drawn ring's DRC, LVS, extraction, bench ring and its two faults).
-In the CI run at commit 37d32f2 (a clean clone on 8 cores, the ring extracted in every bench) the whole took
-28.1 minutes: drill.toml's spec check 20.1 minutes and its faults 7.3, with ring.toml beside them on two cores
-(`make signoff`), 16.3 minutes (spec 6.1, faults 10.2). The command benches simulate the extracted ring with its
-parallel fingers merged (benches/benchlib.py), about half the time of the netlist as given; bench tuning loads ck
-with the divider's first cell alone; bench loop checks its preset until the ring runs within 50 ppm, which
-settles the lock run at its first judgement (0.70..0.83 us against 0.83..1.55 in the run at commit 3755403).
-Bench times in that run (from each run folder's first and last file; one ngspice at a time a bench, up to eight
-benches at once): loop 16.1 min at tt (17.1 at ss_hot, 20.1 at ff_cold), model 8.0 min at tt (7.4, 9.1),
-tuning 2.0..2.8 min a corner and temperature, offset 0.8 min a sample on average, logic 2.4 min, reset under a
-second; drill.toml's spec check 102.6 core-minutes, its faults 22.2 (the pump fault's bench model at three
-corners 20.0, the logic fault 2.2), ring.toml 30.2 (bench ring 11.9, its ring fault 18.3): 155 in all, within
-the 200 that a two-core machine allows inside CI's limit. The run at commit 431c383 took 41.2 minutes and about
-194 core-minutes with the configurations one after the other and the whole divider on ck in bench tuning.
-The run at commit 7a45e94 (the same configuration, bench flow out again after the run at 9f2feec) took 34.4
-minutes and about 196 core-minutes by the same measure (drill.toml's spec check 23.0 minutes, faults 10.4): run-folder
-times move with the machine's load, and the margin under 200 is small. The run at commit 3755403 took 58.0 minutes and about
-290 core-minutes. The table below is the earlier run at commit cc899a4 (schematic ring, 50.2 minutes; the run at cc899a4
-shared the machine with the quarter-step record for its first 26 minutes):
+The CI run at commit fafa4bf (a clean clone on 8 cores, empty HOME, the ring extracted in every bench) took 72.9
+minutes, rc 0: drill.toml's spec check 52.2 minutes (OPEN: every failing row pending) and its faults 19.4 (both
+caught), ring.toml SIGNOFF PASS beside them. By run-folder times (first to last file; they move with the
+machine's load, which was ten simulators or more on eight cores at the start) the benches took about 380
+core-minutes: drill.toml's spec 264.6 (bench loop 44.8 / 46.0 / 52.2 minutes at tt / ss_hot / ff_cold, bench
+model 24.4 / 23.2 / 25.9, tuning 3.5..5.1 a corner and temperature, offset 1.6..2.1 a sample, logic 4.3, reset
+under a second), its faults 68.3 (the pump fault's bench model at three corners 55.1, the logic fault 13.2),
+ring.toml's spec 20.3 and faults 28.9. That is over the 200 core-minutes that a two-core machine allows inside
+CI's limit, and over the 60 minutes on 8 cores that the CI budget aims under: the block measurements of
+benches/gains.py, which bench loop, bench model and the pump fault run at every corner, take 17..21 minutes each
+there (the window run's wide sweep 4.7..5.6 minutes, the detector runs 5.5..6), where bench model took 10.3..12.2 minutes a corner in all
+at commit d36a8d2. The earlier runs: commit d36a8d2 38.0 minutes (215 core-minutes by the same measure), commit
+37d32f2 28.1 minutes (155), commit 431c383 41.2 (194), commit 7a45e94 34.4 (196). The table below is the run at
+commit fafa4bf:
 
 | bench | what it runs | time at one corner |
 |---|---|---|
-| loop | the whole transistor loop at channel 30: block measurements, preset checks, the lock run | 19.1 min (tt), 19.5 (ss_hot), 23.8 (ff_cold) |
-| model | every block's gains, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 15.6 min (tt), 15.5 (ss_hot), 12.5 (ff_cold) |
-| tuning | every band at 0.4, 0.9 and 1.4 V | 6.4..8.1 min a corner and temperature |
-| offset | one mismatch sample (of ten, at tt) | 71..115 s a sample |
-| logic | the RTL around the model on the three gain sets | 3.4 min (no corner) |
+| loop | the whole transistor loop at channel 30: block measurements, preset checks, the lock run | 44.8 min (tt), 46.0 (ss_hot), 52.2 (ff_cold) |
+| model | every block's gains, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 24.4 min (tt), 23.2 (ss_hot), 25.9 (ff_cold) |
+| tuning | every band at 0.4, 0.9 and 1.4 V | 3.5..5.1 min a corner and temperature |
+| offset | one mismatch sample (of ten, at tt) | 1.6..2.1 min a sample |
+| logic | the RTL around the model on the three gain sets (11 runs) | 4.3 min (no corner) |
 | reset | every output known after reset (Icarus) | under a second |
+| unit: drill_lockdet | `tools/devsim CORNER benches/unit/drill_lockdet_tb.sp` (not in CI) | 17 min (tt), 14 (ss_hot), 18 (ff_cold) |
+| make lockdet-mc | ten mismatch seeds of the lockdet unit bench at tt (not in CI) | about 10 min a seed |
+| make pullin | one transistor pull-in run at tt, the FLL off (not in CI) | about 55 min with its block measurements |
 
 ## What is not built, and known risks
 
