@@ -73,20 +73,21 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"; $(PENDING)
 
 # The closed transistor loop at channel 30 (1200 MHz), typical corner, with its figures: build/runs/loop.
-loop: venv
+# Every target that simulates the ring builds its layout first (each bench reads build/layout/drill_vco.gds).
+loop: venv layout
 	$(SIM) loop --corner tt --out $(RUNS)/loop
 
 # The band bank at the sign-off run's points (every band at vctrl 0.4, 0.9 and 1.4 V), typical corner at
 # -40 and 105 C: build/runs/tuning.
-tuning: venv
+tuning: venv layout
 	$(SIM) tuning --corner tt --out $(RUNS)/tuning
 
 # The block benches feeding the loop model, the model's figures: build/runs/model.
-model: venv
+model: venv layout
 	$(SIM) model --corner tt --out $(RUNS)/model
 
 # The sampling offset from sampler and pump mismatch: build/runs/offset.
-offset: venv
+offset: venv layout
 	$(SIM) offset --corner tt --out $(RUNS)/offset
 
 # The self-checking bench of the control logic around the loop model (no corner bears on it): build/runs/logic.
@@ -103,11 +104,11 @@ reset: venv
 # transistors against the model's; pullin, one run of it. Each runs from a configuration that benches/loop.py writes from
 # signoff/drill.toml (build/records/NAME.toml): build/runs/loop-fine, build/runs/capture.
 RECORDS := build/records
-loop-fine: venv
+loop-fine: venv layout
 	python3 benches/loop.py --config quarter $(RECORDS)/quarter.toml
 	signoff sim $(RECORDS)/quarter.toml quarter --corner tt --out $(RUNS)/loop-fine
 
-capture: venv
+capture: venv layout
 	python3 benches/loop.py --config capture $(RECORDS)/capture.toml
 	signoff sim $(RECORDS)/capture.toml capture --corner tt --out $(RUNS)/capture
 
@@ -134,7 +135,7 @@ lockdet-mc:
 CURVE_CORNERS ?= tt,ss_hot,ff_cold
 J ?= 2
 CURVES := $(RUNS)/tuning-curves
-tuning-curves: venv
+tuning-curves: venv layout
 	python3 benches/tuning.py --curves-config build/tuning_curves.toml
 	signoff sim build/tuning_curves.toml tuning_curves --corner $(CURVE_CORNERS) --at temp=-40,105 -j $(J) --out $(CURVES)
 
