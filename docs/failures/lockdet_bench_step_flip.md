@@ -7,7 +7,8 @@ run stopped ("no output edge after strobe 9"), and the first two mismatch seeds 
 **Cause.** Each segment's threshold was the first change of the flip-flop's Q after a fixed cycle, in either
 sense. With the LO threshold near -0.34 V the held value, which keeps part of its old value, reached it only in
 the second cycle after the step out of the window; that cycle's decision came late and Q rose a cycle after the
-fixed start, so the step's own decision was taken as win_lo's threshold (the mean of -344 and -394 mV). At
+fixed start, so the step's own decision was taken as win_lo's threshold (a design ramp at ff_cold held -344 and then
+-394 mV in those two cycles; the seeds' -369 mV is about their mean). At
 ss_hot the held value follows a high level over about ten cycles, so the falling segment ended before win_hi fell.
 
 **Fix.** Each segment takes the first change in its own sense (LO falls, HI rises, HI falls); the step's latency
