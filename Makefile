@@ -14,7 +14,7 @@ PENDING := grep -vE '^\s*(\#|$$)' signoff/pending
 SIM := signoff sim signoff/drill.toml
 RUNS := build/runs
 
-.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture pullin tuning tuning-curves model offset logic reset lockdet-mc behavioural plots flow flow-bench clean
+.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture pullin tuning tuning-curves model offset logic logic-quick reset lockdet-mc behavioural plots flow flow-bench clean
 
 # The test command: the measurement tests, then sign-off whole on each configuration; the pending list is
 # printed after sign-off whatever its verdict.
@@ -56,14 +56,17 @@ flow:
 flow-bench: venv
 	SIGNOFF_DIR=$(RUNS)/flow python3 benches/flow.py
 
-# Every configuration at once: signoff/drill.toml on all the cores, the others (the drawn ring's, a few minutes of
-# benches) beside it on SIDE_J cores, in the idle cores that drill.toml's long loop runs leave; each one's output
-# is printed whole, in turn, once all have ended, and any failure fails the target.
+# Every configuration at once: the others (the drawn ring's, a few minutes of benches) on SIDE_J cores and
+# signoff/drill.toml on the rest (MAIN_J), so that no more simulators run than the machine has cores (each
+# bench runs one ngspice at a time); each one's output is printed whole, in turn, once all have ended, and any
+# failure fails the target.
 MAIN_CONFIG := signoff/drill.toml
-SIDE_J ?= 2
+CORES := $(shell nproc)
+SIDE_J ?= $(shell [ $(CORES) -ge 4 ] && echo 2 || echo 1)
+MAIN_J ?= $(shell j=$$(( $(CORES) - $(SIDE_J) )); [ $$j -ge 1 ] && echo $$j || echo 1)
 signoff: venv layout
 	@mkdir -p build/logs; rc=0; \
-	for c in $(CONFIGS); do n=$$(basename $$c .toml); j=$$([ "$$c" = "$(MAIN_CONFIG)" ] || echo "-j $(SIDE_J)"); \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); j=$$([ "$$c" = "$(MAIN_CONFIG)" ] && echo "-j $(MAIN_J)" || echo "-j $(SIDE_J)"); \
 	  ( signoff run $$j $$c > build/logs/signoff-$$n.log 2>&1; echo $$? > build/logs/signoff-$$n.rc ) & done; wait; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/logs/signoff-$$n.log; \
 	  [ "$$(cat build/logs/signoff-$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; \
@@ -93,6 +96,14 @@ offset: venv layout
 # The self-checking bench of the control logic around the loop model (no corner bears on it): build/runs/logic.
 logic: venv
 	$(SIM) logic --corner tt --out $(RUNS)/logic
+
+# A quick test of the control logic, not the bench: bench logic's main run and its hop run at the typical gain set
+# (cold start to channel 30, the register map, FLL-only mode by register and back, the reference step and stop;
+# then 30 -> 16 -> 30 and every neighbouring pair whose bands differ, each way, with the lock flag checked on
+# each channel write's own edge), exit status 1 on any failed self-check (benches/logic.py --strict):
+# build/runs/logic-quick. Sign-off's fault logic_hop_lock runs it (signoff/drill.toml).
+logic-quick: venv
+	SIGNOFF_DIR=$(RUNS)/logic-quick python3 benches/logic.py --only hops --corner tt --strict
 
 # The reset test of the control logic in Icarus: build/runs/reset.
 reset: venv

@@ -55,11 +55,17 @@ Figures (printed as "name = number"; sign-off reads them as logic.NAME), over ev
 Anything that stops a run from giving its figures (a missing parameter file, no iverilog, a compile error, a
 crash, a time-out, a line of output it does not know) ends the bench with exit status 1 and no figures.
 
-    python3 benches/logic.py [--params-dir DIR] [--out DIR] [--allow-draft]
+    python3 benches/logic.py [--params-dir DIR] [--out DIR] [--allow-draft] [--only RUNS] [--corner CORNERS] [--strict]
 --params-dir takes params_tt.txt, params_ss_hot.txt, params_ff_cold.txt from DIR instead of benches/logic/gain_sets (design
 runs); --out is the run folder when sign-off's SIGNOFF_DIR is not set. Each gain set's first line must be a
 comment naming the run and the commit (`commit HEX`) that it came from, and one that calls itself a draft is refused (--allow-draft takes
 it, for design runs only).
+--only and --corner (comma lists; a quick test, not the bench: sign-off's bench runs neither) run only those runs
+(main, hops, disturb, unreachable, deadpump) at those gain sets (tt, ss_hot, ff_cold); hops and disturb take
+their hop plan from main's band table, so main runs with them, and unreachable and deadpump are derived from
+params_tt.txt whatever --corner says. The figures are then of those runs only. --strict ends with exit status 1
+when any self-check failed (logic.failures above 0), after listing each failure (its run, its CHECK's name and
+text). Without these options the bench runs every run above, and exits as said above.
 """
 
 import argparse
@@ -76,6 +82,7 @@ import derive_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ff_cold")
+RUNS = ("main", "hops", "disturb", "unreachable", "deadpump")     # --only's names (each gain set's, then derived)
 VCTRL_LO, VCTRL_HI = 0.4, 1.4      # the specification's control range
 # model assertions the logic answers for (the model's texts: handover, and codes changed under the sampler)
 LOGIC_ASSERTIONS = ("handover", "band or nsel changed")
@@ -272,6 +279,8 @@ class Tally:
         self.hops = []
         self.cases = []
         self.gain_err = 0.0
+        self.failed = []           # the text of each failure, in order
+        self.runs = 0              # Icarus runs taken
 
     def note(self, text):
         self.lines.append(text)
@@ -279,9 +288,11 @@ class Tally:
 
     def fail(self, text):
         self.failures += 1
+        self.failed.append(text)
         self.note(f"FAIL {text}")
 
     def add(self, res, logic_asserts=True):
+        self.runs += 1
         s = res.summary
         self.false_lock += s["false_lock"]
         self.ungated += s["ungated"]
@@ -334,7 +345,9 @@ def check_tables(tally, name, params, res):
                "; trims " + ", ".join(f"{b}:{res.trims[b][0]} (count {res.trims[b][3]})" for b in used))
 
 
-def run(params_dir, out_dir, allow_draft=False):
+def run(params_dir, out_dir, allow_draft=False, only=RUNS, corners=CORNERS):
+    """The bench's runs; `only` (names of RUNS) and `corners` (of CORNERS) select some of them (--only,
+    --corner): main runs at a corner whenever hops or disturb do there, since they take its band table."""
     t0 = time.time()
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -346,6 +359,8 @@ def run(params_dir, out_dir, allow_draft=False):
     vvp = rtl_model.compile_bench(out_dir)
     tally = Tally()
     for c in CORNERS:
+        if c not in corners or not {"main", "hops", "disturb"} & set(only):
+            continue
         params = load_params(files[c])
         main = rtl_model.run_case(vvp, files[c], MAIN, out_dir, f"{c}_main")
         tally.add(main)
@@ -353,23 +368,38 @@ def run(params_dir, out_dir, allow_draft=False):
         if len(main.table) == 15:
             pairs = rtl_model.hop_plan(main.table)
             script = "\n".join(rtl_model.cold_script(30, tables=False) + rtl_model.hop_lines(pairs) + ["end"]) + "\n"
-            hops = rtl_model.run_case(vvp, files[c], script, out_dir, f"{c}_hops")
-            tally.add(hops)
-            if len(hops.hops) != len(pairs):
-                tally.fail(f"{c}_hops: {len(hops.hops)} of {len(pairs)} hops reached lock")
-            dist = rtl_model.run_case(vvp, files[c], disturb_script(main.table), out_dir, f"{c}_disturb")
-            tally.add(dist)
-            if len(dist.cases) != len(CASES) + 5:
-                tally.fail(f"{c}_disturb: {len(dist.cases)} of {len(CASES) + 5} cases reported")
+            if "hops" in only:
+                hops = rtl_model.run_case(vvp, files[c], script, out_dir, f"{c}_hops")
+                tally.add(hops)
+                if len(hops.hops) != len(pairs):
+                    tally.fail(f"{c}_hops: {len(hops.hops)} of {len(pairs)} hops reached lock")
+            if "disturb" in only:
+                dist = rtl_model.run_case(vvp, files[c], disturb_script(main.table), out_dir, f"{c}_disturb")
+                tally.add(dist)
+                if len(dist.cases) != len(CASES) + 5:
+                    tally.fail(f"{c}_disturb: {len(dist.cases)} of {len(CASES) + 5} cases reported")
     # the bench's own rings, derived from the typical gain set
     derived = {}
     for kind in ("unreachable", "deadpump"):
-        derived[kind] = out_dir / f"derived_{kind}.txt"
-        derived[kind].write_text(derive_params.derive(files["tt"], kind))
-    un = rtl_model.run_case(vvp, derived["unreachable"], UNREACHABLE, out_dir, "unreachable",
+        if kind in only:
+            derived[kind] = out_dir / f"derived_{kind}.txt"
+            derived[kind].write_text(derive_params.derive(files["tt"], kind))
+    if "unreachable" in only:
+        run_unreachable(tally, vvp, derived["unreachable"], out_dir)
+    if "deadpump" in only:
+        dp = rtl_model.run_case(vvp, derived["deadpump"], DEADPUMP, out_dir, "deadpump",
+                                plusargs=("no_hop_check", "no_handover_check"))
+        tally.add(dp, logic_asserts=False)
+    tally.note(f"{tally.runs} run{'' if tally.runs == 1 else 's'} in {time.time() - t0:.0f} s")
+    return tally
+
+
+def run_unreachable(tally, vvp, params, out_dir):
+    """The unreachable ring's run and the bench's own checks of its table."""
+    un = rtl_model.run_case(vvp, params, UNREACHABLE, out_dir, "unreachable",
                             plusargs=("no_hop_check", "no_handover_check"))
     tally.add(un, logic_asserts=False)
-    up = load_params(derived["unreachable"])
+    up = load_params(params)
     if sorted(un.table) != list(range(16, 31)):
         tally.fail("unreachable: no band table read back")
     else:
@@ -380,11 +410,17 @@ def run(params_dir, out_dir, allow_draft=False):
                 tally.fail(f"unreachable: channel {n} is within the ring's reach but got no band that reaches it")
             if not can and valid:
                 tally.fail(f"unreachable: channel {n} is beyond every band but the table gives it band {band}")
-    dp = rtl_model.run_case(vvp, derived["deadpump"], DEADPUMP, out_dir, "deadpump",
-                            plusargs=("no_hop_check", "no_handover_check"))
-    tally.add(dp, logic_asserts=False)
-    tally.note(f"{len(CORNERS) * 3 + 2} runs in {time.time() - t0:.0f} s")
-    return tally
+
+
+def names(allowed):
+    """argparse type: a comma list of names, each one of `allowed`, as a tuple."""
+    def parse_list(text):
+        got = tuple(w.strip() for w in text.split(","))
+        bad = [w for w in got if w not in allowed]
+        if bad or not got:
+            raise argparse.ArgumentTypeError(f"{text!r}: each of {', '.join(allowed)}")
+        return got
+    return parse_list
 
 
 def main(argv=None):
@@ -393,16 +429,24 @@ def main(argv=None):
     ap.add_argument("--out", default=None)
     ap.add_argument("--allow-draft", action="store_true",
                     help="design runs only: take gain sets whose first comment says they are drafts")
+    ap.add_argument("--only", type=names(RUNS), default=RUNS,
+                    help="a quick test: only these runs (comma list of " + ", ".join(RUNS) + ")")
+    ap.add_argument("--corner", type=names(CORNERS), default=CORNERS,
+                    help="a quick test: only these gain sets (comma list of " + ", ".join(CORNERS) + ")")
+    ap.add_argument("--strict", action="store_true", help="exit status 1 when any self-check failed")
     args = ap.parse_args(argv)
     out = os.environ.get("SIGNOFF_DIR") or args.out
     if not out:
         print("bench failed: no run folder (SIGNOFF_DIR unset and no --out)", file=sys.stderr)
         return 1
     try:
-        tally = run(args.params_dir, out, allow_draft=args.allow_draft)
+        tally = run(args.params_dir, out, allow_draft=args.allow_draft, only=args.only, corners=args.corner)
     except (rtl_model.RunError, derive_params.DeriveError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr, flush=True)
         return 1
+    if set(args.only) != set(RUNS) or set(args.corner) != set(CORNERS):
+        tally.note(f"runs {','.join(args.only)} at {','.join(args.corner)} only: the figures below are of "
+                   f"these runs, not the bench's")
     print(f"failures = {tally.failures}")
     print(f"false_lock_cycles = {tally.false_lock}")
     print(f"ungated_edges = {tally.ungated}")
@@ -417,6 +461,13 @@ def main(argv=None):
         fll = [k for _, k in tally.cases if k.name.startswith("fll_hold")]
         if fll:
             print(f"fll_only_worst_ppm = {max(k.worst_ppm for k in fll):.4g}")
+    if args.strict and tally.failures:
+        print(f"logic: strict: {tally.failures} failed self-checks:", flush=True)
+        for text in tally.failed:
+            print(f"logic: strict: FAIL {text}", flush=True)
+        return 1
+    if args.strict:
+        print(f"logic: strict: no failed self-check in {tally.runs} run{'' if tally.runs == 1 else 's'}", flush=True)
     return 0
 
 

@@ -1,4 +1,4 @@
-* ring: the drawn drill_vco alone (extracted) at vctrl 1.4 V, every band 15..0, its ports loaded as in the loop
+* ring: the drawn drill_vco alone (extracted) at vctrl 1.4 V, band 15, its ports loaded as in the loop
 *
 * Bench `ring` of signoff/ring.toml (plain ngspice deck; sign-off supplies the models, the corner's vdd and
 * temperature, drill_vco extracted from its layout and the kit's cells). The blocks that load the ring are
@@ -17,14 +17,13 @@
 *   band0..3 from kit inverters whose inputs are bench sources (the complement of each bit)
 *   vctrl  1.4 V from a bench source through 1 kohm (the filter's node is no ideal source, but the level is held)
 * Wire between blocks: 1 fF on vsam, vtrip, vctrl and the band lines, 2 fF on osc and ck.
-* Runs: one transient a band from 15 down to 0, each from a kick (osc at 0 V in the operating point). Band 15
-* runs 3 ns of start-up and then 8 periods; the others 3 ns and 3 periods, each planned from the band before it
-* (the period grows as the code falls). The period is measured between falling crossings of osc's mid level
-* (half way between its least and greatest value after 3 ns).
+* Run: one transient in band 15 (the row's band; bench tuning of signoff/drill.toml runs every band, with the
+* loop's loads, on the same extracted ring), from a kick (osc at 0 V in the operating point): 3 ns of start-up
+* and then 8 periods, planned from a first guess of 0.9 ns. The period is measured between falling crossings of
+* osc's mid level (half way between its least and greatest value after 3 ns).
 * Figures (name = number):
 *   f_top_mhz          band 15's frequency at vctrl 1.4 V over 8 settled periods (the row ring_top)
-*   f_bandK_mhz        band K's frequency over 3 periods, K = 0..14
-*   osc_swing_v        osc's swing in band 15's window
+*   osc_swing_v        osc's swing in that window
 * Time step at most 1/60 of the band's expected period (trap).
 
 .include $ROOT/blocks/drill_sampler.spice
@@ -39,7 +38,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vc vcs 0 {vctl}
 Rc vcs vctrl 1k
-* band code through kit inverters: Vnb<b> is the complement of bit b (set by each run with alter)
+* band code through kit inverters: Vnb<b> is the complement of bit b (0 V: band 15)
 Vnb0 nb0 0 0
 Vnb1 nb1 0 0
 Vnb2 nb2 0 0
@@ -85,46 +84,21 @@ Cld clk_out vss 200f
 
 .control
 set num_threads=1
-let vh = 0
-let code = 15
+* band 15: every band bit high, so each complement source stays at 0 V
 let tp = 0.9e-9
 let np = 8
-while code >= 0
-  let b0 = code - 2*floor(code/2)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  op
-  let vh = v(vdd)
-  destroy
-  let n0 = vh*(1 - b0)
-  let n1 = vh*(1 - b1)
-  let n2 = vh*(1 - b2)
-  let n3 = vh*(1 - b3)
-  alter vnb0 dc = $&n0
-  alter vnb1 dc = $&n1
-  alter vnb2 dc = $&n2
-  alter vnb3 dc = $&n3
-  let tstop = 3e-9 + (np + 1.5)*tp*1.3
-  let tmax = tp/60
-  tran $&tmax $&tstop 0 $&tmax
-  meas tran vmx MAX v(osc) FROM=3n
-  meas tran vmn MIN v(osc) FROM=3n
-  let vm = (vmx + vmn)/2
-  let lastf = np + 1
-  meas tran tper TRIG v(osc) VAL=$&vm TD=3n FALL=1 TARG v(osc) VAL=$&vm TD=3n FALL=$&lastf
-  let tp = tper/np
-  let fm = 1e-6/tp
-  if code = 15
-    echo f_top_mhz = $&fm
-    let sw = vmx - vmn
-    echo osc_swing_v = $&sw
-  else
-    echo f_band{$&code}_mhz = $&fm
-  end
-  destroy all
-  let code = code - 1
-  let np = 3
-end
+let tstop = 3e-9 + (np + 1.5)*tp*1.3
+let tmax = tp/60
+tran $&tmax $&tstop 0 $&tmax
+meas tran vmx MAX v(osc) FROM=3n
+meas tran vmn MIN v(osc) FROM=3n
+let vm = (vmx + vmn)/2
+let lastf = np + 1
+meas tran tper TRIG v(osc) VAL=$&vm TD=3n FALL=1 TARG v(osc) VAL=$&vm TD=3n FALL=$&lastf
+let tp = tper/np
+let fm = 1e-6/tp
+echo f_top_mhz = $&fm
+let sw = vmx - vmn
+echo osc_swing_v = $&sw
 .endc
 .end

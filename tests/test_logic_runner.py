@@ -254,3 +254,107 @@ def test_hop_figures_known_answer_and_an_unlocked_hop():
         rtl_model.hop_figures(rtl_model.parse(known_text(), "other"), 2)
     with pytest.raises(rtl_model.RunError):
         rtl_model.hop_figures(unlocked, 4)
+
+
+# ---- --only, --corner and --strict (the quick test `make logic-quick`), without Icarus: the runner's compile and
+# run are replaced by a known output text for every run ----
+
+MAIN_CLEAN = """drill_core_model: p.txt (corner tt, schematic), f_ref 4e+07 Hz
+CHECK lock_reached PASS at 158.225 us
+COLD us=158.0224
+{table}
+{trims}
+CHECK status PASS STATUS 05 mask 3c want 04
+CHECK lock_reached PASS at 168.525 us
+SUMMARY failures=0 false_lock=0 ungated=0 glitches=0 searches_after_lock=0 assertions=0 cycles=7530
+DONE
+"""
+
+
+def main_text():
+    trims = "\n".join(f"TRIM {b} trim=4 measured=1 default=0 count=20" for b in range(16))
+    return MAIN_CLEAN.format(table=table_lines(BANDS), trims=trims)
+
+
+def quick_gain_sets(tmp_path):
+    """The three gain sets, each citing a commit, in tmp_path/sets."""
+    sets = tmp_path / "sets"
+    sets.mkdir(exist_ok=True)
+    for c in logic.CORNERS:
+        write_params(sets / f"params_{c}.txt", 2000e6)
+        text = (sets / f"params_{c}.txt").read_text()
+        (sets / f"params_{c}.txt").write_text(f"# test gain set, commit abc1234\nf_ref_hz 4e7\n{text}")
+    return sets
+
+
+def run_quick(tmp_path, monkeypatch, text, args):
+    """logic.main on `args` with every run giving `text`; (exit status, names of the runs taken)."""
+    taken = []
+
+    def fake_run_case(vvp, params, script, workdir, name, plusargs=(), timeout=0):
+        taken.append(name)
+        return rtl_model.parse(text, name)
+
+    monkeypatch.setattr(rtl_model, "compile_bench", lambda workdir: Path(workdir) / "logic.vvp")
+    monkeypatch.setattr(rtl_model, "run_case", fake_run_case)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    rc = logic.main(["--params-dir", str(quick_gain_sets(tmp_path)), "--out", str(tmp_path / "run")] + args)
+    return rc, taken
+
+
+QUICK = ["--only", "main", "--corner", "tt", "--strict"]
+
+
+def test_quick_clean_main_passes(tmp_path, monkeypatch, capsys):
+    rc, taken = run_quick(tmp_path, monkeypatch, main_text(), QUICK)
+    out = capsys.readouterr().out
+    assert rc == 0 and taken == ["tt_main"]
+    assert "failures = 0" in out and "logic: strict: no failed self-check in 1 run\n" in out
+    assert "the figures below are of these runs, not the bench's" in out
+
+
+def test_quick_failed_check_exits_1_and_names_it(tmp_path, monkeypatch, capsys):
+    text = main_text().replace("CHECK lock_reached PASS at 168.525 us",
+                               "CHECK lock_reached FAIL no lock within 60.0 us").replace("failures=0", "failures=1")
+    rc, taken = run_quick(tmp_path, monkeypatch, text, QUICK)
+    out = capsys.readouterr().out
+    assert rc == 1 and taken == ["tt_main"]
+    assert "failures = 1" in out
+    assert "logic: strict: FAIL tt_main: lock_reached: no lock within 60.0 us" in out
+    # without --strict the same run exits 0: its failures are a figure, as the bench's are for sign-off
+    rc, _ = run_quick(tmp_path, monkeypatch, text, QUICK[:-1])
+    assert rc == 0 and "strict" not in capsys.readouterr().out
+
+
+def test_quick_garbled_output_fails(tmp_path, monkeypatch, capsys):
+    text = main_text().replace("COLD us=158.0224", "COLD us=158.0224\nSegmentation fault")
+    rc, taken = run_quick(tmp_path, monkeypatch, text, QUICK)
+    got = capsys.readouterr()
+    assert rc == 1 and taken == ["tt_main"]
+    assert "bench failed" in got.err and "failures =" not in got.out
+
+
+def test_quick_selects_runs_and_corners(tmp_path, monkeypatch, capsys):
+    # hops take main's band table, so main runs before them; the derived rings come from the tt set alone
+    for args, due in ((["--only", "hops", "--corner", "ss_hot"], ["ss_hot_main", "ss_hot_hops"]),
+                      (["--only", "main,disturb", "--corner", "tt,ff_cold"],
+                       ["tt_main", "tt_disturb", "ff_cold_main", "ff_cold_disturb"]),
+                      (["--only", "deadpump", "--corner", "ff_cold"], ["deadpump"])):
+        rc, taken = run_quick(tmp_path, monkeypatch, main_text(), args)
+        assert rc == 0 and taken == due
+
+
+def test_full_bench_runs_unchanged_without_the_options(tmp_path, monkeypatch, capsys):
+    rc, taken = run_quick(tmp_path, monkeypatch, main_text(), [])
+    out = capsys.readouterr().out
+    assert rc == 0
+    assert taken == [f"{c}_{r}" for c in logic.CORNERS for r in ("main", "hops", "disturb")] + ["unreachable",
+                                                                                                  "deadpump"]
+    assert "logic: 11 runs in" in out and "not the bench's" not in out and "strict" not in out
+
+
+@pytest.mark.parametrize("args", [["--only", "mian"], ["--only", "main,"], ["--corner", "typical"]])
+def test_quick_refuses_unknown_names(args):
+    with pytest.raises(SystemExit) as stop:
+        logic.main(args + ["--out", "unused"])
+    assert stop.value.code == 2
