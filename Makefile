@@ -56,20 +56,29 @@ flow:
 flow-bench: venv
 	SIGNOFF_DIR=$(RUNS)/flow python3 benches/flow.py
 
-# Every configuration at once: the others (the drawn ring's, a few minutes of benches) on SIDE_J cores and
-# signoff/drill.toml on the rest (MAIN_J), so that no more simulators run than the machine has cores (each
-# bench runs one ngspice at a time); each one's output is printed whole, in turn, once all have ended, and any
-# failure fails the target.
+# Every configuration, with never more simulators than the machine has cores (sign-off's -j; each bench runs one
+# ngspice at a time). On four cores or more, all at once: the others (the drawn ring's, a few minutes of benches
+# on one core) beside signoff/drill.toml on the rest; on fewer, one after the other on every core (the others
+# first), so that a two-core machine gives drill.toml both of its cores. Each one's output is printed whole, in
+# turn, once all have ended, and any failure fails the target.
 MAIN_CONFIG := signoff/drill.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 CORES := $(shell nproc)
-SIDE_J ?= $(shell [ $(CORES) -ge 4 ] && echo 2 || echo 1)
-MAIN_J ?= $(shell j=$$(( $(CORES) - $(SIDE_J) )); [ $$j -ge 1 ] && echo $$j || echo 1)
+SIDE_J := 1
+MAIN_J := $(shell echo $$(( $(CORES) - $(words $(SIDE_CONFIGS)) * $(SIDE_J) )))
+TOGETHER := $(shell [ $(CORES) -ge 4 ] && [ $(MAIN_J) -ge 1 ] && echo 1)
 signoff: venv layout
 	@mkdir -p build/logs; rc=0; \
-	for c in $(CONFIGS); do n=$$(basename $$c .toml); j=$$([ "$$c" = "$(MAIN_CONFIG)" ] && echo "-j $(MAIN_J)" || echo "-j $(SIDE_J)"); \
-	  ( signoff run $$j $$c > build/logs/signoff-$$n.log 2>&1; echo $$? > build/logs/signoff-$$n.rc ) & done; wait; \
-	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/logs/signoff-$$n.log; \
-	  [ "$$(cat build/logs/signoff-$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; \
+	if [ -n "$(TOGETHER)" ]; then \
+	  for c in $(SIDE_CONFIGS) $(MAIN_CONFIG); do n=$$(basename $$c .toml); \
+	    j=$$([ "$$c" = "$(MAIN_CONFIG)" ] && echo $(MAIN_J) || echo $(SIDE_J)); \
+	    ( signoff run -j $$j $$c > build/logs/signoff-$$n.log 2>&1; echo $$? > build/logs/signoff-$$n.rc ) & done; wait; \
+	else \
+	  for c in $(SIDE_CONFIGS) $(MAIN_CONFIG); do n=$$(basename $$c .toml); \
+	    signoff run -j $(CORES) $$c > build/logs/signoff-$$n.log 2>&1; echo $$? > build/logs/signoff-$$n.rc; done; \
+	fi; \
+	for c in $(SIDE_CONFIGS) $(MAIN_CONFIG); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/logs/signoff-$$n.log; [ "$$(cat build/logs/signoff-$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; \
 	echo "== signoff/pending: what is not met or not built yet"; $(PENDING); exit $$rc
 
 pending:

@@ -217,6 +217,13 @@ ORDER = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz", "bias_settle_s", "vm
          "ref_to_smp_s", "ref_to_clk_s", "r_gear_ohm", "gear_step_v", "icp_gear_up_a", "icp_gear_dn_a", "icp_fine_up_a",
          "icp_fine_dn_a", "pfd_wmin_s", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s"]
 assert sorted(ORDER) == sorted(SCALARS + list(ARRAYS))
+# Keys that a parameter file of one bench's own run may leave not measured (None here, '-' in the file; model/PARAMS.md):
+# each group is measured whole or not at all. A file with any of them not measured is partial: only the bench
+# that wrote it reads it (complete=False), and the model refuses to use what it does not hold.
+NOT_MEASURED = "-"
+SAMPLER_KEYS = ("pul_start_s", "ref_to_smp_s", "sam_memory", "aperture_s")   # the sampler's stages
+WINDOW_KEYS = ("win_hi_v", "win_lo_v", "win_strobe_s")                        # the window run
+CODE_KEYS = ("tau_pul_s", "kpd_c_per_s", "q0_c", "qsat_pos_c", "qsat_neg_c")  # a trim code's detector entries
 
 
 def _num(x, key):
@@ -235,9 +242,31 @@ def _token(s, key):
     return s
 
 
-def check_params(params):
+def _measured_groups(out):
+    """A partial file's groups (see NOT_MEASURED): each one measured whole or not at all, and a trim code's
+    entries measured only with the sampler's keys. Returns (sampler measured, window measured, codes measured)."""
+    samp = [out[k] is not None for k in SAMPLER_KEYS]
+    win = [out[k] is not None for k in WINDOW_KEYS]
+    if len(set(samp)) != 1:
+        raise BenchError(f"parameters {', '.join(SAMPLER_KEYS)}: measured together or not at all")
+    if len(set(win)) != 1:
+        raise BenchError(f"parameters {', '.join(WINDOW_KEYS)}: measured together or not at all")
+    codes = []
+    for c in range(16):
+        got = {out[k][c] is not None for k in CODE_KEYS}
+        if len(got) != 1:
+            raise BenchError(f"trim code {c}: {', '.join(CODE_KEYS)} measured together or not at all")
+        codes.append(got.pop())
+    if any(codes) and not samp[0]:
+        raise BenchError("a trim code's detector entries are measured but the sampler's keys are not")
+    return samp[0], win[0], codes
+
+
+def check_params(params, complete=True):
     """The parameter dict in the file's terms: every key of model/PARAMS.md once, no other, numbers finite,
-    arrays of the right length (fvco_hz_bNN as long as vctrl_grid_v, which rises). Returns a clean copy."""
+    arrays of the right length (fvco_hz_bNN as long as vctrl_grid_v, which rises). With complete=False the
+    groups SAMPLER_KEYS, WINDOW_KEYS and a trim code's CODE_KEYS entries may be None (not measured), each group
+    whole. Returns a clean copy."""
     if not isinstance(params, dict):
         raise BenchError("parameters: not a dict")
     missing = [k for k in ORDER if k not in params]
@@ -252,7 +281,9 @@ def check_params(params):
         elif k in ARRAYS:
             if isinstance(v, (str, bytes)) or not hasattr(v, "__len__"):
                 raise BenchError(f"parameter {k}: an array is due, got {v!r}")
-            out[k] = [_num(x, k) for x in v]
+            out[k] = [None if (x is None and k in CODE_KEYS and not complete) else _num(x, k) for x in v]
+        elif v is None and not complete and (k in SAMPLER_KEYS or k in WINDOW_KEYS):
+            out[k] = None
         else:
             out[k] = _num(v, k)
     grid = out["vctrl_grid_v"]
@@ -264,9 +295,10 @@ def check_params(params):
             raise BenchError(f"parameter {k}: {len(out[k])} values, {want} due")
     if len(out["wave_v"]) < 4:
         raise BenchError("parameter wave_v: fewer than 4 points")
+    samp, win, _ = _measured_groups(out)
     if out["source"] not in ("schematic", "extracted"):
         raise BenchError(f"parameter source: {out['source']!r} is neither schematic nor extracted")
-    if not 0 <= out["sam_memory"] < 1:
+    if samp and not 0 <= out["sam_memory"] < 1:
         raise BenchError(f"parameter sam_memory: {out['sam_memory']} is not a share of vsam's old value (0 <= m < 1)")
     if not 0 < out["r_gear_ohm"] < out["r_ohm"]:
         raise BenchError(f"parameter r_gear_ohm: {out['r_gear_ohm']} is not a series R below r_ohm ({out['r_ohm']})")
@@ -275,40 +307,46 @@ def check_params(params):
             raise BenchError(f"parameters icp{tag}_up_a / icp{tag}_dn_a: up must source and dn sink")
     if not 0 < out["pfd_wmin_s"] < T_REF / 2:
         raise BenchError(f"parameter pfd_wmin_s: {out['pfd_wmin_s']} is no pulse width")
-    if not abs(out["aperture_s"]) < 0.25 / out["kpd_cal_f_hz"]:
+    if samp and not abs(out["aperture_s"]) < 0.25 / out["kpd_cal_f_hz"]:
         raise BenchError(f"parameter aperture_s: {out['aperture_s']} lies more than a quarter period off")
-    if not out["win_hi_v"] > out["win_lo_v"]:
+    if win and not out["win_hi_v"] > out["win_lo_v"]:
         raise BenchError("parameters win_hi_v / win_lo_v: the window is empty")
-    if not 0 < out["win_strobe_s"] < T_REF:
+    if win and not 0 < out["win_strobe_s"] < T_REF:
         raise BenchError(f"parameter win_strobe_s: {out['win_strobe_s']} lies outside the reference period")
     return out
 
 
-def format_params(params, comments=()):
-    """The file's text: comment lines, then one item a line in ORDER, numbers as C's %.9g."""
-    p = check_params(params)
+def format_params(params, comments=(), complete=True):
+    """The file's text: comment lines, then one item a line in ORDER, numbers as C's %.9g, a value not measured
+    (complete=False) as NOT_MEASURED."""
+    p = check_params(params, complete=complete)
     lines = [f"# {c}" for c in comments]
+
+    def num(x):
+        return NOT_MEASURED if x is None else f"{x:.9g}"
     for k in ORDER:
         v = p[k]
         if k in STRINGS:
             lines.append(f"{k} {v}")
         elif k in ARRAYS:
-            lines.append(f"{k} {len(v)} " + " ".join(f"{x:.9g}" for x in v))
+            lines.append(f"{k} {len(v)} " + " ".join(num(x) for x in v))
         else:
-            lines.append(f"{k} {v:.9g}")
+            lines.append(f"{k} {num(v)}")
     return "\n".join(lines) + "\n"
 
 
-def write_params(params, path, comments=()):
-    """Write drill_params.txt (model/PARAMS.md) at path; raises BenchError on a parameter set that breaks it."""
-    text = format_params(params, comments)
+def write_params(params, path, comments=(), complete=True):
+    """Write drill_params.txt (model/PARAMS.md) at path; raises BenchError on a parameter set that breaks it.
+    complete=False: a partial file of the bench's own run (see NOT_MEASURED)."""
+    text = format_params(params, comments, complete=complete)
     Path(path).write_text(text)
     return Path(path)
 
 
-def read_params(path):
+def read_params(path, complete=True):
     """Read a parameter file as model/PARAMS.md states it: every reader fails on a missing, unknown or repeated
-    key, a count that disagrees with its values, or a token that is not a number where one is due."""
+    key, a count that disagrees with its values, or a token that is not a number where one is due (with
+    complete=False, NOT_MEASURED where check_params allows None)."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no parameter file {path}")
@@ -336,12 +374,12 @@ def read_params(path):
                 raise BenchError(f"{path}:{n}: {key}'s count {tok[1]!r} is not an integer") from None
             if count != len(tok) - 2:
                 raise BenchError(f"{path}:{n}: {key} says {count} values, {len(tok) - 2} follow")
-            out[key] = [_num(x, key) for x in tok[2:]]
+            out[key] = [None if x == NOT_MEASURED else _num(x, key) for x in tok[2:]]
         else:
             if len(tok) != 2:
                 raise BenchError(f"{path}:{n}: {key} takes one number")
-            out[key] = _num(tok[1], key)
-    return check_params(out)
+            out[key] = None if tok[1] == NOT_MEASURED else _num(tok[1], key)
+    return check_params(out, complete=complete)
 
 
 # ---------------------------------------------------------------- waveform helpers (numpy, checked)
@@ -2048,57 +2086,71 @@ def window_in_wave(l_hi, l_lo, aperture, wave, f_cal=F_CAL):
 
 # ---------------------------------------------------------------- the whole measurement
 
-def measure(c, source="schematic", info=None, note=None, run=None):
+def measure(c, source="schematic", info=None, note=None, run=None, scope="all"):
     """Every block measurement at corner c (benchlib.corner()); returns the parameter dict of model/PARAMS.md.
     `source` says what the netlists are (schematic until a block is drawn). If `info` is a dict, it receives what
     else the runs found (the channel-30 band and control voltage, the ring's edge, the dc stage, run times) for
-    notes. `run`: a Run to measure in (its folder and decks), else a new one."""
+    notes. `run`: a Run to measure in (its folder and decks), else a new one.
+    scope="calibration": only what the logic's calibration and an FLL-only acquisition use (the dc stage, every
+    band's curve with the ring's edge at channel 30, the PFD, the settling times); the sampler's keys, the window
+    detector's and every trim code's detector entries are left not measured (None: a partial file, written with
+    complete=False, that the model refuses to sample with)."""
+    if scope not in ("all", "calibration"):
+        raise BenchError(f"measure: scope {scope!r} is neither 'all' nor 'calibration'")
     t0 = time.time()
     run = run if run is not None else Run(c, note)
     dc = dc_stage(run)
     osc = oscillator(run, dc["vmid_v"])
-    edge = edge_stage(run, osc["edge"])
-    found = {}
-    center = aperture_stage(run, osc["edge"], edge, osc["v30"], found)
-    det = detector_stage(run, osc["edge"], edge, osc["v30"], center, memory=found["memory"]["m"])
+    found, det, ld = {}, None, None
+    if scope == "all":
+        edge = edge_stage(run, osc["edge"])
+        center = aperture_stage(run, osc["edge"], edge, osc["v30"], found)
+        det = detector_stage(run, osc["edge"], edge, osc["v30"], center, memory=found["memory"]["m"])
     pfd = pfd_stage(run)
     st = settle_stage(run, dc["vmid_v"])
-    ld = window_stage(run, osc["edge"], edge, osc["v30"], center, found["memory"]["m"])
-    l_hi, l_lo = ld["l_hi"], ld["l_lo"]
-    win_hi, win_lo = window_in_wave(l_hi, l_lo, found["aperture"], det["wave"])
-    run.note(f"window: win_hi for a smp edge earlier than {l_hi * 1e12:+.1f} ps, win_lo later than"
-             f" {l_lo * 1e12:+.1f} ps of osc's crossing ({(l_lo - l_hi) * 1e12:.1f} ps wide at {F_CAL / 1e6:.0f} MHz,"
-             f" {(-found['aperture'] - l_hi) * 1e12:.1f} / {(l_lo + found['aperture']) * 1e12:.1f} ps either side of"
-             f" the held value's zero at {-found['aperture'] * 1e12:+.1f} ps); in the model's sample u"
-             f" {win_hi * 1e3:+.1f} / {win_lo * 1e3:+.1f} mV; the outputs settle {ld['strobe_s'] * 1e9:.2f} ns after the"
-             f" sampling edge at the latest")
-    codes = det["codes"]
+    if scope == "all":
+        ld = window_stage(run, osc["edge"], edge, osc["v30"], center, found["memory"]["m"])
+        l_hi, l_lo = ld["l_hi"], ld["l_lo"]
+        win_hi, win_lo = window_in_wave(l_hi, l_lo, found["aperture"], det["wave"])
+        run.note(f"window: win_hi for a smp edge earlier than {l_hi * 1e12:+.1f} ps, win_lo later than"
+                 f" {l_lo * 1e12:+.1f} ps of osc's crossing ({(l_lo - l_hi) * 1e12:.1f} ps wide at {F_CAL / 1e6:.0f} MHz,"
+                 f" {(-found['aperture'] - l_hi) * 1e12:.1f} / {(l_lo + found['aperture']) * 1e12:.1f} ps either side of"
+                 f" the held value's zero at {-found['aperture'] * 1e12:+.1f} ps); in the model's sample u"
+                 f" {win_hi * 1e3:+.1f} / {win_lo * 1e3:+.1f} mV; the outputs settle {ld['strobe_s'] * 1e9:.2f} ns after the"
+                 f" sampling edge at the latest")
+        codes = det["codes"]
+        sampler = {"tau_pul_s": [cd["tau"] for cd in codes], "pul_start_s": det["pul_start"],
+                   "kpd_c_per_s": [cd["kpd"] for cd in codes], "q0_c": [cd["q0"] for cd in codes],
+                   "qsat_pos_c": [cd["qsat_pos"] for cd in codes], "qsat_neg_c": [cd["qsat_neg"] for cd in codes],
+                   "sam_memory": found["memory"]["m"], "ref_to_smp_s": det["ref_to_smp"],
+                   "aperture_s": found["aperture"], "win_hi_v": win_hi, "win_lo_v": win_lo, "win_strobe_s": ld["strobe_s"]}
+        wave = det["wave"]
+    else:
+        sampler = {**{k: None for k in SAMPLER_KEYS + WINDOW_KEYS}, **{k: [None] * 16 for k in CODE_KEYS}}
+        wave = wave_from_shape(osc["edge"]["shape"])   # as the detector stage gives it
     params = {
         "corner": c["name"], "source": source, "vdd_v": float(c["vdd"]), "temp_c": float(c["temp"]), "f_ref_hz": F_REF,
         "bias_settle_s": st["bias_settle_s"], "vmid_v": dc["vmid_v"], "preset_tau_s": st["preset_tau_s"],
         "r_ohm": dc["r_ohm"], "c1_f": dc["c1_f"], "c2_f": dc["c2_f"], "leak_a": dc["leak_a"],
         "vctrl_grid_v": list(VCTRL_GRID),
         **{f"fvco_hz_b{b:02d}": [float(x) for x in osc["curves"][b]] for b in range(16)},
-        "kpd_cal_f_hz": F_CAL, "sr_lock_v_per_s": osc["edge"]["sr_fall"], "wave_v": [float(x) for x in det["wave"]],
-        "tau_pul_s": [cd["tau"] for cd in codes], "pul_start_s": det["pul_start"],
-        "kpd_c_per_s": [cd["kpd"] for cd in codes], "q0_c": [cd["q0"] for cd in codes],
-        "qsat_pos_c": [cd["qsat_pos"] for cd in codes], "qsat_neg_c": [cd["qsat_neg"] for cd in codes],
-        "sam_memory": found["memory"]["m"], "icp_up_a": dc["icp_up_a"], "icp_dn_a": dc["icp_dn_a"], "pfd_dz_up_s": pfd["pfd_dz_up_s"],
+        "kpd_cal_f_hz": F_CAL, "sr_lock_v_per_s": osc["edge"]["sr_fall"], "wave_v": [float(x) for x in wave],
+        "icp_up_a": dc["icp_up_a"], "icp_dn_a": dc["icp_dn_a"], "pfd_dz_up_s": pfd["pfd_dz_up_s"],
         "pfd_dz_dn_s": pfd["pfd_dz_dn_s"], "pfd_slope": pfd["pfd_slope"], "div_delay_s": osc["div_delay"],
-        "ref_to_smp_s": det["ref_to_smp"], "ref_to_clk_s": pfd["ref_to_clk_s"],
+        "ref_to_clk_s": pfd["ref_to_clk_s"],
         "r_gear_ohm": dc["r_gear_ohm"], "gear_step_v": st["gear_step_v"], "icp_gear_up_a": dc["icp_gear_up_a"],
         "icp_gear_dn_a": dc["icp_gear_dn_a"], "icp_fine_up_a": dc["icp_fine_up_a"], "icp_fine_dn_a": dc["icp_fine_dn_a"],
-        "pfd_wmin_s": pfd["pfd_wmin_s"], "aperture_s": found["aperture"], "win_hi_v": win_hi, "win_lo_v": win_lo,
-        "win_strobe_s": ld["strobe_s"],
+        "pfd_wmin_s": pfd["pfd_wmin_s"], **sampler,
     }
-    params = check_params(params)
-    run.note(f"gains: corner {c['name']}, {time.time() - t0:.0f} s in all (" +
-             ", ".join(f"{k} {v:.0f} s" for k, v in run.times.items()) + ")")
+    params = check_params(params, complete=(scope == "all"))
+    run.note(f"gains: corner {c['name']}{'' if scope == 'all' else ', the calibration stages'}, {time.time() - t0:.0f} s"
+             f" in all (" + ", ".join(f"{k} {v:.0f} s" for k, v in run.times.items()) + ")")
     if info is not None:
         info.update({"band": osc["band"], "v30": osc["v30"], "ring": {k: v for k, v in osc["edge"].items() if k != "shape"},
-                     "f_check": osc["f_check"], "edge": edge, "times": dict(run.times), "seconds": time.time() - t0,
-                     "lags": osc["lags"], "pfd": pfd, "memory": found["memory"], "dc": dc, "lockdet": ld,
-                     "window_lateness": (l_hi, l_lo), "settle": st})
+                     "f_check": osc["f_check"], "times": dict(run.times), "seconds": time.time() - t0,
+                     "lags": osc["lags"], "pfd": pfd, "dc": dc, "settle": st})
+        if scope == "all":
+            info.update({"edge": edge, "memory": found["memory"], "lockdet": ld, "window_lateness": (l_hi, l_lo)})
     return params
 
 

@@ -13,10 +13,13 @@ Every leaf block comes from $SIGNOFF_NETLIST and the levels above (drill_div, dr
 blocks/. One ngspice runs at a time. Bench model: the block measurements (benches/gains.py, every band and trim
 code) write drill_params.txt (model/PARAMS.md) in the run folder, and the control logic closed around the
 real-number model (benches/rtl_model.py) gives the band and the trim that the logic chooses for each channel.
-Bench loop: the logic's band and trim for channel 30 come from the logic closed around the model on the
-loop's own block measurements, every stage that bench model runs (own_blocks): no committed gain set. The loop then
-measures, in its own run, what the model's response at that band and trim uses (loop_params: the filter, the ring's edge there, the
-sampler's memory, the detector and pump at that trim) and writes its own drill_params.txt.
+Bench loop: the logic's band and trim for channel 30 come from the logic closed around the model (an FLL-only
+cold start: the same calibration, no sampling) on the loop's own block measurements, the calibration stages of
+benches/gains.py (own_blocks: the filter, the FLL pump, every band's curve, the PFD, the settling times): no
+committed gain set. The loop then measures, in its own run, what the model's response at that band and trim uses
+(loop_params: the ring's edge there, the sampler's memory and aperture, the detector and pump at that trim) and
+writes its own drill_params.txt, a partial file (model/PARAMS.md): the other trim codes and the window detector,
+which no run of the bench uses, are not measured ('-'), and the model refuses to sample on them.
 
 Bench loop's transistor deck: the codes (band, trim, nsel and the enables) are held by kit tie cells, as the
 logic holds them after handover: ss_en = 1, fll_en = 0 (the FLL pump present and off), en = 1 (bias, divider
@@ -360,58 +363,73 @@ def block_params(c, info=None):
 
 
 def own_blocks(c):
-    """Bench loop's own measurements of what the logic's choice of band and trim and the model's cold start rest
-    on, on this run's netlists: every stage of benches/gains.py (the filter, the FLL pump and vmid, every band's
-    curve and the divider's delay, the ring with every load at channel 30, the edge, the aperture and the
-    sampler's memory, the detector and pump at every trim code, the PFD, the settling times), as bench model
-    runs them. Returns (the gains Run, dc, the parameter dict)."""
+    """Bench loop's own measurements of what the logic's choice of band and trim rests on, on this run's
+    netlists: the calibration stages of benches/gains.py (scope "calibration": the filter, the FLL pump and vmid,
+    every band's curve and the divider's delay, the ring with every load at channel 30 and its edge's shape, the
+    PFD, the settling times), as bench model runs them. The sampler's, the window detector's and the trim codes'
+    detector entries are not measured here (the choice's run is an FLL-only cold start, which never samples):
+    loop_params measures the sampler, the detector and the pump at the chosen band and trim. Returns (the gains
+    Run, dc, the partial parameter dict)."""
     gains = _module(GAINS, "the block measurements")
     run = gains.Run(c)
     info = {}
-    params = gains.measure(c, source=benchlib.params_source(), info=info, run=run)
+    params = gains.measure(c, source=benchlib.params_source(), info=info, run=run, scope="calibration")
     params["corner"] = c["name"]
     return run, info["dc"], params
 
 
 def choice_params(c, params):
-    """The parameter file that the logic's choice runs on (ring_params.txt in the run folder)."""
+    """The parameter file that the logic's choice runs on (ring_params.txt in the run folder): partial, the
+    sampler's keys not measured."""
     gains = _module(GAINS, "the block measurements")
     path = c["dir"] / "ring_params.txt"
-    gains.write_params(params, path, comments=[
-        f"DRILL model parameters at corner {c['name']}: bench loop's own block measurements (every stage of "
-        f"benches/gains.py) in this run at commit {benchlib.git_commit()}"])
+    gains.write_params(params, path, complete=False, comments=[
+        f"DRILL model parameters at corner {c['name']}: bench loop's own block measurements (the calibration stages "
+        f"of benches/gains.py; the sampler's, the window detector's and the trim codes' detector entries not "
+        f"measured, '-') in this run at commit {benchlib.git_commit()}"])
     return path
 
 
-def loop_params(c, band, trim, run, dc, params):
+def loop_params(c, band, trim, run, dc, params, extra_codes=()):
     """Bench loop's own block measurements at the band and trim that it runs, added to its own_blocks
     parameters into drill_params.txt in the run folder: channel30.operating_point (the sequence that bench
     offset runs too): the ring in that band at 1200 MHz with the sampler's loads (its falling slope, vtrip and
     shape); the ring-like edge matched to it; the aperture run with the sampler's memory; the detector and pump
-    at that trim (kpd, q0, the saturating charges, the pulse's width and start), in place of the detector
-    stage's figures at that code. The other trim codes' figures, which the model's step response does not use,
-    are own_blocks' detector stage's. Returns (path, the ring's v30)."""
+    at that trim (kpd, q0, the saturating charges, the pulse's width and start). The other trim codes' entries
+    and the window detector's, which the model's step response does not use, stay not measured ('-': a partial
+    file, with which the model refuses a sample at another code). extra_codes: more trim codes whose detector
+    and pump a record uses (the pull-in record's handover trim), each measured at the same operating point in a
+    detector run of its own (its near cycles about the same centre, its saturating charges). Returns (path, the
+    ring's v30)."""
     gains = _module(GAINS, "the block measurements")
     channel30 = _module(CHANNEL30, "the channel-30 operating point")
     params = dict(params)
     op = channel30.operating_point(run, band, trim, sat_codes=(trim,))
     v30, ring, memory, g, rows = op["v30"], op["ring"], op["memory"], op["gains"], op["rows"]
-    if op.get("aperture") is not None:
-        params["aperture_s"] = op["aperture"]
+    if op.get("aperture") is None:
+        raise benchlib.BenchError("the operating point gave no aperture: the loop's model has no sampler without it")
+    params["aperture_s"] = op["aperture"]
     params.update({"corner": c["name"], "sam_memory": memory, "sr_lock_v_per_s": ring["sr_fall"],
                    "wave_v": [float(x) for x in gains.wave_from_shape(ring["shape"])], "pul_start_s": g["pul_start"],
                    "ref_to_smp_s": float(np.mean([r["ref_to_smp"] for r in rows]))})
+    at = {trim: g}
+    for code in sorted(set(extra_codes) - {trim}):
+        more = channel30._detector(run, ring, op["edge"], v30, code, (code,), op["center"], memory, f"detector_c{code}")
+        at[code] = gains.code_gains([r for r in more if r["code"] == code], ring["sr_fall"])
     for key, name in (("tau_pul_s", "tau"), ("kpd_c_per_s", "kpd"), ("q0_c", "q0"), ("qsat_pos_c", "qsat_pos"),
                       ("qsat_neg_c", "qsat_neg")):
         values = list(params[key])
-        values[trim] = g[name]
+        for code, gc in at.items():
+            values[code] = gc[name]
         params[key] = values
     path = c["dir"] / "drill_params.txt"
-    gains.write_params(params, path, comments=[
+    gains.write_params(params, path, complete=False, comments=[
         f"DRILL model parameters at corner {c['name']}: bench loop's own measurements (filter, FLL pump, vmid, every "
-        f"band's curve, the PFD, the settling times; at band {band}, trim {trim}: the ring's edge, the sampler's "
-        f"memory, the detector and pump, measured again at the loop's operating point); the rest from every stage "
-        f"of benches/gains.py in this run at commit {benchlib.git_commit()}"])
+        f"band's curve, the PFD, the settling times: the calibration stages of benches/gains.py; at band {band}, "
+        f"trim {trim}: the ring's edge, the sampler's memory and aperture, the detector and pump, at the loop's "
+        f"operating point{'' if len(at) == 1 else ', and the detector and pump at ' + ', '.join(str(k) for k in sorted(at) if k != trim)});"
+        f" the other trim codes and the window detector not measured ('-'), in this run at commit "
+        f"{benchlib.git_commit()}"])
     print(f"note: loop's block measurements: band {band} at {v30:.4f} V, falling slope {ring['sr_fall'] * 1e-9:.3f} V/ns, "
           f"sampler memory {memory:.3f}, trim {trim}: kpd {g['kpd']:.4g} C/s, q0 {g['q0'] * 1e15:.3f} fC, pulse "
           f"{g['tau'] * 1e9:.3f} ns; R {dc['r_ohm'] / 1e3:.3f} kohm", flush=True)
@@ -423,14 +441,14 @@ def scale_band(path, band, vc, f_open):
     point (vc, f_open): the curve's shape (K_vco relative to f) from this run's oscillator stage, its level from
     the check with every load of the loop."""
     gains = _module(GAINS, "the block measurements")
-    params = gains.read_params(path)
+    params = gains.read_params(path, complete=False)
     key = f"fvco_hz_b{band:02d}"
     f_curve = float(np.interp(vc, params["vctrl_grid_v"], params[key]))
     if not f_curve > 0:
         raise benchlib.BenchError(f"band {band}'s curve gives {f_curve} Hz at {vc:.4f} V")
     params[key] = [x * f_open / f_curve for x in params[key]]
-    gains.write_params(params, path, comments=[line[2:] for line in Path(path).read_text().splitlines()
-                                               if line.startswith("# ")] +
+    gains.write_params(params, path, complete=False, comments=[line[2:] for line in Path(path).read_text().splitlines()
+                                                               if line.startswith("# ")] +
                        [f"band {band}'s curve scaled by {f_open / f_curve:.6f} to pass through bench loop's open-loop "
                         f"check ({vc:.5f} V, {f_open / 1e6:.4f} MHz)"])
 
@@ -439,8 +457,15 @@ def loop_linear():
     return _module(LOOP_LINEAR, "the linear loop model")
 
 
-def load_params(path):
-    """The parameter file through its reader in model/loop_linear.py."""
+def load_params(path, complete=True):
+    """The parameter file through its reader in model/loop_linear.py; complete=False: a partial file of this
+    run's own (benches/gains.py's reader, with the curves as arrays), for the preset's table."""
+    if not complete:
+        gains = _module(GAINS, "the block measurements")
+        params = gains.read_params(path, complete=False)
+        for key in ["vctrl_grid_v", "wave_v"] + [f"fvco_hz_b{b:02d}" for b in range(16)]:
+            params[key] = np.asarray(params[key], float)
+        return params
     linear = loop_linear()
     try:
         return linear.load_params(path)
@@ -448,14 +473,15 @@ def load_params(path):
         raise benchlib.BenchError(f"the parameter file: {error}") from None
 
 
-def logic_choices(c, params_path, hops):
+def logic_choices(c, params_path, hops, mode=""):
     """The control logic closed around the model from a cold start to channel 30, and then (hops) a hop
     between every two channels, each way (benches/rtl_model.py): {'cold_start_us', 'hop_us',
     'assertion_failures', 'table', 'trims', 'choices' (the choices file), ...}; band_trim(logic, channel)
-    reads its choice for a channel."""
+    reads its choice for a channel. mode "fll": the cold start in FLL-only mode (the calibration is the same;
+    the sampler never acts), for a partial parameter file."""
     rtl_model = _module(RTL_MODEL, "the logic-and-model runner")
     try:
-        return rtl_model.model_figures(params_path, c["dir"] / "rtl_model", hops=hops)
+        return rtl_model.model_figures(params_path, c["dir"] / "rtl_model", hops=hops, mode=mode)
     except rtl_model.RunError as error:
         raise benchlib.BenchError(f"the logic around the model: {error}") from None
 
@@ -734,19 +760,20 @@ def quiet_ns(ref_ns, at_least_ns):
 
 # ---------------------------------------------------------------- bench loop
 
-def start_of_run(c):
+def start_of_run(c, handover_trim=False):
     """What the lock run starts from: the logic's band and trim for the channel (on the loop's own measurements
     block measurements: own_blocks), the loop's own block measurements at them, the preset and its check, the first reference edge and the model's
     lock time for that start."""
     s = {}
     run, dc, own = own_blocks(c)
-    s["band"], s["trim"] = band_trim(logic_choices(c, choice_params(c, own), hops=False), CHANNEL)
-    s["params_path"], v30 = loop_params(c, s["band"], s["trim"], run, dc, own)
-    s["params"] = load_params(s["params_path"])
+    s["band"], s["trim"] = band_trim(logic_choices(c, choice_params(c, own), hops=False, mode="fll"), CHANNEL)
+    extra = (min(15, s["trim"] + handover_boost()),) if handover_trim else ()
+    s["params_path"], v30 = loop_params(c, s["band"], s["trim"], run, dc, own, extra_codes=extra)
+    s["params"] = load_params(s["params_path"], complete=False)
     s["check"], s["kvco"] = preset(c, s["params"], s["band"], s["trim"], loaded=(s["band"], v30, F_OUT))
     s["vc0"], s["f_open"] = s["check"]["vc"], s["check"]["f_open"]
     scale_band(s["params_path"], s["band"], s["vc0"], s["f_open"])
-    s["params"] = load_params(s["params_path"])
+    s["params"] = load_params(s["params_path"], complete=False)
     # the model's lock point from a start START_ERROR of a period after the crossing; the run then starts
     # START_STEP of a period from that lock point (a phase step of that size), and the model plans its length
     _, probe_e = model_step(c, s["params_path"], band=s["band"], trim=s["trim"], vctrl=s["vc0"],
@@ -1086,7 +1113,7 @@ def run_pullin():
     pullin), no row."""
     c = benchlib.corner()
     prepare(c)
-    s = start_of_run(c)
+    s = start_of_run(c, handover_trim=True)
     boost = min(15, s["trim"] + handover_boost())
     model_hz = model_capture_hz(c, s["params_path"], band=s["band"], trim=boost, vctrl=s["vc0"])
     benchlib.say("band", s["band"], "{:d}")

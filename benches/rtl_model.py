@@ -307,18 +307,22 @@ def hop_figures(run, planned):
             "hop_us": None if unlocked else max(h.settle_us for h in run.hops)}
 
 
-def model_figures(params, workdir, hops=True, rtl_dir=RTL_DIR):
+def model_figures(params, workdir, hops=True, rtl_dir=RTL_DIR, mode=""):
     """Bench model's run at one corner, one Icarus run: a cold start to channel 30 with the tables read back,
     then (hops) a hop between every two channels, each way (all_pairs_walk: 210 hops, so that hop_us is the
     worst hop between any two channels), from the state that the cold start left. Returns
     {'cold_start_us', 'hop_us', 'hops', 'hops_unlocked', 'assertion_failures', 'assertions', 'table', 'trims',
     'choices', 'checks_failed'} and writes workdir/choices.txt (the linear model's input). A hop whose lock
     check fails (no lock within the bench's wait; the walk goes on from where it ends) is counted in
-    hops_unlocked and leaves hop_us None; any other failed check, or a hop that the run lost, raises RunError."""
+    hops_unlocked and leaves hop_us None; any other failed check, or a hop that the run lost, raises RunError.
+    mode "fll": the cold start in FLL-only mode (`start 30 fll`: the same calibration, and a lock that never
+    samples), with no hops, for a parameter file whose sampler's keys are not measured."""
+    if mode and hops:
+        raise RunError("the hops run in the normal mode only")
     workdir = Path(workdir)
     vvp = compile_bench(workdir, rtl_dir=rtl_dir)
     pairs = all_pairs_walk(30) if hops else []
-    script = cold_script(30) + hop_lines(pairs) + ["end"]
+    script = cold_script(30, mode=mode) + hop_lines(pairs) + ["end"]
     name = "hops" if hops else "cold"
     run = run_case(vvp, params, "\n".join(script) + "\n", workdir, name)
     if len(run.cold_us) != 1:

@@ -76,6 +76,15 @@
 //    whole pulses when it falls. ck edges are made only while the gate is open or on its way (clk_en or any
 //    of its flops high); while it is shut and idle clk_out stays low without them.
 //
+// Parameters not measured (a file of one bench's own run that measured only what its runs use, model/PARAMS.md):
+// the sampler's keys may hold the token '-' in place of a number: pul_start_s, ref_to_smp_s, sam_memory and
+// aperture_s together (the sampler; without them smp never toggles, so the sampler, pulser and pump never act),
+// win_hi_v, win_lo_v and win_strobe_s together (the window detector; without them win_hi and win_lo are x while
+// ss_en = 1), and a trim code's entry of tau_pul_s, kpd_c_per_s, q0_c, qsat_pos_c and qsat_neg_c together (that
+// code's detector and pump). ss_en rising without the sampler, or a sample taken with ss_en = 1 at a code that
+// was not measured, ends the run ($fatal): no figure rests on a value that the file does not hold. report_gain
+// prints the measured codes only.
+//
 // Exposed for benches (hierarchical reads):
 //  real    f_vco          ring frequency (Hz), and the output vctrl: both as of the model's last event (several
 //                         a reference cycle); task observe() brings them to the present moment
@@ -187,6 +196,9 @@ module drill_core_model (
   real    p_pul_start, p_icp_up, p_icp_dn, p_dz_up, p_dz_dn, p_pfd_slope, p_div_delay, p_ref_to_smp, p_ref_to_clk;
   real    p_r_gear, p_gear_step, p_icp_gear_up, p_icp_gear_dn, p_icp_fine_up, p_icp_fine_dn, p_pfd_wmin, p_aperture;
   real    p_win_hi, p_win_lo, p_win_strobe;
+  bit     meas_samp = 1, meas_win = 1;          // the sampler's and the window detector's keys measured
+  bit     meas_code [0:15];                     // a trim code's detector-and-pump entries measured
+  bit     dash_k [0:NKEY-1];                    // a scalar key given as '-' (not measured)
   bit     loaded = 0;
 
   // ---------------------------------------------------------------- exposed figures and bench controls
@@ -333,6 +345,14 @@ module drill_core_model (
     $fatal(1, "drill_core_model: %s line %0d: %s", params_file, lineno, what);
   endtask
 
+  bit     dash_v [0:MAXT-1];     // the values of the line being read given as '-'
+  bit     code_seen [0:15], dash_code [0:15];
+
+  // the sampler's scalar keys and the window detector's, the only scalars that may be '-'
+  function bit may_dash(input integer k);
+    may_dash = (k == 33 || k == 44 || k == 46 || k == 54 || k == 55 || k == 56 || k == 57);
+  endfunction
+
   task store(input integer k, input integer lineno);
     integer i, b, cnt;
     string word;
@@ -344,6 +364,8 @@ module drill_core_model (
     if (kind[k] == 1) begin
       if (ntok != 2) bad(lineno, $sformatf("%s takes one number", keys[k]));
       word = tok[1];
+      dash_k[k] = 0;
+      if (word == "-" && may_dash(k)) begin dash_k[k] = 1; return; end
       if (!is_number(word)) bad(lineno, $sformatf("%s: '%s' is not a number", keys[k], word));
       vals[0] = word.atoreal();
       case (k)
@@ -375,9 +397,18 @@ module drill_core_model (
     if (kind[k] == 3 && (cnt < 2 || cnt > MAXG)) bad(lineno, $sformatf("%s: 2..%0d points, got %0d", keys[k], MAXG, cnt));
     for (i = 0; i < cnt; i = i + 1) begin
       word = tok[i + 2];
-      if (!is_number(word)) bad(lineno, $sformatf("%s: value %0d '%s' is not a number", keys[k], i, word));
-      vals[i] = word.atoreal();
+      dash_v[i] = 0;
+      if (word == "-" && kind[k] == 2) begin dash_v[i] = 1; vals[i] = 0.0; end
+      else if (!is_number(word)) bad(lineno, $sformatf("%s: value %0d '%s' is not a number", keys[k], i, word));
+      else vals[i] = word.atoreal();
     end
+    // a trim code's five entries are measured together or not at all
+    if (kind[k] == 2)
+      for (i = 0; i < 16; i = i + 1) begin
+        if (code_seen[i] && dash_code[i] != dash_v[i])
+          bad(lineno, $sformatf("%s: code %0d is '-' in some of tau_pul_s, kpd_c_per_s, q0_c, qsat_pos_c, qsat_neg_c and not in others", keys[k], i));
+        code_seen[i] = 1; dash_code[i] = dash_v[i];
+      end
     if (k == 12) begin n_grid = cnt; for (i = 0; i < cnt; i = i + 1) grid[i] = vals[i]; end
     else if (k >= 13 && k <= 28) begin
       b = k - 13; n_fvco[b] = cnt;
@@ -429,29 +460,39 @@ module drill_core_model (
     $fclose(fd);
     for (k = 0; k < NKEY; k = k + 1)
       if (!seen[k]) $fatal(1, "drill_core_model: %s: missing key '%s'", params_file, keys[k]);
+    // the groups that are measured together (see the header)
+    meas_samp = !dash_k[33];
+    check(dash_k[44] == dash_k[33] && dash_k[46] == dash_k[33] && dash_k[54] == dash_k[33],
+          "pul_start_s, ref_to_smp_s, sam_memory and aperture_s are measured together: all numbers or all '-'");
+    meas_win = !dash_k[55];
+    check(dash_k[56] == dash_k[55] && dash_k[57] == dash_k[55],
+          "win_hi_v, win_lo_v and win_strobe_s are measured together: all numbers or all '-'");
+    for (i = 0; i < 16; i = i + 1) meas_code[i] = !dash_code[i];
     // what the models need of the values (a file that breaks these is garbled)
     check(p_source == "schematic" || p_source == "extracted", $sformatf("source '%s' is neither schematic nor extracted", p_source));
     check(p_vdd > 0 && p_fref > 0 && p_r > 0 && p_c1 > 0 && p_c2 > 0 && p_preset_tau > 0,
           "vdd_v, f_ref_hz, r_ohm, c1_f, c2_f and preset_tau_s must be positive");
-    check(p_bias_settle >= 0 && p_pul_start >= 0 && p_div_delay >= 0 && p_ref_to_smp >= 0 && p_ref_to_clk >= 0,
-          "bias_settle_s, pul_start_s, div_delay_s, ref_to_smp_s and ref_to_clk_s can't be negative");
+    check(p_bias_settle >= 0 && p_div_delay >= 0 && p_ref_to_clk >= 0,
+          "bias_settle_s, div_delay_s and ref_to_clk_s can't be negative");
+    if (meas_samp) check(p_pul_start >= 0 && p_ref_to_smp >= 0, "pul_start_s and ref_to_smp_s can't be negative");
     check(p_dz_up >= 0 && p_dz_dn >= 0 && p_pfd_slope > 0, "the PFD's dead zone can't be negative, its slope must be positive");
     check(p_icp_up > 0 && p_icp_dn < 0, "icp_up_a must be positive and icp_dn_a negative");
     check(p_icp_gear_up > 0 && p_icp_gear_dn < 0 && p_icp_fine_up > 0 && p_icp_fine_dn < 0,
           "icp_gear_up_a and icp_fine_up_a must be positive, icp_gear_dn_a and icp_fine_dn_a negative");
     check(p_r_gear > 0 && p_r_gear < p_r, "r_gear_ohm must be positive and less than r_ohm");
     check(p_pfd_wmin > 0 && p_pfd_wmin < 0.5 / p_fref, "pfd_wmin_s must be positive and short");
-    check(p_aperture > -0.25 / p_kpd_cal_f && p_aperture < 0.25 / p_kpd_cal_f, "aperture_s must lie within a quarter period");
-    check(p_win_hi > p_win_lo, "win_hi_v must lie above win_lo_v");
-    check(p_win_strobe > 0 && p_win_strobe < 1.0 / p_fref, "win_strobe_s must lie inside the reference period");
+    if (meas_samp) check(p_aperture > -0.25 / p_kpd_cal_f && p_aperture < 0.25 / p_kpd_cal_f, "aperture_s must lie within a quarter period");
+    if (meas_win) check(p_win_hi > p_win_lo, "win_hi_v must lie above win_lo_v");
+    if (meas_win) check(p_win_strobe > 0 && p_win_strobe < 1.0 / p_fref, "win_strobe_s must lie inside the reference period");
     check(p_kpd_cal_f > 0 && p_sr_lock < 0, "kpd_cal_f_hz must be positive, sr_lock_v_per_s negative (the falling edge)");
-    check(p_sam_mem >= 0.0 && p_sam_mem < 1.0, "sam_memory must lie in 0 <= m < 1 (the share of vsam's old value kept at a sample)");
+    if (meas_samp) check(p_sam_mem >= 0.0 && p_sam_mem < 1.0, "sam_memory must lie in 0 <= m < 1 (the share of vsam's old value kept at a sample)");
     for (i = 1; i < n_grid; i = i + 1) check(grid[i] > grid[i - 1], "vctrl_grid_v must increase");
     for (b = 0; b < 16; b = b + 1) begin
       check(n_fvco[b] == n_grid, $sformatf("fvco_hz_b%02d has %0d values, vctrl_grid_v %0d", b, n_fvco[b], n_grid));
       for (i = 0; i < n_grid; i = i + 1) check(fvco[b * MAXG + i] > 0, $sformatf("fvco_hz_b%02d must be positive", b));
     end
-    for (i = 0; i < 16; i = i + 1) begin
+    for (i = 0; i < 16; i = i + 1) if (meas_code[i]) begin
+      check(meas_samp, "a trim code's detector entries are measured but the sampler's keys are not");
       check(tau_pul[i] > 0 && kpd[i] > 0, "tau_pul_s and kpd_c_per_s must be positive");
       check(qsat_pos[i] > 0 && qsat_neg[i] < 0, "qsat_pos_c must be positive and qsat_neg_c negative");
       check(tau_pul[i] + p_pul_start < 0.5 / p_fref, "the pulse must end inside the hold phase");
@@ -757,7 +798,7 @@ module drill_core_model (
 
   // ================================================================= reference buffer
   always @(ref_in) if (loaded) ref_clk_r <= #(p_ref_to_clk * 1e12) (ref_in === 1'b1);
-  always @(ref_in) if (loaded) smp_r <= #(p_ref_to_smp * 1e12) (ref_in === 1'b1);
+  always @(ref_in) if (loaded && meas_samp) smp_r <= #(p_ref_to_smp * 1e12) (ref_in === 1'b1);
 
   // ================================================================= sampler, pulser and pump
   bit     win_hi_next = 0, win_lo_next = 0;
@@ -822,16 +863,19 @@ module drill_core_model (
     // Q = clip(q0 + kpd aperture + G u, qsat_neg, qsat_pos), G = kpd / |sr_lock| (C/V): q0 is the charge at
     // zero lateness of the smp edge, so the pump's own (residual) offset at the aperture's sample is
     // q0 + kpd aperture, and the lock point stays at lateness q0 / kpd
-    q = q0[c] + kpd[c] * p_aperture + kpd[c] / (-p_sr_lock) * u_sam;
-    lin = (q > qsat_neg[c] && q < qsat_pos[c] && (th < 0.25 || th > 0.75));
+    if (!meas_code[c] && ss_en === 1'b1)
+      $fatal(1, "drill_core_model: %s: a sample at trim %0d with ss_en = 1, whose detector-and-pump entries are not measured ('-')",
+             params_file, c);
+    q = meas_code[c] ? q0[c] + kpd[c] * p_aperture + kpd[c] / (-p_sr_lock) * u_sam : 0.0;
+    lin = meas_code[c] && (q > qsat_neg[c] && q < qsat_pos[c] && (th < 0.25 || th > 0.75));
     // the window detector (drill_lockdet) compares vsam - vtrip with its thresholds late in the hold
     win_hi_next = (u_sam > p_win_hi);
     win_lo_next = (u_sam < p_win_lo);
     -> win_evt;
-    if (q > qsat_pos[c]) q = qsat_pos[c];
-    if (q < qsat_neg[c]) q = qsat_neg[c];
+    if (meas_code[c] && q > qsat_pos[c]) q = qsat_pos[c];
+    if (meas_code[c] && q < qsat_neg[c]) q = qsat_neg[c];
     q_cycle = q;
-    tau_cycle = tau_pul[c];
+    tau_cycle = meas_code[c] ? tau_pul[c] : 1e-9;
     -> pul_evt;
     // bookkeeping: mean frequencies, lock, hops
     k = n_smp % 16;
@@ -875,9 +919,14 @@ module drill_core_model (
   assign win_hi = win_hi_r;
   assign win_lo = win_lo_r;
   always @(win_evt) begin
-    #(p_win_strobe * 1e12);
-    win_hi_r = (ss_en === 1'b1) && win_hi_next;
-    win_lo_r = (ss_en === 1'b1) && win_lo_next;
+    if (!meas_win) begin
+      win_hi_r = (ss_en === 1'b1) ? 1'bx : 1'b0;   // the window detector's keys are not measured ('-')
+      win_lo_r = (ss_en === 1'b1) ? 1'bx : 1'b0;
+    end else begin
+      #(p_win_strobe * 1e12);
+      win_hi_r = (ss_en === 1'b1) && win_hi_next;
+      win_lo_r = (ss_en === 1'b1) && win_lo_next;
+    end
   end
   always @(negedge ss_en) begin
     win_hi_r = 0;
@@ -1078,7 +1127,7 @@ module drill_core_model (
     integer c;
     wait (loaded);
     for (c = 0; c < 16; c = c + 1)
-      $display("MODELGAIN %0d ratio=%.5f lock_ps=%.3f", c, gain_ratio(c), 1e12 * q0[c] / kpd[c]);
+      if (meas_code[c]) $display("MODELGAIN %0d ratio=%.5f lock_ps=%.3f", c, gain_ratio(c), 1e12 * q0[c] / kpd[c]);
   endtask
 
   // the sampler's capture range (see the header): df_lock = df_p + sqrt(2 r A)
@@ -1086,6 +1135,9 @@ module drill_core_model (
     real qs, is_, k, ctot, dfp, r, a_fwd, a_bwd, th, q, h, ths;
     integer i, n;
     bit fwd_on, bwd_on;
+    if (!meas_code[c])
+      $fatal(1, "drill_core_model: %s: the capture range at trim %0d, whose detector-and-pump entries are not measured ('-')",
+             params_file, c);
     qs = (qsat_pos[c] < -qsat_neg[c]) ? qsat_pos[c] : -qsat_neg[c];
     is_ = qs * p_fref;
     k = kvco_at(b, v);
@@ -1139,6 +1191,8 @@ module drill_core_model (
 
   always @(posedge ss_en) begin
     wait (loaded);
+    if (!meas_samp)
+      $fatal(1, "drill_core_model: %s: ss_en rose, but the sampler's keys are not measured ('-')", params_file);
     t_ss_rise = now_s();
     #0.001;   // the values that the same edge of the logic set
     check_handover("handover (ss_en rising)");

@@ -96,6 +96,61 @@ def test_reader_refuses_garbled(tmp_path, mangle):
         gains.read_params(path)
 
 
+def partial(p, sampler=True, window=False, codes=range(16)):
+    """p with the window keys (window=False), the sampler's keys (sampler=False) and every trim code not in
+    `codes` not measured (None)."""
+    p = dict(p)
+    if not window:
+        for k in gains.WINDOW_KEYS:
+            p[k] = None
+    if not sampler:
+        for k in gains.SAMPLER_KEYS:
+            p[k] = None
+    for k in gains.CODE_KEYS:
+        p[k] = [v if i in codes else None for i, v in enumerate(p[k])]
+    return p
+
+
+def test_partial_round_trip_and_refused_where_complete(tmp_path):
+    p = partial(full_params(), codes=[5])
+    path = gains.write_params(p, tmp_path / "p.txt", complete=False)
+    text = path.read_text()
+    assert "\nwin_hi_v -\n" in text and "\nsam_memory 0.37\n" in text
+    assert text.split("\nkpd_c_per_s 16 ")[1].split("\n")[0].split()[:6] == ["-"] * 5 + ["1.61728395e-09"]
+    back = gains.read_params(path, complete=False)
+    assert back["win_lo_v"] is None and back["kpd_c_per_s"][5] == pytest.approx(p["kpd_c_per_s"][5], rel=1e-8)
+    assert back["kpd_c_per_s"][4] is None and back["aperture_s"] == pytest.approx(4.1e-11)
+    # a reader or writer that wants a complete file (a committed gain set, bench model's) refuses it
+    with pytest.raises(BenchError):
+        gains.read_params(path)
+    with pytest.raises(BenchError):
+        gains.write_params(p, tmp_path / "q.txt")
+    # the calibration scope: nothing of the sampler
+    cal = partial(full_params(), sampler=False, codes=())
+    back = gains.read_params(gains.write_params(cal, tmp_path / "c.txt", complete=False), complete=False)
+    assert all(back[k] is None for k in gains.SAMPLER_KEYS + gains.WINDOW_KEYS)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda p: p.__setitem__("sam_memory", None),                 # the sampler's group broken
+    lambda p: p.__setitem__("win_strobe_s", 1.26e-8),           # the window's group broken
+    lambda p: p["q0_c"].__setitem__(5, None),                   # a code measured in some arrays only
+    lambda p: p.__setitem__("r_ohm", None),                     # a key that is never partial
+    lambda p: p["fvco_hz_b03"].__setitem__(0, None),            # nor is a band's curve
+])
+def test_partial_writer_refuses_broken_groups(tmp_path, edit):
+    p = partial(full_params(), codes=[5])
+    p = {k: (list(v) if isinstance(v, list) else v) for k, v in p.items()}
+    edit(p)
+    with pytest.raises(BenchError):
+        gains.write_params(p, tmp_path / "x.txt", complete=False)
+
+
+def test_partial_codes_need_the_sampler(tmp_path):
+    with pytest.raises(BenchError):
+        gains.write_params(partial(full_params(), sampler=False, codes=[3]), tmp_path / "x.txt", complete=False)
+
+
 def test_reader_missing_file(tmp_path):
     with pytest.raises(BenchError):
         gains.read_params(tmp_path / "none.txt")

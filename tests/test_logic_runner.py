@@ -358,3 +358,16 @@ def test_quick_refuses_unknown_names(args):
     with pytest.raises(SystemExit) as stop:
         logic.main(args + ["--out", "unused"])
     assert stop.value.code == 2
+
+
+def test_model_figures_fll_mode_takes_no_hops(tmp_path):
+    """The FLL-only cold start (a partial parameter file's run) has no hop plan: asking for both fails before
+    anything is compiled."""
+    with pytest.raises(rtl_model.RunError, match="normal mode"):
+        rtl_model.model_figures(tmp_path / "p.txt", tmp_path / "w", hops=True, mode="fll")
+    assert not (tmp_path / "w").exists()
+
+
+def test_cold_script_fll_mode():
+    assert rtl_model.cold_script(30, mode="fll")[:2] == ["reset", "start 30 fll"]
+    assert rtl_model.cold_script(30)[:2] == ["reset", "start 30"]

@@ -99,18 +99,20 @@ def test_scale_band_passes_the_curve_through_the_check(tmp_path, monkeypatch):
 
     class FakeGains:
         @staticmethod
-        def read_params(path):
+        def read_params(path, complete=True):
+            calls["read_complete"] = complete
             return {"vctrl_grid_v": [0.8, 0.9, 1.0], "fvco_hz_b14": [1.1e9, 1.2e9, 1.3e9],
                     "fvco_hz_b13": [1.0e9, 1.1e9, 1.2e9]}
 
         @staticmethod
-        def write_params(params, path, comments=()):
-            calls["params"], calls["comments"] = params, list(comments)
+        def write_params(params, path, comments=(), complete=True):
+            calls["params"], calls["comments"], calls["write_complete"] = params, list(comments), complete
 
     monkeypatch.setattr(loop, "_module", lambda path, what: FakeGains)
     path = tmp_path / "p.txt"
     path.write_text("# first\nkey 1\n")
     loop.scale_band(path, 14, 0.85, 1.2e9)
+    assert calls["read_complete"] is False and calls["write_complete"] is False   # the loop's own partial file
     got = calls["params"]["fvco_hz_b14"]
     assert np.interp(0.85, [0.8, 0.9, 1.0], got) == pytest.approx(1.2e9)
     assert got[2] / got[0] == pytest.approx(1.3 / 1.1)

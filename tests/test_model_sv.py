@@ -705,3 +705,90 @@ def test_run_step_checks_its_inputs(stepper, tmp_path):
     kvco = (np.array(p["fvco_hz_b13"])[7] - np.array(p["fvco_hz_b13"])[6]) / 0.1 * 1.2e9 / f_table(p, 13, 1.0)
     assert stepper.figures["kvco_hz_per_v"] == pytest.approx(kvco, rel=1e-9)
     assert stepper.figures["capture_hz"] == pytest.approx(capture_formula(p, 3, kvco), rel=0.01)
+
+
+# ------------------------------------------------------------------------------------------------- partial files
+
+def dashed(path, keys=(), codes=()):
+    """A parameter file with the scalar keys given as '-' (not measured) and, in the five trim-code arrays,
+    the entries of the given codes as '-' (model/PARAMS.md, partial files)."""
+    arrays = ("tau_pul_s", "kpd_c_per_s", "q0_c", "qsat_pos_c", "qsat_neg_c")
+    out = []
+    for line in Path(path).read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0] in keys:
+            line = f"{tok[0]} -"
+        elif tok and tok[0] in arrays and codes:
+            vals = tok[2:]
+            line = " ".join(tok[:2] + ["-" if i in codes else v for i, v in enumerate(vals)])
+        out.append(line)
+    Path(path).write_text("\n".join(out) + "\n")
+    return Path(path)
+
+
+WINDOW = ("win_hi_v", "win_lo_v", "win_strobe_s")
+SAMPLER = ("pul_start_s", "ref_to_smp_s", "sam_memory", "aperture_s")
+
+
+def test_partial_step_at_its_code_equals_the_full_file(stepper, tmp_path):
+    """A file whose window keys and every trim code but the step's are '-' gives the same step response, to the
+    last digit, as the full file (the step run samples at its own code only)."""
+    p = synthetic_params(sam_memory=0.37)
+    full = write_params(tmp_path / "full.txt", p)
+    part = dashed(write_params(tmp_path / "part.txt", p), keys=WINDOW, codes=[c for c in range(16) if c != 3])
+    assert " - " in part.read_text()
+    kw = dict(band=13, trim=3, vc0=1.03, f0_hz=1200e6, first_error_s=6e-12, cycles=60)
+    a = stepper.run(full, workdir=tmp_path / "a", **kw)["sampling_error_s"]
+    b = stepper.run(part, workdir=tmp_path / "b", **kw)["sampling_error_s"]
+    assert np.array_equal(a, b)
+
+
+def test_partial_refuses_a_code_or_a_sampler_it_does_not_hold(stepper, build, tmp_path):
+    """A step at a code that is '-', or with the sampler's keys '-', ends the run (the model never samples on a
+    value that the file does not hold)."""
+    p = synthetic_params()
+    part = dashed(write_params(tmp_path / "part.txt", p), keys=WINDOW, codes=[c for c in range(16) if c != 3])
+    with pytest.raises(run_step.StepError, match="not measured"):
+        stepper.run(part, band=13, trim=5, vc0=1.03, f0_hz=1200e6, first_error_s=6e-12, cycles=10,
+                    workdir=tmp_path / "c5")
+    cal = dashed(write_params(tmp_path / "cal.txt", p), keys=WINDOW + SAMPLER, codes=range(16))
+    with pytest.raises(run_step.StepError, match="not measured"):
+        stepper.run(cal, band=13, trim=3, vc0=1.03, f0_hz=1200e6, first_error_s=6e-12, cycles=10,
+                    workdir=tmp_path / "cal")
+
+
+def test_calibration_file_serves_the_fll(build, tmp_path):
+    """With every sampler key, window key and trim code '-', the FLL (ss_en = 0 throughout) falls quiet exactly
+    as it does on the full file, cycle for cycle (the model's mean frequency from the smp edges, which never come
+    without the sampler, reads 0 there)."""
+    p = synthetic_params()
+    full = write_params(tmp_path / "full.txt", p)
+    cal = dashed(write_params(tmp_path / "cal.txt", p), keys=WINDOW + SAMPLER, codes=range(16))
+    _, a = vvp(build["fll"], full, "+band=13", cwd=tmp_path)
+    _, b = vvp(build["fll"], cal, "+band=13", cwd=tmp_path)
+    assert lines(a, "quiet") and lines(a, "quiet") == lines(b, "quiet")
+    ca, cb = lines(a, "cyc"), lines(b, "cyc")
+    assert len(ca) == len(cb) > 10 and [r[::2] for r in ca] == [r[::2] for r in cb]
+    assert all(float(r[1]) == 0.0 for r in cb) and any(float(r[1]) > 0.0 for r in ca)
+
+
+@pytest.mark.parametrize("keys,codes,message", [
+    (("sam_memory",), (), "measured together"),                 # the sampler's group broken
+    (("win_lo_v",), (), "measured together"),                   # the window's group broken
+    (SAMPLER, (4,), "sampler's keys are not"),                  # a code measured without the sampler
+    (("r_ohm",), (), "is not a number"),                        # a key that is never partial
+])
+def test_partial_files_garbled_fail(build, tmp_path, keys, codes, message):
+    path = dashed(write_params(tmp_path / "p.txt", synthetic_params()), keys=keys,
+                  codes=[c for c in range(16) if c not in codes] if codes else ())
+    rc, log = vvp(build["open"], path, "+band=13", "+nsel=14", "+ndiv=2", cwd=tmp_path, expect_ok=False)
+    assert rc != 0 and "FATAL" in log and message in log, log
+
+
+def test_partial_code_in_one_array_only_fails(build, tmp_path):
+    path = write_params(tmp_path / "p.txt", synthetic_params())
+    text = path.read_text().splitlines()
+    text = [" ".join(ln.split()[:2] + ["-"] + ln.split()[3:]) if ln.startswith("q0_c ") else ln for ln in text]
+    path.write_text("\n".join(text) + "\n")
+    rc, log = vvp(build["open"], path, "+band=13", "+nsel=14", "+ndiv=2", cwd=tmp_path, expect_ok=False)
+    assert rc != 0 and "code 0 is '-' in some" in log, log

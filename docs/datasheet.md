@@ -144,9 +144,10 @@ Bench `loop` (benches/loop.py): all of drill_core as transistors at channel 30 (
 tie cells as the logic holds them after handover (ss_en = 1, fll_en = 0 with the FLL pump present, en = 1 with the
 divider and PFD running, clk_en = 1), the reference a 40 MHz square through 50 ohm with 0.5 ns edges, the tile
 clock loaded by a clkbuf_16 and 200 fF. The band and trim are those that the control logic picks at the corner
-(the RTL around the model on the bench's own block measurements, every stage that bench model runs: every
-band's curve, the filter, the FLL pump, the ring's edge, the sampler's memory, the detector-and-pump at every
-trim code, the PFD and the settling times); the bench measures the ring's edge, the sampler's memory and the detector-and-pump again at that band and trim in its own run,
+(the RTL around the model, from an FLL-only cold start, on the bench's own block measurements: the calibration
+stages of bench model, every band's curve, the filter, the FLL pump, the PFD and the settling times; the runs
+quoted below took every stage that bench model runs); the bench measures the ring's edge, the sampler's
+memory and aperture and the detector-and-pump at that band and trim in its own run,
 presets vctrl and checks it open loop, and starts the closed loop with its first sample 41.7 ps (a twentieth
 of a VCO period) before the lock point that the model predicts: a reference phase step. The run goes on until
 it is locked and settled (its last 20 cycles' halves within 1 ps), judged first after the model's lock time and the

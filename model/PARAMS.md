@@ -19,6 +19,17 @@ from bench model's own files, and name, in their first comment line, the run and
   `_c_per_s`); numbers are written as C's `%.9g` writes them. Strings (`corner`, `source`) are one token.
 - Every reader fails (non-zero exit, or `$fatal` in the model) on a missing key, an unknown key, a repeated key,
   a count that disagrees with the values that follow, or a token that is not a number where one is due.
+- A partial file: a bench may leave what none of its runs uses not measured, as the token `-` in place of a
+  number, in whole groups only: the sampler's keys (`pul_start_s`, `ref_to_smp_s`, `sam_memory`, `aperture_s`)
+  together, the window detector's (`win_hi_v`, `win_lo_v`, `win_strobe_s`) together, and a trim code's entries
+  of `tau_pul_s`, `kpd_c_per_s`, `q0_c`, `qsat_pos_c` and `qsat_neg_c` together (a code only with the sampler's
+  keys). Bench loop writes such files for its own runs (the calibration stages alone for the logic's FLL-only
+  cold start; then its band's sampler and its trim's detector for the step response). The model takes them and
+  ends the run (`$fatal`) where it would need what is not there: ss_en rising without the sampler, a sample with
+  ss_en = 1 at a code not measured, a capture range at such a code; without the sampler smp never toggles, and
+  without the window detector win_hi / win_lo are x while ss_en = 1. benches/gains.py reads and writes them only
+  when asked (`complete=False`); every other reader (model/loop_linear.py, model/noise_budget.py, bench logic's
+  gain sets, tools/gain_set.py) takes complete files only and refuses `-`.
 
 ## Keys
 
