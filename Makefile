@@ -58,14 +58,17 @@ flow-bench: venv
 
 # Every configuration, with never more simulators than the machine has cores (sign-off's -j; each bench runs one
 # ngspice at a time). On four cores or more, all at once: the others (the drawn ring's, a few minutes of benches
-# on one core) beside signoff/drill.toml on the rest; on fewer, one after the other on every core (the others
+# on one core) beside signoff/drill.toml on all but one core more (MAIN_J): on this machine's eight cores each
+# simulator ran about a quarter slower with seven or eight at once than with six (bench model's block
+# measurements 16.8 minutes at tt against 13.4, CI runs at commits ed53c32 and 9fb54a6), and bench loop at
+# ff_cold, the critical path, is one of them. On fewer cores, one after the other on every core (the others
 # first), so that a two-core machine gives drill.toml both of its cores. Each one's output is printed whole, in
 # turn, once all have ended, and any failure fails the target.
 MAIN_CONFIG := signoff/drill.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 CORES := $(shell nproc)
 SIDE_J := 1
-MAIN_J := $(shell echo $$(( $(CORES) - $(words $(SIDE_CONFIGS)) * $(SIDE_J) )))
+MAIN_J := $(shell echo $$(( $(CORES) - $(words $(SIDE_CONFIGS)) * $(SIDE_J) - 1 )))
 TOGETHER := $(shell [ $(CORES) -ge 4 ] && [ $(MAIN_J) -ge 1 ] && echo 1)
 signoff: venv layout
 	@mkdir -p build/logs; rc=0; \

@@ -1964,12 +1964,14 @@ def pfd_stage(run):
 
 # ---------------------------------------------------------------- the window detector's thresholds
 
-WIN_REGIONS_S = ((-72e-12, -18e-12), (16e-12, 85e-12))   # the window run's two sweeps of the sampling lateness,
+WIN_REGIONS_S = ((-72e-12, -18e-12), (16e-12, 61e-12))   # the window run's two sweeps of the sampling lateness,
                                   # from the held value's zero: about the early edge and the late one (28..31 ps
                                   # before it and 31..36 ps after it at the three corners in bench model's runs
-                                  # at commit ae0d319). Each sweep starts well before its edge: vsam keeps part of
-                                  # its old value, and a sweep started 15 ps before the early edge (commit 95f0fa5)
-                                  # saw win_hi change twice at tt and ss_hot. Each rising ...
+                                  # at commit ae0d319, and in the CI run at commit 9fb54a6). Each sweep starts well
+                                  # before its edge: vsam keeps part of its old value, and a sweep started 15 ps
+                                  # before the early edge (commit 95f0fa5) saw win_hi change twice at tt and
+                                  # ss_hot. The late sweep ends 25 ps past its edge at the latest corner (it ran
+                                  # to 85 ps for an earlier threshold, 67 ps after the zero at tt). Each rising ...
 WIN_STEP_S = 3e-12                # ... one step a cycle (each after WIN_LEAD cycles at its first lateness): vsam
                                   # keeps m of its old value, so a rising sweep reads a held value m / (1 - m)
                                   # steps behind, and each edge is taken that much earlier than where it was seen

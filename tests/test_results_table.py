@@ -34,3 +34,18 @@ def test_garbled_or_missing_input_fails(tmp_path):
     bare.write_text("no markers here\n")
     with pytest.raises(SystemExit, match="no .* markers"):
         results_table.main([str(CASES / "results_ok"), str(bare)])
+
+
+def test_run_folder_never_shown_as_a_machine_path(tmp_path):
+    import results_table as rt
+    inside = rt.ROOT / "build" / "signoff" / "drill"
+    assert rt.shown_folder(inside) == "build/signoff/drill"
+    clone = tmp_path / "clone"
+    (clone / ".git").mkdir(parents=True)
+    run = clone / "build" / "signoff" / "drill"
+    run.mkdir(parents=True)
+    assert rt.shown_folder(run) == "build/signoff/drill of another checkout"
+    loose = tmp_path / "loose" / "drill"
+    loose.mkdir(parents=True)
+    got = rt.shown_folder(loose)
+    assert str(tmp_path) not in got and got.startswith("drill")

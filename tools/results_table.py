@@ -47,12 +47,23 @@ def commit():
         return "unknown"
 
 
+def shown_folder(run_folder):
+    """The run folder as the docs name it: from this project's root, or from the root of the checkout that holds
+    it ("... of another checkout", such as CI's clean clone), never a machine's absolute path."""
+    folder = Path(run_folder).resolve()
+    try:
+        return str(folder.relative_to(ROOT))
+    except ValueError:
+        pass
+    for up in folder.parents:
+        if (up / ".git").exists():
+            return f"{folder.relative_to(up)} of another checkout"
+    return f"{folder.name} (a folder outside any checkout)"
+
+
 def block(run_folder, rev=None):
     lines, stamp = read_table(run_folder)
-    try:
-        shown = Path(run_folder).resolve().relative_to(ROOT)
-    except ValueError:
-        shown = Path(run_folder)
+    shown = shown_folder(run_folder)
     intro = (f"From `signoff run signoff/drill.toml`, run folder `{shown}`, table of {stamp}, commit {rev or commit()}; "
              f"every transistor figure from {netlist_source()} (as signoff/drill.toml names the netlists), and "
              "the rows marked (model) from the loop model fed by the block benches of the same run. Written by "

@@ -34,7 +34,7 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill` of a clean clone, table of 2026-12-21 06:33 UTC, commit fafa4bf; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 10:58 UTC, commit ed53c32; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -381,29 +381,35 @@ of this run, schematic; no row binds them there): mean - 3 sigma -48.8 ps at ss_
 `make check` (CI: `.ci/run`) builds the ring's GDS, runs the measurement tests and then `signoff run` whole on
 signoff/drill.toml (every bench at the corners that its rows name, then its planted faults, each in a copy of
 the project) and on signoff/ring.toml (the drawn ring's DRC, LVS, extraction, bench ring and its two faults).
-The CI run at commit fafa4bf (a clean clone on 8 cores, empty HOME, the ring extracted in every bench) took 72.9
-minutes, rc 0: drill.toml's spec check 52.2 minutes (OPEN: every failing row pending) and its faults 19.4 (both
-caught), ring.toml SIGNOFF PASS beside them. By run-folder times (first to last file; they move with the
-machine's load, which was ten simulators or more on eight cores at the start) the benches took about 380
-core-minutes: drill.toml's spec 264.6 (bench loop 44.8 / 46.0 / 52.2 minutes at tt / ss_hot / ff_cold, bench
-model 24.4 / 23.2 / 25.9, tuning 3.5..5.1 a corner and temperature, offset 1.6..2.1 a sample, logic 4.3, reset
-under a second), its faults 68.3 (the pump fault's bench model at three corners 55.1, the logic fault 13.2),
-ring.toml's spec 20.3 and faults 28.9. That is over the 200 core-minutes that a two-core machine allows inside
-CI's limit, and over the 60 minutes on 8 cores that the CI budget aims under: the block measurements of
-benches/gains.py, which bench loop, bench model and the pump fault run at every corner, take 17..21 minutes each
-there (the window run's wide sweep 4.7..5.6 minutes, the detector runs 5.5..6), where bench model took 10.3..12.2 minutes a corner in all
-at commit d36a8d2. The earlier runs: commit d36a8d2 38.0 minutes (215 core-minutes by the same measure), commit
-37d32f2 28.1 minutes (155), commit 431c383 41.2 (194), commit 7a45e94 34.4 (196). The table below is the run at
-commit fafa4bf:
+Times are run-folder times (first to last file of each run; `python3 tools/run_times.py build/signoff/drill
+build/signoff/ring` after a run), which grow with the number of simulators at once on this machine's eight
+cores (bench model's block measurements took 13.4 minutes at tt with six at a time, 16.8 with seven or eight).
+The CI run at commit ed53c32 (a clean clone on 8 cores, empty HOME, the ring extracted in every bench; ring.toml
+on one core beside drill.toml on seven; one more simulator of a design run beside it for about 35 of its
+minutes) took 63.1 minutes, rc 0: drill.toml's spec check 39.0 minutes (OPEN: every failing row pending) and its
+faults 22.7 (both caught), ring.toml SIGNOFF PASS in about 5 minutes beside them. Its benches took about 293
+core-minutes: drill.toml's spec 219.8 (bench loop 32.7 / 34.4 / 39.0 minutes at tt / ss_hot / ff_cold, bench
+model 23.5 / 22.3 / 24.7, tuning 3.3..4.0 a corner and temperature, offset 1.4..2.0 a sample, logic 3.5), its
+faults 65.1 (the pump fault's bench model 21.0 / 19.5 / 22.6, the logic fault's `make logic-quick` 1.6 with its
+clean run 0.4), ring.toml 7.9 (bench ring 4.3 and its fault 2.8). The CI run at commit 9fb54a6, with every stage
+of the block measurements in bench loop and six simulators at a time (and two or three more of design runs
+beside it for its last 43 minutes): 69.3 minutes, 286 core-minutes (bench loop 37.6 / 39.5 / 44.4, bench model
+18.8 / 18.7 / 20.9, the pump fault 65.3, the logic fault 1.7, ring.toml 3.6). Both are over CI's budget of 60
+minutes on 8 cores and 200 core-minutes (docs/failures/ci_over_budget.md: what each cut saved, and what is
+left). The earlier runs: commit fafa4bf 72.9 minutes (about 380 core-minutes), commit d36a8d2 38.0 (215),
+commit 37d32f2 28.1 (155), commit 431c383 41.2 (194), commit 7a45e94 34.4 (196). The table below is the run at
+commit ed53c32:
 
 | bench | what it runs | time at one corner |
 |---|---|---|
-| loop | the whole transistor loop at channel 30: block measurements, preset checks, the lock run | 44.8 min (tt), 46.0 (ss_hot), 52.2 (ff_cold) |
-| model | every block's gains, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 24.4 min (tt), 23.2 (ss_hot), 25.9 (ff_cold) |
-| tuning | every band at 0.4, 0.9 and 1.4 V | 3.5..5.1 min a corner and temperature |
-| offset | one mismatch sample (of ten, at tt) | 1.6..2.1 min a sample |
-| logic | the RTL around the model on the three gain sets (11 runs) | 4.3 min (no corner) |
+| loop | the calibration stages, the logic's choice, the sampler, detector and pump at it, preset checks, the lock run | 32.7 min (tt), 34.4 (ss_hot), 39.0 (ff_cold); the lock run 18.2 / 18.3 / 22.9 of them |
+| model | every block's gains, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 23.5 min (tt), 22.3 (ss_hot), 24.7 (ff_cold) |
+| tuning | every band at 0.4, 0.9 and 1.4 V | 3.3..4.0 min a corner and temperature |
+| offset | one mismatch sample (of ten, at tt) | 1.4..2.0 min a sample |
+| logic | the RTL around the model on the three gain sets (11 runs) | 3.5 min (no corner) |
+| logic-quick | bench logic's main and hop runs at the typical gain set (the logic fault's test; not a bench) | 0.4 min clean, 1.6 under the fault |
 | reset | every output known after reset (Icarus) | under a second |
+| ring (ring.toml) | band 15 of the drawn ring at 1.4 V | 0.4..0.9 min a corner and temperature |
 | unit: drill_lockdet | `tools/devsim CORNER benches/unit/drill_lockdet_tb.sp` (not in CI) | 17 min (tt), 14 (ss_hot), 18 (ff_cold) |
 | make lockdet-mc | ten mismatch seeds of the lockdet unit bench at tt (not in CI) | about 10 min a seed |
 | make pullin | one transistor pull-in run at tt, the FLL off (not in CI) | about 55 min with its block measurements |

@@ -1,0 +1,38 @@
+# CI over its time budget: the block measurements run again in every bench that uses them
+
+**Seen.** The clean-clone CI run at commit fafa4bf (8 cores, empty HOME) passed, rc 0, but took 72.9 minutes and
+about 380 core-minutes by its run folders' times, where CI's budget is 60 minutes on 8 cores and 200
+core-minutes (a two-core machine inside CI's 120-minute limit). Its costs, by run folder: bench loop 44.8 / 46.0 /
+52.2 minutes at tt / ss_hot / ff_cold, bench model 24.4 / 23.2 / 25.9, the pump fault's bench model at three
+corners 55.1, the logic fault's bench logic 13.2, bench ring 20.3 and its fault 28.9; ten simulators or more on
+eight cores at the start.
+
+**Cause.** Every stage of benches/gains.py (every band's curve, the aperture, the detector at all 16 trim codes,
+the PFD, the window run: 13..15 minutes a corner) ran in bench loop, in bench model and in the pump fault's bench
+model at every corner; bench ring simulated all 16 bands where its row reads band 15; the logic fault reran the
+whole of bench logic; and the start put drill.toml on every core with ring.toml beside it.
+
+**Fix, in steps** (run-folder times, tools/run_times.py):
+- commit 9fb54a6: bench ring simulates band 15 alone (the row's band; bench tuning runs every band on the same
+  extracted ring): 1.8 minutes for its six corner-temperatures, from 20.3; the logic fault is caught by `make
+  logic-quick` (bench logic's main and hop runs at the typical gain set: lock_falls_on_write on every channel
+  write), 1.7 minutes with its clean run, from 13.2; no more simulators than cores (drill.toml on six, ring.toml
+  on two). CI at that commit: rc 0, 69.3 minutes, 286 core-minutes (drill.toml's spec 214.3, its faults 67.0,
+  ring.toml 4.7), with two or three more simulators of design runs beside it for its last 43 minutes.
+- commit ed53c32: bench loop measures only what it uses (the calibration stages, 3.7..5.1 minutes beside a CI
+  run against 13.6..15.3 for every stage in it, for the logic's FLL-only cold start; then the sampler, detector and pump at
+  the chosen band and trim), with the same band, trim and figures at every corner; ring.toml on one core beside
+  drill.toml on seven. CI at that commit: rc 0, 63.1 minutes (spec 39.0, faults 22.7), 293 core-minutes (bench
+  loop 106.1 from 121.5; bench model 70.5 from 58.4, tuning 22.1 from 16.0 and offset 17.6 from 14.7, each run
+  longer with seven or eight simulators at once than with six), with one more simulator of a design run beside it
+  for about 35 of its minutes.
+
+**What is left** (the budget is not met yet): bench model's block measurements (every stage: 13..17 minutes a
+corner under load) run in the spec and again in the pump fault, about 55 core-minutes each time at three
+corners; bench loop's lock run takes 16..23 minutes a corner and its preset checks 5..6 (three to five checks:
+the first, 100 ns into a run of the whole loop, misses 1200 MHz by +1491 / +936 / -735 ppm at tt / ss_hot /
+ff_cold at the voltage that the ring's own 12 ns run put there, and the later ones follow the ring as it drifts
+on: +936, -340, -202, +88, -50 ppm over five at ss_hot). A test of the loop deck at twice the time step (check_0
+at tt, commit 9fb54a6's deck) took 3206 time points against 6084 but only 20 % less time (more Newton iterations a
+step), so the step is no way out. The runs' times also grow with the number of simulators at once (bench model's
+block measurements took 13.4 minutes at tt with six at a time, 16.8 with seven or eight).
