@@ -726,7 +726,7 @@ def test_sweep_lag_known_answer():
 def test_window_cycles_cover_the_regions():
     cyc = gains.window_cycles(-47e-12)
     used = [c[1] * gains.T_OSC for c in cyc if c[3]]
-    assert min(used) == pytest.approx(-119e-12) and max(used) == pytest.approx(38e-12)
+    assert min(used) == pytest.approx(-119e-12) and max(used) == pytest.approx(14e-12)   # -47 - 72, -47 + 61 ps
     assert sum(1 for c in cyc if not c[3]) == 2 * gains.WIN_LEAD and all(c[0] == gains.WIN_CODE for c in cyc)
 
 
