@@ -256,6 +256,27 @@ A hop is settled at the end of the last reference cycle in which the model's sub
 cycle's mean frequency more than 0.1 % from N f_ref, judged until 2 us after the lock flag; the lock flag can
 rise before that (a cycle's mean frequency moves 0.1 % for 25 ps of phase in one cycle, inside the window).
 
+Hop times by class of hop (model):
+
+<!-- hops:begin -->
+The model's hop times (bench model's hop runs at commit ed53c32: the logic closed around the real-number model on each corner's own block measurements, 210 hops at tt, 210 hops at ss_hot, 210 hops at ff_cold; settled: from the channel write until the sub-sampling lock has settled, the row hop_time's figure, worst 4.47 us at ss_hot). Written by tools/hop_table.py from the runs' hop logs.
+
+| hop | hops (tt / ss_hot / ff_cold) | settled tt: median / worst (us) | settled ss_hot: median / worst (us) | settled ff_cold: median / worst (us) | worst settled (us), its pair and corner | worst to the lock flag (us) |
+|---|---|---|---|---|---|---|
+| 1 channel up, same band | 8 / 10 / 6 | 2.88 / 3.58 | 2.81 / 3.75 | 3.23 / 3.67 | 3.75 (18 -> 19, ss_hot) | 3.48 |
+| 1 channel up, band change | 6 / 4 / 8 | 3.40 / 3.50 | 3.34 / 4.22 | 2.91 / 3.17 | 4.22 (16 -> 17, ss_hot) | 3.73 |
+| 1 channel down, same band | 8 / 10 / 6 | 2.83 / 3.17 | 2.85 / 4.03 | 3.11 / 3.60 | 4.03 (18 -> 17, ss_hot) | 3.45 |
+| 1 channel down, band change | 6 / 4 / 8 | 2.04 / 3.88 | 3.19 / 3.60 | 3.11 / 3.45 | 3.88 (23 -> 22, tt) | 3.45 |
+| 2..4 channels up, same band | 5 / 8 / 1 | 2.58 / 4.00 | 2.49 / 3.73 | 3.48 / 3.48 | 4.00 (20 -> 22, tt) | 3.58 |
+| 2..4 channels up, band change | 31 / 28 / 35 | 3.45 / 3.92 | 2.94 / 3.98 | 3.02 / 3.58 | 3.98 (16 -> 18, ss_hot) | 3.67 |
+| 2..4 channels down, same band | 5 / 8 / 1 | 3.25 / 3.38 | 3.02 / 4.15 | 2.95 / 2.95 | 4.15 (19 -> 17, ss_hot) | 3.55 |
+| 2..4 channels down, band change | 31 / 28 / 35 | 3.17 / 3.90 | 3.00 / 4.38 | 3.00 / 3.27 | 4.38 (21 -> 17, ss_hot) | 3.58 |
+| 5..9 channels up, band change | 40 / 40 / 40 | 3.26 / 3.60 | 3.12 / 3.62 | 3.20 / 3.67 | 3.67 (25 -> 30, ff_cold) | 3.62 |
+| 5..9 channels down, band change | 40 / 40 / 40 | 3.26 / 3.75 | 2.97 / 4.47 | 2.95 / 3.42 | 4.47 (22 -> 17, ss_hot) | 3.67 |
+| 10..14 channels up, band change | 15 / 15 / 15 | 2.40 / 3.40 | 3.30 / 3.62 | 3.42 / 3.80 | 3.80 (17 -> 30, ff_cold) | 3.52 |
+| 10..14 channels down, band change | 15 / 15 / 15 | 3.27 / 3.52 | 3.95 / 4.22 | 2.88 / 3.27 | 4.22 (30 -> 17, ss_hot) | 3.60 |
+<!-- hops:end -->
+
 The bands and trims that the logic chose, and each channel's -3 dB bandwidth (MHz), from the same runs:
 
 | corner | channel: band / trim, bandwidth |
@@ -416,8 +437,7 @@ commit ed53c32:
 
 ## What is not built, and known risks
 
-- **Not built yet** (keys of signoff/pending): the hop-time table of this datasheet; a capture range of plus or
-  minus 20 MHz (capture-range: the sampler pulls in 0.80..1.07 MHz at the channel's trim, 1.6..2.3 MHz at the
+- **Not built yet** (keys of signoff/pending): a capture range of plus or minus 20 MHz (capture-range: the sampler pulls in 0.80..1.07 MHz at the channel's trim, 1.6..2.3 MHz at the
   handover's; the FLL brings every start and hop inside it).
 - **Rows measured and not met** (signoff/pending, each with its attempts): bandwidth_high at ss_hot (and at tt,
   channel 26), logic_false_lock (abrupt disturbances: the lock flag falls 3..4 reference cycles after a step,
