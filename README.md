@@ -33,7 +33,7 @@ targets; its one block to be drawn, the ring oscillator with its band bank, is d
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 10:58 UTC, commit ed53c32; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 12:17 UTC, commit 781901a; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,12 +75,12 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of anothe
 | antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The CI run that made this table (`.ci/run` on a clean clone at commit ed53c32, 8 cores, empty HOME) took 63.1
-minutes in all (drill.toml's spec check 39.0, its faults 22.7), with sign-off's benches at about 293
-core-minutes by their run folders' times (tools/run_times.py): over both halves of CI's budget, 60 minutes on
-8 cores and the 200 core-minutes that a two-core machine allows inside CI's limit (bench loop 32.7..39.0
-minutes a corner, bench model 22.3..24.7, the pump fault's bench model 19.5..22.6; docs/datasheet.md,
-"Verification runs and their times"; docs/failures/ci_over_budget.md). Bench flow is no bench
+The CI run that made this table (`.ci/run` on a clean clone at commit 781901a, 8 cores, empty HOME) took 51.8
+minutes in all (drill.toml's spec check 32.1, its faults 18.7), with sign-off's benches at about 230
+core-minutes by their run folders' times (tools/run_times.py): inside CI's 60 minutes on 8 cores but over the 200
+core-minutes that a two-core machine allows inside CI's limit (bench loop 26.1..32.1 minutes a corner, bench
+model 16.8..18.6, the pump fault's bench model 15.5..18.6; docs/datasheet.md, "Verification runs and their
+times"; docs/failures/ci_over_budget.md). Bench flow is no bench
 of signoff/drill.toml: in the CI run at commit 9f2feec, where it was one, it met all seven flow rows (setup slack
 5.08 / 6.61 ns and hold slack 0.44 / 0.20 ns at the slow / fast Liberty corner, 5 % derate, no route or antenna
 violation) but its 35 CPU-minutes took CI past its budget (`make flow-bench` runs it; its rows stand on the

@@ -34,7 +34,7 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 10:58 UTC, commit ed53c32; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 12:17 UTC, commit 781901a; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -405,32 +405,35 @@ the project) and on signoff/ring.toml (the drawn ring's DRC, LVS, extraction, be
 Times are run-folder times (first to last file of each run; `python3 tools/run_times.py build/signoff/drill
 build/signoff/ring` after a run), which grow with the number of simulators at once on this machine's eight
 cores (bench model's block measurements took 13.4 minutes at tt with six at a time, 16.8 with seven or eight).
-The CI run at commit ed53c32 (a clean clone on 8 cores, empty HOME, the ring extracted in every bench; ring.toml
-on one core beside drill.toml on seven; one more simulator of a design run beside it for about 35 of its
-minutes) took 63.1 minutes, rc 0: drill.toml's spec check 39.0 minutes (OPEN: every failing row pending) and its
-faults 22.7 (both caught), ring.toml SIGNOFF PASS in about 5 minutes beside them. Its benches took about 293
-core-minutes: drill.toml's spec 219.8 (bench loop 32.7 / 34.4 / 39.0 minutes at tt / ss_hot / ff_cold, bench
-model 23.5 / 22.3 / 24.7, tuning 3.3..4.0 a corner and temperature, offset 1.4..2.0 a sample, logic 3.5), its
-faults 65.1 (the pump fault's bench model 21.0 / 19.5 / 22.6, the logic fault's `make logic-quick` 1.6 with its
-clean run 0.4), ring.toml 7.9 (bench ring 4.3 and its fault 2.8). The CI run at commit 9fb54a6, with every stage
-of the block measurements in bench loop and six simulators at a time (and two or three more of design runs
-beside it for its last 43 minutes): 69.3 minutes, 286 core-minutes (bench loop 37.6 / 39.5 / 44.4, bench model
-18.8 / 18.7 / 20.9, the pump fault 65.3, the logic fault 1.7, ring.toml 3.6). Both are over CI's budget of 60
-minutes on 8 cores and 200 core-minutes (docs/failures/ci_over_budget.md: what each cut saved, and what is
-left). The earlier runs: commit fafa4bf 72.9 minutes (about 380 core-minutes), commit d36a8d2 38.0 (215),
-commit 37d32f2 28.1 (155), commit 431c383 41.2 (194), commit 7a45e94 34.4 (196). The table below is the run at
-commit ed53c32:
+The CI run at commit 781901a (a clean clone on 8 cores, empty HOME, the ring extracted in every bench; ring.toml
+on one core beside drill.toml on six, nothing else running) took 51.8 minutes, rc 0: drill.toml's spec check
+32.1 minutes (OPEN: every failing row pending) and its faults 18.7 (both caught), ring.toml SIGNOFF PASS in
+about 4 minutes beside them. Its benches took about 230 core-minutes: drill.toml's spec 170.8 (bench loop 26.1 /
+27.7 / 32.1 minutes at tt / ss_hot / ff_cold, bench model 17.2 / 16.8 / 18.6, tuning 2.2..3.2 a corner and
+temperature, offset 1.1..1.5 a sample, logic 3.1), its faults 52.6 (the pump fault's bench model 17.0 / 15.5 /
+18.6, the logic fault's `make logic-quick` 1.3 with its clean run 0.3), ring.toml 6.2 (bench ring 3.1 and its
+fault 2.5). That is inside the 60 minutes on 8 cores of CI's budget, but over its 200 core-minutes. The CI run
+at commit ed53c32, with drill.toml on seven cores (and one more simulator of a design run beside it for about
+35 of its minutes): 63.1 minutes, 293 core-minutes (bench loop 32.7 / 34.4 / 39.0, bench model 23.5 / 22.3 /
+24.7: every run about a quarter slower with seven or eight simulators at once). The CI run at commit 9fb54a6,
+with every stage of the block measurements in bench loop and six simulators at a time (and two or three more
+of design runs beside it for its last 43 minutes): 69.3 minutes, 286 core-minutes (bench loop 37.6 / 39.5 /
+44.4, bench model 18.8 / 18.7 / 20.9, the pump fault 65.3, the logic fault 1.7, ring.toml 4.7). The earlier
+runs: commit fafa4bf 72.9 minutes (about 380 core-minutes), commit d36a8d2 38.0 (215), commit 37d32f2 28.1
+(155), commit 431c383 41.2 (194), commit 7a45e94 34.4 (196). docs/failures/ci_over_budget.md gives what each
+cut saved and what is left. The table below is the run at commit 781901a:
 
 | bench | what it runs | time at one corner |
 |---|---|---|
-| loop | the calibration stages, the logic's choice, the sampler, detector and pump at it, preset checks, the lock run | 32.7 min (tt), 34.4 (ss_hot), 39.0 (ff_cold); the lock run 18.2 / 18.3 / 22.9 of them |
-| model | every block's gains, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 23.5 min (tt), 22.3 (ss_hot), 24.7 (ff_cold) |
-| tuning | every band at 0.4, 0.9 and 1.4 V | 3.3..4.0 min a corner and temperature |
-| offset | one mismatch sample (of ten, at tt) | 1.4..2.0 min a sample |
-| logic | the RTL around the model on the three gain sets (11 runs) | 3.5 min (no corner) |
-| logic-quick | bench logic's main and hop runs at the typical gain set (the logic fault's test; not a bench) | 0.4 min clean, 1.6 under the fault |
+| loop | the calibration stages, the logic's choice, the sampler, detector and pump at it, preset checks, the lock run | 26.1 min (tt), 27.7 (ss_hot), 32.1 (ff_cold) |
+| model | every block's gains, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 17.2 min (tt), 16.8 (ss_hot), 18.6 (ff_cold) |
+| tuning | every band at 0.4, 0.9 and 1.4 V | 2.2..3.2 min a corner and temperature |
+| offset | one mismatch sample (of ten, at tt) | 1.1..1.5 min a sample |
+| logic | the RTL around the model on the three gain sets (11 runs) | 3.1 min (no corner) |
+| logic-quick | bench logic's main and hop runs at the typical gain set (the logic fault's test; not a bench) | 0.3 min clean, 1.3 under the fault |
 | reset | every output known after reset (Icarus) | under a second |
-| ring (ring.toml) | band 15 of the drawn ring at 1.4 V | 0.4..0.9 min a corner and temperature |
+| ring (ring.toml) | band 15 of the drawn ring at 1.4 V | 0.3..0.6 min a corner and temperature |
+| make loop on a fresh clone | venv, layout and bench loop at tt, empty HOME (commit ed53c32) | 30.0 min, the CI run's figures |
 | unit: drill_lockdet | `tools/devsim CORNER benches/unit/drill_lockdet_tb.sp` (not in CI) | 17 min (tt), 14 (ss_hot), 18 (ff_cold) |
 | make lockdet-mc | ten mismatch seeds of the lockdet unit bench at tt (not in CI) | about 10 min a seed |
 | make pullin | one transistor pull-in run at tt, the FLL off (not in CI) | about 55 min with its block measurements |

@@ -27,7 +27,12 @@ whole of bench logic; and the start put drill.toml on every core with ring.toml 
   longer with seven or eight simulators at once than with six), with one more simulator of a design run beside it
   for about 35 of its minutes.
 
-**What is left** (the budget is not met yet): bench model's block measurements (every stage: 13..17 minutes a
+- commit 781901a: the window run's late sweep to 61 ps past the held value's zero (the same window at every
+  corner, 163..202 s against 225..293), drill.toml on six cores beside the ring's on one. CI at that commit
+  (nothing else running): rc 0, 51.8 minutes (spec 32.1, faults 18.7), 230 core-minutes (bench loop 85.8, bench
+  model 52.7, the pump fault 51.1, tuning 16.3, offset 13.0, logic 3.1, ring.toml 6.2): inside the 60 minutes.
+
+**What is left** (200 core-minutes not met yet): bench model's block measurements (every stage: 13..17 minutes a
 corner under load) run in the spec and again in the pump fault, about 55 core-minutes each time at three
 corners; bench loop's lock run takes 16..23 minutes a corner and its preset checks 5..6 (three to five checks:
 the first, 100 ns into a run of the whole loop, misses 1200 MHz by +1491 / +936 / -735 ppm at tt / ss_hot /
