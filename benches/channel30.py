@@ -113,7 +113,7 @@ def operating_point(run, band, trim, *, center=None, memory=None, sat_codes=()):
         center = gains.aperture_stage(run, ring, edge, v30, found)
         memory = found["memory"]["m"]
         aperture = found["aperture"]
-    rows = _detector(run, ring, edge, v30, trim, sat_codes, center, memory, "detector")
+    rows = detector_run(run, ring, edge, v30, trim, sat_codes, center, memory, "detector")
     if given:
         # a second run whose near cycles straddle this sample's own zero: the first run's; where the first run's
         # cycles fell off the linear stretch, the zero of the line through its two near samples (sample_zero),
@@ -130,7 +130,7 @@ def operating_point(run, band, trim, *, center=None, memory=None, sat_codes=()):
             else:
                 run.note(f"detector: the first run gives no zero ({error}); the second straddles the zero of the"
                          f" line through its two near samples, {aim * 1e12:+.1f} ps")
-        rows = _detector(run, ring, edge, v30, trim, sat_codes, aim - off, memory, "detector2")
+        rows = detector_run(run, ring, edge, v30, trim, sat_codes, aim - off, memory, "detector2")
         # the deck's own delay repeats, so the second run's cycles straddle the zero that it aimed at
         if abs(miss := landing(rows) - off) > REPLAN_TOL_S:
             raise BenchError(f"detector: the second run's near cycles land {miss * 1e12:+.1f} ps from its aim")
@@ -157,7 +157,10 @@ def sample_zero(rows):
     return float(e["err"] + e["sample"] * (l["err"] - e["err"]) / (e["sample"] - l["sample"]))
 
 
-def _detector(run, ring, edge, v30, trim, sat_codes, center, memory, name):
+def detector_run(run, ring, edge, v30, trim, sat_codes, center, memory, name):
+    """One detector run at `trim` on this operating point's ring-like edge: its near cycles about `center`, the
+    saturating cycles of sat_codes; the cycles (gains.detector_cycles, settled for `memory`). operating_point
+    runs it, and bench loop for a record's extra trim code."""
     plan = gains.detector_plan(ring, edge, codes=[trim], sat_codes=tuple(sat_codes), center=center)
     text = gains.detector_deck(run, ring, edge, v30, plan)
     if name != "detector":

@@ -414,7 +414,7 @@ def loop_params(c, band, trim, run, dc, params, extra_codes=()):
                    "ref_to_smp_s": float(np.mean([r["ref_to_smp"] for r in rows]))})
     at = {trim: g}
     for code in sorted(set(extra_codes) - {trim}):
-        more = channel30._detector(run, ring, op["edge"], v30, code, (code,), op["center"], memory, f"detector_c{code}")
+        more = channel30.detector_run(run, ring, op["edge"], v30, code, (code,), op["center"], memory, f"detector_c{code}")
         at[code] = gains.code_gains([r for r in more if r["code"] == code], ring["sr_fall"])
     for key, name in (("tau_pul_s", "tau"), ("kpd_c_per_s", "kpd"), ("q0_c", "q0"), ("qsat_pos_c", "qsat_pos"),
                       ("qsat_neg_c", "qsat_neg")):
