@@ -14,7 +14,7 @@ PENDING := grep -vE '^\s*(\#|$$)' signoff/pending
 SIM := signoff sim signoff/drill.toml
 RUNS := build/runs
 
-.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture pullin tuning tuning-curves model offset logic logic-quick reset lockdet-mc behavioural plots flow flow-bench clean
+.PHONY: check test signoff pending venv layout layout-plot loop loop-fine capture pullin gain-set tuning tuning-curves model offset logic logic-quick reset lockdet-mc behavioural plots flow flow-bench clean
 
 # The test command: the measurement tests, then sign-off whole on each configuration; the pending list is
 # printed after sign-off whatever its verdict.
@@ -140,6 +140,14 @@ capture: venv layout
 pullin: venv layout
 	python3 benches/loop.py --config pullin $(RECORDS)/pullin.toml
 	signoff sim $(RECORDS)/pullin.toml pullin --corner tt --out $(RUNS)/pullin
+
+# gain-set: bench model's run with the detector and pump at every trim code (bench model itself measures only the
+# codes that the model samples at), at CORNER (tt by default; about 20 minutes), for bench logic's gain sets:
+# python3 tools/gain_set.py build/runs/gain-set-CORNER/spec/gainset/CORNER/drill_params.txt writes one.
+CORNER ?= tt
+gain-set: venv layout
+	python3 benches/loop.py --config gainset $(RECORDS)/gainset.toml
+	signoff sim $(RECORDS)/gainset.toml gainset --corner $(CORNER) --out $(RUNS)/gain-set-$(CORNER)
 
 # lockdet-mc: the window detector's comparator offsets, seeds 1..10 of the unit bench's mismatch mode at MC_CORNER
 # (one ngspice a seed, J at a time; about 35 minutes a seed), then tools/mc_stats.py over the ten runs

@@ -176,6 +176,14 @@ OSC_LEAD_S = 3.5e-9               # the ring-like osc runs from this long before
                                   # periods: its falling slope settles in two after the quiet part) ...
 OSC_TAIL_S = 0.5e-9               # ... to this long after the pulse's planned end (SAT_TAIL_S after the
 SAT_TAIL_S = 0.3e-9               # sampling edge in the saturating cycles)
+DET_LEAD = 6                      # the detector stage's settling cycles before each pass, at the pass's phase:
+                                  # its first code is the seventh cycle there. The settled sample corrects for
+                                  # the sampler's memory m, but the charge settles more slowly after a phase
+                                  # jump: with two such cycles (bench model at commit 98ad2dd, tt, codes 0..15)
+                                  # kpd / tau_pul of codes 0, 1, 2, 3 (cycles 3..6 at the phase) was 1.65, 1.16,
+                                  # 1.04, 1.00 times its mean from code 4 on (which spreads +-1.3 %), and a run
+                                  # of codes 3, 4, 5, 11, 12, 13 gave 1.72, 1.17 and 1.05 times it at its first
+                                  # three (kpd at code 3 1.71 times the full run's)
 SAT_CODES = (0, 7, 15)           # trim codes whose saturating charges are measured (the others: interpolated
                                   # on the measured pulse width, monotone cubic)
 DET_TMAX_S = 20e-12               # the edge and detector runs' largest time step (42 a period at 1200 MHz: the
@@ -1389,12 +1397,12 @@ def edge_stage(run, ring):
     return {"cload": float(c_star), "duty": float(duty), "kit": at, "ref_to_smp": float(smp[0] - ref[0]), "pul": pul}
 
 
-def detector_plan(ring, edge, ref_t0=REF_T0_S, codes=range(16), sat_codes=None, center=0.0, cycles=None):
+def detector_plan(ring, edge, ref_t0=REF_T0_S, codes=range(16), sat_codes=None, center=0.0, cycles=None, lead=2):
     """The detector run's cycles (trim code changed during the track phase before each): every code
     DELTA_PERIOD early and late of the lateness `center` at which the sample is zero, in two passes each
-    after two settling cycles, then for SAT_CODES osc at the ring's highest and its lowest held level, each
-    twice. Each: (code, lateness in periods, stretch of the low phase, used, kind), its sampling time and the
-    windows in which the ring-like edge runs."""
+    after `lead` settling cycles at the pass's phase, then for SAT_CODES osc at the ring's highest and its
+    lowest held level, each twice. Each: (code, lateness in periods, stretch of the low phase, used, kind), its
+    sampling time and the windows in which the ring-like edge runs."""
     codes = list(codes)
     sat_codes = SAT_CODES if sat_codes is None else sat_codes
     kit = edge["kit"]
@@ -1415,8 +1423,8 @@ def detector_plan(ring, edge, ref_t0=REF_T0_S, codes=range(16), sat_codes=None, 
         # and each code follows the same code in both passes (the pulse width's own after-effect is common)
         a, b = c0 - DELTA_PERIOD, c0 + DELTA_PERIOD
         last = codes[-1]
-        cycles = [(last, a, 0.0, False, "near")] * 2 + [(k, a, 0.0, True, "near") for k in codes]
-        cycles += [(last, b, 0.0, False, "near")] * 2 + [(k, b, 0.0, True, "near") for k in codes]
+        cycles = [(last, a, 0.0, False, "near")] * lead + [(k, a, 0.0, True, "near") for k in codes]
+        cycles += [(last, b, 0.0, False, "near")] * lead + [(k, b, 0.0, True, "near") for k in codes]
         # the saturating phases come last, each twice (the first not used), so that a vsam that keeps part
         # of the last sample reaches well past the pump's knee and no near cycle follows them
         for code in [k for k in codes if k in sat_codes]:
@@ -1617,19 +1625,40 @@ def code_gains(rows, sr_ring):
     return out
 
 
+def sat_codes_of(codes):
+    """The trim codes whose saturating charges the detector run measures among the codes it measures: SAT_CODES
+    when every code is measured, else the first, the last and the one nearest their middle (all of them when
+    there are three or fewer); fill_saturation interpolates the others on the pulse width."""
+    codes = sorted(set(codes))
+    if not codes or not all(0 <= k < 16 for k in codes):
+        raise BenchError(f"trim codes {codes}: one or more of 0..15 due")
+    if codes == list(range(16)):
+        return tuple(SAT_CODES)
+    if len(codes) <= 3:
+        return tuple(codes)
+    mid = min(codes[1:-1], key=lambda k: abs(k - 0.5 * (codes[0] + codes[-1])))
+    return (codes[0], mid, codes[-1])
+
+
 def fill_saturation(codes):
-    """qsat_pos and qsat_neg of every code: the measured ones (SAT_CODES) as they are, the others by monotone
-    cubic interpolation on the pulse width (the saturated pump gives I0 for the pulse's window, so its charge
-    follows the width)."""
-    have = [k for k, c in enumerate(codes) if "qsat_pos" in c]
-    if len(have) < 3 or have[0] != 0 or have[-1] != len(codes) - 1:
-        raise BenchError(f"saturating charges measured at codes {have}: the first, the last and one between are due")
+    """qsat_pos and qsat_neg of every measured code (a list of 16: a code's figures, or None for a code that the
+    run did not measure): the codes with saturating cycles (sat_codes_of) as they are, the others by monotone
+    cubic interpolation on the pulse width between them (the saturated pump gives I0 for the pulse's window, so
+    its charge follows the width). The first and the last measured code must have them, and one between when
+    more than two are measured."""
+    measured = [k for k, c in enumerate(codes) if c is not None]
+    have = [k for k in measured if "qsat_pos" in codes[k]]
+    if (not measured or len(have) < min(3, len(measured)) or have[0] != measured[0]
+            or have[-1] != measured[-1]):
+        raise BenchError(f"saturating charges measured at codes {have} of {measured}: the first, the last and one "
+                         f"between are due")
     tau = np.array([codes[k]["tau"] for k in have])
     if np.any(np.diff(tau) <= 0):
         raise BenchError("pulse widths of the saturating codes do not rise with the code")
     for key in ("qsat_pos", "qsat_neg"):
         y = np.array([codes[k][key] for k in have])
-        for c in codes:
+        for k in measured:
+            c = codes[k]
             if key not in c:
                 c[key] = float(pchip(tau, y, c["tau"])[0])
                 c[key + "_interpolated"] = True
@@ -1773,12 +1802,14 @@ def aperture_stage(run, ring, edge, v30, found=None):
     return x - off
 
 
-def detector_stage(run, ring, edge, v30, center=0.0, memory=None):
-    """The detector's gains at every code (detector_plan, code_gains). With the sampler's memory m (aperture
-    run), each cycle's sample is the value that vsam settles to at its phase, (held_k - m held_{k-1}) / (1 - m),
-    so that kpd_c_per_s and q0_c are the settled figures even for a cycle whose vsam still carries part of an
-    earlier phase (the first code of each pass follows the other pass by two cycles)."""
-    plan = detector_plan(ring, edge, center=center)
+def detector_stage(run, ring, edge, v30, center=0.0, memory=None, codes=range(16)):
+    """The detector's gains at the trim codes `codes` (detector_plan, code_gains; every code by default): a list
+    of 16, None at a code not measured. With the sampler's memory m (aperture run), each cycle's sample is the
+    value that vsam settles to at its phase, (held_k - m held_{k-1}) / (1 - m), so that kpd_c_per_s and q0_c are
+    the settled figures even for a cycle whose vsam still carries part of an earlier phase (the first code of
+    each pass follows the other pass by two cycles)."""
+    codes = sorted(set(codes))
+    plan = detector_plan(ring, edge, codes=codes, sat_codes=sat_codes_of(codes), center=center, lead=DET_LEAD)
     run.run("detector", detector_deck(run, ring, edge, v30, plan))
     w = run.wave("detector.txt", det_save(run))
     rows = detector_cycles(w, plan, run.vdd, run.sample_node, memory=memory)
@@ -1788,38 +1819,47 @@ def detector_stage(run, ring, edge, v30, center=0.0, memory=None):
         if r["use"] and left > max(0.01 * abs(r["q"]), 0.02e-15):
             raise BenchError(f"detector: {left * 1e15:.3f} fC of code {r['code']}'s cycle at {r['t_smp'] * 1e9:.1f} ns is"
                              f" still on vctrl's capacitor at the cycle's end ({r['q'] * 1e15:.3f} fC in the cycle)")
-    codes = fill_saturation([code_gains([r for r in rows if r["code"] == c], ring["sr_fall"]) for c in range(16)])
+
+    def per_code(cycles):
+        return [code_gains([r for r in cycles if r["code"] == k], ring["sr_fall"]) if k in codes else None
+                for k in range(16)]
+
+    table = fill_saturation(per_code(rows))
+    got = [cd for cd in table if cd is not None]
     if memory is not None:
         # against the sample read on C_sam (node a, SAMPLE_READ_S after the sampling edge, while the transfer
         # is already under way) or the held value: how far that figure was from the settled one
-        old = detector_cycles(w, plan, run.vdd, run.sample_node)
-        was = [code_gains([r for r in old if r["code"] == c], ring["sr_fall"]) for c in range(16)]
-        dk = [cd["kpd"] / o["kpd"] - 1 for cd, o in zip(codes, was)]
-        dq = [(cd["q0"] - o["q0"]) / cd["kpd"] for cd, o in zip(codes, was)]
+        was = [o for o in per_code(detector_cycles(w, plan, run.vdd, run.sample_node)) if o is not None]
+        dk = [cd["kpd"] / o["kpd"] - 1 for cd, o in zip(got, was)]
+        dq = [(cd["q0"] - o["q0"]) / cd["kpd"] for cd, o in zip(got, was)]
+        low = [(k, table[k]) for k in codes if k < 4]
+        high = [table[k] for k in codes if k >= 4]
         run.note(f"detector: with the settled samples (memory {memory:.4f}) kpd moves by {min(dk) * 100:+.2f}.."
                  f"{max(dk) * 100:+.2f} % and the lock point q0 / kpd by {min(dq) * 1e12:+.2f}..{max(dq) * 1e12:+.2f} ps"
                  f" against the samples read {'on C_sam' if run.sample_node else 'on vsam'}; the charge's own slope"
                  f" between the passes (kpd_edge, the dc gain only where vsam has settled) differs from kpd by "
-                 + ", ".join(f"{(cd['kpd_edge'] / cd['kpd'] - 1) * 100:+.1f} %" for cd in codes[:4])
-                 + f" at codes 0..3 and by {max(abs(cd['kpd_edge'] / cd['kpd'] - 1) for cd in codes[4:]) * 100:.2f} %"
-                 f" at most from code 4 on")
-    for c in codes:
+                 + (", ".join(f"{(cd['kpd_edge'] / cd['kpd'] - 1) * 100:+.1f} % at code {k}" for k, cd in low) or "-")
+                 + (f" and by {max(abs(cd['kpd_edge'] / cd['kpd'] - 1) for cd in high) * 100:.2f} % at most from code 4"
+                    f" on" if high else "")
+                 + ("" if len(codes) == 16 else f" (codes {', '.join(str(k) for k in codes)} measured)"))
+    for c in got:
         if not (c["qsat_pos"] > 0 > c["qsat_neg"]):
             raise BenchError("saturating charges of both signs are due at every code")
     wave = wave_from_shape(ring["shape"])
-    starts = [c["pul_start"] for c in codes]
+    starts = [c["pul_start"] for c in got]
     r2s = [r["ref_to_smp"] for r in rows]
     if np.ptp(starts) > 20e-12 or np.ptp(r2s) > 5e-12:
         raise BenchError(f"detector: pul's start spreads over {np.ptp(starts) * 1e12:.0f} ps or smp's delay over {np.ptp(r2s) * 1e12:.1f} ps")
-    amp = np.array([c["amp"] for c in codes])
-    sre = np.array([c["sr_edge"] for c in codes])
+    amp = np.array([c["amp"] for c in got])
+    sre = np.array([c["sr_edge"] for c in got])
+    sat0 = table[sat_codes_of(codes)[0]]
     run.note(f"detector: ring-like edge {edge['cload'] * 1e15:.1f} fF, falling {sre.mean() * 1e-9:.3f} V/ns at the samples"
              f" (ring {ring['sr_fall'] * 1e-9:.3f}), rising {edge['kit']['sr_rise'] * 1e-9:.2f} V/ns (ring"
              f" {ring['sr_rise'] * 1e-9:.2f}); the sample moves x{amp.mean():.2f} as fast as osc between the near"
              f" cycles;"
-             f" saturating cycles hold {codes[0]['held_sat'][0]:+.3f} / {codes[0]['held_sat'][1]:+.3f} V (ring's osc"
+             f" saturating cycles hold {sat0['held_sat'][0]:+.3f} / {sat0['held_sat'][1]:+.3f} V (ring's osc"
              f" {ring['max']:+.3f} / {ring['min']:+.3f} V about vtrip)")
-    return {"codes": codes, "wave": wave, "pul_start": float(np.mean(starts)), "ref_to_smp": float(np.mean(r2s)),
+    return {"codes": table, "wave": wave, "pul_start": float(np.mean(starts)), "ref_to_smp": float(np.mean(r2s)),
             "rows": rows}
 
 
@@ -1964,14 +2004,17 @@ def pfd_stage(run):
 
 # ---------------------------------------------------------------- the window detector's thresholds
 
-WIN_REGIONS_S = ((-72e-12, -18e-12), (16e-12, 61e-12))   # the window run's two sweeps of the sampling lateness,
+WIN_REGIONS_S = ((-60e-12, -15e-12), (16e-12, 52e-12))   # the window run's two sweeps of the sampling lateness,
                                   # from the held value's zero: about the early edge and the late one (28..31 ps
                                   # before it and 31..36 ps after it at the three corners in bench model's runs
-                                  # at commit ae0d319, and in the CI run at commit 9fb54a6). Each sweep starts well
-                                  # before its edge: vsam keeps part of its old value, and a sweep started 15 ps
-                                  # before the early edge (commit 95f0fa5) saw win_hi change twice at tt and
-                                  # ss_hot. The late sweep ends 25 ps past its edge at the latest corner (it ran
-                                  # to 85 ps for an earlier threshold, 67 ps after the zero at tt). Each rising ...
+                                  # at commit ae0d319, and in the CI runs at commits 9fb54a6 and 98ad2dd; the
+                                  # sweep reads each about 2.5 ps late, sweep_lag). Each sweep starts well before
+                                  # its edge: vsam keeps part of its old value, and a sweep started 15 ps before
+                                  # the early edge (commit 95f0fa5) saw win_hi change twice at tt and ss_hot; the
+                                  # early sweep starts 31..35 ps before where it reads its edge, the late one
+                                  # 17..23 ps (after the early sweep's far end), and they end 10..14 and 13..19
+                                  # ps past them at the three corners (the early sweep ran to -18 ps and the
+                                  # late one to 61 and, for an earlier threshold, 85 ps). Each rising ...
 WIN_STEP_S = 3e-12                # ... one step a cycle (each after WIN_LEAD cycles at its first lateness): vsam
                                   # keeps m of its old value, so a rising sweep reads a held value m / (1 - m)
                                   # steps behind, and each edge is taken that much earlier than where it was seen
@@ -2088,7 +2131,7 @@ def window_in_wave(l_hi, l_lo, aperture, wave, f_cal=F_CAL):
 
 # ---------------------------------------------------------------- the whole measurement
 
-def measure(c, source="schematic", info=None, note=None, run=None, scope="all"):
+def measure(c, source="schematic", info=None, note=None, run=None, scope="all", codes=range(16)):
     """Every block measurement at corner c (benchlib.corner()); returns the parameter dict of model/PARAMS.md.
     `source` says what the netlists are (schematic until a block is drawn). If `info` is a dict, it receives what
     else the runs found (the channel-30 band and control voltage, the ring's edge, the dc stage, run times) for
@@ -2096,64 +2139,87 @@ def measure(c, source="schematic", info=None, note=None, run=None, scope="all"):
     scope="calibration": only what the logic's calibration and an FLL-only acquisition use (the dc stage, every
     band's curve with the ring's edge at channel 30, the PFD, the settling times); the sampler's keys, the window
     detector's and every trim code's detector entries are left not measured (None: a partial file, written with
-    complete=False, that the model refuses to sample with)."""
+    complete=False, that the model refuses to sample with). sampler_stages adds them to such a dict later (its
+    `info` must then be given). scope="all": those stages, then sampler_stages at the trim codes `codes` (every
+    code by default; the others' entries left not measured)."""
     if scope not in ("all", "calibration"):
         raise BenchError(f"measure: scope {scope!r} is neither 'all' nor 'calibration'")
     t0 = time.time()
     run = run if run is not None else Run(c, note)
     dc = dc_stage(run)
     osc = oscillator(run, dc["vmid_v"])
-    found, det, ld = {}, None, None
-    if scope == "all":
-        edge = edge_stage(run, osc["edge"])
-        center = aperture_stage(run, osc["edge"], edge, osc["v30"], found)
-        det = detector_stage(run, osc["edge"], edge, osc["v30"], center, memory=found["memory"]["m"])
     pfd = pfd_stage(run)
     st = settle_stage(run, dc["vmid_v"])
-    if scope == "all":
-        ld = window_stage(run, osc["edge"], edge, osc["v30"], center, found["memory"]["m"])
-        l_hi, l_lo = ld["l_hi"], ld["l_lo"]
-        win_hi, win_lo = window_in_wave(l_hi, l_lo, found["aperture"], det["wave"])
-        run.note(f"window: win_hi for a smp edge earlier than {l_hi * 1e12:+.1f} ps, win_lo later than"
-                 f" {l_lo * 1e12:+.1f} ps of osc's crossing ({(l_lo - l_hi) * 1e12:.1f} ps wide at {F_CAL / 1e6:.0f} MHz,"
-                 f" {(-found['aperture'] - l_hi) * 1e12:.1f} / {(l_lo + found['aperture']) * 1e12:.1f} ps either side of"
-                 f" the held value's zero at {-found['aperture'] * 1e12:+.1f} ps); in the model's sample u"
-                 f" {win_hi * 1e3:+.1f} / {win_lo * 1e3:+.1f} mV; the outputs settle {ld['strobe_s'] * 1e9:.2f} ns after the"
-                 f" sampling edge at the latest")
-        codes = det["codes"]
-        sampler = {"tau_pul_s": [cd["tau"] for cd in codes], "pul_start_s": det["pul_start"],
-                   "kpd_c_per_s": [cd["kpd"] for cd in codes], "q0_c": [cd["q0"] for cd in codes],
-                   "qsat_pos_c": [cd["qsat_pos"] for cd in codes], "qsat_neg_c": [cd["qsat_neg"] for cd in codes],
-                   "sam_memory": found["memory"]["m"], "ref_to_smp_s": det["ref_to_smp"],
-                   "aperture_s": found["aperture"], "win_hi_v": win_hi, "win_lo_v": win_lo, "win_strobe_s": ld["strobe_s"]}
-        wave = det["wave"]
-    else:
-        sampler = {**{k: None for k in SAMPLER_KEYS + WINDOW_KEYS}, **{k: [None] * 16 for k in CODE_KEYS}}
-        wave = wave_from_shape(osc["edge"]["shape"])   # as the detector stage gives it
     params = {
         "corner": c["name"], "source": source, "vdd_v": float(c["vdd"]), "temp_c": float(c["temp"]), "f_ref_hz": F_REF,
         "bias_settle_s": st["bias_settle_s"], "vmid_v": dc["vmid_v"], "preset_tau_s": st["preset_tau_s"],
         "r_ohm": dc["r_ohm"], "c1_f": dc["c1_f"], "c2_f": dc["c2_f"], "leak_a": dc["leak_a"],
         "vctrl_grid_v": list(VCTRL_GRID),
         **{f"fvco_hz_b{b:02d}": [float(x) for x in osc["curves"][b]] for b in range(16)},
-        "kpd_cal_f_hz": F_CAL, "sr_lock_v_per_s": osc["edge"]["sr_fall"], "wave_v": [float(x) for x in wave],
+        "kpd_cal_f_hz": F_CAL, "sr_lock_v_per_s": osc["edge"]["sr_fall"],
+        "wave_v": [float(x) for x in wave_from_shape(osc["edge"]["shape"])],   # as the detector stage gives it
         "icp_up_a": dc["icp_up_a"], "icp_dn_a": dc["icp_dn_a"], "pfd_dz_up_s": pfd["pfd_dz_up_s"],
         "pfd_dz_dn_s": pfd["pfd_dz_dn_s"], "pfd_slope": pfd["pfd_slope"], "div_delay_s": osc["div_delay"],
         "ref_to_clk_s": pfd["ref_to_clk_s"],
         "r_gear_ohm": dc["r_gear_ohm"], "gear_step_v": st["gear_step_v"], "icp_gear_up_a": dc["icp_gear_up_a"],
         "icp_gear_dn_a": dc["icp_gear_dn_a"], "icp_fine_up_a": dc["icp_fine_up_a"], "icp_fine_dn_a": dc["icp_fine_dn_a"],
-        "pfd_wmin_s": pfd["pfd_wmin_s"], **sampler,
+        "pfd_wmin_s": pfd["pfd_wmin_s"],
+        **{k: None for k in SAMPLER_KEYS + WINDOW_KEYS}, **{k: [None] * 16 for k in CODE_KEYS},
     }
-    params = check_params(params, complete=(scope == "all"))
-    run.note(f"gains: corner {c['name']}{'' if scope == 'all' else ', the calibration stages'}, {time.time() - t0:.0f} s"
-             f" in all (" + ", ".join(f"{k} {v:.0f} s" for k, v in run.times.items()) + ")")
-    if info is not None:
-        info.update({"band": osc["band"], "v30": osc["v30"], "ring": {k: v for k, v in osc["edge"].items() if k != "shape"},
-                     "f_check": osc["f_check"], "times": dict(run.times), "seconds": time.time() - t0,
-                     "lags": osc["lags"], "pfd": pfd, "dc": dc, "settle": st})
-        if scope == "all":
-            info.update({"edge": edge, "memory": found["memory"], "lockdet": ld, "window_lateness": (l_hi, l_lo)})
+    params = check_params(params, complete=False)
+    run.note(f"gains: corner {c['name']}, the calibration stages, {time.time() - t0:.0f} s in all ("
+             + ", ".join(f"{k} {v:.0f} s" for k, v in run.times.items()) + ")")
+    mine = info if info is not None else {}
+    mine.update({"band": osc["band"], "v30": osc["v30"], "ring": {k: v for k, v in osc["edge"].items() if k != "shape"},
+                 "f_check": osc["f_check"], "times": dict(run.times), "seconds": time.time() - t0,
+                 "lags": osc["lags"], "pfd": pfd, "dc": dc, "settle": st, "osc": osc, "run": run})
+    if scope == "all":
+        params = sampler_stages(mine, params, codes)
     return params
+
+
+def sampler_stages(info, params, codes=range(16)):
+    """The sampler's stages added to a calibration-scope parameter dict (measure's, whose `info` this is, in the
+    same Run): the ring-like edge, the aperture run (the sampler's memory and aperture), the detector and pump at
+    the trim codes `codes` (the others' entries stay not measured: a partial dict, which check_params(complete=
+    False) and write_params(complete=False) take), and the window run. Returns the dict; `info` receives 'edge',
+    'memory', 'lockdet', 'window_lateness' and the run times."""
+    run, osc = info["run"], info["osc"]
+    codes = sorted(set(codes))
+    t0 = time.time()
+    before = set(run.times)
+    found = {}
+    edge = edge_stage(run, osc["edge"])
+    center = aperture_stage(run, osc["edge"], edge, osc["v30"], found)
+    det = detector_stage(run, osc["edge"], edge, osc["v30"], center, memory=found["memory"]["m"], codes=codes)
+    ld = window_stage(run, osc["edge"], edge, osc["v30"], center, found["memory"]["m"])
+    l_hi, l_lo = ld["l_hi"], ld["l_lo"]
+    win_hi, win_lo = window_in_wave(l_hi, l_lo, found["aperture"], det["wave"])
+    run.note(f"window: win_hi for a smp edge earlier than {l_hi * 1e12:+.1f} ps, win_lo later than"
+             f" {l_lo * 1e12:+.1f} ps of osc's crossing ({(l_lo - l_hi) * 1e12:.1f} ps wide at {F_CAL / 1e6:.0f} MHz,"
+             f" {(-found['aperture'] - l_hi) * 1e12:.1f} / {(l_lo + found['aperture']) * 1e12:.1f} ps either side of"
+             f" the held value's zero at {-found['aperture'] * 1e12:+.1f} ps); in the model's sample u"
+             f" {win_hi * 1e3:+.1f} / {win_lo * 1e3:+.1f} mV; the outputs settle {ld['strobe_s'] * 1e9:.2f} ns after the"
+             f" sampling edge at the latest")
+    table = det["codes"]
+
+    def per_code(key):
+        return [None if cd is None else cd[key] for cd in table]
+
+    out = dict(params)
+    out.update({"tau_pul_s": per_code("tau"), "pul_start_s": det["pul_start"], "kpd_c_per_s": per_code("kpd"),
+                "q0_c": per_code("q0"), "qsat_pos_c": per_code("qsat_pos"), "qsat_neg_c": per_code("qsat_neg"),
+                "sam_memory": found["memory"]["m"], "ref_to_smp_s": det["ref_to_smp"],
+                "aperture_s": found["aperture"], "win_hi_v": win_hi, "win_lo_v": win_lo, "win_strobe_s": ld["strobe_s"],
+                "wave_v": [float(x) for x in det["wave"]]})
+    out = check_params(out, complete=(codes == list(range(16))))
+    times = {k: v for k, v in run.times.items() if k not in before}
+    run.note(f"gains: corner {out['corner']}, the sampler's stages at trim code"
+             f"{'s 0..15' if len(codes) == 16 else ('s ' if len(codes) > 1 else ' ') + ', '.join(str(k) for k in codes)},"
+             f" {time.time() - t0:.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in times.items()) + ")")
+    info.update({"edge": edge, "memory": found["memory"], "lockdet": ld, "window_lateness": (l_hi, l_lo),
+                 "times": dict(run.times), "seconds": info.get("seconds", 0.0) + time.time() - t0})
+    return out
 
 
 def main():

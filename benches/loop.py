@@ -349,17 +349,47 @@ def _module(path, what):
     return __import__(Path(path).stem)
 
 
-def block_params(c, info=None):
-    """Bench model's block measurements at this corner (benches/gains.py, every band and trim code) into
-    drill_params.txt in the run folder; `info` (a dict) receives what else they found (gains.measure)."""
+def block_params(c, info=None, all_codes=False):
+    """Bench model's block measurements at this corner (benches/gains.py) into drill_params.txt in the run folder;
+    `info` (a dict) receives what else they found (gains.measure). The calibration stages first (the filter, the
+    FLL pump and vmid, every band's curve, the PFD, the settling times); on them the logic's choice (an FLL-only
+    cold start around the model, as bench loop makes it: the same band table and trims) gives the trim codes that
+    the model samples at (model_codes); the sampler's stages then measure the detector and pump at those codes
+    alone, with the ring-like edge, the aperture run and the window run. The other codes stay not measured ('-':
+    a partial file, with which the model ends a run that samples at one of them). all_codes: every code 0..15
+    measured (the gain-set record, make gain-set: bench logic's gain sets need every code)."""
     gains = _module(GAINS, "the block measurements")
+    info = {} if info is None else info
+    run = gains.Run(c)
+    params = gains.measure(c, source=benchlib.params_source(), info=info, run=run, scope="calibration")
+    if all_codes:
+        codes = list(range(16))
+    else:
+        choice = logic_choices(c, choice_params(c, params), hops=False, mode="fll", folder="rtl_model_choice")
+        codes = model_codes(choice)
+        print(f"note: the logic's choice (FLL-only cold start on the calibration stages): trims "
+              f"{', '.join(str(band_trim(choice, n)[1]) for n in range(16, 31))} at channels 16..30; the detector and "
+              f"pump measured at codes {', '.join(str(k) for k in codes)} (with the handover's boost of "
+              f"{handover_boost()})", flush=True)
+    params = gains.sampler_stages(info, params, codes)
     path = c["dir"] / "drill_params.txt"
-    gains.write_params(gains.measure(c, source=benchlib.params_source(), info=info), path, comments=[
+    gains.write_params(params, path, complete=len(codes) == 16, comments=[
         f"DRILL model parameters at corner {c['name']}, measured by benches/gains.py in this bench's run at commit "
-        f"{benchlib.git_commit()}"])
+        f"{benchlib.git_commit()}" + ("" if len(codes) == 16 else
+                                      f"; the detector and pump at trim codes {', '.join(str(k) for k in codes)} "
+                                      f"(the codes that the logic's choice uses, with the handover's boost), the "
+                                      f"others not measured ('-')")])
     if not path.is_file():
         raise benchlib.BenchError(f"the block measurements wrote no {path}")
-    return path
+    return path, len(codes) == 16
+
+
+def model_codes(logic):
+    """The trim codes at which the model samples, from the logic's choice: each channel's trim (channels 16..30)
+    and that trim with the handover's boost (drill_seq's TRIM_BOOST, at most 15), sorted."""
+    trims = {band_trim(logic, n)[1] for n in range(16, 31)}
+    boost = handover_boost()
+    return sorted(trims | {min(15, t + boost) for t in trims})
 
 
 def own_blocks(c):
@@ -384,7 +414,7 @@ def choice_params(c, params):
     gains = _module(GAINS, "the block measurements")
     path = c["dir"] / "ring_params.txt"
     gains.write_params(params, path, complete=False, comments=[
-        f"DRILL model parameters at corner {c['name']}: bench loop's own block measurements (the calibration stages "
+        f"DRILL model parameters at corner {c['name']}: this bench's own block measurements (the calibration stages "
         f"of benches/gains.py; the sampler's, the window detector's and the trim codes' detector entries not "
         f"measured, '-') in this run at commit {benchlib.git_commit()}"])
     return path
@@ -473,15 +503,15 @@ def load_params(path, complete=True):
         raise benchlib.BenchError(f"the parameter file: {error}") from None
 
 
-def logic_choices(c, params_path, hops, mode=""):
+def logic_choices(c, params_path, hops, mode="", folder="rtl_model"):
     """The control logic closed around the model from a cold start to channel 30, and then (hops) a hop
     between every two channels, each way (benches/rtl_model.py): {'cold_start_us', 'hop_us',
     'assertion_failures', 'table', 'trims', 'choices' (the choices file), ...}; band_trim(logic, channel)
     reads its choice for a channel. mode "fll": the cold start in FLL-only mode (the calibration is the same;
-    the sampler never acts), for a partial parameter file."""
+    the sampler never acts), for a partial parameter file. folder: the run's subfolder."""
     rtl_model = _module(RTL_MODEL, "the logic-and-model runner")
     try:
-        return rtl_model.model_figures(params_path, c["dir"] / "rtl_model", hops=hops, mode=mode)
+        return rtl_model.model_figures(params_path, c["dir"] / folder, hops=hops, mode=mode)
     except rtl_model.RunError as error:
         raise benchlib.BenchError(f"the logic around the model: {error}") from None
 
@@ -1132,10 +1162,10 @@ def run_pullin():
 
 # ---------------------------------------------------------------- bench model
 
-def run_model():
+def run_model(all_codes=False):
     c = benchlib.corner()
-    params_path = block_params(c)
-    params = load_params(params_path)
+    params_path, complete = block_params(c, all_codes=all_codes)
+    params = load_params(params_path, complete)
     # the dead zone at this corner, and the capture range that the model uses
     benchlib.say("pfd_dz_up_ns", float(params["pfd_dz_up_s"]) * 1e9)
     benchlib.say("pfd_dz_dn_ns", float(params["pfd_dz_dn_s"]) * 1e9)
@@ -1171,7 +1201,7 @@ def run_model():
     benchlib.say("model_gain_error_pct", 100 * abs(logic["gains"][worst][0] - 1))
     linear = loop_linear()
     try:
-        figs, rows = linear.figures(params_path, logic["choices"])
+        figs, rows = linear.figures(params_path, logic["choices"], complete=complete)
     except linear.ModelError as error:
         raise benchlib.BenchError(f"the linear loop model: {error}") from None
     for r in rows:
@@ -1180,8 +1210,8 @@ def run_model():
               f"peaking {r['peaking_db']:.2f} dB", flush=True)
     for name in ("bw_min_mhz", "bw_max_mhz", "peaking_db"):
         benchlib.say(name, figs[name])
-    got = printed_figures(_python(NOISE_BUDGET, [params_path, logic["choices"]], c, "noise_budget.log",
-                                  "the noise budget"))
+    got = printed_figures(_python(NOISE_BUDGET, [params_path, logic["choices"]] + ([] if complete else ["--partial"]),
+                                  c, "noise_budget.log", "the noise budget"))
     for name in ("jitter_ps", "fom_db"):
         if name not in got:
             raise benchlib.BenchError(f"the noise budget printed no {name}")
@@ -1190,7 +1220,7 @@ def run_model():
 
 # ---------------------------------------------------------------- the records' configurations
 
-RECORDS = {"quarter": 240, "capture": 360, "pullin": 90}   # minutes for sign-off's time-out of each record's run
+RECORDS = {"quarter": 240, "capture": 360, "pullin": 90, "gainset": 60}   # minutes for sign-off's time-out of each record's run
 
 
 def record_config(name, path):
@@ -1263,7 +1293,8 @@ def plot_step(folder, png):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", nargs="?", default="loop", choices=["loop", "model", "quarter", "capture", "pullin"])
+    parser.add_argument("bench", nargs="?", default="loop",
+                        choices=["loop", "model", "quarter", "capture", "pullin", "gainset"])
     parser.add_argument("--plot", nargs=2, metavar=("RUN_FOLDER", "PNG"))
     parser.add_argument("--plot-step", nargs=2, metavar=("RUN_FOLDER", "PNG"))
     parser.add_argument("--config", nargs=2, metavar=("RECORD", "TOML"),
@@ -1277,4 +1308,5 @@ if __name__ == "__main__":
         benchlib.main_guard(lambda: plot_step(*arguments.plot_step))
     else:
         benchlib.main_guard({"loop": run_loop, "model": run_model, "quarter": run_quarter,
-                             "capture": run_capture, "pullin": run_pullin}[arguments.bench])
+                             "capture": run_capture, "pullin": run_pullin,
+                             "gainset": lambda: run_model(all_codes=True)}[arguments.bench])

@@ -169,9 +169,18 @@ def parse(text, name="case"):
                        f"the run printed {len(res.assertions)}")
     if res.table and sorted(res.table) != list(range(16, 31)):
         raise RunError(f"{name}: the band table has channels {sorted(res.table)}, 16..30 due")
-    if res.gains and sorted(res.gains) != list(range(16)):
-        raise RunError(f"{name}: the model's gain lines have codes {sorted(res.gains)}, 0..15 due")
+    if res.gains and not set(res.gains) <= set(range(16)):
+        raise RunError(f"{name}: the model's gain lines have codes {sorted(res.gains)}, outside 0..15")
     return res
+
+
+def measured_codes(params):
+    """The trim codes whose detector and pump a parameter file holds (model/PARAMS.md): the entries of
+    kpd_c_per_s that are not '-' (a partial file's code not measured). RunError on a file without one such line."""
+    lines = [ln.split() for ln in Path(params).read_text().splitlines() if ln.split()[:1] == ["kpd_c_per_s"]]
+    if len(lines) != 1 or len(lines[0]) != 18 or lines[0][1] != "16":
+        raise RunError(f"{params}: no single kpd_c_per_s line of 16 entries")
+    return [k for k, token in enumerate(lines[0][2:]) if token != "-"]
 
 
 def _tool(name):
@@ -219,7 +228,16 @@ def run_case(vvp, params, script, workdir, name, plusargs=(), timeout=TIMEOUT_S)
     (workdir / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise RunError(f"{name}: vvp exit {done.returncode}: {log.strip()[-400:]}")
-    return parse(log, name)
+    return check_gain_codes(parse(log, name), params, name)
+
+
+def check_gain_codes(res, params, name="case"):
+    """The run's model gain lines (report_gain prints every code that the parameter file measures, and only
+    those) against the file's measured codes; returns res, RunError when they differ."""
+    if res.gains and sorted(res.gains) != measured_codes(params):
+        raise RunError(f"{name}: the model's gain lines have codes {sorted(res.gains)}, the parameter file's "
+                       f"measured codes {measured_codes(params)} due")
+    return res
 
 
 # ---- case scripts (tb_logic.sv's commands) ----

@@ -103,6 +103,11 @@ ARRAYS16 = ["tau_pul_s", "kpd_c_per_s", "q0_c", "qsat_pos_c", "qsat_neg_c"]
 BAND_KEYS = [f"fvco_hz_b{b:02d}" for b in range(NBANDS)]
 ARRAYS_FREE = ["vctrl_grid_v", "wave_v"] + BAND_KEYS
 POSITIVE = ["f_ref_hz", "r_ohm", "c1_f", "c2_f", "kpd_cal_f_hz", "pul_start_s", "vdd_v"]
+# What a partial file (benches/gains.py, complete=False: model/PARAMS.md) may leave not measured ('-'): the
+# sampler's and the window detector's scalars, and a trim code's entries of the per-code arrays. Read with
+# complete=False they are NaN, and channel_loop refuses a channel whose trim or sampler they leave without a value.
+PARTIAL_SCALARS = ["pul_start_s", "ref_to_smp_s", "sam_memory", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s"]
+NOT_MEASURED = "-"
 
 
 def _number(token, where):
@@ -115,10 +120,12 @@ def _number(token, where):
     return value
 
 
-def load_params(path):
+def load_params(path, complete=True):
     """The parameter file as a dict: scalars as float, `corner` and `source` as str, arrays as numpy arrays.
     Raises ModelError on a missing file, a missing, unknown or repeated key, a count that disagrees with the values,
-    a token that is not a number, or a value that no loop can have (a non-positive R, C, f_ref, gain or pulse)."""
+    a token that is not a number, or a value that no loop can have (a non-positive R, C, f_ref, gain or pulse).
+    complete=False: a partial file, whose PARTIAL_SCALARS and per-code entries (ARRAYS16) may be '-' (not
+    measured): those are NaN here; every other key must still hold a number."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"no parameter file {path}")
@@ -142,7 +149,8 @@ def load_params(path):
         elif key in SCALARS:
             if len(rest) != 1:
                 raise ModelError(f"{where}: {key} takes one number, got {len(rest)} tokens")
-            out[key] = _number(rest[0], f"{where} ({key})")
+            out[key] = (math.nan if (not complete and key in PARTIAL_SCALARS and rest[0] == NOT_MEASURED)
+                        else _number(rest[0], f"{where} ({key})"))
         else:
             if not rest:
                 raise ModelError(f"{where}: array {key} has no count")
@@ -153,7 +161,9 @@ def load_params(path):
             values = rest[1:]
             if count != len(values):
                 raise ModelError(f"{where}: array {key}: count {count} but {len(values)} values")
-            out[key] = np.array([_number(v, f"{where} ({key}[{i}])") for i, v in enumerate(values)])
+            partial = not complete and key in ARRAYS16
+            out[key] = np.array([math.nan if (partial and v == NOT_MEASURED) else _number(v, f"{where} ({key}[{i}])")
+                                 for i, v in enumerate(values)])
     missing = sorted(known - set(out))
     if missing:
         why = (" (sam_memory, the sampler's memory, is measured by benches/gains.py: a file written without it must"
@@ -167,16 +177,16 @@ def _check_params(p, path):
     if p["source"] not in ("schematic", "extracted"):
         raise ModelError(f"{path}: source is {p['source']!r}, not schematic or extracted")
     for key in POSITIVE:
-        if not p[key] > 0:
+        if not p[key] > 0 and not (key in PARTIAL_SCALARS and math.isnan(p[key])):
             raise ModelError(f"{path}: {key} = {p[key]} must be positive")
-    if not 0 <= p["sam_memory"] < 1:
+    if not 0 <= p["sam_memory"] < 1 and not math.isnan(p["sam_memory"]):
         raise ModelError(f"{path}: sam_memory = {p['sam_memory']} must lie in 0 <= m < 1 (the share of vsam's old value"
                          f" that stays at a sample)")
     for key in ARRAYS16:
         if len(p[key]) != NTRIMS:
             raise ModelError(f"{path}: {key} has {len(p[key])} values, one for each of the {NTRIMS} trim codes needed")
     for key in ("tau_pul_s", "kpd_c_per_s"):
-        if not np.all(p[key] > 0):
+        if not np.all(p[key][np.isfinite(p[key])] > 0):
             raise ModelError(f"{path}: every {key} must be positive: {p[key]}")
     grid = p["vctrl_grid_v"]
     if len(grid) < 3 or not np.all(np.diff(grid) > 0):
@@ -413,6 +423,12 @@ def channel_loop(params, channel, band, trim, continuous=False):
     """The Loop of one channel with the band and trim that the logic chose, and its lock voltage and K_vco."""
     f_ref = params["f_ref_hz"]
     f = channel * f_ref
+    unmeasured = [name for name, value in (("kpd_c_per_s", params["kpd_c_per_s"][trim]),
+                                           ("tau_pul_s", params["tau_pul_s"][trim]),
+                                           ("pul_start_s", params["pul_start_s"]), ("sam_memory", params["sam_memory"]))
+                  if not math.isfinite(value)]
+    if unmeasured:
+        raise ModelError(f"channel {channel}, trim {trim}: {', '.join(unmeasured)} not measured in the parameter file")
     vc, kvco = lock_point(params, band, f)
     if not kvco > 0:
         raise ModelError(f"channel {channel}, band {band}: K_vco = {kvco} at {vc:.4f} V is not positive")
@@ -448,9 +464,9 @@ def worst(rows):
             "peaking_db": max(r["peaking_db"] for r in rows)}
 
 
-def figures(params_path, choices_path, continuous=False):
-    """(figures, rows) from a parameter file and a choices file."""
-    params = load_params(params_path)
+def figures(params_path, choices_path, continuous=False, complete=True):
+    """(figures, rows) from a parameter file and a choices file (complete=False: a partial file, load_params)."""
+    params = load_params(params_path, complete)
     choices = load_choices(choices_path)
     rows = channel_table(params, choices, continuous)
     return worst(rows), rows
@@ -462,9 +478,11 @@ def main(argv=None):
     ap.add_argument("choices", help="the band and trim that the logic chose for each channel")
     ap.add_argument("--continuous", action="store_true", help="drop the sampling: H = L / (1 + L)")
     ap.add_argument("--csv", help="write the channel table here")
+    ap.add_argument("--partial", action="store_true",
+                    help="a partial parameter file: '-' (not measured) at the trim codes that no channel uses")
     a = ap.parse_args(argv)
     try:
-        figs, rows = figures(a.params, a.choices, a.continuous)
+        figs, rows = figures(a.params, a.choices, a.continuous, complete=not a.partial)
     except ModelError as e:
         print(f"loop model failed: {e}", file=sys.stderr, flush=True)
         return 1

@@ -912,10 +912,11 @@ def budget(params, choices, c, folder, params_name="the parameter file"):
     return figs, {"power_w": power, "sigma_by_source_s": sig, "ring_parts": ring_parts}
 
 
-def run(params_path, choices_path):
+def run(params_path, choices_path, complete=True):
     """The budget in sign-off's environment: figures {'jitter_ps', 'fom_db'}. The files are read first: a garbled or
-    incomplete one (a missing sam_memory among them) fails before any run."""
-    params = loop_linear.load_params(params_path)
+    incomplete one (a missing sam_memory among them) fails before any run. complete=False: a partial parameter
+    file (loop_linear.load_params), which must hold channel 30's trim and the sampler (checked before any run)."""
+    params = loop_linear.load_params(params_path, complete)
     choices = loop_linear.load_choices(choices_path)
     c = benchlib.corner()
     folder = c["dir"] / "noise"
@@ -925,6 +926,10 @@ def run(params_path, choices_path):
     name = Path(params_path).name           # the run folder's file, named without a machine's path
     if re.search(r"(?im)^#.*\bsynthetic\b", Path(params_path).read_text()):
         name += " (SYNTHETIC parameters, not measured)"
+    if not complete:
+        operating_point(params, choices, c)      # refuses a trim or sampler not measured, before any run
+        if not math.isfinite(params["sr_lock_v_per_s"]):
+            raise NoiseError(f"{name}: sr_lock_v_per_s not measured")
     figs, _ = budget(params, choices, c, folder, name)
     return figs
 
@@ -982,6 +987,7 @@ def main(argv=None):
     ap.add_argument("params", nargs="?")
     ap.add_argument("choices", nargs="?")
     ap.add_argument("--plot", nargs=2, metavar=("NOISE_CSV", "PNG"))
+    ap.add_argument("--partial", action="store_true", help="a partial parameter file (model/PARAMS.md)")
     a = ap.parse_args(argv)
     try:
         if a.plot:
@@ -989,7 +995,7 @@ def main(argv=None):
             return 0
         if not (a.params and a.choices):
             raise NoiseError("give PARAMS and CHOICES (or --plot NOISE_CSV PNG)")
-        figs = run(a.params, a.choices)
+        figs = run(a.params, a.choices, complete=not a.partial)
     except (NoiseError, loop_linear.ModelError, benchlib.BenchError) as e:
         print(f"noise budget failed: {e}", file=sys.stderr, flush=True)
         return 1

@@ -510,6 +510,10 @@ def test_detector_plan_cycles():
             "pul": {0: (0.63e-9, 0.49e-9), 15: (0.64e-9, 4.2e-9)}}
     plan = gains.detector_plan(ring, edge)
     assert len(plan) == 4 + 32 + 4 * len(gains.SAT_CODES)   # two passes, each after two settling cycles; sats last
+    more = gains.detector_plan(ring, edge, codes=[3, 4, 11], sat_codes=(3, 11), lead=6)
+    assert len(more) == 2 * (6 + 3) + 4 * 2                  # the lead before each pass, at that pass's phase
+    assert [c["use"] for c in more[:7]] == [False] * 6 + [True] and more[6]["code"] == 3
+    assert more[5]["theta"] == more[6]["theta"] != more[15]["theta"] == more[14]["theta"]
     for c in plan:
         # the ring-like edge's falls are T_OSC apart but for the stretched one, and run past the sampling edge
         assert c["periods"][0][0] <= c["t_smp"] - gains.OSC_LEAD_S + gains.T_OSC
@@ -726,7 +730,8 @@ def test_sweep_lag_known_answer():
 def test_window_cycles_cover_the_regions():
     cyc = gains.window_cycles(-47e-12)
     used = [c[1] * gains.T_OSC for c in cyc if c[3]]
-    assert min(used) == pytest.approx(-119e-12) and max(used) == pytest.approx(14e-12)   # -47 - 72, -47 + 61 ps
+    assert min(used) == pytest.approx(-107e-12) and max(used) == pytest.approx(5e-12)    # -47 - 60, -47 + 52 ps
+    assert len(used) == 16 + 13                                                        # 3 ps steps, ends included
     assert sum(1 for c in cyc if not c[3]) == 2 * gains.WIN_LEAD and all(c[0] == gains.WIN_CODE for c in cyc)
 
 
@@ -746,3 +751,29 @@ def test_window_in_wave_known_answer():
     assert u_hi == pytest.approx(0.08, rel=1e-3) and u_lo == pytest.approx(-0.08, rel=1e-3)
     with pytest.raises(BenchError):
         gains.window_in_wave(-21e-12, -61e-12, 41e-12, wave, f_cal=f)            # edges swapped
+
+
+def test_sat_codes_of_the_measured_codes():
+    assert gains.sat_codes_of(range(16)) == tuple(gains.SAT_CODES)
+    assert gains.sat_codes_of([13, 3, 4, 5, 11, 12]) == (3, 5, 13)    # first, nearest the middle (8), last
+    assert gains.sat_codes_of([11, 3]) == (3, 11) and gains.sat_codes_of([7]) == (7,)
+    assert gains.sat_codes_of([2, 9, 4]) == (2, 4, 9)
+    for bad in ([], [3, 16], [-1]):
+        with pytest.raises(BenchError):
+            gains.sat_codes_of(bad)
+
+
+def test_fill_saturation_over_measured_codes_only():
+    codes = [None] * 16
+    for k in (3, 4, 5, 11, 12, 13):
+        codes[k] = {"tau": 0.5e-9 + 0.25e-9 * k}
+    for k in gains.sat_codes_of([3, 4, 5, 11, 12, 13]):
+        codes[k].update(qsat_pos=3e-6 * codes[k]["tau"], qsat_neg=-2e-6 * codes[k]["tau"])
+    out = gains.fill_saturation(codes)
+    for k in (3, 4, 5, 11, 12, 13):
+        assert out[k]["qsat_pos"] == pytest.approx(3e-6 * out[k]["tau"], rel=1e-9)
+        assert out[k]["qsat_neg"] == pytest.approx(-2e-6 * out[k]["tau"], rel=1e-9)
+    assert out[12].get("qsat_pos_interpolated") and out[0] is None and out[7] is None
+    codes[13] = {"tau": codes[13]["tau"]}                  # the last measured code without its saturating cycles
+    with pytest.raises(BenchError):
+        gains.fill_saturation(codes)

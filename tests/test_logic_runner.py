@@ -66,6 +66,29 @@ def test_parse_known_output():
     assert res.notes == ["reference gap of 2.025 us at 168.699 us"]
 
 
+def test_gain_codes_are_the_files_measured_codes(tmp_path):
+    """report_gain prints the measured codes and only those: the run's MODELGAIN codes against the file's."""
+    res = rtl_model.parse(known_text(), "known")
+    full = tmp_path / "full.txt"
+    full.write_text("# a file\nkpd_c_per_s 16 " + " ".join(f"{3e-5 + k * 1e-7:.6g}" for k in range(16)) + "\n")
+    assert rtl_model.measured_codes(full) == list(range(16))
+    assert rtl_model.check_gain_codes(res, full) is res
+    part = tmp_path / "part.txt"
+    part.write_text("kpd_c_per_s 16 " + " ".join("3e-05" if k in (3, 4, 11) else "-" for k in range(16)) + "\n")
+    assert rtl_model.measured_codes(part) == [3, 4, 11]
+    with pytest.raises(rtl_model.RunError):           # the run printed every code, the file holds three
+        rtl_model.check_gain_codes(res, part)
+    res.gains = {k: res.gains[k] for k in (3, 4, 11)}
+    assert rtl_model.check_gain_codes(res, part) is res
+    res.gains.pop(11)
+    with pytest.raises(rtl_model.RunError):           # a measured code missing from the model's gains
+        rtl_model.check_gain_codes(res, part)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("kpd_c_per_s 15 " + " ".join(["3e-05"] * 15) + "\n")
+    with pytest.raises(rtl_model.RunError):           # a garbled kpd line
+        rtl_model.measured_codes(bad)
+
+
 @pytest.mark.parametrize("bad", [
     ("HOP 30 16 lock_us=10.7750 settle_us=5.1250 ss_locked=1", "HOP 30 16 lock_us=10.7750 settle_us= ss_locked=1"),
     ("COLD us=153.2975", "COLD us=fast"),
@@ -75,7 +98,7 @@ def test_parse_known_output():
     ("SUMMARY failures=1", "SUMMARY failures=0"),              # disagrees with the CHECK lines
     ("assertions=1", "assertions=0"),                          # disagrees with the model's lines
     ("TABLE 30 band=13 valid=1\n", ""),                        # a channel missing from the table
-    ("MODELGAIN 15 ratio=1.01500 lock_ps=-47.500\n", ""),      # a code missing from the model's gains
+    ("MODELGAIN 3 ratio=1.00300", "MODELGAIN 16 ratio=1.00300"),  # a code outside 0..15
     ("MODELGAIN 3 ratio=1.00300", "MODELGAIN 3 ratio=fast"),    # a garbled ratio
     ("fell=1 worst_ppm=1276.4", "fell=2 worst_ppm=1276.4"),    # a garbled case line
     ("COLD us=153.2975", "COLD us=153.2975\nSegmentation fault"),   # a line that is not the bench's

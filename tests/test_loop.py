@@ -318,3 +318,14 @@ def test_lock_judgement_locked_too_late_or_too_short():
     broken = np.zeros(n)
     broken[-5] = np.nan
     assert not loop.lock_judgement(at, broken, stop)["done"]
+
+
+def test_model_codes_are_the_trims_and_their_boost(monkeypatch):
+    """Bench model measures the detector at each channel's trim and at that trim with the handover's boost."""
+    monkeypatch.setattr(loop, "handover_boost", lambda: 8)
+    trims = {n: (3 if n > 25 else 4 if n > 18 else 9) for n in range(16, 31)}
+    logic = {"table": {n: (n - 16, 1) for n in range(16, 31)}, "trims": {n - 16: (trims[n], 1, 0, 10) for n in range(16, 31)}}
+    assert loop.model_codes(logic) == [3, 4, 9, 11, 12, 15]            # 9 + 8 capped at 15
+    logic["table"][20] = (4, 0)
+    with pytest.raises(benchlib.BenchError):                            # a channel without a band
+        loop.model_codes(logic)

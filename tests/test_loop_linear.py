@@ -409,3 +409,55 @@ def test_missing_or_garbled_memory_fails(tmp_path, mutate, message):
         ll.load_params(p)
     c = write(tmp_path, "c.txt", choices_text())
     assert ll.main([str(p), str(c)]) == 1
+
+
+def partial_text(codes, window=False):
+    """params_text with every per-code entry outside `codes` not measured ('-'), and the window's keys too
+    unless window: a partial file as benches/gains.py writes it (complete=False)."""
+    out = []
+    for line in params_text(kpd=4e-5).splitlines():
+        key, *rest = line.split()
+        if key in ll.ARRAYS16:
+            vals = rest[1:]
+            line = f"{key} 16 " + " ".join(v if k in codes else "-" for k, v in enumerate(vals))
+        elif key in ("win_hi_v", "win_lo_v", "win_strobe_s") and not window:
+            line = f"{key} -"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_partial_file_read_only_when_asked_and_refused_at_an_unmeasured_trim(tmp_path):
+    path = write(tmp_path, "p.txt", partial_text({3, 11}))
+    with pytest.raises(ll.ModelError):            # a reader that wants a complete file refuses '-'
+        ll.load_params(path)
+    params = ll.load_params(path, complete=False)
+    assert math.isnan(params["kpd_c_per_s"][4]) and params["kpd_c_per_s"][3] == pytest.approx(4e-5)
+    assert math.isnan(params["win_hi_v"])
+    full = ll.load_params(write(tmp_path, "f.txt", params_text(kpd=4e-5)))
+    loop, vc = ll.channel_loop(params, 30, band_for(30), 3)
+    ref, vref = ll.channel_loop(full, 30, band_for(30), 3)
+    assert loop.beta == pytest.approx(ref.beta, rel=1e-12) and vc == pytest.approx(vref, abs=1e-12)
+    assert loop.bandwidth_peaking()[0] == pytest.approx(ref.bandwidth_peaking()[0], rel=1e-9)
+    with pytest.raises(ll.ModelError, match="not measured"):   # a trim whose detector the file does not hold
+        ll.channel_loop(params, 30, band_for(30), 4)
+    # the figures over channels: every channel at a measured trim, and one channel at an unmeasured one
+    ok = write(tmp_path, "c.txt", choices_text(trim=3))
+    figs, _ = ll.figures(path, ok, complete=False)
+    assert figs == pytest.approx(ll.figures(tmp_path / "f.txt", ok)[0], rel=1e-9)
+    trims = {ch: 3 for ch in ll.CHANNELS} | {20: 5}
+    with pytest.raises(ll.ModelError, match="trim 5"):
+        ll.figures(path, write(tmp_path, "c5.txt", choices_text(trims=trims)), complete=False)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda s: s.replace("r_ohm 10000", "r_ohm -"),          # only the sampler's, window's and per-code keys may be '-'
+    lambda s: s.replace("kpd_c_per_s 16 - - - 4e-05", "kpd_c_per_s 16 - - - x"),   # a garbled entry is still refused
+    lambda s: s.replace("sam_memory 0", "sam_memory -"),    # a sampler not measured: the channel's loop refuses it
+])
+def test_partial_file_refuses_what_it_may_not_leave_out(tmp_path, edit):
+    text = partial_text({3})
+    assert edit(text) != text
+    path = write(tmp_path, "p.txt", edit(text))
+    with pytest.raises(ll.ModelError):
+        params = ll.load_params(path, complete=False)
+        ll.channel_loop(params, 30, band_for(30), 3)

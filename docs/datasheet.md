@@ -225,9 +225,13 @@ The figures above this heading are the earlier ring's schematic (CI run at commi
 
 Bench `model` (benches/loop.py model): benches/gains.py measures every block at the corner through sign-off's
 netlist (f(band, vctrl) of all 16 bands, the locking edge's slope and shape, the sampler's memory, the
-detector-and-pump's charge per reference cycle at every trim code with the sampler tracking a ring-like edge, the
-FLL pump at each of its currents, the PFD's dead zone, the filter and its gear switch, the bias and preset
-settling, drill_lockdet's window) and writes the model's parameter file (model/PARAMS.md). The control logic
+detector-and-pump's charge per reference cycle with the sampler tracking a ring-like edge, the FLL pump at each of
+its currents, the PFD's dead zone, the filter and its gear switch, the bias and preset settling, drill_lockdet's
+window) and writes the model's parameter file (model/PARAMS.md). The detector and pump are measured at the trim
+codes that the model samples at: each channel's trim and that trim with the handover's boost, from the logic's
+choice on the calibration stages (an FLL-only cold start around the model, which gives the same band table and
+trims); the other codes stay not measured in the file, and the model ends any run that would sample at one of
+them. The gain-set record (`make gain-set`) measures every code, for bench logic's gain sets. The control logic
 (rtl/) runs around the real-number model (model/drill_core_model.sv) from a cold start and through a hop between
 every two channels, each way (210 hops); the linear model (model/loop_linear.py) gives the closed-loop -3 dB
 bandwidth and peaking of every channel 16..30 at the band and trim that the logic chose; the noise budget gives

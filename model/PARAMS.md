@@ -24,12 +24,16 @@ from bench model's own files, and name, in their first comment line, the run and
   together, the window detector's (`win_hi_v`, `win_lo_v`, `win_strobe_s`) together, and a trim code's entries
   of `tau_pul_s`, `kpd_c_per_s`, `q0_c`, `qsat_pos_c` and `qsat_neg_c` together (a code only with the sampler's
   keys). Bench loop writes such files for its own runs (the calibration stages alone for the logic's FLL-only
-  cold start; then its band's sampler and its trim's detector for the step response). The model takes them and
+  cold start; then its band's sampler and its trim's detector for the step response), and bench model for its
+  own (every group but the trim codes that the model does not sample at: the logic's choice on the calibration
+  stages gives each channel's trim, and that trim with the handover's boost). The model takes them and
   ends the run (`$fatal`) where it would need what is not there: ss_en rising without the sampler, a sample with
   ss_en = 1 at a code not measured, a capture range at such a code; without the sampler smp never toggles, and
-  without the window detector win_hi / win_lo are x while ss_en = 1. benches/gains.py reads and writes them only
-  when asked (`complete=False`); every other reader (model/loop_linear.py, model/noise_budget.py, bench logic's
-  gain sets, tools/gain_set.py) takes complete files only and refuses `-`.
+  without the window detector win_hi / win_lo are x while ss_en = 1; report_gain prints the measured codes only.
+  benches/gains.py reads and writes them only when asked (`complete=False`), model/loop_linear.py and
+  model/noise_budget.py only when asked (`complete=False`, `--partial`: the values not measured are NaN there,
+  and a channel whose trim or sampler is not measured is refused); bench logic's gain sets and tools/gain_set.py
+  take complete files only and refuse `-` (the gain-set record, `make gain-set`, measures every code).
 
 ## Keys
 

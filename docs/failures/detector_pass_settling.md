@@ -1,0 +1,28 @@
+# The detector run's first codes after a phase jump: kpd too high
+
+**Seen.** Bench model measured the detector and pump at trim codes 3, 4, 5, 11, 12 and 13 alone (the codes that
+the model samples at, tt, a design run of `signoff sim signoff/drill.toml model --corner tt` on the tree after
+commit 98ad2dd). Each pass of the detector run then starts at code 3 where the full run (codes 0..15) starts at
+code 0. kpd at code 3 came out 3.44e-5 C/s against 2.01e-5 in the full run of the CI run at commit 98ad2dd, code
+4 2.88e-5 against 2.43e-5, code 5 2.99e-5 against 2.83e-5, while codes 11..13 agreed within 1.5 %. The bandwidth
+of channel 30 (trim 3) in the linear model went from 2.80 to 4.41 MHz.
+
+**Cause.** Each pass holds its sampling phase for all of its codes after two settling cycles at that phase. The
+settled sample corrects the held value for the sampler's memory m (about 0.455 a cycle), but the pump's charge
+settles more slowly after a phase jump: kpd over the pulse width, which is about constant over the codes, came
+out 1.65, 1.16, 1.04 and 1.00 times its mean from code 4 on at codes 0..3 of the full run (the 3rd..6th cycles at
+the phase), and 1.72, 1.17 and 1.05 times it at the subset run's first three codes. The full run's codes 0..2
+carried the same error, unseen, since the logic uses them at no corner but ss_hot (trim 2 at channel 30).
+
+**Fix.** Six settling cycles before each pass (gains.DET_LEAD), so that a pass's first code is the seventh cycle
+at its phase. The subset run then gave 1.99, 2.45, 2.83, 5.29, 5.78, 6.23e-5 C/s against 2.01, 2.43, 2.83, 5.33,
+5.79, 6.18e-5 in the full run (within 1.1 %), q0 within 2 %, the saturating charges within 0.5 %, the window
+within 0.2 mV, and the bench's figures at tt: hop 3.975 us (4.0 in CI), bandwidth 1.88..2.99 MHz (1.87..2.97),
+peaking 1.16 dB (1.16).
+
+**Still open.** The same first-cycles effect is in every one-code detector run of benches/channel30.py, which
+keeps its two settling cycles: bench loop's kpd at its trim (3.67e-5 C/s at trim 3, tt, CI run at commit
+98ad2dd, against 2.01e-5 settled) and each sample of bench offset. Bench loop's model (the step response against
+the transistors, row model_agreement, and the plan of the lock run) therefore runs on a detector gain about 1.8
+times the settled one at tt; which of the two the transistors' step response follows (the step's first cycles
+are a phase jump too) is the question that row's pending entry leaves open.
