@@ -40,8 +40,9 @@ supply, so that power_mw is DRILL's alone. Steps, each a transient of that deck:
  4. lock: one ngspice (pipe mode) runs the closed loop to the first edge plus LOCK_FIRST of that lock time
     plus the judged cycles (JUDGED_CYCLES, the wander row's 20 reference cycles), stops and is judged
     (lock_judgement): done when the judged cycles have settled (the means of their two halves within
-    SETTLED_TOL_S, the quarter-step record's test) and the lock time lies before them; else it runs on,
-    MORE_CYCLES at a time (to the lock time plus the judged cycles where that is later), up to RUN_CAP_US;
+    SETTLED_TOL_S, the quarter-step record's test) and the lock time lies before them; else it runs on
+    (next_stop_ns: settled with a lock time, to that time plus the judged cycles; else MORE_CYCLES at a time,
+    to the lock time plus the judged cycles where that is later), up to RUN_CAP_US;
     every figure from the last stop, over the judged cycles; the bench fails if the run is not done by then;
  5. the model's response to the run's own start (preset vctrl, the check's open-loop frequency, the first
     sampling error), on this run's block measurements: loop.step_error_pct (drill_meas.step_error_pct).
@@ -112,7 +113,12 @@ PRESET_CHECKS = 5      # checks of the preset at most (the first and up to four 
 LOCK_TOL = 5e-12       # s: the sampling point is locked once it stays this close to its settled mean
 LOCK_MARGIN = 1.5      # the quarter-step record's state is taken this many times the model's lock time ...
 LOCK_PAD_NS = 50       # ... and this much more after the first edge
-LOCK_FIRST = 0.8       # the lock run is first judged at this share of the model's lock time (and its judged cycles)
+LOCK_FIRST = 0.8       # the lock run is first judged at this share of the model's lock time (and its judged cycles):
+                       # the transistors locked in 0.62, 0.40 and 0.68 of the model's time at tt / ss_hot / ff_cold
+                       # (CI run at commit 98ad2dd). At 0.5 (a trial on the tree after commit 0844744) tt stopped 50
+                       # ns earlier and ss_hot 100 ns, but ff_cold's judged cycles still held its lock (not
+                       # settled: 12 cycles more), and the shorter ss_hot run moved step_error_pct from 22.6 to
+                       # 25.7 % (the transistors' slow tail in each one's settled value)
 RUN_CAP_US = 3.0       # and ends here at the latest (the bench fails if it is not settled by then)
 MODEL_RUN_US = 6.0     # the model's step response against the transistors runs this long (cut to the run's edges)
 PLAN_RUN_US = 2.5      # the model's runs that plan the lock run: about as long as the lock run, so that the lock
@@ -742,8 +748,7 @@ def lock_judgement(sample_at, errors, stop):
 
 def lock_run(c, *, band, trim, state, ref_ns, first_stop_ns):
     """The closed loop from the presets, in one ngspice that stops at first_stop_ns, is judged there
-    (lock_judgement) and runs on until it is done: to the lock time so far plus the judged cycles where that
-    is later, else MORE_CYCLES reference cycles further, at most to RUN_CAP_US. Returns the waveforms at the
+    (lock_judgement) and runs on until it is done (next_stop_ns), at most to RUN_CAP_US. Returns the waveforms at the
     last stop, the data file and the last judgement (the caller fails on one that is not done)."""
     data = c["dir"] / "lock.dat"
     text = without_control(deck(c, band=band, trim=trim, vc0=0, ss_en=1, ref_delay_ns=ref_ns,
@@ -766,10 +771,7 @@ def lock_run(c, *, band, trim, state, ref_ns, first_stop_ns):
               f"{'' if judged['settled'] else ' (not settled)'}", flush=True)
         if judged["done"] or not stopped:
             break   # settled and locked before the judged cycles, or the run reached its cap
-        stop_ns = t[-1] * 1e9 + MORE_CYCLES * T_REF * 1e9
-        if lock is not None:
-            stop_ns = max(stop_ns, (lock + JUDGED_CYCLES * T_REF) * 1e9)
-        stop_ns = quiet_ns(ref_ns, stop_ns)
+        stop_ns = next_stop_ns(t[-1] * 1e9, judged, ref_ns)
         if stop_ns >= RUN_CAP_US * 1e3:
             out = run.do(f"delete {stopped[-1]}", "resume")
         else:
@@ -777,6 +779,18 @@ def lock_run(c, *, band, trim, state, ref_ns, first_stop_ns):
     run.do("rusage all")
     note_effort("lock", run.close())
     return wave, data, judged
+
+
+def next_stop_ns(end_ns, judged, ref_ns):
+    """Where a lock run that is not done yet stops next (ns; quiet_ns): settled, with its lock time known, it
+    needs only its judged cycles after the lock time; else MORE_CYCLES reference cycles more (and at least the
+    lock time plus the judged cycles, once it is known)."""
+    lock = judged["lock"]
+    judged_ns = None if lock is None else (lock + JUDGED_CYCLES * T_REF) * 1e9
+    if judged["settled"] and judged_ns is not None:
+        return quiet_ns(ref_ns, max(judged_ns, end_ns + 1.0))
+    stop_ns = end_ns + MORE_CYCLES * T_REF * 1e9
+    return quiet_ns(ref_ns, stop_ns if judged_ns is None else max(stop_ns, judged_ns))
 
 
 def quiet_ns(ref_ns, at_least_ns):

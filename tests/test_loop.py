@@ -329,3 +329,19 @@ def test_model_codes_are_the_trims_and_their_boost(monkeypatch):
     logic["table"][20] = (4, 0)
     with pytest.raises(benchlib.BenchError):                            # a channel without a band
         loop.model_codes(logic)
+
+
+def test_next_stop_of_a_lock_run_not_done():
+    """Settled with a lock time: on to the lock time plus the judged cycles (the next quiet time), no further;
+    not settled or no lock time yet: MORE_CYCLES more, and past the lock time plus the judged cycles."""
+    t_ref = loop.T_REF * 1e9
+    judged_ns = 156.0 + loop.JUDGED_CYCLES * t_ref
+    got = loop.next_stop_ns(650.0, {"settled": True, "lock": 156e-9}, 5.3)
+    assert got == loop.quiet_ns(5.3, judged_ns) and judged_ns <= got < judged_ns + t_ref
+    more = loop.next_stop_ns(650.0, {"settled": False, "lock": 156e-9}, 5.3)
+    assert more == loop.quiet_ns(5.3, 650.0 + loop.MORE_CYCLES * t_ref)
+    assert loop.next_stop_ns(650.0, {"settled": True, "lock": None}, 5.3) == more
+    late = loop.next_stop_ns(650.0, {"settled": False, "lock": 500e-9}, 5.3)          # the lock time rules
+    assert late == loop.quiet_ns(5.3, 500.0 + loop.JUDGED_CYCLES * t_ref)
+    # always later than where the run stands
+    assert loop.next_stop_ns(650.0, {"settled": True, "lock": 100e-9}, 5.3) > 650.0
