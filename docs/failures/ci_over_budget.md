@@ -32,6 +32,38 @@ whole of bench logic; and the start put drill.toml on every core with ring.toml 
   (nothing else running): rc 0, 51.8 minutes (spec 32.1, faults 18.7), 230 core-minutes (bench loop 85.8, bench
   model 52.7, the pump fault 51.1, tuning 16.3, offset 13.0, logic 3.1, ring.toml 6.2): inside the 60 minutes.
 
+- commit 0844744: bench model measures the detector and pump at the codes that the model samples at (the
+  logic's FLL-only choice on the calibration stages: six codes of sixteen at tt), with six settling cycles
+  before each pass (docs/failures/detector_pass_settling.md: two left the first codes' kpd up to 1.7 times high),
+  and the window run's sweeps narrowed (33 cycles from 39). The sampler's stages took 447 s at tt (a design run
+  with three to five other simulators on the machine) against 505 s for every stage of the CI run at commit
+  98ad2dd; the whole bench 16.8 minutes at tt, its figures those of the CI run within 1 % (hop 3.975 us,
+  bandwidth 1.88..2.99 MHz, jitter 7.18 ps).
+
+Trials not kept (design runs on the tree after commit 0844744, each beside other simulators):
+- a time-step pacer (a gated sine on a node of its own, so that the detector decks take about 17 ps steps
+  where a cycle is busy and up to 100 ps between): 34 % fewer time points, but run beside the unpaced deck under
+  the same load only 7 % less time (151 s against 163 s): the steps between the busy windows were cheap ones
+  already, and the longer steps need more Newton iterations. Against a run at 5 ps steps everywhere, the
+  detector deck at 20 ps (the present one) was within 1.9 % in the charge's slope between the passes, 0.070 fC in
+  its mean and 10.8 mV in the held value at tt (2.1 %, 0.064 fC, 7.1 mV at ss_hot): the numerical floor of
+  every detector figure. A largest step of 50 ps alone gave 2.7 %; trtol = 1 gave no fewer points.
+- bench loop's lock run judged first at half the model's lock time (LOCK_FIRST 0.5): tt stopped 50 ns earlier
+  and ss_hot 100 ns, but ff_cold was not settled at its first judgement and ran 12 cycles more, and ss_hot's
+  shorter run moved step_error_pct from 22.6 to 25.7 %. The rule that a settled run with a known lock time runs
+  on only to that time and its judged cycles (next_stop_ns) was kept, with LOCK_FIRST at 0.8.
+- the preset's first guess from the operating point's ring read like the check (the ring with the sampler's
+  loads at v30 from its start, over the fourth reference cycle: +1913 / +1385 / -720 ppm at tt / ss_hot /
+  ff_cold, where the check of the whole loop reads +1491 / +936 / -735 ppm): the first check then missed by -474 /
+  -418 ppm at tt / ss_hot, and ss_hot's second by -353 ppm as the ring went on drifting, so no check was saved.
+
+A two-core run of `.ci/run` at commit 98ad2dd (taskset to two cores, so that nproc and sign-off's -j give 2;
+for most of it, design runs of this work held up to six simulators on the other six cores, which slowed it):
+ring.toml first, 3 minutes; drill.toml's spec phase ended 101 minutes after the start (bench loop 24.2 / 27.4 /
+39.2 minutes at tt / ss_hot / ff_cold, bench model 21.4 / 19.5 / 21.1, tuning 20.4, offset 15.3, logic 3.9);
+it was stopped in the fault phase at 111 minutes, the pump fault's bench model at three corners (about 50
+core-minutes) still to run: a two-core machine does not hold CI inside 120 minutes.
+
 **What is left** (200 core-minutes not met yet): bench model's block measurements (every stage: 13..17 minutes a
 corner under load) run in the spec and again in the pump fault, about 55 core-minutes each time at three
 corners; bench loop's lock run takes 16..23 minutes a corner and its preset checks 5..6 (three to five checks:

@@ -21,8 +21,13 @@ within 0.2 mV, and the bench's figures at tt: hop 3.975 us (4.0 in CI), bandwidt
 peaking 1.16 dB (1.16).
 
 **Still open.** The same first-cycles effect is in every one-code detector run of benches/channel30.py, which
-keeps its two settling cycles: bench loop's kpd at its trim (3.67e-5 C/s at trim 3, tt, CI run at commit
-98ad2dd, against 2.01e-5 settled) and each sample of bench offset. Bench loop's model (the step response against
-the transistors, row model_agreement, and the plan of the lock run) therefore runs on a detector gain about 1.8
-times the settled one at tt; which of the two the transistors' step response follows (the step's first cycles
-are a phase jump too) is the question that row's pending entry leaves open.
+keeps its two settling cycles (its used cycle is the third at its phase): bench loop's kpd at its trim (3.67e-5
+C/s at trim 3, tt, CI run at commit 98ad2dd, against 2.01e-5 settled) and each sample of bench offset. The
+zero of the charge moves with it: at code 3 the unsettled cycle put it at q0 / kpd = -45.2 ps, the settled one
+at -49.9 ps (-49.7 in the full run); code 4 (the fourth cycle at its phase) -47.8 against -49.8, code 5 (the
+fifth) -48.8 against -49.4. Bench offset's samples are therefore about 4.7 ps less negative than the settled
+zero (nominal, tt), and bench loop's model (the step response against the transistors, row model_agreement, and
+the plan of the lock run) runs on a detector gain about 1.8 times the settled one at tt. Six settling cycles in
+those runs would cost about 40 s a detector run (two in each of bench offset's ten samples); which gain the
+transistors' step response follows (the step's first cycles are a phase jump too) is the question that row's
+pending entry leaves open.
