@@ -33,7 +33,7 @@ targets; its one block to be drawn, the ring oscillator with its band bank, is d
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 12:17 UTC, commit 781901a; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 16:54 UTC, commit bd55f1e; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,18 +43,18 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of anothe
 | lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.54 | MHz | ff_cold temp=105 | 174.41 | 405.54 | met on the schematic |
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1334.8 | MHz | ss_hot temp=-40 | 1334.8 | 2407.9 | met on the schematic |
 | least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.58 | MHz | ss_hot temp=-40 | 134.58 | 317.28 | met on the schematic |
-| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 4.475 | us | ss_hot | 3.8 | 4.475 | met on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6136 | MHz | ff_cold | 1.6136 | 2.3011 | met on the schematic |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.3217 | MHz | ss_hot | 2.3102 | 3.3217 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.6617 | dB | ff_cold | 0.99595 | 1.6617 | met on the schematic |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.4827 | ps | ss_hot | 6.6705 | 7.4827 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.4827 | ps | ss_hot | 6.6705 | 7.4827 | met on the schematic (stretch) |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 4.475 | us | ss_hot | 3.825 | 4.475 | met on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6142 | MHz | ff_cold | 1.6142 | 2.2731 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.3068 | MHz | ss_hot | 2.2684 | 3.3068 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.6614 | dB | ff_cold | 0.9855 | 1.6614 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.5465 | ps | ss_hot | 6.7714 | 7.5465 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.5465 | ps | ss_hot | 6.7714 | 7.5465 | met on the schematic (stretch) |
 | stretch: reference spur at 1200 MHz | at most -35 | -46.606 | dBc | ff_cold | -53.81 | -46.606 | met on the schematic (stretch) |
 | settled output frequency error, transistor loop, typical corner | at most 100 | 5.9114 | ppm | tt | 5.9114 | 5.9114 | met on the schematic |
 | settled output frequency error, transistor loop, every corner | at most 100 | 5.9114 | ppm | tt | 0.59933 | 5.9114 | met on the schematic |
 | sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.7731 | ps | tt | 1.7731 | 1.7731 | met on the schematic |
 | sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 3.1688 | ps | ff_cold | 1.1873 | 3.1688 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.28 | dB | tt | -216.52 | -215.68 | measured on the schematic (stretch) |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.23 | dB | tt | -216.44 | -215.55 | measured on the schematic (stretch) |
 | reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 158.02 | us | tt | 145.2 | 168.82 | measured on the schematic (stretch) |
 | reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.924 | % | ff_cold | 44.924 | 46.76 | met on the schematic (stretch) |
 | model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 22.635 | % | ss_hot | 12.033 | 22.635 | missed on the schematic |
@@ -75,12 +75,14 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of anothe
 | antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 <!-- results:end -->
 
-The CI run that made this table (`.ci/run` on a clean clone at commit 781901a, 8 cores, empty HOME) took 51.8
-minutes in all (drill.toml's spec check 32.1, its faults 18.7), with sign-off's benches at about 230
-core-minutes by their run folders' times (tools/run_times.py): inside CI's 60 minutes on 8 cores but over the 200
-core-minutes that a two-core machine allows inside CI's limit (bench loop 26.1..32.1 minutes a corner, bench
-model 16.8..18.6, the pump fault's bench model 15.5..18.6; docs/datasheet.md, "Verification runs and their
-times"; docs/failures/ci_over_budget.md). Bench flow is no bench
+The CI run that made this table (`.ci/run` on a clean clone at commit bd55f1e, 8 cores, empty HOME) took 58.2
+minutes in all (drill.toml's spec check 36.0, its faults 20.8), with sign-off's benches at about 253
+core-minutes by their run folders' times (tools/run_times.py): inside CI's 60 minutes on 8 cores with little to
+spare, and over the 200 core-minutes that a two-core machine allows inside CI's limit (bench loop 28.7..35.9
+minutes a corner, bench model 17.0..20.0, the pump fault's bench model 17.8..20.8). The machine ran the same
+decks about 14 % slower than in the CI run at commit 98ad2dd (52.1 minutes, 231 core-minutes): bench loop's lock
+run at tt took 986 s against 846 s for the same 44,077 time points and 186,398 Newton iterations
+(docs/datasheet.md, "Verification runs and their times"; docs/failures/ci_over_budget.md). Bench flow is no bench
 of signoff/drill.toml: in the CI run at commit 9f2feec, where it was one, it met all seven flow rows (setup slack
 5.08 / 6.61 ns and hold slack 0.44 / 0.20 ns at the slow / fast Liberty corner, 5 % derate, no route or antenna
 violation) but its 35 CPU-minutes took CI past its budget (`make flow-bench` runs it; its rows stand on the
@@ -98,9 +100,9 @@ mW at tt; the control logic calibrates a band for every channel and a pulser tri
 own measurements, hops with a geared FLL and hands over to the sampler, which judges its own capture and lock
 through drill_lockdet's window (about 30 ps each side), and keeps the tile clock gated until lock; the worst hop
 between any two channels takes 3.8..4.5 us (hop_time met at every corner, no model assertion); the jitter
-estimate at 1200 MHz is 6.7..7.5 ps (the stretch row's 10 ps met); the loop bandwidth holds 1.4..2.8 MHz after
-trim at ff_cold but not at ss_hot (3.32 MHz) or at tt (2.97 MHz); the sampling offset's mean less 3 sigma is
--54.3 ps against -50; the model follows the transistors' phase step within 12.0..22.6 % against 20; the lock flag
+estimate at 1200 MHz is 6.8..7.5 ps (the stretch row's 10 ps met); the loop bandwidth holds 1.4..2.8 MHz after
+trim at ff_cold but not at ss_hot (3.31 MHz) or at tt (2.99 MHz); the sampling offset's mean less 3 sigma is
+-54.3 ps against -50 (its samples read their zero about 4.7 ps less negative than the settled one: docs/failures/detector_pass_settling.md); the model follows the transistors' phase step within 12.0..22.6 % against 20; the lock flag
 stands 1..8 cycles after abrupt disturbances (79 cycles over bench logic's cases against 0), each pending with its
 attempts. Only the last line of `signoff run` saying SIGNOFF PASS means signed off. The datasheet
 (docs/datasheet.md) gives the figures per corner with the runs that made them, the register map and how to use
@@ -143,7 +145,8 @@ and `make layout` (the ring's GDS, which `make signoff` builds first), `make flo
 OpenROAD flow for sky130hd on flow/config.mk, into build/flow) and `make flow-bench` (that and its timing at both
 Liberty corners, as bench flow prints it), `make tuning`, `make offset`, `make reset`, `make tuning-curves` (the full tuning curves), `make loop-fine`
 (a locked run at a quarter of the time step, hours), `make capture` (the sampler's capture range on
-transistors, hours), `make behavioural`, `make plots`. Each writes its run folder under build/runs/.
+transistors, hours), `make gain-set CORNER=tt` (bench model with the detector at every trim code, for bench logic's
+gain sets through tools/gain_set.py), `make behavioural`, `make plots`. Each writes its run folder under build/runs/.
 
 ## Sign-off
 

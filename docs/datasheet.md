@@ -34,7 +34,7 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 12:17 UTC, commit 781901a; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 16:54 UTC, commit bd55f1e; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,18 +44,18 @@ From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of anothe
 | lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.54 | MHz | ff_cold temp=105 | 174.41 | 405.54 | met on the schematic |
 | highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1334.8 | MHz | ss_hot temp=-40 | 1334.8 | 2407.9 | met on the schematic |
 | least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.58 | MHz | ss_hot temp=-40 | 134.58 | 317.28 | met on the schematic |
-| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 4.475 | us | ss_hot | 3.8 | 4.475 | met on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6136 | MHz | ff_cold | 1.6136 | 2.3011 | met on the schematic |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.3217 | MHz | ss_hot | 2.3102 | 3.3217 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.6617 | dB | ff_cold | 0.99595 | 1.6617 | met on the schematic |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.4827 | ps | ss_hot | 6.6705 | 7.4827 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.4827 | ps | ss_hot | 6.6705 | 7.4827 | met on the schematic (stretch) |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 4.475 | us | ss_hot | 3.825 | 4.475 | met on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6142 | MHz | ff_cold | 1.6142 | 2.2731 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.3068 | MHz | ss_hot | 2.2684 | 3.3068 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.6614 | dB | ff_cold | 0.9855 | 1.6614 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.5465 | ps | ss_hot | 6.7714 | 7.5465 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.5465 | ps | ss_hot | 6.7714 | 7.5465 | met on the schematic (stretch) |
 | stretch: reference spur at 1200 MHz | at most -35 | -46.606 | dBc | ff_cold | -53.81 | -46.606 | met on the schematic (stretch) |
 | settled output frequency error, transistor loop, typical corner | at most 100 | 5.9114 | ppm | tt | 5.9114 | 5.9114 | met on the schematic |
 | settled output frequency error, transistor loop, every corner | at most 100 | 5.9114 | ppm | tt | 0.59933 | 5.9114 | met on the schematic |
 | sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.7731 | ps | tt | 1.7731 | 1.7731 | met on the schematic |
 | sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 3.1688 | ps | ff_cold | 1.1873 | 3.1688 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.28 | dB | tt | -216.52 | -215.68 | measured on the schematic (stretch) |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.23 | dB | tt | -216.44 | -215.55 | measured on the schematic (stretch) |
 | reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 158.02 | us | tt | 145.2 | 168.82 | measured on the schematic (stretch) |
 | reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.924 | % | ff_cold | 44.924 | 46.76 | met on the schematic (stretch) |
 | model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 22.635 | % | ss_hot | 12.033 | 22.635 | missed on the schematic |
@@ -409,14 +409,22 @@ the project) and on signoff/ring.toml (the drawn ring's DRC, LVS, extraction, be
 Times are run-folder times (first to last file of each run; `python3 tools/run_times.py build/signoff/drill
 build/signoff/ring` after a run), which grow with the number of simulators at once on this machine's eight
 cores (bench model's block measurements took 13.4 minutes at tt with six at a time, 16.8 with seven or eight).
-The CI run at commit 781901a (a clean clone on 8 cores, empty HOME, the ring extracted in every bench; ring.toml
-on one core beside drill.toml on six, nothing else running) took 51.8 minutes, rc 0: drill.toml's spec check
-32.1 minutes (OPEN: every failing row pending) and its faults 18.7 (both caught), ring.toml SIGNOFF PASS in
-about 4 minutes beside them. Its benches took about 230 core-minutes: drill.toml's spec 170.8 (bench loop 26.1 /
-27.7 / 32.1 minutes at tt / ss_hot / ff_cold, bench model 17.2 / 16.8 / 18.6, tuning 2.2..3.2 a corner and
-temperature, offset 1.1..1.5 a sample, logic 3.1), its faults 52.6 (the pump fault's bench model 17.0 / 15.5 /
-18.6, the logic fault's `make logic-quick` 1.3 with its clean run 0.3), ring.toml 6.2 (bench ring 3.1 and its
-fault 2.5). That is inside the 60 minutes on 8 cores of CI's budget, but over its 200 core-minutes. The CI run
+The CI run at commit bd55f1e (a clean clone on 8 cores, empty HOME, the ring extracted in every bench; ring.toml
+on one core beside drill.toml on six, nothing else running) took 58.2 minutes, rc 0: drill.toml's spec check
+36.0 minutes (OPEN: every failing row pending) and its faults 20.8 (both caught), ring.toml SIGNOFF PASS beside
+them. Its benches took about 253 core-minutes: drill.toml's spec 186.6 (bench loop 28.7 / 30.8 / 35.9 minutes at
+tt / ss_hot / ff_cold, bench model 18.8 / 17.0 / 20.0, tuning 2.5..3.4 a corner and temperature, offset 1.3..1.9 a
+sample, logic 3.2), its faults 59.2 (the pump fault's bench model 19.1 / 17.8 / 20.8, the logic fault's `make
+logic-quick` 1.2 with its clean run 0.3), ring.toml 7.3. The machine ran the same decks about 14 % slower than in
+the CI run at commit 98ad2dd, the one before it (52.1 minutes, 231.3 core-minutes, nothing else running): bench
+loop's lock run at tt took 986 s against 846 s for the same 44,077 time points and 186,398 Newton iterations,
+and its calibration stages 246 s against 225. Bench model's sampler stages there measure the detector and pump
+at six trim codes (463 s at tt in this run; 505 s for every code at commit 98ad2dd). The CI run at commit 781901a
+(nothing else running): 51.8 minutes (spec 32.1, faults 18.7), about 230 core-minutes (bench loop 26.1 / 27.7 /
+32.1, bench model 17.2 / 16.8 / 18.6, the pump fault 17.0 / 15.5 / 18.6, tuning 2.2..3.2, offset 1.1..1.5 a
+sample, logic 3.1, ring.toml 6.2). Both are inside the 60 minutes on 8 cores of CI's budget, but over its 200
+core-minutes; a two-core run at commit 98ad2dd took 101 minutes to the end of its spec phase, before its faults
+(docs/failures/ci_over_budget.md). The CI run
 at commit ed53c32, with drill.toml on seven cores (and one more simulator of a design run beside it for about
 35 of its minutes): 63.1 minutes, 293 core-minutes (bench loop 32.7 / 34.4 / 39.0, bench model 23.5 / 22.3 /
 24.7: every run about a quarter slower with seven or eight simulators at once). The CI run at commit 9fb54a6,
@@ -425,16 +433,16 @@ of design runs beside it for its last 43 minutes): 69.3 minutes, 286 core-minute
 44.4, bench model 18.8 / 18.7 / 20.9, the pump fault 65.3, the logic fault 1.7, ring.toml 4.7). The earlier
 runs: commit fafa4bf 72.9 minutes (about 380 core-minutes), commit d36a8d2 38.0 (215), commit 37d32f2 28.1
 (155), commit 431c383 41.2 (194), commit 7a45e94 34.4 (196). docs/failures/ci_over_budget.md gives what each
-cut saved and what is left. The table below is the run at commit 781901a:
+cut saved and what is left. The table below is the run at commit bd55f1e:
 
 | bench | what it runs | time at one corner |
 |---|---|---|
-| loop | the calibration stages, the logic's choice, the sampler, detector and pump at it, preset checks, the lock run | 26.1 min (tt), 27.7 (ss_hot), 32.1 (ff_cold) |
-| model | every block's gains, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 17.2 min (tt), 16.8 (ss_hot), 18.6 (ff_cold) |
-| tuning | every band at 0.4, 0.9 and 1.4 V | 2.2..3.2 min a corner and temperature |
-| offset | one mismatch sample (of ten, at tt) | 1.1..1.5 min a sample |
-| logic | the RTL around the model on the three gain sets (11 runs) | 3.1 min (no corner) |
-| logic-quick | bench logic's main and hop runs at the typical gain set (the logic fault's test; not a bench) | 0.3 min clean, 1.3 under the fault |
+| loop | the calibration stages, the logic's choice, the sampler, detector and pump at it, preset checks, the lock run | 28.7 min (tt), 30.8 (ss_hot), 35.9 (ff_cold) |
+| model | the calibration stages, the logic's choice, the sampler, detector (at the six codes the model samples at) and window, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 18.8 min (tt), 17.0 (ss_hot), 20.0 (ff_cold) |
+| tuning | every band at 0.4, 0.9 and 1.4 V | 2.5..3.4 min a corner and temperature |
+| offset | one mismatch sample (of ten, at tt) | 1.3..1.9 min a sample |
+| logic | the RTL around the model on the three gain sets (11 runs) | 3.2 min (no corner) |
+| logic-quick | bench logic's main and hop runs at the typical gain set (the logic fault's test; not a bench) | 0.3 min clean, 1.2 under the fault |
 | reset | every output known after reset (Icarus) | under a second |
 | ring (ring.toml) | band 15 of the drawn ring at 1.4 V | 0.3..0.6 min a corner and temperature |
 | make loop on a fresh clone | venv, layout and bench loop at tt, empty HOME (commit ed53c32) | 30.0 min, the CI run's figures |

@@ -64,12 +64,26 @@ ring.toml first, 3 minutes; drill.toml's spec phase ended 101 minutes after the 
 it was stopped in the fault phase at 111 minutes, the pump fault's bench model at three corners (about 50
 core-minutes) still to run: a two-core machine does not hold CI inside 120 minutes.
 
-**What is left** (200 core-minutes not met yet): bench model's block measurements (every stage: 13..17 minutes a
-corner under load) run in the spec and again in the pump fault, about 55 core-minutes each time at three
-corners; bench loop's lock run takes 16..23 minutes a corner and its preset checks 5..6 (three to five checks:
-the first, 100 ns into a run of the whole loop, misses 1200 MHz by +1491 / +936 / -735 ppm at tt / ss_hot /
-ff_cold at the voltage that the ring's own 12 ns run put there, and the later ones follow the ring as it drifts
-on: +936, -340, -202, +88, -50 ppm over five at ss_hot). A test of the loop deck at twice the time step (check_0
+The CI run at commit bd55f1e (this work's cuts; nothing else running): rc 0, 58.2 minutes (spec 36.0, faults
+20.8), 253 core-minutes (bench loop 95.5, bench model 55.8, the pump fault 57.7, tuning 16.8, offset 15.3,
+logic 3.2, the logic fault 1.5, ring.toml 7.3). The machine ran the same decks about 14 % slower than at commit
+98ad2dd (bench loop's lock run at tt: 986 s against 846 s for the same 44,077 time points and 186,398 Newton
+iterations; its calibration stages 246 s against 225), which hides bench model's cut in the sum: its sampler
+stages took 463 s at tt against 505 s at commit 98ad2dd.
+
+**What is left** (200 core-minutes not met yet, and the 60 minutes on 8 cores held with little to spare): bench
+model runs at three corners in the spec and again in the pump fault, about 55 core-minutes each time: the
+specification asks for a fault that moves a row of the model, every model row is bench model's own figure (its
+limits name model.NAME), and a fault's run simulates its row's bench at every corner of the row. Of a bench
+model run (16.8 minutes at tt beside three to five other simulators), the calibration stages take about 4 (every
+band's curve 3), the sampler's stages about 7.5 (aperture 1.5, detector 3.2, window 2.6: 84 detector cycles of
+25 ns at about 5 s each, the time spent where each cycle is busy), the logic's cold start and 210 hops 1.4 and
+the noise budget 3.8 (the ring's kicked run 2.4). Bench loop's lock run takes 14..22 minutes a corner (the
+wander row's 20 judged cycles after a lock of 0.13..0.26 us, at 50 steps a VCO period) and its preset checks
+4..6 (three to five: the ring drifts for hundreds of ns after a start, so that a check 100 ns into a run misses
+by up to 1491 ppm and the next ones follow the drift). A test of the loop deck at twice the time step (check_0
 at tt, commit 9fb54a6's deck) took 3206 time points against 6084 but only 20 % less time (more Newton iterations a
-step), so the step is no way out. The runs' times also grow with the number of simulators at once (bench model's
-block measurements took 13.4 minutes at tt with six at a time, 16.8 with seven or eight).
+step), and a paced detector deck likewise (above): the time goes into the busy parts of each run. Left to try:
+the band bank's off plates biased so that the ring holds its frequency from a start (one preset check a corner
+would save about 8 core-minutes), and fewer detector cycles a corner (a window found from the held values rather
+than swept, saturating charges at two codes).
