@@ -28,6 +28,10 @@ at -49.9 ps (-49.7 in the full run); code 4 (the fourth cycle at its phase) -47.
 fifth) -48.8 against -49.4. Bench offset's samples are therefore about 4.7 ps less negative than the settled
 zero (nominal, tt), and bench loop's model (the step response against the transistors, row model_agreement, and
 the plan of the lock run) runs on a detector gain about 1.8 times the settled one at tt. Six settling cycles in
-those runs would cost about 40 s a detector run (two in each of bench offset's ten samples); which gain the
-transistors' step response follows (the step's first cycles are a phase jump too) is the question that row's
-pending entry leaves open.
+those runs would cost about 40 s a detector run (two in each of bench offset's ten samples). Design runs with
+them (channel30's detector runs at gains.DET_LEAD, on the tree at commit 7eae1d1):
+- bench offset at tt: the ten samples' zeros moved by -7.1..+3.4 ps (eight of them by -3.5..-7.1), mean -46.6 ps,
+  sigma 6.11 ps, mean - 3 sigma -64.9 ps (against -54.3 with two settling cycles, and -50 the bar).
+- bench loop at tt: kpd 2.369e-5 C/s at trim 3 (3.668e-5 with two), q0 -1.166 fC (zero -49.2 ps against -44.8),
+  the model's lock time 0.275 us (0.250), the transistors' lock 0.131 us, step_error_pct 9.2 % (12.0 with two),
+  wander 1.42 ps, frequency error 5.3 ppm, spur -53.9 dBc.
