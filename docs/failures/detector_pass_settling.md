@@ -35,3 +35,10 @@ them (channel30's detector runs at gains.DET_LEAD, on the tree at commit 7eae1d1
 - bench loop at tt: kpd 2.369e-5 C/s at trim 3 (3.668e-5 with two), q0 -1.166 fC (zero -49.2 ps against -44.8),
   the model's lock time 0.275 us (0.250), the transistors' lock 0.131 us, step_error_pct 9.2 % (12.0 with two),
   wander 1.42 ps, frequency error 5.3 ppm, spur -53.9 dBc.
+- bench loop at ss_hot: kpd 1.94e-5 C/s at trim 2 (2.805e-5 with two), the model's lock time 0.475 us (0.325),
+  the lock run settled at 900.6 ns (775.6 with two), and then the bench failed: the run started only -30.6 ps
+  from its own lock point, under MIN_STEP (0.04 of a period): the model's lock point, from which the start is
+  planned 41.7 ps away, lay about 11 ps from the transistors'. With settled cycles bench loop needs its start
+  planned from something other than the model's lock point (or the model's lock point brought onto the
+  transistors'); ff_cold (kpd 1.81e-5 at trim 3, against 3.649e-5, model lock time 0.750 us against 0.375) did
+  not finish in this work's time.
