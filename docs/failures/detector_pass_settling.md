@@ -40,5 +40,7 @@ them (channel30's detector runs at gains.DET_LEAD, on the tree at commit 7eae1d1
   from its own lock point, under MIN_STEP (0.04 of a period): the model's lock point, from which the start is
   planned 41.7 ps away, lay about 11 ps from the transistors'. With settled cycles bench loop needs its start
   planned from something other than the model's lock point (or the model's lock point brought onto the
-  transistors'); ff_cold (kpd 1.81e-5 at trim 3, against 3.649e-5, model lock time 0.750 us against 0.375) did
-  not finish in this work's time.
+  transistors').
+- bench loop at ff_cold: kpd 1.81e-5 C/s at trim 3 (3.649e-5 with two), the model's lock time 0.750 us (0.375);
+  the lock run was not settled at 1.125 us nor at 1.450 us (its judged cycles' halves 3.12 and 1.77 ps apart,
+  the lock time moving from 0.206 to 0.731 us: a slow drift of the lock point) and was stopped there.
