@@ -58,13 +58,15 @@ The runs, in order (each one ngspice process):
              rms left at tt / ss_hot / ff_cold, the aperture runs of the CI run at commit 3755403 fitted again;
              about 23 s more in this run).
  7. detector drill_refbuf (from the reference) -> smp -> drill_sampler on the ring-like osc -> drill_pump, with
-             drill_pulser at trim 0..15 (kit inverters, changed in the track phase) and drill_bias; vctrl is a
+             drill_pulser at the trim codes measured (0..15, or those a bench asks for; kit inverters, changed
+             in the track phase) and drill_bias; vctrl is a
              1.8 pF MIM to vss and 1 kohm of kit resistor to a source at channel 30's control voltage, a
              filter-like node through which the whole charge of a cycle reaches the source within the cycle;
              vtrip is the ring's replica level measured in run 3, held on a 1.8 pF MIM through a kit resistor
              as the replica holds it on its own MIM. Each reference cycle samples one planned phase: every
-             code DELTA_PERIOD early of the zero sample (one pass over the codes) and then as late (a second
-             pass): the phase stays for sixteen cycles, so that each sample is one that the phase settles to
+             code DELTA_PERIOD early of the zero sample (one pass over the codes, after DET_LEAD settling
+             cycles at its phase) and then as late (a second pass, likewise): the phase stays for the whole
+             pass, so that each sample is one that the phase settles to
              (the sampler's vsam keeps part of the last sample), and each code follows the same code in both
              passes. From the two: kpd_c_per_s = the charge's slope against lateness (C/s, through the pump's
              input: G = dQ/dv_held times the slope of the settled sample, (held_k - m held_{k-1}) / (1 - m)
@@ -1806,8 +1808,8 @@ def detector_stage(run, ring, edge, v30, center=0.0, memory=None, codes=range(16
     """The detector's gains at the trim codes `codes` (detector_plan, code_gains; every code by default): a list
     of 16, None at a code not measured. With the sampler's memory m (aperture run), each cycle's sample is the
     value that vsam settles to at its phase, (held_k - m held_{k-1}) / (1 - m), so that kpd_c_per_s and q0_c are
-    the settled figures even for a cycle whose vsam still carries part of an earlier phase (the first code of
-    each pass follows the other pass by two cycles)."""
+    the settled figures even for a cycle whose vsam still carries part of an earlier phase; each pass starts
+    after DET_LEAD settling cycles at its phase, since the charge itself settles more slowly than that."""
     codes = sorted(set(codes))
     plan = detector_plan(ring, edge, codes=codes, sat_codes=sat_codes_of(codes), center=center, lead=DET_LEAD)
     run.run("detector", detector_deck(run, ring, edge, v30, plan))
