@@ -109,6 +109,12 @@ The runs, in order (each one ngspice process):
              second run over that edge's region of WIN_WIDE_S alone, the other edge staying the first run's),
              carried onto the model's sample through the wave one aperture later
              (win_hi_v, win_lo_v), and the latest output change after the sampling edge (win_strobe_s).
+11. handover drill_lockdet as drill_core wires it (drill_core's own lines of the blocks on vsam's path), ss_en
+             low for a hop's FLL phase and high again, twice, the held sample outside the window from before each
+             handover (above, then below), the window bits read by kit flip-flops on ref_clk: the reads after each
+             handover that do not report the held sample, and win_blind_samples, the larger of the two hops' count
+             of reads before the first from which every read reports it (the detector's start-up after a
+             handover, in samples from the one at the handover's own edge). See the handover run's section.
 
 Sign conventions as model/PARAMS.md: a positive current or charge flows into vctrl; sampling lateness is the
 sampling edge later than osc's falling crossing of vtrip (then vsam < vtrip and the pump takes charge).
@@ -219,10 +225,10 @@ PFD_ABOVE = tuple(0.05 * k for k in range(3, 10))   # second pfd transient: erro
 PFD_TMAX_S = 400e-12              # the pfd runs' largest step (truncation control takes short ones on edges)
 VMID_BAND = 0.01                  # bias settle: within 1 % of the final values
 PRESET_STEP_V = 0.3
-TIE, INV, NAND2, CLKBUF4, CLKBUF16, CLKINV2 = (
+TIE, INV, NAND2, CLKBUF4, CLKBUF16, CLKINV2, BUF2, DFF = (
     "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_2", "sky130_fd_sc_hd__clkbuf_4",
-    "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__clkinv_2")
-KIT_CELLS = [TIE, INV, NAND2, CLKBUF4, CLKBUF16, CLKINV2]
+    "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1")
+KIT_CELLS = [TIE, INV, NAND2, CLKBUF4, CLKBUF16, CLKINV2, BUF2, DFF]
 
 
 # ---------------------------------------------------------------- the parameter file (model/PARAMS.md)
@@ -231,7 +237,7 @@ SCALARS = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz", "bias_settle_s", "
            "c1_f", "c2_f", "leak_a", "kpd_cal_f_hz", "sr_lock_v_per_s", "pul_start_s", "icp_up_a", "icp_dn_a",
            "pfd_dz_up_s", "pfd_dz_dn_s", "pfd_slope", "div_delay_s", "ref_to_smp_s", "ref_to_clk_s", "sam_memory",
            "r_gear_ohm", "gear_step_v", "icp_gear_up_a", "icp_gear_dn_a", "icp_fine_up_a", "icp_fine_dn_a",
-           "pfd_wmin_s", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s"]
+           "pfd_wmin_s", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s", "win_blind_samples"]
 ARRAYS = {"vctrl_grid_v": None, **{f"fvco_hz_b{b:02d}": "grid" for b in range(16)}, "wave_v": None,
           "tau_pul_s": 16, "kpd_c_per_s": 16, "q0_c": 16, "qsat_pos_c": 16, "qsat_neg_c": 16}
 STRINGS = {"corner", "source"}
@@ -240,14 +246,14 @@ ORDER = ["corner", "source", "vdd_v", "temp_c", "f_ref_hz", "bias_settle_s", "vm
          "sr_lock_v_per_s", "wave_v", "tau_pul_s", "pul_start_s", "kpd_c_per_s", "q0_c", "qsat_pos_c",
          "qsat_neg_c", "sam_memory", "icp_up_a", "icp_dn_a", "pfd_dz_up_s", "pfd_dz_dn_s", "pfd_slope", "div_delay_s",
          "ref_to_smp_s", "ref_to_clk_s", "r_gear_ohm", "gear_step_v", "icp_gear_up_a", "icp_gear_dn_a", "icp_fine_up_a",
-         "icp_fine_dn_a", "pfd_wmin_s", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s"]
+         "icp_fine_dn_a", "pfd_wmin_s", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s", "win_blind_samples"]
 assert sorted(ORDER) == sorted(SCALARS + list(ARRAYS))
 # Keys that a parameter file of one bench's own run may leave not measured (None here, '-' in the file; model/PARAMS.md):
 # each group is measured whole or not at all. A file with any of them not measured is partial: only the bench
 # that wrote it reads it (complete=False), and the model refuses to use what it does not hold.
 NOT_MEASURED = "-"
 SAMPLER_KEYS = ("pul_start_s", "ref_to_smp_s", "sam_memory", "aperture_s")   # the sampler's stages
-WINDOW_KEYS = ("win_hi_v", "win_lo_v", "win_strobe_s")                        # the window run
+WINDOW_KEYS = ("win_hi_v", "win_lo_v", "win_strobe_s", "win_blind_samples")   # the window and handover runs
 CODE_KEYS = ("tau_pul_s", "kpd_c_per_s", "q0_c", "qsat_pos_c", "qsat_neg_c")  # a trim code's detector entries
 
 
@@ -338,6 +344,8 @@ def check_params(params, complete=True):
         raise BenchError("parameters win_hi_v / win_lo_v: the window is empty")
     if win and not 0 < out["win_strobe_s"] < T_REF:
         raise BenchError(f"parameter win_strobe_s: {out['win_strobe_s']} lies outside the reference period")
+    if win and not (out["win_blind_samples"] >= 0 and out["win_blind_samples"] == int(out["win_blind_samples"])):
+        raise BenchError(f"parameter win_blind_samples: {out['win_blind_samples']} is not a count of samples")
     return out
 
 
@@ -2315,6 +2323,222 @@ def window_in_wave(l_hi, l_lo, aperture, wave, f_cal=F_CAL):
     return u_hi, u_lo
 
 
+# ---------------------------------------------------------------- the window detector after a handover
+
+# The handover run: drill_lockdet wired as drill_core wires it, its enables stepped as the logic steps them at a hop,
+# its bits read as drill_acq reads them. The deck takes drill_core's own instance lines of the blocks on vsam's path
+# (HO_BLOCKS: drill_refbuf, drill_bias, drill_pulser, drill_sampler, drill_pump, drill_lockdet) and drill_core's wire
+# loads on their nets, so that whichever core net feeds a block's enable in drill_core feeds it here. Around them:
+# the reference through 50 ohm with 0.5 ns edges; en and ss_en from kit buf_2 cells (the logic's outputs), their
+# inputs stepped HO_EN_DELAY_S after the reference's mid-edge; the trim code from tie cells; osc a level through
+# 1 kohm of kit resistor onto the ring node's 15 fF (the ring is not run: only the held level matters here), stepped
+# in the track phase; vtrip a stand-in of the replica (vtrip_standin); vctrl a 1.8 pF MIM and 1 kohm of kit resistor
+# to a source. ref_clk drives a kit clkbuf_4 (the logic's clock tree) that clocks a kit dfxtp_1 on each window bit:
+# the flip-flop's Q after a rising ref_clk edge is what the logic reads there, the decision on the sample of the
+# edge before.
+# The plan (handover_plan): HO_LOCKED cycles of a locked channel (en = ss_en = 1, osc at vtrip: the held sample in
+# the window, so the detector's last decision before the hop is "in the window"), then two hops: ss_en low for
+# HO_FLL cycles (a hop's FLL phase, about a microsecond), osc stepped out of the window HO_LEAD cycles before the
+# handover (so that vsam, which keeps part of its last sample, stands well outside by then: above for the first hop,
+# below for the second, HO_LEVEL_V from vtrip), ss_en high again (the handover), and HO_READS reads after it. Read j
+# (j = 0 at the first rising ref_clk edge after the handover's) reports the sample of the edge before it, so read 0
+# judges the sample taken at the handover's own edge (smp rises just before ref_clk, and ss_en a flip-flop's delay
+# after it). Each read must be (1, 0) after the first hop and (0, 1) after the second: a read that is not misreports
+# the held sample (handover_figures).
+HO_BLOCKS = ("drill_refbuf", "drill_bias", "drill_pulser", "drill_sampler", "drill_pump", "drill_lockdet")
+HO_T0_S = 5e-9                    # the reference source's first rising edge starts here (its mid-edge 0.25 ns later)
+HO_LOCKED = 6                     # cycles of a locked channel from the start (the operating point has en = ss_en = 1)
+HO_FLL = 40                       # cycles with ss_en low before each handover: a hop's FLL phase (1 us)
+HO_LEAD = 4                       # osc steps out of the window this many cycles before the handover
+HO_READS = 72                     # reads judged after each handover
+HO_LEVEL_V = 0.5                  # osc this far above (first hop) or below (second) vtrip: past either threshold
+HO_CODE = 3                       # the pulser's trim code (the detector decides before the pump acts)
+HO_EN_DELAY_S = 1.0e-9            # the enables' input edges this long after the reference's mid-edge (ref_clk, the
+                                  # logic's clock tree and a flip-flop), 0.1 ns ramps
+HO_OSC_AT_S = 18e-9               # osc's level steps this long after the reference's mid-edge (smp low: tracking)
+HO_RING_C_F = 15e-15              # the ring node's own capacitance on osc (drill_vco's wire estimate of a ring node)
+HO_READ_AFTER_S = 3e-9            # a flip-flop's Q is read this long after ref_clk's rising crossing of vdd/2
+HO_TMAX_S = 0.25e-9               # the run's largest time step
+HO_SIDES = (("hi", (1, 0)), ("lo", (0, 1)))   # each hop's held side and the reads (win_hi, win_lo) due after it
+
+
+def handover_plan(reads=HO_READS, fll=HO_FLL, locked=HO_LOCKED, lead=HO_LEAD):
+    """The handover run's cycles: {'hops': [{'side', 'due', 'fall', 'rise', 'step'} each: the cycles whose
+    reference edge takes ss_en low and high again and the one in whose track phase osc steps out of the window],
+    'back': the cycles in whose track phase osc returns to vtrip, 'cycles': the cycles in all (the last read's
+    edge is the last)}."""
+    if not (reads >= 1 and fll > lead >= 1 and locked >= 1):
+        raise BenchError(f"handover plan: reads {reads}, FLL cycles {fll}, lead {lead}, locked cycles {locked}")
+    hops, back, start = [], [], locked
+    for side, due in HO_SIDES:
+        rise = start + fll
+        hops.append({"side": side, "due": due, "fall": start, "rise": rise, "step": rise - lead - 1})
+        start = rise + reads
+        back.append(start)
+    return {"hops": hops, "back": back[:-1], "cycles": start + 1, "reads": reads}
+
+
+def ref_mid(k):
+    """The reference's mid-edge of cycle k in the handover run (s)."""
+    return HO_T0_S + 0.25e-9 + k * T_REF
+
+
+def core_lines(core_text, blocks=HO_BLOCKS):
+    """drill_core's own lines for the blocks named: (instance lines, wire-load lines on their nets), each line as
+    drill_core gives it (continuations joined). Every block must have one instance there."""
+    m = re.search(r"(?ims)^\.subckt\s+drill_core\s.*?^\.ends", core_text)
+    if not m:
+        raise BenchError("no drill_core subcircuit in blocks/drill_core.spice")
+    body = re.sub(r"\n\+", " ", m[0]).splitlines()[1:-1]
+    cards = [ln.split() for ln in body if ln.strip() and not ln.lstrip().startswith(("*", "."))]
+    inst = {}
+    for tok in cards:
+        if tok[0][0] in "xX" and len(tok) >= 3 and tok[-1] in blocks:
+            if tok[-1] in inst:
+                raise BenchError(f"drill_core: two instances of {tok[-1]}")
+            inst[tok[-1]] = tok
+    missing = [b for b in blocks if b not in inst]
+    if missing:
+        raise BenchError(f"drill_core has no instance of {', '.join(missing)}")
+    nets = {n.lower() for tok in inst.values() for n in tok[1:-1]}
+    wires = [tok for tok in cards if tok[0][0] in "cC" and len(tok) == 4 and tok[1].lower() in nets]
+    return [" ".join(inst[b]) for b in blocks], [" ".join(t) for t in wires]
+
+
+def handover_deck(run, core_text, vtrip_level, vctrl_level, plan):
+    """The handover run's deck (see above) and the vectors that it writes."""
+    vdd = run.vdd
+    instances, wires = core_lines(core_text)
+    nets = {n.lower() for line in instances for n in line.split()[1:-1]}
+    for need in ("ref_in", "en", "ss_en", "osc", "vtrip", "vctrl", "win_hi", "win_lo", "trim0", "trim1", "trim2", "trim3"):
+        if need not in nets:
+            raise BenchError(f"handover run: drill_core's blocks {', '.join(HO_BLOCKS)} have no net {need}")
+    t_end = ref_mid(plan["cycles"] - 1) + 2 * HO_READ_AFTER_S
+    ss = [(0.0, vdd)]
+    for h in plan["hops"]:
+        for k, level in ((h["fall"], 0.0), (h["rise"], vdd)):
+            t = ref_mid(k) + HO_EN_DELAY_S
+            ss += [(t - 0.05e-9, ss[-1][1]), (t + 0.05e-9, level)]
+    ss.append((t_end, ss[-1][1]))
+    osc = [(0.0, vtrip_level)]
+    steps = [(h["step"], vtrip_level + (HO_LEVEL_V if h["side"] == "hi" else -HO_LEVEL_V)) for h in plan["hops"]]
+    for k, level in sorted(steps + [(k, vtrip_level) for k in plan["back"]]):
+        t = ref_mid(k) + HO_OSC_AT_S
+        osc += [(t - 0.25e-9, osc[-1][1]), (t + 0.25e-9, level)]
+    osc.append((t_end, osc[-1][1]))
+    code = bits(HO_CODE)
+    lines = [run.head("handover: drill_lockdet as drill_core wires it, ss_en low for a hop's FLL phase and high again"),
+             "* drill_core's own lines of the blocks on vsam's path (blocks/drill_core.spice), and its wire loads on their nets",
+             *instances, *wires,
+             vtrip_standin(vtrip_level).replace("Cw_vtrip vtrip vss 3f\n", "").rstrip(),
+             "* 40 MHz reference through 50 ohm, 0.5 ns edges",
+             f"Vref refsrc 0 PULSE(0 {{vdd}} {HO_T0_S * 1e9:.4g}n 0.5n 0.5n 12n 25n)", "Rref refsrc ref_in 50",
+             "* ref_clk: the logic's clock tree (a clkbuf_4) and 20 fF of wire; it clocks a flip-flop on each window bit",
+             f"Xlref ref_clk vss vss vdd vdd lclk {CLKBUF4}", "Clref ref_clk vss 20f", "Cw_lclk lclk vss 5f",
+             f"Xfwh lclk win_hi vss vss vdd vdd qwh {DFF}", f"Xfwl lclk win_lo vss vss vdd vdd qwl {DFF}",
+             "Cw_whl win_hi vss 5f", "Cw_wll win_lo vss 5f",
+             "* en and ss_en from kit buf_2 cells, as the logic's outputs drive them",
+             f"Xben hi vss vss vdd vdd en {BUF2}",
+             f"Vssi ssi 0 PWL(" + " ".join(f"{a * 1e9:.6f}n {b:.5g}" for a, b in ss) + ")",
+             f"Xbss ssi vss vss vdd vdd ss_en {BUF2}", "Cw_en en vss 3f", "Cw_ss_en ss_en vss 3f",
+             f"* trim code {HO_CODE} from tie cells",
+             *[f"Xtt{b} vss vss vdd vdd " + (f"trim{b} ttl{b}" if code[b] else f"tth{b} trim{b}") + f" {TIE}" for b in range(4)],
+             "* osc: a level through 1 kohm of kit resistor onto the ring node's capacitance",
+             f"Vosc oscs 0 PWL(" + " ".join(f"{a * 1e9:.6f}n {b:.6f}" for a, b in osc) + ")",
+             "XRosc oscs osc vss sky130_fd_pr__res_high_po w=1 l=3", f"Cring osc vss {HO_RING_C_F * 1e15:.4g}f",
+             "* vmid: drill_lpf's preset switch and 5 fF of wire",
+             "Cw_vmid vmid vss 6f",
+             "* vctrl: a 1.8 pF MIM and 1 kohm of kit resistor to the control voltage",
+             "XCl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30", "XRl vctrl vl vss sky130_fd_pr__res_high_po w=1 l=3",
+             f"Vl vl 0 dc {vctrl_level:.6f}"]
+    save = ["v(ref_in)", "v(ref_clk)", "v(lclk)", "v(smp)", "v(en)", "v(ss_en)", "v(osc)", "v(vsam)", "v(vtrip)",
+            "v(win_hi)", "v(win_lo)", "v(qwh)", "v(qwl)"]
+    ctl = [f"tran 1p {t_end:.6g} 0 {HO_TMAX_S:.4g}", f"wrdata handover.txt {' '.join(save)}"]
+    return "\n".join(lines) + "\n" + control(ctl, "handover"), save
+
+
+def handover_reads(t, w, plan, vdd):
+    """Each hop's reads from the handover run's waves (t, and w[name] for v(ref_in), v(ref_clk), v(ss_en), v(qwh),
+    v(qwl)): {'side', 'due', 'rise_s' (ss_en's rising crossing of vdd/2), 'reads': [(win_hi, win_lo) read j]}.
+    Read j is the flip-flops' Q HO_READ_AFTER_S after the (j+1)-th rising ref_clk crossing after ss_en's rise,
+    which must be a clean level (below 0.2 or above 0.8 of vdd); the run must hold the plan's reference edges
+    and ss_en's edges as planned."""
+    t = _arr(t, "handover run: time")
+    ref = crossings(t, _arr(w["v(ref_in)"], "ref_in"), vdd / 2, "rise")
+    clk = crossings(t, _arr(w["v(ref_clk)"], "ref_clk"), vdd / 2, "rise")
+    if ref.size != plan["cycles"] or clk.size != plan["cycles"]:
+        raise BenchError(f"handover run: {ref.size} reference and {clk.size} ref_clk edges, {plan['cycles']} planned")
+    if np.any(np.abs(ref - np.array([ref_mid(k) for k in range(plan["cycles"])])) > 0.2e-9):
+        raise BenchError("handover run: the reference edges are not where the plan puts them")
+    ss = _arr(w["v(ss_en)"], "ss_en")
+    rises, falls = crossings(t, ss, vdd / 2, "rise"), crossings(t, ss, vdd / 2, "fall")
+    if rises.size != len(plan["hops"]) or falls.size != len(plan["hops"]):
+        raise BenchError(f"handover run: ss_en rises {rises.size} and falls {falls.size} times, {len(plan['hops'])} hops planned")
+    q = {"hi": _arr(w["v(qwh)"], "qwh"), "lo": _arr(w["v(qwl)"], "qwl")}
+    out = []
+    for h, up in zip(plan["hops"], rises):
+        if not clk[h["rise"]] < up < clk[h["rise"]] + HO_EN_DELAY_S + 1e-9:
+            raise BenchError(f"handover run: ss_en rises at {up * 1e9:.2f} ns, not just after ref_clk's edge of cycle {h['rise']}")
+        reads = []
+        for j in range(plan["reads"]):
+            at = clk[h["rise"] + 1 + j] + HO_READ_AFTER_S
+            bit = []
+            for side in ("hi", "lo"):
+                v = float(np.interp(at, t, q[side])) / vdd
+                if 0.2 <= v <= 0.8:
+                    raise BenchError(f"handover run: win_{side}'s flip-flop at {v * vdd:.3f} V at {at * 1e9:.2f} ns (read {j} "
+                                     f"after the {h['side']} hop): no logic level")
+                bit.append(int(v > 0.5))
+            reads.append(tuple(bit))
+        out.append({"side": h["side"], "due": tuple(h["due"]), "rise_s": float(up), "reads": reads})
+    return out
+
+
+def handover_figures(hops):
+    """From handover_reads: {'misreads': reads in all that do not give the due (win_hi, win_lo), 'blind': {side:
+    the number of reads before the first from which every read of that hop is due (0: all due), or None when its
+    last read is not due}, 'blind_samples': the largest of those, or None when one is None}."""
+    if not hops:
+        raise BenchError("handover figures: no hops")
+    misreads, blind = 0, {}
+    for h in hops:
+        if not h["reads"] or any(len(r) != 2 or any(b not in (0, 1) for b in r) for r in h["reads"]):
+            raise BenchError(f"handover figures: the {h.get('side')} hop's reads are not pairs of bits")
+        ok = [tuple(r) == tuple(h["due"]) for r in h["reads"]]
+        misreads += ok.count(False)
+        if not ok[-1]:
+            blind[h["side"]] = None
+        else:
+            n = len(ok)
+            while n > 0 and ok[n - 1]:
+                n -= 1
+            blind[h["side"]] = n
+    worst = None if any(n is None for n in blind.values()) else max(blind.values())
+    return {"misreads": misreads, "blind": blind, "blind_samples": worst}
+
+
+def handover_stage(run, vtrip_level, vctrl_level, plan=None):
+    """The handover run (see above) at this corner: {'misreads', 'blind' (handover_figures), 'hops' (the reads),
+    'blind_samples' (the larger of the two hops' blind counts, or None when a hop never gives its due read)}."""
+    plan = plan or handover_plan()
+    core = benchlib.ROOT / "blocks" / "drill_core.spice"
+    if not core.is_file():
+        raise BenchError(f"no {core}: the handover run takes drill_core's own wiring")
+    text, save = handover_deck(run, core.read_text(), vtrip_level, vctrl_level, plan)
+    run.run("handover", text)
+    w = run.wave("handover.txt", save)
+    hops = handover_reads(w["time"], w, plan, run.vdd)
+    figs = handover_figures(hops)
+    figs["hops"] = hops
+    for h in hops:
+        n = figs["blind"][h["side"]]
+        run.note(f"handover: the {h['side']} hop's reads " + ("every one due" if n == 0 else
+                 f"due from read {n} on (its sample taken {n * T_REF * 1e9:.0f} ns after the handover's)" if n is not None
+                 else f"not due by its last read ({len(h['reads'])} reads)")
+                 + f"; first read (win_hi, win_lo) {h['reads'][0]}, due {h['due']}")
+    return figs
+
+
 # ---------------------------------------------------------------- the whole measurement
 
 def measure(c, source="schematic", info=None, note=None, run=None, scope="all", codes=range(16)):
@@ -2368,8 +2592,8 @@ def sampler_stages(info, params, codes=range(16)):
     """The sampler's stages added to a calibration-scope parameter dict (measure's, whose `info` this is, in the
     same Run): the ring-like edge, the aperture run (the sampler's memory and aperture), the detector and pump at
     the trim codes `codes` (the others' entries stay not measured: a partial dict, which check_params(complete=
-    False) and write_params(complete=False) take), and the window run. Returns the dict; `info` receives 'edge',
-    'memory', 'lockdet', 'window_lateness' and the run times."""
+    False) and write_params(complete=False) take), the window run and the handover run. Returns the dict; `info`
+    receives 'edge', 'memory', 'lockdet', 'window_lateness', 'handover' and the run times."""
     run, osc = info["run"], info["osc"]
     codes = sorted(set(codes))
     t0 = time.time()
@@ -2387,6 +2611,10 @@ def sampler_stages(info, params, codes=range(16)):
              f" the held value's zero at {-found['aperture'] * 1e12:+.1f} ps); in the model's sample u"
              f" {win_hi * 1e3:+.1f} / {win_lo * 1e3:+.1f} mV; the outputs settle {ld['strobe_s'] * 1e9:.2f} ns after the"
              f" sampling edge at the latest")
+    ho = handover_stage(run, osc["edge"]["vtrip"], osc["v30"])
+    if ho["blind_samples"] is None:
+        raise BenchError(f"handover: the window bits do not give the held sample by the last of {HO_READS} reads after a"
+                         f" handover ({ho['misreads']} misreads): the model has no start-up for the window detector")
     table = det["codes"]
 
     def per_code(key):
@@ -2397,13 +2625,13 @@ def sampler_stages(info, params, codes=range(16)):
                 "q0_c": per_code("q0"), "qsat_pos_c": per_code("qsat_pos"), "qsat_neg_c": per_code("qsat_neg"),
                 "sam_memory": found["memory"]["m"], "ref_to_smp_s": det["ref_to_smp"],
                 "aperture_s": found["aperture"], "win_hi_v": win_hi, "win_lo_v": win_lo, "win_strobe_s": ld["strobe_s"],
-                "wave_v": [float(x) for x in det["wave"]]})
+                "win_blind_samples": float(ho["blind_samples"]), "wave_v": [float(x) for x in det["wave"]]})
     out = check_params(out, complete=(codes == list(range(16))))
     times = {k: v for k, v in run.times.items() if k not in before}
     run.note(f"gains: corner {out['corner']}, the sampler's stages at trim code"
              f"{'s 0..15' if len(codes) == 16 else ('s ' if len(codes) > 1 else ' ') + ', '.join(str(k) for k in codes)},"
              f" {time.time() - t0:.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in times.items()) + ")")
-    info.update({"edge": edge, "memory": found["memory"], "lockdet": ld, "window_lateness": (l_hi, l_lo),
+    info.update({"edge": edge, "memory": found["memory"], "lockdet": ld, "window_lateness": (l_hi, l_lo), "handover": ho,
                  "times": dict(run.times), "seconds": info.get("seconds", 0.0) + time.time() - t0})
     return out
 

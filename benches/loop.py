@@ -1230,8 +1230,13 @@ def run_pullin():
 
 def run_model(all_codes=False):
     c = benchlib.corner()
-    params_path, complete = block_params(c, all_codes=all_codes)
+    info = {}
+    params_path, complete = block_params(c, info=info, all_codes=all_codes)
     params = load_params(params_path, complete)
+    # the window detector after a handover, on transistors wired as drill_core wires it (its start-up, the
+    # model's win_blind_samples)
+    benchlib.say("window_misreads", info["handover"]["misreads"], "{:d}")
+    benchlib.say("window_blind_samples", info["handover"]["blind_samples"], "{:d}")
     # the dead zone at this corner, and the capture range that the model uses
     benchlib.say("pfd_dz_up_ns", float(params["pfd_dz_up_s"]) * 1e9)
     benchlib.say("pfd_dz_dn_ns", float(params["pfd_dz_dn_s"]) * 1e9)

@@ -61,7 +61,10 @@
 //  * window detector (drill_lockdet): win_hi = 1 when the pump's input u (vsam as the pump sees it, after the
 //    transfer) lies above win_hi_v, win_lo = 1 below win_lo_v (both in the units of u: the block bench's
 //    thresholds on vsam carried onto the wave through the held value's lateness), decided win_strobe_s after
-//    the sampling edge and held until the next decision; both 0 while ss_en = 0 (the block's enable).
+//    the sampling edge and held until the next decision; both 0 while ss_en = 0 (the block's enable, as
+//    drill_core wires it), its latches keeping their last decision. After ss_en rises it makes no decision on
+//    the first win_blind_samples samples (its start-up, measured by bench model's handover run), the sample at
+//    the handover's own reference edge counted first: the outputs give the decision from before ss_en fell.
 //  * filter (drill_lpf): C2 on vctrl, R in series with C1 (top node vc1); R is r_gear_ohm while gear = 1 (the
 //    switch across three quarters of R, its on-resistance included), and the switch's opening (gear falling)
 //    moves both nodes by gear_step_v (its charge). With a constant current I into vctrl
@@ -88,7 +91,7 @@
 // Parameters not measured (a file of one bench's own run that measured only what its runs use, model/PARAMS.md):
 // the sampler's keys may hold the token '-' in place of a number: pul_start_s, ref_to_smp_s, sam_memory and
 // aperture_s together (the sampler; without them smp never toggles, so the sampler, pulser and pump never act),
-// win_hi_v, win_lo_v and win_strobe_s together (the window detector; without them win_hi and win_lo are x while
+// win_hi_v, win_lo_v, win_strobe_s and win_blind_samples together (the window detector; without them win_hi and win_lo are x while
 // ss_en = 1), and a trim code's entry of tau_pul_s, kpd_c_per_s, q0_c, qsat_pos_c and qsat_neg_c together (that
 // code's detector and pump). ss_en rising without the sampler, or a sample taken with ss_en = 1 at a code that
 // was not measured, ends the run ($fatal): no figure rests on a value that the file does not hold. report_gain
@@ -182,7 +185,7 @@ module drill_core_model (
   localparam integer MAXG = 256;            // most points of vctrl_grid_v
   localparam integer MAXW = 1024;           // most points of wave_v
   localparam integer MAXT = MAXW + 4;       // most tokens on a line
-  localparam integer NKEY = 58;
+  localparam integer NKEY = 59;
   localparam real    CK_PHASE = 1.0 / 6.0;  // ck rises a stage (a sixth of a period) after osc's locking crossing
   localparam integer CK_ANCHOR = 8;         // ck edges placed from one anchor on the ring's phase (clock gate)
   localparam integer LOCK_K = 16;           // reference cycles that ss_locked looks at
@@ -207,7 +210,7 @@ module drill_core_model (
   real    tau_pul [0:15], kpd [0:15], q0 [0:15], qsat_pos [0:15], qsat_neg [0:15];
   real    p_pul_start, p_icp_up, p_icp_dn, p_dz_up, p_dz_dn, p_pfd_slope, p_div_delay, p_ref_to_smp, p_ref_to_clk;
   real    p_r_gear, p_gear_step, p_icp_gear_up, p_icp_gear_dn, p_icp_fine_up, p_icp_fine_dn, p_pfd_wmin, p_aperture;
-  real    p_win_hi, p_win_lo, p_win_strobe;
+  real    p_win_hi, p_win_lo, p_win_strobe, p_win_blind;
   bit     meas_samp = 1, meas_win = 1;          // the sampler's and the window detector's keys measured
   bit     meas_code [0:15];                     // a trim code's detector-and-pump entries measured
   bit     dash_k [0:NKEY-1];                    // a scalar key given as '-' (not measured)
@@ -302,7 +305,7 @@ module drill_core_model (
     def_key(47, "r_gear_ohm", 1);   def_key(48, "gear_step_v", 1);   def_key(49, "icp_gear_up_a", 1);
     def_key(50, "icp_gear_dn_a", 1); def_key(51, "icp_fine_up_a", 1); def_key(52, "icp_fine_dn_a", 1);
     def_key(53, "pfd_wmin_s", 1);   def_key(54, "aperture_s", 1);    def_key(55, "win_hi_v", 1);
-    def_key(56, "win_lo_v", 1);     def_key(57, "win_strobe_s", 1);
+    def_key(56, "win_lo_v", 1);     def_key(57, "win_strobe_s", 1);  def_key(58, "win_blind_samples", 1);
   endtask
 
   function bit is_space(input byte c);
@@ -363,7 +366,7 @@ module drill_core_model (
 
   // the sampler's scalar keys and the window detector's, the only scalars that may be '-'
   function bit may_dash(input integer k);
-    may_dash = (k == 33 || k == 44 || k == 46 || k == 54 || k == 55 || k == 56 || k == 57);
+    may_dash = (k == 33 || k == 44 || k == 46 || k == 54 || k == 55 || k == 56 || k == 57 || k == 58);
   endfunction
 
   task store(input integer k, input integer lineno);
@@ -393,7 +396,7 @@ module drill_core_model (
         47: p_r_gear = vals[0];       48: p_gear_step = vals[0];  49: p_icp_gear_up = vals[0];
         50: p_icp_gear_dn = vals[0];  51: p_icp_fine_up = vals[0]; 52: p_icp_fine_dn = vals[0];
         53: p_pfd_wmin = vals[0];     54: p_aperture = vals[0];   55: p_win_hi = vals[0];
-        56: p_win_lo = vals[0];       57: p_win_strobe = vals[0];
+        56: p_win_lo = vals[0];       57: p_win_strobe = vals[0]; 58: p_win_blind = vals[0];
         default: bad(lineno, "internal: no scalar slot");
       endcase
       return;
@@ -478,8 +481,8 @@ module drill_core_model (
     check(dash_k[44] == dash_k[33] && dash_k[46] == dash_k[33] && dash_k[54] == dash_k[33],
           "pul_start_s, ref_to_smp_s, sam_memory and aperture_s are measured together: all numbers or all '-'");
     meas_win = !dash_k[55];
-    check(dash_k[56] == dash_k[55] && dash_k[57] == dash_k[55],
-          "win_hi_v, win_lo_v and win_strobe_s are measured together: all numbers or all '-'");
+    check(dash_k[56] == dash_k[55] && dash_k[57] == dash_k[55] && dash_k[58] == dash_k[55],
+          "win_hi_v, win_lo_v, win_strobe_s and win_blind_samples are measured together: all numbers or all '-'");
     for (i = 0; i < 16; i = i + 1) meas_code[i] = !dash_code[i];
     // what the models need of the values (a file that breaks these is garbled)
     check(p_source == "schematic" || p_source == "extracted", $sformatf("source '%s' is neither schematic nor extracted", p_source));
@@ -497,6 +500,8 @@ module drill_core_model (
     if (meas_samp) check(p_aperture > -0.25 / p_kpd_cal_f && p_aperture < 0.25 / p_kpd_cal_f, "aperture_s must lie within a quarter period");
     if (meas_win) check(p_win_hi > p_win_lo, "win_hi_v must lie above win_lo_v");
     if (meas_win) check(p_win_strobe > 0 && p_win_strobe < 1.0 / p_fref, "win_strobe_s must lie inside the reference period");
+    if (meas_win) check(p_win_blind >= 0 && p_win_blind == $floor(p_win_blind) && p_win_blind < 1e6,
+                        "win_blind_samples must be a count of samples (a whole number, not negative)");
     check(p_kpd_cal_f > 0 && p_sr_lock < 0, "kpd_cal_f_hz must be positive, sr_lock_v_per_s negative (the falling edge)");
     if (meas_samp) check(p_sam_mem >= 0.0 && p_sam_mem < 1.0, "sam_memory must lie in 0 <= m < 1 (the share of vsam's old value kept at a sample)");
     for (i = 1; i < n_grid; i = i + 1) check(grid[i] > grid[i - 1], "vctrl_grid_v must increase");
@@ -932,8 +937,13 @@ module drill_core_model (
     -> sampled;
   end
 
-  // the window detector's outputs: decided win_strobe_s after the sampling edge, held until the next decision;
-  // low while its enable (ss_en) is low
+  // the window detector's outputs: its latches (win_hi_q, win_lo_q) take a decision win_strobe_s after the
+  // sampling edge while its enable (ss_en) is high and hold it; the outputs give the latches while ss_en is high
+  // and are low while it is low. After ss_en rises the first win_blind_samples decisions are not made (the
+  // detector's start-up: the sample at the handover's own reference edge, taken just before ss_en rises, is the
+  // first of them), so the outputs give the latches' state from before ss_en fell until then.
+  bit     win_hi_q = 0, win_lo_q = 0;
+  integer win_blind_left = 0;
   assign win_hi = win_hi_r;
   assign win_lo = win_lo_r;
   always @(win_evt) begin
@@ -942,13 +952,25 @@ module drill_core_model (
       win_lo_r = (ss_en === 1'b1) ? 1'bx : 1'b0;
     end else begin
       #(p_win_strobe * 1e12);
-      win_hi_r = (ss_en === 1'b1) && win_hi_next;
-      win_lo_r = (ss_en === 1'b1) && win_lo_next;
+      if (ss_en === 1'b1) begin
+        if (win_blind_left > 0) win_blind_left = win_blind_left - 1;
+        else begin
+          win_hi_q = win_hi_next;
+          win_lo_q = win_lo_next;
+        end
+      end
+      win_hi_r = (ss_en === 1'b1) && win_hi_q;
+      win_lo_r = (ss_en === 1'b1) && win_lo_q;
     end
   end
   always @(negedge ss_en) begin
     win_hi_r = 0;
     win_lo_r = 0;
+  end
+  always @(posedge ss_en) if (loaded && meas_win) begin
+    win_blind_left = $rtoi(p_win_blind);
+    win_hi_r = win_hi_q;
+    win_lo_r = win_lo_q;
   end
 
   // without reference edges there is no sub-sampling lock; a hop's time keeps running

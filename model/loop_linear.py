@@ -97,7 +97,7 @@ SCALARS = ["vdd_v", "temp_c", "f_ref_hz", "bias_settle_s", "vmid_v", "preset_tau
            "leak_a", "kpd_cal_f_hz", "sr_lock_v_per_s", "pul_start_s", "icp_up_a", "icp_dn_a", "pfd_dz_up_s",
            "pfd_dz_dn_s", "pfd_slope", "div_delay_s", "ref_to_smp_s", "ref_to_clk_s", "sam_memory",
            "r_gear_ohm", "gear_step_v", "icp_gear_up_a", "icp_gear_dn_a", "icp_fine_up_a", "icp_fine_dn_a",
-           "pfd_wmin_s", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s"]
+           "pfd_wmin_s", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s", "win_blind_samples"]
 STRINGS = ["corner", "source"]
 ARRAYS16 = ["tau_pul_s", "kpd_c_per_s", "q0_c", "qsat_pos_c", "qsat_neg_c"]
 BAND_KEYS = [f"fvco_hz_b{b:02d}" for b in range(NBANDS)]
@@ -106,7 +106,8 @@ POSITIVE = ["f_ref_hz", "r_ohm", "c1_f", "c2_f", "kpd_cal_f_hz", "pul_start_s", 
 # What a partial file (benches/gains.py, complete=False: model/PARAMS.md) may leave not measured ('-'): the
 # sampler's and the window detector's scalars, and a trim code's entries of the per-code arrays. Read with
 # complete=False they are NaN, and channel_loop refuses a channel whose trim or sampler they leave without a value.
-PARTIAL_SCALARS = ["pul_start_s", "ref_to_smp_s", "sam_memory", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s"]
+PARTIAL_SCALARS = ["pul_start_s", "ref_to_smp_s", "sam_memory", "aperture_s", "win_hi_v", "win_lo_v", "win_strobe_s",
+                   "win_blind_samples"]
 NOT_MEASURED = "-"
 
 

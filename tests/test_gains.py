@@ -935,3 +935,131 @@ def test_fill_saturation_over_measured_codes_only():
     codes[13] = {"tau": codes[13]["tau"]}                  # the last measured code without its saturating cycles
     with pytest.raises(BenchError):
         gains.fill_saturation(codes)
+
+
+# ---------------------------------------------------------------- the handover run
+
+def test_handover_plan_known_cycles():
+    plan = gains.handover_plan(reads=5, fll=10, locked=3, lead=2)
+    hi, lo = plan["hops"]
+    assert (hi["side"], hi["due"], hi["fall"], hi["rise"], hi["step"]) == ("hi", (1, 0), 3, 13, 10)
+    assert (lo["side"], lo["due"], lo["fall"], lo["rise"], lo["step"]) == ("lo", (0, 1), 18, 28, 25)
+    assert plan["back"] == [18] and plan["cycles"] == 34 and plan["reads"] == 5
+    for bad in (dict(reads=0), dict(fll=2, lead=2), dict(lead=0), dict(locked=0)):
+        with pytest.raises(BenchError):
+            gains.handover_plan(**bad)
+
+
+CORE = """* a level above
+.subckt drill_core ref_in en ss_en win_hi win_lo vdd vss
+Xrefbuf  ref_in smp ref_clk vdd vss drill_refbuf
+Xbias    en nbias pbias vmid vdd vss drill_bias
+Xpulser  smp ss_en trim0 trim1 trim2 trim3 pul vdd vss drill_pulser
+Xsampler osc smp vsam vdd vss drill_sampler
+Xpump    vsam vtrip pul ss_en nbias vctrl vdd vss drill_pump
+Xvco     vctrl b0 b1 b2 b3 osc ck vtrip vdd vss drill_vco
+Xlockdet vsam vtrip smp
++ en win_hi win_lo vdd vss drill_lockdet
+Cw_smp   smp vss 5f
+Cw_ck    ck  vss 2f
+.ends drill_core
+"""
+
+
+def test_core_lines_take_drill_cores_own_wiring():
+    inst, wires = gains.core_lines(CORE)
+    assert inst[-1] == "Xlockdet vsam vtrip smp en win_hi win_lo vdd vss drill_lockdet"   # a continuation joined
+    assert len(inst) == len(gains.HO_BLOCKS) and not any("drill_vco" in ln for ln in inst)
+    assert wires == ["Cw_smp smp vss 5f"]                 # ck is no net of the blocks taken
+    # the real drill_core holds every block of the run once
+    real, _ = gains.core_lines((gains.benchlib.ROOT / "blocks" / "drill_core.spice").read_text())
+    assert [ln.split()[-1] for ln in real] == list(gains.HO_BLOCKS)
+    for garbled in (CORE.replace("Xbias", "* Xbias"), CORE.replace("Xpump ", "Xpump2 smp ss_en drill_pump\nXpump "),
+                    CORE.replace(".subckt drill_core", ".subckt drill_top"), ""):
+        with pytest.raises(BenchError):
+            gains.core_lines(garbled)
+
+
+def synthetic_handover(plan, reads_hi, reads_lo, vdd=1.8, mid=None):
+    """Waves of a handover run that give the reads listed for each hop (the rest of the run's Q low)."""
+    n = plan["cycles"]
+    t = np.arange(0.0, gains.ref_mid(n - 1) + 10e-9, 0.05e-9)
+
+    def square(delay):
+        phase = (t - gains.HO_T0_S - 0.25e-9 - delay) % gains.T_REF
+        v = np.where((phase < gains.T_REF / 2) & (t > gains.HO_T0_S), vdd, 0.0)
+        v[t > gains.ref_mid(n - 1) + 5e-9] = 0.0
+        return v
+    ref, clk = square(0.0), square(0.4e-9)
+    ss = np.full(t.size, vdd)
+    for h in plan["hops"]:
+        ss[(t > gains.ref_mid(h["fall"]) + 1e-9) & (t <= gains.ref_mid(h["rise"]) + 1e-9)] = 0.0
+    qh, ql = np.zeros(t.size), np.zeros(t.size)
+    for h, reads in zip(plan["hops"], (reads_hi, reads_lo)):
+        for j, (a, b) in enumerate(reads):
+            k = h["rise"] + 1 + j
+            sel = (t > gains.ref_mid(k) + 0.4e-9 + 0.5e-9) & (t <= gains.ref_mid(k + 1) + 0.4e-9 + 0.5e-9)
+            qh[sel], ql[sel] = a * vdd, b * vdd
+    if mid is not None:
+        qh[np.searchsorted(t, mid - 1e-9):np.searchsorted(t, mid + 1e-9)] = vdd / 2
+    return t, {"v(ref_in)": ref, "v(ref_clk)": clk, "v(ss_en)": ss, "v(qwh)": qh, "v(qwl)": ql}
+
+
+def test_handover_reads_known_answer():
+    plan = gains.handover_plan(reads=6, fll=8, locked=3, lead=2)
+    hi = [(0, 0), (0, 0), (1, 0), (1, 0), (1, 0), (1, 0)]
+    lo = [(1, 0), (0, 1), (0, 1), (0, 1), (0, 1), (0, 1)]
+    t, w = synthetic_handover(plan, hi, lo)
+    hops = gains.handover_reads(t, w, plan, 1.8)
+    assert [h["side"] for h in hops] == ["hi", "lo"] and hops[0]["reads"] == hi and hops[1]["reads"] == lo
+    assert hops[0]["rise_s"] == pytest.approx(gains.ref_mid(plan["hops"][0]["rise"]) + 1e-9, abs=0.1e-9)
+    figs = gains.handover_figures(hops)
+    assert figs["misreads"] == 3 and figs["blind"] == {"hi": 2, "lo": 1} and figs["blind_samples"] == 2
+
+
+def test_handover_reads_refuse_garbled_waves():
+    plan = gains.handover_plan(reads=4, fll=8, locked=3, lead=2)
+    ok = [(1, 0)] * 4
+    t, w = synthetic_handover(plan, ok, [(0, 1)] * 4)
+    # a Q between the logic levels at a read
+    t2, w2 = synthetic_handover(plan, ok, [(0, 1)] * 4,
+                                mid=gains.ref_mid(plan["hops"][0]["rise"] + 2) + 0.4e-9 + gains.HO_READ_AFTER_S)
+    with pytest.raises(BenchError, match="no logic level"):
+        gains.handover_reads(t2, w2, plan, 1.8)
+    # ss_en that never falls again, a missing reference edge, a run cut short
+    w3 = dict(w, **{"v(ss_en)": np.full(t.size, 1.8)})
+    cut = t < gains.ref_mid(plan["cycles"] - 2)
+    w4 = {k: v[cut] for k, v in w.items()}
+    w5 = dict(w, **{"v(ref_in)": np.where(np.abs(t - gains.ref_mid(5) - 5e-9) < 6e-9, 0.0, w["v(ref_in)"])})
+    for tt, ww in ((t, w3), (t[cut], w4), (t, w5)):
+        with pytest.raises(BenchError):
+            gains.handover_reads(tt, ww, plan, 1.8)
+
+
+def test_handover_figures_pick_the_worst_hop_and_the_last_miss():
+    def hop(side, due, reads):
+        return {"side": side, "due": due, "reads": reads}
+    hi, lo = (1, 0), (0, 1)
+    # the worse hop in either order
+    a = gains.handover_figures([hop("hi", hi, [(0, 0)] * 3 + [hi] * 5), hop("lo", lo, [(1, 0)] + [lo] * 7)])
+    b = gains.handover_figures([hop("hi", hi, [(0, 0)] + [hi] * 7), hop("lo", lo, [(1, 0)] * 3 + [lo] * 5)])
+    assert (a["blind_samples"], a["misreads"], b["blind_samples"], b["misreads"]) == (3, 4, 3, 4)
+    # a due read, then a miss: the blind count runs to the last miss
+    c = gains.handover_figures([hop("hi", hi, [hi, (0, 0), hi, hi]), hop("lo", lo, [lo] * 4)])
+    assert c["blind"] == {"hi": 2, "lo": 0} and c["misreads"] == 1
+    # a hop whose last read is not due: no blind count, misreads still counted
+    d = gains.handover_figures([hop("hi", hi, [(0, 0)] * 4), hop("lo", lo, [lo] * 4)])
+    assert d["blind"]["hi"] is None and d["blind_samples"] is None and d["misreads"] == 4
+    # every read due
+    assert gains.handover_figures([hop("hi", hi, [hi] * 4), hop("lo", lo, [lo] * 4)])["blind_samples"] == 0
+    for garbled in ([], [hop("hi", hi, [])], [hop("hi", hi, [(1, 0, 0)])], [hop("hi", hi, [(2, 0)])]):
+        with pytest.raises(BenchError):
+            gains.handover_figures(garbled)
+
+
+def test_window_blind_samples_is_a_count(tmp_path):
+    for bad in (-1.0, 2.5):
+        p = full_params()
+        p["win_blind_samples"] = bad
+        with pytest.raises(BenchError):
+            gains.write_params(p, tmp_path / "x.txt")

@@ -108,7 +108,7 @@ def params_text(kpd=4e-5, kvco=1e9, c2=2e-12, quadratic=0.0, drop=None, extra=""
               "div_delay_s 3e-10", "ref_to_smp_s 2e-10", "ref_to_clk_s 3e-10", f"sam_memory {memory:g}",
               "r_gear_ohm 2.6e3", "gear_step_v 1e-4", "icp_gear_up_a 8e-5", "icp_gear_dn_a -8e-5",
               "icp_fine_up_a 5e-6", "icp_fine_dn_a -5e-6", "pfd_wmin_s 1e-10", "aperture_s 4.1e-11",
-              "win_hi_v 0.08", "win_lo_v -0.08", "win_strobe_s 1.26e-8"]
+              "win_hi_v 0.08", "win_lo_v -0.08", "win_strobe_s 1.26e-8", "win_blind_samples 0"]
     if drop:
         lines = [ln for ln in lines if not ln.startswith(drop + " ")]
     return "\n".join(lines) + "\n" + extra
@@ -420,7 +420,7 @@ def partial_text(codes, window=False):
         if key in ll.ARRAYS16:
             vals = rest[1:]
             line = f"{key} 16 " + " ".join(v if k in codes else "-" for k, v in enumerate(vals))
-        elif key in ("win_hi_v", "win_lo_v", "win_strobe_s") and not window:
+        elif key in ("win_hi_v", "win_lo_v", "win_strobe_s", "win_blind_samples") and not window:
             line = f"{key} -"
         out.append(line)
     return "\n".join(out) + "\n"

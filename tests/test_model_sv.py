@@ -66,7 +66,7 @@ def synthetic_params(**change):
         "div_delay_s": 0.4e-9, "ref_to_smp_s": 0.35e-9, "ref_to_clk_s": 0.45e-9, "sam_memory": 0.0,
         "r_gear_ohm": 2.6e3, "gear_step_v": 0.0, "icp_gear_up_a": 80e-6, "icp_gear_dn_a": -80e-6,
         "icp_fine_up_a": 5e-6, "icp_fine_dn_a": -5e-6, "pfd_wmin_s": PFD_WMIN, "aperture_s": 0.0,
-        "win_hi_v": 0.06, "win_lo_v": -0.06, "win_strobe_s": 12.6e-9,
+        "win_hi_v": 0.06, "win_lo_v": -0.06, "win_strobe_s": 12.6e-9, "win_blind_samples": 0,
     }
     p.update(change)
     return p
@@ -299,14 +299,46 @@ def test_window_bits_follow_the_sample(build, tmp_path):
     p = synthetic_params(win_hi_v=0.05, win_lo_v=-0.11, win_strobe_s=12.6e-9, sam_memory=0.3)
     params = write_params(tmp_path / "p.txt", p)
     _, log = vvp(build["window"], params, f"+strobe={p['win_strobe_s'] * 1e12:.3f}", cwd=tmp_path)
-    rows = [(float(a), int(b), int(c), int(d)) for a, b, c, d in lines(log, "w")]
-    assert len(rows) > 60
-    assert all(ss == 1 for *_, ss in rows)
-    for u, hi, lo, _ in rows:
+    rows = [(float(u), int(hi), int(lo), int(ss)) for _, u, hi, lo, ss in lines(log, "w")]
+    on = [r for r in rows if r[3] == 1]
+    assert len(on) > 60
+    for u, hi, lo, _ in on:
         assert hi == (u > p["win_hi_v"]) and lo == (u < p["win_lo_v"]), (u, hi, lo)
     # every case came up: above, below and in the window
-    assert {(hi, lo) for _, hi, lo, _ in rows} == {(1, 0), (0, 1), (0, 0)}
-    assert lines(log, "off") == [["0", "0"]]
+    assert {(hi, lo) for _, hi, lo, _ in on} == {(1, 0), (0, 1), (0, 0)}
+    assert all((hi, lo) == (0, 0) for _, hi, lo, ss in rows if ss == 0) and any(ss == 0 for *_, ss in rows)
+    assert fails(log) == 0
+
+
+@pytest.mark.parametrize("blind", [0, 5])
+def test_window_start_up_after_a_handover(build, tmp_path, blind):
+    """After ss_en rises the first win_blind_samples samples (the one at the handover's own edge first: taken just
+    before ss_en rises on the same reference edge) are not decided: the outputs give the last decision from before
+    ss_en fell (none yet before the first rise: both low), and from the next sample on they follow u."""
+    p = synthetic_params(win_hi_v=0.05, win_lo_v=-0.11, win_strobe_s=12.6e-9, sam_memory=0.3, win_blind_samples=blind)
+    params = write_params(tmp_path / "p.txt", p)
+    _, log = vvp(build["window"], params, f"+strobe={p['win_strobe_s'] * 1e12:.3f}", cwd=tmp_path)
+    rises = [float(r[0]) for r in lines(log, "rise")]
+    fall = float(lines(log, "fall")[0][0])
+    rows = [(float(t), float(u), int(hi), int(lo), int(ss)) for t, u, hi, lo, ss in lines(log, "w")]
+
+    def decide(u):
+        return (int(u > p["win_hi_v"]), int(u < p["win_lo_v"]))
+    changed = 0
+    for k, rise in enumerate(rises):
+        end = fall if k == 0 else rises[-1] + 1e-6
+        # the samples whose decisions come while ss_en is high after this rise (the one at the rising edge first)
+        mine = [r for r in rows if r[0] > rise - p["f_ref_hz"] ** -1 / 2 and r[0] + p["win_strobe_s"] < end]
+        assert len(mine) > 20 and mine[0][0] < rise
+        before = (0, 0) if k == 0 else decide([r for r in rows if r[0] + p["win_strobe_s"] < fall][-1][1])
+        for j, (t, u, hi, lo, ss) in enumerate(mine):
+            assert ss == 1
+            want = before if j < blind else decide(u)
+            assert (hi, lo) == want, (k, j, u, hi, lo, want)
+            changed += j < blind and want != decide(u)
+    # while ss_en is low both outputs are low
+    assert all((hi, lo) == (0, 0) for t, u, hi, lo, ss in rows if ss == 0)
+    assert changed > 0 or blind == 0          # the held decision differed from the sample's own somewhere
     assert fails(log) == 0
 
 
@@ -795,7 +827,7 @@ def dashed(path, keys=(), codes=()):
     return Path(path)
 
 
-WINDOW = ("win_hi_v", "win_lo_v", "win_strobe_s")
+WINDOW = ("win_hi_v", "win_lo_v", "win_strobe_s", "win_blind_samples")
 SAMPLER = ("pul_start_s", "ref_to_smp_s", "sam_memory", "aperture_s")
 
 

@@ -21,7 +21,7 @@ from bench model's own files, and name, in their first comment line, the run and
   a count that disagrees with the values that follow, or a token that is not a number where one is due.
 - A partial file: a bench may leave what none of its runs uses not measured, as the token `-` in place of a
   number, in whole groups only: the sampler's keys (`pul_start_s`, `ref_to_smp_s`, `sam_memory`, `aperture_s`)
-  together, the window detector's (`win_hi_v`, `win_lo_v`, `win_strobe_s`) together, and a trim code's entries
+  together, the window detector's (`win_hi_v`, `win_lo_v`, `win_strobe_s`, `win_blind_samples`) together, and a trim code's entries
   of `tau_pul_s`, `kpd_c_per_s`, `q0_c`, `qsat_pos_c` and `qsat_neg_c` together (a code only with the sampler's
   keys). Bench loop writes such files for its own runs (the calibration stages alone for the logic's FLL-only
   cold start; then its band's sampler and its trim's detector for the step response), and bench model for its
@@ -81,6 +81,7 @@ tracking a ring-like edge of the locking slope at `kpd_cal_f_hz`)
 | `aperture_s` | the sampler's aperture: how far the smp edge leads osc's falling crossing when the settled held value crosses zero (the aperture run: the negative of its zero lateness); the model takes its sample osc one aperture after the smp edge |
 | `win_hi_v`, `win_lo_v` | drill_lockdet's window carried onto the model's sample u: the window run of benches/gains.py (the detector's chain at trim 3, the smp edge stepped 3 ps a cycle over a region about each edge) gives each comparator's threshold on z, vsam - vtrip as drill_lockdet sees it at its strobe (bracketed by the cycles' decisions on their z), and the settled z against the sampling lateness (each cycle's (z_k - m z_(k-1)) / (1 - m), m = `sam_memory`); the lateness at which the settled z meets each threshold is that edge of the window, and the wave one aperture later at that lateness is the threshold in u (at `kpd_cal_f_hz`); win_hi = 1 above `win_hi_v`, win_lo = 1 below `win_lo_v` |
 | `win_strobe_s` | from the rising smp edge to the latest change of a window output in that run: when the decision on the cycle's sample stands |
+| `win_blind_samples` | dimensionless, a whole number: the window detector's start-up after a handover, in samples. The handover run of benches/gains.py (drill_lockdet wired as drill_core wires it, from drill_core's own lines; ss_en low for a hop's FLL phase and high again, twice; the held sample above, then below the window from before each handover; the bits read by kit flip-flops on ref_clk): for each handover, the number of reads before the first from which every read gives the held sample's side, read 0 being the one that reports the sample taken at the handover's own reference edge; the larger of the two. 0 when the bits report every sample from the handover on |
 | `sam_memory` | dimensionless, 0 <= m < 1: the share of its old value that vsam keeps at each sample. drill_sampler moves the sample from its sampling capacitor onto vsam through a transfer switch, so u_k = (1 - m) v_k + m u_{k-1} (v_k the new sample, u_k vsam after the transfer, as the pump sees it). Measured in the aperture run of benches/gains.py (the detector's chain at trim 3, the sampler tracking the ring-like edge): cycles at three phases in an order in which each follows the others; vsam read just before each pulse; u_k = a_phase + b (lateness - the phase's mean) + m u_{k-1} fitted by least squares (a = (1 - m) times the phase's settled vsam, so that neither the edge's shape nor the transfer's offset enters m); the fit must leave at most 3 mV rms |
 
 Frequency-locked helper (drill_div, drill_pfd, drill_fllcp)
@@ -115,7 +116,9 @@ Frequency-locked helper (drill_div, drill_pfd, drill_fllcp)
   the fine currents with gear or fine high); the filter's R is r_gear_ohm while gear is high, and gear_step_v
   lands on vctrl and vc1 when it falls.
 - The window detector: win_hi = (u > win_hi_v), win_lo = (u < win_lo_v) on each sample, standing from
-  win_strobe_s after the smp edge to the next decision; both low while ss_en is low.
+  win_strobe_s after the smp edge to the next decision; both low while ss_en is low. After ss_en rises, the
+  first win_blind_samples samples (the one at the handover's own reference edge first) are not decided: the
+  outputs give the last decision from before ss_en fell until then.
 - The preset (vc_mid = 1): vctrl and vc1 relax onto vmid with `preset_tau_s` (each node as if tied to vmid
   by C / `preset_tau_s`), the pump currents still adding their share; `leak_a` flows at all times.
 - The bias: the pumps (sub-sampling and FLL) work only from `bias_settle_s` after `en` rises; vmid is
