@@ -12,8 +12,13 @@
 *   gear also puts drill_lpf's series R at a quarter) ; ck, clk_en -> drill_clkbuf -> clk_out
 *   vsam, vtrip, smp -> drill_lockdet -> win_hi, win_lo (the held sample above / below its window, once a cycle)
 *   drill_bias -> nbias, pbias (pump and FLL pump currents), vmid (the preset level)
-* Enables: en (bias, PFD), ss_en (pulser, pump and window detector), fll_en (FLL pump), clk_en (tile clock gate),
+* Enables: en (bias, PFD, window detector), ss_en (pulser and pump), fll_en (FLL pump), clk_en (tile clock gate),
 * vc_mid (preset), gear (the FLL's fast setting: drill_lpf's R / 4, drill_fllcp x 4), fine (drill_fllcp / 4).
+* The window detector is on with the core (en), not with the sampler's pump (ss_en): from its enable it takes 34..58
+* reference cycles to bias (its string charges its tails' gates: drill_lockdet's header), far longer than the
+* logic waits after a handover, so it stays biased through the FLL's phases, deciding every held sample, and its
+* bits give the sample of a handover's own edge at the first read after it (bench handover). Its 12..15 uA flow
+* while the FLL runs too.
 * vctrl is a port to observe it only.
 *
 * Wire loads: each leaf block carries its own nets' estimate (2 fF and 1 fF for each of its own gates); here each
@@ -33,7 +38,7 @@ Xdiv     ck nsel0 nsel1 nsel2 nsel3 div_out vdd vss drill_div
 Xpfd     ref_clk div_out en upp dnp up dn vdd vss drill_pfd
 Xfllcp   upp dnp fll_en gear fine nbias pbias vctrl vdd vss drill_fllcp
 Xclkbuf  ck clk_en clk_out vdd vss drill_clkbuf
-Xlockdet vsam vtrip smp ss_en win_hi win_lo vdd vss drill_lockdet
+Xlockdet vsam vtrip smp en win_hi win_lo vdd vss drill_lockdet
 
 * Gates that each net between blocks drives in the receiving blocks (1 fF each, estimated wire load).
 * smp: sampler switch drivers and pulser input (4), the window detector's clock gate (1); ref_clk: PFD flip-flop clock (1); pul: pump switches (2)

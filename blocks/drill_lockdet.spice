@@ -5,7 +5,9 @@
 *           closed): two gates of this block (MAH1, MAL2), no DC path
 *   vtrip   the ring's crossing level from drill_vco's replica (0.78..0.85 V, on its 2 pF MIM): two gates
 *   smp     from drill_refbuf: rises with the reference, high 12.5 ns (hold), low 12.5 ns (track): one nor2 input
-*   en      active high (ss_en): en = 0 turns the string, the bias and every tail off and holds win_hi = win_lo = 0
+*   en      active high (drill_core's en: on with the core, through the FLL's phases too): en = 0 turns the
+*           strings, the bias and every tail off and holds win_hi = win_lo = 0; after en rises the block takes 29..67
+*           reference cycles or more to decide again (Start-up, below), so its enable is not the sampler's ss_en
 *   win_hi  1 when vsam - vtrip > +V_w at the last strobe;  win_lo  1 when vsam - vtrip < -V_w
 *           (static CMOS from kit and2_1 cells; each drives one flip-flop D and wire)
 *
@@ -109,6 +111,20 @@
 *     sigma 18.8 mV (-275.9 .. -217.9); centre sigma 15.3 mV, V_w sigma 8.9 mV. At 3 sigma the window still
 *     spans +286.7 / -197.3 mV, 29.7 / 20.4 ps on part A's held slope at tt, against the sampling point's own
 *     mismatch of about 8.6 ps at 3 sigma (bench offset).
+*
+* Start-up (bench handover, benches/handover.py: drill_core's own lines of the blocks on vsam's path, the enable
+*   low for a hop's FLL phase of 40 reference cycles and high again, twice, the held sample 0.5 V above and then
+*   below vtrip from four cycles before, the bits read by kit flip-flops on ref_clk; schematic with the ring
+*   extracted; signoff sim at commit b3540fc, where drill_core fed this block ss_en). From the enable's rise, the
+*   first read from which every read gives the held sample judges the sample taken 43 / 55 / 33 reference cycles
+*   later for win_hi and 45 / 58 / 34 for win_lo at tt / ss_hot / ff_cold (27 / 105 / -40 C); at -40 C 46 / 67 /
+*   33 and 52 / more than 72 / 34, at 105 C 40 / 55 / 29 and 40 / 58 / 29 (the ss -40 C win_lo read never came
+*   in that run's 72 reads). Until then the outputs give the SR latches' decisions from before the enable fell.
+*   Cause: en = 0 pulls nb to vss (XMBO) and opens both strings (MSW, MSW2); when en rises, nb charges through the
+*   HI string (about 4.5 Mohm: 1.13 V over its 0.25 uA at tt) onto MB, XCNB and the eight 1.5 / 8 um tail gates,
+*   near a picofarad, and the comparators decide nothing until the tails conduct. drill_core therefore feeds the
+*   block its en: it is biased before any handover and decides every sample through the FLL's phases, and its bits
+*   give the sample of a handover's own edge at the first read after it (bench handover: 0 misreads).
 *
 * Wire load estimate (until drawn): Cw = 2 fF + 1 fF for each gate inside the block on the net (below);
 *   vsam and vtrip reach two gates each, smp one, en three: the level above adds 1 fF for each.

@@ -61,10 +61,13 @@
 //  * window detector (drill_lockdet): win_hi = 1 when the pump's input u (vsam as the pump sees it, after the
 //    transfer) lies above win_hi_v, win_lo = 1 below win_lo_v (both in the units of u: the block bench's
 //    thresholds on vsam carried onto the wave through the held value's lateness), decided win_strobe_s after
-//    the sampling edge and held until the next decision; both 0 while ss_en = 0 (the block's enable, as
-//    drill_core wires it), its latches keeping their last decision. After ss_en rises it makes no decision on
-//    the first win_blind_samples samples (its start-up, measured by bench model's handover run), the sample at
-//    the handover's own reference edge counted first: the outputs give the decision from before ss_en fell.
+//    the sampling edge and held until the next decision, while en = 1 (drill_core feeds the block en, so it
+//    decides through the FLL's phases too); both 0 while en = 0. After ss_en rises (a handover) the first
+//    win_blind_samples decisions are not made, the sample at the handover's own reference edge counted first
+//    (taken just before ss_en rises on that edge): the outputs keep the decision from before. bench model's
+//    handover run measures it on the block as drill_core wires it. The block's own start after en rises (about a
+//    microsecond: drill_lockdet's header) is not modelled: the logic first reads the bits at a handover, which
+//    comes after the bias settle and the band search.
 //  * filter (drill_lpf): C2 on vctrl, R in series with C1 (top node vc1); R is r_gear_ohm while gear = 1 (the
 //    switch across three quarters of R, its on-resistance included), and the switch's opening (gear falling)
 //    moves both nodes by gear_step_v (its charge). With a constant current I into vctrl
@@ -91,8 +94,8 @@
 // Parameters not measured (a file of one bench's own run that measured only what its runs use, model/PARAMS.md):
 // the sampler's keys may hold the token '-' in place of a number: pul_start_s, ref_to_smp_s, sam_memory and
 // aperture_s together (the sampler; without them smp never toggles, so the sampler, pulser and pump never act),
-// win_hi_v, win_lo_v, win_strobe_s and win_blind_samples together (the window detector; without them win_hi and win_lo are x while
-// ss_en = 1), and a trim code's entry of tau_pul_s, kpd_c_per_s, q0_c, qsat_pos_c and qsat_neg_c together (that
+// win_hi_v, win_lo_v, win_strobe_s and win_blind_samples together (the window detector; without them win_hi and
+// win_lo are x while en = 1), and a trim code's entry of tau_pul_s, kpd_c_per_s, q0_c, qsat_pos_c and qsat_neg_c together (that
 // code's detector and pump). ss_en rising without the sampler, or a sample taken with ss_en = 1 at a code that
 // was not measured, ends the run ($fatal): no figure rests on a value that the file does not hold. report_gain
 // prints the measured codes only.
@@ -938,40 +941,40 @@ module drill_core_model (
   end
 
   // the window detector's outputs: its latches (win_hi_q, win_lo_q) take a decision win_strobe_s after the
-  // sampling edge while its enable (ss_en) is high and hold it; the outputs give the latches while ss_en is high
-  // and are low while it is low. After ss_en rises the first win_blind_samples decisions are not made (the
-  // detector's start-up: the sample at the handover's own reference edge, taken just before ss_en rises, is the
-  // first of them), so the outputs give the latches' state from before ss_en fell until then.
+  // sampling edge while its enable (en, as drill_core wires it) is high and hold it; the outputs give the latches
+  // while en is high and are low while it is low. After ss_en rises (a handover) the first win_blind_samples
+  // decisions are not made (the sample at the handover's own reference edge, taken just before ss_en rises, is
+  // the first of them), so the outputs keep the latches' state from before until then.
   bit     win_hi_q = 0, win_lo_q = 0;
   integer win_blind_left = 0;
   assign win_hi = win_hi_r;
   assign win_lo = win_lo_r;
   always @(win_evt) begin
     if (!meas_win) begin
-      win_hi_r = (ss_en === 1'b1) ? 1'bx : 1'b0;   // the window detector's keys are not measured ('-')
-      win_lo_r = (ss_en === 1'b1) ? 1'bx : 1'b0;
+      win_hi_r = (en === 1'b1) ? 1'bx : 1'b0;   // the window detector's keys are not measured ('-')
+      win_lo_r = (en === 1'b1) ? 1'bx : 1'b0;
     end else begin
       #(p_win_strobe * 1e12);
-      if (ss_en === 1'b1) begin
+      if (en === 1'b1) begin
         if (win_blind_left > 0) win_blind_left = win_blind_left - 1;
         else begin
           win_hi_q = win_hi_next;
           win_lo_q = win_lo_next;
         end
       end
-      win_hi_r = (ss_en === 1'b1) && win_hi_q;
-      win_lo_r = (ss_en === 1'b1) && win_lo_q;
+      win_hi_r = (en === 1'b1) && win_hi_q;
+      win_lo_r = (en === 1'b1) && win_lo_q;
     end
   end
-  always @(negedge ss_en) begin
+  always @(negedge en) begin
     win_hi_r = 0;
     win_lo_r = 0;
   end
-  always @(posedge ss_en) if (loaded && meas_win) begin
-    win_blind_left = $rtoi(p_win_blind);
+  always @(posedge en) if (loaded && meas_win) begin
     win_hi_r = win_hi_q;
     win_lo_r = win_lo_q;
   end
+  always @(posedge ss_en) if (loaded && meas_win) win_blind_left = $rtoi(p_win_blind);
 
   // without reference edges there is no sub-sampling lock; a hop's time keeps running
   initial forever begin : reference_watch

@@ -21,8 +21,12 @@
 //    itself with gear = 0 and fine = 1 (drill_fllcp at a quarter of its current, so that its narrowest pulse
 //    moves a cycle's mean frequency a quarter as much), and held = 1 at once.
 // stop turns everything off. The window bits (win_hi, win_lo) are drill_ctrl's input ports, read here with no
-// register between, at the clk edge one cycle after the sample they judge (see drill_seq); the first CAP_SKIP
-// cycles after the handover are not read.
+// register between, at the clk edge one cycle after the sample they judge (see drill_seq). drill_lockdet runs
+// whenever the core does (drill_core feeds it en), so the bits give every held sample from the first read after
+// the handover (bench handover: no misread in 72 reads after either of its handovers, at -40 and 105 C at every
+// corner); the first CAP_SKIP reads are not counted all the same: they judge the sample of the handover's own
+// edge, taken before the pump was on, and the next, after one pulse at most, so that the capture run counts
+// only samples that the sub-sampling loop has moved.
 // Timing: the window bits come late in the cycle (drill_lockdet decides up to about 10 ns after the falling clk
 // edge, flow/drill_ctrl.sdc), so here they feed the capture run and A_CAP's handover to held alone: go does not
 // depend on them (drill_seq restarts this block one edge after a loss of lock, from a flip-flop), and the
@@ -32,7 +36,7 @@
 module drill_acq #(
     parameter int FLL_QUIET   = 12,   // quiet cycles before the handover (see 1)
     parameter int ACQ_TIMEOUT = 512,  // 12.8 us without a quiet run: fail
-    parameter int CAP_SKIP    = 2,    // cycles after the handover whose window bits are not read
+    parameter int CAP_SKIP    = 2,    // reads after the handover that the capture run does not count (see 2)
     parameter int CAP_RUN     = 16,   // in-window samples in a row: captured
     parameter int CAP_WAIT    = 96    // cycles of the handover before it is judged failed
 ) (

@@ -47,9 +47,9 @@ module drill_lockmon #(
     logic       fq_clean;     // no run of FQ_RUN pulse cycles in this count window so far
     logic       fq_good;      // nor in the last whole one
     logic       pulse;
-    logic [1:0] skip;         // cycles after arm whose window bits are not read (drill_lockdet's enable is
-                              // ss_en: its outputs are low, which reads as in the window, until its first
-                              // decision after the handover)
+    logic [1:0] skip;         // reads after arm that are not counted: as drill_acq's CAP_SKIP, the samples of
+                              // the handover's own edge and the next, which the sub-sampling pump has not
+                              // moved yet (drill_lockdet decides every sample: drill_core feeds it en)
 
     assign pulse   = up_ev | dn_ev;
     assign out_now = win_hi | win_lo;

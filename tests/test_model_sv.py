@@ -293,51 +293,58 @@ def test_gear_and_fine_currents_and_the_gear_switch(build, tmp_path):
     assert fails(log) == 0
 
 
-def test_window_bits_follow_the_sample(build, tmp_path):
-    """win_hi = (u > win_hi_v) and win_lo = (u < win_lo_v) on each sample, win_strobe_s after the sampling edge,
-    both low while ss_en = 0; the thresholds asymmetric here so that a swapped pair or sign would show."""
-    p = synthetic_params(win_hi_v=0.05, win_lo_v=-0.11, win_strobe_s=12.6e-9, sam_memory=0.3)
+def window_log(build, tmp_path, **change):
+    """model_tb_window's run: (params, ss_en's rises, its fall, rows (t, u, hi, lo, ss_en, en), the outputs just after
+    en falls, the log)."""
+    p = synthetic_params(win_hi_v=0.05, win_lo_v=-0.11, win_strobe_s=12.6e-9, sam_memory=0.3, **change)
     params = write_params(tmp_path / "p.txt", p)
     _, log = vvp(build["window"], params, f"+strobe={p['win_strobe_s'] * 1e12:.3f}", cwd=tmp_path)
-    rows = [(float(u), int(hi), int(lo), int(ss)) for _, u, hi, lo, ss in lines(log, "w")]
-    on = [r for r in rows if r[3] == 1]
-    assert len(on) > 60
-    for u, hi, lo, _ in on:
+    rows = [(float(t), float(u), int(hi), int(lo), int(ss), int(e)) for t, u, hi, lo, ss, e in lines(log, "w")]
+    return (p, [float(r[0]) for r in lines(log, "rise")], float(lines(log, "fall")[0][0]), rows,
+            tuple(int(x) for x in lines(log, "off")[0]), log)
+
+
+def test_window_bits_follow_the_sample(build, tmp_path):
+    """win_hi = (u > win_hi_v) and win_lo = (u < win_lo_v) on each sample, win_strobe_s after the sampling edge,
+    while en = 1 whether or not ss_en is (drill_core feeds the detector en), both low once en falls; the thresholds
+    asymmetric here so that a swapped pair or sign would show."""
+    p, _, _, rows, off, log = window_log(build, tmp_path)
+    on = [r for r in rows if r[5] == 1]
+    assert len(on) > 150 and any(r[4] == 0 for r in on) and any(r[4] == 1 for r in on)
+    for _, u, hi, lo, _, _ in on:
         assert hi == (u > p["win_hi_v"]) and lo == (u < p["win_lo_v"]), (u, hi, lo)
-    # every case came up: above, below and in the window
-    assert {(hi, lo) for _, hi, lo, _ in on} == {(1, 0), (0, 1), (0, 0)}
-    assert all((hi, lo) == (0, 0) for _, hi, lo, ss in rows if ss == 0) and any(ss == 0 for *_, ss in rows)
+    # every case came up: above, below and in the window, with ss_en low and high
+    for ss in (0, 1):
+        assert {(hi, lo) for _, _, hi, lo, s, _ in on if s == ss} == {(1, 0), (0, 1), (0, 0)}
+    assert off == (0, 0) and all((hi, lo) == (0, 0) for *_, hi, lo, _, e in rows if e == 0)
     assert fails(log) == 0
 
 
 @pytest.mark.parametrize("blind", [0, 5])
 def test_window_start_up_after_a_handover(build, tmp_path, blind):
-    """After ss_en rises the first win_blind_samples samples (the one at the handover's own edge first: taken just
-    before ss_en rises on the same reference edge) are not decided: the outputs give the last decision from before
-    ss_en fell (none yet before the first rise: both low), and from the next sample on they follow u."""
-    p = synthetic_params(win_hi_v=0.05, win_lo_v=-0.11, win_strobe_s=12.6e-9, sam_memory=0.3, win_blind_samples=blind)
-    params = write_params(tmp_path / "p.txt", p)
-    _, log = vvp(build["window"], params, f"+strobe={p['win_strobe_s'] * 1e12:.3f}", cwd=tmp_path)
-    rises = [float(r[0]) for r in lines(log, "rise")]
-    fall = float(lines(log, "fall")[0][0])
-    rows = [(float(t), float(u), int(hi), int(lo), int(ss)) for t, u, hi, lo, ss in lines(log, "w")]
+    """After ss_en rises the first win_blind_samples decisions (the sample at the handover's own edge first: taken
+    just before ss_en rises on the same reference edge) are not made: the outputs keep the last decision from
+    before (taken while ss_en was low: the detector runs on en), and from the next sample on they follow u."""
+    p, rises, fall, rows, _, log = window_log(build, tmp_path, win_blind_samples=blind)
 
     def decide(u):
         return (int(u > p["win_hi_v"]), int(u < p["win_lo_v"]))
+    period = 1 / p["f_ref_hz"]
     changed = 0
     for k, rise in enumerate(rises):
-        end = fall if k == 0 else rises[-1] + 1e-6
-        # the samples whose decisions come while ss_en is high after this rise (the one at the rising edge first)
-        mine = [r for r in rows if r[0] > rise - p["f_ref_hz"] ** -1 / 2 and r[0] + p["win_strobe_s"] < end]
+        end = fall if k == 0 else rise + 0.9e-6
+        # the samples whose decisions come after this rise (the one at the rising edge first)
+        mine = [r for r in rows if r[0] > rise - period / 2 and r[0] + p["win_strobe_s"] < end]
         assert len(mine) > 20 and mine[0][0] < rise
-        before = (0, 0) if k == 0 else decide([r for r in rows if r[0] + p["win_strobe_s"] < fall][-1][1])
-        for j, (t, u, hi, lo, ss) in enumerate(mine):
+        before = decide([r for r in rows if r[0] + p["win_strobe_s"] < rise][-1][1])
+        for j, (t, u, hi, lo, ss, _) in enumerate(mine):
             assert ss == 1
             want = before if j < blind else decide(u)
             assert (hi, lo) == want, (k, j, u, hi, lo, want)
             changed += j < blind and want != decide(u)
-    # while ss_en is low both outputs are low
-    assert all((hi, lo) == (0, 0) for t, u, hi, lo, ss in rows if ss == 0)
+    # away from the rises every decision follows its sample
+    late = [r for r in rows if r[5] == 1 and all(not (rise - period < r[0] < rise + (blind + 1) * period) for rise in rises)]
+    assert all((hi, lo) == decide(u) for _, u, hi, lo, _, _ in late)
     assert changed > 0 or blind == 0          # the held decision differed from the sample's own somewhere
     assert fails(log) == 0
 
