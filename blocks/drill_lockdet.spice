@@ -14,7 +14,7 @@
 * Every figure below is schematic, with the estimated wire loads at the end of this file, from the unit bench
 * benches/unit/drill_lockdet_tb.sp (tools/devsim CORNER benches/unit/drill_lockdet_tb.sp), run named with it.
 *
-* Topology (per comparator; HI shown; LO has the complementary first stage below and the same second stage)
+* Topology (per comparator; HI shown, LO is the same circuit with vsam and vtrip swapped and the outer taps)
 *   First stage, continuously biased: two source-degenerated lvt pairs, A (vsam / vtrip, RDA between the
 *   sources) and B (reference taps r2 / r3, RDB), each device on its own tail (MTA*, MTB*, mirrored from MB).
 *   The drain currents are summed: node chp carries I(vsam) + I(r2), chq carries I(vtrip) + I(r3), so
@@ -35,24 +35,15 @@
 *   never fall far enough to take the cascodes, and then the input pair, out of saturation (that would kick
 *   vsam through MAH1's source). A kit nand2 SR latch holds the result through the next reset; and2 XOH gates
 *   it with en.
-*   LO's first stage: the same two pairs on pfet_01v8_lvt, A on vtrip / vsam and B on the taps r1 / r4, each
-*   device on its own pfet tail (MTAL*, MTBL*) from pb, the gate of a pfet diode (MPD) that MNP, a copy of the
-*   nfet tails on nb, feeds. The sums meet on two diode-connected nfets, pp = I(vsam) + I(r4) on MDP and
-*   pq = I(vtrip) + I(r1) on MDQ, whose mirrors MMP / MMQ pull dlp / dlq: a pfet on the lower gate carries more,
-*   so dlp falls first when vsam - vtrip < r1 - r4 (olp = 1: win_lo). Why pfets: at LO's decision vsam sits
-*   about 0.27 V under vtrip (0.73..0.84 V over the corners and temperatures), near 0.45..0.57 V, where a pfet is
-*   well on at every corner and an lvt nfet is not (at ss -40 C it carries a few nA there): the pairs stay
-*   linear through the threshold, so B replicates A whatever the taps' common mode, and a sample far below still
-*   gives its full current to dlp (docs/failures/lockdet_lo_cold.md). vsam sees only gates: the mirrors' diode
-*   nodes hold the pairs' drains still when dlp / dlq swing, as HI's cascodes do.
 *   Two reference strings (a window this wide does not fit one: the taps would leave the diode's gate no room).
 *   HI and bias: vdd -> MSW -> R1A -> vcg -> R1B -> r3 -> RM -> r2 -> R2 -> nb (diode MB). One current I1 sets
 *   HI's threshold r3 - r2 = I1 RM, the cascode gate vcg and, through MB, every tail: a resistor ratio of
 *   (vdd - V_gs,MB - V_sw), V_ref,HI = (vdd - V_gs,MB - V_sw) RM / R_tot1.
-*   LO: vdd -> MSW2 -> R3A -> r4 -> RO2 -> RML -> RO1 -> r1 -> R3B -> vss, a divider of vdd, r1 = r4 - I2 (RML +
-*   2 RO): V_ref,LO = vdd (RML + 2 RO) / R_tot2. The taps need not follow vtrip: with linear pfet pairs the
-*   threshold is r1 - r4 whatever the common mode (a DC sweep of the block's first stage at tt: the crossing at
-*   -274 mV for every vtrip from 0.70 to 0.85 V).
+*   LO: vdd -> MSW2 -> R3A -> r4 -> RO2 -> RML -> RO1 -> r1 -> R3B -> vss, a divider of vdd: r4 sits near vtrip
+*   (set for 0.83 V at tt; the drawn ring's vtrip is 0.78 V there: Known limit, below) and r1 = r4 - I2 (RML + 2 RO) near the LO threshold, so that at LO's decision the B pair
+*   (r1 / r4) stands where the A pair (vsam / vtrip) does: the threshold is then r1 - r4 whatever the pairs'
+*   common-mode (the lvt device on vsam takes its tail out of saturation near the LO threshold; its replica on
+*   r1 does the same). V_ref,LO = vdd (RML + 2 RO) / R_tot2.
 *   Why the references are not the thresholds: the decision integrates after the falling smp edge, when
 *   drill_sampler's transfer switch has opened and stepped vsam by about -25 mV (a design ramp run at tt: the
 *   held value 0.2 ns before the edge against the value 5 ns after it), so each threshold on vsam - vtrip as the
@@ -72,19 +63,16 @@
 *   each threshold lies about that step above its reference (above).
 *
 * Sizes and their reasons
-*   MAH*, MBH* nfet_01v8_lvt 0.42 / 0.5, MAL*, MBL* pfet_01v8_lvt 0.42 / 0.5: small gates on vsam (the aim was
-*     1 fF for the two); lvt keeps HI's tail drains (0.25 V at zero input) above their saturation in the window
-*     and LO's pfet sources far enough under vdd for their tails at ss -40 C (about 1.49 V at 1.71 V there).
+*   MA*, MB* nfet_01v8_lvt 0.42 / 0.5: the two gates on vsam load it with 1.25 fF (part D, tt: a little above
+*     the aim of 1 fF); lvt keeps the tails' drains (0.25 V at zero input) above their saturation in the window;
+*     near the LO threshold the vsam device's tail leaves saturation, as its replica's on r1 does (above).
 *   RDA, RDB res_xhigh_po 0.35 x 160 um (about 1.2 MOhm): the pairs' linear range I0 (2/g_m + n RD) above
 *     the thresholds (up to 0.36 V), so that the pairs keep some gain at the thresholds; RD cancels in the threshold
 *     (A against B). The one-string cut's 62 um gave an estimated linear range of 0.3 V, under these thresholds.
-*   Tails nfet_01v8 (HI) and pfet_01v8 (LO) 1.5 / 8, MB 1 / 8: I0 = 1.6 x HI's string current; MNP and MPD
-*     1.5 / 8 as the tails, so that LO's pfet tails carry I0 too; the long devices keep the tails' mismatch
-*     (3.356 mV um / sqrt(12 um^2) = 1 mV for the nfets) small against the pairs'.
-*   MC* nfet_01v8_lvt 0.42 / 0.5 on vcg (1.38 V), HI only: the sums' nodes sit at 0.73 V, 0.47 V over the
-*     pairs' sources (part D, tt).
-*   MD*, MM* nfet_01v8 2 / 8: LO's mirrors, long so that their mismatch (0.84 mV of threshold) adds little to
-*     the pairs' offset; each carries a sum of 0.5..0.9 uA, about what HI's cascodes carry.
+*   Tails nfet_01v8 1.5 / 8, MB 1 / 8: I0 = 1.6 x HI's string current; the long devices keep the tails'
+*     mismatch (3.356 mV um / sqrt(12 um^2) = 1 mV) small against the pairs'.
+*   MC* nfet_01v8_lvt 0.42 / 0.5 on vcg (1.38 V): the sums' nodes sit at 0.73 V, 0.47 V over the pairs'
+*     sources (part D, tt).
 *   MI* pfet_01v8 0.42 / 0.15, latch and reset devices the kit's least sizes: the d nodes' capacitance sets
 *     the decision time (I / C), so the second stage's inputs are small.
 *   Strings res_xhigh_po 0.35 um (ratios only: their drift, which ngspice does not show, moves the currents, I0
@@ -136,7 +124,17 @@
 *   HI string (about 4.5 Mohm: 1.13 V over its 0.25 uA at tt) onto MB, XCNB and the eight 1.5 / 8 um tail gates,
 *   near a picofarad, and the comparators decide nothing until the tails conduct. drill_core therefore feeds the
 *   block its en: it is biased before any handover and decides every sample through the FLL's phases, and its bits
-*   give the sample of a handover's own edge at the first read after it (bench handover: 0 misreads).
+*   give the sample of a handover's own edge at the first read after it (bench handover at commit 4e4a0e0: every
+*   read right from the first at five of its six points; win_lo at ss -40 C, below).
+*
+* Known limit: at ss -40 C win_lo never rises (bench handover at commit 4e4a0e0: every one of the 72 reads after the
+*   low hop misread, win_hi's right; a staircase of held levels there gave win_lo at none from -0.15 to -0.60 V,
+*   design runs). At LO's threshold vsam sits near 0.45..0.55 V, where the lvt nfets carry a few nA at ss -40 C:
+*   both pairs are steered fully, and their saturated currents, which the taps' common mode sets (r4 0.786 V against
+*   vtrip 0.7265 V there), hold win_lo off. In DC sweeps of the first stage the LO threshold also moves by about
+*   -0.4 V per volt of vtrip at every corner, and at tt -40 C a vtrip of 0.70 V loses it too (the replica gives
+*   0.754 V there). Pending
+*   (handover_window); docs/failures/lockdet_lo_cold.md has the trial of pfet pairs that was not kept.
 *
 * Wire load estimate (until drawn): Cw = 2 fF + 1 fF for each gate inside the block on the net (below);
 *   vsam and vtrip reach two gates each, smp one, en three: the level above adds 1 fF for each.
@@ -201,25 +199,20 @@ XSH1 bhp qhb vss vss vdd vdd qh sky130_fd_sc_hd__nand2_1
 XSH2 bhq qh vss vss vdd vdd qhb sky130_fd_sc_hd__nand2_1
 XUH bhp bhq vss vss vdd vdd uh sky130_fd_sc_hd__xnor2_1
 XPH clk uh vss vss vdd vdd preh sky130_fd_sc_hd__and2_1
-* comparator L: first stage, two degenerated pmos pairs summed on pp / pq (diode-connected nmos mirrors), mirrored
-*   onto dlp / dlq: dlp carries I(vsam) + I(r4), dlq carries I(vtrip) + I(r1) (a pmos on the lower gate carries more)
-XMAL1 pq vtrip sal1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMAL2 pp vsam sal2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* comparator L: first stage, two degenerated pairs summed on clp / clq, cascoded onto dlp / dlq
+*   dlp carries I(vtrip) + I(r1), dlq carries I(vsam) + I(r4)
+XMAL1 clp vtrip sal1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAL2 clq vsam sal2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRDAL sal1 sal2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=160
-XMTAL1 sal1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMTAL2 sal2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMBL1 pq r1 sbl1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBL2 pp r4 sbl2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTAL1 sal1 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMTAL2 sal2 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMBL1 clp r1 sbl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBL2 clq r4 sbl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRDBL sbl1 sbl2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=160
-XMTBL1 sbl1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMTBL2 sbl2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* comparator L: the pmos tails' bias (a copy of the nmos tails on nb into a pmos diode) and the mirrors
-XMNP pb nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMDP pp pp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMMP dlp pp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDQ pq pq vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMMQ dlq pq vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTBL1 sbl1 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMTBL2 sbl2 nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMCL1 dlp vcg clp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCL2 dlq vcg clq vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRL1 dlp prel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRL2 dlq prel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * comparator L: second stage (pmos inputs on dlp / dlq, outputs reset low; olp rises when dlp falls first)
@@ -249,12 +242,12 @@ Cw_clk clk vss 5f
 Cw_clkb clkb vss 12f
 Cw_st st vss 2f
 Cw_st2 st2 vss 2f
-Cw_vcg vcg vss 4f
+Cw_vcg vcg vss 6f
 Cw_r1 r1 vss 3f
 Cw_r2 r2 vss 3f
 Cw_r3 r3 vss 3f
 Cw_r4 r4 vss 3f
-Cw_nb nb vss 12f
+Cw_nb nb vss 11f
 Cw_chp chp vss 2f
 Cw_chq chq vss 2f
 Cw_sah1 sah1 vss 2f
@@ -274,9 +267,8 @@ Cw_qh qh vss 4f
 Cw_qhb qhb vss 3f
 Cw_uh uh vss 3f
 Cw_preh preh vss 4f
-Cw_pp pp vss 4f
-Cw_pq pq vss 4f
-Cw_pb pb vss 7f
+Cw_clp clp vss 2f
+Cw_clq clq vss 2f
 Cw_sal1 sal1 vss 2f
 Cw_sal2 sal2 vss 2f
 Cw_sbl1 sbl1 vss 2f

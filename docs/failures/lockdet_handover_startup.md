@@ -23,8 +23,9 @@ transistor loop runs tie ss_en high from their operating point.
 
 **Fix.** drill_core feeds drill_lockdet its en: the block is biased with the core, decides every held sample
 through the FLL's phases, and its bits give the sample of a handover's own edge at the first read after it. Bench
-handover on that wiring: 0 misreads at tt, ss_hot and ff_cold at 105 C and at tt and ff_cold at -40 C; at ss
--40 C win_lo still never rose, for another cause (lockdet_lo_cold.md). The gain-set records of commit 4e4a0e0
+handover on that wiring (commit 4e4a0e0, the same six points, design runs): 0 misreads at tt, ss_hot and ff_cold at
+105 C and at tt and ff_cold at -40 C, every read right from the first; at ss -40 C win_hi was right from the first
+read and win_lo never rose, for another cause (lockdet_lo_cold.md). The gain-set records of commit 4e4a0e0
 (the new wiring, the old LO stage) gave hop_us 4.25 / 4.575 / 4.075 us. The logic's skips stay: they keep the
 samples of the handover's own edge and the next, which the pump has not moved yet, out of the capture and lock
 runs. The model keeps the measured start-up as win_blind_samples (0 on this wiring), and bench handover's row,
