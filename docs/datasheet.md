@@ -27,7 +27,7 @@ stands in `signoff/pending` with its reason.
 | ss_en | in | sub-sampling pulser and pump on |
 | clk_en | in | tile clock gate (glitch-free) |
 | vc_mid | in | presets vctrl and the filter to vmid |
-| en | in | bias, divider and PFD on |
+| en | in | bias, divider, PFD and window detector (drill_lockdet) on |
 | vctrl | out | control voltage, brought out to observe only |
 | vdd, vss | supply | 1.71..1.89 V, 0 V |
 
@@ -421,6 +421,19 @@ schematic; 17, 14 and 18 minutes), and `make lockdet-mc` (ten mismatch seeds at 
 
 Mismatch at tt (ten seeds): win_hi sigma 16.6 mV, win_lo sigma 18.8 mV, the window's centre 15.3 mV; at 3 sigma the
 window still spans +286.7 / -197.3 mV (about 30 / 20 ps). The logic reads the two bits at the next rising ref_clk.
+
+drill_lockdet runs on drill_core's en, biased with the core, and decides every held sample through the FLL's
+phases too: from its own enable it needs 29..67 reference cycles (more than 72 at ss -40 C) before it decides
+(its string charges its tails' gates), far longer than the logic waits after a handover. Bench handover
+(benches/handover.py; the project's own row handover_window in signoff/drill.toml, at -40 and 105 C at every
+corner) runs the blocks on vsam's path from drill_core's own lines, ss_en low for a hop's FLL phase and high
+again, twice, with the held sample 0.5 V above and then below vtrip, and reads the bits with kit flip-flops on
+ref_clk as drill_acq does; read 0 reports the sample of the handover's own edge. At commit 4e4a0e0 (design runs,
+schematic with the ring extracted) every read was right from the first at five of the six points; at ss -40 C
+win_lo never rose (known risks, below). With the block on ss_en (commit b3540fc) the first right read came 29..67
+samples after the handover and 58..139 of the 144 reads misreported; the model, carrying that start-up, gave hops
+of 5.95..11.65 us (docs/failures/lockdet_handover_startup.md). The model keeps the measured start-up as
+win_blind_samples: 0 at every corner in the gain-set records at commit 4e4a0e0.
 Bench logic (`make logic`: `signoff sim signoff/drill.toml logic --corner tt` at commit 84fa409, 291 s on one
 core; the three gain sets of commit ae0d319 and the bench's two derived rings; model): every check passes
 (logic.failures 0); over the gain sets' 222 hops the lock flag and clk_en rise 3.75 us after a channel write at
@@ -494,7 +507,7 @@ Parameter files:
   boost) and writes '-' for the others: the model ends a run ($fatal) that samples at a code it does not hold;
 - the gain sets, every code measured: benches/logic/gain_sets/params_tt.txt, params_ss_hot.txt and
   params_ff_cold.txt (tools/gain_set.py from `make gain-set CORNER=...`; each names its run and commit in its
-  first line, commit ae0d319 today), which bench logic runs on.
+  first line, commit 4e4a0e0 today), which bench logic runs on.
 
 **How to run it.**
 
@@ -522,7 +535,8 @@ crossing at integer phase, ck a stage later); the divider (N = 16 + nsel, the ne
 period); the 3-state PFD with its dead zone and its narrowest pulse; the FLL pump at its three currents (normal,
 gear, fine); the sampler, pulser and pump as charge per reference cycle at the trim code of that edge, with the
 sampler's aperture and memory (a pole at z = sam_memory), the pump's offset and its saturation; drill_lockdet's
-window (its thresholds carried onto the sampled value, decided win_strobe_s after the sampling edge); the filter's
+window (its thresholds carried onto the sampled value, decided win_strobe_s after the sampling edge, on every
+sample while en is high, with the measured start-up after a handover, win_blind_samples); the filter's
 exact state update with the gear switch and the preset to vmid; the bias settling; the reference buffer's delays;
 and the tile clock's gate (whole pulses, from the third falling ck edge after clk_en).
 
@@ -612,7 +626,14 @@ cut saved and what is left. The table below is the run at commit bd55f1e:
   handover's; the FLL brings every start and hop inside it).
 - **Rows measured and not met** (signoff/pending, each with its attempts): bandwidth_high at ss_hot (and at tt,
   channel 26), logic_false_lock (abrupt disturbances: the lock flag falls 3..4 reference cycles after a step,
-  and the row counts the cycles before), sampling_offset, model_agreement.
+  and the row counts the cycles before), sampling_offset, model_agreement, handover_window (ss -40 C, below).
+- **drill_lockdet's win_lo at ss -40 C.** There win_lo never rises, whatever the held sample: at LO's threshold
+  vsam sits near 0.45..0.55 V, where the comparator's lvt nfet pairs carry a few nA, so both pairs are steered
+  fully and the taps' common mode (a vdd divider, 60 mV over vtrip there) holds the decision off. A late slip at
+  that corner reads as in the window until win_hi or the div_out count sees it. LO's threshold also moves with
+  vtrip (about -0.4 V per volt, DC sweeps of the block), and the taps were set for an earlier ring's vtrip of
+  0.83 V at tt (0.78 V now). A pfet first stage decided there but had four times the offset and was not kept
+  (docs/failures/lockdet_lo_cold.md).
 - **FLL-only mode.** The FLL holds at a quarter of its current (fine = 1), so that its narrowest pulse moves a
   cycle's mean frequency a quarter as much; bench logic's worst cycle while the FLL-only lock flag stood is
   288 ppm (bench logic at commit 84fa409 on the gain sets of commit ae0d319), inside the row's 0.1 %.
