@@ -40,10 +40,11 @@
 *   HI's threshold r3 - r2 = I1 RM, the cascode gate vcg and, through MB, every tail: a resistor ratio of
 *   (vdd - V_gs,MB - V_sw), V_ref,HI = (vdd - V_gs,MB - V_sw) RM / R_tot1.
 *   LO: vdd -> MSW2 -> R3A -> r4 -> RO2 -> RML -> RO1 -> r1 -> R3B -> vss, a divider of vdd: r4 sits near vtrip
-*   (set for 0.83 V at tt; the drawn ring's vtrip is 0.78 V there: Known limit, below) and r1 = r4 - I2 (RML + 2 RO) near the LO threshold, so that at LO's decision the B pair
-*   (r1 / r4) stands where the A pair (vsam / vtrip) does: the threshold is then r1 - r4 whatever the pairs'
-*   common-mode (the lvt device on vsam takes its tail out of saturation near the LO threshold; its replica on
-*   r1 does the same). V_ref,LO = vdd (RML + 2 RO) / R_tot2.
+*   (set for 0.83 V at tt; the drawn ring's vtrip is 0.78 V there: Known limit, below) and r1 = r4 - I2 (RML +
+*   2 RO) near the LO threshold, so that at LO's decision the B pair (r1 / r4) stands where the A pair (vsam /
+*   vtrip) does: the threshold is then r1 - r4 whatever the pairs' common-mode (the lvt device on vsam takes its
+*   tail out of saturation near the LO threshold; its replica on r1 does the same) as long as r4 sits on vtrip.
+*   V_ref,LO = vdd (RML + 2 RO) / R_tot2.
 *   Why the references are not the thresholds: the decision integrates after the falling smp edge, when
 *   drill_sampler's transfer switch has opened and stepped vsam by about -25 mV (a design ramp run at tt: the
 *   held value 0.2 ns before the edge against the value 5 ns after it), so each threshold on vsam - vtrip as the

@@ -1063,3 +1063,27 @@ def test_window_blind_samples_is_a_count(tmp_path):
         p["win_blind_samples"] = bad
         with pytest.raises(BenchError):
             gains.write_params(p, tmp_path / "x.txt")
+
+
+def test_replica_level_reads_its_run():
+    import handover
+
+    class FakeRun:
+        vdd = 1.8
+
+        def __init__(self, log):
+            self.log, self.decks = log, []
+
+        def head(self, title):
+            return f"* {title}\n"
+
+        def run(self, name, text):
+            self.decks.append((name, text))
+            return self.log
+    run = FakeRun("junk\ngains_replica_vtrip = 7.801e-01\ngains_replica_done = 1\n")
+    assert handover.replica_level(run) == pytest.approx(0.7801)
+    name, deck = run.decks[0]
+    assert name == "replica" and "Xvco vctrl hi hi hi hi osc ck vtrip vdd vss drill_vco" in deck and "\nop\n" in deck
+    for bad in ("gains_replica_vtrip = 1.62\n", "gains_replica_vtrip = 0.1\n", "gains_replica_vtrip = nan-ish\n", "nothing\n"):
+        with pytest.raises(BenchError):
+            handover.replica_level(FakeRun(bad))

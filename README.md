@@ -109,12 +109,14 @@ at ff 105 C, bands overlapping by 134.6 MHz or more); the whole transistor loop 
 corner, within 5.9 ppm, its sampling point wandering 3.2 ps at most, its reference spur -46.6 dBc at worst, 4.62
 mW at tt; the control logic calibrates a band for every channel and a pulser trim for every band in use from its
 own measurements, hops with a geared FLL and hands over to the sampler, which judges its own capture and lock
-through drill_lockdet's window (about 30 ps each side), and keeps the tile clock gated until lock; the worst hop
+through drill_lockdet's window (about 30 ps each side; the detector runs with the core, so that its bits give every
+held sample from the first read after a handover, bench handover, except win_lo at ss -40 C, which never rises
+there: handover_window pending), and keeps the tile clock gated until lock; the worst hop
 between any two channels takes 3.8..4.5 us (hop_time met at every corner, no model assertion); the jitter
 estimate at 1200 MHz is 6.8..7.5 ps (the stretch row's 10 ps met); the loop bandwidth holds 1.4..2.8 MHz after
 trim at ff_cold but not at ss_hot (3.31 MHz) or at tt (2.99 MHz); the sampling offset's mean less 3 sigma is
 -54.3 ps against -50 (its samples read their zero about 4.7 ps less negative than the settled one: docs/failures/detector_pass_settling.md); the model follows the transistors' phase step within 12.0..22.6 % against 20; the lock flag
-stands 1..8 cycles after abrupt disturbances (79 cycles over bench logic's cases against 0), each pending with its
+stands for some cycles after abrupt disturbances (81 over bench logic's cases against 0), each pending with its
 attempts. Only the last line of `signoff run` saying SIGNOFF PASS means signed off. The datasheet
 (docs/datasheet.md) gives the figures per corner with the runs that made them, the register map and how to use
 the model; docs/architecture.md is the block contract; docs/failures/ keeps each design failure met, with its
@@ -130,7 +132,7 @@ cause and fix.
 | real-number model | model/drill_core_model.sv | drill_core as charge per reference cycle, the filter's exact update and the ring's phase, with assertions on handover and hop time; parameters from bench model (model/PARAMS.md) |
 | linear model, noise | model/loop_linear.py, model/noise_budget.py | the sampled loop's bandwidth and peaking per channel; the jitter estimate by source |
 | ring layout | layout/drill_vco.py | drill_vco drawn with klayout.db on sky130A (sizes in a table at its top, the bank slices drawn device by device): `make layout` writes build/layout/drill_vco.gds; `make layout-plot` the picture docs/plots/layout_drill_vco.png. 84.97 x 108.77 um; extracted (Magic), 15.4 / 18.1 / 18.4 fF of wire on osc / r2 / r3 besides 11.6 fF from each node to its own bank's bottom plates; band 15 at vctrl 1.4 V 1342 MHz at its worst (ss_hot -40 C; 1807 / 1913 at tt, 2405 / 2431 at ff_cold, 1477 at ss_hot 105 C: commit 6a02a14, `signoff run signoff/ring.toml`, which also catches its two planted faults) |
-| benches | benches/ | plain ngspice decks (benches/unit/) and the sign-off benches loop, model, tuning, offset, logic, reset. The command benches simulate the netlist that sign-off hands them with each subcircuit's parallel fingers merged (benches/benchlib.py: transistors of one model, W and L on the same gate, bulk and channel nets become one instance with m = mult = their count, junctions summed per net): the extracted ring's 250 transistors run as 62, about half the time, and bench tuning at tt gave the same figures to the printed digits as the CI run at commit 3755403 without it |
+| benches | benches/ | plain ngspice decks (benches/unit/) and the sign-off benches loop, model, handover, tuning, offset, logic, reset, flow. The command benches simulate the netlist that sign-off hands them with each subcircuit's parallel fingers merged (benches/benchlib.py: transistors of one model, W and L on the same gate, bulk and channel nets become one instance with m = mult = their count, junctions summed per net): the extracted ring's 250 transistors run as 62, about half the time, and bench tuning at tt gave the same figures to the printed digits as the CI run at commit 3755403 without it |
 
 ## Commands
 

@@ -137,7 +137,10 @@ sampler on with the boosted trim. `drill_lockdet` decides once a reference cycle
 it (`win_lo`) or in it (neither): about +0.35 / -0.25 V on the held value, about 30 ps of sampling time each
 side at 1200 MHz (the late side flattens toward the held value's saturation, so its threshold is lower in volts).
 A window of about 20 ps was too narrow: the loop's own tracking of a 200 ppm reference step took the sample
-outside it for 8 cycles at ss_hot (docs/failures/lockdet_window_narrow.md). The
+outside it for 8 cycles at ss_hot (docs/failures/lockdet_window_narrow.md). It runs on the core's `en`, not on
+`ss_en`: from its own enable it needs 29..67 reference cycles before it decides, so on `ss_en` it would judge no
+sample for the first microsecond of every handover (docs/failures/lockdet_handover_startup.md); on `en` its bits
+give the sample of the handover's own edge at the first read after it. The
 logic reads the two bits at the next rising `ref_clk`, half a cycle after the decision. 16 samples in a row in
 the window mean captured (the boost ends); none such within 96 cycles means the phase still rotates, and the
 geared FLL takes over again. The lock flag rises with 32 samples in a row in the window and a 64-cycle count of
@@ -188,8 +191,8 @@ at ss_hot and 0.176 / 0.147 ns at ff_cold before the stretchers (bench model at 
   (sources 5 uA, *target*); a block that mirrors them scales from those units. `vmid` is about vdd/2 (0.9 V at
   1.8 V), the middle of the 0.4..1.4 V control range. `en` = 0 turns the bias off (`nbias` to vss, `pbias` to vdd).
 - Codes (`band`, `trim`, `nsel`, enables) are static CMOS levels from the logic (kit inverters or tie cells in
-  benches). Active-high enables: `en` (bias, PFD), `ss_en` (pulser and pump), `fll_en` (FLL pump), `clk_en`
-  (tile clock gate), `vc_mid` (preset switch).
+  benches). Active-high enables: `en` (bias, PFD, window detector), `ss_en` (pulser and pump), `fll_en` (FLL
+  pump), `clk_en` (tile clock gate), `vc_mid` (preset switch).
 
 ## Conventions of every block file
 

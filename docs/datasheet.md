@@ -375,11 +375,11 @@ detector-and-pump's own corner spread, so at ss_hot the bandwidth sits above the
 
 ![cold start to channel 30, model, typical gain set](plots/model_lock_tt.png)
 
-The cold start above is the model's (`make model-lock` at commit f254ce5, drawn by `make model-lock-plots`: rtl/
-around model/drill_core_model.sv in bench logic's testbench, gain set tt of bench model at commit ae0d319; one
-Icarus run, 10.1 s on one core): bias 3.20 us, band search 57.60 us, the channels' FLLs and the bands' trim kicks
-94.40 us, then at channel 30 the FLL 1.03 us, the handover 0.45 us and captured (lock qualification) 1.20 us, the
-lock flag and clk_en 158.02 us after reset release.
+The cold start above is the model's (`make model-lock` at commit 18d10c2, drawn by `make model-lock-plots`: rtl/
+around model/drill_core_model.sv in bench logic's testbench, gain set tt of bench model at commit 4e4a0e0; one
+Icarus run, 5.7 s on one core): bias 3.20 us, band search 57.60 us, the channels' FLLs and the bands' trim kicks
+101.15 us, then at channel 30 the FLL 1.05 us, the handover 0.45 us and captured (lock qualification) 1.20 us, the
+lock flag and clk_en 164.80 us after reset release.
 
 The hop (docs/architecture.md, "Acquisition and lock detection"): on the write, lock and clk_en fall, the band and
 trim come from the tables, and the geared FLL (the filter's R at a quarter, the FLL pump at four times its
@@ -398,9 +398,9 @@ back 17 ps).
 
 ![hops 30 -> 16 -> 30, model, typical gain set](plots/model_hop_tt.png)
 
-The hops above are the model's, from the same run (`make model-lock` at commit f254ce5, gain set tt of bench model
-at commit ae0d319): 30 -> 16 lock flag and clk_en 2.800 us after the channel write, settled 2.925 us; 16 -> 30 lock
-flag and clk_en 2.725 us, settled 2.575 us.
+The hops above are the model's, from the same run (`make model-lock` at commit 18d10c2, gain set tt of bench model
+at commit 4e4a0e0): 30 -> 16 lock flag and clk_en 2.800 us after the channel write, settled 3.000 us; 16 -> 30 lock
+flag and clk_en 3.050 us, settled 2.950 us.
 
 ## Lock detection (drill_lockdet and the logic)
 
@@ -434,18 +434,18 @@ win_lo never rose (known risks, below). With the block on ss_en (commit b3540fc)
 samples after the handover and 58..139 of the 144 reads misreported; the model, carrying that start-up, gave hops
 of 5.95..11.65 us (docs/failures/lockdet_handover_startup.md). The model keeps the measured start-up as
 win_blind_samples: 0 at every corner in the gain-set records at commit 4e4a0e0.
-Bench logic (`make logic`: `signoff sim signoff/drill.toml logic --corner tt` at commit 84fa409, 291 s on one
-core; the three gain sets of commit ae0d319 and the bench's two derived rings; model): every check passes
-(logic.failures 0); over the gain sets' 222 hops the lock flag and clk_en rise 3.75 us after a channel write at
-the latest (logic.clk_en_after_write_us) and 1.23 us after the hop has settled (logic.clk_en_after_settle_us); the
-ring that can't reach channel 30, whose hop-time checks are off, takes 5.60 us from 30 to 29 (its hops are noted,
+Bench logic (`make logic`: `signoff sim signoff/drill.toml logic --corner tt` at commit 8cb3bdc, a design run;
+the three gain sets of commit 4e4a0e0 and the bench's two derived rings; model): every check passes
+(logic.failures 0); over the gain sets' 231 hops the lock flag and clk_en rise 3.65 us after a channel write at
+the latest (logic.clk_en_after_write_us) and 1.25 us after the hop has settled (logic.clk_en_after_settle_us); the
+ring that can't reach channel 30, whose hop-time checks are off, takes 5.73 us from 30 to 29 (its hops are noted,
 not in those figures). On abrupt disturbances (vctrl stepped by -2 or +4 mV, the reference stepped by +1500, -3000
-or +5000 ppm) the lock flag falls 3..4 reference cycles after the first cycle more than 0.1 % off, leaving 1..8
-such cycles with the flag up (79 in all, 27 / 25 / 27 on the tt / ss_hot / ff_cold gain sets: logic_false_lock,
+or +5000 ppm) the lock flag falls 3..5 reference cycles after the first cycle more than 0.1 % off, leaving such
+cycles with the flag up (81 in all, 28 / 25 / 28 on the tt / ss_hot / ff_cold gain sets: logic_false_lock,
 pending); on slow ones (a 2000 ppm reference drift, FLL-only hold with a leak and a random walk of the ring's
 phase, the ring drifting +5000 ppm and then to -5000 ppm of its calibration, with the hop plan after each) it
 holds with no such cycle, and the +1 mV step of vctrl gives none; a +200 ppm reference step keeps the lock at
-every corner. FLL-only mode's worst cycle while locked: 288 ppm (logic.fll_only_worst_ppm, 287.7).
+every corner. FLL-only mode's worst cycle while locked: 298 ppm (logic.fll_only_worst_ppm, 298.4).
 
 ## Jitter (estimate)
 
@@ -636,7 +636,7 @@ cut saved and what is left. The table below is the run at commit bd55f1e:
   (docs/failures/lockdet_lo_cold.md).
 - **FLL-only mode.** The FLL holds at a quarter of its current (fine = 1), so that its narrowest pulse moves a
   cycle's mean frequency a quarter as much; bench logic's worst cycle while the FLL-only lock flag stood is
-  288 ppm (bench logic at commit 84fa409 on the gain sets of commit ae0d319), inside the row's 0.1 %.
+  298 ppm (bench logic at commit 8cb3bdc on the gain sets of commit 4e4a0e0), inside the row's 0.1 %.
 - **drill_lockdet near a threshold.** A sample within a few mV of a threshold can take a latch's resolution time
   past the next rising smp edge (seen once at ff_cold in a run of the unit bench). The logic reads the two bits
   at the next rising ref_clk with no register or synchroniser between (drill_ctrl's input ports go straight to
