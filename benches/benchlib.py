@@ -42,6 +42,52 @@ def pfd_idle_ic(core, vdd):
     return " ".join(f"v({core}.xpfd.{node})={level * vdd:.6g}" for node, level in PFD_IDLE.items())
 
 
+# drill_lockdet's comparators at rest, decided "in the window" and precharged: each latch's output ohp / olp low and
+# ohq / olq high (their buffers bhp / blp high, bhq / blq low), each SR latch reset (qh, ql low; qhb, qlb high), the
+# xnor uh / ul low so that the precharge pre is on (preh, prel low) and the integrating nodes dhp, dhq, dlp, dlq
+# at the supply. A deck that presets the whole drill_core gives them with its other presets: with drill_lockdet on
+# the core's en, a preset that starts in the track phase (smp low, the strobe on) asks the operating point of two
+# regenerating latches, where dynamic and true gmin stepping failed and source stepping ended on a spurious root
+# with 1486 V on the LO pair's sources (the res_xhigh_po model's body resistance turns negative past about 1.1 kV:
+# bench loop at tt, docs/failures/loop_check_lockdet_false_root.md). Values in units of the supply.
+LOCKDET_REST = {"ohp": 0, "ohq": 1, "olp": 0, "olq": 1, "bhp": 1, "bhq": 0, "blp": 1, "blq": 0, "qh": 0, "qhb": 1,
+                "ql": 0, "qlb": 1, "uh": 0, "ul": 0, "preh": 0, "prel": 0, "dhp": 1, "dhq": 1, "dlp": 1, "dlq": 1}
+
+
+def lockdet_rest_ic(core, vdd):
+    """The .ic terms 'v(CORE.xlockdet.ohp)=0 ...' that give drill_lockdet's comparators their rest state inside the
+    drill_core instance named core (ngspice's lower-case path, 'xcore'), at supply vdd (volts)."""
+    if not re.fullmatch(r"[a-z][a-z0-9_.]*", core or ""):
+        raise BenchError(f"no drill_core instance path: {core!r}")
+    if not (isinstance(vdd, (int, float)) and 1.0 < vdd < 2.5):
+        raise BenchError(f"no supply for drill_lockdet's rest state: {vdd!r}")
+    return " ".join(f"v({core}.xlockdet.{node})={level * vdd:.6g}" for node, level in LOCKDET_REST.items())
+
+
+STATE_MARGIN_V = 1.5              # no node of DRILL's circuits stands this far outside the rails in a sound solution
+
+
+def physical_state(state, vdd, margin=STATE_MARGIN_V):
+    """A run's node voltages (node -> volts, drill_meas.read_state) checked against the rails: returns them, or
+    raises BenchError naming the nodes that lie more than `margin` below vss or above vdd (a spurious root of the
+    solver, not a circuit's state)."""
+    if not (isinstance(vdd, (int, float)) and 1.0 < vdd < 2.5):
+        raise BenchError(f"no supply to judge a state by: {vdd!r}")
+    if not isinstance(state, dict) or not state:
+        raise BenchError("no node voltages in the state")
+    bad = {}
+    for node, volts in state.items():
+        if not isinstance(volts, (int, float)) or volts != volts:
+            raise BenchError(f"the state's node {node} holds {volts!r}, no voltage")
+        if not -margin <= volts <= vdd + margin:
+            bad[node] = volts
+    if bad:
+        worst = sorted(bad.items(), key=lambda kv: -abs(kv[1]))[:4]
+        raise BenchError(f"{len(bad)} nodes outside {-margin:g}..{vdd + margin:g} V, a spurious solution: "
+                         + ", ".join(f"{n} {v:.4g} V" for n, v in worst))
+    return state
+
+
 def corner():
     """The corner that sign-off gives: {'header', 'netlist', 'dir', 'vdd', 'temp', 'name'}; every one required."""
     names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "dir": "SIGNOFF_DIR",

@@ -177,9 +177,10 @@ def deck(c, *, band, trim, vc0, ss_en, ref_delay_ns, stop_ns, data, save, step_p
                   + " win_hi win_lo vctrl vdd vss")
     if ic is None:
         # the filter at vc0 (its inner node behind R too: a settled preset); one ring node kicked so that the
-        # ring starts at once; the PFD's stretchers at rest (benchlib.PFD_IDLE)
+        # ring starts at once; the PFD's stretchers and drill_lockdet's comparators at rest (benchlib.PFD_IDLE,
+        # benchlib.LOCKDET_REST)
         initial = (f".ic v(vctrl)={vc0:.5f} v(xcore.xlpf.vc1)={vc0:.5f} v(xcore.osc)=0 "
-                   f"{benchlib.pfd_idle_ic('xcore', c['vdd'])}")
+                   f"{benchlib.pfd_idle_ic('xcore', c['vdd'])} {benchlib.lockdet_rest_ic('xcore', c['vdd'])}")
     else:
         initial = ".ic\n" + "\n".join(f"+ v({node})={volts:.9g}" for node, volts in ic.items())
     return f"""* DRILL loop bench: channel {CHANNEL}, band {band}, trim {trim}, ss_en {ss_en}, corner {c['name']}
@@ -659,7 +660,8 @@ def check_run(c, band, trim, vc, tag, state=None):
     path.write_text(text.replace("set wr_singlescale", "set wr_singlescale\nset wr_vecnames"))
     note_effort(f"check_{tag}", run_deck(path, c["dir"] / f"check_{tag}.log"))
     wave = drill_meas.read_wrdata_named(data, SAVE.split())
-    got = {"state": drill_meas.read_state(data), "vc": vc}
+    # the state that the next run starts from must be a circuit's (benchlib.physical_state)
+    got = {"state": benchlib.physical_state(drill_meas.read_state(data), c["vdd"]), "vc": vc}
     data.unlink()
     t, half = wave["time"], c["vdd"] / 2
     end = stop_ns * 1e-9
@@ -955,7 +957,7 @@ def snapshot(c, name, *, band, trim, state, ref_ns, at_ns):
                 save="all", tstart_ns=at_ns - 0.05, ic=state)
     path.write_text(text.replace("set wr_singlescale", "set wr_singlescale\nset wr_vecnames"))
     note_effort(name, run_deck(path, c["dir"] / f"{name}.log"))
-    state = drill_meas.read_state(data)
+    state = benchlib.physical_state(drill_meas.read_state(data), c["vdd"])
     data.unlink()
     return state
 

@@ -14,8 +14,8 @@
 *   drill_bias -> nbias, pbias (pump and FLL pump currents), vmid (the preset level)
 * Enables: en (bias, PFD, window detector), ss_en (pulser and pump), fll_en (FLL pump), clk_en (tile clock gate),
 * vc_mid (preset), gear (the FLL's fast setting: drill_lpf's R / 4, drill_fllcp x 4), fine (drill_fllcp / 4).
-* The window detector is on with the core (en), not with the sampler's pump (ss_en): from its enable it takes 34..58
-* reference cycles to bias (its string charges its tails' gates: drill_lockdet's header), far longer than the
+* The window detector is on with the core (en), not with the sampler's pump (ss_en): from its enable it takes 29..67
+* reference cycles or more to bias (its string charges its tails' gates: drill_lockdet's header), far longer than the
 * logic waits after a handover, so it stays biased through the FLL's phases, deciding every held sample, and its
 * bits give the sample of a handover's own edge at the first read after it (bench handover). Its 12..15 uA flow
 * while the FLL runs too.

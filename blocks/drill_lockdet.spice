@@ -3,7 +3,8 @@
 * Ports: vsam vtrip smp en win_hi win_lo vdd vss
 *   vsam    held sample from drill_sampler (a held node of about 4.5 fF; 12.5 fF while the transfer switch is
 *           closed): two gates of this block (MAH1, MAL2), no DC path
-*   vtrip   the ring's crossing level from drill_vco's replica (0.78..0.85 V, on its 2 pF MIM): two gates
+*   vtrip   the ring's crossing level from drill_vco's replica (0.73..0.84 V over the corners and temperatures,
+*           at its operating point; on its 2 pF MIM): two gates
 *   smp     from drill_refbuf: rises with the reference, high 12.5 ns (hold), low 12.5 ns (track): one nor2 input
 *   en      active high (drill_core's en: on with the core, through the FLL's phases too): en = 0 turns the
 *           strings, the bias and every tail off and holds win_hi = win_lo = 0; after en rises the block takes 29..67
@@ -134,8 +135,8 @@
 *   both pairs are steered fully, and their saturated currents, which the taps' common mode sets (r4 0.786 V against
 *   vtrip 0.7265 V there), hold win_lo off. In DC sweeps of the first stage the LO threshold also moves by about
 *   -0.4 V per volt of vtrip at every corner, and at tt -40 C a vtrip of 0.70 V loses it too (the replica gives
-*   0.754 V there). Pending
-*   (handover_window); docs/failures/lockdet_lo_cold.md has the trial of pfet pairs that was not kept.
+*   0.754 V there). Pending (handover_window); docs/failures/lockdet_lo_cold.md has the trial of pfet pairs that
+*   was not kept.
 *
 * Wire load estimate (until drawn): Cw = 2 fF + 1 fF for each gate inside the block on the net (below);
 *   vsam and vtrip reach two gates each, smp one, en three: the level above adds 1 fF for each.

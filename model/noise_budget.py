@@ -639,7 +639,7 @@ def power_deck(c, op, data):
         f"Xldn dn vss vss vlog vlog ldn {INV}", f"Xlwh win_hi vss vss vlog vlog lwh {INV}",
         f"Xlwl win_lo vss vss vlog vlog lwl {INV}",
         f".ic v(vctrl)={op['vctrl']:.6f} v(xcore.xlpf.vc1)={op['vctrl']:.6f} v(xcore.osc)=0 "
-        f"{benchlib.pfd_idle_ic('xcore', c['vdd'])}",
+        f"{benchlib.pfd_idle_ic('xcore', c['vdd'])} {benchlib.lockdet_rest_ic('xcore', c['vdd'])}",
         ".control", "set num_threads=1", "set wr_singlescale", "option method=trap klu",
         f"tran 1p {stop:.3f}n 0 {POWER_STEP_PS}p",
         f"wrdata {data} i(vdd) v(xcore.osc)",

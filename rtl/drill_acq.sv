@@ -23,10 +23,10 @@
 // stop turns everything off. The window bits (win_hi, win_lo) are drill_ctrl's input ports, read here with no
 // register between, at the clk edge one cycle after the sample they judge (see drill_seq). drill_lockdet runs
 // whenever the core does (drill_core feeds it en), so the bits give every held sample from the first read after
-// the handover (bench handover: no misread in 72 reads after either of its handovers, at -40 and 105 C at every
-// corner); the first CAP_SKIP reads are not counted all the same: they judge the sample of the handover's own
-// edge, taken before the pump was on, and the next, after one pulse at most, so that the capture run counts
-// only samples that the sub-sampling loop has moved.
+// the handover (bench handover, at -40 and 105 C at every corner: every read right from the first, but win_lo at
+// ss -40 C, which never rises there: drill_lockdet's header); the first CAP_SKIP reads are not counted all the
+// same: they judge the sample of the handover's own edge, taken before the pump was on, and the next, after one
+// pulse at most, so that the capture run counts only samples that the sub-sampling loop has moved.
 // Timing: the window bits come late in the cycle (drill_lockdet decides up to about 10 ns after the falling clk
 // edge, flow/drill_ctrl.sdc), so here they feed the capture run and A_CAP's handover to held alone: go does not
 // depend on them (drill_seq restarts this block one edge after a loss of lock, from a flip-flop), and the

@@ -48,8 +48,8 @@ module drill_lockmon #(
     logic       fq_good;      // nor in the last whole one
     logic       pulse;
     logic [1:0] skip;         // reads after arm that are not counted: as drill_acq's CAP_SKIP, the samples of
-                              // the handover's own edge and the next, which the sub-sampling pump has not
-                              // moved yet (drill_lockdet decides every sample: drill_core feeds it en)
+                              // the handover's own edge and the next, which the sub-sampling pump has moved by
+                              // one pulse at most (drill_lockdet decides every sample: drill_core feeds it en)
 
     assign pulse   = up_ev | dn_ev;
     assign out_now = win_hi | win_lo;

@@ -125,3 +125,34 @@ def test_pfd_idle_ic_garbled():
     for core, vdd in (("", 1.8), ("Xcore ", 1.8), ("xcore", 0.0), ("xcore", -1.8), ("xcore", "1.8"), ("xcore", 18)):
         with pytest.raises(benchlib.BenchError):
             benchlib.pfd_idle_ic(core, vdd)
+
+
+def test_lockdet_rest_ic_known_answer():
+    text = benchlib.lockdet_rest_ic("xcore", 1.8)
+    terms = dict(t.split("=") for t in text.split())
+    assert len(terms) == 20
+    # decided "in the window" and precharged: the outputs' low sides low, the integrating nodes at the supply
+    assert terms["v(xcore.xlockdet.ohp)"] == "0" and terms["v(xcore.xlockdet.ohq)"] == "1.8"
+    assert terms["v(xcore.xlockdet.olp)"] == "0" and terms["v(xcore.xlockdet.olq)"] == "1.8"
+    assert terms["v(xcore.xlockdet.qh)"] == "0" and terms["v(xcore.xlockdet.qhb)"] == "1.8"
+    assert terms["v(xcore.xlockdet.preh)"] == "0" and terms["v(xcore.xlockdet.dlq)"] == "1.8"
+    assert "v(xcore.xlockdet.dhp)=1.89" in benchlib.lockdet_rest_ic("xcore", 1.89)
+    for core, vdd in (("", 1.8), ("Xcore ", 1.8), ("xcore", 0.0), ("xcore", -1.8), ("xcore", "1.8"), ("xcore", 18)):
+        with pytest.raises(benchlib.BenchError):
+            benchlib.lockdet_rest_ic(core, vdd)
+
+
+def test_physical_state_refuses_a_spurious_root():
+    ok = {"xcore.osc": 1.95, "xcore.vsam": -0.6, "xcore.xlockdet.nb": 0.673}
+    assert benchlib.physical_state(ok, 1.8) is ok
+    # the root seen in bench loop at tt: 1486 V on the LO pair's source; and one below vss, in both orders
+    for bad in ({**ok, "xcore.xlockdet.sal2": 1485.6}, {"xcore.xlockdet.t1": -3.04, **ok}):
+        with pytest.raises(benchlib.BenchError, match="spurious"):
+            benchlib.physical_state(bad, 1.8)
+    # the bounds are the rails less and more 1.5 V: 3.29 V passes at 1.8 V, 3.31 V does not
+    assert benchlib.physical_state({"n": 3.29, "m": -1.49}, 1.8)
+    with pytest.raises(benchlib.BenchError):
+        benchlib.physical_state({"n": 3.31}, 1.8)
+    for garbled, vdd in (({}, 1.8), ({"n": "0.9"}, 1.8), ({"n": float("nan")}, 1.8), (ok, 0.0), ([], 1.8)):
+        with pytest.raises(benchlib.BenchError):
+            benchlib.physical_state(garbled, vdd)

@@ -81,6 +81,9 @@ TABLES = {
                     ("fom", "FoM (dB, estimate)", "dB"), ("cold_start", "cold start to lock (us)", "us"),
                     ("model_assertions", "assertions fired", "failures")),
                    by_point=False),
+    "handover": Table("the window detector after a handover, bench handover (drill_lockdet as drill_core wires it, ss_en "
+                      "low for a hop's FLL phase and high again, twice, 72 reads after each handover)",
+                      (("handover_window", "reads that misreport the held sample, of 144", "reads"),)),
 }
 
 
