@@ -32,14 +32,19 @@ class BenchError(RuntimeError):
 PFD_IDLE = {"ux": 1, "us": 0, "uz": 1, "dx": 1, "ds": 0, "dz": 1}
 
 
-def pfd_idle_ic(core, vdd):
-    """The .ic terms 'v(CORE.xpfd.ux)=1.8 ...' that give drill_pfd's stretchers their rest state inside the
-    drill_core instance named core (ngspice's lower-case path, 'xcore'), at supply vdd (volts)."""
+def _rest_ic(core, block, levels, vdd):
+    """The .ic terms 'v(CORE.BLOCK.NODE)=VOLTS ...' of a block's rest state (levels in units of the supply) inside
+    the drill_core instance named core (ngspice's lower-case path, 'xcore'), at supply vdd (volts)."""
     if not re.fullmatch(r"[a-z][a-z0-9_.]*", core or ""):
         raise BenchError(f"no drill_core instance path: {core!r}")
     if not (isinstance(vdd, (int, float)) and 1.0 < vdd < 2.5):
-        raise BenchError(f"no supply for the PFD's rest state: {vdd!r}")
-    return " ".join(f"v({core}.xpfd.{node})={level * vdd:.6g}" for node, level in PFD_IDLE.items())
+        raise BenchError(f"no supply for {block}'s rest state: {vdd!r}")
+    return " ".join(f"v({core}.{block}.{node})={level * vdd:.6g}" for node, level in levels.items())
+
+
+def pfd_idle_ic(core, vdd):
+    """The .ic terms 'v(CORE.xpfd.ux)=1.8 ...' that give drill_pfd's stretchers their rest state (PFD_IDLE)."""
+    return _rest_ic(core, "xpfd", PFD_IDLE, vdd)
 
 
 # drill_lockdet's comparators at rest, decided "in the window" and precharged: each latch's output ohp / olp low and
@@ -55,13 +60,9 @@ LOCKDET_REST = {"ohp": 0, "ohq": 1, "olp": 0, "olq": 1, "bhp": 1, "bhq": 0, "blp
 
 
 def lockdet_rest_ic(core, vdd):
-    """The .ic terms 'v(CORE.xlockdet.ohp)=0 ...' that give drill_lockdet's comparators their rest state inside the
-    drill_core instance named core (ngspice's lower-case path, 'xcore'), at supply vdd (volts)."""
-    if not re.fullmatch(r"[a-z][a-z0-9_.]*", core or ""):
-        raise BenchError(f"no drill_core instance path: {core!r}")
-    if not (isinstance(vdd, (int, float)) and 1.0 < vdd < 2.5):
-        raise BenchError(f"no supply for drill_lockdet's rest state: {vdd!r}")
-    return " ".join(f"v({core}.xlockdet.{node})={level * vdd:.6g}" for node, level in LOCKDET_REST.items())
+    """The .ic terms 'v(CORE.xlockdet.ohp)=0 ...' that give drill_lockdet's comparators their rest state
+    (LOCKDET_REST)."""
+    return _rest_ic(core, "xlockdet", LOCKDET_REST, vdd)
 
 
 STATE_MARGIN_V = 1.5              # no node of DRILL's circuits stands this far outside the rails in a sound solution
