@@ -434,6 +434,9 @@ win_lo never rose (known risks, below). With the block on ss_en (commit b3540fc)
 samples after the handover and 58..139 of the 144 reads misreported; the model, carrying that start-up, gave hops
 of 5.95..11.65 us (docs/failures/lockdet_handover_startup.md). The model keeps the measured start-up as
 win_blind_samples: 0 at every corner in the gain-set records at commit 4e4a0e0.
+
+<!-- corners:handover:begin -->
+<!-- corners:handover:end -->
 Bench logic (`make logic`: `signoff sim signoff/drill.toml logic --corner tt` at commit 8cb3bdc, a design run;
 the three gain sets of commit 4e4a0e0 and the bench's two derived rings; model): every check passes
 (logic.failures 0); over the gain sets' 231 hops the lock flag and clk_en rise 3.65 us after a channel write at
