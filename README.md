@@ -33,89 +33,87 @@ targets; its one block to be drawn, the ring oscillator with its band bank, is d
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 16:54 UTC, commit bd55f1e; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-23 07:04 UTC, commit 00f1dd3; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -46.606 | dBc | ff_cold | -53.81 | -46.606 | met on the schematic |
-| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6166 | mW | tt | 4.6166 | 4.6166 | met on the schematic |
+| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -47.492 | dBc | ff_cold | -56.133 | -47.492 | met on the schematic |
+| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6438 | mW | tt | 4.6438 | 4.6438 | met on the schematic |
 | channels 16..30 that no band reaches with vctrl within 0.4..1.4 V | at most 0 | 0 | channels | tt temp=-40 | 0 | 0 | met on the schematic |
-| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.54 | MHz | ff_cold temp=105 | 174.41 | 405.54 | met on the schematic |
-| highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1334.8 | MHz | ss_hot temp=-40 | 1334.8 | 2407.9 | met on the schematic |
-| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.58 | MHz | ss_hot temp=-40 | 134.58 | 317.28 | met on the schematic |
-| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 4.475 | us | ss_hot | 3.825 | 4.475 | met on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6142 | MHz | ff_cold | 1.6142 | 2.2731 | met on the schematic |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.3068 | MHz | ss_hot | 2.2684 | 3.3068 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.6614 | dB | ff_cold | 0.9855 | 1.6614 | met on the schematic |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.5465 | ps | ss_hot | 6.7714 | 7.5465 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.5465 | ps | ss_hot | 6.7714 | 7.5465 | met on the schematic (stretch) |
-| stretch: reference spur at 1200 MHz | at most -35 | -46.606 | dBc | ff_cold | -53.81 | -46.606 | met on the schematic (stretch) |
-| settled output frequency error, transistor loop, typical corner | at most 100 | 5.9114 | ppm | tt | 5.9114 | 5.9114 | met on the schematic |
-| settled output frequency error, transistor loop, every corner | at most 100 | 5.9114 | ppm | tt | 0.59933 | 5.9114 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.7731 | ps | tt | 1.7731 | 1.7731 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 3.1688 | ps | ff_cold | 1.1873 | 3.1688 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.23 | dB | tt | -216.44 | -215.55 | measured on the schematic (stretch) |
-| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 158.02 | us | tt | 145.2 | 168.82 | measured on the schematic (stretch) |
-| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.924 | % | ff_cold | 44.924 | 46.76 | met on the schematic (stretch) |
-| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 22.635 | % | ss_hot | 12.033 | 22.635 | missed on the schematic |
+| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 406.77 | MHz | ff_cold temp=105 | 174.79 | 406.77 | met on the schematic |
+| highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1340.8 | MHz | ss_hot temp=-40 | 1340.8 | 2435.3 | met on the schematic |
+| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 133.83 | MHz | ss_hot temp=-40 | 133.83 | 318.43 | met on the schematic |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 4.55 | us | ss_hot | 4.05 | 4.55 | met on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.4862 | MHz | ff_cold | 1.4862 | 2.3195 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.1929 | MHz | ss_hot | 2.1742 | 3.1929 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.7496 | dB | ff_cold | 0.91307 | 1.7496 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 6.977 | ps | tt | 6.7257 | 6.977 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 6.977 | ps | tt | 6.7257 | 6.977 | met on the schematic (stretch) |
+| stretch: reference spur at 1200 MHz | at most -35 | -47.492 | dBc | ff_cold | -56.133 | -47.492 | met on the schematic (stretch) |
+| settled output frequency error, transistor loop, typical corner | at most 100 | 2.0366 | ppm | tt | 2.0366 | 2.0366 | met on the schematic |
+| settled output frequency error, transistor loop, every corner | at most 100 | 2.0912 | ppm | ss_hot | 0.21363 | 2.0912 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 0.80048 | ps | tt | 0.80048 | 0.80048 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 2.6163 | ps | ff_cold | 0.80048 | 2.6163 | met on the schematic |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.46 | dB | tt | -217.43 | -215.44 | measured on the schematic (stretch) |
+| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 164.8 | us | tt | 141.87 | 165.82 | measured on the schematic (stretch) |
+| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.897 | % | ff_cold | 44.897 | 46.741 | met on the schematic (stretch) |
+| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 21.851 | % | ss_hot | 13.512 | 21.851 | missed on the schematic |
 | assertions on the model's handover and hop timing that fired | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
-| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -54.253 | ps | tt, 3sigma of 10 samples | -54.253 | -30.626 | missed on the schematic |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -56.399 | ps | tt, 3sigma of 10 samples | -56.399 | -27.499 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 79 | cycles | tt | 79 | 79 | missed |
+| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 81 | cycles | tt | 81 | 81 | missed |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | band searches started by a hop between channels | at most 0 | 0 | searches | tt | 0 | 0 | met |
 | channels left without a band after band search | at most 0 | 0 | channels | tt | 0 | 0 | met |
 | output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| worst setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| on-chip variation derate, early and late, that the flow's timing applied | at least 5 |  | % |  |  |  | not measured |
-| detailed-route DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack, slow corner, 5 % derate | at least 0 | 0.0771 | ns | tt | 0.0771 | 0.0771 | met |
+| worst hold slack, slow corner, 5 % derate | at least 0 | 0.339 | ns | tt | 0.339 | 0.339 | met |
+| worst setup slack, fast corner, 5 % derate | at least 0 | 1.1221 | ns | tt | 1.1221 | 1.1221 | met |
+| worst hold slack, fast corner, 5 % derate | at least 0 | 0.1583 | ns | tt | 0.1583 | 0.1583 | met |
+| on-chip variation derate, early and late, that the flow's timing applied | at least 5 | 5 | % | tt | 5 | 5 | met |
+| detailed-route DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| window reads in the 72 after each of two handovers that do not give the held sample's side (drill_lockdet as drill_core wires it) | at most 0 | 72 | reads | ss_hot temp=-40 | 0 | 72 | missed on the schematic |
 <!-- results:end -->
 
-The CI run that made this table (`.ci/run` on a clean clone at commit bd55f1e, 8 cores, empty HOME) took 58.2
-minutes in all (drill.toml's spec check 36.0, its faults 20.8), with sign-off's benches at about 253
-core-minutes by their run folders' times (tools/run_times.py): inside CI's 60 minutes on 8 cores with little to
-spare, and over the 200 core-minutes that a two-core machine allows inside CI's limit (bench loop 28.7..35.9
-minutes a corner, bench model 17.0..20.0, the pump fault's bench model 17.8..20.8). The machine ran the same
-decks about 14 % slower than in the CI run at commit 98ad2dd (52.1 minutes, 231 core-minutes): bench loop's lock
-run at tt took 986 s against 846 s for the same 44,077 time points and 186,398 Newton iterations
-(docs/datasheet.md, "Verification runs and their times"; docs/failures/ci_over_budget.md). Bench flow is a bench of
-signoff/drill.toml again: in `signoff sim signoff/drill.toml flow --corner tt` at commit d1dac38 (a design run) it
-met all seven flow rows (setup slack 0.077 / 1.122 ns and hold slack 0.339 / 0.158 ns at the slow / fast Liberty
-corner, 5 % derate, no route or antenna violation; 0 minimum-pulse-width violations and no register clock pin that
-no clock reaches, the PFD's stretched pulses being clocks up_clk and dn_clk), with 4,402 cells on a die of 0.173
-mm^2 and 6.66 mW by the flow's own estimate, in 12.4 minutes and 20.1 CPU-minutes on two threads (26.3 for make
-flow-bench at commit eec5e1c on the same machine before), still over the 15 that CI can give it
-(docs/failures/flow_cpu_time.md); its last step, the gate-level check of its own netlist, passed (the model's cold
-start to the lock flag 157.77 us on the gates, the hop 30 -> 16 locked 2.826 us after the write and settled in
-2.925 us). The window bits (win_hi, win_lo) now reach drill_acq's state with 0.46 ns to spare at the slow corner
-(the flow's final timing report of that run; 3 ps at commit eec5e1c: docs/failures/flow_window_setup.md); the
-slow corner's worst setup path, the 0.077 ns above, is nsel's output on div_clk (its clock tree's 0.58 ns of
-insertion delay within the 1.667 ns that two ck periods at 1200 MHz allow). No whole CI run with bench flow in it
-has ended yet: the two-core run at commit 46f004f (`taskset -c 0,1 .ci/run` on a clean clone) can't end inside
-CI's 120 minutes (four benches on the two cores, bench loop at ff_cold and bench model at tt and ff_cold stopped by their
-time-outs, and still its spec check took 124.6 minutes: docs/failures/ci_over_budget.md). In the CI run at commit bd55f1e sign-off's spec check of signoff/drill.toml was **OPEN** (every
-row that fails stood in the pending list) and its faults check caught both planted faults; signoff/ring.toml is **SIGNOFF
-PASS**. `signoff/pending` lists, each with its reason, every row not met yet and every part not built yet, and
+The CI run that made this table (`.ci/run` on a clean clone at commit 00f1dd3, 8 cores, empty HOME, ../shared
+beside it, nothing else running) took 43 minutes in all (drill.toml's spec check 26.7, its faults 14.8), with
+sign-off's benches at 197.8 core-minutes by their run folders' times (tools/run_times.py): bench loop 20.3 /
+18.0 / 23.3 minutes at tt / ss_hot / ff_cold, bench model 14.8 / 12.3 / 15.1, the pump fault's bench model 14.6 /
+12.1 / 14.8, bench handover 2.3..2.8 a point (15.4 for its six), tuning 1.5..2.0 a point, offset 1.0..1.2 a
+sample, logic 2.7, flow 6.4 (docs/datasheet.md, "Verification runs and their times"; docs/failures/
+ci_over_budget.md). It is the first whole CI run with bench flow in it: all seven flow rows met (setup slack
+0.077 / 1.122 ns and hold slack 0.339 / 0.158 ns at the slow / fast Liberty corner, 5 % derate, no route or
+antenna violation; 0 minimum-pulse-width violations and no register clock pin that no clock reaches, the PFD's
+stretched pulses being clocks up_clk and dn_clk), with 4,402 cells and 6.66 mW by the flow's own estimate, in
+10.5 CPU-minutes by its own count; its last step, the gate-level check of its own netlist, passed (the model's
+cold start to the lock flag 165.30 us on the gates, the hop 30 -> 16 locked 2.826 us after the write and settled
+in 3.000 us). The slow corner's worst setup path is nsel's output on div_clk (its clock tree's 0.58 ns of
+insertion delay within the 1.667 ns that two ck periods at 1200 MHz allow); the window bits reach drill_acq's
+state with 0.46 ns to spare there (the flow's final timing report of that run; docs/failures/flow_window_setup.md).
+No two-core run has been made of this tree; the last, at commit 46f004f (`taskset -c 0,1 .ci/run` on a clean clone), could not end inside CI's 120
+minutes (four benches on the two cores, bench loop at ff_cold and bench model at tt and ff_cold stopped by their
+time-outs, its spec check 124.6 minutes: docs/failures/ci_over_budget.md). In the CI run at commit 00f1dd3
+sign-off's spec check of signoff/drill.toml was **OPEN** (every row that fails stood in the pending list) and its
+faults check caught both planted faults; signoff/ring.toml is **SIGNOFF PASS**. `signoff/pending` lists, each with its reason, every row not met yet and every part not built yet, and
 CI prints it. The ring oscillator, drill_vco, is drawn (layout/drill_vco.py, 84.97 x 108.77 um) and signed off
 alone by signoff/ring.toml (DRC in KLayout and Magic, LVS, extraction, and band 15 at 1.4 V reaching 1342 MHz at
 its worst, ss -40 C, at commit 6a02a14); every bench of signoff/drill.toml simulates its extracted netlist. In short (the model's
 rows on the gains that bench model measures at each corner on that netlist): the band bank covers every channel
-at every corner at both ends of the temperature range (1334.8 MHz at the top at ss -40 C, 405.5 MHz at the bottom
-at ff 105 C, bands overlapping by 134.6 MHz or more); the whole transistor loop locks at channel 30 at every
-corner, within 5.9 ppm, its sampling point wandering 3.2 ps at most, its reference spur -46.6 dBc at worst, 4.62
+at every corner at both ends of the temperature range (1340.8 MHz at the top at ss -40 C, 406.8 MHz at the bottom
+at ff 105 C, bands overlapping by 133.8 MHz or more); the whole transistor loop locks at channel 30 at every
+corner, within 2.1 ppm, its sampling point wandering 2.6 ps at most, its reference spur -47.5 dBc at worst, 4.64
 mW at tt; the control logic calibrates a band for every channel and a pulser trim for every band in use from its
 own measurements, hops with a geared FLL and hands over to the sampler, which judges its own capture and lock
 through drill_lockdet's window (about 30 ps each side; the detector runs with the core, so that its bits give every
 held sample from the first read after a handover, bench handover, except win_lo at ss -40 C, which never rises
 there: handover_window pending), and keeps the tile clock gated until lock; the worst hop
-between any two channels takes 3.8..4.5 us (hop_time met at every corner, no model assertion); the jitter
-estimate at 1200 MHz is 6.8..7.5 ps (the stretch row's 10 ps met); the loop bandwidth holds 1.4..2.8 MHz after
-trim at ff_cold but not at ss_hot (3.31 MHz) or at tt (2.99 MHz); the sampling offset's mean less 3 sigma is
--54.3 ps against -50 (its samples read their zero about 4.7 ps less negative than the settled one: docs/failures/detector_pass_settling.md); the model follows the transistors' phase step within 12.0..22.6 % against 20; the lock flag
+between any two channels takes 4.05..4.55 us (hop_time met at every corner, no model assertion); the jitter
+estimate at 1200 MHz is 6.7..7.0 ps (the stretch row's 10 ps met); the loop bandwidth holds 1.4..2.8 MHz after
+trim at tt and ff_cold but not at ss_hot (3.19 MHz); the sampling offset's mean less 3 sigma is -56.4 ps against
+-50 (its samples read their zero about 4.7 ps less negative than the settled one:
+docs/failures/detector_pass_settling.md); the model follows the transistors' phase step within 13.5..21.9 %
+against 20; the lock flag
 stands for some cycles after abrupt disturbances (81 over bench logic's cases against 0), each pending with its
 attempts. Only the last line of `signoff run` saying SIGNOFF PASS means signed off. The datasheet
 (docs/datasheet.md) gives the figures per corner with the runs that made them, the register map and how to use

@@ -36,46 +36,47 @@ The block contract (levels, the loop gain equation, conventions) is in docs/arch
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-21 16:54 UTC, commit bd55f1e; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
+From `signoff run signoff/drill.toml`, run folder `build/signoff/drill of another checkout`, table of 2026-12-23 07:04 UTC, commit 00f1dd3; every transistor figure from the schematic, with drill_vco extracted from its layout (as signoff/drill.toml names the netlists), and the rows marked (model) from the loop model fed by the block benches of the same run. Written by tools/results_table.py from sign-off's spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -46.606 | dBc | ff_cold | -53.81 | -46.606 | met on the schematic |
-| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6166 | mW | tt | 4.6166 | 4.6166 | met on the schematic |
+| reference spur at 1200 MHz in the closed-loop transistor run | at most -32 | -47.492 | dBc | ff_cold | -56.133 | -47.492 | met on the schematic |
+| supply power at 1200 MHz in the closed-loop transistor run | at most 20 | 4.6438 | mW | tt | 4.6438 | 4.6438 | met on the schematic |
 | channels 16..30 that no band reaches with vctrl within 0.4..1.4 V | at most 0 | 0 | channels | tt temp=-40 | 0 | 0 | met on the schematic |
-| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 405.54 | MHz | ff_cold temp=105 | 174.41 | 405.54 | met on the schematic |
-| highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1334.8 | MHz | ss_hot temp=-40 | 1334.8 | 2407.9 | met on the schematic |
-| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 134.58 | MHz | ss_hot temp=-40 | 134.58 | 317.28 | met on the schematic |
-| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 4.475 | us | ss_hot | 3.825 | 4.475 | met on the schematic |
-| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.6142 | MHz | ff_cold | 1.6142 | 2.2731 | met on the schematic |
-| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.3068 | MHz | ss_hot | 2.2684 | 3.3068 | missed on the schematic |
-| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.6614 | dB | ff_cold | 0.9855 | 1.6614 | met on the schematic |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 7.5465 | ps | ss_hot | 6.7714 | 7.5465 | met on the schematic |
-| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 7.5465 | ps | ss_hot | 6.7714 | 7.5465 | met on the schematic (stretch) |
-| stretch: reference spur at 1200 MHz | at most -35 | -46.606 | dBc | ff_cold | -53.81 | -46.606 | met on the schematic (stretch) |
-| settled output frequency error, transistor loop, typical corner | at most 100 | 5.9114 | ppm | tt | 5.9114 | 5.9114 | met on the schematic |
-| settled output frequency error, transistor loop, every corner | at most 100 | 5.9114 | ppm | tt | 0.59933 | 5.9114 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 1.7731 | ps | tt | 1.7731 | 1.7731 | met on the schematic |
-| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 3.1688 | ps | ff_cold | 1.1873 | 3.1688 | met on the schematic |
-| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.23 | dB | tt | -216.44 | -215.55 | measured on the schematic (stretch) |
-| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 158.02 | us | tt | 145.2 | 168.82 | measured on the schematic (stretch) |
-| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.924 | % | ff_cold | 44.924 | 46.76 | met on the schematic (stretch) |
-| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 22.635 | % | ss_hot | 12.033 | 22.635 | missed on the schematic |
+| lowest frequency of the band bank with vctrl within 0.4..1.4 V | at most 640 | 406.77 | MHz | ff_cold temp=105 | 174.79 | 406.77 | met on the schematic |
+| highest frequency of the band bank with vctrl within 0.4..1.4 V | at least 1200 | 1340.8 | MHz | ss_hot temp=-40 | 1340.8 | 2435.3 | met on the schematic |
+| least overlap of adjacent bands with vctrl within 0.4..1.4 V | at least 40 | 133.83 | MHz | ss_hot temp=-40 | 133.83 | 318.43 | met on the schematic |
+| worst hop between any two channels: within 0.1 % in frequency with sub-sampling lock regained (model) | at most 5 | 4.55 | us | ss_hot | 4.05 | 4.55 | met on the schematic |
+| least closed-loop bandwidth over channels 16..30 after trim (model) | at least 1.4 | 1.4862 | MHz | ff_cold | 1.4862 | 2.3195 | met on the schematic |
+| greatest closed-loop bandwidth over channels 16..30 after trim (model) | at most 2.8 | 3.1929 | MHz | ss_hot | 2.1742 | 3.1929 | missed on the schematic |
+| greatest closed-loop peaking over channels 16..30 after trim (model) | at most 2 | 1.7496 | dB | ff_cold | 0.91307 | 1.7496 | met on the schematic |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz: estimate from .noise and the impulse sensitivity function through the model | at most 12 | 6.977 | ps | tt | 6.7257 | 6.977 | met on the schematic |
+| stretch: rms jitter at 1200 MHz, 10 kHz..20 MHz (estimate) | at most 10 | 6.977 | ps | tt | 6.7257 | 6.977 | met on the schematic (stretch) |
+| stretch: reference spur at 1200 MHz | at most -35 | -47.492 | dBc | ff_cold | -56.133 | -47.492 | met on the schematic (stretch) |
+| settled output frequency error, transistor loop, typical corner | at most 100 | 2.0366 | ppm | tt | 2.0366 | 2.0366 | met on the schematic |
+| settled output frequency error, transistor loop, every corner | at most 100 | 2.0912 | ppm | ss_hot | 0.21363 | 2.0912 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, typical corner | at most 10 | 0.80048 | ps | tt | 0.80048 | 0.80048 | met on the schematic |
+| sampling-point wander over the last 20 reference cycles, transistor loop, every corner | at most 10 | 2.6163 | ps | ff_cold | 0.80048 | 2.6163 | met on the schematic |
+| reported: jitter-power figure of merit 10 log10((sigma_t / 1 s)^2 (P / 1 mW)) at 1200 MHz (estimate) | no limit | -216.46 | dB | tt | -217.43 | -215.44 | measured on the schematic (stretch) |
+| reported: reset to lock flag, with bias settle, band search of every channel, FLL acquisition and handover (model) | no limit | 164.8 | us | tt | 141.87 | 165.82 | measured on the schematic (stretch) |
+| reported: duty cycle of the buffered tile clock at 1200 MHz in the closed-loop transistor run | at least 40, at most 60 | 44.897 | % | ff_cold | 44.897 | 46.741 | met on the schematic (stretch) |
+| model against transistors: worst error of the response to a reference phase step, as a share of the step | at most 20 | 21.851 | % | ss_hot | 13.512 | 21.851 | missed on the schematic |
 | assertions on the model's handover and hop timing that fired | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
-| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -54.253 | ps | tt, 3sigma of 10 samples | -54.253 | -30.626 | missed on the schematic |
+| sampling-point offset from sampler and pump mismatch, untrimmed, after gain trim (mean +- 3 sigma) | at least -50, at most 50 | -56.399 | ps | tt, 3sigma of 10 samples | -56.399 | -27.499 | missed on the schematic |
 | failed checks of the self-checking logic bench closed around the loop model | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 79 | cycles | tt | 79 | 79 | missed |
+| reference cycles in which the lock flag stands while the frequency error exceeds 0.1 % | at most 0 | 81 | cycles | tt | 81 | 81 | missed |
 | tile clock edges let through before lock | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | band searches started by a hop between channels | at most 0 | 0 | searches | tt | 0 | 0 | met |
 | channels left without a band after band search | at most 0 | 0 | channels | tt | 0 | 0 | met |
 | output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| worst setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| on-chip variation derate, early and late, that the flow's timing applied | at least 5 |  | % |  |  |  | not measured |
-| detailed-route DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack, slow corner, 5 % derate | at least 0 | 0.0771 | ns | tt | 0.0771 | 0.0771 | met |
+| worst hold slack, slow corner, 5 % derate | at least 0 | 0.339 | ns | tt | 0.339 | 0.339 | met |
+| worst setup slack, fast corner, 5 % derate | at least 0 | 1.1221 | ns | tt | 1.1221 | 1.1221 | met |
+| worst hold slack, fast corner, 5 % derate | at least 0 | 0.1583 | ns | tt | 0.1583 | 0.1583 | met |
+| on-chip variation derate, early and late, that the flow's timing applied | at least 5 | 5 | % | tt | 5 | 5 | met |
+| detailed-route DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| window reads in the 72 after each of two handovers that do not give the held sample's side (drill_lockdet as drill_core wires it) | at most 0 | 72 | reads | ss_hot temp=-40 | 0 | 72 | missed on the schematic |
 <!-- results:end -->
 
 ## Tuning
@@ -88,16 +89,16 @@ schematic). The rows' figures, by corner and temperature (`signoff sim signoff/d
 CORNER`, or sign-off's whole run):
 
 <!-- corners:tuning:begin -->
-Sign-off's rows of signoff/drill.toml: the band bank's rows, bench tuning (the ring loaded as in the loop, every band at vctrl 0.4, 0.9 and 1.4 V, at both ends of the temperature range). From sign-off's spec/values.csv of run folder `build/runs/tuning` (values of 2026-12-21 22:32 UTC), commit 84fa409, made by `signoff sim signoff/drill.toml tuning --corner tt,ss_hot,ff_cold -j 1` (35.5 minutes on one core for its six runs); figures from the schematic, with drill_vco extracted from its layout. Written by tools/corner_tables.py.
+Sign-off's rows of signoff/drill.toml: the band bank's rows, bench tuning (the ring loaded as in the loop, every band at vctrl 0.4, 0.9 and 1.4 V, at both ends of the temperature range). From sign-off's spec/values.csv of run folder `build/signoff/drill of another checkout` (values of 2026-12-23 07:04 UTC), commit 00f1dd3, made by signoff run signoff/drill.toml (the CI run); figures from the schematic, with drill_vco extracted from its layout. Written by tools/corner_tables.py.
 
 | corner | channels missed | lowest (MHz) | highest (MHz) | least overlap (MHz) |
 |---|---|---|---|---|
-| tt 1.80 V, -40 C | 0 | 262.08 | 1793 | 207.7 |
-| tt 1.80 V, 105 C | 0 | 278.81 | 1901.2 | 221.88 |
-| ss 1.71 V, -40 C | 0 | 174.41 | 1334.8 | 134.58 |
-| ss 1.71 V, 105 C | 0 | 193.27 | 1471.1 | 150.69 |
-| ff 1.89 V, -40 C | 0 | 396.46 | 2384.4 | 313.31 |
-| ff 1.89 V, 105 C | 0 | 405.54 | 2407.9 | 317.28 |
+| tt 1.80 V, -40 C | 0 | 262.74 | 1806.2 | 207.88 |
+| tt 1.80 V, 105 C | 0 | 279.52 | 1912.9 | 222.53 |
+| ss 1.71 V, -40 C | 0 | 174.79 | 1340.8 | 133.83 |
+| ss 1.71 V, 105 C | 0 | 193.7 | 1476.1 | 150.45 |
+| ff 1.89 V, -40 C | 0 | 397.61 | 2409.2 | 314.37 |
+| ff 1.89 V, 105 C | 0 | 406.77 | 2435.3 | 318.43 |
 <!-- corners:tuning:end -->
 
 pushing_mhz_per_v is the frequency's change per volt of vdd (+- 50 mV) at the band and vctrl of 1200 MHz (a
@@ -131,16 +132,16 @@ plates. Band 15 at vctrl 1.4 V, the row ring_top (bench ring, `signoff sim signo
 tt,ss_hot,ff_cold`, or sign-off's whole run of signoff/ring.toml):
 
 <!-- corners:ring:begin -->
-Sign-off's rows of signoff/ring.toml: the drawn ring alone, bench ring (band 15 at vctrl 1.4 V, its ports loaded as in the loop). From sign-off's spec/values.csv of run folder `build/runs/ring` (values of 2026-12-21 21:57 UTC), commit 84fa409, made by `signoff sim signoff/ring.toml ring --corner tt,ss_hot,ff_cold -j 1` (161 s on one core); figures from the extracted layout. Written by tools/corner_tables.py.
+Sign-off's rows of signoff/ring.toml: the drawn ring alone, bench ring (band 15 at vctrl 1.4 V, its ports loaded as in the loop). From sign-off's spec/values.csv of run folder `build/signoff/ring of another checkout` (values of 2026-12-23 06:38 UTC), commit 00f1dd3, made by signoff run signoff/ring.toml (the CI run); figures from the extracted layout. Written by tools/corner_tables.py.
 
 | corner | band 15 at vctrl 1.4 V (MHz) |
 |---|---|
-| tt 1.80 V, -40 C | 1787.1 |
-| tt 1.80 V, 105 C | 1893 |
-| ss 1.71 V, -40 C | 1330.4 |
-| ss 1.71 V, 105 C | 1465.5 |
-| ff 1.89 V, -40 C | 2375.8 |
-| ff 1.89 V, 105 C | 2397.9 |
+| tt 1.80 V, -40 C | 1806.9 |
+| tt 1.80 V, 105 C | 1913 |
+| ss 1.71 V, -40 C | 1342.3 |
+| ss 1.71 V, 105 C | 1477.1 |
+| ff 1.89 V, -40 C | 2405 |
+| ff 1.89 V, 105 C | 2430.6 |
 <!-- corners:ring:end -->
 
 Band 15 at vctrl 1.4 V (MHz), the extracted ring at commit 6a02a14 (the off plates biased by a pfet; bench ring,
@@ -250,7 +251,13 @@ The rows of bench loop by corner (the ring extracted, the rest schematic; `signo
 --corner CORNER`, or sign-off's whole run; the row power is judged at tt alone):
 
 <!-- corners:loop:begin -->
-Not filled yet: `python3 tools/corner_tables.py RUN_FOLDER` writes this table from a run's spec/values.csv.
+Sign-off's rows of signoff/drill.toml: the closed transistor loop at channel 30, bench loop (the band and trim that the logic chooses at the corner; the model's step response on the same run's block measurements). From sign-off's spec/values.csv of run folder `build/signoff/drill of another checkout` (values of 2026-12-23 07:04 UTC), commit 00f1dd3, made by signoff run signoff/drill.toml (the CI run); figures from the schematic, with drill_vco extracted from its layout. '-': a row not judged at that point. Written by tools/corner_tables.py.
+
+| corner | frequency error (ppm) | wander, last 20 cycles (ps) | reference spur (dBc) | power (mW) | duty (%) | model against transistors (% of the step) |
+|---|---|---|---|---|---|---|
+| tt (1.80 V, 27 C) | 2.0366 | 0.80048 | -56.133 | 4.6438 | 46.741 | 13.512 |
+| ss 1.71 V, 105 C | 2.0912 | 1.9507 | -53.79 | - | 46.504 | 21.851 |
+| ff 1.89 V, -40 C | 0.21363 | 2.6163 | -47.492 | - | 44.897 | 18.345 |
 <!-- corners:loop:end -->
 
 With the figures that are no row, the CI run at commit 37d32f2 (bench loop, drill_vco extracted from its layout,
@@ -299,17 +306,17 @@ the jitter estimate. The rows of bench model by corner (model, on the blocks' sc
 extracted netlist; `signoff sim signoff/drill.toml model --corner CORNER`, or sign-off's whole run):
 
 <!-- corners:model:begin -->
-Sign-off's rows of signoff/drill.toml: the model's rows, bench model (the logic around the real-number model, the linear model and the noise estimate, on the block benches' gains of the same run at the corner). From sign-off's spec/values.csv of run folders `build/runs/model-tt` (values of 2026-12-21 23:06 UTC), `build/runs/model-ss_hot` (values of 2026-12-21 23:38 UTC), `build/runs/model-ff_cold` (values of 2026-12-22 00:11 UTC), commit 84fa409, made by `signoff sim signoff/drill.toml model --corner CORNER -j 1`, one run a corner (33.7 / 31.4 / 32.9 minutes on one core); figures from the schematic, with drill_vco extracted from its layout. Written by tools/corner_tables.py.
+Sign-off's rows of signoff/drill.toml: the model's rows, bench model (the logic around the real-number model, the linear model and the noise estimate, on the block benches' gains of the same run at the corner). From sign-off's spec/values.csv of run folder `build/signoff/drill of another checkout` (values of 2026-12-23 07:04 UTC), commit 00f1dd3, made by signoff run signoff/drill.toml (the CI run); figures from the schematic, with drill_vco extracted from its layout. Written by tools/corner_tables.py.
 
-| figure | tt (1.80 V, 27 C) | ss_hot (1.71 V, 105 C) | ff_cold (1.89 V, -40 C) |
+| figure | tt (1.80 V, 27 C) | ss 1.71 V, 105 C | ff 1.89 V, -40 C |
 |---|---|---|---|
-| worst hop, settled (us) | 3.975 | 4.475 | 3.825 |
-| least bandwidth, channels 16..30 (MHz) | 1.8818 | 2.2731 | 1.6142 |
-| greatest bandwidth (MHz) | 2.9927 | 3.3068 | 2.2684 |
-| greatest peaking (dB) | 1.1592 | 0.9855 | 1.6614 |
-| rms jitter at 1200 MHz, 10 kHz..20 MHz (ps, estimate) | 7.1776 | 7.5465 | 6.7714 |
-| FoM (dB, estimate) | -216.23 | -216.44 | -215.55 |
-| cold start to lock (us) | 158.02 | 145.2 | 168.82 |
+| worst hop, settled (us) | 4.25 | 4.55 | 4.05 |
+| least bandwidth, channels 16..30 (MHz) | 1.5754 | 2.3195 | 1.4862 |
+| greatest bandwidth (MHz) | 2.498 | 3.1929 | 2.1742 |
+| greatest peaking (dB) | 1.2853 | 0.91307 | 1.7496 |
+| rms jitter at 1200 MHz, 10 kHz..20 MHz (ps, estimate) | 6.977 | 6.7257 | 6.8644 |
+| FoM (dB, estimate) | -216.46 | -217.43 | -215.44 |
+| cold start to lock (us) | 164.8 | 141.87 | 165.82 |
 | assertions fired | 0 | 0 | 0 |
 <!-- corners:model:end -->
 
@@ -341,22 +348,22 @@ rise before that (a cycle's mean frequency moves 0.1 % for 25 ps of phase in one
 Hop times by class of hop (model):
 
 <!-- hops:begin -->
-The model's hop times (bench model's hop runs at commit 84fa409: the logic closed around the real-number model on each corner's own block measurements, 210 hops at tt, 210 hops at ss_hot, 210 hops at ff_cold; settled: from the channel write until the sub-sampling lock has settled, the row hop_time's figure, worst 4.47 us at ss_hot). Written by tools/hop_table.py from the runs' hop logs.
+The model's hop times (bench model's hop runs at commit 00f1dd3: the logic closed around the real-number model on each corner's own block measurements, 210 hops at tt, 210 hops at ss_hot, 210 hops at ff_cold; settled: from the channel write until the sub-sampling lock has settled, the row hop_time's figure, worst 4.55 us at ss_hot). Written by tools/hop_table.py from the runs' hop logs.
 
 | hop | hops (tt / ss_hot / ff_cold) | settled tt: median / worst (us) | settled ss_hot: median / worst (us) | settled ff_cold: median / worst (us) | worst settled (us), its pair and corner | worst to the lock flag (us) |
 |---|---|---|---|---|---|---|
-| 1 channel up, same band | 8 / 10 / 6 | 2.88 / 3.58 | 2.80 / 3.77 | 3.24 / 3.70 | 3.77 (18 -> 19, ss_hot) | 3.48 |
-| 1 channel up, band change | 6 / 4 / 8 | 3.39 / 3.52 | 3.34 / 4.25 | 2.91 / 3.20 | 4.25 (16 -> 17, ss_hot) | 3.73 |
-| 1 channel down, same band | 8 / 10 / 6 | 2.83 / 3.17 | 2.86 / 4.03 | 3.14 / 3.62 | 4.03 (18 -> 17, ss_hot) | 3.45 |
-| 1 channel down, band change | 6 / 4 / 8 | 2.04 / 3.85 | 3.20 / 3.62 | 3.12 / 3.45 | 3.85 (23 -> 22, tt) | 3.45 |
-| 2..4 channels up, same band | 5 / 8 / 1 | 2.58 / 3.98 | 2.50 / 3.73 | 3.50 / 3.50 | 3.98 (20 -> 22, tt) | 3.58 |
-| 2..4 channels up, band change | 31 / 28 / 35 | 3.42 / 3.92 | 2.95 / 4.00 | 3.02 / 3.60 | 4.00 (16 -> 18, ss_hot) | 3.67 |
-| 2..4 channels down, same band | 5 / 8 / 1 | 3.23 / 3.38 | 3.01 / 4.17 | 2.98 / 2.98 | 4.17 (19 -> 17, ss_hot) | 3.55 |
-| 2..4 channels down, band change | 31 / 28 / 35 | 3.17 / 3.90 | 3.00 / 4.38 | 3.02 / 3.27 | 4.38 (21 -> 17, ss_hot) | 3.58 |
-| 5..9 channels up, band change | 40 / 40 / 40 | 3.26 / 3.60 | 3.11 / 3.65 | 3.20 / 3.70 | 3.70 (25 -> 30, ff_cold) | 3.62 |
-| 5..9 channels down, band change | 40 / 40 / 40 | 3.26 / 3.73 | 3.01 / 4.47 | 2.95 / 3.42 | 4.47 (22 -> 17, ss_hot) | 3.67 |
-| 10..14 channels up, band change | 15 / 15 / 15 | 2.40 / 3.38 | 3.33 / 3.65 | 3.42 / 3.83 | 3.83 (17 -> 30, ff_cold) | 3.52 |
-| 10..14 channels down, band change | 15 / 15 / 15 | 3.25 / 3.50 | 3.95 / 4.25 | 2.88 / 3.27 | 4.25 (30 -> 17, ss_hot) | 3.60 |
+| 1 channel up, same band | 8 / 10 / 5 | 3.23 / 4.03 | 2.83 / 3.42 | 3.45 / 3.58 | 4.03 (22 -> 23, tt) | 3.38 |
+| 1 channel up, band change | 6 / 4 / 9 | 3.26 / 3.45 | 2.98 / 3.62 | 2.65 / 3.38 | 3.62 (17 -> 18, ss_hot) | 3.48 |
+| 1 channel down, same band | 8 / 10 / 5 | 2.81 / 3.58 | 2.84 / 3.88 | 3.02 / 3.38 | 3.88 (17 -> 16, ss_hot) | 3.50 |
+| 1 channel down, band change | 6 / 4 / 9 | 2.27 / 3.95 | 3.15 / 3.25 | 3.10 / 3.65 | 3.95 (24 -> 23, tt) | 3.30 |
+| 2..4 channels up, same band | 3 / 8 / 0 | 2.52 / 4.25 | 2.62 / 3.35 | none | 4.25 (21 -> 23, tt) | 3.55 |
+| 2..4 channels up, band change | 33 / 28 / 36 | 3.23 / 4.17 | 2.71 / 3.40 | 3.04 / 3.85 | 4.17 (17 -> 20, tt) | 3.52 |
+| 2..4 channels down, same band | 3 / 8 / 0 | 3.50 / 3.55 | 2.67 / 2.90 | none | 3.55 (23 -> 21, tt) | 3.52 |
+| 2..4 channels down, band change | 33 / 28 / 36 | 3.25 / 4.05 | 3.01 / 3.95 | 2.92 / 3.38 | 4.05 (27 -> 23, tt) | 3.48 |
+| 5..9 channels up, band change | 40 / 40 / 40 | 3.31 / 4.20 | 2.54 / 3.50 | 3.19 / 4.05 | 4.20 (17 -> 22, tt) | 3.52 |
+| 5..9 channels down, band change | 40 / 40 / 40 | 3.40 / 4.05 | 2.95 / 4.20 | 2.75 / 3.58 | 4.20 (25 -> 17, ss_hot) | 3.67 |
+| 10..14 channels up, band change | 15 / 15 / 15 | 2.95 / 3.30 | 2.42 / 2.98 | 3.27 / 3.88 | 3.88 (16 -> 26, ff_cold) | 3.62 |
+| 10..14 channels down, band change | 15 / 15 / 15 | 3.35 / 3.70 | 4.03 / 4.55 | 3.25 / 3.48 | 4.55 (30 -> 17, ss_hot) | 3.62 |
 <!-- hops:end -->
 
 The bands and trims that the logic chose, and each channel's -3 dB bandwidth (MHz), from the runs at commit ae0d319:
@@ -436,7 +443,18 @@ of 5.95..11.65 us (docs/failures/lockdet_handover_startup.md). The model keeps t
 win_blind_samples: 0 at every corner in the gain-set records at commit 4e4a0e0.
 
 <!-- corners:handover:begin -->
+Sign-off's rows of signoff/drill.toml: the window detector after a handover, bench handover (drill_lockdet as drill_core wires it, ss_en low for a hop's FLL phase and high again, twice, 72 reads after each handover). From sign-off's spec/values.csv of run folder `build/signoff/drill of another checkout` (values of 2026-12-23 07:04 UTC), commit 00f1dd3, made by signoff run signoff/drill.toml (the CI run); figures from the schematic, with drill_vco extracted from its layout. Written by tools/corner_tables.py.
+
+| corner | reads that misreport the held sample, of 144 |
+|---|---|
+| tt 1.80 V, -40 C | 0 |
+| tt 1.80 V, 105 C | 0 |
+| ss 1.71 V, -40 C | 72 |
+| ss 1.71 V, 105 C | 0 |
+| ff 1.89 V, -40 C | 0 |
+| ff 1.89 V, 105 C | 0 |
 <!-- corners:handover:end -->
+
 Bench logic (`make logic`: `signoff sim signoff/drill.toml logic --corner tt` at commit 8cb3bdc, a design run;
 the three gain sets of commit 4e4a0e0 and the bench's two derived rings; model): every check passes
 (logic.failures 0); over the gain sets' 231 hops the lock flag and clk_en rise 3.65 us after a channel write at
@@ -577,6 +595,14 @@ the project) and on signoff/ring.toml (the drawn ring's DRC, LVS, extraction, be
 Times are run-folder times (first to last file of each run; `python3 tools/run_times.py build/signoff/drill
 build/signoff/ring` after a run), which grow with the number of simulators at once on this machine's eight
 cores (bench model's block measurements took 13.4 minutes at tt with six at a time, 16.8 with seven or eight).
+The CI run at commit 00f1dd3 (a clean clone on 8 cores, empty HOME, nothing else running; ring.toml on one core
+beside drill.toml on six) took 43 minutes, rc 0: drill.toml's spec check 26.7 minutes (OPEN: every failing row
+pending) and its faults 14.8 (both caught), ring.toml SIGNOFF PASS beside them; its benches took 197.8
+core-minutes by their run folders (bench loop 20.3 / 18.0 / 23.3 minutes at tt / ss_hot / ff_cold, bench model
+14.8 / 12.3 / 15.1, the pump fault's bench model 14.6 / 12.1 / 14.8, bench handover 15.4 for its six points, tuning
+11.0, offset 10.9, flow 6.4 with 10.5 CPU-minutes by its own count, logic 2.7, the logic fault 1.3). The same
+decks ran faster than in the CI run at commit bd55f1e on this kind of machine (bench model 14.8 against 18.8
+minutes at tt), and bench loop's lock run at tt ended at its first judgement (0.726 us of simulated time).
 The two-core run at commit 46f004f (`taskset -c 0,1 .ci/run` on a clean clone, drill.toml with -j 4: four benches
 on the two cores) did not end inside CI's 120 minutes: bench loop took 70.5 / 64.0 minutes at tt / ss_hot and was
 stopped by its 75-minute time-out at ff_cold, bench model took 43.1 at ss_hot and was stopped by its 45-minute
@@ -605,12 +631,15 @@ of design runs beside it for its last 43 minutes): 69.3 minutes, 286 core-minute
 44.4, bench model 18.8 / 18.7 / 20.9, the pump fault 65.3, the logic fault 1.7, ring.toml 4.7). The earlier
 runs: commit fafa4bf 72.9 minutes (about 380 core-minutes), commit d36a8d2 38.0 (215), commit 37d32f2 28.1
 (155), commit 431c383 41.2 (194), commit 7a45e94 34.4 (196). docs/failures/ci_over_budget.md gives what each
-cut saved and what is left. The table below is the run at commit bd55f1e:
+cut saved and what is left. The table below is the run at commit bd55f1e, with the rows of bench handover and
+bench flow from the run at commit 00f1dd3:
 
 | bench | what it runs | time at one corner |
 |---|---|---|
 | loop | the calibration stages, the logic's choice, the sampler, detector and pump at it, preset checks, the lock run | 28.7 min (tt), 30.8 (ss_hot), 35.9 (ff_cold) |
-| model | the calibration stages, the logic's choice, the sampler, detector (at the six codes the model samples at) and window, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 18.8 min (tt), 17.0 (ss_hot), 20.0 (ff_cold) |
+| model | the calibration stages, the logic's choice, the sampler, detector (at the six codes the model samples at), window and handover, the logic around the model (a cold start and 210 hops), bandwidth, the noise estimate | 18.8 min (tt), 17.0 (ss_hot), 20.0 (ff_cold); 14.8 / 12.3 / 15.1 with the handover run at commit 00f1dd3 |
+| handover | drill_lockdet as drill_core wires it: two handovers, 72 reads after each | 2.3..2.8 min a corner and temperature |
+| flow | drill_ctrl through the stock OpenROAD flow, its timing at both Liberty corners, the gate-level check | 6.4 min (no corner), 10.5 CPU-minutes |
 | tuning | every band at 0.4, 0.9 and 1.4 V | 2.5..3.4 min a corner and temperature |
 | offset | one mismatch sample (of ten, at tt) | 1.3..1.9 min a sample |
 | logic | the RTL around the model on the three gain sets (11 runs) | 3.2 min (no corner) |

@@ -291,3 +291,14 @@ were set for runs at full speed. They are 150 and 90 minutes since commit 34f158
 7c0b405 (bench loop 22.3 / 25.1 / 28.6 minutes at eight benches on eight cores), bench loop costs about half as
 much again: the lock run at tt about 20 CPU-minutes where the whole bench took 22.3, with drill_pfd's stretchers
 in drill_core since commit 15fecba (not profiled further).
+
+**The CI run at commit 00f1dd3** (a clean clone on eight cores, empty HOME, nothing else running): rc 0 in 43
+minutes (drill.toml's spec check 26.7, its faults 14.8; ring.toml SIGNOFF PASS beside them), 197.8 core-minutes by
+its run folders: bench loop 20.3 / 18.0 / 23.3 minutes at tt / ss_hot / ff_cold (each lock run ending at its first
+judgement: 736 / 668 / 898 s of ngspice), bench model 14.8 / 12.3 / 15.1 and the pump fault's 14.6 / 12.1 / 14.8,
+bench handover (new) 2.3..2.8 a point, 15.4 for its six, tuning 11.0, offset 10.9, flow 6.4 (10.5 CPU-minutes by
+its own count), logic 2.7, the logic fault 1.3. The same decks ran faster than in the CI run at commit bd55f1e
+(bench model 14.8 against 18.8 minutes at tt); the run before it, at commit d3be187, took 45 minutes and 199.3
+core-minutes, its bench loop at tt 29.6 minutes with a lock run of 1289 s that started from a spurious root of its
+first check (docs/failures/loop_check_lockdet_false_root.md). Under 200 core-minutes by run folders, but no
+two-core run of this tree has been made: ci-budget stays pending until one lands inside 120 minutes.
