@@ -210,10 +210,11 @@ it is locked and settled (its last 20 cycles' halves within 1 ps), judged first 
 | vctrl ripple (mV p-p) | 0.32 | 0.29 | 0.27 |
 | model against transistors (% of the step) | 10.3 | 55.3 | 29.8 |
 
-The two plots are the drawn ring's (extracted): bench loop at tt in the CI run at commit 7fccbc1 (its run folder
+The two plots are the drawn ring's (extracted): bench loop at tt in the CI run at commit 00f1dd3 (its run folder
 spec/loop/tt; benches/loop.py --plot and --plot-step), their titles naming that commit: lock 0.156 us after the
-first sample, freq_error 1.84 ppm, wander 0.745 ps, 4.63 mW, duty 46.7 %, spur -55.9 dBc, and the model within
-14.1 % of the step (at ss_hot in the same run 21.1 %, over the row's 20). Before it, `make loop` at commit 9442670:
+first sample, freq_error 2.04 ppm, wander 0.80 ps, 4.64 mW, duty 46.7 %, spur -56.1 dBc, and the model within
+13.5 % of the step (at ss_hot in the same run 21.9 %, over the row's 20). In the CI run at commit 7fccbc1: 1.84
+ppm, 0.745 ps, 4.63 mW, 14.1 %. Before it, `make loop` at commit 9442670:
 the model ended 7.4 ps below the transistors (46.3 against 38.9 ps of sampling error at the run's end), 19.4 % of
 the 48.8 ps step.
 
