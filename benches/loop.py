@@ -653,9 +653,10 @@ def check_run(c, band, trim, vc, tag, state=None):
     text = deck(c, band=band, trim=trim, vc0=vc, ss_en=0, ref_delay_ns=LOCK_REF_NS, stop_ns=stop_ns, data=data.name,
                 save="all", tstart_ns=stop_ns - T_REF * 1e9 - 0.5, ic=state)
     path = c["dir"] / f"check_{tag}.sp"
-    # ss_en = 0 leaves drill_lockdet's comparator idle, its summing nodes held by off devices alone: at ss_hot
-    # (commit 0ca80c9 with the calibration's check read from 40 ns) check 0 met a singular matrix on
-    # xcore.xlockdet.chp in its transient, so every node gets CHECK_RSHUNT to ground (ngspice's rshunt)
+    # every node gets CHECK_RSHUNT to ground (ngspice's rshunt): at ss_hot (commit 0ca80c9, when drill_lockdet took
+    # ss_en and sat idle in the checks, its summing nodes held by off devices alone) check 0 met a singular matrix on
+    # xcore.xlockdet.chp in its transient; drill_lockdet now takes en and runs in the checks, its comparators given
+    # their rest state with the presets (deck, benchlib.LOCKDET_REST)
     text = text.replace("option method=trap klu", f"option method=trap klu rshunt={CHECK_RSHUNT:.0e}")
     path.write_text(text.replace("set wr_singlescale", "set wr_singlescale\nset wr_vecnames"))
     note_effort(f"check_{tag}", run_deck(path, c["dir"] / f"check_{tag}.log"))

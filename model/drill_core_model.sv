@@ -96,9 +96,9 @@
 // aperture_s together (the sampler; without them smp never toggles, so the sampler, pulser and pump never act),
 // win_hi_v, win_lo_v, win_strobe_s and win_blind_samples together (the window detector; without them win_hi and
 // win_lo are x while en = 1), and a trim code's entry of tau_pul_s, kpd_c_per_s, q0_c, qsat_pos_c and qsat_neg_c
-// together (that code's detector and pump). ss_en rising without the sampler, or a sample taken with ss_en = 1 at a code that
-// was not measured, ends the run ($fatal): no figure rests on a value that the file does not hold. report_gain
-// prints the measured codes only.
+// together (that code's detector and pump). ss_en rising without the sampler, or a sample taken with ss_en = 1
+// at a code that was not measured, ends the run ($fatal): no figure rests on a value that the file does not hold.
+// report_gain prints the measured codes only.
 //
 // Exposed for benches (hierarchical reads):
 //  real    f_vco          ring frequency (Hz), and the output vctrl: both as of the model's last event (several
