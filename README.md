@@ -91,11 +91,14 @@ cold start to the lock flag 165.30 us on the gates, the hop 30 -> 16 locked 2.82
 in 3.000 us). The slow corner's worst setup path is nsel's output on div_clk (its clock tree's 0.58 ns of
 insertion delay within the 1.667 ns that two ck periods at 1200 MHz allow); the window bits reach drill_acq's
 state with 0.46 ns to spare there (the flow's final timing report of that run; docs/failures/flow_window_setup.md).
-No two-core run has been made of this tree; the last, at commit 46f004f (`taskset -c 0,1 .ci/run` on a clean clone), could not end inside CI's 120
-minutes (four benches on the two cores, bench loop at ff_cold and bench model at tt and ff_cold stopped by their
-time-outs, its spec check 124.6 minutes: docs/failures/ci_over_budget.md). In the CI run at commit 00f1dd3
-sign-off's spec check of signoff/drill.toml was **OPEN** (every row that fails stood in the pending list) and its
-faults check caught both planted faults; signoff/ring.toml is **SIGNOFF PASS**. `signoff/pending` lists, each with its reason, every row not met yet and every part not built yet, and
+On two cores (`taskset -c 0,1 bash .ci/run` on a clean clone at commit 1bbf2ef, ../shared beside it, empty HOME,
+CI=true) CI ended in 103.3 minutes, rc 0, inside its 120 (drill.toml's spec check 77.5 minutes with four benches
+sharing the two cores, its faults 23.6), with the same table as above; the run before on two cores, at commit
+46f004f, could not end inside 120 (docs/failures/ci_over_budget.md). `make loop` alone on another fresh clone
+with an empty HOME (commit 1bbf2ef, on one core beside that run) built the venv and the layout and met its rows
+at tt in 16 minutes. In both CI runs sign-off's spec check of signoff/drill.toml was **OPEN** (every row that
+fails stood in the pending list) and its faults check caught both planted faults; signoff/ring.toml is **SIGNOFF
+PASS**. `signoff/pending` lists, each with its reason, every row not met yet and every part not built yet, and
 CI prints it. The ring oscillator, drill_vco, is drawn (layout/drill_vco.py, 84.97 x 108.77 um) and signed off
 alone by signoff/ring.toml (DRC in KLayout and Magic, LVS, extraction, and band 15 at 1.4 V reaching 1342 MHz at
 its worst, ss -40 C, at commit 6a02a14); every bench of signoff/drill.toml simulates its extracted netlist. In short (the model's

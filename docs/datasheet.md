@@ -604,6 +604,10 @@ core-minutes by their run folders (bench loop 20.3 / 18.0 / 23.3 minutes at tt /
 11.0, offset 10.9, flow 6.4 with 10.5 CPU-minutes by its own count, logic 2.7, the logic fault 1.3). The same
 decks ran faster than in the CI run at commit bd55f1e on this kind of machine (bench model 14.8 against 18.8
 minutes at tt), and bench loop's lock run at tt ended at its first judgement (0.726 us of simulated time).
+The two-core run at commit 1bbf2ef (`taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME, drill.toml with -j 4)
+ended in 103.3 minutes, rc 0: drill.toml's spec check 77.5 minutes, its faults 23.6, every figure as in the run at
+commit 00f1dd3 (bench loop 41.4 / 35.6 / 48.7 minutes of run folder at tt / ss_hot / ff_cold with four benches on
+the two cores, bench model 28.8 / 23.9 / 29.4, the pump fault's 13.7 / 10.5 / 13.0, bench flow 15.7).
 The two-core run at commit 46f004f (`taskset -c 0,1 .ci/run` on a clean clone, drill.toml with -j 4: four benches
 on the two cores) did not end inside CI's 120 minutes: bench loop took 70.5 / 64.0 minutes at tt / ss_hot and was
 stopped by its 75-minute time-out at ff_cold, bench model took 43.1 at ss_hot and was stopped by its 45-minute
@@ -647,7 +651,7 @@ bench flow from the run at commit 00f1dd3:
 | logic-quick | bench logic's main and hop runs at the typical gain set (the logic fault's test; not a bench) | 0.3 min clean, 1.2 under the fault |
 | reset | every output known after reset (Icarus) | under a second |
 | ring (ring.toml) | band 15 of the drawn ring at 1.4 V | 0.3..0.6 min a corner and temperature |
-| make loop on a fresh clone | venv, layout and bench loop at tt, empty HOME (commit ed53c32) | 30.0 min, the CI run's figures |
+| make loop on a fresh clone | venv, layout and bench loop at tt, empty HOME (commit 1bbf2ef, one core beside a two-core CI run) | 16 min, the CI run's figures |
 | unit: drill_lockdet | `tools/devsim CORNER benches/unit/drill_lockdet_tb.sp` (not in CI) | 17 min (tt), 14 (ss_hot), 18 (ff_cold) |
 | make lockdet-mc | ten mismatch seeds of the lockdet unit bench at tt (not in CI) | about 10 min a seed |
 | make pullin | one transistor pull-in run at tt, the FLL off (not in CI) | about 55 min with its block measurements |

@@ -301,4 +301,14 @@ its own count), logic 2.7, the logic fault 1.3. The same decks ran faster than i
 (bench model 14.8 against 18.8 minutes at tt); the run before it, at commit d3be187, took 45 minutes and 199.3
 core-minutes, its bench loop at tt 29.6 minutes with a lock run of 1289 s that started from a spurious root of its
 first check (docs/failures/loop_check_lockdet_false_root.md). Under 200 core-minutes by run folders, but no
-two-core run of this tree has been made: ci-budget stays pending until one lands inside 120 minutes.
+two-core run of this tree had been made then (below).
+
+**Landed on two cores (commit 1bbf2ef).** `taskset -c 0,1 bash .ci/run` on a clean clone (../shared beside it, empty
+HOME, CI=true, nothing else on those cores; `make loop` on another clone on a third core): rc 0 in 103.3 minutes,
+inside CI's 120. ring.toml first (SIGNOFF PASS), then drill.toml with -j 4: its spec check 77.5 minutes (bench loop
+41.4 / 35.6 / 48.7 minutes of run folder at tt / ss_hot / ff_cold, four benches on the two cores, bench model
+28.8 / 23.9 / 29.4, handover 31.6 for its six points, tuning 24.2, offset 20.7, flow 15.7, logic 5.0), its faults
+23.6 (the pump fault's bench model 13.7 / 10.5 / 13.0 at two at a time, the logic fault 2.0), every figure as in the
+eight-core run at commit 00f1dd3. With the eight-core run's 197.8 core-minutes this ends ci-budget on the pending
+list; the margins are thin (2.2 core-minutes, 16.7 minutes on two cores), and the run-folder times move with the
+machine's speed (the run at commit bd55f1e took 253 core-minutes for about the same work).
